@@ -1,0 +1,77 @@
+# Reads the tables of docs/spec.md. Every limit, corner and convention the flow and the tests use comes
+# from here: a table starts after a line "<!-- table: NAME -->" and is a Markdown table.
+#   spec::table NAME      -> list of dicts, one per row, keyed by the header
+#   spec::limit NAME      -> the value of row NAME of table "limits" (error if missing)
+#   spec::row TABLE KEY   -> the dict of the row whose first column is KEY (error if missing)
+#   spec::value TABLE KEY -> column "value" of that row
+# A missing table, row or column is an error, never a default.
+namespace eval spec {
+    variable file [file normalize [file join [file dirname [info script]] .. docs spec.md]]
+    variable cache {}
+}
+
+proc spec::set_file {path} {
+    variable file; variable cache
+    set file [file normalize $path]
+    set cache {}
+}
+
+proc spec::tables {} {
+    variable file; variable cache
+    if {[dict size $cache]} { return $cache }
+    if {![file readable $file]} { error "spec: cannot read $file" }
+    set fh [open $file r]; set text [read $fh]; close $fh
+    set tables {}
+    set name ""; set header {}; set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^<!-- table: ([A-Za-z0-9_]+) -->} $line -> n]} {
+            if {$name ne ""} { dict set tables $name $rows }
+            set name $n; set header {}; set rows {}
+            continue
+        }
+        if {$name eq ""} continue
+        set t [string trim $line]
+        if {[string index $t 0] ne "|"} {
+            if {$header ne "" && $t ne ""} { dict set tables $name $rows; set name "" }
+            continue
+        }
+        set cells {}
+        foreach c [lrange [split $t |] 1 end-1] { lappend cells [string trim $c] }
+        if {$header eq ""} { set header $cells; continue }
+        if {[regexp {^[-: |]+$} $t]} continue
+        if {[llength $cells] != [llength $header]} {
+            error "spec: table $name: row has [llength $cells] cells, header has [llength $header]: $t"
+        }
+        set row {}
+        foreach h $header c $cells { dict set row $h $c }
+        lappend rows $row
+    }
+    if {$name ne ""} { dict set tables $name $rows }
+    set cache $tables
+    return $tables
+}
+
+proc spec::table {name} {
+    set t [tables]
+    if {![dict exists $t $name]} { error "spec: no table '$name' in the specification" }
+    return [dict get $t $name]
+}
+
+proc spec::row {table key} {
+    foreach r [table $table] {
+        if {[lindex [dict values $r] 0] eq $key} { return $r }
+    }
+    error "spec: table '$table' has no row '$key'"
+}
+
+proc spec::value {table key {column value}} {
+    set r [row $table $key]
+    if {![dict exists $r $column]} { error "spec: table '$table' has no column '$column'" }
+    return [dict get $r $column]
+}
+
+proc spec::limit {name} {
+    set v [value limits $name]
+    if {![string is double -strict $v]} { error "spec: limit '$name' is not a number: '$v'" }
+    return $v
+}

@@ -1,0 +1,114 @@
+# Test helpers shared by every tests/test_*.tcl file. Each test file runs in its own tclsh process
+# (tests/run.tcl starts them, several at once) and calls:
+#   gate NAME BODY   a check on the product (a cell, a view, the block); a failure fails CI
+#   fault NAME BODY  a planted fault or damaged copy that a check must catch; a failure is a listed miss:
+#                    it is counted as failed, printed on the unmet list, and does not fail CI
+# BODY passes when it returns and fails when it raises an error (any error: a missing file, a crash, an
+# unparsed line). Helpers below raise errors with a reason.
+namespace eval tl {}
+set ::tl::root [file normalize [file join [file dirname [info script]] ..]]
+namespace eval tl {
+    variable results {}
+    variable build [file join $::tl::root build]
+}
+source [file join $::tl::root flow spec.tcl]
+
+proc tl::record {kind name status reason} {
+    variable results
+    lappend results [list $kind $name $status $reason]
+    puts [format "%-5s %-5s %s%s" $kind $status $name [expr {$reason eq "" ? "" : " -- $reason"}]]
+    flush stdout
+}
+
+proc tl::runbody {kind name body} {
+    set t0 [clock milliseconds]
+    set code [catch {uplevel #0 $body} msg]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {$code == 0 || $code == 2} {
+        record $kind $name pass ""
+    } else {
+        record $kind $name fail [string range [string map {\n " | "} $msg] 0 600]
+    }
+}
+
+proc gate {name body} { tl::runbody gate $name $body }
+proc fault {name body} { tl::runbody fault $name $body }
+
+proc fail {msg} { error $msg }
+proc assert {cond msg} {
+    if {![uplevel 1 [list expr $cond]]} { error "assertion failed: $msg" }
+}
+
+# Run a command; returns {exit_code output}. A command that cannot start gives code 127.
+proc tl::run {args} {
+    set code [catch {exec -ignorestderr {*}$args 2>@1} out opts]
+    if {$code == 0} { return [list 0 $out] }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+    return [list 127 $out]
+}
+
+# Expect a command to fail (non-zero exit); error out when it passes.
+proc tl::expect_fail {what args} {
+    lassign [tl::run {*}$args] code out
+    if {$code == 0} { error "$what: expected a failure, the check passed:\n[string range $out end-1500 end]" }
+    return $out
+}
+proc tl::expect_pass {what args} {
+    lassign [tl::run {*}$args] code out
+    if {$code != 0} { error "$what: expected a pass, got exit $code:\n[string range $out end-1500 end]" }
+    return $out
+}
+
+# A fresh scratch folder for one test: build/tests/<file>/<name>
+proc tl::scratch {name} {
+    variable build
+    set d [file join $build tests [file rootname [file tail $::argv0]] $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+# A copy of the project's sources (what git tracks, as in the work tree) in a scratch folder, for a patch.
+proc tl::source_copy {name} {
+    set d [scratch $name]
+    set files [exec git -C $::tl::root ls-files --cached --others --exclude-standard]
+    foreach f [split $files \n] {
+        if {$f eq "" || ![file exists [file join $::tl::root $f]]} continue
+        file mkdir [file dirname [file join $d $f]]
+        file copy -force [file join $::tl::root $f] [file join $d $f]
+    }
+    return $d
+}
+
+# Apply a patch file (relative to tests/patches or absolute) to a folder; error if it does not apply.
+proc tl::apply_patch {patch dir} {
+    if {[file pathtype $patch] ne "absolute"} { set patch [file join $::tl::root tests patches $patch] }
+    if {![file readable $patch]} { error "patch $patch not readable" }
+    set fh [open $patch]; set head [read $fh 400]; close $fh
+    if {![string match -nocase "*deliberate test bug*" [join [lrange [split $head \n] 0 2] \n]]} {
+        error "patch $patch does not say in its first lines that it is a deliberate test bug"
+    }
+    lassign [tl::run patch -p1 -d $dir -i $patch] code out
+    if {$code != 0} { error "patch $patch did not apply:\n$out" }
+}
+
+proc tl::read_file {path} {
+    if {![file readable $path]} { error "missing file: $path" }
+    set fh [open $path]; set t [read $fh]; close $fh
+    return $t
+}
+proc tl::write_file {path text} {
+    file mkdir [file dirname $path]
+    set fh [open $path w]; puts -nonewline $fh $text; close $fh
+}
+
+# Called at the end of each test file (tests/run.tcl appends it): writes the results for the runner.
+proc tl::finish {} {
+    variable results
+    set out [file join $::tl::build tests [file rootname [file tail $::argv0]].results]
+    file mkdir [file dirname $out]
+    set fh [open $out w]
+    foreach r $results { puts $fh $r }
+    close $fh
+}

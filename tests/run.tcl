@@ -1,0 +1,73 @@
+#!/usr/bin/env tclsh
+# Runs every tests/test_*.tcl (or those named on the command line) as separate tclsh processes, up to
+# JOBS at once (default: the number of cores), and prints one line per test and the totals:
+#   N passed, N failed
+# Exit status: 1 when any gate test failed, or a test file crashed or wrote no results; listed misses
+# (failed fault tests) are counted as failed and written to build/tests/misses.txt for the unmet list,
+# without failing the run.
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set files $argv
+if {![llength $files]} { set files [lsort [glob -nocomplain tests/test_*.tcl]] }
+if {![llength $files]} { puts "no test files found"; puts "0 passed, 1 failed"; exit 1 }
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec nproc]}]
+file mkdir build/tests
+set pending $files
+set running {}
+proc start {f} {
+    global running root
+    set base [file rootname [file tail $f]]
+    file delete -force build/tests/$base.results
+    set script "source [list $root/tests/lib.tcl]; set ::argv0 [list $f]; source [list $root/$f]; tl::finish"
+    set ch [open |[list tclsh << $script 2>@1] r]
+    fconfigure $ch -blocking 0
+    set log [open build/tests/$base.log w]
+    dict set running $ch [list $f [clock seconds] $log]
+    fileevent $ch readable [list collect $ch]
+}
+proc collect {ch} {
+    global running finished
+    lassign [dict get $running $ch] f ts log
+    puts -nonewline $log [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        catch {close $ch}
+        close $log
+        puts "-- [file tail $f] finished in [expr {[clock seconds]-$ts}] s"
+        dict unset running $ch
+        set finished 1
+    }
+}
+set t0 [clock seconds]
+while {[llength $pending] || [dict size $running]} {
+    while {[llength $pending] && [dict size $running] < $jobs} {
+        start [lindex $pending 0]; set pending [lrange $pending 1 end]
+    }
+    vwait finished
+}
+set passed 0; set failed 0; set gate_failed 0; set misses {}
+foreach f $files {
+    set base [file rootname [file tail $f]]
+    set res build/tests/$base.results
+    if {![file exists $res]} {
+        puts "gate  fail  $base -- the test file crashed or wrote no results (see build/tests/$base.log)"
+        catch {puts [exec tail -20 build/tests/$base.log]}
+        incr failed; incr gate_failed; continue
+    }
+    set fh [open $res]; set lines [split [string trim [read $fh]] \n]; close $fh
+    if {![llength $lines] || [lindex $lines 0] eq ""} {
+        puts "gate  fail  $base -- no test ran"; incr failed; incr gate_failed; continue
+    }
+    foreach l $lines {
+        lassign $l kind name status reason
+        puts [format "%-5s %-5s %s: %s%s" $kind $status $base $name [expr {$reason eq "" ? "" : " -- $reason"}]]
+        if {$status eq "pass"} { incr passed } else {
+            incr failed
+            if {$kind eq "fault"} { lappend misses "$base: $name -- $reason" } else { incr gate_failed }
+        }
+    }
+}
+set fh [open build/tests/misses.txt w]; foreach m $misses { puts $fh $m }; close $fh
+puts "tests took [expr {[clock seconds]-$t0}] s; gate failures: $gate_failed; listed misses: [llength $misses]"
+puts "$passed passed, $failed failed"
+exit [expr {$gate_failed > 0}]

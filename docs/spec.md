@@ -1,0 +1,135 @@
+# etchmux-compare specification
+
+This file is the project's specification. The flow and the tests read the tables below through
+`flow/spec.tcl` (`spec::table NAME`, `spec::limit NAME`); no limit is repeated in a script. Each table
+starts after a line `<!-- table: NAME -->`. A value is a number in the unit its row names.
+
+Scope: a measured comparison of 2:1 multiplexer and tri-state driver topologies for the kit ihp-sg13g2,
+for the scan-input mux and the hold stage of enhanced-scan flip-flops ("Low-Overhead Design of
+Soft-Error-Tolerant Scan Flip-Flops with Enhanced-Scan Capability", section III and its Fig. 4: the output
+drivers I1/I2 of the flip-flop become a hold latch L3 through transmission gates T3/T4 switched by TC).
+
+## Corners
+
+Each corner pairs a model section of the kit's `cornerMOSlv.lib`, a supply, a temperature, the kit's
+Liberty of the same conditions and the RC set used for the routed block.
+
+<!-- table: corners -->
+| corner | model_section | supply_v | temp_c | kit_liberty | rc_set |
+|---|---|---|---|---|---|
+| typ | mos_tt | 1.20 | 25 | sg13g2_stdcell_typ_1p20V_25C.lib | ihp-sg13g2 rcx_patterns.rules (nominal) |
+| slow | mos_ss | 1.08 | 125 | sg13g2_stdcell_slow_1p08V_125C.lib | ihp-sg13g2 rcx_patterns.rules (nominal) |
+
+## Row geometry (abutment with sg13g2_stdcell)
+
+<!-- table: row -->
+| key | value | unit | meaning |
+|---|---|---|---|
+| site_width | 0.48 | um | CoreSite width; every cell width is a multiple of it |
+| row_height | 3.78 | um | CoreSite height; every cell is this tall |
+| rail_width | 0.44 | um | Metal1 VSS and VDD rails, full cell width, centred on y = 0 and y = row_height |
+| nwell_bottom | 1.75 | um | NWell from this y to row_height + 0.39, x from -0.24 to width + 0.24 |
+| psd_overhang | 0.07 | um | pSD extends this far past the cell edges, as in the kit's cells |
+| tap_height | 0.30 | um | p+ and n+ tap Activ strips centred on the rails |
+| tap_contact_pitch | 0.48 | um | one tap contact per site, at x = 0.16 + 0.48 k |
+| gate_length | 0.13 | um | every device: sg13_lv_nmos / sg13_lv_pmos at L = 0.13 um |
+
+## Pins and port order
+
+The subcircuit line, the LEF, the Liberty and the Verilog model list the pins in this order (the order of
+the kit's mux2).
+
+<!-- table: pins -->
+| cell | ports | function |
+|---|---|---|
+| etchmux_mux2tg_1 | X A0 A1 S VDD VSS | X = S ? A1 : A0 |
+
+## Liberty conventions
+
+As in the kit's own Liberty files.
+
+<!-- table: liberty -->
+| key | value |
+|---|---|
+| time_unit | 1ns |
+| capacitive_load_unit | 1 pf |
+| leakage_power_unit | 1pW |
+| voltage_unit | 1V |
+| current_unit | 1uA |
+| delay_threshold_pct | 50 |
+| slew_lower_pct | 20 |
+| slew_upper_pct | 80 |
+| slew_derate_from_library | 1 |
+| index_1_slew_ns | 0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074 |
+| index_2_load_pf_x1 | 0.001 0.0234 0.039 0.0648 0.108 0.18 0.3 |
+| index_2_load_pf_x2 | 0.002 0.0468 0.078 0.1296 0.216 0.36 0.6 |
+| default_max_transition_ns | 2.5074 |
+| max_capacitance_pf_x1 | 0.3 |
+| leakage | one leakage_power group per input state with a `when`; cell_leakage_power = their mean |
+
+## Limits
+
+Every limit a gate judges by. A gate passes only on a value inside its limit; a missing or unparsed value
+fails.
+
+<!-- table: limits -->
+| name | value | unit | gate | meaning |
+|---|---|---|---|---|
+| drc_errors_max | 0 | count | drc | errors the kit's run_drc.py (--no_density) may report on a cell, the abutment array or the block |
+| cell_height | 3.78 | um | layout | prBoundary height of every cell |
+| cell_width_multiple | 0.48 | um | layout | prBoundary width is an integer multiple of this |
+| function_vectors | 8 | count | function | input vectors simulated after extraction for a 3-input cell (all of them) |
+| function_low_max_frac | 0.2 | of supply | function | an output counts as 0 at or below this fraction of the supply |
+| function_high_min_frac | 0.8 | of supply | function | an output counts as 1 at or above this fraction of the supply |
+| liberty_regen_rel | 0.01 | ratio | views | committed Liberty figure vs regenerated: relative limit |
+| liberty_regen_abs_ns | 0.0005 | ns | views | committed Liberty time vs regenerated: absolute limit (either limit passes) |
+| resim_rel | 0.05 | ratio | views | independent re-simulation of one arc vs the Liberty table: relative limit |
+| resim_abs_ns | 0.002 | ns | views | independent re-simulation of one arc: absolute limit (the larger of the two applies) |
+| kit_equal_cells_max | 0 | count | uniqueness | kit cells whose Activ, GatPoly and Metal1 XOR with a project cell is empty |
+
+## Inventory
+
+Every row of the project's scope. `status` is `built` once the row's gate runs in CI; the list of unmet
+items (`make unmet`) prints every row that is not `built`, with its reason, and every `built` row whose
+gate did not pass in the current build (`build/results/GATE.pass` missing).
+
+<!-- table: inventory -->
+| id | kind | item | release | status | gates | reason |
+|---|---|---|---|---|---|---|
+| cell.mux2tg_1 | cell | etchmux_mux2tg_1: transmission-gate 2:1 mux, drive 1 | first | built | layout drc lvs function char views uniqueness | |
+| cell.mux2tg_2 | cell | etchmux_mux2tg_2: transmission-gate 2:1 mux, drive 2 | first | not built | | issue 2 builds the sign-off chain on drive 1 only; drive 2 comes with the breadth issues |
+| cell.mux2ci_1 | cell | etchmux_mux2ci_1: clocked-inverter 2:1 mux, drive 1 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
+| cell.mux2ci_2 | cell | etchmux_mux2ci_2: clocked-inverter 2:1 mux, drive 2 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
+| cell.mux2aoi_1 | cell | etchmux_mux2aoi_1: AOI-style static 2:1 mux, drive 1 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
+| cell.mux2aoi_2 | cell | etchmux_mux2aoi_2: AOI-style static 2:1 mux, drive 2 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
+| cell.einv_1 | cell | etchmux_einv_1: tri-state inverter, drive 1 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
+| cell.einv_2 | cell | etchmux_einv_2: tri-state inverter, drive 2 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
+| cell.holdlat_1 | cell | etchmux_holdlat_1: driver-as-hold-latch stage (TC-controlled I1/I2 loop), drive 1, with Liberty latch arcs | first | not built | | not drawn yet; comes after the central cells and the block pass |
+| cell.holdlat_2 | cell | etchmux_holdlat_2: driver-as-hold-latch stage, drive 2, with Liberty latch arcs | first | not built | | not drawn yet; comes after the central cells and the block pass |
+| next.mux4_1 | cell | a 4:1 mux | next | not built | | next release |
+| next.drive4 | cell | drive 4 of each cell | next | not built | | next release |
+| view.sch | view | xschem schematic and symbol of every cell, its netlist the LVS reference | first | not built | | built for etchmux_mux2tg_1 only |
+| view.layout | view | Magic Tcl layout of every cell, rebuilt from source on every run | first | not built | | built for etchmux_mux2tg_1 only |
+| view.lef | view | LEF of every cell, committed equal to the regenerated one | first | not built | | built for etchmux_mux2tg_1 only |
+| view.liberty | view | Liberty at typ and slow of every cell | first | not built | | built for etchmux_mux2tg_1 only |
+| view.verilog | view | Verilog model of every cell, specify delays from the Liberty | first | not built | | built for etchmux_mux2tg_1 only |
+| corner.typ | corner | typical: mos_tt, 1.20 V, 25 C | first | built | char | |
+| corner.slow | corner | slow: mos_ss, 1.08 V, 125 C | first | built | char | |
+| kit.mux2_1 | kit | same benches on sg13g2_mux2_1, side by side | first | built | kitcompare | |
+| kit.mux2_2 | kit | same benches on sg13g2_mux2_2, side by side | first | not built | | comes with etchmux_mux2tg_2 |
+| kit.ebufn_2 | kit | same benches on sg13g2_ebufn_2 | first | not built | | comes with the tri-state cells |
+| kit.einvn_2 | kit | same benches on sg13g2_einvn_2, beside the tri-state inverter | first | not built | | comes with the tri-state cells |
+| study.ranking | study | leakage rankings printed as measured, no target winner | first | not built | | needs more than one project topology |
+| study.written | study | short written comparison that ends the study | first | not built | | needs every first-release cell |
+| block.scan | block | scan chain routed by ORFS, timed by OpenSTA, merged GDS clean in the kit's DRC and LVS | first | built | block | |
+| block.every_cell | block | the block uses every cell of the library | first | not built | | only etchmux_mux2tg_1 exists; the block uses it |
+| patch.mux_data_swap | patch | the data inputs of a mux swapped | first | built | tests | |
+| patch.tristate_enable | patch | the enable sense of a tri-state inverted | first | not built | | no tri-state cell drawn yet |
+| patch.leak_least | patch | worst-state leakage reported as the least | first | built | tests | |
+| damage.spacing | damage | a spacing cut below the rule | first | built | tests | |
+| damage.contact | damage | the only contact of a node removed | first | built | tests | |
+| damage.swap_inputs | damage | two inputs of an asymmetric cell swapped, or an inner node cut | first | built | tests | |
+| damage.lef_pin | damage | a LEF pin moved off its shape | first | built | tests | |
+| damage.liberty_delay | damage | a Liberty delay halved | first | built | tests | |
+| damage.device_size | damage | one device's W or L just past the LVS setup's tolerance (LVS alone fails it) | first | built | tests | |
+| damage.port_swap | damage | two ports swapped in the subcircuit line (LVS alone fails it) | first | built | tests | |
