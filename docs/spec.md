@@ -17,8 +17,8 @@ Liberty of the same conditions and the RC set used for the routed block.
 <!-- table: corners -->
 | corner | model_section | supply_v | temp_c | kit_liberty | rc_set |
 |---|---|---|---|---|---|
-| typ | mos_tt | 1.20 | 25 | sg13g2_stdcell_typ_1p20V_25C.lib | ihp-sg13g2 rcx_patterns.rules (nominal) |
-| slow | mos_ss | 1.08 | 125 | sg13g2_stdcell_slow_1p08V_125C.lib | ihp-sg13g2 rcx_patterns.rules (nominal) |
+| typ | mos_tt | 1.20 | 25 | sg13g2_stdcell_typ_1p20V_25C.lib | setRC.tcl; rcx_patterns.rules model 0 |
+| slow | mos_ss | 1.08 | 125 | sg13g2_stdcell_slow_1p08V_125C.lib | setRC.tcl; rcx_patterns.rules model 0 |
 
 ## Row geometry (abutment with sg13g2_stdcell)
 
@@ -30,6 +30,9 @@ Liberty of the same conditions and the RC set used for the routed block.
 | rail_width | 0.44 | um | Metal1 VSS and VDD rails, full cell width, centred on y = 0 and y = row_height |
 | nwell_bottom | 1.75 | um | NWell from this y to row_height + 0.39, x from -0.24 to width + 0.24 |
 | psd_overhang | 0.07 | um | pSD extends this far past the cell edges, as in the kit's cells |
+| psd_pmos_bottom | 1.76 | um | pSD over the PMOS half from this y ... |
+| psd_pmos_top | 3.60 | um | ... to this y (the n+ tap above stays out of pSD) |
+| psd_tap_half | 0.18 | um | pSD over the p+ tap from -this to +this y |
 | tap_height | 0.30 | um | p+ and n+ tap Activ strips centred on the rails |
 | tap_contact_pitch | 0.48 | um | one tap contact per site, at x = 0.16 + 0.48 k |
 | gate_length | 0.13 | um | every device: sg13_lv_nmos / sg13_lv_pmos at L = 0.13 um |
@@ -86,6 +89,30 @@ fails.
 | resim_rel | 0.05 | ratio | views | independent re-simulation of one arc vs the Liberty table: relative limit |
 | resim_abs_ns | 0.002 | ns | views | independent re-simulation of one arc: absolute limit (the larger of the two applies) |
 | kit_equal_cells_max | 0 | count | uniqueness | kit cells whose Activ, GatPoly and Metal1 XOR with a project cell is empty |
+| block_setup_slack_min_typ | 0 | ns | block | worst setup slack of the routed block at corner typ (OpenSTA, extracted parasitics) |
+| block_setup_slack_min_slow | 0 | ns | block | worst setup slack of the routed block at corner slow |
+| block_hold_slack_min_typ | 0 | ns | block | worst hold slack of the routed block at corner typ |
+| block_hold_slack_min_slow | 0 | ns | block | worst hold slack of the routed block at corner slow |
+| block_unannotated_nets_max | 0 | count | block | nets of the routed block that OpenSTA finds without parasitics in the SPEF |
+
+## Block constraints
+
+The scan-chain block's SDC is written from this table (`flow/sdc.tcl`); ORFS and the sign-off OpenSTA
+run read the same file. Input and output delays apply to every data, scan, test-control and reset port,
+as both the max and the min delay. The derates scale cell and net delays (`set_timing_derate`).
+
+<!-- table: sdc -->
+| key | value | unit | meaning |
+|---|---|---|---|
+| clock_name | core_clk | name | the one clock of the block |
+| clock_port | clk | name | the block's clock input |
+| clock_period | 4.0 | ns | clock period |
+| input_delay | 0.8 | ns | external delay before every non-clock input, relative to the clock |
+| output_delay | 0.8 | ns | external delay after every output, relative to the clock |
+| input_transition | 0.1 | ns | transition time at every input (clock included) |
+| output_load | 0.005 | pF | load on every output |
+| derate_early | 0.95 | ratio | early (min) paths: cell and net delays times this |
+| derate_late | 1.05 | ratio | late (max) paths: cell and net delays times this |
 
 ## Inventory
 
