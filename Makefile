@@ -1,0 +1,89 @@
+# etchmux-compare: the sign-off flow, one gate per step, in sign-off order (docs/flow.md).
+#   make               every step, then the comparison report (build/reports/comparison.md) and the unmet list
+#   make test          the same steps, then tests/run.tcl; keeps going after a failed gate, exits non-zero
+#                      when any gate or the runner failed; the last line is the runner's "N passed, N failed"
+#   make STEP          one step: netlist layout drc lvs pex function char views uniqueness kitcompare block
+#                      (CELL=name passes -cell name; without it a step does every cell of the spec's pins table)
+#   make unmet         the list of unmet items;  make report  the comparison report
+#   make update-views  copies the regenerated views to lib/ (flow/views.tcl -update)
+#   make clean         removes build/
+# Each step runs through `tclsh flow/gate.tcl stage GATE SCRIPT...`, which writes build/results/GATE.pass
+# or .fail (a missing script or a crash is a fail) and the stage's wall time to build/times.txt.
+SHELL := /bin/bash
+TCLSH ?= tclsh
+# nproc obeys OMP_NUM_THREADS (set to 1 below for ngspice): count cores without it. An empty JOBS
+# from the environment counts as unset.
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+ifeq ($(strip $(JOBS)),)
+override JOBS := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+endif
+CELL ?=
+export JOBS
+# The only kit; the machine's own PDK variable may name another (a command-line PDK= still overrides).
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+export TMPDIR ?= /tmp
+
+STAGES := netlist layout drc lvs pex function char views uniqueness kitcompare block
+STAGE := $(TCLSH) flow/gate.tcl stage
+ARGS := $(if $(CELL),-- -cell $(CELL))
+SUBMAKE := $(MAKE) --no-print-directory
+
+.NOTPARALLEL:
+.PHONY: all test $(STAGES) tests report unmet times update-views clean
+
+all:
+	@rm -f build/times.txt
+	+@$(SUBMAKE) -k $(STAGES) || true
+	+@$(SUBMAKE) -k report unmet || true
+	@$(TCLSH) flow/gate.tcl summary $(STAGES)
+
+# The runner goes last, after every gate; its summary line is repeated as the last line.
+test:
+	@rm -f build/times.txt
+	+@$(SUBMAKE) -k $(STAGES) || true
+	+@$(SUBMAKE) tests || true
+	+@$(SUBMAKE) unmet || true
+	@$(TCLSH) flow/gate.tcl summary $(STAGES) tests -repeat build/logs/tests.log
+
+netlist:
+	@$(STAGE) netlist flow/netlist.tcl $(ARGS)
+layout:
+	@$(STAGE) layout flow/layout.tcl $(ARGS)
+drc:
+	@$(STAGE) drc flow/drc.tcl $(ARGS)
+lvs:
+	@$(STAGE) lvs flow/lvs.tcl $(ARGS)
+pex:
+	@$(STAGE) pex flow/pex.tcl $(ARGS)
+function:
+	@$(STAGE) function flow/function.tcl $(ARGS)
+char:
+	@$(STAGE) char flow/char.tcl flow/liberty.tcl flow/verilog.tcl $(ARGS)
+views:
+	@$(STAGE) views flow/views.tcl $(ARGS)
+uniqueness:
+	@$(STAGE) uniqueness flow/uniqueness.tcl $(ARGS)
+kitcompare:
+	@$(STAGE) kitcompare flow/kitcompare.tcl $(ARGS)
+block:
+	@$(STAGE) block flow/block.tcl
+
+tests:
+	@$(STAGE) tests -by-exit tests/run.tcl
+
+report:
+	@if [ -s build/reports/comparison.md ]; then cat build/reports/comparison.md; \
+	else echo "no comparison report: build/reports/comparison.md is missing or empty (flow/kitcompare.tcl writes it)"; exit 1; fi
+
+unmet:
+	@$(TCLSH) flow/unmet.tcl
+
+times:
+	@if [ -s build/times.txt ]; then cat build/times.txt; else echo "no stage times: build/times.txt is missing"; exit 1; fi
+
+update-views:
+	$(TCLSH) flow/views.tcl -update
+
+clean:
+	rm -rf build

@@ -1,0 +1,219 @@
+# Shared helper for the step scripts (flow/<step>.tcl): options, gate results, tool and file checks.
+# Source it first:  source [file join [file dirname [info script]] gate.tcl]
+#
+#   set o [gate::opts $argv]     -cell C -root DIR -build DIR and any other "-key value" pairs -> dict.
+#                                Defaults: root = the repository, build = root/build, cell = "" (none).
+#                                A flag with no value (last word, or followed by another -key) gets 1.
+#                                Also sets gate::root and gate::build for the procs below, and
+#                                gate::current from "-gate" when given.
+#   gate::pass GATE ?detail?     writes build/results/GATE.pass (removing GATE.fail), prints
+#                                "VERDICT: pass GATE detail", returns.
+#   gate::fail GATE reason       writes build/results/GATE.fail (removing GATE.pass), prints
+#                                "VERDICT: fail GATE reason", exits 1.
+#   gate::require_tool ?GATE? NAME   fails the gate when NAME is not on PATH; returns its path.
+#   gate::require_file ?GATE? PATH   fails the gate when PATH is missing or empty; returns PATH.
+#                                Without GATE both use gate::current: the "-gate" option if given,
+#                                else the running script's name (flow/drc.tcl -> drc).
+#   gate::run args               exec without throwing: returns {exit_code output} (stderr merged);
+#                                127 when the command cannot start.
+#   gate::reports GATE           build/reports/GATE (created): where a gate writes its reports.
+# A result file holds one line: the reason (fail) or the detail (pass).
+namespace eval gate {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable build [file join $root build]
+    variable current [file rootname [file tail $::argv0]]
+}
+
+proc gate::opts {argv} {
+    variable root; variable build; variable current
+    set o [dict create cell "" root $root build ""]
+    set i 0
+    while {$i < [llength $argv]} {
+        set w [lindex $argv $i]
+        if {![string match -* $w]} { error "gate::opts: expected -key, got '$w'" }
+        set key [string range $w 1 end]
+        set next [lindex $argv [expr {$i + 1}]]
+        # A following word that starts with "-" is the next key unless it is a number (-offset -1).
+        if {$i + 1 >= [llength $argv] || ([string match -* $next] && ![string is double -strict $next])} {
+            dict set o $key 1; incr i
+        } else {
+            dict set o $key $next; incr i 2
+        }
+    }
+    dict set o root [file normalize [dict get $o root]]
+    if {[dict get $o build] eq ""} { dict set o build [file join [dict get $o root] build] }
+    dict set o build [file normalize [dict get $o build]]
+    set root [dict get $o root]
+    set build [dict get $o build]
+    if {[dict exists $o gate]} { set current [dict get $o gate] }
+    return $o
+}
+
+proc gate::result {gate verdict text} {
+    variable build
+    set dir [file join $build results]
+    file mkdir $dir
+    set other [expr {$verdict eq "pass" ? "fail" : "pass"}]
+    file delete -force [file join $dir $gate.$other]
+    set fh [open [file join $dir $gate.$verdict] w]
+    puts $fh [string map {\n " | "} $text]
+    close $fh
+    puts "VERDICT: $verdict $gate $text"
+    flush stdout
+}
+
+proc gate::pass {gate {detail ""}} { result $gate pass $detail }
+
+proc gate::fail {gate reason} {
+    result $gate fail $reason
+    exit 1
+}
+
+# One argument: NAME for the current gate; two: GATE NAME.
+proc gate::gate_and {words} {
+    variable current
+    switch [llength $words] {
+        1 { return [list $current [lindex $words 0]] }
+        2 { return $words }
+        default { error "wrong # args: expected ?GATE? NAME" }
+    }
+}
+
+proc gate::require_tool {args} {
+    lassign [gate_and $args] gate name
+    set p [auto_execok $name]
+    if {$p eq ""} { fail $gate "tool '$name' is not on PATH" }
+    return [lindex $p 0]
+}
+
+proc gate::require_file {args} {
+    lassign [gate_and $args] gate path
+    if {![file exists $path]} { fail $gate "missing file: $path" }
+    if {[file size $path] == 0} { fail $gate "empty file: $path" }
+    return $path
+}
+
+proc gate::run {args} {
+    set code [catch {exec -ignorestderr {*}$args 2>@1} out opts]
+    if {$code == 0} { return [list 0 $out] }
+    set ec [dict get $opts -errorcode]
+    # exec appends this line to the output of a non-zero exit; it is not the tool's.
+    regsub {\n?child process exited abnormally$} $out {} out
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+    return [list 127 $out]
+}
+
+proc gate::reports {gate} {
+    variable build
+    set d [file join $build reports $gate]
+    file mkdir $d
+    return $d
+}
+
+# ---- Command line, used by the Makefile (not by the step scripts) ----
+#   tclsh flow/gate.tcl stage GATE ?-by-exit? SCRIPT... ?-- ARGS...?
+#       Removes GATE's old result, runs each SCRIPT (tclsh SCRIPT ARGS, from the repository root) in turn
+#       until one exits non-zero, copying its output to stdout and build/logs/GATE.log, and writes the
+#       wall time to build/times.txt ("GATE seconds", one line a stage). A script that is missing, exits
+#       non-zero without GATE.fail, or exits 0 without GATE.pass fails GATE (a step that cannot run
+#       fails); -by-exit: the exit code alone decides (for tests/run.tcl). Exits 0 only when GATE passed.
+#   tclsh flow/gate.tcl summary GATE... ?-repeat LOG?
+#       Prints each gate's result and the stage times; with -repeat, repeats the last
+#       "N passed, N failed" line of LOG last. Exits 1 when any gate did not pass.
+proc gate::times_file {} { variable build; return [file join $build times.txt] }
+
+proc gate::record_time {name seconds} {
+    set f [times_file]
+    set lines {}
+    if {[file exists $f]} {
+        set fh [open $f]
+        foreach l [split [string trim [read $fh]] \n] { if {$l ne "" && [lindex $l 0] ne $name} { lappend lines $l } }
+        close $fh
+    }
+    lappend lines [format "%s %.1f" $name $seconds]
+    file mkdir [file dirname $f]
+    set fh [open $f w]; puts $fh [join $lines \n]; close $fh
+}
+
+proc gate::stage {argv} {
+    variable root; variable build
+    set name [lindex $argv 0]
+    set by_exit 0; set scripts {}; set args {}
+    set rest [lrange $argv 1 end]
+    if {[set i [lsearch -exact $rest --]] >= 0} {
+        set args [lrange $rest [expr {$i + 1}] end]; set rest [lrange $rest 0 [expr {$i - 1}]]
+    }
+    foreach w $rest { if {$w eq "-by-exit"} { set by_exit 1 } else { lappend scripts $w } }
+    set results [file join $build results]
+    file mkdir $results [file join $build logs]
+    file delete -force $results/$name.pass $results/$name.fail
+    set log [open [file join $build logs $name.log] w]
+    puts "== stage $name: [join $scripts { then }]"
+    set t0 [clock milliseconds]
+    set code 0; set why ""
+    cd $root
+    foreach s $scripts {
+        if {![file exists $s]} { set code 1; set why "$s does not exist"; break }
+        set ch [open |[list [info nameofexecutable] $s {*}$args 2>@1] r]
+        while {[gets $ch line] >= 0} { puts $line; puts $log $line; flush stdout }
+        set code 0
+        if {[catch {close $ch} msg opts]} {
+            set ec [dict get $opts -errorcode]
+            set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+        }
+        if {$code != 0} { set why "$s exited $code without writing build/results/$name.fail"; break }
+    }
+    close $log
+    record_time $name [expr {([clock milliseconds] - $t0) / 1000.0}]
+    # Decide from the files and the exit code together: a fail wins over a pass.
+    if {$by_exit} {
+        if {$code == 0} { result $name pass "[join $scripts] exited 0" } else { result $name fail "[join $scripts] exited $code" }
+    } elseif {$code != 0} {
+        file delete -force $results/$name.pass
+        if {![file exists $results/$name.fail]} { result $name fail $why }
+    } elseif {![file exists $results/$name.pass] && ![file exists $results/$name.fail]} {
+        result $name fail "[join $scripts { and }] exited 0 but wrote no result for gate $name"
+    }
+    return [file exists $results/$name.pass]
+}
+
+proc gate::summary {argv} {
+    variable build
+    set repeat ""
+    if {[set i [lsearch -exact $argv -repeat]] >= 0} {
+        set repeat [lindex $argv [expr {$i + 1}]]; set argv [lreplace $argv $i [expr {$i + 1}]]
+    }
+    set bad 0
+    puts "gate results (build/results):"
+    foreach g $argv {
+        set f [file join $build results $g]
+        if {[file exists $f.pass]} { set v pass; set r [string trim [read_text $f.pass]]
+        } elseif {[file exists $f.fail]} { set v fail; set r [string trim [read_text $f.fail]]; incr bad
+        } else { set v "not run"; set r "no result file"; incr bad }
+        puts [format "  %-8s %-11s %s" $v $g $r]
+    }
+    puts "stage times (s), build/times.txt:"
+    if {[file exists [times_file]]} {
+        foreach l [split [string trim [read_text [times_file]]] \n] { puts [format "  %-11s %s" {*}$l] }
+    } else { puts "  none recorded" }
+    puts "gates not passed: $bad of [llength $argv]"
+    if {$repeat ne ""} {
+        set last ""
+        if {[file exists $repeat]} {
+            foreach l [split [read_text $repeat] \n] { if {[regexp {^[0-9]+ passed, [0-9]+ failed$} $l]} { set last $l } }
+        }
+        if {$last eq ""} { puts "$repeat has no 'N passed, N failed' line: the runner did not finish"; set last "0 passed, 1 failed" }
+        puts $last
+    }
+    return [expr {$bad == 0}]
+}
+
+proc gate::read_text {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    switch -- [lindex $::argv 0] {
+        stage   { exit [expr {![gate::stage [lrange $::argv 1 end]]}] }
+        summary { exit [expr {![gate::summary [lrange $::argv 1 end]]}] }
+        default { puts stderr "usage: tclsh flow/gate.tcl stage GATE ?-by-exit? SCRIPT... ?-- ARGS? | summary GATE... ?-repeat LOG?"; exit 2 }
+    }
+}

@@ -1,0 +1,200 @@
+# The Makefile: steps in sign-off order, the runner last in `make test`, keep-going after a failed gate,
+# non-zero exit when a gate or the runner failed, the runner's summary as the last line, stage times.
+# Flow behaviour is run on a scratch copy (Makefile, flow/gate.tcl, spec.tcl, unmet.tcl, docs/spec.md)
+# whose step scripts and tests/run.tcl are stand-ins written here; the real steps are not run.
+set signoff {netlist layout drc lvs pex function char views uniqueness kitcompare block}
+
+# make with the caller's make state removed (this file may itself run under `make test`).
+proc make_in {dir args} {
+    set err [file join [tl::scratch stderr] make.stderr]
+    set code [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES \
+                         make --no-print-directory -C $dir {*}$args 2> $err} out opts]
+    set ec [expr {$code ? [dict get $opts -errorcode] : {}}]
+    regsub {\n?child process exited abnormally$} $out {} out
+    set status [expr {$code == 0 ? 0 : ([lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 127)}]
+    return [list $status $out [tl::read_file $err]]
+}
+
+# The gates named by `tclsh flow/gate.tcl stage GATE ...` lines, in the order printed.
+proc stage_order {text} {
+    set order {}
+    foreach l [split $text \n] {
+        if {[regexp {flow/gate\.tcl stage (\S+)} $l -> g]} { lappend order $g }
+    }
+    return $order
+}
+
+proc check_order {text expected} {
+    set got [stage_order $text]
+    if {$got ne $expected} { fail "stages run in the order '$got', sign-off order is '$expected'" }
+}
+
+# The test target: the runner's stage comes after every other stage; only the unmet list and the
+# summary follow it.
+proc check_runner_last {text} {
+    set lines [split $text \n]
+    set at [lsearch -regexp $lines {flow/gate\.tcl stage tests .*tests/run\.tcl}]
+    if {$at < 0} { fail "make -n test does not run tests/run.tcl" }
+    foreach l [lrange $lines [expr {$at + 1}] end] {
+        if {[regexp {flow/gate\.tcl stage} $l]} { fail "a stage runs after the test runner: $l" }
+    }
+    if {[llength [stage_order [join [lrange $lines 0 $at] \n]]] < 2} { fail "no step runs before the test runner" }
+}
+
+# Scratch copy with stand-in steps; FAILING: {script how} with how = fail | crash | silent | missing.
+proc standin_copy {name failing {runner_exit 0}} {
+    set d [tl::scratch $name]
+    file mkdir $d/flow $d/docs $d/tests
+    file copy $::tl::root/Makefile $d/
+    foreach f {gate.tcl spec.tcl unmet.tcl} { file copy $::tl::root/flow/$f $d/flow/ }
+    file copy $::tl::root/docs/spec.md $d/docs/
+    foreach {script gate} {netlist netlist layout layout drc drc lvs lvs pex pex function function
+                           char char liberty char verilog char views views uniqueness uniqueness
+                           kitcompare kitcompare block block} {
+        set body "source \[file join \[file dirname \[info script\]\] gate.tcl\]\ngate::opts \$argv\n"
+        append body "puts {stand-in $script}\n"
+        if {$script eq "kitcompare"} {
+            append body "file mkdir \$gate::build/reports\n"
+            append body "set fh \[open \$gate::build/reports/comparison.md w\]; puts \$fh {# stand-in comparison}; close \$fh\n"
+        }
+        set how [expr {[dict exists $failing $script] ? [dict get $failing $script] : "pass"}]
+        switch $how {
+            pass    { append body "gate::pass $gate {stand-in}\n" }
+            fail    { append body "gate::fail $gate {stand-in failure}\n" }
+            crash   { append body "error {stand-in crash}\n" }
+            silent  { append body "exit 0\n" }
+            missing { continue }
+        }
+        tl::write_file $d/flow/$script.tcl $body
+    }
+    tl::write_file $d/tests/run.tcl "puts {5 passed, 0 failed}\nexit $runner_exit\n"
+    return $d
+}
+
+proc last_line {text} { return [lindex [split [string trimright $text \n] \n] end] }
+
+proc result_of {d gate} {
+    foreach v {pass fail} { if {[file exists $d/build/results/$gate.$v]} { return $v } }
+    return none
+}
+
+gate "make -n lists the steps in sign-off order, then the report and the unmet list" {
+    lassign [make_in $::tl::root -n] code out err
+    if {$code != 0} { fail "make -n exited $code: $err" }
+    check_order $out $::signoff
+    set b [string first "stage block" $out]
+    set r [string first "comparison.md" $out]
+    set u [string first "flow/unmet.tcl" $out]
+    if {$b < 0 || $r < $b || $u < $r} { fail "the report and the unmet list do not follow the block step" }
+}
+
+gate "make -n names every step script of docs/flow.md" {
+    # Only the table of section "Steps, gates and results": the scripts that are steps.
+    set flowdoc [tl::read_file $::tl::root/docs/flow.md]
+    set at [string first "## Steps, gates and results" $flowdoc]
+    if {$at < 0} { fail "docs/flow.md has no section 'Steps, gates and results'" }
+    set flowdoc [string range $flowdoc $at end]
+    if {[set next [string first "\n## " $flowdoc 4]] > 0} { set flowdoc [string range $flowdoc 0 $next] }
+    lassign [make_in $::tl::root -n] code out err
+    set named 0
+    foreach s [lsort -unique [regexp -all -inline {flow/[a-z]+\.tcl} $flowdoc]] {
+        incr named
+        if {[string first $s $out] < 0} { fail "make -n does not run $s (named in docs/flow.md)" }
+    }
+    if {$named < 10} { fail "docs/flow.md names only $named step scripts: the table was not read" }
+}
+
+gate "make -n test runs every step, then the test runner last" {
+    lassign [make_in $::tl::root -n test] code out err
+    if {$code != 0} { fail "make -n test exited $code: $err" }
+    check_order [join [lrange [split $out \n] 0 [lsearch -regexp [split $out \n] {stage tests }]] \n] \
+        [concat $::signoff tests]
+    check_runner_last $out
+}
+
+fault "the order check catches two steps swapped in the Makefile" {
+    set d [tl::scratch swapped]
+    set mk [tl::read_file $::tl::root/Makefile]
+    set line [lindex [regexp -inline -line {^STAGES :=.*$} $mk] 0]
+    if {[string first " drc lvs " $line] < 0} { fail "the Makefile's STAGES line was not found" }
+    tl::write_file $d/Makefile [string map [list $line [string map {" drc lvs " " lvs drc "} $line]] $mk]
+    lassign [make_in $d -n] code out err
+    if {![catch {check_order $out $::signoff}]} { fail "steps swapped in a Makefile copy passed the order check" }
+}
+
+fault "the runner-last check catches a stage after the runner" {
+    set text "tclsh flow/gate.tcl stage netlist flow/netlist.tcl\ntclsh flow/gate.tcl stage layout flow/layout.tcl\n"
+    append text "tclsh flow/gate.tcl stage tests -by-exit tests/run.tcl\ntclsh flow/gate.tcl stage block flow/block.tcl\n"
+    if {![catch {check_runner_last $text}]} { fail "a stage after the runner passed the check" }
+    if {![catch {check_runner_last "tclsh flow/gate.tcl stage netlist flow/netlist.tcl\n"}]} {
+        fail "a test target without the runner passed the check"
+    }
+}
+
+gate "make test on stand-ins that all pass: exit 0, every gate passed, runner summary last" {
+    set d [standin_copy allpass {}]
+    lassign [make_in $d test] code out err
+    if {$code != 0} { fail "make test exited $code with every stand-in passing:\n[string range $out end-1500 end]\n$err" }
+    foreach g [concat $::signoff tests] {
+        if {[result_of $d $g] ne "pass"} { fail "gate $g: [result_of $d $g], expected pass" }
+    }
+    if {[last_line $out] ne "5 passed, 0 failed"} { fail "last line is '[last_line $out]'" }
+    if {[string first "unmet items:" $out] < 0} { fail "make test printed no unmet list" }
+}
+
+fault "make test keeps going after a failed gate and a crash, then exits non-zero" {
+    set d [standin_copy keepgoing {drc fail lvs crash}]
+    lassign [make_in $d test] code out err
+    if {$code == 0} { fail "make test exited 0 with a failed drc and a crashed lvs" }
+    foreach g [concat $::signoff tests] {
+        set want [expr {$g in {drc lvs} ? "fail" : "pass"}]
+        if {[result_of $d $g] ne $want} { fail "gate $g: [result_of $d $g], expected $want" }
+    }
+    if {[last_line $out] ne "5 passed, 0 failed"} { fail "last line is '[last_line $out]', not the runner's summary" }
+    set times [tl::read_file $d/build/times.txt]
+    foreach g [concat $::signoff tests] {
+        if {![regexp -line "^$g \[0-9.\]+\$" $times]} { fail "build/times.txt has no time for $g:\n$times" }
+    }
+    set u [string first "unmet items:" $out]
+    set s [string first "stage times" $out]
+    if {$u < 0 || $s < 0} { fail "the unmet list or the stage times were not printed" }
+    if {![regexp {cell\.mux2tg_1 \|[^\n]*gate drc did not pass} $out]} { fail "the unmet list does not name the failed drc" }
+}
+
+fault "make test exits non-zero when only the test runner fails" {
+    set d [standin_copy runnerfails {} 1]
+    lassign [make_in $d test] code out err
+    if {$code == 0} { fail "make test exited 0 although tests/run.tcl exited 1" }
+    if {[result_of $d tests] ne "fail"} { fail "gate tests: [result_of $d tests], expected fail" }
+}
+
+fault "a step that exits 0 without a result, or is missing, fails its gate" {
+    set d [standin_copy silent {pex silent block missing}]
+    lassign [make_in $d -k pex block] code out err
+    if {$code == 0} { fail "make exited 0" }
+    if {[result_of $d pex] ne "fail"} { fail "a silent pex step gave [result_of $d pex]" }
+    if {[result_of $d block] ne "fail"} { fail "a missing block step gave [result_of $d block]" }
+}
+
+fault "a failed first script of a stage is not overwritten by a later pass" {
+    set d [standin_copy charfirst {char fail}]
+    lassign [make_in $d char] code out err
+    if {$code == 0} { fail "make char exited 0 with flow/char.tcl failing" }
+    if {[result_of $d char] ne "fail"} { fail "gate char: [result_of $d char] after flow/char.tcl failed" }
+    if {[string first "stand-in liberty" $out] >= 0} { fail "flow/liberty.tcl ran after flow/char.tcl failed" }
+}
+
+fault "a stale pass from an earlier build does not survive a failed step" {
+    set d [standin_copy stale {drc crash}]
+    tl::write_file $d/build/results/drc.pass "from an earlier build\n"
+    lassign [make_in $d drc] code out err
+    if {$code == 0 || [result_of $d drc] ne "fail"} { fail "make drc: exit $code, result [result_of $d drc]" }
+}
+
+fault "make (all) exits non-zero when a gate fails and still prints the report and the unmet list" {
+    set d [standin_copy allfail {views fail}]
+    lassign [make_in $d] code out err
+    if {$code == 0} { fail "make exited 0 with views failing" }
+    if {[string first "# stand-in comparison" $out] < 0} { fail "the comparison report was not printed" }
+    if {[string first "unmet items:" $out] < 0} { fail "the unmet list was not printed" }
+}
