@@ -1,0 +1,174 @@
+# Step "function": every input vector of each cell, simulated by ngspice on the Magic parasitic
+# netlist (build/cells/C/C.pex.spice) at every corner of the specification, must give the output that
+# the cell's Verilog model (lib/etchmux_stdcell.v, the committed view) gives in Icarus Verilog.
+# An output counts as 0 at or below function_low_max_frac of the supply and as 1 at or above
+# function_high_min_frac; anything between is undecided, and undecided fails.
+# Usage: tclsh flow/function.tcl ?-cell C? ?-model FILE? ?-root DIR? ?-build DIR?
+# Sourced with ::function_no_main set, it only defines the procs (the tests call function::judge).
+source [file join [file dirname [info script]] gate.tcl]
+source [file join [file dirname [info script]] spec.tcl]
+
+namespace eval function {}
+
+# The inputs of a cell (its ports less the output and the supplies) and its output: the first port.
+proc function::pins {cell} {
+    set ports [spec::value pins $cell ports]
+    set inputs {}
+    foreach p [lrange $ports 1 end] { if {$p ni {VDD VSS}} { lappend inputs $p } }
+    return [list [lindex $ports 0] $inputs]
+}
+
+# Expected outputs from the Verilog model: a list of 0/1/x, one per vector; vector k sets input i to
+# bit i of k.
+proc function::expected {cell model rundir} {
+    lassign [pins $cell] out inputs
+    set n [llength $inputs]
+    set tb [file join $rundir tb_$cell.v]
+    set fh [open $tb w]
+    puts $fh "`timescale 1ns/1ps\nmodule tb;"
+    puts $fh "  reg \[[expr {$n - 1}]:0\] v; wire y; integer k;"
+    set conns [list ".$out\(y)"]
+    set i 0
+    foreach p $inputs { lappend conns ".$p\(v\[$i\])"; incr i }
+    puts $fh "  $cell dut ([join $conns {, }]);"
+    puts $fh "  initial begin for (k = 0; k < [expr {1 << $n}]; k = k + 1) begin v = k; #10 \$display(\"VEC %0d %b\", k, y); end \$finish; end"
+    puts $fh "endmodule"
+    close $fh
+    set sim [file join $rundir tb_$cell.vvp]
+    lassign [gate::run iverilog -g2012 -o $sim $tb $model] code log
+    if {$code != 0} { error "iverilog failed on $model: $log" }
+    lassign [gate::run vvp -n $sim] code log
+    if {$code != 0} { error "vvp failed: $log" }
+    set bits {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        if {![regexp -line "^VEC $k (\[01xz\])$" $log -> b]} { error "the model printed no output for vector $k" }
+        if {$b ni {0 1}} { error "the model gives '$b' for vector $k" }
+        lappend bits $b
+    }
+    return $bits
+}
+
+# The ngspice deck: the vectors one after another, 2 ns each, output loaded with 5 fF; the output is
+# measured at the end of each vector.
+proc function::deck {cell pex corner rundir} {
+    lassign [pins $cell] out inputs
+    set row [spec::row corners $corner]
+    set vdd [dict get $row supply_v]
+    set n [llength $inputs]
+    set period 2e-9
+    set d "* function of $cell at $corner\n"
+    append d ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib [dict get $row model_section]\n"
+    append d ".include $pex\n.temp [dict get $row temp_c]\n.option minbreak=1e-15\n"
+    append d "VVDD VDD 0 $vdd\nVVSS VSS 0 0\n"
+    set i 0
+    foreach p $inputs {
+        set pts {}
+        for {set k 0} {$k < (1 << $n)} {incr k} {
+            set v [expr {(($k >> $i) & 1) * $vdd}]
+            set t0 [expr {$k * $period}]
+            lappend pts [format "%.4g %g" [expr {$t0 + 20e-12}] $v] [format "%.4g %g" [expr {($k + 1) * $period}] $v]
+        }
+        append d "V$p $p 0 PWL(0 0 [join $pts { }])\n"
+        incr i
+    }
+    set ports [spec::value pins $cell ports]
+    append d "Xdut $ports $cell\n"
+    append d "Cload $out 0 5f\n"
+    append d ".tran 5p [expr {(1 << $n) * $period}]\n"
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        append d ".measure tran vec$k FIND v($out) AT=[format %.4g [expr {($k + 1) * $period - 50e-12}]]\n"
+    }
+    append d ".end\n"
+    set f [file join $rundir $cell.$corner.sp]
+    set fh [open $f w]; puts -nonewline $fh $d; close $fh
+    return $f
+}
+
+# ngspice in its own folder with the kit's .spiceinit (OSDI models) and one thread.
+proc function::ngspice {deck rundir} {
+    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $init]} { error "the kit's .spiceinit is missing: $init" }
+    set fh [open $init]; set text [read $fh]; close $fh
+    set fh [open [file join $rundir .spiceinit] w]; puts $fh $text; puts $fh "set num_threads=1"; close $fh
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]; cd $rundir
+    lassign [gate::run ngspice -b [file tail $deck]] code log
+    cd $here
+    set fh [open [file rootname $deck].log w]; puts $fh $log; close $fh
+    if {$code != 0} { error "ngspice exit $code on $deck: [string range $log end-600 end]" }
+    return $log
+}
+
+proc function::measured {log nvec} {
+    set vals {}
+    for {set k 0} {$k < $nvec} {incr k} {
+        if {![regexp -line "^vec$k\\s*=\\s*(\\S+)" $log -> v] || ![string is double -strict $v]} {
+            error "ngspice printed no value for vector $k"
+        }
+        lappend vals $v
+    }
+    return $vals
+}
+
+# The verdict on one cell: volts is a dict corner -> list of output voltages, supplies a dict corner ->
+# supply, expected the model's bits. Returns a list of problems (empty = pass). Undecided fails.
+proc function::judge {volts supplies expected} {
+    set lo [spec::limit function_low_max_frac]
+    set hi [spec::limit function_high_min_frac]
+    set problems {}
+    dict for {corner vals} $volts {
+        set vdd [dict get $supplies $corner]
+        if {[llength $vals] != [llength $expected]} {
+            lappend problems "$corner: [llength $vals] vectors simulated, the model has [llength $expected]"
+            continue
+        }
+        set k 0
+        foreach v $vals e $expected {
+            if {$v <= $lo * $vdd} { set got 0 } elseif {$v >= $hi * $vdd} { set got 1 } else { set got x }
+            if {$got ne $e} { lappend problems "$corner vector $k: output [format %.3f $v] V reads '$got', the model gives $e" }
+            incr k
+        }
+    }
+    return $problems
+}
+
+proc function::main {argv} {
+    set o [gate::opts $argv]
+    set root [dict get $o root]
+    spec::set_file [file join $root docs spec.md]
+    foreach t {ngspice iverilog vvp} { gate::require_tool function $t }
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
+        gate::fail function "the kit ihp-sg13g2 is not under PDK_ROOT"
+    }
+    set model [expr {[dict exists $o model] ? [dict get $o model] : [file join $root lib etchmux_stdcell.v]}]
+    gate::require_file function $model
+    set cells [dict get $o cell]
+    if {$cells eq ""} { foreach r [spec::table pins] { lappend cells [dict get $r cell] } }
+    set nvec_want [spec::limit function_vectors]
+    set details {}
+    foreach cell $cells {
+        set pex [gate::require_file function [file join [dict get $o build] cells $cell $cell.pex.spice]]
+        set rundir [file join [dict get $o build] function $cell]
+        file delete -force $rundir; file mkdir $rundir
+        if {[catch {expected $cell $model $rundir} exp]} { gate::fail function "$cell: $exp" }
+        if {[llength $exp] != $nvec_want} {
+            gate::fail function "$cell: [llength $exp] vectors, the specification's function_vectors is $nvec_want"
+        }
+        set volts {}; set supplies {}
+        foreach r [spec::table corners] {
+            set corner [dict get $r corner]
+            dict set supplies $corner [dict get $r supply_v]
+            if {[catch {
+                set deck [deck $cell $pex $corner $rundir]
+                dict set volts $corner [measured [ngspice $deck $rundir] [llength $exp]]
+            } err]} { gate::fail function "$cell $corner: $err" }
+        }
+        set problems [judge $volts $supplies $exp]
+        if {[llength $problems]} { gate::fail function "$cell: [join $problems {; }]" }
+        lappend details "$cell: [llength $exp] vectors match the model at [dict keys $volts]"
+    }
+    gate::pass function [join $details "; "]
+}
+
+if {![info exists ::function_no_main]} { function::main $argv }

@@ -47,6 +47,19 @@ the kit's mux2).
 |---|---|---|
 | etchmux_mux2tg_1 | X A0 A1 S VDD VSS | X = S ? A1 : A0 |
 
+## Kit cells set beside the project's
+
+The kit's cells that the same benches measure, each beside the project cell it is compared with. They are
+extracted from the kit's GDS by the same Magic steps as the project's cells (flow/pex.tcl).
+
+<!-- table: kit_cells -->
+| kit_cell | beside | status |
+|---|---|---|
+| sg13g2_mux2_1 | etchmux_mux2tg_1 | built |
+| sg13g2_mux2_2 | etchmux_mux2tg_2 | not built |
+| sg13g2_ebufn_2 | etchmux_einv_2 | not built |
+| sg13g2_einvn_2 | etchmux_einv_2 | not built |
+
 ## Liberty conventions
 
 As in the kit's own Liberty files.
