@@ -10,7 +10,8 @@ cd $root
 set files $argv
 if {![llength $files]} { set files [lsort [glob -nocomplain tests/test_*.tcl]] }
 if {![llength $files]} { puts "no test files found"; puts "0 passed, 1 failed"; exit 1 }
-set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec nproc]}]
+# JOBS from the Makefile; else the cores (nproc obeys OMP_NUM_THREADS, which the flow sets to 1).
+set jobs [expr {[info exists env(JOBS)] && $env(JOBS) ne "" ? $env(JOBS) : [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}]
 file mkdir build/tests
 set pending $files
 set running {}
