@@ -59,6 +59,21 @@ proc draw::diffcont {layer x ys} {
     foreach y $ys { rect $layer [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$y + 0.16}] }
 }
 
+# A device column: a GatPoly gate of the kit's length (row gate_length) centred at x from y1 to y2.
+# Where it crosses ndiff or pdiff Magic forms the sg13_lv_nmos / sg13_lv_pmos device.
+proc draw::gate {x y1 y2} {
+    set h [expr {[row gate_length] / 2.0}]
+    rect poly [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# A diffusion node column: contacts at x (bottom edges nys in ndiff, pys in pdiff) joined by a Metal1
+# strap from y1 to y2 (0.16 wide, the contact's width).
+proc draw::strap {x nys pys y1 y2} {
+    if {[llength $nys]} { diffcont ndc $x $nys }
+    if {[llength $pys]} { diffcont pdc $x $pys }
+    rect m1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+}
+
 # A poly contact pad: GatPoly 0.30 x 0.30 with a 0.16 cut centred at (x, y), and Metal1 over the cut
 # extended 0.05 at both ends vertically (Metal1 endcap), so the caller only adds wiring.
 proc draw::polypad {x y} {

@@ -41,58 +41,48 @@ draw::rect pdiff 3.40 2.06 4.19 3.18
 set h 0.065 ;# half the gate length
 # Inverter gates, each with a contact pad between the rows.
 foreach {x top} [list $c1 3.24 $c4 3.24 $c5 3.36] {
-    draw::rect poly [expr {$x - $h}] 0.54 [expr {$x + $h}] $top
+    draw::gate $x 0.54 $top
     draw::polypad $x 1.75
 }
 # S: S-inverter gate, up over the PMOS row, along to a, down as T0's pmos gate, across to b, down as
 # T1's nmos gate.
-draw::rect poly [expr {$c0 - $h}] 0.54 [expr {$c0 + $h}] 3.56
+draw::gate $c0 0.54 3.56
 draw::polypad $c0 1.75
 draw::rect poly [expr {$c0 - $h}] 3.43 [expr {$a + $h}] 3.56
-draw::rect poly [expr {$a - $h}] 1.75 [expr {$a + $h}] 3.56
+draw::gate $a 1.75 3.56
 draw::rect poly [expr {$a - $h}] 1.75 [expr {$b + $h}] 1.88
-draw::rect poly [expr {$b - $h}] 0.54 [expr {$b + $h}] 1.88
+draw::gate $b 0.54 1.88
 # SB: contact under the d0 strap, down the left edge, under the NMOS row to a, up as T0's nmos gate
 # to a pad below the S horizontal.
 draw::polypad 0.33 1.75
 draw::rect poly 0.12 0.22 0.25 1.75
 draw::rect poly 0.12 0.22 [expr {$a + $h}] 0.35
-draw::rect poly [expr {$a - $h}] 0.22 [expr {$a + $h}] 1.42
+draw::gate $a 0.22 1.42
 draw::polypad $a 1.42
 # T1's pmos gate (SB) with its pad above the S horizontal.
-draw::rect poly [expr {$b - $h}] 2.21 [expr {$b + $h}] 3.36
+draw::gate $b 2.21 3.36
 draw::polypad $b 2.21
 
 # --- Diffusion contacts and Metal1 ------------------------------------------------------------
 # d0: SB strap (S-inverter output), joined to the SB poly pad on its left.
-draw::diffcont ndc $d0 {0.79 1.13}
-draw::diffcont pdc $d0 {2.13 2.47 2.81}
-draw::rect m1 [expr {$d0 - 0.08}] 0.74 [expr {$d0 + 0.08}] 3.02
+draw::strap $d0 {0.79 1.13} {2.13 2.47 2.81} 0.74 3.02
 draw::rect m1 0.25 1.62 [expr {$d0 + 0.08}] 1.88
 # d1, d5: sources to the rails.
 foreach x [list $d1 $d5] {
-    draw::diffcont ndc $x {0.79}
-    draw::rect m1 [expr {$x - 0.08}] 0 [expr {$x + 0.08}] 1.00
-    draw::diffcont pdc $x {2.83}
-    draw::rect m1 [expr {$x - 0.08}] 2.78 [expr {$x + 0.08}] 3.78
+    draw::strap $x {0.79} {} 0 1.00
+    draw::strap $x {} {2.83} 2.78 3.78
 }
 # d2: A0b strap (A0-inverter output, T0 outer side).
-draw::diffcont ndc $d2 {0.86}
-draw::diffcont pdc $d2 {2.13 2.47 2.81}
-draw::rect m1 [expr {$d2 - 0.08}] 0.81 [expr {$d2 + 0.08}] 3.02
+draw::strap $d2 {0.86} {2.13 2.47 2.81} 0.81 3.02
 # d3: node y, taken up to Metal2 in both rows.
 draw::diffcont ndc $d3 {0.86}
 draw::rect m1 [expr {$d3 - 0.105}] 0.62 [expr {$d3 + 0.105}] 1.105
 draw::diffcont pdc $d3 {2.60 2.94}
 draw::rect m1 [expr {$d3 - 0.105}] 2.55 [expr {$d3 + 0.105}] 3.15
 # d4: A1b strap (A1-inverter output, T1 outer side).
-draw::diffcont ndc $d4 {0.86}
-draw::diffcont pdc $d4 {2.53 2.87}
-draw::rect m1 [expr {$d4 - 0.08}] 0.81 [expr {$d4 + 0.08}] 3.08
+draw::strap $d4 {0.86} {2.53 2.87} 0.81 3.08
 # d6: output X.
-draw::diffcont ndc $d6 {0.79 1.13}
-draw::diffcont pdc $d6 {2.13 2.47 2.81}
-draw::rect m1 [expr {$d6 - 0.08}] 0.74 [expr {$d6 + 0.08}] 3.02
+draw::strap $d6 {0.79 1.13} {2.13 2.47 2.81} 0.74 3.02
 # SB between the rows: from T0's nmos gate pad (a, low) to T1's pmos gate pad (b, high).
 draw::rect m1 [expr {$a - 0.08}] 1.29 [expr {$d3 + 0.08}] 1.55
 draw::rect m1 [expr {$d3 - 0.08}] 1.29 [expr {$d3 + 0.08}] 2.34
