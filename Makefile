@@ -2,7 +2,7 @@
 #   make               every step, then the comparison report (build/reports/comparison.md) and the unmet list
 #   make test          the same steps, then tests/run.tcl; keeps going after a failed gate, exits non-zero
 #                      when any gate or the runner failed; the last line is the runner's "N passed, N failed"
-#   make STEP          one step: netlist layout drc lvs pex function char views uniqueness kitcompare block
+#   make STEP          one step: netlist layout lefcheck drc lvs pex function char views uniqueness kitcompare block
 #                      (CELL=name passes -cell name; without it a step does every cell of the spec's pins table)
 #   make unmet         the list of unmet items;  make report  the comparison report
 #   make update-views  copies the regenerated views to lib/ (flow/views.tcl -update)
@@ -24,7 +24,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-STAGES := netlist layout drc lvs pex function char views uniqueness kitcompare block
+STAGES := netlist layout lefcheck drc lvs pex function char views uniqueness kitcompare block
 STAGE := $(TCLSH) flow/gate.tcl stage
 ARGS := $(if $(CELL),-- -cell $(CELL))
 SUBMAKE := $(MAKE) --no-print-directory
@@ -50,6 +50,8 @@ netlist:
 	@$(STAGE) netlist flow/netlist.tcl $(ARGS)
 layout:
 	@$(STAGE) layout flow/layout.tcl $(ARGS)
+lefcheck:
+	@$(STAGE) lefcheck flow/lefcheck.tcl $(ARGS)
 drc:
 	@$(STAGE) drc flow/drc.tcl $(ARGS)
 lvs:

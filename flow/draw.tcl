@@ -142,6 +142,10 @@ proc draw::pin {name index class use x1 y1 x2 y2} {
 proc draw::finish {outdir} {
     variable cell; variable width; variable height
     m property FIXED_BBOX "0 0 $width $height"
+    # LEF header as the kit's macros have it.
+    m property LEFclass CORE
+    m property LEFsite CoreSite
+    m property LEFsymmetry "X Y"
     m select top cell
     m drc on
     m drc check

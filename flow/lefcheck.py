@@ -1,0 +1,82 @@
+# GDS side of the LEF check (flow/lefcheck.tcl): reads the cell's GDS and the LEF pin rectangles that
+# lefcheck.tcl parsed, and prints facts for lefcheck.tcl to judge, one per line (coordinates in um):
+#   boundary X1 Y1 X2 Y2                   prBoundary (189/4) bounding box, or "boundary none"
+#   label NAME X Y ONPIN                   each Metal1 label (8/25); ONPIN 1 when it sits on an 8/2 shape
+#   rect NAME LAYER X1 Y1 X2 Y2 ONNET      each LEF rectangle; ONNET 1 when it lies inside the Metal1
+#                                          (8/0 and 8/2) connected to the pin shape labelled NAME
+#   cover NAME UNCOVERED_UM2               area of NAME's labelled pin shapes (8/2) not covered by its
+#                                          LEF rectangles
+# Usage: $PYTHON_EXE flow/lefcheck.py GDS CELL RECTS_FILE   (RECTS_FILE lines: NAME LAYER X1 Y1 X2 Y2)
+import sys
+import klayout.db as db
+
+
+def die(msg):
+    print(f"lefcheck: {msg}")
+    sys.exit(1)
+
+
+def main():
+    if len(sys.argv) != 4:
+        die("usage: lefcheck.py GDS CELL RECTS_FILE")
+    gds, name, rects_file = sys.argv[1:]
+    ly = db.Layout()
+    try:
+        ly.read(gds)
+    except Exception as e:
+        die(f"cannot read {gds}: {e}")
+    cell = ly.cell(name)
+    if cell is None:
+        die(f"no cell {name} in {gds}")
+    um = 1.0 / ly.dbu
+
+    def region(l, d):
+        li = ly.find_layer(l, d)
+        return db.Region() if li is None else db.Region(cell.begin_shapes_rec(li))
+
+    bnd = region(189, 4).bbox()
+    if bnd.empty():
+        print("boundary none")
+    else:
+        print(f"boundary {bnd.left / um:.4f} {bnd.bottom / um:.4f} {bnd.right / um:.4f} {bnd.top / um:.4f}")
+    pins = region(8, 2).merged()
+    metal = (region(8, 0) + region(8, 2)).merged()
+    labelled_pin = {}
+    labelled_net = {}
+    li = ly.find_layer(8, 25)
+    if li is not None:
+        for it in cell.begin_shapes_rec(li):
+            s = it.shape()
+            if not s.is_text():
+                continue
+            t = s.text.transformed(it.trans())
+            d = t.trans.disp
+            probe = db.Region(db.Box(d.x - 1, d.y - 1, d.x + 1, d.y + 1))
+            pin = pins.interacting(probe)
+            print(f"label {t.string} {d.x / um:.4f} {d.y / um:.4f} {0 if pin.is_empty() else 1}")
+            labelled_pin.setdefault(t.string, db.Region())
+            labelled_pin[t.string] += pin
+            labelled_net.setdefault(t.string, db.Region())
+            labelled_net[t.string] += metal.interacting(pin)
+    covered = {}
+    with open(rects_file) as fh:
+        for line in fh:
+            w = line.split()
+            if not w:
+                continue
+            if len(w) != 6:
+                die(f"bad line in {rects_file}: {line.strip()}")
+            pin_name, layer = w[0], w[1]
+            box = db.Box(*[int(round(float(v) * um)) for v in w[2:]])
+            net = labelled_net.get(pin_name, db.Region())
+            inside = layer == "Metal1" and (db.Region(box) - net).is_empty()
+            print(f"rect {pin_name} {layer} {' '.join(w[2:])} {1 if inside else 0}")
+            if layer == "Metal1":
+                covered.setdefault(pin_name, db.Region())
+                covered[pin_name].insert(box)
+    for pin_name, shape in sorted(labelled_pin.items()):
+        left = shape - covered.get(pin_name, db.Region())
+        print(f"cover {pin_name} {left.area() / um / um:.6f}")
+
+
+main()

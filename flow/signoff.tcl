@@ -1,0 +1,163 @@
+# Shared by the sign-off gates (flow/drc.tcl, lvs.tcl, portorder.tcl, uniqueness.tcl, lefcheck.tcl):
+# the Python that carries the klayout module, the kit's paths, the list of cells and each cell's build
+# products. Every proc fails the current gate (gate::fail) instead of returning something unusable.
+#   signoff::python               $PYTHON_EXE (or python3 on PATH), checked to import klayout.db
+#   signoff::kit                  $PDK_ROOT/ihp-sg13g2, checked to hold the KLayout decks and stdcells
+#   signoff::kit_file REL         a file under the kit (must exist)
+#   signoff::cells O              the -cell option (a list) or every cell of the spec's pins table
+#   signoff::product O CELL EXT   build/cells/CELL/CELL.EXT (must exist and not be empty)
+#   signoff::ports CELL           the spec's port order of CELL
+#   signoff::pyrun SCRIPT ARGS    runs flow/SCRIPT with the Python; fails the gate on a non-zero exit
+#   signoff::slurp PATH           a file's text; raises an error (for the caller to report) when missing
+#   signoff::lef_macro PATH CELL  MACRO CELL of a LEF as a dict (pins in file order, their rectangles)
+source [file join [file dirname [info script]] gate.tcl]
+source [file join [file dirname [info script]] spec.tcl]
+namespace eval signoff {
+    variable flow [file normalize [file dirname [info script]]]
+    variable py ""
+}
+
+proc signoff::python {} {
+    variable py
+    if {$py ne ""} { return $py }
+    set name [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    set p [gate::require_tool $name]
+    lassign [gate::run $p -c "import klayout.db"] code out
+    if {$code != 0} { gate::fail $gate::current "$p cannot import klayout.db: [string range $out end-300 end]" }
+    set py $p
+    return $py
+}
+
+proc signoff::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { gate::fail $gate::current "PDK_ROOT is not set" }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    foreach sub {libs.tech/klayout/tech libs.ref/sg13g2_stdcell} {
+        if {![file isdirectory [file join $kit $sub]]} {
+            gate::fail $gate::current "the kit ihp-sg13g2 is not at $kit (no $sub)"
+        }
+    }
+    return $kit
+}
+
+proc signoff::kit_file {rel} {
+    return [gate::require_file [file join [kit] $rel]]
+}
+
+proc signoff::cells {o} {
+    spec::set_file [file join [dict get $o root] docs spec.md]
+    set cells [dict get $o cell]
+    if {$cells eq ""} {
+        if {[catch {spec::table pins} rows]} { gate::fail $gate::current $rows }
+        foreach r $rows { lappend cells [dict get $r cell] }
+    }
+    if {![llength $cells]} { gate::fail $gate::current "no cells to check" }
+    return $cells
+}
+
+proc signoff::product {o cell ext} {
+    return [gate::require_file [file join [dict get $o build] cells $cell $cell.$ext]]
+}
+
+proc signoff::ports {cell} {
+    if {[catch {spec::value pins $cell ports} ports]} { gate::fail $gate::current $ports }
+    if {![llength $ports]} { gate::fail $gate::current "spec: no ports for $cell" }
+    return $ports
+}
+
+proc signoff::pyrun {script args} {
+    variable flow
+    lassign [gate::run [python] [file join $flow $script] {*}$args] code out
+    if {$code != 0} { gate::fail $gate::current "$script exited $code: [string range $out end-600 end]" }
+    return $out
+}
+
+# Text of a file; an error (for the caller to catch and report) when it is missing or empty.
+proc signoff::slurp {path} {
+    if {![file exists $path]} { error "missing file: $path" }
+    if {[file size $path] == 0} { error "empty file: $path" }
+    set fh [open $path]; set t [read $fh]; close $fh
+    return $t
+}
+
+# The MACRO CELL of a LEF file as a dict:
+#   class site size {W H} origin {X Y} symmetry {..} pins {NAME ...} (file order)
+#   pin,NAME {use U direction D rects {{LAYER x1 y1 x2 y2} ...} polygons N}
+# Errors out when the macro is missing or a statement is cut short.
+proc signoff::lef_macro {path cell} {
+    set text [slurp $path]
+    regsub -all -line {#.*$} $text {} text
+    set toks [regexp -all -inline {[^\s;]+|;} $text]
+    set n [llength $toks]
+    set i [lsearch -exact -start 0 $toks MACRO]
+    while {$i >= 0 && [lindex $toks [expr {$i + 1}]] ne $cell} { set i [lsearch -exact -start [expr {$i + 1}] $toks MACRO] }
+    if {$i < 0} { error "$path has no MACRO $cell" }
+    set m [dict create pins {} symmetry {} class "" site "" size "" origin ""]
+    set i [expr {$i + 2}]
+    # One statement: the words up to ";" (the ";" skipped); returns {words next-index}.
+    set stmt {{toks i n} {
+        set w {}
+        while {$i < $n && [lindex $toks $i] ne ";"} { lappend w [lindex $toks $i]; incr i }
+        if {$i >= $n} { error "a statement without ';': [lrange $w 0 5]" }
+        return [list $w [expr {$i + 1}]]
+    }}
+    while 1 {
+        if {$i >= $n} { error "$path: MACRO $cell has no END $cell" }
+        set t [lindex $toks $i]
+        switch -- $t {
+            END {
+                if {[lindex $toks [expr {$i + 1}]] ne $cell} { error "$path: unexpected END [lindex $toks [expr {$i + 1}]] in MACRO $cell" }
+                break
+            }
+            PIN {
+                set name [lindex $toks [expr {$i + 1}]]
+                set p [dict create use "" direction "" rects {} polygons 0]
+                incr i 2
+                set layer ""
+                while 1 {
+                    if {$i >= $n} { error "$path: PIN $name has no END $name" }
+                    set t [lindex $toks $i]
+                    if {$t eq "END"} {
+                        if {[lindex $toks [expr {$i + 1}]] eq $name} { incr i 2; break }
+                        incr i; continue
+                    }
+                    if {$t eq "PORT"} { incr i; continue }
+                    lassign [apply $stmt $toks $i $n] w i
+                    switch -- [lindex $w 0] {
+                        USE { dict set p use [lindex $w 1] }
+                        DIRECTION { dict set p direction [lindex $w 1] }
+                        LAYER { set layer [lindex $w 1] }
+                        RECT {
+                            set xy [lrange $w 1 end]
+                            if {[lindex $xy 0] eq "MASK"} { set xy [lrange $xy 2 end] }
+                            if {[llength $xy] != 4} { error "$path: PIN $name: RECT with [llength $xy] numbers" }
+                            foreach v $xy { if {![string is double -strict $v]} { error "$path: PIN $name: RECT value '$v'" } }
+                            dict lappend p rects [list $layer {*}$xy]
+                        }
+                        POLYGON { dict incr p polygons }
+                    }
+                }
+                dict lappend m pins $name
+                dict set m pin,$name $p
+            }
+            OBS {
+                incr i
+                while {$i < $n && [lindex $toks $i] ne "END"} { lassign [apply $stmt $toks $i $n] w i }
+                incr i
+            }
+            default {
+                lassign [apply $stmt $toks $i $n] w i
+                switch -- [lindex $w 0] {
+                    CLASS { dict set m class [lrange $w 1 end] }
+                    SITE { dict set m site [lindex $w 1] }
+                    SYMMETRY { dict set m symmetry [lrange $w 1 end] }
+                    ORIGIN { dict set m origin [lrange $w 1 2] }
+                    SIZE {
+                        if {[llength $w] != 4 || [lindex $w 2] ne "BY"} { error "$path: SIZE statement '$w'" }
+                        dict set m size [list [lindex $w 1] [lindex $w 3]]
+                    }
+                }
+            }
+        }
+    }
+    return $m
+}

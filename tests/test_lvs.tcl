@@ -1,0 +1,73 @@
+# The lvs gate (flow/lvs.tcl): the kit's KLayout LVS of the cell, the positional wrapper, the port order.
+# The port-order part has its own tests (test_portorder.tcl); here the gate runs with -parts "cell
+# wrapper" unless a case needs the whole gate. Each LVS run takes 4-6 s.
+source [file join $::tl::root tests signoff_lib.tcl]
+
+# The cell's inputs in the CDL's PININFO order; the first two are the pair swapped below.
+lassign [so::inputs] in1 in2
+
+gate "lvs: the cell and its positional wrapper match the xschem netlist" {
+    set b [so::build lvs_product {gds cdl}]
+    so::expect_pass lvs.tcl -build $b -parts {cell wrapper}
+    set ::lvs_product_log [file join $b reports lvs $so::cell cell $so::cell.log]
+}
+
+fault "lvs: the only contact of the gate poly of input $in1 removed fails" {
+    set b [so::build lvs_nocontact {gds cdl}]
+    so::damage nocontact [so::product gds] [file join $b cells $so::cell $so::cell.gds] $so::cell $so::cell $in1
+    so::expect_fail "$so::cell cell: netlists don't match" lvs.tcl -build $b -parts cell
+}
+
+fault "lvs: labels $in1 and $in2 swapped in the layout fail" {
+    set b [so::build lvs_swaplabels {gds cdl}]
+    so::damage swaplabels [so::product gds] [file join $b cells $so::cell $so::cell.gds] $so::cell $so::cell $in1 $in2
+    so::expect_fail "$so::cell cell: netlists don't match" lvs.tcl -build $b -parts {cell wrapper}
+}
+
+# The kit's LVS deck sets no tolerance on sg13_lv_nmos/sg13_lv_pmos (its custom device classes give
+# tolerances only to inductors (5 %) and diodes (1 %)), so KLayout compares W and L as equal values.
+# 0.005 um is one step of the kit's 5 nm grid, the least W change a layout can draw: the least step
+# past a tolerance of zero. LVS alone: the cell part only.
+fault "lvs: one device's W one grid step (0.005 um) wider in the CDL fails LVS alone" {
+    set b [so::build lvs_width {gds cdl}]
+    set cdl [file join $b cells $so::cell $so::cell.cdl]
+    set lines [split [tl::read_file $cdl] \n]
+    set i [lsearch -regexp $lines {^M\S+ .* w=[0-9.]+[un]?( |$)}]
+    if {$i < 0} { fail "no M line with w= in the CDL" }
+    regexp {w=([0-9.]+)([un]?)} [lindex $lines $i] -> w unit
+    set um [expr {$w * ($unit eq "n" ? 0.001 : 1.0)}]
+    set line [regsub {w=[0-9.]+[un]?} [lindex $lines $i] "w=[format %.3f [expr {$um + 0.005}]]u"]
+    tl::write_file $cdl [join [lreplace $lines $i $i $line] \n]
+    so::expect_fail "$so::cell cell: netlists don't match" lvs.tcl -build $b -parts cell
+}
+
+# Both tools match top-level pins by name, so the plain cell LVS passes a .subckt line with two ports
+# swapped; the wrapper, which connects the cell by position in the spec's order, must fail it.
+fault "lvs: ports $in1 and $in2 swapped in the .subckt line: the plain LVS passes, the lvs gate fails" {
+    set b [so::build lvs_portswap {gds cdl lef}]
+    set cdl [file join $b cells $so::cell $so::cell.cdl]
+    set lines [split [tl::read_file $cdl] \n]
+    set i [lsearch -regexp -nocase $lines "^\\.subckt $so::cell "]
+    set ports [lrange [lindex $lines $i] 2 end]
+    set a [lsearch -exact $ports $in1]; set c [lsearch -exact $ports $in2]
+    set ports [lreplace [lreplace $ports $a $a $in2] $c $c $in1]
+    tl::write_file $cdl [join [lreplace $lines $i $i "[lrange [lindex $lines $i] 0 1] $ports"] \n]
+    so::expect_pass lvs.tcl -build $b -parts cell
+    so::expect_fail "$so::cell wrapper: netlists don't match" lvs.tcl -build $b -parts {cell wrapper}
+    so::expect_fail "$so::cell wrapper: netlists don't match" lvs.tcl -build $b
+}
+
+fault "lvs: a deck log cut before its verdict fails, the whole log passes" {
+    set d [tl::scratch lvs_cutlog]
+    so::expect_pass lvs.tcl -build $d -judge $::lvs_product_log
+    set t [tl::read_file $::lvs_product_log]
+    set cut [string first "Congratulations" $t]
+    if {$cut < 0} { fail "the product's log has no Congratulations line" }
+    tl::write_file [file join $d cut.log] [string range $t 0 [expr {$cut - 1}]]
+    so::expect_fail {no LVS verdict} lvs.tcl -build $d -judge [file join $d cut.log]
+    so::expect_fail {missing LVS log} lvs.tcl -build $d -judge [file join $d none.log]
+}
+
+so::garbled_file lvs lvs.tcl gds {run_lvs\.py exited|no LVS verdict|lvs_wrap\.py exited .*cannot read|don't match} -parts {cell wrapper}
+so::garbled_file lvs_cdl lvs.tcl cdl {no LVS verdict|don't match|no complete \.subckt} -parts {cell wrapper}
+so::garbled_env lvs lvs.tcl -parts {cell wrapper}
