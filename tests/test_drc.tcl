@@ -32,7 +32,7 @@ regexp {grid (\S+)} $info -> grid
 set below ${so::cell}_gap_below
 set at ${so::cell}_gap_at
 
-fault "drc: M1.b one grid step below the rule, beside an intact cell and a cell at the rule: only it fails" {
+fault "damage.spacing: drc: M1.b one grid step below the rule, beside an intact cell and a cell at the rule: only it fails" {
     set b [so::build drc_batch gds]
     so::damage m1gap [so::product gds] [file join $b below.gds] $so::cell $below [expr {$m1b - $grid}]
     so::damage m1gap [so::product gds] [file join $b at.gds] $so::cell $at $m1b

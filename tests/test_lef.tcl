@@ -30,7 +30,7 @@ gate "lefcheck: every LEF pin lies on its labelled pin shape, SIZE equals the pr
     so::expect_pass lefcheck.tcl -build $b
 }
 
-fault "lefcheck: the first rectangle of PIN $in1 moved one grid step (0.005 um) off its shape fails, naming only $in1" {
+fault "damage.lef_pin: lefcheck: the first rectangle of PIN $in1 moved one grid step (0.005 um) off its shape fails, naming only $in1" {
     set b [so::build lef_moved {gds lef}]
     set f [file join $b cells $so::cell $so::cell.lef]
     tl::write_file $f [join [move_first_rect [split [tl::read_file $f] \n] $in1 0.005] \n]

@@ -12,13 +12,13 @@ gate "lvs: the cell and its positional wrapper match the xschem netlist" {
     set ::lvs_product_log [file join $b reports lvs $so::cell cell $so::cell.log]
 }
 
-fault "lvs: the only contact of the gate poly of input $in1 removed fails" {
+fault "damage.contact: lvs: the only contact of the gate poly of input $in1 removed fails" {
     set b [so::build lvs_nocontact {gds cdl}]
     so::damage nocontact [so::product gds] [file join $b cells $so::cell $so::cell.gds] $so::cell $so::cell $in1
     so::expect_fail "$so::cell cell: netlists don't match" lvs.tcl -build $b -parts cell
 }
 
-fault "lvs: labels $in1 and $in2 swapped in the layout fail" {
+fault "damage.swap_inputs: lvs: labels $in1 and $in2 swapped in the layout fail" {
     set b [so::build lvs_swaplabels {gds cdl}]
     so::damage swaplabels [so::product gds] [file join $b cells $so::cell $so::cell.gds] $so::cell $so::cell $in1 $in2
     so::expect_fail "$so::cell cell: netlists don't match" lvs.tcl -build $b -parts {cell wrapper}
@@ -28,7 +28,7 @@ fault "lvs: labels $in1 and $in2 swapped in the layout fail" {
 # tolerances only to inductors (5 %) and diodes (1 %)), so KLayout compares W and L as equal values.
 # 0.005 um is one step of the kit's 5 nm grid, the least W change a layout can draw: the least step
 # past a tolerance of zero. LVS alone: the cell part only.
-fault "lvs: one device's W one grid step (0.005 um) wider in the CDL fails LVS alone" {
+fault "damage.device_size: lvs: one device's W one grid step (0.005 um) wider in the CDL fails LVS alone" {
     set b [so::build lvs_width {gds cdl}]
     set cdl [file join $b cells $so::cell $so::cell.cdl]
     set lines [split [tl::read_file $cdl] \n]
@@ -43,7 +43,7 @@ fault "lvs: one device's W one grid step (0.005 um) wider in the CDL fails LVS a
 
 # Both tools match top-level pins by name, so the plain cell LVS passes a .subckt line with two ports
 # swapped; the wrapper, which connects the cell by position in the spec's order, must fail it.
-fault "lvs: ports $in1 and $in2 swapped in the .subckt line: the plain LVS passes, the lvs gate fails" {
+fault "damage.port_swap: lvs: ports $in1 and $in2 swapped in the .subckt line: the plain LVS passes, the lvs gate fails" {
     set b [so::build lvs_portswap {gds cdl lef}]
     set cdl [file join $b cells $so::cell $so::cell.cdl]
     set lines [split [tl::read_file $cdl] \n]

@@ -2,7 +2,7 @@
 # non-zero exit when a gate or the runner failed, the runner's summary as the last line, stage times.
 # Flow behaviour is run on a scratch copy (Makefile, flow/gate.tcl, spec.tcl, unmet.tcl, docs/spec.md)
 # whose step scripts and tests/run.tcl are stand-ins written here; the real steps are not run.
-set signoff {netlist layout drc lvs pex function char views uniqueness kitcompare block}
+set signoff {netlist layout lefcheck drc lvs pex function char views uniqueness kitcompare block}
 
 # make with the caller's make state removed (this file may itself run under `make test`).
 proc make_in {dir args} {
@@ -48,7 +48,7 @@ proc standin_copy {name failing {runner_exit 0}} {
     file copy $::tl::root/Makefile $d/
     foreach f {gate.tcl spec.tcl unmet.tcl} { file copy $::tl::root/flow/$f $d/flow/ }
     file copy $::tl::root/docs/spec.md $d/docs/
-    foreach {script gate} {netlist netlist layout layout drc drc lvs lvs pex pex function function
+    foreach {script gate} {netlist netlist layout layout lefcheck lefcheck drc drc lvs lvs pex pex function function
                            char char liberty char verilog char views views uniqueness uniqueness
                            kitcompare kitcompare block block} {
         set body "source \[file join \[file dirname \[info script\]\] gate.tcl\]\ngate::opts \$argv\n"

@@ -40,7 +40,7 @@ on any error (missing tool, missing input, unparsed report). A gate writes `buil
 | layout, LEF | flow/layout.tcl | layout |
 | LEF pins on their shapes, SIZE, CLASS, SITE, SYMMETRY | flow/lefcheck.tcl | lefcheck |
 | DRC of each cell and of the abutment array | flow/drc.tcl | drc |
-| LVS (cell, positional wrapper, port order) | flow/lvs.tcl (+ flow/portorder.tcl) | lvs |
+| LVS (cell, positional wrapper, port order through portorder.tcl) | flow/lvs.tcl | lvs |
 | parasitic extraction | flow/pex.tcl | pex |
 | function after extraction, every corner | flow/function.tcl | function |
 | characterization, Liberty, Verilog, kit comparison | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl, flow/kitcompare.tcl | char, kitcompare |

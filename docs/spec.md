@@ -101,6 +101,8 @@ fails.
 | liberty_regen_abs_ns | 0.0005 | ns | views | committed Liberty time vs regenerated: absolute limit (either limit passes) |
 | resim_rel | 0.05 | ratio | views | independent re-simulation of one arc vs the Liberty table: relative limit |
 | resim_abs_ns | 0.002 | ns | views | independent re-simulation of one arc: absolute limit (the larger of the two applies) |
+| resim_capacitance_rel | 0.03 | ratio | views | independent re-simulation (linear ramp, flow/resim.tcl) vs every Liberty capacitance figure: capacitance, rise/fall_capacitance, their ranges' least and greatest |
+| resim_leakage_rel | 0.002 | ratio | views | independent re-simulation (every pin on its own source) vs every Liberty leakage figure: each `when` state and cell_leakage_power |
 | kit_equal_cells_max | 0 | count | uniqueness | kit cells whose Activ, GatPoly and Metal1 XOR with a project cell is empty |
 | block_setup_slack_min_typ | 0 | ns | block | worst setup slack of the routed block at corner typ (OpenSTA, extracted parasitics) |
 | block_setup_slack_min_slow | 0 | ns | block | worst setup slack of the routed block at corner slow |
@@ -136,7 +138,7 @@ gate did not pass in the current build (`build/results/GATE.pass` missing).
 <!-- table: inventory -->
 | id | kind | item | release | status | gates | reason |
 |---|---|---|---|---|---|---|
-| cell.mux2tg_1 | cell | etchmux_mux2tg_1: transmission-gate 2:1 mux, drive 1 | first | built | layout drc lvs function char views uniqueness | |
+| cell.mux2tg_1 | cell | etchmux_mux2tg_1: transmission-gate 2:1 mux, drive 1 | first | built | netlist layout lefcheck drc lvs pex function char views uniqueness | |
 | cell.mux2tg_2 | cell | etchmux_mux2tg_2: transmission-gate 2:1 mux, drive 2 | first | not built | | issue 2 builds the sign-off chain on drive 1 only; drive 2 comes with the breadth issues |
 | cell.mux2ci_1 | cell | etchmux_mux2ci_1: clocked-inverter 2:1 mux, drive 1 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
 | cell.mux2ci_2 | cell | etchmux_mux2ci_2: clocked-inverter 2:1 mux, drive 2 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
