@@ -87,10 +87,12 @@ draw::strap $d6 {0.79 1.13} {2.13 2.47 2.81} 0.74 3.02
 draw::rect m1 [expr {$a - 0.08}] 1.29 [expr {$d3 + 0.08}] 1.55
 draw::rect m1 [expr {$d3 - 0.08}] 1.29 [expr {$d3 + 0.08}] 2.34
 draw::rect m1 [expr {$d3 - 0.08}] 2.08 [expr {$b + 0.08}] 2.34
-# Input pins: Metal1 over the gate pads, long enough for the router.
-foreach x [list $c0 $c1 $c4] {
-    draw::rect m1 [expr {$x - 0.08}] 1.18 [expr {$x + 0.08}] 2.60
-}
+# Input pins: Metal1 over the gate pads, 0.22-0.27 wide and 1.42 tall so that the router can land Via1
+# (0.21 x 0.29 of Metal1) inside them; each keeps 0.18 from the straps and the rail stubs.
+set pinS  [list [expr {$c0 - 0.08}] 1.18 0.95 2.60]
+set pinA0 [list 1.13 1.18 [expr {$c1 + 0.08}] 2.60]
+set pinA1 [list [expr {$c4 - 0.08}] 1.18 3.36 2.60]
+foreach r [list $pinS $pinA0 $pinA1] { draw::rect m1 {*}$r }
 # Output inverter gate pad, widened to land Via1.
 draw::rect m1 [expr {$c5 - 0.155}] 1.50 [expr {$c5 + 0.08}] 2.00
 
@@ -104,9 +106,9 @@ draw::rect m2 [expr {$c5 - 0.15}] 1.605 [expr {$c5 + 0.05}] 2.94
 
 # --- Pins (port order X A0 A1 S VDD VSS, as in the specification) ------------------------------
 draw::pin X   1 output signal [expr {$d6 - 0.08}] 0.74 [expr {$d6 + 0.08}] 3.02
-draw::pin A0  2 input  signal [expr {$c1 - 0.08}] 1.18 [expr {$c1 + 0.08}] 2.60
-draw::pin A1  3 input  signal [expr {$c4 - 0.08}] 1.18 [expr {$c4 + 0.08}] 2.60
-draw::pin S   4 input  signal [expr {$c0 - 0.08}] 1.18 [expr {$c0 + 0.08}] 2.60
+draw::pin A0  2 input  signal {*}$pinA0
+draw::pin A1  3 input  signal {*}$pinA1
+draw::pin S   4 input  signal {*}$pinS
 draw::pin VDD 5 inout  power  0 3.56 $W 4.00
 draw::pin VSS 6 inout  ground 0 -0.22 $W 0.22
 
