@@ -1,0 +1,727 @@
+# Characterization library (flow/char.tcl runs it): ngspice decks from the bench/char_*.sp templates,
+# a pool of one-thread ngspice processes, parsing of every measured figure, and the results file that
+# flow/liberty.tcl and flow/kitcompare.tcl read. Nothing here judges a limit.
+#
+#   char::cell_info CELL          ports, inputs, output, function, kind (project: spec table pins;
+#                                 kit: spec table kit_cells, with the function of the cell it is beside)
+#   char::netlist CELL KIND BUILD ?P?  the netlist to characterize: the extracted one (BUILD/cells/C/C.pex.spice,
+#                                 BUILD/kit/K/K.pex.spice) or P when given; an error when missing
+#   char::driver_shapes CORNERS DIR N   the driver-shaped input edge of each corner (bench/char_shape.sp)
+#   char::plan CELL CORNER NETLIST SHAPE DIR   every deck of one cell at one corner; char::plan_jobs
+#                                 gives them to char::run_pool (N one-thread ngspice processes at once);
+#                                 char::collect PLAN LOGS reads every figure (any missing one: an error)
+#   char::write_results / char::read_results   build/char/CELL/CORNER/results.tcl
+#   char::min_mean_max LIST       {min .. mean .. max ..}; char::table_max TABLES: entry-wise greatest
+#   char::leakage_summary DICT    min, mean and max over the states, with the states that give them
+namespace eval char {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable kit_ref [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
+    variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    # Stimulus and window settings (the step settings live in the bench templates).
+    variable cap_slew_index 1      ;# input capacitance: edge of index_1[1]
+    variable cap_load_index 0      ;# ... with the output at index_2[0]
+    variable settle_base_ns 0.5    ;# time after an input's 50 % point for every output to settle:
+    variable settle_ns_per_pf 20   ;# base + slew + this * largest load (checked: see settled_*)
+    variable settled_tolerance 0.02 ;# an output counts as settled within this fraction of the supply
+    variable t_first_edge_ns 0.05
+}
+source [file join $char::root flow spec.tcl]
+
+proc char::read_text {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set fh [open $path]; set t [read $fh]; close $fh
+    return $t
+}
+proc char::write_text {path text} {
+    file mkdir [file dirname $path]
+    set fh [open $path w]; puts -nonewline $fh $text; close $fh
+}
+
+# ---- corners, cells, states ----
+
+proc char::corner_info {corner} {
+    set r [spec::row corners $corner]
+    set supply [dict get $r supply_v]
+    set temp [dict get $r temp_c]
+    foreach v [list $supply $temp] {
+        if {![string is double -strict $v]} { error "spec corners row $corner: '$v' is not a number" }
+    }
+    return [dict create corner $corner section [dict get $r model_section] supply $supply temp $temp \
+        kit_liberty [dict get $r kit_liberty] suffix [corner_suffix $corner $supply $temp]]
+}
+
+# typ, 1.20, 25 -> typ_1p20V_25C (the kit's Liberty naming); -40 C -> m40C
+proc char::corner_suffix {corner supply temp} {
+    set v [string map {. p} [format %.2f $supply]]
+    set t [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+    return "${corner}_${v}V_${t}C"
+}
+
+proc char::corners {} {
+    set out {}
+    foreach r [spec::table corners] { lappend out [dict get $r corner] }
+    return $out
+}
+
+proc char::project_cells {} {
+    set out {}
+    foreach r [spec::table pins] { lappend out [dict get $r cell] }
+    return $out
+}
+
+# Pins and function of a project cell (table pins) or a kit cell (table kit_cells).
+proc char::cell_info {cell} {
+    variable kit_ref
+    set kind ""
+    foreach r [spec::table pins] { if {[dict get $r cell] eq $cell} { set row $r; set kind project } }
+    if {$kind eq ""} {
+        # A kit cell takes the function of the project cell it is set beside; its ports come from the
+        # kit's CDL and must be that cell's.
+        foreach r [spec::table kit_cells] {
+            if {[dict get $r kit_cell] ne $cell} continue
+            set kind kit
+            set beside [dict get $r beside]
+            set row [spec::row pins $beside]
+            set kit_ports [subckt_ports [file join $kit_ref cdl sg13g2_stdcell.cdl] $cell]
+            if {$kit_ports ne [dict get $row ports]} {
+                error "kit cell $cell has ports '$kit_ports' in the kit's CDL, $beside has '[dict get $row ports]'"
+            }
+        }
+    }
+    if {$kind eq ""} { error "cell '$cell' is in neither the spec's pins table nor its kit_cells table" }
+    set ports [dict get $row ports]
+    set func [dict get $row function]
+    if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $func -> output expr]} {
+        error "cell $cell: function '$func' is not of the form OUT = EXPR"
+    }
+    set supplies {VDD VSS}
+    foreach s $supplies { if {$s ni $ports} { error "cell $cell: port $s missing from '$ports'" } }
+    if {$output ni $ports} { error "cell $cell: output $output is not a port" }
+    set inputs {}
+    foreach p $ports { if {$p ni $supplies && $p ne $output} { lappend inputs $p } }
+    foreach w [regexp -all -inline {[A-Za-z_]\w*} $expr] {
+        if {$w ni $inputs} { error "cell $cell: function names '$w', which is not an input" }
+    }
+    set drive 1
+    regexp {_(\d+)$} $cell -> drive
+    return [dict create cell $cell kind $kind ports $ports inputs $inputs output $output \
+        function $func expr $expr drive $drive]
+}
+
+# The function's value (0 or 1) for a state {pin value ...}.
+proc char::eval_function {info state} {
+    set e [dict get $info expr]
+    foreach p [lsort -decreasing [dict get $info inputs]] {
+        regsub -all "\\m$p\\M" $e [dict get $state $p] e
+    }
+    return [expr "(($e) ? 1 : 0)"]
+}
+
+# Every state of PINS, first pin least significant (the kit's order of `when` groups).
+proc char::states {pins} {
+    set out {}
+    set n [llength $pins]
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set s {}
+        set i 0
+        foreach p $pins { dict set s $p [expr {($k >> $i) & 1}]; incr i }
+        lappend out $s
+    }
+    return $out
+}
+
+# Liberty `when` text of a state: !A0&A1&!S
+proc char::when_text {state} {
+    set parts {}
+    dict for {p v} $state { lappend parts [expr {$v ? $p : "!$p"}] }
+    return [join $parts &]
+}
+
+# The arcs of an input pin: every state of the other inputs in which the output follows the pin, with
+# the sense (positive_unate: the output rises when the pin rises).
+proc char::arcs_of {info pin} {
+    set others [lsearch -all -inline -not -exact [dict get $info inputs] $pin]
+    set out {}
+    foreach s [states $others] {
+        set lo [eval_function $info [dict merge $s [list $pin 0]]]
+        set hi [eval_function $info [dict merge $s [list $pin 1]]]
+        if {$lo == $hi} continue
+        lappend out [dict create pin $pin state $s when [when_text $s] \
+            sense [expr {$hi ? "positive_unate" : "negative_unate"}]]
+    }
+    return $out
+}
+
+# ---- netlists ----
+
+proc char::netlist {cell kind build {given ""}} {
+    if {$given ne ""} {
+        set path [file normalize $given]
+        set source given
+    } elseif {$kind eq "kit"} {
+        set path [file join $build kit $cell $cell.pex.spice]
+        set source extracted
+    } else {
+        set path [file join $build cells $cell $cell.pex.spice]
+        set source extracted
+    }
+    if {![file exists $path] || [file size $path] == 0} {
+        set how [expr {$kind eq "kit" ? "tclsh flow/pex.tcl -kit $cell" : "tclsh flow/pex.tcl -cell $cell"}]
+        error "no extracted netlist for $cell: $path is missing or empty (run $how first)"
+    }
+    return [dict create path $path source $source md5 [file_md5 $path]]
+}
+
+proc char::file_md5 {path} {
+    package require md5
+    return [string tolower [md5::md5 -hex -file $path]]
+}
+
+# The port list of .subckt CELL in a netlist (continuation lines joined).
+proc char::subckt_ports {path cell} {
+    set text [string map {"\n+" " "} [read_text $path]]
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
+            set ports {}
+            foreach w $rest { if {[string first = $w] < 0} { lappend ports $w } }
+            return $ports
+        }
+    }
+    error "$path has no .subckt $cell"
+}
+
+# The instance's node list: ports in the netlist's order, mapped through NODES {port node}.
+proc char::port_nodes {ports nodes} {
+    set out {}
+    foreach p $ports {
+        set hit ""
+        dict for {k v} $nodes { if {[string equal -nocase $k $p]} { set hit $v } }
+        if {$hit eq ""} { error "port $p of the netlist is not a port of the spec's cell" }
+        lappend out $hit
+    }
+    return [join $out]
+}
+
+# ---- bench templates ----
+
+# Fills bench/NAME: @KEY@ from GLOBALS; lines between "*@REPEAT@" and "*@END@" once per dict of COPIES
+# (copy keys first). A placeholder left over is an error.
+proc char::fill_template {name globals copies} {
+    variable root
+    set text [read_text [file join $root bench $name]]
+    set out {}
+    set block {}; set in_block 0
+    set gmap {}
+    dict for {k v} $globals { lappend gmap @$k@ $v }
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "*@REPEAT@"} { set in_block 1; set block {}; continue }
+        if {[string trim $line] eq "*@END@"} {
+            set in_block 0
+            foreach c $copies {
+                set cmap {}
+                dict for {k v} $c { lappend cmap @$k@ $v }
+                foreach b $block { lappend out [string map $gmap [string map $cmap $b]] }
+            }
+            continue
+        }
+        if {$in_block} { lappend block $line } else { lappend out [string map $gmap $line] }
+    }
+    set deck [join $out \n]
+    if {[regexp {@[A-Z0-9_]+@} $deck left]} { error "bench $name: placeholder $left not filled" }
+    return $deck
+}
+
+proc char::deck_globals {ci cell netlist} {
+    variable models
+    set v [dict get $ci supply]
+    return [dict create MODELS $models SECTION [dict get $ci section] TEMP [dict get $ci temp] \
+        SUPPLY $v NETLIST [dict get $netlist path] CELL $cell \
+        V20 [expr {0.2 * $v}] V50 [expr {0.5 * $v}] V80 [expr {0.8 * $v}]]
+}
+
+# ---- the driver-shaped edge ----
+
+# Normalised driver edges {rise {tn vn ...} fall {tn vn ...}}: tn in units of the edge's own 20-80 %
+# time from its 50 % point, vn the fraction of the way from the start rail to the end rail.
+proc char::shape_levels {} {
+    set l {0.001 0.002 0.005 0.01 0.02 0.05}
+    for {set k 2} {$k <= 18} {incr k} { lappend l [expr {$k * 0.05}] }
+    return [concat $l {0.95 0.98 0.99 0.995 0.998 0.999}]
+}
+
+# Times at which a rising waveform {t u ...} first reaches each level, normalised.
+proc char::normalise_edge {wave what} {
+    set levels [shape_levels]
+    set times {}
+    set li 0
+    set pt ""; set pu ""
+    foreach {t u} $wave {
+        while {$li < [llength $levels] && $pt ne "" && $u >= [lindex $levels $li] && $pu < [lindex $levels $li]} {
+            set L [lindex $levels $li]
+            lappend times [expr {$pt + ($t - $pt) * ($L - $pu) / ($u - $pu)}]
+            incr li
+        }
+        set pt $t; set pu $u
+    }
+    if {$li != [llength $levels]} { error "$what: the driver edge never reached [lindex $levels $li] of the supply" }
+    set t20 [lindex $times [lsearch -exact -real $levels 0.2]]
+    set t50 [lindex $times [lsearch -exact -real $levels 0.5]]
+    set t80 [lindex $times [lsearch -exact -real $levels 0.8]]
+    set s [expr {$t80 - $t20}]
+    set out {}
+    set prev ""
+    foreach t $times L $levels {
+        set tn [expr {($t - $t50) / $s}]
+        if {$prev ne "" && $tn <= $prev} { set tn [expr {$prev + 1e-6}] }
+        lappend out $tn $L
+        set prev $tn
+    }
+    # Start on the rail just before the first level and end on the other just after the last.
+    set first [lindex $out 0]; set second [lindex $out 2]
+    set last [lindex $out end-1]; set before [lindex $out end-3]
+    return [concat [list [expr {$first - ($second - $first)}] 0.0] $out [list [expr {$last + ($last - $before)}] 1.0]]
+}
+
+# PWL points of one edge of slew S (ns) starting at T0 (ns): {points t50 t_end}, times in ns.
+proc char::edge_points {norm dir slew t0 supply} {
+    set tn0 [lindex $norm 0]
+    set pts {}
+    foreach {tn vn} $norm {
+        set t [expr {$t0 + ($tn - $tn0) * $slew}]
+        set v [expr {$dir eq "rise" ? $vn * $supply : (1.0 - $vn) * $supply}]
+        lappend pts $t $v
+    }
+    return [list $pts [expr {$t0 - $tn0 * $slew}] [lindex $pts end-1]]
+}
+
+# Two edges (rise then fall) of slew S: {pwl t_edge1 t_edge2 t_stop t_end}, times in ns; each edge is
+# followed by SETTLE ns after its 50 % point (or its own tail, when longer).
+proc char::two_edges {shape slew supply settle} {
+    variable t_first_edge_ns
+    set t1 $t_first_edge_ns
+    lassign [edge_points [dict get $shape rise] rise $slew $t1 $supply] p1 m1 e1
+    set t2 [expr {max($e1, $m1 + $settle)}]
+    lassign [edge_points [dict get $shape fall] fall $slew $t2 $supply] p2 m2 e2
+    set tstop [expr {max($e2, $m2 + $settle)}]
+    set pwl [list 0 0]
+    foreach {t v} [concat $p1 $p2] { lappend pwl [format %.6gn $t] [format %.6g $v] }
+    # The run goes on a little past the last check (a .meas at the very end is "out of interval").
+    return [list [join $pwl] $t1 $t2 $tstop [expr {$tstop + 0.1}]]
+}
+
+proc char::settle_time {slew load_pf} {
+    variable settle_base_ns; variable settle_ns_per_pf
+    return [expr {$settle_base_ns + $slew + $settle_ns_per_pf * $load_pf}]
+}
+
+# ---- decks ----
+
+proc char::leakage_deck {info g ports} {
+    set copies {}
+    set k 0
+    set states [states [dict get $info inputs]]
+    foreach s $states {
+        set nodes [list [dict get $info output] o$k VDD vdd$k VSS 0]
+        dict for {p v} $s { lappend nodes $p [expr {$v ? "vdd$k" : 0}] }
+        lappend copies [dict create K $k PORTS [port_nodes $ports $nodes]]
+        incr k
+    }
+    dict set g TITLE "leakage, [llength $states] states"
+    set names {}
+    for {set i 0} {$i < $k} {incr i} { lappend names leakage_$i }
+    return [dict create deck [fill_template char_leakage.sp $g $copies] names $names states $states]
+}
+
+proc char::delay_deck {info g ports shape arc slew loads} {
+    set pin [dict get $arc pin]
+    set v [dict get $g SUPPLY]
+    lassign [two_edges $shape $slew $v [settle_time $slew [tcl::mathfunc::max {*}$loads]]] pwl t1 t2 tstop tend
+    set pos [expr {[dict get $arc sense] eq "positive_unate"}]
+    set out1 [expr {$pos ? "rise" : "fall"}]
+    set out2 [expr {$pos ? "fall" : "rise"}]
+    set v20 [dict get $g V20]; set v80 [dict get $g V80]
+    dict set g PWL $pwl
+    dict set g T_EDGE2 ${t2}n
+    dict set g T_STOP ${tstop}n
+    dict set g T_END ${tend}n
+    dict set g OUT1 $out1
+    dict set g OUT2 $out2
+    dict set g OUT1_FROM [expr {$pos ? $v20 : $v80}]
+    dict set g OUT1_TO [expr {$pos ? $v80 : $v20}]
+    dict set g OUT2_FROM [expr {$pos ? $v80 : $v20}]
+    dict set g OUT2_TO [expr {$pos ? $v20 : $v80}]
+    dict set g TITLE "arc $pin -> [dict get $info output] when [dict get $arc when] ([dict get $arc sense]), input slew $slew ns"
+    set copies {}
+    set names {in_slew_1 in_slew_2}
+    set k 0
+    foreach c $loads {
+        set nodes [list [dict get $info output] o$k VDD vdd VSS 0 $pin in]
+        dict for {p x} [dict get $arc state] { lappend nodes $p [expr {$x ? "vdd" : 0}] }
+        lappend copies [dict create K $k PORTS [port_nodes $ports $nodes] LOAD ${c}p]
+        foreach n {delay_1 slew_1 delay_2 slew_2 settled_1 settled_2} { lappend names ${n}_$k }
+        incr k
+    }
+    return [dict create deck [fill_template char_delay.sp $g $copies] names $names out1 $out1 out2 $out2]
+}
+
+proc char::capacitance_deck {info g ports shape pin slew load} {
+    set v [dict get $g SUPPLY]
+    lassign [two_edges $shape $slew $v [settle_time $slew $load]] pwl t1 t2 tstop tend
+    dict set g T_EDGE1 ${t1}n
+    dict set g T_EDGE2 ${t2}n
+    dict set g T_STOP ${tstop}n
+    dict set g T_END ${tend}n
+    dict set g TITLE "input capacitance of $pin, input slew $slew ns, load $load pF"
+    set others [lsearch -all -inline -not -exact [dict get $info inputs] $pin]
+    set states [states $others]
+    set copies {}; set names {}
+    set k 0
+    foreach s $states {
+        set nodes [list [dict get $info output] o$k VDD vdd VSS 0 $pin in$k]
+        dict for {p x} $s { lappend nodes $p [expr {$x ? "vdd" : 0}] }
+        lappend copies [dict create K $k PORTS [port_nodes $ports $nodes] LOAD ${load}p PWL $pwl]
+        lappend names charge_1_$k charge_2_$k
+        incr k
+    }
+    dict set g PWL $pwl
+    return [dict create deck [fill_template char_capacitance.sp $g $copies] names $names states $states]
+}
+
+
+# ---- running ngspice ----
+
+# Runs JOBS ({name dir deck} dicts) with at most N ngspice processes at once, one thread each, each in
+# its own folder with the kit's .spiceinit. Returns {name log}. A process that cannot start or exits
+# non-zero is an error naming its folder.
+proc char::run_pool {jobs n} {
+    variable texts
+    variable finished
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(PDK) ihp-sg13g2
+    set spiceinit [read_text [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} { error "ngspice is not on PATH" }
+    if {$n < 1} { set n 1 }
+    set pending $jobs
+    set running {}
+    set logs {}
+    set failures {}
+    set here [pwd]
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $n} {
+            set j [lindex $pending 0]; set pending [lrange $pending 1 end]
+            set dir [dict get $j dir]
+            file delete -force $dir
+            file mkdir $dir
+            write_text [file join $dir .spiceinit] "$spiceinit\nset num_threads=1\n"
+            write_text [file join $dir deck.sp] "[dict get $j deck]\n"
+            cd $dir
+            set code [catch {open |[list {*}$exe -b deck.sp 2>@1] r} ch]
+            cd $here
+            if {$code} { error "ngspice did not start in $dir: $ch" }
+            fconfigure $ch -blocking 0
+            set texts($ch) ""
+            dict set running $ch [list [dict get $j name] $dir]
+            fileevent $ch readable [list char::pool_read $ch]
+        }
+        set finished {}
+        vwait char::finished
+        foreach {ch status} $finished {
+            lassign [dict get $running $ch] name dir
+            dict unset running $ch
+            write_text [file join $dir ngspice.log] $texts($ch)
+            dict set logs $name $texts($ch)
+            unset texts($ch)
+            if {$status ne "ok"} { lappend failures "$name: ngspice $status (see $dir/ngspice.log)" }
+        }
+    }
+    if {[llength $failures]} { error "ngspice failed: [join $failures {; }]" }
+    return $logs
+}
+
+proc char::pool_read {ch} {
+    variable texts
+    variable finished
+    append texts($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set status ok
+    if {[catch {close $ch} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? "exited [lindex $ec 2]" : "error: $msg"}]
+    }
+    lappend finished $ch $status
+}
+
+# Every NAME's value from an ngspice log ("name = value" lines of .meas and print). A name missing,
+# failed, or given twice is an error: no figure is ever defaulted.
+proc char::parse_figures {log names what} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)} $line -> n v]} {
+            if {$n ni $names} continue
+            if {[dict exists $found $n]} { error "$what: $n given twice" }
+            dict set found $n $v
+        }
+    }
+    set bad {}
+    foreach n $names {
+        if {![dict exists $found $n]} { lappend bad "$n missing" ; continue }
+        if {![string is double -strict [dict get $found $n]]} { lappend bad "$n = [dict get $found $n]" }
+    }
+    if {[llength $bad]} {
+        set errs [lsearch -all -inline -regexp [split $log \n] {(?i)error|failed|out of interval}]
+        error "$what: unparsed figures: [join [lrange $bad 0 5] {, }][expr {[llength $bad] > 6 ? " ..." : ""}]\
+            [join [lrange $errs 0 4] { | }]"
+    }
+    return $found
+}
+
+# ---- figures over several states ----
+
+proc char::min_mean_max {values} {
+    if {![llength $values]} { error "min_mean_max: no values" }
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + $v}] }
+    return [dict create min [tcl::mathfunc::min {*}$values] mean [expr {$sum / [llength $values]}] \
+        max [tcl::mathfunc::max {*}$values]]
+}
+
+# Leakage over the states {when value ...}: min, mean and max, and the states that give min and max.
+proc char::leakage_summary {per_state} {
+    set s [min_mean_max [dict values $per_state]]
+    set lo_state ""; set hi_state ""
+    dict for {w v} $per_state {
+        if {$lo_state eq "" && $v == [dict get $s min]} { set lo_state $w }
+        if {$hi_state eq "" && $v == [dict get $s max]} { set hi_state $w }
+    }
+    dict set s min_state $lo_state
+    dict set s max_state $hi_state
+    return $s
+}
+
+# Entry-wise greatest of several tables (lists of rows) of one shape.
+proc char::table_max {tables} {
+    set out [lindex $tables 0]
+    foreach t [lrange $tables 1 end] {
+        if {[llength $t] != [llength $out]} { error "table_max: tables of different shapes" }
+        set next {}
+        foreach ra $out rb $t {
+            if {[llength $ra] != [llength $rb]} { error "table_max: tables of different shapes" }
+            set row {}
+            foreach a $ra b $rb { lappend row [expr {max($a, $b)}] }
+            lappend next $row
+        }
+        set out $next
+    }
+    return $out
+}
+
+# ---- one cell at one corner: plan the decks, then read their figures ----
+
+# The driver edges of every corner in CORNERS, simulated together: {corner shape}.
+proc char::driver_shapes {corners rundir jobs} {
+    variable kit_ref
+    set jl {}
+    foreach corner $corners {
+        set ci [corner_info $corner]
+        set g [dict create MODELS $char::models SECTION [dict get $ci section] TEMP [dict get $ci temp] \
+            SUPPLY [dict get $ci supply] KIT_SPICE [file join $kit_ref spice sg13g2_stdcell.spice]]
+        lappend jl [dict create name $corner dir [file join $rundir $corner] deck [fill_template char_shape.sp $g {}]]
+    }
+    run_pool $jl $jobs
+    set out {}
+    foreach corner $corners {
+        set v [dict get [corner_info $corner] supply]
+        set dat [file join $rundir $corner shape.dat]
+        set rise {}; set fall {}
+        foreach line [split [read_text $dat] \n] {
+            if {[string trim $line] eq ""} continue
+            lassign $line t x
+            if {[llength $line] != 2 || ![string is double -strict $t] || ![string is double -strict $x]} {
+                error "$dat: unparsed line '$line'"
+            }
+            # The ramp rises at 0.1 ns and falls at 2 ns (bench/char_shape.sp).
+            if {$t < 2e-9} { lappend rise $t [expr {$x / $v}] } else { lappend fall $t [expr {1.0 - $x / $v}] }
+        }
+        dict set out $corner [dict create rise [normalise_edge $rise "$dat rising"] fall [normalise_edge $fall "$dat falling"]]
+    }
+    return $out
+}
+
+# Every deck of CELL at CORNER: a plan {cell corner info ci netlist ports decks arcs ...}; the jobs
+# for char::run_pool are [char::plan_jobs PLAN].
+proc char::plan {cell corner netlist shape rundir} {
+    variable cap_slew_index; variable cap_load_index
+    set info [cell_info $cell]
+    set ci [corner_info $corner]
+    set ports [subckt_ports [dict get $netlist path] $cell]
+    foreach p $ports { if {$p ni [dict get $info ports]} { error "$cell: netlist port $p is not in the spec's ports '[dict get $info ports]'" } }
+    foreach p [dict get $info ports] { if {$p ni $ports} { error "$cell: the netlist's .subckt lacks port $p" } }
+    set idx1 [spec::value liberty index_1_slew_ns]
+    set idx2 [spec::value liberty index_2_load_pf_x[dict get $info drive]]
+    set g [deck_globals $ci $cell $netlist]
+    set decks {}
+    dict set decks leakage [leakage_deck $info $g $ports]
+    foreach pin [dict get $info inputs] {
+        dict set decks cap_$pin [capacitance_deck $info $g $ports $shape $pin \
+            [lindex $idx1 $cap_slew_index] [lindex $idx2 $cap_load_index]]
+    }
+    set arcs {}
+    foreach pin [dict get $info inputs] {
+        foreach arc [arcs_of $info $pin] {
+            set a [llength $arcs]
+            lappend arcs $arc
+            set i 0
+            foreach s $idx1 {
+                dict set decks arc${a}_slew$i [delay_deck $info $g $ports $shape $arc $s $idx2]
+                incr i
+            }
+        }
+    }
+    return [dict create cell $cell corner $corner info $info ci $ci netlist $netlist ports $ports \
+        idx1 $idx1 idx2 $idx2 decks $decks arcs $arcs rundir $rundir]
+}
+
+proc char::plan_jobs {plan} {
+    set jl {}
+    set tag "[dict get $plan cell]/[dict get $plan corner]"
+    dict for {name d} [dict get $plan decks] {
+        lappend jl [dict create name $tag/$name dir [file join [dict get $plan rundir] $name] deck [dict get $d deck]]
+    }
+    return $jl
+}
+
+# The results of a plan from the logs of its decks (LOGS: {cell/corner/deck log}).
+proc char::collect {plan logs} {
+    variable cap_slew_index; variable cap_load_index; variable settled_tolerance
+    dict with plan {}
+    set tag "$cell/$corner"
+    set v [dict get $ci supply]
+    # Leakage: W -> pW.
+    set leak [dict get $decks leakage]
+    set f [parse_figures [dict get $logs $tag/leakage] [dict get $leak names] "$tag leakage"]
+    set leakage {}
+    set k 0
+    foreach s [dict get $leak states] {
+        dict set leakage [when_text $s] [expr {[dict get $f leakage_$k] * 1e12}]
+        incr k
+    }
+    # Capacitance: C = Q / V, pF; on the rising edge the source delivers charge (negative current).
+    set cap {}
+    foreach pin [dict get $info inputs] {
+        set d [dict get $decks cap_$pin]
+        set f [parse_figures [dict get $logs $tag/cap_$pin] [dict get $d names] "$tag capacitance of $pin"]
+        set rise {}; set fall {}
+        set k 0
+        foreach s [dict get $d states] {
+            set w [when_text $s]
+            set cr [expr {-[dict get $f charge_1_$k] / $v * 1e12}]
+            set cf [expr {[dict get $f charge_2_$k] / $v * 1e12}]
+            if {$cr <= 0 || $cf <= 0} { error "$tag: capacitance of $pin in state $w is not positive ($cr, $cf pF)" }
+            dict set rise $w $cr
+            dict set fall $w $cf
+            incr k
+        }
+        dict set cap $pin [dict create rise $rise fall $fall \
+            rise_summary [min_mean_max [dict values $rise]] fall_summary [min_mean_max [dict values $fall]]]
+    }
+    # Arcs: s -> ns. Edge 1 is the input's rise, edge 2 its fall.
+    set arc_results {}
+    set a 0
+    foreach arc $arcs {
+        set tables [dict create cell_rise {} cell_fall {} rise_transition {} fall_transition {}]
+        set i 0
+        foreach s $idx1 {
+            set name arc${a}_slew$i
+            set d [dict get $decks $name]
+            set f [parse_figures [dict get $logs $tag/$name] [dict get $d names] "$tag $name"]
+            foreach e {1 2} dir {rise fall} {
+                set got [expr {[dict get $f in_slew_$e] * 1e9}]
+                if {abs($got - $s) > 1e-3 * $s} { error "$tag $name: input $dir slew $got ns, wanted $s ns" }
+            }
+            set row [dict create cell_rise {} cell_fall {} rise_transition {} fall_transition {}]
+            for {set k 0} {$k < [llength $idx2]} {incr k} {
+                foreach e {1 2} {
+                    set out [dict get $d out$e]
+                    dict lappend row cell_$out [expr {[dict get $f delay_${e}_$k] * 1e9}]
+                    dict lappend row ${out}_transition [expr {[dict get $f slew_${e}_$k] * 1e9}]
+                    # Settled on the rail the edge went to, before the next edge and at the end.
+                    set rail [expr {$out eq "rise" ? $v : 0.0}]
+                    set at [dict get $f settled_${e}_$k]
+                    if {abs($at - $rail) > $settled_tolerance * $v} {
+                        error "$tag $name: output with [lindex $idx2 $k] pF at $at V after edge $e, not settled at $rail V (window too short: char::settle_ns_per_pf)"
+                    }
+                }
+            }
+            dict for {t r} $row { dict lappend tables $t $r }
+            incr i
+        }
+        lappend arc_results [dict merge $arc [dict create tables $tables]]
+        incr a
+    }
+    return [dict create cell $cell kind [dict get $info kind] corner $corner section [dict get $ci section] \
+        supply $v temp [dict get $ci temp] netlist $netlist ports $ports inputs [dict get $info inputs] \
+        output [dict get $info output] function [dict get $info function] \
+        index_1 $idx1 index_2 $idx2 cap_slew [lindex $idx1 $cap_slew_index] cap_load [lindex $idx2 $cap_load_index] \
+        leakage $leakage leakage_summary [leakage_summary $leakage] capacitance $cap arcs $arc_results \
+        method_md5 [method_md5]]
+}
+
+
+# ---- results files: build/char/CELL/CORNER/results.tcl ----
+
+proc char::results_path {build cell corner} { return [file join $build char $cell $corner results.tcl] }
+
+proc char::write_results {path results} {
+    set lines {}
+    dict for {k v} $results { lappend lines [list $k $v] }
+    write_text $path "[join $lines \n]\n"
+}
+
+# The results of CELL at CORNER; an error when missing, when the benches or this file have changed
+# since, or when the extracted netlist they were made from has (md5s).
+proc char::read_results {build cell corner} {
+    set path [results_path $build $cell $corner]
+    if {![file exists $path]} { error "no characterization results for $cell at $corner: $path (run tclsh flow/char.tcl)" }
+    set text [read_text $path]
+    set r {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 2} { error "$path: unparsed line: [string range $line 0 80]" }
+        dict set r {*}$line
+    }
+    foreach k {cell corner netlist leakage capacitance arcs index_1 index_2} {
+        if {![dict exists $r $k]} { error "$path: no '$k'" }
+    }
+    if {![dict exists $r method_md5] || [dict get $r method_md5] ne [method_md5]} {
+        error "$path: made by other benches or another flow/charlib.tcl than the current ones: run tclsh flow/char.tcl again"
+    }
+    set nl [dict get $r netlist]
+    if {[dict get $nl source] eq "extracted"} {
+        set p [dict get $nl path]
+        if {![file exists $p]} { error "$path: made from $p, which no longer exists" }
+        if {[file_md5 $p] ne [dict get $nl md5]} { error "$path: made from an older $p (md5 differs): run tclsh flow/char.tcl again" }
+    }
+    return $r
+}
+
+# Area (um2) of MACRO from its LEF SIZE.
+proc char::lef_area {path macro} {
+    set text [read_text $path]
+    set at [string first "MACRO $macro\n" $text]
+    if {$at < 0} { error "$path has no MACRO $macro" }
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $at end] -> w h]} { error "$path: MACRO $macro has no SIZE" }
+    return [expr {$w * $h}]
+}
+
+# md5 of the method: the bench templates and this file. Results made by another method are stale.
+proc char::method_md5 {} {
+    variable root
+    package require md5
+    set text ""
+    foreach f [concat [lsort [glob -nocomplain [file join $root bench char_*.sp]]] [list [file join $root flow charlib.tcl]]] {
+        append text [file tail $f] \n [read_text $f]
+    }
+    return [string tolower [md5::md5 -hex $text]]
+}

@@ -1,0 +1,300 @@
+# Views gate (gate views): the committed views in lib/ against the regenerated ones in build/, and the
+# Liberty against an independent re-simulation.
+#   1. LEF: lib/etchmux_stdcell.lef equals the regenerated build/cells/C/C.lef merged in the spec's pins
+#      order (written to build/lib/etchmux_stdcell.lef): exact text, line by line, where only trailing
+#      whitespace at the end of a line and blank lines at the end of the file are ignored.
+#   2. Liberty, each corner: every number of every group of lib/etchmux_stdcell_<corner>.lib lies within
+#      liberty_regen_rel of build/lib's (times, in timing groups and transition attributes, also within
+#      liberty_regen_abs_ns); other values are equal text. Groups are matched by name, arguments and
+#      their related_pin / timing_sense / timing_type / when; a group, attribute or number present in
+#      one file and not the other fails.
+#   3. Verilog: lib/etchmux_stdcell.v equals the file flow/verilog.tcl writes from the committed typ
+#      Liberty (exact text as in 1), and each specify delay equals the committed Liberty's cell_rise /
+#      cell_fall at the table point its header names, one specify path per timing group.
+#   4. flow/resim.tcl on the committed Liberty files, every corner: exit 0 and "RESIM: pass".
+# Reports: build/reports/views/. Result: build/results/views.pass|fail.
+#   tclsh flow/views.tcl ?-committed DIR? ?-build DIR? ?-netlist PATH? ?-update?
+#     -committed  the folder of the committed views (default lib/)
+#     -netlist    passed to flow/resim.tcl (a netlist other than the extracted one; development only)
+#     -update     copy the regenerated views (build/lib) into lib/ and stop (make update-views)
+source [file join [file dirname [info script]] gate.tcl]
+source [file join [file dirname [info script]] verilog.tcl]
+
+namespace eval views {
+    variable problems {}
+}
+
+proc views::problem {text} { variable problems; lappend problems $text }
+
+proc views::lines_of {text} {
+    set out [lmap l [split $text \n] {string trimright $l}]
+    while {[llength $out] && [lindex $out end] eq ""} { set out [lrange $out 0 end-1] }
+    return $out
+}
+
+# Equal text but for trailing whitespace; returns "" or the first difference.
+proc views::text_diff {a b what} {
+    set la [lines_of $a]; set lb [lines_of $b]
+    set n [expr {max([llength $la], [llength $lb])}]
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex $la $i] ne [lindex $lb $i]} {
+            return "$what: line [expr {$i + 1}] differs: committed '[lindex $la $i]', regenerated '[lindex $lb $i]'"
+        }
+    }
+    return ""
+}
+
+# ---- LEF ----
+
+# The cells' LEF files merged: one header (each file's lines before its MACRO, which must agree), the
+# macros in spec order, END LIBRARY.
+proc views::merge_lef {build cells} {
+    set header ""; set body ""
+    foreach cell $cells {
+        set path [file join $build cells $cell $cell.lef]
+        set t [char::read_text $path]
+        set m [string first "MACRO $cell\n" $t]
+        set e [string first "END $cell\n" $t]
+        if {$m < 0 || $e < 0} { error "$path has no MACRO $cell ... END $cell" }
+        set h [string range $t 0 [expr {$m - 1}]]
+        if {$header ne "" && $h ne $header} { error "$path: its header differs from the first cell's" }
+        set header $h
+        set rest [string trim [string range $t [expr {$e + [string length "END $cell\n"]}] end]]
+        if {$rest ne "END LIBRARY"} { error "$path: after END $cell it has '[string range $rest 0 60]', not END LIBRARY alone" }
+        append body [string range $t $m [expr {$e + [string length "END $cell"]}]] \n
+    }
+    return "$header${body}END LIBRARY\n"
+}
+
+# ---- Liberty, structurally ----
+
+proc views::node_key {n} {
+    lassign $n type name a3 a4
+    switch $type {
+        simple  { return "$name" }
+        complex { return "$name ()" }
+        group {
+            set k "$name ([join $a3 ,])"
+            foreach attr {related_pin timing_sense timing_type when} {
+                set v [liberty::attr $n $attr ""]
+                if {$v ne ""} { append k " $attr=[string map {{ } {}} $v]" }
+            }
+            return $k
+        }
+    }
+}
+
+# {key node ...} with repeated keys numbered (#2, #3 ...).
+proc views::keyed {nodes} {
+    set out {}; set seen {}
+    foreach n $nodes {
+        set k [node_key $n]
+        dict incr seen $k
+        if {[dict get $seen $k] > 1} { append k " #[dict get $seen $k]" }
+        dict set out $k $n
+    }
+    return $out
+}
+
+proc views::is_time {path name} {
+    return [expr {[string match "*timing (*" $path] || [string match *transition* $name] || $name eq "index_1"}]
+}
+
+proc views::close_enough {committed regen time} {
+    if {$committed == $regen} { return 1 }
+    set rel [spec::limit liberty_regen_rel]
+    if {abs($committed - $regen) <= $rel * abs($regen)} { return 1 }
+    if {$time && abs($committed - $regen) <= [spec::limit liberty_regen_abs_ns]} { return 1 }
+    return 0
+}
+
+# Compares two lists of nodes; counts numbers compared in ::views::numbers; problems are reported.
+proc views::compare_nodes {path ca cb} {
+    variable numbers
+    set ka [keyed $ca]; set kb [keyed $cb]
+    dict for {k n} $ka { if {![dict exists $kb $k]} { problem "$path / $k: in the committed Liberty, not in the regenerated one" } }
+    dict for {k n} $kb { if {![dict exists $ka $k]} { problem "$path / $k: in the regenerated Liberty, not in the committed one" } }
+    dict for {k a} $ka {
+        if {![dict exists $kb $k]} continue
+        set b [dict get $kb $k]
+        set type [lindex $a 0]
+        set name [lindex $a 1]
+        switch $type {
+            simple { compare_values "$path / $name" $name [list [lindex $a 2]] [list [lindex $b 2]] }
+            complex { compare_values "$path / $name" $name [lindex $a 2] [lindex $b 2] }
+            group { compare_nodes "$path / $k" [lindex $a 3] [lindex $b 3] }
+        }
+    }
+}
+
+# Values: all numbers (lists split at commas) -> within the limits entry by entry; otherwise equal text.
+proc views::compare_values {path name va vb} {
+    variable numbers
+    if {![catch {liberty::numbers $va} na] && ![catch {liberty::numbers $vb} nb] && [llength $na] && [llength $nb]} {
+        if {[llength $na] != [llength $nb]} { problem "$path: [llength $na] numbers committed, [llength $nb] regenerated"; return }
+        set time [is_time $path $name]
+        set i 0
+        foreach x $na y $nb {
+            incr numbers
+            if {![close_enough $x $y $time]} {
+                problem [format "%s: entry %d: committed %s, regenerated %s (%+.3g %%)" $path $i $x $y [expr {$y != 0 ? 100.0 * ($x - $y) / $y : 0}]]
+            }
+            incr i
+        }
+        return
+    }
+    if {$va ne $vb} { problem "$path: committed '[join $va ,]', regenerated '[join $vb ,]'" }
+}
+
+proc views::compare_liberty {committed regen} {
+    variable numbers 0
+    set ta [liberty::read $committed]
+    set tb [liberty::read $regen]
+    compare_nodes [file tail $committed] $ta $tb
+    return $numbers
+}
+
+# ---- Verilog specify delays against the Liberty ----
+
+# "A0 == 1'b0 && A1 == 1'b1" or "(!A0 * A1)" -> {A0 0 A1 1} (sorted by pin)
+proc views::cond_state {text} {
+    set s {}
+    if {[regexp {==} $text]} {
+        foreach {- p v} [regexp -all -inline {(\w+)\s*==\s*1'b([01])} $text] { dict set s $p $v }
+    } else {
+        foreach t [split [string map {( "" ) "" " " "" & *} $text] *] {
+            if {$t eq ""} continue
+            if {[string index $t 0] eq "!"} { dict set s [string range $t 1 end] 0 } else { dict set s $t 1 }
+        }
+    }
+    return [lsort -stride 2 -index 0 $s]
+}
+
+proc views::check_specify {vtext libtree} {
+    if {![regexp {index_1\[(\d+)\], index_2\[(\d+)\]} $vtext -> i j]} { problem "Verilog: the header names no table point (index_1\[i\], index_2\[j\])"; return 0 }
+    set lib [lindex [liberty::groups $libtree library] 0]
+    set checked 0
+    foreach chunk [lrange [split [string map [list endmodule \u0001] $vtext] \u0001] 0 end-1] {
+        if {![regexp {\mmodule\s+(\w+)} $chunk -> cell]} { problem "Verilog: a module with no name"; continue }
+        set body [string range $chunk [string first "module $cell" $chunk] end]
+        set cg [lindex [liberty::groups [liberty::children $lib] cell $cell] 0]
+        if {$cg eq ""} { problem "Verilog module $cell: no such cell in the Liberty"; continue }
+        set groups {}
+        foreach pg [liberty::groups [liberty::children $cg] pin] {
+            foreach tg [liberty::groups [liberty::children $pg] timing] { lappend groups [list [lindex $pg 2 0] $tg] }
+        }
+        set used {}
+        foreach line [split $body \n] {
+            if {![regexp {^\s*(?:if\s*\((.+)\)\s*|(ifnone)\s+)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;} $line -> cond none from to rise fall]} continue
+            set want [expr {$cond ne "" ? [cond_state $cond] : ""}]
+            set hit ""
+            set k 0
+            foreach g $groups {
+                lassign $g out tg
+                if {$out eq $to && [liberty::attr $tg related_pin] eq $from} {
+                    set w [liberty::attr $tg when ""]
+                    if {($want eq "" && $w eq "") || ($want ne "" && $w ne "" && [cond_state $w] eq $want)} { set hit $tg; break }
+                }
+                incr k
+            }
+            if {$hit eq ""} { problem "Verilog $cell: '[string trim $line]' matches no timing group"; continue }
+            if {$k in $used} { problem "Verilog $cell: two specify paths for one timing group ('[string trim $line]')" }
+            lappend used $k
+            foreach kind {cell_rise cell_fall} v [list $rise $fall] {
+                set t [liberty::table [lindex [liberty::groups [liberty::children $hit] $kind] 0]]
+                set lv [lindex [dict get $t values] $i $j]
+                if {![string is double -strict $v] || $lv eq "" || $v != $lv} {
+                    problem "Verilog $cell: '[string trim $line]': $kind is $v, the Liberty's \[$i\]\[$j\] is $lv"
+                }
+                incr checked
+            }
+        }
+        if {[llength $used] != [llength $groups]} { problem "Verilog $cell: [llength $used] specify paths for [llength $groups] timing groups" }
+    }
+    if {!$checked} { problem "Verilog: no specify delay found" }
+    return $checked
+}
+
+# ---- main ----
+
+proc views::main {argv} {
+    variable problems
+    set o [gate::opts $argv]
+    set root [dict get $o root]
+    set build [dict get $o build]
+    set committed [expr {[dict exists $o committed] ? [file normalize [dict get $o committed]] : [file join $root lib]}]
+    set cells [char::project_cells]
+    set corners [char::corners]
+    set reports [gate::reports views]
+    set libnames [lmap c $corners {liberty::library_name $c}]
+
+    set merged [merge_lef $build $cells]
+    char::write_text [file join $build lib etchmux_stdcell.lef] $merged
+
+    if {[dict exists $o update]} {
+        file mkdir $committed
+        set files [concat [lmap n $libnames {string cat $n .lib}] etchmux_stdcell.v etchmux_stdcell.lef]
+        foreach f $files {
+            set src [file join $build lib $f]
+            if {![file exists $src]} { error "no regenerated $src: run the char stage (make char) first" }
+        }
+        foreach f $files { file copy -force [file join $build lib $f] [file join $committed $f] }
+        puts "copied [join $files {, }] from [file join $build lib] to $committed"
+        return -code break
+    }
+
+    set summary {}
+    # 1. LEF
+    set lef [file join $committed etchmux_stdcell.lef]
+    if {![file exists $lef]} { problem "missing committed LEF $lef" } else {
+        set d [text_diff [char::read_text $lef] $merged "LEF"]
+        if {$d ne ""} { problem $d } else { lappend summary "LEF equal" }
+    }
+    # 2. Liberty
+    foreach n $libnames {
+        set a [file join $committed $n.lib]; set b [file join $build lib $n.lib]
+        if {![file exists $a]} { problem "missing committed Liberty $a"; continue }
+        if {![file exists $b]} { problem "missing regenerated Liberty $b (run the char stage)"; continue }
+        set before [llength $problems]
+        if {[catch {compare_liberty $a $b} k]} { problem "Liberty $n: $k"; continue }
+        if {[llength $problems] == $before} { lappend summary "$n.lib: $k numbers within limits" }
+    }
+    # 3. Verilog
+    set v [file join $committed etchmux_stdcell.v]
+    set typ [file join $committed [lindex $libnames 0].lib]
+    if {![file exists $v]} { problem "missing committed Verilog $v" } elseif {[file exists $typ]} {
+        if {[catch {
+            set tree [liberty::read $typ]
+            set vt [char::read_text $v]
+            set d [text_diff $vt [verilog::text $tree [file tail $typ]] "Verilog (against the text written from [file tail $typ])"]
+            if {$d ne ""} { problem $d }
+            set k [check_specify $vt $tree]
+            lappend summary "Verilog: $k specify delays equal the Liberty's"
+        } msg]} { problem "Verilog: $msg" }
+    }
+    # 4. Independent re-simulation of the committed Liberty.
+    set rargs [list -build $build]
+    if {[dict exists $o netlist]} { lappend rargs -netlist [dict get $o netlist] -cell [lindex $cells 0] }
+    foreach c $corners n $libnames {
+        lassign [gate::run [info nameofexecutable] [file join $root flow resim.tcl] {*}$rargs -corner $c \
+            -lib [file join $committed $n.lib] -report [file join $reports resim_$c.txt]] code out
+        set last [lindex [split [string trim $out] \n] end]
+        if {$code != 0 || ![string match "RESIM: pass*" $last]} {
+            set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
+            problem "re-simulation at $c: $last [join [lrange $fails 0 3] { | }]"
+        } else { lappend summary "resim $c: [string range $last 7 end]" }
+    }
+    char::write_text [file join $reports problems.txt] "[join $problems \n]\n"
+    return $summary
+}
+
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    set code [catch {views::main $::argv} summary]
+    if {$code == 3} { exit 0 }
+    if {$code} { gate::fail views $summary }
+    if {[llength $views::problems]} {
+        puts [join $views::problems \n]
+        gate::fail views "[llength $views::problems] problem(s): [join [lrange $views::problems 0 2] { | }] (all in build/reports/views/problems.txt)"
+    }
+    gate::pass views [join $summary {; }]
+}
