@@ -71,7 +71,7 @@ gate "min, mean, max, entry-wise greatest and ranking procs on made-up inputs, b
     check_minmax $::tl::root
 }
 
-fault "planted patch leakage-least.patch (worst-state leakage reported as the least) fails the min/max checks" {
+fault "patch.leak_least: planted patch leakage-least.patch (worst-state leakage reported as the least) fails the min/max checks" {
     set d [tl::source_copy leakage_least]
     tl::apply_patch leakage-least.patch $d
     if {![catch {check_minmax $d} msg]} { fail "the min/max checks passed on the patched copy" }

@@ -153,7 +153,7 @@ proc base_row {pattern} {
 
 # ---- views: damaged committed copies ----
 
-fault "views: a Liberty delay halved in the committed copy fails" {
+fault "damage.liberty_delay: views: a Liberty delay halved in the committed copy fails" {
     set d [committed_copy delay_halved]
     edit $d/$::typlib {
         set r [get_rows $t A0 "" cell_rise]
