@@ -1,11 +1,14 @@
 # etchmux-compare: the sign-off flow, one gate per step, in sign-off order (docs/flow.md).
 #   make               every step, then the comparison report (build/reports/comparison.md) and the unmet list
+#   make setup         installs missing Debian packages and the klayout module, checks every tool
+#                      (.ci/setup); make and make test run it first
 #   make test          the same steps, then tests/run.tcl; keeps going after a failed gate, exits non-zero
 #                      when any gate or the runner failed; the last line is the runner's "N passed, N failed"
 #   make STEP          one step: netlist layout lefcheck drc lvs pex function char views uniqueness kitcompare block
 #                      (CELL=name passes -cell name; without it a step does every cell of the spec's pins table)
 #   make unmet         the list of unmet items;  make report  the comparison report
-#   make update-views  copies the regenerated views to lib/ (flow/views.tcl -update)
+#   make update-views  copies the regenerated views to lib/ (flow/views.tcl -update) and the comparison
+#                      report to docs/comparison.md (flow/kitcompare.tcl -update)
 #   make clean         removes build/
 # Each step runs through `tclsh flow/gate.tcl stage GATE SCRIPT...`, which writes build/results/GATE.pass
 # or .fail (a missing script or a crash is a fail) and the stage's wall time to build/times.txt.
@@ -23,6 +26,8 @@ export JOBS
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
+# .ci/setup links Debian's netgen-lvs here as netgen when netgen itself is missing.
+export PATH := $(CURDIR)/.ci-bin:$(PATH)
 
 STAGES := netlist layout lefcheck drc lvs pex function char views uniqueness kitcompare block
 STAGE := $(TCLSH) flow/gate.tcl stage
@@ -30,21 +35,25 @@ ARGS := $(if $(CELL),-- -cell $(CELL))
 SUBMAKE := $(MAKE) --no-print-directory
 
 .NOTPARALLEL:
-.PHONY: all test $(STAGES) tests report unmet times update-views clean
+.PHONY: all test setup $(STAGES) tests report unmet times update-views clean
 
-all:
+all: setup
 	@rm -f build/times.txt
 	+@$(SUBMAKE) -k $(STAGES) || true
 	+@$(SUBMAKE) -k report unmet || true
 	@$(TCLSH) flow/gate.tcl summary $(STAGES)
 
 # The runner goes last, after every gate; its summary line is repeated as the last line.
-test:
+test: setup
 	@rm -f build/times.txt
 	+@$(SUBMAKE) -k $(STAGES) || true
 	+@$(SUBMAKE) tests || true
 	+@$(SUBMAKE) unmet || true
 	@$(TCLSH) flow/gate.tcl summary $(STAGES) tests -repeat build/logs/tests.log
+
+# Installs what is missing (Debian packages, the klayout module) and checks every tool.
+setup:
+	@bash .ci/setup
 
 netlist:
 	@$(STAGE) netlist flow/netlist.tcl $(ARGS)
@@ -86,6 +95,7 @@ times:
 
 update-views:
 	$(TCLSH) flow/views.tcl -update
+	$(TCLSH) flow/kitcompare.tcl -update
 
 clean:
 	rm -rf build

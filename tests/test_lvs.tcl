@@ -69,5 +69,5 @@ fault "lvs: a deck log cut before its verdict fails, the whole log passes" {
 }
 
 so::garbled_file lvs lvs.tcl gds {run_lvs\.py exited|no LVS verdict|lvs_wrap\.py exited .*cannot read|don't match} -parts {cell wrapper}
-so::garbled_file lvs_cdl lvs.tcl cdl {no LVS verdict|don't match|no complete \.subckt} -parts {cell wrapper}
+so::garbled_file lvs_cdl lvs.tcl cdl {run_lvs\.py exited|no LVS verdict|don't match|no complete \.subckt} -parts {cell wrapper}
 so::garbled_env lvs lvs.tcl -parts {cell wrapper}
