@@ -10,17 +10,26 @@ enable-buffer cells, at a typical and a slow corner.
 
 ## Running it
 
-On a fresh machine, `bash .ci/run` first installs what the flow needs (missing Debian packages after one
-`apt-get update`, the klayout Python module from PyPI) and then runs `make test`. It stops with a message
-when a tool that is not a Debian package is missing (Magic, OpenROAD/OpenSTA, the kit, ORFS).
+Two commands on a fresh machine, in the repository:
 
 | command | what it does |
 |---|---|
-| `make` | every step in sign-off order (netlist, layout, drc, lvs, pex, function, char, views, uniqueness, kitcompare, block), then prints the comparison report and the list of unmet items |
-| `make test` | the same steps, then the tests (`tclsh tests/run.tcl`); keeps going after a failed gate, prints the unmet list and each stage's time, exits non-zero when any gate or the tests failed; the last line is `N passed, N failed` |
+| `make` | the main job: installs what is missing (`make setup`), rebuilds every cell from source and takes it through every step in sign-off order (netlist, layout, lefcheck, drc, lvs, pex, function, char, views, uniqueness, kitcompare, block), then prints the comparison report and the list of unmet items; exits non-zero when a gate failed |
+| `make test` | the same set-up and steps, then the tests (`tclsh tests/run.tcl`); keeps going after a failed gate, prints the unmet list and each stage's time, exits non-zero when any gate or the tests failed; the last line is `N passed, N failed` |
+
+`make setup` (`.ci/setup`) installs the Debian packages that are missing after one `apt-get update`, and
+the klayout Python module from PyPI when `PYTHON_EXE` lacks it, then checks every tool
+(`tclsh flow/tools.tcl`). It stops with a message when a tool that is not a Debian package is missing
+(Magic, OpenROAD/OpenSTA, the kit, ORFS). CI runs `bash .ci/run`, which installs `make` itself when it is
+missing and then runs `make test`.
+
+Other targets:
+
+| command | what it does |
+|---|---|
 | `make STEP` | one step (`CELL=name` limits it to one cell); each writes `build/results/GATE.pass` or `.fail` |
 | `make unmet` | the list of unmet items: inventory rows not built, built rows whose gate did not pass, listed misses |
-| `make update-views` | copies the regenerated LEF, Liberty and Verilog views to `lib/` |
+| `make update-views` | copies the regenerated LEF, Liberty and Verilog views to `lib/` and the comparison report to `docs/comparison.md` |
 | `make clean` | removes `build/` |
 
 The environment names where the tools' data lie: `PDK_ROOT` (the kit at `$PDK_ROOT/ihp-sg13g2`),
