@@ -68,6 +68,8 @@ proc standin_copy {name failing {runner_exit 0}} {
         tl::write_file $d/flow/$script.tcl $body
     }
     tl::write_file $d/tests/run.tcl "puts {5 passed, 0 failed}\nexit $runner_exit\n"
+    # The set-up stands in too: it would install packages and check every tool.
+    tl::write_file $d/.ci/setup "echo {stand-in setup}\n"
     return $d
 }
 
