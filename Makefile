@@ -39,16 +39,16 @@ SUBMAKE := $(MAKE) --no-print-directory
 
 all: setup
 	@rm -f build/times.txt
-	+@$(SUBMAKE) -k $(STAGES) || true
-	+@$(SUBMAKE) -k report unmet || true
+	-+@$(SUBMAKE) -k $(STAGES)
+	-+@$(SUBMAKE) -k report unmet
 	@$(TCLSH) flow/gate.tcl summary $(STAGES)
 
 # The runner goes last, after every gate; its summary line is repeated as the last line.
 test: setup
 	@rm -f build/times.txt
-	+@$(SUBMAKE) -k $(STAGES) || true
-	+@$(SUBMAKE) tests || true
-	+@$(SUBMAKE) unmet || true
+	-+@$(SUBMAKE) -k $(STAGES)
+	-+@$(SUBMAKE) tests
+	-+@$(SUBMAKE) unmet
 	@$(TCLSH) flow/gate.tcl summary $(STAGES) tests -repeat build/logs/tests.log
 
 # Installs what is missing (Debian packages, the klayout module) and checks every tool.

@@ -89,8 +89,7 @@ proc block::project_liberty {libs corner} {
 }
 
 proc block::cells {} {
-    set l {}
-    foreach r [spec::table pins] { lappend l [dict get $r cell] }
+    set l [spec::cells]
     if {![llength $l]} { error "the specification's pins table lists no cell" }
     return $l
 }

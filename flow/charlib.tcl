@@ -63,11 +63,7 @@ proc char::corners {} {
     return $out
 }
 
-proc char::project_cells {} {
-    set out {}
-    foreach r [spec::table pins] { lappend out [dict get $r cell] }
-    return $out
-}
+proc char::project_cells {} { return [spec::cells] }
 
 # Pins and function of a project cell (table pins) or a kit cell (table kit_cells).
 proc char::cell_info {cell} {

@@ -144,7 +144,7 @@ proc function::main {argv} {
     set model [expr {[dict exists $o model] ? [dict get $o model] : [file join $root lib etchmux_stdcell.v]}]
     gate::require_file function $model
     set cells [dict get $o cell]
-    if {$cells eq ""} { foreach r [spec::table pins] { lappend cells [dict get $r cell] } }
+    if {$cells eq ""} { set cells [spec::cells] }
     set nvec_want [spec::limit function_vectors]
     set details {}
     foreach cell $cells {

@@ -9,7 +9,7 @@ set o [gate::opts $argv]
 set root [dict get $o root]
 spec::set_file [file join $root docs spec.md]
 set cells [dict get $o cell]
-if {$cells eq ""} { foreach r [spec::table pins] { lappend cells [dict get $r cell] } }
+if {$cells eq ""} { set cells [spec::cells] }
 
 set xschem [gate::require_tool netlist xschem]
 if {![info exists ::env(PDK_ROOT)]} { gate::fail netlist "PDK_ROOT is not set" }

@@ -95,7 +95,7 @@ if {[dict exists $o kit]} {
     foreach k [dict get $o kit] { lappend details [extract $k 1] }
 } else {
     set cells [dict get $o cell]
-    if {$cells eq ""} { foreach r [spec::table pins] { lappend cells [dict get $r cell] } }
+    if {$cells eq ""} { set cells [spec::cells] }
     foreach c $cells { lappend details [extract $c 0] }
     # Without -cell: also the kit's cells that are measured beside the project's.
     if {[dict get $o cell] eq ""} {

@@ -4,6 +4,7 @@
 #   spec::limit NAME      -> the value of row NAME of table "limits" (error if missing)
 #   spec::row TABLE KEY   -> the dict of the row whose first column is KEY (error if missing)
 #   spec::value TABLE KEY -> column "value" of that row
+#   spec::cells           -> the project's cells (table pins)
 # A missing table, row or column is an error, never a default.
 namespace eval spec {
     variable file [file normalize [file join [file dirname [info script]] .. docs spec.md]]
@@ -68,6 +69,13 @@ proc spec::value {table key {column value}} {
     set r [row $table $key]
     if {![dict exists $r $column]} { error "spec: table '$table' has no column '$column'" }
     return [dict get $r $column]
+}
+
+# The project's cells: the first column of the pins table, in its order.
+proc spec::cells {} {
+    set cells {}
+    foreach r [table pins] { lappend cells [dict get $r cell] }
+    return $cells
 }
 
 proc spec::limit {name} {
