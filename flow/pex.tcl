@@ -1,11 +1,97 @@
-# Step "pex": Magic parasitic extraction (R and C, coupling included) of each cell into an ngspice
+# Step "pex": Magic parasitic extraction (capacitance, coupling included) of each cell into an ngspice
 # subcircuit: build/cells/C/C.pex.spice, ports in the specification's order. With -kit NAME it extracts
 # the kit's cell NAME from the kit's GDS the same way (build/kit/NAME/NAME.pex.spice, ports in the order
 # of the kit's CDL), so that the kit's cells and the project's are simulated alike.
 # Without -cell or -kit it extracts every project cell and every built row of the spec's kit_cells.
 # Usage: tclsh flow/pex.tcl ?-cell C? ?-kit NAME? ?-root DIR? ?-build DIR?
+# The gate also fails when a net's capacitance in the netlist is not the total Magic's .ext gives it
+# (its capacitance to substrate plus every coupling capacitor on it), within the spec's limits
+# pex_net_cap_rel / pex_net_cap_abs_af: a net counted twice, renamed or dropped fails.
+# With ::pex_procs_only set before sourcing, only the procs below are defined (for the tests).
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] spec.tcl]
+
+namespace eval pex {}
+
+# Capacitance on each net of a Magic .ext file, in aF: a node's own capacitance (to substrate) counts on
+# the node and on the substrate net, a coupling capacitor on both of its nets.
+proc pex::ext_net_caps {path} {
+    set cscale ""; set sub ""; set own {}; set caps {}
+    foreach line [split [gate::read_text $path] \n] {
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line}]} { error "$path: unparsed line '$line'" }
+        switch -- [lindex $line 0] {
+            timestamp - version - tech - style - resistclasses - parameters - port - device {}
+            scale { set cscale [lindex $line 2] }
+            substrate { set sub [lindex $line 1]; set c [lindex $line 3]
+                if {![string is double -strict $c] || $c != 0} { error "$path: unparsed line '$line'" } }
+            node { lappend own [lindex $line 1] [lindex $line 3] }
+            cap { lappend caps [lrange $line 1 3] }
+            default { error "$path: unparsed line '$line'" }
+        }
+    }
+    if {![string is double -strict $cscale]} { error "$path: no scale line" }
+    if {$sub eq ""} { error "$path: no substrate net" }
+    set total [dict create $sub 0.0]
+    set pairs {}
+    foreach {n c} $own { lappend pairs [list $n $sub $c] }
+    foreach c $caps { lappend pairs $c }
+    foreach p $pairs {
+        lassign $p a b c
+        if {![string is double -strict $c]} { error "$path: capacitance '$c' of $a is not a number" }
+        foreach n [list $a $b] {
+            if {![dict exists $total $n]} { dict set total $n 0.0 }
+            dict set total $n [expr {[dict get $total $n] + $c * $cscale}]
+        }
+    }
+    return $total
+}
+
+# Capacitance on each net of .subckt CELL in an ngspice netlist, in aF, from its C lines.
+proc pex::spice_net_caps {path cell} {
+    set total {}; set in 0; set ended 0
+    foreach line [split [gate::read_text $path] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+${cell}(\\s|\$)" $line]} { set in 1; continue }
+        if {!$in} continue
+        if {[regexp -nocase {^\.ends} $line]} { set ended 1; break }
+        if {![string match -nocase C* $line]} continue
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*(\$.*)?$} $line -> a b v]
+            || ![regexp -nocase {^([0-9.]+(?:e[-+]?[0-9]+)?)([fpa]?)$} $v -> x unit]
+            || ![string is double -strict $x]} {
+            error "$path: unparsed line '$line'"
+        }
+        set af [expr {$x * [dict get {f 1e3 p 1e6 a 1 "" 1e18} [string tolower $unit]]}]
+        foreach n [list $a $b] {
+            if {![dict exists $total $n]} { dict set total $n 0.0 }
+            dict set total $n [expr {[dict get $total $n] + $af}]
+        }
+    }
+    if {!$ended} { error "$path: no .subckt $cell ... .ends" }
+    return $total
+}
+
+# Nets whose capacitance differs between the netlist and the .ext by more than both limits: a list of
+# "net: netlist X aF, .ext Y aF". A netlist node NET.tN / NET.nN that the .ext lacks (extresist's
+# split of NET or NET#) counts on NET, so that a split net is reported as one.
+proc pex::cap_mismatches {spice_nodes ext rel abs} {
+    set spice {}
+    dict for {n c} $spice_nodes {
+        if {![dict exists $ext $n] && [regexp {^(.*)\.[tn][0-9]+$} $n -> b]} {
+            foreach x [list $b $b#] { if {[dict exists $ext $x]} { set n $x } }
+        }
+        if {![dict exists $spice $n]} { dict set spice $n 0.0 }
+        dict set spice $n [expr {[dict get $spice $n] + $c}]
+    }
+    set bad {}
+    foreach n [lsort -unique [concat [dict keys $spice] [dict keys $ext]]] {
+        set s [expr {[dict exists $spice $n] ? [dict get $spice $n] : 0.0}]
+        set e [expr {[dict exists $ext $n] ? [dict get $ext $n] : 0.0}]
+        if {abs($s - $e) > max($rel * $e, $abs)} { lappend bad [format "%s: netlist %.2f aF, .ext %.2f aF" $n $s $e] }
+    }
+    return $bad
+}
+
+if {[info exists ::pex_procs_only]} { return }
 set o [gate::opts $argv]
 set root [dict get $o root]
 set build [dict get $o build]
@@ -39,8 +125,17 @@ proc extract {cell kit} {
         set load "load $cell"
     }
     file mkdir $out
+    # Capacitance only, no extresist: Magic 8.3.629's extresist moves every coupling capacitor of a net
+    # onto its new resistor nodes as capacitance to ground, and ext2spice still writes the coupling
+    # capacitors between nets that keep their names (the ports), so those are counted twice, while a net
+    # it renames (an internal node) loses its own capacitance to substrate (Magic issue #550, "extresist
+    # converts coupling capacitance to substrate capacitance and can double-count preserved coupling
+    # caps"). Measured on sg13g2_mux2_1: A0 0.93 fF instead of 0.54, A1 1.57 instead of 1.14, and its
+    # internal mux node without its 0.55 fF. The resistance given up is contact and Metal1 resistance
+    # only (the kit's Magic deck gives GatPoly no sheet resistance): 0.8 % of that cell's light-load
+    # delay.
     set pex [file join $out $cell.pex.spice]
-    file delete -force $pex
+    file delete -force $pex [file join $out $cell.ext]
     set run [file join $out run_pex.tcl]
     set fh [open $run w]
     puts $fh "cd [list $out]
@@ -50,18 +145,12 @@ extract path [list $out]
 extract do local
 extract do capacitance
 extract do coupling
-extract do resistance
+extract no resistance
 extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
 ext2spice format ngspice
 ext2spice scale off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist on
 ext2spice -o [list $pex]
 quit -noprompt"
     close $fh
@@ -87,7 +176,15 @@ quit -noprompt"
     set devices [llength [lsearch -all -regexp $lines {^X\S+ .*sg13_lv_(n|p)mos}]]
     if {$devices == 0} { gate::fail $gatename "$cell: no sg13_lv device in $pex" }
     set fh [open $pex w]; puts -nonewline $fh [join $lines \n]; close $fh
-    return "$cell: $devices devices, [llength [lsearch -all -regexp $lines {^C}]] capacitors, [llength [lsearch -all -regexp $lines {^R}]] resistors"
+    if {[catch {
+        set ext [pex::ext_net_caps [file join $out $cell.ext]]
+        set bad [pex::cap_mismatches [pex::spice_net_caps $pex $cell] $ext \
+            [spec::limit pex_net_cap_rel] [spec::limit pex_net_cap_abs_af]]
+    } msg]} { gate::fail $gatename "$cell: $msg" }
+    if {[llength $bad]} {
+        gate::fail $gatename "$cell: capacitance of [llength $bad] net(s) not as in Magic's .ext: [join [lrange $bad 0 5] {; }]"
+    }
+    return "$cell: $devices devices, [llength [lsearch -all -regexp $lines {^C}]] capacitors, capacitance of all [dict size $ext] nets as in the .ext"
 }
 
 set details {}
