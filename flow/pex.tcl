@@ -13,6 +13,25 @@ source [file join [file dirname [info script]] spec.tcl]
 
 namespace eval pex {}
 
+# Magic writes the coupling capacitors in a different order on each run; sorted by their nodes and value
+# and numbered again, the netlist is the same text for the same layout (its checksum tells the
+# characterization whether results are stale).
+proc pex::sort_caps {lines} {
+    set caps {}; set first -1; set rest {}
+    set i 0
+    foreach l $lines {
+        if {[regexp {^C\S+ (\S+) (\S+) (\S+)\s*$} $l -> a b v]} {
+            if {$first < 0} { set first [llength $rest] }
+            lappend caps [list $a $b $v]
+        } else { lappend rest $l }
+        incr i
+    }
+    if {$first < 0} { return $lines }
+    set sorted {}; set k 0
+    foreach c [lsort -dictionary $caps] { lappend sorted "C$k [join $c { }]"; incr k }
+    return [linsert $rest $first {*}$sorted]
+}
+
 # Capacitance on each net of a Magic .ext file, in aF: a node's own capacitance (to substrate) counts on
 # the node and on the substrate net, a coupling capacitor on both of its nets.
 proc pex::ext_net_caps {path} {
@@ -175,6 +194,7 @@ quit -noprompt"
     set lines [lreplace $lines $i [expr {$j - 1}] ".subckt $cell $want"]
     set devices [llength [lsearch -all -regexp $lines {^X\S+ .*sg13_lv_(n|p)mos}]]
     if {$devices == 0} { gate::fail $gatename "$cell: no sg13_lv device in $pex" }
+    set lines [pex::sort_caps $lines]
     set fh [open $pex w]; puts -nonewline $fh [join $lines \n]; close $fh
     if {[catch {
         set ext [pex::ext_net_caps [file join $out $cell.ext]]
