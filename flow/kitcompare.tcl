@@ -3,12 +3,18 @@
 # build/reports/comparison.md: area, leakage per input state with its min, mean and max, the leakage
 # ranking as measured, input capacitances, delays at a few table points; and the kit's own Liberty
 # beside the simulated kit cell as a sanity row.
+# The kit cell's simulated figures are written as a Liberty file per corner with flow/liberty.tcl's
+# writer (build/reports/kit/K_<corner suffix>.lib), judged by the independent re-simulation
+# (tclsh flow/resim.tcl -cell K -lib that file -netlist build/kit/K/K.pex.spice; its report
+# build/reports/kit/resim_K_<corner>.txt), and the report prints the kit cell's figures read back from
+# that file: the figures printed are the figures judged.
 #   tclsh flow/kitcompare.tcl ?-jobs N? ?-build DIR? ?-update?
 #     Runs tclsh flow/char.tcl -kit K for a kit cell whose results are missing or stale (made from another
 #     netlist, benches or flow/charlib.tcl); the project cells' results come from the char stage.
-#     -update   also copies the report to docs/comparison.md (the committed copy)
-# Fails on a missing or stale result, a kit Liberty figure not found, or a kit cell the spec does not
-# name.
+#     -jobs N   passed to flow/char.tcl and flow/resim.tcl (ngspice processes at once)
+#     -update   also copies the report to docs/comparison.md (the committed copy), on a pass only
+# Fails on a missing or stale result, a missing kit netlist, a kit Liberty figure not found, a kit cell
+# the spec does not name, or a re-simulation that does not pass (the report is written all the same).
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] liberty.tcl]
 
@@ -71,7 +77,88 @@ proc kc::git_line {root} {
     return [expr {[string trim $dirty] eq "" ? "git commit $head" : "git commit $head, with uncommitted changes in the work tree"}]
 }
 
-proc kc::report {pairs results kitcells areas root} {
+# ---- the kit cell's figures as a Liberty file, judged by flow/resim.tcl ----
+
+# Writes the kit cell's results at CORNER as a Liberty file (flow/liberty.tcl's writer, under a library
+# name of its own, not the project's); returns its path.
+proc kc::kit_liberty {build kit corner results area} {
+    set suffix [dict get [char::corner_info $corner] suffix]
+    set text [liberty::write $corner [list $results] [dict create $kit $area] \
+        "kit cell $kit for flow/kitcompare.tcl, netlist [rel [dict get $results netlist path]]"]
+    set text [string map [list [liberty::library_name $corner] kitcompare_${kit}_$suffix] $text]
+    set path [file join $build reports kit ${kit}_$suffix.lib]
+    char::write_text $path $text
+    return $path
+}
+
+# Runs flow/resim.tcl on one kit Liberty file; returns {pass|fail verdict-line report-path failing-rows}.
+proc kc::resim {root build kit corner lib netlist jobs} {
+    set rep [file join $build reports kit resim_${kit}_$corner.txt]
+    lassign [gate::run [info nameofexecutable] [file join $root flow resim.tcl] -cell $kit -corner $corner \
+        -lib $lib -netlist $netlist -build $build -report $rep {*}$jobs] code out
+    set last [lindex [split [string trim $out] \n] end]
+    set ok [expr {$code == 0 && [string match "RESIM: pass*" $last]}]
+    set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
+    return [list [expr {$ok ? "pass" : "fail"}] $last $rep $fails]
+}
+
+# "(!A0 * A1)" -> {A0 0 A1 1}, in the written order.
+proc kc::when_state {when} {
+    set s {}
+    foreach t [split [string map {( "" ) "" " " ""} $when] *] {
+        if {[string index $t 0] eq "!"} { dict set s [string range $t 1 end] 0 } else { dict set s $t 1 }
+    }
+    return $s
+}
+
+# The figures the report prints, from a Liberty cell group: leakage {when value}, leakage_summary (min
+# and max over the states, mean = cell_leakage_power), capacitance {pin {rise_summary {min mean max}
+# fall_summary ..}} from <edge>_capacitance and its range, and the output's timing groups
+# {pin sense state tables} in the file's order.
+proc kc::liberty_figures {cg inputs output} {
+    set leak {}
+    foreach lp [liberty::groups [liberty::children $cg] leakage_power] { dict set leak [string map {" " ""} [liberty::attr $lp when]] [liberty::attr $lp value] }
+    if {![dict size $leak]} { error "no leakage_power group in cell [lindex $cg 2]" }
+    set summary [char::leakage_summary $leak]
+    dict set summary mean [liberty::attr $cg cell_leakage_power]
+    set cap {}
+    foreach pin $inputs {
+        set pg [lindex [liberty::groups [liberty::children $cg] pin $pin] 0]
+        if {$pg eq ""} { error "cell [lindex $cg 2] has no pin $pin" }
+        foreach e {rise fall} {
+            set range [liberty::numbers [liberty::complex $pg ${e}_capacitance_range]]
+            if {[llength $range] != 2} { error "pin $pin: ${e}_capacitance_range is not two numbers" }
+            dict set cap $pin ${e}_summary [dict create min [lindex $range 0] mean [liberty::attr $pg ${e}_capacitance] max [lindex $range 1]]
+        }
+    }
+    set og [lindex [liberty::groups [liberty::children $cg] pin $output] 0]
+    if {$og eq ""} { error "cell [lindex $cg 2] has no pin $output" }
+    set groups {}
+    foreach tg [liberty::groups [liberty::children $og] timing] {
+        set w [liberty::attr $tg when ""]
+        set tables {}
+        foreach k {cell_rise rise_transition cell_fall fall_transition} { dict set tables $k [lib_table $tg $k] }
+        lappend groups [dict create pin [liberty::attr $tg related_pin] sense [liberty::attr $tg timing_sense] \
+            state [expr {$w eq "" ? "" : [when_state $w]}] tables $tables]
+    }
+    return [dict create leakage $leak leakage_summary $summary capacitance $cap groups $groups]
+}
+
+# The same figures from a results dict (the project cell: its Liberty is judged by the views gate).
+proc kc::results_figures {r} {
+    set groups {}
+    foreach pin [dict get $r inputs] { lappend groups {*}[liberty::timing_groups $pin [liberty::arcs_of_pin $r $pin]] }
+    return [dict create leakage [dict get $r leakage] leakage_summary [dict get $r leakage_summary] \
+        capacitance [dict get $r capacitance] groups $groups]
+}
+
+proc kc::groups_of {fig pin} {
+    set out {}
+    foreach g [dict get $fig groups] { if {[dict get $g pin] eq $pin} { lappend out $g } }
+    return $out
+}
+
+proc kc::report {pairs results kitcells areas root kitfigs checks} {
     variable points
     set corners [char::corners]
     set out "# Project cells beside the kit's, as measured\n\n"
@@ -83,28 +170,47 @@ proc kc::report {pairs results kitcells areas root} {
     foreach {kit beside} $pairs {
         foreach c [list $beside $kit] {
             set nl [dict get $results $c [lindex $corners 0] netlist]
-            set how [expr {[dict get $nl source] eq "extracted" ? "Magic R+C extraction (flow/pex.tcl)" : "given on the command line, not extracted"}]
+            set how [expr {[dict get $nl source] eq "extracted" ? "Magic extraction (flow/pex.tcl)" : "given on the command line, not extracted"}]
             append out "- $c: [rel [dict get $nl path]] ($how)\n"
         }
     }
     append out "\nCorners: [join [lmap c $corners {set ci [char::corner_info $c]; string cat "$c ([dict get $ci section], [dict get $ci supply] V, [dict get $ci temp] C)"}] {, }].\n"
+    append out "\nIndependent re-simulation of the figures below. A kit cell's simulated figures are printed as read back\n"
+    append out "from the Liberty file flow/liberty.tcl's writer makes of them, and flow/resim.tcl (benches of its own,\n"
+    append out "a kit buffer driving each arc) re-simulates that file from the same extracted netlist: every leakage\n"
+    append out "state and their mean, each pin's rise and fall capacitance with their least and greatest, and every\n"
+    append out "timing group's sense, cell_rise, cell_fall and transitions at index_2\[0\] and index_2\[3\] at the input\n"
+    append out "slew its driver makes (near index_1\[0\]). The delay rows at the larger table points below come from the\n"
+    append out "same tables; those entries are not re-simulated one by one. A project cell's figures are the ones\n"
+    append out "flow/liberty.tcl writes to build/lib; the views gate compares them with the committed Liberty and\n"
+    append out "re-simulates that.\n"
+    foreach {kit beside} $pairs {
+        foreach corner $corners {
+            lassign [dict get $checks $kit $corner] verdict last rep fails lib
+            append out "- $kit, $corner: [rel $lib]: $last ([rel $rep])\n"
+        }
+    }
     foreach {kit beside} $pairs {
         append out "\n## $beside beside $kit\n\n### Area\n\n| cell | area (um2) | from |\n|---|---|---|\n"
         foreach c [list $beside $kit] { append out "| $c | [f %.4f [dict get $areas $c]] | [dict get $areas $c,from] |\n" }
         foreach corner $corners {
             set rp [dict get $results $beside $corner]
-            set rk [dict get $results $kit $corner]
+            set fp [results_figures $rp]
+            set fk [dict get $kitfigs $kit $corner]
             set kl [dict get $kitcells $kit $corner]
+            set inputs [dict get $rp inputs]
             append out "\n### Leakage per input state, $corner (pW)\n\n"
             append out "| state | $beside | $kit | $kit, kit Liberty | kit simulated / kit Liberty |\n|---|---|---|---|---|\n"
             set klv {}
             foreach lp [liberty::groups [liberty::children $kl] leakage_power] { dict set klv [string map {" " ""} [liberty::attr $lp when]] [liberty::attr $lp value] }
-            dict for {w v} [dict get $rp leakage] {
+            if {[dict size [dict get $fk leakage]] != [dict size [dict get $fp leakage]]} { error "$kit ($corner): [dict size [dict get $fk leakage]] leakage states, $beside has [dict size [dict get $fp leakage]]" }
+            dict for {w v} [dict get $fp leakage] {
                 if {![dict exists $klv $w]} { error "the kit's Liberty ($corner) has no leakage group when $w" }
-                set kv [dict get $rk leakage $w]
+                if {![dict exists $fk leakage $w]} { error "$kit ($corner): its simulated Liberty has no leakage group when $w" }
+                set kv [dict get $fk leakage $w]
                 append out "| $w | [f %.2f $v] | [f %.2f $kv] | [f %.2f [dict get $klv $w]] | [f %.3f [expr {$kv / [dict get $klv $w]}]] |\n"
             }
-            set sp [dict get $rp leakage_summary]; set sk [dict get $rk leakage_summary]
+            set sp [dict get $fp leakage_summary]; set sk [dict get $fk leakage_summary]
             set kls [char::leakage_summary $klv]
             foreach k {min mean max} {
                 set note ""
@@ -120,11 +226,11 @@ proc kc::report {pairs results kitcells areas root} {
 
             append out "\n### Input capacitance, $corner (fF): mean, and min..max over the states of the other inputs\n\n"
             append out "| pin | edge | $beside | $kit | $kit, kit Liberty | kit simulated / kit Liberty (mean) |\n|---|---|---|---|---|---|\n"
-            foreach pin [dict get $rp inputs] {
+            foreach pin $inputs {
                 set kp [lindex [liberty::groups [liberty::children $kl] pin $pin] 0]
                 if {$kp eq ""} { error "the kit's Liberty ($corner) has no pin $pin" }
                 foreach e {rise fall} {
-                    set a [dict get $rp capacitance $pin ${e}_summary]; set b [dict get $rk capacitance $pin ${e}_summary]
+                    set a [dict get $fp capacitance $pin ${e}_summary]; set b [dict get $fk capacitance $pin ${e}_summary]
                     set lm [liberty::attr $kp ${e}_capacitance]
                     set lr [liberty::numbers [liberty::complex $kp ${e}_capacitance_range]]
                     append out "| $pin | $e | [capcell $a] | [capcell $b] | [f %.3f [expr {$lm * 1e3}]] ([f %.3f [expr {[lindex $lr 0] * 1e3}]]..[f %.3f [expr {[lindex $lr 1] * 1e3}]]) | [f %.3f [expr {[dict get $b mean] / $lm}]] |\n"
@@ -134,9 +240,10 @@ proc kc::report {pairs results kitcells areas root} {
             append out "\n### Delays, $corner (ns), at table points (index_1 input slew ns, index_2 load pF)\n\n"
             append out "| timing group | point | cell_rise $beside | cell_rise $kit | cell_rise kit Liberty | cell_fall $beside | cell_fall $kit | cell_fall kit Liberty |\n|---|---|---|---|---|---|---|---|\n"
             set i1 [dict get $rp index_1]; set i2 [dict get $rp index_2]
-            foreach pin [dict get $rp inputs] {
-                set gk [liberty::timing_groups $pin [liberty::arcs_of_pin $rk $pin]]
-                set gp [liberty::timing_groups $pin [liberty::arcs_of_pin $rp $pin]]
+            foreach pin $inputs {
+                set gp [groups_of $fp $pin]
+                set gk [groups_of $fk $pin]
+                if {[llength $gp] != [llength $gk]} { error "$beside has [llength $gp] timing groups from $pin, $kit [llength $gk]" }
                 foreach a $gp b $gk {
                     if {[group_label $a] ne [group_label $b]} { error "$beside and $kit have different timing groups: [group_label $a], [group_label $b]" }
                     set tg [kit_group $kl [dict get $rp output] $b]
@@ -156,7 +263,7 @@ proc kc::report {pairs results kitcells areas root} {
                     }
                 }
             }
-            append out "\n[sanity $rk $kl $corner]\n"
+            append out "\n[sanity $fk $inputs [dict get $rp output] $kl $corner]\n"
         }
     }
     append out "\nNot compared here: internal (switching) power, which flow/char.tcl does not characterize.\n"
@@ -168,16 +275,16 @@ proc kc::capcell {s} {
 }
 
 # One line: simulated kit figures over the kit Liberty's, min..max ratio per entry type, every entry.
-proc kc::sanity {rk kl corner} {
+proc kc::sanity {fk inputs output kl corner} {
     set ratios {}
     set klv {}
     foreach lp [liberty::groups [liberty::children $kl] leakage_power] { dict set klv [string map {" " ""} [liberty::attr $lp when]] [liberty::attr $lp value] }
-    dict for {w v} [dict get $rk leakage] { dict lappend ratios leakage [expr {$v / [dict get $klv $w]}] }
-    foreach pin [dict get $rk inputs] {
+    dict for {w v} [dict get $fk leakage] { dict lappend ratios leakage [expr {$v / [dict get $klv $w]}] }
+    foreach pin $inputs {
         set kp [lindex [liberty::groups [liberty::children $kl] pin $pin] 0]
-        foreach e {rise fall} { dict lappend ratios capacitance [expr {[dict get $rk capacitance $pin ${e}_summary mean] / [liberty::attr $kp ${e}_capacitance]}] }
-        foreach g [liberty::timing_groups $pin [liberty::arcs_of_pin $rk $pin]] {
-            set tg [kit_group $kl [dict get $rk output] $g]
+        foreach e {rise fall} { dict lappend ratios capacitance [expr {[dict get $fk capacitance $pin ${e}_summary mean] / [liberty::attr $kp ${e}_capacitance]}] }
+        foreach g [groups_of $fk $pin] {
+            set tg [kit_group $kl $output $g]
             foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                 set type [expr {[string match cell_* $kind] ? "delay" : "transition"}]
                 foreach ra [dict get $g tables $kind] rb [lib_table $tg $kind] {
@@ -236,15 +343,37 @@ proc kc::main {argv} {
         dict set areas $kit [char::lef_area [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] $kit]
         dict set areas $kit,from "the kit's LEF"
     }
-    set text [report $pairs $results $kitcells $areas $root]
+    # The kit cells' figures as Liberty files, judged by the independent re-simulation from the netlist
+    # they were made from; the report reads them back from those files.
+    set kitfigs {}; set checks {}; set failed {}
+    foreach {kit beside} $pairs {
+        set nl [char::netlist $kit kit $build]
+        set info [char::cell_info $kit]
+        foreach corner $corners {
+            set r [dict get $results $kit $corner]
+            if {[dict get $nl md5] ne [dict get $r netlist md5]} {
+                error "$kit at $corner: [rel [dict get $nl path]] is not the netlist its results were made from (md5 differs)"
+            }
+            set lib [kit_liberty $build $kit $corner $r [dict get $areas $kit]]
+            set cg [lindex [liberty::groups [liberty::children [lindex [liberty::groups [liberty::read $lib] library] 0]] cell $kit] 0]
+            if {$cg eq ""} { error "$lib has no cell $kit" }
+            dict set kitfigs $kit $corner [liberty_figures $cg [dict get $info inputs] [dict get $info output]]
+            lassign [resim $root $build $kit $corner $lib [dict get $nl path] $jobs] verdict last rep fails
+            puts "re-simulation of $kit at $corner: $last ([rel $rep])"
+            dict set checks $kit $corner [list $verdict $last $rep $fails $lib]
+            if {$verdict ne "pass"} { lappend failed "$kit $corner: $last [join [lrange $fails 0 3] { | }]" }
+        }
+    }
+    set text [report $pairs $results $kitcells $areas $root $kitfigs $checks]
     set path [file join $build reports comparison.md]
     char::write_text $path $text
     puts "wrote $path"
+    if {[llength $failed]} { error "independent re-simulation of the kit figures: [join $failed { || }]" }
     if {[dict exists $o update]} {
         char::write_text [file join $root docs comparison.md] $text
         puts "copied it to [file join $root docs comparison.md]"
     }
-    return "[expr {[llength $pairs] / 2}] kit cell(s) beside the project's at [llength $corners] corners: [kc::rel $path]"
+    return "[expr {[llength $pairs] / 2}] kit cell(s) beside the project's at [llength $corners] corners, kit figures re-simulated within their limits: [kc::rel $path]"
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

@@ -13,8 +13,11 @@
 # A group with no `when` stands for every state of the other inputs that passes the pin through: its
 # entries are compared with the greatest simulated figure over those states.
 #   tclsh flow/resim.tcl ?-cell C? ?-corner C? ?-lib PATH? ?-netlist PATH? ?-build DIR? ?-report PATH?
+#     -cell     a cell of the spec's pins table, or a kit cell of its kit_cells table (the ports of the
+#               project cell it is set beside; flow/kitcompare.tcl judges the kit cell's figures so)
 #     -lib      the Liberty to judge (default: the committed lib/etchmux_stdcell_<corner>.lib); needs -corner
-#     -netlist  simulate this netlist instead of build/cells/C/C.pex.spice (one cell only)
+#     -netlist  simulate this netlist (one cell only) instead of build/cells/C/C.pex.spice, or
+#               build/kit/C/C.pex.spice for a kit cell
 # Exit 0 when every figure lies within its limit; 1 otherwise or on any error (a figure not parsed, a
 # group missing). Prints one line per comparison and "RESIM: pass|fail ...".
 source [file join [file dirname [info script]] spec.tcl]
@@ -142,6 +145,38 @@ proc resim::read_cell {path cell} {
     return $r
 }
 
+# The driver's subcircuit alone, from the kit's netlist, written to PATH. The kit's file defines every
+# kit cell too, and ngspice takes the first of two subcircuits of one name without a word: a kit cell
+# under test would be simulated from the kit's schematic instead of its extracted netlist.
+proc resim::driver_netlist {cell path} {
+    variable kit; variable driver
+    if {$cell eq $driver} { error "$cell is the driver of the arcs: it cannot be judged with itself" }
+    set src [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set text [slurp $src]
+    if {![regexp -nocase -indices -line "^\\.subckt\\s+$driver\\s" $text at]} { error "$src has no .subckt $driver" }
+    set end [string first "\n.ends" $text [lindex $at 0]]
+    if {$end < 0} { error "$src: .subckt $driver has no .ends" }
+    set end [string first "\n" $text [expr {$end + 1}]]
+    set sub [string range $text [lindex $at 0] [expr {$end < 0 ? "end" : $end - 1}]]
+    spit $path "* $driver, from [file tail $src] (flow/resim.tcl)\n$sub\n"
+    return $path
+}
+
+# The spec's ports of CELL: a project cell's (table pins), or a kit cell's (table kit_cells), which
+# are those of the project cell it is set beside; the netlist's own ports are checked against them.
+proc resim::spec_ports {cell} {
+    foreach r [spec::table pins] { if {[dict get $r cell] eq $cell} { return [dict get $r ports] } }
+    foreach r [spec::table kit_cells] {
+        if {[dict get $r kit_cell] eq $cell} { return [dict get [spec::row pins [dict get $r beside]] ports] }
+    }
+    error "cell '$cell' is in neither the spec's pins table nor its kit_cells table"
+}
+proc resim::is_kit {cell} {
+    set project [lmap r [spec::table pins] {dict get $r cell}]
+    set kit [lmap r [spec::table kit_cells] {dict get $r kit_cell}]
+    return [expr {$cell ni $project && $cell in $kit}]
+}
+
 # Linear interpolation of a table along index_1 at SLEW, in column J of index_2.
 proc resim::lookup {table slew j} {
     set i1 [dict get $table i1]; set n2 [llength [dict get $table i2]]
@@ -237,9 +272,9 @@ proc resim::cell {cell corner lib netlist rundir jobs} {
     set vs [dict get $crow supply_v]
     set base [dict create MODELS [file join $kit libs.tech ngspice models cornerMOSlv.lib] \
         SECTION [dict get $crow model_section] TEMP [dict get $crow temp_c] SUPPLY $vs NETLIST $netlist \
-        KIT_SPICE [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]
+        KIT_SPICE [driver_netlist $cell [file join $rundir driver.spice]]]
     set L [read_cell $lib $cell]
-    set ports [dict get [spec::row pins $cell] ports]
+    set ports [spec_ports $cell]
     # The netlist's own port order.
     if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)$" [slurp $netlist] -> sub]} { error "$netlist has no .subckt $cell" }
     set order [lsearch -all -inline -not -glob $sub *=*]
@@ -469,8 +504,9 @@ proc resim::main {argv} {
             [string map {- m} [dict get $r temp_c]]]
         set lib [expr {[dict exists $o lib] ? [file normalize [dict get $o lib]] : [file join $root lib etchmux_stdcell_$suffix.lib]}]
         foreach cell $cells {
-            set nl [expr {[dict exists $o netlist] ? [file normalize [dict get $o netlist]] : [file join $build cells $cell $cell.pex.spice]}]
-            if {![file exists $nl]} { error "no extracted netlist $nl (run tclsh flow/pex.tcl -cell $cell)" }
+            set kind [expr {[is_kit $cell] ? "kit" : "cell"}]
+            set nl [expr {[dict exists $o netlist] ? [file normalize [dict get $o netlist]] : [file join $build [expr {$kind eq "kit" ? "kit" : "cells"}] $cell $cell.pex.spice]}]
+            if {![file exists $nl]} { error "no extracted netlist $nl (run tclsh flow/pex.tcl -$kind $cell)" }
             cell $cell $corner $lib $nl [file join $build resim $cell $corner] $jobs
         }
     }

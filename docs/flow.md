@@ -44,6 +44,7 @@ on any error (missing tool, missing input, unparsed report). A gate writes `buil
 | parasitic extraction | flow/pex.tcl | pex |
 | function after extraction, every corner | flow/function.tcl | function |
 | characterization, Liberty, Verilog, kit comparison | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl, flow/kitcompare.tcl | char, kitcompare |
+| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each (`build/reports/kit/resim_K_<corner>.txt`) | flow/kitcompare.tcl, flow/resim.tcl | kitcompare |
 | committed views vs regenerated, independent re-simulation | flow/views.tcl | views |
 | XOR against every kit cell | flow/uniqueness.tcl | uniqueness |
 | scan-chain block: ORFS, DRC, LVS, STA | flow/block.tcl | block |

@@ -94,6 +94,8 @@ fails.
 | drc_errors_max | 0 | count | drc | errors the kit's run_drc.py (--no_density) may report on a cell, the abutment array or the block |
 | cell_height | 3.78 | um | layout | prBoundary height of every cell |
 | cell_width_multiple | 0.48 | um | layout | prBoundary width is an integer multiple of this |
+| pex_net_cap_rel | 0.01 | ratio | pex | each net's capacitance in the extracted netlist vs Magic's .ext total for it (to substrate plus every coupling capacitor): relative limit |
+| pex_net_cap_abs_af | 2 | aF | pex | the same, absolute limit (either limit passes): ext2spice writes a capacitor under 1 aF as 0 |
 | function_vectors | 8 | count | function | input vectors simulated after extraction for a 3-input cell (all of them) |
 | function_low_max_frac | 0.2 | of supply | function | an output counts as 0 at or below this fraction of the supply |
 | function_high_min_frac | 0.8 | of supply | function | an output counts as 1 at or above this fraction of the supply |
