@@ -14,15 +14,15 @@ module etchmux_mux2tg_1 (X, A0, A1, S);
 
 	specify
 		// related_pin A0, positive_unate
-		(A0 => X) = (0.190704, 0.20127);
+		(A0 => X) = (0.193107, 0.204337);
 		// related_pin A1, positive_unate
-		(A1 => X) = (0.188825, 0.202434);
+		(A1 => X) = (0.191694, 0.206599);
 		// related_pin S, positive_unate, when (!A0 * A1)
-		if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.176916, 0.185919);
+		if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.177691, 0.186711);
 		// related_pin S, non_unate, no when (the greatest over the states)
-		ifnone (S => X) = (0.195973, 0.200035);
+		ifnone (S => X) = (0.203669, 0.207785);
 		// related_pin S, negative_unate, when (A0 * !A1)
-		if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.195973, 0.200035);
+		if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.203669, 0.207785);
 	endspecify
 endmodule
 `endcelldefine

@@ -45,11 +45,11 @@ library (etchmux_stdcell_slow_1p08V_125C) {
     cell_footprint : "etchmux_mux2tg";
     cell_leakage_power : 1436.6;
     leakage_power () {
-      value : 863.171;
+      value : 863.175;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 1337.44;
+      value : 1337.45;
       when : "A0&!A1&!S";
     }
     leakage_power () {
@@ -57,11 +57,11 @@ library (etchmux_stdcell_slow_1p08V_125C) {
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1417.68;
+      value : 1417.69;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1160.99;
+      value : 1161;
       when : "!A0&!A1&S";
     }
     leakage_power () {
@@ -69,7 +69,7 @@ library (etchmux_stdcell_slow_1p08V_125C) {
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1635.26;
+      value : 1635.27;
       when : "!A0&A1&S";
     }
     leakage_power () {
@@ -89,52 +89,52 @@ library (etchmux_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.134087, 0.24378, 0.312269, 0.424805, 0.61282, 0.925924, 1.4476", \
-            "0.174722, 0.284561, 0.353201, 0.465779, 0.653883, 0.967012, 1.48872", \
-            "0.206449, 0.317167, 0.385813, 0.498503, 0.686645, 0.999797, 1.52152", \
-            "0.25699, 0.369939, 0.438734, 0.551553, 0.739745, 1.05293, 1.57467", \
-            "0.332563, 0.450628, 0.519672, 0.632584, 0.820882, 1.13415, 1.65588", \
-            "0.437265, 0.567163, 0.636856, 0.749792, 0.938038, 1.25135, 1.77313", \
-            "0.574241, 0.728826, 0.801078, 0.914586, 1.10282, 1.41601, 1.9377" \
+            "0.138798, 0.249338, 0.317397, 0.429139, 0.615725, 0.926401, 1.44402", \
+            "0.179189, 0.289738, 0.358026, 0.469853, 0.65651, 0.967226, 1.48487", \
+            "0.210886, 0.322298, 0.390646, 0.502545, 0.68927, 1.00001, 1.51768", \
+            "0.261497, 0.375282, 0.443727, 0.555793, 0.742588, 1.05338, 1.57106", \
+            "0.337381, 0.456428, 0.525187, 0.637329, 0.824311, 1.13521, 1.65291", \
+            "0.443441, 0.574168, 0.643607, 0.755798, 0.942733, 1.25371, 1.7715", \
+            "0.582239, 0.737839, 0.809769, 0.922619, 1.10945, 1.42029, 1.93803" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0377593, 0.168725, 0.264594, 0.424608, 0.69329, 1.14139, 1.88825", \
-            "0.0381178, 0.169097, 0.264587, 0.424554, 0.693247, 1.14139, 1.88831", \
-            "0.0398284, 0.169707, 0.264792, 0.424596, 0.693248, 1.1414, 1.88832", \
-            "0.0428533, 0.171005, 0.265775, 0.425137, 0.693505, 1.1415, 1.88834", \
-            "0.0509878, 0.174329, 0.267829, 0.426173, 0.694239, 1.14179, 1.88853", \
-            "0.0648829, 0.182334, 0.272478, 0.428715, 0.695591, 1.14284, 1.88918", \
-            "0.0896292, 0.201691, 0.285378, 0.435766, 0.699071, 1.14491, 1.89072" \
+            "0.0381719, 0.167874, 0.262842, 0.421468, 0.688008, 1.13265, 1.87378", \
+            "0.0388348, 0.16795, 0.262866, 0.421484, 0.687997, 1.13265, 1.87377", \
+            "0.0404038, 0.168694, 0.263097, 0.421553, 0.68801, 1.13264, 1.87376", \
+            "0.0435162, 0.170436, 0.264259, 0.422191, 0.688325, 1.13277, 1.87379", \
+            "0.0505588, 0.173924, 0.26637, 0.423402, 0.68922, 1.13319, 1.87406", \
+            "0.0659304, 0.181982, 0.271435, 0.426152, 0.69079, 1.13447, 1.87493", \
+            "0.0912136, 0.202575, 0.284988, 0.433574, 0.694454, 1.1368, 1.87674" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.153834, 0.262178, 0.323732, 0.423078, 0.588208, 0.862799, 1.31761", \
-            "0.192729, 0.301292, 0.362926, 0.462331, 0.627503, 0.902124, 1.35765", \
-            "0.22519, 0.334456, 0.396217, 0.4957, 0.660882, 0.935546, 1.39159", \
-            "0.277062, 0.388897, 0.451039, 0.550739, 0.71601, 0.990707, 1.44738", \
-            "0.353372, 0.470937, 0.533893, 0.634065, 0.799647, 1.07448, 1.53165", \
-            "0.456882, 0.586374, 0.650956, 0.751903, 0.917744, 1.19284, 1.65043", \
-            "0.590074, 0.741683, 0.810087, 0.913035, 1.07939, 1.3545, 1.8122" \
+            "0.158279, 0.268127, 0.329492, 0.428162, 0.591938, 0.864211, 1.31529", \
+            "0.197212, 0.307127, 0.368593, 0.467331, 0.631189, 0.903486, 1.35523", \
+            "0.229872, 0.34047, 0.402062, 0.500884, 0.664789, 0.937116, 1.38934", \
+            "0.282077, 0.395353, 0.45735, 0.556451, 0.720443, 0.992832, 1.44564", \
+            "0.359089, 0.478083, 0.54095, 0.640607, 0.804999, 1.07757, 1.53085", \
+            "0.464063, 0.594671, 0.659227, 0.759698, 0.924457, 1.19738, 1.65115", \
+            "0.599221, 0.751736, 0.820105, 0.922658, 1.08789, 1.36086, 1.81482" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0423053, 0.150191, 0.226677, 0.356426, 0.576318, 0.944582, 1.5591", \
-            "0.0418145, 0.150345, 0.226689, 0.356452, 0.576328, 0.944756, 1.55924", \
-            "0.043428, 0.150559, 0.227136, 0.356614, 0.576424, 0.944769, 1.55923", \
-            "0.0467275, 0.15304, 0.228385, 0.35726, 0.576687, 0.944859, 1.55926", \
-            "0.0540853, 0.157845, 0.231949, 0.359588, 0.578049, 0.945472, 1.55956", \
-            "0.0669825, 0.167801, 0.239541, 0.364443, 0.580864, 0.947325, 1.56076", \
-            "0.0901054, 0.189247, 0.255966, 0.374896, 0.586735, 0.95059, 1.56325" \
+            "0.0426972, 0.15062, 0.226348, 0.354365, 0.572263, 0.937269, 1.5461", \
+            "0.0428181, 0.150491, 0.226215, 0.354488, 0.572246, 0.937274, 1.5462", \
+            "0.0443429, 0.150909, 0.226522, 0.354664, 0.572309, 0.937277, 1.5462", \
+            "0.0478859, 0.153241, 0.22817, 0.355557, 0.572718, 0.937407, 1.5462", \
+            "0.0546825, 0.158287, 0.231925, 0.358112, 0.574212, 0.938141, 1.54657", \
+            "0.0685519, 0.168713, 0.239682, 0.363307, 0.577348, 0.940438, 1.54809", \
+            "0.0931052, 0.190632, 0.25684, 0.37463, 0.583749, 0.944149, 1.55113" \
           );
         }
       }
@@ -146,52 +146,52 @@ library (etchmux_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.130563, 0.239595, 0.307957, 0.42036, 0.60829, 0.921325, 1.44296", \
-            "0.171979, 0.281312, 0.349857, 0.462378, 0.650351, 0.963423, 1.48507", \
-            "0.204292, 0.314559, 0.383088, 0.495703, 0.683765, 0.996851, 1.51851", \
-            "0.255381, 0.368062, 0.436761, 0.549471, 0.737586, 1.05069, 1.57236", \
-            "0.331534, 0.449407, 0.518364, 0.631208, 0.819412, 1.13259, 1.65426", \
-            "0.436557, 0.566476, 0.636097, 0.748973, 0.937142, 1.25036, 1.77204", \
-            "0.573716, 0.728467, 0.800667, 0.914093, 1.10225, 1.41533, 1.93692" \
+            "0.135348, 0.245377, 0.313341, 0.425028, 0.611546, 0.92218, 1.43976", \
+            "0.176827, 0.287002, 0.355223, 0.466968, 0.653586, 0.964236, 1.48185", \
+            "0.209106, 0.320209, 0.388543, 0.500417, 0.687097, 0.997786, 1.51542", \
+            "0.260312, 0.373819, 0.44233, 0.554438, 0.741224, 1.05197, 1.56962", \
+            "0.33665, 0.455549, 0.524331, 0.636547, 0.823573, 1.13449, 1.65217", \
+            "0.442788, 0.573518, 0.642951, 0.7552, 0.94221, 1.25326, 1.7711", \
+            "0.581411, 0.737112, 0.809017, 0.921869, 1.10876, 1.41968, 1.93753" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0371894, 0.168788, 0.264531, 0.424593, 0.693285, 1.14139, 1.88826", \
-            "0.0378919, 0.168716, 0.264642, 0.424632, 0.693298, 1.14138, 1.88828", \
-            "0.0395884, 0.169644, 0.264756, 0.424661, 0.693298, 1.14138, 1.88832", \
-            "0.0426887, 0.170757, 0.265624, 0.425043, 0.693493, 1.14148, 1.88834", \
-            "0.0507331, 0.174249, 0.267742, 0.426137, 0.694157, 1.14179, 1.88852", \
-            "0.0649822, 0.1823, 0.272402, 0.428629, 0.695516, 1.14275, 1.88911", \
-            "0.0899037, 0.201742, 0.285348, 0.435666, 0.698955, 1.14478, 1.89059" \
+            "0.0374895, 0.167774, 0.262817, 0.421489, 0.688053, 1.13269, 1.87381", \
+            "0.0377878, 0.167978, 0.262719, 0.421425, 0.687996, 1.13265, 1.87379", \
+            "0.0399114, 0.168715, 0.263088, 0.421541, 0.688088, 1.13265, 1.8738", \
+            "0.0432428, 0.170395, 0.264319, 0.422291, 0.688431, 1.13282, 1.87383", \
+            "0.0506021, 0.173936, 0.266503, 0.423576, 0.689423, 1.13342, 1.87419", \
+            "0.0660466, 0.182097, 0.27157, 0.426358, 0.691056, 1.13476, 1.87516", \
+            "0.0914613, 0.202681, 0.285099, 0.433772, 0.69465, 1.13713, 1.87711" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.156439, 0.264714, 0.326211, 0.425473, 0.590527, 0.86509, 1.3199", \
-            "0.19483, 0.30338, 0.364966, 0.464286, 0.629385, 0.90397, 1.35947", \
-            "0.226952, 0.336199, 0.397904, 0.497313, 0.662444, 0.93705, 1.39306", \
-            "0.278439, 0.390255, 0.452358, 0.551999, 0.717207, 0.991852, 1.44848", \
-            "0.354517, 0.472007, 0.534924, 0.635036, 0.80055, 1.07532, 1.53245", \
-            "0.457876, 0.58728, 0.651829, 0.752727, 0.918497, 1.19352, 1.65104", \
-            "0.590987, 0.742395, 0.810748, 0.91364, 1.07992, 1.35496, 1.81257" \
+            "0.162795, 0.2725, 0.333805, 0.432439, 0.596192, 0.868431, 1.31952", \
+            "0.200993, 0.31093, 0.372339, 0.471033, 0.634797, 0.907088, 1.35881", \
+            "0.233201, 0.343858, 0.405408, 0.504223, 0.668066, 0.940363, 1.39256", \
+            "0.284893, 0.398181, 0.460219, 0.559296, 0.723279, 0.995636, 1.4484", \
+            "0.361085, 0.480187, 0.543137, 0.642868, 0.807338, 1.07993, 1.5332", \
+            "0.465674, 0.596044, 0.660632, 0.761185, 0.926097, 1.19918, 1.65306", \
+            "0.600165, 0.752388, 0.820736, 0.92332, 1.08866, 1.36179, 1.81596" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.042268, 0.150448, 0.226959, 0.356329, 0.576372, 0.944713, 1.55923", \
-            "0.0420265, 0.150366, 0.226932, 0.356335, 0.576373, 0.944712, 1.55926", \
-            "0.0436123, 0.150669, 0.227151, 0.356644, 0.57641, 0.944769, 1.55923", \
-            "0.0468462, 0.15307, 0.22843, 0.357313, 0.576702, 0.944851, 1.55927", \
-            "0.0539918, 0.157851, 0.231939, 0.359549, 0.578005, 0.945538, 1.55956", \
-            "0.0667779, 0.16772, 0.239524, 0.364407, 0.580783, 0.947258, 1.56071", \
-            "0.0900002, 0.189169, 0.255893, 0.374849, 0.586639, 0.950483, 1.56315" \
+            "0.04343, 0.150593, 0.226209, 0.354583, 0.572354, 0.937314, 1.5462", \
+            "0.0432244, 0.150834, 0.226403, 0.354609, 0.572379, 0.937292, 1.54624", \
+            "0.0446993, 0.151021, 0.226697, 0.354619, 0.572357, 0.937335, 1.54625", \
+            "0.0477351, 0.153413, 0.22834, 0.355762, 0.572879, 0.937474, 1.54625", \
+            "0.0545964, 0.158548, 0.2322, 0.358491, 0.574504, 0.938508, 1.54673", \
+            "0.0684005, 0.168835, 0.239977, 0.36368, 0.577913, 0.941017, 1.54853", \
+            "0.0929996, 0.190556, 0.256902, 0.37483, 0.584221, 0.944799, 1.55187" \
           );
         }
       }
@@ -205,52 +205,52 @@ library (etchmux_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.109287, 0.218875, 0.28727, 0.399726, 0.587672, 0.900728, 1.42237", \
-            "0.150468, 0.260707, 0.329297, 0.441826, 0.629866, 0.942939, 1.46461", \
-            "0.182272, 0.294232, 0.36293, 0.475551, 0.663598, 0.97669, 1.49836", \
-            "0.231511, 0.347366, 0.416168, 0.5289, 0.717049, 1.03014, 1.55178", \
-            "0.301561, 0.42688, 0.495722, 0.608433, 0.79661, 1.10978, 1.63137", \
-            "0.396193, 0.54083, 0.610266, 0.722583, 0.910439, 1.22349, 1.74507", \
-            "0.521337, 0.699632, 0.773013, 0.885769, 1.07294, 1.38541, 1.90662" \
+            "0.110019, 0.220367, 0.288337, 0.400009, 0.586531, 0.897163, 1.41475", \
+            "0.151598, 0.262495, 0.330718, 0.442451, 0.629087, 0.939764, 1.45738", \
+            "0.183895, 0.296447, 0.364773, 0.476622, 0.66327, 0.973968, 1.49159", \
+            "0.233645, 0.350453, 0.418813, 0.530786, 0.717511, 1.0282, 1.5458", \
+            "0.304702, 0.431422, 0.499844, 0.611773, 0.79852, 1.10925, 1.62677", \
+            "0.400959, 0.547463, 0.616616, 0.728088, 0.914426, 1.22499, 1.74246", \
+            "0.528479, 0.709, 0.782493, 0.894427, 1.07998, 1.38978, 1.9068" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0367767, 0.168512, 0.264539, 0.424596, 0.693291, 1.14139, 1.88829", \
-            "0.0388624, 0.169261, 0.264756, 0.42455, 0.693231, 1.14139, 1.88832", \
-            "0.0424266, 0.170165, 0.265211, 0.424859, 0.693352, 1.1414, 1.88832", \
-            "0.0507428, 0.172575, 0.266704, 0.425726, 0.69388, 1.14163, 1.88837", \
-            "0.0652435, 0.178264, 0.270104, 0.427692, 0.695211, 1.1425, 1.88882", \
-            "0.0866606, 0.192323, 0.277868, 0.431619, 0.697517, 1.14422, 1.89018", \
-            "0.11677, 0.224263, 0.299265, 0.44303, 0.702909, 1.14744, 1.89266" \
+            "0.0367006, 0.167629, 0.262764, 0.421474, 0.688038, 1.13268, 1.87381", \
+            "0.0388153, 0.168296, 0.262962, 0.421476, 0.688064, 1.13266, 1.87382", \
+            "0.0428174, 0.169285, 0.263479, 0.421784, 0.688176, 1.1327, 1.87382", \
+            "0.0512399, 0.172016, 0.265136, 0.422686, 0.688721, 1.13291, 1.87387", \
+            "0.066086, 0.17835, 0.268866, 0.424808, 0.690083, 1.13383, 1.87437", \
+            "0.0873083, 0.193552, 0.277641, 0.429354, 0.692646, 1.13568, 1.87575", \
+            "0.118904, 0.227485, 0.300876, 0.441938, 0.698572, 1.13921, 1.87847" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.131047, 0.239651, 0.301175, 0.400474, 0.565586, 0.840158, 1.295", \
-            "0.166671, 0.275564, 0.337195, 0.436559, 0.601686, 0.876298, 1.33182", \
-            "0.197743, 0.307915, 0.369748, 0.469257, 0.634407, 0.909033, 1.36505", \
-            "0.246761, 0.36058, 0.422912, 0.522745, 0.688049, 0.962674, 1.41928", \
-            "0.315652, 0.437714, 0.50079, 0.601091, 0.766852, 1.04176, 1.49883", \
-            "0.404851, 0.543027, 0.607446, 0.708023, 0.873742, 1.14894, 1.60666", \
-            "0.514345, 0.68059, 0.749312, 0.851359, 1.0167, 1.29124, 1.74887" \
+            "0.131347, 0.241388, 0.302709, 0.401342, 0.565097, 0.837354, 1.28846", \
+            "0.167364, 0.277477, 0.338912, 0.437627, 0.601426, 0.873725, 1.32546", \
+            "0.19887, 0.310235, 0.371859, 0.470734, 0.634568, 0.906881, 1.35908", \
+            "0.248633, 0.363657, 0.425799, 0.525008, 0.688974, 0.961288, 1.41402", \
+            "0.318773, 0.442143, 0.505092, 0.604769, 0.769178, 1.04173, 1.49487", \
+            "0.409399, 0.549497, 0.61391, 0.713941, 0.878295, 1.15108, 1.60481", \
+            "0.521651, 0.689703, 0.758674, 0.860379, 1.02439, 1.29643, 1.74996" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0415155, 0.149956, 0.226609, 0.356381, 0.576291, 0.944746, 1.55924", \
-            "0.0416178, 0.150285, 0.226861, 0.356302, 0.57638, 0.944701, 1.55926", \
-            "0.0445169, 0.151107, 0.227568, 0.356624, 0.576475, 0.944716, 1.55926", \
-            "0.0508794, 0.154428, 0.229836, 0.358149, 0.577271, 0.945016, 1.55928", \
-            "0.064118, 0.161438, 0.234962, 0.361903, 0.579725, 0.946589, 1.55996", \
-            "0.085697, 0.176373, 0.244986, 0.367855, 0.583744, 0.949739, 1.56248", \
-            "0.115469, 0.206966, 0.267474, 0.381778, 0.590889, 0.95401, 1.56644" \
+            "0.0414811, 0.150259, 0.226166, 0.354345, 0.572268, 0.937263, 1.54618", \
+            "0.0419332, 0.150592, 0.226273, 0.354443, 0.572298, 0.937251, 1.54617", \
+            "0.0452452, 0.151252, 0.226974, 0.354722, 0.572389, 0.937272, 1.54618", \
+            "0.0514339, 0.154944, 0.22944, 0.356286, 0.573213, 0.937486, 1.54622", \
+            "0.0651164, 0.162327, 0.235001, 0.360297, 0.575613, 0.9391, 1.54695", \
+            "0.0865529, 0.178405, 0.245801, 0.366816, 0.579935, 0.942468, 1.54955", \
+            "0.116803, 0.210462, 0.270084, 0.382176, 0.588147, 0.947282, 1.55377" \
           );
         }
       }
@@ -262,52 +262,52 @@ library (etchmux_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.142041, 0.251508, 0.319987, 0.432664, 0.620738, 0.933931, 1.45559", \
-            "0.18252, 0.291864, 0.36044, 0.473026, 0.661156, 0.974335, 1.49604", \
-            "0.213957, 0.323151, 0.391567, 0.50421, 0.692346, 1.00553, 1.52726", \
-            "0.260333, 0.369385, 0.437645, 0.550172, 0.738236, 1.05143, 1.57319", \
-            "0.323131, 0.432458, 0.500698, 0.613005, 0.800756, 1.11377, 1.6355", \
-            "0.404227, 0.54083, 0.610266, 0.722583, 0.910439, 1.22349, 1.74507", \
-            "0.521337, 0.699632, 0.773013, 0.885769, 1.07294, 1.38541, 1.90662" \
+            "0.153258, 0.263275, 0.331485, 0.443293, 0.63003, 0.940787, 1.45844", \
+            "0.194157, 0.304263, 0.372292, 0.484192, 0.670878, 0.981692, 1.49936", \
+            "0.227225, 0.337138, 0.405231, 0.517097, 0.703808, 1.01462, 1.53232", \
+            "0.276798, 0.386651, 0.45456, 0.566284, 0.752997, 1.06379, 1.58151", \
+            "0.344686, 0.454764, 0.52263, 0.634178, 0.820555, 1.1312, 1.64889", \
+            "0.432142, 0.547463, 0.616616, 0.728088, 0.914426, 1.22499, 1.74246", \
+            "0.542888, 0.709, 0.782493, 0.894427, 1.07998, 1.38978, 1.9068" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0379673, 0.169018, 0.264734, 0.424621, 0.693308, 1.14139, 1.88829", \
-            "0.0388624, 0.169261, 0.264756, 0.424566, 0.693262, 1.14139, 1.88832", \
-            "0.0424266, 0.170165, 0.265211, 0.424859, 0.693352, 1.1414, 1.88832", \
-            "0.0507428, 0.172575, 0.266704, 0.425726, 0.69388, 1.14163, 1.88837", \
-            "0.0652435, 0.178264, 0.270104, 0.427692, 0.695211, 1.1425, 1.88882", \
-            "0.0866606, 0.192323, 0.277868, 0.431619, 0.697517, 1.14422, 1.89018", \
-            "0.11677, 0.224263, 0.299265, 0.44303, 0.702909, 1.14744, 1.89266" \
+            "0.0385069, 0.168128, 0.26278, 0.421474, 0.688038, 1.13268, 1.87381", \
+            "0.0388153, 0.168296, 0.262979, 0.421504, 0.688066, 1.13267, 1.87382", \
+            "0.0428174, 0.169285, 0.263479, 0.421784, 0.688176, 1.1327, 1.87382", \
+            "0.0512399, 0.172016, 0.265136, 0.422686, 0.688721, 1.13291, 1.87387", \
+            "0.066086, 0.17835, 0.268866, 0.424808, 0.690083, 1.13383, 1.87437", \
+            "0.0873083, 0.193552, 0.277641, 0.429354, 0.692646, 1.13568, 1.87575", \
+            "0.118904, 0.227485, 0.300876, 0.441938, 0.698572, 1.13921, 1.87847" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.152059, 0.260375, 0.321975, 0.421341, 0.586481, 0.861112, 1.31847", \
-            "0.193365, 0.301567, 0.363185, 0.462571, 0.627752, 0.902393, 1.35976", \
-            "0.223508, 0.331355, 0.39287, 0.492177, 0.657353, 0.932005, 1.38938", \
-            "0.267928, 0.37561, 0.436903, 0.535959, 0.700884, 0.975485, 1.43287", \
-            "0.329641, 0.437714, 0.50079, 0.601091, 0.766852, 1.04176, 1.49883", \
-            "0.412054, 0.543027, 0.607446, 0.708023, 0.873742, 1.14894, 1.60666", \
-            "0.520171, 0.68059, 0.749312, 0.851359, 1.0167, 1.29124, 1.74887" \
+            "0.162235, 0.271859, 0.333266, 0.431992, 0.595822, 0.868148, 1.32158", \
+            "0.204679, 0.314083, 0.37551, 0.47425, 0.638082, 0.910436, 1.36388", \
+            "0.236465, 0.345589, 0.406929, 0.505603, 0.669459, 0.941806, 1.39528", \
+            "0.283919, 0.392873, 0.454057, 0.5525, 0.716145, 0.988445, 1.44191", \
+            "0.350266, 0.459312, 0.520421, 0.618692, 0.781991, 1.05387, 1.50713", \
+            "0.438854, 0.549497, 0.61391, 0.713941, 0.878295, 1.15108, 1.60481", \
+            "0.555227, 0.689703, 0.758674, 0.860379, 1.02439, 1.29643, 1.74996" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0424452, 0.150404, 0.22694, 0.356381, 0.57637, 0.944746, 1.55926", \
-            "0.0417153, 0.150285, 0.226861, 0.356374, 0.57638, 0.944737, 1.55926", \
-            "0.0445169, 0.151107, 0.227568, 0.356624, 0.576475, 0.944716, 1.55926", \
-            "0.0508794, 0.154428, 0.229836, 0.358149, 0.577271, 0.945016, 1.55928", \
-            "0.064118, 0.161438, 0.234962, 0.361903, 0.579725, 0.946589, 1.55996", \
-            "0.085697, 0.176373, 0.244986, 0.367855, 0.583744, 0.949739, 1.56248", \
-            "0.115469, 0.206966, 0.267474, 0.381778, 0.590889, 0.95401, 1.56644" \
+            "0.0428478, 0.150759, 0.226409, 0.354454, 0.572334, 0.937324, 1.54618", \
+            "0.0423908, 0.150694, 0.226346, 0.354545, 0.572372, 0.937291, 1.54623", \
+            "0.0452452, 0.151252, 0.226974, 0.354722, 0.572389, 0.937308, 1.54626", \
+            "0.0514339, 0.154944, 0.22944, 0.356286, 0.573213, 0.937486, 1.54622", \
+            "0.0651164, 0.162327, 0.235001, 0.360297, 0.575613, 0.9391, 1.54695", \
+            "0.0865529, 0.178405, 0.245801, 0.366816, 0.579935, 0.942468, 1.54955", \
+            "0.116803, 0.210462, 0.270084, 0.382176, 0.588147, 0.947282, 1.55377" \
           );
         }
       }
@@ -321,52 +321,52 @@ library (etchmux_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.142041, 0.251508, 0.319987, 0.432664, 0.620738, 0.933931, 1.45559", \
-            "0.18252, 0.291864, 0.36044, 0.473026, 0.661156, 0.974335, 1.49604", \
-            "0.213957, 0.323151, 0.391567, 0.50421, 0.692346, 1.00553, 1.52726", \
-            "0.260333, 0.369385, 0.437645, 0.550172, 0.738236, 1.05143, 1.57319", \
-            "0.323131, 0.432458, 0.500698, 0.613005, 0.800756, 1.11377, 1.6355", \
-            "0.404227, 0.514713, 0.583042, 0.695307, 0.882965, 1.19561, 1.71695", \
-            "0.506503, 0.619632, 0.688361, 0.800943, 0.988958, 1.30179, 1.82292" \
+            "0.153258, 0.263275, 0.331485, 0.443293, 0.63003, 0.940787, 1.45844", \
+            "0.194157, 0.304263, 0.372292, 0.484192, 0.670878, 0.981692, 1.49936", \
+            "0.227225, 0.337138, 0.405231, 0.517097, 0.703808, 1.01462, 1.53232", \
+            "0.276798, 0.386651, 0.45456, 0.566284, 0.752997, 1.06379, 1.58151", \
+            "0.344686, 0.454764, 0.52263, 0.634178, 0.820555, 1.1312, 1.64889", \
+            "0.432142, 0.543465, 0.611461, 0.722958, 0.90922, 1.21951, 1.73682", \
+            "0.542888, 0.657153, 0.725341, 0.837172, 1.02371, 1.33408, 1.85119" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0379673, 0.169018, 0.264734, 0.424621, 0.693308, 1.14135, 1.8882", \
-            "0.0378013, 0.168974, 0.264494, 0.424566, 0.693262, 1.14139, 1.8883", \
-            "0.0378252, 0.168579, 0.264399, 0.424511, 0.693262, 1.14139, 1.8883", \
-            "0.0378679, 0.168637, 0.264042, 0.4241, 0.693059, 1.14134, 1.8883", \
-            "0.0389359, 0.168442, 0.263738, 0.423556, 0.692384, 1.14082, 1.88807", \
-            "0.0414017, 0.16927, 0.26437, 0.423636, 0.691849, 1.1398, 1.88713", \
-            "0.0462565, 0.171178, 0.265682, 0.424855, 0.692774, 1.1401, 1.88654" \
+            "0.0385069, 0.168128, 0.26278, 0.421367, 0.687982, 1.13261, 1.87372", \
+            "0.0382718, 0.168231, 0.262979, 0.421504, 0.688066, 1.13267, 1.87379", \
+            "0.0386819, 0.167994, 0.262892, 0.421455, 0.688057, 1.13265, 1.8738", \
+            "0.0386955, 0.167691, 0.262523, 0.421101, 0.687888, 1.1326, 1.87379", \
+            "0.0400772, 0.16792, 0.262089, 0.420555, 0.687235, 1.13216, 1.87361", \
+            "0.0422386, 0.168543, 0.26253, 0.420599, 0.686632, 1.1311, 1.87263", \
+            "0.0478642, 0.170628, 0.263844, 0.421572, 0.687489, 1.13124, 1.872" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.152059, 0.260375, 0.321975, 0.421341, 0.586481, 0.861112, 1.31847", \
-            "0.193365, 0.301567, 0.363185, 0.462571, 0.627752, 0.902393, 1.35976", \
-            "0.223508, 0.331355, 0.39287, 0.492177, 0.657353, 0.932005, 1.38938", \
-            "0.267928, 0.37561, 0.436903, 0.535959, 0.700884, 0.975485, 1.43287", \
-            "0.329641, 0.437478, 0.498721, 0.597584, 0.762147, 1.03632, 1.49348", \
-            "0.412054, 0.520855, 0.582322, 0.681399, 0.845963, 1.11981, 1.5764", \
-            "0.520171, 0.631433, 0.693467, 0.793197, 0.958534, 1.23298, 1.68965" \
+            "0.162235, 0.271859, 0.333266, 0.431992, 0.595822, 0.868148, 1.32158", \
+            "0.204679, 0.314083, 0.37551, 0.47425, 0.638082, 0.910436, 1.36388", \
+            "0.236465, 0.345589, 0.406929, 0.505603, 0.669459, 0.941806, 1.39528", \
+            "0.283919, 0.392873, 0.454057, 0.5525, 0.716145, 0.988445, 1.44191", \
+            "0.350266, 0.459312, 0.520421, 0.618692, 0.781991, 1.05387, 1.50713", \
+            "0.438854, 0.548917, 0.610196, 0.708615, 0.871915, 1.14347, 1.59617", \
+            "0.555227, 0.667827, 0.729648, 0.828666, 0.992609, 1.26472, 1.71745" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0424452, 0.150404, 0.22694, 0.356314, 0.57637, 0.94471, 1.55926", \
-            "0.0417153, 0.150047, 0.226754, 0.356374, 0.57633, 0.944737, 1.55926", \
-            "0.0415148, 0.149967, 0.226388, 0.356132, 0.576234, 0.944713, 1.55926", \
-            "0.0416373, 0.149539, 0.225851, 0.355297, 0.5756, 0.944407, 1.55917", \
-            "0.042567, 0.149568, 0.225442, 0.354665, 0.574579, 0.943161, 1.55842", \
-            "0.0436938, 0.150396, 0.226336, 0.355173, 0.574422, 0.942381, 1.557", \
-            "0.0480905, 0.15258, 0.22822, 0.357254, 0.576319, 0.943557, 1.55693" \
+            "0.0428478, 0.150759, 0.226409, 0.354454, 0.572334, 0.937324, 1.54613", \
+            "0.0423908, 0.150694, 0.226346, 0.354545, 0.572372, 0.937291, 1.54623", \
+            "0.0426305, 0.150103, 0.225859, 0.354362, 0.572259, 0.937308, 1.54626", \
+            "0.0423241, 0.150003, 0.225456, 0.353595, 0.571675, 0.937014, 1.54617", \
+            "0.0434086, 0.149907, 0.224985, 0.352869, 0.570578, 0.935818, 1.54547", \
+            "0.0450622, 0.150869, 0.225761, 0.353196, 0.570438, 0.93489, 1.54401", \
+            "0.0491379, 0.153195, 0.227864, 0.355299, 0.572183, 0.935987, 1.54385" \
           );
         }
       }
@@ -374,29 +374,29 @@ library (etchmux_stdcell_slow_1p08V_125C) {
     pin (A0) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00463366;
-      rise_capacitance : 0.00463416;
-      rise_capacitance_range (0.0046341, 0.00463422);
-      fall_capacitance : 0.00463316;
-      fall_capacitance_range (0.00463303, 0.00463329);
+      capacitance : 0.00451224;
+      rise_capacitance : 0.00451232;
+      rise_capacitance_range (0.00450778, 0.00451685);
+      fall_capacitance : 0.00451217;
+      fall_capacitance_range (0.00450796, 0.00451637);
     }
     pin (A1) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00415599;
-      rise_capacitance : 0.00415625;
-      rise_capacitance_range (0.00412986, 0.00418264);
-      fall_capacitance : 0.00415574;
-      fall_capacitance_range (0.00412922, 0.00418225);
+      capacitance : 0.00442662;
+      rise_capacitance : 0.00442691;
+      rise_capacitance_range (0.00436307, 0.00449075);
+      fall_capacitance : 0.00442632;
+      fall_capacitance_range (0.00436287, 0.00448977);
     }
     pin (S) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00684238;
-      rise_capacitance : 0.00684383;
-      rise_capacitance_range (0.00603581, 0.00764913);
-      fall_capacitance : 0.00684093;
-      fall_capacitance_range (0.00603297, 0.00764587);
+      capacitance : 0.00663304;
+      rise_capacitance : 0.00663287;
+      rise_capacitance_range (0.00580529, 0.00745777);
+      fall_capacitance : 0.00663322;
+      fall_capacitance_range (0.00580563, 0.00745788);
     }
   }
 }

@@ -43,33 +43,33 @@ library (etchmux_stdcell_typ_1p20V_25C) {
   cell (etchmux_mux2tg_1) {
     area : 16.3296;
     cell_footprint : "etchmux_mux2tg";
-    cell_leakage_power : 265.356;
+    cell_leakage_power : 265.359;
     leakage_power () {
-      value : 205.408;
+      value : 205.412;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 252.318;
+      value : 252.322;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 290.424;
+      value : 290.429;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 240.514;
+      value : 240.513;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 241.785;
+      value : 241.792;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 326.807;
+      value : 326.809;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 288.699;
+      value : 288.702;
       when : "!A0&A1&S";
     }
     leakage_power () {
@@ -89,52 +89,52 @@ library (etchmux_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0858423, 0.156424, 0.200351, 0.272387, 0.392798, 0.593311, 0.927379", \
-            "0.119685, 0.190704, 0.234796, 0.306897, 0.427448, 0.627992, 0.96209", \
-            "0.1439, 0.215937, 0.260163, 0.332292, 0.452829, 0.653449, 0.987559", \
-            "0.180729, 0.255128, 0.299237, 0.371599, 0.492175, 0.692834, 1.02697", \
-            "0.23268, 0.312262, 0.356722, 0.429067, 0.549652, 0.750325, 1.08452", \
-            "0.301979, 0.392759, 0.438026, 0.510512, 0.631026, 0.831637, 1.16582", \
-            "0.390818, 0.501904, 0.550597, 0.624453, 0.745596, 0.946467, 1.28063" \
+            "0.0882109, 0.159056, 0.202518, 0.273856, 0.392917, 0.591167, 0.921481", \
+            "0.121891, 0.193107, 0.236817, 0.308177, 0.427401, 0.625699, 0.956019", \
+            "0.146182, 0.218411, 0.26226, 0.33364, 0.45286, 0.651239, 0.981576", \
+            "0.183044, 0.25769, 0.301483, 0.373133, 0.492402, 0.690842, 1.0212", \
+            "0.235576, 0.315446, 0.359463, 0.431052, 0.550386, 0.748864, 1.07933", \
+            "0.30586, 0.396618, 0.441541, 0.513325, 0.632527, 0.830949, 1.16143", \
+            "0.395881, 0.507111, 0.55548, 0.628557, 0.748344, 0.946964, 1.27738" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0239808, 0.10976, 0.171699, 0.275289, 0.44969, 0.740681, 1.22565", \
-            "0.0250034, 0.109426, 0.171624, 0.275439, 0.449778, 0.740682, 1.22567", \
-            "0.0264508, 0.110311, 0.172056, 0.275675, 0.449875, 0.740725, 1.22567", \
-            "0.0298738, 0.111935, 0.172857, 0.276027, 0.450178, 0.740846, 1.22577", \
-            "0.0366133, 0.115088, 0.174672, 0.276946, 0.450751, 0.741428, 1.22597", \
-            "0.0484752, 0.123613, 0.180141, 0.279782, 0.451927, 0.742156, 1.22658", \
-            "0.0674909, 0.1432, 0.194345, 0.288729, 0.456948, 0.744989, 1.22825" \
+            "0.0240815, 0.108629, 0.169833, 0.272152, 0.444519, 0.732239, 1.21177", \
+            "0.0253074, 0.108415, 0.169775, 0.272356, 0.444652, 0.732298, 1.21178", \
+            "0.0266611, 0.109233, 0.170267, 0.272643, 0.444773, 0.732348, 1.21179", \
+            "0.0301308, 0.111167, 0.171189, 0.273101, 0.445191, 0.732599, 1.21187", \
+            "0.0367178, 0.114356, 0.173176, 0.274152, 0.445913, 0.733156, 1.21215", \
+            "0.0490182, 0.123073, 0.178844, 0.2772, 0.447239, 0.734101, 1.21297", \
+            "0.0684554, 0.143692, 0.193503, 0.286483, 0.452454, 0.73704, 1.21478" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0996321, 0.167156, 0.204618, 0.264481, 0.363703, 0.528677, 0.803319", \
-            "0.133305, 0.20127, 0.238791, 0.298794, 0.398091, 0.563093, 0.837788", \
-            "0.158167, 0.227451, 0.265204, 0.325327, 0.424668, 0.58969, 0.864383", \
-            "0.195414, 0.267487, 0.305737, 0.366141, 0.465679, 0.630787, 0.905482", \
-            "0.247043, 0.324662, 0.363734, 0.424596, 0.524381, 0.689686, 0.964522", \
-            "0.31511, 0.402822, 0.443663, 0.505546, 0.605525, 0.770887, 1.04589", \
-            "0.400202, 0.506691, 0.55182, 0.616738, 0.718342, 0.884207, 1.15924" \
+            "0.10192, 0.170139, 0.20733, 0.266528, 0.364489, 0.527257, 0.79818", \
+            "0.135785, 0.204337, 0.241615, 0.300975, 0.399014, 0.561806, 0.832778", \
+            "0.160806, 0.230691, 0.268219, 0.32772, 0.425816, 0.588645, 0.859615", \
+            "0.198366, 0.271033, 0.309106, 0.368922, 0.467263, 0.63019, 0.901163", \
+            "0.250509, 0.328688, 0.367574, 0.427925, 0.526569, 0.68977, 0.960922", \
+            "0.3193, 0.407559, 0.44823, 0.509606, 0.608494, 0.771768, 1.04315", \
+            "0.406006, 0.512531, 0.557543, 0.621948, 0.722411, 0.886155, 1.15755" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0264987, 0.0926583, 0.138684, 0.216775, 0.349785, 0.57266, 0.944919", \
-            "0.0271463, 0.0927821, 0.138835, 0.216924, 0.34977, 0.572769, 0.94496", \
-            "0.0287934, 0.0938249, 0.139586, 0.217253, 0.350021, 0.572783, 0.944957", \
-            "0.0320961, 0.0968464, 0.141339, 0.218597, 0.350728, 0.573109, 0.94503", \
-            "0.0384398, 0.101578, 0.145043, 0.221027, 0.352287, 0.574146, 0.945636", \
-            "0.0502379, 0.111342, 0.152717, 0.226, 0.355019, 0.575781, 0.946906", \
-            "0.0690863, 0.131704, 0.17017, 0.238836, 0.363086, 0.580183, 0.949343" \
+            "0.0268426, 0.0924802, 0.137744, 0.214594, 0.34555, 0.565223, 0.932101", \
+            "0.0277826, 0.0927198, 0.137967, 0.214753, 0.34561, 0.565265, 0.932073", \
+            "0.0292124, 0.0937624, 0.138629, 0.215114, 0.345818, 0.565314, 0.932104", \
+            "0.0326764, 0.0968372, 0.140776, 0.21667, 0.346641, 0.565681, 0.932278", \
+            "0.0393368, 0.101985, 0.14462, 0.219196, 0.348422, 0.566699, 0.932894", \
+            "0.0512724, 0.112058, 0.152442, 0.224481, 0.351337, 0.568581, 0.934489", \
+            "0.0705662, 0.132916, 0.170456, 0.237878, 0.35991, 0.57325, 0.937133" \
           );
         }
       }
@@ -146,52 +146,52 @@ library (etchmux_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0835377, 0.153632, 0.197447, 0.269393, 0.389727, 0.590185, 0.924218", \
-            "0.118175, 0.188825, 0.232844, 0.304874, 0.425346, 0.62583, 0.959879", \
-            "0.142775, 0.214499, 0.258664, 0.330716, 0.451178, 0.651737, 0.985793", \
-            "0.179953, 0.254151, 0.298204, 0.370486, 0.490991, 0.691595, 1.02567", \
-            "0.232153, 0.311698, 0.35608, 0.428374, 0.548874, 0.749478, 1.0836", \
-            "0.301588, 0.392417, 0.437623, 0.510034, 0.630475, 0.830995, 1.16509", \
-            "0.39052, 0.501596, 0.550194, 0.623919, 0.744908, 0.945636, 1.27967" \
+            "0.0860344, 0.156417, 0.200009, 0.271212, 0.390262, 0.5885, 0.918791", \
+            "0.120683, 0.191694, 0.235376, 0.306702, 0.425895, 0.624157, 0.954458", \
+            "0.145302, 0.217374, 0.261208, 0.332617, 0.451824, 0.650176, 0.980489", \
+            "0.182517, 0.257068, 0.300834, 0.372512, 0.491804, 0.690249, 1.02059", \
+            "0.235169, 0.314997, 0.35902, 0.430639, 0.550011, 0.748529, 1.07901", \
+            "0.305301, 0.396183, 0.441097, 0.512893, 0.632143, 0.830612, 1.16114", \
+            "0.395478, 0.506579, 0.554921, 0.627975, 0.747785, 0.946452, 1.27692" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0235939, 0.109673, 0.171664, 0.27519, 0.449645, 0.740683, 1.22561", \
-            "0.0248849, 0.10933, 0.171635, 0.275391, 0.449755, 0.740697, 1.22565", \
-            "0.0262097, 0.110275, 0.172034, 0.275639, 0.449849, 0.740735, 1.22566", \
-            "0.0298117, 0.111833, 0.172804, 0.276018, 0.450149, 0.740852, 1.22576", \
-            "0.0367962, 0.115051, 0.174623, 0.276893, 0.450704, 0.741373, 1.22594", \
-            "0.0488843, 0.123647, 0.180099, 0.279703, 0.451843, 0.742067, 1.22652", \
-            "0.067687, 0.143151, 0.19421, 0.288496, 0.456707, 0.744797, 1.2281" \
+            "0.0235462, 0.108373, 0.169601, 0.272286, 0.444686, 0.732307, 1.21176", \
+            "0.0249123, 0.108334, 0.169806, 0.272341, 0.444642, 0.732306, 1.2118", \
+            "0.0263791, 0.109284, 0.170324, 0.27269, 0.444807, 0.73237, 1.21181", \
+            "0.0300953, 0.111121, 0.171243, 0.273224, 0.445299, 0.732686, 1.21192", \
+            "0.0368522, 0.114365, 0.173226, 0.274261, 0.446069, 0.733301, 1.21227", \
+            "0.0491354, 0.12314, 0.178876, 0.277286, 0.447398, 0.734287, 1.21316", \
+            "0.0689017, 0.14382, 0.193513, 0.28656, 0.452576, 0.737228, 1.21499" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.101234, 0.168736, 0.206159, 0.265978, 0.365166, 0.530114, 0.80474", \
-            "0.134512, 0.202434, 0.239919, 0.299883, 0.399133, 0.564107, 0.838778", \
-            "0.159229, 0.228394, 0.26611, 0.326197, 0.425496, 0.590486, 0.865147", \
-            "0.196327, 0.26824, 0.306467, 0.366818, 0.466308, 0.631379, 0.906044", \
-            "0.247742, 0.325299, 0.364336, 0.425157, 0.524892, 0.690145, 0.964941", \
-            "0.315798, 0.403346, 0.444149, 0.505986, 0.605914, 0.771217, 1.04616", \
-            "0.400885, 0.507045, 0.552063, 0.616838, 0.718276, 0.88399, 1.15892" \
+            "0.104745, 0.172921, 0.210052, 0.269233, 0.367191, 0.529936, 0.800868", \
+            "0.137971, 0.206599, 0.243847, 0.303195, 0.401192, 0.563969, 0.834912", \
+            "0.162675, 0.232639, 0.270178, 0.329657, 0.427742, 0.590557, 0.861501", \
+            "0.19985, 0.272551, 0.310653, 0.370516, 0.468894, 0.631825, 0.902788", \
+            "0.251548, 0.329692, 0.368604, 0.429018, 0.527753, 0.69105, 0.962246", \
+            "0.320047, 0.408145, 0.448807, 0.510206, 0.60917, 0.77256, 1.04408", \
+            "0.406503, 0.51277, 0.557727, 0.622106, 0.722596, 0.886411, 1.15792" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0263901, 0.0927132, 0.138752, 0.21681, 0.349797, 0.572667, 0.944923", \
-            "0.0272877, 0.0929057, 0.138882, 0.216945, 0.349762, 0.572772, 0.94496", \
-            "0.0288268, 0.093907, 0.139598, 0.217261, 0.350023, 0.572771, 0.944952", \
-            "0.0322087, 0.0968515, 0.141381, 0.218611, 0.350703, 0.573112, 0.945036", \
-            "0.0383834, 0.101644, 0.145024, 0.220949, 0.352254, 0.574101, 0.94568", \
-            "0.0501245, 0.111323, 0.152667, 0.225948, 0.354961, 0.575722, 0.946849", \
-            "0.0688775, 0.131472, 0.169883, 0.238515, 0.362748, 0.57991, 0.949166" \
+            "0.027039, 0.0928839, 0.137774, 0.214661, 0.345591, 0.565295, 0.932111", \
+            "0.027837, 0.0927231, 0.138014, 0.214741, 0.345641, 0.565278, 0.932134", \
+            "0.0293523, 0.0938088, 0.138739, 0.215153, 0.345853, 0.565329, 0.932153", \
+            "0.0325, 0.0970722, 0.140935, 0.21687, 0.346802, 0.565783, 0.932352", \
+            "0.039133, 0.102048, 0.144798, 0.21949, 0.348746, 0.567002, 0.933111", \
+            "0.0509395, 0.112029, 0.152486, 0.224637, 0.351739, 0.569019, 0.934918", \
+            "0.0703273, 0.132793, 0.170287, 0.237881, 0.360115, 0.573602, 0.937593" \
           );
         }
       }
@@ -205,52 +205,52 @@ library (etchmux_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0706274, 0.141177, 0.185019, 0.257019, 0.377377, 0.57785, 0.911889", \
-            "0.105148, 0.176916, 0.220858, 0.293028, 0.413475, 0.613982, 0.948069", \
-            "0.128743, 0.20226, 0.246477, 0.318688, 0.439128, 0.639638, 0.973717", \
-            "0.162873, 0.240602, 0.284823, 0.357085, 0.477624, 0.678176, 1.01225", \
-            "0.209426, 0.295876, 0.340212, 0.412194, 0.532692, 0.733272, 1.0674", \
-            "0.271176, 0.373532, 0.419046, 0.490991, 0.611022, 0.811314, 1.14532", \
-            "0.352707, 0.479177, 0.529989, 0.603832, 0.724234, 0.924554, 1.25827" \
+            "0.070853, 0.141593, 0.185025, 0.256277, 0.375299, 0.57352, 0.903825", \
+            "0.105796, 0.177691, 0.221246, 0.29266, 0.411804, 0.610077, 0.940384", \
+            "0.129639, 0.203418, 0.247242, 0.318689, 0.437809, 0.6361, 0.966403", \
+            "0.164132, 0.242429, 0.286274, 0.357751, 0.476959, 0.675284, 1.00559", \
+            "0.211245, 0.298628, 0.342536, 0.413775, 0.532908, 0.731208, 1.06156", \
+            "0.274065, 0.377409, 0.422692, 0.493878, 0.61247, 0.810449, 1.14065", \
+            "0.35727, 0.484506, 0.535385, 0.608623, 0.727488, 0.925366, 1.25518" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0232346, 0.109623, 0.171644, 0.275221, 0.449669, 0.740684, 1.22562", \
-            "0.02623, 0.109905, 0.171664, 0.275504, 0.449809, 0.740611, 1.22567", \
-            "0.030238, 0.11141, 0.172413, 0.275893, 0.450046, 0.740696, 1.22569", \
-            "0.0373097, 0.113502, 0.174138, 0.276775, 0.450589, 0.741218, 1.22587", \
-            "0.0476292, 0.119885, 0.177412, 0.278308, 0.451622, 0.742125, 1.22642", \
-            "0.0633753, 0.133365, 0.185987, 0.28272, 0.453585, 0.74333, 1.22751", \
-            "0.0851417, 0.16279, 0.208065, 0.296626, 0.461145, 0.747506, 1.22999" \
+            "0.0229405, 0.108514, 0.169791, 0.272059, 0.444579, 0.732224, 1.21178", \
+            "0.026208, 0.108969, 0.169831, 0.272458, 0.444753, 0.732319, 1.21177", \
+            "0.030432, 0.110535, 0.170631, 0.272858, 0.444995, 0.732409, 1.21179", \
+            "0.0375707, 0.112784, 0.172481, 0.273754, 0.445517, 0.732823, 1.21199", \
+            "0.0483226, 0.119335, 0.17616, 0.275547, 0.44668, 0.733791, 1.21258", \
+            "0.0640758, 0.13443, 0.185459, 0.280498, 0.448885, 0.735173, 1.21377", \
+            "0.086736, 0.164855, 0.209083, 0.295582, 0.457003, 0.739561, 1.21642" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0856362, 0.153342, 0.19078, 0.250623, 0.349833, 0.514795, 0.78943", \
-            "0.11742, 0.185919, 0.223472, 0.283477, 0.382753, 0.547748, 0.82243", \
-            "0.141379, 0.211626, 0.249506, 0.309656, 0.409023, 0.57401, 0.848688", \
-            "0.176071, 0.250111, 0.288461, 0.349028, 0.448702, 0.613839, 0.888488", \
-            "0.22216, 0.303924, 0.34297, 0.403808, 0.503585, 0.669053, 0.943987", \
-            "0.281128, 0.376542, 0.417429, 0.478841, 0.578408, 0.743618, 1.01873", \
-            "0.355465, 0.471622, 0.517545, 0.582056, 0.682648, 0.847763, 1.12243" \
+            "0.0855996, 0.153841, 0.191008, 0.25019, 0.348141, 0.5109, 0.781818", \
+            "0.117724, 0.186711, 0.223996, 0.28338, 0.381375, 0.544157, 0.815129", \
+            "0.141983, 0.212744, 0.250383, 0.309886, 0.40799, 0.570774, 0.841742", \
+            "0.177114, 0.251852, 0.289961, 0.349887, 0.448287, 0.611212, 0.882127", \
+            "0.223842, 0.306483, 0.345361, 0.405597, 0.50411, 0.667317, 0.938484", \
+            "0.283785, 0.38012, 0.421001, 0.481933, 0.580233, 0.743166, 1.01446", \
+            "0.359549, 0.476475, 0.522767, 0.587114, 0.686636, 0.849504, 1.12033" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0258491, 0.0924805, 0.138623, 0.216754, 0.349782, 0.572662, 0.944921", \
-            "0.027449, 0.0930343, 0.138957, 0.216999, 0.34977, 0.572774, 0.944957", \
-            "0.0306428, 0.0947224, 0.14026, 0.217664, 0.350244, 0.572882, 0.944973", \
-            "0.0371258, 0.0988767, 0.142888, 0.219735, 0.35155, 0.573654, 0.945245", \
-            "0.0474618, 0.105269, 0.147773, 0.222902, 0.353809, 0.575462, 0.946531", \
-            "0.0629695, 0.119426, 0.158102, 0.228992, 0.357008, 0.577615, 0.948652", \
-            "0.0845029, 0.147031, 0.181276, 0.245431, 0.366824, 0.58268, 0.951517" \
+            "0.0261435, 0.0922566, 0.137639, 0.214553, 0.345539, 0.56522, 0.932102", \
+            "0.0275883, 0.092725, 0.138007, 0.214746, 0.345557, 0.56526, 0.932067", \
+            "0.0309089, 0.0945489, 0.13932, 0.215509, 0.346014, 0.5654, 0.932061", \
+            "0.0375531, 0.0988625, 0.14216, 0.217639, 0.347378, 0.566126, 0.932434", \
+            "0.0484057, 0.106193, 0.147574, 0.221071, 0.349621, 0.567826, 0.933614", \
+            "0.0635046, 0.12097, 0.158914, 0.228132, 0.353305, 0.570318, 0.935951", \
+            "0.0865588, 0.150136, 0.183774, 0.246113, 0.364524, 0.576117, 0.939202" \
           );
         }
       }
@@ -262,52 +262,52 @@ library (etchmux_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0916514, 0.162071, 0.206016, 0.278139, 0.398603, 0.59916, 0.933259", \
-            "0.125844, 0.195973, 0.239891, 0.31212, 0.432591, 0.633161, 0.967299", \
-            "0.148517, 0.218714, 0.262449, 0.334514, 0.455012, 0.655597, 0.989743", \
-            "0.179777, 0.250065, 0.293828, 0.365685, 0.485975, 0.686506, 1.02063", \
-            "0.220649, 0.295876, 0.340212, 0.412194, 0.532692, 0.733272, 1.0674", \
-            "0.273178, 0.373532, 0.419046, 0.490991, 0.611022, 0.811314, 1.14532", \
-            "0.352707, 0.479177, 0.529989, 0.603832, 0.724234, 0.924554, 1.25827" \
+            "0.0980113, 0.16852, 0.212031, 0.283466, 0.402615, 0.600939, 0.931283", \
+            "0.133274, 0.203669, 0.24718, 0.318649, 0.4378, 0.636133, 0.966489", \
+            "0.15763, 0.227903, 0.27131, 0.342736, 0.461848, 0.660184, 0.990584", \
+            "0.191284, 0.261708, 0.30506, 0.376285, 0.495296, 0.693557, 1.02393", \
+            "0.235348, 0.306319, 0.349651, 0.420806, 0.539707, 0.73778, 1.06801", \
+            "0.291884, 0.377409, 0.422692, 0.493878, 0.61247, 0.810449, 1.14065", \
+            "0.362088, 0.484506, 0.535385, 0.608623, 0.727488, 0.925366, 1.25518" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0240798, 0.109779, 0.171705, 0.27526, 0.449688, 0.740684, 1.22563", \
-            "0.02623, 0.109905, 0.171664, 0.275504, 0.449809, 0.740613, 1.22567", \
-            "0.030238, 0.11141, 0.172413, 0.275893, 0.450046, 0.740696, 1.22569", \
-            "0.0373097, 0.113502, 0.174138, 0.276775, 0.450589, 0.741218, 1.22587", \
-            "0.0476292, 0.119885, 0.177412, 0.278308, 0.451622, 0.742125, 1.22642", \
-            "0.0633753, 0.133365, 0.185987, 0.28272, 0.453585, 0.74333, 1.22751", \
-            "0.0851417, 0.16279, 0.208065, 0.296626, 0.461145, 0.747506, 1.22999" \
+            "0.0243674, 0.108514, 0.169791, 0.272302, 0.444666, 0.732296, 1.21178", \
+            "0.026208, 0.108969, 0.169831, 0.272458, 0.444753, 0.732319, 1.21177", \
+            "0.030432, 0.110535, 0.170631, 0.272858, 0.444995, 0.732409, 1.21179", \
+            "0.0375707, 0.112784, 0.172481, 0.273754, 0.445517, 0.732823, 1.21199", \
+            "0.0483226, 0.119335, 0.17616, 0.275547, 0.44668, 0.733791, 1.21258", \
+            "0.0640758, 0.13443, 0.185459, 0.280498, 0.448885, 0.735173, 1.21377", \
+            "0.086736, 0.164855, 0.209083, 0.295582, 0.457003, 0.739561, 1.21642" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0987886, 0.166304, 0.203794, 0.263695, 0.36292, 0.527904, 0.80258", \
-            "0.132854, 0.200035, 0.237412, 0.297304, 0.396568, 0.561568, 0.83628", \
-            "0.154885, 0.221812, 0.259172, 0.318835, 0.417997, 0.582949, 0.857652", \
-            "0.185626, 0.252608, 0.289886, 0.349424, 0.448702, 0.613839, 0.888488", \
-            "0.226946, 0.303924, 0.34297, 0.403808, 0.503585, 0.669053, 0.943987", \
-            "0.281913, 0.376542, 0.417429, 0.478841, 0.578408, 0.743618, 1.01873", \
-            "0.355465, 0.471622, 0.517545, 0.582056, 0.682648, 0.847763, 1.12243" \
+            "0.104592, 0.172634, 0.209842, 0.269067, 0.367063, 0.529854, 0.800818", \
+            "0.140039, 0.207785, 0.244905, 0.304137, 0.402175, 0.564984, 0.835967", \
+            "0.163507, 0.231056, 0.26814, 0.327224, 0.425128, 0.587906, 0.85888", \
+            "0.19642, 0.264061, 0.301018, 0.360065, 0.457694, 0.620227, 0.891127", \
+            "0.240883, 0.308883, 0.345948, 0.405597, 0.50411, 0.667317, 0.938484", \
+            "0.299829, 0.38012, 0.421001, 0.481933, 0.580233, 0.743166, 1.01446", \
+            "0.376007, 0.476475, 0.522767, 0.587114, 0.686636, 0.849504, 1.12033" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0263828, 0.0928585, 0.13877, 0.21684, 0.349805, 0.572696, 0.944939", \
-            "0.027449, 0.0930343, 0.138957, 0.216999, 0.34977, 0.572774, 0.944962", \
-            "0.0306428, 0.0947224, 0.14026, 0.217664, 0.350244, 0.572882, 0.944973", \
-            "0.0371258, 0.0988767, 0.142888, 0.219735, 0.35155, 0.573654, 0.945245", \
-            "0.0474618, 0.105269, 0.147773, 0.222902, 0.353809, 0.575462, 0.946531", \
-            "0.0629695, 0.119426, 0.158102, 0.228992, 0.357008, 0.577615, 0.948652", \
-            "0.0845029, 0.147031, 0.181276, 0.245431, 0.366824, 0.58268, 0.951517" \
+            "0.0271186, 0.0926293, 0.137771, 0.214627, 0.345586, 0.565267, 0.932136", \
+            "0.0275883, 0.092725, 0.138007, 0.214746, 0.345557, 0.56526, 0.932134", \
+            "0.0309089, 0.0945489, 0.13932, 0.215509, 0.346014, 0.5654, 0.932106", \
+            "0.0375531, 0.0988625, 0.14216, 0.217639, 0.347378, 0.566126, 0.932434", \
+            "0.0484057, 0.106193, 0.147574, 0.221071, 0.349621, 0.567826, 0.933614", \
+            "0.0635046, 0.12097, 0.158914, 0.228132, 0.353305, 0.570318, 0.935951", \
+            "0.0865588, 0.150136, 0.183774, 0.246113, 0.364524, 0.576117, 0.939202" \
           );
         }
       }
@@ -321,52 +321,52 @@ library (etchmux_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0916514, 0.162071, 0.206016, 0.278139, 0.398603, 0.59916, 0.933259", \
-            "0.125844, 0.195973, 0.239891, 0.31212, 0.432591, 0.633161, 0.967299", \
-            "0.148517, 0.218714, 0.262449, 0.334514, 0.455012, 0.655597, 0.989743", \
-            "0.179777, 0.250065, 0.293828, 0.365685, 0.485975, 0.686506, 1.02063", \
-            "0.220649, 0.291372, 0.335218, 0.407097, 0.527227, 0.727554, 1.06152", \
-            "0.273178, 0.345063, 0.389111, 0.461168, 0.581453, 0.781687, 1.11545", \
-            "0.338224, 0.412847, 0.457361, 0.529873, 0.65085, 0.851664, 1.18567" \
+            "0.0980113, 0.16852, 0.212031, 0.283466, 0.402615, 0.600939, 0.931283", \
+            "0.133274, 0.203669, 0.24718, 0.318649, 0.4378, 0.636133, 0.966489", \
+            "0.15763, 0.227903, 0.27131, 0.342736, 0.461848, 0.660184, 0.990584", \
+            "0.191284, 0.261708, 0.30506, 0.376285, 0.495296, 0.693557, 1.02393", \
+            "0.235348, 0.306319, 0.349651, 0.420806, 0.539707, 0.73778, 1.06801", \
+            "0.291884, 0.364202, 0.407688, 0.479004, 0.597954, 0.795974, 1.12597", \
+            "0.362088, 0.437449, 0.481397, 0.553161, 0.672671, 0.871169, 1.20141" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0240798, 0.109779, 0.171705, 0.27526, 0.449688, 0.740684, 1.22563", \
-            "0.0241744, 0.109041, 0.171251, 0.275368, 0.449773, 0.740613, 1.22567", \
-            "0.0241446, 0.108907, 0.171029, 0.275164, 0.44968, 0.740579, 1.22567", \
-            "0.0247452, 0.109361, 0.170778, 0.274595, 0.449168, 0.740465, 1.22554", \
-            "0.0255024, 0.109217, 0.170963, 0.274486, 0.44894, 0.739882, 1.22512", \
-            "0.0280437, 0.110336, 0.171951, 0.275192, 0.449039, 0.739749, 1.22455", \
-            "0.0326569, 0.112498, 0.173762, 0.276878, 0.450849, 0.741112, 1.2251" \
+            "0.0243674, 0.108199, 0.169573, 0.272302, 0.444666, 0.732296, 1.21163", \
+            "0.0242785, 0.108076, 0.169538, 0.2723, 0.444669, 0.732295, 1.21177", \
+            "0.0245001, 0.108264, 0.169242, 0.271924, 0.444546, 0.732179, 1.21176", \
+            "0.0247868, 0.108267, 0.169413, 0.271746, 0.444133, 0.732076, 1.21171", \
+            "0.0260056, 0.108463, 0.169221, 0.271657, 0.443736, 0.731534, 1.21125", \
+            "0.0285578, 0.109109, 0.17021, 0.271964, 0.443952, 0.731336, 1.21064", \
+            "0.0336761, 0.111365, 0.171658, 0.273873, 0.445605, 0.732516, 1.21111" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0987886, 0.166304, 0.203794, 0.263695, 0.36292, 0.527904, 0.80258", \
-            "0.132854, 0.200035, 0.237412, 0.297304, 0.396568, 0.561568, 0.83628", \
-            "0.154885, 0.221812, 0.259172, 0.318835, 0.417997, 0.582949, 0.857652", \
-            "0.185626, 0.252608, 0.289886, 0.349424, 0.448326, 0.61305, 0.887642", \
-            "0.226946, 0.294321, 0.331717, 0.391288, 0.490136, 0.654598, 0.928833", \
-            "0.281913, 0.350303, 0.387903, 0.447795, 0.546972, 0.711599, 0.985723", \
-            "0.353087, 0.423853, 0.462069, 0.522919, 0.623363, 0.789433, 1.0645" \
+            "0.104592, 0.172634, 0.209842, 0.269067, 0.367063, 0.529854, 0.800818", \
+            "0.140039, 0.207785, 0.244905, 0.304137, 0.402175, 0.564984, 0.835967", \
+            "0.163507, 0.231056, 0.26814, 0.327224, 0.425128, 0.587906, 0.85888", \
+            "0.19642, 0.264061, 0.301018, 0.360065, 0.457694, 0.620227, 0.891127", \
+            "0.240883, 0.308883, 0.345948, 0.404966, 0.502567, 0.66487, 0.935403", \
+            "0.299829, 0.368806, 0.406135, 0.465395, 0.56328, 0.725709, 0.996137", \
+            "0.376007, 0.447628, 0.485557, 0.545665, 0.644695, 0.808429, 1.07974" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0263828, 0.0928585, 0.13877, 0.21684, 0.349805, 0.572696, 0.944939", \
-            "0.0260823, 0.0922998, 0.138312, 0.2167, 0.349685, 0.572758, 0.944962", \
-            "0.0259471, 0.0920978, 0.137941, 0.216233, 0.349403, 0.572562, 0.944908", \
-            "0.0264181, 0.0919822, 0.13787, 0.215681, 0.348605, 0.571893, 0.944551", \
-            "0.0268021, 0.0923985, 0.138117, 0.215841, 0.34836, 0.571227, 0.943534", \
-            "0.0283235, 0.0934456, 0.139037, 0.216634, 0.349099, 0.571504, 0.943088", \
-            "0.0321511, 0.0962092, 0.141437, 0.219646, 0.35271, 0.574886, 0.945348" \
+            "0.0271186, 0.0926293, 0.137771, 0.214627, 0.345586, 0.565267, 0.932136", \
+            "0.0267202, 0.0920001, 0.137459, 0.214402, 0.345395, 0.565228, 0.932134", \
+            "0.0266546, 0.0919171, 0.137112, 0.214162, 0.345201, 0.565089, 0.932106", \
+            "0.0269194, 0.0917271, 0.137015, 0.213592, 0.344467, 0.564428, 0.931715", \
+            "0.0273843, 0.092706, 0.1371, 0.213574, 0.344134, 0.563771, 0.930694", \
+            "0.0293725, 0.0937708, 0.138074, 0.214403, 0.344876, 0.563934, 0.93027", \
+            "0.0331474, 0.0961972, 0.140582, 0.217285, 0.348091, 0.566967, 0.932312" \
           );
         }
       }
@@ -374,29 +374,29 @@ library (etchmux_stdcell_typ_1p20V_25C) {
     pin (A0) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.0048115;
-      rise_capacitance : 0.00481165;
-      rise_capacitance_range (0.00481152, 0.00481179);
-      fall_capacitance : 0.00481135;
-      fall_capacitance_range (0.00481134, 0.00481136);
+      capacitance : 0.00469007;
+      rise_capacitance : 0.00469011;
+      rise_capacitance_range (0.00468555, 0.00469467);
+      fall_capacitance : 0.00469003;
+      fall_capacitance_range (0.00468561, 0.00469446);
     }
     pin (A1) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00433382;
-      rise_capacitance : 0.0043339;
-      rise_capacitance_range (0.00430762, 0.00436017);
-      fall_capacitance : 0.00433375;
-      fall_capacitance_range (0.00430729, 0.00436021);
+      capacitance : 0.00460395;
+      rise_capacitance : 0.00460421;
+      rise_capacitance_range (0.00454032, 0.00466811);
+      fall_capacitance : 0.00460369;
+      fall_capacitance_range (0.00454019, 0.00466719);
     }
     pin (S) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00708615;
-      rise_capacitance : 0.00708644;
-      rise_capacitance_range (0.00622137, 0.00794858);
-      fall_capacitance : 0.00708586;
-      fall_capacitance_range (0.00622071, 0.00794822);
+      capacitance : 0.00687679;
+      rise_capacitance : 0.00687674;
+      rise_capacitance_range (0.00599198, 0.00775863);
+      fall_capacitance : 0.00687683;
+      fall_capacitance_range (0.00599204, 0.0077588);
     }
   }
 }
