@@ -7,8 +7,9 @@
 #   make STEP          one step: netlist layout lefcheck drc lvs pex function char views uniqueness kitcompare block
 #                      (CELL=name passes -cell name; without it a step does every cell of the spec's pins table)
 #   make unmet         the list of unmet items;  make report  the comparison report
-#   make update-views  copies the regenerated views to lib/ (flow/views.tcl -update) and the comparison
-#                      report to docs/comparison.md (flow/kitcompare.tcl -update)
+#   make update-views  copies the comparison report to docs/comparison.md (flow/kitcompare.tcl -update;
+#                      first, so that the report names a commit without the views' changes) and the
+#                      regenerated views to lib/ (flow/views.tcl -update)
 #   make clean         removes build/
 # Each step runs through `tclsh flow/gate.tcl stage GATE SCRIPT...`, which writes build/results/GATE.pass
 # or .fail (a missing script or a crash is a fail) and the stage's wall time to build/times.txt.
@@ -94,8 +95,8 @@ times:
 	@if [ -s build/times.txt ]; then cat build/times.txt; else echo "no stage times: build/times.txt is missing"; exit 1; fi
 
 update-views:
-	$(TCLSH) flow/views.tcl -update
 	$(TCLSH) flow/kitcompare.tcl -update
+	$(TCLSH) flow/views.tcl -update
 
 clean:
 	rm -rf build
