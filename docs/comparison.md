@@ -1,6 +1,6 @@
 # Project cells beside the kit's, as measured
 
-Made by `tclsh flow/kitcompare.tcl` at git commit 0602e045073d, with uncommitted changes in the work tree. Every figure comes from the same ngspice
+Made by `tclsh flow/kitcompare.tcl` at git commit 5b7ff72d4ff8. Every figure comes from the same ngspice
 benches (flow/char.tcl, bench/char_*.sp) on both cells: leakage as total power -sum(V*I) in each input
 state, input capacitance as charge/supply over a driver-shaped edge in each state of the other inputs,
 delays from input 50 % to output 50 % with a driver-shaped input edge.
