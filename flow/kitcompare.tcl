@@ -267,6 +267,11 @@ proc kc::report {pairs results kitcells areas root kitfigs checks} {
         }
     }
     append out "\nNot compared here: internal (switching) power, which flow/char.tcl does not characterize.\n"
+    append out "\nOn the extraction: the netlists carry the capacitance Magic extracts (poly and Metal1 over field,\n"
+    append out "coupling between nets); that is why the simulated kit cell's input capacitances and light-load delays\n"
+    append out "exceed the kit's own Liberty in the sanity lines above, whose figures have no wiring in them. Magic's\n"
+    append out "resistance step (extresist) is not used: it counts coupling capacitance twice (Magic issue 550), so\n"
+    append out "flow/pex.tcl extracts capacitance only and its gate checks each net's capacitance against Magic's .ext.\n"
     return $out
 }
 
