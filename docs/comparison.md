@@ -1,6 +1,6 @@
 # Project cells beside the kit's, as measured
 
-Made by `tclsh flow/kitcompare.tcl` at git commit 5b7ff72d4ff8. Every figure comes from the same ngspice
+Made by `tclsh flow/kitcompare.tcl` at git commit 66c8845f608a. Every figure comes from the same ngspice
 benches (flow/char.tcl, bench/char_*.sp) on both cells: leakage as total power -sum(V*I) in each input
 state, input capacitance as charge/supply over a driver-shaped edge in each state of the other inputs,
 delays from input 50 % to output 50 % with a driver-shaped input edge.
@@ -139,3 +139,9 @@ Sanity, slow: the simulated kit cell over the kit's own Liberty, least..greatest
 leakage 0.987..0.993 (mean 0.990, 8 entries); capacitance 1.229..1.511 (mean 1.348, 6 entries); delay 1.011..1.776 (mean 1.112, 490 entries); transition 0.993..1.479 (mean 1.042, 490 entries).
 
 Not compared here: internal (switching) power, which flow/char.tcl does not characterize.
+
+On the extraction: the netlists carry the capacitance Magic extracts (poly and Metal1 over field,
+coupling between nets); that is why the simulated kit cell's input capacitances and light-load delays
+exceed the kit's own Liberty in the sanity lines above, whose figures have no wiring in them. Magic's
+resistance step (extresist) is not used: it counts coupling capacitance twice (Magic issue 550), so
+flow/pex.tcl extracts capacitance only and its gate checks each net's capacitance against Magic's .ext.
