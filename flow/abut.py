@@ -8,8 +8,11 @@
 # Usage: $PYTHON_EXE flow/abut.py OUT_GDS TOP KIT_GDS "KITCELL ..." CELL=GDS ?CELL=GDS ...?
 # Prints "part NAME" for each placed part and "array CELL SEQUENCE" for each array; exit 1 with an
 # "abut: ..." line on any problem (a missing cell, a cell without prBoundary 189/4).
+import os
 import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db
+from gdsio import read_cell
 
 GAP_UM = 20.0
 
@@ -20,14 +23,7 @@ def die(msg):
 
 
 def copy_cell(target, path, name):
-    src = db.Layout()
-    try:
-        src.read(path)
-    except Exception as e:
-        die(f"cannot read {path}: {e}")
-    cell = src.cell(name)
-    if cell is None:
-        die(f"no cell {name} in {path}")
+    src, cell = read_cell(path, name, "abut")
     if target.cell(name) is not None:
         die(f"cell {name} given twice")
     if abs(src.dbu - target.dbu) > 1e-12:

@@ -7,8 +7,11 @@
 #   cover NAME UNCOVERED_UM2               area of NAME's labelled pin shapes (8/2) not covered by its
 #                                          LEF rectangles
 # Usage: $PYTHON_EXE flow/lefcheck.py GDS CELL RECTS_FILE   (RECTS_FILE lines: NAME LAYER X1 Y1 X2 Y2)
+import os
 import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db
+from gdsio import read_cell
 
 
 def die(msg):
@@ -20,14 +23,7 @@ def main():
     if len(sys.argv) != 4:
         die("usage: lefcheck.py GDS CELL RECTS_FILE")
     gds, name, rects_file = sys.argv[1:]
-    ly = db.Layout()
-    try:
-        ly.read(gds)
-    except Exception as e:
-        die(f"cannot read {gds}: {e}")
-    cell = ly.cell(name)
-    if cell is None:
-        die(f"no cell {name} in {gds}")
+    ly, cell = read_cell(gds, name, "lefcheck")
     um = 1.0 / ly.dbu
 
     def region(l, d):

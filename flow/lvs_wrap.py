@@ -6,8 +6,11 @@
 # longer match.
 # Usage: $PYTHON_EXE flow/lvs_wrap.py CELL_GDS CELL "PORT PORT ..." OUT_GDS
 # Exit 0 when written; 1 with a "wrap: ..." line on any problem (missing cell, label or pin shape).
+import os
 import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db
+from gdsio import read_cell
 
 
 def die(msg):
@@ -19,14 +22,7 @@ def main():
     if len(sys.argv) != 5:
         die("usage: lvs_wrap.py CELL_GDS CELL PORTS OUT_GDS")
     gds, cell_name, ports, out = sys.argv[1], sys.argv[2], sys.argv[3].split(), sys.argv[4]
-    ly = db.Layout()
-    try:
-        ly.read(gds)
-    except Exception as e:
-        die(f"cannot read {gds}: {e}")
-    cell = ly.cell(cell_name)
-    if cell is None:
-        die(f"no cell {cell_name} in {gds}")
+    ly, cell = read_cell(gds, cell_name, "wrap")
     text_layer = ly.find_layer(8, 25)
     pin_layer = ly.find_layer(8, 2)
     if text_layer is None or pin_layer is None:

@@ -7,9 +7,7 @@ source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 set o [gate::opts $argv]
 set root [dict get $o root]
-spec::set_file [file join $root docs spec.md]
-set cells [dict get $o cell]
-if {$cells eq ""} { set cells [spec::cells] }
+set cells [spec::step_cells $o]
 
 set xschem [gate::require_tool netlist xschem]
 if {![info exists ::env(PDK_ROOT)]} { gate::fail netlist "PDK_ROOT is not set" }

@@ -78,6 +78,15 @@ proc spec::cells {} {
     return $cells
 }
 
+# For a step script: reads the specification under the root of gate::opts's dict and returns the cells
+# to work on, -cell's value or else every cell of the pins table.
+proc spec::step_cells {o} {
+    set_file [file join [dict get $o root] docs spec.md]
+    set cells [dict get $o cell]
+    if {$cells eq ""} { set cells [cells] }
+    return $cells
+}
+
 proc spec::limit {name} {
     set v [value limits $name]
     if {![string is double -strict $v]} { error "spec: limit '$name' is not a number: '$v'" }

@@ -17,7 +17,9 @@
 import json
 import os
 import sys
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow"))
 import klayout.db as db
+from gdsio import read_cell
 
 METAL1, PIN, TEXT, CONT, GATPOLY = (8, 0), (8, 2), (8, 25), (6, 0), (5, 0)
 
@@ -38,14 +40,7 @@ def kit_rule(name):
 
 
 def load(path, name):
-    ly = db.Layout()
-    try:
-        ly.read(path)
-    except Exception as e:
-        die(f"cannot read {path}: {e}")
-    cell = ly.cell(name)
-    if cell is None:
-        die(f"no cell {name} in {path}")
+    ly, cell = read_cell(path, name, "damage: cannot")
     cell.flatten(True)
     return ly, cell
 
