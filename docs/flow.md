@@ -43,10 +43,22 @@ on any error (missing tool, missing input, unparsed report). A gate writes `buil
 | LVS (cell, positional wrapper, port order through portorder.tcl) | flow/lvs.tcl | lvs |
 | parasitic extraction; each net's capacitance equals Magic's .ext total | flow/pex.tcl | pex |
 | function after extraction, every corner | flow/function.tcl | function |
-| characterization (procs in flow/charlib.tcl, benches bench/char_*.sp), Liberty, Verilog | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
+| characterization (procs in charlib.tcl, benches bench/char_*.sp), Liberty, Verilog | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
 | kit comparison report `build/reports/comparison.md` (committed copy docs/comparison.md by `tclsh flow/kitcompare.tcl -update`) | flow/kitcompare.tcl | kitcompare |
-| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each (`build/reports/kit/resim_K_<corner>.txt`) | flow/kitcompare.tcl, flow/resim.tcl | kitcompare |
-| committed views vs regenerated; independent re-simulation of every Liberty entry type (flow/resim.tcl, benches bench/resim_*.sp, no code shared with the characterizer) | flow/views.tcl, flow/resim.tcl | views |
+| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`) | flow/kitcompare.tcl | kitcompare |
+| committed views vs regenerated; independent re-simulation of every Liberty entry type by resim.tcl | flow/views.tcl | views |
 | XOR against every kit cell | flow/uniqueness.tcl | uniqueness |
 | scan-chain block: ORFS, DRC, LVS, STA | flow/block.tcl | block |
 | list of unmet items | flow/unmet.tcl | (prints) |
+
+## Shared files the steps use
+
+| file | what |
+|---|---|
+| `flow/spec.tcl` | reads the specification's tables (`spec::table`, `spec::limit`, `spec::value`, `spec::cells`) |
+| `flow/gate.tcl` | step options, gate results, tool and file checks, stage timing (the Makefile's `stage` and `summary`) |
+| `flow/draw.tcl` | the Magic drawing procedures of every cell script |
+| `flow/signoff.tcl` | shared by the DRC, LVS, LEF, port-order and uniqueness gates (kit paths, cell list, LEF parser) |
+| `flow/gdsio.py` | shared by the KLayout scripts: reading a cell out of a GDS |
+| `flow/charlib.tcl` | the characterizer's procedures (benches `bench/char_*.sp`) |
+| `flow/resim.tcl` | the independent re-simulation run by the views and kitcompare gates: its own benches (`bench/resim_*.sp`) and code, none shared with the characterizer |
