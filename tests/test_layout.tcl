@@ -45,20 +45,16 @@ fault "layout gate fails on a width just off the site grid" {
     set out [tl::expect_fail "off grid" tclsh $d/flow/layout.tcl -root $d]
     assert {[string match "*not a multiple*" $out]} "failed for another reason: $out"
 }
-fault "layout gate fails on a cell height just past the specification's cell_height" {
-    set d [tl::source_copy tall]
-    set s [tl::read_file $d/docs/spec.md]
-    # The row height the drawing uses moves to 3.785; the gate still judges by the limit cell_height 3.78.
-    tl::write_file $d/docs/spec.md [string map {"| row_height | 3.78 |" "| row_height | 3.785 |"} $s]
-    set out [tl::expect_fail "tall" tclsh $d/flow/layout.tcl -root $d]
-    assert {[string match "*cell_height*" $out]} "failed for another reason: $out"
-}
-fault "layout gate fails on a cell height just below the specification's cell_height" {
-    set d [tl::source_copy short]
-    set s [tl::read_file $d/docs/spec.md]
-    tl::write_file $d/docs/spec.md [string map {"| row_height | 3.78 |" "| row_height | 3.775 |"} $s]
-    set out [tl::expect_fail "short" tclsh $d/flow/layout.tcl -root $d]
-    assert {[string match "*cell_height*" $out]} "failed for another reason: $out"
+# The row height the drawing uses moves one grid step above and below; the gate still judges by the
+# limit cell_height (3.78).
+foreach {side height} {above 3.785 below 3.775} {
+    fault "layout gate fails on a cell height one grid step $side the specification's cell_height" [list apply {{side height} {
+        set d [tl::source_copy height_$side]
+        set s [tl::read_file $d/docs/spec.md]
+        tl::write_file $d/docs/spec.md [string map [list "| row_height | 3.78 |" "| row_height | $height |"] $s]
+        set out [tl::expect_fail $side tclsh $d/flow/layout.tcl -root $d]
+        assert {[string match "*cell_height*" $out]} "failed for another reason: $out"
+    }} $side $height]
 }
 fault "layout gate fails when the cell script errors" {
     set d [layout_case broken {string map {"draw::rows" "draw::no_such_proc"} $t}]
