@@ -5,7 +5,9 @@
 #   make test          the same steps, then tests/run.tcl; keeps going after a failed gate, exits non-zero
 #                      when any gate or the runner failed; the last line is the runner's "N passed, N failed"
 #   make STEP          one step: netlist layout lefcheck drc lvs pex function char views uniqueness kitcompare block
-#                      (CELL=name passes -cell name; without it a step does every cell of the spec's pins table)
+#                      (CELL=name passes -cell name -scratch build/cell/name: the verdict goes to
+#                      build/cell/name/results, not build/results; without it a step does every cell of the
+#                      spec's pins table)
 #   make unmet         the list of unmet items;  make report  the comparison report
 #   make update-views  copies the comparison report to docs/comparison.md (flow/kitcompare.tcl -update;
 #                      first, so that the report names a commit without the views' changes) and the
@@ -32,7 +34,9 @@ export PATH := $(CURDIR)/.ci-bin:$(PATH)
 
 STAGES := netlist layout lefcheck drc lvs pex function char views uniqueness kitcompare block
 STAGE := $(TCLSH) flow/gate.tcl stage
-ARGS := $(if $(CELL),-- -cell $(CELL))
+# A run on one cell judges less than the specification names: its verdict goes under build/cell/CELL/results,
+# never build/results (flow/gate.tcl), and an unknown name stops it before any result is touched.
+ARGS := $(if $(CELL),-- -cell $(CELL) -scratch build/cell/$(CELL))
 SUBMAKE := $(MAKE) --no-print-directory
 
 .NOTPARALLEL:

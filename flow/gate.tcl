@@ -1,15 +1,30 @@
 # Shared helper for the step scripts (flow/<step>.tcl): options, gate results, tool and file checks.
 # Source it first:  source [file join [file dirname [info script]] gate.tcl]
 #
-#   set o [gate::opts $argv]     -cell C -root DIR -build DIR and any other "-key value" pairs -> dict.
-#                                Defaults: root = the repository, build = root/build, cell = "" (none).
-#                                A flag with no value (last word, or followed by another -key) gets 1.
-#                                Also sets gate::root and gate::build for the procs below, and
-#                                gate::current from "-gate" when given.
-#   gate::pass GATE ?detail?     writes build/results/GATE.pass (removing GATE.fail), prints
-#                                "VERDICT: pass GATE detail", returns.
-#   gate::fail GATE reason       writes build/results/GATE.fail (removing GATE.pass), prints
+#   set o [gate::opts $argv ?NARROWING?]
+#                                -cell C -root DIR -build DIR -scratch DIR and any other "-key value"
+#                                pairs -> dict. Defaults: root = the repository, build = root/build,
+#                                cell = "" (none). A flag with no value (last word, or followed by
+#                                another -key) gets 1. Also sets gate::root and gate::build for the
+#                                procs below, gate::current from "-gate" when given, and reads the
+#                                specification under root (or -spec FILE when given).
+#                                NARROWING: the step's options that narrow its check (-cell always
+#                                does). A run with one of them judges less than the specification
+#                                names, so its verdict never goes to the product's build/results: it is
+#                                written under the scratch folder the run was handed, -scratch DIR or a
+#                                -build other than the repository's build/ (DIR/results/GATE.pass|fail).
+#                                Without either, the run stops (exit 2) and writes no result.
+#   gate::pass GATE ?detail?     writes RESULTS/GATE.pass (removing GATE.fail), prints
+#                                "VERDICT: pass GATE detail", returns. RESULTS: gate::results_dir.
+#   gate::fail GATE reason       writes RESULTS/GATE.fail (removing GATE.pass), prints
 #                                "VERDICT: fail GATE reason", exits 1.
+#   gate::cells O                the cells a step judges: -cell's names, each checked against the
+#                                specification's pins table (an unknown name stops the run with exit 2,
+#                                naming the known cells, and writes no result), or every cell of the
+#                                table; an empty table fails the current gate.
+#   gate::corners                every corner of the specification; an empty table fails the current gate.
+#   gate::expect_count GATE WHAT GOT WANT   fails GATE unless GOT == WANT (a set judged that is smaller
+#                                or larger than the specification names).
 #   gate::require_tool ?GATE? NAME   fails the gate when NAME is not on PATH; returns its path.
 #   gate::require_file ?GATE? PATH   fails the gate when PATH is missing or empty; returns PATH.
 #                                Without GATE both use gate::current: the "-gate" option if given,
@@ -18,14 +33,27 @@
 #                                127 when the command cannot start.
 #   gate::reports GATE           build/reports/GATE (created): where a gate writes its reports.
 # A result file holds one line: the reason (fail) or the detail (pass).
+source [file join [file dirname [info script]] spec.tcl]
 namespace eval gate {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # The repository this file belongs to, and its build folder: the product's verdicts live in
+    # REPO/build/results, and only a run that judges the whole specification writes there.
+    variable repo $root
     variable build [file join $root build]
+    variable results_dir [file join $root build results]
     variable current [file rootname [file tail $::argv0]]
 }
 
-proc gate::opts {argv} {
-    variable root; variable build; variable current
+# Stops the run with exit 2 and no result written (a usage error: the run judged nothing).
+proc gate::usage_stop {msg} {
+    puts "ERROR: $msg"
+    puts "no result written"
+    flush stdout
+    exit 2
+}
+
+proc gate::opts {argv {narrowing {}}} {
+    variable root; variable build; variable current; variable repo; variable results_dir
     set o [dict create cell "" root $root build ""]
     set i 0
     while {$i < [llength $argv]} {
@@ -46,12 +74,51 @@ proc gate::opts {argv} {
     set root [dict get $o root]
     set build [dict get $o build]
     if {[dict exists $o gate]} { set current [dict get $o gate] }
+    if {[dict exists $o spec]} { spec::set_file [dict get $o spec] } else { spec::set_file [file join $root docs spec.md] }
+    # Where the verdict goes.
+    set results_dir [file join $build results]
+    set given {}
+    foreach k [concat cell $narrowing] {
+        if {[dict exists $o $k] && [dict get $o $k] ne ""} { lappend given -$k }
+    }
+    if {[dict exists $o scratch]} {
+        dict set o scratch [file normalize [dict get $o scratch]]
+        if {[file join [dict get $o scratch] results] eq [file join $repo build results]} {
+            usage_stop "-scratch [dict get $o scratch] is the product's build folder, not a scratch folder"
+        }
+        if {[llength $given]} { set results_dir [file join [dict get $o scratch] results] }
+    } elseif {[llength $given] && $build eq [file join $repo build]} {
+        usage_stop "option(s) [join $given { }] narrow the check below what the specification names:\
+            give -scratch DIR (the verdict is then written under DIR/results, never build/results)"
+    }
     return $o
 }
 
+# Where gate::pass and gate::fail write (set by gate::opts).
+proc gate::results {} { variable results_dir; return $results_dir }
+
+proc gate::cells {o} {
+    variable current
+    if {[catch {spec::cells} known]} { fail $current $known }
+    set names [dict get $o cell]
+    if {$names eq ""} { return $known }
+    if {[catch {spec::check_cells $names} msg]} { usage_stop $msg }
+    return $names
+}
+
+proc gate::corners {} {
+    variable current
+    if {[catch {spec::corners} c]} { fail $current $c }
+    return $c
+}
+
+proc gate::expect_count {gate what got want} {
+    if {$got != $want} { fail $gate "judged $got $what, the specification names $want" }
+}
+
 proc gate::result {gate verdict text} {
-    variable build
-    set dir [file join $build results]
+    variable results_dir
+    set dir $results_dir
     file mkdir $dir
     set other [expr {$verdict eq "pass" ? "fail" : "pass"}]
     file delete -force [file join $dir $gate.$other]
@@ -117,6 +184,9 @@ proc gate::reports {gate} {
 #       wall time to build/times.txt ("GATE seconds", one line a stage). A script that is missing, exits
 #       non-zero without GATE.fail, or exits 0 without GATE.pass fails GATE (a step that cannot run
 #       fails); -by-exit: the exit code alone decides (for tests/run.tcl). Exits 0 only when GATE passed.
+#       ARGS with -cell C (make STEP CELL=C) must carry -scratch DIR: the verdict goes to DIR/results
+#       and no time is recorded; a C that is not a cell of the specification stops the stage (exit 2)
+#       before any result is touched.
 #   tclsh flow/gate.tcl summary GATE... ?-repeat LOG?
 #       Prints each gate's result and the stage times; with -repeat, repeats the last
 #       "N passed, N failed" line of LOG last. Exits 1 when any gate did not pass.
@@ -136,7 +206,7 @@ proc gate::record_time {name seconds} {
 }
 
 proc gate::stage {argv} {
-    variable root; variable build
+    variable root; variable build; variable results_dir
     set name [lindex $argv 0]
     set by_exit 0; set scripts {}; set args {}
     set rest [lrange $argv 1 end]
@@ -144,11 +214,31 @@ proc gate::stage {argv} {
         set args [lrange $rest [expr {$i + 1}] end]; set rest [lrange $rest 0 [expr {$i - 1}]]
     }
     foreach w $rest { if {$w eq "-by-exit"} { set by_exit 1 } else { lappend scripts $w } }
+    # A run on named cells (make STEP CELL=...) is handed a scratch folder: its verdict goes there,
+    # and a name that is not a cell of the specification stops it before any result is touched.
     set results [file join $build results]
+    set scratch ""
+    if {[set i [lsearch -exact $args -scratch]] >= 0} { set scratch [file normalize [lindex $args [expr {$i + 1}]]] }
+    if {[set i [lsearch -exact $args -cell]] >= 0} {
+        spec::set_file [file join $root docs spec.md]
+        if {[catch {spec::check_cells [lindex $args [expr {$i + 1}]]} msg]} {
+            puts "== stage $name: not run: $msg"
+            puts "no result written"
+            return 2
+        }
+        if {$scratch eq ""} {
+            puts "== stage $name: not run: -cell narrows the check and no -scratch folder was given"
+            puts "no result written"
+            return 2
+        }
+    }
+    if {$scratch ne ""} { set results [file join $scratch results] }
+    set results_dir $results
     file mkdir $results [file join $build logs]
     file delete -force $results/$name.pass $results/$name.fail
-    set log [open [file join $build logs $name.log] w]
-    puts "== stage $name: [join $scripts { then }]"
+    set logname [expr {$scratch eq "" ? $name : "$name.[file tail $scratch]"}]
+    set log [open [file join $build logs $logname.log] w]
+    puts "== stage $name: [join $scripts { then }][expr {$scratch eq "" ? "" : " (verdict under $results)"}]"
     set t0 [clock milliseconds]
     set code 0; set why ""
     cd $root
@@ -161,10 +251,10 @@ proc gate::stage {argv} {
             set ec [dict get $opts -errorcode]
             set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
         }
-        if {$code != 0} { set why "$s exited $code without writing build/results/$name.fail"; break }
+        if {$code != 0} { set why "$s exited $code without writing [file tail $results]/$name.fail"; break }
     }
     close $log
-    record_time $name [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {$scratch eq ""} { record_time $name [expr {([clock milliseconds] - $t0) / 1000.0}] }
     # Decide from the files and the exit code together: a fail wins over a pass.
     if {$by_exit} {
         if {$code == 0} { result $name pass "[join $scripts] exited 0" } else { result $name fail "[join $scripts] exited $code" }
@@ -174,7 +264,7 @@ proc gate::stage {argv} {
     } elseif {![file exists $results/$name.pass] && ![file exists $results/$name.fail]} {
         result $name fail "[join $scripts { and }] exited 0 but wrote no result for gate $name"
     }
-    return [file exists $results/$name.pass]
+    return [expr {[file exists $results/$name.pass] ? 0 : 1}]
 }
 
 proc gate::summary {argv} {
@@ -212,7 +302,7 @@ proc gate::read_text {path} { set fh [open $path]; set t [read $fh]; close $fh; 
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     switch -- [lindex $::argv 0] {
-        stage   { exit [expr {![gate::stage [lrange $::argv 1 end]]}] }
+        stage   { exit [gate::stage [lrange $::argv 1 end]] }
         summary { exit [expr {![gate::summary [lrange $::argv 1 end]]}] }
         default { puts stderr "usage: tclsh flow/gate.tcl stage GATE ?-by-exit? SCRIPT... ?-- ARGS? | summary GATE... ?-repeat LOG?"; exit 2 }
     }

@@ -4,7 +4,7 @@
 #   signoff::python               $PYTHON_EXE (or python3 on PATH), checked to import klayout.db
 #   signoff::kit                  $PDK_ROOT/ihp-sg13g2, checked to hold the KLayout decks and stdcells
 #   signoff::kit_file REL         a file under the kit (must exist)
-#   signoff::cells O              the -cell option (a list) or every cell of the spec's pins table
+#   signoff::cells O              gate::cells: the -cell option (checked names) or every cell of the pins table
 #   signoff::product O CELL EXT   build/cells/CELL/CELL.EXT (must exist and not be empty)
 #   signoff::ports CELL           the spec's port order of CELL
 #   signoff::pyrun SCRIPT ARGS    runs flow/SCRIPT with the Python; fails the gate on a non-zero exit
@@ -43,16 +43,8 @@ proc signoff::kit_file {rel} {
     return [gate::require_file [file join [kit] $rel]]
 }
 
-proc signoff::cells {o} {
-    spec::set_file [file join [dict get $o root] docs spec.md]
-    set cells [dict get $o cell]
-    if {$cells eq ""} {
-        if {[catch {spec::table pins} rows]} { gate::fail $gate::current $rows }
-        foreach r $rows { lappend cells [dict get $r cell] }
-    }
-    if {![llength $cells]} { gate::fail $gate::current "no cells to check" }
-    return $cells
-}
+# The cells of the run: gate::cells (unknown -cell names stop the run, an empty pins table fails).
+proc signoff::cells {o} { return [gate::cells $o] }
 
 proc signoff::product {o cell ext} {
     return [gate::require_file [file join [dict get $o build] cells $cell $cell.$ext]]

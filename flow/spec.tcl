@@ -4,8 +4,12 @@
 #   spec::limit NAME      -> the value of row NAME of table "limits" (error if missing)
 #   spec::row TABLE KEY   -> the dict of the row whose first column is KEY (error if missing)
 #   spec::value TABLE KEY -> column "value" of that row
-#   spec::cells           -> the project's cells (table pins)
-# A missing table, row or column is an error, never a default.
+#   spec::cells           -> the project's cells (table pins); an error when the table has no row
+#   spec::corners         -> the corners (table corners); an error when the table has no row
+#   spec::check_cells L   -> L when every name is a cell of the pins table; else an error naming the
+#                            unknown names and every known cell
+# A missing table, row or column is an error, never a default; so is a table the flow judges that has
+# no row (a gate over an empty set fails).
 namespace eval spec {
     variable file [file normalize [file join [file dirname [info script]] .. docs spec.md]]
     variable cache {}
@@ -75,16 +79,36 @@ proc spec::value {table key {column value}} {
 proc spec::cells {} {
     set cells {}
     foreach r [table pins] { lappend cells [dict get $r cell] }
+    if {![llength $cells]} { error "the specification's pins table lists no cell" }
     return $cells
 }
 
+# The corners: the first column of the corners table, in its order.
+proc spec::corners {} {
+    set out {}
+    foreach r [table corners] { lappend out [dict get $r corner] }
+    if {![llength $out]} { error "the specification's corners table lists no corner" }
+    return $out
+}
+
+# NAMES, when each is a cell of the pins table; an error naming the unknown ones and the known cells.
+proc spec::check_cells {names} {
+    set known [cells]
+    set unknown [lmap c $names { if {$c in $known} continue; set c }]
+    if {[llength $unknown]} {
+        error "unknown cell(s) [join $unknown {, }]: the specification's pins table has [join $known {, }]"
+    }
+    if {![llength $names]} { error "no cell named" }
+    return $names
+}
+
 # For a step script: reads the specification under the root of gate::opts's dict and returns the cells
-# to work on, -cell's value or else every cell of the pins table.
+# to work on, -cell's value (checked against the pins table) or else every cell of the pins table.
 proc spec::step_cells {o} {
     set_file [file join [dict get $o root] docs spec.md]
     set cells [dict get $o cell]
-    if {$cells eq ""} { set cells [cells] }
-    return $cells
+    if {$cells eq ""} { return [cells] }
+    return [check_cells $cells]
 }
 
 proc spec::limit {name} {
