@@ -91,6 +91,7 @@ fails.
 <!-- table: limits -->
 | name | value | unit | gate | meaning |
 |---|---|---|---|---|
+| ci_wall_time_max_min | 60 | min | ci | wall time of `make test` (CI runs it after its set-up, `.ci/run`), judged by the unmet list's row ci.wall_time on this build's figure and on every run of the `ci_runs` table; `.ci/run` stops `make test` when the whole CI would pass it |
 | drc_errors_max | 0 | count | drc | errors the kit's run_drc.py (--no_density) may report on a cell, the abutment array or the block |
 | cell_height | 3.78 | um | layout | prBoundary height of every cell |
 | cell_width_multiple | 0.48 | um | layout | prBoundary width is an integer multiple of this |
@@ -133,21 +134,25 @@ as both the max and the min delay. The derates scale cell and net delays (`set_t
 
 ## Inventory
 
-Every row of the project's scope. `status` is `built` once the row's gate runs in CI; the list of unmet
-items (`make unmet`) prints every row that is not `built`, with its reason, and every `built` row whose
-gate did not pass in the current build (`build/results/GATE.pass` missing).
+Every row of the project's scope. `status` is `built` once the row's gate runs in CI. The list of unmet
+items (`make unmet`, `flow/unmet.tcl`) prints, each in a section of its own: every row that is not `built`,
+with its reason; every `built` row whose gates did not pass in the current build (`build/results/GATE.pass`
+missing); the `built` rows gated by the test run (gate `tests`) as "not run in this build (make test runs
+it)" when the build ran no tests (`make` does not run them); the listed misses of the test run; and every
+row of kind `ci`, met or not, with its figures. Gates `ci_wall_time` and `tests_layout` are rules of the
+unmet list itself (its header says how each is judged); every other gate is a step's result.
 
 <!-- table: inventory -->
 | id | kind | item | release | status | gates | reason |
 |---|---|---|---|---|---|---|
 | cell.mux2tg_1 | cell | etchmux_mux2tg_1: transmission-gate 2:1 mux, drive 1 | first | built | netlist layout lefcheck drc lvs pex function char views uniqueness | |
-| cell.mux2tg_2 | cell | etchmux_mux2tg_2: transmission-gate 2:1 mux, drive 2 | first | not built | | issue 2 builds the sign-off chain on drive 1 only; drive 2 comes with the breadth issues |
-| cell.mux2ci_1 | cell | etchmux_mux2ci_1: clocked-inverter 2:1 mux, drive 1 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
-| cell.mux2ci_2 | cell | etchmux_mux2ci_2: clocked-inverter 2:1 mux, drive 2 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
-| cell.mux2aoi_1 | cell | etchmux_mux2aoi_1: AOI-style static 2:1 mux, drive 1 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
-| cell.mux2aoi_2 | cell | etchmux_mux2aoi_2: AOI-style static 2:1 mux, drive 2 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
-| cell.einv_1 | cell | etchmux_einv_1: tri-state inverter, drive 1 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
-| cell.einv_2 | cell | etchmux_einv_2: tri-state inverter, drive 2 | first | not built | | not drawn yet (issue 2 covers etchmux_mux2tg_1 only) |
+| cell.mux2tg_2 | cell | etchmux_mux2tg_2: transmission-gate 2:1 mux, drive 2 | first | not built | | not drawn yet: the sign-off chain was built on drive 1 first; drive 2 follows with the other cells |
+| cell.mux2ci_1 | cell | etchmux_mux2ci_1: clocked-inverter 2:1 mux, drive 1 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
+| cell.mux2ci_2 | cell | etchmux_mux2ci_2: clocked-inverter 2:1 mux, drive 2 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
+| cell.mux2aoi_1 | cell | etchmux_mux2aoi_1: AOI-style static 2:1 mux, drive 1 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
+| cell.mux2aoi_2 | cell | etchmux_mux2aoi_2: AOI-style static 2:1 mux, drive 2 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
+| cell.einv_1 | cell | etchmux_einv_1: tri-state inverter, drive 1 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
+| cell.einv_2 | cell | etchmux_einv_2: tri-state inverter, drive 2 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
 | cell.holdlat_1 | cell | etchmux_holdlat_1: driver-as-hold-latch stage (TC-controlled I1/I2 loop), drive 1, with Liberty latch arcs | first | not built | | not drawn yet; comes after the central cells and the block pass |
 | cell.holdlat_2 | cell | etchmux_holdlat_2: driver-as-hold-latch stage, drive 2, with Liberty latch arcs | first | not built | | not drawn yet; comes after the central cells and the block pass |
 | next.mux4_1 | cell | a 4:1 mux | next | not built | | next release |
@@ -177,3 +182,13 @@ gate did not pass in the current build (`build/results/GATE.pass` missing).
 | damage.liberty_delay | damage | a Liberty delay halved | first | built | tests | |
 | damage.device_size | damage | one device's W or L just past the LVS setup's tolerance (LVS alone fails it) | first | built | tests | |
 | damage.port_swap | damage | two ports swapped in the subcircuit line (LVS alone fails it) | first | built | tests | |
+| ci.order | ci | CI order: the central cells and the routed block first, then the sequential cells with their Liberty arcs, then more cells, each only after the earlier ones pass | first | not built | | built: one tier, every step on every cell of the pins table, then the block, all in one `make test`; every cell drawn today is a central cell. Not built: the later tiers and the rule that each starts only after the earlier ones pass (no sequential cell is drawn) |
+| ci.wall_time | ci | CI ends within the limit ci_wall_time_max_min: the wall time of this build's `make test`, and every run of the `ci_runs` table (2 cores under `taskset -c 0,1` when measured) | first | built | ci_wall_time | |
+| ci.tests_layout | ci | test inputs the project writes in `tests/cases/`; files taken from elsewhere (output captured from a tool run) in `tests/fixtures/`, each listed with its origin in `tests/fixtures/README.md` | first | built | tests_layout | |
+
+Runs of `make test` whose wall time was measured and written down, each with the command and the commit that
+made it. The unmet list judges each against the limit ci_wall_time_max_min, beside this build's own figure.
+
+<!-- table: ci_runs -->
+| run | cores | command | commit | wall_s | note |
+|---|---|---|---|---|---|
