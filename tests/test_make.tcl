@@ -200,3 +200,108 @@ fault "make (all) exits non-zero when a gate fails and still prints the report a
     if {[string first "# stand-in comparison" $out] < 0} { fail "the comparison report was not printed" }
     if {[string first "unmet items:" $out] < 0} { fail "the unmet list was not printed" }
 }
+
+# The cells of the specification's pins table, read from its text here (not through flow/spec.tcl).
+proc pins_cells {} {
+    set lines [split [tl::read_file $::tl::root/docs/spec.md] \n]
+    set at [lsearch -exact $lines "<!-- table: pins -->"]
+    if {$at < 0} { fail "docs/spec.md has no pins table" }
+    set cells {}
+    foreach l [lrange $lines [expr {$at + 3}] end] {
+        if {[string index $l 0] ne "|"} break
+        lappend cells [string trim [lindex [split $l |] 1]]
+    }
+    if {![llength $cells]} { fail "the pins table lists no cell" }
+    return $cells
+}
+
+# A stand-in copy where an earlier full run left every gate passed, with its stage times.
+proc passed_copy {name} {
+    set d [standin_copy $name {}]
+    foreach g [concat $::signoff tests] { tl::write_file $d/build/results/$g.pass "from the full run of $g\n" }
+    tl::write_file $d/build/times.txt [join [lmap g $::signoff { list $g 1.0 }] \n]\n
+    return $d
+}
+
+# Every file under DIR/build as a dict path -> content.
+proc build_files {d} {
+    set out {}
+    foreach p [split [exec find $d/build -type f] \n] { if {$p ne ""} { dict set out $p [tl::read_file $p] } }
+    return $out
+}
+
+fault "make drc CELL=doesnotexist is an error naming the known cells and leaves every result untouched" {
+    set d [passed_copy unknowncell]
+    set before [build_files $d]
+    lassign [make_in $d drc CELL=doesnotexist] code out err
+    if {$code == 0} { fail "make drc CELL=doesnotexist exited 0:\n$out" }
+    if {![string match "*unknown cell*doesnotexist*" $out]} { fail "the message does not name the unknown cell:\n$out" }
+    foreach c [pins_cells] { if {[string first $c $out] < 0} { fail "the message does not name the known cell $c:\n$out" } }
+    if {[string first "no result written" $out] < 0} { fail "the message does not say that no result was written:\n$out" }
+    if {[string first "stand-in drc" $out] >= 0} { fail "the drc step ran for an unknown cell" }
+    set after [build_files $d]
+    foreach {p text} $before {
+        if {![dict exists $after $p]} { fail "$p was removed" }
+        if {[dict get $after $p] ne $text} { fail "$p changed:\n[dict get $after $p]" }
+    }
+    foreach p [dict keys $after] { if {![dict exists $before $p]} { fail "$p was written" } }
+    # The unmet list then blames nothing for it: no row is not met through a gate.
+    lassign [tl::run [info nameofexecutable] $d/flow/unmet.tcl -root $d] ucode uout
+    if {$ucode != 0} { fail "flow/unmet.tcl exited $ucode:\n$uout" }
+    foreach l [split $uout \n] {
+        if {[string match "* | not met | *gate *" $l] || [string match "*doesnotexist*" $l]} { fail "the unmet list blames a row: $l" }
+    }
+}
+
+fault "make drc CELL=<a cell of the spec> writes its verdict under build/cell/CELL/results, never build/results" {
+    set cell [lindex [pins_cells] 0]
+    set d [passed_copy onecell]
+    set before [build_files $d]
+    lassign [make_in $d drc CELL=$cell] code out err
+    if {$code != 0} { fail "make drc CELL=$cell exited $code:\n$out\n$err" }
+    if {![file exists $d/build/cell/$cell/results/drc.pass]} { fail "no verdict under build/cell/$cell/results:\n$out" }
+    foreach p [list $d/build/results/drc.pass $d/build/times.txt] {
+        if {[tl::read_file $p] ne [dict get $before $p]} { fail "$p changed by a run on one cell" }
+    }
+    if {[file exists $d/build/results/drc.fail]} { fail "build/results/drc.fail written by a run on one cell" }
+}
+
+fault "make drc CELL=doesnotexist leaves a failed result untouched too" {
+    set d [passed_copy unknowncellfail]
+    file delete $d/build/results/drc.pass
+    tl::write_file $d/build/results/drc.fail "from the full run: a planted failure\n"
+    lassign [make_in $d drc CELL=doesnotexist] code out err
+    if {$code == 0} { fail "make drc CELL=doesnotexist exited 0" }
+    if {[tl::read_file $d/build/results/drc.fail] ne "from the full run: a planted failure\n" || [file exists $d/build/results/drc.pass]} {
+        fail "the earlier drc result changed"
+    }
+}
+
+fault "make writes make's wall time as not a CI figure; make test writes the CI figure; both remove an earlier test run's results" {
+    set d [standin_copy wall {}]
+    tl::write_file $d/build/results/tests.pass "from an earlier make test\n"
+    tl::write_file $d/build/tests/misses.txt "test_x: planted -- from an earlier make test\n"
+    lassign [make_in $d] code out err
+    if {$code != 0} { fail "make exited $code:\n$out\n$err" }
+    foreach p {build/results/tests.pass build/tests/misses.txt} { if {[file exists $d/$p]} { fail "$p from an earlier test run survived make" } }
+    set w [tl::read_file $d/build/wall_time.txt]
+    foreach re {{^target all$} {^seconds [0-9]+$} {^cores [0-9]+$} {^jobs \S+$} {^commit \S+$} {^date \S+$}} {
+        if {![regexp -line $re $w]} { fail "build/wall_time.txt after make has no line matching $re:\n$w" }
+    }
+    if {![regexp {ci\.wall_time \|[^\n]*\| not run in this build \(make test runs it\) \|[^\n]*ran `make all`} $out]} {
+        fail "the unmet list does not show make's figure as not run in this build:\n[string range $out end-3000 end]"
+    }
+    lassign [make_in $d test] code out err
+    if {$code != 0} { fail "make test exited $code:\n$out\n$err" }
+    if {![regexp -line {^target test$} [tl::read_file $d/build/wall_time.txt]]} { fail "make test did not write its figure" }
+    if {![regexp {ci\.wall_time \|[^\n]*\| met \|[^\n]*this build: make test took} $out]} {
+        fail "the unmet list does not show make test's figure as met:\n[string range $out end-3000 end]"
+    }
+    # Under taskset on two cores the figure says 2 cores.
+    if {[auto_execok taskset] eq ""} { fail "taskset is not on PATH" }
+    set errf [file join [tl::scratch stderr2] err]
+    if {[catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES taskset -c 0,1 make --no-print-directory -C $d test 2> $errf} tout]} {
+        fail "taskset -c 0,1 make test failed: $tout"
+    }
+    if {![regexp -line {^cores 2$} [tl::read_file $d/build/wall_time.txt]]} { fail "under taskset -c 0,1 the figure does not say 2 cores:\n[tl::read_file $d/build/wall_time.txt]" }
+}
