@@ -14,27 +14,85 @@ Two commands on a fresh machine, in the repository:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: installs what is missing (`make setup`), rebuilds every cell from source and takes it through every step in sign-off order (netlist, layout, lefcheck, drc, lvs, pex, function, char, views, uniqueness, kitcompare, block), then prints the comparison report and the list of unmet items; exits non-zero when a gate failed |
+| `make` | the main job: installs what is missing (`make setup`), rebuilds every cell from source and takes it through every step in sign-off order (netlist, layout, lefcheck, drc, lvs, pex, function, char, views, uniqueness, kitcompare, block), then prints the comparison report and the list of unmet items; does not run the tests; exits non-zero when a gate failed |
 | `make test` | the same set-up and steps, then the tests (`tclsh tests/run.tcl`); keeps going after a failed gate, prints the unmet list and each stage's time, exits non-zero when any gate or the tests failed; the last line is `N passed, N failed` |
 
 `make setup` (`.ci/setup`) installs the Debian packages that are missing after one `apt-get update`, and
 the klayout Python module from PyPI when `PYTHON_EXE` lacks it, then checks every tool
 (`tclsh flow/tools.tcl`). It stops with a message when a tool that is not a Debian package is missing
 (Magic, OpenROAD/OpenSTA, the kit, ORFS). CI runs `bash .ci/run`, which installs `make` itself when it is
-missing and then runs `make test`.
+missing, then runs `make test` with a time guard: what is left of the specification's limit
+ci_wall_time_max_min (60 minutes) after the set-up. A CI run that takes longer than the limit fails.
 
-Other targets:
+### Time and disk on this machine
+
+Measured in a clone with an empty `build/`, `JOBS=2`, on this machine (8 cores, Debian 13), which other
+runs of the same flow shared at the time (load average 13 to 17), with `/usr/bin/time` and then
+`du -sh build`:
+
+| command | commit | wall time | build/ afterwards |
+|---|---|---|---|
+| `JOBS=2 make` | 0efab91 | 634 s (10.6 min) | 24 MB |
+| `JOBS=2 make test` | 0c4325d | 651 s (10.8 min) | 48 MB |
+
+`make test` spent 236 s of it in the tests (`make times`). At both commits two gates failed early (lvs
+stopped at its port-order check, kitcompare before its re-simulation of the kit cells: their inner runs
+give `-cell` without a scratch folder, which the step infrastructure now refuses), and some tests stopped
+early for the same reason, so a run where every gate and test goes to its end takes longer than these
+figures. `make` and `make test` write their own
+wall time to `build/wall_time.txt` (`make times` prints it); the unmet list's row ci.wall_time judges
+the figure of `make test` against the limit, together with every run recorded in the specification's
+`ci_runs` table (a run on 2 cores under `taskset -c 0,1` goes there with its command and commit).
+On 2 cores (`taskset -c 0,1`): not measured yet.
+
+### Other targets
 
 | command | what it does |
 |---|---|
-| `make STEP` | one step (`CELL=name` limits it to one cell); each writes `build/results/GATE.pass` or `.fail` |
-| `make unmet` | the list of unmet items: inventory rows not built, built rows whose gate did not pass, listed misses |
+| `make STEP` | one step on every cell of the specification: writes `build/results/GATE.pass` or `.fail` |
+| `make STEP CELL=name` | one step on one cell: judges less than the specification names, so its verdict goes to `build/cell/name/results/GATE.pass` or `.fail`, never `build/results/`; a name that is not a cell of the specification's `pins` table is an error that names the known cells and touches no result |
+| `make report` | prints the comparison report, `build/reports/comparison.md` (flow/kitcompare.tcl writes it; fails when it is missing) |
+| `make times` | prints each stage's wall time of the last run (`build/times.txt`) and the whole run's (`build/wall_time.txt`: target, seconds, cores, jobs, commit, date) |
+| `make unmet` | the list of unmet items (below) |
 | `make update-views` | copies the regenerated LEF, Liberty and Verilog views to `lib/` and the comparison report to `docs/comparison.md` |
 | `make clean` | removes `build/` |
 
 The environment names where the tools' data lie: `PDK_ROOT` (the kit at `$PDK_ROOT/ihp-sg13g2`),
 `FLOW_HOME` (OpenROAD-flow-scripts) and `PYTHON_EXE` (a Python with the klayout module). The Makefile
 sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`; `JOBS=N` sets the parallel work (default: the core count).
+
+### Reading the output
+
+- Each step prints `VERDICT: pass GATE ...` or `VERDICT: fail GATE reason`; at the end `make` and
+  `make test` print every gate's result (`gate results (build/results):`) and each stage's time.
+- The tests print one line per test, `KIND STATUS test_file: name -- reason`:
+  - `gate  pass`: a check on the product (a cell, a view, the block, the flow's own scripts) held;
+  - `gate  fail`: it did not: the test run fails, and so does `make test` and CI;
+  - `fault pass`: a planted fault (a patch from `tests/patches/` applied to a copy of the sources, or a
+    damaged copy of a product) was caught by the check it targets, as it must be;
+  - `fault fail`: a planted fault was not caught: a listed miss. It stays in the suite, is counted in the
+    failed total, is written to `build/tests/misses.txt` and printed on the unmet list, and does not fail
+    CI by itself.
+- The last line, `N passed, N failed`, counts gate and fault tests together.
+
+### The list of unmet items
+
+`make unmet` (also printed by `make` and `make test`) reads the specification's inventory and this
+build's results, and prints in sections: rows not built (with their reason); built rows not met in this
+build (a gate failed or did not run); built rows gated by the tests that are not run in this build
+(`make` runs no tests and drops the results of an earlier test run: "not run in this build (make test
+runs it)"); listed misses; and the CI rows (order, wall time, `tests/cases/` and `tests/fixtures/`), each
+shown with its figures whether met or not.
+
+### Looking at a layout
+
+A cell's GDS is `build/cells/<cell>/<cell>.gds`. To open it with the kit's technology and layer
+properties (layer names and colours of `sg13g2.lyp`, which the technology file names):
+
+    klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt build/cells/etchmux_mux2tg_1/etchmux_mux2tg_1.gds
+
+or give the layer properties alone with `-l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`. The
+DRC's abutment array (`build/reports/drc/drc_all.gds`) and the block's GDS open the same way.
 
 ## Where things are
 
@@ -44,6 +102,12 @@ sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`; `JOBS=N` sets the parallel work (
 - `cells/<cell>/` schematic, symbol and Magic layout script; `flow/` one Tcl script per step;
   `bench/` SPICE benches; `block/` the scan-chain block; `lib/` committed views; `tests/` the tests.
 - Everything generated goes under `build/` (never committed).
+- The comparison of the project's cells with the kit's: `build/reports/comparison.md`, written by the
+  kitcompare step on every run (`make report` prints it); the committed copy is `docs/comparison.md`
+  (`make update-views` refreshes it).
+- `tests/`: `run.tcl` runs every `test_*.tcl`; `tests/cases/` holds the test inputs the project writes,
+  `tests/fixtures/` the files taken from elsewhere (its README.md gives each one's origin),
+  `tests/patches/` the planted bugs.
 
 ## What is built now
 
