@@ -1,11 +1,14 @@
 #!/usr/bin/env tclsh
 # Runs every tests/test_*.tcl (or those named on the command line) as separate tclsh processes, up to
-# JOBS at once (default: the number of cores), and prints one line per test and the totals:
+# JOBS at once (default: the number of cores), prints a line as each file finishes (and every 30 s the
+# files still running), then one line per test and the totals:
 #   N passed, N failed
 # Exit status: 1 when any gate test failed, or a test file crashed or wrote no results; listed misses
 # (failed fault tests) are counted as failed and written to build/tests/misses.txt for the unmet list,
 # without failing the run.
 set root [file normalize [file join [file dirname [info script]] ..]]
+# Line by line, also into a pipe (the Makefile's stage wrapper reads this output as it comes).
+fconfigure stdout -buffering line
 cd $root
 set files $argv
 if {![llength $files]} { set files [lsort [glob -nocomplain tests/test_*.tcl]] }
@@ -39,6 +42,18 @@ proc collect {ch} {
         set finished 1
     }
 }
+# Progress: every 30 s, the test files still running and for how long, so that no minute passes silent.
+proc heartbeat {} {
+    global running
+    if {[dict size $running]} {
+        set now [clock seconds]
+        set names [lmap {ch v} $running { format "%s (%d s)" [file tail [lindex $v 0]] [expr {$now - [lindex $v 1]}] }]
+        puts "-- still running: [join $names {, }]"
+        flush stdout
+    }
+    after 30000 heartbeat
+}
+after 30000 heartbeat
 set t0 [clock seconds]
 while {[llength $pending] || [dict size $running]} {
     while {[llength $pending] && [dict size $running] < $jobs} {
