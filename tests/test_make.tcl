@@ -305,3 +305,34 @@ fault "make writes make's wall time as not a CI figure; make test writes the CI 
     }
     if {![regexp -line {^cores 2$} [tl::read_file $d/build/wall_time.txt]]} { fail "under taskset -c 0,1 the figure does not say 2 cores:\n[tl::read_file $d/build/wall_time.txt]" }
 }
+
+gate "the README names every target of the Makefile, the comparison's place, the kit's layer files and the run's figures" {
+    set readme [tl::read_file $::tl::root/README.md]
+    set mk [tl::read_file $::tl::root/Makefile]
+    if {![regexp -line {^\.PHONY:(.*)$} $mk -> phony]} { fail "the Makefile has no .PHONY line" }
+    set phony [string map [list {$(STAGES)} ""] $phony]
+    foreach t $phony {
+        if {$t in {all tests}} continue
+        if {[string first "`make $t" $readme] < 0} { fail "the README does not name `make $t`" }
+    }
+    if {[string first "`make STEP CELL=name`" $readme] < 0 || [string first "build/cell/name/results" $readme] < 0} {
+        fail "the README does not say where make STEP CELL=name writes its verdict"
+    }
+    foreach p {build/reports/comparison.md docs/comparison.md build/wall_time.txt build/times.txt} {
+        if {[string first $p $readme] < 0} { fail "the README does not name $p" }
+    }
+    set kitfiles [regexp -all -inline {\$PDK_ROOT/ihp-sg13g2/\S+\.ly[pt]} $readme]
+    if {[llength $kitfiles] < 2} { fail "the README names no kit technology and layer properties file" }
+    foreach f $kitfiles {
+        set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [string trimright $f "`"]]
+        if {![file isfile $path]} { fail "the README names $f, which is not in the kit" }
+    }
+    foreach kind {{gate  pass} {gate  fail} {fault pass} {fault fail}} {
+        if {[string first "`$kind`" $readme] < 0} { fail "the README does not say what a `$kind` line means" }
+    }
+    foreach cmd {{`JOBS=2 make`} {`JOBS=2 make test`}} {
+        if {![regexp "\\| $cmd \\| \[0-9a-f\]{7,} \\| \[0-9\]+ s \\(\[0-9.\]+ min\\) \\| \[0-9.\]+ \[KMG\]B \\|" $readme]} {
+            fail "the README gives no commit, wall time and disk figure for $cmd"
+        }
+    }
+}
