@@ -102,10 +102,11 @@ proc spec::check_cells {names} {
     return $names
 }
 
-# For a step script: reads the specification under the root of gate::opts's dict and returns the cells
-# to work on, -cell's value (checked against the pins table) or else every cell of the pins table.
+# For a step script: reads the specification of gate::opts's dict (-spec FILE when given, else the one
+# under -root) and returns the cells to work on, -cell's value (checked against the pins table) or else
+# every cell of the pins table.
 proc spec::step_cells {o} {
-    set_file [file join [dict get $o root] docs spec.md]
+    if {[dict exists $o spec]} { set_file [dict get $o spec] } else { set_file [file join [dict get $o root] docs spec.md] }
     set cells [dict get $o cell]
     if {$cells eq ""} { return [cells] }
     return [check_cells $cells]

@@ -148,3 +148,19 @@ fault "spec::cells and spec::corners raise an error on an empty table, spec::che
     if {$code != 0} { fail $out }
     foreach c [first_column $text pins] { if {[string first $c $out] < 0} { fail "check_cells does not name the known cell $c: $out" } }
 }
+
+fault "spec::step_cells reads the specification given with -spec, not the one under the root" {
+    set d [infra_copy stepcells]
+    set text [tl::read_file $d/docs/spec.md]
+    set lines [split $text \n]
+    set at [lsearch -exact $lines "<!-- table: pins -->"]
+    set row [lindex $lines [expr {$at + 3}]]
+    set other [string map [list "| [lindex [first_column $text pins] 0] |" "| etchmux_other_1 |"] $row]
+    tl::write_file $d/other.md [join [linsert $lines [expr {$at + 4}] $other] \n]
+    tl::write_file $d/flow/stepcells.tcl "source \[file join \[file dirname \[info script\]\] gate.tcl\]\nset o \[gate::opts \$argv\]\nputs \"CELLS \[spec::step_cells \$o\]\"\n"
+    lassign [step $d stepcells -spec $d/other.md] code out
+    set want [concat [first_column $text pins] etchmux_other_1]
+    if {$code != 0 || ![regexp -line {^CELLS (.*)$} $out -> got] || $got ne $want} { fail "with -spec: exit $code, '$out', expected CELLS $want" }
+    lassign [step $d stepcells] code out
+    if {$code != 0 || ![regexp -line {^CELLS (.*)$} $out -> got] || $got ne [first_column $text pins]} { fail "without -spec: exit $code, '$out'" }
+}
