@@ -41,7 +41,8 @@ proc check_runner_last {text} {
     if {[llength [stage_order [join [lrange $lines 0 $at] \n]]] < 2} { fail "no step runs before the test runner" }
 }
 
-# Scratch copy with stand-in steps; FAILING: {script how} with how = fail | crash | silent | missing.
+# Scratch copy with stand-in steps; FAILING: {script how} with how = fail | crash | silent | missing | slow
+# (passes after 3 s).
 proc standin_copy {name failing {runner_exit 0}} {
     set d [tl::scratch $name]
     file mkdir $d/flow $d/docs $d/tests
@@ -60,6 +61,7 @@ proc standin_copy {name failing {runner_exit 0}} {
         set how [expr {[dict exists $failing $script] ? [dict get $failing $script] : "pass"}]
         switch $how {
             pass    { append body "gate::pass $gate {stand-in}\n" }
+            slow    { append body "after 3000\ngate::pass $gate {stand-in, 3 s}\n" }
             fail    { append body "gate::fail $gate {stand-in failure}\n" }
             crash   { append body "error {stand-in crash}\n" }
             silent  { append body "exit 0\n" }
@@ -335,4 +337,43 @@ gate "the README names every target of the Makefile, the comparison's place, the
             fail "the README gives no commit, wall time and disk figure for $cmd"
         }
     }
+}
+
+# .ci/run on a stand-in copy: its time guard and its verdict on the whole CI come from the copy's limit
+# ci_wall_time_max_min. LIMIT: the value written into the copy's limits table ("" removes the row).
+proc ci_copy {name failing limit} {
+    set d [standin_copy $name $failing]
+    file copy $::tl::root/.ci/run $d/.ci/run
+    set text [tl::read_file $d/docs/spec.md]
+    if {![regexp -line {^\| ci_wall_time_max_min \| [0-9.]+ \|.*$} $text row]} { fail "docs/spec.md has no limit ci_wall_time_max_min" }
+    set new [expr {$limit eq "" ? "" : [regsub {^\| ci_wall_time_max_min \| [0-9.]+ \|} $row "| ci_wall_time_max_min | $limit |"]}]
+    set text [string map [list "$row\n" [expr {$new eq "" ? "" : "$new\n"}]] $text]
+    tl::write_file $d/docs/spec.md $text
+    return $d
+}
+proc ci_run {d args} {
+    set code [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES {*}$args bash $d/.ci/run 2>@1} out opts]
+    set status [expr {$code == 0 ? 0 : ([lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 127)}]
+    regsub {\n?child process exited abnormally$} $out {} out
+    return [list $status $out]
+}
+
+fault ".ci/run: within the limit it passes; past it, by the guard or by the whole run, it fails; without the limit it stops" {
+    # 1 s: 0.02 min, the least value of two decimals whose seconds are a whole one.
+    set d [ci_copy ci_inside {} 60]
+    lassign [ci_run $d] code out
+    if {$code != 0} { fail "limit 60 min, stand-ins that pass at once: exit $code:\n[string range $out end-1500 end]" }
+    if {![regexp {whole CI took [0-9]+ s on [0-9]+ cores \(limit ci_wall_time_max_min: 60 min = 3600 s\)} $out]} { fail "no figure against the limit:\n[string range $out end-1500 end]" }
+    set d [ci_copy ci_guard {block slow} 0.02]
+    lassign [ci_run $d] code out
+    if {$code == 0} { fail "limit 1 s, a step of 3 s: .ci/run passed" }
+    if {![string match "*did not finish within*" $out] && ![string match "*set-up alone took the whole limit*" $out]} { fail "no reason given:\n[string range $out end-1500 end]" }
+    set d [ci_copy ci_whole {block slow} 0.02]
+    lassign [ci_run $d CI_TEST_TIMEOUT=60] code out
+    if {$code == 0} { fail "limit 1 s, a run of 3 s under a guard of 60 s: .ci/run passed" }
+    if {![string match "*over the limit ci_wall_time_max_min*" $out]} { fail "the whole run over the limit is not named:\n[string range $out end-1500 end]" }
+    set d [ci_copy ci_nolimit {} ""]
+    lassign [ci_run $d] code out
+    if {$code == 0} { fail "without the limit .ci/run passed" }
+    if {![string match "*cannot read the limit ci_wall_time_max_min*" $out]} { fail "the missing limit is not named:\n[string range $out end-1500 end]" }
 }
