@@ -27,8 +27,9 @@
 #                  the files taken from elsewhere, each listed with its origin in the table of
 #                  tests/fixtures/README.md (column `file` and `origin`), no listed file missing, no file
 #                  unlisted, and at least one fixture.
-# Output: a header line "unmet items: N (...)", a line with the count of each state, then the sections,
-# each headed "== STATE (count)"; one line per row: `id | item | state | reason or figures`.
+# Output: a header line "unmet items: N (...)", a line with the count of each state (CI rows included, and
+# said how many), then the sections, each headed "== STATE (count)"; one line per row:
+# `id | item | state | reason or figures`.
 # Exit status: always 0 (a list, not a gate), except 2 when the specification cannot be read.
 #   tclsh flow/unmet.tcl ?-spec FILE? ?-build DIR? ?-root DIR?
 #   (-root: the repository whose tests/ folder is judged; its docs/spec.md unless -spec is given)
@@ -243,14 +244,15 @@ set heads [dict create "not built" "not built" "not met" "not met in this build"
     "listed miss" "listed misses (fault tests that failed)" "CI rows" "CI rows, shown with their figures whether met or not"]
 set lines [dict create]
 foreach s $sections { dict set lines $s {} }
-set count [dict create]
-foreach s [lrange $sections 0 3] { dict set count $s 0 }
+set count [dict create]; set ci_count [dict create]
+foreach s [lrange $sections 0 3] { dict set count $s 0; dict set ci_count $s 0 }
 
 foreach row $inventory {
     lassign [row_state $row] st why
     set line [join [list [dict get $row id] [dict get $row item] $st $why] " | "]
     if {$st ne "met"} { dict incr count $st }
     if {[dict get $row kind] eq "ci"} {
+        if {$st ne "met"} { dict incr ci_count $st }
         dict lappend lines "CI rows" $line
     } elseif {$st ne "met"} {
         dict lappend lines $st $line
@@ -274,7 +276,8 @@ set total 0
 set parts {}
 foreach s [lrange $sections 0 3] {
     incr total [dict get $count $s]
-    lappend parts "[dict get $heads $s]: [dict get $count $s]"
+    set ci [dict get $ci_count $s]
+    lappend parts "[dict get $heads $s]: [dict get $count $s][expr {$ci ? " ($ci of them in the CI rows)" : ""}]"
 }
 puts "unmet items: $total (specification: $spec::file; results: [file join $build results])"
 puts [join $parts "; "]

@@ -83,6 +83,12 @@ proc unmet {d} {
         if {$state ne "met"} { incr unmet }
     }
     if {$n != $unmet} { fail "header says $n items, $unmet rows printed with a state other than met:\n$out" }
+    # The second line counts each state over every section, CI rows included.
+    foreach {label state} [list "not built" "not built" "not met in this build" "not met" $::NOTRUN $::NOTRUN "listed misses (fault tests that failed)" "listed miss"] {
+        if {![regexp "(^|; )[string map {( \\( ) \\)} $label]: (\[0-9\]+)" [lindex $lines 1] -> - c]} { fail "the count line has no '$label': [lindex $lines 1]" }
+        set got [llength [lsearch -all -index 3 -exact $rows $state]]
+        if {$c != $got} { fail "the count line says $label: $c, $got rows printed with state '$state'" }
+    }
     return $rows
 }
 
