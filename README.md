@@ -27,7 +27,7 @@ ci_wall_time_max_min (60 minutes) after the set-up. A CI run that takes longer t
 ### Time and disk on this machine
 
 Measured in a clone with an empty `build/`, `JOBS=2`, on this machine (8 cores, Debian 13), which other
-runs of the same flow shared at the time (load average 13 to 17), with `/usr/bin/time` and then
+runs of the same flow shared at the time (load average 8 to 17), with `/usr/bin/time` and then
 `du -sh build`:
 
 | command | commit | wall time | build/ afterwards |
@@ -35,15 +35,18 @@ runs of the same flow shared at the time (load average 13 to 17), with `/usr/bin
 | `JOBS=2 make` | 0efab91 | 634 s (10.6 min) | 24 MB |
 | `JOBS=2 make test` | 0c4325d | 651 s (10.8 min) | 48 MB |
 
-`make test` spent 236 s of it in the tests (`make times`). At both commits two gates failed early (lvs
+`make test` spent 235 s of it in the tests (`make times`). At both commits two gates failed early (lvs
 stopped at its port-order check, kitcompare before its re-simulation of the kit cells: their inner runs
 give `-cell` without a scratch folder, which the step infrastructure now refuses), and some tests stopped
 early for the same reason, so a run where every gate and test goes to its end takes longer than these
-figures. `make` and `make test` write their own
-wall time to `build/wall_time.txt` (`make times` prints it); the unmet list's row ci.wall_time judges
-the figure of `make test` against the limit, together with every run recorded in the specification's
-`ci_runs` table (a run on 2 cores under `taskset -c 0,1` goes there with its command and commit).
-On 2 cores (`taskset -c 0,1`): not measured yet.
+figures. `make` and `make test` write their own wall time to `build/wall_time.txt` (`make times` prints
+it); the unmet list's row ci.wall_time judges the figure of `make test` against the limit, together with
+every run recorded in the specification's `ci_runs` table (a run on 2 cores under `taskset -c 0,1` goes
+there with its command and commit).
+On 2 cores: `env HOME= taskset -c 0,1 bash .ci/run` in a fresh clone at commit 6048f56 (JOBS 2, from the
+2 cores) took 608 s (10.1 min) for the whole CI, `make test` 607 s of it, and left 49 MB in `build/`;
+cores 0 and 1 were shared with other runs (load average 7.2 at the start, 5.2 at the end), and the same
+two gates stopped early.
 
 ### Other targets
 
@@ -92,7 +95,9 @@ properties (layer names and colours of `sg13g2.lyp`, which the technology file n
     klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt build/cells/etchmux_mux2tg_1/etchmux_mux2tg_1.gds
 
 or give the layer properties alone with `-l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`. The
-DRC's abutment array (`build/reports/drc/drc_all.gds`) and the block's GDS open the same way.
+DRC's abutment array (`build/reports/drc/drc_all.gds`) and the routed block
+(`build/block/drc/etchmux_scan_chain.gds`, the copy of ORFS's final GDS the block's DRC ran on) open the
+same way.
 
 ## Where things are
 

@@ -186,9 +186,12 @@ unmet list itself (its header says how each is judged); every other gate is a st
 | ci.wall_time | ci | CI ends within the limit ci_wall_time_max_min: the wall time of this build's `make test`, and every run of the `ci_runs` table (2 cores under `taskset -c 0,1` when measured) | first | built | ci_wall_time | |
 | ci.tests_layout | ci | test inputs the project writes in `tests/cases/`; files taken from elsewhere (output captured from a tool run) in `tests/fixtures/`, each listed with its origin in `tests/fixtures/README.md` | first | built | tests_layout | |
 
-Runs of `make test` whose wall time was measured and written down, each with the command and the commit that
-made it. The unmet list judges each against the limit ci_wall_time_max_min, beside this build's own figure.
+Runs of CI (`.ci/run`) or of `make test` whose wall time was measured and written down, each with the command
+and the commit that made it; `wall_s` is the whole run's wall time in seconds. The unmet list judges each
+against the limit ci_wall_time_max_min, beside this build's own figure.
 
 <!-- table: ci_runs -->
 | run | cores | command | commit | wall_s | note |
 |---|---|---|---|---|---|
+| this-machine | 8 | JOBS=2 /usr/bin/time make test (clone with an empty build/) | 0c4325d | 651 | 8 cores shared with other runs of the flow (load average 8 to 17); gates lvs and kitcompare stopped early (inner runs with -cell and no scratch folder), so a full run takes longer |
+| ci-2-cores | 2 | env HOME= taskset -c 0,1 bash .ci/run (fresh clone) | 6048f56 | 608 | whole CI as .ci/run printed it (make test's own figure 607 s, JOBS 2 from the 2 cores); cores 0 and 1 shared with other runs (load average 7.2 at the start, 5.2 at the end); gates lvs and kitcompare stopped early as above |
