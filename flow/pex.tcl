@@ -2,8 +2,12 @@
 # subcircuit: build/cells/C/C.pex.spice, ports in the specification's order. With -kit NAME it extracts
 # the kit's cell NAME from the kit's GDS the same way (build/kit/NAME/NAME.pex.spice, ports in the order
 # of the kit's CDL), so that the kit's cells and the project's are simulated alike.
-# Without -cell or -kit it extracts every project cell and every built row of the spec's kit_cells.
-# Usage: tclsh flow/pex.tcl ?-cell C? ?-kit NAME? ?-root DIR? ?-build DIR?
+# Without -cell or -kit it extracts every project cell (the spec's pins table) and every built row of
+# the spec's kit_cells table, and fails when either set is empty or when fewer netlists were judged
+# than the two tables name. -cell and -spec FILE (another specification than docs/spec.md) narrow the
+# run (its verdict goes under -scratch DIR or a -build other than build/, gate::opts); an unknown -cell
+# name stops it with exit 2 and no result (gate::cells). -kit writes the result pex_kit.
+# Usage: tclsh flow/pex.tcl ?-cell C? ?-kit NAME? ?-root DIR? ?-build DIR? ?-scratch DIR?
 # The gate also fails when a net's capacitance in the netlist is not the total Magic's .ext gives it
 # (its capacitance to substrate plus every coupling capacitor on it), within the spec's limits
 # pex_net_cap_rel / pex_net_cap_abs_af: a net counted twice, renamed or dropped fails.
@@ -111,11 +115,34 @@ proc pex::cap_mismatches {spice_nodes ext rel abs} {
 }
 
 if {[info exists ::pex_procs_only]} { return }
-set o [gate::opts $argv]
+set o [gate::opts $argv {spec}]
 set root [dict get $o root]
 set build [dict get $o build]
-spec::set_file [file join $root docs spec.md]
 set gatename [expr {[dict exists $o kit] ? "pex_kit" : "pex"}]
+set gate::current $gatename
+# What the run judges, from the specification, before any tool runs: the project's cells (gate::cells:
+# an empty pins table fails, an unknown -cell name stops the run) and, on a run over the whole
+# specification, the kit cells of every built row of the kit_cells table.
+if {[dict exists $o kit]} {
+    set cells {}
+    set kitcells [dict get $o kit]
+} else {
+    set cells [gate::cells $o]
+    set kitcells {}
+    if {[dict get $o cell] eq ""} {
+        if {[catch {spec::table kit_cells} rows]} { gate::fail $gatename $rows }
+        foreach r $rows {
+            if {[dict get $r status] eq "built"} { lappend kitcells [dict get $r kit_cell] }
+        }
+        if {![llength $kitcells]} {
+            gate::fail $gatename "the specification's kit_cells table lists no built kit cell ([llength $rows] row(s)): the kit cells measured beside the project's are not extracted"
+        }
+    }
+}
+foreach lim {pex_net_cap_rel pex_net_cap_abs_af} {
+    if {[catch {spec::limit $lim} v]} { gate::fail $gatename $v }
+    set limit($lim) $v
+}
 set magic [gate::require_tool $gatename magic]
 if {![info exists ::env(PDK_ROOT)]} { gate::fail $gatename "PDK_ROOT is not set" }
 set kitdir [file join $::env(PDK_ROOT) ihp-sg13g2]
@@ -124,7 +151,10 @@ set rc [gate::require_file $gatename [file join $kitdir libs.tech magic ihp-sg13
 # The order the ports must have: the spec's pins table, or the kit CDL's .SUBCKT line.
 proc port_order {cell kit} {
     global kitdir gatename
-    if {!$kit} { return [spec::value pins $cell ports] }
+    if {!$kit} {
+        if {[catch {spec::value pins $cell ports} ports]} { gate::fail $gatename $ports }
+        return $ports
+    }
     set cdl [gate::require_file $gatename [file join $kitdir libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]]
     set fh [open $cdl]; set text [read $fh]; close $fh
     if {![regexp -nocase -line "^\\.SUBCKT $cell (.*)$" $text -> ports]} {
@@ -147,9 +177,9 @@ proc extract {cell kit} {
     # Capacitance only, no extresist: Magic 8.3.629's extresist moves every coupling capacitor of a net
     # onto its new resistor nodes as capacitance to ground, and ext2spice still writes the coupling
     # capacitors between nets that keep their names (the ports), so those are counted twice, while a net
-    # it renames (an internal node) loses its own capacitance to substrate (Magic issue #550, "extresist
-    # converts coupling capacitance to substrate capacitance and can double-count preserved coupling
-    # caps"). Measured on sg13g2_mux2_1: A0 0.93 fF instead of 0.54, A1 1.57 instead of 1.14, and its
+    # it renames (an internal node) loses its own capacitance to substrate (Magic's issue tracker on
+    # GitHub, RTimothyEdwards/magic: "extresist converts coupling capacitance to substrate capacitance
+    # and can double-count preserved coupling caps"). Measured on sg13g2_mux2_1: A0 0.93 fF instead of 0.54, A1 1.57 instead of 1.14, and its
     # internal mux node without its 0.55 fF. The resistance given up is contact and Metal1 resistance
     # only (the kit's Magic deck gives GatPoly no sheet resistance): 0.8 % of that cell's light-load
     # delay.
@@ -199,7 +229,7 @@ quit -noprompt"
     if {[catch {
         set ext [pex::ext_net_caps [file join $out $cell.ext]]
         set bad [pex::cap_mismatches [pex::spice_net_caps $pex $cell] $ext \
-            [spec::limit pex_net_cap_rel] [spec::limit pex_net_cap_abs_af]]
+            $::limit(pex_net_cap_rel) $::limit(pex_net_cap_abs_af)]
     } msg]} { gate::fail $gatename "$cell: $msg" }
     if {[llength $bad]} {
         gate::fail $gatename "$cell: capacitance of [llength $bad] net(s) not as in Magic's .ext: [join [lrange $bad 0 5] {; }]"
@@ -208,17 +238,7 @@ quit -noprompt"
 }
 
 set details {}
-if {[dict exists $o kit]} {
-    foreach k [dict get $o kit] { lappend details [extract $k 1] }
-} else {
-    set cells [dict get $o cell]
-    if {$cells eq ""} { set cells [spec::cells] }
-    foreach c $cells { lappend details [extract $c 0] }
-    # Without -cell: also the kit's cells that are measured beside the project's.
-    if {[dict get $o cell] eq ""} {
-        foreach r [spec::table kit_cells] {
-            if {[dict get $r status] eq "built"} { lappend details [extract [dict get $r kit_cell] 1] }
-        }
-    }
-}
+foreach c $cells { lappend details [extract $c 0] }
+foreach k $kitcells { lappend details [extract $k 1] }
+gate::expect_count $gatename "extracted netlists" [llength $details] [expr {[llength $cells] + [llength $kitcells]}]
 gate::pass $gatename [join $details "; "]

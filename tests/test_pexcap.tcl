@@ -1,9 +1,17 @@
 # Extraction capacitance (flow/pex.tcl): every net's capacitance in the extracted netlists of the project's
 # cells and the kit's cells equals the total Magic's .ext gives it, within the spec's pex_net_cap_rel /
-# pex_net_cap_abs_af. Planted: Magic's extresist restored (tests/patches/pex-extresist.patch), which counts
-# coupling capacitance twice. Damaged copies: one net's capacitance just past each limit on each side (the
-# relative limit on the project cell's smallest net it decides for, the absolute one on the kit cell's;
-# every other net in place), a netlist cut short, a garbled capacitor, a missing or garbled .ext.
+# pex_net_cap_abs_af.
+# The expected values are not computed by the gate's procedures:
+#   - a hand-written pair, tests/cases/pexcap_hand.ext.txt (a Magic .ext; named .txt, the repository
+#     ignores *.ext as extraction output) and pexcap_hand.spice, whose net totals are worked out by hand
+#     in the .spice file's comments and written out below: the gate's readers must give them;
+#   - the product's files are read a second time by readers of this test (ext_totals, spice_totals,
+#     written apart from flow/pex.tcl's), and those totals decide which nets a damaged copy must fail.
+# Planted: Magic's extresist restored (tests/patches/pex-extresist.patch), which counts coupling
+# capacitance twice. Damaged copies: one net's capacitance just past each limit on each side (the relative
+# limit on the project cell's smallest net it decides for, the absolute one on the kit cell's; every other
+# net in place), a netlist cut short, a garbled capacitor, a missing or garbled .ext. Each failure is
+# checked for its reason.
 set ::pex_procs_only 1
 source [file join $::tl::root flow pex.tcl]
 
@@ -13,12 +21,128 @@ foreach r [spec::table kit_cells] { if {[dict get $r status] eq "built"} { lappe
 set rel [spec::limit pex_net_cap_rel]
 set abs [spec::limit pex_net_cap_abs_af]
 
+# ---- The test's own readers ----
+
+# Net totals of a Magic .ext, aF: the scale line's second number times each node line's capacitance
+# (counted on the node and on the substrate net) and each cap line's (counted on both nets). Every line
+# must start with a keyword Magic writes; any other line, or none of node/cap/substrate/scale, is an error.
+proc ext_totals {path} {
+    set text [tl::read_file $path]
+    foreach line [split $text \n] {
+        set kw [lindex [regexp -inline {^\S+} $line] 0]
+        if {$kw ne "" && $kw ni {timestamp version tech style scale resistclasses parameters port node substrate cap device}} {
+            error "ext_totals: $path: line '$line'"
+        }
+    }
+    if {![regexp -line {^scale\s+\S+\s+(\S+)\s+\S+\s*$} $text -> k]} { error "ext_totals: no scale line in $path" }
+    if {![regexp -line {^substrate\s+"([^"]+)"} $text -> sub]} { error "ext_totals: no substrate line in $path" }
+    set sum [dict create $sub 0.0]
+    set nodes [regexp -all -inline -line {^node\s+"([^"]+)"\s+\S+\s+(\S+)\s} $text]
+    set caps [regexp -all -inline -line {^cap\s+"([^"]+)"\s+"([^"]+)"\s+(\S+)\s*$} $text]
+    if {[llength $nodes] / 3 != [regexp -all -line {^node\s} $text]} { error "ext_totals: a node line not read in $path" }
+    if {[llength $caps] / 4 != [regexp -all -line {^cap\s} $text]} { error "ext_totals: a cap line not read in $path" }
+    foreach {- n c} $nodes { dict set sum $n [expr {([dict exists $sum $n] ? [dict get $sum $n] : 0) + $c * $k}]
+                             dict set sum $sub [expr {[dict get $sum $sub] + $c * $k}] }
+    foreach {- a b c} $caps {
+        foreach n [list $a $b] { dict set sum $n [expr {([dict exists $sum $n] ? [dict get $sum $n] : 0) + $c * $k}] }
+    }
+    return $sum
+}
+
+# Net totals of .subckt CELL in a SPICE netlist, aF, from its capacitor lines (value with a suffix a, f,
+# p, n, u or none).
+proc spice_totals {path cell} {
+    set text [tl::read_file $path]
+    set a [string first "\n.subckt $cell " "\n$text"]
+    if {$a < 0} { error "spice_totals: no .subckt $cell in $path" }
+    set e [string first "\n.ends" $text $a]
+    if {$e < 0} { error "spice_totals: no .ends after .subckt $cell in $path" }
+    set sum {}
+    foreach line [split [string range $text $a $e] \n] {
+        if {![string match -nocase c* $line]} continue
+        lassign [regexp -all -inline {\S+} $line] - n1 n2 v
+        if {![regexp {^([0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnu]?)$} $v -> x s]} { error "spice_totals: value '$v' in '$line'" }
+        set af [expr {$x * [dict get {a 1 f 1e3 p 1e6 n 1e9 u 1e12 "" 1e18} $s]}]
+        foreach n [list $n1 $n2] { dict set sum $n [expr {([dict exists $sum $n] ? [dict get $sum $n] : 0) + $af}] }
+    }
+    return $sum
+}
+
+# SPICE totals moved onto the .ext's net names: a node NET.tK / NET.nK (extresist's split of NET or
+# NET#) counts on that net.
+proc on_ext_nets {spice ext} {
+    set out {}
+    dict for {n c} $spice {
+        if {![dict exists $ext $n] && [regexp {^(.*)\.[tn]\d+$} $n -> base]} {
+            if {[dict exists $ext $base]} { set n $base } elseif {[dict exists $ext $base#]} { set n $base# }
+        }
+        dict set out $n [expr {([dict exists $out $n] ? [dict get $out $n] : 0) + $c}]
+    }
+    return $out
+}
+# The allowed difference for a net of .ext total E.
+proc allowed {e} { return [expr {max($::rel * $e, $::abs)}] }
+# The nets whose SPICE total differs from the .ext total by more than allowed: a sorted list of names.
+proc off_nets {spice ext} {
+    set s [on_ext_nets $spice $ext]
+    set bad {}
+    foreach n [lsort -unique [concat [dict keys $s] [dict keys $ext]]] {
+        set x [expr {[dict exists $s $n] ? [dict get $s $n] : 0.0}]
+        set e [expr {[dict exists $ext $n] ? [dict get $ext $n] : 0.0}]
+        if {abs($x - $e) > [allowed $e]} { lappend bad $n }
+    }
+    return [lsort $bad]
+}
+# Two dicts of totals equal within a rounding of 1e-9 relative (and the same keys).
+proc same_totals {a b} {
+    if {[lsort [dict keys $a]] ne [lsort [dict keys $b]]} { return 0 }
+    dict for {k v} $a { if {abs($v - [dict get $b $k]) > 1e-9 * max(1.0, abs($v))} { return 0 } }
+    return 1
+}
+
+# ---- The hand-written pair ----
+set hand_ext [file join $::tl::root tests cases pexcap_hand.ext.txt]
+set hand_spice [file join $::tl::root tests cases pexcap_hand.spice]
+# The totals worked out by hand in pexcap_hand.spice's comments, aF.
+set hand_ext_totals {A 34 Y 61 n1# 16 VSS 83}
+set hand_spice_totals {A 34 Y 61 n1# 6 n1#.t1 4 n1.n2 6 VSS 83}
+
+gate "pex readers: the hand-written .ext gives the totals worked out by hand (scale 2, substrate, coupling)" {
+    set got [pex::ext_net_caps $hand_ext]
+    assert {[same_totals $got $hand_ext_totals]} "pex::ext_net_caps gives {$got}, by hand {$hand_ext_totals}"
+    assert {[same_totals [ext_totals $hand_ext] $hand_ext_totals]} "the test's reader gives {[ext_totals $hand_ext]}"
+}
+gate "pex readers: the hand-written netlist gives the totals worked out by hand (units a f p none, one subckt only)" {
+    set got [pex::spice_net_caps $hand_spice hand]
+    assert {[same_totals $got $hand_spice_totals]} "pex::spice_net_caps gives {$got}, by hand {$hand_spice_totals}"
+    assert {[same_totals [spice_totals $hand_spice hand] $hand_spice_totals]} "the test's reader gives {[spice_totals $hand_spice hand]}"
+}
+gate "pex check: the hand-written pair agrees net by net (split nodes n1#.t1 and n1.n2 counted on n1#)" {
+    set bad [pex::cap_mismatches [pex::spice_net_caps $hand_spice hand] [pex::ext_net_caps $hand_ext] $rel $abs]
+    assert {![llength $bad]} "mismatches: $bad"
+}
+# C2 (A to VSS) moved by 1.5 times A's allowed difference: the nets that must fail are those whose hand
+# total that move takes past their own allowed difference.
+fault "pex check: the hand-written netlist with C2 (A-VSS) moved past A's limit fails exactly the nets the move takes past theirs" {
+    set delta [expr {1.5 * [allowed [dict get $hand_ext_totals A]]}]
+    set want [lsort [lmap n {A VSS} { if {$delta > [allowed [dict get $hand_ext_totals $n]]} { set n } else continue }]]
+    set d [tl::scratch hand_moved]
+    set t [tl::read_file $hand_spice]
+    assert {[regsub -line {^C2 A VSS \S+$} $t "C2 A VSS [expr {20 + $delta}]a" t] == 1} "no C2 line"
+    tl::write_file $d/hand.spice $t
+    set bad [pex::cap_mismatches [pex::spice_net_caps $d/hand.spice hand] [pex::ext_net_caps $hand_ext] $rel $abs]
+    set got [lsort [lmap b $bad { lindex [split $b :] 0 }]]
+    assert {$got eq $want} "failed {$got}, expected {$want}: $bad"
+}
+
+# ---- The product's files ----
+
 # The folder of an extracted cell's netlist and .ext in this build.
 proc pex_dir {c} {
     if {$c in $::kitcells} { return [file join $::tl::build kit $c] }
     return [file join $::tl::build cells $c]
 }
-# Mismatched nets of CELL's netlist and .ext in DIR.
+# Mismatched nets of CELL's netlist and .ext in DIR, by the gate's procedures.
 proc mismatches {dir c} {
     return [pex::cap_mismatches [pex::spice_net_caps [file join $dir $c.pex.spice] $c] \
         [pex::ext_net_caps [file join $dir $c.ext]] $::rel $::abs]
@@ -29,16 +153,14 @@ proc pex_copy {name c} {
     foreach f [list $c.pex.spice $c.ext] { file copy [file join [pex_dir $c] $f] $d/ }
     return $d
 }
-# The net's total capacitance in a copy's .ext, aF.
-proc ext_total {d c net} { return [dict get [pex::ext_net_caps $d/$c.ext] $net] }
-# The allowed difference of a net of .ext total E.
-proc allowed {e} { return [expr {max($::rel * $e, $::abs)}] }
+# The net's total capacitance in a copy's .ext, aF, by the test's reader.
+proc ext_total {d c net} { return [dict get [ext_totals $d/$c.ext] $net] }
 # Sets NET's capacitance in a copy's netlist to its .ext total plus OFFSET aF, through one capacitor on
-# NET whose other net keeps well inside its own limit.
+# NET whose other net keeps well inside its own limit (totals by the test's readers).
 proc set_net_cap {d c net offset} {
     set path $d/$c.pex.spice
-    set ext [pex::ext_net_caps $d/$c.ext]
-    set spice [pex::spice_net_caps $path $c]
+    set ext [ext_totals $d/$c.ext]
+    set spice [on_ext_nets [spice_totals $path $c] $ext]
     set diff [dict create]
     dict for {n e} $ext { dict set diff $n [expr {([dict exists $spice $n] ? [dict get $spice $n] : 0.0) - $e}] }
     set delta [expr {[dict get $ext $net] + $offset - [dict get $spice $net]}]
@@ -58,15 +180,16 @@ proc set_net_cap {d c net offset} {
     lset lines $best [format "%s %s %s %.6ff%s" $name $a $b [expr {$v + $delta / 1e3}] $rest]
     tl::write_file $path [join $lines \n]
 }
-# Fails unless the copy's mismatches are exactly NET.
+# The gate's check on a copy must fail NET alone, naming it; the test's readers must agree.
 proc expect_only {d c net} {
+    assert {[off_nets [spice_totals $d/$c.pex.spice $c] [ext_totals $d/$c.ext]] eq [list $net]} "the test's readers do not find $net alone off"
     set bad [mismatches $d $c]
-    assert {[llength $bad] == 1 && [string match "$net:*" [lindex $bad 0]]} "expected only $net to fail, got {$bad}"
+    assert {[llength $bad] == 1 && [string match "$net: netlist *" [lindex $bad 0]]} "expected only $net to fail, got {$bad}"
 }
-# Of the nets whose limit is the relative one (REL) or the absolute one (ABS), the smallest of CELL.
+# Of the nets whose limit is the relative one (rel) or the absolute one (abs), the smallest of CELL.
 proc net_under {c which} {
     set best ""
-    dict for {n e} [pex::ext_net_caps [file join [pex_dir $c] $c.ext]] {
+    dict for {n e} [ext_totals [file join [pex_dir $c] $c.ext]] {
         set decides [expr {$which eq "rel" ? $::rel * $e > 2 * $::abs : $::rel * $e < 0.5 * $::abs && $e > 2 * $::abs}]
         if {$decides && ($best eq "" || $e < [lindex $best 1])} { set best [list $n $e] }
     }
@@ -78,14 +201,23 @@ gate "pex gate passed in this build" {
     if {![file exists $::tl::build/results/pex.pass]} { fail "build/results/pex.pass missing" }
 }
 foreach c [concat [list $cell] $kitcells] {
-    gate "$c: every net's capacitance in the extracted netlist is its total in Magic's .ext" [list apply {{c} {
-        set bad [mismatches [pex_dir $c] $c]
-        assert {![llength $bad]} "[join $bad {; }]"
+    gate "$c: every net's capacitance in the extracted netlist is its total in Magic's .ext (the test's readers)" [list apply {{c} {
+        set ext [ext_totals [file join [pex_dir $c] $c.ext]]
+        set spice [spice_totals [file join [pex_dir $c] $c.pex.spice] $c]
+        set bad [off_nets $spice $ext]
+        assert {![llength $bad]} "nets off: $bad"
         # No net of the .ext above the absolute limit may be left out of the netlist.
-        set spice [pex::spice_net_caps [file join [pex_dir $c] $c.pex.spice] $c]
-        dict for {n e} [pex::ext_net_caps [file join [pex_dir $c] $c.ext]] {
-            if {$e > $::abs} { assert {[dict exists $spice $n]} "net $n ($e aF) is not in the netlist" }
-        }
+        set on [on_ext_nets $spice $ext]
+        dict for {n e} $ext { if {$e > $::abs} { assert {[dict exists $on $n]} "net $n ($e aF) is not in the netlist" } }
+    }} $c]
+    gate "$c: the gate's readers give the totals the test's readers give, and its check finds no net off" [list apply {{c} {
+        set dir [pex_dir $c]
+        set a [pex::ext_net_caps [file join $dir $c.ext]]; set b [ext_totals [file join $dir $c.ext]]
+        assert {[same_totals $a $b]} ".ext: gate {$a}, test {$b}"
+        set a [pex::spice_net_caps [file join $dir $c.pex.spice] $c]; set b [spice_totals [file join $dir $c.pex.spice] $c]
+        assert {[same_totals $a $b]} "netlist: gate {$a}, test {$b}"
+        set bad [mismatches $dir $c]
+        assert {![llength $bad]} "[join $bad {; }]"
     }} $c]
 }
 
@@ -117,7 +249,7 @@ fault "pex check fails on a netlist cut before .ends" {
     set t [tl::read_file $d/$cell.pex.spice]
     tl::write_file $d/$cell.pex.spice [string range $t 0 [expr {[string first ".ends" $t] - 1}]]
     if {![catch {mismatches $d $cell} msg]} { fail "passed: $msg" }
-    assert {[string match "*.ends*" $msg]} "failed for another reason: $msg"
+    assert {[string match "*no .subckt $cell ... .ends*" $msg]} "failed for another reason: $msg"
 }
 fault "pex check fails on a capacitor whose value is garbled" {
     set d [pex_copy garbled_c $cell]
@@ -125,18 +257,19 @@ fault "pex check fails on a capacitor whose value is garbled" {
     assert {[regsub -line {^(C\S*\s+\S+\s+\S+\s+)[0-9.]+f} $t {\1zz} t] == 1} "no capacitor to garble"
     tl::write_file $d/$cell.pex.spice $t
     if {![catch {mismatches $d $cell} msg]} { fail "passed: $msg" }
-    assert {[string match "*unparsed line*" $msg]} "failed for another reason: $msg"
+    assert {[string match "*unparsed line*zz*" $msg]} "failed for another reason: $msg"
 }
 fault "pex check fails without the .ext" {
     set d [pex_copy no_ext $cell]
     file delete $d/$cell.ext
     if {![catch {mismatches $d $cell} msg]} { fail "passed: $msg" }
+    assert {[string match "*$cell.ext*no such file*" $msg]} "failed for another reason: $msg"
 }
 fault "pex check fails on a .ext line it does not know" {
     set d [pex_copy garbled_ext $cell]
     tl::write_file $d/$cell.ext "[tl::read_file $d/$cell.ext]\nmerge \"A0\" \"A1\" 0\n"
     if {![catch {mismatches $d $cell} msg]} { fail "passed: $msg" }
-    assert {[string match "*unparsed line*" $msg]} "failed for another reason: $msg"
+    assert {[string match "*unparsed line 'merge*" $msg]} "failed for another reason: $msg"
 }
 
 fault "pex gate fails with Magic's extresist restored (patch pex-extresist)" {
@@ -144,6 +277,8 @@ fault "pex gate fails with Magic's extresist restored (patch pex-extresist)" {
     tl::apply_patch pex-extresist.patch $d
     file mkdir $d/build/cells
     file copy [file join $::tl::build cells $cell] $d/build/cells/
-    set out [tl::expect_fail "extresist" tclsh $d/flow/pex.tcl -root $d -cell $cell]
-    assert {[string match "*not as in Magic's .ext*" $out]} "failed for another reason: [string range $out end-600 end]"
+    lassign [tl::run tclsh $d/flow/pex.tcl -root $d -cell $cell -scratch $d/scratch] code out
+    assert {$code == 1} "exit $code, not 1: [string range $out end-600 end]"
+    assert {[regexp -line "^VERDICT: fail pex $cell: capacitance of \\d+ net\\(s\\) not as in Magic's .ext" $out]} "failed for another reason: [string range $out end-600 end]"
+    assert {[file exists $d/scratch/results/pex.fail]} "no verdict under the scratch folder"
 }
