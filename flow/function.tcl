@@ -3,19 +3,60 @@
 # the cell's Verilog model (lib/etchmux_stdcell.v, the committed view) gives in Icarus Verilog.
 # An output counts as 0 at or below function_low_max_frac of the supply and as 1 at or above
 # function_high_min_frac; anything between is undecided, and undecided fails.
-# Usage: tclsh flow/function.tcl ?-cell C? ?-model FILE? ?-root DIR? ?-build DIR?
+# The set judged is cells x corners x vectors, from the specification: the cells of the pins table
+# (gate::cells), the corners of the corners table (gate::corners; either table empty fails), and every
+# input state of each cell's inputs (2^inputs vectors; the inputs are the ports its function column
+# names right of "="). The limit function_vectors names the vector count of a cell of the input count
+# its meaning states ("for a 3-input cell"); a cell of that input count whose 2^inputs differs from it
+# fails. A run that judged fewer or more outputs than cells x corners x vectors fails.
+# Usage: tclsh flow/function.tcl ?-cell C? ?-model FILE? ?-root DIR? ?-build DIR? ?-scratch DIR?
+#   -cell, -model and -spec FILE (another specification than docs/spec.md) narrow the check: the verdict goes under -scratch DIR (or a -build other than
+#   the repository's build/), never build/results (gate::opts).
 # Sourced with ::function_no_main set, it only defines the procs (the tests call function::judge).
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 
 namespace eval function {}
 
-# The inputs of a cell (its ports less the output and the supplies) and its output: the first port.
+# The output and the inputs of a cell, from the specification's pins table: the output is the name left
+# of "=" in its function, the inputs are the other ports the function names, in port order. Every
+# other port must be a supply the benches power (VDD, VSS). An error names what does not fit.
 proc function::pins {cell} {
     set ports [spec::value pins $cell ports]
+    set fn [spec::value pins $cell function]
+    if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $fn -> out rhs]} {
+        error "$cell: function '$fn' is not 'OUTPUT = expression'"
+    }
+    if {$out ni $ports} { error "$cell: the function's output $out is not a port ($ports)" }
+    set named [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $rhs]
     set inputs {}
-    foreach p [lrange $ports 1 end] { if {$p ni {VDD VSS}} { lappend inputs $p } }
-    return [list [lindex $ports 0] $inputs]
+    foreach p $ports {
+        if {$p eq $out} continue
+        if {$p in $named} { lappend inputs $p } elseif {$p ni {VDD VSS}} {
+            error "$cell: port $p is neither named by the function '$fn' nor a supply (VDD VSS)"
+        }
+    }
+    foreach w $named { if {$w ni $ports} { error "$cell: the function '$fn' names $w, which is not a port ($ports)" } }
+    if {![llength $inputs]} { error "$cell: the function '$fn' names no input" }
+    return [list $out $inputs]
+}
+
+# The vector count the specification names for CELL: 2^inputs; checked against function_vectors when
+# the cell has the input count that limit's meaning names. An error says why they disagree.
+proc function::vectors_wanted {cell} {
+    lassign [pins $cell] out inputs
+    set n [llength $inputs]
+    set want [expr {1 << $n}]
+    set limit [spec::limit function_vectors]
+    set meaning [spec::value limits function_vectors meaning]
+    if {![regexp {for an? ([0-9]+)-input cell} $meaning -> k]} {
+        error "the meaning of limit function_vectors names no input count ('for a N-input cell'): '$meaning'"
+    }
+    if {$limit != (1 << $k)} {
+        error "limit function_vectors is $limit for a $k-input cell, which has [expr {1 << $k}] input states"
+    }
+    if {$n == $k && $want != $limit} { error "$cell: $want vectors, the specification's function_vectors is $limit" }
+    return $want
 }
 
 # Expected outputs from the Verilog model: a list of 0/1/x, one per vector; vector k sets input i to
@@ -134,31 +175,52 @@ proc function::judge {volts supplies expected} {
 }
 
 proc function::main {argv} {
-    set o [gate::opts $argv]
+    set o [gate::opts $argv {model spec}]
     set root [dict get $o root]
-    spec::set_file [file join $root docs spec.md]
+    # The set judged, from the specification, before any tool runs.
+    set cells [gate::cells $o]
+    set corners [gate::corners]
+    set supplies {}
+    foreach corner $corners {
+        if {[catch {
+            set row [spec::row corners $corner]
+            foreach col {supply_v model_section temp_c} {
+                if {![dict exists $row $col]} { error "the specification's corners table has no column $col" }
+            }
+            set v [dict get $row supply_v]
+            if {![string is double -strict $v] || $v <= 0} { error "corner $corner: supply_v '$v' is not a positive number" }
+        } err]} { gate::fail function $err }
+        dict set supplies $corner $v
+    }
+    set want 0
+    foreach cell $cells {
+        if {[catch {vectors_wanted $cell} n]} { gate::fail function $n }
+        dict set nvec $cell $n
+        incr want [expr {$n * [llength $corners]}]
+    }
+    foreach lim {function_low_max_frac function_high_min_frac} {
+        if {[catch {spec::limit $lim} err]} { gate::fail function $err }
+    }
     foreach t {ngspice iverilog vvp} { gate::require_tool function $t }
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
         gate::fail function "the kit ihp-sg13g2 is not under PDK_ROOT"
     }
     set model [expr {[dict exists $o model] ? [dict get $o model] : [file join $root lib etchmux_stdcell.v]}]
     gate::require_file function $model
-    set cells [dict get $o cell]
-    if {$cells eq ""} { set cells [spec::cells] }
-    set nvec_want [spec::limit function_vectors]
     set details {}
+    set judged 0
     foreach cell $cells {
         set pex [gate::require_file function [file join [dict get $o build] cells $cell $cell.pex.spice]]
         set rundir [file join [dict get $o build] function $cell]
         file delete -force $rundir; file mkdir $rundir
         if {[catch {expected $cell $model $rundir} exp]} { gate::fail function "$cell: $exp" }
-        if {[llength $exp] != $nvec_want} {
-            gate::fail function "$cell: [llength $exp] vectors, the specification's function_vectors is $nvec_want"
+        if {[llength $exp] != [dict get $nvec $cell]} {
+            gate::fail function "$cell: the model gave [llength $exp] vectors, the specification names [dict get $nvec $cell]"
         }
-        set volts {}; set supplies {}
-        foreach r [spec::table corners] {
-            set corner [dict get $r corner]
-            dict set supplies $corner [dict get $r supply_v]
+        set volts {}
+        foreach corner $corners {
+            puts "function: $cell at $corner: [llength $exp] vectors ([clock format [clock seconds] -format %T])"
+            flush stdout
             if {[catch {
                 set deck [deck $cell $pex $corner $rundir]
                 dict set volts $corner [measured [ngspice $deck $rundir] [llength $exp]]
@@ -166,9 +228,11 @@ proc function::main {argv} {
         }
         set problems [judge $volts $supplies $exp]
         if {[llength $problems]} { gate::fail function "$cell: [join $problems {; }]" }
-        lappend details "$cell: [llength $exp] vectors match the model at [dict keys $volts]"
+        dict for {corner vals} $volts { incr judged [llength $vals] }
+        lappend details "$cell: [llength $exp] vectors match the model at [join [dict keys $volts] {, }]"
     }
-    gate::pass function [join $details "; "]
+    gate::expect_count function "outputs (cells x corners x vectors)" $judged $want
+    gate::pass function "[join $details {; }] ($judged outputs judged)"
 }
 
 if {![info exists ::function_no_main]} { function::main $argv }
