@@ -4,17 +4,67 @@
 # The verdict comes from the .lyrdb report (its items counted, each attributed to the cell KLayout names)
 # and from run_drc.py's exit code; a missing or unparsable report fails even when the exit code is 0.
 # The limit is the specification's drc_errors_max.
-#   tclsh flow/drc.tcl ?-cell "C ..."? ?-build DIR? ?-threads N? ?-lyrdb FILE?
+#   tclsh flow/drc.tcl ?-cell "C ..."? ?-build DIR? ?-scratch DIR? ?-spec FILE? ?-threads N? ?-lyrdb FILE?
 #     -cell     cells to check (default: every cell of the spec's pins table); GDS from build/cells/C/C.gds
 #     -threads  passed to run_drc.py as --density_thr, the deck's thread count (default 2)
 #     -lyrdb    judge this existing report instead of running the DRC (no exit code to judge then);
 #               the result is written as drc_judge, never as drc
+# The set judged: every cell of the spec's pins table (gate::cells: an empty table fails, an unknown
+# -cell name stops the run with exit 2 and no result) and, for each, its abutment array: 2 parts a
+# cell. A layout that abut.py built with fewer or other parts fails, as does a limit missing from the
+# specification. -cell and -spec FILE (another specification than docs/spec.md) narrow the run: its
+# verdict goes under -scratch DIR or a -build other than build/, never build/results.
+# The DRC run prints when it starts, every 30 s while it runs, and when it ends (flow/gate.tcl's stage
+# copies each line to the log as it comes), so no minute passes without output.
 # Reports: build/reports/drc/ (drc_all.gds, run_drc.log, run/*.lyrdb, summary.txt).
 source [file join [file dirname [info script]] signoff.tcl]
 namespace eval drc {
     # Kit cells placed on both sides of each project cell in the abutment array.
     variable neighbours {sg13g2_inv_1 sg13g2_mux2_1 sg13g2_dfrbp_1 sg13g2_tiehi}
     variable top drc_all
+    # Seconds between the "still running" lines of a long tool run.
+    variable heartbeat_s 30
+}
+
+# Runs a command (stderr merged) like gate::run, and prints a line when it starts, one every
+# heartbeat_s seconds while it runs, and one when it ends, each with the time of day. Returns
+# {exit_code output}; 127 when the command cannot start. Also used by flow/lvs.tcl.
+proc drc::run_watched {label args} {
+    variable heartbeat_s
+    variable watch
+    set t0 [clock seconds]
+    puts "$label: started at [clock format $t0 -format %T]"
+    flush stdout
+    if {[catch {open |[concat $args [list 2>@1]] r} ch]} {
+        puts "$label: could not start: $ch"
+        return [list 127 $ch]
+    }
+    fconfigure $ch -blocking 0
+    set watch(out) ""; set watch(done) 0
+    fileevent $ch readable [list apply {{ch} {
+        append ::drc::watch(out) [read $ch]
+        if {[eof $ch]} { set ::drc::watch(done) 1 }
+    }} $ch]
+    set beat [list apply {{label t0 ms} {
+        puts "$label: still running, [expr {[clock seconds] - $t0}] s ([clock format [clock seconds] -format %T])"
+        flush stdout
+        set ::drc::watch(after) [after $ms [info level 0]]
+    }} $label $t0 [expr {$heartbeat_s * 1000}]]
+    set watch(after) [after [expr {$heartbeat_s * 1000}] $beat]
+    vwait ::drc::watch(done)
+    after cancel $watch(after)
+    fconfigure $ch -blocking 1
+    set code 0
+    if {[catch {close $ch} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
+    set out $watch(out)
+    regsub {\n$} $out {} out
+    set t1 [clock seconds]
+    puts "$label: ended at [clock format $t1 -format %T] after [expr {$t1 - $t0}] s, exit code $code"
+    flush stdout
+    return [list $code $out]
 }
 
 # Items of a KLayout report database: a list of {category cell}; errors out on anything it cannot read.
@@ -61,7 +111,7 @@ proc drc::tally {items} {
 
 # Verdict from the tally, the exit code ("" when there is none) and the limit; writes summary.txt.
 proc drc::judge {tally code parts summary} {
-    set max [spec::limit drc_errors_max]
+    if {[catch {spec::limit drc_errors_max} max]} { return [list fail $max] }
     set lines {}
     foreach p $parts { lappend lines [format "%-40s %d" $p [expr {[dict exists $tally cells $p] ? [dict get $tally cells $p] : 0}]] }
     dict for {name n} [dict get $tally cells] {
@@ -85,9 +135,14 @@ proc drc::judge {tally code parts summary} {
 
 proc drc::main {argv} {
     variable neighbours; variable top
-    set o [gate::opts $argv]
+    set o [gate::opts $argv {spec}]
+    set g [expr {[dict exists $o lyrdb] ? "drc_judge" : "drc"}]
+    set gate::current $g
     set cells [signoff::cells $o]
     set parts [concat $cells [lmap c $cells { string cat abut_$c }]]
+    gate::expect_count $g "parts (each cell alone and in its abutment array)" [llength $parts] [expr {2 * [llength $cells]}]
+    # The limit is read before the DRC runs: a specification without it fails at once.
+    if {[catch {spec::limit drc_errors_max} max]} { gate::fail $g $max }
     if {[dict exists $o lyrdb]} {
         # Its own result and report names, so that judging a saved report never stands for the drc gate.
         set summary [file join [gate::reports drc_judge] summary.txt]
@@ -109,7 +164,12 @@ proc drc::main {argv} {
     file delete -force $gds $run $summary
     set out [signoff::pyrun abut.py $gds $top $kitgds $neighbours {*}$sources]
     set fh [open [file join $reports abut.txt] w]; puts $fh $out; close $fh
-    lassign [gate::run $py $deck --path=$gds --topcell=$top --run_dir=$run --no_density --mp=1 \
+    # The layout must hold every part the cells name: each cell alone and its abutment array.
+    set placed [lmap {- p} [regexp -all -inline -line {^part (\S+)$} $out] { set p }]
+    gate::expect_count drc "parts in the DRC layout ([join $placed { }])" [llength $placed] [llength $parts]
+    foreach p $parts { if {$p ni $placed} { gate::fail drc "abut.py placed no part $p: [join $placed { }]" } }
+    lassign [run_watched "drc: kit DRC (run_drc.py, no density) on [llength $parts] parts ([join $parts { }])" \
+                 $py $deck --path=$gds --topcell=$top --run_dir=$run --no_density --mp=1 \
                  --density_thr=$threads] code log
     set fh [open [file join $reports run_drc.log] w]; puts $fh $log; close $fh
     set dbs [glob -nocomplain -directory $run *.lyrdb]
