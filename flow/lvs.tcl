@@ -8,12 +8,23 @@
 #   portorder  flow/portorder.tcl: the .subckt, LEF, Liberty and Verilog pin orders equal the spec's.
 # KLayout's LVS exits 0 on a mismatch: each run is judged from the deck's log, which must say
 # "Congratulations! Netlists match." (a log with "Netlists don't match", neither line, or no log fails).
-#   tclsh flow/lvs.tcl ?-cell "C ..."? ?-build DIR? ?-root DIR? ?-lib DIR? ?-parts "cell wrapper portorder"?
+#   tclsh flow/lvs.tcl ?-cell "C ..."? ?-build DIR? ?-root DIR? ?-scratch DIR? ?-lib DIR? ?-parts "cell wrapper portorder"?
 #     -lib     passed to flow/portorder.tcl (default: the repository's lib/)
+#     -parts   runs only the parts named
+#   -cell, -parts, -lib and -spec FILE (another specification than docs/spec.md) narrow the check: the verdict goes under -scratch DIR (or a -build other than
+#   the repository's build/), never build/results (gate::opts); an unknown -cell name stops the run with
+#   exit 2 and no result (gate::cells), and so does an unknown or empty -parts.
 #   tclsh flow/lvs.tcl -judge LOG      judge one saved deck log only (no LVS run; result name lvs_judge)
-# Reports: build/reports/lvs/C/{cell,wrapper}/ (run folders), C/wrap_C.{gds,cdl}, summary.txt.
+# The set judged is every cell of the spec's pins table (an empty table fails) times the parts: a run
+# that judged fewer fails. Each deck run prints when it starts, every 30 s while it runs and when it
+# ends (drc::run_watched).
+# Reports: build/reports/lvs/C/{cell,wrapper}/ (run folders), C/wrap_C.{gds,cdl}, C/portorder/ (the
+# port-order run's own verdict folder), summary.txt.
 source [file join [file dirname [info script]] signoff.tcl]
-namespace eval lvs {}
+source [file join [file dirname [info script]] drc.tcl]
+namespace eval lvs {
+    variable all_parts {cell wrapper portorder}
+}
 
 # "match", or an error saying why the log does not show a match.
 proc lvs::judge_log {log} {
@@ -31,7 +42,8 @@ proc lvs::run_deck {gds cdl top dir args} {
     file delete -force $dir
     file mkdir $dir
     set deck [signoff::kit_file libs.tech/klayout/tech/lvs/run_lvs.py]
-    lassign [gate::run [signoff::python] $deck --layout=$gds --netlist=$cdl --topcell=$top --run_dir=$dir {*}$args] code out
+    lassign [drc::run_watched "lvs: kit LVS (run_lvs.py) of $top against [file tail $cdl]" \
+                 [signoff::python] $deck --layout=$gds --netlist=$cdl --topcell=$top --run_dir=$dir {*}$args] code out
     set fh [open [file join $dir run_lvs.out] w]; puts $fh $out; close $fh
     if {$code != 0} { error "run_lvs.py exited $code: [string range $out end-400 end]" }
     return [file join $dir [file rootname [file tail $gds]].log]
@@ -69,25 +81,30 @@ proc lvs::wrapper {o cell gds cdl dir} {
 }
 
 proc lvs::main {argv} {
-    set o [gate::opts $argv]
+    variable all_parts
+    set o [gate::opts $argv {parts lib spec}]
     if {[dict exists $o judge]} {
         # Its own result name, so that judging a saved log never stands for the lvs gate.
         if {[catch {judge_log [dict get $o judge]} msg]} { gate::fail lvs_judge $msg }
         gate::pass lvs_judge "[dict get $o judge]: netlists match (saved log judged, LVS not run)"
         return
     }
-    set cells [signoff::cells $o]
-    set parts [expr {[dict exists $o parts] ? [dict get $o parts] : {cell wrapper portorder}}]
+    set parts [expr {[dict exists $o parts] ? [dict get $o parts] : $all_parts}]
+    if {![llength $parts]} { gate::usage_stop "-parts names no part ($all_parts)" }
     foreach p $parts {
-        if {$p ni {cell wrapper portorder}} { gate::fail lvs "unknown part '$p' (cell wrapper portorder)" }
+        if {$p ni $all_parts} { gate::usage_stop "unknown part '$p' ($all_parts)" }
     }
+    set cells [signoff::cells $o]
     signoff::python
     signoff::kit
     set reports [gate::reports lvs]
-    set lines {}; set bad {}
+    set lines {}; set bad {}; set runs 0
     foreach cell $cells {
-        set gds [signoff::product $o $cell gds]
-        set cdl [signoff::product $o $cell cdl]
+        # The layout and the netlist: for the LVS parts (the port-order part reads its own files).
+        if {"cell" in $parts || "wrapper" in $parts} {
+            set gds [signoff::product $o $cell gds]
+            set cdl [signoff::product $o $cell cdl]
+        }
         set dir [file join $reports $cell]
         file mkdir $dir
         foreach p $parts {
@@ -95,20 +112,29 @@ proc lvs::main {argv} {
                 cell { set err [catch {judge_log [run_deck $gds $cdl $cell [file join $dir cell]]} msg] }
                 wrapper { set err [catch {wrapper $o $cell $gds $cdl $dir} msg] }
                 portorder {
+                    # One cell: portorder's verdict goes to its own scratch folder, never to a results
+                    # folder of the product.
+                    set pdir [file join $dir portorder]
+                    file delete -force $pdir
+                    puts "lvs: $cell portorder: flow/portorder.tcl ([clock format [clock seconds] -format %T])"
+                    flush stdout
                     lassign [gate::run [info nameofexecutable] [file join $signoff::flow portorder.tcl] \
-                                 -cell $cell -root [dict get $o root] -build [dict get $o build] \
-                                 {*}[expr {[dict exists $o lib] ? [list -lib [dict get $o lib]] : {}}]] code out
-                    set err [expr {$code != 0}]
+                                 -cell $cell -root [dict get $o root] -build [dict get $o build] -scratch $pdir \
+                                 {*}[expr {[dict exists $o lib] ? [list -lib [dict get $o lib]] : {}}] \
+                                 {*}[expr {[dict exists $o spec] ? [list -spec [dict get $o spec]] : {}}]] code out
+                    set err [expr {$code != 0 || ![file exists [file join $pdir results portorder.pass]]}]
                     set msg [expr {[regexp -line {^VERDICT: \S+ \S+ (.*)$} $out -> v] ? $v : [string range $out end-300 end]}]
                 }
             }
+            incr runs
             lappend lines "$cell $p: [expr {$err ? "FAIL" : "pass"}]: $msg"
             if {$err} { lappend bad "$cell $p: $msg" }
         }
     }
     set fh [open [file join $reports summary.txt] w]; puts $fh [join $lines \n]; close $fh
     if {[llength $bad]} { gate::fail lvs [join $bad "; "] }
-    gate::pass lvs "[llength $cells] cell(s), parts: $parts"
+    gate::expect_count lvs "cell-part runs (cells x parts: $parts)" $runs [expr {[llength $cells] * [llength $parts]}]
+    gate::pass lvs "[llength $cells] cell(s) x [llength $parts] part(s): $parts"
 }
 
 if {[info script] eq $::argv0} { lvs::main $argv }

@@ -7,7 +7,12 @@
 #   lib/etchmux_stdcell.v     the port list of module C
 # The Liberty and Verilog may leave out the supply pins (the LEF pins with USE POWER or GROUND), as the
 # kit's own views do; every other port must be there, in the spec's order. A missing file fails.
-#   tclsh flow/portorder.tcl ?-cell "C ..."? ?-root DIR? ?-build DIR? ?-lib DIR?
+# The set judged: every cell of the spec's pins table times its views (.subckt, LEF, one Liberty per
+# corner of the corners table, Verilog); an empty pins or corners table fails, and so does a run that
+# compared fewer views than that.
+#   tclsh flow/portorder.tcl ?-cell "C ..."? ?-root DIR? ?-build DIR? ?-scratch DIR? ?-lib DIR?
+#   -cell, -lib and -spec FILE (another specification than docs/spec.md) narrow the check: the verdict goes under -scratch DIR (or a -build other than the
+#   repository's build/), never build/results; an unknown -cell name stops the run with exit 2.
 source [file join [file dirname [info script]] signoff.tcl]
 namespace eval portorder {}
 
@@ -71,12 +76,14 @@ proc portorder::compare {got want {optional {}}} {
 }
 
 proc portorder::main {argv} {
-    set o [gate::opts $argv]
+    set o [gate::opts $argv {lib spec}]
     set cells [signoff::cells $o]
     set lib [expr {[dict exists $o lib] ? [dict get $o lib] : [file join [dict get $o root] lib]}]
     set libs {}
-    if {[catch {spec::table corners} corners]} { gate::fail portorder $corners }
-    foreach r $corners { lappend libs [file join $lib [string map {sg13g2_stdcell etchmux_stdcell} [dict get $r kit_liberty]]] }
+    foreach corner [gate::corners] {
+        if {[catch {spec::value corners $corner kit_liberty} name]} { gate::fail portorder $name }
+        lappend libs [file join $lib [string map {sg13g2_stdcell etchmux_stdcell} $name]]
+    }
     set verilog [file join $lib etchmux_stdcell.v]
     set bad {}; set ok {}
     foreach cell $cells {
@@ -100,6 +107,8 @@ proc portorder::main {argv} {
         }
     }
     if {[llength $bad]} { gate::fail portorder [join $bad "; "] }
+    gate::expect_count portorder "views (cells x .subckt, LEF, [llength $libs] Liberty, Verilog)" \
+        [llength $ok] [expr {[llength $cells] * (3 + [llength $libs])}]
     gate::pass portorder "port order equal in: [join $ok {, }]"
 }
 

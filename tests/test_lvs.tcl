@@ -6,10 +6,63 @@ source [file join $::tl::root tests signoff_lib.tcl]
 # The cell's inputs in the CDL's PININFO order; the first two are the pair swapped below.
 lassign [so::inputs] in1 in2
 
+# The kit's manufacturing grid, from the kit's own technology LEF: the least step a drawn width can take.
+proc kit_grid {} {
+    set lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    if {![regexp -line {^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;} [tl::read_file $lef] -> g]} { error "no MANUFACTURINGGRID in $lef" }
+    return $g
+}
+
+# The cell and wrapper parts on a scratch copy of the product, run once and shared by the cases that
+# read its output or logs (a proc, so that no case depends on another having run first).
+set ::lvs_product_run ""
+proc lvs_product_run {} {
+    if {$::lvs_product_run eq ""} {
+        set b [so::build lvs_product {gds cdl}]
+        set ::lvs_product_run [list $b [so::step lvs.tcl -build $b -parts {cell wrapper}]]
+    }
+    return $::lvs_product_run
+}
+
 gate "lvs: the cell and its positional wrapper match the xschem netlist" {
-    set b [so::build lvs_product {gds cdl}]
-    so::expect_pass lvs.tcl -build $b -parts {cell wrapper}
-    set ::lvs_product_log [file join $b reports lvs $so::cell cell $so::cell.log]
+    lassign [lvs_product_run] b r
+    lassign $r code out
+    lassign [so::verdict $out] v text
+    if {$code != 0 || $v ne "pass"} { fail "exit $code: [string range $out end-800 end]" }
+}
+
+gate "lvs: every deck run prints when it starts and when it ends (progress)" {
+    lassign [lvs_product_run] b r
+    set out [lindex $r 1]
+    foreach top [list $so::cell wrap_$so::cell] {
+        if {![regexp -line "^lvs: kit LVS \\(run_lvs\\.py\\) of $top .*: started at \\d\\d:\\d\\d:\\d\\d$" $out]
+            || ![regexp -line "^lvs: kit LVS \\(run_lvs\\.py\\) of $top .*: ended at \\d\\d:\\d\\d:\\d\\d after \\d+ s, exit code 0$" $out]} {
+            fail "no start and end lines for the run on $top: $out"
+        }
+    }
+}
+
+# -parts narrows the check: without a scratch folder the run stops; with one its verdict goes there.
+proc results_snapshot {dir} {
+    set snap {}
+    foreach f [lsort [glob -nocomplain -directory $dir *]] { dict set snap [file tail $f] [list [file mtime $f] [tl::read_file $f]] }
+    return $snap
+}
+gate "lvs -parts: without a scratch folder it stops (exit 2); with -scratch its verdict goes there; build/results untouched" {
+    set product [file join $::tl::build results]
+    set before [results_snapshot $product]
+    lassign [so::step lvs.tcl -parts portorder] code out
+    assert {$code == 2 && [string match "*-parts narrow*give -scratch DIR*" $out]} "exit $code: $out"
+    lassign [so::step lvs.tcl -parts {}] code out
+    assert {$code == 2 && [string match "*-parts names no part*" $out]} "-parts {}: exit $code: $out"
+    set b [so::build lvs_parts_scratch {cdl lef}]
+    set s [tl::scratch lvs_parts_verdict]
+    lassign [so::step lvs.tcl -build $b -scratch $s -parts nopart] code out
+    assert {$code == 2 && [string match "*unknown part 'nopart'*" $out]} "-parts nopart: exit $code: $out"
+    so::expect_pass lvs.tcl -build $b -scratch $s -parts portorder
+    assert {[file exists $s/results/lvs.pass]} "no $s/results/lvs.pass"
+    assert {![file exists $b/results/lvs.pass] && ![file exists $b/results/lvs.fail]} "a verdict under the -build folder too"
+    assert {[results_snapshot $product] eq $before} "build/results changed"
 }
 
 fault "damage.contact: lvs: the only contact of the gate poly of input $in1 removed fails" {
@@ -25,10 +78,10 @@ fault "damage.swap_inputs: lvs: labels $in1 and $in2 swapped in the layout fail"
 }
 
 # The kit's LVS deck sets no tolerance on sg13_lv_nmos/sg13_lv_pmos (its custom device classes give
-# tolerances only to inductors (5 %) and diodes (1 %)), so KLayout compares W and L as equal values.
-# 0.005 um is one step of the kit's 5 nm grid, the least W change a layout can draw: the least step
-# past a tolerance of zero. LVS alone: the cell part only.
-fault "damage.device_size: lvs: one device's W one grid step (0.005 um) wider in the CDL fails LVS alone" {
+# tolerances only to inductors and diodes), so KLayout compares W and L as equal values. One step of the
+# kit's manufacturing grid (its technology LEF's MANUFACTURINGGRID) is the least W change a layout can
+# draw: the least step past a tolerance of zero. LVS alone: the cell part only.
+fault "damage.device_size: lvs: one device's W one manufacturing-grid step ([kit_grid] um) wider in the CDL fails LVS alone" {
     set b [so::build lvs_width {gds cdl}]
     set cdl [file join $b cells $so::cell $so::cell.cdl]
     set lines [split [tl::read_file $cdl] \n]
@@ -36,7 +89,7 @@ fault "damage.device_size: lvs: one device's W one grid step (0.005 um) wider in
     if {$i < 0} { fail "no M line with w= in the CDL" }
     regexp {w=([0-9.]+)([un]?)} [lindex $lines $i] -> w unit
     set um [expr {$w * ($unit eq "n" ? 0.001 : 1.0)}]
-    set line [regsub {w=[0-9.]+[un]?} [lindex $lines $i] "w=[format %.3f [expr {$um + 0.005}]]u"]
+    set line [regsub {w=[0-9.]+[un]?} [lindex $lines $i] "w=[format %.6g [expr {$um + [kit_grid]}]]u"]
     tl::write_file $cdl [join [lreplace $lines $i $i $line] \n]
     so::expect_fail "$so::cell cell: netlists don't match" lvs.tcl -build $b -parts cell
 }
@@ -59,8 +112,9 @@ fault "damage.port_swap: lvs: ports $in1 and $in2 swapped in the .subckt line: t
 
 fault "lvs: a deck log cut before its verdict fails, the whole log passes" {
     set d [tl::scratch lvs_cutlog]
-    so::expect_pass lvs.tcl -build $d -judge $::lvs_product_log
-    set t [tl::read_file $::lvs_product_log]
+    set log [file join [lindex [lvs_product_run] 0] reports lvs $so::cell cell $so::cell.log]
+    so::expect_pass lvs.tcl -build $d -judge $log
+    set t [tl::read_file $log]
     set cut [string first "Congratulations" $t]
     if {$cut < 0} { fail "the product's log has no Congratulations line" }
     tl::write_file [file join $d cut.log] [string range $t 0 [expr {$cut - 1}]]
