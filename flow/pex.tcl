@@ -17,16 +17,17 @@ source [file join [file dirname [info script]] spec.tcl]
 
 namespace eval pex {}
 
-# Magic writes the coupling capacitors in a different order on each run; sorted by their nodes and value
-# and numbered again, the netlist is the same text for the same layout (its checksum tells the
-# characterization whether results are stale).
+# Magic writes the coupling capacitors in a different order on each run, and the two nodes of one
+# capacitor in either order (seen between runs from make and from a shell); each capacitor's nodes put
+# in order, the capacitors sorted by their nodes and value and numbered again, the netlist is the same
+# text for the same layout (its checksum tells the characterization whether results are stale).
 proc pex::sort_caps {lines} {
     set caps {}; set first -1; set rest {}
     set i 0
     foreach l $lines {
         if {[regexp {^C\S+ (\S+) (\S+) (\S+)\s*$} $l -> a b v]} {
             if {$first < 0} { set first [llength $rest] }
-            lappend caps [list $a $b $v]
+            lappend caps [list {*}[lsort -dictionary [list $a $b]] $v]
         } else { lappend rest $l }
         incr i
     }

@@ -282,3 +282,19 @@ fault "pex gate fails with Magic's extresist restored (patch pex-extresist)" {
     assert {[regexp -line "^VERDICT: fail pex $cell: capacitance of \\d+ net\\(s\\) not as in Magic's .ext" $out]} "failed for another reason: [string range $out end-600 end]"
     assert {[file exists $d/scratch/results/pex.fail]} "no verdict under the scratch folder"
 }
+
+# The extracted netlist is the same text for the same layout: pex::sort_caps gives one text whatever
+# order Magic writes the capacitors in and whichever node of each it writes first.
+gate "pex: sort_caps gives the same text for capacitors in another order and with their nodes swapped" {
+    set lines [split [tl::read_file [file join [pex_dir $cell] $cell.pex.spice]] \n]
+    set shuffled {}; set caps {}
+    foreach l $lines {
+        if {[regexp {^C\S+ (\S+) (\S+) (\S+)\s*$} $l -> a b v]} { lappend caps "Cx $b $a $v" } else { lappend shuffled $l }
+    }
+    assert {[llength $caps] > 1} "no capacitor lines in the product's netlist"
+    # In the place of the first capacitor, in reverse order.
+    set i [lsearch -regexp $lines {^C\S+ \S+ \S+ \S+\s*$}]
+    set shuffled [linsert $shuffled $i {*}[lreverse $caps]]
+    assert {[pex::sort_caps $shuffled] eq [pex::sort_caps $lines]} "different text after reordering"
+    assert {[pex::sort_caps $lines] eq $lines} "the product's netlist is not in sort_caps's order"
+}
