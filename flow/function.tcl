@@ -7,11 +7,12 @@
 # (gate::cells), the corners of the corners table (gate::corners; either table empty fails), and every
 # input state of each cell's inputs (2^inputs vectors; the inputs are the ports its function column
 # names right of "="). The limit function_vectors names the vector count of a cell of the input count
-# its meaning states ("for a 3-input cell"); a cell of that input count whose 2^inputs differs from it
-# fails. A run that judged fewer or more outputs than cells x corners x vectors fails.
-# Usage: tclsh flow/function.tcl ?-cell C? ?-model FILE? ?-root DIR? ?-build DIR? ?-scratch DIR?
-#   -cell, -model and -spec FILE (another specification than docs/spec.md) narrow the check: the verdict goes under -scratch DIR (or a -build other than
-#   the repository's build/), never build/results (gate::opts).
+# its meaning states ("for a 3-input cell"): a value other than 2^that count fails. A run that judged
+# fewer or more outputs than cells x corners x vectors fails.
+# Usage: tclsh flow/function.tcl ?-cell C? ?-model FILE? ?-spec FILE? ?-root DIR? ?-build DIR? ?-scratch DIR?
+#   -cell, -model and -spec FILE (another specification than docs/spec.md) narrow the check: the
+#   verdict goes under -scratch DIR (or a -build other than the repository's build/), never
+#   build/results (gate::opts).
 # Sourced with ::function_no_main set, it only defines the procs (the tests call function::judge).
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] spec.tcl]
@@ -41,8 +42,8 @@ proc function::pins {cell} {
     return [list $out $inputs]
 }
 
-# The vector count the specification names for CELL: 2^inputs; checked against function_vectors when
-# the cell has the input count that limit's meaning names. An error says why they disagree.
+# The vector count the specification names for CELL: 2^inputs. The limit function_vectors must be
+# 2^(the input count its meaning names); an error says why they disagree.
 proc function::vectors_wanted {cell} {
     lassign [pins $cell] out inputs
     set n [llength $inputs]
@@ -55,7 +56,6 @@ proc function::vectors_wanted {cell} {
     if {$limit != (1 << $k)} {
         error "limit function_vectors is $limit for a $k-input cell, which has [expr {1 << $k}] input states"
     }
-    if {$n == $k && $want != $limit} { error "$cell: $want vectors, the specification's function_vectors is $limit" }
     return $want
 }
 

@@ -8,7 +8,7 @@
 #   portorder  flow/portorder.tcl: the .subckt, LEF, Liberty and Verilog pin orders equal the spec's.
 # KLayout's LVS exits 0 on a mismatch: each run is judged from the deck's log, which must say
 # "Congratulations! Netlists match." (a log with "Netlists don't match", neither line, or no log fails).
-#   tclsh flow/lvs.tcl ?-cell "C ..."? ?-build DIR? ?-root DIR? ?-scratch DIR? ?-lib DIR? ?-parts "cell wrapper portorder"?
+#   tclsh flow/lvs.tcl ?-cell "C ..."? ?-build DIR? ?-root DIR? ?-scratch DIR? ?-lib DIR? ?-spec FILE? ?-parts "cell wrapper portorder"?
 #     -lib     passed to flow/portorder.tcl (default: the repository's lib/)
 #     -parts   runs only the parts named
 #   -cell, -parts, -lib and -spec FILE (another specification than docs/spec.md) narrow the check: the verdict goes under -scratch DIR (or a -build other than

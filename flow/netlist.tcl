@@ -2,7 +2,7 @@
 #   build/cells/C/C.cdl    M-prefixed devices (the kit's KLayout LVS reference)
 #   build/cells/C/C.spice  X-prefixed devices in a .subckt (ngspice)
 # The .subckt port order comes from the schematic's pin numbers; flow/portorder.tcl compares it with
-# the specification. Usage: tclsh flow/netlist.tcl ?-cell C? ?-root DIR? ?-build DIR? ?-scratch DIR?
+# the specification. Usage: tclsh flow/netlist.tcl ?-cell C? ?-spec FILE? ?-root DIR? ?-build DIR? ?-scratch DIR?
 # The cells are those of the specification's pins table (gate::cells: an empty table fails, an unknown
 # -cell name stops the run with exit 2 and no result); the gate passes only when both netlists of every
 # one of them were written and read back, each .subckt with the ports the pins table names.

@@ -7,7 +7,7 @@
 # than the two tables name. -cell and -spec FILE (another specification than docs/spec.md) narrow the
 # run (its verdict goes under -scratch DIR or a -build other than build/, gate::opts); an unknown -cell
 # name stops it with exit 2 and no result (gate::cells). -kit writes the result pex_kit.
-# Usage: tclsh flow/pex.tcl ?-cell C? ?-kit NAME? ?-root DIR? ?-build DIR? ?-scratch DIR?
+# Usage: tclsh flow/pex.tcl ?-cell C? ?-kit NAME? ?-spec FILE? ?-root DIR? ?-build DIR? ?-scratch DIR?
 # The gate also fails when a net's capacitance in the netlist is not the total Magic's .ext gives it
 # (its capacitance to substrate plus every coupling capacitor on it), within the spec's limits
 # pex_net_cap_rel / pex_net_cap_abs_af: a net counted twice, renamed or dropped fails.

@@ -10,7 +10,7 @@
 # The set judged: every cell of the spec's pins table times its views (.subckt, LEF, one Liberty per
 # corner of the corners table, Verilog); an empty pins or corners table fails, and so does a run that
 # compared fewer views than that.
-#   tclsh flow/portorder.tcl ?-cell "C ..."? ?-root DIR? ?-build DIR? ?-scratch DIR? ?-lib DIR?
+#   tclsh flow/portorder.tcl ?-cell "C ..."? ?-root DIR? ?-build DIR? ?-scratch DIR? ?-lib DIR? ?-spec FILE?
 #   -cell, -lib and -spec FILE (another specification than docs/spec.md) narrow the check: the verdict goes under -scratch DIR (or a -build other than the
 #   repository's build/), never build/results; an unknown -cell name stops the run with exit 2.
 source [file join [file dirname [info script]] signoff.tcl]

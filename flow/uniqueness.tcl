@@ -6,7 +6,7 @@
 # The set judged: every cell of the spec's pins table (an empty table fails) against every kit cell, in
 # both orientations: with the kit's GDS, every MACRO of the kit's sg13g2_stdcell.lef must be among the
 # cells compared, each as drawn (r0) and flipped (flipx); fewer fails.
-#   tclsh flow/uniqueness.tcl ?-cell "C ..."? ?-build DIR? ?-scratch DIR? ?-kitgds FILE?
+#   tclsh flow/uniqueness.tcl ?-cell "C ..."? ?-build DIR? ?-scratch DIR? ?-kitgds FILE? ?-spec FILE?
 #     -kitgds  the GDS to compare against (default: the kit's sg13g2_stdcell.gds)
 #   -cell, -kitgds and -spec FILE (another specification than docs/spec.md) narrow the check: the verdict goes under -scratch DIR (or a -build other than the
 #   repository's build/), never build/results; an unknown -cell name stops the run with exit 2.
