@@ -23,14 +23,14 @@ proc draw::row {key} { return [spec::value row $key] }
 # Magic's commands fail when called from inside a namespace: run them at the global level.
 proc draw::m {args} { uplevel #0 $args }
 
-# Start a new cell of the given width (a multiple of the site width).
-proc draw::begin {name width_um} {
+# Start a new cell SITES sites wide: its width is SITES times the row's site_width and its height the
+# row's row_height, both from the specification; the count of sites is the cell's own choice.
+proc draw::begin {name sites} {
     variable cell $name
-    variable width $width_um
+    variable width
     variable height [row row_height]
-    set site [row site_width]
-    set n [expr {$width_um / $site}]
-    if {abs($n - round($n)) > 1e-6} { error "draw: width $width_um is not a multiple of the site $site" }
+    if {![string is integer -strict $sites] || $sites < 1} { error "draw: the site count '$sites' is not a positive whole number" }
+    set width [expr {$sites * [row site_width]}]
     m drc off
     m snap internal
     m cellname rename (UNNAMED) $name
@@ -128,6 +128,8 @@ proc draw::psd {} {
 }
 
 # A Metal1 pin: the label sits on a Metal1 box that the caller has drawn; index sets the port order.
+# Power and ground pins get SHAPE ABUTMENT in the LEF (port shape abutment), as the kit's cells
+# have it on VDD and VSS: their rails abut from cell to cell.
 proc draw::pin {name index class use x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     m label $name c m1
@@ -135,10 +137,24 @@ proc draw::pin {name index class use x1 y1 x2 y2} {
     m port make $index
     m port class $class
     m port use $use
+    if {$use in {power ground}} { m port shape abutment }
     m select clear
 }
 
-# Close the cell: abutment box, Magic DRC count, then .mag, GDS and LEF into outdir.
+# The supply pins on the rails that draw::rows draws: USE power on the VDD rail at the top (y =
+# height), USE ground on the VSS rail at the bottom (y = 0), each the rail's full width.
+proc draw::rail_pin {name index use} {
+    variable width; variable height
+    set rw [expr {[row rail_width] / 2.0}]
+    switch -- $use {
+        power  { set y $height }
+        ground { set y 0 }
+        default { error "draw::rail_pin: use '$use' is neither power nor ground" }
+    }
+    pin $name $index inout $use 0 [expr {$y - $rw}] $width [expr {$y + $rw}]
+}
+
+# Close the cell: abutment box, Magic DRC count, then .mag, GDS and Magic's LEF (C.magic.lef) into outdir.
 proc draw::finish {outdir} {
     variable cell; variable width; variable height
     m property FIXED_BBOX "0 0 $width $height"
@@ -167,6 +183,7 @@ proc draw::finish {outdir} {
     cd $outdir
     m save $cell
     m gds write $cell.gds
-    m lef write $cell.lef -nomaster
+    # Magic's own LEF; flow/layout.tcl writes C.lef from it in the form of the kit's LEF.
+    m lef write $cell.magic.lef -nomaster
     puts "DRAW: $cell width $width height $height magic_drc $count"
 }

@@ -1,5 +1,8 @@
 # The netlist, layout and extraction steps: the product passes; a cell of the wrong height or of a width
-# off the site grid fails; missing tools, a missing schematic or script, and a kit named nokit fail.
+# off the site grid fails; missing tools, a missing schematic or script, a kit named nokit and an emptied
+# table of the specification fail, each for its reason (a pattern of the step's output).
+# Grid steps come from the kit's tech LEF (MANUFACTURINGGRID), read here by the test's own code; the
+# heights and widths just past a limit are computed from that limit.
 set cell etchmux_mux2tg_1
 set build $::tl::build
 
@@ -34,48 +37,101 @@ proc layout_case {name edit} {
     return $d
 }
 
-fault "layout gate fails on a width just off the site grid" {
-    # The drawing procedures refuse such a width themselves; the copy drops that check so that the
-    # gate's own reading of the prBoundary is what must catch it.
-    set d [layout_case offgrid {string map {"set W 4.32" "set W 4.325"} $t}]
-    set dt [tl::read_file $d/flow/draw.tcl]
-    set dt2 [regsub {if \{abs\(\$n - round\(\$n\)\) > 1e-6\} \{ error [^\n]*\n} $dt ""]
-    assert {$dt2 ne $dt} "the site check in draw.tcl was not found"
-    tl::write_file $d/flow/draw.tcl $dt2
-    set out [tl::expect_fail "off grid" tclsh $d/flow/layout.tcl -root $d]
-    assert {[string match "*not a multiple*" $out]} "failed for another reason: $out"
+# The kit's manufacturing grid as {TEXT DIGITS}.
+proc kit_grid {} {
+    set t [tl::read_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]]
+    if {![regexp -line {^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;} $t -> g]} { error "no MANUFACTURINGGRID in the kit's tech LEF" }
+    return [list $g [string length [string trimright [lindex [split $g .] 1] 0]]]
 }
-# The row height the drawing uses moves one grid step above and below; the gate still judges by the
-# limit cell_height (3.78).
-foreach {side height} {above 3.785 below 3.775} {
-    fault "layout gate fails on a cell height one grid step $side the specification's cell_height" [list apply {{side height} {
+
+# The layout step on a copy: must fail, and its verdict must match PATTERN.
+proc layout_fails {d pattern} {
+    lassign [tl::run tclsh $d/flow/layout.tcl -root $d] code out
+    if {$code == 0} { fail "expected a failure, the layout gate passed: [string range $out end-600 end]" }
+    if {![regexp -line {^VERDICT: fail layout (.*)$} $out -> text]} { fail "exit $code without a 'VERDICT: fail layout' line: [string range $out end-600 end]" }
+    if {![regexp -- $pattern $text]} { fail "failed, but not for the expected reason /$pattern/: $text" }
+    return $text
+}
+
+# The specification of a copy with the rows of TABLE removed (header and separator kept).
+proc empty_table {d table} {
+    set s [tl::read_file $d/docs/spec.md]
+    set out {}; set state 0; set kept 0
+    foreach l [split $s \n] {
+        if {$state == 0 && [string match "<!-- table: $table -->*" $l]} { set state 1; lappend out $l; continue }
+        if {$state == 1 && [string match "|*" $l]} {
+            if {$kept < 2} { lappend out $l; incr kept }
+            continue
+        }
+        if {$state == 1 && $kept} { set state 2 }
+        lappend out $l
+    }
+    set s2 [join $out \n]
+    if {$s2 eq $s} { error "the table $table was not emptied" }
+    tl::write_file $d/docs/spec.md $s2
+}
+
+# The cell's width one grid step off the site grid, on each side: the copy's cell script sets the
+# width it draws (9 sites, from the specification) one grid step wider or narrower.
+foreach {side n} {wider 1 narrower -1} {
+    fault "layout gate fails on a width one grid step $side than a whole number of cell_width_multiple" [list apply {{side n} {
+        lassign [kit_grid] g digits
+        set d [layout_case offgrid_$side [string map [list @D [expr {$n * $g}]] {
+            regsub {(\ndraw::begin [^\n]*\n)} $t "\\1set draw::width \[expr {\$draw::width + @D}\]\n"
+        }]]
+        set w [format %.${digits}f [expr {[spec::value row site_width] * [scan [lindex [regexp -inline {\ndraw::begin \S+ (\d+)} [tl::read_file $d/cells/$::cell/$::cell.tcl]] 1] %d] + $n * $g}]]
+        layout_fails $d "width ${w}0* um is not a multiple of cell_width_multiple [spec::limit cell_width_multiple]"
+    }} $side $n]
+}
+# The row height the drawing uses moves one grid step above and below the limit cell_height; the gate
+# judges by the limit.
+foreach {side n} {above 1 below -1} {
+    fault "layout gate fails on a cell height one grid step $side the specification's cell_height" [list apply {{side n} {
+        lassign [kit_grid] g digits
         set d [tl::source_copy height_$side]
         set s [tl::read_file $d/docs/spec.md]
-        tl::write_file $d/docs/spec.md [string map [list "| row_height | 3.78 |" "| row_height | $height |"] $s]
-        set out [tl::expect_fail $side tclsh $d/flow/layout.tcl -root $d]
-        assert {[string match "*cell_height*" $out]} "failed for another reason: $out"
-    }} $side $height]
+        set limit [spec::limit cell_height]
+        set height [format %.${digits}f [expr {$limit + $n * $g}]]
+        set row "| row_height | [spec::value row row_height] |"
+        if {[string first $row $s] < 0} { fail "no row '$row' in the specification" }
+        tl::write_file $d/docs/spec.md [string map [list $row "| row_height | $height |"] $s]
+        layout_fails $d "height $height um, the specification's cell_height is $limit"
+    }} $side $n]
 }
 fault "layout gate fails when the cell script errors" {
     set d [layout_case broken {string map {"draw::rows" "draw::no_such_proc"} $t}]
-    tl::expect_fail "broken script" tclsh $d/flow/layout.tcl -root $d
+    layout_fails $d {the layout script failed: .*no_such_proc}
 }
 fault "layout gate fails without the cell script" {
     set d [tl::source_copy noscript]
     file delete $d/cells/$cell/$cell.tcl
-    tl::expect_fail "no script" tclsh $d/flow/layout.tcl -root $d
+    layout_fails $d "missing file: .*$cell.tcl"
+}
+# Each table the layout step reads, emptied in a copy of the specification.
+foreach {table pattern} {
+    pins   {pins table lists no cell}
+    row    {the layout script failed: .*table 'row' has no row}
+    limits {the specification's limits: .*table 'limits' has no row 'cell_height'}
+} {
+    fault "layout gate fails with the specification's $table table emptied" [list apply {{table pattern} {
+        set d [tl::source_copy empty_$table]
+        empty_table $d $table
+        layout_fails $d $pattern
+    }} $table $pattern]
 }
 fault "netlist gate fails without the schematic" {
     set d [tl::source_copy nosch]
     file delete $d/cells/$cell/$cell.sch
-    tl::expect_fail "no schematic" tclsh $d/flow/netlist.tcl -root $d
+    set out [tl::expect_fail "no schematic" tclsh $d/flow/netlist.tcl -root $d]
+    assert {[regexp "VERDICT: fail netlist missing file: \\S*$cell.sch" $out]} "failed for another reason: $out"
 }
 fault "netlist gate fails on a garbled schematic" {
     set d [tl::source_copy garbledsch]
     # The first half of the schematic: the file ends inside a device's attribute block.
     set t [tl::read_file $d/cells/$cell/$cell.sch]
     tl::write_file $d/cells/$cell/$cell.sch [string range $t 0 [expr {[string length $t] / 2}]]
-    tl::expect_fail "garbled schematic" tclsh $d/flow/netlist.tcl -root $d
+    set out [tl::expect_fail "garbled schematic" tclsh $d/flow/netlist.tcl -root $d]
+    assert {[regexp {VERDICT: fail netlist .*(did not write|has no \.subckt|has no \S+-prefixed|devices)} $out]} "failed for another reason: $out"
 }
 foreach {step tool} {netlist xschem layout magic pex magic} {
     fault "$step gate fails when $tool is not on PATH" [list apply {{step tool} {
@@ -84,9 +140,10 @@ foreach {step tool} {netlist xschem layout magic pex magic} {
         foreach t {tclsh xschem magic} { if {$t ne $tool} { file link -symbolic $d/bin/$t [auto_execok $t] } }
         if {$step eq "pex"} { file mkdir $d/build; file copy $::tl::build/cells $d/build/ }
         set save $::env(PATH); set ::env(PATH) $d/bin
-        set r [tl::run [file join $d/bin tclsh] $d/flow/$step.tcl -root $d -cell $::cell]
+        set r [tl::run [file join $d/bin tclsh] $d/flow/$step.tcl -root $d]
         set ::env(PATH) $save
         assert {[lindex $r 0] != 0} "passed without $tool: [lindex $r 1]"
+        assert {[string match "*VERDICT: fail $step tool '$tool' is not on PATH*" [lindex $r 1]]} "failed for another reason: [lindex $r 1]"
     }} $step $tool]
 }
 foreach step {netlist layout pex} {
@@ -98,9 +155,11 @@ foreach step {netlist layout pex} {
         set r [tl::run tclsh $d/flow/$step.tcl -root $d]
         set ::env(PDK_ROOT) $save
         assert {[lindex $r 0] != 0} "passed with PDK_ROOT=nokit: [lindex $r 1]"
+        assert {[regexp "VERDICT: fail $step missing file: \\S*/nokit/ihp-sg13g2/" [lindex $r 1]]} "failed for another reason: [lindex $r 1]"
     }} $step]
 }
 fault "pex gate fails without the layout" {
     set d [tl::scratch nomag]
-    tl::expect_fail "no mag" tclsh $::tl::root/flow/pex.tcl -build $d -cell $cell
+    set out [tl::expect_fail "no mag" tclsh $::tl::root/flow/pex.tcl -build $d -cell $cell]
+    assert {[regexp "VERDICT: fail pex missing file: \\S*$cell.mag" $out]} "failed for another reason: $out"
 }

@@ -1,19 +1,35 @@
-# The lefcheck gate (flow/lefcheck.tcl): the regenerated LEF against the cell's GDS.
+# The lefcheck gate (flow/lefcheck.tcl): the regenerated LEF against the cell's GDS and against the
+# forms of the kit's stdcell LEF.
 # Damaged LEF copies are edited here as text; each must fail for its own reason, naming only the
-# damaged pin where one pin is damaged.
+# damaged pin where one pin is damaged. Damaged copies of the kit's LEF (a folder standing in for the
+# kit, PDK_ROOT pointing to it) show that the forms are read from the kit's file, not from the check.
+# Grid steps come from the kit's tech LEF (MANUFACTURINGGRID), read here by the test's own code.
 source [file join $::tl::root tests signoff_lib.tcl]
 
 lassign [so::inputs] in1 in2
 set site_width [spec::value row site_width]
 
+# The kit's manufacturing grid: {TEXT DIGITS}, DIGITS the decimals the grid is written with.
+proc kit_grid {} {
+    set t [tl::read_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]]
+    if {![regexp -line {^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;} $t -> g]} { error "no MANUFACTURINGGRID in the kit's tech LEF" }
+    return [list $g [string length [string trimright [lindex [split $g .] 1] 0]]]
+}
+# X plus N grid steps, written with the grid's decimals.
+proc grid_add {x n} {
+    lassign [kit_grid] g digits
+    return [format %.${digits}f [expr {$x + $n * $g}]]
+}
+
 # The lines of a LEF with the first RECT of PIN NAME moved by DX um in x.
 proc move_first_rect {lines name dx} {
     set in 0
+    lassign [kit_grid] - digits
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set l [lindex $lines $i]
         if {[regexp "^\\s*PIN $name\\s*\$" $l]} { set in 1; continue }
         if {$in && [regexp {^(\s*RECT\s+)(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $l -> pre x1 y1 x2 y2]} {
-            set new [format "%s%.3f %s %.3f %s ;" $pre [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+            set new [format "%s%.${digits}f %s %.${digits}f %s ;" $pre [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
             return [lreplace $lines $i $i $new]
         }
     }
@@ -22,40 +38,307 @@ proc move_first_rect {lines name dx} {
 
 # The PIN names a lefcheck failure speaks of.
 proc pins_named {text} {
-    return [lsort -unique [lmap {- p} [regexp -all -inline {PIN (\S+)} $text] { set p }]]
+    return [lsort -unique [lmap {- p} [regexp -all -inline {PIN ([^\s:]+)} $text] { set p }]]
 }
 
-gate "lefcheck: every LEF pin lies on its labelled pin shape, SIZE equals the prBoundary, CORE site and symmetry" {
+# The block "PIN NAME ... END NAME" of a LEF text: {start end} indices (end: after "END NAME").
+proc pin_span {t name} {
+    if {![regexp -indices "\n\\s*PIN $name\\s*\n.*?\n\\s*END $name\\s*\n" $t span]} { error "no PIN $name block" }
+    return $span
+}
+# The LEF text with EDIT (a command prefix taking the block's text) applied to the block of PIN NAME;
+# an error when the edit changes nothing.
+proc edit_pin {t name edit} {
+    lassign [pin_span $t $name] a b
+    set block [string range $t $a $b]
+    set new [{*}$edit $block]
+    if {$new eq $block} { error "the edit of PIN $name changed nothing" }
+    return [string replace $t $a $b $new]
+}
+# The OBS block of a LEF text: {start end}.
+proc obs_span {t} {
+    if {![regexp -indices {\n\s*OBS\s*\n.*?\n\s*END\s*\n} $t span]} { error "no OBS block" }
+    return $span
+}
+
+# A scratch build holding the product's GDS and LEF, the LEF edited by EDIT (a lambda body on the text
+# t, returning the new text); an error when the edit changes nothing.
+proc lef_case {name edit} {
+    set b [so::build $name {gds lef}]
+    set f [file join $b cells $so::cell $so::cell.lef]
+    set t [tl::read_file $f]
+    set t2 [apply [list t $edit] $t]
+    if {$t2 eq $t} { error "lef_case $name: the edit changed nothing" }
+    tl::write_file $f $t2
+    return $b
+}
+
+# A folder standing in for the kit: the kit's files linked, the stdcell and tech LEFs copied and EDIT
+# (a lambda on the text t of FILE: stdcell or tech) applied. Returns the folder for PDK_ROOT.
+proc kit_case {name file edit} {
+    set d [tl::scratch kit_$name]
+    set real [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set kit [file join $d ihp-sg13g2]
+    file mkdir $kit [file join $kit libs.ref sg13g2_stdcell lef]
+    foreach f [glob -directory $real -tails *] { if {$f ne "libs.ref"} { file link -symbolic [file join $kit $f] [file join $real $f] } }
+    foreach f [glob -directory [file join $real libs.ref] -tails *] {
+        if {$f ne "sg13g2_stdcell"} { file link -symbolic [file join $kit libs.ref $f] [file join $real libs.ref $f] }
+    }
+    foreach f [glob -directory [file join $real libs.ref sg13g2_stdcell] -tails *] {
+        if {$f ne "lef"} { file link -symbolic [file join $kit libs.ref sg13g2_stdcell $f] [file join $real libs.ref sg13g2_stdcell $f] }
+    }
+    foreach f {sg13g2_stdcell.lef sg13g2_tech.lef} {
+        file copy [file join $real libs.ref sg13g2_stdcell lef $f] [file join $kit libs.ref sg13g2_stdcell lef $f]
+    }
+    set path [file join $kit libs.ref sg13g2_stdcell lef sg13g2_$file.lef]
+    set t [tl::read_file $path]
+    set t2 [apply [list t $edit] $t]
+    if {$t2 eq $t} { error "kit_case $name: the edit changed nothing" }
+    tl::write_file $path $t2
+    return $d
+}
+
+# lefcheck on a kit stand-in: must fail with a verdict matching PATTERN.
+proc kit_fail {name file edit pattern} {
+    set kit [kit_case $name $file $edit]
+    set b [so::build kitlef_$name {gds lef}]
+    lassign [so::with_env [list PDK_ROOT $kit] lefcheck.tcl -build $b] code out
+    so::check_fail $pattern $code $out
+}
+
+gate "lefcheck: the product's LEF passes: pins on their shapes, SIZE = prBoundary, the kit's site, symmetry and LEF forms" {
     set b [so::build lef_product {gds lef}]
     so::expect_pass lefcheck.tcl -build $b
 }
 
-fault "damage.lef_pin: lefcheck: the first rectangle of PIN $in1 moved one grid step (0.005 um) off its shape fails, naming only $in1" {
+gate "lefcheck: the product's LEF carries each form the kit writes (read here from the LEF's text)" {
+    set t [tl::read_file [so::product lef]]
+    set block [list apply {{t name} { string range $t {*}[pin_span $t $name] }}]
+    if {![regexp "\n\\s*FOREIGN $so::cell 0 0 ;" $t]} { fail "no 'FOREIGN $so::cell 0 0'" }
+    foreach p {VDD VSS} {
+        if {![regexp {\n\s*SHAPE ABUTMENT ;} [{*}$block $t $p]]} { fail "PIN $p has no SHAPE ABUTMENT" }
+    }
+    foreach p [list $in1 $in2] {
+        if {![regexp {\n\s*ANTENNAMODEL OXIDE1 ;\s*\n\s*ANTENNAGATEAREA \S+ LAYER Metal1 ;} [{*}$block $t $p]]} {
+            fail "PIN $p has no 'ANTENNAMODEL OXIDE1' followed by 'ANTENNAGATEAREA value LAYER Metal1'"
+        }
+    }
+    set obs [string range $t {*}[obs_span $t]]
+    if {![regexp {\n\s*LAYER Via1 ;\s*\n\s*RECT } $obs]} { fail "the OBS lists no Via1 RECT" }
+    if {[regexp {NOWIREEXTENSIONATPIN} $t]} { fail "the LEF still has NOWIREEXTENSIONATPIN" }
+}
+
+fault "damage.lef_pin: lefcheck: the first rectangle of PIN $in1 moved one grid step off its shape fails, naming only $in1" {
     set b [so::build lef_moved {gds lef}]
     set f [file join $b cells $so::cell $so::cell.lef]
-    tl::write_file $f [join [move_first_rect [split [tl::read_file $f] \n] $in1 0.005] \n]
+    tl::write_file $f [join [move_first_rect [split [tl::read_file $f] \n] $in1 [lindex [kit_grid] 0]] \n]
     set out [so::expect_fail "PIN $in1 RECT .* is not inside" lefcheck.tcl -build $b]
     lassign [so::verdict $out] - text
     if {[pins_named $text] ne [list $in1]} { fail "the failure names pins [pins_named $text], expected only $in1: $text" }
 }
 
 fault "lefcheck: PIN $in2 missing from the LEF fails" {
-    set b [so::build lef_nopin {gds lef}]
-    set f [file join $b cells $so::cell $so::cell.lef]
-    set t [tl::read_file $f]
-    if {![regsub "\n\\s*PIN $in2\\s*\n.*?\n\\s*END $in2\\s*\n" $t "\n" t]} { fail "no PIN $in2 block" }
-    tl::write_file $f $t
+    set b [lef_case lef_nopin {
+        if {![regsub "\n\\s*PIN $::in2\\s*\n.*?\n\\s*END $::in2\\s*\n" $t "\n" t]} { error "no PIN $::in2 block" }
+        set t
+    }]
     so::expect_fail "GDS pin label $in2 has no LEF PIN" lefcheck.tcl -build $b
 }
 
 fault "lefcheck: SIZE one site wider than the prBoundary fails" {
-    set b [so::build lef_size {gds lef}]
-    set f [file join $b cells $so::cell $so::cell.lef]
-    set t [tl::read_file $f]
-    if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $t all w h]} { fail "no SIZE in the LEF" }
-    set t [string map [list $all "SIZE [format %.3f [expr {$w + $site_width}]] BY $h ;"] $t]
-    tl::write_file $f $t
+    set b [lef_case lef_size {
+        if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $t all w h]} { error "no SIZE in the LEF" }
+        string map [list $all "SIZE [grid_add [expr {$w + $::site_width}] 0] BY $h ;"] $t
+    }]
     so::expect_fail {SIZE .* differs from the prBoundary} lefcheck.tcl -build $b
+}
+
+# The manufacturing grid: a coordinate one digit finer than the grid's decimals is off it (the cases
+# one grid step away are on it and fail for their own reasons above and below).
+fault "lefcheck: a RECT coordinate of PIN $in1 off the kit's manufacturing grid (one digit finer than it) fails" {
+    lassign [kit_grid] g digits
+    set t [tl::read_file [so::product lef]]
+    set block [string range $t {*}[pin_span $t $in1]]
+    if {![regexp {(RECT\s+)(\S+)} $block all pre x1]} { fail "no RECT in PIN $in1" }
+    set x [format %.[expr {$digits + 1}]f [expr {$x1 + 0.1 ** ($digits + 1)}]]
+    set b [lef_case lef_offgrid [string map [list @A $all @X "${pre}$x"] {
+        edit_pin $t $::in1 {apply {{block} { string map [list "@A" "@X"] $block }}}
+    }]]
+    so::expect_fail "PIN $in1 RECT value $x is not on the kit's manufacturing grid $g" lefcheck.tcl -build $b
+}
+
+# ---- the kit's LEF forms (item by item, one damaged copy each) ----
+
+fault "lefcheck: NOWIREEXTENSIONATPIN back in the header fails" {
+    set b [lef_case lef_nowire { regsub {^([^\n]*\n)} $t "\\1  NOWIREEXTENSIONATPIN ON ;\n" }]
+    so::expect_fail {header statement 'NOWIREEXTENSIONATPIN ON' is not one the kit's LEF has} lefcheck.tcl -build $b
+}
+
+fault "lefcheck: FOREIGN without its point (Magic's form) fails" {
+    set b [lef_case lef_foreign_nopoint { regsub {FOREIGN (\S+) [^;\n]*;} $t {FOREIGN \1 ;} }]
+    so::expect_fail "'FOREIGN $so::cell' is not the kit's form 'FOREIGN $so::cell 0 0'" lefcheck.tcl -build $b
+}
+foreach {side n} {above 1 below -1} {
+    fault "lefcheck: the FOREIGN point one grid step $side the kit's 0 0 (in y) fails" [list apply {{side n} {
+        set y [grid_add 0 $n]
+        set b [lef_case lef_foreign_$side [string map [list @Y $y] { regsub {FOREIGN (\S+) [^;\n]*;} $t {FOREIGN \1 0 @Y ;} }]]
+        so::expect_fail "'FOREIGN $so::cell 0 $y' is not the kit's form 'FOREIGN $so::cell 0 0'" lefcheck.tcl -build $b
+    }} $side $n]
+}
+fault "lefcheck: FOREIGN naming another cell fails" {
+    set b [lef_case lef_foreign_name { regsub {FOREIGN (\S+) } $t {FOREIGN \1_other } }]
+    so::expect_fail "'FOREIGN ${so::cell}_other 0 0' is not the kit's form" lefcheck.tcl -build $b
+}
+
+foreach p {VDD VSS} {
+    fault "lefcheck: SHAPE ABUTMENT removed from PIN $p alone fails, naming only $p" [list apply {{p} {
+        set b [lef_case lef_shape_$p [string map [list @P $p] {
+            edit_pin $t @P {apply {{block} { regsub {\n\s*SHAPE ABUTMENT ;} $block "" }}}
+        }]]
+        set out [so::expect_fail "PIN $p \\(USE \\S+\\) has SHAPE '', the kit's USE \\S+ pins have SHAPE 'ABUTMENT'" lefcheck.tcl -build $b]
+        lassign [so::verdict $out] - text
+        if {[pins_named $text] ne [list $p]} { fail "the failure names pins [pins_named $text], expected only $p: $text" }
+    }} $p]
+}
+fault "lefcheck: SHAPE ABUTMENT on the signal pin X fails" {
+    set b [lef_case lef_shape_X { edit_pin $t X {apply {{block} { regsub {(\n\s*USE SIGNAL ;)} $block "\\1\n    SHAPE ABUTMENT ;" }}} }]
+    set out [so::expect_fail {PIN X \(USE SIGNAL\) has SHAPE 'ABUTMENT', the kit's USE SIGNAL pins have SHAPE ''} lefcheck.tcl -build $b]
+}
+
+fault "lefcheck: ANTENNAMODEL removed from PIN $in1 alone fails, naming only $in1" {
+    set b [lef_case lef_model_gone { edit_pin $t $::in1 {apply {{block} { regsub {\n\s*ANTENNAMODEL \S+ ;} $block "" }}} }]
+    set out [so::expect_fail "PIN $in1: 'ANTENNAGATEAREA \\S+ LAYER Metal1' has no ANTENNAMODEL OXIDE1 before it" lefcheck.tcl -build $b]
+    lassign [so::verdict $out] - text
+    if {[pins_named $text] ne [list $in1]} { fail "the failure names pins [pins_named $text], expected only $in1: $text" }
+}
+fault "lefcheck: ANTENNAMODEL OXIDE2 on PIN $in1 (not the kit's model) fails" {
+    set b [lef_case lef_model_other { edit_pin $t $::in1 {apply {{block} { regsub {ANTENNAMODEL OXIDE1 ;} $block "ANTENNAMODEL OXIDE2 ;" }}} }]
+    so::expect_fail "PIN $in1: 'ANTENNAMODEL OXIDE2' is not the kit's ANTENNAMODEL OXIDE1" lefcheck.tcl -build $b
+}
+fault "lefcheck: ANTENNAMODEL on the output X, which has no gate area, fails" {
+    set b [lef_case lef_model_x { edit_pin $t X {apply {{block} { regsub {(\n\s*USE SIGNAL ;)} $block "\\1\n    ANTENNAMODEL OXIDE1 ;" }}} }]
+    so::expect_fail {PIN X has ANTENNAMODEL and no ANTENNAGATEAREA} lefcheck.tcl -build $b
+}
+
+fault "lefcheck: LAYER dropped from the ANTENNAGATEAREA of PIN $in1 alone fails, naming only $in1" {
+    set b [lef_case lef_antlayer_gate { edit_pin $t $::in1 {apply {{block} { regsub {(ANTENNAGATEAREA \S+) LAYER \S+ ;} $block {\1 ;} }}} }]
+    set out [so::expect_fail "PIN $in1: 'ANTENNAGATEAREA \\S+' has no LAYER" lefcheck.tcl -build $b]
+    lassign [so::verdict $out] - text
+    if {[pins_named $text] ne [list $in1]} { fail "the failure names pins [pins_named $text], expected only $in1: $text" }
+}
+fault "lefcheck: LAYER dropped from the ANTENNADIFFAREA of PIN X fails" {
+    set b [lef_case lef_antlayer_diff { edit_pin $t X {apply {{block} { regsub {(ANTENNADIFFAREA \S+) LAYER \S+ ;} $block {\1 ;} }}} }]
+    so::expect_fail {PIN X: 'ANTENNADIFFAREA \S+' has no LAYER} lefcheck.tcl -build $b
+}
+fault "lefcheck: an antenna statement of PIN $in1 on Metal2, a layer its PORT does not have, fails" {
+    set b [lef_case lef_antlayer_m2 { edit_pin $t $::in1 {apply {{block} { regsub {(ANTENNAGATEAREA \S+) LAYER Metal1 ;} $block {\1 LAYER Metal2 ;} }}} }]
+    so::expect_fail "PIN $in1: 'ANTENNAGATEAREA \\S+ LAYER Metal2': Metal2 is not a layer of the pin's PORT" lefcheck.tcl -build $b
+}
+
+# The OBS Via1 cuts: each is one of the GDS's, each GDS cut is listed.
+proc obs_edit {t body} {
+    lassign [obs_span $t] a b
+    set obs [string range $t $a $b]
+    set new [apply [list obs $body] $obs]
+    if {$new eq $obs} { error "the OBS edit changed nothing" }
+    return [string replace $t $a $b $new]
+}
+# The Via1 RECT lines of an OBS text.
+proc via1_rects {obs} {
+    if {![regexp {LAYER Via1 ;\s*\n((?:\s*RECT [^\n]*\n)+)} $obs -> rects]} { error "no Via1 rectangles in the OBS" }
+    return [lmap l [split [string trimright $rects \n] \n] { string trim $l }]
+}
+fault "lefcheck: the OBS without its Via1 cuts (Magic's form) fails" {
+    set b [lef_case lef_obs_novia { obs_edit $t { regsub {\n\s*LAYER Via1 ;(\s*\n\s*RECT [^\n]*)+} $obs "" } }]
+    so::expect_fail {the OBS lists Metal2 and not the Via1 cuts below it} lefcheck.tcl -build $b
+}
+fault "lefcheck: one Via1 cut missing from the OBS fails, naming that cut only" {
+    set rects [via1_rects [string range [tl::read_file [so::product lef]] {*}[obs_span [tl::read_file [so::product lef]]]]]
+    if {[llength $rects] < 2} { fail "fewer than two Via1 cuts in the product's OBS" }
+    set gone [lindex $rects 0]
+    set b [lef_case lef_obs_onevia [string map [list @R $gone] { obs_edit $t { string map [list "@R\n" ""] $obs } }]]
+    lassign [lrange $gone 1 4] x1 y1 x2 y2
+    set out [so::expect_fail "the GDS Via1 cut [format %.4f $x1] [format %.4f $y1] [format %.4f $x2] [format %.4f $y2] is not an OBS Via1 RECT" lefcheck.tcl -build $b]
+    lassign [so::verdict $out] - text
+    if {[regexp -all {Via1 cut} $text] != 1} { fail "the failure names more than one cut: $text" }
+}
+foreach {side n} {right 1 left -1} {
+    fault "lefcheck: one Via1 cut of the OBS moved one grid step $side fails" [list apply {{side n} {
+        set rects [via1_rects [string range [tl::read_file [so::product lef]] {*}[obs_span [tl::read_file [so::product lef]]]]]
+        set r [lindex $rects 0]
+        lassign [lrange $r 1 4] x1 y1 x2 y2
+        set moved "RECT [grid_add $x1 $n] $y1 [grid_add $x2 $n] $y2 ;"
+        set b [lef_case lef_obs_via_$side [string map [list @R $r @M $moved] { obs_edit $t { string map [list "@R" "@M"] $obs } }]]
+        so::expect_fail "OBS Via1 RECT [grid_add $x1 $n] $y1 [grid_add $x2 $n] $y2 is not a Via1 cut of the GDS" lefcheck.tcl -build $b
+    }} $side $n]
+}
+fault "lefcheck: an extra Via1 RECT in the OBS, where the GDS has no cut, fails" {
+    set rects [via1_rects [string range [tl::read_file [so::product lef]] {*}[obs_span [tl::read_file [so::product lef]]]]]
+    set r [lindex $rects 0]
+    lassign [lrange $r 1 4] x1 y1 x2 y2
+    # One cut height plus one grid step above the first cut: apart from it, on no other cut.
+    set dy [expr {($y2 - $y1) / [lindex [kit_grid] 0] + 1}]
+    set extra "RECT $x1 [grid_add $y1 $dy] $x2 [grid_add $y2 $dy] ;"
+    set b [lef_case lef_obs_via_extra [string map [list @R $r @E $extra] { obs_edit $t { string map [list "@R" "@R\n        @E"] $obs } }]]
+    so::expect_fail "OBS Via1 RECT $x1 [grid_add $y1 $dy] $x2 [grid_add $y2 $dy] is not a Via1 cut of the GDS" lefcheck.tcl -build $b
+}
+
+# ---- the forms come from the kit's files: damaged copies of the kit's LEF ----
+
+fault "lefcheck: a kit whose macros write FOREIGN without a point makes the product's 'FOREIGN C 0 0' fail" {
+    kit_fail foreign_nopoint stdcell { regsub -all {(\n\s*FOREIGN \S+) [^;\n]*;} $t {\1 ;} } \
+        "'FOREIGN $so::cell 0 0' is not the kit's form 'FOREIGN $so::cell'"
+}
+fault "lefcheck: a kit whose macros disagree on the FOREIGN point fails: the form cannot be read" {
+    kit_fail foreign_mixed stdcell { regsub {(\n\s*FOREIGN \S+) 0 0 ;} $t {\1 0 1 ;} } \
+        {the kit's LEF does not show one form of the FOREIGN point}
+}
+fault "lefcheck: a kit whose POWER pins carry no SHAPE makes the product's SHAPE ABUTMENT on VDD fail" {
+    kit_fail shape_power stdcell { regsub -all {(USE POWER ;\s*\n)\s*SHAPE ABUTMENT ;\s*\n} $t {\1} } \
+        {PIN VDD \(USE POWER\) has SHAPE 'ABUTMENT', the kit's USE POWER pins have SHAPE ''}
+}
+fault "lefcheck: a kit whose one OBS lists Metal2 without Via1 fails: the cut form cannot be read" {
+    # Every Via1 layer and its rectangles dropped from the OBS blocks of the kit's LEF.
+    kit_fail obs_cut stdcell {
+        set out {}; set in_obs 0; set drop 0; set dropped 0
+        foreach l [split $t \n] {
+            if {[regexp {^\s*OBS\s*$} $l]} { set in_obs 1 }
+            if {$in_obs && [regexp {^\s*END\M} $l]} { set in_obs 0 }
+            if {$in_obs && [regexp {^\s*LAYER (\S+) ;} $l -> layer]} { set drop [expr {$layer eq "Via1"}] }
+            if {$in_obs && $drop} { incr dropped; continue }
+            lappend out $l
+        }
+        if {!$dropped} { error "no Via1 in any OBS of the kit's LEF" }
+        join $out \n
+    } {OBS lists a routing layer without the cut below it}
+}
+fault "lefcheck: a kit with twice the manufacturing grid makes the product's coordinates off it fail" {
+    lassign [kit_grid] g digits
+    set g2 [format %.${digits}f [expr {2 * $g}]]
+    kit_fail grid tech [string map [list @G $g @H $g2] { regsub {MANUFACTURINGGRID\s+@G\s*;} $t {MANUFACTURINGGRID @H ;} }] \
+        "is not on the kit's manufacturing grid $g2"
+}
+
+# ---- the tables the step reads ----
+fault "lefcheck: an empty pins table fails, naming the table" {
+    set d [tl::source_copy lef_emptypins]
+    set s [tl::read_file $d/docs/spec.md]
+    set n 0
+    set out {}
+    set in 0
+    foreach l [split $s \n] {
+        if {[string match "<!-- table: pins -->*" $l]} { set in 1; lappend out $l; continue }
+        if {$in == 1 && [string match "|*" $l]} { lappend out $l; incr n; if {$n == 2} { set in 2 }; continue }
+        if {$in == 2 && [string match "|*" $l]} continue
+        if {$in == 2} { set in 3 }
+        lappend out $l
+    }
+    set s2 [join $out \n]
+    if {$s2 eq $s} { fail "the pins table was not emptied" }
+    tl::write_file $d/docs/spec.md $s2
+    set b [so::build lef_emptypins_build {gds lef}]
+    lassign [tl::run $so::tclsh $d/flow/lefcheck.tcl -root $d -build $b] code out
+    so::check_fail {pins table lists no cell} $code $out
 }
 
 so::garbled_file lef_lef lefcheck.tcl lef {no END|without ';'|has no MACRO|unexpected END}

@@ -16,8 +16,10 @@
 
 source [file join $::flowdir draw.tcl]
 
-set W 4.32
-draw::begin etchmux_mux2tg_1 $W
+# Nine sites wide: the width (nine site_width) and the height (row_height) come from the
+# specification through draw.tcl.
+draw::begin etchmux_mux2tg_1 9
+set H $draw::height
 draw::rows
 draw::psd
 
@@ -70,7 +72,7 @@ draw::rect m1 0.25 1.62 [expr {$d0 + 0.08}] 1.88
 # d1, d5: sources to the rails.
 foreach x [list $d1 $d5] {
     draw::strap $x {0.79} {} 0 1.00
-    draw::strap $x {} {2.83} 2.78 3.78
+    draw::strap $x {} {2.83} 2.78 $H
 }
 # d2: A0b strap (A0-inverter output, T0 outer side).
 draw::strap $d2 {0.86} {2.13 2.47 2.81} 0.81 3.02
@@ -109,7 +111,7 @@ draw::pin X   1 output signal [expr {$d6 - 0.08}] 0.74 [expr {$d6 + 0.08}] 3.02
 draw::pin A0  2 input  signal {*}$pinA0
 draw::pin A1  3 input  signal {*}$pinA1
 draw::pin S   4 input  signal {*}$pinS
-draw::pin VDD 5 inout  power  0 3.56 $W 4.00
-draw::pin VSS 6 inout  ground 0 -0.22 $W 0.22
+draw::rail_pin VDD 5 power
+draw::rail_pin VSS 6 ground
 
 draw::finish $::outdir
