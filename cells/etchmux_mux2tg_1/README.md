@@ -19,7 +19,10 @@ restored by an inverter, so the cell's timing does not depend on what drives its
 
 ## Layout (etchmux_mux2tg_1.tcl, drawn with flow/draw.tcl)
 
-4.32 um wide (9 sites) by 3.78 um, rails, taps, NWell and pSD as the kit's cells have them. Columns, left to
+9 sites wide (4.32 um) by one row (3.78 um): the script names the count of sites
+(`draw::begin etchmux_mux2tg_1 9`); the site width and row height come from the specification's `row`
+table. Rails, taps, NWell and pSD as the kit's cells have them; the VDD and VSS pins are the rails
+(`draw::rail_pin`). Columns, left to
 right: sb | S-inverter | rail | A0-inverter | a0b | T0 | y | T1 | a1b | A1-inverter | rail | output
 inverter | X.
 
@@ -32,7 +35,7 @@ mutually crossing nets there, so:
   between the rows to T1's pmos gate;
 - y runs in Metal2 from the node between the gates to the output inverter's gate (three Via1). This is
   the cell's only Metal2, as in the kit's sg13g2_sdfbbp_1, the one kit cell with Metal2; the LEF carries it
-  as an obstruction.
+  as an obstruction, with its three Via1 cuts beside it as the kit's LEF lists them.
 
 Input pins are Metal1 strips 0.22-0.27 um wide and 1.42 um tall so that the router lands Via1 inside
 them (0.16 um pins gave "no access point" errors in detailed routing).
