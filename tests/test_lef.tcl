@@ -128,13 +128,15 @@ gate "lefcheck: the product's LEF carries each form the kit writes (read here fr
     if {[regexp {NOWIREEXTENSIONATPIN} $t]} { fail "the LEF still has NOWIREEXTENSIONATPIN" }
 }
 
-fault "damage.lef_pin: lefcheck: the first rectangle of PIN $in1 moved one grid step off its shape fails, naming only $in1" {
-    set b [so::build lef_moved {gds lef}]
-    set f [file join $b cells $so::cell $so::cell.lef]
-    tl::write_file $f [join [move_first_rect [split [tl::read_file $f] \n] $in1 [lindex [kit_grid] 0]] \n]
-    set out [so::expect_fail "PIN $in1 RECT .* is not inside" lefcheck.tcl -build $b]
-    lassign [so::verdict $out] - text
-    if {[pins_named $text] ne [list $in1]} { fail "the failure names pins [pins_named $text], expected only $in1: $text" }
+foreach {side n} {right 1 left -1} {
+    fault "damage.lef_pin: lefcheck: the first rectangle of PIN $in1 moved one grid step $side off its shape fails, naming only $in1" [list apply {{side n} {
+        set b [so::build lef_moved_$side {gds lef}]
+        set f [file join $b cells $so::cell $so::cell.lef]
+        tl::write_file $f [join [move_first_rect [split [tl::read_file $f] \n] $::in1 [expr {$n * [lindex [kit_grid] 0]}]] \n]
+        set out [so::expect_fail "PIN $::in1 RECT .* is not inside" lefcheck.tcl -build $b]
+        lassign [so::verdict $out] - text
+        if {[pins_named $text] ne [list $::in1]} { fail "the failure names pins [pins_named $text], expected only $::in1: $text" }
+    }} $side $n]
 }
 
 fault "lefcheck: PIN $in2 missing from the LEF fails" {
@@ -151,6 +153,25 @@ fault "lefcheck: SIZE one site wider than the prBoundary fails" {
         string map [list $all "SIZE [grid_add [expr {$w + $::site_width}] 0] BY $h ;"] $t
     }]
     so::expect_fail {SIZE .* differs from the prBoundary} lefcheck.tcl -build $b
+}
+# SIZE one grid step off the prBoundary, each side, in width and in height.
+foreach {dim side n} {width above 1 width below -1 height above 1 height below -1} {
+    fault "lefcheck: SIZE $dim one grid step $side the prBoundary's fails" [list apply {{dim side n} {
+        set b [lef_case lef_size_${dim}_$side [string map [list @D $dim @N $n] {
+            if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $t all w h]} { error "no SIZE in the LEF" }
+            if {"@D" eq "width"} { set w [grid_add $w @N] } else { set h [grid_add $h @N] }
+            string map [list $all "SIZE $w BY $h ;"] $t
+        }]]
+        so::expect_fail {SIZE .* differs from the prBoundary} lefcheck.tcl -build $b
+    }} $dim $side $n]
+}
+# ORIGIN one grid step off 0 0, each side.
+foreach {side n} {above 1 below -1} {
+    fault "lefcheck: ORIGIN one grid step $side 0 (in x) fails" [list apply {{side n} {
+        set x [grid_add 0 $n]
+        set b [lef_case lef_origin_$side [string map [list @X $x] { regsub {ORIGIN\s+\S+\s+(\S+)\s*;} $t {ORIGIN @X \1 ;} }]]
+        so::expect_fail "ORIGIN $x \\S+ is not 0 0" lefcheck.tcl -build $b
+    }} $side $n]
 }
 
 # The manufacturing grid: a coordinate one digit finer than the grid's decimals is off it (the cases
