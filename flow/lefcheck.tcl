@@ -415,7 +415,6 @@ proc lefcheck::forms {lef cell kc below grid} {
 }
 
 proc lefcheck::check {o cell reports kitsite kc layers grid} {
-    variable class
     lassign $layers order below
     set bad {}
     set lefpath [signoff::product $o $cell lef]
