@@ -1,13 +1,18 @@
 # Gate `block`: the scan-chain block (block/) placed and routed by ORFS on the platform ihp-sg13g2, then
 # the kit's KLayout DRC and LVS on a copy of the merged GDS, then OpenSTA at every corner of the
 # specification (flow/sta.tcl).
-#   tclsh flow/block.tcl ?-cells DIR? ?-libs DIR? ?-kit NAME? ?-build DIR?
+#   tclsh flow/block.tcl ?-cells DIR? ?-libs DIR? ?-kit NAME? ?-build DIR? ?-spec FILE -scratch DIR?
 #     -cells  folder holding <cell>/<cell>.gds, .lef, .cdl for every cell of the spec's `pins` table
 #             (default build/cells)
 #     -libs   folder holding the project's Liberty of each corner (default build/lib)
 #     -kit    the kit's folder under $PDK_ROOT (default ihp-sg13g2)
+#     -spec   another specification: it narrows the check (flow/gate.tcl), so the verdict goes under
+#             -scratch DIR or a -build other than the repository's build/
 # Work folder build/block/ (orfs/, drc/, lvs/, the SDC, logs), reports build/reports/block/, result
-# build/results/block.pass or .fail. Sourced (flow/sta.tcl, tests), it only defines the block:: procs.
+# build/results/block.pass or .fail. The tables the block reads (pins, corners, sdc, limits) are
+# checked before ORFS starts; an empty one fails the gate, naming it. While ORFS, DRC and LVS run, each
+# ORFS stage's start and end and a line at least every half minute are printed ("block: ...").
+# Sourced (flow/sta.tcl, tests), it only defines the block:: procs.
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] sdc.tcl]
@@ -26,6 +31,10 @@ namespace eval block {
     variable max_cores 3
     # Fixed seed for ORFS's detailed router.
     variable or_seed 1
+    # The checks OpenSTA reports per corner, each judged by the limit block_<check>_slack_min_<corner>.
+    variable timing_checks {setup hold}
+    # A long run prints a line at least this often (progress only: nothing is judged by it).
+    variable progress_interval_ms 30000
 }
 
 proc block::root {} { variable here; return [file dirname $here] }
@@ -93,6 +102,64 @@ proc block::cells {} {
     if {![llength $l]} { error "the specification's pins table lists no cell" }
     return $l
 }
+
+# A table of the specification that must hold rows: an error naming it when it is missing or empty.
+proc block::table_rows {name} {
+    set rows [spec::table $name]
+    if {![llength $rows]} { error "the specification's $name table is empty" }
+    return $rows
+}
+
+# What the timing (flow/sta.tcl) reads from the specification: the corners, each with its kit Liberty,
+# its RC set and a limit for each check, the annotation limit; one RC set for all corners, since ORFS
+# extracts one SPEF. Returns the problems (an empty list when there is none).
+proc block::timing_spec_problems {} {
+    variable timing_checks
+    set problems {}
+    foreach t {corners limits} {
+        if {[catch {table_rows $t} e]} { lappend problems $e }
+    }
+    if {[llength $problems]} { return $problems }
+    set corners [spec::corners]
+    foreach c $corners {
+        foreach col {kit_liberty rc_set} {
+            if {[catch {spec::value corners $c $col} e]} { lappend problems $e }
+        }
+        foreach check $timing_checks {
+            if {[catch {spec::limit block_${check}_slack_min_$c} e]} { lappend problems $e }
+        }
+    }
+    if {[catch {spec::limit block_unannotated_nets_max} e]} { lappend problems $e }
+    if {![llength $problems]} {
+        set rc [lsort -unique [lmap c $corners {spec::value corners $c rc_set}]]
+        if {[llength $rc] != 1} {
+            lappend problems "the specification's corners table names [llength $rc] RC sets {[join $rc {, }]}; ORFS extracts one SPEF"
+        }
+    }
+    return $problems
+}
+
+# Every table the block gate reads: pins (the cells), corners (each one ORFS knows), sdc (every key,
+# flow/sdc.tcl), limits (drc_errors_max and the timing's). Returns the problems.
+proc block::spec_problems {} {
+    variable orfs_corners
+    set problems {}
+    foreach t {pins sdc} {
+        if {[catch {table_rows $t} e]} { lappend problems $e }
+    }
+    if {![llength $problems]} {
+        if {[catch {sdc::values} e]} { lappend problems $e }
+    }
+    set timing [timing_spec_problems]
+    set problems [concat $problems $timing]
+    if {![llength $timing]} {
+        foreach c [spec::corners] {
+            if {$c ni $orfs_corners} { lappend problems "ORFS has no corner named '$c' (it knows $orfs_corners)" }
+        }
+        if {[catch {spec::limit drc_errors_max} e]} { lappend problems $e }
+    }
+    return $problems
+}
 proc block::cell_view {cells cell ext} {
     return [need [file join $cells $cell $cell.$ext] "$ext view of $cell"]
 }
@@ -113,6 +180,88 @@ proc block::judge_drc {lyrdb top} {
 # The kit's KLayout LVS exits 0 on a mismatch: the verdict comes from its log (flow/lvs.tcl's judge:
 # "match", or an error for a mismatch, a log without a verdict, or no log).
 proc block::lvs_outcome {log} { return [lvs::judge_log $log] }
+
+# Runs a command with its output (stderr merged) in LOG and prints progress while it runs: each output
+# line for which `{*}ON_LINE line` returns a text prints "block: LABEL: text", and a stretch of
+# progress_interval_ms without such a line prints "block: LABEL: running, no news for N s". Prints the
+# start and the end with its exit code. Returns the exit code (127 when the command cannot start).
+proc block::run_progress {label log on_line args} {
+    variable progress_interval_ms
+    variable pipe
+    file mkdir [file dirname $log]
+    set lf [open $log w]
+    say "$label: started"
+    set t0 [clock milliseconds]
+    if {[catch {open |[concat $args [list 2>@1]] r} ch]} {
+        puts $lf "could not run: $ch"; close $lf
+        say "$label: could not start: $ch"
+        return 127
+    }
+    fconfigure $ch -blocking 0 -buffering line
+    # pipe(CH,said): when a line was last printed; pipe(CH,done): set at the end of the output.
+    set pipe($ch,said) $t0
+    fileevent $ch readable [list block::progress_read $ch $lf $label $on_line]
+    set pipe($ch,timer) [after $progress_interval_ms [list block::progress_beat $ch $label]]
+    vwait block::pipe($ch,done)
+    after cancel $pipe($ch,timer)
+    fconfigure $ch -blocking 1
+    set code 0
+    if {[catch {close $ch} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} { puts $lf "close: $msg" }
+    }
+    close $lf
+    array unset pipe $ch,*
+    say [format "%s: finished, exit %d, %.1f s" $label $code [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return $code
+}
+proc block::say {text} { puts "block: $text"; flush stdout }
+# fileevent handler of run_progress: copies what the command wrote to the log.
+proc block::progress_read {ch lf label on_line} {
+    variable pipe
+    while {[gets $ch line] >= 0} {
+        puts $lf $line
+        if {[llength $on_line] && [set t [{*}$on_line $line]] ne ""} {
+            say "$label: $t"
+            set pipe($ch,said) [clock milliseconds]
+        }
+    }
+    if {[eof $ch]} { fileevent $ch readable {}; set pipe($ch,done) 1 }
+}
+# Timer of run_progress: a line when nothing was printed for progress_interval_ms; re-arms itself.
+proc block::progress_beat {ch label} {
+    variable pipe; variable progress_interval_ms
+    set since [expr {[clock milliseconds] - $pipe($ch,said)}]
+    if {$since >= $progress_interval_ms} {
+        say [format "%s: running, no news for %.1f s" $label [expr {$since / 1000.0}]]
+        set pipe($ch,said) [clock milliseconds]
+        set since 0
+    }
+    set pipe($ch,timer) [after [expr {$progress_interval_ms - $since}] [list block::progress_beat $ch $label]]
+}
+
+# ORFS's progress lines: a stage starts with "Running SCRIPT, stage NAME" or, for the stages run outside
+# OpenROAD, a command that writes logs/.../NAME.log; it ends with its "Elapsed time:" line.
+proc block::orfs_progress {line} {
+    variable orfs_stage
+    if {[regexp {^Running (\S+), stage (\S+)$} $line -> script stage]
+        || [regexp {/logs/\S+/([0-9]_[0-9]_[A-Za-z0-9_]+)\.log\s*$} $line -> stage]} {
+        set orfs_stage $stage
+        return "stage $stage started"
+    }
+    if {[regexp {^Elapsed time: ([0-9:.]+)\[h:\]min:sec} $line -> t]} {
+        set s [expr {[info exists orfs_stage] ? $orfs_stage : "?"}]
+        set orfs_stage ""
+        return "stage $s finished (elapsed $t)"
+    }
+    return ""
+}
+# The kit's run_drc.py / run_lvs.py: their INFO lines that name a step.
+proc block::deck_progress {line} {
+    if {[regexp {\| INFO\s+\| (Running .*?)(?: on design .*)?$} $line -> t]} { return $t }
+    return ""
+}
 
 # Runs a command with its output in LOG; returns the exit code (127 when it cannot start).
 proc block::run_logged {log args} {
@@ -186,7 +335,8 @@ proc block::run_orfs {o} {
     file delete -force [file join $work orfs]
     set log [file join $work orfs.log]
     # One make for the whole flow; a separate make per stage would re-run synthesis each time.
-    set code [run_logged $log env OMP_NUM_THREADS=[num_cores] make -f $::env(FLOW_HOME)/Makefile \
+    set code [run_progress ORFS $log block::orfs_progress env OMP_NUM_THREADS=[num_cores] \
+        make -f $::env(FLOW_HOME)/Makefile \
         DESIGN_CONFIG=[file join [root] block config.mk] WORK_HOME=[file join $work orfs] \
         FLOW_VARIANT=base NUM_CORES=[num_cores] OR_SEED=$or_seed {*}$vars]
     if {$code != 0} {
@@ -224,8 +374,8 @@ proc block::run_drc {o} {
     set log [file join $d drc.log]
     # Density rules cannot be met on a block this small (they belong to the chip level); --density_thr
     # is the deck's thread count even with --no_density.
-    set code [run_logged $log $py $deck --path=$gds --topcell=[design] --run_dir=[file join $d run] \
-        --no_density --mp=1 --density_thr=[num_cores]]
+    set code [run_progress DRC $log block::deck_progress $py $deck --path=$gds --topcell=[design] \
+        --run_dir=[file join $d run] --no_density --mp=1 --density_thr=[num_cores]]
     set n [judge_drc [drc_report $build] [design]]
     set max [spec::limit drc_errors_max]
     if {$code != 0} { error "DRC: run_drc.py exited $code with $n errors in its report (see $log)" }
@@ -252,7 +402,8 @@ proc block::run_lvs {o} {
     puts $fh "read_db [list [need [file join $r 6_final.odb] {ORFS database}]]"
     puts $fh "write_cdl -include_fillers -masters [list $cdls] [list $top]"
     close $fh
-    set code [run_logged [file join $d write_cdl.log] openroad -no_init -exit $script]
+    set code [run_progress "LVS netlist (openroad write_cdl)" [file join $d write_cdl.log] {} \
+        openroad -no_init -exit $script]
     if {$code != 0} { error "LVS: openroad write_cdl exited $code (see $d/write_cdl.log)" }
     need $top "block CDL"
     set full [file join $d [design].cdl]
@@ -263,10 +414,16 @@ proc block::run_lvs {o} {
     close $out
     set gds [file join $d [design].gds]
     file copy [need [file join $r 6_final.gds] "ORFS GDS"] $gds
-    # Deep mode: flat mode fails a correct block whose two ports share one net (q[7] and so).
+    # Deep mode. A flat run of the deck on this block (tried once on the routed block) matched the devices
+    # and nets (KLayout's cross-reference: top circuit "Match"), yet reported "Netlists don't match":
+    # flattening puts the cells' pin labels on the top nets, so each top port of the extracted netlist
+    # carries a merged name, the cell pin's and the port's (`X|q[7]`, `X|so`, `A|d[0]`, `A|clk`), and the
+    # deck's strict port check (flag_missing_ports) finds none of the reference's port names. No two
+    # ports share a net: in the routed netlist q[7] and so have buffers of their own (output19,
+    # output20). Deep mode keeps each cell's labels inside the cell.
     set log [file join $d lvs.log]
-    set code [run_logged $log $py $deck --layout=$gds --netlist=$full --topcell=[design] \
-        --run_dir=[file join $d run] --run_mode=deep]
+    set code [run_progress LVS $log block::deck_progress $py $deck --layout=$gds --netlist=$full \
+        --topcell=[design] --run_dir=[file join $d run] --run_mode=deep]
     lvs_outcome [lvs_log $build]
     if {$code != 0} { error "LVS: run_lvs.py exited $code (see $log)" }
     return "LVS: netlists match (deep mode)"
@@ -275,9 +432,10 @@ proc block::run_lvs {o} {
 proc block::run_sta {o} {
     set build [dict get $o build]
     set log [file join [work $build] sta.log]
-    set code [run_logged $log [info nameofexecutable] [file join [root] flow sta.tcl] \
+    set code [run_progress "STA (flow/sta.tcl)" $log {}  [info nameofexecutable] [file join [root] flow sta.tcl] \
         -build $build -results [results_dir $build] -libs [dict get $o libs] -kit [dict get $o kit] \
-        -sdc [file join [work $build] [design].sdc]]
+        -sdc [file join [work $build] [design].sdc] \
+        {*}[expr {[dict exists $o spec] ? [list -spec [dict get $o spec]] : {}}]]
     set fh [open $log]; set text [read $fh]; close $fh
     if {$code != 0 || ![regexp -line {^STA: pass (.*)$} $text -> detail]} {
         if {![regexp -line {^STA: fail (.*)$} $text -> why]} { set why "exit $code, no verdict (see $log)" }
@@ -287,24 +445,30 @@ proc block::run_sta {o} {
 }
 
 proc block::main {argv} {
-    set o [gate::opts $argv]
+    set o [gate::opts $argv {spec}]
     set build [dict get $o build]
     foreach {k v} [list cells [file join $build cells] libs [file join $build lib] kit [set block::default_kit]] {
         if {![dict exists $o $k]} { dict set o $k $v }
     }
     foreach k {cells libs} { dict set o $k [file normalize [dict get $o $k]] }
+    # Everything the run writes goes beside its verdict: build/, or for a narrowed run (-spec) the
+    # scratch folder gate::opts chose; the inputs above still default to -build's.
+    set build [file dirname [gate::results]]
+    dict set o build $build
+    set rep [file join $build reports block]
     # Reports of an earlier run must not stand in for checks this run does not reach.
-    set rep [gate::reports block]
     file delete -force $rep [file join [work $build] drc] [file join [work $build] lvs] \
         [file join [work $build] sta.log]
-    set rep [gate::reports block]
+    file mkdir $rep
     # What this run read, for the tests that re-run STA on its results.
     file mkdir [work $build]
     set fh [open [file join [work $build] inputs.txt] w]
     puts $fh [dict filter $o key cells libs kit]
     close $fh
-    file mkdir [work $build]
-    # A missing kit fails the gate before the ORFS run, not minutes later at DRC.
+    # An empty or incomplete table, or a missing kit, fails the gate before the ORFS run, not minutes
+    # later at DRC or STA.
+    set bad [spec_problems]
+    if {[llength $bad]} { gate::fail block "specification: [join $bad {; }]" }
     kit_dir [dict get $o kit]
     set lines {}; set failures {}
     # ORFS first; without its results the checks cannot run and the gate fails on that alone.

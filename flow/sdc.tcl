@@ -15,6 +15,7 @@ namespace eval sdc {
 # The sdc table as a dict key -> value, checked.
 proc sdc::values {} {
     variable names; variable numbers
+    if {![llength [spec::table sdc]]} { error "the specification's sdc table is empty" }
     set v {}
     foreach k $names {
         set x [spec::value sdc $k]
