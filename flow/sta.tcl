@@ -1,21 +1,27 @@
 # Sign-off timing of the routed scan-chain block with OpenSTA (`sta`), at every corner of the
 # specification's `corners` table: the kit's and the project's Liberty of that corner, the routed netlist,
-# the block's SDC and the SPEF that ORFS extracted with OpenRCX (one SPEF for every corner, as the table's
-# rc_set says). Judges the worst setup and hold slack of each corner against the limits
-# block_setup_slack_min_<corner> and block_hold_slack_min_<corner>, and the nets without parasitics
-# against block_unannotated_nets_max.
-#   tclsh flow/sta.tcl ?-results DIR? ?-sdc FILE? ?-libs DIR? ?-kit NAME? ?-build DIR? ?-spec FILE?
+# the block's SDC and the SPEF that ORFS extracted with OpenRCX (one extraction, as the table's rc_set
+# says). The SPEF is read once per corner (`read_spef -corner C`): OpenSTA reduces each net's parasitics
+# with the pin capacitances of the Liberty it is read for, so one read without -corner would time every
+# corner on nets reduced with the first corner's pins. Judges the worst setup and hold slack of each
+# corner against the limits block_setup_slack_min_<corner> and block_hold_slack_min_<corner>, and the
+# nets without parasitics against block_unannotated_nets_max.
+#   tclsh flow/sta.tcl ?-results DIR? ?-sdc FILE? ?-libs DIR? ?-kit NAME? ?-build DIR? ?-scratch DIR? ?-spec FILE?
 #     -results  ORFS results folder with 6_final.v and 6_final.spef (default: the block's ORFS run)
 #     -sdc      the block's SDC (default build/block/<design>.sdc, written by flow/block.tcl)
 #     -libs     the project's Liberty folder (default build/lib); -kit as in flow/block.tcl
-# Writes build/reports/block/timing.md, sta_run.tcl (the OpenSTA script), sta.log (its output) and
-# sta_loaded.sdc (the constraints as OpenSTA holds them after reading). Last line of its output:
-# "STA: pass ..." or "STA: fail <reason>"; exit 0 only on a pass.
+#     -spec     another specification: it narrows the check (flow/gate.tcl), so the run needs a scratch
+#               folder, -scratch DIR or a -build other than the repository's build/, and writes its
+#               reports there; without one it stops with exit 2 and writes nothing.
+# Writes REPORTS/timing.md, sta_run.tcl (the OpenSTA script), sta.log (its output) and sta_loaded.sdc
+# (the constraints as OpenSTA holds them after reading); REPORTS is build/reports/block, or
+# DIR/reports/block for a narrowed run. Last line of its output: "STA: pass ..." or
+# "STA: fail <reason>"; exit 0 only on a pass.
 # Sourced (tests), it only defines the sta:: procs.
 source [file join [file dirname [info script]] block.tcl]
 
 namespace eval sta {
-    # The checks and the path delay OpenSTA reports for each.
+    # The checks (block::timing_checks) and the path delay OpenSTA reports for each.
     variable checks {setup max hold min}
 }
 
@@ -34,7 +40,8 @@ proc sta::script {o} {
     lappend cmds [list read_sdc [block::need [dict get $o sdc] SDC]]
     # The clock tree is built: time it as routed, not as an ideal clock.
     lappend cmds {set_propagated_clock [all_clocks]}
-    lappend cmds [list read_spef [block::need [file join $r 6_final.spef] SPEF]]
+    set spef [block::need [file join $r 6_final.spef] SPEF]
+    foreach c [block::corners] { lappend cmds [list read_spef -corner $c $spef] }
     lappend cmds [list write_sdc -no_timestamp [dict get $o loaded_sdc]]
     set s "# Written by flow/sta.tcl; run with: sta -no_init -exit <this file>\n"
     append s "if {\[catch {\n"
@@ -164,7 +171,8 @@ proc sta::judge {parsed} {
 
 proc sta::report_md {o verdict} {
     set s "# Block timing (OpenSTA)\n\n"
-    append s "Design [block::design]; netlist, SPEF from [dict get $o results]; SDC [dict get $o sdc].\n"
+    append s "Design [block::design]; netlist, SPEF from [dict get $o results] (the SPEF read once per corner,\
+        read_spef -corner); SDC [dict get $o sdc].\n"
     append s "Setup includes recovery checks and hold includes removal checks (path group asynchronous).\n\n"
     append s "| corner | check | worst slack (ns) | limit (ns) | worst endpoint | endpoints timed | verdict |\n"
     append s "|---|---|---|---|---|---|---|\n"
@@ -195,16 +203,24 @@ proc sta::timing_rows {file} {
     return $rows
 }
 
+# Where the reports go: beside the verdict folder gate::opts chose (build/results -> build/reports/block;
+# a narrowed run's DIR/results -> DIR/reports/block).
+proc sta::reports_dir {} {
+    return [file join [file dirname [gate::results]] reports block]
+}
+
 proc sta::main {argv} {
-    set o [gate::opts $argv]
+    set o [gate::opts $argv {spec}]
     set build [dict get $o build]
-    if {[dict exists $o spec]} { spec::set_file [dict get $o spec] }
+    # The tables it reads (corners, limits), checked before OpenSTA starts (flow/block.tcl).
+    set bad [block::timing_spec_problems]
+    if {[llength $bad]} { error "specification: [join $bad {; }]" }
     foreach {k v} [list results [block::results_dir $build] libs [file join $build lib] \
             kit $block::default_kit sdc [file join [block::work $build] [block::design].sdc]] {
         if {![dict exists $o $k]} { dict set o $k $v }
     }
     foreach k {results libs sdc} { dict set o $k [file normalize [dict get $o $k]] }
-    set rep [file join $build reports block]
+    set rep [reports_dir]
     file mkdir $rep
     dict set o loaded_sdc [file join $rep sta_loaded.sdc]
     file delete -force [file join $rep timing.md] [dict get $o loaded_sdc]
