@@ -19,14 +19,15 @@ proc bt::inputs {} {
 }
 
 # Runs flow/sta.tcl into the scratch folder DIR on the product's inputs; ARGS override or add options.
-# Returns {exit_code output}.
-proc bt::sta {dir args} {
+# Returns {exit_code output}. bt::sta_at runs the flow/sta.tcl of another source tree SRC.
+proc bt::sta {dir args} { return [bt::sta_at $::tl::root $dir {*}$args] }
+proc bt::sta_at {src dir args} {
     variable build
     set in [inputs]
     set o [dict create -build $dir -results [block::results_dir $build] -libs [dict get $in libs] \
         -kit [dict get $in kit] -sdc [file join [block::work $build] [block::design].sdc]]
     foreach {k v} $args { dict set o $k $v }
-    return [tl::run [info nameofexecutable] [file join $::tl::root flow sta.tcl] {*}$o]
+    return [tl::run [info nameofexecutable] [file join $src flow sta.tcl] {*}$o]
 }
 proc bt::sta_pass {what dir args} {
     lassign [bt::sta $dir {*}$args] code out
@@ -306,13 +307,364 @@ fault "block worst slack is the least of unequal slacks, in both orders" {
     }
 }
 
-fault "block worst slack from a made-up report, both orders, drives the verdict" {
-    set head [list "max_delay/setup group core_clk" "" "                 Required  Actual" \
-        "Endpoint           Delay   Delay   Slack" "------------------------------------"]
-    set hi "q\[0\] (output)    3.2000  0.5000  2.7000 (MET)"
-    set lo "stage\[1\].flop/D (sg13g2_dfrbpq_1)    4.0000  4.1000  -0.1000 (VIOLATED)"
-    foreach rows [list [list $hi $lo] [list $lo $hi]] {
-        set w [sta::worst [sta::parse_checks [concat $head $rows]]]
-        if {[dict get $w slack] != -0.1} { fail "worst of 2.7 and -0.1 gave [dict get $w slack]" }
+
+# ---- the verdict of a made-up report: at the limit passes, one printed step past fails -------------
+# sta::judge on OpenSTA output written here: every corner and check of the specification, each limit
+# read from it. The report prints 4 decimals (-digits 4): one step of the last digit is 0.0001 ns.
+
+namespace eval bt { variable step 0.0001 }
+
+# One `report_checks -format end` section with the endpoints ROWS {name slack ...}, as OpenSTA prints it.
+proc bt::section_lines {check rows} {
+    set kind [expr {$check eq "setup" ? "max_delay/setup" : "min_delay/hold"}]
+    set l [list "$kind group core_clk" "" "                                      Required    Actual" \
+        "Endpoint                                 Delay     Delay     Slack" [string repeat - 66]]
+    foreach {ep slack} $rows {
+        lappend l [format "%s (sg13g2_dfrbpq_1)    %.4f    %.4f    %.4f (%s)" $ep 4.0 [expr {4.0 - $slack}] \
+            $slack [expr {$slack < 0 ? "VIOLATED" : "MET"}]]
     }
+    return $l
+}
+
+# Split OpenSTA output as sta::split_output returns it: every corner and check of the specification with
+# two endpoints well inside the limit, the annotation counts UNANNOTATED and PARTIAL, and SECTIONS
+# ("check corner" -> rows) put in place of the defaults ("check corner" -> "" drops the section).
+proc bt::made_up {sections {unannotated 0} {partial 0}} {
+    set s [dict create annotation [list "Found $unannotated unannotated drivers." \
+        "Found $partial partially unannotated drivers."] check_setup {}]
+    foreach c [spec::corners] {
+        foreach check {setup hold} {
+            set limit [spec::limit block_${check}_slack_min_$c]
+            set rows [list far [expr {$limit + 2.0}] near [expr {$limit + 1.0}]]
+            if {[dict exists $sections "$check $c"]} { set rows [dict get $sections "$check $c"] }
+            if {$rows eq ""} continue
+            dict set s "$check $c" [bt::section_lines $check $rows]
+        }
+    }
+    return [dict create cmds {} sections $s problems {}]
+}
+
+# The verdict rows of sta::judge as dict "corner check" -> {slack endpoint verdict}.
+proc bt::verdict_rows {verdict} {
+    set out {}
+    foreach r [dict get $verdict rows] {
+        lassign $r c check s limit ep n v
+        dict set out "$c $check" [dict create slack $s endpoint $ep verdict $v]
+    }
+    return $out
+}
+
+gate "block verdict of a made-up report: worst slack at the limit passes, at every corner and check, both orders" {
+    foreach c [spec::corners] {
+        foreach check {setup hold} {
+            set limit [spec::limit block_${check}_slack_min_$c]
+            set at [format %.4f $limit]
+            set inside [format %.4f [expr {$limit + 0.5}]]
+            foreach rows [list [list worst $at other $inside] [list other $inside worst $at]] {
+                set v [sta::judge [bt::made_up [dict create "$check $c" $rows]]]
+                if {[llength [dict get $v failures]]} { fail "$check at $c, slack $at at the limit $limit: [dict get $v failures]" }
+                set got [bt::verdict_rows $v]
+                if {[dict size $got] != 2 * [llength [spec::corners]]} { fail "judged [dict size $got] corner-checks" }
+                set r [dict get $got "$c $check"]
+                if {[dict get $r slack] != $limit || [dict get $r endpoint] ne "worst" || [dict get $r verdict] ne "pass"} {
+                    fail "$check at $c, endpoints in order {$rows}: row $r, expected slack $at at endpoint worst, pass"
+                }
+            }
+        }
+    }
+}
+
+foreach c [spec::corners] {
+    foreach check {setup hold} {
+        fault "block verdict of a made-up report: $check slack one printed step past the limit at $c fails, the rest passing, both orders" \
+            [string map [list CHECK $check CORNER $c] {
+            set limit [spec::limit block_CHECK_slack_min_CORNER]
+            set past [format %.4f [expr {$limit - $bt::step}]]
+            set inside [format %.4f [expr {$limit + 0.5}]]
+            foreach rows [list [list worst $past other $inside] [list other $inside worst $past]] {
+                set v [sta::judge [bt::made_up [dict create "CHECK CORNER" $rows]]]
+                set f [dict get $v failures]
+                if {[llength $f] != 1 || ![regexp "^CHECK slack $past ns at CORNER below the limit \\S+ ns \\(worst\\)$" [lindex $f 0]]} {
+                    fail "endpoints in order {$rows}: failures {$f}, expected one naming CHECK at CORNER"
+                }
+                dict for {key r} [bt::verdict_rows $v] {
+                    set want [expr {$key eq "CORNER CHECK" ? "FAIL" : "pass"}]
+                    if {[dict get $r verdict] ne $want} { fail "endpoints in order {$rows}: $key verdict [dict get $r verdict], expected $want" }
+                }
+            }
+        }]
+        fault "block verdict of a made-up report without the $check section of $c fails" [string map [list CHECK $check CORNER $c] {
+            set f [dict get [sta::judge [bt::made_up [dict create "CHECK CORNER" ""]]] failures]
+            if {$f ne [list "no CHECK report at corner CORNER"]} { fail "failures {$f}, expected the missing CHECK report at CORNER" }
+        }]
+    }
+}
+
+gate "block verdict of a made-up report: unannotated or partially annotated drivers at block_unannotated_nets_max pass" {
+    set max [spec::limit block_unannotated_nets_max]
+    foreach {u p} [list $max 0 0 $max] {
+        set f [dict get [sta::judge [bt::made_up {} $u $p]] failures]
+        if {[llength $f]} { fail "$u unannotated, $p partial: $f" }
+    }
+}
+foreach term {unannotated partial} {
+    fault "block verdict of a made-up report: $term drivers one past block_unannotated_nets_max fail" [string map [list TERM $term] {
+        set past [expr {int([spec::limit block_unannotated_nets_max]) + 1}]
+        set counts [expr {"TERM" eq "unannotated" ? [list $past 0] : [list 0 $past]}]
+        set f [dict get [sta::judge [bt::made_up {} {*}$counts]] failures]
+        if {[llength $f] != 1 || ![string match "$past drivers without full parasitics*" [lindex $f 0]]} {
+            fail "counts $counts: failures {$f}"
+        }
+    }]
+}
+
+# ---- the parsers on a real OpenSTA report -----------------------------------------------------------
+# tests/fixtures/block_sta_report.txt: the output of flow/sta.tcl's OpenSTA run on the routed block. The
+# worst slack and the endpoint count of each section are counted here from the text itself.
+
+gate "block report parsers on a real OpenSTA report: worst slack, its endpoint and the endpoint count of each section" {
+    set text [tl::read_file [file join $::tl::root tests fixtures block_sta_report.txt]]
+    set parsed [sta::split_output $text]
+    if {[llength [dict get $parsed problems]]} { fail "problems: [dict get $parsed problems]" }
+    set n 0
+    foreach chunk [lrange [regexp -all -inline {@@ section (?:setup|hold) \S+\n(?:[^@]|@(?!@))*} $text] 0 end] {
+        regexp {^@@ section (\S+ \S+)\n} $chunk -> name
+        set slacks [lmap {- ep s} [regexp -all -inline -line {^(\S+) \([^)]*\)\s+\S+\s+\S+\s+(-?[0-9.]+) \((?:MET|VIOLATED)\)$} $chunk] {list $s $ep}]
+        set least [lindex [lsort -real -index 0 $slacks] 0]
+        set entries [sta::parse_checks [dict get $parsed sections $name]]
+        set w [sta::worst $entries]
+        if {[llength $entries] != [llength $slacks]} { fail "$name: parsed [llength $entries] endpoints, the text has [llength $slacks]" }
+        if {[dict get $w slack] != [lindex $least 0] || [dict get $w endpoint] ne [lindex $least 1]} {
+            fail "$name: parsed worst [dict get $w slack] at [dict get $w endpoint], the text's least is $least"
+        }
+        incr n
+    }
+    set want [expr {2 * [llength [spec::corners]]}]
+    if {$n != $want} { fail "the fixture has $n timing sections, the specification names $want" }
+    set ann [sta::parse_annotation [dict get $parsed sections annotation]]
+    if {[dict get $ann unannotated] != 0 || [dict get $ann partial] != 0} { fail "annotation counts $ann, the text says 0 and 0" }
+}
+
+# ---- each corner timed on its own SPEF reading ------------------------------------------------------
+# OpenSTA reduces a net's parasitics with the pin capacitances of the Liberty the SPEF is read for. A run
+# written here for one corner alone (no define_corners: its Liberty, the netlist, the SDC and the SPEF,
+# report_worst_slack at the report's 4 digits) must give the sign-off report's worst slack at that corner.
+
+# Worst setup and hold slack of CORNER alone, from the main build's routed block: dict setup/hold -> ns.
+proc bt::single_corner {dir corner} {
+    variable build
+    set in [inputs]
+    set libname [spec::value corners $corner kit_liberty]
+    set r [block::results_dir $build]
+    set lines [list \
+        [list read_liberty [file join $::env(PDK_ROOT) [dict get $in kit] libs.ref sg13g2_stdcell lib $libname]] \
+        [list read_liberty [file join [dict get $in libs] [string map {sg13g2_stdcell etchmux_stdcell} $libname]]] \
+        [list read_verilog [file join $r 6_final.v]] \
+        [list link_design [block::design]] \
+        [list read_sdc [file join [block::work $build] [block::design].sdc]] \
+        {set_propagated_clock [all_clocks]} \
+        [list read_spef [file join $r 6_final.spef]] \
+        {report_worst_slack -max -digits 4} \
+        {report_worst_slack -min -digits 4}]
+    set f [file join $dir single_$corner.tcl]
+    tl::write_file $f "[join $lines \n]\n"
+    lassign [tl::run sta -no_init -exit $f] code out
+    if {$code != 0} { error "OpenSTA on $corner alone exited $code:\n[string range $out end-1500 end]" }
+    if {[regexp -line {^(Warning|Error)\M.*$} $out bad]} { error "OpenSTA on $corner alone: $bad" }
+    set got {}
+    foreach {- m s} [regexp -all -inline -line {^worst slack (max|min) (-?[0-9.]+)$} $out] {
+        dict set got [expr {$m eq "max" ? "setup" : "hold"}] $s
+    }
+    if {[dict size $got] != 2} { error "OpenSTA on $corner alone printed no worst slack for both checks:\n$out" }
+    return $got
+}
+
+# Compares the worst slacks of a timing.md (read here from its table) with a run of each corner alone;
+# an error lists every corner and check that differs.
+proc bt::compare_per_corner {timing dir} {
+    set text [tl::read_file $timing]
+    set rows {}
+    foreach {- c check s} [regexp -all -inline -line {^\| (\S+) \| (setup|hold) \| (-?[0-9.]+) \|} $text] { dict set rows "$c $check" $s }
+    set bad {}
+    foreach c [spec::corners] {
+        set alone [bt::single_corner $dir $c]
+        foreach check {setup hold} {
+            if {![dict exists $rows "$c $check"]} { lappend bad "$c $check: not in $timing"; continue }
+            set signoff [dict get $rows "$c $check"]
+            if {$signoff != [dict get $alone $check]} { lappend bad "$c $check: sign-off $signoff ns, $c alone [dict get $alone $check] ns" }
+        }
+    }
+    if {[llength $bad]} { error "worst slack differs from the single-corner runs: [join $bad {; }]" }
+}
+
+gate "block STA: the worst setup and hold slack of every corner equals a run of that corner alone" {
+    bt::compare_per_corner [file join $bt::build reports block timing.md] [tl::scratch per_corner]
+}
+
+fault "block STA with the SPEF read once for all corners (patch sta-single-spef) differs from the single-corner runs" {
+    set src [tl::source_copy sta_single_spef]
+    tl::apply_patch sta-single-spef.patch $src
+    set d [tl::scratch sta_single_spef_run]
+    lassign [bt::sta_at $src $d] code out
+    set log [tl::read_file [file join $d reports block sta.log]]
+    if {[llength [regexp -all -line {^@@ cmd read_spef } $log]] != 1} { fail "the patched run did not read the SPEF once" }
+    if {![catch {bt::compare_per_corner [file join $d reports block timing.md] $d} msg]} {
+        fail "the comparison passed on a single SPEF reading"
+    }
+    if {![regexp {slow (setup|hold): sign-off} $msg]} { fail "the comparison failed for another reason: $msg" }
+}
+
+# ---- the tables the block and STA read, emptied -----------------------------------------------------
+
+# The text of the specification FILE with the rows of TABLE removed (its header kept).
+proc bt::spec_without_rows {file table} {
+    set out {}; set in 0; set seen 0
+    foreach line [split [tl::read_file $file] \n] {
+        if {[regexp "^<!-- table: $table -->" $line]} { set in 1; set seen 0; lappend out $line; continue }
+        if {$in && [string match |* [string trim $line]]} {
+            incr seen
+            if {$seen > 2} continue
+        } elseif {$in && $seen} { set in 0 }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+# The specification with the row of the limit NAME removed.
+proc bt::spec_without_limit {file name} {
+    set text [tl::read_file $file]
+    if {[regsub -line "^\\| $name \\|\[^\n\]*\n" $text {} text] != 1} { error "limit $name not found once" }
+    return $text
+}
+
+foreach table {pins corners sdc limits} {
+    fault "block gate fails before ORFS when the specification's $table table is empty" [string map [list TABLE $table] {
+        set src [tl::source_copy block_empty_TABLE]
+        tl::write_file [file join $src docs spec.md] [bt::spec_without_rows [file join $src docs spec.md] TABLE]
+        set d [tl::scratch block_empty_TABLE_run]
+        # FLOW_HOME names no ORFS: a check that let the table through could not start ORFS either.
+        lassign [tl::run env FLOW_HOME=[file join $d no_orfs] [info nameofexecutable] [file join $src flow block.tcl] \
+            -build $d] code out
+        if {$code != 1} { fail "exit $code, expected 1:\n$out" }
+        set why [tl::read_file [file join $d results block.fail]]
+        if {![string match "*the specification's TABLE table is empty*" $why]} { fail "block.fail does not name the table: $why" }
+        if {[file exists [file join $d block orfs]] || [file exists [file join $d block orfs.log]]} { fail "ORFS was started" }
+    }]
+}
+
+foreach table {corners limits} {
+    fault "block STA fails when the specification's $table table is empty" [string map [list TABLE $table] {
+        set d [tl::scratch sta_empty_TABLE]
+        set spec [file join $d spec.md]
+        tl::write_file $spec [bt::spec_without_rows $spec::file TABLE]
+        set out [bt::sta_fail "empty TABLE" $d -spec $spec]
+        bt::expect_text $out {STA: fail specification: the specification's TABLE table is empty} "empty TABLE"
+        if {[file exists [file join $d reports block sta.log]]} { fail "OpenSTA ran on an empty TABLE table" }
+    }]
+}
+
+fault "block STA fails when the specification lacks a limit it judges by (each slack limit, the annotation limit)" {
+    set names [list block_unannotated_nets_max]
+    foreach c [spec::corners] { foreach check {setup hold} { lappend names block_${check}_slack_min_$c } }
+    set missed {}
+    foreach name $names {
+        set d [tl::scratch sta_without_$name]
+        set spec [file join $d spec.md]
+        tl::write_file $spec [bt::spec_without_limit $spec::file $name]
+        lassign [bt::sta $d -spec $spec] code out
+        if {$code == 0} { lappend missed "$name (passed)" } elseif {![string match "*has no row '$name'*" $out]} { lappend missed "$name (other reason)" }
+    }
+    if {[llength $missed]} { fail "not caught: $missed" }
+}
+
+# ---- -spec narrows the check: never the product's reports or verdict ------------------------------
+
+# Size, time and text of every file the block gate and flow/sta.tcl write in the main build.
+proc bt::product_snapshot {} {
+    variable build
+    set files [concat [glob -nocomplain -directory [file join $build reports block] *] \
+        [glob -nocomplain -directory [file join $build results] block.*] [list [file join [block::work $build] inputs.txt]]]
+    set snap {}
+    foreach f [lsort $files] {
+        if {![file isfile $f]} continue
+        dict set snap $f [list [file size $f] [file mtime $f] [tl::read_file $f]]
+    }
+    if {![dict size $snap]} { error "no product files of the block in $build" }
+    return $snap
+}
+proc bt::same_snapshot {before what} {
+    set after [bt::product_snapshot]
+    if {$after ne $before} {
+        set changed [lmap f [lsort -unique [concat [dict keys $before] [dict keys $after]]] {
+            if {[dict exists $before $f] && [dict exists $after $f] && [dict get $before $f] eq [dict get $after $f]} continue
+            set f
+        }]
+        error "$what changed the product's files: $changed"
+    }
+}
+
+gate "block STA with -spec and no scratch folder stops (exit 2) and leaves the product's reports and verdict as they were" {
+    set d [tl::scratch narrow_stop]
+    set spec [file join $d spec.md]
+    file copy $spec::file $spec
+    set before [bt::product_snapshot]
+    lassign [tl::run [info nameofexecutable] [file join $::tl::root flow sta.tcl] -spec $spec] code out
+    bt::same_snapshot $before "sta.tcl -spec"
+    if {$code != 2} { fail "exit $code, expected 2:\n$out" }
+    bt::expect_text $out {-spec narrow the check} "no scratch folder"
+}
+
+gate "block STA with -spec and -scratch DIR writes its reports under DIR only" {
+    set d [tl::scratch narrow_scratch]
+    set spec [file join $d spec.md]
+    file copy $spec::file $spec
+    set before [bt::product_snapshot]
+    lassign [tl::run [info nameofexecutable] [file join $::tl::root flow sta.tcl] -spec $spec -scratch $d] code out
+    bt::same_snapshot $before "sta.tcl -spec -scratch"
+    if {$code != 0} { fail "exit $code:\n$out" }
+    foreach f {timing.md sta.log sta_run.tcl sta_loaded.sdc} { tl::read_file [file join $d reports block $f] }
+}
+
+gate "block gate with -spec and no scratch folder stops (exit 2) before any work" {
+    set d [tl::scratch narrow_block]
+    set spec [file join $d spec.md]
+    file copy $spec::file $spec
+    set before [bt::product_snapshot]
+    lassign [tl::run env FLOW_HOME=[file join $d no_orfs] [info nameofexecutable] [file join $::tl::root flow block.tcl] \
+        -spec $spec] code out
+    bt::same_snapshot $before "block.tcl -spec"
+    if {$code != 2} { fail "exit $code, expected 2:\n$out" }
+    bt::expect_text $out {-spec narrow the check} "no scratch folder"
+}
+
+# ---- progress while the block runs ------------------------------------------------------------------
+
+gate "block stage printed the start and end of every ORFS stage, and of DRC, LVS and STA" {
+    set log [tl::read_file [file join $bt::build logs block.log]]
+    set stages [lmap f [lsort [glob -directory [block::logs_dir $bt::build] *.log]] {file rootname [file tail $f]}]
+    if {![llength $stages]} { fail "ORFS wrote no stage log" }
+    set missing {}
+    foreach s $stages {
+        foreach e {started finished} {
+            if {![regexp -line "^block: ORFS: stage [string map {. \\.} $s] $e\\M" $log]} { lappend missing "ORFS $s $e" }
+        }
+    }
+    foreach step {ORFS DRC LVS {STA (flow/sta.tcl)}} {
+        foreach e {started finished} {
+            if {[string first "block: $step: $e" $log] < 0} { lappend missing "$step $e" }
+        }
+    }
+    if {[llength $missing]} { fail "not printed: $missing" }
+}
+
+gate "block progress: a command silent for longer than the interval gets a line each interval" {
+    set d [tl::scratch progress]
+    set f [file join $d quiet.tcl]
+    tl::write_file $f [join [list "source [list [file join $::tl::root flow block.tcl]]" \
+        {set block::progress_interval_ms 200} \
+        "exit \[block::run_progress QUIET [list [file join $d quiet.log]] {} sleep 1\]"] \n]
+    lassign [tl::run [info nameofexecutable] $f] code out
+    if {$code != 0} { fail "exit $code:\n$out" }
+    set n [regexp -all -line {^block: QUIET: running, no news for \S+ s$} $out]
+    if {$n < 3} { fail "$n progress lines in a 1 s silence at 0.2 s intervals:\n$out" }
+    foreach e {started finished} { if {![regexp -line "^block: QUIET: $e" $out]} { fail "no $e line:\n$out" } }
 }
