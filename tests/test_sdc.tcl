@@ -1,18 +1,30 @@
 # The block's constraints, limits and corner/RC pairs as the flow really used them, against the
-# specification (tables sdc, limits, corners). Read back from the files the main build wrote:
-#   build/block/<design>.sdc              the SDC flow/sdc.tcl wrote (ORFS and OpenSTA read it)
+# specification (tables sdc, limits, corners), read directly with spec::value and spec::limit, never
+# through flow/sdc.tcl. Read back from the files the main build wrote:
 #   build/reports/block/sta_loaded.sdc    the constraints as OpenSTA held them after reading (write_sdc)
 #   <ORFS results>/6_final.sdc            the constraints as ORFS held them at the end of the flow
+#   <ORFS logs>                           the clock period ORFS's synthesis and timing used, the RC setup
+#                                         and extraction rules
+#   build/reports/block/sta.log           the commands flow/sta.tcl ran (Liberty and SPEF per corner)
 #   build/reports/block/timing.md         the limits flow/sta.tcl judged by
-#   build/reports/block/sta.log           the commands flow/sta.tcl ran (Liberty per corner, SPEF)
-#   <ORFS logs>                           the RC setup and extraction rules ORFS used
-# Each comparison is also run on a copy with one value changed, and must fail there.
+#   build/block/<design>.sdc              the SDC flow/sdc.tcl wrote (ORFS and OpenSTA read it)
+# Each comparison is also run on a copy with one value changed, and must fail there with its reason.
 source [file join $::tl::root flow sta.tcl]
 
 namespace eval st {
     variable build $::tl::build
     # write_sdc prints 4 decimals.
     variable tol 0.00005
+    # The keys of the specification's sdc table that name things; the others are numbers.
+    variable names {clock_name clock_port}
+}
+
+# A value of the specification's sdc table, read directly (a number for every key but the names).
+proc st::spec {key} {
+    variable names
+    set v [spec::value sdc $key]
+    if {$key ni $names && ![string is double -strict $v]} { error "the specification's sdc $key is not a number: '$v'" }
+    return $v
 }
 
 # What the main build's block run read (flow/block.tcl writes build/block/inputs.txt).
@@ -44,7 +56,10 @@ proc st::ports {} {
 # An SDC as OpenSTA writes it (write_sdc: one command per port): checks every value against the
 # specification and that every port carries its constraint.
 proc st::check_written_sdc {file} {
-    set v [sdc::values]
+    set v {}
+    foreach k {clock_name clock_port clock_period input_delay output_delay input_transition output_load derate_early derate_late} {
+        dict set v $k [st::spec $k]
+    }
     set text [tl::read_file $file]
     set ports [ports]
     set clocks [regexp -all -inline -line {^create_clock -name (\S+) -period (\S+) \[get_ports \{(\S+)\}\]$} $text]
@@ -83,7 +98,10 @@ proc st::check_written_sdc {file} {
 
 # The SDC flow/sdc.tcl wrote: the same values, in the commands it writes.
 proc st::check_generated_sdc {file} {
-    set v [sdc::values]
+    set v {}
+    foreach k {clock_name clock_port clock_period input_delay output_delay input_transition output_load derate_early derate_late} {
+        dict set v $k [st::spec $k]
+    }
     set text [tl::read_file $file]
     set want [dict create \
         {create_clock -name (\S+) -period (\S+) \[get_ports (\S+)\]} {clock_name clock_period clock_port} \
@@ -124,7 +142,8 @@ proc st::check_limits {file} {
 
 # The corner / Liberty / RC pairs: what sta.tcl ran (its log) and what ORFS used (its logs).
 #   rc_set "SETRC; RULES model N": before routing ORFS's estimates come from SETRC; the SPEF comes from
-#   OpenRCX with RULES at model N; OpenSTA reads that one SPEF for every corner.
+#   OpenRCX with RULES at model N; OpenSTA reads that SPEF once for each corner (read_spef -corner C),
+#   and never without -corner.
 proc st::check_corner_pairs {sta_log orfs_logs} {
     variable build
     set kit [dict get [inputs] kit]
@@ -151,10 +170,19 @@ proc st::check_corner_pairs {sta_log orfs_logs} {
             error "ORFS 4_1_cts.log: corner $c read {$names}, the specification pairs it with {$kitlib [lindex $want 1]}"
         }
     }
-    # One SPEF, read for every corner.
+    # The one SPEF, read once for each corner and only with -corner.
     set spefs [lsearch -all -inline -glob $cmds {read_spef *}]
-    if {[llength $spefs] != 1 || [llength [lindex $spefs 0]] != 2} { error "$sta_log: expected one read_spef for every corner, found {$spefs}" }
-    set spef [lindex $spefs 0 1]
+    set read_for {}
+    foreach s $spefs {
+        if {[llength $s] != 4 || [lindex $s 1] ne "-corner"} { error "$sta_log: '$s' is not a read_spef -corner C FILE" }
+        dict lappend read_for [lindex $s 2] [lindex $s 3]
+    }
+    if {[lsort [dict keys $read_for]] ne [lsort $corners] || [llength $spefs] != [llength $corners]} {
+        error "$sta_log: SPEF read for corners {[dict keys $read_for]} ([llength $spefs] reads), the specification names {$corners}, once each"
+    }
+    set files [lsort -unique [concat {*}[dict values $read_for]]]
+    if {[llength $files] != 1} { error "$sta_log: the corners read different SPEF files {$files}; ORFS extracted one" }
+    set spef [lindex $files 0]
     set rcsets [lsort -unique [lmap c $corners {spec::value corners $c rc_set}]]
     if {[llength $rcsets] != 1} { error "the specification gives corners different RC sets {$rcsets}, the flow reads one SPEF for all" }
     if {![regexp {^(\S+); (\S+) model (\d+)$} [lindex $rcsets 0] -> setrc rules model]} {
@@ -175,6 +203,22 @@ proc st::check_corner_pairs {sta_log orfs_logs} {
     if {[file normalize $spef] ne [file normalize [file join [block::results_dir $build] 6_final.spef]]} {
         error "$sta_log: read SPEF $spef, not the one ORFS extracted"
     }
+}
+
+# The clock period as ORFS's logs print it: synthesis (1_2_yosys.log, "Setting clock period to N", in ps)
+# and its timing after global routing (5_1_grt.log, "[INFO FLW-0007] clock NAME period N", in ns).
+proc st::check_orfs_period {logs} {
+    set want [st::spec clock_period]
+    set y [tl::read_file [file join $logs 1_2_yosys.log]]
+    set m [regexp -all -inline -line {^Setting clock period to (\S+)$} $y]
+    if {[llength $m] != 2} { error "1_2_yosys.log: expected one 'Setting clock period', found [expr {[llength $m] / 2}]" }
+    # ps to ns.
+    same "1_2_yosys.log clock period (ps / 1000)" [expr {[lindex $m 1] / 1000.0}] $want
+    set g [tl::read_file [file join $logs 5_1_grt.log]]
+    set m [regexp -all -inline -line {^\[INFO FLW-0007\] clock (\S+) period (\S+)$} $g]
+    if {[llength $m] != 3} { error "5_1_grt.log: expected one FLW-0007 clock line, found [expr {[llength $m] / 3}]" }
+    if {[lindex $m 1] ne [st::spec clock_name]} { error "5_1_grt.log: clock [lindex $m 1], the specification [st::spec clock_name]" }
+    same "5_1_grt.log clock period" [lindex $m 2] $want
 }
 
 proc st::files {} {
@@ -198,8 +242,10 @@ proc st::plant {dir file old new} {
     tl::write_file $f [string replace $text $i [expr {$i + [string length $old] - 1}] $new]
     return $f
 }
-proc st::must_fail {what body} {
+# BODY must raise an error whose message matches the regular expression REASON.
+proc st::must_fail {what reason body} {
     if {![catch {uplevel 1 $body} msg]} { error "$what: the comparison passed on a changed value" }
+    if {![regexp -- $reason $msg]} { error "$what: failed for another reason (/$reason/): $msg" }
     return $msg
 }
 
@@ -220,45 +266,51 @@ gate "sdc: the slack and annotation limits of timing.md equal the specification"
 gate "sdc: Liberty and RC set per corner, as sta.tcl and ORFS used them, equal the specification" {
     st::check_corner_pairs [dict get [st::files] sta_log] [dict get [st::files] orfs_logs]
 }
-gate "sdc: sdc.tcl writes the same text twice (no hidden state)" {
-    if {[sdc::text] ne [sdc::text]} { fail "two calls differ" }
-    if {[sdc::text] ne [tl::read_file [dict get [st::files] generated]]} { fail "the build's SDC is not what sdc.tcl writes now" }
+gate "sdc: the clock period ORFS's synthesis and timing used equals the specification" {
+    st::check_orfs_period [dict get [st::files] orfs_logs]
 }
 
 # ---- changed values in copies ---------------------------------------------------------------------
 
 fault "sdc: a changed clock period in a copy of the generated SDC is caught" {
     set d [tl::scratch period]
-    set v [sdc::values]
-    set f [st::plant $d [dict get [st::files] generated] "-period [dict get $v clock_period]" "-period 4.5"]
-    st::must_fail "period" { st::check_generated_sdc $f }
+    set period [st::spec clock_period]
+    set f [st::plant $d [dict get [st::files] generated] "-period $period" "-period [expr {$period + 0.5}]"]
+    st::must_fail "period" {clock_period: the flow has \S+, the specification} { st::check_generated_sdc $f }
+}
+fault "sdc: a changed clock period in a copy of OpenSTA's constraints is caught" {
+    set d [tl::scratch period_loaded]
+    set period [st::spec clock_period]
+    set changed [format %.4f [expr {$period + 0.5}]]
+    set f [st::plant $d [dict get [st::files] loaded] "-period [format %.4f $period] " "-period $changed "]
+    st::must_fail "period" "clock_period: the flow has $changed, the specification" { st::check_written_sdc $f }
 }
 fault "sdc: a changed late derate in a copy of OpenSTA's constraints is caught" {
     set d [tl::scratch derate_late]
     set f [st::plant $d [dict get [st::files] loaded] "set_timing_derate -late " "set_timing_derate -late 1.0600\n#"]
-    st::must_fail "derate" { st::check_written_sdc $f }
+    st::must_fail "derate" {derate_late: the flow has 1.0600} { st::check_written_sdc $f }
 }
 fault "sdc: a changed early derate in a copy of ORFS's constraints is caught" {
     set d [tl::scratch derate_early]
     set f [st::plant $d [dict get [st::files] orfs_sdc] "set_timing_derate -early " "set_timing_derate -early 0.9000\n#"]
-    st::must_fail "derate" { st::check_written_sdc $f }
+    st::must_fail "derate" {derate_early: the flow has 0.9000} { st::check_written_sdc $f }
 }
 fault "sdc: one output load changed in a copy of OpenSTA's constraints is caught" {
     set d [tl::scratch load]
     set f [st::plant $d [dict get [st::files] loaded] "set_load -pin_load " "set_load -pin_load 0.0100 \[get_ports {so}\]\n#"]
-    st::must_fail "load" { st::check_written_sdc $f }
+    st::must_fail "load" {set_load -pin_load so: the flow has 0.0100} { st::check_written_sdc $f }
 }
 fault "sdc: an input delay missing on one port in a copy of OpenSTA's constraints is caught" {
     set d [tl::scratch input_delay_missing]
     set f [st::plant $d [dict get [st::files] loaded] "set_input_delay " "# set_input_delay "]
-    st::must_fail "input delay" { st::check_written_sdc $f }
+    st::must_fail "input delay" {set_input_delay on \{.*\}, expected} { st::check_written_sdc $f }
 }
 fault "sdc: a changed setup limit in a copy of timing.md is caught" {
     set d [tl::scratch limit]
     set t [dict get [st::files] timing]
     set row [lindex [regexp -inline -line {^\| \S+ \| setup \| \S+ \| \S+ \|} [tl::read_file $t]] 0]
     set f [st::plant $d $t $row [regsub {\| (\S+) \|$} $row {| 0.5 |}]]
-    st::must_fail "limit" { st::check_limits $f }
+    st::must_fail "limit" {setup limit at \S+: the flow has 0.5} { st::check_limits $f }
 }
 fault "sdc: the slow corner reading the typ kit Liberty in a copy of sta.log is caught" {
     set d [tl::scratch liberty_pair]
@@ -267,14 +319,45 @@ fault "sdc: the slow corner reading the typ kit Liberty in a copy of sta.log is 
     set typ [spec::value corners typ kit_liberty]
     set f [st::plant $d $log "@@ cmd read_liberty -corner slow [file join $::env(PDK_ROOT) [dict get [st::inputs] kit] $block::stdcell_dir lib $slow]" \
         "@@ cmd read_liberty -corner slow [file join $::env(PDK_ROOT) [dict get [st::inputs] kit] $block::stdcell_dir lib $typ]"]
-    st::must_fail "liberty pair" { st::check_corner_pairs $f [dict get [st::files] orfs_logs] }
+    st::must_fail "liberty pair" {corner slow read .* the specification pairs it with} { st::check_corner_pairs $f [dict get [st::files] orfs_logs] }
+}
+foreach c [spec::corners] {
+    fault "sdc: the SPEF reading of corner $c missing in a copy of sta.log is caught" [string map [list CORNER $c] {
+        set d [tl::scratch spef_missing_CORNER]
+        set f [st::plant $d [dict get [st::files] sta_log] "@@ cmd read_spef -corner CORNER " "@@ cmd # no read_spef -corner CORNER "]
+        st::must_fail "SPEF of CORNER" {SPEF read for corners} { st::check_corner_pairs $f [dict get [st::files] orfs_logs] }
+    }]
+}
+fault "sdc: one SPEF reading without -corner in a copy of sta.log (every corner timed on one reduction) is caught" {
+    set d [tl::scratch spef_single]
+    set log [tl::read_file [dict get [st::files] sta_log]]
+    set reads [regexp -all -inline -line {^@@ cmd read_spef -corner \S+ (\S+)$} $log]
+    if {![llength $reads]} { fail "no read_spef -corner in the product's sta.log" }
+    set first [lindex $reads 0]
+    set text [regsub -all -line {^@@ cmd read_spef -corner \S+ \S+\n} $log ""]
+    set text [string map [list "@@ cmd write_sdc" "@@ cmd read_spef [lindex $reads 1]\n@@ cmd write_sdc"] $text]
+    set f [file join $d sta.log]
+    tl::write_file $f $text
+    st::must_fail "single SPEF read" {is not a read_spef -corner C FILE} { st::check_corner_pairs $f [dict get [st::files] orfs_logs] }
 }
 fault "sdc: another extraction model index in a copy of ORFS's report log is caught" {
     set d [tl::scratch rcx_model]
     set logs [dict get [st::files] orfs_logs]
     foreach f [glob -directory $logs *.log] { file copy $f $d }
     st::plant $d [file join $logs 6_report.log] "with ext_model_index 0" "with ext_model_index 1"
-    st::must_fail "model index" { st::check_corner_pairs [dict get [st::files] sta_log] $d }
+    st::must_fail "model index" {extraction model index 1, the specification 0} { st::check_corner_pairs [dict get [st::files] sta_log] $d }
+}
+foreach {log old new reason} {
+    1_2_yosys.log {Setting clock period to } {Setting clock period to 4500\n#} {1_2_yosys.log clock period \(ps / 1000\): the flow has 4.5,}
+    5_1_grt.log {[INFO FLW-0007] clock } {[INFO FLW-0007] clock core_clk period 4.500000\n#} {5_1_grt.log clock period: the flow has 4.500000,}
+} {
+    fault "sdc: another clock period in a copy of ORFS's $log is caught" [string map [list LOG $log OLD $old NEW $new REASON $reason] {
+        set d [tl::scratch period_LOG]
+        set logs [dict get [st::files] orfs_logs]
+        foreach f [glob -directory $logs *.log] { file copy $f $d }
+        st::plant $d [file join $logs LOG] {OLD} [subst -nocommands -novariables {NEW}]
+        st::must_fail "ORFS period" {REASON} { st::check_orfs_period $d }
+    }]
 }
 fault "sdc: a changed value in a copy of the specification is caught (period, derate, limit, rc_set)" {
     set d [tl::scratch spec_changed]
