@@ -3,14 +3,34 @@
 `scan_chain.v` is a structural scan chain: 8 of the kit's flip-flops with reset (sg13g2_dfrbpq_1), each
 fed through the project's `etchmux_mux2tg_1` as its scan-input mux (D = TC ? previous Q : d). `config.mk`
 is its ORFS design configuration (platform ihp-sg13g2); its SDC is written from the specification's
-table `sdc` by `flow/sdc.tcl`. `tclsh flow/block.tcl` (gate `block`) runs ORFS as one make into
-`build/block/orfs/`, then the kit's KLayout DRC (density rules off) and LVS (deep mode, against the
-routed block's CDL with the kit's and the project's subcircuits appended) on copies of `6_final.gds`, then
-`flow/sta.tcl`: OpenSTA at each corner of the specification with the kit's Liberty files under
-`$PDK_ROOT/ihp-sg13g2` and the project's, the SPEF that OpenRCX extracted, judged by the limits
-`block_*` of the specification; its report is `build/reports/block/timing.md`.
+table `sdc` by `flow/sdc.tcl`. `tclsh flow/block.tcl` (gate `block`) first checks the tables it reads
+(`pins`, `corners`, `sdc`, `limits`: an empty or incomplete one fails the gate, naming it, before ORFS
+starts), then runs ORFS as one make into `build/block/orfs/`, then the kit's KLayout DRC (density rules
+off) and LVS (deep mode, against the routed block's CDL with the kit's and the project's subcircuits
+appended) on copies of `6_final.gds`, then `flow/sta.tcl`: OpenSTA at each corner of the specification
+with the kit's Liberty files under `$PDK_ROOT/ihp-sg13g2` and the project's, the SPEF that OpenRCX
+extracted, judged by the limits `block_*` of the specification; its report is
+`build/reports/block/timing.md`.
+
+While it runs, the gate prints each ORFS stage as it starts and ends (`block: ORFS: stage 5_2_route
+started`), the DRC and LVS decks' steps, the start and end of DRC, LVS and STA, and a line at least every
+30 s when a run prints nothing else (`block: DRC: running, no news for 30.0 s`).
 
 ORFS places, sizes and routes with its platform's copies of the kit's views (their Liberty is an older
-revision than the kit's own); the sign-off STA reads the kit's own Liberty files. Both corners are timed
-with the one SPEF that OpenRCX extracts with the platform's `rcx_patterns.rules` (it holds one model):
-the slow corner has slow cells on nominal wires.
+revision than the kit's own); the sign-off STA reads the kit's own Liberty files. OpenRCX extracts one
+SPEF with the platform's `rcx_patterns.rules` (it holds one model), so both corners have nominal wires.
+OpenSTA reads that SPEF once per corner (`read_spef -corner C`), because it reduces each net's parasitics
+with the pin capacitances of the Liberty the SPEF is read for: read once without `-corner`, the slow
+corner was timed on nets reduced with the typ pins (worst setup slack 2.3845 ns instead of 2.3923 ns,
+hold 0.5074 ns instead of 0.5058 ns, at the build this was measured on). `tests/test_block.tcl` times each
+corner alone with an OpenSTA script of its own and requires the same worst slacks.
+
+LVS runs in deep mode. A flat run of the kit's deck on the routed block, tried once, matched the devices
+and nets but reported "Netlists don't match": flattening puts the cells' pin labels on the top nets, so
+each top port of the extracted netlist carries a merged name (`X|q[7]`, `X|so`, `A|d[0]`, `A|clk`), and
+the deck's strict port check finds none of the reference's port names. No two ports share a net: in the
+routed netlist `q[7]` and `so` have buffers of their own.
+
+`flow/sta.tcl -spec FILE` times the block against another specification; that narrows the check, so it
+needs a scratch folder (`-scratch DIR` or a `-build` other than `build/`) and writes its reports there
+only. `flow/block.tcl -spec FILE` is narrowed the same way.
