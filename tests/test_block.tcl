@@ -1,6 +1,8 @@
-# The scan-chain block gate (flow/block.tcl): the product block as the main build left it, and faults
-# that each check must catch. ORFS, DRC and LVS are not re-run here: the tests read their reports, or
-# judge damaged copies of them; only OpenSTA (about 0.3 s a run) is re-run, on copies in build/tests/.
+# The scan-chain block gate (flow/block.tcl) and its timing (flow/sta.tcl): the product block as the main
+# build left it, and faults that each check must catch. ORFS, DRC and LVS are not re-run here: the tests
+# read their reports, or judge damaged copies of them; flow/block.tcl runs only where it stops before
+# ORFS (an emptied table, -spec without a scratch folder). OpenSTA (about 0.3 s a run) is re-run into
+# folders under build/tests/, by flow/sta.tcl and by scripts written here (each corner alone).
 source [file join $::tl::root flow sta.tcl]
 
 namespace eval bt {
