@@ -167,7 +167,8 @@ fault "block STA fails on a truncated SPEF" {
     set f [file join $r 6_final.spef]
     set text [tl::read_file $f]
     tl::write_file $f [string range $text 0 [expr {[string length $text] / 2}]]
-    bt::sta_fail "truncated SPEF" $d -results $r
+    set out [bt::sta_fail "truncated SPEF" $d -results $r]
+    bt::expect_text $out {STA: fail OpenSTA error: Error: \d+ \S+6_final.spef line \d+, syntax error} "truncated SPEF"
 }
 
 fault "block STA fails on a garbled SPEF" {
@@ -178,7 +179,8 @@ fault "block STA fails on a garbled SPEF" {
     set i [string first "*D_NET" $text]
     if {$i < 0} { fail "no *D_NET in the SPEF" }
     tl::write_file $f "[string range $text 0 [expr {$i - 1}]]*D_NET %%garbled%% ??\n[string range $text $i end]"
-    bt::sta_fail "garbled SPEF" $d -results $r
+    set out [bt::sta_fail "garbled SPEF" $d -results $r]
+    bt::expect_text $out {STA: fail OpenSTA error: Error: \d+ \S+6_final.spef line \d+, syntax error} "garbled SPEF"
 }
 
 fault "block STA fails on a missing SPEF" {
@@ -238,11 +240,14 @@ fault "block STA fails on a timing report line it cannot parse" {
     set lines [list "max_delay/setup group core_clk" "" "Endpoint Delay Delay Slack" \
         "q\[0\] (output) 3.2000 0.5000 2.7000 (MET)" "q\[1\] (output) 3.2000 0.5000 two (MET)"]
     if {![catch {sta::parse_checks $lines} msg]} { fail "an unparsed slack was accepted" }
+    if {![string match "unparsed line in timing report: q\\\[1\\\] (output)*two (MET)" $msg]} { fail "other reason: $msg" }
 }
 
 fault "block STA fails on OpenSTA output that stops before its end" {
     set p [sta::split_output "@@ section annotation\nFound 0 unannotated drivers.\n"]
-    if {![llength [dict get $p problems]]} { fail "output without '@@ done' raised no problem" }
+    if {[dict get $p problems] ne [list "OpenSTA did not reach the end of its script (crash or truncated output)"]} {
+        fail "output without '@@ done': problems {[dict get $p problems]}"
+    }
 }
 
 fault "block LVS check fails on a truncated LVS log" {
@@ -263,24 +268,29 @@ fault "block LVS check fails on a log that says the netlists don't match" {
     set f [file join $d lvs.log]
     tl::write_file $f [string map {"Congratulations! Netlists match." "ERROR : Netlists don't match"} $text]
     if {![catch {block::lvs_outcome $f} msg]} { fail "a mismatch log passed" }
+    if {![string match "netlists don't match*" $msg]} { fail "other reason: $msg" }
 }
 
 fault "block LVS check fails on a missing LVS log" {
-    if {![catch {block::lvs_outcome [file join [tl::scratch lvs_missing] none.log]}]} { fail "a missing log passed" }
+    if {![catch {block::lvs_outcome [file join [tl::scratch lvs_missing] none.log]} msg]} { fail "a missing log passed" }
+    if {![string match "missing LVS log: *none.log" $msg]} { fail "other reason: $msg" }
 }
 
-fault "block DRC check fails on a report with one item" {
+fault "block DRC check fails on a report with one item past drc_errors_max" {
     set d [tl::scratch drc_one_item]
     set text [tl::read_file [block::drc_report $bt::build]]
+    set past [expr {int([spec::limit drc_errors_max]) + 1}]
     set item "<item>\n   <tags/>\n   <category>M1.b</category>\n   <cell>[block::design]</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <values>\n    <value>edge-pair: (1,1;2,1)/(1,1.1;2,1.1)</value>\n   </values>\n  </item>"
-    if {[regsub {<items>\s*</items>} $text "<items>\n  $item\n </items>" text] != 1
-        && [regsub {<items\s*/>} $text "<items>\n  $item\n </items>" text] != 1} {
+    set items [join [lrepeat $past $item] "\n  "]
+    if {[regsub {<items>\s*</items>} $text "<items>\n  $items\n </items>" text] != 1
+        && [regsub {<items\s*/>} $text "<items>\n  $items\n </items>" text] != 1} {
         fail "the product report has no empty items section to plant into"
     }
-    set f [file join $d one.lyrdb]
+    set f [file join $d past.lyrdb]
     tl::write_file $f $text
-    if {[llength [drc::read_lyrdb $f]] != 1} { fail "the planted item was not counted" }
-    if {![catch {block::judge_drc $f [block::design]} msg]} { fail "a report with one item passed" }
+    if {[llength [drc::read_lyrdb $f]] != $past} { fail "the $past planted items were not counted" }
+    if {![catch {block::judge_drc $f [block::design]} msg]} { fail "a report with $past items passed" }
+    if {![string match "DRC: $past errors on the routed block (limit drc_errors_max *" $msg]} { fail "other reason: $msg" }
 }
 
 fault "block DRC check fails on a truncated report" {
@@ -288,13 +298,15 @@ fault "block DRC check fails on a truncated report" {
     set text [tl::read_file [block::drc_report $bt::build]]
     set f [file join $d cut.lyrdb]
     tl::write_file $f [string range $text 0 [expr {[string length $text] - 40}]]
-    if {![catch {block::judge_drc $f [block::design]}]} { fail "a truncated report passed" }
+    if {![catch {block::judge_drc $f [block::design]} msg]} { fail "a truncated report passed" }
+    if {![string match "*cut.lyrdb does not end with </report-database>*" $msg]} { fail "other reason: $msg" }
 }
 
 fault "block DRC check fails on a missing report" {
-    if {![catch {block::judge_drc [file join [tl::scratch drc_missing] none.lyrdb] [block::design]}]} {
+    if {![catch {block::judge_drc [file join [tl::scratch drc_missing] none.lyrdb] [block::design]} msg]} {
         fail "a missing report passed"
     }
+    if {![string match "missing report: *none.lyrdb" $msg]} { fail "other reason: $msg" }
 }
 
 # ---- worst-slack selection on made-up inputs, both orders -----------------------------------------
