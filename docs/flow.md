@@ -48,7 +48,7 @@ on any error (missing tool, missing input, unparsed report). A gate writes `buil
 | kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`) | flow/kitcompare.tcl | kitcompare |
 | committed views vs regenerated; independent re-simulation of every Liberty entry type by resim.tcl | flow/views.tcl | views |
 | XOR against every kit cell | flow/uniqueness.tcl | uniqueness |
-| scan-chain block: the tables pins, corners, sdc, limits checked first; ORFS (each stage printed as it starts and ends), DRC, LVS (deep mode), STA with the SPEF read once per corner (flow/sta.tcl); block/README.md | flow/block.tcl | block |
+| scan-chain block: the tables pins, corners, sdc, limits checked first; ORFS (each stage printed as it starts and ends), DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner; block/README.md | flow/block.tcl | block |
 | list of unmet items | flow/unmet.tcl | (prints) |
 
 ## Shared files the steps use
