@@ -57,7 +57,7 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`) | flow/kitcompare.tcl | kitcompare |
 | committed views vs regenerated; independent re-simulation of every Liberty entry type by resim.tcl | flow/views.tcl | views |
 | XOR against every kit cell (every MACRO of the kit's LEF, as drawn and flipped) | flow/uniqueness.tcl | uniqueness |
-| scan-chain block: ORFS, DRC, LVS, STA | flow/block.tcl | block |
+| scan-chain block: the tables pins, corners, sdc, limits checked first; ORFS (each stage printed as it starts and ends), DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner; block/README.md | flow/block.tcl | block |
 | list of unmet items: rows not built, not met, not run in this build (make test runs it), listed misses, and the CI rows with their figures | flow/unmet.tcl | (prints) |
 
 ## Shared files the steps use
