@@ -1,15 +1,23 @@
 # Characterization library (flow/char.tcl runs it): ngspice decks from the bench/char_*.sp templates,
 # a pool of one-thread ngspice processes, parsing of every measured figure, and the results file that
-# flow/liberty.tcl and flow/kitcompare.tcl read. Nothing here judges a limit.
+# flow/liberty.tcl and flow/kitcompare.tcl read. The measurement thresholds come from the spec's liberty
+# table and the two checks on each run's own stimulus from its limits table (char::check_input_slew,
+# char::check_settled); no other number here judges anything.
 #
 #   char::cell_info CELL          ports, inputs, output, function, kind (project: spec table pins;
 #                                 kit: spec table kit_cells, with the function of the cell it is beside)
 #   char::netlist CELL KIND BUILD ?P?  the netlist to characterize: the extracted one (BUILD/cells/C/C.pex.spice,
 #                                 BUILD/kit/K/K.pex.spice) or P when given; an error when missing
 #   char::driver_shapes CORNERS DIR N   the driver-shaped input edge of each corner (bench/char_shape.sp)
+#   char::thresholds              the spec's delay and slew thresholds as fractions of the supply
 #   char::plan CELL CORNER NETLIST SHAPE DIR   every deck of one cell at one corner; char::plan_jobs
-#                                 gives them to char::run_pool (N one-thread ngspice processes at once);
-#                                 char::collect PLAN LOGS reads every figure (any missing one: an error)
+#                                 gives them to char::run_pool (N one-thread ngspice processes at once,
+#                                 an optional command called as each deck ends); char::collect PLAN LOGS
+#                                 reads every figure (any missing one: an error)
+#   char::check_input_slew, char::check_settled   the limits char_input_slew_rel, char_settled_frac
+#   char::expected_entries INFO / char::entries_of RESULTS / char::compare_entries   the set of entries
+#                                 a cell's results must hold (every leakage state, the capacitance of every
+#                                 input, every arc with its `when` state) and the set they do hold
 #   char::write_results / char::read_results   build/char/CELL/CORNER/results.tcl
 #   char::min_mean_max LIST       {min .. mean .. max ..}; char::table_max TABLES: entry-wise greatest
 #   char::leakage_summary DICT    min, mean and max over the states, with the states that give them
@@ -20,9 +28,8 @@ namespace eval char {
     # Stimulus and window settings (the step settings live in the bench templates).
     variable cap_slew_index 1      ;# input capacitance: edge of index_1[1]
     variable cap_load_index 0      ;# ... with the output at index_2[0]
-    variable settle_base_ns 0.5    ;# time after an input's 50 % point for every output to settle:
-    variable settle_ns_per_pf 20   ;# base + slew + this * largest load (checked: see settled_*)
-    variable settled_tolerance 0.02 ;# an output counts as settled within this fraction of the supply
+    variable settle_base_ns 0.5    ;# time after an input's delay-threshold point for every output to
+    variable settle_ns_per_pf 20   ;# settle: base + slew + this * largest load (checked: char::check_settled)
     variable t_first_edge_ns 0.05
 }
 source [file join $char::root flow spec.tcl]
@@ -227,22 +234,44 @@ proc char::fill_template {name globals copies} {
     return $deck
 }
 
+# The spec's liberty table's thresholds as fractions of the supply: {delay F slew_lower F slew_upper F}
+# (delay_threshold_pct, slew_lower_pct, slew_upper_pct). The benches measure at exactly these, as the
+# Liberty header states them; a missing, non-numeric or out-of-order value is an error.
+proc char::thresholds {} {
+    set out {}
+    foreach {k row} {delay delay_threshold_pct slew_lower slew_lower_pct slew_upper slew_upper_pct} {
+        set pct [spec::value liberty $row]
+        if {![string is double -strict $pct] || $pct <= 0 || $pct >= 100} {
+            error "spec liberty $row: '$pct' is not a percentage between 0 and 100"
+        }
+        dict set out $k [expr {$pct / 100.0}]
+    }
+    if {!([dict get $out slew_lower] < [dict get $out delay] && [dict get $out delay] < [dict get $out slew_upper])} {
+        error "spec liberty: slew_lower_pct < delay_threshold_pct < slew_upper_pct does not hold"
+    }
+    return $out
+}
+
 proc char::deck_globals {ci cell netlist} {
     variable models
     set v [dict get $ci supply]
+    set th [thresholds]
     return [dict create MODELS $models SECTION [dict get $ci section] TEMP [dict get $ci temp] \
         SUPPLY $v NETLIST [dict get $netlist path] CELL $cell \
-        V20 [expr {0.2 * $v}] V50 [expr {0.5 * $v}] V80 [expr {0.8 * $v}]]
+        V_SLEW_LOWER [expr {[dict get $th slew_lower] * $v}] V_DELAY [expr {[dict get $th delay] * $v}] \
+        V_SLEW_UPPER [expr {[dict get $th slew_upper] * $v}]]
 }
 
 # ---- the driver-shaped edge ----
 
-# Normalised driver edges {rise {tn vn ...} fall {tn vn ...}}: tn in units of the edge's own 20-80 %
-# time from its 50 % point, vn the fraction of the way from the start rail to the end rail.
+# Normalised driver edges {rise {tn vn ...} fall {tn vn ...}}: tn in units of the edge's own slew (the
+# time from the spec's slew_lower to its slew_upper threshold) from its delay-threshold point, vn the
+# fraction of the way from the start rail to the end rail. The sampled levels always include the three
+# thresholds.
 proc char::shape_levels {} {
     set l {0.001 0.002 0.005 0.01 0.02 0.05}
     for {set k 2} {$k <= 18} {incr k} { lappend l [expr {$k * 0.05}] }
-    return [concat $l {0.95 0.98 0.99 0.995 0.998 0.999}]
+    return [lsort -real -unique [concat $l {0.95 0.98 0.99 0.995 0.998 0.999} [dict values [thresholds]]]]
 }
 
 # Times at which a rising waveform {t u ...} first reaches each level, normalised.
@@ -260,14 +289,13 @@ proc char::normalise_edge {wave what} {
         set pt $t; set pu $u
     }
     if {$li != [llength $levels]} { error "$what: the driver edge never reached [lindex $levels $li] of the supply" }
-    set t20 [lindex $times [lsearch -exact -real $levels 0.2]]
-    set t50 [lindex $times [lsearch -exact -real $levels 0.5]]
-    set t80 [lindex $times [lsearch -exact -real $levels 0.8]]
-    set s [expr {$t80 - $t20}]
+    set th [thresholds]
+    foreach k {slew_lower delay slew_upper} { set at($k) [lindex $times [lsearch -exact -real $levels [dict get $th $k]]] }
+    set s [expr {$at(slew_upper) - $at(slew_lower)}]
     set out {}
     set prev ""
     foreach t $times L $levels {
-        set tn [expr {($t - $t50) / $s}]
+        set tn [expr {($t - $at(delay)) / $s}]
         if {$prev ne "" && $tn <= $prev} { set tn [expr {$prev + 1e-6}] }
         lappend out $tn $L
         set prev $tn
@@ -291,7 +319,7 @@ proc char::edge_points {norm dir slew t0 supply} {
 }
 
 # Two edges (rise then fall) of slew S: {pwl t_edge1 t_edge2 t_stop t_end}, times in ns; each edge is
-# followed by SETTLE ns after its 50 % point (or its own tail, when longer).
+# followed by SETTLE ns after its delay-threshold point (or its own tail, when longer).
 proc char::two_edges {shape slew supply settle} {
     variable t_first_edge_ns
     set t1 $t_first_edge_ns
@@ -335,17 +363,17 @@ proc char::delay_deck {info g ports shape arc slew loads} {
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set out1 [expr {$pos ? "rise" : "fall"}]
     set out2 [expr {$pos ? "fall" : "rise"}]
-    set v20 [dict get $g V20]; set v80 [dict get $g V80]
+    set v_lower [dict get $g V_SLEW_LOWER]; set v_upper [dict get $g V_SLEW_UPPER]
     dict set g PWL $pwl
     dict set g T_EDGE2 ${t2}n
     dict set g T_STOP ${tstop}n
     dict set g T_END ${tend}n
     dict set g OUT1 $out1
     dict set g OUT2 $out2
-    dict set g OUT1_FROM [expr {$pos ? $v20 : $v80}]
-    dict set g OUT1_TO [expr {$pos ? $v80 : $v20}]
-    dict set g OUT2_FROM [expr {$pos ? $v80 : $v20}]
-    dict set g OUT2_TO [expr {$pos ? $v20 : $v80}]
+    dict set g OUT1_FROM [expr {$pos ? $v_lower : $v_upper}]
+    dict set g OUT1_TO [expr {$pos ? $v_upper : $v_lower}]
+    dict set g OUT2_FROM [expr {$pos ? $v_upper : $v_lower}]
+    dict set g OUT2_TO [expr {$pos ? $v_lower : $v_upper}]
     dict set g TITLE "arc $pin -> [dict get $info output] when [dict get $arc when] ([dict get $arc sense]), input slew $slew ns"
     set copies {}
     set names {in_slew_1 in_slew_2}
@@ -388,8 +416,9 @@ proc char::capacitance_deck {info g ports shape pin slew load} {
 
 # Runs JOBS ({name dir deck} dicts) with at most N ngspice processes at once, one thread each, each in
 # its own folder with the kit's .spiceinit. Returns {name log}. A process that cannot start or exits
-# non-zero is an error naming its folder.
-proc char::run_pool {jobs n} {
+# non-zero is an error naming its folder. PROGRESS, when given, is a command prefix called with the
+# job's name and its status (ok or the failure) as each job ends.
+proc char::run_pool {jobs n {progress ""}} {
     variable texts
     variable finished
     set ::env(OMP_NUM_THREADS) 1
@@ -429,6 +458,7 @@ proc char::run_pool {jobs n} {
             dict set logs $name $texts($ch)
             unset texts($ch)
             if {$status ne "ok"} { lappend failures "$name: ngspice $status (see $dir/ngspice.log)" }
+            if {$progress ne ""} { {*}$progress $name $status }
         }
     }
     if {[llength $failures]} { error "ngspice failed: [join $failures {; }]" }
@@ -513,10 +543,111 @@ proc char::table_max {tables} {
     return $out
 }
 
+# ---- the checks on each run's own stimulus (limits of the spec's limits table) ----
+
+# The simulated slew of an input edge (GOT, ns) against the table slew it was scaled to (WANT, ns):
+# limit char_input_slew_rel. An error names WHAT.
+proc char::check_input_slew {got want what} {
+    set lim [spec::limit char_input_slew_rel]
+    if {abs($got - $want) > $lim * $want} {
+        error "$what slew $got ns, wanted $want ns (outside char_input_slew_rel $lim)"
+    }
+}
+
+# An output's voltage AT (V) when the next edge comes or the run ends, against the RAIL (V) it went to:
+# limit char_settled_frac of SUPPLY. An error names WHAT.
+proc char::check_settled {at rail supply what} {
+    set lim [spec::limit char_settled_frac]
+    if {abs($at - $rail) > $lim * $supply} {
+        error "$what at $at V, not settled at $rail V (outside char_settled_frac $lim of the supply; window too short: char::settle_ns_per_pf)"
+    }
+}
+
+# Every value of the spec the method reads for CELLS, read once before any simulation: the thresholds,
+# the two limits above, and the liberty table's slews and the loads of each cell's drive. An error
+# names the first one missing or not numeric.
+proc char::check_settings {cells} {
+    thresholds
+    foreach l {char_input_slew_rel char_settled_frac} { spec::limit $l }
+    set rows [list index_1_slew_ns]
+    foreach cell $cells { lappend rows index_2_load_pf_x[dict get [cell_info $cell] drive] }
+    foreach row [lsort -unique $rows] {
+        set v [spec::value liberty $row]
+        if {![llength $v]} { error "spec liberty $row is empty" }
+        foreach x $v { if {![string is double -strict $x] || $x <= 0} { error "spec liberty $row: '$x' is not a positive number" } }
+    }
+}
+
+# ---- the set of entries a cell's results hold ----
+
+# Every entry the results of one cell at one corner must hold, from the spec's pins and the cell's
+# function: {leakage WHEN} for every input state, {capacitance PIN} for every input, {arc PIN WHEN SENSE}
+# for every state of the other inputs in which the output follows PIN.
+proc char::expected_entries {info} {
+    set out {}
+    foreach s [states [dict get $info inputs]] { lappend out [list leakage [when_text $s]] }
+    foreach pin [dict get $info inputs] { lappend out [list capacitance $pin] }
+    foreach pin [dict get $info inputs] {
+        foreach a [arcs_of $info $pin] { lappend out [list arc $pin [dict get $a when] [dict get $a sense]] }
+    }
+    return $out
+}
+
+# The entries results R hold, in the same form; an entry counts only when complete: a capacitance with
+# its rise and fall figure in every state of the other inputs, an arc with its four tables of
+# index_1 x index_2 numbers (an incomplete one is listed as {incomplete ...}).
+proc char::entries_of {r} {
+    set out {}
+    set n1 [llength [dict get $r index_1]]; set n2 [llength [dict get $r index_2]]
+    dict for {w v} [dict get $r leakage] {
+        lappend out [expr {[string is double -strict $v] ? [list leakage $w] : [list incomplete leakage $w]}]
+    }
+    set inputs [dict get $r inputs]
+    dict for {pin c} [dict get $r capacitance] {
+        set ok 1
+        foreach e {rise fall} {
+            if {![dict exists $c $e] || [dict size [dict get $c $e]] != (1 << ([llength $inputs] - 1))} { set ok 0; continue }
+            dict for {w x} [dict get $c $e] { if {![string is double -strict $x]} { set ok 0 } }
+        }
+        lappend out [expr {$ok ? [list capacitance $pin] : [list incomplete capacitance $pin]}]
+    }
+    foreach a [dict get $r arcs] {
+        set ok 1
+        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            if {![dict exists $a tables $kind]} { set ok 0; continue }
+            set t [dict get $a tables $kind]
+            if {[llength $t] != $n1} { set ok 0; continue }
+            foreach row $t {
+                if {[llength $row] != $n2} { set ok 0 }
+                foreach x $row { if {![string is double -strict $x]} { set ok 0 } }
+            }
+        }
+        set key [list arc [dict get $a pin] [dict get $a when] [dict get $a sense]]
+        lappend out [expr {$ok ? $key : [list incomplete {*}$key]}]
+    }
+    return $out
+}
+
+# WANT and GOT as sets: an error naming every missing, extra and repeated entry (WHAT names the set).
+proc char::compare_entries {want got what} {
+    set problems {}
+    foreach e $want { if {$e ni $got} { lappend problems "missing: $e" } }
+    set seen {}
+    foreach e $got {
+        if {$e ni $want} { lappend problems "extra: $e" }
+        if {[dict exists $seen $e]} { lappend problems "repeated: $e" }
+        dict set seen $e 1
+    }
+    if {[llength $problems]} {
+        error "$what: [llength $got] entries, the specification and the function name [llength $want]: [join $problems {; }]"
+    }
+    return [llength $got]
+}
+
 # ---- one cell at one corner: plan the decks, then read their figures ----
 
 # The driver edges of every corner in CORNERS, simulated together: {corner shape}.
-proc char::driver_shapes {corners rundir jobs} {
+proc char::driver_shapes {corners rundir jobs {progress ""}} {
     variable kit_ref
     set jl {}
     foreach corner $corners {
@@ -525,7 +656,7 @@ proc char::driver_shapes {corners rundir jobs} {
             SUPPLY [dict get $ci supply] KIT_SPICE [file join $kit_ref spice sg13g2_stdcell.spice]]
         lappend jl [dict create name $corner dir [file join $rundir $corner] deck [fill_template char_shape.sp $g {}]]
     }
-    run_pool $jl $jobs
+    run_pool $jl $jobs $progress
     set out {}
     foreach corner $corners {
         set v [dict get [corner_info $corner] supply]
@@ -590,7 +721,7 @@ proc char::plan_jobs {plan} {
 
 # The results of a plan from the logs of its decks (LOGS: {cell/corner/deck log}).
 proc char::collect {plan logs} {
-    variable cap_slew_index; variable cap_load_index; variable settled_tolerance
+    variable cap_slew_index; variable cap_load_index
     dict with plan {}
     set tag "$cell/$corner"
     set v [dict get $ci supply]
@@ -633,8 +764,7 @@ proc char::collect {plan logs} {
             set d [dict get $decks $name]
             set f [parse_figures [dict get $logs $tag/$name] [dict get $d names] "$tag $name"]
             foreach e {1 2} dir {rise fall} {
-                set got [expr {[dict get $f in_slew_$e] * 1e9}]
-                if {abs($got - $s) > 1e-3 * $s} { error "$tag $name: input $dir slew $got ns, wanted $s ns" }
+                check_input_slew [expr {[dict get $f in_slew_$e] * 1e9}] $s "$tag $name: input $dir"
             }
             set row [dict create cell_rise {} cell_fall {} rise_transition {} fall_transition {}]
             for {set k 0} {$k < [llength $idx2]} {incr k} {
@@ -644,10 +774,7 @@ proc char::collect {plan logs} {
                     dict lappend row ${out}_transition [expr {[dict get $f slew_${e}_$k] * 1e9}]
                     # Settled on the rail the edge went to, before the next edge and at the end.
                     set rail [expr {$out eq "rise" ? $v : 0.0}]
-                    set at [dict get $f settled_${e}_$k]
-                    if {abs($at - $rail) > $settled_tolerance * $v} {
-                        error "$tag $name: output with [lindex $idx2 $k] pF at $at V after edge $e, not settled at $rail V (window too short: char::settle_ns_per_pf)"
-                    }
+                    check_settled [dict get $f settled_${e}_$k] $rail $v "$tag $name: output with [lindex $idx2 $k] pF after edge $e"
                 }
             }
             dict for {t r} $row { dict lappend tables $t $r }
@@ -662,6 +789,13 @@ proc char::collect {plan logs} {
         index_1 $idx1 index_2 $idx2 cap_slew [lindex $idx1 $cap_slew_index] cap_load [lindex $idx2 $cap_load_index] \
         leakage $leakage leakage_summary [leakage_summary $leakage] capacitance $cap arcs $arc_results \
         method_md5 [method_md5]]
+}
+
+# The results R of one cell at one corner hold exactly the entries the spec and the cell's function
+# name (char::expected_entries); an error naming the missing, extra and repeated ones. Returns the count.
+proc char::check_entries {r} {
+    set what "[dict get $r cell] at [dict get $r corner]"
+    return [compare_entries [expected_entries [cell_info [dict get $r cell]]] [entries_of $r] "results of $what"]
 }
 
 

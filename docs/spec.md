@@ -99,6 +99,8 @@ fails.
 | function_vectors | 8 | count | function | input vectors simulated after extraction for a 3-input cell (all of them) |
 | function_low_max_frac | 0.2 | of supply | function | an output counts as 0 at or below this fraction of the supply |
 | function_high_min_frac | 0.8 | of supply | function | an output counts as 1 at or above this fraction of the supply |
+| char_input_slew_rel | 0.001 | ratio | char | each simulated input edge's slew (from slew_lower_pct to slew_upper_pct of the supply) vs the index_1 slew it was scaled to: relative limit |
+| char_settled_frac | 0.02 | of supply | char | each delay run's output, at the next input edge and at the end of the run, is within this fraction of the supply from the rail it went to (else the settling window was too short) |
 | liberty_regen_rel | 0.01 | ratio | views | committed Liberty figure vs regenerated: relative limit |
 | liberty_regen_abs_ns | 0.0005 | ns | views | committed Liberty time vs regenerated: absolute limit (either limit passes) |
 | resim_rel | 0.05 | ratio | views | independent re-simulation of one arc vs the Liberty table: relative limit |
