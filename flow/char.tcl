@@ -1,42 +1,63 @@
 # Characterization (gate char, with flow/liberty.tcl and flow/verilog.tcl): leakage of every input
 # state, input capacitance of every pin, delay and output transition of every arc over the Liberty's
 # slew x load table, from the extracted netlist, at every corner of the spec's corners table.
-#   tclsh flow/char.tcl ?-cell C | -kit K? ?-corner typ|slow? ?-jobs N? ?-netlist PATH?
-#     no -cell/-kit: every cell of the spec's pins table (the char gate's run)
-#     -kit K         a kit cell of the spec's kit_cells table, from build/kit/K/K.pex.spice
-#     -corner        one corner (default: every corner)
+#   tclsh flow/char.tcl ?-cell C | -kit K? ?-corner C? ?-jobs N? ?-netlist PATH? ?-build DIR? ?-scratch DIR?
+#     no option: every cell of the spec's pins table at every corner of its corners table (the char
+#                    gate's run); the set characterized must be cells x corners x (every leakage state,
+#                    the capacitance of every input, every arc with its `when` state), as the spec and
+#                    the cells' functions name it
+#     -cell C        these cells only; -corner C one corner only; -netlist PATH this netlist instead of
+#                    the extracted one (one cell only: the results say so, and flow/liberty.tcl refuses
+#                    them). Each of these narrows the check: the run needs a scratch folder (-scratch
+#                    DIR, or a -build other than the repository's build/), writes its results and its
+#                    verdict there (DIR/char, DIR/results/char.*), never under build/; without one it
+#                    stops with exit 2 and writes nothing (flow/gate.tcl)
+#     -kit K         a kit cell of the spec's kit_cells table, from build/kit/K/K.pex.spice, for
+#                    flow/kitcompare.tcl: results in build/char/K; not the char gate, so no verdict is
+#                    written anywhere (exit 1 and a FAIL line on a failure)
 #     -jobs N        ngspice processes at once, one thread each (default: $JOBS, else the core count)
-#     -netlist PATH  characterize this netlist instead of the extracted one (one cell only); the results
-#                    say so, and flow/liberty.tcl refuses them
-# Writes build/char/CELL/CORNER/results.tcl and a summary; run folders under build/char/CELL/CORNER/.
-# A missing extracted netlist, a missing ngspice, or any figure not parsed fails (exit 1, and gate char
-# fails when the run was the gate's).
+# Writes CHAR/CELL/CORNER/results.tcl and a summary; run folders under CHAR/CELL/CORNER/ (CHAR: the
+# build's or the scratch folder's char/). Prints a line as each arc, leakage and capacitance run ends.
+# A missing extracted netlist, a missing ngspice, a spec table or limit the method reads that is empty
+# or missing, or any figure not parsed fails.
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] charlib.tcl]
 
-set o [gate::opts $argv]
+set o [gate::opts $argv {corner netlist}]
 set build [dict get $o build]
-set full [expr {[dict get $o cell] eq "" && ![dict exists $o kit]}]
-# Only the gate's own run (every project cell) writes the char gate's fail; other runs just exit 1.
+set kitrun [dict exists $o kit]
+# Results go beside the verdict: under the scratch folder of a narrowed run, else the build.
+set work [file dirname [gate::results]]
 proc stop {reason} {
-    global full
-    if {$full} { gate::fail char $reason }
+    global kitrun
+    if {!$kitrun} { gate::fail char $reason }
     puts "FAIL: $reason"
     exit 1
 }
 
+if {$kitrun && [dict get $o cell] ne ""} { gate::usage_stop "give -cell or -kit, not both" }
 if {[catch {
-    if {[dict exists $o kit]} {
+    if {$kitrun} {
         set cells [list [dict get $o kit]]
         if {[dict get [char::cell_info [dict get $o kit]] kind] ne "kit"} { error "[dict get $o kit] is not a kit cell of the spec's kit_cells table" }
-    } elseif {[dict get $o cell] ne ""} {
-        set cells [list [dict get $o cell]]
-        if {[dict get [char::cell_info [dict get $o cell]] kind] ne "project"} { error "[dict get $o cell] is not a cell of the spec's pins table" }
-    } else {
-        set cells [char::project_cells]
     }
-    set corners [expr {[dict exists $o corner] ? [list [dict get $o corner]] : [char::corners]}]
+    set all_corners [spec::corners]
+} msg]} { stop $msg }
+# The project's cells: an unknown -cell name stops the run (exit 2, no result); an empty pins table
+# fails the gate.
+if {!$kitrun} { set cells [gate::cells $o] }
+set corners $all_corners
+if {[dict exists $o corner]} {
+    if {[dict get $o corner] ni $all_corners} {
+        gate::usage_stop "unknown corner [dict get $o corner]: the specification's corners table has [join $all_corners {, }]"
+    }
+    set corners [list [dict get $o corner]]
+}
+
+if {[catch {
     foreach c $corners { char::corner_info $c }
+    # Every spec value the method reads, before any simulation.
+    char::check_settings $cells
     # Default: the core count (nproc reads OMP_NUM_THREADS, which the flow sets to 1 for ngspice).
     if {[dict exists $o jobs]} {
         set jobs [dict get $o jobs]
@@ -52,6 +73,21 @@ if {[catch {
 
 if {[auto_execok ngspice] eq ""} { stop "tool 'ngspice' is not on PATH" }
 
+# Progress: a line as each group of decks ends (the leakage deck, a pin's capacitance deck, the decks
+# of one arc over every input slew), so that no minute of a long run passes without output.
+proc progress {name status} {
+    global group_of group_left group_label done total t0
+    incr done
+    set g [dict get $group_of $name]
+    if {$status ne "ok"} { puts "char: $name failed: ngspice $status" }
+    dict incr group_left $g -1
+    if {[dict get $group_left $g] == 0} {
+        puts [format "char: %s done \[%d/%d decks, %.0f s\]" [dict get $group_label $g] $done $total \
+            [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    }
+    flush stdout
+}
+
 set t0 [clock milliseconds]
 if {[catch {
     set plans {}
@@ -60,21 +96,49 @@ if {[catch {
     foreach cell $cells {
         dict set netlists $cell [char::netlist $cell [dict get [char::cell_info $cell] kind] $build $given]
     }
-    set shapes [char::driver_shapes $corners [file join $build char shape] $jobs]
+    puts "char: simulating the driver edge at [join $corners {, }]"
+    flush stdout
+    set shapes [char::driver_shapes $corners [file join $work char shape] $jobs]
+    set group_of {}; set group_left {}; set group_label {}
     foreach cell $cells {
         foreach corner $corners {
             set p [char::plan $cell $corner [dict get $netlists $cell] [dict get $shapes $corner] \
-                [file join $build char $cell $corner]]
+                [file join $work char $cell $corner]]
             lappend plans $p
-            lappend jl {*}[char::plan_jobs $p]
+            set jobs_of_plan [char::plan_jobs $p]
+            lappend jl {*}$jobs_of_plan
+            set output [dict get $p info output]
+            foreach j $jobs_of_plan {
+                set name [dict get $j name]
+                set deck [lindex [split $name /] end]
+                if {[regexp {^arc(\d+)_slew\d+$} $deck -> a]} {
+                    set g $cell/$corner/arc$a
+                    set arc [lindex [dict get $p arcs] $a]
+                    set label "$cell $corner: arc [dict get $arc pin] -> $output when [dict get $arc when] ([dict get $arc sense]), every input slew"
+                } elseif {[regexp {^cap_(\w+)$} $deck -> pin]} {
+                    set g $name
+                    set label "$cell $corner: input capacitance of $pin"
+                } else {
+                    set g $name
+                    set label "$cell $corner: $deck"
+                }
+                dict set group_of $name $g
+                dict incr group_left $g
+                dict set group_label $g $label
+            }
         }
     }
-    puts "characterization: [llength $cells] cell(s) x [llength $corners] corner(s), [llength $jl] ngspice decks, $jobs at once"
+    set total [llength $jl]; set done 0
+    puts "characterization: [llength $cells] cell(s) x [llength $corners] corner(s), $total ngspice decks, $jobs at once"
     flush stdout
-    set logs [char::run_pool $jl $jobs]
+    set logs [char::run_pool $jl $jobs progress]
+    set entries 0
+    set want 0
+    foreach cell $cells { incr want [expr {[llength [char::expected_entries [char::cell_info $cell]]] * [llength $corners]}] }
     foreach p $plans {
         set r [char::collect $p $logs]
-        set path [char::results_path $build [dict get $p cell] [dict get $p corner]]
+        incr entries [char::check_entries $r]
+        set path [char::results_path $work [dict get $p cell] [dict get $p corner]]
         char::write_results $path $r
         set ls [dict get $r leakage_summary]
         set nl [dict get $r netlist]
@@ -83,5 +147,9 @@ if {[catch {
             [dict get $ls min] [dict get $ls mean] [dict get $ls max] [llength [dict get $r arcs]] $path]
     }
 } msg]} { stop $msg }
+# The set characterized: cells x corners x (leakage states, input capacitances, arcs with their `when`).
+set what "entries characterized (cells x corners x leakage states, input capacitances, arcs with their when states)"
+if {$entries != $want} { stop "judged $entries $what, the specification names $want" }
+puts "char: $entries $what, as the specification names"
 puts [format "characterization took %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
 exit 0
