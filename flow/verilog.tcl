@@ -3,9 +3,15 @@
 # sg13g2_stdcell.v leaves them out), the function from the spec, and specify delays copied from the typ
 # Liberty (the first corner of the spec's corners table) at one table point named in the file's header.
 # Icarus Verilog then compiles the file and runs it over every input state against the spec's function.
-#   tclsh flow/verilog.tcl ?-build DIR? ?-lib PATH? ?-out PATH?
+# The file must hold one module per cell and the run must check every input state of every cell (a count
+# check); an empty pins or corners table fails the gate.
+#   tclsh flow/verilog.tcl ?-cell C? ?-build DIR? ?-scratch DIR? ?-lib PATH? ?-out PATH?
+#     -cell  these cells only
 #     -lib   the Liberty to take the delays from (default: build/lib/<typ library>.lib)
 #     -out   where to write (default: build/lib/etchmux_stdcell.v)
+#     Each of these narrows the check: the run needs a scratch folder (-scratch DIR, or a -build other than
+#     the repository's build/); its defaults are then DIR/lib/..., and its verdict goes to
+#     DIR/results/char.*, never under build/. Without one it stops with exit 2 and writes nothing.
 # flow/views.tcl sources this file for verilog::text and verilog::specify_lines.
 namespace eval verilog {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -57,8 +63,10 @@ proc verilog::has_when {xg rp} {
     return 0
 }
 
-# The whole file from a Liberty tree (LIBTREE) and its file name (for the header).
-proc verilog::text {libtree libname} {
+# The whole file from a Liberty tree (LIBTREE) and its file name (for the header): a module for each of
+# CELLS (default: every cell of the spec's pins table, in its order).
+proc verilog::text {libtree libname {cells ""}} {
+    if {$cells eq ""} { set cells [spec::cells] }
     variable point
     lassign $point i j
     set lib [lindex [liberty::groups $libtree library] 0]
@@ -71,8 +79,7 @@ proc verilog::text {libtree libname} {
     append out "// pair is the timing group's cell_rise and cell_fall at index_1\[$i\], index_2\[$j\] (0-based; $s ns\n"
     append out "// input slew, $c pF load for drive 1). VDD and VSS are left out, as in the kit's Verilog models.\n"
     append out "`timescale 1ns/1ps\n"
-    foreach row [spec::table pins] {
-        set cell [dict get $row cell]
+    foreach cell $cells {
         set info [char::cell_info $cell]
         set cg [lindex [liberty::groups [liberty::children $lib] cell $cell] 0]
         if {$cg eq ""} { error "$libname has no cell $cell" }
@@ -91,17 +98,18 @@ proc verilog::text {libtree libname} {
     return $out
 }
 
-# Compiles PATH with Icarus Verilog (specify on) and checks every cell's output in every input state
-# against the spec's function; WORKDIR takes the test bench. An error on any difference.
-proc verilog::run_check {path workdir} {
+# Compiles PATH with Icarus Verilog (specify on) and checks the output of each of CELLS (default: every
+# cell of the spec's pins table) in every input state against the spec's function; WORKDIR takes the test
+# bench. An error on any difference; returns the number of states checked.
+proc verilog::run_check {path workdir {cells ""}} {
+    if {$cells eq ""} { set cells [spec::cells] }
     foreach t {iverilog vvp} { if {[auto_execok $t] eq ""} { error "tool '$t' is not on PATH" } }
     file mkdir $workdir
     set tb "`timescale 1ns/1ps\nmodule etchmux_verilog_check;\n"
     set body ""
     set expect {}
     set n 0
-    foreach row [spec::table pins] {
-        set cell [dict get $row cell]
+    foreach cell $cells {
         set info [char::cell_info $cell]
         set ins [dict get $info inputs]
         append tb "\treg [join [lmap p $ins {string cat r${n}_$p}] {, }];\n\twire w${n};\n"
@@ -126,20 +134,29 @@ proc verilog::run_check {path workdir} {
 }
 
 proc verilog::main {argv} {
-    set o [gate::opts $argv]
-    set build [dict get $o build]
-    set typ [lindex [char::corners] 0]
-    set lib [expr {[dict exists $o lib] ? [dict get $o lib] : [file join $build lib [liberty::library_name $typ].lib]}]
-    set out [expr {[dict exists $o out] ? [dict get $o out] : [file join $build lib etchmux_stdcell.v]}]
+    set o [gate::opts $argv {lib out}]
+    # A narrowed run reads and writes beside its verdict, under its scratch folder.
+    set work [file dirname [gate::results]]
+    set cells [gate::cells $o]
+    set typ [lindex [gate::corners] 0]
+    set lib [expr {[dict exists $o lib] ? [dict get $o lib] : [file join $work lib [liberty::library_name $typ].lib]}]
+    set out [expr {[dict exists $o out] ? [dict get $o out] : [file join $work lib etchmux_stdcell.v]}]
     set tree [liberty::read $lib]
-    char::write_text $out [text $tree [file tail $lib]]
-    set n [run_check $out [file join $build char verilog_check]]
-    puts "wrote $out; Icarus Verilog ran it over $n input states, every output as the spec's function"
+    set text [text $tree [file tail $lib] $cells]
+    gate::expect_count char "Verilog modules (one per cell)" [regexp -all -line {^module } $text] [llength $cells]
+    char::write_text $out $text
+    set n [run_check $out [file join $work char verilog_check] $cells]
+    set want 0
+    foreach cell $cells { incr want [expr {1 << [llength [dict get [char::cell_info $cell] inputs]]}] }
+    gate::expect_count char "input states run in Icarus Verilog (every state of every cell)" $n $want
+    puts "wrote $out; Icarus Verilog ran it over $n input states of [llength $cells] cell(s), every output as the spec's function"
     return [file tail $out]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     source [file join $verilog::root flow gate.tcl]
+    # This script is the char gate's third step: gate::cells and gate::corners fail that gate.
+    set gate::current char
     if {[catch {verilog::main $::argv} msg]} { gate::fail char "verilog: $msg" }
     gate::pass char "Liberty written and read by OpenSTA with no warning or error; Verilog $msg written and run by Icarus Verilog"
 }
