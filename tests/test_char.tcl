@@ -1,11 +1,10 @@
 # Characterization (flow/char.tcl, flow/charlib.tcl) and the min/mean/max figures it and the reports
-# write. The product checks read build/char/*/*/results.tcl as the char stage left them.
+# write. The product checks read build/char/*/*/results.tcl as the char stage left them; every expected
+# value below is computed by this file's own code (own states, own function evaluation, own min, mean and
+# greatest), from the specification and the cells' functions, never by the characterizer's procedures.
 source [file join $::tl::root flow charlib.tcl]
 
-set cells [char::project_cells]
-set corners [char::corners]
-
-# ---- min / mean / max procs on made-up inputs (tests/cases), in both orders ----
+# ---- this file's own helpers (none calls the code under test) ----
 
 proc read_case {name} {
     set out {}
@@ -15,6 +14,94 @@ proc read_case {name} {
     }
     return $out
 }
+
+# The cells and corners of the specification, read from its tables.
+proc spec_cells {} { return [lmap r [spec::table pins] {dict get $r cell}] }
+proc spec_corners {} { return [lmap r [spec::table corners] {dict get $r corner}] }
+proc supply_of {corner} { return [spec::value corners $corner supply_v] }
+
+# A cell's inputs and output from the spec's pins row: every port but VDD, VSS and the output.
+proc own_pins {cell} {
+    set row [spec::row pins $cell]
+    regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} [dict get $row function] -> out expr
+    set ins {}
+    foreach p [dict get $row ports] { if {$p ni [list VDD VSS $out]} { lappend ins $p } }
+    return [list $ins $out $expr]
+}
+# Every assignment of PINS, as a list of {pin value ...}.
+proc own_states {pins} {
+    set out [list {}]
+    foreach p $pins {
+        set next {}
+        foreach s $out { lappend next [concat $s [list $p 0]] [concat $s [list $p 1]] }
+        set out $next
+    }
+    return $out
+}
+# The spec's expression (Verilog operators) evaluated in STATE.
+proc own_value {expr state} {
+    foreach {p v} $state { regsub -all "\\m$p\\M" $expr $v expr }
+    return [expr "($expr) ? 1 : 0"]
+}
+proc own_when {state} { return [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] &] }
+# The arcs the function gives: {pin when sense} for every state of the other inputs in which the output
+# follows the pin.
+proc own_arcs {cell} {
+    lassign [own_pins $cell] ins out expr
+    set arcs {}
+    foreach pin $ins {
+        set others [lsearch -all -inline -not -exact $ins $pin]
+        foreach s [own_states $others] {
+            set lo [own_value $expr [concat $s [list $pin 0]]]
+            set hi [own_value $expr [concat $s [list $pin 1]]]
+            if {$lo != $hi} { lappend arcs [list $pin [own_when $s] [expr {$hi ? "positive_unate" : "negative_unate"}]] }
+        }
+    }
+    return $arcs
+}
+proc own_mean {values} {
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + $v}] }
+    return [expr {$sum / [llength $values]}]
+}
+# Every data row of table NAME removed from the spec file PATH (header kept): the table is empty.
+proc empty_table {path name} {
+    set out {}; set state none; set removed 0
+    foreach l [split [tl::read_file $path] \n] {
+        if {[regexp "^<!-- table: $name -->" $l]} { set state head; lappend out $l; continue }
+        set row [string match |* [string trim $l]]
+        if {$state eq "head" && $row} { set state sep; lappend out $l; continue }
+        if {$state eq "sep" && $row} { set state rows; lappend out $l; continue }
+        if {$state eq "rows" && $row} { incr removed; continue }
+        if {$state eq "rows" && !$row} { set state none }
+        lappend out $l
+    }
+    if {!$removed} { error "table $name: no row removed from $path" }
+    tl::write_file $path [join $out \n]
+}
+# A source copy with table NAME emptied in its docs/spec.md.
+proc copy_without_table {tag name} {
+    set d [tl::source_copy $tag]
+    empty_table $d/docs/spec.md $name
+    return $d
+}
+# Runs SCRIPT of the source copy D with ARGS; the run must fail with exit 1 and a line matching PATTERN.
+proc expect_step_fail {d script pattern args} {
+    lassign [tl::run [info nameofexecutable] [file join $d flow $script] {*}$args] code out
+    if {$code != 1} { error "$script $args: exit $code, expected 1:\n[string range $out end-1500 end]" }
+    if {![regexp -line -- $pattern $out]} { error "$script $args failed, but not for the reason /$pattern/:\n[string range $out end-1500 end]" }
+    return $out
+}
+# The verdict file a run wrote under DIR/results (error unless it is a fail matching PATTERN).
+proc expect_fail_file {dir pattern} {
+    set f [file join $dir results char.fail]
+    if {![file exists $f]} { error "no $f written" }
+    if {[file exists [file join $dir results char.pass]]} { error "a char.pass was written beside the fail" }
+    set t [tl::read_file $f]
+    if {![regexp -- $pattern $t]} { error "$f: '[string trim $t]' does not match /$pattern/" }
+}
+
+# ---- min / mean / max procs on made-up inputs (tests/cases), in both orders ----
 
 # Runs every check of the min/max/worst procs of the sources under ROOT (the repository, or a patched
 # copy), in a child interpreter; an error names the first check that failed.
@@ -75,49 +162,93 @@ fault "patch.leak_least: planted patch leakage-least.patch (worst-state leakage 
     set d [tl::source_copy leakage_least]
     tl::apply_patch leakage-least.patch $d
     if {![catch {check_minmax $d} msg]} { fail "the min/max checks passed on the patched copy" }
+    if {![string match "*char::leakage_summary*max is 101.5, want 412.25*" $msg]} { fail "the checks failed, but not on the swapped max: $msg" }
     puts "the min/max checks failed on the patched copy, as they must: $msg"
 }
 
-# ---- the product: every figure of every cell and corner parsed ----
+# ---- the product: every figure of every cell and corner, against this file's own expectations ----
 
-gate "char results: every figure of every cell and corner present, numeric, and consistent" {
+gate "char results: exactly the entries the spec and the functions name (leakage states, input capacitances, arcs with when and sense), every figure numeric, every summary the states' own min, mean and max" {
+    set cells [spec_cells]
+    set corners [spec_corners]
+    if {![llength $cells] || ![llength $corners]} { fail "the spec names no cell or no corner" }
+    set idx1 [spec::value liberty index_1_slew_ns]
+    set n_entries 0
     foreach cell $cells {
-        set info [char::cell_info $cell]
-        set n [llength [dict get $info inputs]]
+        lassign [own_pins $cell] ins out expr
+        set want_states [lmap s [own_states $ins] {own_when $s}]
+        set want_arcs [lsort [own_arcs $cell]]
+        regexp {_(\d+)$} $cell -> drive
+        set idx2 [spec::value liberty index_2_load_pf_x$drive]
         foreach corner $corners {
             set r [char::read_results $::tl::build $cell $corner]
-            if {[dict get $r netlist source] ne "extracted"} { fail "$cell $corner: made from a [dict get $r netlist source] netlist" }
+            set tag "$cell $corner"
+            if {[dict get $r netlist source] ne "extracted"} { fail "$tag: made from a [dict get $r netlist source] netlist" }
+            if {[dict get $r index_1] ne $idx1 || [dict get $r index_2] ne $idx2} { fail "$tag: indices [dict get $r index_1] / [dict get $r index_2], the spec's $idx1 / $idx2" }
+            # Leakage: every input state once.
             set leak [dict get $r leakage]
-            if {[dict size $leak] != (1 << $n)} { fail "$cell $corner: [dict size $leak] leakage states, want [expr {1 << $n}]" }
-            dict for {w v} $leak { if {![string is double -strict $v] || $v <= 0} { fail "$cell $corner: leakage $w = '$v'" } }
-            set s [dict get $r leakage_summary]
+            if {[lsort [dict keys $leak]] ne [lsort $want_states]} { fail "$tag: leakage states [dict keys $leak], want $want_states" }
+            dict for {w v} $leak { if {![string is double -strict $v] || $v <= 0} { fail "$tag: leakage $w = '$v'" } }
             set vals [dict values $leak]
-            if {[dict get $s min] != [tcl::mathfunc::min {*}$vals] || [dict get $s max] != [tcl::mathfunc::max {*}$vals]} {
-                fail "$cell $corner: leakage summary $s does not match the states"
+            set s [dict get $r leakage_summary]
+            set lo [lindex [lsort -real $vals] 0]; set hi [lindex [lsort -real $vals] end]
+            if {[dict get $s min] != $lo || [dict get $s max] != $hi || abs([dict get $s mean] - [own_mean $vals]) > 1e-9 * $hi} {
+                fail "$tag: leakage summary $s, the states give min $lo, mean [own_mean $vals], max $hi"
             }
-            foreach pin [dict get $info inputs] {
+            if {[dict get $leak [dict get $s min_state]] != $lo || [dict get $leak [dict get $s max_state]] != $hi} { fail "$tag: min/max states [dict get $s min_state] / [dict get $s max_state] do not hold $lo / $hi" }
+            incr n_entries [dict size $leak]
+            # Capacitance: every input, both edges, every state of the other inputs.
+            if {[lsort [dict keys [dict get $r capacitance]]] ne [lsort $ins]} { fail "$tag: capacitance of [dict keys [dict get $r capacitance]], want $ins" }
+            foreach pin $ins {
+                set want_other [lmap s [own_states [lsearch -all -inline -not -exact $ins $pin]] {own_when $s}]
                 foreach e {rise fall} {
                     set per [dict get $r capacitance $pin $e]
-                    if {[dict size $per] != (1 << ($n - 1))} { fail "$cell $corner $pin $e: [dict size $per] states" }
+                    if {[lsort [dict keys $per]] ne [lsort $want_other]} { fail "$tag $pin $e: states [dict keys $per], want $want_other" }
+                    set v [dict values $per]
+                    foreach x $v { if {![string is double -strict $x] || $x <= 0} { fail "$tag $pin $e: '$x'" } }
                     set cs [dict get $r capacitance $pin ${e}_summary]
-                    if {!([dict get $cs min] <= [dict get $cs mean] && [dict get $cs mean] <= [dict get $cs max])} { fail "$cell $corner $pin $e: $cs" }
+                    set lo [lindex [lsort -real $v] 0]; set hi [lindex [lsort -real $v] end]
+                    if {[dict get $cs min] != $lo || [dict get $cs max] != $hi || abs([dict get $cs mean] - [own_mean $v]) > 1e-9 * $hi} {
+                        fail "$tag $pin $e: summary $cs, the states give min $lo, mean [own_mean $v], max $hi"
+                    }
                 }
+                incr n_entries
             }
-            set i1 [llength [dict get $r index_1]]; set i2 [llength [dict get $r index_2]]
-            set want_arcs 0
-            foreach pin [dict get $info inputs] { incr want_arcs [llength [char::arcs_of $info $pin]] }
-            if {[llength [dict get $r arcs]] != $want_arcs} { fail "$cell $corner: [llength [dict get $r arcs]] arcs, want $want_arcs" }
+            # Arcs: exactly the function's, each with four full tables.
+            set got_arcs [lsort [lmap a [dict get $r arcs] {list [dict get $a pin] [dict get $a when] [dict get $a sense]}]]
+            if {$got_arcs ne $want_arcs} { fail "$tag: arcs $got_arcs, the function gives $want_arcs" }
             foreach a [dict get $r arcs] {
                 foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                     set t [dict get $a tables $kind]
-                    if {[llength $t] != $i1} { fail "$cell $corner [dict get $a pin] $kind: [llength $t] rows" }
+                    if {[llength $t] != [llength $idx1]} { fail "$tag [dict get $a pin] $kind: [llength $t] rows" }
                     foreach row $t {
-                        if {[llength $row] != $i2} { fail "$cell $corner [dict get $a pin] $kind: a row of [llength $row]" }
-                        foreach v $row { if {![string is double -strict $v] || $v <= 0} { fail "$cell $corner [dict get $a pin] $kind: entry '$v'" } }
+                        if {[llength $row] != [llength $idx2]} { fail "$tag [dict get $a pin] $kind: a row of [llength $row]" }
+                        foreach v $row { if {![string is double -strict $v] || $v <= 0} { fail "$tag [dict get $a pin] $kind: entry '$v'" } }
+                        # More load, more delay and transition.
+                        if {[lindex $row end] <= [lindex $row 0]} { fail "$tag [dict get $a pin] $kind: does not grow with load: $row" }
                     }
-                    # More load, more delay and transition.
-                    foreach row $t { if {[lindex $row end] <= [lindex $row 0]} { fail "$cell $corner [dict get $a pin] $kind: does not grow with load: $row" } }
                 }
+                incr n_entries
+            }
+        }
+    }
+    # cells x corners x (states + inputs + arcs), counted from the spec and the functions.
+    set want 0
+    foreach cell $cells { lassign [own_pins $cell] ins; incr want [expr {((1 << [llength $ins]) + [llength $ins] + [llength [own_arcs $cell]]) * [llength $corners]}] }
+    if {$n_entries != $want} { fail "$n_entries entries, the spec and the functions name $want" }
+}
+
+gate "char decks measure at the spec's thresholds: delay_threshold_pct, slew_lower_pct and slew_upper_pct of each corner's supply" {
+    foreach cell [spec_cells] {
+        foreach corner [spec_corners] {
+            set v [supply_of $corner]
+            set want [dict create]
+            foreach {k row} {delay delay_threshold_pct lower slew_lower_pct upper slew_upper_pct} { dict set want $k [expr {[spec::value liberty $row] * $v / 100.0}] }
+            set deck [tl::read_file [file join $::tl::build char $cell $corner arc0_slew0 deck.sp]]
+            if {![regexp -line {^\.meas tran in_slew_1 trig v\(in\) val=(\S+) rise=1 targ v\(in\) val=(\S+) rise=1} $deck -> lo hi]} { fail "$cell $corner: no in_slew_1 line" }
+            if {![regexp -line {^\.meas tran delay_1_0 trig v\(in\) val=(\S+) rise=1 targ v\(o0\) val=(\S+) } $deck -> d1 d2]} { fail "$cell $corner: no delay_1_0 line" }
+            foreach {got k} [list $lo lower $hi upper $d1 delay $d2 delay] {
+                if {abs($got - [dict get $want $k]) > 1e-12} { fail "$cell $corner: measures at $got V, the spec's $k threshold is [dict get $want $k] V" }
             }
         }
     }
@@ -128,28 +259,255 @@ gate "char gate result is a pass" {
     if {![file exists $p]} { fail "no $p (run the char stage: make char)" }
 }
 
-# ---- the step fails when it cannot run ----
+# ---- the thresholds come from the spec: other percentages give other levels ----
 
-set cell0 [lindex $cells 0]
+gate "char: decks follow the spec's thresholds when they change (30/45/70 % in an edited copy of the spec)" {
+    set d [tl::scratch thresholds]
+    set spec [tl::read_file [file join $::tl::root docs spec.md]]
+    foreach {row pct} {delay_threshold_pct 45 slew_lower_pct 30 slew_upper_pct 70} {
+        if {![regsub "\\| $row \\| \[0-9.\]+ \\|" $spec "| $row | $pct |" spec]} { fail "no row $row in the spec" }
+    }
+    tl::write_file $d/spec.md $spec
+    set cell [lindex [spec_cells] 0]
+    set corner [lindex [spec_corners] 0]
+    set v [supply_of $corner]
+    set i [interp create]
+    try {
+        $i eval [list source [file join $::tl::root flow charlib.tcl]]
+        $i eval [list spec::set_file $d/spec.md]
+        set nl [$i eval [list char::netlist $cell project $::tl::build]]
+        # A linear edge: the plan only writes decks, nothing is simulated.
+        set shape {rise {-0.8333333 0.0 0.8333333 1.0} fall {-0.8333333 0.0 0.8333333 1.0}}
+        set plan [$i eval [list char::plan $cell $corner $nl $shape $d/run]]
+    } finally { interp delete $i }
+    set deck [dict get $plan decks arc0_slew0 deck]
+    regexp -line {^\.meas tran in_slew_1 trig v\(in\) val=(\S+) rise=1 targ v\(in\) val=(\S+) rise=1} $deck -> lo hi
+    regexp -line {^\.meas tran delay_1_0 trig v\(in\) val=(\S+) } $deck -> dl
+    foreach {got pct} [list $lo 30 $hi 70 $dl 45] {
+        if {abs($got - $pct * $v / 100.0) > 1e-12} { fail "a deck measures at $got V, the edited spec says $pct % of $v V" }
+    }
+}
+
+# ---- the limits char_input_slew_rel and char_settled_frac, just past and just inside, each side ----
+
+gate "char_input_slew_rel: an input slew just inside the limit, above and below, passes" {
+    set lim [spec::limit char_input_slew_rel]
+    foreach want [spec::value liberty index_1_slew_ns] {
+        foreach side {1 -1} { char::check_input_slew [expr {$want * (1 + $side * 0.99 * $lim)}] $want "test" }
+    }
+}
+foreach side {above below} {
+    fault "char_input_slew_rel: an input slew just past the limit, $side the table slew, fails" [list apply {{side} {
+        set lim [spec::limit char_input_slew_rel]
+        set want [lindex [spec::value liberty index_1_slew_ns] 1]
+        set got [expr {$want * (1 + ($side eq "above" ? 1 : -1) * 1.01 * $lim)}]
+        if {![catch {char::check_input_slew $got $want "test input rise"} msg]} { fail "slew $got ns for $want ns passed" }
+        if {![string match "*char_input_slew_rel*" $msg]} { fail "the failure does not name the limit: $msg" }
+    }} $side]
+}
+gate "char_settled_frac: outputs just inside the limit, short of and beyond either rail, at each corner's supply, pass" {
+    set lim [spec::limit char_settled_frac]
+    foreach corner [spec_corners] {
+        set v [supply_of $corner]
+        foreach rail [list $v 0.0] { foreach side {1 -1} { char::check_settled [expr {$rail + $side * 0.99 * $lim * $v}] $rail $v test } }
+    }
+}
+foreach {rail side} {high short high beyond low short low beyond} {
+    fault "char_settled_frac: an output just past the limit, [expr {$side eq "short" ? "short of" : "beyond"}] the $rail rail, fails" [list apply {{rail side} {
+        set lim [spec::limit char_settled_frac]
+        set v [supply_of [lindex [spec_corners] 0]]
+        set r [expr {$rail eq "high" ? $v : 0.0}]
+        # Short of the high rail is below it, short of the low rail above it.
+        set sign [expr {($rail eq "high") == ($side eq "short") ? -1 : 1}]
+        set at [expr {$r + $sign * 1.01 * $lim * $v}]
+        if {![catch {char::check_settled $at $r $v "test output"} msg]} { fail "$at V passed as settled at $r V" }
+        if {![string match "*char_settled_frac*" $msg]} { fail "the failure does not name the limit: $msg" }
+    }} $rail $side]
+}
+
+# char::collect on made-up ngspice logs of a real plan (every deck of the first cell, a linear edge, at
+# CORNER); EDITS {deck figure value ...} replace figures. Returns the results, or raises collect's error.
+proc collect_made_up {corner edits} {
+    set cell [lindex [spec_cells] 0]
+    set nl [char::netlist $cell project $::tl::build]
+    set shape {rise {-0.8333333 0.0 0.8333333 1.0} fall {-0.8333333 0.0 0.8333333 1.0}}
+    set plan [char::plan $cell $corner $nl $shape [tl::scratch collect_$corner]]
+    set v [supply_of $corner]
+    set idx1 [spec::value liberty index_1_slew_ns]
+    set logs {}
+    dict for {name d} [dict get $plan decks] {
+        set f {}
+        foreach n [dict get $d names] {
+            if {[regexp {^leakage_} $n]} { dict set f $n 1.5e-10
+            } elseif {[regexp {^charge_1_} $n]} { dict set f $n [expr {-3e-15 * $v}]
+            } elseif {[regexp {^charge_2_} $n]} { dict set f $n [expr {3e-15 * $v}]
+            } elseif {[regexp {^in_slew_} $n]} { regexp {slew(\d+)$} $name -> i; dict set f $n [expr {[lindex $idx1 $i] * 1e-9}]
+            } elseif {[regexp {^settled_(\d)_} $n -> e]} {
+                dict set f $n [expr {[dict get $d out$e] eq "rise" ? $v : 0.0}]
+            } else { dict set f $n 1e-10 }
+        }
+        foreach {deck fig val} $edits { if {$deck eq $name} { dict set f $fig $val } }
+        dict set logs $cell/$corner/$name [join [lmap {n x} $f {format "%s = %.12e" $n $x}] \n]
+    }
+    return [char::collect $plan $logs]
+}
+
+gate "char::collect: made-up logs within every limit pass at every corner, and hold the expected entries" {
+    foreach corner [spec_corners] {
+        set r [collect_made_up $corner {}]
+        set cell [lindex [spec_cells] 0]
+        lassign [own_pins $cell] ins
+        set want [expr {(1 << [llength $ins]) + [llength $ins] + [llength [own_arcs $cell]]}]
+        if {[char::check_entries $r] != $want} { fail "$corner: [char::check_entries $r] entries, want $want" }
+    }
+}
+
+# One figure of one deck at one corner just past a limit, every other figure and the other corners
+# within: collect fails at that corner only, naming the deck.
+foreach {what figure kind} {
+    "input rise slew above the table slew" in_slew_1 slew_up
+    "input fall slew below the table slew" in_slew_2 slew_down
+    "output short of the high rail" settled_1_3 short_high
+    "output beyond the low rail" settled_2_3 beyond_low
+} {
+    fault "char::collect: one $what just past its limit, in one deck at one corner, fails that corner alone" [list apply {{figure kind} {
+        set corners [spec_corners]
+        set bad [lindex $corners end]
+        set v [supply_of $bad]
+        set i 2
+        set s [lindex [spec::value liberty index_1_slew_ns] $i]
+        set slim [spec::limit char_input_slew_rel]; set vlim [spec::limit char_settled_frac]
+        # arc0 is positive: its output rises on edge 1 (high rail) and falls on edge 2 (low rail).
+        switch $kind {
+            slew_up    { set val [expr {$s * (1 + 1.01 * $slim) * 1e-9}] }
+            slew_down  { set val [expr {$s * (1 - 1.01 * $slim) * 1e-9}] }
+            short_high { set val [expr {$v - 1.01 * $vlim * $v}] }
+            beyond_low { set val [expr {-1.01 * $vlim * $v}] }
+        }
+        set pos [lindex [own_arcs [lindex [spec_cells] 0]] 0 2]
+        if {$pos ne "positive_unate"} { fail "the first arc is not positive: the case assumes it" }
+        foreach corner $corners {
+            set edits [expr {$corner eq $bad ? [list arc0_slew$i $figure $val] : {}}]
+            set code [catch {collect_made_up $corner $edits} msg]
+            if {$corner ne $bad && $code} { fail "corner $corner, left within the limits, failed: $msg" }
+            if {$corner eq $bad} {
+                if {!$code} { fail "corner $corner passed with $figure = $val" }
+                if {![string match "*/$corner arc0_slew$i:*" $msg]} { fail "the failure does not name deck arc0_slew$i at $corner: $msg" }
+            }
+        }
+    }} $figure $kind]
+}
+
+# ---- the set of entries: a missing, extra or repeated one is an error ----
+
+proc damaged_results {how} {
+    set cell [lindex [spec_cells] 0]
+    set r [char::read_results $::tl::build $cell [lindex [spec_corners] 0]]
+    switch $how {
+        arc_missing  { dict set r arcs [lrange [dict get $r arcs] 1 end] }
+        arc_repeated { dict set r arcs [concat [dict get $r arcs] [lrange [dict get $r arcs] 0 0]] }
+        leak_missing { dict set r leakage [dict remove [dict get $r leakage] [lindex [dict keys [dict get $r leakage]] 0]] }
+        leak_extra   { dict set r leakage [dict merge [dict get $r leakage] {nokit 1.0}] }
+        cap_missing  { dict set r capacitance [dict remove [dict get $r capacitance] [lindex [dict keys [dict get $r capacitance]] 0]] }
+        table_short  { set a [lindex [dict get $r arcs] 0]; dict set a tables cell_fall [lrange [dict get $a tables cell_fall] 1 end]; dict set r arcs [lreplace [dict get $r arcs] 0 0 $a] }
+    }
+    return $r
+}
+foreach {how pattern} {
+    arc_missing {missing: arc } arc_repeated {repeated: arc } leak_missing {missing: leakage }
+    leak_extra {extra: leakage nokit} cap_missing {missing: capacitance } table_short {missing: arc .*extra: incomplete arc }
+} {
+    fault "char::check_entries: results with $how fail, naming it" [list apply {{how pattern} {
+        if {![catch {char::check_entries [damaged_results $how]} msg]} { fail "results with $how passed" }
+        if {![regexp -- $pattern $msg]} { fail "the failure does not say /$pattern/: $msg" }
+    }} $how $pattern]
+}
+
+# ---- the step fails when a table it reads is empty, or it cannot run ----
+
+foreach {table pattern} {
+    pins    {pins table lists no cell}
+    corners {corners table lists no corner}
+    liberty {table 'liberty' has no row}
+    limits  {table 'limits' has no row 'char_}
+} {
+    fault "char.tcl: the spec's $table table emptied fails the char gate, naming it" [list apply {{table pattern} {
+        set d [copy_without_table empty_$table $table]
+        # The build holds every cell's extracted netlist: the emptied table is the only thing missing.
+        set b [tl::scratch empty_${table}_build]
+        foreach cell [spec_cells] {
+            file mkdir $b/cells/$cell
+            file copy [file join $::tl::build cells $cell $cell.pex.spice] $b/cells/$cell/
+        }
+        expect_step_fail $d char.tcl "VERDICT: fail char .*$pattern" -root $d -build $b -jobs 1
+        expect_fail_file $b $pattern
+        if {[llength [glob -nocomplain -directory $b char/*/*/results.tcl]]} { fail "results were written" }
+    }} $table $pattern]
+}
+
+fault "char.tcl -kit: the spec's kit_cells table emptied fails, naming the cell, and writes no verdict" {
+    set d [copy_without_table empty_kit_cells kit_cells]
+    set b [tl::scratch empty_kit_cells_build]
+    set kit [dict get [lindex [spec::table kit_cells] 0] kit_cell]
+    expect_step_fail $d char.tcl "FAIL: .*$kit.*kit_cells" -root $d -build $b -kit $kit -jobs 1
+    if {[llength [glob -nocomplain -directory $b results *]]} { fail "a -kit run wrote a verdict: [glob -directory $b results *]" }
+}
+
+fault "char.tcl: -cell, -corner and -netlist without a scratch folder stop with exit 2 and leave build/results untouched" {
+    set d [tl::source_copy narrow_noscratch]
+    set cell [lindex [spec_cells] 0]
+    tl::write_file $d/build/results/char.pass "from an earlier run\n"
+    foreach opts [list [list -cell $cell] [list -corner [lindex [spec_corners] 0]] [list -netlist $d/none.spice]] {
+        lassign [tl::run [info nameofexecutable] $d/flow/char.tcl {*}$opts -jobs 1] code out
+        if {$code != 2} { fail "char.tcl $opts: exit $code, expected 2: $out" }
+        if {![string match "*narrow the check*no result written*" $out]} { fail "char.tcl $opts: not stopped for the narrowing: $out" }
+    }
+    if {[glob -nocomplain -directory $d/build/results *] ne [list $d/build/results/char.pass] || [tl::read_file $d/build/results/char.pass] ne "from an earlier run\n"} {
+        fail "build/results changed: [glob -nocomplain -directory $d/build/results *]"
+    }
+}
+
+fault "char.tcl: an unknown -cell or -corner stops with exit 2, names the known ones, writes no result" {
+    set s [tl::scratch unknown_names]
+    foreach {opts pattern} [list {-cell nokit} "*unknown cell(s) nokit*[lindex [spec_cells] 0]*" {-corner nokit} "*unknown corner nokit*[lindex [spec_corners] 0]*"] {
+        lassign [tl::run [info nameofexecutable] [file join $::tl::root flow char.tcl] {*}$opts -scratch $s -jobs 1] code out
+        if {$code != 2 || ![string match $pattern $out]} { fail "char.tcl $opts: exit $code: $out" }
+    }
+    if {[file exists $s/results]} { fail "a result was written: [glob -nocomplain -directory $s/results *]" }
+}
+
+fault "char.tcl -cell with a scratch folder writes its fail there, never under build/results" {
+    set s [tl::scratch narrow_scratch]
+    set b [tl::scratch narrow_scratch_build]
+    set cell [lindex [spec_cells] 0]
+    set before [file mtime [file join $::tl::build results char.pass]]
+    lassign [tl::run [info nameofexecutable] [file join $::tl::root flow char.tcl] -cell $cell -build $b -scratch $s -jobs 1] code out
+    if {$code != 1} { fail "exit $code, expected 1 (no extracted netlist in $b): $out" }
+    expect_fail_file $s {no extracted netlist}
+    if {[file exists $b/results]} { fail "the verdict went to -build's results, not the scratch folder" }
+    if {[file mtime [file join $::tl::build results char.pass]] != $before} { fail "build/results/char.pass was rewritten" }
+}
 
 fault "char: a kit named nokit fails" {
     set out [tl::expect_fail "char -kit nokit" tclsh [file join $::tl::root flow char.tcl] -kit nokit -build [tl::scratch nokit] -jobs 1]
-    if {![string match *nokit* $out]} { fail "the failure does not name nokit: $out" }
+    if {![string match "*nokit*neither*" $out]} { fail "the failure does not name nokit: $out" }
 }
 
 fault "char: a missing extracted netlist fails (no silent fall-back to the schematic)" {
     set b [tl::scratch no_netlist]
-    set out [tl::expect_fail "char without pex" tclsh [file join $::tl::root flow char.tcl] -cell $cell0 -build $b -jobs 1]
+    set cell [lindex [spec_cells] 0]
+    set out [tl::expect_fail "char without pex" tclsh [file join $::tl::root flow char.tcl] -cell $cell -build $b -jobs 1]
     if {![string match "*no extracted netlist*" $out]} { fail "unexpected failure text: $out" }
-    if {[llength [glob -nocomplain -directory $b char/$cell0/*/results.tcl]]} { fail "results were written" }
+    if {[llength [glob -nocomplain -directory $b char/$cell/*/results.tcl]]} { fail "results were written" }
 }
 
 fault "char: a missing ngspice fails" {
     set b [tl::scratch no_ngspice]
+    set cell [lindex [spec_cells] 0]
     file mkdir $b/bin
     file link -symbolic $b/bin/tclsh [info nameofexecutable]
-    set out [tl::expect_fail "char without ngspice" env PATH=$b/bin [info nameofexecutable] [file join $::tl::root flow char.tcl] -cell $cell0 -build $b -jobs 1]
-    if {![string match "*ngspice*" $out]} { fail "the failure does not name ngspice: $out" }
+    set out [tl::expect_fail "char without ngspice" env PATH=$b/bin [info nameofexecutable] [file join $::tl::root flow char.tcl] -cell $cell -build $b -jobs 1]
+    if {![string match "*ngspice*not on PATH*" $out]} { fail "the failure does not name ngspice: $out" }
 }
 
 fault "char: a figure missing from an ngspice log is an error, never a default" {
@@ -160,14 +518,16 @@ fault "char: a figure missing from an ngspice log is an error, never a default" 
 
 fault "char: results made from an older extracted netlist are refused" {
     set b [tl::scratch stale]
-    set corner [lindex $corners 0]
-    file mkdir $b/cells/$cell0 $b/char/$cell0/$corner
-    file copy [file join $::tl::build cells $cell0 $cell0.pex.spice] $b/cells/$cell0/
-    set r [char::read_results $::tl::build $cell0 $corner]
-    dict set r netlist path $b/cells/$cell0/$cell0.pex.spice
-    char::write_results [char::results_path $b $cell0 $corner] $r
-    # Unchanged: accepted; one capacitor changed: refused.
-    char::read_results $b $cell0 $corner
-    set fh [open $b/cells/$cell0/$cell0.pex.spice a]; puts $fh "* changed"; close $fh
-    if {![catch {char::read_results $b $cell0 $corner} msg]} { fail "stale results were accepted" }
+    set cell [lindex [spec_cells] 0]
+    set corner [lindex [spec_corners] 0]
+    file mkdir $b/cells/$cell $b/char/$cell/$corner
+    file copy [file join $::tl::build cells $cell $cell.pex.spice] $b/cells/$cell/
+    set r [char::read_results $::tl::build $cell $corner]
+    dict set r netlist path $b/cells/$cell/$cell.pex.spice
+    char::write_results [char::results_path $b $cell $corner] $r
+    # Unchanged: accepted; one line added: refused.
+    char::read_results $b $cell $corner
+    set fh [open $b/cells/$cell/$cell.pex.spice a]; puts $fh "* changed"; close $fh
+    if {![catch {char::read_results $b $cell $corner} msg]} { fail "stale results were accepted" }
+    if {![string match "*md5 differs*" $msg]} { fail "refused, but not for the changed netlist: $msg" }
 }
