@@ -1,93 +1,550 @@
-# Liberty and Verilog views (flow/liberty.tcl, flow/verilog.tcl): OpenSTA reads each Liberty cleanly, the
-# libraries follow the kit's conventions, the Verilog model runs in Icarus Verilog with the spec's
-# function. Checks the committed lib/ files and the regenerated build/lib/ ones.
+# Liberty and Verilog views (flow/liberty.tcl, flow/verilog.tcl): OpenSTA reads each Liberty cleanly; the
+# libraries follow the kit's conventions, read from the kit's own Liberty; every figure written is the
+# characterization results' (the greatest, least and mean computed here by this file's own code); the
+# set of entries is the one the spec and the functions name; the Verilog model runs in Icarus Verilog with
+# the spec's function. Checks the committed lib/ files and the regenerated build/lib/ ones. Expected
+# values never come from the writer's procedures (char::table_max, char::min_mean_max, char::lef_area).
 source [file join $::tl::root flow verilog.tcl]
 
-set cells [char::project_cells]
-set libnames [lmap c [char::corners] {liberty::library_name $c}]
-set stadir [file join $::tl::build tests test_liberty sta]
+# ---- this file's own helpers (none calls the code under test) ----
+
+proc spec_cells {} { return [lmap r [spec::table pins] {dict get $r cell}] }
+proc spec_corners {} { return [lmap r [spec::table corners] {dict get $r corner}] }
+# The library name of a corner, as the kit names its files: typ, 1.20 V, 25 C -> ..._typ_1p20V_25C.
+proc own_libname {corner} {
+    set r [spec::row corners $corner]
+    set t [dict get $r temp_c]
+    return "etchmux_stdcell_${corner}_[string map {. p} [format %.2f [dict get $r supply_v]]]V_[expr {$t < 0 ? "m[expr {-$t}]" : $t}]C"
+}
+proc own_pins {cell} {
+    set row [spec::row pins $cell]
+    regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} [dict get $row function] -> out expr
+    set ins {}
+    foreach p [dict get $row ports] { if {$p ni [list VDD VSS $out]} { lappend ins $p } }
+    return [list $ins $out $expr]
+}
+proc own_states {pins} {
+    set out [list {}]
+    foreach p $pins {
+        set next {}
+        foreach s $out { lappend next [concat $s [list $p 0]] [concat $s [list $p 1]] }
+        set out $next
+    }
+    return $out
+}
+# The spec's expression (Verilog operators) and a Liberty function (! * + and parentheses) in STATE.
+proc own_value {expr state} {
+    foreach {p v} $state { regsub -all "\\m$p\\M" $expr $v expr }
+    return [expr "($expr) ? 1 : 0"]
+}
+proc own_liberty_value {func state} {
+    foreach {p v} $state { regsub -all "\\m$p\\M" $func $v func }
+    return [expr "([string map {* && + || ' {}} $func]) ? 1 : 0"]
+}
+proc own_when {state} { return [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] &] }
+# A Liberty `when` in the form of own_when: "(!A0 * A1)" -> "!A0&A1".
+proc norm_when {w} { return [string map {" " "" ( "" ) "" * &} $w] }
+proc own_arcs {cell} {
+    lassign [own_pins $cell] ins out expr
+    set arcs {}
+    foreach pin $ins {
+        set others [lsearch -all -inline -not -exact $ins $pin]
+        foreach s [own_states $others] {
+            set lo [own_value $expr [concat $s [list $pin 0]]]
+            set hi [own_value $expr [concat $s [list $pin 1]]]
+            if {$lo != $hi} { lappend arcs [list $pin [own_when $s] [expr {$hi ? "positive_unate" : "negative_unate"}]] }
+        }
+    }
+    return $arcs
+}
+# The timing groups the kit's form gives: {pin sense when}: one group with no `when` for a pin of one
+# sense; else one per state with its `when` and a non_unate group with none.
+proc own_groups {cell} {
+    set out {}
+    set arcs [own_arcs $cell]
+    foreach pin [lsort -unique [lmap a $arcs {lindex $a 0}]] {
+        set mine [lsearch -all -inline -index 0 -exact $arcs $pin]
+        set senses [lsort -unique [lmap a $mine {lindex $a 2}]]
+        if {[llength $senses] == 1} { lappend out [list $pin [lindex $senses 0] ""]; continue }
+        foreach a $mine { lappend out [list $pin [lindex $a 2] [lindex $a 1]] }
+        lappend out [list $pin non_unate ""]
+    }
+    return [lsort $out]
+}
+proc own_mean {values} {
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + $v}] }
+    return [expr {$sum / [llength $values]}]
+}
+proc own_greatest {tables} {
+    set out [lindex $tables 0]
+    foreach t [lrange $tables 1 end] { set out [lmap ra $out rb $t {lmap a $ra b $rb {expr {$a > $b ? $a : $b}}}] }
+    return $out
+}
+# Area (um2) of MACRO from a LEF's SIZE line, read here.
+proc own_lef_area {path macro} {
+    set in 0
+    foreach l [split [tl::read_file $path] \n] {
+        if {[regexp "^MACRO $macro\\s*$" $l]} { set in 1; continue }
+        if {$in && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $l -> w h]} { return [expr {$w * $h}] }
+        if {$in && [regexp "^END $macro\\s*$" $l]} break
+    }
+    error "$path: no SIZE in MACRO $macro"
+}
+# Simple and complex attributes of the kit's Liberty header (before its first cell), read here.
+proc kit_header {corner} {
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib [spec::value corners $corner kit_liberty]]
+    set t [tl::read_file $path]
+    set t [string range $t 0 [string first "cell (" $t]]
+    set out {}
+    foreach {- k v} [regexp -all -inline -line {^\s*(\w+) : "?([^";]*)"?;} $t] { if {![dict exists $out $k]} { dict set out $k $v } }
+    foreach {- k v} [regexp -all -inline -line {^\s*(\w+) \(([^)]*)\);} $t] { if {![dict exists $out $k]} { dict set out $k $v } }
+    return $out
+}
+proc same {a b} { return [expr {$a eq $b || ([string is double -strict $a] && [string is double -strict $b] && $a == $b)}] }
+proc close_to {a b} { return [expr {abs($a - $b) <= 1e-5 * max(abs($a), abs($b)) + 1e-12}] }
+proc lib_tree {path} { return [lindex [liberty::groups [liberty::read $path] library] 0] }
+proc cell_group {lib cell} {
+    set cg [lindex [liberty::groups [liberty::children $lib] cell $cell] 0]
+    if {$cg eq ""} { error "no cell $cell" }
+    return $cg
+}
+# The timing groups of a cell's output: {pin sense when} -> group.
+proc timing_of {cg output} {
+    set xg [lindex [liberty::groups [liberty::children $cg] pin $output] 0]
+    set out {}
+    foreach tg [liberty::groups [liberty::children $xg] timing] {
+        dict set out [list [liberty::attr $tg related_pin] [liberty::attr $tg timing_sense] [norm_when [liberty::attr $tg when ""]]] $tg
+    }
+    return $out
+}
+proc values_of {tg kind} { return [dict get [liberty::table [lindex [liberty::groups [liberty::children $tg] $kind] 0]] values] }
+proc empty_table {path name} {
+    set out {}; set state none; set removed 0
+    foreach l [split [tl::read_file $path] \n] {
+        if {[regexp "^<!-- table: $name -->" $l]} { set state head; lappend out $l; continue }
+        set row [string match |* [string trim $l]]
+        if {$state eq "head" && $row} { set state sep; lappend out $l; continue }
+        if {$state eq "sep" && $row} { set state rows; lappend out $l; continue }
+        if {$state eq "rows" && $row} { incr removed; continue }
+        if {$state eq "rows" && !$row} { set state none }
+        lappend out $l
+    }
+    if {!$removed} { error "table $name: no row removed from $path" }
+    tl::write_file $path [join $out \n]
+}
+# A scratch build holding copies of the products liberty.tcl and verilog.tcl read: the characterization
+# results, each cell's LEF and the regenerated libraries.
+proc product_copy {name} {
+    set b [tl::scratch $name]
+    foreach cell [spec_cells] {
+        file mkdir $b/cells/$cell
+        file copy [file join $::tl::build cells $cell $cell.lef] $b/cells/$cell/
+        foreach corner [spec_corners] {
+            file mkdir $b/char/$cell/$corner
+            file copy [file join $::tl::build char $cell $corner results.tcl] $b/char/$cell/$corner/
+        }
+    }
+    file mkdir $b/lib
+    foreach corner [spec_corners] { file copy [file join $::tl::build lib [own_libname $corner].lib] $b/lib/ }
+    return $b
+}
+proc run_step {script args} { return [tl::run [info nameofexecutable] $script {*}$args] }
+proc md5_of {path} { package require md5; return [md5::md5 -hex -file $path] }
+
+# ---- OpenSTA reads every library ----
 
 foreach where {lib build/lib} {
-    foreach n $libnames {
-        gate "OpenSTA reads $where/$n.lib with no warning or error" [list liberty::sta_check [file join $::tl::root $where $n.lib] $cells $stadir]
+    foreach corner [spec_corners] {
+        gate "OpenSTA reads $where/[own_libname $corner].lib with no warning or error" [list apply {{where corner} {
+            liberty::sta_check [file join $::tl::root $where [own_libname $corner].lib] [spec_cells] [tl::scratch sta_$corner]
+        }} $where $corner]
     }
 }
 
-# The conventions, read back from the committed files.
-proc check_conventions {path corner} {
-    set ci [char::corner_info $corner]
-    set tree [liberty::read $path]
-    set lib [lindex [liberty::groups $tree library] 0]
-    if {[lindex $lib 2 0] ne [liberty::library_name $corner]} { fail "$path: library [lindex $lib 2 0]" }
-    foreach {a want} [list time_unit 1ns leakage_power_unit 1pW voltage_unit 1V current_unit 1uA \
-            slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_fall 80 input_threshold_pct_rise 50 \
-            output_threshold_pct_fall 50 slew_derate_from_library 1 nom_voltage [expr {double([dict get $ci supply])}] \
-            nom_temperature [dict get $ci temp]] {
+# ---- the conventions, read back from a library and compared with the kit's own Liberty ----
+
+proc check_conventions {path corner lef} {
+    set lib [lib_tree $path]
+    if {[lindex $lib 2 0] ne [own_libname $corner]} { fail "$path: library [lindex $lib 2 0], want [own_libname $corner]" }
+    if {[file rootname [file tail $path]] ne [own_libname $corner]} { fail "$path: file named other than its library" }
+    # Units, thresholds, nominal conditions and defaults as the kit's Liberty of the same corner says.
+    set kit [kit_header $corner]
+    foreach a {time_unit leakage_power_unit voltage_unit current_unit pulling_resistance_unit
+               input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+               slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise
+               slew_upper_threshold_pct_fall slew_derate_from_library nom_voltage nom_temperature nom_process
+               default_max_transition default_max_capacitance} {
+        if {![dict exists $kit $a]} { fail "the kit's Liberty for $corner has no $a" }
         set v [liberty::attr $lib $a]
-        if {$v ne $want && !([string is double -strict $v] && [string is double -strict $want] && $v == $want)} { fail "$path: $a is '$v', want '$want'" }
+        if {![same $v [dict get $kit $a]]} { fail "$path: $a is '$v', the kit's Liberty says '[dict get $kit $a]'" }
     }
-    if {[liberty::complex $lib capacitive_load_unit] ne {1 pf}} { fail "$path: capacitive_load_unit [liberty::complex $lib capacitive_load_unit]" }
+    if {[string map {" " ""} [join [liberty::complex $lib capacitive_load_unit] ,]] ne [string map {" " ""} [dict get $kit capacitive_load_unit]]} {
+        fail "$path: capacitive_load_unit [liberty::complex $lib capacitive_load_unit], the kit's ([dict get $kit capacitive_load_unit])"
+    }
+    # The thresholds are also the spec's (its liberty table names them as the kit's).
+    foreach {a row} {input_threshold_pct_rise delay_threshold_pct slew_lower_threshold_pct_rise slew_lower_pct slew_upper_threshold_pct_fall slew_upper_pct} {
+        if {![same [liberty::attr $lib $a] [spec::value liberty $row]]} { fail "$path: $a [liberty::attr $lib $a], the spec's $row [spec::value liberty $row]" }
+    }
     set kitfoot {}
-    set kl [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib [dict get $ci kit_liberty]]
+    set kl [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib [spec::value corners $corner kit_liberty]]
     foreach {- f} [regexp -all -inline {cell_footprint : "([^"]+)"} [tl::read_file $kl]] { dict set kitfoot $f 1 }
-    foreach cell [char::project_cells] {
-        set info [char::cell_info $cell]
-        set cg [lindex [liberty::groups [liberty::children $lib] cell $cell] 0]
-        if {$cg eq ""} { fail "$path: no cell $cell" }
+    if {[llength [liberty::groups [liberty::children $lib] cell]] != [llength [spec_cells]]} { fail "$path: [llength [liberty::groups [liberty::children $lib] cell]] cells, the spec has [llength [spec_cells]]" }
+    foreach cell [spec_cells] {
+        lassign [own_pins $cell] ins output expr
+        set cg [cell_group $lib $cell]
         set fp [liberty::attr $cg cell_footprint]
         if {[dict exists $kitfoot $fp]} { fail "$path: $cell has footprint '$fp', a kit footprint (the resizer could swap them)" }
-        set area [char::lef_area [file join $::tl::root lib etchmux_stdcell.lef] $cell]
-        if {abs([liberty::attr $cg area] - $area) > 1e-4} { fail "$path: $cell area [liberty::attr $cg area], LEF says $area" }
+        set area [own_lef_area $lef $cell]
+        if {abs([liberty::attr $cg area] - $area) > 1e-4} { fail "$path: $cell area [liberty::attr $cg area], the LEF's SIZE gives $area" }
         # `when` groups: every input state exactly once; cell_leakage_power their mean.
-        set states [lmap s [char::states [dict get $info inputs]] {char::when_text $s}]
-        set seen {}; set sum 0.0
+        set states [lmap s [own_states $ins] {own_when $s}]
+        set seen {}; set vals {}
         foreach lp [liberty::groups [liberty::children $cg] leakage_power] {
             set w [liberty::attr $lp when]
             if {$w ni $states} { fail "$path: leakage when '$w' is not an input state" }
             if {[dict exists $seen $w]} { fail "$path: leakage when '$w' twice" }
             dict set seen $w 1
-            set sum [expr {$sum + [liberty::attr $lp value]}]
+            lappend vals [liberty::attr $lp value]
         }
         if {[dict size $seen] != [llength $states]} { fail "$path: [dict size $seen] leakage states of [llength $states]" }
-        set mean [expr {$sum / [llength $states]}]
-        if {abs([liberty::attr $cg cell_leakage_power] - $mean) > 1e-5 * $mean} { fail "$path: cell_leakage_power [liberty::attr $cg cell_leakage_power], mean of the states $mean" }
-        # Input pins: capacitance figures ordered; output: the function is the spec's.
-        foreach pin [dict get $info inputs] {
+        if {![close_to [liberty::attr $cg cell_leakage_power] [own_mean $vals]]} { fail "$path: cell_leakage_power [liberty::attr $cg cell_leakage_power], mean of the states [own_mean $vals]" }
+        # Input pins: mean inside its range; capacitance the mean of rise and fall.
+        foreach pin $ins {
             set pg [lindex [liberty::groups [liberty::children $cg] pin $pin] 0]
+            if {$pg eq ""} { fail "$path: no pin $pin" }
             foreach e {rise fall} {
                 lassign [liberty::numbers [liberty::complex $pg ${e}_capacitance_range]] lo hi
                 set m [liberty::attr $pg ${e}_capacitance]
                 if {!($lo <= $m && $m <= $hi)} { fail "$path: $pin ${e}_capacitance $m outside its range $lo..$hi" }
             }
+            if {![close_to [liberty::attr $pg capacitance] [expr {([liberty::attr $pg rise_capacitance] + [liberty::attr $pg fall_capacitance]) / 2.0}]]} { fail "$path: $pin capacitance is not the mean of rise and fall" }
         }
-        set xg [lindex [liberty::groups [liberty::children $cg] pin [dict get $info output]] 0]
+        # Output: the function is the spec's in every state.
+        set xg [lindex [liberty::groups [liberty::children $cg] pin $output] 0]
         set func [liberty::attr $xg function]
-        foreach s [char::states [dict get $info inputs]] {
-            if {[liberty::eval_function $func $s] != [char::eval_function $info $s]} { fail "$path: function '$func' wrong in state $s" }
+        foreach s [own_states $ins] {
+            if {[own_liberty_value $func $s] != [own_value $expr $s]} { fail "$path: function '$func' wrong in state $s" }
         }
-        # A pin whose sense changes with the state (S of a mux): the kit's three groups, and the one with no
-        # `when` holds the entry-wise greatest of the others.
-        foreach pin [dict get $info inputs] {
-            set tgs [lsearch -all -inline -index 1 -exact [lmap t [liberty::groups [liberty::children $xg] timing] {list $t [liberty::attr $t related_pin]}] $pin]
-            set tgs [lmap t $tgs {lindex $t 0}]
-            set senses [lmap t $tgs {liberty::attr $t timing_sense}]
-            if {"non_unate" ni $senses} continue
-            if {$senses ne {positive_unate non_unate negative_unate}} { fail "$path: $pin groups $senses, the kit's form is positive_unate non_unate negative_unate" }
+        # Timing groups: exactly the kit's form for the function; a non_unate group holds the entry-wise
+        # greatest of the pin's `when` groups.
+        set groups [timing_of $cg $output]
+        if {[lsort [dict keys $groups]] ne [own_groups $cell]} { fail "$path: timing groups [lsort [dict keys $groups]], the function gives [own_groups $cell]" }
+        dict for {key tg} $groups {
+            lassign $key pin sense when
+            if {$sense ne "non_unate"} continue
+            set whens [lmap k [dict keys $groups] {expr {[lindex $k 0] eq $pin && [lindex $k 2] ne "" ? $k : [continue]}}]
             foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                set t [lmap g $tgs {dict get [liberty::table [lindex [liberty::groups [liberty::children $g] $kind] 0]] values}]
-                set want [char::table_max [list [lindex $t 0] [lindex $t 2]]]
-                foreach r [lindex $t 1] w $want { foreach x $r y $w { if {abs($x - $y) > 1e-6 * $y} { fail "$path: $pin non_unate $kind entry $x, greatest of the states $y" } } }
+                set want [own_greatest [lmap k $whens {values_of [dict get $groups $k] $kind}]]
+                foreach r [values_of $tg $kind] w $want { foreach x $r y $w { if {!([close_to $x $y])} { fail "$path: $pin non_unate $kind entry $x, greatest of the states $y" } } }
             }
         }
     }
 }
 
-foreach c [char::corners] n $libnames {
-    gate "lib/$n.lib follows the kit's conventions (units, thresholds, when groups, footprint, area, non_unate form)" [list check_conventions [file join $::tl::root lib $n.lib] $c]
+foreach where {lib build/lib} {
+    foreach corner [spec_corners] {
+        gate "$where/[own_libname $corner].lib follows the kit's conventions (units, thresholds, when groups, footprint, area, function, timing groups, non_unate greatest)" [list apply {{where corner} {
+            set lef [expr {$where eq "lib" ? [file join $::tl::root lib etchmux_stdcell.lef] : [file join $::tl::build cells [lindex [spec_cells] 0] [lindex [spec_cells] 0].lef]}]
+            check_conventions [file join $::tl::root $where [own_libname $corner].lib] $corner $lef
+        }} $where $corner]
+    }
 }
 
+# ---- every figure of build/lib is the characterization results', computed here ----
+
+gate "build/lib Liberty figures are the characterization results: each leakage state, its mean, each input's capacitance mean and range, each timing table (a single group: the entry-wise greatest over the pin's states)" {
+    foreach corner [spec_corners] {
+        set lib [lib_tree [file join $::tl::build lib [own_libname $corner].lib]]
+        foreach cell [spec_cells] {
+            lassign [own_pins $cell] ins output
+            set r [char::read_results $::tl::build $cell $corner]
+            set cg [cell_group $lib $cell]
+            set leak [dict get $r leakage]
+            foreach lp [liberty::groups [liberty::children $cg] leakage_power] {
+                set w [liberty::attr $lp when]
+                if {![close_to [liberty::attr $lp value] [dict get $leak $w]]} { fail "$corner $cell leakage $w: [liberty::attr $lp value], results [dict get $leak $w]" }
+            }
+            if {![close_to [liberty::attr $cg cell_leakage_power] [own_mean [dict values $leak]]]} { fail "$corner $cell: cell_leakage_power [liberty::attr $cg cell_leakage_power], results' mean [own_mean [dict values $leak]]" }
+            foreach pin $ins {
+                set pg [lindex [liberty::groups [liberty::children $cg] pin $pin] 0]
+                set means {}
+                foreach e {rise fall} {
+                    set v [lsort -real [dict values [dict get $r capacitance $pin $e]]]
+                    lassign [liberty::numbers [liberty::complex $pg ${e}_capacitance_range]] lo hi
+                    if {![close_to $lo [lindex $v 0]] || ![close_to $hi [lindex $v end]]} { fail "$corner $cell $pin ${e}_capacitance_range $lo, $hi; results' least and greatest [lindex $v 0], [lindex $v end]" }
+                    if {![close_to [liberty::attr $pg ${e}_capacitance] [own_mean $v]]} { fail "$corner $cell $pin ${e}_capacitance [liberty::attr $pg ${e}_capacitance], results' mean [own_mean $v]" }
+                    lappend means [own_mean $v]
+                }
+                if {![close_to [liberty::attr $pg capacitance] [own_mean $means]]} { fail "$corner $cell $pin capacitance [liberty::attr $pg capacitance], want [own_mean $means]" }
+            }
+            dict for {key tg} [timing_of $cg $output] {
+                lassign $key pin sense when
+                set arcs [lmap a [dict get $r arcs] {expr {[dict get $a pin] eq $pin && ($when eq "" || [dict get $a when] eq $when) ? $a : [continue]}}]
+                if {![llength $arcs]} { fail "$corner $cell: no results arc for the group $key" }
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                    set want [own_greatest [lmap a $arcs {dict get $a tables $kind}]]
+                    foreach row [values_of $tg $kind] w $want { foreach x $row y $w { if {![close_to $x $y]} { fail "$corner $cell $key $kind: entry $x, results give $y" } } }
+                }
+            }
+        }
+    }
+}
+
+# ---- the writer on made-up figures, in both orders: greatest, least and mean never change places ----
+
+# Results of the first cell at the first corner with made-up figures: the two arcs of the first input
+# get crossing cell_rise tables (each the greater in every other column); the input's rise capacitance
+# per state and the leakage per state come from tests/cases (minmax_capacitance.txt, minmax_leakage.txt).
+# ORDER listed or reversed: the order of the arcs, the states and the leakage groups in the results.
+proc made_up_results {order} {
+    set cell [lindex [spec_cells] 0]
+    set corner [lindex [spec_corners] 0]
+    set r [char::read_results $::tl::build $cell $corner]
+    lassign [own_pins $cell] ins
+    set pin [lindex $ins 0]
+    set mine [lsearch -all -inline -index 1 -exact [lmap a [dict get $r arcs] {list $a [dict get $a pin]}] $pin]
+    set mine [lmap m $mine {lindex $m 0}]
+    if {[llength $mine] != 2} { error "the case wants two arcs from $pin, the results have [llength $mine]" }
+    set n1 [llength [dict get $r index_1]]; set n2 [llength [dict get $r index_2]]
+    foreach k {0 1} {
+        set t {}
+        for {set i 0} {$i < $n1} {incr i} {
+            set row {}
+            for {set j 0} {$j < $n2} {incr j} { lappend row [expr {0.1 + 0.01 * $i + 0.001 * $j + (($j + $k) % 2 ? 0.005 : 0.0)}] }
+            lappend t $row
+        }
+        set a [lindex $mine $k]; dict set a tables cell_rise $t; lset mine $k $a
+    }
+    set others [lmap a [dict get $r arcs] {expr {[dict get $a pin] eq $pin ? [continue] : $a}}]
+    set caps {}
+    foreach l [split [tl::read_file [file join $::tl::root tests cases minmax_capacitance.txt]] \n] { if {[string is double -strict [string trim $l]]} { lappend caps [string trim $l] } }
+    set states [dict keys [dict get $r capacitance $pin rise]]
+    if {[llength $states] != [llength $caps]} { error "minmax_capacitance.txt has [llength $caps] values for [llength $states] states" }
+    set leak {}
+    foreach l [split [tl::read_file [file join $::tl::root tests cases minmax_leakage.txt]] \n] { if {[llength $l] == 2 && [string index $l 0] ne "#"} { lappend leak {*}$l } }
+    if {$order eq "reversed"} { set mine [lreverse $mine]; set caps [lreverse $caps]; set leak [lreverse $leak]; set leak [concat {*}[lmap {v w} $leak {list $w $v}]] }
+    dict set r arcs [concat $mine $others]
+    set rise {}
+    foreach s $states c $caps { dict set rise $s $c }
+    dict set r capacitance $pin rise $rise
+    dict set r leakage $leak
+    # The summaries the writer reads, recomputed by the characterizer's own procedure (under test).
+    dict set r capacitance $pin rise_summary [char::min_mean_max [dict values $rise]]
+    dict set r leakage_summary [char::leakage_summary $leak]
+    return [list $r $pin]
+}
+foreach order {listed reversed} {
+    gate "liberty::write on made-up figures ($order): the single group holds the entry-wise greatest, the range the least and greatest capacitance, cell_leakage_power the mean" [list apply {{order} {
+        lassign [made_up_results $order] r pin
+        set cell [dict get $r cell]
+        set text [liberty::write [dict get $r corner] [list $r] [dict create $cell 1.0] "test"]
+        set cg [cell_group [lindex [liberty::groups [liberty::parse $text] library] 0] $cell]
+        lassign [own_pins $cell] ins output
+        set groups [timing_of $cg $output]
+        set tg [dict get $groups [list $pin positive_unate ""]]
+        set i 0
+        foreach row [values_of $tg cell_rise] {
+            set j 0
+            foreach x $row {
+                # By construction the greater of the two tables is 0.1 + 0.01 i + 0.001 j + 0.005.
+                set want [expr {0.1 + 0.01 * $i + 0.001 * $j + 0.005}]
+                if {![close_to $x $want]} { fail "$order: $pin cell_rise \[$i\]\[$j\] = $x, the greatest is $want" }
+                incr j
+            }
+            incr i
+        }
+        set pg [lindex [liberty::groups [liberty::children $cg] pin $pin] 0]
+        # tests/cases/minmax_capacitance.txt: least 0.0031, greatest 0.0059, mean 0.0045.
+        lassign [liberty::numbers [liberty::complex $pg rise_capacitance_range]] lo hi
+        if {$lo != 0.0031 || $hi != 0.0059} { fail "$order: rise_capacitance_range $lo, $hi; the case's least and greatest are 0.0031, 0.0059" }
+        if {![close_to [liberty::attr $pg rise_capacitance] 0.0045]} { fail "$order: rise_capacitance [liberty::attr $pg rise_capacitance], the case's mean 0.0045" }
+        # tests/cases/minmax_leakage.txt: mean 246.65625.
+        if {![close_to [liberty::attr $cg cell_leakage_power] 246.65625]} { fail "$order: cell_leakage_power [liberty::attr $cg cell_leakage_power], the case's mean 246.65625" }
+    }} $order]
+}
+
+# ---- the set of entries written: a missing, extra or repeated one fails ----
+
+# {start open close} of the first brace block whose head matches RE at or after FROM; START is the
+# beginning of the head's line.
+proc block_at {text re {from 0}} {
+    if {![regexp -indices -start $from -- $re $text m]} { error "no block matching $re after $from" }
+    set open [string first "\{" $text [lindex $m 1]]
+    set depth 0
+    for {set k $open} {$k < [string length $text]} {incr k} {
+        set ch [string index $text $k]
+        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} break }
+    }
+    set start [expr {[string last "\n" $text [lindex $m 0]] + 1}]
+    return [list $start $open $k]
+}
+# The span {start close} of the timing group from PIN whose body matches BODY_RE.
+proc timing_span {text pin {body_re ""}} {
+    set from 0
+    while {![catch {block_at $text {timing \(\) \{} $from} b]} {
+        lassign $b start open close
+        set body [string range $text $open $close]
+        if {[string match "*related_pin : \"$pin\";*" $body] && ($body_re eq "" || [regexp -- $body_re $body])} { return [list $start $close] }
+        set from [expr {$close + 1}]
+    }
+    error "no timing group from $pin matching /$body_re/"
+}
+# Text with the lines of span {start close} removed (through the newline after CLOSE), or repeated.
+proc drop_span {text span} { lassign $span a b; return [string replace $text $a [expr {$b + 1}] ""] }
+proc repeat_span {text span} { lassign $span a b; set part [string range $text $a [expr {$b + 1}]]; return [string replace $text $a [expr {$b + 1}] $part$part] }
+
+# The committed typ library edited by SCRIPT (a body with the text in t) must fail
+# liberty::check_written for REASON (a pattern).
+proc check_damaged {what script reason} {
+    set corner [lindex [spec_corners] 0]
+    set cell [lindex [spec_cells] 0]
+    set t [tl::read_file [file join $::tl::root lib [own_libname $corner].lib]]
+    set t2 [apply [list t $script] $t]
+    if {$t2 eq $t} { error "$what: the edit changed nothing" }
+    set r [char::read_results $::tl::build $cell $corner]
+    if {![catch {liberty::check_written $t2 [list $r]} msg]} { fail "$what passed the entry check" }
+    if {![regexp -- $reason $msg]} { fail "$what failed, but not for /$reason/: $msg" }
+}
+gate "liberty::check_written: the committed libraries hold exactly the expected entries" {
+    foreach corner [spec_corners] {
+        set t [tl::read_file [file join $::tl::root lib [own_libname $corner].lib]]
+        set rs [lmap c [spec_cells] {char::read_results $::tl::build $c $corner}]
+        set n [liberty::check_written $t $rs]
+        set want 0
+        foreach c [spec_cells] { lassign [own_pins $c] ins; incr want [expr {(1 << [llength $ins]) + [llength $ins] + [llength [own_groups $c]]}] }
+        if {$n != $want} { fail "$corner: $n entries, the spec and the functions name $want" }
+    }
+}
+fault "liberty::check_written: a leakage group removed fails" {
+    check_damaged "a leakage group removed" { lassign [block_at $t {leakage_power \(\) \{}] s o c; drop_span $t [list $s $c] } {missing: leakage }
+}
+fault "liberty::check_written: the non_unate timing group of S removed fails" {
+    check_damaged "the non_unate group removed" { drop_span $t [timing_span $t S {timing_sense : non_unate;}] } {missing: timing S non_unate}
+}
+fault "liberty::check_written: a timing group repeated fails" {
+    check_damaged "the A0 group repeated" { repeat_span $t [timing_span $t A0] } {repeated: timing A0 }
+}
+fault "liberty::check_written: a timing group's cell_fall table removed (one edge missing) fails" {
+    check_damaged "A1's cell_fall removed" {
+        lassign [timing_span $t A1] a b
+        lassign [block_at $t {cell_fall \(} $a] s o c
+        if {$c > $b} { error "no cell_fall in A1's group" }
+        drop_span $t [list $s $c]
+    } {missing: timing A1 .*extra: incomplete timing A1 }
+}
+fault "liberty::check_written: an input capacitance removed fails" {
+    check_damaged "A1's capacitance removed" {
+        lassign [block_at $t {pin \(A1\) \{}] s o c
+        set at [string first "\n      capacitance :" $t $o]
+        if {$at < 0 || $at > $c} { error "no capacitance in pin A1" }
+        string replace $t [expr {$at + 1}] [string first "\n" $t [expr {$at + 1}]] ""
+    } {missing: capacitance A1.*extra: incomplete capacitance A1}
+}
+fault "liberty::check_written: a cell repeated fails" {
+    set cell [lindex [spec_cells] 0]
+    check_damaged "the cell repeated" "lassign \[block_at \$t {  cell \\($cell\\) \\\{}\] s o c; repeat_span \$t \[list \$s \$c\]" "repeated: $cell"
+}
+fault "liberty::write: no cell to write is an error, never an empty library" {
+    if {![catch {liberty::write [lindex [spec_corners] 0] {} {} test} msg]} { fail "a library with no cell was written" }
+    if {![string match "*no cell*" $msg]} { fail "unexpected reason: $msg" }
+}
+
+fault "liberty.tcl: results with an arc missing fail the gate, naming it, and write no library" {
+    set b [product_copy arc_missing]
+    file delete -force $b/lib
+    set cell [lindex [spec_cells] 0]
+    set corner [lindex [spec_corners] 0]
+    set p $b/char/$cell/$corner/results.tcl
+    set r [char::read_results $b $cell $corner]
+    dict set r arcs [lrange [dict get $r arcs] 1 end]
+    char::write_results $p $r
+    lassign [run_step [file join $::tl::root flow liberty.tcl] -build $b] code out
+    if {$code != 1 || ![regexp {VERDICT: fail char liberty: results of [^:]*: .*missing: arc } $out]} { fail "exit $code: $out" }
+    if {[llength [glob -nocomplain -directory $b/lib *.lib]]} { fail "a library was written" }
+}
+
+# ---- each table the steps read, emptied in a copy of the sources ----
+
+foreach {script table pattern} {
+    liberty pins    {pins table lists no cell}
+    liberty corners {corners table lists no corner}
+    liberty liberty {table 'liberty' has no row}
+    verilog pins    {pins table lists no cell}
+    verilog corners {corners table lists no corner}
+} {
+    fault "$script.tcl: the spec's $table table emptied fails the char gate, naming it, and writes no view" [list apply {{script table pattern} {
+        set d [tl::source_copy empty_${script}_$table]
+        empty_table $d/docs/spec.md $table
+        set b [product_copy empty_${script}_${table}_build]
+        # Only the step's own output goes: liberty.tcl must write no .lib, verilog.tcl no .v.
+        if {$script eq "liberty"} { file delete {*}[glob -directory $b/lib *.lib] }
+        lassign [run_step $d/flow/$script.tcl -root $d -build $b] code out
+        if {$code != 1 || ![regexp -line "^VERDICT: fail char .*$pattern" $out]} { fail "exit $code: $out" }
+        if {![regexp $pattern [tl::read_file $b/results/char.fail]]} { fail "char.fail does not give the reason" }
+        set ext [expr {$script eq "liberty" ? "lib" : "v"}]
+        if {[llength [glob -nocomplain -directory $b/lib *.$ext]]} { fail "a .$ext view was written" }
+    }} $script $table $pattern]
+}
+
+# ---- narrowing options: never build/results; the verdict under the scratch folder ----
+
+fault "liberty.tcl and verilog.tcl: -netlist-any, -corner, -cell, -lib, -out without a scratch folder stop with exit 2 and leave build/results untouched" {
+    set d [tl::source_copy narrow_noscratch]
+    tl::write_file $d/build/results/char.pass "from an earlier run\n"
+    set cell [lindex [spec_cells] 0]
+    foreach {script opts} [list liberty {-netlist-any 1} liberty [list -corner [lindex [spec_corners] 0]] liberty [list -cell $cell] \
+            verilog [list -lib $d/x.lib] verilog [list -out $d/x.v] verilog [list -cell $cell]] {
+        lassign [run_step $d/flow/$script.tcl {*}$opts] code out
+        if {$code != 2 || ![string match "*narrow the check*no result written*" $out]} { fail "$script.tcl $opts: exit $code: $out" }
+    }
+    if {[glob -nocomplain -directory $d/build/results *] ne [list $d/build/results/char.pass] || [tl::read_file $d/build/results/char.pass] ne "from an earlier run\n"} {
+        fail "build/results changed: [glob -nocomplain -directory $d/build/results *]"
+    }
+}
+
+# The product's char verdict and views, to show a narrowed run leaves them as they were.
+proc product_state {} {
+    set out {}
+    foreach f [lsort [concat [glob -nocomplain -directory [file join $::tl::build results] char.*] [glob -nocomplain -directory [file join $::tl::build lib] *.lib *.v]]] {
+        lappend out $f [file mtime $f] [md5_of $f]
+    }
+    return $out
+}
+
+gate "liberty.tcl -netlist-any 1 -scratch DIR (and -corner): reads and writes under DIR, verdict in DIR/results, build/results and build/lib untouched" {
+    set before [product_state]
+    set s [product_copy narrow_liberty]
+    file delete -force $s/lib
+    lassign [run_step [file join $::tl::root flow liberty.tcl] -netlist-any 1 -scratch $s] code out
+    if {$code != 0 || ![file exists $s/results/char.pass]} { fail "exit $code, no $s/results/char.pass: $out" }
+    foreach corner [spec_corners] { if {![file exists $s/lib/[own_libname $corner].lib]} { fail "no $s/lib/[own_libname $corner].lib" } }
+    set s2 [product_copy narrow_liberty_corner]
+    file delete -force $s2/lib
+    set corner [lindex [spec_corners] 0]
+    lassign [run_step [file join $::tl::root flow liberty.tcl] -corner $corner -scratch $s2] code out
+    if {$code != 0 || ![file exists $s2/results/char.pass]} { fail "-corner: exit $code: $out" }
+    if {[lsort [glob -directory $s2/lib -tails *.lib]] ne [list [own_libname $corner].lib]} { fail "-corner $corner wrote [glob -directory $s2/lib -tails *]" }
+    if {[product_state] ne $before} { fail "build/results or build/lib changed" }
+}
+
+gate "verilog.tcl -cell C -scratch DIR: the model from DIR/lib, written to DIR/lib, verdict in DIR/results, build/results and build/lib untouched" {
+    set before [product_state]
+    set s [product_copy narrow_verilog]
+    set cell [lindex [spec_cells] 0]
+    lassign [run_step [file join $::tl::root flow verilog.tcl] -cell $cell -scratch $s] code out
+    if {$code != 0 || ![file exists $s/results/char.pass] || ![file exists $s/lib/etchmux_stdcell.v]} { fail "exit $code: $out" }
+    if {![string match "*module $cell *" [tl::read_file $s/lib/etchmux_stdcell.v]]} { fail "no module $cell in the model" }
+    if {[product_state] ne $before} { fail "build/results or build/lib changed" }
+}
+
+# ---- Verilog ----
+
 gate "lib/etchmux_stdcell.v compiles in Icarus Verilog and gives the spec's function in every state" {
-    verilog::run_check [file join $::tl::root lib etchmux_stdcell.v] [tl::scratch verilog_ok]
+    set n [verilog::run_check [file join $::tl::root lib etchmux_stdcell.v] [tl::scratch verilog_ok]]
+    set want 0
+    foreach c [spec_cells] { lassign [own_pins $c] ins; incr want [expr {1 << [llength $ins]}] }
+    if {$n != $want} { fail "$n states checked, the cells have $want" }
 }
 
 fault "a Verilog model with its data inputs swapped is caught by the Icarus run" {
@@ -97,27 +554,34 @@ fault "a Verilog model with its data inputs swapped is caught by the Icarus run"
     if {!$n} { fail "no assign line to damage" }
     tl::write_file $d/bad.v $t
     if {![catch {verilog::run_check $d/bad.v $d} msg]} { fail "the swapped model passed" }
+    if {![string match "*differ from the spec's functions*" $msg]} { fail "failed, but not on the outputs: $msg" }
 }
+
+# ---- a Liberty that cannot be read fails ----
 
 fault "a truncated Liberty fails OpenSTA's read and the parser" {
     set d [tl::scratch truncated]
-    set t [tl::read_file [file join $::tl::root lib [lindex $libnames 0].lib]]
+    set t [tl::read_file [file join $::tl::root lib [own_libname [lindex [spec_corners] 0]].lib]]
     tl::write_file $d/t.lib [string range $t 0 [expr {[string length $t] * 2 / 3}]]
-    if {![catch {liberty::sta_check $d/t.lib $cells $d} msg]} { fail "OpenSTA read the truncated Liberty cleanly" }
-    if {![catch {liberty::read $d/t.lib}]} { fail "liberty::read accepted the truncated file" }
+    if {![catch {liberty::sta_check $d/t.lib [spec_cells] $d} msg]} { fail "OpenSTA read the truncated Liberty cleanly" }
+    if {![string match "OpenSTA on *t.lib*" $msg]} { fail "unexpected OpenSTA failure: $msg" }
+    if {![catch {liberty::read $d/t.lib} msg]} { fail "liberty::read accepted the truncated file" }
+    if {![string match "*t.lib: liberty: *" $msg]} { fail "the parser failed, but not on the file: $msg" }
 }
 
 fault "a garbled Liberty attribute (unknown timing_sense) fails OpenSTA's read" {
     set d [tl::scratch garbled]
-    set t [tl::read_file [file join $::tl::root lib [lindex $libnames 0].lib]]
-    regsub {timing_sense : positive_unate;} $t {timing_sense : positiv_unate;} t
+    set t [tl::read_file [file join $::tl::root lib [own_libname [lindex [spec_corners] 0]].lib]]
+    if {![regsub {timing_sense : positive_unate;} $t {timing_sense : positiv_unate;} t]} { fail "nothing to garble" }
     tl::write_file $d/g.lib $t
-    if {![catch {liberty::sta_check $d/g.lib $cells $d} msg]} { fail "OpenSTA read the garbled Liberty with no warning" }
+    if {![catch {liberty::sta_check $d/g.lib [spec_cells] $d} msg]} { fail "OpenSTA read the garbled Liberty with no warning" }
+    if {![string match "OpenSTA on *g.lib*" $msg]} { fail "unexpected failure: $msg" }
 }
 
 fault "a missing Liberty fails OpenSTA's read" {
     set d [tl::scratch missing]
-    if {![catch {liberty::sta_check $d/none.lib $cells $d} msg]} { fail "a missing file passed" }
+    if {![catch {liberty::sta_check $d/none.lib [spec_cells] $d} msg]} { fail "a missing file passed" }
+    if {![string match "OpenSTA on *none.lib*" $msg]} { fail "unexpected failure: $msg" }
 }
 
 fault "a missing OpenSTA fails the check" {
@@ -125,12 +589,14 @@ fault "a missing OpenSTA fails the check" {
     file mkdir $d/bin
     file link -symbolic $d/bin/tclsh [info nameofexecutable]
     tl::write_file $d/run.tcl "source [list [file join $::tl::root flow liberty.tcl]]
-        liberty::sta_check [list [file join $::tl::root lib [lindex $libnames 0].lib]] [list $cells] [list $d]"
+        liberty::sta_check [list [file join $::tl::root lib [own_libname [lindex [spec_corners] 0]].lib]] [list [spec_cells]] [list $d]"
     set out [tl::expect_fail "sta_check with no sta on PATH" env PATH=$d/bin [info nameofexecutable] $d/run.tcl]
     if {![string match "*sta*not on PATH*" $out]} { fail "unexpected failure text: $out" }
 }
 
 fault "liberty.tcl fails with no characterization results" {
     set b [tl::scratch no_results]
-    tl::expect_fail "liberty without results" tclsh [file join $::tl::root flow liberty.tcl] -build $b
+    set out [tl::expect_fail "liberty without results" tclsh [file join $::tl::root flow liberty.tcl] -build $b]
+    if {![string match "*VERDICT: fail char liberty: no characterization results*" $out]} { fail "unexpected failure text: $out" }
+    if {![file exists $b/results/char.fail]} { fail "no char.fail under $b/results" }
 }
