@@ -43,7 +43,7 @@ on any error (missing tool, missing input, unparsed report). A gate writes `buil
 | LVS (cell, positional wrapper, port order through portorder.tcl) | flow/lvs.tcl | lvs |
 | parasitic extraction; each net's capacitance equals Magic's .ext total | flow/pex.tcl | pex |
 | function after extraction, every corner | flow/function.tcl | function |
-| characterization (procs in charlib.tcl, benches bench/char_*.sp), Liberty, Verilog | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
+| characterization (procs in charlib.tcl, benches bench/char_*.sp) at the spec's delay and slew thresholds, every leakage state, input capacitance and arc of the spec's cells and functions at every corner (counted against the spec; limits char_input_slew_rel, char_settled_frac; a line as each arc, leakage and capacitance run ends); Liberty per corner, read back against the same set of entries and by OpenSTA; Verilog run by Icarus Verilog over every input state. `-cell`, `-corner`, `-netlist` (char), `-netlist-any` (liberty), `-lib`, `-out` (verilog) narrow the check: results, views and verdict go under the scratch folder handed (`-scratch DIR`: `DIR/char`, `DIR/lib`, `DIR/results`), never `build/`; `-kit K` (run by kitcompare) writes `build/char/K` and no verdict | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
 | kit comparison report `build/reports/comparison.md` (committed copy docs/comparison.md by `tclsh flow/kitcompare.tcl -update`) | flow/kitcompare.tcl | kitcompare |
 | kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`) | flow/kitcompare.tcl | kitcompare |
 | committed views vs regenerated; independent re-simulation of every Liberty entry type by resim.tcl | flow/views.tcl | views |
@@ -60,5 +60,5 @@ on any error (missing tool, missing input, unparsed report). A gate writes `buil
 | `flow/draw.tcl` | the Magic drawing procedures of every cell script |
 | `flow/signoff.tcl` | shared by the DRC, LVS, LEF, port-order and uniqueness gates (kit paths, cell list, LEF parser) |
 | `flow/gdsio.py` | shared by the KLayout scripts: reading a cell out of a GDS |
-| `flow/charlib.tcl` | the characterizer's procedures (benches `bench/char_*.sp`) |
+| `flow/charlib.tcl` | the characterizer's procedures (benches `bench/char_*.sp`), the expected set of entries of a cell's results (`char::expected_entries`), the two stimulus checks (`char::check_input_slew`, `char::check_settled`) |
 | `flow/resim.tcl` | the independent re-simulation run by the views and kitcompare gates: its own benches (`bench/resim_*.sp`) and code, none shared with the characterizer |
