@@ -174,7 +174,9 @@ proc check_conventions {path corner lef} {
                input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
                slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise
                slew_upper_threshold_pct_fall slew_derate_from_library nom_voltage nom_temperature nom_process
-               default_max_transition default_max_capacitance} {
+               default_max_transition default_max_capacitance default_cell_leakage_power default_fanout_load
+               default_inout_pin_cap default_input_pin_cap default_leakage_power_density default_output_pin_cap
+               in_place_swap_mode delay_model} {
         if {![dict exists $kit $a]} { fail "the kit's Liberty for $corner has no $a" }
         set v [liberty::attr $lib $a]
         if {![same $v [dict get $kit $a]]} { fail "$path: $a is '$v', the kit's Liberty says '[dict get $kit $a]'" }
