@@ -1,69 +1,276 @@
-# Independent re-simulation (run by flow/views.tcl, gate views): re-measures each cell from its
-# extracted netlist with benches and code of its own (bench/resim_*.sp; no code shared with
-# flow/char.tcl, flow/charlib.tcl or flow/liberty.tcl) and compares every Liberty entry type with it:
-#   delay       each timing group's cell_rise/cell_fall, with a real driver (the kit's sg13g2_buf_4) on
-#               the input; the table is interpolated along index_1 at the slew the driver made, at two
-#               index_2 loads; within the larger of resim_rel x table and resim_abs_ns
+# Independent re-simulation (run by flow/views.tcl, gate views, and flow/kitcompare.tcl, gate
+# kitcompare): re-measures each cell from its extracted netlist with benches and code of its own
+# (bench/resim_*.sp; no code shared with flow/char.tcl, flow/charlib.tcl or flow/liberty.tcl) and judges
+# a Liberty file against it.
+#
+# What must be there comes from the specification, not from the file: the pins table (ports, function)
+# and the corner give, for each cell, worked out here from the function:
+#   leakage     one leakage_power group per state of the inputs, each exactly once, and cell_leakage_power
+#   capacitance for every input pin: capacitance, rise_capacitance, fall_capacitance,
+#               rise_capacitance_range, fall_capacitance_range
+#   arcs        the output's function, and for every input the timing groups of the kit's form: where the
+#               pin passes through with one sense in every state of the other inputs, one group with no
+#               `when`; where the sense differs by state, one group per passing state with its `when`
+#               and its sense, and a non_unate group with no `when` standing for all of them. Each group:
+#               its timing_sense and the tables cell_rise, cell_fall, rise_transition, fall_transition on
+#               the specification's index_1 and index_2.
+#   library     the thresholds of the spec's liberty table (delay_threshold_pct as the input and output
+#               thresholds, slew_lower_pct, slew_upper_pct, slew_derate_from_library), each once.
+# An entry missing, given more than once, or present and not named above (a group, pin, state, table or
+# cell the specification does not name) fails, with a row naming it.
+#
+# Each entry is then compared with the simulation:
+#   delay       each group's cell_rise/cell_fall, with a real driver (the kit's sg13g2_buf_4) on the input;
+#               the table is interpolated along index_1 at the slew the driver made, at two index_2 loads;
+#               within the larger of resim_rel x table and resim_abs_ns
 #   transition  rise_transition/fall_transition at the same points, same limits
-#   sense       each group's timing_sense against the output edge seen in its state(s)
-#   capacitance capacitance, rise/fall_capacitance and their ranges (min, max) against the charge a
+#   sense       each group's timing_sense against the output edge seen in its state(s) (levels judged by
+#               resim_level_low_max_frac and resim_level_high_min_frac), and against the function
+#   capacitance capacitance, rise/fall_capacitance and their ranges (least, greatest) against the charge a
 #               linear ramp delivers in every state of the other inputs; within resim_capacitance_rel
-#   leakage     every `when` group (each input state exactly once) and cell_leakage_power (their mean)
-#               against -sum(V*I) over all of a copy's sources; within resim_leakage_rel
+#   leakage     every `when` group and cell_leakage_power (their mean) against -sum(V*I) over all of a
+#               copy's sources; within resim_leakage_rel
 # A group with no `when` stands for every state of the other inputs that passes the pin through: its
-# entries are compared with the greatest simulated figure over those states.
-#   tclsh flow/resim.tcl ?-cell C? ?-corner C? ?-lib PATH? ?-netlist PATH? ?-build DIR? ?-report PATH?
-#     -cell     a cell of the spec's pins table, or a kit cell of its kit_cells table (the ports of the
-#               project cell it is set beside; flow/kitcompare.tcl judges the kit cell's figures so)
+# entries are compared with the greatest simulated figure over those states. Delays and slews are
+# measured at the spec's thresholds (table liberty: delay_threshold_pct, slew_lower_pct, slew_upper_pct).
+#
+#   tclsh flow/resim.tcl ?-cell C? ?-corner C? ?-lib PATH? ?-netlist PATH? ?-build DIR? ?-root DIR?
+#                        ?-spec FILE? ?-report PATH? ?-jobs N?
+#     -cell     a cell of the spec's pins table, or a kit cell of its kit_cells table (the ports and the
+#               function of the project cell it is set beside); default: every cell of the pins table,
+#               and then every cell group of the Liberty must be one of them
+#     -corner   one corner of the spec (default: every corner)
 #     -lib      the Liberty to judge (default: the committed lib/etchmux_stdcell_<corner>.lib); needs -corner
 #     -netlist  simulate this netlist (one cell only) instead of build/cells/C/C.pex.spice, or
 #               build/kit/C/C.pex.spice for a kit cell
-# Exit 0 when every figure lies within its limit; 1 otherwise or on any error (a figure not parsed, a
-# group missing). Prints one line per comparison and "RESIM: pass|fail ...".
-source [file join [file dirname [info script]] spec.tcl]
-source [file join [file dirname [info script]] gate.tcl]
-
+#     -jobs     ngspice processes at once (default: JOBS from the environment, else 2)
+#     -entries-only  judge the entries the specification names and simulate nothing (its verdict says so;
+#               no gate passes it)
+# This script writes no gate result: the gate that runs it decides. Exit 0 when every entry is there once
+# and every figure lies within its limit; 1 otherwise or on any error (an empty pins or corners table, a
+# figure not parsed). Prints progress ("resim: ...") while ngspice runs, then one line per row and
+# "RESIM: pass|fail ..." last; the rows and the verdict also go to the report
+# (default build/reports/views/resim.txt).
 namespace eval resim {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
     variable kit [file join $::env(PDK_ROOT) ihp-sg13g2]
     variable load_indices {0 3}  ;# the index_2 entries each arc is driven into: rise and fall delays
                                  # differ most at light loads, transitions at heavier ones
     variable driver sg13g2_buf_4 ;# the kit cell that drives each input
     variable ramp_ns 0.05        ;# linear ramp into the driver, and on each pin for the capacitance
-    variable rows {}             ;# comparison rows of the run
+    variable heartbeat_ms 30000  ;# a progress line at least this often while ngspice runs
+    variable table_kinds {cell_rise cell_fall rise_transition fall_transition}
+    variable input_entries {capacitance rise_capacitance fall_capacitance rise_capacitance_range fall_capacitance_range}
+    variable rows {}             ;# rows of the run: "ok   ..." or "FAIL ..."
     variable bad 0
+    variable compared 0          ;# comparison rows made (pass or fail)
+    variable expected_comparisons 0
+    variable entries_judged 0
+    variable expected_entries 0
+    variable entries_only 0      ;# -entries-only: judge the entries, simulate nothing
 }
+source [file join $resim::root flow spec.tcl]
 
 proc resim::slurp {p} {
     if {![file readable $p]} { error "cannot read $p" }
     set f [open $p]; set t [read $f]; close $f; return $t
 }
 proc resim::spit {p t} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewline $f $t; close $f }
+proc resim::progress {text} { puts "resim: $text"; flush stdout }
+
+# ---- options ----
+
+# "-key value" pairs -> dict (a key with no value gets 1); root, build and the spec file as given or
+# their defaults.
+proc resim::opts {argv} {
+    variable root
+    set o [dict create root $root cell ""]
+    set i 0
+    while {$i < [llength $argv]} {
+        set w [lindex $argv $i]
+        if {![string match -* $w]} { error "expected -key, got '$w'" }
+        set next [lindex $argv [expr {$i + 1}]]
+        if {$i + 1 >= [llength $argv] || ([string match -* $next] && ![string is double -strict $next])} {
+            dict set o [string range $w 1 end] 1; incr i
+        } else {
+            dict set o [string range $w 1 end] $next; incr i 2
+        }
+    }
+    dict set o root [file normalize [dict get $o root]]
+    if {![dict exists $o build]} { dict set o build [file join [dict get $o root] build] }
+    dict set o build [file normalize [dict get $o build]]
+    spec::set_file [expr {[dict exists $o spec] ? [dict get $o spec] : [file join [dict get $o root] docs spec.md]}]
+    return $o
+}
+
+# ---- what the specification names ----
+
+# A cell of the pins table, or a kit cell of the kit_cells table (ports and function of the project cell
+# it is beside) -> dict cell ports inputs output expr drive kind.
+proc resim::spec_cell {cell} {
+    set row ""; set kind ""
+    foreach r [spec::table pins] { if {[dict get $r cell] eq $cell} { set row $r; set kind project } }
+    if {$kind eq ""} {
+        foreach r [spec::table kit_cells] {
+            if {[dict get $r kit_cell] ne $cell} continue
+            set beside [dict get $r beside]
+            foreach p [spec::table pins] { if {[dict get $p cell] eq $beside} { set row $p; set kind kit } }
+            if {$kind eq ""} { error "kit cell $cell is set beside $beside, which the spec's pins table does not list" }
+        }
+    }
+    if {$kind eq ""} { error "cell '$cell' is in neither the spec's pins table nor its kit_cells table" }
+    set ports [dict get $row ports]
+    if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} [dict get $row function] -> output expr]} {
+        error "cell $cell: the spec's function '[dict get $row function]' is not 'OUT = EXPR'"
+    }
+    foreach p [list VDD VSS $output] { if {$p ni $ports} { error "cell $cell: '$p' is not one of its ports '$ports'" } }
+    set inputs [lmap p $ports { if {$p in [list VDD VSS $output]} continue; set p }]
+    foreach w [regexp -all -inline {[A-Za-z_]\w*} $expr] {
+        if {$w ni $inputs} { error "cell $cell: the spec's function names '$w', which is not an input" }
+    }
+    # Drive: the number the project cell's name ends in (the spec's index_2 row index_2_load_pf_x<drive>).
+    if {![regexp {_(\d+)$} [dict get $row cell] -> drive]} { error "cell [dict get $row cell]: its name gives no drive" }
+    return [dict create cell $cell ports $ports inputs $inputs output $output expr $expr drive $drive kind $kind]
+}
+
+# The spec function's value (0/1) in STATE {pin value ...}.
+proc resim::spec_value {sc state} {
+    set e [dict get $sc expr]
+    # Longest names first, so a name that is the start of another is not replaced inside it.
+    foreach p [lsort -decreasing [dict get $sc inputs]] { regsub -all "\\m$p\\M" $e [dict get $state $p] e }
+    return [expr "(($e) ? 1 : 0)"]
+}
+
+# A Liberty function ("(!S*A0)+(S*A1)", operators ! ' * & + | ^ and juxtaposition by a space) in STATE.
+proc resim::liberty_value {func state} {
+    set e $func
+    foreach p [lsort -decreasing [dict keys $state]] { regsub -all "\\m$p\\M" $e [dict get $state $p] e }
+    regsub -all {([01])\s*'} $e {(!\1)} e
+    set e [string map {* " && " & " && " + " || " | " || " ^ " ^ "} $e]
+    regsub -all {([01)])\s+([!(01])} $e {\1 \&\& \2} e
+    if {![regexp {^[01!()&|^ ]*$} $e]} { error "function '$func' names something that is not an input" }
+    return [expr "(($e) ? 1 : 0)"]
+}
+
+proc resim::all_states {pins} {
+    set out {}
+    for {set k 0} {$k < (1 << [llength $pins])} {incr k} {
+        set s {}
+        for {set i 0} {$i < [llength $pins]} {incr i} { dict set s [lindex $pins $i] [expr {($k >> $i) & 1}] }
+        lappend out $s
+    }
+    return $out
+}
+
+# A state as a word in the pins' order: !A0&A1&!S.
+proc resim::state_word {state} {
+    return [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] &]
+}
+
+# A `when` text ("!A0&A1&!S", "(!A0 * A1)") -> a state over exactly PINS, in their order; "" when it does
+# not name each of PINS once with no other term.
+proc resim::parse_when {text pins} {
+    set s {}
+    foreach t [split [string map {( "" ) "" " " ""} $text] "*&"] {
+        if {![regexp {^(!?)(\w+)$} $t -> neg p] || $p ni $pins || [dict exists $s $p]} { return "" }
+        dict set s $p [expr {$neg eq "" ? 1 : 0}]
+    }
+    if {[dict size $s] != [llength $pins]} { return "" }
+    return [dict create {*}[concat {*}[lmap p $pins {list $p [dict get $s $p]}]]]
+}
+
+# Everything the specification names for CELL -> dict:
+#   spec        spec_cell's dict
+#   states      every state of the inputs (the leakage states)
+#   groups      {key pin when sense states}: when = a state of the other inputs or "" (no `when`),
+#               states = the states of the other inputs the group stands for
+#   keys        every entry key (see liberty_entries), in a fixed order
+proc resim::expected {cell} {
+    variable table_kinds; variable input_entries
+    set sc [spec_cell $cell]
+    set ins [dict get $sc inputs]; set out [dict get $sc output]
+    set states [all_states $ins]
+    set groups {}
+    foreach pin $ins {
+        set others [lmap p $ins { if {$p eq $pin} continue; set p }]
+        set passing {}; set senses {}
+        foreach s [all_states $others] {
+            set v0 [spec_value $sc [dict merge $s [list $pin 0]]]
+            set v1 [spec_value $sc [dict merge $s [list $pin 1]]]
+            if {$v0 == $v1} continue
+            lappend passing $s
+            lappend senses [expr {$v1 ? "positive_unate" : "negative_unate"}]
+        }
+        if {![llength $passing]} continue
+        if {[llength [lsort -unique $senses]] == 1} {
+            lappend groups [dict create key [group_key $pin $out ""] pin $pin when "" sense [lindex $senses 0] states $passing]
+            continue
+        }
+        foreach s $passing sense $senses {
+            lappend groups [dict create key [group_key $pin $out $s] pin $pin when $s sense $sense states [list $s]]
+        }
+        lappend groups [dict create key [group_key $pin $out ""] pin $pin when "" sense non_unate states $passing]
+    }
+    set keys [list "cell_leakage_power"]
+    foreach s $states { lappend keys "leakage_power when [state_word $s]" }
+    lappend keys "pin $out" "pin $out function"
+    foreach pin $ins {
+        lappend keys "pin $pin"
+        foreach a $input_entries { lappend keys "pin $pin $a" }
+    }
+    foreach g $groups {
+        set k [dict get $g key]
+        lappend keys $k "$k timing_sense"
+        foreach kind $table_kinds { lappend keys "$k $kind" }
+    }
+    return [dict create spec $sc states $states groups $groups keys $keys]
+}
+proc resim::group_key {pin out when} {
+    return "timing $pin -> $out[expr {$when eq "" ? "" : " when [state_word $when]"}]"
+}
+
+# Library-level entries: {Liberty attribute, the spec's liberty row that gives its value}.
+proc resim::library_entries {} {
+    set out {}
+    foreach e {rise fall} {
+        lappend out input_threshold_pct_$e delay_threshold_pct output_threshold_pct_$e delay_threshold_pct \
+            slew_lower_threshold_pct_$e slew_lower_pct slew_upper_threshold_pct_$e slew_upper_pct
+    }
+    lappend out slew_derate_from_library slew_derate_from_library
+    return $out
+}
+
+# Comparison rows the specification names for one cell (see resim::cell): every leakage state and their
+# mean; seven capacitance figures per input; per group and load, the sense and the four tables.
+proc resim::comparisons_named {exp} {
+    variable load_indices; variable table_kinds
+    set ins [dict get $exp spec inputs]
+    return [expr {[llength [dict get $exp states]] + 1 + 7 * [llength $ins] \
+        + [llength [dict get $exp groups]] * [llength $load_indices] * (1 + [llength $table_kinds])}]
+}
 
 # ---- reading the Liberty: blocks found by brace counting, attributes by pattern ----
 
-# Every block "HEAD { ... }" of TEXT whose head matches RE (anchored at the block's start); returns
-# {head-match body ...} with the body inside the braces.
-proc resim::blocks {text re} {
+# The direct child groups of BODY: list of {type argument body}.
+proc resim::groups {body} {
     set out {}
     set from 0
-    while {[regexp -indices -start $from -- $re $text m]} {
-        set open [string first "\{" $text [lindex $m 1]]
-        if {$open < 0 || [string trim [string range $text [expr {[lindex $m 1] + 1}] [expr {$open - 1}]]] ne ""} {
-            set from [expr {[lindex $m 1] + 1}]; continue
-        }
+    while {[regexp -indices -start $from -- {(\w+)\s*\(([^(){};]*)\)\s*\{} $body m type arg]} {
+        set open [expr {[lindex $m 1]}]
         set depth 0; set close -1
-        for {set k $open} {$k < [string length $text]} {incr k} {
-            set ch [string index $text $k]
+        for {set k $open} {$k < [string length $body]} {incr k} {
+            set ch [string index $body $k]
             if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} { set close $k; break } }
         }
-        if {$close < 0} { error "Liberty block '[string range $text {*}$m]' is not closed" }
-        lappend out [string range $text {*}$m] [string range $text [expr {$open + 1}] [expr {$close - 1}]]
+        if {$close < 0} { error "Liberty group '[string range $body {*}$m]' is not closed" }
+        lappend out [list [string range $body {*}$type] [string trim [string range $body {*}$arg] " \""] \
+            [string range $body [expr {$open + 1}] [expr {$close - 1}]]]
         set from [expr {$close + 1}]
     }
     return $out
 }
 
-# The block bodies' own text, without nested blocks (so an attribute is read at its own level).
+# BODY's own text, without its nested groups (so an attribute is read at its own level).
 proc resim::own {body} {
     set out ""; set depth 0
     foreach ch [split $body ""] {
@@ -74,11 +281,19 @@ proc resim::own {body} {
     return $out
 }
 
-proc resim::attr {body name} {
-    set hits [regexp -all -inline -- "(?:^|\[;\\s\])$name\\s*:\\s*\"?(\[^\";\]*)\"?\\s*;" [own $body]]
-    if {[llength $hits] == 0} { return "" }
-    if {[llength $hits] > 2} { error "attribute $name given [expr {[llength $hits] / 2}] times" }
-    return [string trim [lindex $hits 1]]
+# Every value of simple attribute NAME at BODY's own level (a list: an attribute given twice gives two).
+proc resim::attrs {body name} {
+    set out {}
+    foreach {- v} [regexp -all -inline -- "(?:^|\[;\\s\])$name\\s*:\\s*(\[^;\]*);" [own $body]] {
+        lappend out [string trim [string trim $v] \"]
+    }
+    return $out
+}
+# Every argument list of complex attribute NAME at BODY's own level.
+proc resim::complex_attrs {body name} {
+    set out {}
+    foreach {- v} [regexp -all -inline -- "\\m$name\\s*\\((\[^)\]*)\\)" [own $body]] { lappend out $v }
+    return $out
 }
 
 proc resim::nums {s} {
@@ -91,59 +306,175 @@ proc resim::nums {s} {
     return $out
 }
 
-proc resim::complex_attr {body name} {
-    if {![regexp -- "\\m$name\\s*\\((\[^)\]*)\\)" [own $body] -> inside]} { return "" }
-    return $inside
-}
-
-# One cell of a Liberty file -> dict: leakage {when value}, cell_leakage, function, output, inputs
-# {pin {capacitance .. rise_capacitance .. rise_range {lo hi} ...}}, timing {list of groups}.
-proc resim::read_cell {path cell} {
+# The library group of a Liberty file -> {name body}.
+proc resim::library {path} {
     set text [slurp $path]
     regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
-    set cells [blocks $text "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)"]
-    if {[llength $cells] != 2} { error "$path: cell $cell found [expr {[llength $cells] / 2}] times" }
-    set body [lindex $cells 1]
-    set r [dict create leakage {} inputs {} timing {}]
-    dict set r cell_leakage [attr $body cell_leakage_power]
-    foreach {h b} [blocks $body {leakage_power\s*\(\s*\)}] {
-        set w [string map {" " ""} [attr $b when]]
-        if {[dict exists $r leakage $w]} { error "$path: leakage state $w given twice" }
-        dict set r leakage $w [attr $b value]
-    }
-    foreach {h b} [blocks $body {pin\s*\(\s*"?\w+"?\s*\)}] {
-        regexp {\(\s*"?(\w+)"?\s*\)} $h -> pin
-        set dir [attr $b direction]
-        if {$dir eq "output"} {
-            dict set r output $pin
-            dict set r function [attr $b function]
-            foreach {th tb} [blocks $b {timing\s*\(\s*\)}] {
-                set g [dict create related_pin [attr $tb related_pin] sense [attr $tb timing_sense] \
-                    when [string map {" " ""} [attr $tb when]] tables {}]
-                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                    set tabs [blocks $tb "\\m$kind\\s*\\(\\s*\\w*\\s*\\)"]
-                    if {[llength $tabs] != 2} { error "$path: timing group from [dict get $g related_pin] has [expr {[llength $tabs] / 2}] $kind tables" }
-                    set tbody [lindex $tabs 1]
-                    set i1 [nums [complex_attr $tbody index_1]]
-                    set i2 [nums [complex_attr $tbody index_2]]
-                    set vals [nums [complex_attr $tbody values]]
-                    if {[llength $vals] != [llength $i1] * [llength $i2] || ![llength $vals]} { error "$path: $kind table from [dict get $g related_pin]: [llength $vals] values for [llength $i1]x[llength $i2]" }
-                    dict set g tables $kind [dict create i1 $i1 i2 $i2 values $vals]
-                }
-                dict lappend r timing $g
+    regsub -all {\\\r?\n} $text " " text
+    set libs [lmap g [groups $text] { if {[lindex $g 0] ne "library"} continue; set g }]
+    if {[llength $libs] != 1} { error "$path: [llength $libs] library groups, want 1" }
+    return [lrange [lindex $libs 0] 1 2]
+}
+
+# The entries of one cell group of the Liberty, as a list {key value ...} with every occurrence (a key
+# given twice is listed twice). Keys are those of resim::expected for the entries it names; anything
+# else is listed under a key of its own (and is extra). Values: a number's text, a list of numbers for a
+# range, a table dict {i1 i2 values} or an error text for a table, the text for function and sense.
+proc resim::liberty_entries {cell body exp} {
+    variable table_kinds; variable input_entries
+    set sc [dict get $exp spec]
+    set ins [dict get $sc inputs]; set out [dict get $sc output]
+    set e {}
+    foreach v [attrs $body cell_leakage_power] { lappend e "cell_leakage_power" $v }
+    foreach g [groups $body] {
+        lassign $g type arg b
+        switch $type {
+            leakage_power {
+                set whens [attrs $b when]
+                set vals [attrs $b value]
+                if {[llength $whens] != 1} { lappend e "leakage_power with [llength $whens] `when` attributes" ""; continue }
+                set w [lindex $whens 0]
+                set s [parse_when $w $ins]
+                set key [expr {$s eq "" ? "leakage_power when '$w' (no state of the inputs $ins)" : "leakage_power when [state_word $s]"}]
+                lappend e $key [expr {[llength $vals] == 1 ? [lindex $vals 0] : "[llength $vals] values"}]
             }
-        } elseif {$dir eq "input"} {
-            set p {}
-            foreach a {capacitance rise_capacitance fall_capacitance} { dict set p $a [attr $b $a] }
-            dict set p rise_range [nums [complex_attr $b rise_capacitance_range]]
-            dict set p fall_range [nums [complex_attr $b fall_capacitance_range]]
-            dict set r inputs $pin $p
+            pin {
+                set pin $arg
+                set dirs [attrs $b direction]
+                if {$pin eq $out && $dirs eq "output"} {
+                    lappend e "pin $out" ""
+                    foreach f [attrs $b function] { lappend e "pin $out function" $f }
+                    foreach tg [groups $b] {
+                        lassign $tg ttype - tb
+                        if {$ttype ne "timing"} { lappend e "pin $out: a $ttype group" ""; continue }
+                        set rel [attrs $tb related_pin]; set whens [attrs $tb when]
+                        if {[llength $rel] != 1 || [lindex $rel 0] ni $ins} { lappend e "pin $out: a timing group from '[join $rel ,]', no input of $ins" ""; continue }
+                        set rel [lindex $rel 0]
+                        set others [lmap p $ins { if {$p eq $rel} continue; set p }]
+                        if {[llength $whens] > 1} { lappend e "timing $rel -> $out with [llength $whens] `when` attributes" ""; continue }
+                        set when ""
+                        if {[llength $whens] == 1} {
+                            set when [parse_when [lindex $whens 0] $others]
+                            if {$when eq ""} { lappend e "timing $rel -> $out when '[lindex $whens 0]' (no state of the other inputs $others)" ""; continue }
+                        }
+                        set k [group_key $rel $out $when]
+                        lappend e $k ""
+                        foreach v [attrs $tb timing_sense] { lappend e "$k timing_sense" $v }
+                        foreach t [groups $tb] {
+                            lassign $t kind - body3
+                            if {$kind ni $table_kinds} { lappend e "$k $kind" ""; continue }
+                            lappend e "$k $kind" [table_of $body3]
+                        }
+                    }
+                } elseif {$pin in $ins && $dirs eq "input"} {
+                    lappend e "pin $pin" ""
+                    foreach a {capacitance rise_capacitance fall_capacitance} { foreach v [attrs $b $a] { lappend e "pin $pin $a" $v } }
+                    foreach a {rise_capacitance_range fall_capacitance_range} {
+                        foreach v [complex_attrs $b $a] { lappend e "pin $pin $a" [expr {[catch {nums $v} n] ? "'$v'" : $n}] }
+                    }
+                    foreach t [groups $b] { lappend e "pin $pin: a [lindex $t 0] group" "" }
+                } else {
+                    lappend e "pin $pin (direction '[join $dirs ,]')" ""
+                }
+            }
+            default { lappend e "a $type group in the cell" "" }
         }
     }
-    if {![dict exists $r output]} { error "$path: cell $cell has no output pin" }
-    return $r
+    return $e
 }
+
+# A table body -> dict i1 i2 values, or an error text when its numbers do not read.
+proc resim::table_of {body} {
+    if {[catch {
+        set parts {}
+        foreach a {index_1 index_2 values} {
+            set v [complex_attrs $body $a]
+            if {[llength $v] != 1} { error "$a given [llength $v] times" }
+            dict set parts $a [nums [lindex $v 0]]
+        }
+        set n [expr {[llength [dict get $parts index_1]] * [llength [dict get $parts index_2]]}]
+        if {[llength [dict get $parts values]] != $n || !$n} { error "[llength [dict get $parts values]] values for [llength [dict get $parts index_1]]x[llength [dict get $parts index_2]]" }
+    } msg]} { return "unreadable table: $msg" }
+    return [dict create i1 [dict get $parts index_1] i2 [dict get $parts index_2] values [dict get $parts values]]
+}
+
+# Judges the entries of CELL's group BODY against the expected set EXP: a row for each missing, repeated
+# or extra entry, one for the function, one per group's sense against the function, one per table whose
+# index_1 or index_2 is not the spec's. Returns {key value} of the entries present exactly once.
+proc resim::judge_entries {tag cell body exp} {
+    variable entries_judged
+    set sc [dict get $exp spec]
+    set counts {}; set values {}
+    foreach {k v} [liberty_entries $cell $body $exp] { dict incr counts $k; dict set values $k $v }
+    set once {}
+    foreach k [dict get $exp keys] {
+        incr entries_judged
+        set n [expr {[dict exists $counts $k] ? [dict get $counts $k] : 0}]
+        if {$n == 0} { fail_row "$tag entry $k: missing (the specification names it)"; continue }
+        if {$n > 1} { fail_row "$tag entry $k: given $n times (the specification names it once)"; continue }
+        dict set once $k [dict get $values $k]
+    }
+    dict for {k n} $counts {
+        if {$k ni [dict get $exp keys]} { fail_row "$tag entry $k: extra (the specification does not name it)[expr {$n > 1 ? ", given $n times" : ""}]" }
+    }
+    # The function against the spec's, in every state.
+    set fk "pin [dict get $sc output] function"
+    if {[dict exists $once $fk]} {
+        set f [dict get $once $fk]
+        set bad_states {}
+        foreach s [dict get $exp states] {
+            if {[catch {liberty_value $f $s} v]} { set bad_states [list "not read: $v"]; break }
+            if {$v != [spec_value $sc $s]} { lappend bad_states [state_word $s] }
+        }
+        if {[llength $bad_states]} { fail_row "$tag function '$f': differs from the spec's [dict get $sc output] = [dict get $sc expr] in [join $bad_states {, }]" } else { pass_row "$tag function '$f': the spec's in every state" }
+    }
+    # Each group's sense against the function; each table on the spec's indices.
+    set i1 [nums [spec::value liberty index_1_slew_ns]]
+    set i2 [nums [spec::value liberty index_2_load_pf_x[dict get $sc drive]]]
+    foreach g [dict get $exp groups] {
+        set k [dict get $g key]
+        if {[dict exists $once "$k timing_sense"] && [dict get $once "$k timing_sense"] ne [dict get $g sense]} {
+            fail_row "$tag $k: timing_sense [dict get $once "$k timing_sense"], the function gives [dict get $g sense]"
+        }
+        foreach kind $resim::table_kinds {
+            if {![dict exists $once "$k $kind"]} continue
+            set t [dict get $once "$k $kind"]
+            if {[string match "unreadable table:*" $t]} { fail_row "$tag $k $kind: $t"; dict unset once "$k $kind"; continue }
+            if {![same_numbers [dict get $t i1] $i1] || ![same_numbers [dict get $t i2] $i2]} {
+                fail_row "$tag $k $kind: index_1 '[dict get $t i1]' index_2 '[dict get $t i2]', the spec's are '$i1' and '$i2'"
+                dict unset once "$k $kind"
+            }
+        }
+    }
+    return $once
+}
+proc resim::same_numbers {a b} {
+    if {[llength $a] != [llength $b]} { return 0 }
+    foreach x $a y $b { if {$x != $y} { return 0 } }
+    return 1
+}
+
+# The library-level thresholds of BODY against the spec's liberty table.
+proc resim::judge_library {tag body} {
+    variable entries_judged
+    foreach {attr row} [library_entries] {
+        incr entries_judged
+        set want [spec::value liberty $row]
+        set got [attrs $body $attr]
+        if {[llength $got] != 1} { fail_row "$tag library $attr: given [llength $got] times (the specification names it once, $want)"; continue }
+        set got [lindex $got 0]
+        if {![string is double -strict $got] || $got != $want} { fail_row "$tag library $attr: $got, the spec's liberty $row is $want" } else { pass_row "$tag library $attr: $got, the spec's $row" }
+    }
+}
+
+# The cell groups of a library body: {name body ...} (a name may come twice).
+proc resim::cell_groups {body} {
+    set out {}
+    foreach g [groups $body] { if {[lindex $g 0] eq "cell"} { lappend out [lindex $g 1] [lindex $g 2] } }
+    return $out
+}
+
+# ---- netlists ----
 
 # The driver's subcircuit alone, from the kit's netlist, written to PATH. The kit's file defines every
 # kit cell too, and ngspice takes the first of two subcircuits of one name without a word: a kit cell
@@ -162,21 +493,6 @@ proc resim::driver_netlist {cell path} {
     return $path
 }
 
-# The spec's ports of CELL: a project cell's (table pins), or a kit cell's (table kit_cells), which
-# are those of the project cell it is set beside; the netlist's own ports are checked against them.
-proc resim::spec_ports {cell} {
-    foreach r [spec::table pins] { if {[dict get $r cell] eq $cell} { return [dict get $r ports] } }
-    foreach r [spec::table kit_cells] {
-        if {[dict get $r kit_cell] eq $cell} { return [dict get [spec::row pins [dict get $r beside]] ports] }
-    }
-    error "cell '$cell' is in neither the spec's pins table nor its kit_cells table"
-}
-proc resim::is_kit {cell} {
-    set project [lmap r [spec::table pins] {dict get $r cell}]
-    set kit [lmap r [spec::table kit_cells] {dict get $r kit_cell}]
-    return [expr {$cell ni $project && $cell in $kit}]
-}
-
 # Linear interpolation of a table along index_1 at SLEW, in column J of index_2.
 proc resim::lookup {table slew j} {
     set i1 [dict get $table i1]; set n2 [llength [dict get $table i2]]
@@ -191,58 +507,69 @@ proc resim::lookup {table slew j} {
 # The instance's nodes: the netlist's port ORDER through MAP {port node}.
 proc resim::node_list {order map} { return [join [lmap p $order {dict get $map $p}]] }
 
-# ---- the function, and states ----
-
-proc resim::value_of {func state} {
-    set e [string map {* " && " + " || "} $func]
-    dict for {p v} $state { regsub -all "\\m$p\\M" $e $v e }
-    return [expr "($e) ? 1 : 0"]
-}
-
-proc resim::all_states {pins} {
-    set out {}
-    for {set k 0} {$k < (1 << [llength $pins])} {incr k} {
-        set s {}
-        for {set i 0} {$i < [llength $pins]} {incr i} { dict set s [lindex $pins $i] [expr {($k >> $i) & 1}] }
-        lappend out $s
-    }
-    return $out
-}
-
-proc resim::state_word {state} {
-    return [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] &]
-}
-
 # ---- ngspice ----
 
-# Runs each deck {name deck} in its own folder under DIR, up to N at once; returns {name logtext}.
-proc resim::ngspice {decks dir n} {
+# Runs each deck {name deck} in its own folder under DIR, N at once, with a progress line as each one
+# ends and at least every heartbeat_ms while any runs; returns {name logtext}.
+proc resim::ngspice {decks dir n tag} {
+    variable heartbeat_ms
     set exe [auto_execok ngspice]
     if {$exe eq ""} { error "tool 'ngspice' is not on PATH" }
+    if {![string is integer -strict $n] || $n < 1} { error "-jobs '$n' is not a count of one or more" }
     set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) ihp-sg13g2
     set init "[slurp [file join $resim::kit libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
-    set logs {}
+    set pending {}
+    foreach {name deck} $decks {
+        set d [file join $dir $name]
+        file delete -force $d; file mkdir $d
+        spit [file join $d .spiceinit] $init
+        spit [file join $d $name.sp] $deck
+        lappend pending $name
+    }
+    set total [llength $pending]
+    variable running {}; variable ended {}; variable event 0
+    set t0 [clock milliseconds]
+    set logs {}; set failed {}
     set here [pwd]
-    for {set s 0} {$s < [llength $decks]} {incr s [expr {2 * $n}]} {
-        set open {}
-        foreach {name deck} [lrange $decks $s [expr {$s + 2 * $n - 1}]] {
-            set d [file join $dir $name]
-            file delete -force $d; file mkdir $d
-            spit [file join $d .spiceinit] $init
-            spit [file join $d $name.sp] $deck
-            cd $d
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $n} {
+            set name [lindex $pending 0]; set pending [lrange $pending 1 end]
+            cd [file join $dir $name]
             set ch [open |[list {*}$exe -b $name.sp -o $name.log 2>@1] r]
             cd $here
-            lappend open $name $ch $d
+            fconfigure $ch -blocking 0
+            dict set running $ch $name
+            fileevent $ch readable [list resim::deck_output $ch]
         }
-        foreach {name ch d} $open {
-            set out [read $ch]
-            if {[catch {close $ch} msg]} { error "ngspice failed on $d/$name.sp: $msg $out" }
-            dict set logs $name [slurp [file join $d $name.log]]
+        set beat [after $heartbeat_ms [list set ::resim::event beat]]
+        vwait ::resim::event
+        after cancel $beat
+        set secs [expr {([clock milliseconds] - $t0) / 1000}]
+        if {$event eq "beat"} {
+            progress "$tag: still running [join [dict values $running] {, }] ($secs s)"
+            continue
         }
+        foreach {name code out} $ended {
+            if {$code} { lappend failed "$name.sp: [string range [string trim $out] 0 300]"; continue }
+            dict set logs $name [slurp [file join $dir $name $name.log]]
+            progress "$tag: deck $name done ([dict size $logs] of $total, $secs s)"
+        }
+        set ended {}
     }
+    if {[llength $failed]} { error "ngspice failed on [join $failed { | }] (decks under $dir)" }
     return $logs
+}
+proc resim::deck_output {ch} {
+    variable running; variable ended; variable outputs
+    append outputs($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set code [catch {close $ch}]
+    lappend ended [dict get $running $ch] $code $outputs($ch)
+    unset outputs($ch)
+    dict unset running $ch
+    set ::resim::event done
 }
 
 # Values of NAMES ("name = number" lines); a missing or failed one is an error.
@@ -256,7 +583,7 @@ proc resim::values {log names what} {
 }
 
 proc resim::fill {name map} {
-    set t [slurp [file join $gate::root bench $name]]
+    set t [slurp [file join $resim::root bench $name]]
     set m {}
     dict for {k v} $map { lappend m "{{$k}}" $v }
     set t [string map $m $t]
@@ -266,26 +593,40 @@ proc resim::fill {name map} {
 
 # ---- one cell at one corner ----
 
-proc resim::cell {cell corner lib netlist rundir jobs} {
-    variable kit; variable load_indices; variable ramp_ns; variable driver
+# Compares the entries L (judge_entries: those present once) of cell CELL, expected set EXP, at CORNER
+# with a simulation of NETLIST.
+proc resim::cell {cell corner exp L netlist rundir jobs} {
+    variable kit; variable load_indices; variable ramp_ns; variable driver; variable table_kinds; variable compared
+    set tag "$cell $corner"
+    set sc [dict get $exp spec]
+    set before $compared
+
     set crow [spec::row corners $corner]
     set vs [dict get $crow supply_v]
+    foreach x [list $vs [dict get $crow temp_c]] { if {![string is double -strict $x]} { error "spec corners row $corner: '$x' is not a number" } }
+    # Thresholds as fractions of the supply (spec table liberty).
+    foreach {var row} {mid delay_threshold_pct lo slew_lower_pct hi slew_upper_pct} {
+        set pct [spec::value liberty $row]
+        if {![string is double -strict $pct] || $pct <= 0 || $pct >= 100} { error "spec liberty $row '$pct' is not a percentage" }
+        set $var [expr {$pct / 100.0 * $vs}]
+    }
+    set level_lo [expr {[spec::limit resim_level_low_max_frac] * $vs}]
+    set level_hi [expr {[spec::limit resim_level_high_min_frac] * $vs}]
     set base [dict create MODELS [file join $kit libs.tech ngspice models cornerMOSlv.lib] \
         SECTION [dict get $crow model_section] TEMP [dict get $crow temp_c] SUPPLY $vs NETLIST $netlist \
         KIT_SPICE [driver_netlist $cell [file join $rundir driver.spice]]]
-    set L [read_cell $lib $cell]
-    set ports [spec_ports $cell]
+    set ports [dict get $sc ports]
     # The netlist's own port order.
     if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)$" [slurp $netlist] -> sub]} { error "$netlist has no .subckt $cell" }
     set order [lsearch -all -inline -not -glob $sub *=*]
     if {[lsort $order] ne [lsort $ports]} { error "$netlist: ports '$order', the spec has '$ports'" }
-    set out [dict get $L output]
-    set ins [lsearch -all -inline -not -regexp $ports "^(VDD|VSS|$out)\$"]
-    set func [dict get $L function]
+    set out [dict get $sc output]
+    set ins [dict get $sc inputs]
+    set i2 [nums [spec::value liberty index_2_load_pf_x[dict get $sc drive]]]
 
     # Leakage: every state, every pin of a copy on its own source.
     set copies ""; set prints ""; set names {}
-    set states [all_states $ins]
+    set states [dict get $exp states]
     set k 0
     foreach s $states {
         set m [dict create VDD p$k VSS 0 $out q$k]
@@ -322,60 +663,55 @@ proc resim::cell {cell corner lib netlist rundir jobs} {
     }
     lappend decks capacitance [fill resim_capacitance.sp [dict merge $base [dict create COPIES $copies T_END [expr {2 * $half + 0.1}]n]]]
 
-    # Arcs: every state of the other inputs in which the pin passes through, for every input pin,
-    # into each load.
-    set i2 [dict get [lindex [dict get $L timing] 0] tables cell_rise i2]
+    # Arcs, one deck per input pin: every state of the other inputs in which the spec's function passes
+    # the pin through, into each load.
     set tf 2.0
-    set copies ""; set arc_names {}; set arc_map {}
+    set arc_map {}; set arc_decks {}
     set k 0
     foreach pin $ins {
         set others [lsearch -all -inline -not -exact $ins $pin]
+        set copies ""; set arc_names {}
         foreach s [all_states $others] {
-          if {[value_of $func [dict merge $s [list $pin 0]]] == [value_of $func [dict merge $s [list $pin 1]]]} continue
+          if {[spec_value $sc [dict merge $s [list $pin 0]]] == [spec_value $sc [dict merge $s [list $pin 1]]]} continue
           foreach j $load_indices {
             set c [lindex $i2 $j]
-            if {$c eq ""} { error "$lib: index_2 has no entry $j" }
+            if {$c eq ""} { error "spec liberty index_2_load_pf_x[dict get $sc drive] has no entry $j" }
             set m [dict create VDD vdd VSS 0 $out y$k $pin a$k]
             dict for {p v} $s { dict set m $p [expr {$v ? "vdd" : 0}] }
             append copies "xb$k a$k ramp vdd 0 $driver\nxc$k [node_list $order $m] $cell\ncy$k y$k 0 ${c}p\n"
-            set h [expr {$vs / 2.0}]; set lo [expr {0.2 * $vs}]; set hi [expr {0.8 * $vs}]
             append copies ".meas tran sa$k trig v(a$k) val=$lo rise=1 targ v(a$k) val=$hi rise=1\n"
             append copies ".meas tran sb$k trig v(a$k) val=$hi fall=1 targ v(a$k) val=$lo fall=1\n"
-            append copies ".meas tran da$k trig v(a$k) val=$h rise=1 targ v(y$k) val=$h cross=1\n"
-            append copies ".meas tran db$k trig v(a$k) val=$h fall=1 targ v(y$k) val=$h cross=2\n"
+            append copies ".meas tran da$k trig v(a$k) val=$mid rise=1 targ v(y$k) val=$mid cross=1\n"
+            append copies ".meas tran db$k trig v(a$k) val=$mid fall=1 targ v(y$k) val=$mid cross=2\n"
             append copies ".meas tran ta$k trig v(y$k) val=$lo cross=1 targ v(y$k) val=$hi cross=1\n"
             append copies ".meas tran tb$k trig v(y$k) val=$lo cross=2 targ v(y$k) val=$hi cross=2\n"
             append copies ".meas tran ya$k find v(y$k) at=0.15n\n.meas tran yb$k find v(y$k) at=[expr {$tf - 0.05}]n\n"
             foreach x {sa sb da db ta tb ya yb} { lappend arc_names $x$k }
-            lappend arc_map $k $pin $s $j
+            lappend arc_map $k $pin $s $j arcs_$pin
             incr k
           }
         }
+        if {![llength $arc_names]} continue
+        dict set arc_decks arcs_$pin $arc_names
+        lappend decks arcs_$pin [fill resim_arc.sp [dict merge $base [dict create COPIES $copies T_FALL ${tf}n \
+            T_FALL_END [expr {$tf + $ramp_ns}]n T_END [expr {2 * $tf}]n]]]
     }
-    lappend decks arcs [fill resim_arc.sp [dict merge $base [dict create COPIES $copies T_FALL ${tf}n \
-        T_FALL_END [expr {$tf + $ramp_ns}]n T_END [expr {2 * $tf}]n]]]
 
-    set logs [ngspice $decks $rundir $jobs]
+    progress "$tag: [expr {[llength $decks] / 2}] ngspice decks (leakage, capacitance, arcs per input), $jobs at once"
+    set logs [ngspice $decks $rundir $jobs $tag]
 
     # ---- compare ----
-    set tag "$cell $corner"
     set lk [values [dict get $logs leakage] $names "$tag leakage"]
     set sum 0.0
     set k 0
-    set seen {}
     foreach s $states {
         set w [state_word $s]
         set sim [expr {[dict get $lk pw$k] * 1e12}]
         set sum [expr {$sum + $sim}]
-        set libv [lib_leakage $L $w $ins]
-        lappend seen $libv
-        check "$tag leakage when $w (pW)" $libv $sim leakage
+        check "$tag leakage when $w (pW)" [entry $L "leakage_power when $w"] $sim leakage
         incr k
     }
-    if {[dict size [dict get $L leakage]] != [llength $states]} {
-        fail_row "$tag leakage: the Liberty has [dict size [dict get $L leakage]] when groups, the cell has [llength $states] states"
-    }
-    check "$tag cell_leakage_power (pW, mean of the states)" [dict get $L cell_leakage] [expr {$sum / [llength $states]}] leakage
+    check "$tag cell_leakage_power (pW, mean of the states)" [entry $L "cell_leakage_power"] [expr {$sum / [llength $states]}] leakage
 
     set q [values [dict get $logs capacitance] $cap_names "$tag capacitance"]
     set per {}
@@ -384,65 +720,79 @@ proc resim::cell {cell corner lib netlist rundir jobs} {
         dict lappend per $pin,fall [expr {[dict get $q qf$k] / $vs * 1e12}]
     }
     foreach pin $ins {
-        if {![dict exists $L inputs $pin]} { fail_row "$tag: the Liberty has no input pin $pin"; continue }
-        set lp [dict get $L inputs $pin]
         set means {}
         foreach e {rise fall} {
             set vals [dict get $per $pin,$e]
-            lassign [least_greatest $vals] lo hi
+            lassign [least_greatest $vals] least greatest
             set mean [expr {[tcl::mathop::+ {*}$vals] / [llength $vals]}]
             lappend means $mean
-            check "$tag $pin ${e}_capacitance (pF, mean of the states)" [dict get $lp ${e}_capacitance] $mean capacitance
-            set range [dict get $lp ${e}_range]
-            if {[llength $range] != 2} { fail_row "$tag $pin ${e}_capacitance_range: not two numbers ('$range')"; continue }
-            if {[lindex $range 0] > [lindex $range 1]} { fail_row "$tag $pin ${e}_capacitance_range ($range): its first number, the least, is above its second" }
-            check "$tag $pin ${e}_capacitance_range least (pF)" [lindex $range 0] $lo capacitance
-            check "$tag $pin ${e}_capacitance_range greatest (pF)" [lindex $range 1] $hi capacitance
+            check "$tag $pin ${e}_capacitance (pF, mean of the states)" [entry $L "pin $pin ${e}_capacitance"] $mean capacitance
+            set range [entry $L "pin $pin ${e}_capacitance_range"]
+            if {$range ne "" && [llength $range] != 2} { set range "'$range' is not two numbers" }
+            if {[llength $range] == 2 && [lindex $range 0] > [lindex $range 1]} {
+                fail_row "$tag $pin ${e}_capacitance_range ($range): its first number, the least, is above its second"
+            }
+            check "$tag $pin ${e}_capacitance_range least (pF)" [expr {[llength $range] == 2 ? [lindex $range 0] : $range}] $least capacitance
+            check "$tag $pin ${e}_capacitance_range greatest (pF)" [expr {[llength $range] == 2 ? [lindex $range 1] : $range}] $greatest capacitance
         }
-        check "$tag $pin capacitance (pF, mean of rise and fall)" [dict get $lp capacitance] [expr {([lindex $means 0] + [lindex $means 1]) / 2.0}] capacitance
+        check "$tag $pin capacitance (pF, mean of rise and fall)" [entry $L "pin $pin capacitance"] [expr {([lindex $means 0] + [lindex $means 1]) / 2.0}] capacitance
     }
 
-    set a [values [dict get $logs arcs] $arc_names "$tag arcs"]
     # Per copy: sense, and figures by output edge.
     set sims {}
-    foreach {k pin s j} $arc_map {
+    set measured {}
+    dict for {deck arc_names} $arc_decks { dict set measured $deck [values [dict get $logs $deck] $arc_names "$tag $deck"] }
+    foreach {k pin s j deck} $arc_map {
+        set a [dict get $measured $deck]
         set y0 [dict get $a ya$k]; set y1 [dict get $a yb$k]
-        if {$y0 < 0.2 * $vs && $y1 > 0.8 * $vs} { set sense positive_unate } elseif {$y0 > 0.8 * $vs && $y1 < 0.2 * $vs} { set sense negative_unate } else {
-            fail_row "$tag $pin state [state_word $s]: the output sat at $y0 V and $y1 V, not at the rails"; continue
+        if {$y0 <= $level_lo && $y1 >= $level_hi} { set sense positive_unate } elseif {$y0 >= $level_hi && $y1 <= $level_lo} { set sense negative_unate } else {
+            set sense "none (the output sat at $y0 V and $y1 V, not at the rails)"
         }
-        set up [expr {$sense eq "positive_unate" ? "a" : "b"}]
-        set dn [expr {$sense eq "positive_unate" ? "b" : "a"}]
+        set up [expr {$sense eq "negative_unate" ? "b" : "a"}]
+        set dn [expr {$sense eq "negative_unate" ? "a" : "b"}]
         lappend sims [dict create pin $pin load $j state $s word [state_word $s] sense $sense \
             in_slew_for_rise [expr {[dict get $a s$up$k] * 1e9}] in_slew_for_fall [expr {[dict get $a s$dn$k] * 1e9}] \
             cell_rise [expr {[dict get $a d$up$k] * 1e9}] cell_fall [expr {[dict get $a d$dn$k] * 1e9}] \
             rise_transition [expr {abs([dict get $a t$up$k]) * 1e9}] fall_transition [expr {abs([dict get $a t$dn$k]) * 1e9}]]
     }
-    foreach g [dict get $L timing] {
+    foreach g [dict get $exp groups] {
+      set gk [dict get $g key]
+      set pin [dict get $g pin]
+      set words [lmap s [dict get $g states] {state_word $s}]
       foreach j $load_indices {
-        set pin [dict get $g related_pin]
         set when [dict get $g when]
+        set label "$tag $pin -> $out [dict get $g sense][expr {$when eq "" ? "" : " when [state_word $when]"}], load index_2\[$j\] [lindex $i2 $j] pF"
         # The simulated states this group stands for.
         set mine {}
         foreach x $sims {
-            if {[dict get $x pin] ne $pin || [dict get $x load] != $j} continue
-            if {$when ne "" && [string map {( "" ) "" * & " " ""} $when] ne [dict get $x word]} continue
-            lappend mine $x
+            if {[dict get $x pin] eq $pin && [dict get $x load] == $j && [dict get $x word] in $words} { lappend mine $x }
         }
-        set label "$tag $pin -> $out [dict get $g sense][expr {$when eq "" ? "" : " when $when"}], load index_2\[$j\] [lindex $i2 $j] pF"
-        if {![llength $mine]} { fail_row "$label: no simulated state passes $pin through (when '$when')"; continue }
+        if {[llength $mine] != [llength $words]} { error "$label: [llength $mine] simulated states for [llength $words]" }
         set senses [lsort -unique [lmap x $mine {dict get $x sense}]]
         set want [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
-        if {[dict get $g sense] ne $want} { fail_row "$label: timing_sense [dict get $g sense], the simulation shows $want" } else { pass_row "$label: timing_sense as simulated ($want)" }
-        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        incr compared
+        if {![dict exists $L "$gk timing_sense"]} {
+            fail_row "$label timing_sense: the Liberty has no such entry"
+        } elseif {[dict get $L "$gk timing_sense"] ne $want} {
+            fail_row "$label: timing_sense [dict get $L "$gk timing_sense"], the simulation shows $want"
+        } else { pass_row "$label: timing_sense as simulated ($want)" }
+        foreach kind $table_kinds {
             set slew_key [expr {[string match *rise* $kind] ? "in_slew_for_rise" : "in_slew_for_fall"}]
             # The greatest simulated figure, and the table at that state's input slew.
             set x [greatest_of $mine $kind]
             set at [dict get $x $slew_key]
-            check "$label $kind (ns) at [format %.4g $at] ns slew" [lookup [dict get $g tables $kind] $at $j] [dict get $x $kind] time
+            set t [entry $L "$gk $kind"]
+            check "$label $kind (ns) at [format %.4g $at] ns slew" [expr {$t eq "" ? "" : [lookup $t $at $j]}] [dict get $x $kind] time
         }
       }
     }
+    set made [expr {$compared - $before}]
+    set named [comparisons_named $exp]
+    if {$made != $named} { fail_row "$tag: $made comparisons made, the specification names $named" }
 }
+
+# An entry's value when present once, else "" (judge_entries has made its row).
+proc resim::entry {L key} { return [expr {[dict exists $L $key] ? [dict get $L $key] : ""}] }
 
 # {least greatest} of a list of numbers.
 proc resim::least_greatest {vals} {
@@ -459,14 +809,6 @@ proc resim::greatest_of {items key} {
     return $best
 }
 
-proc resim::lib_leakage {L w ins} {
-    # The `when` of a state, in any order of its terms.
-    set want [lsort [split $w &]]
-    foreach {lw v} [dict get $L leakage] { if {[lsort [split $lw &]] eq $want} { return $v } }
-    fail_row "leakage state $w: no `when` group in the Liberty"
-    return ""
-}
-
 # ---- judging ----
 
 proc resim::limit_of {kind table} {
@@ -479,7 +821,10 @@ proc resim::limit_of {kind table} {
 }
 
 proc resim::check {label table sim kind} {
-    if {$table eq "" || ![string is double -strict $table]} { fail_row "$label: the Liberty has no number ('$table')"; return }
+    variable compared
+    incr compared
+    if {$table eq ""} { fail_row "$label: the Liberty has no such entry (or not once)"; return }
+    if {![string is double -strict $table]} { fail_row "$label: the Liberty has no number ('$table')"; return }
     set lim [limit_of $kind $table]
     set diff [expr {$sim - $table}]
     set line [format "%s: liberty %.6g sim %.6g diff %+.3g limit %.3g" $label $table $sim $diff $lim]
@@ -488,46 +833,89 @@ proc resim::check {label table sim kind} {
 proc resim::pass_row {line} { variable rows; lappend rows "ok   $line" }
 proc resim::fail_row {line} { variable rows; variable bad; incr bad; lappend rows "FAIL $line" }
 
-proc resim::main {argv} {
-    variable rows; variable bad
-    set o [gate::opts $argv]
-    set build [dict get $o build]
-    set root [dict get $o root]
-    set cells [expr {[dict get $o cell] ne "" ? [list [dict get $o cell]] : [lmap r [spec::table pins] {dict get $r cell}]}]
-    set corners [expr {[dict exists $o corner] ? [list [dict get $o corner]] : [lmap r [spec::table corners] {dict get $r corner}]}]
-    if {[dict exists $o lib] && [llength $corners] != 1} { error "-lib needs -corner" }
-    if {[dict exists $o netlist] && [llength $cells] != 1} { error "-netlist needs -cell" }
-    set jobs [expr {[dict exists $o jobs] ? [dict get $o jobs] : 3}]
-    foreach corner $corners {
-        set r [spec::row corners $corner]
-        set suffix [format "%s_%sV_%sC" $corner [string map {. p} [format %.2f [dict get $r supply_v]]] \
-            [string map {- m} [dict get $r temp_c]]]
-        set lib [expr {[dict exists $o lib] ? [file normalize [dict get $o lib]] : [file join $root lib etchmux_stdcell_$suffix.lib]}]
-        foreach cell $cells {
-            set kind [expr {[is_kit $cell] ? "kit" : "cell"}]
-            set nl [expr {[dict exists $o netlist] ? [file normalize [dict get $o netlist]] : [file join $build [expr {$kind eq "kit" ? "kit" : "cells"}] $cell $cell.pex.spice]}]
-            if {![file exists $nl]} { error "no extracted netlist $nl (run tclsh flow/pex.tcl -$kind $cell)" }
-            cell $cell $corner $lib $nl [file join $build resim $cell $corner] $jobs
-        }
-    }
-    return [expr {$bad == 0}]
+# The Liberty file name of CORNER (the project's naming: etchmux_stdcell_<corner>_<supply>V_<temp>C.lib).
+proc resim::lib_name {corner} {
+    set r [spec::row corners $corner]
+    return [format "etchmux_stdcell_%s_%sV_%sC.lib" $corner [string map {. p} [format %.2f [dict get $r supply_v]]] \
+        [string map {- m} [dict get $r temp_c]]]
 }
 
-if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    set code [catch {resim::main $::argv} ok]
-    set o [gate::opts $::argv]
-    set report [expr {[dict exists $o report] ? [dict get $o report] : [file join [dict get $o build] reports views resim.txt]}]
-    set text [join $resim::rows \n]
-    if {$code} {
-        append text "\nERROR $ok"
-        set verdict "RESIM: fail (error: $ok)"
-    } elseif {$ok} {
-        set verdict "RESIM: pass, [llength $resim::rows] comparisons within their limits"
-    } else {
-        set verdict "RESIM: fail, $resim::bad of [llength $resim::rows] comparisons outside their limits"
+proc resim::main {argv} {
+    variable expected_comparisons; variable expected_entries; variable entries_only
+    set o [opts $argv]
+    set build [dict get $o build]
+    set root [dict get $o root]
+    set entries_only [expr {[dict exists $o entries-only] && [dict get $o entries-only]}]
+    set all_cells [spec::cells]     ;# an empty pins table is an error
+    set all_corners [spec::corners] ;# so is an empty corners table
+    set whole [expr {[dict get $o cell] eq ""}]
+    set cells [expr {$whole ? $all_cells : [list [dict get $o cell]]}]
+    set corners [expr {[dict exists $o corner] ? [list [dict get $o corner]] : $all_corners}]
+    foreach c $corners { if {$c ni $all_corners} { error "corner '$c' is not in the spec's corners table ([join $all_corners {, }])" } }
+    foreach c $cells { expected $c }
+    if {[dict exists $o lib] && [llength $corners] != 1} { error "-lib needs -corner" }
+    if {[dict exists $o netlist] && [llength $cells] != 1} { error "-netlist needs -cell" }
+    set jobs [expr {[dict exists $o jobs] ? [dict get $o jobs] : ([info exists ::env(JOBS)] && $::env(JOBS) ne "" ? $::env(JOBS) : 2)}]
+    foreach corner $corners {
+        set lib [expr {[dict exists $o lib] ? [file normalize [dict get $o lib]] : [file join $root lib [lib_name $corner]]}]
+        set ftag "[file tail $lib] $corner"
+        lassign [library $lib] - libbody
+        incr expected_entries [expr {[llength [library_entries]] / 2}]
+        judge_library $ftag $libbody
+        set found [cell_groups $libbody]
+        set counts {}
+        foreach {name -} $found { dict incr counts $name }
+        if {$whole} {
+            dict for {name n} $counts { if {$name ni $cells} { fail_row "$ftag entry cell $name: extra (the spec's pins table does not name it)" } }
+        }
+        foreach cell $cells {
+            set n [expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}]
+            set exp [expected $cell]
+            incr expected_entries [llength [dict get $exp keys]]
+            if {!$entries_only} { incr expected_comparisons [comparisons_named $exp] }
+            if {$n != 1} {
+                fail_row "$cell $corner entry cell $cell: [expr {$n ? "given $n times" : "missing"}] in [file tail $lib] (the specification names it once)"
+                continue
+            }
+            set L [judge_entries "$cell $corner" $cell [dict get $found $cell] $exp]
+            if {$entries_only} continue
+            set kind [expr {[dict get $exp spec kind] eq "kit" ? "kit" : "cells"}]
+            set nl [expr {[dict exists $o netlist] ? [file normalize [dict get $o netlist]] : [file join $build $kind $cell $cell.pex.spice]}]
+            if {![file exists $nl]} { error "no extracted netlist $nl (run tclsh flow/pex.tcl)" }
+            progress "$cell $corner: judging [file tail $lib] against $nl"
+            cell $cell $corner $exp $L $nl [file join $build resim $cell $corner] $jobs
+        }
     }
-    resim::spit $report "$text\n$verdict\n"
+    return [expr {$resim::bad == 0}]
+}
+
+# The verdict line of a run: CODE/RESULT from main.
+proc resim::verdict {code result} {
+    variable rows; variable bad; variable compared; variable expected_comparisons
+    variable entries_judged; variable expected_entries; variable entries_only
+    if {$code} { return "RESIM: fail (error: $result)" }
+    if {!$result} {
+        set first [lindex [lsearch -all -inline -glob $rows "FAIL *"] 0]
+        return "RESIM: fail, $bad of [llength $rows] rows failed (first: [string range $first 5 end])"
+    }
+    if {$entries_judged != $expected_entries} { return "RESIM: fail, $entries_judged Liberty entries judged, the specification names $expected_entries" }
+    if {$compared != $expected_comparisons} { return "RESIM: fail, $compared comparisons made, the specification names $expected_comparisons" }
+    if {$entries_only} { return "RESIM: pass, entries only (nothing simulated): $entries_judged Liberty entries as the specification names them, none missing, repeated or extra" }
+    return "RESIM: pass, $compared comparisons within their limits (the specification names $expected_comparisons); $entries_judged Liberty entries, none missing, repeated or extra"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set code [catch {resim::main $::argv} ok]
+    set report ""
+    catch {
+        set o [resim::opts $::argv]
+        set report [expr {[dict exists $o report] ? [dict get $o report] : [file join [dict get $o build] reports views resim.txt]}]
+    }
+    set text [join $resim::rows \n]
+    if {$code} { append text "\nERROR $ok" }
+    set verdict [resim::verdict $code $ok]
+    if {$report ne ""} { resim::spit $report "$text\n$verdict\n" }
     puts $text
     puts $verdict
-    exit [expr {($code || !$ok) ? 1 : 0}]
+    exit [expr {[string match "RESIM: pass*" $verdict] ? 0 : 1}]
 }
