@@ -1,24 +1,35 @@
-# Views gate (gate views): the committed views in lib/ against the regenerated ones in build/, and the
-# Liberty against an independent re-simulation.
+# Views gate (gate views): the committed views in lib/ against the regenerated ones in build/, each
+# Liberty against the set of entries the specification names, and against an independent re-simulation.
 #   1. LEF: lib/etchmux_stdcell.lef equals the regenerated build/cells/C/C.lef merged in the spec's pins
 #      order (written to build/lib/etchmux_stdcell.lef): exact text, line by line, where only trailing
 #      whitespace at the end of a line and blank lines at the end of the file are ignored.
-#   2. Liberty, each corner: every number of every group of lib/etchmux_stdcell_<corner>.lib lies within
-#      liberty_regen_rel of build/lib's (times, in timing groups and transition attributes, also within
+#   2. Liberty, each corner: both the committed lib/etchmux_stdcell_<corner>.lib and the regenerated
+#      build/lib one hold exactly the entries flow/resim.tcl works out from the specification (pins table:
+#      ports and function; the corner; the liberty table's thresholds and indices): every leakage state,
+#      cell_leakage_power, each input's capacitance figures, the function and every timing group with its
+#      sense and four tables; each once, nothing else (so an entry missing from both files fails too).
+#      The number of entries judged must be cells x corners x the entries named per cell.
+#      Then every number of every group of the committed file lies within liberty_regen_rel of the
+#      regenerated file's (times, in timing groups and transition attributes, also within
 #      liberty_regen_abs_ns); other values are equal text. Groups are matched by name, arguments and
 #      their related_pin / timing_sense / timing_type / when; a group, attribute or number present in
 #      one file and not the other fails.
 #   3. Verilog: lib/etchmux_stdcell.v equals the file flow/verilog.tcl writes from the committed typ
 #      Liberty (exact text as in 1), and each specify delay equals the committed Liberty's cell_rise /
 #      cell_fall at the table point its header names, one specify path per timing group.
-#   4. flow/resim.tcl on the committed Liberty files, every corner: exit 0 and "RESIM: pass".
-# Reports: build/reports/views/. Result: build/results/views.pass|fail.
-#   tclsh flow/views.tcl ?-committed DIR? ?-build DIR? ?-netlist PATH? ?-update?
+#   4. flow/resim.tcl on the committed Liberty files, every corner: exit 0 and "RESIM: pass" (its progress
+#      lines are printed as it runs).
+# An empty pins or corners table fails the gate. Reports: build/reports/views/. Result:
+# build/results/views.pass|fail, or, when an option narrows the check (-cell, -netlist, -committed), under
+# the scratch folder the run was handed (-scratch DIR, or a -build other than the repository's).
+#   tclsh flow/views.tcl ?-cell C? ?-committed DIR? ?-build DIR? ?-scratch DIR? ?-netlist PATH? ?-update?
+#     -cell       judge the entries and the re-simulation of these cells only (the files are compared whole)
 #     -committed  the folder of the committed views (default lib/)
 #     -netlist    passed to flow/resim.tcl (a netlist other than the extracted one; development only)
 #     -update     copy the regenerated views (build/lib) into lib/ and stop (make update-views)
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] verilog.tcl]
+source [file join [file dirname [info script]] resim.tcl]
 
 namespace eval views {
     variable problems {}
@@ -215,20 +226,65 @@ proc views::check_specify {vtext libtree} {
     return $checked
 }
 
+# ---- the entries the specification names ----
+
+# Judges the Liberty PATH at CORNER against the entries flow/resim.tcl works out from the specification
+# for CELLS (ALL: every cell of the pins table, which the file must hold and nothing else); each missing,
+# repeated or extra entry is a problem naming the file. Returns the number of entries judged.
+proc views::entry_check {path corner cells all} {
+    set resim::rows {}; set resim::bad 0; set resim::entries_judged 0
+    set tag "[file tail $path] $corner"
+    if {[catch {
+        lassign [resim::library $path] - body
+        resim::judge_library $tag $body
+        set counts {}
+        foreach {name -} [resim::cell_groups $body] { dict incr counts $name }
+        dict for {name n} $counts { if {$name ni $all} { resim::fail_row "$tag: cell $name: extra (the spec's pins table does not name it)" } }
+        foreach cell $cells {
+            set n [expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}]
+            if {$n != 1} { resim::fail_row "$tag: cell $cell: [expr {$n ? "given $n times" : "missing"}] (the specification names it once)"; continue }
+            set groups [resim::cell_groups $body]
+            resim::judge_entries "$tag $cell" $cell [dict get $groups $cell] [resim::expected $cell]
+        }
+    } msg]} { problem "$tag: the entries could not be read: $msg"; return 0 }
+    foreach r $resim::rows { if {[string match "FAIL *" $r]} { problem "entries: [string range $r 5 end]" } }
+    return $resim::entries_judged
+}
+
+# The entries the specification names for CELLS in one Liberty file.
+proc views::entries_named {cells} {
+    set n [expr {[llength [resim::library_entries]] / 2}]
+    foreach cell $cells { incr n [llength [dict get [resim::expected $cell] keys]] }
+    return $n
+}
+
+# Runs flow/resim.tcl with ARGS, printing its progress lines as they come; returns {exit-code output}.
+proc views::run_resim {root args} {
+    set ch [open |[list [info nameofexecutable] [file join $root flow resim.tcl] {*}$args 2>@1] r]
+    set out ""
+    while {[gets $ch line] >= 0} {
+        append out $line \n
+        if {[string match "resim: *" $line]} { puts $line; flush stdout }
+    }
+    set code [catch {close $ch}]
+    return [list $code $out]
+}
+
 # ---- main ----
 
 proc views::main {argv} {
     variable problems
-    set o [gate::opts $argv]
+    set o [gate::opts $argv {netlist committed}]
     set root [dict get $o root]
     set build [dict get $o build]
     set committed [expr {[dict exists $o committed] ? [file normalize [dict get $o committed]] : [file join $root lib]}]
-    set cells [char::project_cells]
-    set corners [char::corners]
+    set cells [gate::cells $o]      ;# an empty pins table fails the gate
+    set all [spec::cells]
+    set corners [gate::corners]     ;# so does an empty corners table
     set reports [gate::reports views]
     set libnames [lmap c $corners {liberty::library_name $c}]
 
-    set merged [merge_lef $build $cells]
+    set merged [merge_lef $build $all]
     char::write_text [file join $build lib etchmux_stdcell.lef] $merged
 
     if {[dict exists $o update]} {
@@ -250,19 +306,24 @@ proc views::main {argv} {
         set d [text_diff [char::read_text $lef] $merged "LEF"]
         if {$d ne ""} { problem $d } else { lappend summary "LEF equal" }
     }
-    # 2. Liberty
-    foreach n $libnames {
+    # 2. Liberty: each file against the entries the specification names, then committed vs regenerated.
+    set judged 0
+    set named [expr {[llength $corners] * 2 * [entries_named $cells]}]
+    foreach c $corners n $libnames {
         set a [file join $committed $n.lib]; set b [file join $build lib $n.lib]
         if {![file exists $a]} { problem "missing committed Liberty $a"; continue }
         if {![file exists $b]} { problem "missing regenerated Liberty $b (run the char stage)"; continue }
         set before [llength $problems]
+        incr judged [entry_check $a $c $cells $all]
+        incr judged [entry_check $b $c $cells $all]
         if {[catch {compare_liberty $a $b} k]} { problem "Liberty $n: $k"; continue }
-        if {[llength $problems] == $before} { lappend summary "$n.lib: $k numbers within limits" }
+        if {[llength $problems] == $before} { lappend summary "$n.lib: the entries the specification names, each once, and $k numbers within limits" }
     }
+    if {$judged != $named} { problem "Liberty entries: judged $judged, the specification names $named ([llength $cells] cell(s) x [llength $corners] corner(s) x 2 files)" }
     # 3. Verilog
     set v [file join $committed etchmux_stdcell.v]
     set typ [file join $committed [lindex $libnames 0].lib]
-    if {![file exists $v]} { problem "missing committed Verilog $v" } elseif {[file exists $typ]} {
+    if {![file exists $v]} { problem "missing committed Verilog $v" } elseif {![file exists $typ]} { problem "Verilog not judged: no committed [file tail $typ]" } else {
         if {[catch {
             set tree [liberty::read $typ]
             set vt [char::read_text $v]
@@ -272,18 +333,29 @@ proc views::main {argv} {
             lappend summary "Verilog: $k specify delays equal the Liberty's"
         } msg]} { problem "Verilog: $msg" }
     }
-    # 4. Independent re-simulation of the committed Liberty.
-    set rargs [list -build $build]
-    if {[dict exists $o netlist]} { lappend rargs -netlist [dict get $o netlist] -cell [lindex $cells 0] }
+    # 4. Independent re-simulation of the committed Liberty: the whole library at each corner, or each
+    # cell named by -cell.
+    set runs {}
+    if {[dict exists $o netlist]} {
+        if {[llength $cells] != 1} { error "-netlist needs exactly one cell (-cell C)" }
+        set runs [list [list -cell [lindex $cells 0] -netlist [file normalize [dict get $o netlist]]]]
+    } elseif {[dict get $o cell] ne ""} {
+        set runs [lmap c $cells {list -cell $c}]
+    } else { set runs [list {}] }
+    set ran 0
     foreach c $corners n $libnames {
-        lassign [gate::run [info nameofexecutable] [file join $root flow resim.tcl] {*}$rargs -corner $c \
-            -lib [file join $committed $n.lib] -report [file join $reports resim_$c.txt]] code out
-        set last [lindex [split [string trim $out] \n] end]
-        if {$code != 0 || ![string match "RESIM: pass*" $last]} {
-            set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
-            problem "re-simulation at $c: $last [join [lrange $fails 0 3] { | }]"
-        } else { lappend summary "resim $c: [string range $last 7 end]" }
+        foreach r $runs {
+            set rep [file join $reports resim_$c[expr {[llength $r] ? "_[lindex $r 1]" : ""}].txt]
+            lassign [run_resim $root -root $root -build $build {*}$r -corner $c -lib [file join $committed $n.lib] -report $rep] code out
+            incr ran
+            set last [lindex [split [string trim $out] \n] end]
+            if {$code != 0 || ![string match "RESIM: pass*" $last]} {
+                set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
+                problem "re-simulation at $c: $last [join [lrange $fails 0 3] { | }]"
+            } else { lappend summary "resim $c: [string range $last 7 end]" }
+        }
     }
+    if {$ran != [llength $corners] * [llength $runs]} { problem "re-simulation: $ran runs, the specification names [expr {[llength $corners] * [llength $runs]}]" }
     char::write_text [file join $reports problems.txt] "[join $problems \n]\n"
     return $summary
 }
