@@ -6,15 +6,20 @@
 # The kit cell's simulated figures are written as a Liberty file per corner with flow/liberty.tcl's
 # writer (build/reports/kit/K_<corner suffix>.lib), judged by the independent re-simulation
 # (tclsh flow/resim.tcl -cell K -lib that file -netlist build/kit/K/K.pex.spice; its report
-# build/reports/kit/resim_K_<corner>.txt), and the report prints the kit cell's figures read back from
-# that file: the figures printed are the figures judged.
-#   tclsh flow/kitcompare.tcl ?-jobs N? ?-build DIR? ?-update?
+# build/reports/kit/resim_K_<corner>.txt): every entry the specification names for the cell it is set
+# beside (each leakage state, each input's capacitance figures, every timing group with its sense and
+# tables), each once and nothing else, within the re-simulation's limits. The report prints the kit
+# cell's figures read back from that file: the figures printed are the figures judged.
+#   tclsh flow/kitcompare.tcl ?-cell C? ?-jobs N? ?-build DIR? ?-scratch DIR? ?-update?
 #     Runs tclsh flow/char.tcl -kit K for a kit cell whose results are missing or stale (made from another
 #     netlist, benches or flow/charlib.tcl); the project cells' results come from the char stage.
+#     -cell C   only the kit cells set beside project cell C (the verdict then goes under -scratch DIR)
 #     -jobs N   passed to flow/char.tcl and flow/resim.tcl (ngspice processes at once)
 #     -update   also copies the report to docs/comparison.md (the committed copy), on a pass only
-# Fails on a missing or stale result, a missing kit netlist, a kit Liberty figure not found, a kit cell
-# the spec does not name, or a re-simulation that does not pass (the report is written all the same).
+# Fails on an empty pins or corners table, a kit_cells table with no built row (or a built row beside
+# no cell of the pins table), a missing or stale result, a missing kit netlist, a kit Liberty figure not
+# found, a kit cell the spec does not name, fewer re-simulation runs than kit cells x corners, or a
+# re-simulation that does not pass (the report is written all the same).
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] liberty.tcl]
 
@@ -91,11 +96,18 @@ proc kc::kit_liberty {build kit corner results area} {
     return $path
 }
 
-# Runs flow/resim.tcl on one kit Liberty file; returns {pass|fail verdict-line report-path failing-rows}.
+# Runs flow/resim.tcl on one kit Liberty file, printing its progress lines as they come; returns
+# {pass|fail verdict-line report-path failing-rows}.
 proc kc::resim {root build kit corner lib netlist jobs} {
     set rep [file join $build reports kit resim_${kit}_$corner.txt]
-    lassign [gate::run [info nameofexecutable] [file join $root flow resim.tcl] -cell $kit -corner $corner \
-        -lib $lib -netlist $netlist -build $build -report $rep {*}$jobs] code out
+    set ch [open |[list [info nameofexecutable] [file join $root flow resim.tcl] -root $root -cell $kit -corner $corner \
+        -lib $lib -netlist $netlist -build $build -report $rep {*}$jobs 2>@1] r]
+    set out ""
+    while {[gets $ch line] >= 0} {
+        append out $line \n
+        if {[string match "resim: *" $line]} { puts $line; flush stdout }
+    }
+    set code [catch {close $ch}]
     set last [lindex [split [string trim $out] \n] end]
     set ok [expr {$code == 0 && [string match "RESIM: pass*" $last]}]
     set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
@@ -180,7 +192,10 @@ proc kc::report {pairs results kitcells areas root kitfigs checks} {
     append out "a kit buffer driving each arc) re-simulates that file from the same extracted netlist: every leakage\n"
     append out "state and their mean, each pin's rise and fall capacitance with their least and greatest, and every\n"
     append out "timing group's sense, cell_rise, cell_fall and transitions at index_2\[0\] and index_2\[3\] at the input\n"
-    append out "slew its driver makes (near index_1\[0\]). The delay rows at the larger table points below come from the\n"
+    append out "slew its driver makes (near index_1\[0\]). It first checks that the file holds every entry the\n"
+    append out "specification names for the cell (from the pins table's function: each leakage state, each input's\n"
+    append out "capacitance figures, every timing group with its sense and four tables), each once and nothing else.\n"
+    append out "The delay rows at the larger table points below come from the\n"
     append out "same tables; those entries are not re-simulated one by one. A project cell's figures are the ones\n"
     append out "flow/liberty.tcl writes to build/lib; the views gate compares them with the committed Liberty and\n"
     append out "re-simulates that.\n"
@@ -270,8 +285,10 @@ proc kc::report {pairs results kitcells areas root kitfigs checks} {
     append out "\nOn the extraction: the netlists carry the capacitance Magic extracts (poly and Metal1 over field,\n"
     append out "coupling between nets); that is why the simulated kit cell's input capacitances and light-load delays\n"
     append out "exceed the kit's own Liberty in the sanity lines above, whose figures have no wiring in them. Magic's\n"
-    append out "resistance step (extresist) is not used: it counts coupling capacitance twice (Magic issue 550), so\n"
-    append out "flow/pex.tcl extracts capacitance only and its gate checks each net's capacitance against Magic's .ext.\n"
+    append out "resistance step (extresist) is not used: it counts coupling capacitance twice (Magic's tracker,\n"
+    append out "RTimothyEdwards/magic on GitHub: \"extresist converts coupling capacitance to substrate capacitance and\n"
+    append out "can double-count preserved coupling caps\"), so flow/pex.tcl extracts capacitance only and its gate\n"
+    append out "checks each net's capacitance against Magic's .ext.\n"
     return $out
 }
 
@@ -310,12 +327,17 @@ proc kc::main {argv} {
     set o [gate::opts $argv]
     set build [dict get $o build]
     set root [dict get $o root]
+    set cells [gate::cells $o]      ;# an empty pins table fails the gate
+    set corners [gate::corners]     ;# so does an empty corners table
+    set rows [spec::table kit_cells]
+    if {![llength $rows]} { error "the spec's kit_cells table lists no kit cell" }
     set pairs {}
-    foreach r [spec::table kit_cells] {
-        if {[dict get $r status] eq "built"} { lappend pairs [dict get $r kit_cell] [dict get $r beside] }
+    foreach r $rows {
+        if {[dict get $r status] ne "built"} continue
+        if {[dict get $r beside] ni [spec::cells]} { error "kit cell [dict get $r kit_cell] is built beside [dict get $r beside], which the spec's pins table does not list" }
+        if {[dict get $r beside] in $cells} { lappend pairs [dict get $r kit_cell] [dict get $r beside] }
     }
-    if {![llength $pairs]} { error "the spec's kit_cells table has no built row" }
-    set corners [char::corners]
+    if {![llength $pairs]} { error "the spec's kit_cells table has no built row[expr {[dict get $o cell] ne "" ? " beside [join $cells {, }]" : ""}]" }
     set jobs [expr {[dict exists $o jobs] ? [list -jobs [dict get $o jobs]] : {}}]
     set results {}; set kitcells {}; set areas {}
     foreach {kit beside} $pairs {
@@ -369,12 +391,18 @@ proc kc::main {argv} {
             if {$verdict ne "pass"} { lappend failed "$kit $corner: $last [join [lrange $fails 0 3] { | }]" }
         }
     }
+    # One re-simulation per kit cell and corner, as the specification names them.
+    set runs [llength [concat {*}[lmap {k c} $checks {dict keys $c}]]]
+    if {$runs != [llength $pairs] / 2 * [llength $corners]} {
+        error "independent re-simulation: $runs runs, the specification names [expr {[llength $pairs] / 2}] kit cell(s) x [llength $corners] corner(s)"
+    }
     set text [report $pairs $results $kitcells $areas $root $kitfigs $checks]
     set path [file join $build reports comparison.md]
     char::write_text $path $text
     puts "wrote $path"
     if {[llength $failed]} { error "independent re-simulation of the kit figures: [join $failed { || }]" }
     if {[dict exists $o update]} {
+        if {[dict get $o cell] ne ""} { error "-update with -cell: the committed report covers every kit cell, not written" }
         char::write_text [file join $root docs comparison.md] $text
         puts "copied it to [file join $root docs comparison.md]"
     }
