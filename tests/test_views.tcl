@@ -1,6 +1,8 @@
 # Views gate (flow/views.tcl) and the independent re-simulation (flow/resim.tcl): the product passes;
-# damaged copies of the committed views and of the Liberty fail, each for its own reason; values just
-# inside each limit pass and just past it fail, on each side.
+# damaged copies of the committed views and of the Liberty fail, each for its own reason; every kind of
+# Liberty entry the specification names, deleted, repeated or joined by an extra one, fails naming it;
+# values just inside each limit pass and just past it fail, on each side; emptied spec tables fail; an
+# option that narrows the check never writes the product's verdict.
 source [file join $::tl::root flow liberty.tcl]
 
 set cells [char::project_cells]
@@ -36,8 +38,68 @@ proc resim_on {lib {corner ""}} {
     set r [file join [file dirname $lib] resim_report.txt]
     return [list $::tclsh [file join $::tl::root flow resim.tcl] -cell $::cell -corner $corner -lib $lib -build $::vb -report $r]
 }
+# The re-simulation's check of the entries alone (nothing simulated) on the whole library LIB.
+proc resim_entries_on {lib {corner ""}} {
+    if {$corner eq ""} { set corner $::typ }
+    set r [file join [file dirname $lib] resim_entries_report.txt]
+    return [list $::tclsh [file join $::tl::root flow resim.tcl] -entries-only -corner $corner -lib $lib -build $::vb -report $r]
+}
+# Runs a command that must fail with exit code 1 and print PATTERN (a regexp); returns its output.
+proc expect_fail_with {what pattern args} {
+    lassign [tl::run {*}$args] code out
+    if {$code != 1} { fail "$what: exit code $code, want 1:\n[string range $out end-1500 end]" }
+    if {![regexp -- $pattern $out]} { fail "$what: the output does not match '$pattern':\n[string range $out end-1500 end]" }
+    return $out
+}
 
 # ---- editing Liberty text ----
+
+# {start end} of the whole timing group from PIN with `when` WHEN, header to closing brace and newline.
+proc group_span {text pin when} {
+    lassign [timing_group $text $pin $when] o c
+    set s [string last "timing ()" $text $o]
+    set s [expr {[string last "\n" $text $s] + 1}]
+    return [list $s [expr {[string first "\n" $text $c]}]]
+}
+# {start end} of the block (header line to closing brace and newline) whose head matches RE after FROM.
+proc block_span {text re {from 0}} {
+    lassign [block_at $text $re $from] s o c
+    set s [expr {[string last "\n" $text $s] + 1}]
+    return [list $s [string first "\n" $text $c]]
+}
+proc cut {text span} { string replace $text {*}$span "" }
+proc twice {text span} { set piece [string range $text {*}$span]; string replace $text {*}$span "$piece$piece" }
+# The text of SPAN put again right after it, edited by SCRIPT (on $piece).
+proc again_as {text span script} {
+    set piece [string range $text {*}$span]
+    set new [apply [list piece $script] $piece]
+    if {$new eq $piece} { error "the edit of the copy changed nothing" }
+    string replace $text {*}$span "$piece$new"
+}
+# {start end} of the line holding the simple attribute NAME inside the block whose head matches RE.
+proc line_span {text re name} {
+    lassign [block_at $text $re] s o c
+    if {![regexp -indices -start $o "\n\[ \]*$name : \[^;\]+;" $text m] || [lindex $m 0] > $c} { error "no $name in $re" }
+    return [list [expr {[lindex $m 0] + 1}] [lindex $m 1]]
+}
+# {start end} of the line of simple attribute NAME in the timing group from PIN with `when` WHEN.
+proc group_line_span {text pin when name} {
+    lassign [timing_group $text $pin $when] o c
+    if {![regexp -indices -start $o "\n\[ \]*$name : \[^;\]+;" $text m] || [lindex $m 0] > $c} { error "no $name in the group from $pin" }
+    return [list [expr {[lindex $m 0] + 1}] [lindex $m 1]]
+}
+# {start end} of the line of library attribute NAME (at the library's own level, before the first cell).
+proc lib_line_span {text name} {
+    if {![regexp -indices "\n  $name : \[^;\]+;" $text m]} { error "no library attribute $name" }
+    return [list [expr {[lindex $m 0] + 1}] [lindex $m 1]]
+}
+proc line_cut {text span} { string replace $text [lindex $span 0] [expr {[lindex $span 1] + 1}] "" }
+proc line_twice {text span} { set l [string range $text {*}$span]; string replace $text {*}$span "$l\n$l" }
+# Leakage group of state WHEN: {start end}, header line to closing brace and newline.
+proc leak_group_span {text when} {
+    if {![regexp -indices "\n *leakage_power \\(\\) \\{\\s*value : \[^;\]+;\\s*when : \"[string map {! \\! & \\&} $when]\";\\s*\\}\n" $text m]} { error "no leakage group when $when" }
+    return [list [expr {[lindex $m 0] + 1}] [lindex $m 1]]
+}
 
 # {start open close} of the first brace block whose head matches RE at or after FROM.
 proc block_at {text re {from 0}} {
@@ -131,24 +193,217 @@ proc leak_extremes {path} {
 gate "views gate passes on the committed views against copies of the regenerated ones" {
     set out [tl::expect_pass "views" {*}[views_on [file join $::tl::root lib]]]
     if {![regexp {VERDICT: pass views} $out]} { fail "no pass verdict: $out" }
+    # Every corner's file judged against the entries the specification names, and re-simulated.
+    foreach c $::corners n $::libnames {
+        if {![string match "*$n.lib: the entries the specification names, each once,*" $out]} { fail "no entry check of $n.lib: $out" }
+        if {![regexp "resim $c: pass, (\\d+) comparisons" $out]} { fail "no passed re-simulation at $c: $out" }
+    }
 }
 
-# Baseline re-simulation of the committed typ Liberty: its rows give the simulated figures the limit
-# cases below are built around.
-set base_dir [tl::scratch resim_base]
-file copy -force [file join $::tl::root lib $typlib] $base_dir/
-set base_rows {}
-gate "resim passes on the committed typ Liberty" {
-    set out [tl::expect_pass "resim" {*}[resim_on $::base_dir/$::typlib]]
+# The re-simulation of the committed typ Liberty, once per test process: its rows give the simulated
+# figures the limit cases below are built around. A proc, so that each test computes what it needs.
+proc baseline {} {
+    if {[info exists ::baseline_rows]} { return $::baseline_rows }
+    set d [tl::scratch resim_base]
+    file copy -force [file join $::tl::root lib $::typlib] $d/
+    set out [tl::expect_pass "resim on the committed typ Liberty" {*}[resim_on $d/$::typlib]]
+    set rows {}
     foreach l [split $out \n] {
-        if {[regexp {^ok   (.*): liberty (\S+) sim (\S+) diff} $l -> label lv sv]} { dict set ::base_rows $label [list $lv $sv] }
+        if {[regexp {^ok   (.*): liberty (\S+) sim (\S+) diff} $l -> label lv sv]} { dict set rows $label [list $lv $sv] }
     }
-    if {![dict size $::base_rows]} { fail "no comparison rows in the resim output" }
+    if {![dict size $rows]} { error "no comparison rows in the resim output" }
+    set ::baseline_rows $rows
+    return $rows
 }
 proc base_row {pattern} {
-    set hits [lsearch -all -inline -glob [dict keys $::base_rows] $pattern]
+    set rows [baseline]
+    set hits [lsearch -all -inline -glob [dict keys $rows] $pattern]
     if {[llength $hits] != 1} { error "[llength $hits] resim rows match '$pattern'" }
-    return [list [lindex $hits 0] {*}[dict get $::base_rows [lindex $hits 0]]]
+    return [list [lindex $hits 0] {*}[dict get $rows [lindex $hits 0]]]
+}
+
+gate "resim passes on the committed typ Liberty, every comparison the specification names made" {
+    set d [tl::scratch resim_pass]
+    file copy -force [file join $::tl::root lib $::typlib] $d/
+    set out [tl::expect_pass "resim" {*}[resim_on $d/$::typlib]]
+    # The count the specification names, worked out here from the spec's pins table: per input state a
+    # leakage figure, their mean, seven capacitance figures per input, and per timing group of the kit's
+    # form and load compared (two), the sense and four tables.
+    set row [spec::row pins $::cell]
+    regexp {^\s*(\w+)\s*=} [dict get $row function] -> output
+    set ins [lmap p [dict get $row ports] { if {$p in [list VDD VSS $output]} continue; set p }]
+    # A 2:1 mux X = S ? A1 : A0: A0 and A1 one group each, S two `when` groups and one non_unate group.
+    if {$ins ne {A0 A1 S}} { fail "the case is written for the inputs A0 A1 S, the spec has '$ins'" }
+    set want [expr {8 + 1 + 7 * 3 + 5 * 2 * 5}]
+    if {![regexp "RESIM: pass, $want comparisons within their limits \\(the specification names $want\\)" $out]} { fail "not $want comparisons: [lindex [split $out \n] end]" }
+    # Entries: 9 library thresholds; cell_leakage_power, 8 states, the output pin and its function,
+    # per input its pin and five capacitance entries, per group the group, its sense and four tables.
+    set entries [expr {9 + 1 + 8 + 2 + 3 * 6 + 5 * 6}]
+    if {![regexp "$entries Liberty entries, none missing, repeated or extra" $out]} { fail "not $entries entries: [lindex [split $out \n] end]" }
+}
+
+# ---- the issue's case: a timing group deleted ----
+
+fault "resim: the A1 -> X timing group deleted fails, naming the group, while the other groups are compared" {
+    set d [tl::scratch no_a1_group]
+    file copy -force [file join $::tl::root lib $::typlib] $d/
+    edit $d/$::typlib { cut $t [group_span $t A1 ""] }
+    set out [expect_fail_with "resim" {FAIL [^\n]*entry timing A1 -> X: missing} {*}[resim_on $d/$::typlib]]
+    if {![regexp {\nRESIM: fail} $out]} { fail "no fail verdict: [lindex [split $out \n] end]" }
+    if {![regexp {\nok   [^\n]*A0 -> X positive_unate[^\n]*cell_rise} $out]} { fail "the A0 group was not compared: $out" }
+    if {![regexp {\nFAIL [^\n]*A1 -> X positive_unate[^\n]*cell_rise[^\n]*no such entry} $out]} { fail "no failed A1 comparison row: $out" }
+}
+
+# ---- every kind of entry: deleted, repeated, extra (the check of the entries alone, nothing simulated) ----
+
+proc entry_case {name script pattern {corner ""}} {
+    if {$corner eq ""} { set corner $::typ }
+    set lib [expr {$corner eq $::typ ? $::typlib : $::slowlib}]
+    set d [tl::scratch entry_[regsub -all {[^A-Za-z0-9]+} $name _]]
+    file copy -force [file join $::tl::root lib $lib] $d/
+    edit $d/$lib $script
+    set out [expect_fail_with "resim -entries-only" $pattern {*}[resim_entries_on $d/$lib $corner]]
+    if {![regexp {\nRESIM: fail} $out]} { fail "no fail verdict: [lindex [split $out \n] end]" }
+    return $out
+}
+
+gate "resim -entries-only passes on each committed Liberty" {
+    foreach c $::corners n $::libnames {
+        set d [tl::scratch entries_pass_$c]
+        file copy -force [file join $::tl::root lib $n.lib] $d/
+        set out [tl::expect_pass "resim -entries-only" {*}[resim_entries_on $d/$n.lib $c]]
+        if {![string match "*RESIM: pass, entries only*" $out]} { fail "no pass: $out" }
+    }
+}
+
+set entry_cases {
+    "a timing group without `when` (A1 -> X) deleted"
+        { cut $t [group_span $t A1 ""] }
+        {entry timing A1 -> X: missing}
+    "a timing group without `when` (A1 -> X) repeated"
+        { twice $t [group_span $t A1 ""] }
+        {entry timing A1 -> X: given 2 times}
+    "a timing group with `when` (S -> X when !A0&A1) deleted"
+        { cut $t [group_span $t S "(!A0 * A1)"] }
+        {entry timing S -> X when !A0&A1: missing}
+    "a timing group with `when` (S -> X when A0&!A1) repeated"
+        { twice $t [group_span $t S "(A0 * !A1)"] }
+        {entry timing S -> X when A0&!A1: given 2 times}
+    "an extra timing group (A0 -> X when A1&!S, a state the spec's function gives no group of its own)"
+        { again_as $t [group_span $t A0 ""] { string map [list "related_pin : \"A0\";" "related_pin : \"A0\";\n        when : \"(A1 * !S)\";"] $piece } }
+        {entry timing A0 -> X when A1&!S: extra}
+    "an extra timing group from a pin that is not an input (D -> X)"
+        { again_as $t [group_span $t A0 ""] { string map [list "related_pin : \"A0\";" "related_pin : \"D\";"] $piece } }
+        {entry pin X: a timing group from 'D', no input of A0 A1 S: extra}
+    "a table (cell_fall of A0 -> X) deleted"
+        { lassign [timing_group $t A0 ""] o c; cut $t [block_span $t {cell_fall \(} $o] }
+        {entry timing A0 -> X cell_fall: missing}
+    "a table (rise_transition of S -> X non_unate) repeated"
+        { lassign [timing_group $t S ""] o c; twice $t [block_span $t {rise_transition \(} $o] }
+        {entry timing S -> X rise_transition: given 2 times}
+    "an extra table (retaining_fall in A1 -> X)"
+        { lassign [timing_group $t A1 ""] o c; again_as $t [block_span $t {cell_fall \(} $o] { string map {cell_fall retaining_fall} $piece } }
+        {entry timing A1 -> X retaining_fall: extra}
+    "a timing_sense (of A0 -> X) deleted"
+        { line_cut $t [group_line_span $t A0 "" timing_sense] }
+        {entry timing A0 -> X timing_sense: missing}
+    "a timing_sense (of S -> X non_unate) repeated"
+        { line_twice $t [group_line_span $t S "" timing_sense] }
+        {entry timing S -> X timing_sense: given 2 times}
+    "a timing_sense the function does not give (A0 -> X negative_unate)"
+        { string replace $t {*}[group_line_span $t A0 "" timing_sense] "        timing_sense : negative_unate;" }
+        {timing A0 -> X: timing_sense negative_unate, the function gives positive_unate}
+    "a leakage state (A0&!A1&S) deleted"
+        { cut $t [leak_group_span $t A0&!A1&S] }
+        {entry leakage_power when A0&!A1&S: missing}
+    "a leakage state (!A0&A1&!S) repeated"
+        { twice $t [leak_group_span $t !A0&A1&!S] }
+        {entry leakage_power when !A0&A1&!S: given 2 times}
+    "an extra leakage state (!A0&!A1, not a state of all three inputs)"
+        { again_as $t [leak_group_span $t !A0&!A1&!S] { string map {!A0&!A1&!S !A0&!A1} $piece } }
+        {entry leakage_power when '!A0&!A1' \(no state of the inputs A0 A1 S\): extra}
+    "cell_leakage_power deleted"
+        { line_cut $t [line_span $t {cell \(} cell_leakage_power] }
+        {entry cell_leakage_power: missing}
+    "cell_leakage_power repeated"
+        { line_twice $t [line_span $t {cell \(} cell_leakage_power] }
+        {entry cell_leakage_power: given 2 times}
+    "an input's rise_capacitance (A1) deleted"
+        { line_cut $t [line_span $t {pin \(A1\)} rise_capacitance] }
+        {entry pin A1 rise_capacitance: missing}
+    "an input's capacitance (S) repeated"
+        { line_twice $t [line_span $t {pin \(S\)} capacitance] }
+        {entry pin S capacitance: given 2 times}
+    "an input's fall_capacitance_range (A0) deleted"
+        { regsub {(pin \(A0\) \{[^\}]*?)\n *fall_capacitance_range \([^)]*\);} $t {\1} }
+        {entry pin A0 fall_capacitance_range: missing}
+    "an input's rise_capacitance_range (S) repeated"
+        { regsub {(pin \(S\) \{[^\}]*?\n)( *rise_capacitance_range \([^)]*\);\n)} $t {\1\2\2} }
+        {entry pin S rise_capacitance_range: given 2 times}
+    "an input pin (A1) deleted"
+        { cut $t [block_span $t {pin \(A1\)}] }
+        {entry pin A1: missing}
+    "an input pin (S) repeated"
+        { twice $t [block_span $t {pin \(S\)}] }
+        {entry pin S: given 2 times}
+    "an extra input pin (D) with its capacitance"
+        { again_as $t [block_span $t {pin \(S\)}] { string map {"pin (S)" "pin (D)"} $piece } }
+        {entry pin D \(direction 'input'\): extra}
+    "the output's function deleted"
+        { line_cut $t [line_span $t {pin \(X\)} function] }
+        {entry pin X function: missing}
+    "the output's function repeated"
+        { line_twice $t [line_span $t {pin \(X\)} function] }
+        {entry pin X function: given 2 times}
+    "the output's function with the data inputs swapped"
+        { string map {{function : "(!S*A0)+(S*A1)";} {function : "(!S*A1)+(S*A0)";}} $t }
+        {function '\(!S\*A1\)\+\(S\*A0\)': differs from the spec's X = S \? A1 : A0}
+    "a library threshold (slew_upper_threshold_pct_fall) deleted"
+        { line_cut $t [lib_line_span $t slew_upper_threshold_pct_fall] }
+        {library slew_upper_threshold_pct_fall: given 0 times}
+    "a library threshold (input_threshold_pct_rise) repeated"
+        { line_twice $t [lib_line_span $t input_threshold_pct_rise] }
+        {library input_threshold_pct_rise: given 2 times}
+    "the cell group repeated"
+        { twice $t [block_span $t {\n  cell \(}] }
+        {entry cell etchmux_mux2tg_1: given 2 times}
+    "an extra cell the spec's pins table does not name"
+        { again_as $t [block_span $t {\n  cell \(}] { string map {"cell (etchmux_mux2tg_1)" "cell (etchmux_extra_1)"} $piece } }
+        {entry cell etchmux_extra_1: extra}
+}
+foreach {name script pattern} $entry_cases {
+    fault "resim entries: $name fails, naming it" [list entry_case $name $script $pattern]
+}
+
+# A library threshold other than the spec's: the value computed from the spec's liberty table.
+fault "resim entries: a library slew threshold other than the spec's slew_upper_pct fails" {
+    set want [spec::value liberty slew_upper_pct]
+    set other [expr {$want + 5}]
+    entry_case "slew_upper other" "string map {{slew_upper_threshold_pct_rise : $want;} {slew_upper_threshold_pct_rise : $other;}} \$t" \
+        "library slew_upper_threshold_pct_rise: $other, the spec's liberty slew_upper_pct is $want"
+}
+# A table on indices other than the spec's.
+fault "resim entries: a table whose index_2 is not the spec's fails" {
+    set i2 [spec::value liberty index_2_load_pf_x1]
+    entry_case "index_2 other" {
+        lassign [timing_group $t A0 ""] o c
+        lassign [block_at $t {cell_rise \(} $o] s bo bc
+        set p [string first "index_2 (\"" $t $bo]
+        set e [string first "\")" $t $p]
+        string replace $t [expr {$p + 10}] [expr {$e - 1}] "0.002, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3"
+    } "timing A0 -> X cell_rise: index_1 .* index_2 '0.002 0.0234 .*', the spec's are .* and '$i2'"
+}
+
+# One corner damaged, the other intact: the run over every corner (the committed files of a copy of the
+# sources) fails naming only the damaged corner.
+fault "resim entries: a slow-corner leakage state deleted, typ intact: fails naming only slow" {
+    set d [tl::source_copy entries_one_corner]
+    edit $d/lib/$::slowlib { cut $t [leak_group_span $t A0&A1&S] }
+    set out [expect_fail_with "resim -entries-only over every corner" "FAIL etchmux_mux2tg_1 slow entry leakage_power when A0&A1&S: missing" \
+        $::tclsh $d/flow/resim.tcl -root $d -entries-only -build [tl::scratch entries_one_corner_build] -report $d/r.txt]
+    set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
+    if {[llength $fails] != 1} { fail "not the one deleted state alone: $fails" }
+    if {![regexp {\nok   [^\n]* typ [^\n]*} $out]} { fail "typ was not judged: $out" }
 }
 
 # ---- views: damaged committed copies ----
@@ -171,7 +426,8 @@ fault "views: rise and fall transitions swapped in the committed copy fail" {
         set t [set_rows $t A0 "" rise_transition $f]
         set_rows $t A0 "" fall_transition $r
     }
-    tl::expect_fail "views" {*}[views_on $d]
+    set out [tl::expect_fail "views" {*}[views_on $d]]
+    if {![string match "*_transition*" $out]} { fail "the failure does not name a transition: $out" }
 }
 
 fault "views: an input capacitance doubled in the committed copy fails" {
@@ -228,8 +484,8 @@ foreach {name moves} [list \
 }
 gate "views: entries moved just inside liberty_regen_rel and liberty_regen_abs_ns, up and down, pass" {
     set d [committed_copy regen_inside]
-    move_entries $d/$::typlib [list cell_rise 6 6 rel [expr {$rel * 0.98}] cell_fall 6 6 rel [expr {-$rel * 0.98}] \
-        rise_transition 0 0 abs [expr {$abs * 0.98}] fall_transition 0 0 abs [expr {-$abs * 0.98}]]
+    move_entries $d/$::typlib [list cell_rise 6 6 rel [expr {$::rel * 0.98}] cell_fall 6 6 rel [expr {-$::rel * 0.98}] \
+        rise_transition 0 0 abs [expr {$::abs * 0.98}] fall_transition 0 0 abs [expr {-$::abs * 0.98}]]
     tl::expect_pass "views" {*}[views_on $d]
 }
 
@@ -240,6 +496,25 @@ fault "views: a leakage group missing from the committed copy fails" {
     if {![string match "*not in the committed one*" $out]} { fail "the failure does not say what is missing: $out" }
 }
 
+# An entry missing from both the committed and the regenerated file, at one corner: the files agree with
+# each other, so only the check against the specification can catch it; it names only that corner.
+fault "views: a leakage state missing from both the committed and the regenerated slow Liberty fails, naming only slow" {
+    set d [committed_copy both_missing]
+    set b [tl::scratch views_build_both_missing]
+    file copy -force $::vb/lib $b/lib
+    foreach c $::cells { file mkdir $b/cells/$c; foreach f [glob $::vb/cells/$c/*] { file copy $f $b/cells/$c/ } }
+    foreach f [list $d/$::slowlib $b/lib/$::slowlib] { edit $f { cut $t [leak_group_span $t !A0&A1&S] } }
+    set out [expect_fail_with "views" {VERDICT: fail views} $::tclsh [file join $::tl::root flow views.tcl] -build $b -committed $d]
+    set probs [tl::read_file $b/reports/views/problems.txt]
+    foreach f [list $::slowlib] {
+        if {![regexp "entries: $f slow etchmux_mux2tg_1 entry leakage_power when !A0&A1&S: missing" $probs]} { fail "the committed and regenerated $f are not named: $probs" }
+    }
+    if {[string match "*$::typlib*" $probs] || [regexp {re-simulation at typ} $probs]} { fail "typ is named too: $probs" }
+    if {![regexp {re-simulation at slow: RESIM: fail} $probs]} { fail "the re-simulation at slow did not fail: $probs" }
+    # Both files named: the regenerated one's line is there as well as the committed one's.
+    if {[llength [regexp -all -inline "entry leakage_power when !A0&A1&S: missing" $probs]] < 2} { fail "not both files: $probs" }
+}
+
 fault "views: a number missing from one table row of the committed copy fails" {
     set d [committed_copy number_missing]
     edit $d/$::typlib {
@@ -247,13 +522,15 @@ fault "views: a number missing from one table row of the committed copy fails" {
         lset r 0 [lrange [lindex $r 0] 0 end-1]
         set_rows $t A1 "" cell_fall $r
     }
-    tl::expect_fail "views" {*}[views_on $d]
+    set out [tl::expect_fail "views" {*}[views_on $d]]
+    if {![regexp {cell_fall[^\n]*(numbers committed|values for)} $out]} { fail "the failure does not name the short cell_fall row: $out" }
 }
 
 fault "views: a truncated committed Liberty fails" {
     set d [committed_copy truncated]
     edit $d/$::typlib { string range $t 0 [expr {[string length $t] / 2}] }
-    tl::expect_fail "views" {*}[views_on $d]
+    set out [tl::expect_fail "views" {*}[views_on $d]]
+    if {![regexp "$::typlib\[^\n\]*(not closed|could not be read|missing)" $out]} { fail "the failure does not name the truncated file: $out" }
 }
 
 fault "views: a missing committed Liberty fails" {
@@ -300,7 +577,8 @@ fault "views: a missing regenerated LEF fails" {
     file copy -force $::vb/lib $b/lib
     file mkdir $b/cells/$::cell
     file copy $::vb/cells/$::cell/$::cell.pex.spice $b/cells/$::cell/
-    tl::expect_fail "views" $::tclsh [file join $::tl::root flow views.tcl] -build $b -committed [file join $::tl::root lib]
+    set out [tl::expect_fail "views" $::tclsh [file join $::tl::root flow views.tcl] -build $b -committed [file join $::tl::root lib]]
+    if {![regexp "VERDICT: fail views \[^\n\]*$::cell.lef" $out]} { fail "the failure does not name the missing LEF: $out" }
 }
 
 fault "views: a missing ngspice fails (the re-simulation cannot run)" {
@@ -309,6 +587,94 @@ fault "views: a missing ngspice fails (the re-simulation cannot run)" {
     file link -symbolic $d/bin/tclsh $::tclsh
     set out [tl::expect_fail "views" env PATH=$d/bin {*}[views_on [file join $::tl::root lib]]]
     if {![string match "*ngspice*" $out]} { fail "the failure does not name ngspice: $out" }
+}
+
+# ---- emptied specification tables: each table the step reads, emptied in a copy of the sources ----
+
+# Removes every row of table NAME from the spec file PATH (header and separator stay).
+proc empty_table {path name} {
+    set out {}; set state 0; set dropped 0
+    foreach line [split [tl::read_file $path] \n] {
+        set bar [expr {[string index [string trim $line] 0] eq "|"}]
+        if {$state == 0 && [string match "<!-- table: $name -->*" $line]} { set state 1 } elseif {$state == 1 && $bar} { set state 2 } elseif {$state == 2 && $bar} { set state 3 } elseif {$state == 3} {
+            if {$bar} { incr dropped; continue }
+            set state 0
+        }
+        lappend out $line
+    }
+    if {!$dropped} { error "table $name: no row removed" }
+    tl::write_file $path [join $out \n]
+}
+# A copy of the sources with table NAME emptied, and a build folder with copies of the products views reads.
+proc empty_case {tag name} {
+    set d [tl::source_copy empty_$tag]
+    empty_table $d/docs/spec.md $name
+    set b [tl::scratch empty_${tag}_build]
+    file copy -force $::vb/lib $b/lib
+    foreach c $::cells { file mkdir $b/cells/$c; foreach f [glob $::vb/cells/$c/*] { file copy $f $b/cells/$c/ } }
+    return [list $d $b]
+}
+foreach {table reason} {
+    pins    {the specification's pins table lists no cell}
+    corners {the specification's corners table lists no corner}
+    liberty {table 'liberty' has no row}
+    limits  {table 'limits' has no row}
+} {
+    fault "views: the spec's $table table emptied fails, saying why" [list apply {{table reason} {
+        lassign [empty_case views_$table $table] d b
+        expect_fail_with "views" "VERDICT: fail views \[^\n\]*$reason" $::tclsh $d/flow/views.tcl -root $d -build $b
+        if {![file exists $b/results/views.fail]} { fail "no views.fail under the scratch build folder" }
+    }} $table $reason]
+    fault "resim: the spec's $table table emptied fails, saying why" [list apply {{table reason} {
+        lassign [empty_case resim_$table $table] d b
+        expect_fail_with "resim" "\nRESIM: fail \\(error: \[^\n\]*$reason" $::tclsh $d/flow/resim.tcl -root $d -build $b \
+            -corner $::typ -lib $d/lib/$::typlib -report $b/r.txt
+    }} $table $reason]
+}
+fault "resim: the spec's kit_cells table emptied fails for a kit cell, saying why" {
+    lassign [empty_case resim_kit_cells kit_cells] d b
+    set kit [dict get [lindex [spec::table kit_cells] 0] kit_cell]
+    expect_fail_with "resim" "\nRESIM: fail \\(error: cell '$kit' is in neither the spec's pins table nor its kit_cells table" \
+        $::tclsh $d/flow/resim.tcl -root $d -build $b -cell $kit -corner $::typ -lib $d/lib/$::typlib -report $b/r.txt
+}
+
+# ---- options that narrow the check never write the product's verdict ----
+
+# The product's views verdict files: {name {mtime content}} of build/results/views.*.
+proc product_verdict {} {
+    set out {}
+    foreach f [lsort [glob -nocomplain [file join $::tl::build results views.*]]] {
+        dict set out [file tail $f] [list [file mtime $f] [tl::read_file $f]]
+    }
+    return $out
+}
+foreach {opt value} [list -netlist [file join $::tl::build cells $::cell $::cell.pex.spice] -committed [file join $::tl::root lib] -cell $::cell] {
+    fault "views $opt with no scratch folder stops with exit 2 and leaves build/results untouched" [list apply {{opt value} {
+        set before [product_verdict]
+        lassign [tl::run $::tclsh [file join $::tl::root flow views.tcl] $opt $value] code out
+        if {$code != 2} { fail "exit code $code, want 2: $out" }
+        if {![regexp {no result written} $out] || ![regexp -- "$opt narrow the check" $out]} { fail "no reason given: $out" }
+        if {[product_verdict] ne $before} { fail "build/results/views.* changed" }
+    }} $opt $value]
+}
+fault "views -cell with an unknown cell name stops with exit 2 naming the known cells, nothing written" {
+    set s [tl::scratch views_unknown_cell]
+    lassign [tl::run $::tclsh [file join $::tl::root flow views.tcl] -cell nokit_cell_1 -scratch $s] code out
+    if {$code != 2} { fail "exit code $code, want 2: $out" }
+    if {![string match "*unknown cell(s) nokit_cell_1*$::cell*" $out]} { fail "the known cells are not named: $out" }
+    if {[llength [glob -nocomplain $s/results/*]]} { fail "a result was written: [glob $s/results/*]" }
+}
+fault "views -netlist writes its verdict under the scratch folder it was handed, not under the build folder" {
+    set before [product_verdict]
+    set b [tl::scratch views_netlist_build]
+    file copy -force $::vb/lib $b/lib
+    foreach c $::cells { file mkdir $b/cells/$c; foreach f [glob $::vb/cells/$c/*] { file copy $f $b/cells/$c/ } }
+    set s [tl::scratch views_netlist_scratch]
+    set out [tl::expect_pass "views -netlist" $::tclsh [file join $::tl::root flow views.tcl] -build $b -scratch $s \
+        -netlist $b/cells/$::cell/$::cell.pex.spice]
+    if {![file exists $s/results/views.pass]} { fail "no views.pass under the scratch folder: $out" }
+    if {[llength [glob -nocomplain $b/results/views.*]]} { fail "a verdict under the build folder: [glob $b/results/views.*]" }
+    if {[product_verdict] ne $before} { fail "build/results/views.* changed" }
 }
 
 # ---- the independent re-simulation: each entry type, each kind of damage ----
@@ -321,54 +687,50 @@ proc resim_copy {name script} {
 }
 
 fault "resim: a delay table doubled fails" {
-    tl::expect_fail "resim" {*}[resim_on [resim_copy delay_x2 { set_rows $t A0 "" cell_rise [scale_rows [get_rows $t A0 "" cell_rise] 2] }]]
+    expect_fail_with "resim" {FAIL [^\n]*A0 -> X[^\n]*cell_rise} {*}[resim_on [resim_copy delay_x2 { set_rows $t A0 "" cell_rise [scale_rows [get_rows $t A0 "" cell_rise] 2] }]]
 }
 fault "resim: a transition table doubled fails" {
-    tl::expect_fail "resim" {*}[resim_on [resim_copy tran_x2 { set_rows $t S "" fall_transition [scale_rows [get_rows $t S "" fall_transition] 2] }]]
+    expect_fail_with "resim" {FAIL [^\n]*S -> X non_unate[^\n]*fall_transition} {*}[resim_on [resim_copy tran_x2 { set_rows $t S "" fall_transition [scale_rows [get_rows $t S "" fall_transition] 2] }]]
 }
 fault "resim: a capacitance doubled fails" {
-    tl::expect_fail "resim" {*}[resim_on [resim_copy cap_x2 { set_attr_in $t {pin \(A1\)} capacitance {expr {$x * 2}} }]]
+    expect_fail_with "resim" {FAIL [^\n]* A1 capacitance \(pF} {*}[resim_on [resim_copy cap_x2 { set_attr_in $t {pin \(A1\)} capacitance {expr {$x * 2}} }]]
 }
 fault "resim: a leakage state doubled fails" {
-    tl::expect_fail "resim" {*}[resim_on [resim_copy leak_x2 { set_attr_in $t {leakage_power \(\)} value {expr {$x * 2}} }]]
+    expect_fail_with "resim" {FAIL [^\n]*leakage when !A0&!A1&!S } {*}[resim_on [resim_copy leak_x2 { set_attr_in $t {leakage_power \(\)} value {expr {$x * 2}} }]]
 }
 fault "resim: cell_rise and cell_fall swapped (edge) fails" {
-    set out [tl::expect_fail "resim" {*}[resim_on [resim_copy delay_edge {
+    expect_fail_with "resim" {FAIL [^\n]*A0 -> X[^\n]*cell_(rise|fall)} {*}[resim_on [resim_copy delay_edge {
         set r [get_rows $t A0 "" cell_rise]; set f [get_rows $t A0 "" cell_fall]
         set_rows [set_rows $t A0 "" cell_rise $f] A0 "" cell_fall $r
-    }]]]
-    if {![regexp {FAIL [^\n]*A0 -> X[^\n]*cell_(rise|fall)} $out]} { fail "no failing A0 delay row: $out" }
+    }]]
 }
 fault "resim: rise_transition and fall_transition swapped (edge) fails" {
-    set out [tl::expect_fail "resim" {*}[resim_on [resim_copy tran_edge {
+    expect_fail_with "resim" {FAIL [^\n]*A1 -> X[^\n]*_transition} {*}[resim_on [resim_copy tran_edge {
         set r [get_rows $t A1 "" rise_transition]; set f [get_rows $t A1 "" fall_transition]
         set_rows [set_rows $t A1 "" rise_transition $f] A1 "" fall_transition $r
-    }]]]
-    if {![regexp {FAIL [^\n]*A1 -> X[^\n]*_transition} $out]} { fail "no failing A1 transition row: $out" }
+    }]]
 }
 fault "resim: the senses of the two S groups swapped fails" {
-    set out [tl::expect_fail "resim" {*}[resim_on [resim_copy sense_swap {
+    expect_fail_with "resim" {timing_sense[^\n]*the simulation shows} {*}[resim_on [resim_copy sense_swap {
         string map {"timing_sense : positive_unate;" "timing_sense : negative_unate;" "timing_sense : negative_unate;" "timing_sense : positive_unate;"} $t
-    }]]]
-    if {![string match "*timing_sense*the simulation shows*" $out]} { fail "no failing sense row: $out" }
+    }]]
 }
 fault "resim: the `when` states of the two S groups swapped fails" {
-    tl::expect_fail "resim" {*}[resim_on [resim_copy when_swap {
+    expect_fail_with "resim" {FAIL [^\n]*S -> X[^\n]*when} {*}[resim_on [resim_copy when_swap {
         string map {{when : "(!A0 * A1)";} {when : "(A0 * !A1)";} {when : "(A0 * !A1)";} {when : "(!A0 * A1)";}} $t
     }]]
 }
 fault "resim: a capacitance range with least and greatest swapped (min for max) fails" {
-    set out [tl::expect_fail "resim" {*}[resim_on [resim_copy range_swap {
+    expect_fail_with "resim" {FAIL [^\n]*S rise_capacitance_range} {*}[resim_on [resim_copy range_swap {
         lassign [block_at $t {pin \(S\)}] s o c
         set a [expr {[string first "rise_capacitance_range (" $t $o] + [string length "rise_capacitance_range ("]}]
         set e [expr {[string first ")" $t $a] - 1}]
         lassign [split [string map {" " ""} [string range $t $a $e]] ,] lo hi
         string replace $t $a $e "$hi, $lo"
-    }]]]
-    if {![string match "*rise_capacitance_range*" $out]} { fail "no failing range row: $out" }
+    }]]
 }
 fault "resim: the S group with no `when` holding the least of the states (min for max) fails" {
-    tl::expect_fail "resim" {*}[resim_on [resim_copy default_least {
+    expect_fail_with "resim" {FAIL [^\n]*S -> X non_unate[^\n]*cell_(rise|fall)} {*}[resim_on [resim_copy default_least {
         foreach kind {cell_rise cell_fall} {
             set a [get_rows $t S "(!A0 * A1)" $kind]; set b [get_rows $t S "(A0 * !A1)" $kind]
             set least [lmap ra $a rb $b {lmap x $ra y $rb {expr {min($x, $y)}}}]
@@ -380,50 +742,84 @@ fault "resim: the S group with no `when` holding the least of the states (min fo
 fault "resim: two leakage states' values swapped fails" {
     set src [file join $::tl::root lib $::typlib]
     lassign [leak_extremes $src] lo hi
-    tl::expect_fail "resim" {*}[resim_on [resim_copy leak_swap "[list set lo $lo]; [list set hi $hi]; swap_leakage \$t \$lo \$hi"]]
+    expect_fail_with "resim" "FAIL \[^\n\]*leakage when [string map {! \\! & \\&} $lo] " {*}[resim_on [resim_copy leak_swap "[list set lo $lo]; [list set hi $hi]; swap_leakage \$t \$lo \$hi"]]
 }
 fault "resim: a missing extracted netlist fails" {
     set b [tl::scratch resim_nonetlist]
-    tl::expect_fail "resim" $::tclsh [file join $::tl::root flow resim.tcl] -cell $::cell -corner $::typ -build $b -report $b/r.txt
+    expect_fail_with "resim" {RESIM: fail \(error: no extracted netlist} $::tclsh [file join $::tl::root flow resim.tcl] -cell $::cell -corner $::typ \
+        -lib [file join $::tl::root lib $::typlib] -build $b -report $b/r.txt
 }
 
-# Limits resim_rel (a large delay: the relative limit binds) and resim_abs_ns (a small transition: the
-# absolute one binds), just past and just inside, with the table above and below the simulation. Only
-# the column of the compared load is moved, so no other comparison changes.
+# ---- the re-simulation's limits, just past and just inside, with the Liberty above and below ----
+# resim_rel (a large delay: the relative limit binds), resim_abs_ns (a small transition: the absolute one
+# binds), resim_capacitance_rel, resim_leakage_rel. Each value is computed from its limit and the
+# simulated figure of the baseline run. Only the compared entry moves (a table: only the column of the
+# compared load), so no other comparison changes: a case just past fails on that row alone. The cases
+# just inside move one entry per kind and side in one file, which passes.
 set rrel [spec::limit resim_rel]
 set rabs [spec::limit resim_abs_ns]
-proc resim_case {name pattern kind bind side past} {
+set rcap [spec::limit resim_capacitance_rel]
+set rleak [spec::limit resim_leakage_rel]
+
+# The Liberty value that puts the entry of row PATTERN just past (PAST 1) or just inside its limit, on
+# SIDE of the simulation: {label pin kind j target liberty-value}.
+proc limit_target {pattern bind side past} {
     lassign [base_row $pattern] label lv sv
-    set j [expr {[regexp {index_2\[(\d+)\]} $label -> j] ? $j : [error "no load index in '$label'"]}]
     set eps [expr {$past ? 0.01 : -0.01}]
-    if {$bind eq "rel"} {
-        # |sim - T| = rel * T at T = sim / (1 - rel) above, sim / (1 + rel) below.
-        set edge [expr {$side eq "above" ? $sv / (1 - $::rrel) : $sv / (1 + $::rrel)}]
-        set target [expr {$side eq "above" ? $edge * (1 + $eps * $::rrel) : $edge * (1 - $eps * $::rrel)}]
-        if {$::rrel * $target <= $::rabs} { error "$label: the relative limit does not bind" }
-    } else {
-        set target [expr {$side eq "above" ? $sv + $::rabs * (1 + $eps) : $sv - $::rabs * (1 + $eps)}]
-        if {$::rrel * $target >= $::rabs} { error "$label: the absolute limit does not bind" }
+    switch $bind {
+        abs {
+            set target [expr {$side eq "above" ? $sv + $::rabs * (1 + $eps) : $sv - $::rabs * (1 + $eps)}]
+            if {$::rrel * $target >= $::rabs} { error "$label: the absolute limit does not bind" }
+        }
+        default {
+            set rel [dict get [dict create rel $::rrel cap $::rcap leak $::rleak] $bind]
+            # |sim - T| = rel * T at T = sim / (1 - rel) above, sim / (1 + rel) below.
+            set edge [expr {$side eq "above" ? $sv / (1 - $rel) : $sv / (1 + $rel)}]
+            set target [expr {$side eq "above" ? $edge * (1 + $eps * $rel) : $edge * (1 - $eps * $rel)}]
+            if {$bind eq "rel" && $::rrel * $target <= $::rabs} { error "$label: the relative limit does not bind" }
+        }
     }
-    set pin [lindex [regexp -inline { (\w+) -> } $label] 1]
-    set f [expr {$target / $lv}]
-    set lib [resim_copy $name "[list set pin $pin]; [list set kind $kind]; [list set f $f]; [list set j $j]
-        set_rows \$t \$pin {} \$kind \[scale_rows \[get_rows \$t \$pin {} \$kind\] \$f \$j\]"]
-    if {!$past} { return [tl::expect_pass "resim $name" {*}[resim_on $lib]] }
-    set out [tl::expect_fail "resim $name" {*}[resim_on $lib]]
-    # Exactly one comparison fails: the moved one.
-    set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
-    if {[llength $fails] != 1 || ![string match "*$pin -> *index_2\\\[$j\\\]* $kind *" [lindex $fails 0]]} { fail "not the moved figure alone: $fails" }
-    return $out
+    return [list $label $target $lv]
 }
-foreach {bind pattern kind} {
-    rel "* A0 -> X positive_unate, load index_2\\[3\\]* cell_rise *" cell_rise
-    abs "* A0 -> X positive_unate, load index_2\\[0\\]* rise_transition *" rise_transition
-} {
-    foreach side {above below} {
-        fault "resim: $kind just past resim_[expr {$bind eq "rel" ? "rel" : "abs_ns"}], table $side the simulation, fails" \
-            [list resim_case ${bind}_${side}_past $pattern $kind $bind $side 1]
-        gate "resim: $kind just inside resim_[expr {$bind eq "rel" ? "rel" : "abs_ns"}], table $side the simulation, passes" \
-            [list resim_case ${bind}_${side}_inside $pattern $kind $bind $side 0]
+# Edits text T so that the entry of LABEL reads TARGET (its value in the baseline: LV).
+proc move_to {t label target lv} {
+    if {[regexp { (\w+) -> \w+ [^,]*, load index_2\[(\d+)\][^ ]* [^ ]+ pF (cell_rise|cell_fall|rise_transition|fall_transition) } $label -> pin j kind]} {
+        if {![regexp { when (\S+),} $label -> when]} { set when "" } else { set when "([string map {& " * "} $when])" }
+        return [set_rows $t $pin $when $kind [scale_rows [get_rows $t $pin $when $kind] [expr {$target / $lv}] $j]]
     }
+    if {[regexp { (\w+) (capacitance|rise_capacitance|fall_capacitance) \(pF} $label -> pin attr]} {
+        return [set_attr_in $t "pin \\($pin\\)" $attr [list format %.9g $target]]
+    }
+    if {[regexp { leakage when (\S+) \(pW\)} $label -> when]} {
+        set sp [leak_span $t $when]
+        return [string replace $t {*}$sp [format %.9g $target]]
+    }
+    error "no way to move '$label'"
+}
+set limit_rows {
+    rel  above "* A0 -> X positive_unate, load index_2\\[3\\]* cell_rise *"
+    rel  below "* A0 -> X positive_unate, load index_2\\[3\\]* cell_fall *"
+    abs  above "* A0 -> X positive_unate, load index_2\\[0\\]* rise_transition *"
+    abs  below "* A0 -> X positive_unate, load index_2\\[0\\]* fall_transition *"
+    cap  above "* A1 rise_capacitance (pF*"
+    cap  below "* A1 fall_capacitance (pF*"
+    leak above "* leakage when !A0&!A1&!S (pW)"
+    leak below "* leakage when A0&A1&S (pW)"
+}
+set limit_names [dict create rel resim_rel abs resim_abs_ns cap resim_capacitance_rel leak resim_leakage_rel]
+foreach {bind side pattern} $limit_rows {
+    fault "resim: just past [dict get $limit_names $bind], the Liberty $side the simulation, fails on that row alone" [list apply {{bind side pattern} {
+        lassign [limit_target $pattern $bind $side 1] label target lv
+        set lib [resim_copy past_${bind}_$side "move_to \$t [list $label] $target $lv"]
+        set out [tl::expect_fail "resim" {*}[resim_on $lib]]
+        set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
+        set label_tail [string range $label [string length "$::cell $::typ "] end]
+        if {[llength $fails] != 1 || [string first "$label_tail: liberty" [lindex $fails 0]] < 0} { fail "not the moved figure alone: $fails" }
+    }} $bind $side $pattern]
+}
+gate "resim: every limit just inside, the Liberty above and below the simulation, passes" {
+    set moves {}
+    foreach {bind side pattern} $::limit_rows { lappend moves [limit_target $pattern $bind $side 0] }
+    set lib [resim_copy inside_all "[list set moves $moves]; foreach m \$moves { set t \[move_to \$t {*}\$m\] }; set t"]
+    tl::expect_pass "resim" {*}[resim_on $lib]
 }
