@@ -195,10 +195,10 @@ proc kc::report {pairs results kitcells areas root kitfigs checks} {
     append out "slew its driver makes (near index_1\[0\]). It first checks that the file holds every entry the\n"
     append out "specification names for the cell (from the pins table's function: each leakage state, each input's\n"
     append out "capacitance figures, every timing group with its sense and four tables), each once and nothing else.\n"
-    append out "The delay rows at the larger table points below come from the\n"
-    append out "same tables; those entries are not re-simulated one by one. A project cell's figures are the ones\n"
-    append out "flow/liberty.tcl writes to build/lib; the views gate compares them with the committed Liberty and\n"
-    append out "re-simulates that.\n"
+    append out "The delay rows at the larger table points below come from the same tables; those entries are not\n"
+    append out "re-simulated one by one. A project cell's figures are the ones flow/liberty.tcl writes to build/lib;\n"
+    append out "the views gate checks them and the committed Liberty against the same set of entries, compares them\n"
+    append out "with each other and re-simulates the committed file.\n"
     foreach {kit beside} $pairs {
         foreach corner $corners {
             lassign [dict get $checks $kit $corner] verdict last rep fails lib
