@@ -1,14 +1,103 @@
 # Kit comparison (flow/kitcompare.tcl): the report has every section at every corner, its named min / mean
 # / max rows agree with the per-state rows above them, the ranking is in the order of the means, and the
 # step fails on a kit cell it cannot characterize. The kit cell's figures in the report are those of the
-# kit Liberty files flow/resim.tcl judged, and a kit figure damaged in the report's data (the kit's
-# characterization results) fails the step through that re-simulation.
-source [file join $::tl::root flow liberty.tcl]
+# kit Liberty files flow/resim.tcl judged (read here with this file's own code), a kit figure damaged in
+# the report's data (the kit's characterization results) fails the step through that re-simulation, and
+# a kit Liberty missing an entry the specification names, or holding one twice or one more, fails.
+# Emptied spec tables fail the step with their reason; -cell without a scratch folder writes no result.
+# Lines that read docs/comparison.md (the committed copy, regenerated after a merge): check_report's
+# patterns ("Made by `tclsh flow/kitcompare.tcl` at", "- CELL: ... (Magic extraction", the area rows, the
+# "### Leakage per input state", "Leakage ranking at", "### Input capacitance", "### Delays" and
+# "Sanity, CORNER:" lines).
+source [file join $::tl::root flow charlib.tcl]
 
 set report [file join $::tl::build reports comparison.md]
 
 # Cells of a Markdown table row.
 proc md_cells {line} { lmap c [lrange [split $line |] 1 end-1] {string trim $c} }
+
+# ---- the spec, read here ----
+
+# The inputs and the output of CELL (a cell of the pins table), from its ports and function.
+proc spec_pins {cell} {
+    set row [spec::row pins $cell]
+    if {![regexp {^\s*(\w+)\s*=} [dict get $row function] -> output]} { error "pins row $cell: no output in its function" }
+    set inputs [lmap p [dict get $row ports] { if {$p in [list VDD VSS $output]} continue; set p }]
+    return [list $inputs $output]
+}
+# The kit's Liberty file name suffix of CORNER: typ_1p20V_25C.
+proc corner_suffix {corner} {
+    set r [spec::row corners $corner]
+    return "${corner}_[string map {. p} [format %.2f [dict get $r supply_v]]]V_[dict get $r temp_c]C"
+}
+
+# ---- reading a Liberty file here, with this file's own code (not the flow's readers) ----
+
+# {start open close} of the first block whose head matches RE at or after FROM (the head ends at its "{").
+proc lt_block {text re {from 0}} {
+    if {![regexp -indices -start $from -- $re $text m]} { error "no block matching $re" }
+    set open [string first "\{" $text [lindex $m 1]]
+    set depth 0
+    for {set k $open} {$k < [string length $text]} {incr k} {
+        set ch [string index $text $k]
+        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} { return [list [lindex $m 0] $open $k] } }
+    }
+    error "block $re not closed"
+}
+# The bodies of every block whose head matches RE in TEXT, in order.
+proc lt_bodies {text re} {
+    set out {}; set from 0
+    while {![catch {lt_block $text $re $from} b]} {
+        lassign $b s o c
+        lappend out [string range $text [expr {$o + 1}] [expr {$c - 1}]]
+        set from [expr {$c + 1}]
+    }
+    return $out
+}
+proc lt_cell {path cell} {
+    set t [tl::read_file $path]
+    lassign [lt_block $t "\\mcell \\(\"?$cell\"?\\) \\\{"] s o c
+    return [string range $t [expr {$o + 1}] [expr {$c - 1}]]
+}
+# The first value of simple attribute NAME in BODY (quotes removed); an error when there is none.
+proc lt_attr {body name} {
+    if {![regexp -- "(?:^|\[\\s;\])$name\\s*:\\s*\"?(\[^\";\]*)\"?\\s*;" $body -> v]} { error "no $name" }
+    return [string trim $v]
+}
+proc lt_pin {cellbody pin} { lindex [lt_bodies $cellbody "\\mpin \\(\"?$pin\"?\\) \\\{"] 0 }
+proc lt_numbers {s} { lmap w [split [string map {\" " " \\ " "} $s] ", \t\n"] { if {$w eq ""} continue; set w } }
+# {when value ...} of every leakage_power group.
+proc lt_leakage {cellbody} {
+    set out {}
+    foreach b [lt_bodies $cellbody {\mleakage_power \(\) \{}] { lappend out [lt_attr $b when] [lt_attr $b value] }
+    return $out
+}
+# {least greatest} of complex attribute NAME in a pin body.
+proc lt_range {pinbody name} {
+    if {![regexp -- "\\m$name \\((\[^)\]*)\\)" $pinbody -> v]} { error "no $name" }
+    return [lt_numbers $v]
+}
+# {label body ...} of the timing groups of the output pin body: label "PIN -> OUT SENSE ?when W?".
+proc lt_groups {outbody output} {
+    set out {}
+    foreach b [lt_bodies $outbody {\mtiming \(\) \{}] {
+        set w ""; catch {set w [lt_attr $b when]}
+        lappend out "[lt_attr $b related_pin] -> $output [lt_attr $b timing_sense][expr {$w eq "" ? "" : " when $w"}]" $b
+    }
+    return $out
+}
+# Table KIND of a timing group body: dict i1 i2 rows (a list of rows).
+proc lt_table {groupbody kind} {
+    set b [lindex [lt_bodies $groupbody "\\m$kind \\(\\w*\\) \\\{"] 0]
+    foreach a {index_1 index_2 values} {
+        if {![regexp -- "\\m$a \\((\[^)\]*)\\)" $b -> v]} { error "$kind: no $a" }
+        set $a $v
+    }
+    set i1 [lt_numbers $index_1]; set i2 [lt_numbers $index_2]
+    set rows {}
+    foreach {- r} [regexp -all -inline {"([^"]*)"} $values] { lappend rows [lt_numbers $r] }
+    return [dict create i1 $i1 i2 $i2 rows $rows]
+}
 
 # Checks a comparison report's text; an error names the first thing wrong. RESIM 1: each kit cell at each
 # corner must also have its re-simulation line, passed (the committed copy predates those lines).
@@ -19,7 +108,7 @@ proc check_report {text {resim 0}} {
         if {[dict get $r status] ne "built"} continue
         set kit [dict get $r kit_cell]; set beside [dict get $r beside]
         if {$resim} {
-            foreach corner [char::corners] {
+            foreach corner [spec::corners] {
                 if {![regexp "\n- $kit, $corner: \[^\n\]*\\.lib: RESIM: pass, \\d+ comparisons" $text]} { error "no passed re-simulation line for $kit at $corner" }
             }
         }
@@ -27,9 +116,9 @@ proc check_report {text {resim 0}} {
             if {![regexp "\n- $c: \[^\n\]*\\(Magic (R\\+C )?extraction" $text]} { error "the report does not say $c came from its extracted netlist" }
         }
         if {![regexp "\\| $beside \\| \[0-9.\]+ \\|" $text] || ![regexp "\\| $kit \\| \[0-9.\]+ \\|" $text]} { error "no area rows" }
-        set info [char::cell_info $beside]
-        set nstates [expr {1 << [llength [dict get $info inputs]]}]
-        foreach corner [char::corners] {
+        lassign [spec_pins $beside] inputs output
+        set nstates [expr {1 << [llength $inputs]}]
+        foreach corner [spec::corners] {
             # Leakage table: the state rows, then min, mean, max.
             set at [lsearch -glob $lines "### Leakage per input state, $corner *"]
             if {$at < 0} { error "no leakage section at $corner" }
@@ -67,7 +156,7 @@ proc check_report {text {resim 0}} {
                 }
                 incr n
             }
-            if {$n != 2 * [llength [dict get $info inputs]]} { error "$corner capacitance: $n rows" }
+            if {$n != 2 * [llength $inputs]} { error "$corner capacitance: $n rows" }
             set at [lsearch -glob $lines "### Delays, $corner *"]
             if {$at < 0} { error "no delay section at $corner" }
             set n 0
@@ -130,8 +219,8 @@ fault "kitcompare: a kit cell named nokit in the spec fails" {
 
 fault "kitcompare: a kit cell with no extracted netlist fails" {
     set b [tl::scratch kit_no_pex]
-    foreach corner [char::corners] {
-        foreach c [char::project_cells] {
+    foreach corner [spec::corners] {
+        foreach c [spec::cells] {
             file mkdir $b/char/$c/$corner
             file copy [char::results_path $::tl::build $c $corner] $b/char/$c/$corner/
         }
@@ -144,14 +233,11 @@ fault "kitcompare: a kit cell with no extracted netlist fails" {
 
 set kits [lmap r [spec::table kit_cells] {expr {[dict get $r status] eq "built" ? [dict get $r kit_cell] : [continue]}}]
 
-# The cell group of kit cell KIT in the Liberty file flow/kitcompare.tcl wrote under BUILD at CORNER.
-proc kit_cell_group {build kit corner} {
-    set lib [file join $build reports kit ${kit}_[dict get [char::corner_info $corner] suffix].lib]
-    set lg [lindex [liberty::groups [liberty::read $lib] library] 0]
-    set cg [lindex [liberty::groups [liberty::children $lg] cell $kit] 0]
-    if {$cg eq ""} { error "$lib has no cell $kit" }
-    return $cg
-}
+# The kit Liberty file flow/kitcompare.tcl wrote under BUILD for KIT at CORNER, and its cell's body.
+proc kit_lib {build kit corner} { file join $build reports kit ${kit}_[corner_suffix $corner].lib }
+proc kit_cell_body {build kit corner} { lt_cell [kit_lib $build $kit $corner] $kit }
+# The project cell kit cell KIT is set beside.
+proc beside_of {kit} { dict get [spec::row kit_cells $kit] beside }
 
 # Every kit figure of the report equals its kit Liberty file's (at the report's rounding), and resim's
 # report on that file passed and shows the file's leakage values. Returns the number of figures.
@@ -159,11 +245,11 @@ proc check_kit_figures {text build} {
     set lines [split $text \n]
     set n 0
     foreach kit $::kits {
-        set output [dict get [char::cell_info $kit] output]
-        foreach corner [char::corners] {
-            set cg [kit_cell_group $build $kit $corner]
+        lassign [spec_pins [beside_of $kit]] inputs output
+        foreach corner [spec::corners] {
+            set cb [kit_cell_body $build $kit $corner]
             set leak {}
-            foreach lp [liberty::groups [liberty::children $cg] leakage_power] { dict set leak [string map {" " ""} [liberty::attr $lp when]] [liberty::attr $lp value] }
+            foreach {w v} [lt_leakage $cb] { dict set leak $w $v }
             set rs [tl::read_file [file join $build reports kit resim_${kit}_$corner.txt]]
             if {![regexp {\nRESIM: pass} $rs]} { error "flow/resim.tcl's report on $kit at $corner has no pass" }
             dict for {w v} $leak {
@@ -174,7 +260,7 @@ proc check_kit_figures {text build} {
             # Leakage: the kit column (2) of the state rows, min and max over them, the mean row is
             # cell_leakage_power.
             set want [dict create **min** [tcl::mathfunc::min {*}[dict values $leak]] **max** [tcl::mathfunc::max {*}[dict values $leak]] \
-                **mean** [liberty::attr $cg cell_leakage_power]]
+                **mean** [lt_attr $cb cell_leakage_power]]
             set at [lsearch -glob $lines "### Leakage per input state, $corner *"]
             if {$at < 0} { error "no leakage section at $corner" }
             for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
@@ -189,18 +275,14 @@ proc check_kit_figures {text build} {
             if {$at < 0} { error "no capacitance section at $corner" }
             for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
                 lassign [md_cells [lindex $lines $i]] pin e - got
-                set pg [lindex [liberty::groups [liberty::children $cg] pin $pin] 0]
-                lassign [liberty::numbers [liberty::complex $pg ${e}_capacitance_range]] lo hi
-                set v [format "%.3f (%.3f..%.3f)" [expr {[liberty::attr $pg ${e}_capacitance] * 1e3}] [expr {$lo * 1e3}] [expr {$hi * 1e3}]]
+                set pb [lt_pin $cb $pin]
+                lassign [lt_range $pb ${e}_capacitance_range] lo hi
+                set v [format "%.3f (%.3f..%.3f)" [expr {[lt_attr $pb ${e}_capacitance] * 1e3}] [expr {$lo * 1e3}] [expr {$hi * 1e3}]]
                 if {$got ne $v} { error "$corner capacitance $pin $e: the report prints '$got' for $kit, its Liberty gives '$v'" }
                 incr n
             }
             # Delays: columns 3 (cell_rise) and 6 (cell_fall) at the row's table point.
-            set groups {}
-            foreach tg [liberty::groups [liberty::children [lindex [liberty::groups [liberty::children $cg] pin $output] 0]] timing] {
-                set w [liberty::attr $tg when ""]
-                dict set groups "[liberty::attr $tg related_pin] -> $output [liberty::attr $tg timing_sense][expr {$w eq "" ? "" : " when $w"}]" $tg
-            }
+            set groups [lt_groups [lt_pin $cb $output] $output]
             set at [lsearch -glob $lines "### Delays, $corner *"]
             if {$at < 0} { error "no delay section at $corner" }
             for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
@@ -208,10 +290,10 @@ proc check_kit_figures {text build} {
                 if {![dict exists $groups [lindex $c 0]]} { error "$corner delay row '[lindex $c 0]' is no timing group of the kit Liberty" }
                 lassign [split [string map {" " ""} [lindex $c 1]] ,] slew load
                 foreach kind {cell_rise cell_fall} col {3 6} {
-                    set t [liberty::table [lindex [liberty::groups [liberty::children [dict get $groups [lindex $c 0]]] $kind] 0]]
-                    set ti [lsearch -exact -real [dict get $t index_1] $slew]; set tj [lsearch -exact -real [dict get $t index_2] $load]
+                    set t [lt_table [dict get $groups [lindex $c 0]] $kind]
+                    set ti [lsearch -exact -real [dict get $t i1] $slew]; set tj [lsearch -exact -real [dict get $t i2] $load]
                     if {$ti < 0 || $tj < 0} { error "$corner delay row: point $slew, $load is not in the table" }
-                    set v [format %.4f [lindex [dict get $t values] $ti $tj]]
+                    set v [format %.4f [lindex [dict get $t rows] $ti $tj]]
                     if {[lindex $c $col] ne $v} { error "$corner [lindex $c 0] $kind at $slew, $load: the report prints [lindex $c $col] for $kit, its Liberty gives $v" }
                     incr n
                 }
@@ -250,12 +332,12 @@ fault "a report whose kit capacitance least and greatest are swapped (min for ma
 # stale in the build are an error here (run make kitcompare), never a characterization run.
 proc kit_build {name} {
     set b [tl::scratch $name]
-    foreach c [concat [char::project_cells] $::kits] {
+    foreach c [concat [spec::cells] $::kits] {
         set kind [expr {$c in $::kits ? "kit" : "cells"}]
         file mkdir $b/$kind/$c
         file copy [file join $::tl::build $kind $c $c.pex.spice] $b/$kind/$c/
         if {$kind eq "cells"} { file copy [file join $::tl::build cells $c $c.lef] $b/cells/$c/ }
-        foreach corner [char::corners] {
+        foreach corner [spec::corners] {
             set r [char::read_results $::tl::build $c $corner]
             dict set r netlist path [file join $b $kind $c $c.pex.spice]
             char::write_results [char::results_path $b $c $corner] $r
@@ -273,7 +355,7 @@ proc edit_results {b kit corner script} {
     char::write_results [char::results_path $b $kit $corner] $r2
 }
 set kit [lindex $kits 0]
-lassign [char::corners] typ slow
+lassign [spec::corners] typ slow
 
 gate "kitcompare passes on copies of the build's results, every kit figure re-simulated within its limits" {
     set b [kit_build copy_pass]
@@ -334,9 +416,143 @@ fault "kitcompare: kit results made from another netlist than the one flow/resim
     set other $b/other.spice
     file copy $b/kit/$::kit/$::kit.pex.spice $other
     set fh [open $other a]; puts $fh "* one more line"; close $fh
-    foreach corner [char::corners] {
+    foreach corner [spec::corners] {
         edit_results $b $::kit $corner "dict set r netlist [list [dict create path $other source given md5 [char::file_md5 $other]]]; return \$r"
     }
     set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
     if {![string match "*is not the netlist its results were made from*" $out]} { fail "unexpected failure: $out" }
+}
+
+# ---- the kit cell's Liberty holds exactly the entries the specification names ----
+
+# A copy of the kit Liberty the build's kitcompare wrote for KIT at CORNER, edited by SCRIPT (on $t);
+# the re-simulation's check of the entries alone on it must fail with exit 1 and print PATTERN.
+proc kit_entry_case {name corner script pattern} {
+    set d [tl::scratch kit_entries_$name]
+    set lib $d/[file tail [kit_lib $::tl::build $::kit $corner]]
+    file copy [kit_lib $::tl::build $::kit $corner] $lib
+    set t [tl::read_file $lib]
+    set t2 [apply [list t $script] $t]
+    if {$t2 eq $t} { error "the edit changed nothing" }
+    tl::write_file $lib $t2
+    lassign [tl::run [info nameofexecutable] [file join $::tl::root flow resim.tcl] -entries-only -cell $::kit -corner $corner \
+        -lib $lib -build $d -report $d/r.txt] code out
+    if {$code != 1} { fail "exit code $code, want 1: $out" }
+    if {![regexp -- $pattern $out]} { fail "the output does not match '$pattern': $out" }
+    if {![regexp {\nRESIM: fail} $out]} { fail "no fail verdict: $out" }
+}
+# {start end} (header line to closing brace and newline) of the block of TEXT whose body matches RE
+# among the blocks whose head matches HEAD.
+proc span_of {text head re} {
+    set from 0
+    while {![catch {lt_block $text $head $from} b]} {
+        lassign $b s o c
+        if {[regexp -- $re [string range $text $o $c]]} {
+            return [list [expr {[string last "\n" $text $s] + 1}] [string first "\n" $text $c]]
+        }
+        set from [expr {$c + 1}]
+    }
+    error "no block $head holding $re"
+}
+gate "resim -entries-only passes on the kit Liberty files the build's kitcompare wrote" {
+    foreach corner [spec::corners] {
+        set out [tl::expect_pass "resim -entries-only" [info nameofexecutable] [file join $::tl::root flow resim.tcl] -entries-only \
+            -cell $::kit -corner $corner -lib [kit_lib $::tl::build $::kit $corner] -build [tl::scratch kit_entries_pass_$corner] \
+            -report [tl::scratch kit_entries_pass_report_$corner]/r.txt]
+        if {![string match "*RESIM: pass, entries only*" $out]} { fail "no pass: $out" }
+    }
+}
+fault "kit Liberty: a leakage state deleted fails, naming it" {
+    kit_entry_case leak_missing $::typ {
+        string replace $t {*}[span_of $t {\mleakage_power \(\) \{} {when : "A0&A1&!S";}] ""
+    } {FAIL [^\n]*entry leakage_power when A0&A1&!S: missing}
+}
+fault "kit Liberty: a timing group with `when` repeated fails, naming it" {
+    kit_entry_case group_twice $::slow {
+        set sp [span_of $t {\mtiming \(\) \{} {when : "\(!A0 \* A1\)";}]
+        set piece [string range $t {*}$sp]
+        string replace $t {*}$sp "$piece$piece"
+    } {FAIL [^\n]*entry timing S -> X when !A0&A1: given 2 times}
+}
+fault "kit Liberty: an extra input pin fails, naming it" {
+    kit_entry_case pin_extra $::typ {
+        set sp [span_of $t {\mpin \(S\) \{} {direction : input}]
+        set piece [string range $t {*}$sp]
+        string replace $t {*}$sp "$piece[string map {"pin (S)" "pin (TE)"} $piece]"
+    } {FAIL [^\n]*entry pin TE \(direction 'input'\): extra}
+}
+
+fault "kitcompare: a kit leakage state missing from the report's data at slow fails, the re-simulation naming it at slow alone" {
+    set b [kit_build leak_missing]
+    edit_results $b $::kit $::slow { dict unset r leakage A0&!A1&S; return $r }
+    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
+    if {![regexp {VERDICT: fail kitcompare} $out]} { fail "no fail verdict: $out" }
+    set fails [lsearch -all -inline -glob [split [tl::read_file $b/reports/kit/resim_${::kit}_$::slow.txt] \n] "FAIL *"]
+    if {![llength $fails] || ![string match "*$::slow entry leakage_power when A0&!A1&S: missing*" [lindex $fails 0]]} { fail "the missing state is not named first: $fails" }
+    if {![regexp "re-simulation of $::kit at $::typ: RESIM: pass" $out]} { fail "typ did not pass: $out" }
+}
+
+# ---- emptied specification tables: each table the step reads, emptied in a copy of the sources ----
+
+# Removes every row of table NAME from the spec file PATH (header and separator stay).
+proc empty_table {path name} {
+    set out {}; set state 0; set dropped 0
+    foreach line [split [tl::read_file $path] \n] {
+        set bar [expr {[string index [string trim $line] 0] eq "|"}]
+        if {$state == 0 && [string match "<!-- table: $name -->*" $line]} { set state 1 } elseif {$state == 1 && $bar} { set state 2 } elseif {$state == 2 && $bar} { set state 3 } elseif {$state == 3} {
+            if {$bar} { incr dropped; continue }
+            set state 0
+        }
+        lappend out $line
+    }
+    if {!$dropped} { error "table $name: no row removed" }
+    tl::write_file $path [join $out \n]
+}
+foreach {table reason} {
+    pins      {the specification's pins table lists no cell}
+    corners   {the specification's corners table lists no corner}
+    kit_cells {the spec's kit_cells table lists no kit cell}
+    liberty   {table 'liberty' has no row}
+    limits    {table 'limits' has no row}
+} {
+    fault "kitcompare: the spec's $table table emptied fails, saying why" [list apply {{table reason} {
+        set d [tl::source_copy kit_empty_$table]
+        empty_table $d/docs/spec.md $table
+        set b [kit_build kit_empty_${table}_build]
+        set out [tl::expect_fail "kitcompare" [info nameofexecutable] $d/flow/kitcompare.tcl -root $d -build $b -jobs 2]
+        if {![regexp "VERDICT: fail kitcompare \[^\n\]*$reason" $out]} { fail "the reason is not given: [string range $out end-1500 end]" }
+        if {![file exists $b/results/kitcompare.fail]} { fail "no kitcompare.fail under the scratch build folder" }
+    }} $table $reason]
+}
+fault "kitcompare: a kit_cells table with no built row fails, saying why" {
+    set d [tl::source_copy kit_none_built]
+    set spec [tl::read_file $d/docs/spec.md]
+    set n [regsub -all {(\n\| sg13g2_\w+ \| \w+ \| )built( \|)} $spec {\1not built\2} spec]
+    if {!$n} { fail "no built kit_cells row" }
+    tl::write_file $d/docs/spec.md $spec
+    set b [kit_build kit_none_built_build]
+    set out [tl::expect_fail "kitcompare" [info nameofexecutable] $d/flow/kitcompare.tcl -root $d -build $b -jobs 2]
+    if {![regexp {VERDICT: fail kitcompare [^\n]*kit_cells table has no built row} $out]} { fail "the reason is not given: $out" }
+}
+
+# ---- -cell narrows the check: never the product's verdict ----
+
+fault "kitcompare -cell with no scratch folder stops with exit 2 and leaves build/results untouched" {
+    set before {}
+    foreach f [lsort [glob -nocomplain [file join $::tl::build results kitcompare.*]]] { lappend before [file tail $f] [file mtime $f] [tl::read_file $f] }
+    lassign [tl::run [info nameofexecutable] [file join $::tl::root flow kitcompare.tcl] -cell [lindex [spec::cells] 0]] code out
+    if {$code != 2 || ![regexp {no result written} $out] || ![regexp -- {-cell narrow the check} $out]} { fail "exit code $code: $out" }
+    set after {}
+    foreach f [lsort [glob -nocomplain [file join $::tl::build results kitcompare.*]]] { lappend after [file tail $f] [file mtime $f] [tl::read_file $f] }
+    if {$after ne $before} { fail "build/results/kitcompare.* changed" }
+}
+
+# ---- citations ----
+
+gate "the comparison report cites Magic's extraction defect by its tracker and title, no issue by a bare number" {
+    set t [tl::read_file $::report]
+    if {[regexp -nocase {issue\s*#?\d+|#\d+} $t m]} { fail "the report cites '$m'" }
+    if {![string match "*RTimothyEdwards/magic*\"extresist converts coupling capacitance to substrate capacitance and*can double-count preserved coupling caps\"*" $t]} {
+        fail "the report does not cite the tracker entry by its title"
+    }
 }
