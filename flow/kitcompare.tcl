@@ -13,7 +13,8 @@
 #   tclsh flow/kitcompare.tcl ?-cell C? ?-jobs N? ?-build DIR? ?-scratch DIR? ?-update?
 #     Runs tclsh flow/char.tcl -kit K for a kit cell whose results are missing or stale (made from another
 #     netlist, benches or flow/charlib.tcl); the project cells' results come from the char stage.
-#     -cell C   only the kit cells set beside project cell C (the verdict then goes under -scratch DIR)
+#     -cell C   only the kit cells set beside project cell C (the verdict and the comparison report then go
+#               under -scratch DIR)
 #     -jobs N   passed to flow/char.tcl and flow/resim.tcl (ngspice processes at once)
 #     -update   also copies the report to docs/comparison.md (the committed copy), on a pass only
 # Fails on an empty pins or corners table, a kit_cells table with no built row (or a built row beside
@@ -397,7 +398,8 @@ proc kc::main {argv} {
         error "independent re-simulation: $runs runs, the specification names [expr {[llength $pairs] / 2}] kit cell(s) x [llength $corners] corner(s)"
     }
     set text [report $pairs $results $kitcells $areas $root $kitfigs $checks]
-    set path [file join $build reports comparison.md]
+    # The report beside the verdict: build/reports, or SCRATCH/reports for a run narrowed by -cell.
+    set path [file join [file dirname [gate::results]] reports comparison.md]
     char::write_text $path $text
     puts "wrote $path"
     if {[llength $failed]} { error "independent re-simulation of the kit figures: [join $failed { || }]" }

@@ -19,9 +19,9 @@
 #      cell_fall at the table point its header names, one specify path per timing group.
 #   4. flow/resim.tcl on the committed Liberty files, every corner: exit 0 and "RESIM: pass" (its progress
 #      lines are printed as it runs).
-# An empty pins or corners table fails the gate. Reports: build/reports/views/. Result:
-# build/results/views.pass|fail, or, when an option narrows the check (-cell, -netlist, -committed), under
-# the scratch folder the run was handed (-scratch DIR, or a -build other than the repository's).
+# An empty pins or corners table fails the gate. Result: build/results/views.pass|fail and reports in
+# build/reports/views/; when an option narrows the check (-cell, -netlist, -committed), both under the
+# scratch folder the run was handed (-scratch DIR, or a -build other than the repository's).
 #   tclsh flow/views.tcl ?-cell C? ?-committed DIR? ?-build DIR? ?-scratch DIR? ?-netlist PATH? ?-update?
 #     -cell       judge the entries and the re-simulation of these cells only (the files are compared whole)
 #     -committed  the folder of the committed views (default lib/)
@@ -33,6 +33,7 @@ source [file join [file dirname [info script]] resim.tcl]
 
 namespace eval views {
     variable problems {}
+    variable reports ""
 }
 
 proc views::problem {text} { variable problems; lappend problems $text }
@@ -281,7 +282,10 @@ proc views::main {argv} {
     set cells [gate::cells $o]      ;# an empty pins table fails the gate
     set all [spec::cells]
     set corners [gate::corners]     ;# so does an empty corners table
-    set reports [gate::reports views]
+    # Reports beside the verdict: build/reports/views, or SCRATCH/reports/views for a narrowed run.
+    set reports [file join [file dirname [gate::results]] reports views]
+    file mkdir $reports
+    set views::reports $reports
     set libnames [lmap c $corners {liberty::library_name $c}]
 
     set merged [merge_lef $build $all]
@@ -366,7 +370,7 @@ if {[file normalize $::argv0] eq [file normalize [info script]]} {
     if {$code} { gate::fail views $summary }
     if {[llength $views::problems]} {
         puts [join $views::problems \n]
-        gate::fail views "[llength $views::problems] problem(s): [join [lrange $views::problems 0 2] { | }] (all in build/reports/views/problems.txt)"
+        gate::fail views "[llength $views::problems] problem(s): [join [lrange $views::problems 0 2] { | }] (all in [file join $views::reports problems.txt])"
     }
     gate::pass views [join $summary {; }]
 }

@@ -130,12 +130,17 @@ proc check_report {text {resim 0}} {
             foreach {row name} [list $rmin min $rmean mean $rmax max] {
                 if {![string match "\*\*$name\*\**" [lindex $row 0]]} { error "$corner leakage: row '[lindex $row 0]' where **$name** belongs" }
             }
-            # Columns 1..3: project, kit simulated, kit Liberty.
+            # Columns 1..3: project, kit simulated, kit Liberty. The report prints two decimals: the least
+            # and greatest of the printed states are the printed min and max exactly; the mean of the
+            # printed states is off the printed mean by at most a half unit of the last place for the
+            # states' rounding and another for the mean's (plus 1e-9 for the binary rounding of the difference).
+            set last_place 0.01
             foreach col {1 2 3} {
                 set vals [lmap r $states {lindex $r $col}]
                 set sum 0.0; foreach v $vals { set sum [expr {$sum + $v}] }
-                foreach {row want} [list $rmin [tcl::mathfunc::min {*}$vals] $rmax [tcl::mathfunc::max {*}$vals] $rmean [expr {$sum / [llength $vals]}]] {
-                    if {abs([lindex $row $col] - $want) > 0.006} { error "$corner leakage column $col: '[lindex $row 0]' is [lindex $row $col], the states give [format %.2f $want]" }
+                foreach {row want tol} [list $rmin [tcl::mathfunc::min {*}$vals] 0 $rmax [tcl::mathfunc::max {*}$vals] 0 \
+                        $rmean [expr {$sum / [llength $vals]}] [expr {$last_place + 1e-9}]] {
+                    if {abs([lindex $row $col] - $want) > $tol} { error "$corner leakage column $col: '[lindex $row 0]' is [lindex $row $col], the states give [format %.2f $want]" }
                 }
             }
             # Ranking: cells in ascending order of their means.

@@ -45,8 +45,8 @@ on any error (missing tool, missing input, unparsed report). A gate writes `buil
 | function after extraction, every corner | flow/function.tcl | function |
 | characterization (procs in charlib.tcl, benches bench/char_*.sp), Liberty, Verilog | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
 | kit comparison report `build/reports/comparison.md` (committed copy docs/comparison.md by `tclsh flow/kitcompare.tcl -update`) | flow/kitcompare.tcl | kitcompare |
-| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`) | flow/kitcompare.tcl | kitcompare |
-| committed views vs regenerated; independent re-simulation of every Liberty entry type by resim.tcl | flow/views.tcl | views |
+| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cell it is beside, each once, then every figure; one run per built kit cell and corner; an empty pins, corners or kit_cells table, or no built kit row, fails | flow/kitcompare.tcl | kitcompare |
+| each Liberty (committed and regenerated, every corner) against the set of entries resim.tcl works out from the specification (every leakage state, cell_leakage_power, each input's capacitance figures, the function, every timing group of the kit's form with its sense and four tables, the library's thresholds; each once, nothing else); committed views vs regenerated; independent re-simulation of the committed Liberty by resim.tcl, with progress per deck; an empty pins or corners table fails; `-cell`, `-netlist`, `-committed` narrow the check, so the verdict and reports go under the scratch folder | flow/views.tcl | views |
 | XOR against every kit cell | flow/uniqueness.tcl | uniqueness |
 | scan-chain block: ORFS, DRC, LVS, STA | flow/block.tcl | block |
 | list of unmet items | flow/unmet.tcl | (prints) |
@@ -61,4 +61,4 @@ on any error (missing tool, missing input, unparsed report). A gate writes `buil
 | `flow/signoff.tcl` | shared by the DRC, LVS, LEF, port-order and uniqueness gates (kit paths, cell list, LEF parser) |
 | `flow/gdsio.py` | shared by the KLayout scripts: reading a cell out of a GDS |
 | `flow/charlib.tcl` | the characterizer's procedures (benches `bench/char_*.sp`) |
-| `flow/resim.tcl` | the independent re-simulation run by the views and kitcompare gates: its own benches (`bench/resim_*.sp`) and code, none shared with the characterizer |
+| `flow/resim.tcl` | the independent re-simulation run by the views and kitcompare gates: its own benches (`bench/resim_*.sp`) and code, none shared with the characterizer; the entries a Liberty must hold come from the specification's pins table (ports, function), corners and liberty tables, never from the file judged; `-entries-only` judges the entries alone (no gate passes it) |
