@@ -194,6 +194,7 @@ fault "a report whose leakage max row holds the least state's value is caught" {
     lset a 1 [lindex $b 1]
     lset lines $i "| [join $a { | }] |"
     if {![catch {check_report [join $lines \n]} msg]} { fail "the check passed on the damaged report" }
+    if {![regexp -- {leakage column 1: '\*\*max\*\*[^']*' is [0-9.]+, the states give} $msg]} { fail "the check failed for another reason: $msg" }
 }
 fault "a report whose ranking is not lowest first is caught" {
     set t [tl::read_file $::report]
@@ -203,12 +204,14 @@ fault "a report whose ranking is not lowest first is caught" {
     regexp {^(.*as measured:) 1\. (\S+ \([0-9.]+ pW\)) 2\. (\S+ \([0-9.]+ pW\))\.$} $l -> head first second
     lset lines $i "$head 1. $second 2. $first."
     if {![catch {check_report [join $lines \n]} msg]} { fail "the check passed on the reversed ranking" }
+    if {![regexp -- {ranking not lowest first} $msg]} { fail "the check failed for another reason: $msg" }
 }
 fault "a report capacitance with least and greatest swapped is caught" {
     set t [tl::read_file $::report]
     set n [regsub {(\| S \| rise \| [0-9.]+) \(([0-9.]+)\.\.([0-9.]+)\)} $t {\1 (\3..\2)} t]
     if {!$n} { fail "no S rise row" }
     if {![catch {check_report $t} msg]} { fail "the check passed on the swapped range" }
+    if {![regexp -- {capacitance S rise: [0-9.]+ is outside [0-9.]+\.\.[0-9.]+} $msg]} { fail "the check failed for another reason: $msg" }
 }
 
 # The step fails when it cannot run.
@@ -319,6 +322,7 @@ fault "a report whose kit leakage state is not its kit Liberty's (doubled) is ca
     lset c 2 [format %.2f [expr {[lindex $c 2] * 2}]]
     lset lines $i "| [join $c { | }] |"
     if {![catch {check_kit_figures [join $lines \n] $::tl::build} msg]} { fail "the check passed on the damaged report" }
+    if {![regexp -- {leakage !A0&!A1&!S: the report prints [0-9.]+ for \S+, its Liberty gives} $msg]} { fail "the check failed for another reason: $msg" }
 }
 fault "a report whose kit capacitance least and greatest are swapped (min for max) is caught" {
     set lines [split [tl::read_file $::report] \n]
@@ -327,6 +331,7 @@ fault "a report whose kit capacitance least and greatest are swapped (min for ma
     lset c 3 [regsub {\(([0-9.]+)\.\.([0-9.]+)\)} [lindex $c 3] {(\2..\1)}]
     lset lines $i "| [join $c { | }] |"
     if {![catch {check_kit_figures [join $lines \n] $::tl::build} msg]} { fail "the check passed on the damaged report" }
+    if {![regexp -- {capacitance S rise: the report prints '[^']*' for \S+, its Liberty gives} $msg]} { fail "the check failed for another reason: $msg" }
 }
 
 # ---- flow/kitcompare.tcl on copies of the build's results: the kit figures go through flow/resim.tcl ----

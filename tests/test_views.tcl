@@ -515,6 +515,22 @@ fault "views: a leakage state missing from both the committed and the regenerate
     if {[llength [regexp -all -inline "entry leakage_power when !A0&A1&S: missing" $probs]] < 2} { fail "not both files: $probs" }
 }
 
+# The committed typ file holding another cell under another name: fewer entries judged than the
+# specification names (cells x corners x entries per cell x 2 files), and the cells named.
+fault "views: a committed Liberty whose cell is renamed fails: its cell missing, an extra one, fewer entries judged than named" {
+    set d [committed_copy cell_renamed]
+    edit $d/$::typlib { string map [list "cell ($::cell)" "cell (etchmux_renamed_1)"] $t }
+    lassign [tl::run {*}[views_on $d]] code out
+    if {$code != 1} { fail "exit code $code, want 1: $out" }
+    set probs [tl::read_file $::vb/reports/views/problems.txt]
+    foreach pattern [list "$::typlib $::typ: cell $::cell: missing" "$::typlib $::typ: cell etchmux_renamed_1: extra" \
+            {Liberty entries: judged (\d+), the specification names (\d+)}] {
+        if {![regexp -- $pattern $probs]} { fail "no problem '$pattern': $probs" }
+    }
+    regexp {judged (\d+), the specification names (\d+)} $probs -> got want
+    if {$got >= $want} { fail "judged $got, named $want" }
+}
+
 fault "views: a number missing from one table row of the committed copy fails" {
     set d [committed_copy number_missing]
     edit $d/$::typlib {
