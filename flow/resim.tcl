@@ -665,7 +665,8 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
 
     # Arcs, one deck per input pin: every state of the other inputs in which the spec's function passes
     # the pin through, into each load.
-    set tf 2.0
+    set tr 0.2; set tf 2.0   ;# the ramp's rising and falling edges start here (ns); the output's levels
+                             # are read 0.05 ns before each
     set arc_map {}; set arc_decks {}
     set k 0
     foreach pin $ins {
@@ -685,7 +686,7 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
             append copies ".meas tran db$k trig v(a$k) val=$mid fall=1 targ v(y$k) val=$mid cross=2\n"
             append copies ".meas tran ta$k trig v(y$k) val=$lo cross=1 targ v(y$k) val=$hi cross=1\n"
             append copies ".meas tran tb$k trig v(y$k) val=$lo cross=2 targ v(y$k) val=$hi cross=2\n"
-            append copies ".meas tran ya$k find v(y$k) at=0.15n\n.meas tran yb$k find v(y$k) at=[expr {$tf - 0.05}]n\n"
+            append copies ".meas tran ya$k find v(y$k) at=[format %g [expr {$tr - 0.05}]]n\n.meas tran yb$k find v(y$k) at=[format %g [expr {$tf - 0.05}]]n\n"
             foreach x {sa sb da db ta tb ya yb} { lappend arc_names $x$k }
             lappend arc_map $k $pin $s $j arcs_$pin
             incr k
@@ -693,8 +694,8 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
         }
         if {![llength $arc_names]} continue
         dict set arc_decks arcs_$pin $arc_names
-        lappend decks arcs_$pin [fill resim_arc.sp [dict merge $base [dict create COPIES $copies T_FALL ${tf}n \
-            T_FALL_END [expr {$tf + $ramp_ns}]n T_END [expr {2 * $tf}]n]]]
+        lappend decks arcs_$pin [fill resim_arc.sp [dict merge $base [dict create COPIES $copies T_RISE ${tr}n \
+            T_RISE_END [expr {$tr + $ramp_ns}]n T_FALL ${tf}n T_FALL_END [expr {$tf + $ramp_ns}]n T_END [expr {2 * $tf}]n]]]
     }
 
     progress "$tag: [expr {[llength $decks] / 2}] ngspice decks (leakage, capacitance, arcs per input), $jobs at once"
