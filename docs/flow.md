@@ -54,8 +54,8 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | function after extraction: every cell x every corner x every input state (2^inputs, the inputs its function names; `function_vectors` must agree) | flow/function.tcl | function |
 | characterization (procs in charlib.tcl, benches bench/char_*.sp) at the spec's delay and slew thresholds, every leakage state, input capacitance and arc of the spec's cells and functions at every corner (counted against the spec; limits char_input_slew_rel, char_settled_frac; a line as each arc, leakage and capacitance run ends); Liberty per corner, read back against the same set of entries and by OpenSTA; Verilog run by Icarus Verilog over every input state. `-cell`, `-corner`, `-netlist` (char), `-netlist-any` (liberty), `-lib`, `-out` (verilog) narrow the check: results, views and verdict go under the scratch folder handed (`-scratch DIR`: `DIR/char`, `DIR/lib`, `DIR/results`), never `build/`; `-kit K` (run by kitcompare) writes `build/char/K` and no verdict | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
 | kit comparison report `build/reports/comparison.md` (committed copy docs/comparison.md by `tclsh flow/kitcompare.tcl -update`) | flow/kitcompare.tcl | kitcompare |
-| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`) | flow/kitcompare.tcl | kitcompare |
-| committed views vs regenerated; independent re-simulation of every Liberty entry type by resim.tcl | flow/views.tcl | views |
+| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cell it is beside, each once, then every figure; one run per built kit cell and corner; an empty pins, corners or kit_cells table, or no built kit row, fails | flow/kitcompare.tcl | kitcompare |
+| each Liberty (committed and regenerated, every corner) against the set of entries resim.tcl works out from the specification (every leakage state, cell_leakage_power, each input's capacitance figures, the function, every timing group of the kit's form with its sense and four tables, the library's thresholds; each once, nothing else); committed views vs regenerated; independent re-simulation of the committed Liberty by resim.tcl, with progress per deck; an empty pins or corners table fails; `-cell`, `-netlist`, `-committed` narrow the check, so the verdict and reports go under the scratch folder | flow/views.tcl | views |
 | XOR against every kit cell (every MACRO of the kit's LEF, as drawn and flipped) | flow/uniqueness.tcl | uniqueness |
 | scan-chain block: the tables pins, corners, sdc, limits checked first; ORFS (each stage printed as it starts and ends), DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner; block/README.md | flow/block.tcl | block |
 | list of unmet items: rows not built, not met, not run in this build (make test runs it), listed misses, and the CI rows with their figures | flow/unmet.tcl | (prints) |
@@ -70,4 +70,4 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | `flow/signoff.tcl` | shared by the DRC, LVS, LEF, port-order and uniqueness gates (kit paths, cell list, LEF parser) |
 | `flow/gdsio.py` | shared by the KLayout scripts: reading a cell out of a GDS |
 | `flow/charlib.tcl` | the characterizer's procedures (benches `bench/char_*.sp`), the expected set of entries of a cell's results (`char::expected_entries`), the two stimulus checks (`char::check_input_slew`, `char::check_settled`) |
-| `flow/resim.tcl` | the independent re-simulation run by the views and kitcompare gates: its own benches (`bench/resim_*.sp`) and code, none shared with the characterizer |
+| `flow/resim.tcl` | the independent re-simulation run by the views and kitcompare gates: its own benches (`bench/resim_*.sp`) and code, none shared with the characterizer; the entries a Liberty must hold come from the specification's pins table (ports, function), corners and liberty tables, never from the file judged; `-entries-only` judges the entries alone (no gate passes it) |
