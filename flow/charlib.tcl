@@ -169,7 +169,7 @@ proc char::netlist {cell kind build {given ""}} {
         set source extracted
     }
     if {![file exists $path] || [file size $path] == 0} {
-        set how [expr {$kind eq "kit" ? "tclsh flow/pex.tcl -kit $cell" : "tclsh flow/pex.tcl -cell $cell"}]
+        set how [expr {$kind eq "kit" ? "tclsh flow/pex.tcl -kit $cell" : "make pex"}]
         error "no extracted netlist for $cell: $path is missing or empty (run $how first)"
     }
     return [dict create path $path source $source md5 [file_md5 $path]]

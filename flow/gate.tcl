@@ -79,7 +79,8 @@ proc gate::opts {argv {narrowing {}}} {
     set results_dir [file join $build results]
     set given {}
     foreach k [concat cell $narrowing] {
-        if {[dict exists $o $k] && [dict get $o $k] ne ""} { lappend given -$k }
+        # A flag set to 0 (-netlist-any 0) is off.
+        if {[dict exists $o $k] && [dict get $o $k] ni {"" 0}} { lappend given -$k }
     }
     if {[dict exists $o scratch]} {
         dict set o scratch [file normalize [dict get $o scratch]]
