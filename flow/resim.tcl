@@ -746,9 +746,7 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
     foreach {k pin s j deck} $arc_map {
         set a [dict get $measured $deck]
         set y0 [dict get $a ya$k]; set y1 [dict get $a yb$k]
-        if {$y0 <= $level_lo && $y1 >= $level_hi} { set sense positive_unate } elseif {$y0 >= $level_hi && $y1 <= $level_lo} { set sense negative_unate } else {
-            set sense "none (the output sat at $y0 V and $y1 V, not at the rails)"
-        }
+        set sense [sense_of $y0 $y1 $level_lo $level_hi]
         set up [expr {$sense eq "negative_unate" ? "b" : "a"}]
         set dn [expr {$sense eq "negative_unate" ? "a" : "b"}]
         lappend sims [dict create pin $pin load $j state $s word [state_word $s] sense $sense \
@@ -831,6 +829,15 @@ proc resim::check {label table sim kind} {
     set line [format "%s: liberty %.6g sim %.6g diff %+.3g limit %.3g" $label $table $sim $diff $lim]
     if {abs($diff) <= $lim} { pass_row $line } else { fail_row $line }
 }
+# The sense an arc's copy shows: Y0 the output's level before the input rises, Y1 before it falls (V);
+# a level counts as low at or below LO and as high at or above HI (the limits resim_level_low_max_frac and
+# resim_level_high_min_frac times the supply). Anything else is no sense at all, which fails its row.
+proc resim::sense_of {y0 y1 lo hi} {
+    if {$y0 <= $lo && $y1 >= $hi} { return positive_unate }
+    if {$y0 >= $hi && $y1 <= $lo} { return negative_unate }
+    return "none (the output sat at $y0 V and $y1 V, not at the rails)"
+}
+
 proc resim::pass_row {line} { variable rows; lappend rows "ok   $line" }
 proc resim::fail_row {line} { variable rows; variable bad; incr bad; lappend rows "FAIL $line" }
 

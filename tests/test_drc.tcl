@@ -145,3 +145,14 @@ fault "drc: a report item without a cell fails" {
 
 so::garbled_file drc drc.tcl gds {abut\.py exited.*cannot read}
 so::garbled_env drc drc.tcl
+
+# ---- planted patch: the abutment arrays left out of the DRC layout ----
+
+fault "drc: planted patch abut-no-array.patch (no abutment array placed) fails on the count of parts, before the DRC runs" {
+    set d [tl::source_copy abut_no_array]
+    tl::apply_patch abut-no-array.patch $d
+    set b [so::build abut_no_array_build gds]
+    lassign [tl::run $so::tclsh [file join $d flow drc.tcl] -root $d -build $b] code out
+    so::check_fail {parts in the DRC layout} $code $out
+    if {[regexp -line {^drc: kit DRC .*started at} $out]} { fail "the DRC ran although the layout lacks parts: $out" }
+}

@@ -492,13 +492,16 @@ fault "kit Liberty: an extra input pin fails, naming it" {
     } {FAIL [^\n]*entry pin TE \(direction 'input'\): extra}
 }
 
-fault "kitcompare: a kit leakage state missing from the report's data at slow fails, the re-simulation naming it at slow alone" {
+fault "kitcompare: a kit leakage state missing from the report's data at slow fails, naming it at slow alone" {
     set b [kit_build leak_missing]
     edit_results $b $::kit $::slow { dict unset r leakage A0&!A1&S; return $r }
     set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
-    if {![regexp {VERDICT: fail kitcompare} $out]} { fail "no fail verdict: $out" }
-    set fails [lsearch -all -inline -glob [split [tl::read_file $b/reports/kit/resim_${::kit}_$::slow.txt] \n] "FAIL *"]
-    if {![llength $fails] || ![string match "*$::slow entry leakage_power when A0&!A1&S: missing*" [lindex $fails 0]]} { fail "the missing state is not named first: $fails" }
+    if {![regexp {VERDICT: fail kitcompare ([^\n]*)} $out -> why]} { fail "no fail verdict: $out" }
+    # The kit Liberty's writer refuses the incomplete set; were it written, the re-simulation would name it.
+    set named [expr {[regexp "at $::slow\[^\n\]*missing: leakage A0&!A1&S" $why]
+                     || [regexp "$::slow entry leakage_power when A0&!A1&S: missing" $why]}]
+    if {!$named} { fail "the failure does not name the missing state at $::slow: $why" }
+    if {[string match "*at $::typ*" $why]} { fail "the failure names $::typ too: $why" }
     if {![regexp "re-simulation of $::kit at $::typ: RESIM: pass" $out]} { fail "typ did not pass: $out" }
 }
 
@@ -565,4 +568,17 @@ gate "the comparison report cites Magic's extraction defect by its tracker and t
     if {![string match "*RTimothyEdwards/magic*\"extresist converts coupling capacitance to substrate capacitance and*can double-count preserved coupling caps\"*" $t]} {
         fail "the report does not cite the tracker entry by its title"
     }
+}
+
+# ---- planted patch: a corner's re-simulation skipped ----
+
+fault "kitcompare: planted patch kitcompare-skip-corner.patch (the last corner skipped) fails on its count of re-simulation runs" {
+    set d [tl::source_copy kitcompare_skip_corner]
+    tl::apply_patch kitcompare-skip-corner.patch $d
+    set b [kit_build skip_corner_build]
+    set nk [llength $::kits]; set nc [llength [spec::corners]]
+    lassign [tl::run [info nameofexecutable] $d/flow/kitcompare.tcl -build $b -jobs 2] code out
+    if {$code != 1} { fail "exit code $code, want 1:\n[string range $out end-1500 end]" }
+    set want "independent re-simulation: [expr {$nk * ($nc - 1)}] runs, the specification names $nk kit cell\\(s\\) x $nc corner\\(s\\)"
+    if {![regexp -- $want $out]} { fail "the failure does not name the count ('$want'):\n[string range $out end-1500 end]" }
 }

@@ -170,3 +170,23 @@ gate "every cell sign-off step: an unknown -cell name stops it (exit 2), names t
         fail "build/results changed: $changed"
     }
 }
+
+# ---- -spec: a specification other than the repository's narrows the check ----
+
+gate "every cell sign-off step: -spec FILE without a scratch folder stops it (exit 2) and writes no result; with a scratch build folder the verdict goes there" {
+    set product [file join $::tl::build results]
+    set before [results_snapshot $product]
+    set d [tl::scratch spec_narrowing]
+    file copy -force [file join $::tl::root docs spec.md] $d/spec.md
+    foreach step $::steps {
+        lassign [so::step $step.tcl -spec $d/spec.md] code out
+        if {$code != 2 || ![string match "*-spec*give -scratch DIR*" $out] || ![string match "*no result written*" $out]} {
+            fail "$step -spec without a scratch folder: exit $code: [string range $out end-600 end]"
+        }
+    }
+    # One step run to its verdict in a scratch build folder (netlist: about a second).
+    set s [tl::scratch spec_narrowing_build]
+    lassign [so::step netlist.tcl -spec $d/spec.md -build $s] code out
+    if {$code != 0 || ![file exists $s/results/netlist.pass]} { fail "netlist -spec -build scratch: exit $code, no $s/results/netlist.pass: $out" }
+    if {[results_snapshot $product] ne $before} { fail "build/results changed" }
+}

@@ -839,3 +839,36 @@ gate "resim: every limit just inside, the Liberty above and below the simulation
     set lib [resim_copy inside_all "[list set moves $moves]; foreach m \$moves { set t \[move_to \$t {*}\$m\] }; set t"]
     tl::expect_pass "resim" {*}[resim_on $lib]
 }
+
+# ---- planted patch: the expected set itself shrunk ----
+
+fault "resim: planted patch resim-no-nonunate.patch (the non_unate group left out of the expected set) fails the committed Liberty, naming that group as extra" {
+    set d [tl::source_copy resim_no_nonunate]
+    tl::apply_patch resim-no-nonunate.patch $d
+    set s [tl::scratch resim_no_nonunate_lib]
+    file copy -force [file join $::tl::root lib $::typlib] $s/
+    set out [expect_fail_with "patched resim -entries-only" {timing S -> X[^\n]*extra} \
+        $::tclsh $d/flow/resim.tcl -entries-only -corner $::typ -lib $s/$::typlib -build $::vb -report $s/report.txt]
+    if {![regexp {\nRESIM: fail} $out]} { fail "no fail verdict: [lindex [split $out \n] end]" }
+}
+
+# ---- the output levels that give an arc its sense: just inside and just past each level limit ----
+
+fault "resim: an output level just past resim_level_low_max_frac or resim_level_high_min_frac gives no sense, on each side, for each sense and corner" {
+    namespace eval ::resim {}
+    source [file join $::tl::root flow resim.tcl]
+    foreach r [spec::table corners] {
+        set vs [dict get $r supply_v]
+        set lo [expr {[spec::limit resim_level_low_max_frac] * $vs}]
+        set hi [expr {[spec::limit resim_level_high_min_frac] * $vs}]
+        set d [expr {1e-6 * $vs}]
+        foreach {y0 y1 want} [list \
+                $lo $hi positive_unate  [expr {$lo - $d}] [expr {$hi + $d}] positive_unate \
+                [expr {$lo + $d}] $hi none  $lo [expr {$hi - $d}] none \
+                $hi $lo negative_unate  [expr {$hi + $d}] [expr {$lo - $d}] negative_unate \
+                [expr {$hi - $d}] $lo none  $hi [expr {$lo + $d}] none] {
+            set got [resim::sense_of $y0 $y1 $lo $hi]
+            if {[lindex $got 0] ne $want} { fail "[dict get $r corner]: levels $y0 V, $y1 V (limits $lo, $hi V) gave '$got', want $want" }
+        }
+    }
+}
