@@ -19,22 +19,8 @@
 # Magic wrote and compared in whole database units of that GDS; and every cell of the pins table
 # (or each -cell named) was drawn.
 # Usage: tclsh flow/layout.tcl ?-cell C? ?-root DIR? ?-build DIR? ?-scratch DIR?
-source [file join [file dirname [info script]] gate.tcl]
-source [file join [file dirname [info script]] spec.tcl]
+source [file join [file dirname [info script]] signoff.tcl]
 namespace eval layout {}
-
-# The text of a decimal number as a whole count of 10^-DIGITS (exact, no rounding); an error when the
-# number is not a decimal or has a finer digit than that.
-proc layout::units {value digits} {
-    if {![regexp {^([-+]?)([0-9]*)(?:\.([0-9]*))?$} [string trim $value] -> sign int frac] || "$int$frac" eq ""} {
-        error "'$value' is not a decimal number"
-    }
-    set frac [string trimright $frac 0]
-    if {[string length $frac] > $digits} { error "$value has a digit finer than 10^-$digits" }
-    set s [string trimleft "$int$frac[string repeat 0 [expr {$digits - [string length $frac]}]]" 0]
-    set n [expr {$s eq "" ? 0 : [scan $s %d]}]
-    return [expr {$sign eq "-" ? -$n : $n}]
-}
 
 # A count of 10^-DIGITS as decimal text with DIGITS decimals.
 proc layout::decimal {n digits} {
@@ -111,7 +97,7 @@ proc layout::kit_form {magic cell cuts} {
         set line [lindex $lines $i]
         if {[regexp {^\s*NOWIREEXTENSIONATPIN\M} $line]} continue
         if {[regexp {^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;} $line -> x y]} {
-            if {[units $x 6] != 0 || [units $y 6] != 0} { error "MACRO $cell has ORIGIN $x $y, not 0 0: FOREIGN would not be 0 0" }
+            if {[signoff::units $x 6] != 0 || [signoff::units $y 6] != 0} { error "MACRO $cell has ORIGIN $x $y, not 0 0: FOREIGN would not be 0 0" }
             set origin_zero 1
         }
         if {[regexp {^(\s*)FOREIGN\s+(\S+)\s*;\s*$} $line -> ind name]} {
@@ -326,8 +312,8 @@ proc layout::main {argv} {
         if {$box eq ""} { gate::fail layout "$cell: no prBoundary (189/4) in the GDS" }
         lassign $box x1 y1 x2 y2
         if {[catch {
-            set height [units $limit(cell_height) $digits]
-            set multiple [units $limit(cell_width_multiple) $digits]
+            set height [signoff::units $limit(cell_height) $digits]
+            set multiple [signoff::units $limit(cell_width_multiple) $digits]
         } err]} { gate::fail layout "the limits cell_height / cell_width_multiple are not in whole GDS database units ($dbu um): $err" }
         if {$multiple <= 0} { gate::fail layout "the limit cell_width_multiple is $limit(cell_width_multiple), not positive" }
         set w [decimal [expr {$x2 - $x1}] $digits]; set h [decimal [expr {$y2 - $y1}] $digits]

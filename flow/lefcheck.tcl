@@ -39,28 +39,15 @@ proc lefcheck::kit_grid {} {
         gate::fail lefcheck "the kit's tech LEF has no MANUFACTURINGGRID"
     }
     set digits [string length [string trimright [lindex [split $g .] 1] 0]]
-    set step [units $g $digits]
+    set step [signoff::units $g $digits]
     if {$step <= 0} { gate::fail lefcheck "the kit's MANUFACTURINGGRID $g is not positive" }
     return [list $g $digits $step]
-}
-
-# The text of a decimal number as a whole count of 10^-DIGITS, exactly; an error when it is not a
-# decimal number or has a digit finer than that (so it cannot lie on a grid of that resolution).
-proc lefcheck::units {value digits} {
-    if {![regexp {^([-+]?)([0-9]*)(?:\.([0-9]*))?$} $value -> sign int frac] || "$int$frac" eq ""} {
-        error "'$value' is not a decimal number"
-    }
-    set frac [string trimright $frac 0]
-    if {[string length $frac] > $digits} { error "$value is not on the grid (a digit finer than 10^-$digits)" }
-    set s [string trimleft "$int$frac[string repeat 0 [expr {$digits - [string length $frac]}]]" 0]
-    set n [expr {$s eq "" ? 0 : [scan $s %d]}]
-    return [expr {$sign eq "-" ? -$n : $n}]
 }
 
 # VALUE in grid steps of GRID ({TEXT DIGITS STEP}); an error naming WHAT when it is off the grid.
 proc lefcheck::steps {value grid what} {
     lassign $grid g digits step
-    if {[catch {units $value $digits} n] || $n % $step != 0} {
+    if {[catch {signoff::units $value $digits} n] || $n % $step != 0} {
         error "$what $value is not on the kit's manufacturing grid $g"
     }
     return [expr {$n / $step}]

@@ -10,6 +10,7 @@
 #   signoff::pyrun SCRIPT ARGS    runs flow/SCRIPT with the Python; fails the gate on a non-zero exit
 #   signoff::slurp PATH           a file's text; raises an error (for the caller to report) when missing
 #   signoff::lef_macro PATH CELL  MACRO CELL of a LEF as a dict (pins in file order, their rectangles)
+#   signoff::units VALUE DIGITS  a decimal number as a whole count of 10^-DIGITS, exactly (layout, lefcheck)
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 namespace eval signoff {
@@ -152,4 +153,17 @@ proc signoff::lef_macro {path cell} {
         }
     }
     return $m
+}
+
+# The text of a decimal number as a whole count of 10^-DIGITS, exactly; an error when it is not a
+# decimal number or has a digit finer than that (so it cannot lie on a grid of that resolution).
+proc signoff::units {value digits} {
+    if {![regexp {^([-+]?)([0-9]*)(?:\.([0-9]*))?$} $value -> sign int frac] || "$int$frac" eq ""} {
+        error "'$value' is not a decimal number"
+    }
+    set frac [string trimright $frac 0]
+    if {[string length $frac] > $digits} { error "$value is not on the grid (a digit finer than 10^-$digits)" }
+    set s [string trimleft "$int$frac[string repeat 0 [expr {$digits - [string length $frac]}]]" 0]
+    set n [expr {$s eq "" ? 0 : [scan $s %d]}]
+    return [expr {$sign eq "-" ? -$n : $n}]
 }

@@ -112,3 +112,37 @@ proc tl::finish {} {
     foreach r $results { puts $fh $r }
     close $fh
 }
+
+# TEXT of a specification with every row of table NAME removed (its header and separator line kept): the
+# table is empty. An error when the table is missing or has no row to remove.
+proc tl::table_emptied {text name} {
+    set out {}; set state none; set removed 0
+    foreach l [split $text \n] {
+        if {[regexp "^<!-- table: $name -->" $l]} { set state head; lappend out $l; continue }
+        set row [string match |* [string trim $l]]
+        if {$state eq "head" && $row} { set state sep; lappend out $l; continue }
+        if {$state eq "sep" && $row} { set state rows; lappend out $l; continue }
+        if {$state eq "rows" && $row} { incr removed; continue }
+        if {$state eq "rows" && !$row} { set state none }
+        lappend out $l
+    }
+    if {!$removed} { error "table $name: no row removed" }
+    return [join $out \n]
+}
+# The specification file PATH with table NAME emptied in place.
+proc tl::empty_table {path name} { write_file $path [table_emptied [read_file $path] $name] }
+
+# {start open close} of the first brace block of TEXT whose head matches RE at or after FROM: START where
+# the match begins, OPEN and CLOSE the indices of its braces (nested braces counted). The tests' own
+# reader of Liberty text, apart from the flow's Liberty readers.
+proc tl::brace_block {text re {from 0}} {
+    if {![regexp -indices -start $from -- $re $text m]} { error "no block matching $re after $from" }
+    set open [string first "\{" $text [lindex $m 1]]
+    if {$open < 0} { error "block $re has no opening brace" }
+    set depth 0
+    for {set k $open} {$k < [string length $text]} {incr k} {
+        set ch [string index $text $k]
+        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} { return [list [lindex $m 0] $open $k] } }
+    }
+    error "block $re not closed"
+}

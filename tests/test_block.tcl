@@ -530,19 +530,6 @@ fault "block STA with the SPEF read once for all corners (patch sta-single-spef)
 
 # ---- the tables the block and STA read, emptied -----------------------------------------------------
 
-# The text of the specification FILE with the rows of TABLE removed (its header kept).
-proc bt::spec_without_rows {file table} {
-    set out {}; set in 0; set seen 0
-    foreach line [split [tl::read_file $file] \n] {
-        if {[regexp "^<!-- table: $table -->" $line]} { set in 1; set seen 0; lappend out $line; continue }
-        if {$in && [string match |* [string trim $line]]} {
-            incr seen
-            if {$seen > 2} continue
-        } elseif {$in && $seen} { set in 0 }
-        lappend out $line
-    }
-    return [join $out \n]
-}
 # The specification with the row of the limit NAME removed.
 proc bt::spec_without_limit {file name} {
     set text [tl::read_file $file]
@@ -553,7 +540,7 @@ proc bt::spec_without_limit {file name} {
 foreach table {pins corners sdc limits} {
     fault "block gate fails before ORFS when the specification's $table table is empty" [string map [list TABLE $table] {
         set src [tl::source_copy block_empty_TABLE]
-        tl::write_file [file join $src docs spec.md] [bt::spec_without_rows [file join $src docs spec.md] TABLE]
+        tl::write_file [file join $src docs spec.md] [tl::table_emptied [tl::read_file [file join $src docs spec.md]] TABLE]
         set d [tl::scratch block_empty_TABLE_run]
         # FLOW_HOME names no ORFS: a check that let the table through could not start ORFS either.
         lassign [tl::run env FLOW_HOME=[file join $d no_orfs] [info nameofexecutable] [file join $src flow block.tcl] \
@@ -569,7 +556,7 @@ foreach table {corners limits} {
     fault "block STA fails when the specification's $table table is empty" [string map [list TABLE $table] {
         set d [tl::scratch sta_empty_TABLE]
         set spec [file join $d spec.md]
-        tl::write_file $spec [bt::spec_without_rows $spec::file TABLE]
+        tl::write_file $spec [tl::table_emptied [tl::read_file $spec::file] TABLE]
         set out [bt::sta_fail "empty TABLE" $d -spec $spec]
         bt::expect_text $out {STA: fail specification: the specification's TABLE table is empty} "empty TABLE"
         if {[file exists [file join $d reports block sta.log]]} { fail "OpenSTA ran on an empty TABLE table" }

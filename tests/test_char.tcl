@@ -15,74 +15,13 @@ proc read_case {name} {
     return $out
 }
 
-# The cells and corners of the specification, read from its tables.
-proc spec_cells {} { return [lmap r [spec::table pins] {dict get $r cell}] }
-proc spec_corners {} { return [lmap r [spec::table corners] {dict get $r corner}] }
+source [file join $::tl::root tests own_function.tcl]
 proc supply_of {corner} { return [spec::value corners $corner supply_v] }
 
-# A cell's inputs and output from the spec's pins row: every port but VDD, VSS and the output.
-proc own_pins {cell} {
-    set row [spec::row pins $cell]
-    regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} [dict get $row function] -> out expr
-    set ins {}
-    foreach p [dict get $row ports] { if {$p ni [list VDD VSS $out]} { lappend ins $p } }
-    return [list $ins $out $expr]
-}
-# Every assignment of PINS, as a list of {pin value ...}.
-proc own_states {pins} {
-    set out [list {}]
-    foreach p $pins {
-        set next {}
-        foreach s $out { lappend next [concat $s [list $p 0]] [concat $s [list $p 1]] }
-        set out $next
-    }
-    return $out
-}
-# The spec's expression (Verilog operators) evaluated in STATE.
-proc own_value {expr state} {
-    foreach {p v} $state { regsub -all "\\m$p\\M" $expr $v expr }
-    return [expr "($expr) ? 1 : 0"]
-}
-proc own_when {state} { return [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] &] }
-# The arcs the function gives: {pin when sense} for every state of the other inputs in which the output
-# follows the pin.
-proc own_arcs {cell} {
-    lassign [own_pins $cell] ins out expr
-    set arcs {}
-    foreach pin $ins {
-        set others [lsearch -all -inline -not -exact $ins $pin]
-        foreach s [own_states $others] {
-            set lo [own_value $expr [concat $s [list $pin 0]]]
-            set hi [own_value $expr [concat $s [list $pin 1]]]
-            if {$lo != $hi} { lappend arcs [list $pin [own_when $s] [expr {$hi ? "positive_unate" : "negative_unate"}]] }
-        }
-    }
-    return $arcs
-}
-proc own_mean {values} {
-    set sum 0.0
-    foreach v $values { set sum [expr {$sum + $v}] }
-    return [expr {$sum / [llength $values]}]
-}
-# Every data row of table NAME removed from the spec file PATH (header kept): the table is empty.
-proc empty_table {path name} {
-    set out {}; set state none; set removed 0
-    foreach l [split [tl::read_file $path] \n] {
-        if {[regexp "^<!-- table: $name -->" $l]} { set state head; lappend out $l; continue }
-        set row [string match |* [string trim $l]]
-        if {$state eq "head" && $row} { set state sep; lappend out $l; continue }
-        if {$state eq "sep" && $row} { set state rows; lappend out $l; continue }
-        if {$state eq "rows" && $row} { incr removed; continue }
-        if {$state eq "rows" && !$row} { set state none }
-        lappend out $l
-    }
-    if {!$removed} { error "table $name: no row removed from $path" }
-    tl::write_file $path [join $out \n]
-}
 # A source copy with table NAME emptied in its docs/spec.md.
 proc copy_without_table {tag name} {
     set d [tl::source_copy $tag]
-    empty_table $d/docs/spec.md $name
+    tl::empty_table $d/docs/spec.md $name
     return $d
 }
 # Runs SCRIPT of the source copy D with ARGS; the run must fail with exit 1 and a line matching PATTERN.

@@ -34,16 +34,7 @@ proc corner_suffix {corner} {
 # ---- reading a Liberty file here, with this file's own code (not the flow's readers) ----
 
 # {start open close} of the first block whose head matches RE at or after FROM (the head ends at its "{").
-proc lt_block {text re {from 0}} {
-    if {![regexp -indices -start $from -- $re $text m]} { error "no block matching $re" }
-    set open [string first "\{" $text [lindex $m 1]]
-    set depth 0
-    for {set k $open} {$k < [string length $text]} {incr k} {
-        set ch [string index $text $k]
-        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} { return [list [lindex $m 0] $open $k] } }
-    }
-    error "block $re not closed"
-}
+proc lt_block {text re {from 0}} { return [tl::brace_block $text $re $from] }
 # The bodies of every block whose head matches RE in TEXT, in order.
 proc lt_bodies {text re} {
     set out {}; set from 0
@@ -507,20 +498,6 @@ fault "kitcompare: a kit leakage state missing from the report's data at slow fa
 
 # ---- emptied specification tables: each table the step reads, emptied in a copy of the sources ----
 
-# Removes every row of table NAME from the spec file PATH (header and separator stay).
-proc empty_table {path name} {
-    set out {}; set state 0; set dropped 0
-    foreach line [split [tl::read_file $path] \n] {
-        set bar [expr {[string index [string trim $line] 0] eq "|"}]
-        if {$state == 0 && [string match "<!-- table: $name -->*" $line]} { set state 1 } elseif {$state == 1 && $bar} { set state 2 } elseif {$state == 2 && $bar} { set state 3 } elseif {$state == 3} {
-            if {$bar} { incr dropped; continue }
-            set state 0
-        }
-        lappend out $line
-    }
-    if {!$dropped} { error "table $name: no row removed" }
-    tl::write_file $path [join $out \n]
-}
 foreach {table reason} {
     pins      {the specification's pins table lists no cell}
     corners   {the specification's corners table lists no corner}
@@ -530,7 +507,7 @@ foreach {table reason} {
 } {
     fault "kitcompare: the spec's $table table emptied fails, saying why" [list apply {{table reason} {
         set d [tl::source_copy kit_empty_$table]
-        empty_table $d/docs/spec.md $table
+        tl::empty_table $d/docs/spec.md $table
         set b [kit_build kit_empty_${table}_build]
         set out [tl::expect_fail "kitcompare" [info nameofexecutable] $d/flow/kitcompare.tcl -root $d -build $b -jobs 2]
         if {![regexp "VERDICT: fail kitcompare \[^\n\]*$reason" $out]} { fail "the reason is not given: [string range $out end-1500 end]" }

@@ -53,23 +53,6 @@ proc layout_fails {d pattern} {
     return $text
 }
 
-# The specification of a copy with the rows of TABLE removed (header and separator kept).
-proc empty_table {d table} {
-    set s [tl::read_file $d/docs/spec.md]
-    set out {}; set state 0; set kept 0
-    foreach l [split $s \n] {
-        if {$state == 0 && [string match "<!-- table: $table -->*" $l]} { set state 1; lappend out $l; continue }
-        if {$state == 1 && [string match "|*" $l]} {
-            if {$kept < 2} { lappend out $l; incr kept }
-            continue
-        }
-        if {$state == 1 && $kept} { set state 2 }
-        lappend out $l
-    }
-    set s2 [join $out \n]
-    if {$s2 eq $s} { error "the table $table was not emptied" }
-    tl::write_file $d/docs/spec.md $s2
-}
 
 # The cell's width one grid step off the site grid, on each side: the copy's cell script sets the
 # width it draws (9 sites, from the specification) one grid step wider or narrower.
@@ -115,7 +98,7 @@ foreach {table pattern} {
 } {
     fault "layout gate fails with the specification's $table table emptied" [list apply {{table pattern} {
         set d [tl::source_copy empty_$table]
-        empty_table $d $table
+        tl::empty_table $d/docs/spec.md $table
         layout_fails $d $pattern
     }} $table $pattern]
 }

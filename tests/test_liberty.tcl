@@ -8,55 +8,20 @@ source [file join $::tl::root flow verilog.tcl]
 
 # ---- this file's own helpers (none calls the code under test) ----
 
-proc spec_cells {} { return [lmap r [spec::table pins] {dict get $r cell}] }
-proc spec_corners {} { return [lmap r [spec::table corners] {dict get $r corner}] }
+source [file join $::tl::root tests own_function.tcl]
+
 # The library name of a corner, as the kit names its files: typ, 1.20 V, 25 C -> ..._typ_1p20V_25C.
 proc own_libname {corner} {
     set r [spec::row corners $corner]
     set t [dict get $r temp_c]
     return "etchmux_stdcell_${corner}_[string map {. p} [format %.2f [dict get $r supply_v]]]V_[expr {$t < 0 ? "m[expr {-$t}]" : $t}]C"
 }
-proc own_pins {cell} {
-    set row [spec::row pins $cell]
-    regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} [dict get $row function] -> out expr
-    set ins {}
-    foreach p [dict get $row ports] { if {$p ni [list VDD VSS $out]} { lappend ins $p } }
-    return [list $ins $out $expr]
-}
-proc own_states {pins} {
-    set out [list {}]
-    foreach p $pins {
-        set next {}
-        foreach s $out { lappend next [concat $s [list $p 0]] [concat $s [list $p 1]] }
-        set out $next
-    }
-    return $out
-}
-# The spec's expression (Verilog operators) and a Liberty function (! * + and parentheses) in STATE.
-proc own_value {expr state} {
-    foreach {p v} $state { regsub -all "\\m$p\\M" $expr $v expr }
-    return [expr "($expr) ? 1 : 0"]
-}
 proc own_liberty_value {func state} {
     foreach {p v} $state { regsub -all "\\m$p\\M" $func $v func }
     return [expr "([string map {* && + || ' {}} $func]) ? 1 : 0"]
 }
-proc own_when {state} { return [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] &] }
 # A Liberty `when` in the form of own_when: "(!A0 * A1)" -> "!A0&A1".
 proc norm_when {w} { return [string map {" " "" ( "" ) "" * &} $w] }
-proc own_arcs {cell} {
-    lassign [own_pins $cell] ins out expr
-    set arcs {}
-    foreach pin $ins {
-        set others [lsearch -all -inline -not -exact $ins $pin]
-        foreach s [own_states $others] {
-            set lo [own_value $expr [concat $s [list $pin 0]]]
-            set hi [own_value $expr [concat $s [list $pin 1]]]
-            if {$lo != $hi} { lappend arcs [list $pin [own_when $s] [expr {$hi ? "positive_unate" : "negative_unate"}]] }
-        }
-    }
-    return $arcs
-}
 # The timing groups the kit's form gives: {pin sense when}: one group with no `when` for a pin of one
 # sense; else one per state with its `when` and a non_unate group with none.
 proc own_groups {cell} {
@@ -70,11 +35,6 @@ proc own_groups {cell} {
         lappend out [list $pin non_unate ""]
     }
     return [lsort $out]
-}
-proc own_mean {values} {
-    set sum 0.0
-    foreach v $values { set sum [expr {$sum + $v}] }
-    return [expr {$sum / [llength $values]}]
 }
 proc own_greatest {tables} {
     set out [lindex $tables 0]
@@ -119,20 +79,6 @@ proc timing_of {cg output} {
     return $out
 }
 proc values_of {tg kind} { return [dict get [liberty::table [lindex [liberty::groups [liberty::children $tg] $kind] 0]] values] }
-proc empty_table {path name} {
-    set out {}; set state none; set removed 0
-    foreach l [split [tl::read_file $path] \n] {
-        if {[regexp "^<!-- table: $name -->" $l]} { set state head; lappend out $l; continue }
-        set row [string match |* [string trim $l]]
-        if {$state eq "head" && $row} { set state sep; lappend out $l; continue }
-        if {$state eq "sep" && $row} { set state rows; lappend out $l; continue }
-        if {$state eq "rows" && $row} { incr removed; continue }
-        if {$state eq "rows" && !$row} { set state none }
-        lappend out $l
-    }
-    if {!$removed} { error "table $name: no row removed from $path" }
-    tl::write_file $path [join $out \n]
-}
 # A scratch build holding copies of the products liberty.tcl and verilog.tcl read: the characterization
 # results, each cell's LEF and the regenerated libraries.
 proc product_copy {name} {
@@ -371,15 +317,8 @@ foreach order {listed reversed} {
 # {start open close} of the first brace block whose head matches RE at or after FROM; START is the
 # beginning of the head's line.
 proc block_at {text re {from 0}} {
-    if {![regexp -indices -start $from -- $re $text m]} { error "no block matching $re after $from" }
-    set open [string first "\{" $text [lindex $m 1]]
-    set depth 0
-    for {set k $open} {$k < [string length $text]} {incr k} {
-        set ch [string index $text $k]
-        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} break }
-    }
-    set start [expr {[string last "\n" $text [lindex $m 0]] + 1}]
-    return [list $start $open $k]
+    lassign [tl::brace_block $text $re $from] at open close
+    return [list [expr {[string last "\n" $text $at] + 1}] $open $close]
 }
 # The span {start close} of the timing group from PIN whose body matches BODY_RE.
 proc timing_span {text pin {body_re ""}} {
@@ -477,7 +416,7 @@ foreach {script table pattern} {
 } {
     fault "$script.tcl: the spec's $table table emptied fails the char gate, naming it, and writes no view" [list apply {{script table pattern} {
         set d [tl::source_copy empty_${script}_$table]
-        empty_table $d/docs/spec.md $table
+        tl::empty_table $d/docs/spec.md $table
         set b [product_copy empty_${script}_${table}_build]
         # Only the step's own output goes: liberty.tcl must write no .lib, verilog.tcl no .v.
         if {$script eq "liberty"} { file delete {*}[glob -directory $b/lib *.lib] }

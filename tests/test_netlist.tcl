@@ -12,22 +12,7 @@ source [file join $::tl::root tests signoff_lib.tcl]
 # the table had no row to remove.
 proc emptied_copy {name table} {
     set d [tl::source_copy $name]
-    set f [file join $d docs spec.md]
-    set out {}; set in 0; set seen 0; set removed 0
-    foreach line [split [tl::read_file $f] \n] {
-        set t [string trim $line]
-        if {[regexp {^<!-- table: ([A-Za-z0-9_]+) -->} $line -> name]} {
-            set in [expr {$name eq $table}]; set seen 0
-        } elseif {$in && [string index $t 0] eq "|"} {
-            # The header and its |---| line stay.
-            if {[incr seen] > 2} { incr removed; continue }
-        } elseif {$in && $seen && $t ne ""} {
-            set in 0
-        }
-        lappend out $line
-    }
-    if {!$removed} { error "no row of table $table removed from $f" }
-    tl::write_file $f [join $out \n]
+    tl::empty_table [file join $d docs spec.md] $table
     return $d
 }
 

@@ -23,15 +23,6 @@ proc first_column {text name} {
     return $out
 }
 
-# TEXT with the rows of table NAME removed (its header and separator kept).
-proc empty_table {text name} {
-    set lines [split $text \n]
-    set at [lsearch -exact $lines "<!-- table: $name -->"]
-    if {$at < 0} { fail "no table $name" }
-    set end [expr {$at + 3}]
-    while {$end < [llength $lines] && [string index [lindex $lines $end] 0] eq "|"} { incr end }
-    return [join [concat [lrange $lines 0 [expr {$at + 2}]] [lrange $lines $end end]] \n]
-}
 
 # A scratch repository: flow/gate.tcl, flow/spec.tcl, docs/spec.md, and step scripts
 #   flow/narrow.tcl   gate::opts with the narrowing option -parts, then a pass (or a fail with -fail)
@@ -116,7 +107,7 @@ gate "gate::cells and gate::corners return every cell and corner of the specific
 fault "gate::cells and gate::corners fail the gate when the pins or the corners table is emptied" {
     foreach {table reason} {pins "*lists no cell*" corners "*lists no corner*"} {
         set d [infra_copy empty_$table]
-        tl::write_file $d/docs/spec.md [empty_table [tl::read_file $d/docs/spec.md] $table]
+        tl::write_file $d/docs/spec.md [tl::table_emptied [tl::read_file $d/docs/spec.md] $table]
         if {[llength [first_column [tl::read_file $d/docs/spec.md] $table]]} { fail "the $table table was not emptied" }
         lassign [step $d cells] code out
         if {$code == 0} { fail "empty $table table: the gate passed:\n$out" }
@@ -138,7 +129,7 @@ fault "gate::expect_count fails one item short and one item over, passes on the 
 fault "spec::cells and spec::corners raise an error on an empty table, spec::check_cells on an unknown name" {
     set d [infra_copy specprocs]
     set text [tl::read_file $d/docs/spec.md]
-    tl::write_file $d/empty.md [empty_table [empty_table $text pins] corners]
+    tl::write_file $d/empty.md [tl::table_emptied [tl::table_emptied $text pins] corners]
     set script "source [list $d/flow/spec.tcl]; spec::set_file [list $d/empty.md]
         foreach p {spec::cells spec::corners} { if {!\[catch \$p msg\]} { puts \"\$p returned \$msg\"; exit 1 } }
         spec::set_file [list $d/docs/spec.md]

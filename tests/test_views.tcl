@@ -102,16 +102,7 @@ proc leak_group_span {text when} {
 }
 
 # {start open close} of the first brace block whose head matches RE at or after FROM.
-proc block_at {text re {from 0}} {
-    if {![regexp -indices -start $from -- $re $text m]} { error "no block matching $re after $from" }
-    set open [string first "\{" $text [lindex $m 1]]
-    set depth 0
-    for {set k $open} {$k < [string length $text]} {incr k} {
-        set ch [string index $text $k]
-        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} { return [list [lindex $m 0] $open $k] } }
-    }
-    error "block $re not closed"
-}
+proc block_at {text re {from 0}} { return [tl::brace_block $text $re $from] }
 # {open close} of the timing group from PIN with `when` WHEN ("" for none).
 proc timing_group {text pin {when ""}} {
     set from 0
@@ -607,24 +598,10 @@ fault "views: a missing ngspice fails (the re-simulation cannot run)" {
 
 # ---- emptied specification tables: each table the step reads, emptied in a copy of the sources ----
 
-# Removes every row of table NAME from the spec file PATH (header and separator stay).
-proc empty_table {path name} {
-    set out {}; set state 0; set dropped 0
-    foreach line [split [tl::read_file $path] \n] {
-        set bar [expr {[string index [string trim $line] 0] eq "|"}]
-        if {$state == 0 && [string match "<!-- table: $name -->*" $line]} { set state 1 } elseif {$state == 1 && $bar} { set state 2 } elseif {$state == 2 && $bar} { set state 3 } elseif {$state == 3} {
-            if {$bar} { incr dropped; continue }
-            set state 0
-        }
-        lappend out $line
-    }
-    if {!$dropped} { error "table $name: no row removed" }
-    tl::write_file $path [join $out \n]
-}
 # A copy of the sources with table NAME emptied, and a build folder with copies of the products views reads.
 proc empty_case {tag name} {
     set d [tl::source_copy empty_$tag]
-    empty_table $d/docs/spec.md $name
+    tl::empty_table $d/docs/spec.md $name
     set b [tl::scratch empty_${tag}_build]
     file copy -force $::vb/lib $b/lib
     foreach c $::cells { file mkdir $b/cells/$c; foreach f [glob $::vb/cells/$c/*] { file copy $f $b/cells/$c/ } }

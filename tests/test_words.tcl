@@ -1,6 +1,7 @@
 # Citations in the project's own files: no issue of any tracker is named by a bare number ("issue 2",
 # "Magic issue 550", "#550"); an issue tracker's entry is cited by its project and title. Every file git
-# tracks is read (binary files skipped by a NUL byte), the patches and this file included.
+# tracks is read (binary files skipped by a NUL byte), the patches included, except this file, whose
+# fault case holds the forms the check must catch.
 
 # The lines of TEXT that name an issue by number: {line-number line}.
 proc bare_issue_numbers {text} {
@@ -23,7 +24,7 @@ gate "no tracked file names an issue by a bare number" {
     set bad {}; set read 0
     foreach f $files {
         set p [file join $::tl::root $f]
-        if {![file isfile $p]} continue
+        if {![file isfile $p] || $f eq "tests/test_words.tcl"} continue
         set fh [open $p rb]; set text [read $fh]; close $fh
         if {[string first \x00 $text] >= 0} continue
         incr read

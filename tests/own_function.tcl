@@ -1,0 +1,53 @@
+# The tests' own reading of the specification's cells and functions (tests/test_char.tcl and
+# tests/test_liberty.tcl source it): states, function values, arcs and means worked out here, never by the
+# characterizer's or the Liberty writer's procedures (flow/charlib.tcl, flow/liberty.tcl), so that the
+# expected values of those tests are computed another way than the figures they judge.
+
+# The cells and corners of the specification, read from its tables.
+proc spec_cells {} { return [lmap r [spec::table pins] {dict get $r cell}] }
+proc spec_corners {} { return [lmap r [spec::table corners] {dict get $r corner}] }
+
+# A cell's inputs and output from the spec's pins row: every port but VDD, VSS and the output.
+proc own_pins {cell} {
+    set row [spec::row pins $cell]
+    regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} [dict get $row function] -> out expr
+    set ins {}
+    foreach p [dict get $row ports] { if {$p ni [list VDD VSS $out]} { lappend ins $p } }
+    return [list $ins $out $expr]
+}
+# Every assignment of PINS, as a list of {pin value ...}.
+proc own_states {pins} {
+    set out [list {}]
+    foreach p $pins {
+        set next {}
+        foreach s $out { lappend next [concat $s [list $p 0]] [concat $s [list $p 1]] }
+        set out $next
+    }
+    return $out
+}
+# The spec's expression (Verilog operators) evaluated in STATE.
+proc own_value {expr state} {
+    foreach {p v} $state { regsub -all "\\m$p\\M" $expr $v expr }
+    return [expr "($expr) ? 1 : 0"]
+}
+proc own_when {state} { return [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] &] }
+# The arcs the function gives: {pin when sense} for every state of the other inputs in which the output
+# follows the pin.
+proc own_arcs {cell} {
+    lassign [own_pins $cell] ins out expr
+    set arcs {}
+    foreach pin $ins {
+        set others [lsearch -all -inline -not -exact $ins $pin]
+        foreach s [own_states $others] {
+            set lo [own_value $expr [concat $s [list $pin 0]]]
+            set hi [own_value $expr [concat $s [list $pin 1]]]
+            if {$lo != $hi} { lappend arcs [list $pin [own_when $s] [expr {$hi ? "positive_unate" : "negative_unate"}]] }
+        }
+    }
+    return $arcs
+}
+proc own_mean {values} {
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + $v}] }
+    return [expr {$sum / [llength $values]}]
+}
