@@ -262,7 +262,7 @@ library (etchmux_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.153258, 0.263275, 0.331485, 0.443293, 0.63003, 0.940787, 1.45844", \
+            "0.15327, 0.263338, 0.331425, 0.443321, 0.630012, 0.940802, 1.45844", \
             "0.194157, 0.304263, 0.372292, 0.484192, 0.670878, 0.981692, 1.49936", \
             "0.227225, 0.337138, 0.405231, 0.517097, 0.703808, 1.01462, 1.53232", \
             "0.276798, 0.386651, 0.45456, 0.566284, 0.752997, 1.06379, 1.58151", \
@@ -275,7 +275,7 @@ library (etchmux_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0385069, 0.168128, 0.26278, 0.421474, 0.688038, 1.13268, 1.87381", \
+            "0.0385042, 0.168136, 0.262944, 0.421499, 0.688049, 1.13268, 1.87381", \
             "0.0388153, 0.168296, 0.262979, 0.421504, 0.688066, 1.13267, 1.87382", \
             "0.0428174, 0.169285, 0.263479, 0.421784, 0.688176, 1.1327, 1.87382", \
             "0.0512399, 0.172016, 0.265136, 0.422686, 0.688721, 1.13291, 1.87387", \
@@ -321,7 +321,7 @@ library (etchmux_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.153258, 0.263275, 0.331485, 0.443293, 0.63003, 0.940787, 1.45844", \
+            "0.15327, 0.263338, 0.331425, 0.443321, 0.630012, 0.940802, 1.45844", \
             "0.194157, 0.304263, 0.372292, 0.484192, 0.670878, 0.981692, 1.49936", \
             "0.227225, 0.337138, 0.405231, 0.517097, 0.703808, 1.01462, 1.53232", \
             "0.276798, 0.386651, 0.45456, 0.566284, 0.752997, 1.06379, 1.58151", \
@@ -334,7 +334,7 @@ library (etchmux_stdcell_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0385069, 0.168128, 0.26278, 0.421367, 0.687982, 1.13261, 1.87372", \
+            "0.0385042, 0.168136, 0.262944, 0.421499, 0.688049, 1.13267, 1.87373", \
             "0.0382718, 0.168231, 0.262979, 0.421504, 0.688066, 1.13267, 1.87379", \
             "0.0386819, 0.167994, 0.262892, 0.421455, 0.688057, 1.13265, 1.8738", \
             "0.0386955, 0.167691, 0.262523, 0.421101, 0.687888, 1.1326, 1.87379", \

@@ -1,6 +1,6 @@
 # Project cells beside the kit's, as measured
 
-Made by `tclsh flow/kitcompare.tcl` at git commit 66c8845f608a. Every figure comes from the same ngspice
+Made by `tclsh flow/kitcompare.tcl` at git commit f190a4d8c262. Every figure comes from the same ngspice
 benches (flow/char.tcl, bench/char_*.sp) on both cells: leakage as total power -sum(V*I) in each input
 state, input capacitance as charge/supply over a driver-shaped edge in each state of the other inputs,
 delays from input 50 % to output 50 % with a driver-shaped input edge.
@@ -16,12 +16,15 @@ from the Liberty file flow/liberty.tcl's writer makes of them, and flow/resim.tc
 a kit buffer driving each arc) re-simulates that file from the same extracted netlist: every leakage
 state and their mean, each pin's rise and fall capacitance with their least and greatest, and every
 timing group's sense, cell_rise, cell_fall and transitions at index_2[0] and index_2[3] at the input
-slew its driver makes (near index_1[0]). The delay rows at the larger table points below come from the
-same tables; those entries are not re-simulated one by one. A project cell's figures are the ones
-flow/liberty.tcl writes to build/lib; the views gate compares them with the committed Liberty and
-re-simulates that.
-- sg13g2_mux2_1, typ: build/reports/kit/sg13g2_mux2_1_typ_1p20V_25C.lib: RESIM: pass, 80 comparisons within their limits (build/reports/kit/resim_sg13g2_mux2_1_typ.txt)
-- sg13g2_mux2_1, slow: build/reports/kit/sg13g2_mux2_1_slow_1p08V_125C.lib: RESIM: pass, 80 comparisons within their limits (build/reports/kit/resim_sg13g2_mux2_1_slow.txt)
+slew its driver makes (near index_1[0]). It first checks that the file holds every entry the
+specification names for the cell (from the pins table's function: each leakage state, each input's
+capacitance figures, every timing group with its sense and four tables), each once and nothing else.
+The delay rows at the larger table points below come from the same tables; those entries are not
+re-simulated one by one. A project cell's figures are the ones flow/liberty.tcl writes to build/lib;
+the views gate checks them and the committed Liberty against the same set of entries, compares them
+with each other and re-simulates the committed file.
+- sg13g2_mux2_1, typ: build/reports/kit/sg13g2_mux2_1_typ_1p20V_25C.lib: RESIM: pass, 80 comparisons within their limits (the specification names 80); 68 Liberty entries, none missing, repeated or extra (build/reports/kit/resim_sg13g2_mux2_1_typ.txt)
+- sg13g2_mux2_1, slow: build/reports/kit/sg13g2_mux2_1_slow_1p08V_125C.lib: RESIM: pass, 80 comparisons within their limits (the specification names 80); 68 Liberty entries, none missing, repeated or extra (build/reports/kit/resim_sg13g2_mux2_1_slow.txt)
 
 ## etchmux_mux2tg_1 beside sg13g2_mux2_1
 
@@ -143,5 +146,7 @@ Not compared here: internal (switching) power, which flow/char.tcl does not char
 On the extraction: the netlists carry the capacitance Magic extracts (poly and Metal1 over field,
 coupling between nets); that is why the simulated kit cell's input capacitances and light-load delays
 exceed the kit's own Liberty in the sanity lines above, whose figures have no wiring in them. Magic's
-resistance step (extresist) is not used: it counts coupling capacitance twice (Magic issue 550), so
-flow/pex.tcl extracts capacitance only and its gate checks each net's capacitance against Magic's .ext.
+resistance step (extresist) is not used: it counts coupling capacitance twice (Magic's tracker,
+RTimothyEdwards/magic on GitHub: "extresist converts coupling capacitance to substrate capacitance and
+can double-count preserved coupling caps"), so flow/pex.tcl extracts capacitance only and its gate
+checks each net's capacitance against Magic's .ext.
