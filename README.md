@@ -26,34 +26,28 @@ ci_wall_time_max_min (60 minutes) after the set-up. A CI run that takes longer t
 
 ### Time and disk on this machine
 
-Measured in a clone with an empty `build/`, `JOBS=2`, on this machine (8 cores, Debian 13), which other
-runs of the same flow shared at the time (load average 8 to 17), with `/usr/bin/time` and then
-`du -sh build`:
+Measured on this machine (8 cores, Debian 13) with no other run on it, each in a fresh clone with an empty
+`HOME`, at commit 96e0632, with `/usr/bin/time` and then `du -sh build`:
 
-| command | commit | wall time | build/ afterwards |
+| command | cores | wall time | `build/` afterwards |
 |---|---|---|---|
-| `JOBS=2 make` | 0efab91 | 634 s (10.6 min) | 24 MB |
-| `JOBS=2 make test` | 0c4325d | 651 s (10.8 min) | 48 MB |
+| `make` | 8 (JOBS 8) | 198 s (3.3 min) | 18 MB |
+| `bash .ci/run` (set-up, then `make test`) | 8 (JOBS 8) | 355 s (5.9 min); `make test` 353 s, of which the tests 133 s | 138 MB |
+| `taskset -c 0,1 bash .ci/run` | 2 (JOBS 2) | 671 s (11.2 min); `make test` 670 s, of which the tests 337 s | 138 MB |
 
-`make test` spent 235 s of it in the tests (`make times`). At both commits two gates failed early (lvs
-stopped at its port-order check, kitcompare before its re-simulation of the kit cells: their inner runs
-give `-cell` without a scratch folder, which the step infrastructure now refuses), and some tests stopped
-early for the same reason, so a run where every gate and test goes to its end takes longer than these
-figures. `make` and `make test` write their own wall time to `build/wall_time.txt` (`make times` prints
-it); the unmet list's row ci.wall_time judges the figure of `make test` against the limit, together with
-every run recorded in the specification's `ci_runs` table (a run on 2 cores under `taskset -c 0,1` goes
-there with its command and commit).
-On 2 cores: `env HOME= taskset -c 0,1 bash .ci/run` in a fresh clone at commit 6048f56 (JOBS 2, from the
-2 cores) took 608 s (10.1 min) for the whole CI, `make test` 607 s of it, and left 49 MB in `build/`;
-cores 0 and 1 were shared with other runs (load average 7.2 at the start, 5.2 at the end), and the same
-two gates stopped early.
+Every gate passed in all three runs and the tests ended `509 passed, 0 failed`. The block stage (ORFS,
+then the kit's DRC and LVS of the routed block) takes about 2 minutes of each; the tests' scratch copies
+make up most of the disk that `make test` adds. `make` and `make test` write their own wall time to
+`build/wall_time.txt` (`make times` prints it); the unmet list's row ci.wall_time judges the figure of
+`make test` against the limit ci_wall_time_max_min (60 minutes), together with every run recorded in the
+specification's `ci_runs` table, where the two CI runs above stand with their command and commit.
 
 ### Other targets
 
 | command | what it does |
 |---|---|
 | `make STEP` | one step on every cell of the specification: writes `build/results/GATE.pass` or `.fail` |
-| `make STEP CELL=name` | one step on one cell: judges less than the specification names, so its verdict goes to `build/cell/name/results/GATE.pass` or `.fail`, never `build/results/`; a name that is not a cell of the specification's `pins` table is an error that names the known cells and touches no result |
+| `make STEP CELL=name` | one step on one cell: judges less than the specification names, so its verdict goes to `build/cell/name/results/GATE.pass` or `.fail`, never `build/results/` (`make char CELL=name` also writes its results and Liberty under `build/cell/name/`); a name that is not a cell of the specification's `pins` table is an error that names the known cells and touches no result |
 | `make report` | prints the comparison report, `build/reports/comparison.md` (flow/kitcompare.tcl writes it; fails when it is missing) |
 | `make times` | prints each stage's wall time of the last run (`build/times.txt`) and the whole run's (`build/wall_time.txt`: target, seconds, cores, jobs, commit, date) |
 | `make unmet` | the list of unmet items (below) |
@@ -77,6 +71,10 @@ sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`; `JOBS=N` sets the parallel work (
     failed total, is written to `build/tests/misses.txt` and printed on the unmet list, and does not fail
     CI by itself.
 - The last line, `N passed, N failed`, counts gate and fault tests together.
+- Long steps print progress as they go, so that no minute passes without a line: the DRC and LVS runs
+  their start, end and a line every 30 s; the characterization a line as each arc, leakage and
+  capacitance run ends; the re-simulation a line per ngspice deck; the block each ORFS stage as it starts
+  and ends; the test runner each test file as it finishes and, every 30 s, the files still running.
 
 ### The list of unmet items
 

@@ -197,5 +197,5 @@ against the limit ci_wall_time_max_min, beside this build's own figure.
 <!-- table: ci_runs -->
 | run | cores | command | commit | wall_s | note |
 |---|---|---|---|---|---|
-| this-machine | 8 | JOBS=2 /usr/bin/time make test (clone with an empty build/) | 0c4325d | 651 | 8 cores shared with other runs of the flow (load average 8 to 17); gates lvs and kitcompare stopped early (inner runs with -cell and no scratch folder), so a full run takes longer |
-| ci-2-cores | 2 | env HOME= taskset -c 0,1 bash .ci/run (fresh clone) | 6048f56 | 608 | whole CI as .ci/run printed it (make test's own figure 607 s, JOBS 2 from the 2 cores); cores 0 and 1 shared with other runs (load average 7.2 at the start, 5.2 at the end); gates lvs and kitcompare stopped early as above |
+| this-machine | 8 | HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run (fresh clone) | 96e0632 | 355 | whole CI as .ci/run printed it (make test's own figure 353 s, of which the tests 133 s; JOBS 8); every gate passed, 509 passed, 0 failed; no other run on the machine |
+| ci-2-cores | 2 | HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run (fresh clone) | 96e0632 | 671 | whole CI as .ci/run printed it (make test's own figure 670 s, of which the tests 337 s; JOBS 2 from the 2 cores); every gate passed, 509 passed, 0 failed; no other run on the machine |
