@@ -332,10 +332,13 @@ gate "the README names every target of the Makefile, the comparison's place, the
     foreach kind {{gate  pass} {gate  fail} {fault pass} {fault fail}} {
         if {[string first "`$kind`" $readme] < 0} { fail "the README does not say what a `$kind` line means" }
     }
-    foreach cmd {{`JOBS=2 make`} {`JOBS=2 make test`}} {
-        if {![regexp "\\| $cmd \\| \[0-9a-f\]{7,} \\| \[0-9\]+ s \\(\[0-9.\]+ min\\) \\| \[0-9.\]+ \[KMG\]B \\|" $readme]} {
-            fail "the README gives no commit, wall time and disk figure for $cmd"
+    # One row each for make, for CI (make test after the set-up) and for CI on 2 cores: | command | commit |
+    # cores | wall time | build/ afterwards |, the commit a hash of this repository.
+    foreach cmd {{`make`} {`bash .ci/run`} {`taskset -c 0,1 bash .ci/run`}} {
+        if {![regexp -line "^\\| [string map {. \\.} $cmd]\[^|\]* \\| (\[0-9a-f\]{7,}) \\| \[0-9\]+ \[^|\]*\\| \[0-9\]+ s \\(\[0-9.\]+ min\\)\[^|\]*\\| \[0-9.\]+ \[KMG\]B \\|\$" $readme -> commit]} {
+            fail "the README gives no commit, cores, wall time and disk figure for $cmd"
         }
+        if {[catch {exec git -C $::tl::root cat-file -t $commit} kind] || $kind ne "commit"} { fail "the README's $cmd row names $commit, not a commit of this repository" }
     }
 }
 

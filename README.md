@@ -29,11 +29,11 @@ ci_wall_time_max_min (60 minutes) after the set-up. A CI run that takes longer t
 Measured on this machine (8 cores, Debian 13) with no other run on it, each in a fresh clone with an empty
 `HOME`, at commit 96e0632, with `/usr/bin/time` and then `du -sh build`:
 
-| command | cores | wall time | `build/` afterwards |
-|---|---|---|---|
-| `make` | 8 (JOBS 8) | 198 s (3.3 min) | 18 MB |
-| `bash .ci/run` (set-up, then `make test`) | 8 (JOBS 8) | 355 s (5.9 min); `make test` 353 s, of which the tests 133 s | 138 MB |
-| `taskset -c 0,1 bash .ci/run` | 2 (JOBS 2) | 671 s (11.2 min); `make test` 670 s, of which the tests 337 s | 138 MB |
+| command | commit | cores | wall time | `build/` afterwards |
+|---|---|---|---|---|
+| `make` | 96e0632 | 8 (JOBS 8) | 198 s (3.3 min) | 18 MB |
+| `bash .ci/run` (set-up, then `make test`) | 96e0632 | 8 (JOBS 8) | 355 s (5.9 min); `make test` 353 s, of which the tests 133 s | 138 MB |
+| `taskset -c 0,1 bash .ci/run` | 96e0632 | 2 (JOBS 2) | 671 s (11.2 min); `make test` 670 s, of which the tests 337 s | 138 MB |
 
 Every gate passed in all three runs and the tests ended `509 passed, 0 failed`. The block stage (ORFS,
 then the kit's DRC and LVS of the routed block) takes about 2 minutes of each; the tests' scratch copies
