@@ -31,7 +31,8 @@
 #                                else the running script's name (flow/drc.tcl -> drc).
 #   gate::run args               exec without throwing: returns {exit_code output} (stderr merged);
 #                                127 when the command cannot start.
-#   gate::reports GATE           build/reports/GATE (created): where a gate writes its reports.
+#   gate::reports GATE           build/reports/GATE (created): where a gate writes its reports; for a narrowed
+#                                run handed -scratch DIR, DIR/reports/GATE, beside its verdict.
 # A result file holds one line: the reason (fail) or the detail (pass).
 source [file join [file dirname [info script]] spec.tcl]
 namespace eval gate {
@@ -172,8 +173,9 @@ proc gate::run {args} {
 }
 
 proc gate::reports {gate} {
-    variable build
-    set d [file join $build reports $gate]
+    variable results_dir
+    # Beside the verdict: BUILD/reports/GATE, or SCRATCH/reports/GATE for a narrowed run handed -scratch.
+    set d [file join [file dirname $results_dir] reports $gate]
     file mkdir $d
     return $d
 }

@@ -25,7 +25,8 @@ proc first_column {text name} {
 
 
 # A scratch repository: flow/gate.tcl, flow/spec.tcl, docs/spec.md, and step scripts
-#   flow/narrow.tcl   gate::opts with the narrowing option -parts, then a pass (or a fail with -fail)
+#   flow/narrow.tcl   gate::opts with the narrowing option -parts, a report (gate::reports), then a pass
+#                     (or a fail with -fail)
 #   flow/cells.tcl    gate::cells and gate::corners, then a pass naming how many of each
 #   flow/count.tcl    gate::expect_count on -got and -want, then a pass
 proc infra_copy {name} {
@@ -33,7 +34,7 @@ proc infra_copy {name} {
     foreach f {gate.tcl spec.tcl} { file mkdir $d/flow; file copy $::tl::root/flow/$f $d/flow/ }
     file mkdir $d/docs; file copy $::tl::root/docs/spec.md $d/docs/
     set head "source \[file join \[file dirname \[info script\]\] gate.tcl\]\n"
-    tl::write_file $d/flow/narrow.tcl "${head}set o \[gate::opts \$argv {parts}\]\nif {\[dict exists \$o fail\]} { gate::fail narrow {planted failure} }\ngate::pass narrow {judged}\n"
+    tl::write_file $d/flow/narrow.tcl "${head}set o \[gate::opts \$argv {parts}\]\nset fh \[open \[file join \[gate::reports narrow\] report.txt\] w\]; puts \$fh {report}; close \$fh\nif {\[dict exists \$o fail\]} { gate::fail narrow {planted failure} }\ngate::pass narrow {judged}\n"
     tl::write_file $d/flow/cells.tcl "${head}set o \[gate::opts \$argv\]\nset c \[gate::cells \$o\]\nset k \[gate::corners\]\ngate::pass cells \"\[llength \$c\] cells, \[llength \$k\] corners\"\n"
     tl::write_file $d/flow/count.tcl "${head}set o \[gate::opts \$argv\]\ngate::expect_count count things \[dict get \$o got\] \[dict get \$o want\]\ngate::pass count\n"
     return $d
@@ -70,6 +71,10 @@ fault "gate::opts: with a narrowing option the verdict, pass or fail, goes under
     if {$code != 0 || ![file exists $d/other/results/narrow.pass]} { fail "no pass under the other build folder (exit $code):\n$out" }
     if {[files_under $d/build/results] ne [list $d/build/results/narrow.pass] || [tl::read_file $d/build/results/narrow.pass] ne "from the full run\n"} {
         fail "build/results changed: [files_under $d/build/results]"
+    }
+    # Its report goes beside its verdict too, never into the product's build/reports.
+    if {![file exists $d/s/reports/narrow/report.txt] || [llength [files_under $d/build/reports]]} {
+        fail "the narrowed run's report is not under the scratch folder alone: [files_under $d/s/reports] / [files_under $d/build/reports]"
     }
     # Without a narrowing option the verdict is the product's.
     lassign [step $d narrow] code out
