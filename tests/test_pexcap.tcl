@@ -2,8 +2,8 @@
 # cells and the kit's cells equals the total Magic's .ext gives it, within the spec's pex_net_cap_rel /
 # pex_net_cap_abs_af.
 # The expected values are not computed by the gate's procedures:
-#   - a hand-written pair, tests/cases/pexcap_hand.ext.txt (a Magic .ext; named .txt, the repository
-#     ignores *.ext as extraction output) and pexcap_hand.spice, whose net totals are worked out by hand
+#   - a pair written for the test, tests/cases/pexcap_worked.ext.txt (a Magic .ext; named .txt, the repository
+#     ignores *.ext as extraction output) and pexcap_worked.spice, whose net totals are worked out line by line
 #     in the .spice file's comments and written out below: the gate's readers must give them;
 #   - the product's files are read a second time by readers of this test (ext_totals, spice_totals,
 #     written apart from flow/pex.tcl's), and those totals decide which nets a damaged copy must fail.
@@ -100,37 +100,37 @@ proc same_totals {a b} {
     return 1
 }
 
-# ---- The hand-written pair ----
-set hand_ext [file join $::tl::root tests cases pexcap_hand.ext.txt]
-set hand_spice [file join $::tl::root tests cases pexcap_hand.spice]
-# The totals worked out by hand in pexcap_hand.spice's comments, aF.
-set hand_ext_totals {A 34 Y 61 n1# 16 VSS 83}
-set hand_spice_totals {A 34 Y 61 n1# 6 n1#.t1 4 n1.n2 6 VSS 83}
+# ---- The pair written for the test ----
+set worked_ext [file join $::tl::root tests cases pexcap_worked.ext.txt]
+set worked_spice [file join $::tl::root tests cases pexcap_worked.spice]
+# The totals worked out in pexcap_worked.spice's comments, aF.
+set worked_ext_totals {A 34 Y 61 n1# 16 VSS 83}
+set worked_spice_totals {A 34 Y 61 n1# 6 n1#.t1 4 n1.n2 6 VSS 83}
 
-gate "pex readers: the hand-written .ext gives the totals worked out by hand (scale 2, substrate, coupling)" {
-    set got [pex::ext_net_caps $hand_ext]
-    assert {[same_totals $got $hand_ext_totals]} "pex::ext_net_caps gives {$got}, by hand {$hand_ext_totals}"
-    assert {[same_totals [ext_totals $hand_ext] $hand_ext_totals]} "the test's reader gives {[ext_totals $hand_ext]}"
+gate "pex readers: the .ext written for the test gives the totals worked out in its comments (scale 2, substrate, coupling)" {
+    set got [pex::ext_net_caps $worked_ext]
+    assert {[same_totals $got $worked_ext_totals]} "pex::ext_net_caps gives {$got}, worked out {$worked_ext_totals}"
+    assert {[same_totals [ext_totals $worked_ext] $worked_ext_totals]} "the test's reader gives {[ext_totals $worked_ext]}"
 }
-gate "pex readers: the hand-written netlist gives the totals worked out by hand (units a f p none, one subckt only)" {
-    set got [pex::spice_net_caps $hand_spice hand]
-    assert {[same_totals $got $hand_spice_totals]} "pex::spice_net_caps gives {$got}, by hand {$hand_spice_totals}"
-    assert {[same_totals [spice_totals $hand_spice hand] $hand_spice_totals]} "the test's reader gives {[spice_totals $hand_spice hand]}"
+gate "pex readers: the netlist written for the test gives the totals worked out in its comments (units a f p none, one subckt only)" {
+    set got [pex::spice_net_caps $worked_spice worked]
+    assert {[same_totals $got $worked_spice_totals]} "pex::spice_net_caps gives {$got}, worked out {$worked_spice_totals}"
+    assert {[same_totals [spice_totals $worked_spice worked] $worked_spice_totals]} "the test's reader gives {[spice_totals $worked_spice worked]}"
 }
-gate "pex check: the hand-written pair agrees net by net (split nodes n1#.t1 and n1.n2 counted on n1#)" {
-    set bad [pex::cap_mismatches [pex::spice_net_caps $hand_spice hand] [pex::ext_net_caps $hand_ext] $rel $abs]
+gate "pex check: the pair written for the test agrees net by net (split nodes n1#.t1 and n1.n2 counted on n1#)" {
+    set bad [pex::cap_mismatches [pex::spice_net_caps $worked_spice worked] [pex::ext_net_caps $worked_ext] $rel $abs]
     assert {![llength $bad]} "mismatches: $bad"
 }
-# C2 (A to VSS) moved by 1.5 times A's allowed difference: the nets that must fail are those whose hand
+# C2 (A to VSS) moved by 1.5 times A's allowed difference: the nets that must fail are those whose worked-out
 # total that move takes past their own allowed difference.
-fault "pex check: the hand-written netlist with C2 (A-VSS) moved past A's limit fails exactly the nets the move takes past theirs" {
-    set delta [expr {1.5 * [allowed [dict get $hand_ext_totals A]]}]
-    set want [lsort [lmap n {A VSS} { if {$delta > [allowed [dict get $hand_ext_totals $n]]} { set n } else continue }]]
-    set d [tl::scratch hand_moved]
-    set t [tl::read_file $hand_spice]
+fault "pex check: the netlist written for the test with C2 (A-VSS) moved past A's limit fails exactly the nets the move takes past theirs" {
+    set delta [expr {1.5 * [allowed [dict get $worked_ext_totals A]]}]
+    set want [lsort [lmap n {A VSS} { if {$delta > [allowed [dict get $worked_ext_totals $n]]} { set n } else continue }]]
+    set d [tl::scratch worked_moved]
+    set t [tl::read_file $worked_spice]
     assert {[regsub -line {^C2 A VSS \S+$} $t "C2 A VSS [expr {20 + $delta}]a" t] == 1} "no C2 line"
-    tl::write_file $d/hand.spice $t
-    set bad [pex::cap_mismatches [pex::spice_net_caps $d/hand.spice hand] [pex::ext_net_caps $hand_ext] $rel $abs]
+    tl::write_file $d/worked.spice $t
+    set bad [pex::cap_mismatches [pex::spice_net_caps $d/worked.spice worked] [pex::ext_net_caps $worked_ext] $rel $abs]
     set got [lsort [lmap b $bad { lindex [split $b :] 0 }]]
     assert {$got eq $want} "failed {$got}, expected {$want}: $bad"
 }

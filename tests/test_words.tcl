@@ -1,7 +1,8 @@
-# Citations in the project's own files: no issue of any tracker is named by a bare number ("issue 2",
-# "Magic issue 550", "#550"); an issue tracker's entry is cited by its project and title. Every file git
-# tracks is read (binary files skipped by a NUL byte), the patches included, except this file, whose
-# fault case holds the forms the check must catch.
+# Citations in the project's own files: no issue of any tracker is named by a bare number (the word
+# issue, bug, ticket or PR followed by a number, or a name followed by a hash and a number); an issue
+# tracker's entry is cited by its project and title. Every file git tracks is read (binary files skipped
+# by a NUL byte), the patches and this file included: the fault case below builds its planted forms from
+# a number at run time, so that no line of this file holds one.
 
 # The lines of TEXT that name an issue by number: {line-number line}.
 proc bare_issue_numbers {text} {
@@ -24,7 +25,7 @@ gate "no tracked file names an issue by a bare number" {
     set bad {}; set read 0
     foreach f $files {
         set p [file join $::tl::root $f]
-        if {![file isfile $p] || $f eq "tests/test_words.tcl"} continue
+        if {![file isfile $p]} continue
         set fh [open $p rb]; set text [read $fh]; close $fh
         if {[string first \x00 $text] >= 0} continue
         incr read
@@ -35,13 +36,10 @@ gate "no tracked file names an issue by a bare number" {
 }
 
 fault "the citation check catches a bare issue number in each form, and passes a citation by tracker and title" {
-    foreach text {
-        "comes after issue 2 is done"
-        "Magic issue 550 counts coupling twice"
-        "see issue #12"
-        "(Magic #550)"
-        "fixed in PR 31"
-    } {
+    # Each planted form with the number N put in at run time.
+    set n [expr {6 * 7}]
+    foreach text [list "comes after issue $n is done" "Magic issue $n counts coupling twice" "see issue #$n" \
+                      "(Magic #$n)" "fixed in PR $n" "bug no. $n"] {
         if {![llength [bare_issue_numbers $text]]} { fail "not caught: '$text'" }
     }
     foreach text {

@@ -1,5 +1,5 @@
-* A netlist written by hand for tests/test_pexcap.tcl, with its companion pexcap_hand.ext.txt. Its
-* capacitors carry, net by net, the totals the .ext gives, worked out by hand (in aF):
+* A netlist the project wrote for tests/test_pexcap.tcl, with its companion pexcap_worked.ext.txt. Its
+* capacitors carry, net by net, the totals the .ext gives, worked out line by line below (in aF):
 *   .ext scale line "scale 1000 2 0.5": every capacitance in the .ext counts twice (cscale 2).
 *   own capacitance (node lines, to the substrate net VSS): A 10, Y 25, n1# 5 -> 20, 50, 10 aF
 *   coupling (cap lines): A-Y 4 -> 8, A-n1# 3 -> 6, Y-VSS 1.5 -> 3 aF
@@ -13,7 +13,7 @@
 .subckt other A Y
 C9 A Y 1f
 .ends
-.subckt hand A Y VSS
+.subckt worked A Y VSS
 X0 Y A n1# VSS sg13_lv_nmos w=0.48u l=0.13u
 C0 A Y 8a
 C1 A n1# 0.006f
