@@ -14,6 +14,8 @@
 #                                written under the scratch folder the run was handed, -scratch DIR or a
 #                                -build other than the repository's build/ (DIR/results/GATE.pass|fail).
 #                                Without either, the run stops (exit 2) and writes no result.
+#   gate::parse_opts ARGV ?DEFAULTS?   the "-key value" words as a dict, and nothing else (no spec read,
+#                                no verdict folder): for scripts that write no verdict.
 #   gate::pass GATE ?detail?     writes RESULTS/GATE.pass (removing GATE.fail), prints
 #                                "VERDICT: pass GATE detail", returns. RESULTS: gate::results_dir.
 #   gate::fail GATE reason       writes RESULTS/GATE.fail (removing GATE.pass), prints
@@ -53,9 +55,10 @@ proc gate::usage_stop {msg} {
     exit 2
 }
 
-proc gate::opts {argv {narrowing {}}} {
-    variable root; variable build; variable current; variable repo; variable results_dir
-    set o [dict create cell "" root $root build ""]
+# The words "-key value ..." of ARGV as a dict on top of DEFAULTS, nothing else: no specification read,
+# no verdict folder chosen (for a script that is no gate, flow/resim.tcl). A flag with no value gets 1.
+proc gate::parse_opts {argv {defaults {}}} {
+    set o $defaults
     set i 0
     while {$i < [llength $argv]} {
         set w [lindex $argv $i]
@@ -69,6 +72,12 @@ proc gate::opts {argv {narrowing {}}} {
             dict set o $key $next; incr i 2
         }
     }
+    return $o
+}
+
+proc gate::opts {argv {narrowing {}}} {
+    variable root; variable build; variable current; variable repo; variable results_dir
+    set o [parse_opts $argv [dict create cell "" root $root build ""]]
     dict set o root [file normalize [dict get $o root]]
     if {[dict get $o build] eq ""} { dict set o build [file join [dict get $o root] build] }
     dict set o build [file normalize [dict get $o build]]
