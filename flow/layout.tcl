@@ -10,7 +10,8 @@
 #     statement (ANTENNAGATEAREA 0.2236 LAYER Metal1 ;);
 #   - in the OBS, the cuts between the routing layers it lists (Via1 beside Metal2), read from the GDS
 #     that Magic wrote on the layer the kit's layer map (libs.tech/klayout/tech/sg13g2.map) gives for
-#     the cut; the layers' order comes from the kit's tech LEF.
+#     the cut; the layers' order comes from the kit's tech LEF (signoff::kit_layers, kit_cuts_below,
+#     kit_gds_layer). The GDS is read by flow/layout_gds.py (KLayout).
 # SHAPE ABUTMENT on VDD and VSS comes from Magic itself (port shape abutment, flow/draw.tcl).
 # flow/lefcheck.tcl compares each of these with the kit's LEF.
 #
@@ -36,51 +37,15 @@ proc layout::trim_number {v} {
     return [string trimright [string trimright $v 0] .]
 }
 
-proc layout::read_kit_text {rel} {
-    set path [file join $::env(PDK_ROOT) ihp-sg13g2 $rel]
-    gate::require_file layout $path
-    set fh [open $path]; set t [read $fh]; close $fh
-    return $t
-}
-
-# The kit's tech LEF layers in their order: a list of {NAME TYPE}.
-proc layout::kit_layers {} {
-    set layers {}
-    set name ""
-    foreach line [split [read_kit_text libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef] \n] {
-        if {[regexp {^\s*LAYER\s+(\S+)\s*$} $line -> n]} { set name $n; set type ""; continue }
-        if {$name eq ""} continue
-        if {$type eq "" && [regexp {^\s*TYPE\s+(\S+)\s*;} $line -> type]} { lappend layers [list $name $type]; continue }
-        if {[regexp "^\\s*END\\s+$name\\s*\$" $line]} { set name "" }
-    }
-    if {![llength $layers]} { error "the kit's tech LEF lists no LAYER with a TYPE" }
-    return $layers
-}
-
-# GDS layer and datatype of a cut layer as the kit's layer map gives them (purpose VIA).
-proc layout::kit_gds_layer {name} {
-    foreach line [split [read_kit_text libs.tech/klayout/tech/sg13g2.map] \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] == 4 && [lindex $w 0] eq $name && "VIA" in [split [lindex $w 1] ,]} {
-            return [lrange $w 2 3]
-        }
-    }
-    error "the kit's layer map has no VIA line for $name"
-}
-
 # The cut layers that join the routing layers LAYERS: for each routing layer but the lowest of the
-# kit's, the cut layer right below it in the tech LEF.
+# kit's, the cut layer right below it in the tech LEF (signoff::kit_cuts_below).
 proc layout::cuts_below {layers} {
-    set order [kit_layers]
-    set routing [lmap l $order { if {[lindex $l 1] ne "ROUTING"} continue; lindex $l 0 }]
+    set order [lmap l [signoff::kit_layers] { lindex $l 0 }]
+    set below [signoff::kit_cuts_below]
     set cuts {}
     foreach r $layers {
-        set i [lsearch -exact -index 0 $order $r]
-        if {$i < 0} { error "layer $r is not a layer of the kit's tech LEF" }
-        if {[lindex $order $i 1] ne "ROUTING" || $r eq [lindex $routing 0]} continue
-        set below [lindex $order [expr {$i - 1}]]
-        if {[lindex $below 1] ne "CUT"} { error "the kit's tech LEF has no cut layer right below $r" }
-        lappend cuts [lindex $below 0]
+        if {$r ni $order} { error "layer $r is not a layer of the kit's tech LEF" }
+        if {[dict exists $below $r]} { lappend cuts [dict get $below $r] }
     }
     return [lsort -unique $cuts]
 }
@@ -179,7 +144,7 @@ proc layout::obs_form {block cuts} {
         if {[dict exists $by $cut]} { error "Magic's OBS already lists $cut" }
         dict set by $cut [lmap r $rects { string cat $rind "RECT [join $r { }] ;" }]
     }
-    set order [lmap l [kit_layers] { lindex $l 0 }]
+    set order [lmap l [signoff::kit_layers] { lindex $l 0 }]
     set out {}
     foreach l [lsort -command [list apply {{order a b} {
         expr {[lsearch -exact $order $a] - [lsearch -exact $order $b]}
@@ -203,34 +168,13 @@ proc layout::lef_layers {magic} {
     return [list $pins $obs]
 }
 
-# Reads the GDS: the database unit, the prBoundary (189/4) box and every shape on each GDS layer of
-# LAYERS ({NAME LAYER DATATYPE} ...), in database units. Returns a dict: dbu, box {x1 y1 x2 y2} or
-# "", shapes NAME -> list of boxes.
-proc layout::read_gds {python gds cell layers} {
+# Reads the GDS through flow/layout_gds.py: the database unit, the prBoundary (189/4) box and every
+# shape on each GDS layer of LAYERS ({NAME LAYER DATATYPE} ...), in database units. Returns a dict: dbu,
+# box {x1 y1 x2 y2} or "", shapes NAME -> list of boxes.
+proc layout::read_gds {gds cell layers} {
     set args {}
     foreach l $layers { lappend args {*}$l }
-    lassign [gate::run $python -c {
-import sys, klayout.db as db
-ly = db.Layout(); ly.read(sys.argv[1])
-c = ly.cell(sys.argv[2])
-if c is None: print('NOCELL'); sys.exit(1)
-print('DBU %r' % ly.dbu)
-li = ly.find_layer(189, 4)
-b = c.bbox_per_layer(li) if li is not None else db.Box()
-print('BOX %d %d %d %d' % (b.left, b.bottom, b.right, b.top) if not b.empty() else 'NOBOX')
-a = sys.argv[3:]
-for k in range(0, len(a), 3):
-    name, l, d = a[k], int(a[k + 1]), int(a[k + 2])
-    li = ly.find_layer(l, d)
-    if li is None: continue
-    boxes = []
-    for p in db.Region(c.begin_shapes_rec(li)).merged().each():
-        if not p.is_box(): print('NONBOX %s' % name); continue
-        boxes.append(p.bbox())
-    for b in sorted(boxes, key=lambda b: (b.bottom, b.left)):
-        print('SHAPE %s %d %d %d %d' % (name, b.left, b.bottom, b.right, b.top))
-} $gds $cell {*}$args] code text
-    if {$code != 0} { error "reading $gds: [string range $text end-400 end]" }
+    set text [signoff::pyrun layout_gds.py $gds $cell {*}$args]
     set dbu ""; set box ""; set shapes {}
     foreach line [split $text \n] {
         set w [regexp -all -inline {\S+} $line]
@@ -253,11 +197,9 @@ proc layout::main {argv} {
     set cells [gate::cells $o]
 
     set magic [gate::require_tool layout magic]
-    set python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
-    gate::require_tool layout $python
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { gate::fail layout "PDK_ROOT is not set" }
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    gate::require_file layout $rc
+    signoff::python
+    signoff::kit
+    set rc [signoff::kit_file libs.tech/magic/ihp-sg13g2.magicrc]
 
     foreach name {cell_height cell_width_multiple} {
         if {[catch {spec::limit $name} v]} { gate::fail layout "the specification's limits: $v" }
@@ -290,8 +232,8 @@ proc layout::main {argv} {
             if {[llength [cuts_below $pin_layers]]} {
                 error "pins on [join $pin_layers { }]: a pin above the lowest routing layer needs its cuts in the PORT, which this step does not write"
             }
-            set cut_layers [lmap c [cuts_below $obs_layers] { list $c {*}[kit_gds_layer $c] }]
-            set g [read_gds $python [file join $out $cell.gds] $cell $cut_layers]
+            set cut_layers [lmap c [cuts_below $obs_layers] { list $c {*}[signoff::kit_gds_layer $c] }]
+            set g [read_gds [file join $out $cell.gds] $cell $cut_layers]
         } err]} { gate::fail layout "$cell: $err" }
         set dbu [dict get $g dbu]
         if {![regexp {^0\.(0*)1$} $dbu -> zeros]} { gate::fail layout "$cell: the GDS database unit $dbu um is not a power of ten" }
@@ -323,7 +265,6 @@ proc layout::main {argv} {
         set mdrc [expr {[regexp {magic_drc (\d+)} $log -> m] ? $m : "?"}]
         lappend details "$cell ${w}x${h} um, Magic DRC count $mdrc"
     }
-    gate::expect_count layout "cell(s)" [llength $details] [llength $cells]
     gate::pass layout [join $details "; "]
 }
 

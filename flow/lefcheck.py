@@ -10,25 +10,24 @@
 #                                          INOBS 1 when an OBS rectangle of that layer equals it
 #   obscut LAYER X1 Y1 X2 Y2 INGDS         each OBS rectangle on such a cut layer; INGDS 1 when it equals a
 #                                          shape of the GDS on that layer
+#   gdscuts LAYER N                        after a cut layer's gdscut lines: how many there were
+#   gdsmetal LAYER N                       the number of shapes (merged) of the GDS on each layer named by
+#                                          a metallayer line
 # Usage: $PYTHON_EXE flow/lefcheck.py GDS CELL RECTS_FILE, RECTS_FILE lines:
 #   pin NAME LAYER X1 Y1 X2 Y2      a LEF pin rectangle
 #   obs LAYER X1 Y1 X2 Y2           a LEF OBS rectangle
 #   cutlayer LAYER GDSLAYER GDSTYPE a cut layer to compare, and its GDS layer (the kit's layer map)
+#   metallayer LAYER GDSLAYER GDSTYPE   a routing layer whose shapes to count, and its GDS layer
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db
-from gdsio import read_cell
-
-
-def die(msg):
-    print(f"lefcheck: {msg}")
-    sys.exit(1)
+from gdsio import die, read_cell
 
 
 def main():
     if len(sys.argv) != 4:
-        die("usage: lefcheck.py GDS CELL RECTS_FILE")
+        die("lefcheck", "usage: lefcheck.py GDS CELL RECTS_FILE")
     gds, name, rects_file = sys.argv[1:]
     ly, cell = read_cell(gds, name, "lefcheck")
     um = 1.0 / ly.dbu
@@ -64,6 +63,7 @@ def main():
     covered = {}
     obs = {}
     cutlayers = []
+    metallayers = []
     with open(rects_file) as fh:
         for line in fh:
             w = line.split()
@@ -82,8 +82,10 @@ def main():
                 obs.setdefault(w[1], []).append((w[2:], db.Box(*[int(round(float(v) * um)) for v in w[2:]])))
             elif w[0] == "cutlayer" and len(w) == 4:
                 cutlayers.append((w[1], int(w[2]), int(w[3])))
+            elif w[0] == "metallayer" and len(w) == 4:
+                metallayers.append((w[1], int(w[2]), int(w[3])))
             else:
-                die(f"bad line in {rects_file}: {line.strip()}")
+                die("lefcheck", f"bad line in {rects_file}: {line.strip()}")
     for pin_name, shape in sorted(labelled_pin.items()):
         left = shape - covered.get(pin_name, db.Region())
         print(f"cover {pin_name} {left.area() / um / um:.6f}")
@@ -97,7 +99,10 @@ def main():
                 gds_boxes.append(b)
             print(f"gdscut {name} {b.left / um:.4f} {b.bottom / um:.4f} {b.right / um:.4f} {b.top / um:.4f} "
                   f"{1 if p.is_box() and b in lef_boxes else 0}")
+        print(f"gdscuts {name} {region(l, d).merged().count()}")
         for text, b in obs.get(name, []):
             print(f"obscut {name} {' '.join(text)} {1 if b in gds_boxes else 0}")
+    for name, l, d in metallayers:
+        print(f"gdsmetal {name} {region(l, d).merged().count()}")
 
 main()

@@ -15,11 +15,16 @@
 #     kit's pins of its USE carry (ABUTMENT on POWER and GROUND); a pin with ANTENNAGATEAREA has the
 #     kit's ANTENNAMODEL before it, and a pin without has none; each antenna statement ends in
 #     LAYER L, L a layer of the pin's PORT; where the OBS (or a PORT) lists a routing layer above the
-#     lowest, it lists the cut layer below it too (Via1 beside Metal2), and those cut rectangles are
-#     exactly the cuts of the GDS on the layer the kit's layer map (libs.tech/klayout/tech/sg13g2.map)
-#     gives for them. Each of these forms is first read from the kit's LEF, whose macros must all agree
-#     on it: a form the kit does not show one way fails the gate.
-# The LEF is parsed here (signoff::lef_macro for the pins, lefcheck::parse for the forms); the geometry
+#     lowest, it lists the cut layer below it too (Via1 beside Metal2). Each of these forms is first read
+#     from the kit's LEF, whose macros must all agree on it: a form the kit does not show one way fails
+#     the gate;
+#   - the cuts: on every cut layer between two routing layers of the kit's tech LEF (Via1 ... TopVia2;
+#     Cont, below the lowest routing layer, is in no macro of the kit's LEF and has no line in its layer
+#     map), whatever the LEF lists, the OBS rectangles of that layer are exactly the cuts of the GDS
+#     on the layer the kit's layer map (libs.tech/klayout/tech/sg13g2.map) gives for it, so a GDS cut
+#     the OBS does not list fails, the whole OBS deleted included; and a GDS shape on a routing layer
+#     above the lowest (Metal2 ...) needs that layer in the OBS or a PORT.
+# The LEF is parsed once, by lefcheck::parse (its statements read by signoff::statement); the geometry
 # is measured by flow/lefcheck.py. Comparing the committed LEF with the regenerated one is the views
 # gate's work, not this one's.
 #   tclsh flow/lefcheck.tcl ?-cell "C ..."? ?-build DIR? ?-scratch DIR? ?-root DIR?
@@ -55,20 +60,6 @@ proc lefcheck::steps {value grid what} {
 
 # ---- LEF parsing for the forms ----
 
-proc lefcheck::tokens {text} {
-    regsub -all -line {#.*$} $text {} text
-    return [regexp -all -inline {"[^"]*"|[^\s;]+|;} $text]
-}
-
-# The statement at token I: {WORDS NEXT}; an error when it has no ";".
-proc lefcheck::statement {toks i} {
-    set w {}
-    set n [llength $toks]
-    while {$i < $n && [lindex $toks $i] ne ";"} { lappend w [lindex $toks $i]; incr i }
-    if {$i >= $n} { error "a statement without ';': [lrange $w 0 5]" }
-    return [list $w [expr {$i + 1}]]
-}
-
 # Index of the token after "END NAME" from I on; an error when there is none.
 proc lefcheck::skip_to_end {toks i name} {
     set n [llength $toks]
@@ -88,7 +79,7 @@ proc lefcheck::skip_to_end {toks i name} {
 #            (ports: every statement inside PORT ... END, each with the layer it is under)
 #     obs    {{LAYER words...} ...} every statement of the OBS with the layer it is under
 proc lefcheck::parse {text} {
-    set toks [tokens $text]
+    set toks [signoff::lef_tokens $text]
     set n [llength $toks]
     set lef [dict create header {} macros {}]
     set i 0
@@ -113,7 +104,7 @@ proc lefcheck::parse {text} {
             set i [skip_to_end $toks [expr {$i + 2}] $name]
             continue
         }
-        lassign [statement $toks $i] w i
+        lassign [signoff::statement $toks $i] w i
         dict lappend lef header $w
     }
     if {$i < $n} { error "text after END LIBRARY: [lrange $toks $i [expr {$i + 5}]]" }
@@ -145,7 +136,7 @@ proc lefcheck::parse_macro {toks i name} {
                     incr i
                     set layer ""
                     while {$i < $n && [lindex $toks $i] ne "END"} {
-                        lassign [statement $toks $i] w i
+                        lassign [signoff::statement $toks $i] w i
                         if {[lindex $w 0] eq "LAYER"} { set layer [lindex $w 1] }
                         dict lappend p ports [list $layer {*}$w]
                     }
@@ -153,7 +144,7 @@ proc lefcheck::parse_macro {toks i name} {
                     incr i
                     continue
                 }
-                lassign [statement $toks $i] w i
+                lassign [signoff::statement $toks $i] w i
                 dict lappend p stmts $w
             }
             dict lappend m pins $pin
@@ -164,7 +155,7 @@ proc lefcheck::parse_macro {toks i name} {
             incr i
             set layer ""
             while {$i < $n && [lindex $toks $i] ne "END"} {
-                lassign [statement $toks $i] w i
+                lassign [signoff::statement $toks $i] w i
                 if {[lindex $w 0] eq "LAYER"} { set layer [lindex $w 1] }
                 dict lappend m obs [list $layer {*}$w]
             }
@@ -172,7 +163,7 @@ proc lefcheck::parse_macro {toks i name} {
             incr i
             continue
         }
-        lassign [statement $toks $i] w i
+        lassign [signoff::statement $toks $i] w i
         dict lappend m stmts $w
     }
 }
@@ -180,41 +171,6 @@ proc lefcheck::parse_macro {toks i name} {
 # The statements of a list whose first word is KEY.
 proc lefcheck::with_key {stmts key} {
     return [lmap s $stmts { if {[lindex $s 0] ne $key} continue; set s }]
-}
-
-# Routing layers (in order) and cut layers of the kit's tech LEF: {ORDER CUT_BELOW} where ORDER is the
-# list of {NAME TYPE} and CUT_BELOW a dict routing layer -> the cut layer right below it.
-proc lefcheck::kit_layers {} {
-    set text [signoff::slurp [signoff::kit_file libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef]]
-    set order {}
-    set name ""
-    foreach line [split $text \n] {
-        if {[regexp {^\s*LAYER\s+(\S+)\s*$} $line -> nm]} { set name $nm; set type ""; continue }
-        if {$name eq ""} continue
-        if {$type eq "" && [regexp {^\s*TYPE\s+(\S+)\s*;} $line -> type]} { lappend order [list $name $type] }
-        if {[regexp "^\\s*END\\s+$name\\s*\$" $line]} { set name "" }
-    }
-    set below {}
-    set first_routing 1
-    for {set k 0} {$k < [llength $order]} {incr k} {
-        lassign [lindex $order $k] nm type
-        if {$type ne "ROUTING"} continue
-        if {$first_routing} { set first_routing 0; continue }
-        lassign [lindex $order [expr {$k - 1}]] cut ctype
-        if {$ctype eq "CUT"} { dict set below $nm $cut }
-    }
-    if {![dict size $below]} { gate::fail lefcheck "the kit's tech LEF shows no routing layer with a cut layer below it" }
-    return [list $order $below]
-}
-
-# The GDS layer and datatype of a LEF layer as the kit's layer map gives them for purpose VIA.
-proc lefcheck::kit_gds_layer {name} {
-    set text [signoff::slurp [signoff::kit_file libs.tech/klayout/tech/sg13g2.map]]
-    foreach line [split $text \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] == 4 && [lindex $w 0] eq $name && "VIA" in [split [lindex $w 1] ,]} { return [lrange $w 2 3] }
-    }
-    gate::fail lefcheck "the kit's layer map has no VIA line for $name"
 }
 
 # Cut layers a list of {LAYER words...} statements is missing: for each routing layer it lists that
@@ -324,17 +280,16 @@ proc lefcheck::antenna_problems {st ports model} {
 
 # ---- the checks of one cell ----
 
-proc lefcheck::forms {lef cell kc below grid} {
+# The forms of the kit's LEF in the parsed LEF L (lefcheck::parse), whose MACRO CELL exists.
+proc lefcheck::forms {l cell kc below grid} {
     variable class
     set bad {}
-    if {[catch {parse $lef} l]} { return [list "the LEF: $l"] }
     foreach s [dict get $l header] {
         set key [lindex $s 0]
         if {$key ni [dict get $kc header]} {
             lappend bad "header statement '[join $s { }]' is not one the kit's LEF has (the kit's header: [join [dict get $kc header] { }])"
         }
     }
-    if {$cell ni [dict get $l macros]} { return [concat $bad [list "no MACRO $cell"]] }
     set m [dict get $l macro,$cell]
     set st [dict get $m stmts]
     # FOREIGN: the macro's own name and the kit's point.
@@ -401,14 +356,46 @@ proc lefcheck::forms {lef cell kc below grid} {
     return $bad
 }
 
-proc lefcheck::check {o cell reports kitsite kc layers grid} {
-    lassign $layers order below
-    set bad {}
+# SIZE {W H} and ORIGIN {X Y} of a parsed macro M ("" when it has none); an error on a malformed one.
+proc lefcheck::size_origin {m} {
+    set size ""; set origin ""
+    foreach s [dict get $m stmts] {
+        switch -- [lindex $s 0] {
+            SIZE {
+                if {[llength $s] != 4 || [lindex $s 2] ne "BY"} { error "SIZE statement '[join $s { }]'" }
+                set size [list [lindex $s 1] [lindex $s 3]]
+            }
+            ORIGIN {
+                if {[llength $s] != 3} { error "ORIGIN statement '[join $s { }]'" }
+                set origin [lrange $s 1 2]
+            }
+        }
+    }
+    return [list $size $origin]
+}
+
+# The four numbers of a RECT statement {LAYER RECT ?MASK n? x1 y1 x2 y2}; an error naming WHAT when
+# there are not four numbers.
+proc lefcheck::rect_numbers {s what} {
+    set xy [lrange $s 2 end]
+    if {[lindex $xy 0] eq "MASK"} { set xy [lrange $xy 2 end] }
+    if {[llength $xy] != 4} { error "$what: RECT with [llength $xy] numbers" }
+    foreach v $xy { if {![string is double -strict $v]} { error "$what: RECT value '$v'" } }
+    return $xy
+}
+
+# The checks of one cell. The LEF is parsed once (lefcheck::parse); a LEF that cannot be parsed or has
+# no MACRO CELL fails the cell at once. BELOW: signoff::kit_cuts_below.
+proc lefcheck::check {o cell reports kitsite kc below grid} {
     set lefpath [signoff::product $o $cell lef]
     set gds [signoff::product $o $cell gds]
-    if {[catch {signoff::lef_macro $lefpath $cell} lef]} { return [list $lef] }
-    set bad [forms [signoff::slurp $lefpath] $cell $kc $below $grid]
-    lassign [dict get $lef size] w h
+    if {[catch {parse [signoff::slurp $lefpath]} l]} { return [list "the LEF: $l"] }
+    if {$cell ni [dict get $l macros]} { return [list "the LEF has no MACRO $cell"] }
+    set m [dict get $l macro,$cell]
+    set bad [forms $l $cell $kc $below $grid]
+    if {[catch {size_origin $m} sizes]} { return [concat $bad [list $sizes]] }
+    lassign $sizes size origin
+    lassign $size w h
     lassign $kitsite sw sh
     if {$w ne ""} {
         if {[catch {
@@ -420,32 +407,44 @@ proc lefcheck::check {o cell reports kitsite kc layers grid} {
             lappend bad "SIZE $w BY $h is not a whole number of the kit's CoreSite sites ($sw BY $sh)"
         }
     }
-    # The LEF side for lefcheck.py: pin rectangles, OBS rectangles, and the GDS layers of the cut layers
-    # the OBS lists or needs.
+    # The LEF side for lefcheck.py: pin rectangles, OBS rectangles, the GDS layer of every cut layer
+    # between two routing layers of the kit's tech LEF (whatever the LEF lists: a GDS cut the OBS does
+    # not list fails), and of every routing layer above the lowest (a GDS shape on a layer the LEF
+    # lists nowhere fails).
     set rects [file join $reports $cell.rects]
     set fh [open $rects w]
-    foreach p [dict get $lef pins] {
-        set pin [dict get $lef pin,$p]
-        if {![llength [dict get $pin rects]]} { lappend bad "PIN $p has no RECT" }
-        if {[dict get $pin polygons]} { lappend bad "PIN $p has POLYGON shapes, which this check does not read" }
-        foreach r [dict get $pin rects] { puts $fh "pin $p $r" }
-    }
-    set cuts [lmap l $order { if {[lindex $l 1] ne "CUT"} continue; lindex $l 0 }]
-    set cutlayers {}
-    if {![catch {parse [signoff::slurp $lefpath]} parsed] && $cell in [dict get $parsed macros]} {
-        foreach s [dict get $parsed macro,$cell obs] {
-            set l [lindex $s 0]
-            if {[lindex $s 1] eq "RECT" && [llength $s] == 6} { puts $fh "obs $l [lrange $s 2 5]" }
-            if {$l in $cuts} { lappend cutlayers $l }
-            if {[dict exists $below $l]} { lappend cutlayers [dict get $below $l] }
+    set listed {}
+    foreach p [dict get $m pins] {
+        set nrect 0
+        foreach s [dict get $m pin,$p ports] {
+            lappend listed [lindex $s 0]
+            switch -- [lindex $s 1] {
+                RECT {
+                    if {[catch {rect_numbers $s "PIN $p"} xy]} { lappend bad $xy; continue }
+                    puts $fh "pin $p [lindex $s 0] $xy"
+                    incr nrect
+                }
+                POLYGON { lappend bad "PIN $p has POLYGON shapes, which this check does not read" }
+            }
         }
+        if {!$nrect} { lappend bad "PIN $p has no RECT" }
     }
-    foreach c [lsort -unique $cutlayers] { puts $fh "cutlayer $c [kit_gds_layer $c]" }
+    foreach s [dict get $m obs] {
+        lappend listed [lindex $s 0]
+        if {[lindex $s 1] ne "RECT"} continue
+        if {[catch {rect_numbers $s "OBS [lindex $s 0]"} xy]} { lappend bad $xy; continue }
+        puts $fh "obs [lindex $s 0] $xy"
+    }
+    dict for {metal cut} $below {
+        puts $fh "cutlayer $cut [signoff::kit_gds_layer $cut]"
+        puts $fh "metallayer $metal [signoff::kit_gds_layer $metal]"
+    }
     close $fh
     set facts [signoff::pyrun lefcheck.py $gds $cell $rects]
     set fh [open [file join $reports $cell.facts] w]; puts $fh $facts; close $fh
     set labels {}
     set seen_boundary 0
+    set cut_lines {}; set cut_counts {}; set metal_counts {}
     foreach line [split $facts \n] {
         set w [split [string trim $line]]
         switch -- [lindex $w 0] {
@@ -457,7 +456,6 @@ proc lefcheck::check {o cell reports kitsite kc layers grid} {
                     foreach v {x1 y1 x2 y2} { set g($v) [steps [set $v] $grid "prBoundary coordinate"] }
                 } e]} { lappend bad $e; continue }
                 if {$g(x1) != 0 || $g(y1) != 0} { lappend bad "prBoundary starts at $x1 $y1, not at the origin" }
-                set size [dict get $lef size]
                 if {[llength $size] != 2} {
                     lappend bad "no SIZE"
                 } elseif {[catch {
@@ -467,7 +465,6 @@ proc lefcheck::check {o cell reports kitsite kc layers grid} {
                 } elseif {$differs} {
                     lappend bad "SIZE [join $size { BY }] differs from the prBoundary [expr {$x2 - $x1}] x [expr {$y2 - $y1}]"
                 }
-                set origin [dict get $lef origin]
                 if {[llength $origin] == 2} {
                     if {[catch {expr {[steps [lindex $origin 0] $grid ORIGIN] != 0 || [steps [lindex $origin 1] $grid ORIGIN] != 0}} off]} {
                         lappend bad $off
@@ -495,21 +492,42 @@ proc lefcheck::check {o cell reports kitsite kc layers grid} {
             }
             gdscut {
                 lassign [lrange $w 1 6] layer x1 y1 x2 y2 inobs
+                dict incr cut_lines $layer
                 if {!$inobs} { lappend bad "the GDS $layer cut $x1 $y1 $x2 $y2 is not an OBS $layer RECT" }
             }
             obscut {
                 lassign [lrange $w 1 6] layer x1 y1 x2 y2 ingds
                 if {!$ingds} { lappend bad "OBS $layer RECT $x1 $y1 $x2 $y2 is not a $layer cut of the GDS" }
             }
+            gdscuts {
+                lassign [lrange $w 1 2] layer n
+                dict set cut_counts $layer $n
+            }
+            gdsmetal {
+                lassign [lrange $w 1 2] layer n
+                dict set metal_counts $layer $n
+                if {$n > 0 && $layer ni $listed} {
+                    lappend bad "the GDS has $n $layer shape(s) and the LEF lists no $layer (neither the OBS nor a PORT)"
+                }
+            }
             "" {}
             default { lappend bad "unparsed line from lefcheck.py: $line" }
         }
     }
     if {!$seen_boundary} { lappend bad "lefcheck.py printed no boundary line" }
-    foreach name [lsort -unique $labels] {
-        if {$name ni [dict get $lef pins]} { lappend bad "GDS pin label $name has no LEF PIN" }
+    # Every layer handed to lefcheck.py reported, each cut layer with as many cuts as it counted.
+    dict for {metal cut} $below {
+        if {![dict exists $metal_counts $metal]} { lappend bad "lefcheck.py printed no gdsmetal line for $metal" }
+        if {![dict exists $cut_counts $cut]} {
+            lappend bad "lefcheck.py printed no gdscuts line for $cut"
+        } elseif {[dict get $cut_counts $cut] != ([dict exists $cut_lines $cut] ? [dict get $cut_lines $cut] : 0)} {
+            lappend bad "lefcheck.py counted [dict get $cut_counts $cut] $cut cuts and printed [expr {[dict exists $cut_lines $cut] ? [dict get $cut_lines $cut] : 0}]"
+        }
     }
-    foreach p [dict get $lef pins] {
+    foreach name [lsort -unique $labels] {
+        if {$name ni [dict get $m pins]} { lappend bad "GDS pin label $name has no LEF PIN" }
+    }
+    foreach p [dict get $m pins] {
         if {$p ni $labels} { lappend bad "LEF PIN $p has no label in the GDS" }
     }
     return $bad
@@ -534,27 +552,25 @@ proc lefcheck::main {argv} {
     signoff::python
     set reports [gate::reports lefcheck]
     set grid [kit_grid]
-    set layers [kit_layers]
-    set kc [kit_conventions [lindex $layers 1]]
+    set below [signoff::kit_cuts_below]
+    set kc [kit_conventions $below]
     if {![dict exists $kc site,$class]} { gate::fail lefcheck "the kit's LEF has no macro of CLASS $class" }
     set site [dict get $kc site,$class]
     set kitsite [kit_site $site]
     set bad {}
-    set judged 0
     foreach cell $cells {
-        foreach b [check $o $cell $reports $kitsite $kc $layers $grid] { lappend bad "$cell: $b" }
-        incr judged
+        foreach b [check $o $cell $reports $kitsite $kc $below $grid] { lappend bad "$cell: $b" }
     }
     set fh [open [file join $reports summary.txt] w]
     puts $fh [expr {[llength $bad] ? [join $bad \n] : "[join $cells { }]: LEF matches the GDS and the kit's LEF forms"}]
     close $fh
     if {[llength $bad]} { gate::fail lefcheck [join $bad "; "] }
-    gate::expect_count lefcheck "cell(s)" $judged [llength $cells]
-    gate::pass lefcheck "$judged cell(s): pins on their shapes, SIZE = prBoundary on the kit's [lindex $grid 0] um grid,\
+    gate::pass lefcheck "[llength $cells] cell(s): pins on their shapes, SIZE = prBoundary on the kit's [lindex $grid 0] um grid,\
         CLASS $class, SITE $site, SYMMETRY [dict get $kc symmetry,$class], and the forms of the kit's LEF\
         ([dict get $kc macros] macros read): header, FOREIGN <macro> [join [dict get $kc foreign] { }],\
         SHAPE by USE, ANTENNAMODEL [dict get $kc model], LAYER on antenna statements, cuts listed beside the\
-        metal above them and equal to the GDS cuts"
+        metal above them; the OBS cuts equal to the GDS cuts on every cut layer between the kit's routing layers\
+        ([join [dict values $below] { }]), and each GDS routing layer above the lowest listed"
 }
 
 if {[info script] eq $::argv0} { lefcheck::main $argv }

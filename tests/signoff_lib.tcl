@@ -1,4 +1,5 @@
-# Helpers shared by the sign-off tests (test_drc, test_lvs, test_uniqueness, test_lef, test_portorder).
+# Helpers shared by the sign-off tests (test_drc, test_lvs, test_uniqueness, test_lef, test_portorder,
+# test_layout, test_netlist, test_function).
 # Every damaged copy is made in a scratch folder (tl::scratch) from a copy of the product; the gates run
 # on that folder with -build, so the product's own results under build/results are never rewritten.
 #   so::cells                 the cells of the spec's pins table; so::cell is the first of them
@@ -10,12 +11,25 @@
 #   so::step SCRIPT ARGS      runs tclsh flow/SCRIPT ARGS; returns {code output}
 #   so::expect_fail PATTERN SCRIPT ARGS   the step must fail AND its VERDICT line must match PATTERN
 #                             (so a copy fails for the planted reason, not for another one)
+#   so::check_fail PATTERN CODE OUT ?GATE?   the same on a run's exit code and output; with GATE the
+#                             VERDICT line must be that gate's
+#   so::copy_expect_fail D PATTERN SCRIPT ARGS   a copy of the sources in D: its flow/SCRIPT, run with
+#                             -root D ARGS, must fail with a VERDICT: fail line of its own gate (the
+#                             script's name) whose reason matches PATTERN
 #   so::expect_pass SCRIPT ARGS
 #   so::with_env ENV SCRIPT ARGS   like so::step with environment changes: {NAME value ...}, value
 #                             "-" unsets NAME
 #   so::truncate SRC DST      the first half of SRC's bytes
 #   so::bare_path             a folder holding only tclsh, for a PATH without python or klayout
 #   so::nokit                 an empty folder named nokit, for PDK_ROOT
+#   so::kit_case NAME REL EDIT   a folder standing in for the kit (for PDK_ROOT): every file of the
+#                             kit linked, but REL (a path under ihp-sg13g2) copied and edited by EDIT (a
+#                             lambda body on its text t, returning the new text; an error when the
+#                             edit changes nothing)
+#   so::kit_grid              the kit's manufacturing grid (its tech LEF's MANUFACTURINGGRID), read by
+#                             the tests' own code: {TEXT DIGITS}, DIGITS the decimals it is written with
+#   so::results_snapshot DIR  every file of a results folder: name -> {mtime size text}, to show that a
+#                             run left the folder untouched
 namespace eval so {
     variable cells [lmap r [spec::table pins] { dict get $r cell }]
     variable cell [lindex $cells 0]
@@ -59,17 +73,25 @@ proc so::step {script args} {
     return [tl::run $so::tclsh [file join $::tl::root flow $script] {*}$args]
 }
 
-proc so::verdict {out} {
-    if {![regexp -line {^VERDICT: (pass|fail) \S+ ?(.*)$} $out -> v text]} { return [list none $out] }
+# {VERDICT TEXT} of a run's output (VERDICT none when it has no VERDICT line; of gate GATE when given).
+proc so::verdict {out {gate ""}} {
+    set g [expr {$gate eq "" ? {\S+} : [regsub -all {[^A-Za-z0-9_]} $gate {\\&}]}]
+    if {![regexp -line "^VERDICT: (pass|fail) $g ?(.*)\$" $out -> v text]} { return [list none $out] }
     return [list $v $text]
 }
 
-proc so::check_fail {pattern code out} {
-    lassign [verdict $out] v text
+proc so::check_fail {pattern code out {gate ""}} {
+    lassign [verdict $out $gate] v text
+    set which [expr {$gate eq "" ? "" : " $gate"}]
     if {$code == 0} { error "expected a failure, the gate passed: [string range $out end-600 end]" }
-    if {$v ne "fail"} { error "exit $code without a VERDICT: fail line: [string range $out end-600 end]" }
+    if {$v ne "fail"} { error "exit $code without a 'VERDICT: fail$which' line: [string range $out end-600 end]" }
     if {![regexp -- $pattern $text]} { error "failed, but not for the expected reason /$pattern/: $text" }
     return $out
+}
+
+proc so::copy_expect_fail {d pattern script args} {
+    lassign [tl::run $so::tclsh [file join $d flow $script] -root $d {*}$args] code out
+    return [check_fail $pattern $code $out [file rootname $script]]
 }
 
 proc so::expect_fail {pattern script args} {
@@ -105,6 +127,40 @@ proc so::bare_path {} {
 
 proc so::nokit {} {
     return [tl::scratch nokit]
+}
+
+proc so::kit_case {name rel edit} {
+    set d [tl::scratch kit_$name]
+    set real [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set kit [file join $d ihp-sg13g2]
+    # Along REL's path: each folder made, everything beside it linked.
+    set from $real; set to $kit
+    foreach part [file split $rel] {
+        file mkdir $to
+        foreach f [glob -nocomplain -directory $from -tails *] {
+            if {$f ne $part} { file link -symbolic [file join $to $f] [file join $from $f] }
+        }
+        set from [file join $from $part]; set to [file join $to $part]
+    }
+    set t [tl::read_file $from]
+    set t2 [apply [list t $edit] $t]
+    if {$t2 eq $t} { error "kit_case $name: the edit of $rel changed nothing" }
+    tl::write_file $to $t2
+    return $d
+}
+
+proc so::kit_grid {} {
+    set lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    if {![regexp -line {^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;} [tl::read_file $lef] -> g]} { error "no MANUFACTURINGGRID in $lef" }
+    return [list $g [string length [string trimright [lindex [split $g .] 1] 0]]]
+}
+
+proc so::results_snapshot {dir} {
+    set snap {}
+    foreach f [lsort [glob -nocomplain -directory $dir *]] {
+        dict set snap [file tail $f] [list [file mtime $f] [file size $f] [tl::read_file $f]]
+    }
+    return $snap
 }
 
 # The garbled-input cases every gate must fail, each a fault test. so::garbled_file: the product file

@@ -1,15 +1,16 @@
 # The netlist, layout and extraction steps: the product passes; a cell of the wrong height or of a width
 # off the site grid fails; missing tools, a missing schematic or script, a kit named nokit and an emptied
 # table of the specification fail, each for its reason (a pattern of the step's output).
-# Grid steps come from the kit's tech LEF (MANUFACTURINGGRID), read here by the test's own code; the
-# heights and widths just past a limit are computed from that limit.
+# Grid steps come from the kit's tech LEF (MANUFACTURINGGRID), read by the tests' own code
+# (so::kit_grid); the heights and widths just past a limit are computed from that limit. The netlist and
+# pex gates' own verdicts on the product are checked in test_netlist.tcl and test_pexcap.tcl.
+source [file join $::tl::root tests signoff_lib.tcl]
 set cell etchmux_mux2tg_1
 set build $::tl::build
 
-foreach g {netlist layout pex} {
-    gate "$g gate passed on the product in this build" [list apply {{g build} {
-        if {![file exists $build/results/$g.pass]} { fail "build/results/$g.pass missing" }
-    }} $g $build]
+gate "layout gate passed on the product in this build" {
+    set f [file join $::tl::build results layout]
+    if {![file exists $f.pass]} { fail "build/results/layout.pass missing: [expr {[file exists $f.fail] ? [tl::read_file $f.fail] : {not run}}]" }
 }
 
 gate "the extracted netlist has the 12 devices of the schematic, W and L as drawn" {
@@ -37,40 +38,26 @@ proc layout_case {name edit} {
     return $d
 }
 
-# The kit's manufacturing grid as {TEXT DIGITS}.
-proc kit_grid {} {
-    set t [tl::read_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]]
-    if {![regexp -line {^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;} $t -> g]} { error "no MANUFACTURINGGRID in the kit's tech LEF" }
-    return [list $g [string length [string trimright [lindex [split $g .] 1] 0]]]
-}
-
-# The layout step on a copy: must fail, and its verdict must match PATTERN.
-proc layout_fails {d pattern} {
-    lassign [tl::run tclsh $d/flow/layout.tcl -root $d] code out
-    if {$code == 0} { fail "expected a failure, the layout gate passed: [string range $out end-600 end]" }
-    if {![regexp -line {^VERDICT: fail layout (.*)$} $out -> text]} { fail "exit $code without a 'VERDICT: fail layout' line: [string range $out end-600 end]" }
-    if {![regexp -- $pattern $text]} { fail "failed, but not for the expected reason /$pattern/: $text" }
-    return $text
-}
-
-
+# The layout step runs on a copy of the sources: it must fail with a 'VERDICT: fail layout' line matching
+# the case's pattern (so::copy_expect_fail).
 # The cell's width one grid step off the site grid, on each side: the copy's cell script sets the
-# width it draws (9 sites, from the specification) one grid step wider or narrower.
+# width it draws (its count of sites, 9, is the cell script's; the site width is the specification's)
+# one grid step wider or narrower.
 foreach {side n} {wider 1 narrower -1} {
     fault "layout gate fails on a width one grid step $side than a whole number of cell_width_multiple" [list apply {{side n} {
-        lassign [kit_grid] g digits
+        lassign [so::kit_grid] g digits
         set d [layout_case offgrid_$side [string map [list @D [expr {$n * $g}]] {
             regsub {(\ndraw::begin [^\n]*\n)} $t "\\1set draw::width \[expr {\$draw::width + @D}\]\n"
         }]]
         set w [format %.${digits}f [expr {[spec::value row site_width] * [scan [lindex [regexp -inline {\ndraw::begin \S+ (\d+)} [tl::read_file $d/cells/$::cell/$::cell.tcl]] 1] %d] + $n * $g}]]
-        layout_fails $d "width ${w}0* um is not a multiple of cell_width_multiple [spec::limit cell_width_multiple]"
+        so::copy_expect_fail $d "width ${w}0* um is not a multiple of cell_width_multiple [spec::limit cell_width_multiple]" layout.tcl
     }} $side $n]
 }
 # The row height the drawing uses moves one grid step above and below the limit cell_height; the gate
 # judges by the limit.
 foreach {side n} {above 1 below -1} {
     fault "layout gate fails on a cell height one grid step $side the specification's cell_height" [list apply {{side n} {
-        lassign [kit_grid] g digits
+        lassign [so::kit_grid] g digits
         set d [tl::source_copy height_$side]
         set s [tl::read_file $d/docs/spec.md]
         set limit [spec::limit cell_height]
@@ -78,17 +65,17 @@ foreach {side n} {above 1 below -1} {
         set row "| row_height | [spec::value row row_height] |"
         if {[string first $row $s] < 0} { fail "no row '$row' in the specification" }
         tl::write_file $d/docs/spec.md [string map [list $row "| row_height | $height |"] $s]
-        layout_fails $d "height $height um, the specification's cell_height is $limit"
+        so::copy_expect_fail $d "height $height um, the specification's cell_height is $limit" layout.tcl
     }} $side $n]
 }
 fault "layout gate fails when the cell script errors" {
     set d [layout_case broken {string map {"draw::rows" "draw::no_such_proc"} $t}]
-    layout_fails $d {the layout script failed: .*no_such_proc}
+    so::copy_expect_fail $d {the layout script failed: .*no_such_proc} layout.tcl
 }
 fault "layout gate fails without the cell script" {
     set d [tl::source_copy noscript]
     file delete $d/cells/$cell/$cell.tcl
-    layout_fails $d "missing file: .*$cell.tcl"
+    so::copy_expect_fail $d "missing file: .*$cell.tcl" layout.tcl
 }
 # Each table the layout step reads, emptied in a copy of the specification.
 foreach {table pattern} {
@@ -99,7 +86,7 @@ foreach {table pattern} {
     fault "layout gate fails with the specification's $table table emptied" [list apply {{table pattern} {
         set d [tl::source_copy empty_$table]
         tl::empty_table $d/docs/spec.md $table
-        layout_fails $d $pattern
+        so::copy_expect_fail $d $pattern layout.tcl
     }} $table $pattern]
 }
 fault "netlist gate fails without the schematic" {
@@ -129,17 +116,22 @@ foreach {step tool} {netlist xschem layout magic pex magic} {
         assert {[string match "*VERDICT: fail $step tool '$tool' is not on PATH*" [lindex $r 1]]} "failed for another reason: [lindex $r 1]"
     }} $step $tool]
 }
-foreach step {netlist layout pex} {
-    fault "$step gate fails with the kit named nokit" [list apply {{step} {
+# The layout step checks the kit folder itself (signoff::kit); netlist and pex find the first kit file
+# they read missing.
+foreach {step pattern} {
+    netlist {missing file: \S*/nokit/ihp-sg13g2/}
+    layout  {the kit ihp-sg13g2 is not at \S*/nokit/ihp-sg13g2 \(no }
+    pex     {missing file: \S*/nokit/ihp-sg13g2/}
+} {
+    fault "$step gate fails with the kit named nokit" [list apply {{step pattern} {
         set d [tl::source_copy nokit$step]
         if {$step eq "pex"} { file mkdir $d/build; file copy $::tl::build/cells $d/build/ }
         file mkdir $d/nokit
         set save $::env(PDK_ROOT); set ::env(PDK_ROOT) $d/nokit
         set r [tl::run tclsh $d/flow/$step.tcl -root $d]
         set ::env(PDK_ROOT) $save
-        assert {[lindex $r 0] != 0} "passed with PDK_ROOT=nokit: [lindex $r 1]"
-        assert {[regexp "VERDICT: fail $step missing file: \\S*/nokit/ihp-sg13g2/" [lindex $r 1]]} "failed for another reason: [lindex $r 1]"
-    }} $step]
+        so::check_fail $pattern {*}$r $step
+    }} $step $pattern]
 }
 fault "pex gate fails without the layout" {
     set d [tl::scratch nomag]

@@ -9,22 +9,16 @@ source [file join $::tl::root tests signoff_lib.tcl]
 lassign [so::inputs] in1 in2
 set site_width [spec::value row site_width]
 
-# The kit's manufacturing grid: {TEXT DIGITS}, DIGITS the decimals the grid is written with.
-proc kit_grid {} {
-    set t [tl::read_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]]
-    if {![regexp -line {^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;} $t -> g]} { error "no MANUFACTURINGGRID in the kit's tech LEF" }
-    return [list $g [string length [string trimright [lindex [split $g .] 1] 0]]]
-}
 # X plus N grid steps, written with the grid's decimals.
 proc grid_add {x n} {
-    lassign [kit_grid] g digits
+    lassign [so::kit_grid] g digits
     return [format %.${digits}f [expr {$x + $n * $g}]]
 }
 
 # The lines of a LEF with the first RECT of PIN NAME moved by DX um in x.
 proc move_first_rect {lines name dx} {
     set in 0
-    lassign [kit_grid] - digits
+    lassign [so::kit_grid] - digits
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set l [lindex $lines $i]
         if {[regexp "^\\s*PIN $name\\s*\$" $l]} { set in 1; continue }
@@ -73,34 +67,10 @@ proc lef_case {name edit} {
     return $b
 }
 
-# A folder standing in for the kit: the kit's files linked, the stdcell and tech LEFs copied and EDIT
-# (a lambda on the text t of FILE: stdcell or tech) applied. Returns the folder for PDK_ROOT.
-proc kit_case {name file edit} {
-    set d [tl::scratch kit_$name]
-    set real [file join $::env(PDK_ROOT) ihp-sg13g2]
-    set kit [file join $d ihp-sg13g2]
-    file mkdir $kit [file join $kit libs.ref sg13g2_stdcell lef]
-    foreach f [glob -directory $real -tails *] { if {$f ne "libs.ref"} { file link -symbolic [file join $kit $f] [file join $real $f] } }
-    foreach f [glob -directory [file join $real libs.ref] -tails *] {
-        if {$f ne "sg13g2_stdcell"} { file link -symbolic [file join $kit libs.ref $f] [file join $real libs.ref $f] }
-    }
-    foreach f [glob -directory [file join $real libs.ref sg13g2_stdcell] -tails *] {
-        if {$f ne "lef"} { file link -symbolic [file join $kit libs.ref sg13g2_stdcell $f] [file join $real libs.ref sg13g2_stdcell $f] }
-    }
-    foreach f {sg13g2_stdcell.lef sg13g2_tech.lef} {
-        file copy [file join $real libs.ref sg13g2_stdcell lef $f] [file join $kit libs.ref sg13g2_stdcell lef $f]
-    }
-    set path [file join $kit libs.ref sg13g2_stdcell lef sg13g2_$file.lef]
-    set t [tl::read_file $path]
-    set t2 [apply [list t $edit] $t]
-    if {$t2 eq $t} { error "kit_case $name: the edit changed nothing" }
-    tl::write_file $path $t2
-    return $d
-}
-
-# lefcheck on a kit stand-in: must fail with a verdict matching PATTERN.
+# lefcheck on a kit stand-in (so::kit_case) whose LEF FILE (stdcell or tech) is edited by EDIT: must
+# fail with a verdict matching PATTERN.
 proc kit_fail {name file edit pattern} {
-    set kit [kit_case $name $file $edit]
+    set kit [so::kit_case $name libs.ref/sg13g2_stdcell/lef/sg13g2_$file.lef $edit]
     set b [so::build kitlef_$name {gds lef}]
     lassign [so::with_env [list PDK_ROOT $kit] lefcheck.tcl -build $b] code out
     so::check_fail $pattern $code $out
@@ -132,7 +102,7 @@ foreach {side n} {right 1 left -1} {
     fault "damage.lef_pin: lefcheck: the first rectangle of PIN $in1 moved one grid step $side off its shape fails, naming only $in1" [list apply {{side n} {
         set b [so::build lef_moved_$side {gds lef}]
         set f [file join $b cells $so::cell $so::cell.lef]
-        tl::write_file $f [join [move_first_rect [split [tl::read_file $f] \n] $::in1 [expr {$n * [lindex [kit_grid] 0]}]] \n]
+        tl::write_file $f [join [move_first_rect [split [tl::read_file $f] \n] $::in1 [expr {$n * [lindex [so::kit_grid] 0]}]] \n]
         set out [so::expect_fail "PIN $::in1 RECT .* is not inside" lefcheck.tcl -build $b]
         lassign [so::verdict $out] - text
         if {[pins_named $text] ne [list $::in1]} { fail "the failure names pins [pins_named $text], expected only $::in1: $text" }
@@ -177,7 +147,7 @@ foreach {side n} {above 1 below -1} {
 # The manufacturing grid: a coordinate one digit finer than the grid's decimals is off it (the cases
 # one grid step away are on it and fail for their own reasons above and below).
 fault "lefcheck: a RECT coordinate of PIN $in1 off the kit's manufacturing grid (one digit finer than it) fails" {
-    lassign [kit_grid] g digits
+    lassign [so::kit_grid] g digits
     set t [tl::read_file [so::product lef]]
     set block [string range $t {*}[pin_span $t $in1]]
     if {![regexp {(RECT\s+)(\S+)} $block all pre x1]} { fail "no RECT in PIN $in1" }
@@ -273,6 +243,21 @@ fault "lefcheck: the OBS without its Via1 cuts (Magic's form) fails" {
     set b [lef_case lef_obs_novia { obs_edit $t { regsub {\n\s*LAYER Via1 ;(\s*\n\s*RECT [^\n]*)+} $obs "" } }]
     so::expect_fail {the OBS lists Metal2 and not the Via1 cuts below it} lefcheck.tcl -build $b
 }
+# The whole OBS deleted: every cut layer of the kit's tech LEF is compared whatever the LEF lists, so
+# each Via1 cut of the GDS fails, and the GDS's Metal2 that no OBS or PORT lists.
+fault "lefcheck: the whole OBS removed fails, naming every Via1 cut of the GDS and its Metal2" {
+    set t [tl::read_file [so::product lef]]
+    set cuts [llength [via1_rects [string range $t {*}[obs_span $t]]]]
+    set b [lef_case lef_obs_gone {
+        lassign [obs_span $t] a b
+        string replace $t $a $b "\n"
+    }]
+    set out [so::expect_fail {the GDS Via1 cut \S+ \S+ \S+ \S+ is not an OBS Via1 RECT} lefcheck.tcl -build $b]
+    lassign [so::verdict $out] - text
+    set n [regexp -all {the GDS Via1 cut \S+ \S+ \S+ \S+ is not an OBS Via1 RECT} $text]
+    if {$n != $cuts} { fail "the failure names $n Via1 cuts, the product's OBS lists $cuts: $text" }
+    if {![regexp {the GDS has [1-9][0-9]* Metal2 shape\(s\) and the LEF lists no Metal2} $text]} { fail "the GDS's Metal2 is not named: $text" }
+}
 fault "lefcheck: one Via1 cut missing from the OBS fails, naming that cut only" {
     set rects [via1_rects [string range [tl::read_file [so::product lef]] {*}[obs_span [tl::read_file [so::product lef]]]]]
     if {[llength $rects] < 2} { fail "fewer than two Via1 cuts in the product's OBS" }
@@ -298,7 +283,7 @@ fault "lefcheck: an extra Via1 RECT in the OBS, where the GDS has no cut, fails"
     set r [lindex $rects 0]
     lassign [lrange $r 1 4] x1 y1 x2 y2
     # One cut height plus one grid step above the first cut: apart from it, on no other cut.
-    set dy [expr {($y2 - $y1) / [lindex [kit_grid] 0] + 1}]
+    set dy [expr {($y2 - $y1) / [lindex [so::kit_grid] 0] + 1}]
     set extra "RECT $x1 [grid_add $y1 $dy] $x2 [grid_add $y2 $dy] ;"
     set b [lef_case lef_obs_via_extra [string map [list @R $r @E $extra] { obs_edit $t { string map [list "@R" "@R\n        @E"] $obs } }]]
     so::expect_fail "OBS Via1 RECT $x1 [grid_add $y1 $dy] $x2 [grid_add $y2 $dy] is not a Via1 cut of the GDS" lefcheck.tcl -build $b
@@ -334,7 +319,7 @@ fault "lefcheck: a kit whose one OBS lists Metal2 without Via1 fails: the cut fo
     } {OBS lists a routing layer without the cut below it}
 }
 fault "lefcheck: a kit with twice the manufacturing grid makes the product's coordinates off it fail" {
-    lassign [kit_grid] g digits
+    lassign [so::kit_grid] g digits
     set g2 [format %.${digits}f [expr {2 * $g}]]
     kit_fail grid tech [string map [list @G $g @H $g2] { regsub {MANUFACTURINGGRID\s+@G\s*;} $t {MANUFACTURINGGRID @H ;} }] \
         "is not on the kit's manufacturing grid $g2"
@@ -343,23 +328,9 @@ fault "lefcheck: a kit with twice the manufacturing grid makes the product's coo
 # ---- the tables the step reads ----
 fault "lefcheck: an empty pins table fails, naming the table" {
     set d [tl::source_copy lef_emptypins]
-    set s [tl::read_file $d/docs/spec.md]
-    set n 0
-    set out {}
-    set in 0
-    foreach l [split $s \n] {
-        if {[string match "<!-- table: pins -->*" $l]} { set in 1; lappend out $l; continue }
-        if {$in == 1 && [string match "|*" $l]} { lappend out $l; incr n; if {$n == 2} { set in 2 }; continue }
-        if {$in == 2 && [string match "|*" $l]} continue
-        if {$in == 2} { set in 3 }
-        lappend out $l
-    }
-    set s2 [join $out \n]
-    if {$s2 eq $s} { fail "the pins table was not emptied" }
-    tl::write_file $d/docs/spec.md $s2
+    tl::empty_table $d/docs/spec.md pins
     set b [so::build lef_emptypins_build {gds lef}]
-    lassign [tl::run $so::tclsh $d/flow/lefcheck.tcl -root $d -build $b] code out
-    so::check_fail {pins table lists no cell} $code $out
+    so::copy_expect_fail $d {pins table lists no cell} lefcheck.tcl -build $b
 }
 
 so::garbled_file lef_lef lefcheck.tcl lef {no END|without ';'|has no MACRO|unexpected END}

@@ -46,12 +46,12 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | step | script | gate |
 |---|---|---|
 | netlists of every cell of the spec's pins table, each `.subckt` with the ports the table names | flow/netlist.tcl | netlist |
-| layout, LEF in the kit's form; prBoundary cell_height tall, a whole number of cell_width_multiple wide | flow/layout.tcl | layout |
-| LEF pins on their shapes, SIZE, CLASS, SITE, SYMMETRY, every number on the kit's manufacturing grid (its tech LEF), and the forms of the kit's stdcell LEF read from it on each run: header statements, FOREIGN, SHAPE by USE, ANTENNAMODEL, LAYER on antenna statements, cut layers in the OBS equal to the GDS cuts | flow/lefcheck.tcl | lefcheck |
+| layout, LEF in the kit's form; prBoundary cell_height tall, a whole number of cell_width_multiple wide (the GDS read by flow/layout_gds.py) | flow/layout.tcl | layout |
+| LEF pins on their shapes, SIZE, CLASS, SITE, SYMMETRY, every number on the kit's manufacturing grid (its tech LEF), and the forms of the kit's stdcell LEF read from it on each run: header statements, FOREIGN, SHAPE by USE, ANTENNAMODEL, LAYER on antenna statements; on every cut layer between two routing layers of the kit's tech LEF the OBS rectangles equal the GDS cuts, whatever the LEF lists (an OBS deleted fails), and a GDS routing layer above the lowest is listed in the OBS or a PORT | flow/lefcheck.tcl | lefcheck |
 | DRC of each cell and of its abutment array (2 parts a cell); the run prints its start, a line every 30 s and its end | flow/drc.tcl | drc |
 | LVS (cell, positional wrapper, port order through portorder.tcl), every cell x the 3 parts; each deck run prints its start and end | flow/lvs.tcl | lvs |
 | parasitic extraction of every cell and every built `kit_cells` row (either set empty fails); each net's capacitance equals Magic's .ext total | flow/pex.tcl | pex |
-| function after extraction: every cell x every corner x every input state (2^inputs, the inputs its function names; `function_vectors` must agree) | flow/function.tcl | function |
+| function after extraction: every cell x every corner x every input state (2^inputs; the inputs are every port but VDD, VSS and the function's output, `spec::cell_function`) | flow/function.tcl | function |
 | characterization (procs in charlib.tcl, benches bench/char_*.sp) at the spec's delay and slew thresholds, every leakage state, input capacitance and arc of the spec's cells and functions at every corner (counted against the spec; limits char_input_slew_rel, char_settled_frac; a line as each arc, leakage and capacitance run ends); Liberty per corner, read back against the same set of entries and by OpenSTA; Verilog run by Icarus Verilog over every input state. `-cell`, `-corner`, `-netlist` (char), `-netlist-any` (liberty), `-lib`, `-out` (verilog) narrow the check: results, views and verdict go under the scratch folder handed (`-scratch DIR`: `DIR/char`, `DIR/lib`, `DIR/results`), never `build/`; `-kit K` (run by kitcompare) writes `build/char/K` and no verdict | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
 | kit comparison report `build/reports/comparison.md` (committed copy docs/comparison.md by `tclsh flow/kitcompare.tcl -update`) | flow/kitcompare.tcl | kitcompare |
 | kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cell it is beside, each once, then every figure; one run per built kit cell and corner; an empty pins, corners or kit_cells table, or no built kit row, fails | flow/kitcompare.tcl | kitcompare |
@@ -67,7 +67,7 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | `flow/spec.tcl` | reads the specification's tables (`spec::table`, `spec::limit`, `spec::value`, `spec::cells`) |
 | `flow/gate.tcl` | step options, gate results, tool and file checks, stage timing (the Makefile's `stage` and `summary`) |
 | `flow/draw.tcl` | the Magic drawing procedures of every cell script |
-| `flow/signoff.tcl` | shared by the DRC, LVS, LEF, port-order and uniqueness gates (kit paths, cell list, LEF parser) |
-| `flow/gdsio.py` | shared by the KLayout scripts: reading a cell out of a GDS |
+| `flow/signoff.tcl` | shared by the layout step and the DRC, LVS, LEF, port-order and uniqueness gates (kit paths, the kit's tech LEF layers and layer map, cell list, LEF statement reader and parser) |
+| `flow/gdsio.py` | shared by the KLayout scripts: reading a cell out of a GDS, stopping with a message (`die`) |
 | `flow/charlib.tcl` | the characterizer's procedures (benches `bench/char_*.sp`), the expected set of entries of a cell's results (`char::expected_entries`), the two stimulus checks (`char::check_input_slew`, `char::check_settled`) |
 | `flow/resim.tcl` | the independent re-simulation run by the views and kitcompare gates: its own benches (`bench/resim_*.sp`) and code, none shared with the characterizer; the entries a Liberty must hold come from the specification's pins table (ports, function), corners and liberty tables, never from the file judged; `-entries-only` judges the entries alone (no gate passes it) |
