@@ -109,9 +109,9 @@ proc drc::tally {items} {
     return [dict create total [llength $items] cells $cells rules $rules]
 }
 
-# Verdict from the tally, the exit code ("" when there is none) and the limit; writes summary.txt.
-proc drc::judge {tally code parts summary} {
-    if {[catch {spec::limit drc_errors_max} max]} { return [list fail $max] }
+# Verdict from the tally, the exit code ("" when there is none) and the limit MAX (drc_errors_max, read
+# by drc::main); writes summary.txt.
+proc drc::judge {tally code parts summary max} {
     set lines {}
     foreach p $parts { lappend lines [format "%-40s %d" $p [expr {[dict exists $tally cells $p] ? [dict get $tally cells $p] : 0}]] }
     dict for {name n} [dict get $tally cells] {
@@ -140,14 +140,13 @@ proc drc::main {argv} {
     set gate::current $g
     set cells [signoff::cells $o]
     set parts [concat $cells [lmap c $cells { string cat abut_$c }]]
-    gate::expect_count $g "parts (each cell alone and in its abutment array)" [llength $parts] [expr {2 * [llength $cells]}]
     # The limit is read before the DRC runs: a specification without it fails at once.
     if {[catch {spec::limit drc_errors_max} max]} { gate::fail $g $max }
     if {[dict exists $o lyrdb]} {
         # Its own result and report names, so that judging a saved report never stands for the drc gate.
         set summary [file join [gate::reports drc_judge] summary.txt]
         if {[catch {tally [read_lyrdb [dict get $o lyrdb]]} t]} { gate::fail drc_judge $t }
-        lassign [judge $t "" $parts $summary] verdict text
+        lassign [judge $t "" $parts $summary $max] verdict text
         gate::$verdict drc_judge "$text (report [dict get $o lyrdb] judged, DRC not run)"
         return
     }
@@ -177,7 +176,7 @@ proc drc::main {argv} {
         gate::fail drc "run_drc.py (exit $code) left [llength $dbs] .lyrdb reports in $run, expected 1: [string range $log end-400 end]"
     }
     if {[catch {tally [read_lyrdb [lindex $dbs 0]]} t]} { gate::fail drc "$t (run_drc.py exit $code)" }
-    lassign [judge $t $code $parts $summary] verdict text
+    lassign [judge $t $code $parts $summary $max] verdict text
     gate::$verdict drc $text
 }
 

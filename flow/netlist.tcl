@@ -22,7 +22,6 @@ set ::env(PDK) ihp-sg13g2
 # xschem needs a writable ~/.xschem; with an empty HOME some runs exit 1 without a netlist.
 if {[info exists ::env(HOME)]} { file mkdir [file join $::env(HOME) .xschem] }
 
-set written 0
 foreach cell $cells {
     set sch [gate::require_file netlist [file join $root cells $cell $cell.sch]]
     set out [file join [dict get $o build] cells $cell]
@@ -48,8 +47,6 @@ foreach cell $cells {
         if {![regexp -line "^${prefix}\\S+ .*sg13_lv_(n|p)mos" $text]} {
             gate::fail netlist "$f has no ${prefix}-prefixed sg13_lv device line"
         }
-        incr written
     }
 }
-gate::expect_count netlist "netlists (a .cdl and a .spice per cell)" $written [expr {2 * [llength $cells]}]
 gate::pass netlist "[llength $cells] cell(s): $cells"

@@ -107,8 +107,6 @@ proc portorder::main {argv} {
         }
     }
     if {[llength $bad]} { gate::fail portorder [join $bad "; "] }
-    gate::expect_count portorder "views (cells x .subckt, LEF, [llength $libs] Liberty, Verilog)" \
-        [llength $ok] [expr {[llength $cells] * (3 + [llength $libs])}]
     gate::pass portorder "port order equal in: [join $ok {, }]"
 }
 

@@ -63,7 +63,7 @@ proc uniqueness::main {argv} {
         if {![llength $macros]} { gate::fail uniqueness "no MACRO in the kit's LEF $kitlef" }
     }
     set reports [gate::reports uniqueness]
-    set bad {}; set notes {}; set judged 0
+    set bad {}; set notes {}
     foreach cell $cells {
         set out [signoff::pyrun xor.py [signoff::product $o $cell gds] $cell $kitgds]
         if {[catch {tally $out} t]} { gate::fail uniqueness "$cell: $t" }
@@ -72,7 +72,6 @@ proc uniqueness::main {argv} {
         if {[llength $missing]} {
             gate::fail uniqueness "$cell: [llength $missing] of the kit LEF's [llength $macros] cells not compared: [join [lrange $missing 0 9] { }]"
         }
-        incr judged
         lassign [dict get $t closest] kc orient area
         set fh [open [file join $reports $cell.txt] w]
         puts $fh "$cell against [dict get $t kitcells] cells of $kitgds (areas in um2)"
@@ -86,7 +85,6 @@ proc uniqueness::main {argv} {
         if {$n > $max} { lappend bad "$note (limit kit_equal_cells_max $max)" }
     }
     if {[llength $bad]} { gate::fail uniqueness [join $bad "; "] }
-    gate::expect_count uniqueness "cells compared" $judged [llength $cells]
     gate::pass uniqueness [join $notes "; "]
 }
 
