@@ -8,6 +8,9 @@
 #   spec::corners         -> the corners (table corners); an error when the table has no row
 #   spec::check_cells L   -> L when every name is a cell of the pins table; else an error naming the
 #                            unknown names and every known cell
+#   spec::cell_function C -> {output OUT inputs {IN ...} expr EXPR} of cell C of the pins table: its
+#                            function "OUT = EXPR"; the inputs are every port but VDD, VSS and OUT, in
+#                            port order; an error when the function names a word that is not an input
 # A missing table, row or column is an error, never a default; so is a table the flow judges that has
 # no row (a gate over an empty set fails).
 namespace eval spec {
@@ -100,6 +103,24 @@ proc spec::check_cells {names} {
     }
     if {![llength $names]} { error "no cell named" }
     return $names
+}
+
+# The function of CELL (pins table) as {output OUT inputs {IN ...} expr EXPR}. The function column is
+# "OUT = EXPR" (Verilog operators); OUT and the supplies VDD and VSS must be ports; the inputs are every
+# other port, in port order. An error names what does not fit, a word of EXPR that is not an input too.
+proc spec::cell_function {cell} {
+    set ports [value pins $cell ports]
+    set func [value pins $cell function]
+    if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $func -> output expr]} {
+        error "cell $cell: function '$func' is not of the form OUT = EXPR"
+    }
+    foreach s {VDD VSS} { if {$s ni $ports} { error "cell $cell: port $s missing from '$ports'" } }
+    if {$output ni $ports} { error "cell $cell: output $output is not a port ($ports)" }
+    set inputs [lmap p $ports { if {$p in [list VDD VSS $output]} continue; set p }]
+    foreach w [regexp -all -inline {[A-Za-z_]\w*} $expr] {
+        if {$w ni $inputs} { error "cell $cell: the function '$func' names '$w', which is not an input ($inputs)" }
+    }
+    return [dict create output $output inputs $inputs expr $expr]
 }
 
 # For a step script: reads the specification of gate::opts's dict (-spec FILE when given, else the one

@@ -1,9 +1,10 @@
 # The function gate after extraction (flow/function.tcl): the product passes; its judge fails one
 # vector just past each logic limit at one corner while every other corner passes; missing or garbled
 # inputs fail the gate, each for its own reason; -model narrows the check (verdict under a scratch folder,
-# never build/results); the function_vectors limit must agree with the input states of the cells.
+# never build/results); the vectors are every input state of the cell's inputs (spec::cell_function: every
+# port but VDD, VSS and the output), counted here by the test's own reading of the pins table.
 # The supplies and corners are those of the specification's corners table.
-set ::function_no_main 1
+# flow/function.tcl sourced here defines its procs only (function::main runs when it is the script run).
 source [file join $::tl::root flow function.tcl]
 source [file join $::tl::root tests signoff_lib.tcl]
 set cell etchmux_mux2tg_1
@@ -66,12 +67,67 @@ fault "judge: fewer vectors than the model fails" {
     assert {[llength $p] == 1 && [string match "$first: 7 vectors simulated, the model has 8" [lindex $p 0]]} "expected one problem, got: $p"
 }
 
-# The cell's inputs as the gate takes them (the ports its function names), against the CDL's PININFO.
-gate "function: the inputs taken from the spec's function are the CDL's input pins" {
-    lassign [function::pins $cell] out inputs
+# The cell's inputs as the gate takes them (spec::cell_function), against the CDL's PININFO.
+gate "function: the inputs taken from the spec's pins table are the CDL's input pins" {
+    set f [spec::cell_function $cell]
+    set out [dict get $f output]; set inputs [dict get $f inputs]
     assert {$inputs eq [so::inputs]} "inputs {$inputs}, the CDL's PININFO inputs {[so::inputs]}"
     set info [regexp -inline -line {^\*\.PININFO .*$} [tl::read_file [so::product cdl]]]
     assert {[string match "* $out:O*" $info]} "output $out is not the CDL's output pin: $info"
+}
+
+# The product's verdict names every input state at every corner: 2^inputs vectors, the inputs counted
+# here from the pins table (every port but VDD, VSS and the output left of "=" in the function).
+gate "function: the product's verdict judged every input state of each cell at every corner" {
+    set text [tl::read_file [file join $::tl::build results function.pass]]
+    set corners [lmap r [spec::table corners] { dict get $r corner }]
+    set total 0
+    foreach r [spec::table pins] {
+        set c [dict get $r cell]
+        if {![regexp {^\s*(\w+)\s*=} [dict get $r function] -> out]} { fail "no output in the function of $c" }
+        set n [llength [lmap p [dict get $r ports] { if {$p in [list VDD VSS $out]} continue; set p }]]
+        set want "$c: [expr {1 << $n}] vectors match the model at [join $corners {, }]"
+        assert {[string first $want $text] >= 0} "'$want' not in the verdict: $text"
+        incr total [expr {(1 << $n) * [llength $corners]}]
+    }
+    assert {[string match "*($total outputs judged)*" $text]} "the verdict does not count $total outputs: $text"
+}
+
+# spec::cell_function on a specification written for the test: every port but VDD, VSS and the output is an
+# input, whether the function names it or not (its states are simulated too); a function naming a word
+# that is not an input, an output that is not a port, a missing supply or no "=" is an error.
+gate "spec::cell_function: the inputs are every port but VDD, VSS and the output, in port order" {
+    set d [tl::scratch cell_function]
+    tl::write_file $d/spec.md [join {
+        "<!-- table: pins -->"
+        "| cell | ports | function |"
+        "|---|---|---|"
+        "| t_and | Y B VDD A C VSS | Y = A & B |"
+        "| t_word | Y A B VDD VSS | Y = A & Q |"
+        "| t_out | Y A B VDD VSS | Z = A & B |"
+        "| t_supply | Y A B VDD | Y = A & B |"
+        "| t_form | Y A B VDD VSS | A & B |"
+        "| t_self | Y A B VDD VSS | Y = A & Y |"
+        ""
+    } \n]
+    set keep $spec::file
+    spec::set_file $d/spec.md
+    set r [catch {
+        set f [spec::cell_function t_and]
+        assert {[dict get $f output] eq "Y" && [dict get $f inputs] eq {B A C} && [dict get $f expr] eq "A & B"} "t_and: $f"
+        foreach {c pattern} {
+            t_word   {names 'Q', which is not an input}
+            t_out    {output Z is not a port}
+            t_supply {port VSS missing}
+            t_form   {is not of the form OUT = EXPR}
+            t_self   {names 'Y', which is not an input}
+        } {
+            if {![catch {spec::cell_function $c} msg]} { fail "$c: no error: $msg" }
+            assert {[string match "*$pattern*" $msg]} "$c: another error: $msg"
+        }
+    } msg opts]
+    spec::set_file $keep
+    if {$r} { return -options $opts $msg }
 }
 
 # Gate runs on damaged inputs: each in its own build folder holding a copy of the product's files; the
@@ -117,14 +173,9 @@ fault "function gate fails with the kit named nokit" {
 }
 
 # -model narrows the check: its verdict never goes to build/results.
-proc results_snapshot {dir} {
-    set snap {}
-    foreach f [lsort [glob -nocomplain -directory $dir *]] { dict set snap [file tail $f] [list [file mtime $f] [tl::read_file $f]] }
-    return $snap
-}
 gate "function -model: without a scratch folder it stops (exit 2); with one its verdict goes there; build/results untouched" {
     set product [file join $::tl::build results]
-    set before [results_snapshot $product]
+    set before [so::results_snapshot $product]
     lassign [so::step function.tcl -model $model] code out
     assert {$code == 2 && [string match "*-model narrow*give -scratch DIR*" $out]} "exit $code: $out"
     set b [function_build model_scratch]
@@ -132,23 +183,6 @@ gate "function -model: without a scratch folder it stops (exit 2); with one its 
     so::expect_pass function.tcl -build $b -scratch $s -model $model
     assert {[file exists $s/results/function.pass]} "no $s/results/function.pass"
     assert {![file exists $b/results]} "a verdict was written under the -build folder too: [glob -nocomplain $b/results/*]"
-    assert {[results_snapshot $product] eq $before} "build/results changed"
+    assert {[so::results_snapshot $product] eq $before} "build/results changed"
 }
 
-# The limit function_vectors names the vectors of a cell of the input count its meaning states; a
-# value one below or above 2^that count disagrees with the cell's input states and fails the gate,
-# before any simulation.
-regexp {for an? ([0-9]+)-input cell} [spec::value limits function_vectors meaning] -> nin
-set nvec [spec::limit function_vectors]
-foreach v [list [expr {int($nvec) - 1}] [expr {int($nvec) + 1}]] {
-    fault "function: the spec's function_vectors set to $v (the $nin-input cells have [expr {1 << $nin}] states) fails" [list apply {{v nin} {
-        set d [tl::source_copy vectors_$v]
-        set f [file join $d docs spec.md]
-        set t [tl::read_file $f]
-        assert {[regsub -line {^(\| function_vectors \| )[0-9.]+( \|)} $t "\\1$v\\2" t] == 1} "no function_vectors row in the copy's spec"
-        tl::write_file $f $t
-        set b [function_build vectors_${v}_build]
-        lassign [tl::run [info nameofexecutable] $d/flow/function.tcl -root $d -build $b] code out
-        so::check_fail "limit function_vectors is $v for a $nin-input cell, which has [expr {1 << $nin}] input states" $code $out
-    }} $v $nin]
-}

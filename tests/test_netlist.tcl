@@ -16,12 +16,11 @@ proc emptied_copy {name table} {
     return $d
 }
 
-# Runs the copy's step SCRIPT with -root COPY -build B ARGS; it must fail with a VERDICT: fail line whose
-# reason matches PATTERN, and write that fail under B/results.
+# Runs the copy's step SCRIPT with -root COPY -build B ARGS; it must fail with a VERDICT: fail line of its
+# gate whose reason matches PATTERN (so::copy_expect_fail), and write that fail under B/results.
 proc copy_step_fails {d b script pattern args} {
-    lassign [tl::run [info nameofexecutable] [file join $d flow $script] -root $d -build $b {*}$args] code out
-    so::check_fail $pattern $code $out
-    set gate [lindex [regexp -inline -line {^VERDICT: fail (\S+)} $out] 1]
+    set out [so::copy_expect_fail $d $pattern $script -build $b {*}$args]
+    set gate [file rootname $script]
     if {![file exists [file join $b results $gate.fail]]} { error "no $b/results/$gate.fail written: $out" }
     return $out
 }
@@ -37,7 +36,7 @@ set reasons {
     pex       {pins {pins table lists no cell} kit_cells {kit_cells table lists no built kit cell}
                limits {table 'limits' has no row 'pex_net_cap_rel'}}
     function  {pins {pins table lists no cell} corners {corners table lists no corner}
-               limits {table 'limits' has no row 'function_vectors'}}
+               limits {table 'limits' has no row 'function_low_max_frac'}}
     drc       {pins {pins table lists no cell} limits {table 'limits' has no row 'drc_errors_max'}}
     lvs       {pins {pins table lists no cell} corners {portorder: .*corners table lists no corner}}
     portorder {pins {pins table lists no cell} corners {corners table lists no corner}}
@@ -50,11 +49,7 @@ set extra_args {lvs,corners {-parts portorder}}
 # A scratch build holding copies of the products STEP reads (every cell of the main build's spec).
 proc step_build {name step} {
     set b [tl::scratch $name]
-    if {[dict get $::products $step] eq "mag"} {
-        foreach c $so::cells { so::put $b $c mag [so::product mag $c] }
-    } else {
-        foreach c $so::cells { foreach e [dict get $::products $step] { so::put $b $c $e [so::product $e $c] } }
-    }
+    foreach c $so::cells { foreach e [dict get $::products $step] { so::put $b $c $e [so::product $e $c] } }
     return $b
 }
 
@@ -112,20 +107,11 @@ fault "netlist: a port in the spec's pins table that the schematic lacks fails, 
 
 # ---- An unknown -cell name: every step stops with exit 2, names the known cells, writes no result ----
 
-# Every file of a results folder: name -> {mtime size text}.
-proc results_snapshot {dir} {
-    set snap {}
-    foreach f [lsort [glob -nocomplain -directory $dir *]] {
-        dict set snap [file tail $f] [list [file mtime $f] [file size $f] [tl::read_file $f]]
-    }
-    return $snap
-}
-
 set steps {netlist pex function drc lvs portorder uniqueness}
 gate "every cell sign-off step: an unknown -cell name stops it (exit 2), names the known cells, leaves every result untouched" {
     set known [join $so::cells {, }]
     set product [file join $::tl::build results]
-    set before [results_snapshot $product]
+    set before [so::results_snapshot $product]
     foreach step $::steps {
         # With a scratch folder: the name is refused before anything runs.
         set s [tl::scratch unknown_$step]
@@ -139,15 +125,15 @@ gate "every cell sign-off step: an unknown -cell name stops it (exit 2), names t
         # A scratch build holding a result of every step: none of them is touched.
         set b [tl::scratch unknown_${step}_build]
         foreach g $::steps { tl::write_file [file join $b results $g.pass] "kept\n" }
-        set held [results_snapshot [file join $b results]]
+        set held [so::results_snapshot [file join $b results]]
         lassign [so::step $step.tcl -cell doesnotexist -build $b] code out
         if {$code != 2 || ![regexp "unknown cell.*doesnotexist.*pins table has" $out]} { fail "$step -build scratch: exit $code: $out" }
-        if {[results_snapshot [file join $b results]] ne $held} { fail "$step changed the results of its -build folder" }
+        if {[so::results_snapshot [file join $b results]] ne $held} { fail "$step changed the results of its -build folder" }
         # Without a scratch folder, on the product's build: stopped before the name is even looked at.
         lassign [so::step $step.tcl -cell doesnotexist] code out
         if {$code != 2 || ![string match "*give -scratch DIR*" $out]} { fail "$step -cell without -scratch: exit $code: $out" }
     }
-    set after [results_snapshot $product]
+    set after [so::results_snapshot $product]
     if {$after ne $before} {
         set changed [lmap k [lsort -unique [concat [dict keys $before] [dict keys $after]]] {
             if {[dict exists $before $k] && [dict exists $after $k] && [dict get $before $k] eq [dict get $after $k]} continue
@@ -160,7 +146,7 @@ gate "every cell sign-off step: an unknown -cell name stops it (exit 2), names t
 
 gate "every cell sign-off step: -spec FILE without a scratch folder stops it (exit 2) and writes no result; with a scratch build folder the verdict goes there" {
     set product [file join $::tl::build results]
-    set before [results_snapshot $product]
+    set before [so::results_snapshot $product]
     set d [tl::scratch spec_narrowing]
     file copy -force [file join $::tl::root docs spec.md] $d/spec.md
     foreach step $::steps {
@@ -173,5 +159,5 @@ gate "every cell sign-off step: -spec FILE without a scratch folder stops it (ex
     set s [tl::scratch spec_narrowing_build]
     lassign [so::step netlist.tcl -spec $d/spec.md -build $s] code out
     if {$code != 0 || ![file exists $s/results/netlist.pass]} { fail "netlist -spec -build scratch: exit $code, no $s/results/netlist.pass: $out" }
-    if {[results_snapshot $product] ne $before} { fail "build/results changed" }
+    if {[so::results_snapshot $product] ne $before} { fail "build/results changed" }
 }

@@ -97,7 +97,6 @@ fails.
 | cell_width_multiple | 0.48 | um | layout | prBoundary width is an integer multiple of this |
 | pex_net_cap_rel | 0.01 | ratio | pex | each net's capacitance in the extracted netlist vs Magic's .ext total for it (to substrate plus every coupling capacitor): relative limit |
 | pex_net_cap_abs_af | 2 | aF | pex | the same, absolute limit (either limit passes): ext2spice writes a capacitor under 1 aF as 0 |
-| function_vectors | 8 | count | function | input vectors simulated after extraction for a 3-input cell (all of them) |
 | function_low_max_frac | 0.2 | of supply | function | an output counts as 0 at or below this fraction of the supply |
 | function_high_min_frac | 0.8 | of supply | function | an output counts as 1 at or above this fraction of the supply |
 | char_input_slew_rel | 0.001 | ratio | char | each simulated input edge's slew (from slew_lower_pct to slew_upper_pct of the supply) vs the index_1 slew it was scaled to: relative limit |
