@@ -11,11 +11,20 @@
 # The gate also fails when a net's capacitance in the netlist is not the total Magic's .ext gives it
 # (its capacitance to substrate plus every coupling capacitor on it), within the spec's limits
 # pex_net_cap_rel / pex_net_cap_abs_af: a net counted twice, renamed or dropped fails.
-# With ::pex_procs_only set before sourcing, only the procs below are defined (for the tests).
+# Sourced by another script (the tests), it only defines the procs; run as a script, pex::main runs.
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 
-namespace eval pex {}
+namespace eval pex {
+    # Set by pex::main: the gate's name (pex or pex_kit), the build folder, the kit's folder, Magic and
+    # the kit's magicrc, and the limits pex_net_cap_rel / pex_net_cap_abs_af (array limit).
+    variable gatename pex
+    variable build ""
+    variable kitdir ""
+    variable magic ""
+    variable rc ""
+    variable limit
+}
 
 # Magic writes the coupling capacitors in a different order on each run, and the two nodes of one
 # capacitor in either order (seen between runs from make and from a shell); each capacitor's nodes put
@@ -23,13 +32,11 @@ namespace eval pex {}
 # text for the same layout (its checksum tells the characterization whether results are stale).
 proc pex::sort_caps {lines} {
     set caps {}; set first -1; set rest {}
-    set i 0
     foreach l $lines {
         if {[regexp {^C\S+ (\S+) (\S+) (\S+)\s*$} $l -> a b v]} {
             if {$first < 0} { set first [llength $rest] }
             lappend caps [list {*}[lsort -dictionary [list $a $b]] $v]
         } else { lappend rest $l }
-        incr i
     }
     if {$first < 0} { return $lines }
     set sorted {}; set k 0
@@ -96,7 +103,11 @@ proc pex::spice_net_caps {path cell} {
 
 # Nets whose capacitance differs between the netlist and the .ext by more than both limits: a list of
 # "net: netlist X aF, .ext Y aF". A netlist node NET.tN / NET.nN that the .ext lacks (extresist's
-# split of NET or NET#) counts on NET, so that a split net is reported as one.
+# split of NET or NET#) counts on NET, so that a split net is reported as one. The flow runs no
+# extresist (see pex::extract); the mapping is kept for the planted patch pex-extresist.patch
+# (tests/test_pexcap.tcl), which restores it: without the mapping every split node would fail as a
+# net of its own, whatever its capacitance, and that fault would no longer show that the check catches
+# coupling capacitance counted twice on the nets extresist leaves whole (the port nets).
 proc pex::cap_mismatches {spice_nodes ext rel abs} {
     set spice {}
     dict for {n c} $spice_nodes {
@@ -115,43 +126,9 @@ proc pex::cap_mismatches {spice_nodes ext rel abs} {
     return $bad
 }
 
-if {[info exists ::pex_procs_only]} { return }
-set o [gate::opts $argv {spec}]
-set root [dict get $o root]
-set build [dict get $o build]
-set gatename [expr {[dict exists $o kit] ? "pex_kit" : "pex"}]
-set gate::current $gatename
-# What the run judges, from the specification, before any tool runs: the project's cells (gate::cells:
-# an empty pins table fails, an unknown -cell name stops the run) and, on a run over the whole
-# specification, the kit cells of every built row of the kit_cells table.
-if {[dict exists $o kit]} {
-    set cells {}
-    set kitcells [dict get $o kit]
-} else {
-    set cells [gate::cells $o]
-    set kitcells {}
-    if {[dict get $o cell] eq ""} {
-        if {[catch {spec::table kit_cells} rows]} { gate::fail $gatename $rows }
-        foreach r $rows {
-            if {[dict get $r status] eq "built"} { lappend kitcells [dict get $r kit_cell] }
-        }
-        if {![llength $kitcells]} {
-            gate::fail $gatename "the specification's kit_cells table lists no built kit cell ([llength $rows] row(s)): the kit cells measured beside the project's are not extracted"
-        }
-    }
-}
-foreach lim {pex_net_cap_rel pex_net_cap_abs_af} {
-    if {[catch {spec::limit $lim} v]} { gate::fail $gatename $v }
-    set limit($lim) $v
-}
-set magic [gate::require_tool $gatename magic]
-if {![info exists ::env(PDK_ROOT)]} { gate::fail $gatename "PDK_ROOT is not set" }
-set kitdir [file join $::env(PDK_ROOT) ihp-sg13g2]
-set rc [gate::require_file $gatename [file join $kitdir libs.tech magic ihp-sg13g2.magicrc]]
-
 # The order the ports must have: the spec's pins table, or the kit CDL's .SUBCKT line.
-proc port_order {cell kit} {
-    global kitdir gatename
+proc pex::port_order {cell kit} {
+    variable kitdir; variable gatename
     if {!$kit} {
         if {[catch {spec::value pins $cell ports} ports]} { gate::fail $gatename $ports }
         return $ports
@@ -164,8 +141,8 @@ proc port_order {cell kit} {
     return [string trim $ports]
 }
 
-proc extract {cell kit} {
-    global magic rc build gatename kitdir
+proc pex::extract {cell kit} {
+    variable magic; variable rc; variable build; variable gatename; variable kitdir; variable limit
     if {$kit} {
         set out [file join $build kit $cell]
         set load "gds read [list [file join $kitdir libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]]\nload $cell"
@@ -225,12 +202,12 @@ quit -noprompt"
     set lines [lreplace $lines $i [expr {$j - 1}] ".subckt $cell $want"]
     set devices [llength [lsearch -all -regexp $lines {^X\S+ .*sg13_lv_(n|p)mos}]]
     if {$devices == 0} { gate::fail $gatename "$cell: no sg13_lv device in $pex" }
-    set lines [pex::sort_caps $lines]
+    set lines [sort_caps $lines]
     set fh [open $pex w]; puts -nonewline $fh [join $lines \n]; close $fh
     if {[catch {
-        set ext [pex::ext_net_caps [file join $out $cell.ext]]
-        set bad [pex::cap_mismatches [pex::spice_net_caps $pex $cell] $ext \
-            $::limit(pex_net_cap_rel) $::limit(pex_net_cap_abs_af)]
+        set ext [ext_net_caps [file join $out $cell.ext]]
+        set bad [cap_mismatches [spice_net_caps $pex $cell] $ext \
+            $limit(pex_net_cap_rel) $limit(pex_net_cap_abs_af)]
     } msg]} { gate::fail $gatename "$cell: $msg" }
     if {[llength $bad]} {
         gate::fail $gatename "$cell: capacitance of [llength $bad] net(s) not as in Magic's .ext: [join [lrange $bad 0 5] {; }]"
@@ -238,8 +215,43 @@ quit -noprompt"
     return "$cell: $devices devices, [llength [lsearch -all -regexp $lines {^C}]] capacitors, capacitance of all [dict size $ext] nets as in the .ext"
 }
 
-set details {}
-foreach c $cells { lappend details [extract $c 0] }
-foreach k $kitcells { lappend details [extract $k 1] }
-gate::expect_count $gatename "extracted netlists" [llength $details] [expr {[llength $cells] + [llength $kitcells]}]
-gate::pass $gatename [join $details "; "]
+proc pex::main {argv} {
+    variable gatename; variable build; variable kitdir; variable magic; variable rc; variable limit
+    set o [gate::opts $argv {spec}]
+    set build [dict get $o build]
+    set gatename [expr {[dict exists $o kit] ? "pex_kit" : "pex"}]
+    set gate::current $gatename
+    # What the run judges, from the specification, before any tool runs: the project's cells
+    # (gate::cells: an empty pins table fails, an unknown -cell name stops the run) and, on a run over
+    # the whole specification, the kit cells of every built row of the kit_cells table.
+    if {[dict exists $o kit]} {
+        set cells {}
+        set kitcells [dict get $o kit]
+    } else {
+        set cells [gate::cells $o]
+        set kitcells {}
+        if {[dict get $o cell] eq ""} {
+            if {[catch {spec::table kit_cells} rows]} { gate::fail $gatename $rows }
+            foreach r $rows {
+                if {[dict get $r status] eq "built"} { lappend kitcells [dict get $r kit_cell] }
+            }
+            if {![llength $kitcells]} {
+                gate::fail $gatename "the specification's kit_cells table lists no built kit cell ([llength $rows] row(s)): the kit cells measured beside the project's are not extracted"
+            }
+        }
+    }
+    foreach lim {pex_net_cap_rel pex_net_cap_abs_af} {
+        if {[catch {spec::limit $lim} v]} { gate::fail $gatename $v }
+        set limit($lim) $v
+    }
+    set magic [gate::require_tool $gatename magic]
+    if {![info exists ::env(PDK_ROOT)]} { gate::fail $gatename "PDK_ROOT is not set" }
+    set kitdir [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set rc [gate::require_file $gatename [file join $kitdir libs.tech magic ihp-sg13g2.magicrc]]
+    set details {}
+    foreach c $cells { lappend details [extract $c 0] }
+    foreach k $kitcells { lappend details [extract $k 1] }
+    gate::pass $gatename [join $details "; "]
+}
+
+if {[info script] eq $::argv0} { pex::main $argv }

@@ -12,7 +12,7 @@
 # limit on the project cell's smallest net it decides for, the absolute one on the kit cell's; every other
 # net in place), a netlist cut short, a garbled capacitor, a missing or garbled .ext. Each failure is
 # checked for its reason.
-set ::pex_procs_only 1
+# flow/pex.tcl sourced here defines its procs only (pex::main runs when it is the script run).
 source [file join $::tl::root flow pex.tcl]
 
 set cell [lindex [spec::cells] 0]
@@ -197,8 +197,9 @@ proc net_under {c which} {
     return [lindex $best 0]
 }
 
-gate "pex gate passed in this build" {
-    if {![file exists $::tl::build/results/pex.pass]} { fail "build/results/pex.pass missing" }
+gate "pex gate passed on the product in this build" {
+    set f [file join $::tl::build results pex]
+    if {![file exists $f.pass]} { fail "build/results/pex.pass missing: [expr {[file exists $f.fail] ? [tl::read_file $f.fail] : {not run}}]" }
 }
 foreach c [concat [list $cell] $kitcells] {
     gate "$c: every net's capacitance in the extracted netlist is its total in Magic's .ext (the test's readers)" [list apply {{c} {
@@ -272,14 +273,22 @@ fault "pex check fails on a .ext line it does not know" {
     assert {[string match "*unparsed line 'merge*" $msg]} "failed for another reason: $msg"
 }
 
-fault "pex gate fails with Magic's extresist restored (patch pex-extresist)" {
+# The failure must speak of the .ext's own nets (extresist's split nodes counted on the net they split,
+# pex::cap_mismatches), and of a port net counted high, its coupling capacitance counted twice: the
+# port first in name order, as the verdict lists the nets in that order.
+fault "pex gate fails with Magic's extresist restored (patch pex-extresist), a port net counted high" {
     set d [tl::source_copy extresist]
     tl::apply_patch pex-extresist.patch $d
     file mkdir $d/build/cells
     file copy [file join $::tl::build cells $cell] $d/build/cells/
     lassign [tl::run tclsh $d/flow/pex.tcl -root $d -cell $cell -scratch $d/scratch] code out
     assert {$code == 1} "exit $code, not 1: [string range $out end-600 end]"
-    assert {[regexp -line "^VERDICT: fail pex $cell: capacitance of \\d+ net\\(s\\) not as in Magic's .ext" $out]} "failed for another reason: [string range $out end-600 end]"
+    if {![regexp -line "^VERDICT: fail pex $cell: capacitance of \\d+ net\\(s\\) not as in Magic's .ext: (.*)$" $out -> nets]} {
+        fail "failed for another reason: [string range $out end-600 end]"
+    }
+    assert {![regexp {(^|; )[^:; ]+\.[tn][0-9]+:} $nets]} "the failure names a split node, not a net of the .ext: $nets"
+    set port [lindex [lsort [spec::value pins $cell ports]] 0]
+    assert {[regexp "(^|; )$port: netlist (\\S+) aF, .ext (\\S+) aF" $nets -> - got ext] && $got > $ext} "port net $port is not named counted high: $nets"
     assert {[file exists $d/scratch/results/pex.fail]} "no verdict under the scratch folder"
 }
 
