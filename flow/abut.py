@@ -12,22 +12,18 @@ import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db
-from gdsio import read_cell
+from gdsio import die, read_cell
 
 GAP_UM = 20.0
 
-
-def die(msg):
-    print(f"abut: {msg}")
-    sys.exit(1)
 
 
 def copy_cell(target, path, name):
     src, cell = read_cell(path, name, "abut")
     if target.cell(name) is not None:
-        die(f"cell {name} given twice")
+        die("abut", f"cell {name} given twice")
     if abs(src.dbu - target.dbu) > 1e-12:
-        die(f"{path} has database unit {src.dbu}, expected {target.dbu}")
+        die("abut", f"{path} has database unit {src.dbu}, expected {target.dbu}")
     new = target.create_cell(name)
     new.copy_tree(cell)
     return new
@@ -37,26 +33,26 @@ def boundary(ly, cell):
     li = ly.find_layer(189, 4)
     box = None if li is None else db.Region(cell.begin_shapes_rec(li)).bbox()
     if box is None or box.empty():
-        die(f"cell {cell.name} has no prBoundary (189/4)")
+        die("abut", f"cell {cell.name} has no prBoundary (189/4)")
     if box.left != 0 or box.bottom != 0:
-        die(f"cell {cell.name}: prBoundary {box} does not start at the origin")
+        die("abut", f"cell {cell.name}: prBoundary {box} does not start at the origin")
     return box.width(), box.height()
 
 
 def main():
     if len(sys.argv) < 6:
-        die("usage: abut.py OUT_GDS TOP KIT_GDS 'KITCELL ...' CELL=GDS ...")
+        die("abut", "usage: abut.py OUT_GDS TOP KIT_GDS 'KITCELL ...' CELL=GDS ...")
     out, top_name, kit_gds, kit_names = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4].split()
     ly = db.Layout()
     ly.dbu = 0.001
     kit = [copy_cell(ly, kit_gds, k) for k in kit_names]
     if not kit:
-        die("no kit neighbour cells")
+        die("abut", "no kit neighbour cells")
     cells = []
     for arg in sys.argv[5:]:
         name, sep, path = arg.partition("=")
         if not sep:
-            die(f"expected CELL=GDS, got {arg}")
+            die("abut", f"expected CELL=GDS, got {arg}")
         cells.append(copy_cell(ly, path, name))
     top = ly.create_cell(top_name)
     gap = int(round(GAP_UM / ly.dbu))
@@ -65,7 +61,7 @@ def main():
     for c in cells + kit:
         w, h = boundary(ly, c)
         if height is not None and h != height:
-            die(f"cell {c.name} is {h * ly.dbu} um tall, {cells[0].name if cells else kit[0].name} "
+            die("abut", f"cell {c.name} is {h * ly.dbu} um tall, {cells[0].name if cells else kit[0].name} "
                 f"{height * ly.dbu} um")
         height = h
     for c in cells:

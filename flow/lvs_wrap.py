@@ -10,23 +10,19 @@ import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db
-from gdsio import read_cell
+from gdsio import die, read_cell
 
-
-def die(msg):
-    print(f"wrap: {msg}")
-    sys.exit(1)
 
 
 def main():
     if len(sys.argv) != 5:
-        die("usage: lvs_wrap.py CELL_GDS CELL PORTS OUT_GDS")
+        die("wrap", "usage: lvs_wrap.py CELL_GDS CELL PORTS OUT_GDS")
     gds, cell_name, ports, out = sys.argv[1], sys.argv[2], sys.argv[3].split(), sys.argv[4]
     ly, cell = read_cell(gds, cell_name, "wrap")
     text_layer = ly.find_layer(8, 25)
     pin_layer = ly.find_layer(8, 2)
     if text_layer is None or pin_layer is None:
-        die("the cell has no Metal1 label (8/25) or pin (8/2) layer")
+        die("wrap", "the cell has no Metal1 label (8/25) or pin (8/2) layer")
     pins = db.Region(cell.begin_shapes_rec(pin_layer))
     where = {}
     for it in cell.begin_shapes_rec(text_layer):
@@ -35,21 +31,21 @@ def main():
             continue
         t = s.text.transformed(it.trans())
         if t.string in where and where[t.string] != t.trans.disp:
-            die(f"port {t.string} is labelled twice at different places")
+            die("wrap", f"port {t.string} is labelled twice at different places")
         where[t.string] = t.trans.disp
     top = ly.create_cell(f"wrap_{cell_name}")
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
     for p in ports:
         if p not in where:
-            die(f"port {p} has no Metal1 label in {cell_name}")
+            die("wrap", f"port {p} has no Metal1 label in {cell_name}")
         d = where[p]
         probe = db.Region(db.Box(d.x - 1, d.y - 1, d.x + 1, d.y + 1))
         if (probe & pins).is_empty():
-            die(f"the label of port {p} is not on a Metal1 pin shape (8/2)")
+            die("wrap", f"the label of port {p} is not on a Metal1 pin shape (8/2)")
         top.shapes(text_layer).insert(db.Text(p, db.Trans(d)))
     extra = sorted(set(where) - set(ports))
     if extra:
-        die(f"labels not in the port list: {' '.join(extra)}")
+        die("wrap", f"labels not in the port list: {' '.join(extra)}")
     top.write(out)
     print(f"wrap: wrote {out} with {len(ports)} labelled ports")
 

@@ -5,15 +5,13 @@
 #   xor KITCELL ORIENT ACTIV_UM2 GATPOLY_UM2 METAL1_UM2 EMPTY_ACTIV EMPTY_GATPOLY EMPTY_METAL1
 # and "kitcells N" at the end. Exit 1 with an "xor: ..." line on any problem.
 # Usage: $PYTHON_EXE flow/xor.py CELL_GDS CELL KIT_GDS
+import os
 import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db
+from gdsio import die, read_cell
 
 LAYERS = [(1, 0), (5, 0), (8, 0)]
-
-
-def die(msg):
-    print(f"xor: {msg}")
-    sys.exit(1)
 
 
 def read(path):
@@ -21,7 +19,7 @@ def read(path):
     try:
         ly.read(path)
     except Exception as e:
-        die(f"cannot read {path}: {e}")
+        die("xor", f"cannot read {path}: {e}")
     return ly
 
 
@@ -37,23 +35,20 @@ def regions(ly, cell, scale):
 
 def main():
     if len(sys.argv) != 4:
-        die("usage: xor.py CELL_GDS CELL KIT_GDS")
+        die("xor", "usage: xor.py CELL_GDS CELL KIT_GDS")
     gds, name, kit_gds = sys.argv[1:]
-    ly = read(gds)
-    cell = ly.cell(name)
-    if cell is None:
-        die(f"no cell {name} in {gds}")
+    ly, cell = read_cell(gds, name, "xor")
     nm = ly.dbu / 0.001
     mine = regions(ly, cell, nm)
     li = ly.find_layer(189, 4)
     bnd = db.Box() if li is None else db.Region(cell.begin_shapes_rec(li)).bbox()
     if bnd.empty():
-        die(f"cell {name} has no prBoundary (189/4)")
+        die("xor", f"cell {name} has no prBoundary (189/4)")
     width = int(round(bnd.right * nm))
     flip = db.Trans(db.Trans.M90, width, 0)
     orient = {"r0": mine, "flipx": [r.transformed(flip) for r in mine]}
     if all(r.is_empty() for r in mine):
-        die(f"cell {name} has no Activ, GatPoly or Metal1")
+        die("xor", f"cell {name} has no Activ, GatPoly or Metal1")
     kit = read(kit_gds)
     knm = kit.dbu / 0.001
     n = 0
@@ -66,7 +61,7 @@ def main():
             empty = " ".join("1" if r.is_empty() else "0" for r in x)
             print(f"xor {kc.name} {o} {areas} {empty}")
     if n == 0:
-        die(f"no cells in {kit_gds}")
+        die("xor", f"no cells in {kit_gds}")
     print(f"kitcells {n}")
 
 

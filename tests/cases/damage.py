@@ -19,14 +19,10 @@ import os
 import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow"))
 import klayout.db as db
-from gdsio import read_cell
+from gdsio import die, read_cell
 
 METAL1, PIN, TEXT, CONT, GATPOLY = (8, 0), (8, 2), (8, 25), (6, 0), (5, 0)
 
-
-def die(msg):
-    print(f"damage: cannot: {msg}")
-    sys.exit(1)
 
 
 def kit_rule(name):
@@ -36,7 +32,7 @@ def kit_rule(name):
         with open(path) as fh:
             return float(json.load(fh)["drc_rules"][name])
     except Exception as e:
-        die(f"kit rule {name} not read from {path}: {e}")
+        die("damage", f"cannot: kit rule {name} not read from {path}: {e}")
 
 
 def load(path, name):
@@ -56,7 +52,7 @@ def region(ly, cell, ld):
 def save(ly, cell, new, out):
     if new != cell.name:
         if ly.cell(new) is not None:
-            die(f"a cell {new} exists already")
+            die("damage", f"cannot: a cell {new} exists already")
         cell.name = new
     opt = db.SaveLayoutOptions()
     opt.select_cell(cell.cell_index())
@@ -74,7 +70,7 @@ def closest_gap(ly, cell):
         if (a.dx() == 0 and b.dx() == 0) or (a.dy() == 0 and b.dy() == 0):
             facing.append(ep)
     if not every or not facing:
-        die("no two Metal1 shapes within 2 um of each other")
+        die("damage", "cannot: no two Metal1 shapes within 2 um of each other")
     best = min(facing, key=lambda ep: ep.distance())
     return best, min(every)
 
@@ -83,12 +79,12 @@ def m1gap(ly, cell, gap_um):
     best, least = closest_gap(ly, cell)
     d = best.distance()
     if least < d:
-        die(f"the least Metal1 space ({least * ly.dbu} um) is not between facing edges: moving an edge "
+        die("damage", f"cannot: the least Metal1 space ({least * ly.dbu} um) is not between facing edges: moving an edge "
             f"would not set it")
     target = int(round(gap_um / ly.dbu))
     delta = d - target
     if delta < 0:
-        die(f"the closest gap is {d * ly.dbu} um, already below {gap_um} um")
+        die("damage", f"cannot: the closest gap is {d * ly.dbu} um, already below {gap_um} um")
     a, b = best.first, best.second
     if a.dx() == 0:
         x, toward = a.p1.x, (1 if b.p1.x > a.p1.x else -1)
@@ -102,7 +98,7 @@ def m1gap(ly, cell, gap_um):
         cell.shapes(layer(ly, METAL1)).insert(box)
     after, least_after = closest_gap(ly, cell)
     if least_after != target:
-        die(f"after the move the least Metal1 space is {least_after * ly.dbu} um, not {gap_um} um")
+        die("damage", f"cannot: after the move the least Metal1 space is {least_after * ly.dbu} um, not {gap_um} um")
     return (f"Metal1 edge {a} moved {delta * ly.dbu:.3f} um toward {b}: gap {d * ly.dbu:.3f} -> "
             f"{target * ly.dbu:.3f} um")
 
@@ -111,24 +107,24 @@ def nocontact(ly, cell, pin):
     texts = [it.shape().text.transformed(it.trans()) for it in cell.begin_shapes_rec(layer(ly, TEXT))
              if it.shape().is_text() and it.shape().text.string == pin]
     if not texts:
-        die(f"no label {pin}")
+        die("damage", f"cannot: no label {pin}")
     d = texts[0].trans.disp
     m1 = region(ly, cell, METAL1) + region(ly, cell, PIN)
     net_m1 = m1.merged().interacting(db.Region(db.Box(d.x - 1, d.y - 1, d.x + 1, d.y + 1)))
     if net_m1.is_empty():
-        die(f"label {pin} is not on Metal1")
+        die("damage", f"cannot: label {pin} is not on Metal1")
     conts = region(ly, cell, CONT).interacting(net_m1)
     polys = region(ly, cell, GATPOLY).merged().interacting(conts)
     if polys.count() != 1:
-        die(f"the Metal1 of {pin} reaches {polys.count()} gate poly shapes, expected 1")
+        die("damage", f"cannot: the Metal1 of {pin} reaches {polys.count()} gate poly shapes, expected 1")
     on_poly = conts.interacting(polys)
     if on_poly.count() != 1:
-        die(f"the gate poly of {pin} has {on_poly.count()} contacts, not one")
+        die("damage", f"cannot: the gate poly of {pin} has {on_poly.count()} contacts, not one")
     victim = on_poly.bbox()
     shapes = cell.shapes(layer(ly, CONT))
     hits = [s for s in shapes.each() if s.bbox() == victim]
     if len(hits) != 1:
-        die(f"contact {victim} not found as one shape")
+        die("damage", f"cannot: contact {victim} not found as one shape")
     shapes.erase(hits[0])
     return f"removed the only contact {victim} between the gate poly and the Metal1 of {pin}"
 
@@ -143,14 +139,14 @@ def swaplabels(ly, cell, a, b):
                 t.string = b if t.string == a else a
                 s.text = t
     if not n[a] or not n[b]:
-        die(f"labels found: {n}")
+        die("damage", f"cannot: labels found: {n}")
     return f"swapped labels {a} ({n[a]}) and {b} ({n[b]})"
 
 
 def main():
     args = sys.argv[1:]
     if not args:
-        die("no mode")
+        die("damage", "cannot: no mode")
     mode = args[0]
     if mode == "info" and len(args) == 3:
         ly, cell = load(args[1], args[2])
@@ -161,7 +157,7 @@ def main():
         print(f"grid {kit_rule('grid')}")
         return
     if len(args) < 5:
-        die(f"too few arguments for {mode}")
+        die("damage", f"cannot: too few arguments for {mode}")
     src, out, name, new = args[1:5]
     ly, cell = load(src, name)
     if mode == "m1gap" and len(args) == 6:
@@ -175,11 +171,11 @@ def main():
     elif mode == "flipx" and len(args) == 5:
         bnd = region(ly, cell, (189, 4)).bbox()
         if bnd.empty():
-            die("no prBoundary (189/4)")
+            die("damage", "cannot: no prBoundary (189/4)")
         cell.transform(db.Trans(db.Trans.M90, bnd.left + bnd.right, 0))
         what = f"flipped in x within {bnd}"
     else:
-        die(f"unknown mode or wrong arguments: {' '.join(args)}")
+        die("damage", f"cannot: unknown mode or wrong arguments: {' '.join(args)}")
     save(ly, cell, new, out)
     print(f"damage: {new}: {what}")
 
