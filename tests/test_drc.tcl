@@ -152,7 +152,6 @@ fault "drc: planted patch abut-no-array.patch (no abutment array placed) fails o
     set d [tl::source_copy abut_no_array]
     tl::apply_patch abut-no-array.patch $d
     set b [so::build abut_no_array_build gds]
-    lassign [tl::run $so::tclsh [file join $d flow drc.tcl] -root $d -build $b] code out
-    so::check_fail {parts in the DRC layout} $code $out
+    set out [so::copy_expect_fail $d {parts in the DRC layout} drc.tcl -build $b]
     if {[regexp -line {^drc: kit DRC .*started at} $out]} { fail "the DRC ran although the layout lacks parts: $out" }
 }

@@ -6,13 +6,6 @@ source [file join $::tl::root tests signoff_lib.tcl]
 # The cell's inputs in the CDL's PININFO order; the first two are the pair swapped below.
 lassign [so::inputs] in1 in2
 
-# The kit's manufacturing grid, from the kit's own technology LEF: the least step a drawn width can take.
-proc kit_grid {} {
-    set lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
-    if {![regexp -line {^\s*MANUFACTURINGGRID\s+([0-9.]+)\s*;} [tl::read_file $lef] -> g]} { error "no MANUFACTURINGGRID in $lef" }
-    return $g
-}
-
 # The cell and wrapper parts on a scratch copy of the product, run once and shared by the cases that
 # read its output or logs (a proc, so that no case depends on another having run first).
 set ::lvs_product_run ""
@@ -43,14 +36,9 @@ gate "lvs: every deck run prints when it starts and when it ends (progress)" {
 }
 
 # -parts narrows the check: without a scratch folder the run stops; with one its verdict goes there.
-proc results_snapshot {dir} {
-    set snap {}
-    foreach f [lsort [glob -nocomplain -directory $dir *]] { dict set snap [file tail $f] [list [file mtime $f] [tl::read_file $f]] }
-    return $snap
-}
 gate "lvs -parts: without a scratch folder it stops (exit 2); with -scratch its verdict goes there; build/results untouched" {
     set product [file join $::tl::build results]
-    set before [results_snapshot $product]
+    set before [so::results_snapshot $product]
     lassign [so::step lvs.tcl -parts portorder] code out
     assert {$code == 2 && [string match "*-parts narrow*give -scratch DIR*" $out]} "exit $code: $out"
     lassign [so::step lvs.tcl -parts {}] code out
@@ -62,7 +50,7 @@ gate "lvs -parts: without a scratch folder it stops (exit 2); with -scratch its 
     so::expect_pass lvs.tcl -build $b -scratch $s -parts portorder
     assert {[file exists $s/results/lvs.pass]} "no $s/results/lvs.pass"
     assert {![file exists $b/results/lvs.pass] && ![file exists $b/results/lvs.fail]} "a verdict under the -build folder too"
-    assert {[results_snapshot $product] eq $before} "build/results changed"
+    assert {[so::results_snapshot $product] eq $before} "build/results changed"
 }
 
 fault "damage.contact: lvs: the only contact of the gate poly of input $in1 removed fails" {
@@ -81,7 +69,7 @@ fault "damage.swap_inputs: lvs: labels $in1 and $in2 swapped in the layout fail"
 # tolerances only to inductors and diodes), so KLayout compares W and L as equal values. One step of the
 # kit's manufacturing grid (its technology LEF's MANUFACTURINGGRID) is the least W change a layout can
 # draw: the least step past a tolerance of zero. LVS alone: the cell part only.
-fault "damage.device_size: lvs: one device's W one manufacturing-grid step ([kit_grid] um) wider in the CDL fails LVS alone" {
+fault "damage.device_size: lvs: one device's W one manufacturing-grid step ([lindex [so::kit_grid] 0] um) wider in the CDL fails LVS alone" {
     set b [so::build lvs_width {gds cdl}]
     set cdl [file join $b cells $so::cell $so::cell.cdl]
     set lines [split [tl::read_file $cdl] \n]
@@ -89,7 +77,7 @@ fault "damage.device_size: lvs: one device's W one manufacturing-grid step ([kit
     if {$i < 0} { fail "no M line with w= in the CDL" }
     regexp {w=([0-9.]+)([un]?)} [lindex $lines $i] -> w unit
     set um [expr {$w * ($unit eq "n" ? 0.001 : 1.0)}]
-    set line [regsub {w=[0-9.]+[un]?} [lindex $lines $i] "w=[format %.6g [expr {$um + [kit_grid]}]]u"]
+    set line [regsub {w=[0-9.]+[un]?} [lindex $lines $i] "w=[format %.6g [expr {$um + [lindex [so::kit_grid] 0]}]]u"]
     tl::write_file $cdl [join [lreplace $lines $i $i $line] \n]
     so::expect_fail "$so::cell cell: netlists don't match" lvs.tcl -build $b -parts cell
 }

@@ -130,10 +130,9 @@ fault "portorder: the LEF cut to half its bytes fails" {
 
 # -lib narrows the check (another folder of views than lib/): without a scratch folder it stops.
 fault "portorder: -lib on the product's build without a scratch folder stops (exit 2), no result written" {
-    set f [file join $::tl::build results portorder]
-    set before [lmap e {pass fail} { expr {[file exists $f.$e] ? [file mtime $f.$e] : ""} }]
+    set product [file join $::tl::build results]
+    set before [so::results_snapshot $product]
     lassign [so::step portorder.tcl -lib [file join $::tl::root lib]] code out
     assert {$code == 2 && [string match "*-lib narrow*give -scratch DIR*" $out]} "exit $code: $out"
-    set after [lmap e {pass fail} { expr {[file exists $f.$e] ? [file mtime $f.$e] : ""} }]
-    assert {$before eq $after} "build/results/portorder.* changed"
+    assert {[so::results_snapshot $product] eq $before} "build/results changed"
 }

@@ -48,16 +48,11 @@ fault "uniqueness: the copy with one Metal1 edge moved by one grid step is not e
 }
 
 # A kit whose LEF names a cell its GDS lacks: the gate compared fewer kit cells than the kit names.
-# The kit folder is made of links to the real kit's folders, with a LEF of its own.
+# The kit folder is made of links to the real kit's files, with a LEF of its own (so::kit_case).
 fault "uniqueness: a kit LEF naming one cell more than the GDS holds fails, naming that cell" {
-    set k [tl::scratch uniq_kit_extra]
-    set real [file join $::env(PDK_ROOT) ihp-sg13g2]
-    file mkdir $k/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
-    file link -symbolic $k/ihp-sg13g2/libs.tech $real/libs.tech
-    file link -symbolic $k/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds $real/libs.ref/sg13g2_stdcell/gds
-    set lef [tl::read_file $real/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef]
-    tl::write_file $k/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
-        "$lef\nMACRO sg13g2_nokit_1\n  CLASS CORE ;\nEND sg13g2_nokit_1\n"
+    set k [so::kit_case uniq_kit_extra libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef {
+        string cat $t "\nMACRO sg13g2_nokit_1\n  CLASS CORE ;\nEND sg13g2_nokit_1\n"
+    }]
     set b [so::build uniq_kit_extra_build gds]
     lassign [so::with_env [list PDK_ROOT $k] uniqueness.tcl -build $b] code out
     so::check_fail {1 of the kit LEF's \d+ cells not compared: sg13g2_nokit_1$} $code $out
