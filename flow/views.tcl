@@ -8,7 +8,9 @@
 #      ports and function; the corner; the liberty table's thresholds and indices): every leakage state,
 #      cell_leakage_power, each input's capacitance figures, the function and every timing group with its
 #      sense and four tables; each once, nothing else (so an entry missing from both files fails too).
-#      The number of entries judged must be cells x corners x the entries named per cell.
+#      A problem names the file judged, committed or regenerated. The number of entries judged must be
+#      corners x 2 files (committed, regenerated) x (the library's thresholds + cells x the entries named
+#      per cell).
 #      Then every number of every group of the committed file lies within liberty_regen_rel of the
 #      regenerated file's (times, in timing groups and transition attributes, also within
 #      liberty_regen_abs_ns); other values are equal text. Groups are matched by name, arguments and
@@ -20,12 +22,13 @@
 #   4. flow/resim.tcl on the committed Liberty files, every corner: exit 0 and "RESIM: pass" (its progress
 #      lines are printed as it runs).
 # An empty pins or corners table fails the gate. Result: build/results/views.pass|fail and reports in
-# build/reports/views/; when an option narrows the check (-cell, -netlist, -committed), both under the
-# scratch folder the run was handed (-scratch DIR, or a -build other than the repository's).
-#   tclsh flow/views.tcl ?-cell C? ?-committed DIR? ?-build DIR? ?-scratch DIR? ?-netlist PATH? ?-update?
+# build/reports/views/; when an option narrows the check (-cell, -netlist, -committed, -spec), both under
+# the scratch folder the run was handed (-scratch DIR, or a -build other than the repository's).
+#   tclsh flow/views.tcl ?-cell C? ?-committed DIR? ?-build DIR? ?-scratch DIR? ?-netlist PATH? ?-spec FILE? ?-update?
 #     -cell       judge the entries and the re-simulation of these cells only (the files are compared whole)
 #     -committed  the folder of the committed views (default lib/)
 #     -netlist    passed to flow/resim.tcl (a netlist other than the extracted one; development only)
+#     -spec       another specification file (passed to flow/resim.tcl too)
 #     -update     copy the regenerated views (build/lib) into lib/ and stop (make update-views)
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] verilog.tcl]
@@ -168,17 +171,10 @@ proc views::compare_liberty {committed regen} {
 
 # ---- Verilog specify delays against the Liberty ----
 
-# "A0 == 1'b0 && A1 == 1'b1" or "(!A0 * A1)" -> {A0 0 A1 1} (sorted by pin)
-proc views::cond_state {text} {
+# A Verilog specify condition "A0 == 1'b0 && A1 == 1'b1" -> {A0 0 A1 1} (sorted by pin).
+proc views::verilog_state {text} {
     set s {}
-    if {[regexp {==} $text]} {
-        foreach {- p v} [regexp -all -inline {(\w+)\s*==\s*1'b([01])} $text] { dict set s $p $v }
-    } else {
-        foreach t [split [string map {( "" ) "" " " "" & *} $text] *] {
-            if {$t eq ""} continue
-            if {[string index $t 0] eq "!"} { dict set s [string range $t 1 end] 0 } else { dict set s $t 1 }
-        }
-    }
+    foreach {- p v} [regexp -all -inline {(\w+)\s*==\s*1'b([01])} $text] { dict set s $p $v }
     return [lsort -stride 2 -index 0 $s]
 }
 
@@ -191,6 +187,7 @@ proc views::check_specify {vtext libtree} {
         set body [string range $chunk [string first "module $cell" $chunk] end]
         set cg [lindex [liberty::groups [liberty::children $lib] cell $cell] 0]
         if {$cg eq ""} { problem "Verilog module $cell: no such cell in the Liberty"; continue }
+        set ins [dict get [resim::spec_cell $cell] inputs]
         set groups {}
         foreach pg [liberty::groups [liberty::children $cg] pin] {
             foreach tg [liberty::groups [liberty::children $pg] timing] { lappend groups [list [lindex $pg 2 0] $tg] }
@@ -198,14 +195,16 @@ proc views::check_specify {vtext libtree} {
         set used {}
         foreach line [split $body \n] {
             if {![regexp {^\s*(?:if\s*\((.+)\)\s*|(ifnone)\s+)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;} $line -> cond none from to rise fall]} continue
-            set want [expr {$cond ne "" ? [cond_state $cond] : ""}]
+            set want [expr {$cond ne "" ? [verilog_state $cond] : ""}]
             set hit ""
             set k 0
             foreach g $groups {
                 lassign $g out tg
                 if {$out eq $to && [liberty::attr $tg related_pin] eq $from} {
                     set w [liberty::attr $tg when ""]
-                    if {($want eq "" && $w eq "") || ($want ne "" && $w ne "" && [cond_state $w] eq $want)} { set hit $tg; break }
+                    # The group's `when` as a state of the other inputs (resim::parse_when; "" when it is none).
+                    set ws [expr {$w eq "" ? "" : [lsort -stride 2 -index 0 [resim::parse_when $w [lsearch -all -inline -not -exact $ins $from]]]}]
+                    if {($want eq "" && $w eq "") || ($want ne "" && $ws ne "" && $ws eq $want)} { set hit $tg; break }
                 }
                 incr k
             }
@@ -230,26 +229,13 @@ proc views::check_specify {vtext libtree} {
 # ---- the entries the specification names ----
 
 # Judges the Liberty PATH at CORNER against the entries flow/resim.tcl works out from the specification
-# for CELLS (ALL: every cell of the pins table, which the file must hold and nothing else); each missing,
-# repeated or extra entry is a problem naming the file. Returns the number of entries judged.
-proc views::entry_check {path corner cells all} {
-    set resim::rows {}; set resim::bad 0; set resim::entries_judged 0
-    set tag "[file tail $path] $corner"
-    if {[catch {
-        lassign [resim::library $path] - body
-        resim::judge_library $tag $body
-        set counts {}
-        foreach {name -} [resim::cell_groups $body] { dict incr counts $name }
-        dict for {name n} $counts { if {$name ni $all} { resim::fail_row "$tag: cell $name: extra (the spec's pins table does not name it)" } }
-        foreach cell $cells {
-            set n [expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}]
-            if {$n != 1} { resim::fail_row "$tag: cell $cell: [expr {$n ? "given $n times" : "missing"}] (the specification names it once)"; continue }
-            set groups [resim::cell_groups $body]
-            resim::judge_entries "$tag $cell" $cell [dict get $groups $cell] [resim::expected $cell]
-        }
-    } msg]} { problem "$tag: the entries could not be read: $msg"; return 0 }
-    foreach r $resim::rows { if {[string match "FAIL *" $r]} { problem "entries: [string range $r 5 end]" } }
-    return $resim::entries_judged
+# for CELLS (resim::judge_file); each missing, repeated or extra entry is a problem naming WHICH file it
+# is (committed or regenerated) and its name. Returns the number of entries judged.
+proc views::entry_check {which path corner cells} {
+    set tag "entries, $which [file tail $path]"
+    if {[catch {resim::judge_file $path $corner $cells} judged]} { problem "$tag $corner: the entries could not be read: $judged"; return 0 }
+    foreach r [dict get $judged rows] { if {[string match "FAIL *" $r]} { problem "$tag: [string range $r 5 end]" } }
+    return [dict get $judged judged]
 }
 
 # The entries the specification names for CELLS in one Liberty file.
@@ -259,23 +245,11 @@ proc views::entries_named {cells} {
     return $n
 }
 
-# Runs flow/resim.tcl with ARGS, printing its progress lines as they come; returns {exit-code output}.
-proc views::run_resim {root args} {
-    set ch [open |[list [info nameofexecutable] [file join $root flow resim.tcl] {*}$args 2>@1] r]
-    set out ""
-    while {[gets $ch line] >= 0} {
-        append out $line \n
-        if {[string match "resim: *" $line]} { puts $line; flush stdout }
-    }
-    set code [catch {close $ch}]
-    return [list $code $out]
-}
-
 # ---- main ----
 
 proc views::main {argv} {
     variable problems
-    set o [gate::opts $argv {netlist committed}]
+    set o [gate::opts $argv {netlist committed spec}]
     set root [dict get $o root]
     set build [dict get $o build]
     set committed [expr {[dict exists $o committed] ? [file normalize [dict get $o committed]] : [file join $root lib]}]
@@ -283,8 +257,7 @@ proc views::main {argv} {
     set all [spec::cells]
     set corners [gate::corners]     ;# so does an empty corners table
     # Reports beside the verdict: build/reports/views, or SCRATCH/reports/views for a narrowed run.
-    set reports [file join [file dirname [gate::results]] reports views]
-    file mkdir $reports
+    set reports [gate::reports views]
     set views::reports $reports
     set libnames [lmap c $corners {liberty::library_name $c}]
 
@@ -318,8 +291,8 @@ proc views::main {argv} {
         if {![file exists $a]} { problem "missing committed Liberty $a"; continue }
         if {![file exists $b]} { problem "missing regenerated Liberty $b (run the char stage)"; continue }
         set before [llength $problems]
-        incr judged [entry_check $a $c $cells $all]
-        incr judged [entry_check $b $c $cells $all]
+        incr judged [entry_check committed $a $c $cells]
+        incr judged [entry_check regenerated $b $c $cells]
         if {[catch {compare_liberty $a $b} k]} { problem "Liberty $n: $k"; continue }
         if {[llength $problems] == $before} { lappend summary "$n.lib: the entries the specification names, each once, and $k numbers within limits" }
     }
@@ -346,20 +319,16 @@ proc views::main {argv} {
     } elseif {[dict get $o cell] ne ""} {
         set runs [lmap c $cells {list -cell $c}]
     } else { set runs [list {}] }
-    set ran 0
     foreach c $corners n $libnames {
         foreach r $runs {
             set rep [file join $reports resim_$c[expr {[llength $r] ? "_[lindex $r 1]" : ""}].txt]
-            lassign [run_resim $root -root $root -build $build {*}$r -corner $c -lib [file join $committed $n.lib] -report $rep] code out
-            incr ran
-            set last [lindex [split [string trim $out] \n] end]
-            if {$code != 0 || ![string match "RESIM: pass*" $last]} {
-                set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
-                problem "re-simulation at $c: $last [join [lrange $fails 0 3] { | }]"
+            set run [resim::run $o {*}$r -corner $c -lib [file join $committed $n.lib] -report $rep]
+            set last [dict get $run last]
+            if {![dict get $run pass]} {
+                problem "re-simulation at $c: $last [join [lrange [dict get $run fails] 0 3] { | }]"
             } else { lappend summary "resim $c: [string range $last 7 end]" }
         }
     }
-    if {$ran != [llength $corners] * [llength $runs]} { problem "re-simulation: $ran runs, the specification names [expr {[llength $corners] * [llength $runs]}]" }
     char::write_text [file join $reports problems.txt] "[join $problems \n]\n"
     return $summary
 }

@@ -5,9 +5,9 @@
 # option that narrows the check never writes the product's verdict.
 source [file join $::tl::root flow liberty.tcl]
 
-set cells [char::project_cells]
+set cells [spec::cells]
 set cell [lindex $cells 0]
-set corners [char::corners]
+set corners [spec::corners]
 set typ [lindex $corners 0]
 set libnames [lmap c $corners {liberty::library_name $c}]
 set typlib [lindex $libnames 0].lib
@@ -22,6 +22,14 @@ foreach f [glob -directory [file join $::tl::build lib] *.lib *.v] { file copy $
 foreach c $cells {
     file mkdir $vb/cells/$c
     foreach ext {lef pex.spice} { file copy [file join $::tl::build cells $c $c.$ext] $vb/cells/$c/ }
+}
+
+# A build folder NAME with copies of what $::vb holds (build/lib views, each cell's LEF and extracted netlist).
+proc views_build_copy {name} {
+    set b [tl::scratch $name]
+    file copy -force $::vb/lib $b/lib
+    foreach c $::cells { file mkdir $b/cells/$c; foreach f [glob $::vb/cells/$c/*] { file copy $f $b/cells/$c/ } }
+    return $b
 }
 
 # A copy of the committed views in a scratch folder.
@@ -226,14 +234,14 @@ gate "resim passes on the committed typ Liberty, every comparison the specificat
     # A 2:1 mux X = S ? A1 : A0: A0 and A1 one group each, S two `when` groups and one non_unate group.
     if {$ins ne {A0 A1 S}} { fail "the case is written for the inputs A0 A1 S, the spec has '$ins'" }
     set want [expr {8 + 1 + 7 * 3 + 5 * 2 * 5}]
-    if {![regexp "RESIM: pass, $want comparisons within their limits \\(the specification names $want\\)" $out]} { fail "not $want comparisons: [lindex [split $out \n] end]" }
+    if {![regexp "RESIM: pass, $want comparisons within their limits;" $out]} { fail "not $want comparisons: [lindex [split $out \n] end]" }
     # Entries: 9 library thresholds; cell_leakage_power, 8 states, the output pin and its function,
     # per input its pin and five capacitance entries, per group the group, its sense and four tables.
     set entries [expr {9 + 1 + 8 + 2 + 3 * 6 + 5 * 6}]
     if {![regexp "$entries Liberty entries, none missing, repeated or extra" $out]} { fail "not $entries entries: [lindex [split $out \n] end]" }
 }
 
-# ---- the issue's case: a timing group deleted ----
+# ---- a timing group deleted (A1 -> X) ----
 
 fault "resim: the A1 -> X timing group deleted fails, naming the group, while the other groups are compared" {
     set d [tl::scratch no_a1_group]
@@ -491,19 +499,16 @@ fault "views: a leakage group missing from the committed copy fails" {
 # each other, so only the check against the specification can catch it; it names only that corner.
 fault "views: a leakage state missing from both the committed and the regenerated slow Liberty fails, naming only slow" {
     set d [committed_copy both_missing]
-    set b [tl::scratch views_build_both_missing]
-    file copy -force $::vb/lib $b/lib
-    foreach c $::cells { file mkdir $b/cells/$c; foreach f [glob $::vb/cells/$c/*] { file copy $f $b/cells/$c/ } }
+    set b [views_build_copy views_build_both_missing]
     foreach f [list $d/$::slowlib $b/lib/$::slowlib] { edit $f { cut $t [leak_group_span $t !A0&A1&S] } }
     set out [expect_fail_with "views" {VERDICT: fail views} $::tclsh [file join $::tl::root flow views.tcl] -build $b -committed $d]
     set probs [tl::read_file $b/reports/views/problems.txt]
-    foreach f [list $::slowlib] {
-        if {![regexp "entries: $f slow etchmux_mux2tg_1 entry leakage_power when !A0&A1&S: missing" $probs]} { fail "the committed and regenerated $f are not named: $probs" }
+    # Each file named, the committed one and the regenerated one, each with its own line.
+    foreach which {committed regenerated} {
+        if {![regexp "(^|\n)entries, $which $::slowlib: $::cell slow entry leakage_power when !A0&A1&S: missing" $probs]} { fail "the $which $::slowlib is not named: $probs" }
     }
     if {[string match "*$::typlib*" $probs] || [regexp {re-simulation at typ} $probs]} { fail "typ is named too: $probs" }
     if {![regexp {re-simulation at slow: RESIM: fail} $probs]} { fail "the re-simulation at slow did not fail: $probs" }
-    # Both files named: the regenerated one's line is there as well as the committed one's.
-    if {[llength [regexp -all -inline "entry leakage_power when !A0&A1&S: missing" $probs]] < 2} { fail "not both files: $probs" }
 }
 
 # The committed typ file holding another cell under another name: fewer entries judged than the
@@ -514,7 +519,8 @@ fault "views: a committed Liberty whose cell is renamed fails: its cell missing,
     lassign [tl::run {*}[views_on $d]] code out
     if {$code != 1} { fail "exit code $code, want 1: $out" }
     set probs [tl::read_file $::vb/reports/views/problems.txt]
-    foreach pattern [list "$::typlib $::typ: cell $::cell: missing" "$::typlib $::typ: cell etchmux_renamed_1: extra" \
+    foreach pattern [list "entries, committed $::typlib: $::cell $::typ entry cell $::cell: missing in $::typlib" \
+            "entries, committed $::typlib: $::typlib $::typ entry cell etchmux_renamed_1: extra" \
             {Liberty entries: judged (\d+), the specification names (\d+)}] {
         if {![regexp -- $pattern $probs]} { fail "no problem '$pattern': $probs" }
     }
@@ -602,10 +608,7 @@ fault "views: a missing ngspice fails (the re-simulation cannot run)" {
 proc empty_case {tag name} {
     set d [tl::source_copy empty_$tag]
     tl::empty_table $d/docs/spec.md $name
-    set b [tl::scratch empty_${tag}_build]
-    file copy -force $::vb/lib $b/lib
-    foreach c $::cells { file mkdir $b/cells/$c; foreach f [glob $::vb/cells/$c/*] { file copy $f $b/cells/$c/ } }
-    return [list $d $b]
+    return [list $d [views_build_copy empty_${tag}_build]]
 }
 foreach {table reason} {
     pins    {the specification's pins table lists no cell}
@@ -641,7 +644,8 @@ proc product_verdict {} {
     }
     return $out
 }
-foreach {opt value} [list -netlist [file join $::tl::build cells $::cell $::cell.pex.spice] -committed [file join $::tl::root lib] -cell $::cell] {
+foreach {opt value} [list -netlist [file join $::tl::build cells $::cell $::cell.pex.spice] -committed [file join $::tl::root lib] -cell $::cell \
+        -spec [file join $::tl::root docs spec.md]] {
     fault "views $opt with no scratch folder stops with exit 2 and leaves build/results untouched" [list apply {{opt value} {
         set before [product_verdict]
         lassign [tl::run $::tclsh [file join $::tl::root flow views.tcl] $opt $value] code out
@@ -659,15 +663,26 @@ fault "views -cell with an unknown cell name stops with exit 2 naming the known 
 }
 fault "views -netlist writes its verdict under the scratch folder it was handed, not under the build folder" {
     set before [product_verdict]
-    set b [tl::scratch views_netlist_build]
-    file copy -force $::vb/lib $b/lib
-    foreach c $::cells { file mkdir $b/cells/$c; foreach f [glob $::vb/cells/$c/*] { file copy $f $b/cells/$c/ } }
+    set b [views_build_copy views_netlist_build]
     set s [tl::scratch views_netlist_scratch]
     set out [tl::expect_pass "views -netlist" $::tclsh [file join $::tl::root flow views.tcl] -build $b -scratch $s \
         -netlist $b/cells/$::cell/$::cell.pex.spice]
     if {![file exists $s/results/views.pass]} { fail "no views.pass under the scratch folder: $out" }
     if {[llength [glob -nocomplain $b/results/views.*]]} { fail "a verdict under the build folder: [glob $b/results/views.*]" }
     if {[product_verdict] ne $before} { fail "build/results/views.* changed" }
+}
+
+# -spec reaches the re-simulation: a specification copy whose resim_leakage_rel is 0 (no leakage figure
+# of the re-simulation equals the Liberty's to the last digit) fails the views run on it at the
+# re-simulation's leakage rows; flow/resim.tcl run on docs/spec.md instead would pass.
+fault "views -spec FILE -scratch DIR: the re-simulation judges with that specification's limits" {
+    set s [tl::scratch views_spec_scratch]
+    set spec [tl::read_file [file join $::tl::root docs spec.md]]
+    if {![regsub {\n\| resim_leakage_rel \| [0-9.eE+-]+ \|} $spec "\n| resim_leakage_rel | 0 |" spec]} { fail "no resim_leakage_rel row in the spec" }
+    tl::write_file $s/spec.md $spec
+    set out [expect_fail_with "views -spec" "VERDICT: fail views \[^\n\]*re-simulation at $::typ: RESIM: fail\[^\n\]*leakage when" \
+        $::tclsh [file join $::tl::root flow views.tcl] -build [views_build_copy views_spec_build] -scratch $s -spec $s/spec.md]
+    if {![file exists $s/results/views.fail]} { fail "no views.fail under the scratch folder" }
 }
 
 # ---- the independent re-simulation: each entry type, each kind of damage ----
