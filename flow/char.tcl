@@ -3,9 +3,9 @@
 # slew x load table, from the extracted netlist, at every corner of the spec's corners table.
 #   tclsh flow/char.tcl ?-cell C | -kit K? ?-corner C? ?-jobs N? ?-netlist PATH? ?-build DIR? ?-scratch DIR?
 #     no option: every cell of the spec's pins table at every corner of its corners table (the char
-#                    gate's run); the set characterized must be cells x corners x (every leakage state,
-#                    the capacitance of every input, every arc with its `when` state), as the spec and
-#                    the cells' functions name it
+#                    gate's run); each cell's results at each corner must hold exactly every leakage
+#                    state, the capacitance of every input and every arc with its `when` state, as the
+#                    spec and the cell's function name them (char::check_entries)
 #     -cell C        these cells only; -corner C one corner only; -netlist PATH this netlist instead of
 #                    the extracted one (one cell only: the results say so, and flow/liberty.tcl refuses
 #                    them). Each of these narrows the check: the run needs a scratch folder (-scratch
@@ -132,12 +132,11 @@ if {[catch {
     puts "characterization: [llength $cells] cell(s) x [llength $corners] corner(s), $total ngspice decks, $jobs at once"
     flush stdout
     set logs [char::run_pool $jl $jobs progress]
-    set entries 0
-    set want 0
-    foreach cell $cells { incr want [expr {[llength [char::expected_entries [char::cell_info $cell]]] * [llength $corners]}] }
     foreach p $plans {
         set r [char::collect $p $logs]
-        incr entries [char::check_entries $r]
+        # Exactly the entries the spec and the cell's function name (an error names each missing, extra or
+        # repeated one).
+        char::check_entries $r
         set path [char::results_path $work [dict get $p cell] [dict get $p corner]]
         char::write_results $path $r
         set ls [dict get $r leakage_summary]
@@ -147,9 +146,5 @@ if {[catch {
             [dict get $ls min] [dict get $ls mean] [dict get $ls max] [llength [dict get $r arcs]] $path]
     }
 } msg]} { stop $msg }
-# The set characterized: cells x corners x (leakage states, input capacitances, arcs with their `when`).
-set what "entries characterized (cells x corners x leakage states, input capacitances, arcs with their when states)"
-if {$entries != $want} { stop "judged $entries $what, the specification names $want" }
-puts "char: $entries $what, as the specification names"
 puts [format "characterization took %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
 exit 0

@@ -64,14 +64,6 @@ proc char::corner_suffix {corner supply temp} {
     return "${corner}_${v}V_${t}C"
 }
 
-proc char::corners {} {
-    set out {}
-    foreach r [spec::table corners] { lappend out [dict get $r corner] }
-    return $out
-}
-
-proc char::project_cells {} { return [spec::cells] }
-
 # Pins and function of a project cell (table pins) or a kit cell (table kit_cells).
 proc char::cell_info {cell} {
     variable kit_ref
@@ -647,7 +639,7 @@ proc char::compare_entries {want got what} {
 # ---- one cell at one corner: plan the decks, then read their figures ----
 
 # The driver edges of every corner in CORNERS, simulated together: {corner shape}.
-proc char::driver_shapes {corners rundir jobs {progress ""}} {
+proc char::driver_shapes {corners rundir jobs} {
     variable kit_ref
     set jl {}
     foreach corner $corners {
@@ -656,7 +648,7 @@ proc char::driver_shapes {corners rundir jobs {progress ""}} {
             SUPPLY [dict get $ci supply] KIT_SPICE [file join $kit_ref spice sg13g2_stdcell.spice]]
         lappend jl [dict create name $corner dir [file join $rundir $corner] deck [fill_template char_shape.sp $g {}]]
     }
-    run_pool $jl $jobs $progress
+    run_pool $jl $jobs
     set out {}
     foreach corner $corners {
         set v [dict get [corner_info $corner] supply]

@@ -8,21 +8,28 @@
 # (tclsh flow/resim.tcl -cell K -lib that file -netlist build/kit/K/K.pex.spice; its report
 # build/reports/kit/resim_K_<corner>.txt): every entry the specification names for the cell it is set
 # beside (each leakage state, each input's capacitance figures, every timing group with its sense and
-# tables), each once and nothing else, within the re-simulation's limits. The report prints the kit
-# cell's figures read back from that file: the figures printed are the figures judged.
-#   tclsh flow/kitcompare.tcl ?-cell C? ?-jobs N? ?-build DIR? ?-scratch DIR? ?-update?
+# tables), each once and nothing else, within the re-simulation's limits. Before it is written, the kit
+# cell's results must hold the entries the spec and the function name (char::check_entries, as
+# flow/liberty.tcl checks the project cells'). The report prints the kit cell's figures read back from
+# that file: the figures printed are the figures judged.
+#   tclsh flow/kitcompare.tcl ?-cell C? ?-jobs N? ?-build DIR? ?-scratch DIR? ?-spec FILE? ?-update?
 #     Runs tclsh flow/char.tcl -kit K for a kit cell whose results are missing or stale (made from another
-#     netlist, benches or flow/charlib.tcl); the project cells' results come from the char stage.
-#     -cell C   only the kit cells set beside project cell C (the verdict and the comparison report then go
-#               under -scratch DIR)
+#     netlist, benches or flow/charlib.tcl), printing its progress as it runs; the project cells' results
+#     come from the char stage.
+#     -cell C   only the kit cells set beside project cell C
+#     -spec F   another specification file (passed to flow/char.tcl and flow/resim.tcl too)
+#               -cell and -spec narrow the check: the verdict and the comparison report go under -scratch DIR
 #     -jobs N   passed to flow/char.tcl and flow/resim.tcl (ngspice processes at once)
-#     -update   also copies the report to docs/comparison.md (the committed copy), on a pass only
+#     -update   also copies the report to docs/comparison.md (the committed copy), on a pass only; with
+#               -cell it stops at once (exit 2, no result): the committed report covers every kit cell
 # Fails on an empty pins or corners table, a kit_cells table with no built row (or a built row beside
-# no cell of the pins table), a missing or stale result, a missing kit netlist, a kit Liberty figure not
-# found, a kit cell the spec does not name, fewer re-simulation runs than kit cells x corners, or a
-# re-simulation that does not pass (the report is written all the same).
+# no cell of the pins table), a missing or stale result, kit results made from a netlist other than the
+# extracted one, a missing kit netlist, a kit Liberty figure not found, a kit cell the spec does not name,
+# fewer re-simulation runs than kit cells x corners, or a re-simulation that does not pass (the report is
+# written all the same when it can be).
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] liberty.tcl]
+source [file join [file dirname [info script]] resim.tcl]
 
 namespace eval kc {
     # Table points shown for delays (0-based index_1, index_2).
@@ -90,44 +97,25 @@ proc kc::git_line {root} {
 proc kc::kit_liberty {build kit corner results area} {
     set suffix [dict get [char::corner_info $corner] suffix]
     set text [liberty::write $corner [list $results] [dict create $kit $area] \
-        "kit cell $kit for flow/kitcompare.tcl, netlist [rel [dict get $results netlist path]]"]
-    set text [string map [list [liberty::library_name $corner] kitcompare_${kit}_$suffix] $text]
+        "kit cell $kit for flow/kitcompare.tcl, netlist [rel [dict get $results netlist path]]" kitcompare_${kit}_$suffix]
     set path [file join $build reports kit ${kit}_$suffix.lib]
     char::write_text $path $text
     return $path
 }
 
-# Runs flow/resim.tcl on one kit Liberty file, printing its progress lines as they come; returns
-# {pass|fail verdict-line report-path failing-rows}.
-proc kc::resim {root build kit corner lib netlist jobs} {
-    set rep [file join $build reports kit resim_${kit}_$corner.txt]
-    set ch [open |[list [info nameofexecutable] [file join $root flow resim.tcl] -root $root -cell $kit -corner $corner \
-        -lib $lib -netlist $netlist -build $build -report $rep {*}$jobs 2>@1] r]
-    set out ""
-    while {[gets $ch line] >= 0} {
-        append out $line \n
-        if {[string match "resim: *" $line]} { puts $line; flush stdout }
-    }
-    set code [catch {close $ch}]
-    set last [lindex [split [string trim $out] \n] end]
-    set ok [expr {$code == 0 && [string match "RESIM: pass*" $last]}]
-    set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
-    return [list [expr {$ok ? "pass" : "fail"}] $last $rep $fails]
-}
-
-# "(!A0 * A1)" -> {A0 0 A1 1}, in the written order.
-proc kc::when_state {when} {
-    set s {}
-    foreach t [split [string map {( "" ) "" " " ""} $when] *] {
-        if {[string index $t 0] eq "!"} { dict set s [string range $t 1 end] 0 } else { dict set s $t 1 }
-    }
-    return $s
+# Runs flow/resim.tcl on one kit Liberty file (resim::run: the gate's -root, -build and -spec passed on),
+# printing its progress lines as they come; returns {pass|fail verdict-line report-path failing-rows}.
+proc kc::resim {o kit corner lib netlist jobs} {
+    set rep [file join [dict get $o build] reports kit resim_${kit}_$corner.txt]
+    set run [resim::run $o -cell $kit -corner $corner -lib $lib -netlist $netlist -report $rep {*}$jobs]
+    return [list [expr {[dict get $run pass] ? "pass" : "fail"}] [dict get $run last] $rep [dict get $run fails]]
 }
 
 # The figures the report prints, from a Liberty cell group: leakage {when value}, leakage_summary (min
 # and max over the states, mean = cell_leakage_power), capacitance {pin {rise_summary {min mean max}
 # fall_summary ..}} from <edge>_capacitance and its range, and the output's timing groups
-# {pin sense state tables} in the file's order.
+# {pin sense state tables} in the file's order (state: the `when` as a state of the other inputs,
+# resim::parse_when).
 proc kc::liberty_figures {cg inputs output} {
     set leak {}
     foreach lp [liberty::groups [liberty::children $cg] leakage_power] { dict set leak [string map {" " ""} [liberty::attr $lp when]] [liberty::attr $lp value] }
@@ -148,11 +136,16 @@ proc kc::liberty_figures {cg inputs output} {
     if {$og eq ""} { error "cell [lindex $cg 2] has no pin $output" }
     set groups {}
     foreach tg [liberty::groups [liberty::children $og] timing] {
+        set pin [liberty::attr $tg related_pin]
         set w [liberty::attr $tg when ""]
+        set state ""
+        if {$w ne ""} {
+            set state [resim::parse_when $w [lsearch -all -inline -not -exact $inputs $pin]]
+            if {$state eq ""} { error "cell [lindex $cg 2]: the timing group from $pin has when '$w', no state of the other inputs" }
+        }
         set tables {}
         foreach k {cell_rise rise_transition cell_fall fall_transition} { dict set tables $k [lib_table $tg $k] }
-        lappend groups [dict create pin [liberty::attr $tg related_pin] sense [liberty::attr $tg timing_sense] \
-            state [expr {$w eq "" ? "" : [when_state $w]}] tables $tables]
+        lappend groups [dict create pin $pin sense [liberty::attr $tg timing_sense] state $state tables $tables]
     }
     return [dict create leakage $leak leakage_summary $summary capacitance $cap groups $groups]
 }
@@ -171,9 +164,8 @@ proc kc::groups_of {fig pin} {
     return $out
 }
 
-proc kc::report {pairs results kitcells areas root kitfigs checks} {
+proc kc::report {pairs results kitcells areas root kitfigs checks corners} {
     variable points
-    set corners [char::corners]
     set out "# Project cells beside the kit's, as measured\n\n"
     append out "Made by `tclsh flow/kitcompare.tcl` at [git_line $root]. Every figure comes from the same ngspice\n"
     append out "benches (flow/char.tcl, bench/char_*.sp) on both cells: leakage as total power -sum(V*I) in each input\n"
@@ -192,10 +184,11 @@ proc kc::report {pairs results kitcells areas root kitfigs checks} {
     append out "from the Liberty file flow/liberty.tcl's writer makes of them, and flow/resim.tcl (benches of its own,\n"
     append out "a kit buffer driving each arc) re-simulates that file from the same extracted netlist: every leakage\n"
     append out "state and their mean, each pin's rise and fall capacitance with their least and greatest, and every\n"
-    append out "timing group's sense, cell_rise, cell_fall and transitions at index_2\[0\] and index_2\[3\] at the input\n"
-    append out "slew its driver makes (near index_1\[0\]). It first checks that the file holds every entry the\n"
-    append out "specification names for the cell (from the pins table's function: each leakage state, each input's\n"
-    append out "capacitance figures, every timing group with its sense and four tables), each once and nothing else.\n"
+    append out "timing group's sense, cell_rise, cell_fall and transitions at the loads\n"
+    append out "[join [lmap j $resim::load_indices {string cat "index_2\[$j\]"}] { and }] (its load_indices), each table read along index_1 at the input\n"
+    append out "slew its driver makes. It first checks that the file holds every entry the specification names for\n"
+    append out "the cell (from the pins table's function: each leakage state, each input's capacitance figures, every\n"
+    append out "timing group with its sense and four tables), each once and nothing else.\n"
     append out "The delay rows at the larger table points below come from the same tables; those entries are not\n"
     append out "re-simulated one by one. A project cell's figures are the ones flow/liberty.tcl writes to build/lib;\n"
     append out "the views gate checks them and the committed Liberty against the same set of entries, compares them\n"
@@ -284,8 +277,8 @@ proc kc::report {pairs results kitcells areas root kitfigs checks} {
     }
     append out "\nNot compared here: internal (switching) power, which flow/char.tcl does not characterize.\n"
     append out "\nOn the extraction: the netlists carry the capacitance Magic extracts (poly and Metal1 over field,\n"
-    append out "coupling between nets); that is why the simulated kit cell's input capacitances and light-load delays\n"
-    append out "exceed the kit's own Liberty in the sanity lines above, whose figures have no wiring in them. Magic's\n"
+    append out "coupling between nets). The sanity lines above give the simulated kit cell's figures over the kit's own\n"
+    append out "Liberty's as measured, per entry type and corner; what makes up the difference was not measured. Magic's\n"
     append out "resistance step (extresist) is not used: it counts coupling capacitance twice (Magic's tracker,\n"
     append out "RTimothyEdwards/magic on GitHub: \"extresist converts coupling capacitance to substrate capacitance and\n"
     append out "can double-count preserved coupling caps\"), so flow/pex.tcl extracts capacitance only and its gate\n"
@@ -321,11 +314,30 @@ proc kc::sanity {fk inputs output kl corner} {
         set s [char::min_mean_max [dict get $ratios $t]]
         lappend parts "$t [f %.3f [dict get $s min]]..[f %.3f [dict get $s max]] (mean [f %.3f [dict get $s mean]], [llength [dict get $ratios $t]] entries)"
     }
-    return "Sanity, $corner: the simulated kit cell over the kit's own Liberty, least..greatest ratio per entry type\n(the kit's non_unate group without `when` repeats one state's tables; ours holds the greatest over the states):\n[join $parts {; }]."
+    return "Sanity, $corner: the simulated kit cell over the kit's own Liberty, least..greatest ratio per entry type\n(the kit's non_unate group without `when` repeats one state's tables; the project's holds the greatest over the states):\n[join $parts {; }]."
+}
+
+# Runs flow/char.tcl -kit KIT (options of the gate O passed on: -root, -build, -spec when given, and
+# JOBS), printing its output as it comes; an error with its last line when it fails.
+proc kc::char_kit {o kit jobs} {
+    set args [list -kit $kit -root [dict get $o root] -build [dict get $o build] {*}$jobs]
+    if {[dict exists $o spec]} { lappend args -spec [dict get $o spec] }
+    puts "characterizing $kit (no fresh results): tclsh flow/char.tcl $args"
+    flush stdout
+    set ch [open |[list [info nameofexecutable] [file join [dict get $o root] flow char.tcl] {*}$args 2>@1] r]
+    set last ""
+    while {[gets $ch line] >= 0} {
+        puts $line; flush stdout
+        if {[string trim $line] ne ""} { set last $line }
+    }
+    if {[catch {close $ch}]} { error "flow/char.tcl -kit $kit failed: $last" }
 }
 
 proc kc::main {argv} {
-    set o [gate::opts $argv]
+    set o [gate::opts $argv {spec}]
+    if {[dict exists $o update] && [dict get $o update] ni {"" 0} && [dict get $o cell] ne ""} {
+        gate::usage_stop "-update with -cell: the committed report covers every kit cell"
+    }
     set build [dict get $o build]
     set root [dict get $o root]
     set cells [gate::cells $o]      ;# an empty pins table fails the gate
@@ -345,13 +357,7 @@ proc kc::main {argv} {
         char::cell_info $kit
         set fresh 1
         foreach c $corners { if {[catch {char::read_results $build $kit $c}]} { set fresh 0 } }
-        if {!$fresh} {
-            puts "characterizing $kit (no fresh results): tclsh flow/char.tcl -kit $kit $jobs"
-            flush stdout
-            lassign [gate::run [info nameofexecutable] [file join $root flow char.tcl] -kit $kit -build $build {*}$jobs] code out
-            puts $out
-            if {$code != 0} { error "flow/char.tcl -kit $kit failed: [lindex [split [string trim $out] \n] end]" }
-        }
+        if {!$fresh} { char_kit $o $kit $jobs }
         foreach c [list $beside $kit] {
             foreach corner $corners { dict set results $c $corner [char::read_results $build $c $corner] }
         }
@@ -379,14 +385,17 @@ proc kc::main {argv} {
         set info [char::cell_info $kit]
         foreach corner $corners {
             set r [dict get $results $kit $corner]
-            if {[dict get $nl md5] ne [dict get $r netlist md5]} {
-                error "$kit at $corner: [rel [dict get $nl path]] is not the netlist its results were made from (md5 differs)"
+            # Only results of the extracted netlist (char::read_results has checked its md5), as flow/liberty.tcl
+            # refuses them for the project cells; and exactly the entries the spec and the function name.
+            if {[dict get $r netlist source] ne "extracted"} {
+                error "$kit at $corner was characterized from a given netlist ([rel [dict get $r netlist path]]), not the extracted one: run tclsh flow/char.tcl -kit $kit"
             }
+            char::check_entries $r
             set lib [kit_liberty $build $kit $corner $r [dict get $areas $kit]]
             set cg [lindex [liberty::groups [liberty::children [lindex [liberty::groups [liberty::read $lib] library] 0]] cell $kit] 0]
             if {$cg eq ""} { error "$lib has no cell $kit" }
             dict set kitfigs $kit $corner [liberty_figures $cg [dict get $info inputs] [dict get $info output]]
-            lassign [resim $root $build $kit $corner $lib [dict get $nl path] $jobs] verdict last rep fails
+            lassign [resim $o $kit $corner $lib [dict get $nl path] $jobs] verdict last rep fails
             puts "re-simulation of $kit at $corner: $last ([rel $rep])"
             dict set checks $kit $corner [list $verdict $last $rep $fails $lib]
             if {$verdict ne "pass"} { lappend failed "$kit $corner: $last [join [lrange $fails 0 3] { | }]" }
@@ -397,14 +406,19 @@ proc kc::main {argv} {
     if {$runs != [llength $pairs] / 2 * [llength $corners]} {
         error "independent re-simulation: $runs runs, the specification names [expr {[llength $pairs] / 2}] kit cell(s) x [llength $corners] corner(s)"
     }
-    set text [report $pairs $results $kitcells $areas $root $kitfigs $checks]
-    # The report beside the verdict: build/reports, or SCRATCH/reports for a run narrowed by -cell.
+    # The report beside the verdict: build/reports, or SCRATCH/reports for a narrowed run. A figure the
+    # report cannot find is an error, after a re-simulation's failure when there is one.
     set path [file join [file dirname [gate::results]] reports comparison.md]
-    char::write_text $path $text
-    puts "wrote $path"
-    if {[llength $failed]} { error "independent re-simulation of the kit figures: [join $failed { || }]" }
-    if {[dict exists $o update]} {
-        if {[dict get $o cell] ne ""} { error "-update with -cell: the committed report covers every kit cell, not written" }
+    set bad_report [catch {report $pairs $results $kitcells $areas $root $kitfigs $checks $corners} text]
+    if {!$bad_report} {
+        char::write_text $path $text
+        puts "wrote $path"
+    }
+    if {[llength $failed]} {
+        error "independent re-simulation of the kit figures: [join $failed { || }][expr {$bad_report ? " (no report written: $text)" : ""}]"
+    }
+    if {$bad_report} { error $text }
+    if {[dict exists $o update] && [dict get $o update] ni {"" 0}} {
         char::write_text [file join $root docs comparison.md] $text
         puts "copied it to [file join $root docs comparison.md]"
     }

@@ -3,10 +3,13 @@
 # with the kit's conventions (spec table liberty), then read by OpenSTA, which must print no warning and
 # no error. The procs below also read Liberty files (flow/verilog.tcl, flow/views.tcl and
 # flow/kitcompare.tcl source this file for them).
-# Each library must hold every cell of the spec's pins table and, for each, exactly the entries the spec
-# and the cell's function name (liberty::expected_entries): every leakage state, the capacitance of
-# every input, every timing group with its `when` states and both edges; the count written must be
-# cells x corners x those entries. An empty pins, corners or liberty table fails the gate.
+# Before a library is written, each cell's results must hold the entries the spec and the cell's function
+# name (char::check_entries). Each library written is then judged, as written, by the independent
+# re-simulation's check of the entries (resim::judge_file, flow/resim.tcl): the library's thresholds,
+# every cell of the spec's pins table once and, for each, every leakage state and cell_leakage_power, each
+# input's capacitance figures, the function and every timing group of the kit's form with its sense and
+# four tables, each once and nothing else; a library that fails is removed. An empty pins, corners or
+# liberty table fails the gate.
 #   tclsh flow/liberty.tcl ?-cell C? ?-corner C? ?-build DIR? ?-scratch DIR? ?-netlist-any 1?
 #     -cell C, -corner C   these cells or this corner only
 #     -netlist-any 1   accept results made from a netlist given to flow/char.tcl (development only; the
@@ -21,14 +24,15 @@
 #   liberty::read PATH         -> tree of a whole file;  liberty::cell_text TEXT CELL -> one cell's group text
 #   liberty::groups NODES TYPE -> the child groups of that type;  liberty::attr NODE NAME -> simple value
 #   liberty::numbers STRINGS   -> the numbers of complex-attribute arguments ("0.1, 0.2" ...)
-#   liberty::write CORNER RESULTS AREAS SOURCE -> the text of one library (checked by liberty::check_written)
-#   liberty::expected_entries INFO / liberty::entries_of CELLGROUP   the entries a cell's group must hold
-#                                 and those it holds ({leakage WHEN}, {capacitance PIN}, {timing PIN SENSE WHEN})
+#   liberty::write CORNER RESULTS AREAS SOURCE ?NAME?  -> the text of one library (NAME: the library's
+#                                 name, default liberty::library_name CORNER)
 #   liberty::sta_check PATH    -> OpenSTA's output when it reads PATH cleanly; an error otherwise
 namespace eval liberty {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 source [file join $liberty::root flow charlib.tcl]
+# The independent re-simulation's check of the entries (resim::judge_file) judges what main writes.
+source [file join $liberty::root flow resim.tcl]
 
 # ---- reading ----
 
@@ -311,11 +315,11 @@ proc liberty::cell_text_of {r area} {
 }
 
 # RESULTS: list of results dicts (one per cell, spec order); AREAS {cell um2}; SOURCE: what the
-# netlists were (goes in the comment).
-proc liberty::write {corner results areas source} {
+# netlists were (goes in the comment); NAME: the library's name (default: the project's for CORNER).
+proc liberty::write {corner results areas source {name ""}} {
     if {![llength $results]} { error "no cell to write: a library with no cell is never written" }
     set ci [char::corner_info $corner]
-    set name [library_name $corner]
+    if {$name eq ""} { set name [library_name $corner] }
     set v [dict get $ci supply]; set t [dict get $ci temp]
     set units [dict create]
     foreach k {time_unit leakage_power_unit voltage_unit current_unit capacitive_load_unit} { dict set units $k [spec::value liberty $k] }
@@ -368,93 +372,7 @@ proc liberty::write {corner results areas source} {
         append out [cell_text_of $r [dict get $areas $cell]]
     }
     append out "\}\n"
-    # What is written reads back with exactly the entries the spec and the functions name.
-    check_written $out $results
     return $out
-}
-
-# ---- the set of entries written ----
-
-# The entries the Liberty group of a cell must hold, from the spec's pins and the cell's function INFO:
-# {leakage WHEN} for every input state; {capacitance PIN} for every input; {timing PIN SENSE WHEN} for
-# every timing group of the output: for a pin whose sense is the same in every state, one group with no
-# `when` (WHEN ""); else one group per state with its `when` (spaces removed) and a non_unate group with
-# no `when`. Each timing group counts with both edges (cell_rise, cell_fall and both transitions).
-proc liberty::expected_entries {info} {
-    set out {}
-    foreach s [char::states [dict get $info inputs]] { lappend out [list leakage [char::when_text $s]] }
-    foreach pin [dict get $info inputs] { lappend out [list capacitance $pin] }
-    foreach pin [dict get $info inputs] {
-        set arcs [char::arcs_of $info $pin]
-        set senses [lsort -unique [lmap a $arcs {dict get $a sense}]]
-        if {[llength $senses] == 1} {
-            lappend out [list timing $pin [lindex $senses 0] ""]
-            continue
-        }
-        foreach a $arcs { lappend out [list timing $pin [dict get $a sense] [string map {" " ""} [timing_when [dict get $a state]]]] }
-        lappend out [list timing $pin non_unate ""]
-    }
-    return $out
-}
-
-# The entries the Liberty group CG holds, in the form of liberty::expected_entries; an entry counts only
-# when complete (a leakage group with a numeric value, an input pin with capacitance, rise and fall
-# capacitance and their ranges, a timing group with the four tables of N1 x N2 numbers); an incomplete one
-# is listed as {incomplete ...}.
-proc liberty::entries_of {cg n1 n2} {
-    set out {}
-    foreach lp [groups [children $cg] leakage_power] {
-        set w [attr $lp when ""]
-        set ok [string is double -strict [attr $lp value ""]]
-        lappend out [expr {$ok ? [list leakage $w] : [list incomplete leakage $w]}]
-    }
-    foreach pg [groups [children $cg] pin] {
-        set pin [lindex $pg 2 0]
-        switch -- [attr $pg direction ""] {
-            input {
-                set ok 1
-                foreach a {capacitance rise_capacitance fall_capacitance} { if {![string is double -strict [attr $pg $a ""]]} { set ok 0 } }
-                foreach a {rise_capacitance_range fall_capacitance_range} {
-                    if {[catch {numbers [complex $pg $a]} r] || [llength $r] != 2} { set ok 0 }
-                }
-                lappend out [expr {$ok ? [list capacitance $pin] : [list incomplete capacitance $pin]}]
-            }
-            output {
-                foreach tg [groups [children $pg] timing] {
-                    set key [list timing [attr $tg related_pin ""] [attr $tg timing_sense ""] [string map {" " ""} [attr $tg when ""]]]
-                    set ok 1
-                    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                        set g [groups [children $tg] $kind]
-                        if {[llength $g] != 1 || [catch {table [lindex $g 0]} t]} { set ok 0; continue }
-                        if {[llength [dict get $t index_1]] != $n1 || [llength [dict get $t index_2]] != $n2} { set ok 0 }
-                    }
-                    lappend out [expr {$ok ? $key : [list incomplete {*}$key]}]
-                }
-            }
-        }
-    }
-    return $out
-}
-
-# Reads TEXT (a library) back: it must hold exactly the cells of RESULTS, each once, and each cell exactly
-# its expected entries. Returns the number of entries; an error names every missing, extra or repeated
-# cell or entry.
-proc liberty::check_written {text results} {
-    set tree [parse $text]
-    set lib [lindex [groups $tree library] 0]
-    if {$lib eq ""} { error "no library group" }
-    set want [lmap r $results {dict get $r cell}]
-    set got [lmap g [groups [children $lib] cell] {lindex $g 2 0}]
-    char::compare_entries $want $got "cells of library [lindex $lib 2 0]"
-    set n 0
-    foreach r $results {
-        set cell [dict get $r cell]
-        set cg [lindex [groups [children $lib] cell $cell] 0]
-        set n1 [llength [dict get $r index_1]]; set n2 [llength [dict get $r index_2]]
-        incr n [char::compare_entries [expected_entries [char::cell_info $cell]] [entries_of $cg $n1 $n2] \
-            "Liberty of $cell at [dict get $r corner]"]
-    }
-    return $n
 }
 
 # ---- OpenSTA ----
@@ -514,20 +432,22 @@ proc liberty::main {argv} {
             lappend results $r
             dict set areas $cell [char::lef_area [file join $build cells $cell $cell.lef] $cell]
         }
-        # write reads its text back and checks every cell's entries; a library that does not is not written.
-        set text [write $corner $results $areas "netlists [join $sources {, }]"]
-        incr entries [check_written $text $results]
         set path [file join $work lib [library_name $corner].lib]
-        char::write_text $path $text
+        char::write_text $path [write $corner $results $areas "netlists [join $sources {, }]"]
+        # The file as written, against the entries the specification names (resim::judge_file); one that
+        # is not is removed.
+        if {[catch {resim::judge_file $path $corner $cells} judged]} { file delete $path; error "[file tail $path] as written: $judged" }
+        set fails [lsearch -all -inline -glob [dict get $judged rows] "FAIL *"]
+        if {[llength $fails]} {
+            file delete $path
+            error "[file tail $path] as written: [llength $fails] entries not as the specification names them: [join [lrange $fails 0 5] { | }]"
+        }
+        incr entries [dict get $judged judged]
         sta_check $path $cells [file join $work char sta]
         puts "wrote $path; OpenSTA read it with no warning or error"
         lappend written [file tail $path]
     }
-    set want 0
-    foreach cell $cells { incr want [expr {[llength [expected_entries [char::cell_info $cell]]] * [llength $corners]}] }
-    gate::expect_count char "Liberty entries (cells x corners x leakage states, input capacitances, timing groups)" $entries $want
-    gate::expect_count char "Liberty files (one per corner)" [llength $written] [llength $corners]
-    puts "liberty: $entries entries in [llength $written] libraries of [llength $cells] cell(s), as the specification names"
+    puts "liberty: [llength $written] libraries of [llength $cells] cell(s), $entries entries judged, each as the specification names it"
     return $written
 }
 

@@ -3,8 +3,8 @@
 # sg13g2_stdcell.v leaves them out), the function from the spec, and specify delays copied from the typ
 # Liberty (the first corner of the spec's corners table) at one table point named in the file's header.
 # Icarus Verilog then compiles the file and runs it over every input state against the spec's function.
-# The file must hold one module per cell and the run must check every input state of every cell (a count
-# check); an empty pins or corners table fails the gate.
+# The run's output must be, line for line, every input state of every cell with the spec's function's
+# value (verilog::run_check compares the whole list); an empty pins or corners table fails the gate.
 #   tclsh flow/verilog.tcl ?-cell C? ?-build DIR? ?-scratch DIR? ?-lib PATH? ?-out PATH?
 #     -cell  these cells only
 #     -lib   the Liberty to take the delays from (default: build/lib/<typ library>.lib)
@@ -142,13 +142,8 @@ proc verilog::main {argv} {
     set lib [expr {[dict exists $o lib] ? [dict get $o lib] : [file join $work lib [liberty::library_name $typ].lib]}]
     set out [expr {[dict exists $o out] ? [dict get $o out] : [file join $work lib etchmux_stdcell.v]}]
     set tree [liberty::read $lib]
-    set text [text $tree [file tail $lib] $cells]
-    gate::expect_count char "Verilog modules (one per cell)" [regexp -all -line {^module } $text] [llength $cells]
-    char::write_text $out $text
+    char::write_text $out [text $tree [file tail $lib] $cells]
     set n [run_check $out [file join $work char verilog_check] $cells]
-    set want 0
-    foreach cell $cells { incr want [expr {1 << [llength [dict get [char::cell_info $cell] inputs]]}] }
-    gate::expect_count char "input states run in Icarus Verilog (every state of every cell)" $n $want
     puts "wrote $out; Icarus Verilog ran it over $n input states of [llength $cells] cell(s), every output as the spec's function"
     return [file tail $out]
 }

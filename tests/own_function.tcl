@@ -1,11 +1,18 @@
-# The tests' own reading of the specification's cells and functions (tests/test_char.tcl and
-# tests/test_liberty.tcl source it): states, function values, arcs and means worked out here, never by the
-# characterizer's or the Liberty writer's procedures (flow/charlib.tcl, flow/liberty.tcl), so that the
-# expected values of those tests are computed another way than the figures they judge.
+# The tests' own reading of the specification's cells and functions (tests/test_char.tcl,
+# tests/test_liberty.tcl and tests/test_kitcompare.tcl source it): states, function values, arcs, means
+# and file names worked out here, never by the characterizer's, the Liberty writer's or the kit
+# comparison's procedures (flow/charlib.tcl, flow/liberty.tcl, flow/kitcompare.tcl), so that the expected
+# values of those tests are computed another way than the figures they judge. The cells and corners
+# themselves are read with spec::cells and spec::corners (reading the specification, not code under test).
 
-# The cells and corners of the specification, read from its tables.
-proc spec_cells {} { return [lmap r [spec::table pins] {dict get $r cell}] }
-proc spec_corners {} { return [lmap r [spec::table corners] {dict get $r corner}] }
+# A corner's suffix as the kit names its Liberty files: typ, 1.20 V, 25 C -> typ_1p20V_25C; -40 C -> m40C.
+proc own_corner_suffix {corner} {
+    set r [spec::row corners $corner]
+    set t [dict get $r temp_c]
+    return "${corner}_[string map {. p} [format %.2f [dict get $r supply_v]]]V_[expr {$t < 0 ? "m[expr {-$t}]" : $t}]C"
+}
+# The project's library name of a corner: etchmux_stdcell_typ_1p20V_25C.
+proc own_libname {corner} { return "etchmux_stdcell_[own_corner_suffix $corner]" }
 
 # A cell's inputs and output from the spec's pins row: every port but VDD, VSS and the output.
 proc own_pins {cell} {

@@ -108,11 +108,9 @@ fault "patch.leak_least: planted patch leakage-least.patch (worst-state leakage 
 # ---- the product: every figure of every cell and corner, against this file's own expectations ----
 
 gate "char results: exactly the entries the spec and the functions name (leakage states, input capacitances, arcs with when and sense), every figure numeric, every summary the states' own min, mean and max" {
-    set cells [spec_cells]
-    set corners [spec_corners]
-    if {![llength $cells] || ![llength $corners]} { fail "the spec names no cell or no corner" }
+    set cells [spec::cells]
+    set corners [spec::corners]
     set idx1 [spec::value liberty index_1_slew_ns]
-    set n_entries 0
     foreach cell $cells {
         lassign [own_pins $cell] ins out expr
         set want_states [lmap s [own_states $ins] {own_when $s}]
@@ -135,7 +133,6 @@ gate "char results: exactly the entries the spec and the functions name (leakage
                 fail "$tag: leakage summary $s, the states give min $lo, mean [own_mean $vals], max $hi"
             }
             if {[dict get $leak [dict get $s min_state]] != $lo || [dict get $leak [dict get $s max_state]] != $hi} { fail "$tag: min/max states [dict get $s min_state] / [dict get $s max_state] do not hold $lo / $hi" }
-            incr n_entries [dict size $leak]
             # Capacitance: every input, both edges, every state of the other inputs.
             if {[lsort [dict keys [dict get $r capacitance]]] ne [lsort $ins]} { fail "$tag: capacitance of [dict keys [dict get $r capacitance]], want $ins" }
             foreach pin $ins {
@@ -151,7 +148,6 @@ gate "char results: exactly the entries the spec and the functions name (leakage
                         fail "$tag $pin $e: summary $cs, the states give min $lo, mean [own_mean $v], max $hi"
                     }
                 }
-                incr n_entries
             }
             # Arcs: exactly the function's, each with four full tables.
             set got_arcs [lsort [lmap a [dict get $r arcs] {list [dict get $a pin] [dict get $a when] [dict get $a sense]}]]
@@ -167,19 +163,14 @@ gate "char results: exactly the entries the spec and the functions name (leakage
                         if {[lindex $row end] <= [lindex $row 0]} { fail "$tag [dict get $a pin] $kind: does not grow with load: $row" }
                     }
                 }
-                incr n_entries
             }
         }
     }
-    # cells x corners x (states + inputs + arcs), counted from the spec and the functions.
-    set want 0
-    foreach cell $cells { lassign [own_pins $cell] ins; incr want [expr {((1 << [llength $ins]) + [llength $ins] + [llength [own_arcs $cell]]) * [llength $corners]}] }
-    if {$n_entries != $want} { fail "$n_entries entries, the spec and the functions name $want" }
 }
 
 gate "char decks measure at the spec's thresholds: delay_threshold_pct, slew_lower_pct and slew_upper_pct of each corner's supply" {
-    foreach cell [spec_cells] {
-        foreach corner [spec_corners] {
+    foreach cell [spec::cells] {
+        foreach corner [spec::corners] {
             set v [supply_of $corner]
             set want [dict create]
             foreach {k row} {delay delay_threshold_pct lower slew_lower_pct upper slew_upper_pct} { dict set want $k [expr {[spec::value liberty $row] * $v / 100.0}] }
@@ -207,8 +198,8 @@ gate "char: decks follow the spec's thresholds when they change (30/45/70 % in a
         if {![regsub "\\| $row \\| \[0-9.\]+ \\|" $spec "| $row | $pct |" spec]} { fail "no row $row in the spec" }
     }
     tl::write_file $d/spec.md $spec
-    set cell [lindex [spec_cells] 0]
-    set corner [lindex [spec_corners] 0]
+    set cell [lindex [spec::cells] 0]
+    set corner [lindex [spec::corners] 0]
     set v [supply_of $corner]
     set i [interp create]
     try {
@@ -246,7 +237,7 @@ foreach side {above below} {
 }
 gate "char_settled_frac: outputs just inside the limit, short of and beyond either rail, at each corner's supply, pass" {
     set lim [spec::limit char_settled_frac]
-    foreach corner [spec_corners] {
+    foreach corner [spec::corners] {
         set v [supply_of $corner]
         foreach rail [list $v 0.0] { foreach side {1 -1} { char::check_settled [expr {$rail + $side * 0.99 * $lim * $v}] $rail $v test } }
     }
@@ -254,7 +245,7 @@ gate "char_settled_frac: outputs just inside the limit, short of and beyond eith
 foreach {rail side} {high short high beyond low short low beyond} {
     fault "char_settled_frac: an output just past the limit, [expr {$side eq "short" ? "short of" : "beyond"}] the $rail rail, fails" [list apply {{rail side} {
         set lim [spec::limit char_settled_frac]
-        set v [supply_of [lindex [spec_corners] 0]]
+        set v [supply_of [lindex [spec::corners] 0]]
         set r [expr {$rail eq "high" ? $v : 0.0}]
         # Short of the high rail is below it, short of the low rail above it.
         set sign [expr {($rail eq "high") == ($side eq "short") ? -1 : 1}]
@@ -267,7 +258,7 @@ foreach {rail side} {high short high beyond low short low beyond} {
 # char::collect on made-up ngspice logs of a real plan (every deck of the first cell, a linear edge, at
 # CORNER); EDITS {deck figure value ...} replace figures. Returns the results, or raises collect's error.
 proc collect_made_up {corner edits} {
-    set cell [lindex [spec_cells] 0]
+    set cell [lindex [spec::cells] 0]
     set nl [char::netlist $cell project $::tl::build]
     set shape {rise {-0.8333333 0.0 0.8333333 1.0} fall {-0.8333333 0.0 0.8333333 1.0}}
     set plan [char::plan $cell $corner $nl $shape [tl::scratch collect_$corner]]
@@ -292,9 +283,9 @@ proc collect_made_up {corner edits} {
 }
 
 gate "char::collect: made-up logs within every limit pass at every corner, and hold the expected entries" {
-    foreach corner [spec_corners] {
+    foreach corner [spec::corners] {
         set r [collect_made_up $corner {}]
-        set cell [lindex [spec_cells] 0]
+        set cell [lindex [spec::cells] 0]
         lassign [own_pins $cell] ins
         set want [expr {(1 << [llength $ins]) + [llength $ins] + [llength [own_arcs $cell]]}]
         if {[char::check_entries $r] != $want} { fail "$corner: [char::check_entries $r] entries, want $want" }
@@ -310,7 +301,7 @@ foreach {what figure kind} {
     "output beyond the low rail" settled_2_3 beyond_low
 } {
     fault "char::collect: one $what just past its limit, in one deck at one corner, fails that corner alone" [list apply {{figure kind} {
-        set corners [spec_corners]
+        set corners [spec::corners]
         set bad [lindex $corners end]
         set v [supply_of $bad]
         set i 2
@@ -323,7 +314,7 @@ foreach {what figure kind} {
             short_high { set val [expr {$v - 1.01 * $vlim * $v}] }
             beyond_low { set val [expr {-1.01 * $vlim * $v}] }
         }
-        set pos [lindex [own_arcs [lindex [spec_cells] 0]] 0 2]
+        set pos [lindex [own_arcs [lindex [spec::cells] 0]] 0 2]
         if {$pos ne "positive_unate"} { fail "the first arc is not positive: the case assumes it" }
         foreach corner $corners {
             set edits [expr {$corner eq $bad ? [list arc0_slew$i $figure $val] : {}}]
@@ -340,8 +331,8 @@ foreach {what figure kind} {
 # ---- the set of entries: a missing, extra or repeated one is an error ----
 
 proc damaged_results {how} {
-    set cell [lindex [spec_cells] 0]
-    set r [char::read_results $::tl::build $cell [lindex [spec_corners] 0]]
+    set cell [lindex [spec::cells] 0]
+    set r [char::read_results $::tl::build $cell [lindex [spec::corners] 0]]
     switch $how {
         arc_missing  { dict set r arcs [lrange [dict get $r arcs] 1 end] }
         arc_repeated { dict set r arcs [concat [dict get $r arcs] [lrange [dict get $r arcs] 0 0]] }
@@ -374,7 +365,7 @@ foreach {table pattern} {
         set d [copy_without_table empty_$table $table]
         # The build holds every cell's extracted netlist: the emptied table is the only thing missing.
         set b [tl::scratch empty_${table}_build]
-        foreach cell [spec_cells] {
+        foreach cell [spec::cells] {
             file mkdir $b/cells/$cell
             file copy [file join $::tl::build cells $cell $cell.pex.spice] $b/cells/$cell/
         }
@@ -394,9 +385,9 @@ fault "char.tcl -kit: the spec's kit_cells table emptied fails, naming the cell,
 
 fault "char.tcl: -cell, -corner and -netlist without a scratch folder stop with exit 2 and leave build/results untouched" {
     set d [tl::source_copy narrow_noscratch]
-    set cell [lindex [spec_cells] 0]
+    set cell [lindex [spec::cells] 0]
     tl::write_file $d/build/results/char.pass "from an earlier run\n"
-    foreach opts [list [list -cell $cell] [list -corner [lindex [spec_corners] 0]] [list -netlist $d/none.spice]] {
+    foreach opts [list [list -cell $cell] [list -corner [lindex [spec::corners] 0]] [list -netlist $d/none.spice]] {
         lassign [tl::run [info nameofexecutable] $d/flow/char.tcl {*}$opts -jobs 1] code out
         if {$code != 2} { fail "char.tcl $opts: exit $code, expected 2: $out" }
         if {![string match "*narrow the check*no result written*" $out]} { fail "char.tcl $opts: not stopped for the narrowing: $out" }
@@ -408,7 +399,7 @@ fault "char.tcl: -cell, -corner and -netlist without a scratch folder stop with 
 
 fault "char.tcl: an unknown -cell or -corner stops with exit 2, names the known ones, writes no result" {
     set s [tl::scratch unknown_names]
-    foreach {opts pattern} [list {-cell nokit} "*unknown cell(s) nokit*[lindex [spec_cells] 0]*" {-corner nokit} "*unknown corner nokit*[lindex [spec_corners] 0]*"] {
+    foreach {opts pattern} [list {-cell nokit} "*unknown cell(s) nokit*[lindex [spec::cells] 0]*" {-corner nokit} "*unknown corner nokit*[lindex [spec::corners] 0]*"] {
         lassign [tl::run [info nameofexecutable] [file join $::tl::root flow char.tcl] {*}$opts -scratch $s -jobs 1] code out
         if {$code != 2 || ![string match $pattern $out]} { fail "char.tcl $opts: exit $code: $out" }
     }
@@ -418,7 +409,7 @@ fault "char.tcl: an unknown -cell or -corner stops with exit 2, names the known 
 fault "char.tcl -cell with a scratch folder writes its fail there, never under build/results" {
     set s [tl::scratch narrow_scratch]
     set b [tl::scratch narrow_scratch_build]
-    set cell [lindex [spec_cells] 0]
+    set cell [lindex [spec::cells] 0]
     set before [file mtime [file join $::tl::build results char.pass]]
     lassign [tl::run [info nameofexecutable] [file join $::tl::root flow char.tcl] -cell $cell -build $b -scratch $s -jobs 1] code out
     if {$code != 1} { fail "exit $code, expected 1 (no extracted netlist in $b): $out" }
@@ -434,7 +425,7 @@ fault "char: a kit named nokit fails" {
 
 fault "char: a missing extracted netlist fails (no silent fall-back to the schematic)" {
     set b [tl::scratch no_netlist]
-    set cell [lindex [spec_cells] 0]
+    set cell [lindex [spec::cells] 0]
     set out [tl::expect_fail "char without pex" tclsh [file join $::tl::root flow char.tcl] -cell $cell -build $b -jobs 1]
     if {![string match "*no extracted netlist*" $out]} { fail "unexpected failure text: $out" }
     if {[llength [glob -nocomplain -directory $b char/$cell/*/results.tcl]]} { fail "results were written" }
@@ -442,7 +433,7 @@ fault "char: a missing extracted netlist fails (no silent fall-back to the schem
 
 fault "char: a missing ngspice fails" {
     set b [tl::scratch no_ngspice]
-    set cell [lindex [spec_cells] 0]
+    set cell [lindex [spec::cells] 0]
     file mkdir $b/bin
     file link -symbolic $b/bin/tclsh [info nameofexecutable]
     set out [tl::expect_fail "char without ngspice" env PATH=$b/bin [info nameofexecutable] [file join $::tl::root flow char.tcl] -cell $cell -build $b -jobs 1]
@@ -457,8 +448,8 @@ fault "char: a figure missing from an ngspice log is an error, never a default" 
 
 fault "char: results made from an older extracted netlist are refused" {
     set b [tl::scratch stale]
-    set cell [lindex [spec_cells] 0]
-    set corner [lindex [spec_corners] 0]
+    set cell [lindex [spec::cells] 0]
+    set corner [lindex [spec::corners] 0]
     file mkdir $b/cells/$cell $b/char/$cell/$corner
     file copy [file join $::tl::build cells $cell $cell.pex.spice] $b/cells/$cell/
     set r [char::read_results $::tl::build $cell $corner]

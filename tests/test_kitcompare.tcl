@@ -4,32 +4,19 @@
 # kit Liberty files flow/resim.tcl judged (read here with this file's own code), a kit figure damaged in
 # the report's data (the kit's characterization results) fails the step through that re-simulation, and
 # a kit Liberty missing an entry the specification names, or holding one twice or one more, fails.
-# Emptied spec tables fail the step with their reason; -cell without a scratch folder writes no result.
+# Emptied spec tables fail the step with their reason; -cell or -spec without a scratch folder writes no
+# result, and -update with -cell stops before any run.
 # Lines that read docs/comparison.md (the committed copy, regenerated after a merge): check_report's
-# patterns ("Made by `tclsh flow/kitcompare.tcl` at", "- CELL: ... (Magic extraction", the area rows, the
-# "### Leakage per input state", "Leakage ranking at", "### Input capacitance", "### Delays" and
-# "Sanity, CORNER:" lines).
+# patterns ("Made by `tclsh flow/kitcompare.tcl` at", "- KIT, CORNER: ....lib: RESIM: pass, N comparisons",
+# "- CELL: ... (Magic extraction", the area rows, the "### Leakage per input state", "Leakage ranking at",
+# "### Input capacitance", "### Delays" and "Sanity, CORNER:" lines).
 source [file join $::tl::root flow charlib.tcl]
+source [file join $::tl::root tests own_function.tcl]
 
 set report [file join $::tl::build reports comparison.md]
 
 # Cells of a Markdown table row.
 proc md_cells {line} { lmap c [lrange [split $line |] 1 end-1] {string trim $c} }
-
-# ---- the spec, read here ----
-
-# The inputs and the output of CELL (a cell of the pins table), from its ports and function.
-proc spec_pins {cell} {
-    set row [spec::row pins $cell]
-    if {![regexp {^\s*(\w+)\s*=} [dict get $row function] -> output]} { error "pins row $cell: no output in its function" }
-    set inputs [lmap p [dict get $row ports] { if {$p in [list VDD VSS $output]} continue; set p }]
-    return [list $inputs $output]
-}
-# The kit's Liberty file name suffix of CORNER: typ_1p20V_25C.
-proc corner_suffix {corner} {
-    set r [spec::row corners $corner]
-    return "${corner}_[string map {. p} [format %.2f [dict get $r supply_v]]]V_[dict get $r temp_c]C"
-}
 
 # ---- reading a Liberty file here, with this file's own code (not the flow's readers) ----
 
@@ -90,24 +77,21 @@ proc lt_table {groupbody kind} {
     return [dict create i1 $i1 i2 $i2 rows $rows]
 }
 
-# Checks a comparison report's text; an error names the first thing wrong. RESIM 1: each kit cell at each
-# corner must also have its re-simulation line, passed (the committed copy predates those lines).
-proc check_report {text {resim 0}} {
+# Checks a comparison report's text; an error names the first thing wrong.
+proc check_report {text} {
     set lines [split $text \n]
     if {![regexp {Made by `tclsh flow/kitcompare.tcl` at (git commit [0-9a-f]+|no git commit)} $text]} { error "no command and git commit line" }
     foreach r [spec::table kit_cells] {
         if {[dict get $r status] ne "built"} continue
         set kit [dict get $r kit_cell]; set beside [dict get $r beside]
-        if {$resim} {
-            foreach corner [spec::corners] {
-                if {![regexp "\n- $kit, $corner: \[^\n\]*\\.lib: RESIM: pass, \\d+ comparisons" $text]} { error "no passed re-simulation line for $kit at $corner" }
-            }
+        foreach corner [spec::corners] {
+            if {![regexp "\n- $kit, $corner: \[^\n\]*\\.lib: RESIM: pass, \\d+ comparisons" $text]} { error "no passed re-simulation line for $kit at $corner" }
         }
         foreach c [list $kit $beside] {
             if {![regexp "\n- $c: \[^\n\]*\\(Magic (R\\+C )?extraction" $text]} { error "the report does not say $c came from its extracted netlist" }
         }
         if {![regexp "\\| $beside \\| \[0-9.\]+ \\|" $text] || ![regexp "\\| $kit \\| \[0-9.\]+ \\|" $text]} { error "no area rows" }
-        lassign [spec_pins $beside] inputs output
+        lassign [own_pins $beside] inputs output
         set nstates [expr {1 << [llength $inputs]}]
         foreach corner [spec::corners] {
             # Leakage table: the state rows, then min, mean, max.
@@ -168,10 +152,10 @@ proc check_report {text {resim 0}} {
 
 gate "kitcompare gate passed and its report has every section, with min/mean/max rows that agree with the states" {
     if {![file exists [file join $::tl::build results kitcompare.pass]]} { fail "no build/results/kitcompare.pass (run make kitcompare)" }
-    check_report [tl::read_file $::report] 1
+    check_report [tl::read_file $::report]
 }
 
-gate "docs/comparison.md (the committed copy) has every section and names its command and commit" {
+gate "docs/comparison.md (the committed copy) has every section, its passed re-simulation lines, and names its command and commit" {
     check_report [tl::read_file [file join $::tl::root docs comparison.md]]
 }
 
@@ -233,7 +217,7 @@ fault "kitcompare: a kit cell with no extracted netlist fails" {
 set kits [lmap r [spec::table kit_cells] {expr {[dict get $r status] eq "built" ? [dict get $r kit_cell] : [continue]}}]
 
 # The kit Liberty file flow/kitcompare.tcl wrote under BUILD for KIT at CORNER, and its cell's body.
-proc kit_lib {build kit corner} { file join $build reports kit ${kit}_[corner_suffix $corner].lib }
+proc kit_lib {build kit corner} { file join $build reports kit ${kit}_[own_corner_suffix $corner].lib }
 proc kit_cell_body {build kit corner} { lt_cell [kit_lib $build $kit $corner] $kit }
 # The project cell kit cell KIT is set beside.
 proc beside_of {kit} { dict get [spec::row kit_cells $kit] beside }
@@ -244,7 +228,7 @@ proc check_kit_figures {text build} {
     set lines [split $text \n]
     set n 0
     foreach kit $::kits {
-        lassign [spec_pins [beside_of $kit]] inputs output
+        lassign [own_pins [beside_of $kit]] inputs output
         foreach corner [spec::corners] {
             set cb [kit_cell_body $build $kit $corner]
             set leak {}
@@ -362,7 +346,7 @@ gate "kitcompare passes on copies of the build's results, every kit figure re-si
     set b [kit_build copy_pass]
     set out [tl::expect_pass "kitcompare" {*}[kitcompare_on $b]]
     if {![regexp {VERDICT: pass kitcompare} $out]} { fail "no pass verdict: $out" }
-    check_report [tl::read_file $b/reports/comparison.md] 1
+    check_report [tl::read_file $b/reports/comparison.md]
     check_kit_figures [tl::read_file $b/reports/comparison.md] $b
 }
 
@@ -412,7 +396,7 @@ fault "kitcompare: a missing kit netlist (its results present) fails" {
     if {![string match "*no extracted netlist*" $out]} { fail "unexpected failure: $out" }
 }
 
-fault "kitcompare: kit results made from another netlist than the one flow/resim.tcl would simulate fail" {
+fault "kitcompare: kit results made from a netlist given to flow/char.tcl, not the extracted one, fail" {
     set b [kit_build other_kit_netlist]
     set other $b/other.spice
     file copy $b/kit/$::kit/$::kit.pex.spice $other
@@ -421,7 +405,7 @@ fault "kitcompare: kit results made from another netlist than the one flow/resim
         edit_results $b $::kit $corner "dict set r netlist [list [dict create path $other source given md5 [char::file_md5 $other]]]; return \$r"
     }
     set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
-    if {![string match "*is not the netlist its results were made from*" $out]} { fail "unexpected failure: $out" }
+    if {![regexp "VERDICT: fail kitcompare $::kit at $::typ was characterized from a given netlist \\(\[^)\]*other.spice\\), not the extracted one" $out]} { fail "unexpected failure: $out" }
 }
 
 # ---- the kit cell's Liberty holds exactly the entries the specification names ----
@@ -488,10 +472,9 @@ fault "kitcompare: a kit leakage state missing from the report's data at slow fa
     edit_results $b $::kit $::slow { dict unset r leakage A0&!A1&S; return $r }
     set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
     if {![regexp {VERDICT: fail kitcompare ([^\n]*)} $out -> why]} { fail "no fail verdict: $out" }
-    # The kit Liberty's writer refuses the incomplete set; were it written, the re-simulation would name it.
-    set named [expr {[regexp "at $::slow\[^\n\]*missing: leakage A0&!A1&S" $why]
-                     || [regexp "$::slow entry leakage_power when A0&!A1&S: missing" $why]}]
-    if {!$named} { fail "the failure does not name the missing state at $::slow: $why" }
+    # The kit results' check of the entries (char::check_entries) refuses the incomplete set before its
+    # Liberty is written.
+    if {![regexp "^results of $::kit at $::slow: \[^\n\]*missing: leakage A0&!A1&S" $why]} { fail "the failure does not name the missing state at $::slow: $why" }
     if {[string match "*at $::typ*" $why]} { fail "the failure names $::typ too: $why" }
     if {![regexp "re-simulation of $::kit at $::typ: RESIM: pass" $out]} { fail "typ did not pass: $out" }
 }
@@ -527,14 +510,39 @@ fault "kitcompare: a kit_cells table with no built row fails, saying why" {
 
 # ---- -cell narrows the check: never the product's verdict ----
 
-fault "kitcompare -cell with no scratch folder stops with exit 2 and leaves build/results untouched" {
-    set before {}
-    foreach f [lsort [glob -nocomplain [file join $::tl::build results kitcompare.*]]] { lappend before [file tail $f] [file mtime $f] [tl::read_file $f] }
-    lassign [tl::run [info nameofexecutable] [file join $::tl::root flow kitcompare.tcl] -cell [lindex [spec::cells] 0]] code out
-    if {$code != 2 || ![regexp {no result written} $out] || ![regexp -- {-cell narrow the check} $out]} { fail "exit code $code: $out" }
-    set after {}
-    foreach f [lsort [glob -nocomplain [file join $::tl::build results kitcompare.*]]] { lappend after [file tail $f] [file mtime $f] [tl::read_file $f] }
-    if {$after ne $before} { fail "build/results/kitcompare.* changed" }
+# {name mtime content ...} of build/results/kitcompare.*.
+proc kit_verdict {} {
+    set out {}
+    foreach f [lsort [glob -nocomplain [file join $::tl::build results kitcompare.*]]] { lappend out [file tail $f] [file mtime $f] [tl::read_file $f] }
+    return $out
+}
+foreach {opt value} [list -cell [lindex [spec::cells] 0] -spec [file join $::tl::root docs spec.md]] {
+    fault "kitcompare $opt with no scratch folder stops with exit 2 and leaves build/results untouched" [list apply {{opt value} {
+        set before [kit_verdict]
+        lassign [tl::run [info nameofexecutable] [file join $::tl::root flow kitcompare.tcl] $opt $value] code out
+        if {$code != 2 || ![regexp {no result written} $out] || ![regexp -- "$opt narrow the check" $out]} { fail "exit code $code: $out" }
+        if {[kit_verdict] ne $before} { fail "build/results/kitcompare.* changed" }
+    }} $opt $value]
+}
+# -spec reaches flow/resim.tcl: a specification copy whose resim_leakage_rel is 0 (no re-simulated leakage
+# equals the kit Liberty's to the last digit) fails the kit's re-simulation at its leakage rows.
+fault "kitcompare -spec FILE: the kit figures' re-simulation judges with that specification's limits" {
+    set b [kit_build kit_spec]
+    set spec [tl::read_file [file join $::tl::root docs spec.md]]
+    if {![regsub {\n\| resim_leakage_rel \| [0-9.eE+-]+ \|} $spec "\n| resim_leakage_rel | 0 |" spec]} { fail "no resim_leakage_rel row in the spec" }
+    tl::write_file $b/spec.md $spec
+    set out [tl::expect_fail "kitcompare -spec" {*}[kitcompare_on $b] -spec $b/spec.md]
+    if {![regexp "VERDICT: fail kitcompare independent re-simulation of the kit figures: $::kit $::typ: RESIM: fail\[^\n\]*leakage when" $out]} { fail "not the re-simulation's leakage rows: $out" }
+}
+fault "kitcompare -update with -cell stops with exit 2 before it characterizes or re-simulates anything" {
+    set s [tl::scratch kit_update_cell]
+    set before [kit_verdict]
+    set committed [tl::read_file [file join $::tl::root docs comparison.md]]
+    lassign [tl::run [info nameofexecutable] [file join $::tl::root flow kitcompare.tcl] -cell [lindex [spec::cells] 0] -scratch $s -update] code out
+    if {$code != 2 || ![regexp {ERROR: -update with -cell: the committed report covers every kit cell\nno result written} $out]} { fail "exit code $code: $out" }
+    if {[regexp {characterizing|resim:|re-simulation of} $out]} { fail "it ran before stopping: $out" }
+    if {[file exists $s/results] || [file exists $s/reports]} { fail "it wrote under the scratch folder: [glob -nocomplain $s/*]" }
+    if {[kit_verdict] ne $before || [tl::read_file [file join $::tl::root docs comparison.md]] ne $committed} { fail "build/results/kitcompare.* or docs/comparison.md changed" }
 }
 
 # ---- citations ----

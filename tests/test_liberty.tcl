@@ -10,12 +10,6 @@ source [file join $::tl::root flow verilog.tcl]
 
 source [file join $::tl::root tests own_function.tcl]
 
-# The library name of a corner, as the kit names its files: typ, 1.20 V, 25 C -> ..._typ_1p20V_25C.
-proc own_libname {corner} {
-    set r [spec::row corners $corner]
-    set t [dict get $r temp_c]
-    return "etchmux_stdcell_${corner}_[string map {. p} [format %.2f [dict get $r supply_v]]]V_[expr {$t < 0 ? "m[expr {-$t}]" : $t}]C"
-}
 proc own_liberty_value {func state} {
     foreach {p v} $state { regsub -all "\\m$p\\M" $func $v func }
     return [expr "([string map {* && + || ' {}} $func]) ? 1 : 0"]
@@ -83,16 +77,16 @@ proc values_of {tg kind} { return [dict get [liberty::table [lindex [liberty::gr
 # results, each cell's LEF and the regenerated libraries.
 proc product_copy {name} {
     set b [tl::scratch $name]
-    foreach cell [spec_cells] {
+    foreach cell [spec::cells] {
         file mkdir $b/cells/$cell
         file copy [file join $::tl::build cells $cell $cell.lef] $b/cells/$cell/
-        foreach corner [spec_corners] {
+        foreach corner [spec::corners] {
             file mkdir $b/char/$cell/$corner
             file copy [file join $::tl::build char $cell $corner results.tcl] $b/char/$cell/$corner/
         }
     }
     file mkdir $b/lib
-    foreach corner [spec_corners] { file copy [file join $::tl::build lib [own_libname $corner].lib] $b/lib/ }
+    foreach corner [spec::corners] { file copy [file join $::tl::build lib [own_libname $corner].lib] $b/lib/ }
     return $b
 }
 proc run_step {script args} { return [tl::run [info nameofexecutable] $script {*}$args] }
@@ -101,9 +95,9 @@ proc md5_of {path} { package require md5; return [md5::md5 -hex -file $path] }
 # ---- OpenSTA reads every library ----
 
 foreach where {lib build/lib} {
-    foreach corner [spec_corners] {
+    foreach corner [spec::corners] {
         gate "OpenSTA reads $where/[own_libname $corner].lib with no warning or error" [list apply {{where corner} {
-            liberty::sta_check [file join $::tl::root $where [own_libname $corner].lib] [spec_cells] [tl::scratch sta_$corner]
+            liberty::sta_check [file join $::tl::root $where [own_libname $corner].lib] [spec::cells] [tl::scratch sta_$corner]
         }} $where $corner]
     }
 }
@@ -137,8 +131,8 @@ proc check_conventions {path corner lef} {
     set kitfoot {}
     set kl [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib [spec::value corners $corner kit_liberty]]
     foreach {- f} [regexp -all -inline {cell_footprint : "([^"]+)"} [tl::read_file $kl]] { dict set kitfoot $f 1 }
-    if {[llength [liberty::groups [liberty::children $lib] cell]] != [llength [spec_cells]]} { fail "$path: [llength [liberty::groups [liberty::children $lib] cell]] cells, the spec has [llength [spec_cells]]" }
-    foreach cell [spec_cells] {
+    if {[llength [liberty::groups [liberty::children $lib] cell]] != [llength [spec::cells]]} { fail "$path: [llength [liberty::groups [liberty::children $lib] cell]] cells, the spec has [llength [spec::cells]]" }
+    foreach cell [spec::cells] {
         lassign [own_pins $cell] ins output expr
         set cg [cell_group $lib $cell]
         set fp [liberty::attr $cg cell_footprint]
@@ -191,9 +185,9 @@ proc check_conventions {path corner lef} {
 }
 
 foreach where {lib build/lib} {
-    foreach corner [spec_corners] {
+    foreach corner [spec::corners] {
         gate "$where/[own_libname $corner].lib follows the kit's conventions (units, thresholds, when groups, footprint, area, function, timing groups, non_unate greatest)" [list apply {{where corner} {
-            set lef [expr {$where eq "lib" ? [file join $::tl::root lib etchmux_stdcell.lef] : [file join $::tl::build cells [lindex [spec_cells] 0] [lindex [spec_cells] 0].lef]}]
+            set lef [expr {$where eq "lib" ? [file join $::tl::root lib etchmux_stdcell.lef] : [file join $::tl::build cells [lindex [spec::cells] 0] [lindex [spec::cells] 0].lef]}]
             check_conventions [file join $::tl::root $where [own_libname $corner].lib] $corner $lef
         }} $where $corner]
     }
@@ -202,9 +196,9 @@ foreach where {lib build/lib} {
 # ---- every figure of build/lib is the characterization results', computed here ----
 
 gate "build/lib Liberty figures are the characterization results: each leakage state, its mean, each input's capacitance mean and range, each timing table (a single group: the entry-wise greatest over the pin's states)" {
-    foreach corner [spec_corners] {
+    foreach corner [spec::corners] {
         set lib [lib_tree [file join $::tl::build lib [own_libname $corner].lib]]
-        foreach cell [spec_cells] {
+        foreach cell [spec::cells] {
             lassign [own_pins $cell] ins output
             set r [char::read_results $::tl::build $cell $corner]
             set cg [cell_group $lib $cell]
@@ -246,8 +240,8 @@ gate "build/lib Liberty figures are the characterization results: each leakage s
 # per state and the leakage per state come from tests/cases (minmax_capacitance.txt, minmax_leakage.txt).
 # ORDER listed or reversed: the order of the arcs, the states and the leakage groups in the results.
 proc made_up_results {order} {
-    set cell [lindex [spec_cells] 0]
-    set corner [lindex [spec_corners] 0]
+    set cell [lindex [spec::cells] 0]
+    set corner [lindex [spec::corners] 0]
     set r [char::read_results $::tl::build $cell $corner]
     lassign [own_pins $cell] ins
     set pin [lindex $ins 0]
@@ -335,67 +329,83 @@ proc timing_span {text pin {body_re ""}} {
 proc drop_span {text span} { lassign $span a b; return [string replace $text $a [expr {$b + 1}] ""] }
 proc repeat_span {text span} { lassign $span a b; set part [string range $text $a [expr {$b + 1}]]; return [string replace $text $a [expr {$b + 1}] $part$part] }
 
-# The committed typ library edited by SCRIPT (a body with the text in t) must fail
-# liberty::check_written for REASON (a pattern).
-proc check_damaged {what script reason} {
-    set corner [lindex [spec_corners] 0]
-    set cell [lindex [spec_cells] 0]
-    set t [tl::read_file [file join $::tl::root lib [own_libname $corner].lib]]
+# flow/liberty.tcl judges each library it writes, as written, with the independent re-simulation's check
+# of the entries (resim::judge_file, flow/resim.tcl). Its FAIL rows on a copy of the committed typ library
+# edited by SCRIPT (a body with the text in t).
+proc judged_fails {what script} {
+    set corner [lindex [spec::corners] 0]
+    set name [own_libname $corner].lib
+    set t [tl::read_file [file join $::tl::root lib $name]]
     set t2 [apply [list t $script] $t]
     if {$t2 eq $t} { error "$what: the edit changed nothing" }
-    set r [char::read_results $::tl::build $cell $corner]
-    if {![catch {liberty::check_written $t2 [list $r]} msg]} { fail "$what passed the entry check" }
-    if {![regexp -- $reason $msg]} { fail "$what failed, but not for /$reason/: $msg" }
+    set path [tl::scratch judged_[regsub -all {[^A-Za-z0-9]+} $what _]]/$name
+    tl::write_file $path $t2
+    return [lsearch -all -inline -glob [dict get [resim::judge_file $path $corner [spec::cells]] rows] "FAIL *"]
 }
-gate "liberty::check_written: the committed libraries hold exactly the expected entries" {
-    foreach corner [spec_corners] {
-        set t [tl::read_file [file join $::tl::root lib [own_libname $corner].lib]]
-        set rs [lmap c [spec_cells] {char::read_results $::tl::build $c $corner}]
-        set n [liberty::check_written $t $rs]
-        set want 0
-        foreach c [spec_cells] { lassign [own_pins $c] ins; incr want [expr {(1 << [llength $ins]) + [llength $ins] + [llength [own_groups $c]]}] }
-        if {$n != $want} { fail "$corner: $n entries, the spec and the functions name $want" }
-    }
+# The edited copy must fail the check with a row matching REASON.
+proc check_damaged {what script reason} {
+    set fails [judged_fails $what $script]
+    if {![llength $fails]} { fail "$what passed the entry check" }
+    if {![regexp -- $reason [join $fails \n]]} { fail "$what failed, but not for /$reason/: [join $fails { | }]" }
 }
-fault "liberty::check_written: a leakage group removed fails" {
-    check_damaged "a leakage group removed" { lassign [block_at $t {leakage_power \(\) \{}] s o c; drop_span $t [list $s $c] } {missing: leakage }
+foreach where {lib build/lib} {
+    gate "the entries of $where's libraries, judged as flow/liberty.tcl judges what it writes: none failing, and as many as the spec and the functions name" [list apply {{where} {
+        foreach corner [spec::corners] {
+            set judged [resim::judge_file [file join $::tl::root $where [own_libname $corner].lib] $corner [spec::cells]]
+            set fails [lsearch -all -inline -glob [dict get $judged rows] "FAIL *"]
+            if {[llength $fails]} { fail "$where $corner: [join $fails { | }]" }
+            # Counted here: the library's 9 thresholds (input, output, slew lower and slew upper, each for
+            # rise and fall, and slew_derate_from_library); per cell cell_leakage_power, every input state,
+            # the output pin and its function, per input its pin and five capacitance entries, per timing
+            # group of the kit's form the group, its sense and four tables.
+            set want 9
+            foreach c [spec::cells] {
+                lassign [own_pins $c] ins
+                incr want [expr {1 + (1 << [llength $ins]) + 2 + 6 * [llength $ins] + 6 * [llength [own_groups $c]]}]
+            }
+            if {[dict get $judged judged] != $want} { fail "$where $corner: [dict get $judged judged] entries judged, the spec and the functions name $want" }
+        }
+    }} $where]
 }
-fault "liberty::check_written: the non_unate timing group of S removed fails" {
-    check_damaged "the non_unate group removed" { drop_span $t [timing_span $t S {timing_sense : non_unate;}] } {missing: timing S non_unate}
+fault "liberty entries: a leakage group removed fails" {
+    check_damaged "a leakage group removed" { lassign [block_at $t {leakage_power \(\) \{}] s o c; drop_span $t [list $s $c] } {entry leakage_power when \S+: missing}
 }
-fault "liberty::check_written: a timing group repeated fails" {
-    check_damaged "the A0 group repeated" { repeat_span $t [timing_span $t A0] } {repeated: timing A0 }
+fault "liberty entries: the non_unate timing group of S removed fails" {
+    check_damaged "the non_unate group removed" { drop_span $t [timing_span $t S {timing_sense : non_unate;}] } {entry timing S -> X: missing}
 }
-fault "liberty::check_written: a timing group's cell_fall table removed (one edge missing) fails" {
+fault "liberty entries: a timing group repeated fails" {
+    check_damaged "the A0 group repeated" { repeat_span $t [timing_span $t A0] } {entry timing A0 -> X: given 2 times}
+}
+fault "liberty entries: a timing group's cell_fall table removed (one edge missing) fails" {
     check_damaged "A1's cell_fall removed" {
         lassign [timing_span $t A1] a b
         lassign [block_at $t {cell_fall \(} $a] s o c
         if {$c > $b} { error "no cell_fall in A1's group" }
         drop_span $t [list $s $c]
-    } {missing: timing A1 .*extra: incomplete timing A1 }
+    } {entry timing A1 -> X cell_fall: missing}
 }
-fault "liberty::check_written: an input capacitance removed fails" {
+fault "liberty entries: an input capacitance removed fails" {
     check_damaged "A1's capacitance removed" {
         lassign [block_at $t {pin \(A1\) \{}] s o c
         set at [string first "\n      capacitance :" $t $o]
         if {$at < 0 || $at > $c} { error "no capacitance in pin A1" }
         string replace $t [expr {$at + 1}] [string first "\n" $t [expr {$at + 1}]] ""
-    } {missing: capacitance A1.*extra: incomplete capacitance A1}
+    } {entry pin A1 capacitance: missing}
 }
-fault "liberty::check_written: a cell repeated fails" {
-    set cell [lindex [spec_cells] 0]
-    check_damaged "the cell repeated" "lassign \[block_at \$t {  cell \\($cell\\) \\\{}\] s o c; repeat_span \$t \[list \$s \$c\]" "repeated: $cell"
+fault "liberty entries: a cell repeated fails" {
+    set cell [lindex [spec::cells] 0]
+    check_damaged "the cell repeated" "lassign \[block_at \$t {  cell \\($cell\\) \\\{}\] s o c; repeat_span \$t \[list \$s \$c\]" "entry cell $cell: given 2 times"
 }
 fault "liberty::write: no cell to write is an error, never an empty library" {
-    if {![catch {liberty::write [lindex [spec_corners] 0] {} {} test} msg]} { fail "a library with no cell was written" }
+    if {![catch {liberty::write [lindex [spec::corners] 0] {} {} test} msg]} { fail "a library with no cell was written" }
     if {![string match "*no cell*" $msg]} { fail "unexpected reason: $msg" }
 }
 
 fault "liberty.tcl: results with an arc missing fail the gate, naming it, and write no library" {
     set b [product_copy arc_missing]
     file delete -force $b/lib
-    set cell [lindex [spec_cells] 0]
-    set corner [lindex [spec_corners] 0]
+    set cell [lindex [spec::cells] 0]
+    set corner [lindex [spec::corners] 0]
     set p $b/char/$cell/$corner/results.tcl
     set r [char::read_results $b $cell $corner]
     dict set r arcs [lrange [dict get $r arcs] 1 end]
@@ -433,8 +443,8 @@ foreach {script table pattern} {
 fault "liberty.tcl and verilog.tcl: -netlist-any, -corner, -cell, -lib, -out without a scratch folder stop with exit 2 and leave build/results untouched" {
     set d [tl::source_copy narrow_noscratch]
     tl::write_file $d/build/results/char.pass "from an earlier run\n"
-    set cell [lindex [spec_cells] 0]
-    foreach {script opts} [list liberty {-netlist-any 1} liberty [list -corner [lindex [spec_corners] 0]] liberty [list -cell $cell] \
+    set cell [lindex [spec::cells] 0]
+    foreach {script opts} [list liberty {-netlist-any 1} liberty [list -corner [lindex [spec::corners] 0]] liberty [list -cell $cell] \
             verilog [list -lib $d/x.lib] verilog [list -out $d/x.v] verilog [list -cell $cell]] {
         lassign [run_step $d/flow/$script.tcl {*}$opts] code out
         if {$code != 2 || ![string match "*narrow the check*no result written*" $out]} { fail "$script.tcl $opts: exit $code: $out" }
@@ -459,10 +469,10 @@ gate "liberty.tcl -netlist-any 1 -scratch DIR (and -corner): reads and writes un
     file delete -force $s/lib
     lassign [run_step [file join $::tl::root flow liberty.tcl] -netlist-any 1 -scratch $s] code out
     if {$code != 0 || ![file exists $s/results/char.pass]} { fail "exit $code, no $s/results/char.pass: $out" }
-    foreach corner [spec_corners] { if {![file exists $s/lib/[own_libname $corner].lib]} { fail "no $s/lib/[own_libname $corner].lib" } }
+    foreach corner [spec::corners] { if {![file exists $s/lib/[own_libname $corner].lib]} { fail "no $s/lib/[own_libname $corner].lib" } }
     set s2 [product_copy narrow_liberty_corner]
     file delete -force $s2/lib
-    set corner [lindex [spec_corners] 0]
+    set corner [lindex [spec::corners] 0]
     lassign [run_step [file join $::tl::root flow liberty.tcl] -corner $corner -scratch $s2] code out
     if {$code != 0 || ![file exists $s2/results/char.pass]} { fail "-corner: exit $code: $out" }
     if {[lsort [glob -directory $s2/lib -tails *.lib]] ne [list [own_libname $corner].lib]} { fail "-corner $corner wrote [glob -directory $s2/lib -tails *]" }
@@ -472,7 +482,7 @@ gate "liberty.tcl -netlist-any 1 -scratch DIR (and -corner): reads and writes un
 gate "verilog.tcl -cell C -scratch DIR: the model from DIR/lib, written to DIR/lib, verdict in DIR/results, build/results and build/lib untouched" {
     set before [product_state]
     set s [product_copy narrow_verilog]
-    set cell [lindex [spec_cells] 0]
+    set cell [lindex [spec::cells] 0]
     lassign [run_step [file join $::tl::root flow verilog.tcl] -cell $cell -scratch $s] code out
     if {$code != 0 || ![file exists $s/results/char.pass] || ![file exists $s/lib/etchmux_stdcell.v]} { fail "exit $code: $out" }
     if {![string match "*module $cell *" [tl::read_file $s/lib/etchmux_stdcell.v]]} { fail "no module $cell in the model" }
@@ -484,7 +494,7 @@ gate "verilog.tcl -cell C -scratch DIR: the model from DIR/lib, written to DIR/l
 gate "lib/etchmux_stdcell.v compiles in Icarus Verilog and gives the spec's function in every state" {
     set n [verilog::run_check [file join $::tl::root lib etchmux_stdcell.v] [tl::scratch verilog_ok]]
     set want 0
-    foreach c [spec_cells] { lassign [own_pins $c] ins; incr want [expr {1 << [llength $ins]}] }
+    foreach c [spec::cells] { lassign [own_pins $c] ins; incr want [expr {1 << [llength $ins]}] }
     if {$n != $want} { fail "$n states checked, the cells have $want" }
 }
 
@@ -502,9 +512,9 @@ fault "a Verilog model with its data inputs swapped is caught by the Icarus run"
 
 fault "a truncated Liberty fails OpenSTA's read and the parser" {
     set d [tl::scratch truncated]
-    set t [tl::read_file [file join $::tl::root lib [own_libname [lindex [spec_corners] 0]].lib]]
+    set t [tl::read_file [file join $::tl::root lib [own_libname [lindex [spec::corners] 0]].lib]]
     tl::write_file $d/t.lib [string range $t 0 [expr {[string length $t] * 2 / 3}]]
-    if {![catch {liberty::sta_check $d/t.lib [spec_cells] $d} msg]} { fail "OpenSTA read the truncated Liberty cleanly" }
+    if {![catch {liberty::sta_check $d/t.lib [spec::cells] $d} msg]} { fail "OpenSTA read the truncated Liberty cleanly" }
     if {![string match "OpenSTA on *t.lib*" $msg]} { fail "unexpected OpenSTA failure: $msg" }
     if {![catch {liberty::read $d/t.lib} msg]} { fail "liberty::read accepted the truncated file" }
     if {![string match "*t.lib: liberty: *" $msg]} { fail "the parser failed, but not on the file: $msg" }
@@ -512,16 +522,16 @@ fault "a truncated Liberty fails OpenSTA's read and the parser" {
 
 fault "a garbled Liberty attribute (unknown timing_sense) fails OpenSTA's read" {
     set d [tl::scratch garbled]
-    set t [tl::read_file [file join $::tl::root lib [own_libname [lindex [spec_corners] 0]].lib]]
+    set t [tl::read_file [file join $::tl::root lib [own_libname [lindex [spec::corners] 0]].lib]]
     if {![regsub {timing_sense : positive_unate;} $t {timing_sense : positiv_unate;} t]} { fail "nothing to garble" }
     tl::write_file $d/g.lib $t
-    if {![catch {liberty::sta_check $d/g.lib [spec_cells] $d} msg]} { fail "OpenSTA read the garbled Liberty with no warning" }
+    if {![catch {liberty::sta_check $d/g.lib [spec::cells] $d} msg]} { fail "OpenSTA read the garbled Liberty with no warning" }
     if {![string match "OpenSTA on *g.lib*" $msg]} { fail "unexpected failure: $msg" }
 }
 
 fault "a missing Liberty fails OpenSTA's read" {
     set d [tl::scratch missing]
-    if {![catch {liberty::sta_check $d/none.lib [spec_cells] $d} msg]} { fail "a missing file passed" }
+    if {![catch {liberty::sta_check $d/none.lib [spec::cells] $d} msg]} { fail "a missing file passed" }
     if {![string match "OpenSTA on *none.lib*" $msg]} { fail "unexpected failure: $msg" }
 }
 
@@ -530,7 +540,7 @@ fault "a missing OpenSTA fails the check" {
     file mkdir $d/bin
     file link -symbolic $d/bin/tclsh [info nameofexecutable]
     tl::write_file $d/run.tcl "source [list [file join $::tl::root flow liberty.tcl]]
-        liberty::sta_check [list [file join $::tl::root lib [own_libname [lindex [spec_corners] 0]].lib]] [list [spec_cells]] [list $d]"
+        liberty::sta_check [list [file join $::tl::root lib [own_libname [lindex [spec::corners] 0]].lib]] [list [spec::cells]] [list $d]"
     set out [tl::expect_fail "sta_check with no sta on PATH" env PATH=$d/bin [info nameofexecutable] $d/run.tcl]
     if {![string match "*sta*not on PATH*" $out]} { fail "unexpected failure text: $out" }
 }
