@@ -52,10 +52,10 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | LVS (cell, positional wrapper, port order through portorder.tcl), every cell x the 3 parts; each deck run prints its start and end | flow/lvs.tcl | lvs |
 | parasitic extraction of every cell and every built `kit_cells` row (either set empty fails); each net's capacitance equals Magic's .ext total | flow/pex.tcl | pex |
 | function after extraction: every cell x every corner x every input state (2^inputs, the inputs its function names; `function_vectors` must agree) | flow/function.tcl | function |
-| characterization (procs in charlib.tcl, benches bench/char_*.sp) at the spec's delay and slew thresholds, every leakage state, input capacitance and arc of the spec's cells and functions at every corner (counted against the spec; limits char_input_slew_rel, char_settled_frac; a line as each arc, leakage and capacitance run ends); Liberty per corner, read back against the same set of entries and by OpenSTA; Verilog run by Icarus Verilog over every input state. `-cell`, `-corner`, `-netlist` (char), `-netlist-any` (liberty), `-lib`, `-out` (verilog) narrow the check: results, views and verdict go under the scratch folder handed (`-scratch DIR`: `DIR/char`, `DIR/lib`, `DIR/results`), never `build/`; `-kit K` (run by kitcompare) writes `build/char/K` and no verdict | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
+| characterization (procs in charlib.tcl, benches bench/char_*.sp) at the spec's delay and slew thresholds, every leakage state, input capacitance and arc of the spec's cells and functions at every corner (each cell's results at each corner checked against the set its function names, `char::check_entries`; limits char_input_slew_rel, char_settled_frac; a line as each arc, leakage and capacitance run ends); Liberty per corner, each file as written judged by resim.tcl's check of the entries the specification names (`resim::judge_file`; a file that fails is removed) and read by OpenSTA; Verilog run by Icarus Verilog over every input state, its output compared state by state with the spec's functions. `-cell`, `-corner`, `-netlist` (char), `-netlist-any` (liberty), `-lib`, `-out` (verilog) narrow the check: results, views and verdict go under the scratch folder handed (`-scratch DIR`: `DIR/char`, `DIR/lib`, `DIR/results`), never `build/`; `-kit K` (run by kitcompare) writes `build/char/K` and no verdict | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
 | kit comparison report `build/reports/comparison.md` (committed copy docs/comparison.md by `tclsh flow/kitcompare.tcl -update`) | flow/kitcompare.tcl | kitcompare |
-| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cell it is beside, each once, then every figure; one run per built kit cell and corner; an empty pins, corners or kit_cells table, or no built kit row, fails | flow/kitcompare.tcl | kitcompare |
-| each Liberty (committed and regenerated, every corner) against the set of entries resim.tcl works out from the specification (every leakage state, cell_leakage_power, each input's capacitance figures, the function, every timing group of the kit's form with its sense and four tables, the library's thresholds; each once, nothing else); committed views vs regenerated; independent re-simulation of the committed Liberty by resim.tcl, with progress per deck; an empty pins or corners table fails; `-cell`, `-netlist`, `-committed` narrow the check, so the verdict and reports go under the scratch folder | flow/views.tcl | views |
+| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), written only from results of the extracted netlist that hold the entries the spec and the function name (`char::check_entries`); independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cell it is beside, each once, then every figure; one run per built kit cell and corner; `char.tcl -kit` prints its progress as it runs; an empty pins, corners or kit_cells table, or no built kit row, fails; `-cell` and `-spec` (passed on to char.tcl and resim.tcl) narrow the check, so the verdict and the report go under the scratch folder; `-update` with `-cell` stops before any run | flow/kitcompare.tcl | kitcompare |
+| each Liberty (committed and regenerated, every corner) against the set of entries resim.tcl works out from the specification (every leakage state, cell_leakage_power, each input's capacitance figures, the function, every timing group of the kit's form with its sense and four tables, the library's thresholds; each once, nothing else); committed views vs regenerated; independent re-simulation of the committed Liberty by resim.tcl, with progress per deck; a problem names the file, committed or regenerated; an empty pins or corners table fails; `-cell`, `-netlist`, `-committed`, `-spec` (passed on to resim.tcl) narrow the check, so the verdict and reports go under the scratch folder | flow/views.tcl | views |
 | XOR against every kit cell (every MACRO of the kit's LEF, as drawn and flipped) | flow/uniqueness.tcl | uniqueness |
 | scan-chain block: the tables pins, corners, sdc, limits checked first; ORFS (each stage printed as it starts and ends), DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner; block/README.md | flow/block.tcl | block |
 | list of unmet items: rows not built, not met, not run in this build (make test runs it), listed misses, and the CI rows with their figures | flow/unmet.tcl | (prints) |
@@ -70,4 +70,4 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | `flow/signoff.tcl` | shared by the DRC, LVS, LEF, port-order and uniqueness gates (kit paths, cell list, LEF parser) |
 | `flow/gdsio.py` | shared by the KLayout scripts: reading a cell out of a GDS |
 | `flow/charlib.tcl` | the characterizer's procedures (benches `bench/char_*.sp`), the expected set of entries of a cell's results (`char::expected_entries`), the two stimulus checks (`char::check_input_slew`, `char::check_settled`) |
-| `flow/resim.tcl` | the independent re-simulation run by the views and kitcompare gates: its own benches (`bench/resim_*.sp`) and code, none shared with the characterizer; the entries a Liberty must hold come from the specification's pins table (ports, function), corners and liberty tables, never from the file judged; `-entries-only` judges the entries alone (no gate passes it) |
+| `flow/resim.tcl` | the independent re-simulation run by the views and kitcompare gates: its own benches (`bench/resim_*.sp`) and code, none shared with the characterizer; the entries a Liberty must hold come from the specification's pins table (ports, function), corners and liberty tables, never from the file judged; `-entries-only` judges the entries alone (no gate passes it); its check of one file's entries (`resim::judge_file`) is also the views gate's and flow/liberty.tcl's, and `resim::run` runs it for the views and kitcompare gates |
