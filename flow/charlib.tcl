@@ -84,19 +84,11 @@ proc char::cell_info {cell} {
         }
     }
     if {$kind eq ""} { error "cell '$cell' is in neither the spec's pins table nor its kit_cells table" }
+    # The pins and function are read once, by spec::cell_function, for every step that needs them.
+    set f [spec::cell_function [dict get $row cell]]
     set ports [dict get $row ports]
     set func [dict get $row function]
-    if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $func -> output expr]} {
-        error "cell $cell: function '$func' is not of the form OUT = EXPR"
-    }
-    set supplies {VDD VSS}
-    foreach s $supplies { if {$s ni $ports} { error "cell $cell: port $s missing from '$ports'" } }
-    if {$output ni $ports} { error "cell $cell: output $output is not a port" }
-    set inputs {}
-    foreach p $ports { if {$p ni $supplies && $p ne $output} { lappend inputs $p } }
-    foreach w [regexp -all -inline {[A-Za-z_]\w*} $expr] {
-        if {$w ni $inputs} { error "cell $cell: function names '$w', which is not an input" }
-    }
+    set output [dict get $f output]; set inputs [dict get $f inputs]; set expr [dict get $f expr]
     set drive 1
     regexp {_(\d+)$} $cell -> drive
     return [dict create cell $cell kind $kind ports $ports inputs $inputs output $output \
