@@ -11,10 +11,10 @@
 # Work folder build/block/ (orfs/, drc/, lvs/, the SDC, logs), reports build/reports/block/, result
 # build/results/block.pass or .fail. The tables the block reads (pins, corners, sdc, limits) are
 # checked before ORFS starts; an empty one fails the gate, naming it. While ORFS, DRC and LVS run, each
-# ORFS stage's start and end and a line at least every half minute are printed ("block: ...").
+# ORFS stage's start and end and a line at least every half minute are printed ("block: ...", by
+# flow/gate.tcl's gate::run_watched).
 # Sourced (flow/sta.tcl, tests), it only defines the block:: procs.
 source [file join [file dirname [info script]] gate.tcl]
-source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] sdc.tcl]
 # The cell gates' report readers (their main runs only when started as a script).
 source [file join [file dirname [info script]] drc.tcl]
@@ -31,10 +31,9 @@ namespace eval block {
     variable max_cores 3
     # Fixed seed for ORFS's detailed router.
     variable or_seed 1
-    # The checks OpenSTA reports per corner, each judged by the limit block_<check>_slack_min_<corner>.
-    variable timing_checks {setup hold}
-    # A long run prints a line at least this often (progress only: nothing is judged by it).
-    variable progress_interval_ms 30000
+    # The checks OpenSTA reports per corner (flow/sta.tcl), each with the path delay report_checks
+    # reports for it (-path_delay), each judged by the limit block_<check>_slack_min_<corner>.
+    variable timing_checks {setup max hold min}
 }
 
 proc block::root {} { variable here; return [file dirname $here] }
@@ -81,12 +80,6 @@ proc block::kit_cdl {kit} {
     return [kit_file $kit $stdcell_dir/cdl/sg13g2_stdcell.cdl]
 }
 
-proc block::corners {} {
-    set l {}
-    foreach r [spec::table corners] { lappend l [dict get $r corner] }
-    if {![llength $l]} { error "the specification lists no corner" }
-    return $l
-}
 proc block::kit_liberty {kit corner} {
     variable stdcell_dir
     return [kit_file $kit $stdcell_dir/lib/[spec::value corners $corner kit_liberty]]
@@ -97,35 +90,26 @@ proc block::project_liberty {libs corner} {
     return [need [file join $libs $name] "project Liberty ($corner)"]
 }
 
-proc block::cells {} {
-    set l [spec::cells]
-    if {![llength $l]} { error "the specification's pins table lists no cell" }
-    return $l
-}
-
-# A table of the specification that must hold rows: an error naming it when it is missing or empty.
-proc block::table_rows {name} {
-    set rows [spec::table $name]
-    if {![llength $rows]} { error "the specification's $name table is empty" }
-    return $rows
-}
-
 # What the timing (flow/sta.tcl) reads from the specification: the corners, each with its kit Liberty,
 # its RC set and a limit for each check, the annotation limit; one RC set for all corners, since ORFS
-# extracts one SPEF. Returns the problems (an empty list when there is none).
+# extracts one SPEF. Returns the problems (an empty list when there is none). Each table is checked once:
+# an empty corners table by spec::corners, an empty limits table here (spec::limit would name only the
+# first limit it misses).
 proc block::timing_spec_problems {} {
     variable timing_checks
     set problems {}
-    foreach t {corners limits} {
-        if {[catch {table_rows $t} e]} { lappend problems $e }
+    if {[catch {spec::corners} corners]} { lappend problems $corners }
+    if {[catch {spec::table limits} e]} {
+        lappend problems $e
+    } elseif {![llength $e]} {
+        lappend problems "the specification's limits table is empty"
     }
     if {[llength $problems]} { return $problems }
-    set corners [spec::corners]
     foreach c $corners {
         foreach col {kit_liberty rc_set} {
             if {[catch {spec::value corners $c $col} e]} { lappend problems $e }
         }
-        foreach check $timing_checks {
+        foreach check [dict keys $timing_checks] {
             if {[catch {spec::limit block_${check}_slack_min_$c} e]} { lappend problems $e }
         }
     }
@@ -139,17 +123,14 @@ proc block::timing_spec_problems {} {
     return $problems
 }
 
-# Every table the block gate reads: pins (the cells), corners (each one ORFS knows), sdc (every key,
-# flow/sdc.tcl), limits (drc_errors_max and the timing's). Returns the problems.
+# Every table the block gate reads: pins (the cells: spec::cells), corners (each one ORFS knows), sdc (every
+# key: sdc::values, which fails an empty table too), limits (drc_errors_max and the timing's). Returns the
+# problems.
 proc block::spec_problems {} {
     variable orfs_corners
     set problems {}
-    foreach t {pins sdc} {
-        if {[catch {table_rows $t} e]} { lappend problems $e }
-    }
-    if {![llength $problems]} {
-        if {[catch {sdc::values} e]} { lappend problems $e }
-    }
+    if {[catch {spec::cells} e]} { lappend problems $e }
+    if {[catch {sdc::values} e]} { lappend problems $e }
     set timing [timing_spec_problems]
     set problems [concat $problems $timing]
     if {![llength $timing]} {
@@ -181,66 +162,7 @@ proc block::judge_drc {lyrdb top} {
 # "match", or an error for a mismatch, a log without a verdict, or no log).
 proc block::lvs_outcome {log} { return [lvs::judge_log $log] }
 
-# Runs a command with its output (stderr merged) in LOG and prints progress while it runs: each output
-# line for which `{*}ON_LINE line` returns a text prints "block: LABEL: text", and a stretch of
-# progress_interval_ms without such a line prints "block: LABEL: running, no news for N s". Prints the
-# start and the end with its exit code. Returns the exit code (127 when the command cannot start).
-proc block::run_progress {label log on_line args} {
-    variable progress_interval_ms
-    variable pipe
-    file mkdir [file dirname $log]
-    set lf [open $log w]
-    say "$label: started"
-    set t0 [clock milliseconds]
-    if {[catch {open |[concat $args [list 2>@1]] r} ch]} {
-        puts $lf "could not run: $ch"; close $lf
-        say "$label: could not start: $ch"
-        return 127
-    }
-    fconfigure $ch -blocking 0 -buffering line
-    # pipe(CH,said): when a line was last printed; pipe(CH,done): set at the end of the output.
-    set pipe($ch,said) $t0
-    fileevent $ch readable [list block::progress_read $ch $lf $label $on_line]
-    set pipe($ch,timer) [after $progress_interval_ms [list block::progress_beat $ch $label]]
-    vwait block::pipe($ch,done)
-    after cancel $pipe($ch,timer)
-    fconfigure $ch -blocking 1
-    set code 0
-    if {[catch {close $ch} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-        if {[lindex $ec 0] ne "CHILDSTATUS"} { puts $lf "close: $msg" }
-    }
-    close $lf
-    array unset pipe $ch,*
-    say [format "%s: finished, exit %d, %.1f s" $label $code [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    return $code
-}
-proc block::say {text} { puts "block: $text"; flush stdout }
-# fileevent handler of run_progress: copies what the command wrote to the log.
-proc block::progress_read {ch lf label on_line} {
-    variable pipe
-    while {[gets $ch line] >= 0} {
-        puts $lf $line
-        if {[llength $on_line] && [set t [{*}$on_line $line]] ne ""} {
-            say "$label: $t"
-            set pipe($ch,said) [clock milliseconds]
-        }
-    }
-    if {[eof $ch]} { fileevent $ch readable {}; set pipe($ch,done) 1 }
-}
-# Timer of run_progress: a line when nothing was printed for progress_interval_ms; re-arms itself.
-proc block::progress_beat {ch label} {
-    variable pipe; variable progress_interval_ms
-    set since [expr {[clock milliseconds] - $pipe($ch,said)}]
-    if {$since >= $progress_interval_ms} {
-        say [format "%s: running, no news for %.1f s" $label [expr {$since / 1000.0}]]
-        set pipe($ch,said) [clock milliseconds]
-        set since 0
-    }
-    set pipe($ch,timer) [after [expr {$progress_interval_ms - $since}] [list block::progress_beat $ch $label]]
-}
-
+# Line filters of gate::run_watched.
 # ORFS's progress lines: a stage starts with "Running SCRIPT, stage NAME" or, for the stages run outside
 # OpenROAD, a command that writes logs/.../NAME.log; it ends with its "Elapsed time:" line.
 proc block::orfs_progress {line} {
@@ -312,13 +234,13 @@ proc block::run_orfs {o} {
     set sdc [file join $work [design].sdc]
     set fh [open $sdc w]; puts -nonewline $fh [sdc::text]; close $fh
 
-    set vars [list BLOCK_SDC=$sdc "BLOCK_CORNERS=[corners]"]
-    foreach c [corners] {
+    set vars [list BLOCK_SDC=$sdc "BLOCK_CORNERS=[spec::corners]"]
+    foreach c [spec::corners] {
         if {$c ni $orfs_corners} { error "ORFS has no corner named '$c' (it knows $orfs_corners)" }
         lappend vars "BLOCK_[string toupper $c]_LIBS=[project_liberty [dict get $o libs] $c]"
     }
     set lefs {}; set gds {}
-    foreach cell [cells] {
+    foreach cell [spec::cells] {
         set lef [cell_view [dict get $o cells] $cell lef]
         # ORFS puts only CLASS CORE macros of the row's site in rows; a CLASS BLOCK macro goes to the
         # macro placer, which stops with MPL-0006 minutes later.
@@ -330,12 +252,12 @@ proc block::run_orfs {o} {
         lappend lefs $lef
         lappend gds [cell_view [dict get $o cells] $cell gds]
     }
-    lappend vars "BLOCK_LEFS=$lefs" "BLOCK_GDS=$gds" "BLOCK_CELLS=[cells]"
+    lappend vars "BLOCK_LEFS=$lefs" "BLOCK_GDS=$gds" "BLOCK_CELLS=[spec::cells]"
 
     file delete -force [file join $work orfs]
     set log [file join $work orfs.log]
     # One make for the whole flow; a separate make per stage would re-run synthesis each time.
-    set code [run_progress ORFS $log block::orfs_progress env OMP_NUM_THREADS=[num_cores] \
+    set code [gate::run_watched "block: ORFS" $log block::orfs_progress env OMP_NUM_THREADS=[num_cores] \
         make -f $::env(FLOW_HOME)/Makefile \
         DESIGN_CONFIG=[file join [root] block config.mk] WORK_HOME=[file join $work orfs] \
         FLOW_VARIANT=base NUM_CORES=[num_cores] OR_SEED=$or_seed {*}$vars]
@@ -351,7 +273,7 @@ proc block::run_orfs {o} {
     set fh [open [need [file join $r 1_2_yosys.v] "ORFS result"]]; set syn [read $fh]; close $fh
     set fh [open [file join $r 6_final.v]]; set fin [read $fh]; close $fh
     set counts {}
-    foreach cell [cells] {
+    foreach cell [spec::cells] {
         set a [regexp -all "\\m$cell\\M" $syn]
         set b [regexp -all "\\m$cell\\M" $fin]
         if {$a != $b} { error "the routed netlist has $b instances of $cell, synthesis had $a" }
@@ -374,7 +296,7 @@ proc block::run_drc {o} {
     set log [file join $d drc.log]
     # Density rules cannot be met on a block this small (they belong to the chip level); --density_thr
     # is the deck's thread count even with --no_density.
-    set code [run_progress DRC $log block::deck_progress $py $deck --path=$gds --topcell=[design] \
+    set code [gate::run_watched "block: DRC" $log block::deck_progress $py $deck --path=$gds --topcell=[design] \
         --run_dir=[file join $d run] --no_density --mp=1 --density_thr=[num_cores]]
     set n [judge_drc [drc_report $build] [design]]
     set max [spec::limit drc_errors_max]
@@ -393,7 +315,7 @@ proc block::run_lvs {o} {
     set r [results_dir $build]
     set kitcdl [kit_cdl $kit]
     set cdls [list $kitcdl]
-    foreach cell [cells] { lappend cdls [cell_view [dict get $o cells] $cell cdl] }
+    foreach cell [spec::cells] { lappend cdls [cell_view [dict get $o cells] $cell cdl] }
     # The flow's own CDL leaves out the decap and filler cells, which hold transistors: write it again
     # with them, then append every subcircuit the reference needs.
     set top [file join $d top.cdl]
@@ -402,7 +324,7 @@ proc block::run_lvs {o} {
     puts $fh "read_db [list [need [file join $r 6_final.odb] {ORFS database}]]"
     puts $fh "write_cdl -include_fillers -masters [list $cdls] [list $top]"
     close $fh
-    set code [run_progress "LVS netlist (openroad write_cdl)" [file join $d write_cdl.log] {} \
+    set code [gate::run_watched "block: LVS netlist (openroad write_cdl)" [file join $d write_cdl.log] {} \
         openroad -no_init -exit $script]
     if {$code != 0} { error "LVS: openroad write_cdl exited $code (see $d/write_cdl.log)" }
     need $top "block CDL"
@@ -422,7 +344,7 @@ proc block::run_lvs {o} {
     # ports share a net: in the routed netlist q[7] and so have buffers of their own (output19,
     # output20). Deep mode keeps each cell's labels inside the cell.
     set log [file join $d lvs.log]
-    set code [run_progress LVS $log block::deck_progress $py $deck --layout=$gds --netlist=$full \
+    set code [gate::run_watched "block: LVS" $log block::deck_progress $py $deck --layout=$gds --netlist=$full \
         --topcell=[design] --run_dir=[file join $d run] --run_mode=deep]
     lvs_outcome [lvs_log $build]
     if {$code != 0} { error "LVS: run_lvs.py exited $code (see $log)" }
@@ -432,7 +354,7 @@ proc block::run_lvs {o} {
 proc block::run_sta {o} {
     set build [dict get $o build]
     set log [file join [work $build] sta.log]
-    set code [run_progress "STA (flow/sta.tcl)" $log {}  [info nameofexecutable] [file join [root] flow sta.tcl] \
+    set code [gate::run_watched "block: STA (flow/sta.tcl)" $log {} [info nameofexecutable] [file join [root] flow sta.tcl] \
         -build $build -results [results_dir $build] -libs [dict get $o libs] -kit [dict get $o kit] \
         -sdc [file join [work $build] [design].sdc] \
         {*}[expr {[dict exists $o spec] ? [list -spec [dict get $o spec]] : {}}]]
@@ -455,11 +377,10 @@ proc block::main {argv} {
     # scratch folder gate::opts chose; the inputs above still default to -build's.
     set build [file dirname [gate::results]]
     dict set o build $build
-    set rep [file join $build reports block]
     # Reports of an earlier run must not stand in for checks this run does not reach.
-    file delete -force $rep [file join [work $build] drc] [file join [work $build] lvs] \
+    file delete -force [gate::reports block] [file join [work $build] drc] [file join [work $build] lvs] \
         [file join [work $build] sta.log]
-    file mkdir $rep
+    set rep [gate::reports block]
     # What this run read, for the tests that re-run STA on its results.
     file mkdir [work $build]
     set fh [open [file join [work $build] inputs.txt] w]

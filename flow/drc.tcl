@@ -22,49 +22,6 @@ namespace eval drc {
     # Kit cells placed on both sides of each project cell in the abutment array.
     variable neighbours {sg13g2_inv_1 sg13g2_mux2_1 sg13g2_dfrbp_1 sg13g2_tiehi}
     variable top drc_all
-    # Seconds between the "still running" lines of a long tool run.
-    variable heartbeat_s 30
-}
-
-# Runs a command (stderr merged) like gate::run, and prints a line when it starts, one every
-# heartbeat_s seconds while it runs, and one when it ends, each with the time of day. Returns
-# {exit_code output}; 127 when the command cannot start. Also used by flow/lvs.tcl.
-proc drc::run_watched {label args} {
-    variable heartbeat_s
-    variable watch
-    set t0 [clock seconds]
-    puts "$label: started at [clock format $t0 -format %T]"
-    flush stdout
-    if {[catch {open |[concat $args [list 2>@1]] r} ch]} {
-        puts "$label: could not start: $ch"
-        return [list 127 $ch]
-    }
-    fconfigure $ch -blocking 0
-    set watch(out) ""; set watch(done) 0
-    fileevent $ch readable [list apply {{ch} {
-        append ::drc::watch(out) [read $ch]
-        if {[eof $ch]} { set ::drc::watch(done) 1 }
-    }} $ch]
-    set beat [list apply {{label t0 ms} {
-        puts "$label: still running, [expr {[clock seconds] - $t0}] s ([clock format [clock seconds] -format %T])"
-        flush stdout
-        set ::drc::watch(after) [after $ms [info level 0]]
-    }} $label $t0 [expr {$heartbeat_s * 1000}]]
-    set watch(after) [after [expr {$heartbeat_s * 1000}] $beat]
-    vwait ::drc::watch(done)
-    after cancel $watch(after)
-    fconfigure $ch -blocking 1
-    set code 0
-    if {[catch {close $ch} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-    }
-    set out $watch(out)
-    regsub {\n$} $out {} out
-    set t1 [clock seconds]
-    puts "$label: ended at [clock format $t1 -format %T] after [expr {$t1 - $t0}] s, exit code $code"
-    flush stdout
-    return [list $code $out]
 }
 
 # Items of a KLayout report database: a list of {category cell}; errors out on anything it cannot read.
@@ -168,10 +125,10 @@ proc drc::main {argv} {
     set placed [lmap {- p} [regexp -all -inline -line {^part (\S+)$} $out] { set p }]
     gate::expect_count drc "parts in the DRC layout ([join $placed { }])" [llength $placed] [llength $parts]
     foreach p $parts { if {$p ni $placed} { gate::fail drc "abut.py placed no part $p: [join $placed { }]" } }
-    lassign [run_watched "drc: kit DRC (run_drc.py, no density) on [llength $parts] parts ([join $parts { }])" \
-                 $py $deck --path=$gds --topcell=$top --run_dir=$run --no_density --mp=1 \
-                 --density_thr=$threads] code log
-    set fh [open [file join $reports run_drc.log] w]; puts $fh $log; close $fh
+    set code [gate::run_watched "drc: kit DRC (run_drc.py, no density) on [llength $parts] parts ([join $parts { }])" \
+                 [file join $reports run_drc.log] {} $py $deck --path=$gds --topcell=$top --run_dir=$run --no_density \
+                 --mp=1 --density_thr=$threads]
+    set log [gate::read_text [file join $reports run_drc.log]]
     set dbs [glob -nocomplain -directory $run *.lyrdb]
     if {[llength $dbs] != 1} {
         gate::fail drc "run_drc.py (exit $code) left [llength $dbs] .lyrdb reports in $run, expected 1: [string range $log end-400 end]"

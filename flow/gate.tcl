@@ -35,6 +35,15 @@
 #                                127 when the command cannot start.
 #   gate::reports GATE           build/reports/GATE (created): where a gate writes its reports; for a narrowed
 #                                run handed -scratch DIR, DIR/reports/GATE, beside its verdict.
+#   gate::run_watched LABEL LOG FILTER CMD...
+#                                the one runner of a long tool run (block, drc, lvs): runs CMD (stderr merged)
+#                                with its whole output in the file LOG, and prints progress so that no minute
+#                                passes without a line: "LABEL: started at HH:MM:SS"; "LABEL: TEXT" for each
+#                                output line on which `{*}FILTER line` returns a non-empty TEXT (FILTER empty:
+#                                no output line is printed); "LABEL: still running, N s since the start, no
+#                                news for N.N s" after gate::heartbeat_ms without a printed line; and
+#                                "LABEL: ended at HH:MM:SS after N s, exit code C". Returns the exit code
+#                                (127 when CMD cannot start; 1 when it was killed by a signal).
 # A result file holds one line: the reason (fail) or the detail (pass).
 source [file join [file dirname [info script]] spec.tcl]
 namespace eval gate {
@@ -45,6 +54,8 @@ namespace eval gate {
     variable build [file join $root build]
     variable results_dir [file join $root build results]
     variable current [file rootname [file tail $::argv0]]
+    # gate::run_watched prints a line at least this often (progress only: nothing is judged by it).
+    variable heartbeat_ms 30000
 }
 
 # Stops the run with exit 2 and no result written (a usage error: the run judged nothing).
@@ -187,6 +198,71 @@ proc gate::reports {gate} {
     set d [file join [file dirname $results_dir] reports $gate]
     file mkdir $d
     return $d
+}
+
+proc gate::say {text} { puts $text; flush stdout }
+
+proc gate::run_watched {label log filter args} {
+    variable heartbeat_ms
+    variable watch
+    file mkdir [file dirname $log]
+    set lf [open $log w]
+    set t0 [clock milliseconds]
+    say "$label: started at [clock format [expr {$t0 / 1000}] -format %T]"
+    if {[catch {open |[concat $args [list 2>@1]] r} ch]} {
+        puts $lf "could not run: $ch"; close $lf
+        say "$label: could not start: $ch"
+        return 127
+    }
+    fconfigure $ch -blocking 0 -buffering line
+    # watch(ID,said): when a line was last printed; watch(ID,done): set at the end of the output.
+    set id [incr watch(runs)]
+    set watch($id,start) $t0
+    set watch($id,said) $t0
+    fileevent $ch readable [list gate::watch_read $id $ch $lf $label $filter]
+    set watch($id,timer) [after $heartbeat_ms [list gate::watch_beat $id $label]]
+    vwait gate::watch($id,done)
+    after cancel $watch($id,timer)
+    fconfigure $ch -blocking 1
+    set code 0
+    if {[catch {close $ch} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code 1; puts $lf "close: $msg" }
+    }
+    close $lf
+    array unset watch $id,*
+    set t1 [clock milliseconds]
+    say [format "%s: ended at %s after %d s, exit code %d" $label [clock format [expr {$t1 / 1000}] -format %T] \
+        [expr {($t1 - $t0) / 1000}] $code]
+    return $code
+}
+# fileevent handler of run_watched: copies each line to the log, prints the filter's text for it.
+proc gate::watch_read {id ch lf label filter} {
+    variable watch
+    while {[gets $ch line] >= 0} {
+        puts $lf $line
+        if {![llength $filter]} continue
+        # An error in a fileevent handler would remove the handler and leave run_watched waiting forever.
+        if {[catch {{*}$filter $line} t]} { puts $lf "run_watched: the line filter failed: $t"; continue }
+        if {$t ne ""} {
+            say "$label: $t"
+            set watch($id,said) [clock milliseconds]
+        }
+    }
+    if {[eof $ch]} { fileevent $ch readable {}; set watch($id,done) 1 }
+}
+# Timer of run_watched: a line when nothing was printed for heartbeat_ms; re-arms itself.
+proc gate::watch_beat {id label} {
+    variable watch; variable heartbeat_ms
+    set now [clock milliseconds]
+    set since [expr {$now - $watch($id,said)}]
+    if {$since >= $heartbeat_ms} {
+        say [format "%s: still running, %d s since the start, no news for %.1f s" $label \
+            [expr {($now - $watch($id,start)) / 1000}] [expr {$since / 1000.0}]]
+        set watch($id,said) $now
+        set since 0
+    }
+    set watch($id,timer) [after [expr {$heartbeat_ms - $since}] [list gate::watch_beat $id $label]]
 }
 
 # ---- Command line, used by the Makefile (not by the step scripts) ----

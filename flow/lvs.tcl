@@ -17,7 +17,7 @@
 #   tclsh flow/lvs.tcl -judge LOG      judge one saved deck log only (no LVS run; result name lvs_judge)
 # The set judged is every cell of the spec's pins table (an empty table fails) times the parts: a run
 # that judged fewer fails. Each deck run prints when it starts, every 30 s while it runs and when it
-# ends (drc::run_watched).
+# ends (gate::run_watched).
 # Reports: build/reports/lvs/C/{cell,wrapper}/ (run folders), C/wrap_C.{gds,cdl}, C/portorder/ (the
 # port-order run's own verdict folder), summary.txt.
 source [file join [file dirname [info script]] signoff.tcl]
@@ -42,10 +42,9 @@ proc lvs::run_deck {gds cdl top dir args} {
     file delete -force $dir
     file mkdir $dir
     set deck [signoff::kit_file libs.tech/klayout/tech/lvs/run_lvs.py]
-    lassign [drc::run_watched "lvs: kit LVS (run_lvs.py) of $top against [file tail $cdl]" \
-                 [signoff::python] $deck --layout=$gds --netlist=$cdl --topcell=$top --run_dir=$dir {*}$args] code out
-    set fh [open [file join $dir run_lvs.out] w]; puts $fh $out; close $fh
-    if {$code != 0} { error "run_lvs.py exited $code: [string range $out end-400 end]" }
+    set code [gate::run_watched "lvs: kit LVS (run_lvs.py) of $top against [file tail $cdl]" [file join $dir run_lvs.out] {} \
+                 [signoff::python] $deck --layout=$gds --netlist=$cdl --topcell=$top --run_dir=$dir {*}$args]
+    if {$code != 0} { error "run_lvs.py exited $code: [string range [gate::read_text [file join $dir run_lvs.out]] end-400 end]" }
     return [file join $dir [file rootname [file tail $gds]].log]
 }
 

@@ -19,18 +19,14 @@
 # "STA: fail <reason>"; exit 0 only on a pass.
 # Sourced (tests), it only defines the sta:: procs.
 source [file join [file dirname [info script]] block.tcl]
-
-namespace eval sta {
-    # The checks (block::timing_checks) and the path delay OpenSTA reports for each.
-    variable checks {setup max hold min}
-}
+namespace eval sta {}
 
 # The OpenSTA script. Each command is echoed as "@@ cmd ..." before it runs, so the log records what
 # was really read; each report is framed by "@@ section NAME" and the run ends with "@@ done".
 proc sta::script {o} {
     set cmds {}
-    lappend cmds [list define_corners {*}[block::corners]]
-    foreach c [block::corners] {
+    lappend cmds [list define_corners {*}[spec::corners]]
+    foreach c [spec::corners] {
         lappend cmds [list read_liberty -corner $c [block::kit_liberty [dict get $o kit] $c]]
         lappend cmds [list read_liberty -corner $c [block::project_liberty [dict get $o libs] $c]]
     }
@@ -41,16 +37,15 @@ proc sta::script {o} {
     # The clock tree is built: time it as routed, not as an ideal clock.
     lappend cmds {set_propagated_clock [all_clocks]}
     set spef [block::need [file join $r 6_final.spef] SPEF]
-    foreach c [block::corners] { lappend cmds [list read_spef -corner $c $spef] }
+    foreach c [spec::corners] { lappend cmds [list read_spef -corner $c $spef] }
     lappend cmds [list write_sdc -no_timestamp [dict get $o loaded_sdc]]
     set s "# Written by flow/sta.tcl; run with: sta -no_init -exit <this file>\n"
     append s "if {\[catch {\n"
     foreach c $cmds { append s "  puts [list "@@ cmd $c"]\n  $c\n" }
     append s "  puts {@@ section annotation}\n  report_parasitic_annotation -report_unannotated\n"
     append s "  puts {@@ section check_setup}\n  check_setup -verbose\n"
-    variable checks
-    foreach c [block::corners] {
-        foreach {check delay} $checks {
+    foreach c [spec::corners] {
+        foreach {check delay} $block::timing_checks {
             append s "  puts {@@ section $check $c}\n"
             append s "  report_checks -corner $c -path_delay $delay -format end -group_path_count 100000\
                 -endpoint_path_count 1 -digits 4\n"
@@ -127,7 +122,6 @@ proc sta::parse_annotation {lines} {
 # Judges the split output against the specification. Returns dict {rows failures annotation}; rows are
 # {corner check worst_slack limit endpoint endpoints verdict}.
 proc sta::judge {parsed} {
-    variable checks
     set failures [dict get $parsed problems]
     set sections [dict get $parsed sections]
     set rows {}
@@ -149,8 +143,8 @@ proc sta::judge {parsed} {
         set msgs [lsearch -all -inline -not -regexp [dict get $sections check_setup] {^\s*$}]
         if {[llength $msgs]} { lappend failures "check_setup: [join $msgs { | }]" }
     }
-    foreach c [block::corners] {
-        foreach {check delay} $checks {
+    foreach c [spec::corners] {
+        foreach check [dict keys $block::timing_checks] {
             set name "$check $c"
             set limit [spec::limit block_${check}_slack_min_$c]
             if {![dict exists $sections $name]} { lappend failures "no $check report at corner $c"; continue }
@@ -203,12 +197,6 @@ proc sta::timing_rows {file} {
     return $rows
 }
 
-# Where the reports go: beside the verdict folder gate::opts chose (build/results -> build/reports/block;
-# a narrowed run's DIR/results -> DIR/reports/block).
-proc sta::reports_dir {} {
-    return [file join [file dirname [gate::results]] reports block]
-}
-
 proc sta::main {argv} {
     set o [gate::opts $argv {spec}]
     set build [dict get $o build]
@@ -220,8 +208,8 @@ proc sta::main {argv} {
         if {![dict exists $o $k]} { dict set o $k $v }
     }
     foreach k {results libs sdc} { dict set o $k [file normalize [dict get $o $k]] }
-    set rep [reports_dir]
-    file mkdir $rep
+    # Beside the verdict folder gate::opts chose: build/reports/block, or DIR/reports/block for a narrowed run.
+    set rep [gate::reports block]
     dict set o loaded_sdc [file join $rep sta_loaded.sdc]
     file delete -force [file join $rep timing.md] [dict get $o loaded_sdc]
     set sta [auto_execok sta]

@@ -94,7 +94,7 @@ gate "block LVS log of the main build says the netlists match" {
 
 gate "block STA re-run on the main build's results passes at every corner" {
     set rows [bt::product_rows [tl::scratch product]]
-    foreach c [block::corners] {
+    foreach c [spec::corners] {
         foreach check {setup hold} {
             if {![dict exists $rows "$c $check"]} { fail "timing.md has no $check row at $c" }
             if {[dict get $rows "$c $check" verdict] ne "pass"} { fail "$check at $c: [dict get $rows "$c $check"]" }
@@ -104,7 +104,7 @@ gate "block STA re-run on the main build's results passes at every corner" {
 
 gate "block timing.md of the main build names every corner and check" {
     set rows [sta::timing_rows [file join $bt::build reports block timing.md]]
-    foreach c [block::corners] {
+    foreach c [spec::corners] {
         foreach check {setup hold} {
             if {![dict exists $rows "$c $check"]} { fail "timing.md has no $check row at $c" }
         }
@@ -120,12 +120,12 @@ foreach check {setup hold} {
         set d [tl::scratch CHECK_inside]
         set rows [bt::product_rows [file join $d product]]
         set changes {}
-        foreach c [block::corners] {
+        foreach c [spec::corners] {
             lappend changes block_CHECK_slack_min_$c [dict get $rows "$c CHECK" slack]
         }
         bt::sta_pass "CHECK limits at the worst slack" $d -spec [bt::spec_with_limits $d $changes]
     }]
-    foreach c [block::corners] {
+    foreach c [spec::corners] {
         fault "block $check limit just past the worst slack at $c fails while the other corners pass" \
             [string map [list CHECK $check CORNER $c] {
             set d [tl::scratch CHECK_past_CORNER]
@@ -135,7 +135,7 @@ foreach check {setup hold} {
                 -spec [bt::spec_with_limits $d [list block_CHECK_slack_min_CORNER $past]]]
             bt::expect_text $out "CHECK slack \\S+ ns at CORNER below the limit $past" "CHECK at CORNER"
             set got [sta::timing_rows [file join $d reports block timing.md]]
-            foreach other [block::corners] {
+            foreach other [spec::corners] {
                 set want [expr {$other eq "CORNER" ? "FAIL" : "pass"}]
                 if {[dict get $got "$other CHECK" verdict] ne $want} {
                     fail "CHECK at $other: verdict [dict get $got "$other CHECK" verdict], expected $want"
@@ -191,12 +191,12 @@ fault "block STA fails on a missing SPEF" {
     bt::expect_text $out {missing SPEF} "missing SPEF"
 }
 
-foreach c [block::corners] {
+foreach c [spec::corners] {
     fault "block STA fails when the project's Liberty of $c is missing" [string map [list CORNER $c] {
         set d [tl::scratch liberty_missing_CORNER]
         set libs [file join $d lib]
         file mkdir $libs
-        foreach other [block::corners] {
+        foreach other [spec::corners] {
             if {$other ne "CORNER"} { file copy [block::project_liberty [dict get [bt::inputs] libs] $other] $libs }
         }
         set out [bt::sta_fail "missing Liberty" $d -libs $libs]
@@ -537,28 +537,39 @@ proc bt::spec_without_limit {file name} {
     return $text
 }
 
+# The reason each emptied table must give: one check per table (spec::cells, spec::corners, sdc::values,
+# and the block's own for the limits).
+set bt::empty_reason [dict create \
+    pins    "the specification's pins table lists no cell" \
+    corners "the specification's corners table lists no corner" \
+    sdc     "the specification's sdc table is empty" \
+    limits  "the specification's limits table is empty"]
+
 foreach table {pins corners sdc limits} {
-    fault "block gate fails before ORFS when the specification's $table table is empty" [string map [list TABLE $table] {
+    fault "block gate fails before ORFS when the specification's $table table is empty" [string map [list TABLE $table REASON [dict get $bt::empty_reason $table]] {
         set src [tl::source_copy block_empty_TABLE]
-        tl::write_file [file join $src docs spec.md] [tl::table_emptied [tl::read_file [file join $src docs spec.md]] TABLE]
+        tl::empty_table [file join $src docs spec.md] TABLE
         set d [tl::scratch block_empty_TABLE_run]
         # FLOW_HOME names no ORFS: a check that let the table through could not start ORFS either.
         lassign [tl::run env FLOW_HOME=[file join $d no_orfs] [info nameofexecutable] [file join $src flow block.tcl] \
             -build $d] code out
         if {$code != 1} { fail "exit $code, expected 1:\n$out" }
         set why [tl::read_file [file join $d results block.fail]]
-        if {![string match "*the specification's TABLE table is empty*" $why]} { fail "block.fail does not name the table: $why" }
+        if {[string first "REASON" $why] < 0} { fail "block.fail does not name the table (REASON): $why" }
+        # Named once: one check per table.
+        if {[llength [regexp -all -inline {TABLE table} $why]] != 1} { fail "block.fail names the TABLE table more than once: $why" }
         if {[file exists [file join $d block orfs]] || [file exists [file join $d block orfs.log]]} { fail "ORFS was started" }
     }]
 }
 
 foreach table {corners limits} {
-    fault "block STA fails when the specification's $table table is empty" [string map [list TABLE $table] {
+    fault "block STA fails when the specification's $table table is empty" [string map [list TABLE $table REASON [dict get $bt::empty_reason $table]] {
         set d [tl::scratch sta_empty_TABLE]
         set spec [file join $d spec.md]
-        tl::write_file $spec [tl::table_emptied [tl::read_file $spec::file] TABLE]
+        file copy $spec::file $spec
+        tl::empty_table $spec TABLE
         set out [bt::sta_fail "empty TABLE" $d -spec $spec]
-        bt::expect_text $out {STA: fail specification: the specification's TABLE table is empty} "empty TABLE"
+        bt::expect_text $out {STA: fail specification: REASON$} "empty TABLE"
         if {[file exists [file join $d reports block sta.log]]} { fail "OpenSTA ran on an empty TABLE table" }
     }]
 }
@@ -650,22 +661,43 @@ gate "block stage printed the start and end of every ORFS stage, and of DRC, LVS
         }
     }
     foreach step {ORFS DRC LVS {STA (flow/sta.tcl)}} {
-        foreach e {started finished} {
-            if {[string first "block: $step: $e" $log] < 0} { lappend missing "$step $e" }
+        foreach e {{started at} {ended at}} {
+            if {[string first "block: $step: $e " $log] < 0} { lappend missing "$step $e" }
         }
     }
     if {[llength $missing]} { fail "not printed: $missing" }
 }
 
-gate "block progress: a command silent for longer than the interval gets a line each interval" {
+gate "progress (gate::run_watched, the runner of block, drc and lvs): a command silent for longer than the interval gets a line each interval" {
     set d [tl::scratch progress]
     set f [file join $d quiet.tcl]
-    tl::write_file $f [join [list "source [list [file join $::tl::root flow block.tcl]]" \
-        {set block::progress_interval_ms 200} \
-        "exit \[block::run_progress QUIET [list [file join $d quiet.log]] {} sleep 1\]"] \n]
+    tl::write_file $f [join [list "source [list [file join $::tl::root flow gate.tcl]]" \
+        {set gate::heartbeat_ms 200} \
+        "exit \[gate::run_watched {block: QUIET} [list [file join $d quiet.log]] {} sh -c {echo one; sleep 1; echo two}\]"] \n]
     lassign [tl::run [info nameofexecutable] $f] code out
     if {$code != 0} { fail "exit $code:\n$out" }
-    set n [regexp -all -line {^block: QUIET: running, no news for \S+ s$} $out]
+    set n [regexp -all -line {^block: QUIET: still running, \d+ s since the start, no news for [0-9.]+ s$} $out]
     if {$n < 3} { fail "$n progress lines in a 1 s silence at 0.2 s intervals:\n$out" }
-    foreach e {started finished} { if {![regexp -line "^block: QUIET: $e" $out]} { fail "no $e line:\n$out" } }
+    if {![regexp -line {^block: QUIET: started at \d\d:\d\d:\d\d$} $out]} { fail "no start line:\n$out" }
+    if {![regexp -line {^block: QUIET: ended at \d\d:\d\d:\d\d after \d+ s, exit code 0$} $out]} { fail "no end line:\n$out" }
+    # The command's output goes to the log, not to the progress lines (no filter given).
+    if {[tl::read_file [file join $d quiet.log]] ne "one\ntwo\n"} { fail "the log holds '[tl::read_file [file join $d quiet.log]]'" }
+    if {[regexp -line {^(one|two)$} $out]} { fail "the command's output was printed:\n$out" }
+}
+
+gate "progress (gate::run_watched): each line the filter names is printed, the others only logged; the exit code is returned" {
+    set d [tl::scratch progress_filter]
+    set f [file join $d filter.tcl]
+    tl::write_file $f [join [list "source [list [file join $::tl::root flow gate.tcl]]" \
+        {proc pick {line} { if {[regexp {^stage (\S+)$} $line -> s]} { return "stage $s seen" }; return "" }} \
+        "exit \[gate::run_watched LOUD [list [file join $d loud.log]] pick sh -c {echo stage a; echo noise; echo stage b; exit 3}\]"] \n]
+    lassign [tl::run [info nameofexecutable] $f] code out
+    if {$code != 3} { fail "exit $code, expected the command's 3:\n$out" }
+    set said [regexp -all -inline -line {^LOUD: stage \S+ seen$} $out]
+    if {$said ne [list "LOUD: stage a seen" "LOUD: stage b seen"]} { fail "filtered lines printed: '$said':\n$out" }
+    if {[string first noise $out] >= 0} { fail "a line the filter did not name was printed:\n$out" }
+    if {![regexp -line {^LOUD: ended at \S+ after \d+ s, exit code 3$} $out]} { fail "the end line does not give exit code 3:\n$out" }
+    if {[tl::read_file [file join $d loud.log]] ne "stage a\nnoise\nstage b\n"} { fail "the log holds '[tl::read_file [file join $d loud.log]]'" }
+    lassign [tl::run [info nameofexecutable] << "source [list [file join $::tl::root flow gate.tcl]]; puts RC=\[gate::run_watched NONE [list [file join $d none.log]] {} [file join $d no_such_tool]\]"] code out
+    if {![regexp -line {^RC=127$} $out] || ![regexp -line {^NONE: could not start: } $out]} { fail "a command that cannot start:\n$out" }
 }

@@ -27,6 +27,15 @@ proc st::spec {key} {
     return $v
 }
 
+# Every value of the specification's sdc table, each read with st::spec: dict key -> value.
+proc st::spec_values {} {
+    set v {}
+    foreach k {clock_name clock_port clock_period input_delay output_delay input_transition output_load derate_early derate_late} {
+        dict set v $k [st::spec $k]
+    }
+    return $v
+}
+
 # What the main build's block run read (flow/block.tcl writes build/block/inputs.txt).
 proc st::inputs {} {
     variable build
@@ -56,10 +65,7 @@ proc st::ports {} {
 # An SDC as OpenSTA writes it (write_sdc: one command per port): checks every value against the
 # specification and that every port carries its constraint.
 proc st::check_written_sdc {file} {
-    set v {}
-    foreach k {clock_name clock_port clock_period input_delay output_delay input_transition output_load derate_early derate_late} {
-        dict set v $k [st::spec $k]
-    }
+    set v [st::spec_values]
     set text [tl::read_file $file]
     set ports [ports]
     set clocks [regexp -all -inline -line {^create_clock -name (\S+) -period (\S+) \[get_ports \{(\S+)\}\]$} $text]
@@ -98,10 +104,7 @@ proc st::check_written_sdc {file} {
 
 # The SDC flow/sdc.tcl wrote: the same values, in the commands it writes.
 proc st::check_generated_sdc {file} {
-    set v {}
-    foreach k {clock_name clock_port clock_period input_delay output_delay input_transition output_load derate_early derate_late} {
-        dict set v $k [st::spec $k]
-    }
+    set v [st::spec_values]
     set text [tl::read_file $file]
     set want [dict create \
         {create_clock -name (\S+) -period (\S+) \[get_ports (\S+)\]} {clock_name clock_period clock_port} \
@@ -128,7 +131,7 @@ proc st::check_generated_sdc {file} {
 # The limits a timing.md was judged by.
 proc st::check_limits {file} {
     set rows [sta::timing_rows $file]
-    foreach c [block::corners] {
+    foreach c [spec::corners] {
         foreach check {setup hold} {
             if {![dict exists $rows "$c $check"]} { error "$file: no $check row at $c" }
             same "$file $check limit at $c" [dict get $rows "$c $check" limit] [spec::limit block_${check}_slack_min_$c]
@@ -151,7 +154,7 @@ proc st::check_corner_pairs {sta_log orfs_logs} {
     foreach line [split [tl::read_file $sta_log] \n] {
         if {[regexp {^@@ cmd (.*)$} $line -> c]} { lappend cmds $c }
     }
-    set corners [block::corners]
+    set corners [spec::corners]
     set dc [lsearch -all -inline -glob $cmds {define_corners *}]
     if {$dc ne [list "define_corners $corners"]} { error "$sta_log: $dc, specification corners $corners" }
     foreach c $corners {
@@ -333,7 +336,6 @@ fault "sdc: one SPEF reading without -corner in a copy of sta.log (every corner 
     set log [tl::read_file [dict get [st::files] sta_log]]
     set reads [regexp -all -inline -line {^@@ cmd read_spef -corner \S+ (\S+)$} $log]
     if {![llength $reads]} { fail "no read_spef -corner in the product's sta.log" }
-    set first [lindex $reads 0]
     set text [regsub -all -line {^@@ cmd read_spef -corner \S+ \S+\n} $log ""]
     set text [string map [list "@@ cmd write_sdc" "@@ cmd read_spef [lindex $reads 1]\n@@ cmd write_sdc"] $text]
     set f [file join $d sta.log]

@@ -71,10 +71,13 @@ sets `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`; `JOBS=N` sets the parallel work (
     failed total, is written to `build/tests/misses.txt` and printed on the unmet list, and does not fail
     CI by itself.
 - The last line, `N passed, N failed`, counts gate and fault tests together.
-- Long steps print progress as they go, so that no minute passes without a line: the DRC and LVS runs
-  their start, end and a line every 30 s; the characterization a line as each arc, leakage and
-  capacitance run ends; the re-simulation a line per ngspice deck; the block each ORFS stage as it starts
-  and ends; the test runner each test file as it finishes and, every 30 s, the files still running.
+- Long steps print progress as they go, so that no minute passes without a line: the DRC and LVS runs,
+  and the block's ORFS, DRC, LVS and STA runs, their start, their end with its exit code and a line after
+  every 30 s without one (`LABEL: started at ...`, `LABEL: still running, ...`, `LABEL: ended at ... after
+  N s, exit code C`; one runner, flow/gate.tcl's `gate::run_watched`); the characterization a line as each
+  arc, leakage and capacitance run ends; the re-simulation a line per ngspice deck; the block each ORFS
+  stage as it starts and ends; the test runner each test file as it finishes and, every 30 s, the files
+  still running.
 
 ### The list of unmet items
 

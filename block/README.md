@@ -13,8 +13,10 @@ extracted, judged by the limits `block_*` of the specification; its report is
 `build/reports/block/timing.md`.
 
 While it runs, the gate prints each ORFS stage as it starts and ends (`block: ORFS: stage 5_2_route
-started`), the DRC and LVS decks' steps, the start and end of DRC, LVS and STA, and a line at least every
-30 s when a run prints nothing else (`block: DRC: running, no news for 30.0 s`).
+started`), the DRC and LVS decks' steps, the start and end of ORFS, DRC, LVS and STA (`block: DRC: started
+at 10:02:11`, `block: DRC: ended at 10:03:40 after 89 s, exit code 0`), and a line at least every 30 s when
+a run prints nothing else (`block: DRC: still running, 60 s since the start, no news for 30.0 s`). The
+runner is flow/gate.tcl's `gate::run_watched`, the same as the cell DRC and LVS gates use.
 
 ORFS places, sizes and routes with its platform's copies of the kit's views (their Liberty is an older
 revision than the kit's own); the sign-off STA reads the kit's own Liberty files. OpenRCX extracts one
