@@ -1,6 +1,8 @@
 # Reads the tables of docs/spec.md. Every limit, corner and convention the flow and the tests use comes
 # from here: a table starts after a line "<!-- table: NAME -->" and is a Markdown table.
 #   spec::table NAME      -> list of dicts, one per row, keyed by the header
+#   spec::md_table TEXT   -> the rows of the first Markdown table in TEXT, the same way (also read by
+#                            flow/unmet.tcl for tests/fixtures/README.md)
 #   spec::limit NAME      -> the value of row NAME of table "limits" (error if missing)
 #   spec::row TABLE KEY   -> the dict of the row whose first column is KEY (error if missing)
 #   spec::value TABLE KEY -> column "value" of that row
@@ -21,23 +23,15 @@ proc spec::set_file {path} {
     set cache {}
 }
 
-proc spec::tables {} {
-    variable file; variable cache
-    if {[dict size $cache]} { return $cache }
-    if {![file readable $file]} { error "spec: cannot read $file" }
-    set fh [open $file r]; set text [read $fh]; close $fh
-    set tables {}
-    set name ""; set header {}; set rows {}
+# The rows of the first Markdown table in TEXT: list of dicts keyed by its header (the first line that
+# starts with "|"), the separator line skipped. The table ends at the first non-empty line that does not
+# start with "|". No table: an empty list. A row with another number of cells than the header is an error.
+proc spec::md_table {text} {
+    set header {}; set rows {}
     foreach line [split $text \n] {
-        if {[regexp {^<!-- table: ([A-Za-z0-9_]+) -->} $line -> n]} {
-            if {$name ne ""} { dict set tables $name $rows }
-            set name $n; set header {}; set rows {}
-            continue
-        }
-        if {$name eq ""} continue
         set t [string trim $line]
         if {[string index $t 0] ne "|"} {
-            if {$header ne "" && $t ne ""} { dict set tables $name $rows; set name "" }
+            if {$header ne "" && $t ne ""} break
             continue
         }
         set cells {}
@@ -45,13 +39,38 @@ proc spec::tables {} {
         if {$header eq ""} { set header $cells; continue }
         if {[regexp {^[-: |]+$} $t]} continue
         if {[llength $cells] != [llength $header]} {
-            error "spec: table $name: row has [llength $cells] cells, header has [llength $header]: $t"
+            error "row has [llength $cells] cells, header has [llength $header]: $t"
         }
         set row {}
         foreach h $header c $cells { dict set row $h $c }
         lappend rows $row
     }
-    if {$name ne ""} { dict set tables $name $rows }
+    return $rows
+}
+
+# The rows of table NAME from the LINES after its marker.
+proc spec::table_rows {name lines} {
+    if {[catch {md_table [join $lines \n]} rows]} { error "spec: table $name: $rows" }
+    return $rows
+}
+
+proc spec::tables {} {
+    variable file; variable cache
+    if {[dict size $cache]} { return $cache }
+    if {![file readable $file]} { error "spec: cannot read $file" }
+    set fh [open $file r]; set text [read $fh]; close $fh
+    # Each table: the text from its marker line to the next marker (md_table stops at the table's end).
+    set tables {}
+    set name ""; set body {}
+    foreach line [split $text \n] {
+        if {[regexp {^<!-- table: ([A-Za-z0-9_]+) -->} $line -> n]} {
+            if {$name ne ""} { dict set tables $name [table_rows $name $body] }
+            set name $n; set body {}
+            continue
+        }
+        lappend body $line
+    }
+    if {$name ne ""} { dict set tables $name [table_rows $name $body] }
     set cache $tables
     return $tables
 }
@@ -100,16 +119,6 @@ proc spec::check_cells {names} {
     }
     if {![llength $names]} { error "no cell named" }
     return $names
-}
-
-# For a step script: reads the specification of gate::opts's dict (-spec FILE when given, else the one
-# under -root) and returns the cells to work on, -cell's value (checked against the pins table) or else
-# every cell of the pins table.
-proc spec::step_cells {o} {
-    if {[dict exists $o spec]} { set_file [dict get $o spec] } else { set_file [file join [dict get $o root] docs spec.md] }
-    set cells [dict get $o cell]
-    if {$cells eq ""} { return [cells] }
-    return [check_cells $cells]
 }
 
 proc spec::limit {name} {

@@ -22,18 +22,20 @@
 #                  it: target, seconds, cores, jobs, commit, date), and every run recorded in the
 #                  specification's `ci_runs` table (for example one on 2 cores under taskset), each judged
 #                  against the limit ci_wall_time_max_min (minutes): met when every figure is at or under it.
-#                  A build made by `make` (target all) has no CI figure: "not run in this build".
+#                  A build made by `make` (target all) has no CI figure: "not run in this build". An empty
+#                  ci_runs table is not met (no recorded run to judge); a ci_runs table that is missing or
+#                  lacks a column (run cores command commit wall_s) is a specification that cannot be read.
 #   tests_layout   tests/cases/ holds the inputs the project writes (at least one file), tests/fixtures/
 #                  the files taken from elsewhere, each listed with its origin in the table of
-#                  tests/fixtures/README.md (column `file` and `origin`), no listed file missing, no file
-#                  unlisted, and at least one fixture.
+#                  tests/fixtures/README.md (column `file` and `origin`, read with spec::md_table), no
+#                  listed file missing, no file unlisted, and at least one fixture.
 # Output: a header line "unmet items: N (...)", a line with the count of each state (CI rows included, and
 # said how many), then the sections, each headed "== STATE (count)"; one line per row:
 # `id | item | state | reason or figures`.
-# Exit status: always 0 (a list, not a gate), except 2 when the specification cannot be read.
+# Exit status: always 0 (a list, not a gate), except 2 when the specification cannot be read (its inventory
+# or ci_runs table missing, or without a column this list reads).
 #   tclsh flow/unmet.tcl ?-spec FILE? ?-build DIR? ?-root DIR?
 #   (-root: the repository whose tests/ folder is judged; its docs/spec.md unless -spec is given)
-source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] gate.tcl]
 
 set o [gate::opts $argv]
@@ -47,6 +49,18 @@ if {[catch {spec::table inventory} inventory]} {
 foreach col {id kind item status gates reason} {
     if {![llength $inventory] || ![dict exists [lindex $inventory 0] $col]} {
         puts stderr "unmet: the inventory table has no rows or no column '$col'"
+        exit 2
+    }
+}
+# The recorded CI runs (rule ci_wall_time). Every row carries the header's columns (spec::tables checks
+# the count), so the first row shows them; an empty table is judged by the rule (not met).
+if {[catch {spec::table ci_runs} ci_runs]} {
+    puts stderr "unmet: cannot read the specification's ci_runs table: $ci_runs"
+    exit 2
+}
+foreach col {run cores command commit wall_s} {
+    if {[llength $ci_runs] && ![dict exists [lindex $ci_runs 0] $col]} {
+        puts stderr "unmet: the ci_runs table has no column '$col'"
         exit 2
     }
 }
@@ -93,7 +107,7 @@ proc wall_figure {} {
 
 # {state text} of the CI wall-time rule (see the header).
 proc wall_time_state {} {
-    global NOTRUN
+    global NOTRUN ci_runs
     if {[catch {spec::limit ci_wall_time_max_min} limit]} { return [list "not met" "cannot read the limit: $limit"] }
     set lim "limit $limit min (ci_wall_time_max_min)"
     set bad {}; set texts {}; set state met
@@ -116,23 +130,17 @@ proc wall_time_state {} {
             lappend texts "this build: make test took $what"
         }
     }
-    if {[catch {spec::table ci_runs} runs]} {
-        lappend bad "recorded runs: $runs"
-    } else {
-        set two 0
-        foreach r $runs {
-            foreach col {run cores command commit wall_s} {
-                if {![dict exists $r $col]} { lappend bad "the ci_runs table has no column '$col'"; break }
-            }
-            if {![dict exists $r wall_s]} break
-            set s [dict get $r wall_s]
-            if {![string is entier -strict $s] || $s < 0} { lappend bad "recorded run [dict get $r run]: wall_s '$s' is not a count of seconds"; continue }
-            if {[dict get $r cores] eq "2"} { incr two }
-            set what "recorded run [dict get $r run]: [minutes $s] min ($s s) on [dict get $r cores] cores, `[dict get $r command]`, commit [dict get $r commit]"
-            if {$s > $limit * 60} { lappend bad "$what, over the $lim" } else { lappend texts $what }
-        }
-        if {!$two} { lappend texts "on 2 cores: not measured (no run of 2 cores in the specification's ci_runs table)" }
+    # An empty table judges nothing: not met, as a gate over an empty set fails.
+    if {![llength $ci_runs]} { lappend bad "recorded runs: the specification's ci_runs table has no row" }
+    set two 0
+    foreach r $ci_runs {
+        set s [dict get $r wall_s]
+        if {![string is entier -strict $s] || $s < 0} { lappend bad "recorded run [dict get $r run]: wall_s '$s' is not a count of seconds"; continue }
+        if {[dict get $r cores] eq "2"} { incr two }
+        set what "recorded run [dict get $r run]: [minutes $s] min ($s s) on [dict get $r cores] cores, `[dict get $r command]`, commit [dict get $r commit]"
+        if {$s > $limit * 60} { lappend bad "$what, over the $lim" } else { lappend texts $what }
     }
+    if {!$two} { lappend texts "on 2 cores: not measured (no run of 2 cores in the specification's ci_runs table)" }
     if {[llength $bad]} { return [list "not met" "[join [concat $bad $texts] {; }]; $lim"] }
     return [list $state "[join $texts {; }]; $lim"]
 }
@@ -162,20 +170,16 @@ proc tests_layout_state {} {
         lappend bad "tests/fixtures/README.md is missing"
     } else {
         set fh [open $readme]; set text [read $fh]; close $fh
-        set header {}
-        foreach l [split $text \n] {
-            set t [string trim $l]
-            if {[string index $t 0] ne "|"} { continue }
-            set cells {}
-            foreach c [lrange [split $t |] 1 end-1] { lappend cells [string trim $c] }
-            if {$header eq ""} { set header $cells; continue }
-            if {[regexp {^[-: |]+$} $t]} continue
-            set fi [lsearch -exact $header file]; set oi [lsearch -exact $header origin]
-            if {$fi < 0 || $oi < 0} { lappend bad "tests/fixtures/README.md: its table has no column 'file' and 'origin'"; break }
-            set name [string trim [lindex $cells $fi] "` "]
+        if {[catch {spec::md_table $text} rows]} {
+            lappend bad "tests/fixtures/README.md: its table cannot be read: $rows"; set rows {}
+        } elseif {[llength $rows] && (![dict exists [lindex $rows 0] file] || ![dict exists [lindex $rows 0] origin])} {
+            lappend bad "tests/fixtures/README.md: its table has no column 'file' and 'origin'"; set rows {}
+        }
+        foreach r $rows {
+            set name [string trim [dict get $r file] "` "]
             if {$name in $listed} { lappend bad "tests/fixtures/README.md lists $name twice" }
             lappend listed $name
-            if {[string trim [lindex $cells $oi]] eq ""} { lappend bad "tests/fixtures/README.md gives no origin for $name" }
+            if {[dict get $r origin] eq ""} { lappend bad "tests/fixtures/README.md gives no origin for $name" }
             if {$name ni $present} { lappend bad "tests/fixtures/README.md lists $name, which is not in tests/fixtures/" }
         }
         foreach p $present {

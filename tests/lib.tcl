@@ -39,10 +39,15 @@ proc assert {cond msg} {
     if {![uplevel 1 [list expr $cond]]} { error "assertion failed: $msg" }
 }
 
-# Run a command; returns {exit_code output}. A command that cannot start gives code 127.
+# Run a command; returns {exit_code output}, stderr merged into the output, or written to FILE with
+# -stderr FILE first. A command that cannot start gives code 127.
 proc tl::run {args} {
-    set code [catch {exec -ignorestderr {*}$args 2>@1} out opts]
+    set err [list 2>@1]
+    if {[lindex $args 0] eq "-stderr"} { set err [list 2> [lindex $args 1]]; set args [lrange $args 2 end] }
+    set code [catch {exec -ignorestderr {*}$args {*}$err} out opts]
     if {$code == 0} { return [list 0 $out] }
+    # exec appends this line to the output of a non-zero exit; it is not the command's.
+    regsub {\n?child process exited abnormally$} $out {} out
     set ec [dict get $opts -errorcode]
     if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
     return [list 127 $out]
@@ -113,21 +118,39 @@ proc tl::finish {} {
     close $fh
 }
 
+# The tests' own reader of a specification's text, apart from flow/spec.tcl. A table is its marker line
+# "<!-- table: NAME -->", a header line, a separator line, then its rows (lines starting with "|").
+# {first end} of the rows of table NAME in LINES (a list of lines): FIRST the index of its first row, END
+# one past its last. An error when the table is missing or lacks its header and separator line.
+proc tl::table_span {lines name} {
+    set at [lsearch -exact $lines "<!-- table: $name -->"]
+    if {$at < 0} { error "the specification has no table $name" }
+    if {![string match "|*" [lindex $lines [expr {$at + 1}]]] || ![string match "|---*" [lindex $lines [expr {$at + 2}]]]} {
+        error "table $name has no header and separator line"
+    }
+    set first [expr {$at + 3}]
+    set end $first
+    while {$end < [llength $lines] && [string index [string trim [lindex $lines $end]] 0] eq "|"} { incr end }
+    return [list $first $end]
+}
+# TEXT with the rows of table NAME replaced by ROWS (a list of row lines; header and separator kept).
+proc tl::set_table {text name rows} {
+    set lines [split $text \n]
+    lassign [table_span $lines $name] first end
+    return [join [concat [lrange $lines 0 [expr {$first - 1}]] $rows [lrange $lines $end end]] \n]
+}
+# The first column of table NAME in TEXT, in its order (an empty list for an empty table).
+proc tl::first_column {text name} {
+    set lines [split $text \n]
+    lassign [table_span $lines $name] first end
+    return [lmap l [lrange $lines $first [expr {$end - 1}]] { string trim [lindex [split $l |] 1] }]
+}
 # TEXT of a specification with every row of table NAME removed (its header and separator line kept): the
 # table is empty. An error when the table is missing or has no row to remove.
 proc tl::table_emptied {text name} {
-    set out {}; set state none; set removed 0
-    foreach l [split $text \n] {
-        if {[regexp "^<!-- table: $name -->" $l]} { set state head; lappend out $l; continue }
-        set row [string match |* [string trim $l]]
-        if {$state eq "head" && $row} { set state sep; lappend out $l; continue }
-        if {$state eq "sep" && $row} { set state rows; lappend out $l; continue }
-        if {$state eq "rows" && $row} { incr removed; continue }
-        if {$state eq "rows" && !$row} { set state none }
-        lappend out $l
-    }
-    if {!$removed} { error "table $name: no row removed" }
-    return [join $out \n]
+    lassign [table_span [split $text \n] $name] first end
+    if {$end == $first} { error "table $name: no row removed" }
+    return [set_table $text $name {}]
 }
 # The specification file PATH with table NAME emptied in place.
 proc tl::empty_table {path name} { write_file $path [table_emptied [read_file $path] $name] }

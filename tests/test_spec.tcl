@@ -10,20 +10,6 @@ gate "spec limit lookup fails on a missing name" {
     if {![catch {spec::limit no_such_limit}]} { fail "a missing limit returned a value" }
 }
 
-# The first column of table NAME in the specification TEXT, read here.
-proc first_column {text name} {
-    set lines [split $text \n]
-    set at [lsearch -exact $lines "<!-- table: $name -->"]
-    if {$at < 0} { fail "no table $name" }
-    set out {}
-    foreach l [lrange $lines [expr {$at + 3}] end] {
-        if {[string index $l 0] ne "|"} break
-        lappend out [string trim [lindex [split $l |] 1]]
-    }
-    return $out
-}
-
-
 # A scratch repository: flow/gate.tcl, flow/spec.tcl, docs/spec.md, and step scripts
 #   flow/narrow.tcl   gate::opts with the narrowing option -parts, a report (gate::reports), then a pass
 #                     (or a fail with -fail)
@@ -55,12 +41,12 @@ fault "gate::opts: a narrowing option without a scratch folder stops with exit 2
     if {![string match "*-parts*narrow*-scratch*" $out] || [string first "no result written" $out] < 0} { fail "the reason is not given:\n$out" }
     if {[llength [files_under $d/build/results]]} { fail "a result was written: [files_under $d/build/results]" }
     # -cell is always a narrowing option.
-    lassign [step $d narrow -cell [lindex [first_column [tl::read_file $d/docs/spec.md] pins] 0]] code out
+    lassign [step $d narrow -cell [lindex [tl::first_column [tl::read_file $d/docs/spec.md] pins] 0]] code out
     if {$code != 2} { fail "-cell without -scratch: exit $code, expected 2:\n$out" }
     if {[llength [files_under $d/build/results]]} { fail "a result was written for -cell: [files_under $d/build/results]" }
 }
 
-fault "gate::opts: with a narrowing option the verdict, pass or fail, goes under -scratch DIR or another -build, never build/results" {
+gate "gate::opts: with a narrowing option the verdict, pass or fail, goes under -scratch DIR or another -build, never build/results" {
     set d [infra_copy narrow_scratch]
     tl::write_file $d/build/results/narrow.pass "from the full run\n"
     lassign [step $d narrow -parts one -scratch $d/s] code out
@@ -96,14 +82,14 @@ fault "gate::cells: an unknown -cell name stops with exit 2, naming the known ce
     lassign [step $d cells -cell doesnotexist -scratch $d/s] code out
     if {$code != 2} { fail "exit $code, expected 2:\n$out" }
     if {![string match "*doesnotexist*" $out]} { fail "the unknown name is not given:\n$out" }
-    foreach c [first_column [tl::read_file $d/docs/spec.md] pins] { if {[string first $c $out] < 0} { fail "the known cell $c is not named:\n$out" } }
+    foreach c [tl::first_column [tl::read_file $d/docs/spec.md] pins] { if {[string first $c $out] < 0} { fail "the known cell $c is not named:\n$out" } }
     if {[llength [concat [files_under $d/s] [files_under $d/build]]]} { fail "a result was written" }
 }
 
 gate "gate::cells and gate::corners return every cell and corner of the specification" {
     set d [infra_copy full]
     set text [tl::read_file $d/docs/spec.md]
-    set want "[llength [first_column $text pins]] cells, [llength [first_column $text corners]] corners"
+    set want "[llength [tl::first_column $text pins]] cells, [llength [tl::first_column $text corners]] corners"
     lassign [step $d cells] code out
     if {$code != 0} { fail "exit $code:\n$out" }
     if {[tl::read_file $d/build/results/cells.pass] ne "$want\n"} { fail "judged '[tl::read_file $d/build/results/cells.pass]', the specification names '$want'" }
@@ -112,8 +98,8 @@ gate "gate::cells and gate::corners return every cell and corner of the specific
 fault "gate::cells and gate::corners fail the gate when the pins or the corners table is emptied" {
     foreach {table reason} {pins "*lists no cell*" corners "*lists no corner*"} {
         set d [infra_copy empty_$table]
-        tl::write_file $d/docs/spec.md [tl::table_emptied [tl::read_file $d/docs/spec.md] $table]
-        if {[llength [first_column [tl::read_file $d/docs/spec.md] $table]]} { fail "the $table table was not emptied" }
+        tl::empty_table $d/docs/spec.md $table
+        if {[llength [tl::first_column [tl::read_file $d/docs/spec.md] $table]]} { fail "the $table table was not emptied" }
         lassign [step $d cells] code out
         if {$code == 0} { fail "empty $table table: the gate passed:\n$out" }
         if {![file exists $d/build/results/cells.fail] || [file exists $d/build/results/cells.pass]} { fail "empty $table table: no fail result" }
@@ -123,7 +109,7 @@ fault "gate::cells and gate::corners fail the gate when the pins or the corners 
 
 fault "gate::expect_count fails one item short and one item over, passes on the count the specification names" {
     set d [infra_copy count]
-    set want [llength [first_column [tl::read_file $d/docs/spec.md] corners]]
+    set want [llength [tl::first_column [tl::read_file $d/docs/spec.md] corners]]
     foreach {got verdict} [list [expr {$want - 1}] fail [expr {$want + 1}] fail $want pass] {
         lassign [step $d count -got $got -want $want] code out
         if {($code == 0) != ($verdict eq "pass")} { fail "got $got, want $want: exit $code, expected a $verdict:\n$out" }
@@ -142,21 +128,14 @@ fault "spec::cells and spec::corners raise an error on an empty table, spec::che
         puts \$msg"
     lassign [tl::run [info nameofexecutable] << $script] code out
     if {$code != 0} { fail $out }
-    foreach c [first_column $text pins] { if {[string first $c $out] < 0} { fail "check_cells does not name the known cell $c: $out" } }
+    foreach c [tl::first_column $text pins] { if {[string first $c $out] < 0} { fail "check_cells does not name the known cell $c: $out" } }
 }
 
-fault "spec::step_cells reads the specification given with -spec, not the one under the root" {
-    set d [infra_copy stepcells]
-    set text [tl::read_file $d/docs/spec.md]
-    set lines [split $text \n]
-    set at [lsearch -exact $lines "<!-- table: pins -->"]
-    set row [lindex $lines [expr {$at + 3}]]
-    set other [string map [list "| [lindex [first_column $text pins] 0] |" "| etchmux_other_1 |"] $row]
-    tl::write_file $d/other.md [join [linsert $lines [expr {$at + 4}] $other] \n]
-    tl::write_file $d/flow/stepcells.tcl "source \[file join \[file dirname \[info script\]\] gate.tcl\]\nset o \[gate::opts \$argv\]\nputs \"CELLS \[spec::step_cells \$o\]\"\n"
-    lassign [step $d stepcells -spec $d/other.md] code out
-    set want [concat [first_column $text pins] etchmux_other_1]
-    if {$code != 0 || ![regexp -line {^CELLS (.*)$} $out -> got] || $got ne $want} { fail "with -spec: exit $code, '$out', expected CELLS $want" }
-    lassign [step $d stepcells] code out
-    if {$code != 0 || ![regexp -line {^CELLS (.*)$} $out -> got] || $got ne [first_column $text pins]} { fail "without -spec: exit $code, '$out'" }
+gate "spec::md_table reads the first Markdown table of a text, row by row, and refuses a row of another width" {
+    set text "some words\n\n| file | origin |\n|---|:-:|\n| `a.out` | captured |\n| b.txt |  |\n\nafter the table\n| x | y |\n"
+    set want [list [dict create file `a.out` origin captured] [dict create file b.txt origin ""]]
+    if {[set got [spec::md_table $text]] ne $want} { fail "read '$got', expected '$want'" }
+    if {[spec::md_table "no table here\n"] ne ""} { fail "a text without a table gave rows" }
+    if {![catch {spec::md_table "| a | b |\n|---|---|\n| 1 |\n"} msg]} { fail "a row of one cell under two columns was read" }
+    if {![string match "*row has 1 cells, header has 2*" $msg]} { fail "the reason is not given: $msg" }
 }

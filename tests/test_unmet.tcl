@@ -18,18 +18,6 @@ foreach r $inventory {
 }
 proc ci_ids {} { lmap r $::inventory { if {[dict get $r kind] ne "ci"} continue; dict get $r id } }
 
-# The specification's text with the body of table NAME replaced by ROWS (a list of row lines).
-proc set_table {text name rows} {
-    set lines [split $text \n]
-    set at [lsearch -exact $lines "<!-- table: $name -->"]
-    if {$at < 0} { fail "the specification has no table $name" }
-    set first [expr {$at + 3}]
-    if {![string match "|---*" [lindex $lines [expr {$at + 2}]]]} { fail "table $name has no separator line" }
-    set end $first
-    while {$end < [llength $lines] && [string index [string trim [lindex $lines $end]] 0] eq "|"} { incr end }
-    return [join [concat [lrange $lines 0 [expr {$first - 1}]] $rows [lrange $lines $end end]] \n]
-}
-
 # The limit the copy names, read from the limits table's text by this test (not by spec.tcl's procs).
 proc wall_limit_min {} {
     set text [tl::read_file $::tl::root/docs/spec.md]
@@ -62,13 +50,14 @@ proc write_wall {d target seconds {cores 8}} {
 }
 
 proc set_runs {d rows} {
-    tl::write_file $d/spec.md [set_table [tl::read_file $d/spec.md] ci_runs $rows]
+    tl::write_file $d/spec.md [tl::set_table [tl::read_file $d/spec.md] ci_runs $rows]
 }
 
-# Runs unmet.tcl on D; returns a list of {section id item state reason}, checking the header's count
-# against the printed rows.
-proc unmet {d} {
-    lassign [tl::run [info nameofexecutable] $::unmet_script -spec $d/spec.md -build $d/build -root $d/root] code out
+# Runs unmet.tcl on D (its tests/ folders judged under ROOT, default D/root); returns a list of
+# {section id item state reason}, checking the header's count against the printed rows.
+proc unmet {d {root ""}} {
+    if {$root eq ""} { set root $d/root }
+    lassign [tl::run [info nameofexecutable] $::unmet_script -spec $d/spec.md -build $d/build -root $root] code out
     if {$code != 0} { fail "flow/unmet.tcl exited $code:\n$out" }
     set lines [split [string trim $out] \n]
     if {![regexp {^unmet items: ([0-9]+) } [lindex $lines 0] -> n]} { fail "no header line: [lindex $lines 0]" }
@@ -312,24 +301,48 @@ fault "ci.tests_layout: an unlisted fixture, a listed file that is missing, no f
     expect_row [unmet $d] ci.tests_layout "CI rows, shown with their figures whether met or not" "not met" "*README.md is missing*"
 }
 
-gate "the repository's tests/fixtures/README.md lists every fixture it holds, each with an origin" {
-    # Read here with its own parser: the files in the folder against the first column of its table.
-    set dir $::tl::root/tests/fixtures
-    set text [tl::read_file $dir/README.md]
-    set listed {}
-    set rows [lsearch -all -inline -regexp [split $text \n] {^\|}]
-    if {[llength $rows] < 2 || ![regexp {^\| *file *\| *origin *\|} [lindex $rows 0]]} { fail "no table with columns file and origin" }
-    foreach l [lrange $rows 2 end] {
-        set cells [lmap c [lrange [split $l |] 1 end-1] { string trim $c }]
-        set name [string trim [lindex $cells 0] "` "]
-        if {[lindex $cells 1] eq ""} { fail "$name has no origin" }
-        if {![file isfile $dir/$name]} { fail "listed $name is not in tests/fixtures/" }
-        lappend listed $name
+gate "ci.tests_layout is met on the repository's own tests/cases/ and tests/fixtures/" {
+    # unmet.tcl judges the repository's tests/ folders (-root); the expected count of fixtures is found here
+    # with find (every file under tests/fixtures/ but its README.md).
+    set fixtures [lsearch -all -inline -not -exact [split [string trim [exec find $::tl::root/tests/fixtures -type f]] \n] \
+        $::tl::root/tests/fixtures/README.md]
+    if {![llength $fixtures]} { fail "tests/fixtures/ holds no fixture" }
+    set n [llength $fixtures]
+    set d [met_build repo_layout]
+    expect_row [unmet $d $::tl::root] ci.tests_layout "CI rows, shown with their figures whether met or not" met \
+        "*tests/fixtures/: $n fixture(s), $n listed in its README.md*"
+}
+
+# The specification copy of D with the column COL removed from its ci_runs table (header, separator, rows).
+proc drop_runs_column {d col} {
+    set lines [split [tl::read_file $d/spec.md] \n]
+    lassign [tl::table_span $lines ci_runs] first end
+    set head [lmap c [lrange [split [lindex $lines [expr {$first - 2}]] |] 1 end-1] { string trim $c }]
+    set i [lsearch -exact $head $col]
+    if {$i < 0} { fail "the ci_runs table has no column $col to remove" }
+    for {set k [expr {$first - 2}]} {$k < $end} {incr k} {
+        set cells [lrange [split [lindex $lines $k] |] 1 end-1]
+        lset lines $k "|[join [lreplace $cells $i $i] |]|"
     }
-    foreach p [split [exec find $dir -type f] \n] {
-        set rel [string range $p [expr {[string length $dir] + 1}] end]
-        if {$rel ne "README.md" && $rel ni $listed} { fail "tests/fixtures/$rel is not listed in its README.md" }
+    tl::write_file $d/spec.md [join $lines \n]
+}
+
+fault "a ci_runs table without one of its columns makes unmet.tcl exit 2 naming the column, never a crash" {
+    set missed {}
+    foreach col {run cores command commit wall_s} {
+        set d [met_build runs_no_$col]
+        drop_runs_column $d $col
+        lassign [tl::run [info nameofexecutable] $::unmet_script -spec $d/spec.md -build $d/build -root $d/root] code out
+        if {$code != 2} { lappend missed "$col: exit $code ([string range $out 0 200])" } elseif {![string match "*ci_runs table has no column '$col'*" $out]} { lappend missed "$col: other reason ($out)" }
     }
+    if {[llength $missed]} { fail "not caught: [join $missed {; }]" }
+}
+
+fault "ci.wall_time: an empty ci_runs table (no recorded run) is not met, with every figure of this build inside the limit" {
+    set d [met_build runs_empty]
+    tl::empty_table $d/spec.md ci_runs
+    if {[llength [tl::first_column [tl::read_file $d/spec.md] ci_runs]]} { fail "the ci_runs table was not emptied" }
+    expect_row [unmet $d] ci.wall_time "CI rows, shown with their figures whether met or not" "not met" "*ci_runs table has no row*"
 }
 
 fault "a specification that cannot be read makes unmet.tcl exit non-zero" {
