@@ -4,14 +4,16 @@
 # whose step scripts and tests/run.tcl are stand-ins written here; the real steps are not run.
 set signoff {netlist layout lefcheck drc lvs pex function char views uniqueness kitcompare block}
 
-# make with the caller's make state removed (this file may itself run under `make test`).
+# The environment without the caller's make state (this file may itself run under `make test`).
+set clean_env {env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES}
+
+# make in DIR; returns {exit_code stdout stderr}. make_in DIR ?-prefix CMD? ARGS: CMD (a list, such as
+# {taskset -c 0,1}) runs make.
 proc make_in {dir args} {
+    set prefix {}
+    if {[lindex $args 0] eq "-prefix"} { set prefix [lindex $args 1]; set args [lrange $args 2 end] }
     set err [file join [tl::scratch stderr] make.stderr]
-    set code [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES \
-                         make --no-print-directory -C $dir {*}$args 2> $err} out opts]
-    set ec [expr {$code ? [dict get $opts -errorcode] : {}}]
-    regsub {\n?child process exited abnormally$} $out {} out
-    set status [expr {$code == 0 ? 0 : ([lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 127)}]
+    lassign [tl::run -stderr $err {*}$::clean_env {*}$prefix make --no-print-directory -C $dir {*}$args] status out
     return [list $status $out [tl::read_file $err]]
 }
 
@@ -205,14 +207,7 @@ fault "make (all) exits non-zero when a gate fails and still prints the report a
 
 # The cells of the specification's pins table, read from its text here (not through flow/spec.tcl).
 proc pins_cells {} {
-    set lines [split [tl::read_file $::tl::root/docs/spec.md] \n]
-    set at [lsearch -exact $lines "<!-- table: pins -->"]
-    if {$at < 0} { fail "docs/spec.md has no pins table" }
-    set cells {}
-    foreach l [lrange $lines [expr {$at + 3}] end] {
-        if {[string index $l 0] ne "|"} break
-        lappend cells [string trim [lindex [split $l |] 1]]
-    }
+    set cells [tl::first_column [tl::read_file $::tl::root/docs/spec.md] pins]
     if {![llength $cells]} { fail "the pins table lists no cell" }
     return $cells
 }
@@ -255,7 +250,7 @@ fault "make drc CELL=doesnotexist is an error naming the known cells and leaves 
     }
 }
 
-fault "make drc CELL=<a cell of the spec> writes its verdict under build/cell/CELL/results, never build/results" {
+gate "make drc CELL=<a cell of the spec> writes its verdict under build/cell/CELL/results, never build/results" {
     set cell [lindex [pins_cells] 0]
     set d [passed_copy onecell]
     set before [build_files $d]
@@ -279,7 +274,7 @@ fault "make drc CELL=doesnotexist leaves a failed result untouched too" {
     }
 }
 
-fault "make writes make's wall time as not a CI figure; make test writes the CI figure; both remove an earlier test run's results" {
+gate "make writes make's wall time as not a CI figure; make test writes the CI figure; both remove an earlier test run's results" {
     set d [standin_copy wall {}]
     tl::write_file $d/build/results/tests.pass "from an earlier make test\n"
     tl::write_file $d/build/tests/misses.txt "test_x: planted -- from an earlier make test\n"
@@ -301,10 +296,8 @@ fault "make writes make's wall time as not a CI figure; make test writes the CI 
     }
     # Under taskset on two cores the figure says 2 cores.
     if {[auto_execok taskset] eq ""} { fail "taskset is not on PATH" }
-    set errf [file join [tl::scratch stderr2] err]
-    if {[catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES taskset -c 0,1 make --no-print-directory -C $d test 2> $errf} tout]} {
-        fail "taskset -c 0,1 make test failed: $tout"
-    }
+    lassign [make_in $d -prefix {taskset -c 0,1} test] code out err
+    if {$code != 0} { fail "taskset -c 0,1 make test exited $code:\n$out\n$err" }
     if {![regexp -line {^cores 2$} [tl::read_file $d/build/wall_time.txt]]} { fail "under taskset -c 0,1 the figure does not say 2 cores:\n[tl::read_file $d/build/wall_time.txt]" }
 }
 
@@ -354,23 +347,24 @@ proc ci_copy {name failing limit} {
     tl::write_file $d/docs/spec.md $text
     return $d
 }
-proc ci_run {d args} {
-    set code [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES {*}$args bash $d/.ci/run 2>@1} out opts]
-    set status [expr {$code == 0 ? 0 : ([lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 127)}]
-    regsub {\n?child process exited abnormally$} $out {} out
-    return [list $status $out]
-}
+# .ci/run on D, stdout and stderr together; ENV: VAR=value words put before it. Returns {exit_code output}.
+proc ci_run {d args} { return [tl::run {*}$::clean_env {*}$args bash $d/.ci/run] }
 
-fault ".ci/run: within the limit it passes; past it, by the guard or by the whole run, it fails; without the limit it stops" {
-    # 1 s: 0.02 min, the least value of two decimals whose seconds are a whole one.
+gate ".ci/run: within the limit it passes and prints the whole CI's figure against the limit" {
     set d [ci_copy ci_inside {} 60]
     lassign [ci_run $d] code out
     if {$code != 0} { fail "limit 60 min, stand-ins that pass at once: exit $code:\n[string range $out end-1500 end]" }
     if {![regexp {whole CI took [0-9]+ s on [0-9]+ cores \(limit ci_wall_time_max_min: 60 min = 3600 s\)} $out]} { fail "no figure against the limit:\n[string range $out end-1500 end]" }
-    set d [ci_copy ci_guard {block slow} 0.02]
+}
+
+fault ".ci/run: past the limit, by the guard or by the whole run, it fails; without the limit it stops" {
+    # 3 s: 0.05 min. The stand-in set-up (an echo) leaves the guard 2 or 3 s of it, and make test, with a
+    # block step of 3 s after the other steps, cannot finish within the guard: only the guard can stop it.
+    set d [ci_copy ci_guard {block slow} 0.05]
     lassign [ci_run $d] code out
-    if {$code == 0} { fail "limit 1 s, a step of 3 s: .ci/run passed" }
-    if {![string match "*did not finish within*" $out] && ![string match "*set-up alone took the whole limit*" $out]} { fail "no reason given:\n[string range $out end-1500 end]" }
+    if {$code == 0} { fail "limit 3 s, a step of 3 s after the others: .ci/run passed" }
+    if {![string match "*make test did not finish within*" $out]} { fail "the guard's reason is not given:\n[string range $out end-1500 end]" }
+    # 1 s: 0.02 min, the least value of two decimals whose seconds are a whole one.
     set d [ci_copy ci_whole {block slow} 0.02]
     lassign [ci_run $d CI_TEST_TIMEOUT=60] code out
     if {$code == 0} { fail "limit 1 s, a run of 3 s under a guard of 60 s: .ci/run passed" }
