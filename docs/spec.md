@@ -91,7 +91,7 @@ fails.
 <!-- table: limits -->
 | name | value | unit | gate | meaning |
 |---|---|---|---|---|
-| ci_wall_time_max_min | 60 | min | ci | wall time of `make test` (CI runs it after its set-up, `.ci/run`), judged by the unmet list's row ci.wall_time on this build's figure and on every run of the `ci_runs` table; `.ci/run` stops `make test` when the whole CI would pass it |
+| ci_wall_time_max_min | 60 | min | ci | wall time of the whole CI, `.ci/run` with its set-up: `.ci/run` judges its own run against it (it stops `make test` when the whole CI would pass it and fails a run that took longer), and the README gives the measured runs against it; the unmet list's row ci.wall_time judges other figures: the wall time of this build's `make test` (build/wall_time.txt, `make setup` included, the set-up of `.ci/run` not) and every run recorded in the `ci_runs` table |
 | drc_errors_max | 0 | count | drc | errors the kit's run_drc.py (--no_density) may report on a cell, the abutment array or the block |
 | cell_height | 3.78 | um | layout | prBoundary height of every cell |
 | cell_width_multiple | 0.48 | um | layout | prBoundary width is an integer multiple of this |
