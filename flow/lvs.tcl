@@ -15,8 +15,8 @@
 #   the repository's build/), never build/results (gate::opts); an unknown -cell name stops the run with
 #   exit 2 and no result (gate::cells), and so does an unknown or empty -parts.
 #   tclsh flow/lvs.tcl -judge LOG      judge one saved deck log only (no LVS run; result name lvs_judge)
-# The set judged is every cell of the spec's pins table (an empty table fails) times the parts. Each deck run prints when it starts, every 30 s while it runs and when it
-# ends (gate::run_watched).
+# The set judged is every cell of the spec's pins table (an empty table fails) times the parts. Each
+# deck run prints when it starts, every 30 s while it runs and when it ends (gate::run_watched).
 # Reports: build/reports/lvs/C/{cell,wrapper}/ (run folders), C/wrap_C.{gds,cdl}, C/portorder/ (the
 # port-order run's own verdict folder), summary.txt.
 source [file join [file dirname [info script]] signoff.tcl]
