@@ -1,6 +1,6 @@
 # Project cells beside the kit's, as measured
 
-Made by `tclsh flow/kitcompare.tcl` at git commit f190a4d8c262. Every figure comes from the same ngspice
+Made by `tclsh flow/kitcompare.tcl` at git commit 73283221e1f8. Every figure comes from the same ngspice
 benches (flow/char.tcl, bench/char_*.sp) on both cells: leakage as total power -sum(V*I) in each input
 state, input capacitance as charge/supply over a driver-shaped edge in each state of the other inputs,
 delays from input 50 % to output 50 % with a driver-shaped input edge.
@@ -15,16 +15,17 @@ Independent re-simulation of the figures below. A kit cell's simulated figures a
 from the Liberty file flow/liberty.tcl's writer makes of them, and flow/resim.tcl (benches of its own,
 a kit buffer driving each arc) re-simulates that file from the same extracted netlist: every leakage
 state and their mean, each pin's rise and fall capacitance with their least and greatest, and every
-timing group's sense, cell_rise, cell_fall and transitions at index_2[0] and index_2[3] at the input
-slew its driver makes (near index_1[0]). It first checks that the file holds every entry the
-specification names for the cell (from the pins table's function: each leakage state, each input's
-capacitance figures, every timing group with its sense and four tables), each once and nothing else.
+timing group's sense, cell_rise, cell_fall and transitions at the loads
+index_2[0] and index_2[3] (its load_indices), each table read along index_1 at the input
+slew its driver makes. It first checks that the file holds every entry the specification names for
+the cell (from the pins table's function: each leakage state, each input's capacitance figures, every
+timing group with its sense and four tables), each once and nothing else.
 The delay rows at the larger table points below come from the same tables; those entries are not
 re-simulated one by one. A project cell's figures are the ones flow/liberty.tcl writes to build/lib;
 the views gate checks them and the committed Liberty against the same set of entries, compares them
 with each other and re-simulates the committed file.
-- sg13g2_mux2_1, typ: build/reports/kit/sg13g2_mux2_1_typ_1p20V_25C.lib: RESIM: pass, 80 comparisons within their limits (the specification names 80); 68 Liberty entries, none missing, repeated or extra (build/reports/kit/resim_sg13g2_mux2_1_typ.txt)
-- sg13g2_mux2_1, slow: build/reports/kit/sg13g2_mux2_1_slow_1p08V_125C.lib: RESIM: pass, 80 comparisons within their limits (the specification names 80); 68 Liberty entries, none missing, repeated or extra (build/reports/kit/resim_sg13g2_mux2_1_slow.txt)
+- sg13g2_mux2_1, typ: build/reports/kit/sg13g2_mux2_1_typ_1p20V_25C.lib: RESIM: pass, 80 comparisons within their limits; 68 Liberty entries, none missing, repeated or extra (build/reports/kit/resim_sg13g2_mux2_1_typ.txt)
+- sg13g2_mux2_1, slow: build/reports/kit/sg13g2_mux2_1_slow_1p08V_125C.lib: RESIM: pass, 80 comparisons within their limits; 68 Liberty entries, none missing, repeated or extra (build/reports/kit/resim_sg13g2_mux2_1_slow.txt)
 
 ## etchmux_mux2tg_1 beside sg13g2_mux2_1
 
@@ -85,7 +86,7 @@ Leakage ranking at typ, by mean over the states, lowest first, as measured: 1. s
 | S -> X negative_unate when (A0 * !A1) | 2.5074, 0.3 | 1.2014 | 1.2683 | 1.1932 | 1.0797 | 1.1850 | 1.0999 |
 
 Sanity, typ: the simulated kit cell over the kit's own Liberty, least..greatest ratio per entry type
-(the kit's non_unate group without `when` repeats one state's tables; ours holds the greatest over the states):
+(the kit's non_unate group without `when` repeats one state's tables; the project's holds the greatest over the states):
 leakage 0.938..0.961 (mean 0.951, 8 entries); capacitance 1.191..1.468 (mean 1.305, 6 entries); delay 1.009..1.757 (mean 1.108, 490 entries); transition 0.964..1.376 (mean 1.031, 490 entries).
 
 ### Leakage per input state, slow (pW)
@@ -138,14 +139,14 @@ Leakage ranking at slow, by mean over the states, lowest first, as measured: 1. 
 | S -> X negative_unate when (A0 * !A1) | 2.5074, 0.3 | 1.8512 | 1.9574 | 1.8434 | 1.7175 | 1.8707 | 1.7483 |
 
 Sanity, slow: the simulated kit cell over the kit's own Liberty, least..greatest ratio per entry type
-(the kit's non_unate group without `when` repeats one state's tables; ours holds the greatest over the states):
+(the kit's non_unate group without `when` repeats one state's tables; the project's holds the greatest over the states):
 leakage 0.987..0.993 (mean 0.990, 8 entries); capacitance 1.229..1.511 (mean 1.348, 6 entries); delay 1.011..1.776 (mean 1.112, 490 entries); transition 0.993..1.479 (mean 1.042, 490 entries).
 
 Not compared here: internal (switching) power, which flow/char.tcl does not characterize.
 
 On the extraction: the netlists carry the capacitance Magic extracts (poly and Metal1 over field,
-coupling between nets); that is why the simulated kit cell's input capacitances and light-load delays
-exceed the kit's own Liberty in the sanity lines above, whose figures have no wiring in them. Magic's
+coupling between nets). The sanity lines above give the simulated kit cell's figures over the kit's own
+Liberty's as measured, per entry type and corner; what makes up the difference was not measured. Magic's
 resistance step (extresist) is not used: it counts coupling capacitance twice (Magic's tracker,
 RTimothyEdwards/magic on GitHub: "extresist converts coupling capacitance to substrate capacitance and
 can double-count preserved coupling caps"), so flow/pex.tcl extracts capacitance only and its gate
