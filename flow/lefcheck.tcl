@@ -111,6 +111,20 @@ proc lefcheck::parse {text} {
     return $lef
 }
 
+# The statements of a PORT or OBS block from token I (after its keyword) to its END, each as
+# {LAYER word ...} with the LAYER in force; returns {statements index-after-END}. WHAT names the block.
+proc lefcheck::layered {toks i what} {
+    set n [llength $toks]
+    set layer ""; set out {}
+    while {$i < $n && [lindex $toks $i] ne "END"} {
+        lassign [signoff::statement $toks $i] w i
+        if {[lindex $w 0] eq "LAYER"} { set layer [lindex $w 1] }
+        lappend out [list $layer {*}$w]
+    }
+    if {$i >= $n} { error "$what has no END" }
+    return [list $out [expr {$i + 1}]]
+}
+
 proc lefcheck::parse_macro {toks i name} {
     set n [llength $toks]
     set m [dict create stmts {} pins {} obs {}]
@@ -133,15 +147,8 @@ proc lefcheck::parse_macro {toks i name} {
                     incr i 2; break
                 }
                 if {$t eq "PORT"} {
-                    incr i
-                    set layer ""
-                    while {$i < $n && [lindex $toks $i] ne "END"} {
-                        lassign [signoff::statement $toks $i] w i
-                        if {[lindex $w 0] eq "LAYER"} { set layer [lindex $w 1] }
-                        dict lappend p ports [list $layer {*}$w]
-                    }
-                    if {$i >= $n} { error "PIN $pin: PORT has no END" }
-                    incr i
+                    lassign [layered $toks [expr {$i + 1}] "PIN $pin: PORT"] stmts i
+                    foreach x $stmts { dict lappend p ports $x }
                     continue
                 }
                 lassign [signoff::statement $toks $i] w i
@@ -152,15 +159,8 @@ proc lefcheck::parse_macro {toks i name} {
             continue
         }
         if {$t eq "OBS"} {
-            incr i
-            set layer ""
-            while {$i < $n && [lindex $toks $i] ne "END"} {
-                lassign [signoff::statement $toks $i] w i
-                if {[lindex $w 0] eq "LAYER"} { set layer [lindex $w 1] }
-                dict lappend m obs [list $layer {*}$w]
-            }
-            if {$i >= $n} { error "MACRO $name: OBS has no END" }
-            incr i
+            lassign [layered $toks [expr {$i + 1}] "MACRO $name: OBS"] stmts i
+            foreach x $stmts { dict lappend m obs $x }
             continue
         }
         lassign [signoff::statement $toks $i] w i
