@@ -124,8 +124,8 @@ proc block::timing_spec_problems {} {
 }
 
 # Every table the block gate reads: pins (the cells: spec::cells), corners (each one ORFS knows), sdc (every
-# key: sdc::values, which fails an empty table too), limits (drc_errors_max and the timing's). Returns the
-# problems.
+# key: sdc::values, which fails an empty table too), limits (drc_errors_max, block_pin_access_failures_max
+# and the timing's). Returns the problems.
 proc block::spec_problems {} {
     variable orfs_corners
     set problems {}
@@ -137,7 +137,9 @@ proc block::spec_problems {} {
         foreach c [spec::corners] {
             if {$c ni $orfs_corners} { lappend problems "ORFS has no corner named '$c' (it knows $orfs_corners)" }
         }
-        if {[catch {spec::limit drc_errors_max} e]} { lappend problems $e }
+        foreach name {drc_errors_max block_pin_access_failures_max} {
+            if {[catch {spec::limit $name} e]} { lappend problems $e }
+        }
     }
     return $problems
 }
@@ -161,6 +163,199 @@ proc block::judge_drc {lyrdb top} {
 # The kit's KLayout LVS exits 0 on a mismatch: the verdict comes from its log (flow/lvs.tcl's judge:
 # "match", or an error for a mismatch, a log without a verdict, or no log).
 proc block::lvs_outcome {log} { return [lvs::judge_log $log] }
+
+# --- the cells of the routed block: instances per master, pins without an access point ------------
+
+# The instances of a flat structural Verilog netlist as ORFS writes it (Yosys's 1_2_yosys.v, OpenROAD's
+# 6_final.v): dict master -> list of instance names, in the netlist's order. One module; every statement
+# is a declaration (input, output, inout, wire), an assign or an instance "MASTER NAME (...)"; comments
+# and (* attributes *) are dropped. Any other statement, a second module or a missing endmodule is an
+# error naming WHAT.
+proc block::netlist_instances {text what} {
+    regsub -all {/\*.*?\*/} $text { } text
+    regsub -all {\(\*.*?\*\)} $text { } text
+    regsub -all -line {//.*$} $text { } text
+    set chunks [split $text ";"]
+    set tail [string trim [lindex $chunks end]]
+    if {$tail ne "endmodule"} {
+        error "$what does not end with endmodule after its last statement (truncated?): '[string range $tail 0 80]'"
+    }
+    set out {}
+    set modules 0
+    foreach stmt [lrange $chunks 0 end-1] {
+        set s [string trim $stmt]
+        if {$s eq ""} continue
+        if {[regexp {^module\s} $s]} {
+            if {[incr modules] > 1} { error "$what holds more than one module; the block is flat" }
+            continue
+        }
+        if {!$modules} { error "$what: statement before the module line: '[string range $s 0 80]'" }
+        if {[regexp {^(input|output|inout|wire|assign)\M} $s]} continue
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_$]*)\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$]*)\s*\((.*)\)$} $s -> master name conns]
+                && $master ni {module endmodule input output inout wire assign}} {
+            dict lappend out $master [string trimleft $name \\]
+            continue
+        }
+        error "unparsed statement in $what: '[string range [regsub -all {\s+} $s { }] 0 120]'"
+    }
+    if {!$modules} { error "$what holds no module" }
+    return $out
+}
+
+# The instance count of every cell of CELLS (the specification's pins table) in INSTANCES
+# (block::netlist_instances): dict rows (cell -> count) and failures, one naming each cell without an
+# instance. An empty CELLS is a failure too: a check that judged no cell.
+proc block::judge_every_cell {instances cells} {
+    set rows {}; set failures {}
+    if {![llength $cells]} {
+        return [dict create rows {} failures [list "no cell judged: the cell list of the pins table is empty"]]
+    }
+    foreach cell $cells {
+        set n [expr {[dict exists $instances $cell] ? [llength [dict get $instances $cell]] : 0}]
+        dict set rows $cell $n
+        if {$n == 0} { lappend failures "$cell has no instance in the routed block (block.every_cell: the block uses every cell of the pins table)" }
+    }
+    return [dict create rows $rows failures $failures]
+}
+
+# The detailed router's pin access (OpenROAD's drt, run by ORFS in 5_1_grt before global routing and
+# again in 5_2_route by detailed_route). Its section of a log runs from "[INFO DRT-0165] Start pin
+# access." to "[INFO DRT-0166] Complete pin access." and holds progress lines ("[INFO DRT-0078]
+# Complete 156 pins.", "... unique inst patterns.", "... groups."), the totals "#stdCellPinNoAp = N"
+# and the others below, and a line for each pin the router found no access point for:
+#   [ERROR DRT-0073] No access point for INSTANCE/PIN (MASTER).   a pin of a cell instance
+#   [ERROR DRT-0074] No access point for PIN/PORT.                a port of the block
+# OpenROAD 26Q2 prints one DRT-0073 line per instance and then stops the run (a pin without access on
+# each of the 8 instances of a cell gave 8 lines, then "Error: ... DRT-0073"): the section then ends
+# without its totals and without DRT-0166.
+namespace eval block {
+    variable pin_access_totals {
+        {scanned instances} {unique instances} stdCellGenAp stdCellValidPlanarAp stdCellValidViaAp
+        stdCellPinNoAp stdCellPinCnt instTermValidViaApCnt macroGenAp macroValidPlanarAp macroValidViaAp
+        macroNoAp
+    }
+}
+
+# A router line naming a pin without an access point: {pins {instance pin master}} for DRT-0073,
+# {ports port} for DRT-0074 (names with OpenROAD's escapes "\[" removed), or {} for another line.
+proc block::no_access_line {line} {
+    if {[regexp {^\[(?:ERROR|WARNING) DRT-0073\] No access point for (\S+)/([^/\s]+) \((\S+)\)\.$} $line -> inst pin master]} {
+        return [list pins [list [string map {\\ {}} $inst] $pin $master]]
+    }
+    if {[regexp {^\[(?:ERROR|WARNING) DRT-0074\] No access point for PIN/(\S+)\.$} $line -> port]} {
+        return [list ports [string map {\\ {}} $port]]
+    }
+    return {}
+}
+
+# Reads the pin-access section of a log's TEXT (the first one; WHAT names the log in errors): dict
+#   complete   1 when the section ends with DRT-0166, 0 when the router stopped after its DRT-0073/0074
+#              lines (the section then ends at the first line that is not one of its own)
+#   totals     name -> count (every name of pin_access_totals, each once, in a complete section)
+#   pins       list of {instance pin master} without an access point (instance names unescaped)
+#   ports      list of block ports without an access point
+# Errors: no section; a line inside a complete section that is not one of the forms above; a section
+# that ends without DRT-0166 and without a no-access line; a complete section missing a total.
+proc block::read_pin_access {text what} {
+    variable pin_access_totals
+    set lines [split $text \n]
+    set start [lsearch -regexp $lines {^\[INFO DRT-0165\] Start pin access\.$}]
+    if {$start < 0} { error "$what has no pin-access section (no line '\[INFO DRT-0165\] Start pin access.')" }
+    set totals {}; set pins {}; set ports {}; set complete 0
+    set unread ""
+    set i $start
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        incr i
+        if {$line eq {[INFO DRT-0166] Complete pin access.}} { set complete 1; break }
+        if {[regexp {^\[INFO DRT-\d+\]\s+Complete \d+ (pins|unique inst patterns|groups)\.$} $line]} continue
+        if {[regexp {^#(\S.*?)\s*= (\d+)$} $line -> name n]} {
+            set name [regsub -all {\s+} $name { }]
+            if {$name ni $pin_access_totals} { set unread $line; break }
+            if {[dict exists $totals $name]} { error "$what: the pin-access total #$name is given twice" }
+            dict set totals $name $n
+            continue
+        }
+        set hit [no_access_line $line]
+        if {[llength $hit]} { lappend [lindex $hit 0] [lindex $hit 1]; continue }
+        set unread $line; break
+    }
+    if {!$complete} {
+        # The router stops after its no-access errors: the lines after them are the flow's own (OpenROAD's
+        # "Error: SCRIPT, N DRT-0073", the time). Without one, the section is cut short or holds a line
+        # this reader does not know.
+        if {![llength $pins] && ![llength $ports]} {
+            if {$unread ne ""} { error "unparsed line in the pin-access section of $what: '$unread'" }
+            error "the pin-access section of $what ends without '\[INFO DRT-0166\] Complete pin access.' and without a no-access line (truncated log)"
+        }
+        # A section that goes on to DRT-0166 after the line it stopped at held a line this reader does not
+        # know. Further no-access lines after the stop (none in the runs seen) are counted too.
+        foreach line [lrange $lines [expr {$i + 1}] end] {
+            if {$line eq {[INFO DRT-0166] Complete pin access.}} {
+                error "unparsed line in the pin-access section of $what: '$unread'"
+            }
+            set hit [no_access_line $line]
+            if {[llength $hit]} { lappend [lindex $hit 0] [lindex $hit 1] }
+        }
+    } else {
+        set missing {}
+        foreach n $pin_access_totals { if {![dict exists $totals $n]} { lappend missing "#$n" } }
+        if {[llength $missing]} { error "the pin-access section of $what lacks the totals [join $missing {, }]" }
+    }
+    return [dict create complete $complete totals $totals pins $pins ports $ports]
+}
+
+# Judges a read pin-access section PA against the limit block_pin_access_failures_max for every cell of
+# CELLS (the pins table): dict
+#   rows      master -> pins without an access point, for every cell of CELLS and every other master the
+#             section names
+#   failures  one for each cell of CELLS past the limit (naming it and its pins); one when the router
+#             did not complete its pin access; one when the router's total #stdCellPinNoAp and its
+#             per-pin lines disagree (the count per cell is then undecided); one for an empty CELLS
+proc block::judge_pin_access {pa cells} {
+    set max [spec::limit block_pin_access_failures_max]
+    set failures {}
+    if {![llength $cells]} { lappend failures "no cell judged: the cell list of the pins table is empty" }
+    set rows {}; set named {}
+    foreach cell $cells { dict set rows $cell 0 }
+    foreach p [dict get $pa pins] {
+        lassign $p inst pin master
+        dict incr rows $master
+        dict lappend named $master "$inst/$pin"
+    }
+    foreach cell $cells {
+        set n [dict get $rows $cell]
+        if {$n > $max} {
+            lappend failures "$cell: $n [expr {$n == 1 ? "pin" : "pins"}] without an access point in the router's pin access (limit block_pin_access_failures_max $max): [join [lrange [dict get $named $cell] 0 9] {, }][expr {$n > 10 ? ", ..." : ""}]"
+        }
+    }
+    if {![dict get $pa complete]} {
+        set what {}
+        dict for {m n} $rows { if {$n} { lappend what "$m $n" } }
+        if {[llength [dict get $pa ports]]} { lappend what "block ports [llength [dict get $pa ports]]" }
+        lappend failures "the router's pin access stopped without completing, after naming pins without an access point ([join $what {, }])"
+    } else {
+        set total [dict get $pa totals stdCellPinNoAp]
+        set lines [llength [dict get $pa pins]]
+        if {($total > 0) != ($lines > 0)} {
+            lappend failures "the router counts #stdCellPinNoAp = $total and names $lines pins without an access point: the count per cell is undecided"
+        }
+    }
+    return [dict create rows $rows failures $failures]
+}
+
+# The log whose pin-access section the gate judges: the detailed router's (5_2_route.log).
+proc block::route_log {build} { return [file join [logs_dir $build] 5_2_route.log] }
+# After a failed ORFS run, the last log that holds a pin-access section: 5_2_route.log, else 5_1_grt.log
+# (ORFS's global routing runs the pin access first and stops there on a pin without access); "" if none.
+proc block::last_pin_access_log {build} {
+    foreach f [list [route_log $build] [file join [logs_dir $build] 5_1_grt.log]] {
+        if {[file readable $f] && ![catch {open $f} fh]} {
+            set t [read $fh]; close $fh
+            if {[string first {[INFO DRT-0165] Start pin access.} $t] >= 0} { return $f }
+        }
+    }
+    return ""
+}
 
 # Line filters of gate::run_watched.
 # ORFS's progress lines: a stage starts with "Running SCRIPT, stage NAME" or, for the stages run outside
@@ -269,18 +464,120 @@ proc block::run_orfs {o} {
     set r [results_dir $build]
     foreach f {6_final.gds 6_final.odb 6_final.v 6_final.spef} { need [file join $r $f] "ORFS result" }
     # Floorplan's dead-logic removal deletes instances silently: every project-cell instance that
-    # synthesis kept must still be in the routed netlist, and the block must use at least one.
-    set fh [open [need [file join $r 1_2_yosys.v] "ORFS result"]]; set syn [read $fh]; close $fh
-    set fh [open [file join $r 6_final.v]]; set fin [read $fh]; close $fh
+    # synthesis kept must still be in the routed netlist (the cells step then judges that each cell of
+    # the pins table has one).
+    set syn [netlist_instances [read_text [need [file join $r 1_2_yosys.v] "ORFS result"]] 1_2_yosys.v]
+    set fin [netlist_instances [read_text [file join $r 6_final.v]] 6_final.v]
     set counts {}
     foreach cell [spec::cells] {
-        set a [regexp -all "\\m$cell\\M" $syn]
-        set b [regexp -all "\\m$cell\\M" $fin]
+        set a [expr {[dict exists $syn $cell] ? [llength [dict get $syn $cell]] : 0}]
+        set b [expr {[dict exists $fin $cell] ? [llength [dict get $fin $cell]] : 0}]
         if {$a != $b} { error "the routed netlist has $b instances of $cell, synthesis had $a" }
-        if {$b} { lappend counts "$b $cell" }
+        lappend counts "$b $cell"
     }
-    if {![llength $counts]} { error "the routed block uses no project cell" }
     return "ORFS: routed [design] with [join $counts {, }] ([num_cores] threads, OR_SEED $or_seed)"
+}
+
+proc block::read_text {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
+
+# What the cells and pin_access steps found, for the report cells.md (block::write_cells_report).
+namespace eval block { variable census {} }
+
+# block.every_cell: the instances of every cell of the pins table in the routed netlist.
+proc block::run_cells {o} {
+    variable census
+    set build [dict get $o build]
+    set v [file join [results_dir $build] 6_final.v]
+    set inst [netlist_instances [read_text [need $v "routed netlist"]] $v]
+    dict set census instances $inst
+    dict set census netlist $v
+    set verdict [judge_every_cell $inst [spec::cells]]
+    dict set census every_cell $verdict
+    if {[llength [dict get $verdict failures]]} { error "cells: [join [dict get $verdict failures] {; }]" }
+    set counts [lmap {c n} [dict get $verdict rows] {list $n $c}]
+    return "cells: every cell of the pins table is in the routed block ([join [lmap x $counts {join $x { }}] {, }])"
+}
+
+# The router's pin access, read from LOG (the detailed router's, or after a failed ORFS run the last
+# log with a pin-access section), judged per cell of the pins table.
+proc block::run_pin_access {o {log ""}} {
+    variable census
+    if {$log eq ""} { set log [route_log [dict get $o build]] }
+    dict set census pin_access_log $log
+    set pa [read_pin_access [read_text [need $log "routing log"]] $log]
+    dict set census pin_access $pa
+    set verdict [judge_pin_access $pa [spec::cells]]
+    dict set census pin_access_verdict $verdict
+    if {[llength [dict get $verdict failures]]} { error "pin access: [join [dict get $verdict failures] {; }]" }
+    set rows [dict get $verdict rows]
+    return "pin access: [join [lmap c [spec::cells] {format "%s %d" $c [dict get $rows $c]}] {, }] pins without an access point (limit block_pin_access_failures_max [spec::limit block_pin_access_failures_max]); router: #stdCellPinNoAp [dict get $pa totals stdCellPinNoAp] of #stdCellPinCnt [dict get $pa totals stdCellPinCnt]"
+}
+
+# The report REP/cells.md: per cell master of the routed block (the cells of the pins table first, then
+# the kit's and any other the netlist or the router names) its instances and its pins without an access
+# point, from what the cells and pin_access steps read (census); a figure a step did not read is "not
+# read".
+proc block::write_cells_report {rep} {
+    variable census
+    set cells {}
+    catch {set cells [spec::cells]}
+    set have_inst [dict exists $census instances]
+    set have_pa [dict exists $census pin_access_verdict]
+    set others {}
+    if {$have_inst} { set inst [dict get $census instances]; lappend others {*}[dict keys $inst] }
+    if {$have_pa} { set pav [dict get $census pin_access_verdict]; lappend others {*}[dict keys [dict get $pav rows]] }
+    set masters $cells
+    foreach m [lsort -unique $others] { if {$m ni $cells} { lappend masters $m } }
+    set max ""
+    catch {set max [spec::limit block_pin_access_failures_max]}
+    set s "# Cells of the routed block\n\n"
+    append s "Instances per cell master in the routed netlist"
+    append s [expr {[dict exists $census netlist] ? " ([dict get $census netlist])" : " (not read)"}]
+    append s ", and the pins of each master without an access point in the detailed router's pin access"
+    append s [expr {[dict exists $census pin_access_log] ? " ([dict get $census pin_access_log]" : " (not read"}]
+    append s {: the section from "[INFO DRT-0165] Start pin access." to "[INFO DRT-0166] Complete pin access.",}
+    append s { where OpenROAD names each pin without one as "[ERROR DRT-0073] No access point for INSTANCE/PIN (MASTER)."}
+    append s " and stops the run). A cell of the pins table passes with at least one instance (block.every_cell) and at\
+        most block_pin_access_failures_max ($max) pins without an access point; the kit's cells are listed, not judged.\n\n"
+    append s "| cell | library | instances | pins without an access point | verdict |\n|---|---|---|---|---|\n"
+    foreach m $masters {
+        set n "not read"; set p "not read"
+        if {$have_inst} { set n [expr {[dict exists $inst $m] ? [llength [dict get $inst $m]] : 0}] }
+        if {$have_pa} { set p [expr {[dict exists $pav rows $m] ? [dict get $pav rows $m] : 0}] }
+        if {$m in $cells} {
+            set lib "project (pins table)"
+            # FAIL on either figure a step read past its limit; pass only when both were read.
+            if {($have_inst && $n == 0) || ($have_pa && $max ne "" && $p > $max)} {
+                set v FAIL
+            } elseif {$have_inst && $have_pa && $max ne ""} {
+                set v pass
+            } else {
+                set v "not judged"
+            }
+        } else {
+            set lib [expr {[string match sg13g2_* $m] ? "kit" : "other"}]
+            set v "listed"
+        }
+        append s "| $m | $lib | $n | $p | $v |\n"
+    }
+    if {[dict exists $census pin_access]} {
+        set pa [dict get $census pin_access]
+        append s "\nRouter pin access: [expr {[dict get $pa complete] ? "complete" : "stopped without completing"}]"
+        if {[dict size [dict get $pa totals]]} {
+            append s "; totals [join [lmap {k v} [dict get $pa totals] {format "#%s %s" $k $v}] {, }]"
+        }
+        append s ".\n"
+        if {[llength [dict get $pa ports]]} {
+            append s "Block ports without an access point: [join [dict get $pa ports] {, }].\n"
+        }
+    }
+    set failures {}
+    foreach k {every_cell pin_access_verdict} {
+        if {[dict exists $census $k]} { lappend failures {*}[dict get $census $k failures] }
+    }
+    append s "\nResult: [expr {[llength $failures] ? "FAIL" : "pass"}]\n"
+    foreach f $failures { append s "- $f\n" }
+    set fh [open [file join $rep cells.md] w]; puts -nonewline $fh $s; close $fh
 }
 
 proc block::run_drc {o} {
@@ -392,8 +689,11 @@ proc block::main {argv} {
     if {[llength $bad]} { gate::fail block "specification: [join $bad {; }]" }
     kit_dir [dict get $o kit]
     set lines {}; set failures {}
-    # ORFS first; without its results the checks cannot run and the gate fails on that alone.
-    foreach step {orfs drc lvs sta} {
+    # ORFS first; without its results the checks cannot run and the gate fails on that alone. After a
+    # failed ORFS run the pin access is still read, when a log holds it (a pin without an access point
+    # stops ORFS in its global routing), so that the report names the cell.
+    set block::census {}
+    foreach step {orfs cells pin_access drc lvs sta} {
         set t0 [clock milliseconds]
         set code [catch {run_$step $o} msg]
         set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
@@ -401,12 +701,21 @@ proc block::main {argv} {
             lappend failures $msg
             lappend lines "$step: FAIL ($dt s) $msg"
             puts "block: $step failed ($dt s): $msg"
-            if {$step eq "orfs"} break
+            if {$step eq "orfs"} {
+                set log [last_pin_access_log $build]
+                if {$log ne "" && [catch {run_pin_access $o $log} msg]} {
+                    lappend failures $msg
+                    lappend lines "pin_access: FAIL (read after the ORFS failure, $log) $msg"
+                    puts "block: pin_access failed ($log): $msg"
+                }
+                break
+            }
         } else {
             lappend lines "$step: pass ($dt s) $msg"
             puts "block: $step passed ($dt s): $msg"
         }
     }
+    write_cells_report $rep
     set fh [open [file join $rep summary.txt] w]; puts $fh [join $lines \n]; close $fh
     if {[llength $failures]} { gate::fail block [join $failures "; "] }
     gate::pass block [join [lrange [split [join $lines \n] \n] 0 end] "; "]

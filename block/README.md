@@ -12,6 +12,24 @@ with the kit's Liberty files under `$PDK_ROOT/ihp-sg13g2` and the project's, the
 extracted, judged by the limits `block_*` of the specification; its report is
 `build/reports/block/timing.md`.
 
+Between ORFS and the DRC the gate judges the routed block's cells, reported in
+`build/reports/block/cells.md`, one row per cell master (the cells of the pins table first, then the
+kit's, which are listed and not judged):
+- `cells` (block.every_cell): the instances of each cell of the pins table in the routed netlist
+  `6_final.v`, read statement by statement (a statement it cannot read fails); a cell without an instance
+  fails, named.
+- `pin_access`: each cell's pins without an access point in the detailed router's pin access, read from
+  ORFS's routing log (`logs/.../5_2_route.log`): the section from `[INFO DRT-0165] Start pin access.` to
+  `[INFO DRT-0166] Complete pin access.`, its progress lines, its totals (`#stdCellPinNoAp = N` and the
+  others) and a line for each pin without an access point. OpenROAD 26Q2 prints such a pin as
+  `[ERROR DRT-0073] No access point for INSTANCE/PIN (MASTER).` (a port of the block as `[ERROR DRT-0074]
+  No access point for PIN/PORT.`), one line per instance, and then stops; ORFS runs the pin access first
+  in its global routing (`5_1_grt.log`), so the run stops there. A cell past the limit
+  block_pin_access_failures_max fails, named; so does a log without the section, a line of the section
+  the reader does not know, a section cut short, a pin access that stopped, or a total #stdCellPinNoAp
+  that the per-pin lines do not account for. After a failed ORFS run the gate still reads the last log
+  that holds the section, so that the report names the cell.
+
 While it runs, the gate prints each ORFS stage as it starts and ends (`block: ORFS: stage 5_2_route
 started`), the DRC and LVS decks' steps, the start and end of ORFS, DRC, LVS and STA (`block: DRC: started
 at 10:02:11`, `block: DRC: ended at 10:03:40 after 89 s, exit code 0`), and a line at least every 30 s when

@@ -115,6 +115,7 @@ fails.
 | block_hold_slack_min_typ | 0 | ns | block | worst hold slack of the routed block at corner typ |
 | block_hold_slack_min_slow | 0 | ns | block | worst hold slack of the routed block at corner slow |
 | block_unannotated_nets_max | 0 | count | block | nets of the routed block that OpenSTA finds without parasitics in the SPEF |
+| block_pin_access_failures_max | 0 | count | block | pins of a project cell without an access point in the routed block: the detailed router's pin access (OpenROAD's "No access point for INSTANCE/PIN (MASTER)" lines in ORFS's routing log), counted per cell of the pins table |
 
 ## Block constraints
 
