@@ -701,3 +701,281 @@ gate "progress (gate::run_watched): each line the filter names is printed, the o
     lassign [tl::run [info nameofexecutable] << "source [list [file join $::tl::root flow gate.tcl]]; puts RC=\[gate::run_watched NONE [list [file join $d none.log]] {} [file join $d no_such_tool]\]"] code out
     if {![regexp -line {^RC=127$} $out] || ![regexp -line {^NONE: could not start: } $out]} { fail "a command that cannot start:\n$out" }
 }
+
+# ---- the cells of the routed block: every cell of the pins table, pins without an access point -----
+# flow/block.tcl's steps cells (block.every_cell) and pin_access, and their report cells.md. The expected
+# counts are read here from the texts themselves (6_final.v, the routing log), never with the readers
+# under test. tests/fixtures/block_pin_access_route.txt is the pin-access section of a routing log of the
+# main build (the router completed, no pin without an access point); block_pin_access_stop.txt is the
+# router's output on the same block with one pin of etchmux_mux2tg_1 shrunk in its LEF (it names every
+# instance's pin and stops).
+
+namespace eval bt {
+    variable pa_route [file join $::tl::root tests fixtures block_pin_access_route.txt]
+    variable pa_stop [file join $::tl::root tests fixtures block_pin_access_stop.txt]
+}
+
+# Instance names of CELL in a netlist text, read here: "CELL NAME (" statements.
+proc bt::instances_of {text cell} {
+    return [lmap {- n} [regexp -all -inline -line "^\\s*$cell\\s+\\\\?(\\S+)\\s*\\(" $text] {set n}]
+}
+
+# N router lines "No access point" for pins of CELL: its instances in the main build's routed netlist
+# (names escaped as OpenROAD prints them), each signal pin of the pins table in turn.
+proc bt::no_access_lines {cell n} {
+    variable build
+    set insts [bt::instances_of [tl::read_file [file join [block::results_dir $build] 6_final.v]] $cell]
+    if {![llength $insts]} { error "no instance of $cell in the main build's routed netlist" }
+    set pins [lsearch -all -inline -not -regexp [spec::value pins $cell ports] {^(VDD|VSS)$}]
+    set out {}
+    foreach pin $pins {
+        foreach inst $insts {
+            if {[llength $out] == $n} break
+            lappend out "\[ERROR DRT-0073\] No access point for [string map {[ \\[ ] \\]} $inst]/$pin ($cell)."
+        }
+    }
+    if {[llength $out] != $n} { error "$cell: only [llength $out] instance pins to name, $n wanted" }
+    return $out
+}
+
+# The captured complete section with LINES put before its last line and #stdCellPinNoAp set to TOTAL.
+proc bt::section_with {lines total} {
+    set text [tl::read_file $bt::pa_route]
+    if {[regsub -line {^#stdCellPinNoAp(\s*)= \d+$} $text "#stdCellPinNoAp\\1= $total" text] != 1} { error "no #stdCellPinNoAp in the fixture" }
+    set end {[INFO DRT-0166] Complete pin access.}
+    set i [string first $end $text]
+    if {$i < 0} { error "no DRT-0166 in the fixture" }
+    set put [expr {[llength $lines] ? "[join $lines \n]\n" : ""}]
+    return "[string range $text 0 [expr {$i - 1}]]$put[string range $text $i end]"
+}
+
+# Runs BODY with the specification copy FILE in force, then restores the product's specification.
+proc bt::with_spec {file body} {
+    set orig $spec::file
+    spec::set_file $file
+    set code [catch {uplevel 1 $body} res opts]
+    spec::set_file $orig
+    return -options $opts $res
+}
+
+# The pin_access step on a log written from TEXT in the scratch folder DIR: "" on a pass, else its error.
+proc bt::pin_access_step {dir text} {
+    set log [file join $dir 5_2_route.log]
+    tl::write_file $log $text
+    if {[catch {block::run_pin_access [dict create build $dir] $log} msg]} { return $msg }
+    return ""
+}
+
+gate "block cells.md of the main build: every cell of the pins table has its instances of 6_final.v and no pin without an access point" {
+    set text [tl::read_file [file join $bt::build reports block cells.md]]
+    set rows {}
+    foreach {- cell lib n p v} [regexp -all -inline -line {^\| (\S+) \| ([^|]+) \| (\S+) \| (\S+) \| ([^|]+) \|$} $text] {
+        dict set rows $cell [list [string trim $lib] $n $p [string trim $v]]
+    }
+    set netlist [tl::read_file [file join [block::results_dir $bt::build] 6_final.v]]
+    set max [spec::limit block_pin_access_failures_max]
+    foreach cell [spec::cells] {
+        if {![dict exists $rows $cell]} { fail "cells.md has no row for $cell" }
+        lassign [dict get $rows $cell] lib n p v
+        set want [llength [bt::instances_of $netlist $cell]]
+        if {$want == 0} { fail "6_final.v holds no instance of $cell" }
+        if {$n != $want} { fail "$cell: cells.md gives $n instances, 6_final.v holds $want" }
+        if {![string is integer -strict $p] || $p > $max} { fail "$cell: cells.md gives $p pins without an access point (limit $max)" }
+        if {$v ne "pass"} { fail "$cell: verdict $v" }
+    }
+    if {![regexp -line {^Result: pass$} $text]} { fail "cells.md does not end with a pass" }
+    set summary [tl::read_file [file join $bt::build reports block summary.txt]]
+    foreach step {cells pin_access} {
+        if {![regexp -line "^$step: pass " $summary]} { fail "summary.txt has no pass for $step:\n$summary" }
+    }
+}
+
+gate "block pin access of the main build's routing log: the router completed and names no pin without an access point" {
+    set text [tl::read_file [block::route_log $bt::build]]
+    if {[string first {[INFO DRT-0166] Complete pin access.} $text] < 0} { fail "the routing log has no completed pin access" }
+    if {[regexp -line {^.*No access point.*$} $text bad]} { fail "the routing log names a pin: $bad" }
+    if {![regexp -line {^#stdCellPinNoAp\s*= 0$} $text]} { fail "the routing log's #stdCellPinNoAp is not 0" }
+    set pa [block::read_pin_access $text route]
+    if {![dict get $pa complete] || [llength [dict get $pa pins]] || [dict get $pa totals stdCellPinNoAp] != 0} { fail "read as $pa" }
+}
+
+gate "block pin-access reader on the captured section: complete, every total as the text gives it, judged pass for every cell" {
+    set text [tl::read_file $bt::pa_route]
+    set want {}
+    foreach {- name n} [regexp -all -inline -line {^#([A-Za-z]+(?:\s+[A-Za-z]+)?)\s*= (\d+)$} $text] { dict set want [regsub -all {\s+} $name { }] $n }
+    if {[dict size $want] < 12} { fail "the fixture holds [dict size $want] totals" }
+    set pa [block::read_pin_access $text fixture]
+    if {![dict get $pa complete]} { fail "read as not complete" }
+    dict for {k v} $want {
+        if {![dict exists $pa totals $k] || [dict get $pa totals $k] != $v} { fail "total #$k: read [expr {[dict exists $pa totals $k] ? [dict get $pa totals $k] : {nothing}}], the text gives $v" }
+    }
+    set j [block::judge_pin_access $pa [spec::cells]]
+    if {[llength [dict get $j failures]]} { fail "failures: [dict get $j failures]" }
+    foreach cell [spec::cells] { if {[dict get $j rows $cell] != 0} { fail "$cell: [dict get $j rows $cell] pins" } }
+}
+
+foreach cell [spec::cells] {
+    fault "block pin access: one pin past block_pin_access_failures_max on $cell fails naming it, the other cells pass" [string map [list CELL $cell] {
+        set past [expr {int([spec::limit block_pin_access_failures_max]) + 1}]
+        set j [block::judge_pin_access [block::read_pin_access [bt::section_with [bt::no_access_lines CELL $past] $past] planted] [spec::cells]]
+        set f [dict get $j failures]
+        if {[llength $f] != 1 || ![regexp "^CELL: $past pins? without an access point in the router's pin access \\(limit block_pin_access_failures_max " [lindex $f 0]]} {
+            fail "failures {$f}, expected one naming CELL with $past pins"
+        }
+        foreach other [spec::cells] {
+            set want [expr {$other eq "CELL" ? $past : 0}]
+            if {[dict get $j rows $other] != $want} { fail "$other: [dict get $j rows $other] pins, expected $want" }
+        }
+    }]
+}
+
+gate "block pin access at the limit passes (a copy of the specification with block_pin_access_failures_max 2: 2 pins on one cell)" {
+    set d [tl::scratch pa_at_limit]
+    set spec [bt::spec_with_limits $d {block_pin_access_failures_max 2}]
+    bt::with_spec $spec {
+        foreach cell [spec::cells] {
+            set j [block::judge_pin_access [block::read_pin_access [bt::section_with [bt::no_access_lines $cell 2] 2] planted] [spec::cells]]
+            if {[llength [dict get $j failures]]} { fail "$cell, 2 pins at the limit 2: [dict get $j failures]" }
+            if {[dict get $j rows $cell] != 2} { fail "$cell: [dict get $j rows $cell] pins counted" }
+        }
+    }
+}
+
+fault "block pin access one past a limit of 2 (a copy of the specification: 3 pins on one cell) fails naming it" {
+    set d [tl::scratch pa_past_limit2]
+    set spec [bt::spec_with_limits $d {block_pin_access_failures_max 2}]
+    bt::with_spec $spec {
+        foreach cell [spec::cells] {
+            set f [dict get [block::judge_pin_access [block::read_pin_access [bt::section_with [bt::no_access_lines $cell 3] 3] planted] [spec::cells]] failures]
+            if {[llength $f] != 1 || ![string match "$cell: 3 pins without an access point * (limit block_pin_access_failures_max 2)*" [lindex $f 0]]} {
+                fail "$cell: failures {$f}"
+            }
+        }
+    }
+}
+
+fault "block pin access: the router stopping on a pin without an access point (captured) fails naming the cell" {
+    set text [tl::read_file $bt::pa_stop]
+    set n [llength [regexp -all -line -inline {^\[ERROR DRT-0073\] No access point for \S+ \(etchmux_mux2tg_1\)\.$} $text]]
+    if {$n == 0} { fail "the fixture names no pin" }
+    set f [dict get [block::judge_pin_access [block::read_pin_access $text stop] [spec::cells]] failures]
+    if {![regexp "(^|\\s)etchmux_mux2tg_1: $n pins without an access point" [join $f \n]]} { fail "failures {$f} do not name etchmux_mux2tg_1 with $n pins" }
+    if {![regexp {stopped without completing} [join $f \n]]} { fail "failures {$f} do not say the router stopped" }
+}
+
+fault "block pin access: a routing log without the pin-access section fails" {
+    set d [tl::scratch pa_no_section]
+    set text [tl::read_file $bt::pa_route]
+    set i [string first {[INFO DRT-0165]} $text]
+    set j [string first {[INFO DRT-0166] Complete pin access.} $text]
+    if {$i < 0 || $j < 0} { fail "the fixture has no section" }
+    set msg [bt::pin_access_step $d [string replace $text $i [expr {$j + [string length {[INFO DRT-0166] Complete pin access.}] - 1}] ""]]
+    if {![string match "*has no pin-access section*" $msg]} { fail "the step gave '$msg'" }
+}
+
+fault "block pin access: a missing routing log fails" {
+    set d [tl::scratch pa_no_log]
+    if {![catch {block::run_pin_access [dict create build $d] [file join $d 5_2_route.log]} msg]} { fail "passed without a log" }
+    if {![string match "missing routing log*" $msg]} { fail "the step gave '$msg'" }
+}
+
+fault "block pin access: a section cut before its end fails" {
+    set d [tl::scratch pa_cut]
+    set text [tl::read_file $bt::pa_route]
+    set i [string first "#stdCellPinCnt" $text]
+    set msg [bt::pin_access_step $d [string range $text 0 [expr {$i - 1}]]]
+    if {![string match "*ends without '\\\[INFO DRT-0166\\\] Complete pin access.' and without a no-access line*" $msg]} { fail "the step gave '$msg'" }
+}
+
+foreach {what old new} {
+    {a garbled total} {#stdCellPinNoAp        = 0} {#stdCellPinNoAp        = O}
+    {an unknown total} {#stdCellPinCnt } {#stdCellPinLost        = 0\n#stdCellPinCnt }
+    {an unknown line} {[INFO DRT-0166]} {[WARNING DRT-0999] something the reader does not know.\n[INFO DRT-0166]}
+} {
+    fault "block pin access: $what in the section fails" [string map [list WHAT $what OLD $old NEW $new] {
+        set d [tl::scratch pa_garbled]
+        set text [tl::read_file $bt::pa_route]
+        set i [string first {OLD} $text]
+        if {$i < 0} { fail "'OLD' not in the fixture" }
+        set text [string replace $text $i [expr {$i + [string length {OLD}] - 1}] [subst -nocommands -novariables {NEW}]]
+        set msg [bt::pin_access_step $d $text]
+        if {![string match "*unparsed line in the pin-access section*" $msg]} { fail "the step gave '$msg'" }
+    }]
+}
+
+fault "block pin access: a section without #stdCellPinNoAp fails" {
+    set d [tl::scratch pa_total_missing]
+    set text [regsub -line {^#stdCellPinNoAp\s*= \d+\n} [tl::read_file $bt::pa_route] ""]
+    set msg [bt::pin_access_step $d $text]
+    if {![string match "*lacks the totals #stdCellPinNoAp" $msg]} { fail "the step gave '$msg'" }
+}
+
+fault "block pin access: #stdCellPinNoAp 1 without a pin named (the count per cell undecided) fails" {
+    set d [tl::scratch pa_undecided]
+    set msg [bt::pin_access_step $d [bt::section_with {} 1]]
+    if {![string match "*#stdCellPinNoAp = 1 and names 0 pins without an access point: the count per cell is undecided*" $msg]} { fail "the step gave '$msg'" }
+}
+
+fault "block pin access judged on an empty cell list fails" {
+    set f [dict get [block::judge_pin_access [block::read_pin_access [tl::read_file $bt::pa_route] fixture] {}] failures]
+    if {$f ne [list "no cell judged: the cell list of the pins table is empty"]} { fail "failures {$f}" }
+}
+
+# A copy of the main build's routed netlist with TEXT changed by the regsub RE -> SUB (must match).
+proc bt::netlist_with {re sub} {
+    set text [tl::read_file [file join [block::results_dir $bt::build] 6_final.v]]
+    if {![regsub -all -line $re $text $sub text]} { error "/$re/ not in 6_final.v" }
+    return $text
+}
+
+foreach cell [spec::cells] {
+    fault "block every cell: a copy of the routed netlist with the instances of $cell renamed to another cell fails naming $cell" [string map [list CELL $cell] {
+        # Another cell of the pins table when there is one, else the kit cell set beside it.
+        set others [lsearch -all -inline -not -exact [spec::cells] CELL]
+        set other [expr {[llength $others] ? [lindex $others 0] : [dict get [lindex [spec::table kit_cells] 0] kit_cell]}]
+        set text [bt::netlist_with {^( *)CELL( )} "\\1$other\\2"]
+        set j [block::judge_every_cell [block::netlist_instances $text renamed] [spec::cells]]
+        set f [dict get $j failures]
+        if {[llength $f] != 1 || ![string match "CELL has no instance in the routed block*" [lindex $f 0]]} { fail "renamed to $other: failures {$f}" }
+    }]
+}
+
+fault "block every cell: the cells step with an empty pins table fails" {
+    set spec [file join [tl::scratch every_cell_empty_pins] spec.md]
+    file copy $spec::file $spec
+    tl::empty_table $spec pins
+    bt::with_spec $spec {
+        if {![catch {block::run_cells [dict create build $bt::build]} msg]} { fail "the step passed" }
+    }
+    if {$msg ne "the specification's pins table lists no cell"} { fail "the step gave '$msg'" }
+    set f [dict get [block::judge_every_cell {etchmux_x {a b}} {}] failures]
+    if {$f ne [list "no cell judged: the cell list of the pins table is empty"]} { fail "judged on no cell: failures {$f}" }
+}
+
+fault "block every cell: a garbled statement in a copy of the routed netlist fails" {
+    set text [tl::read_file [file join [block::results_dir $bt::build] 6_final.v]]
+    set i [string first "\n wire " $text]
+    if {$i < 0} { fail "no wire declaration in 6_final.v" }
+    set text "[string range $text 0 $i] %% not verilog %%;\n[string range $text [expr {$i + 1}] end]"
+    if {![catch {block::netlist_instances $text garbled} msg]} { fail "the reader passed" }
+    if {![string match "unparsed statement in garbled: '%% not verilog %%'" $msg]} { fail "the reader gave '$msg'" }
+}
+
+fault "block every cell: a copy of the routed netlist cut before endmodule fails" {
+    set text [tl::read_file [file join [block::results_dir $bt::build] 6_final.v]]
+    set text [string range $text 0 [expr {[string first endmodule $text] - 1}]]
+    if {![catch {block::netlist_instances $text cut} msg]} { fail "the reader passed" }
+    if {![string match "cut does not end with endmodule*" $msg]} { fail "the reader gave '$msg'" }
+}
+
+fault "block gate fails before ORFS when the specification lacks block_pin_access_failures_max" {
+    set d [tl::scratch block_without_pa_limit]
+    set spec [file join $d spec.md]
+    tl::write_file $spec [bt::spec_without_limit $spec::file block_pin_access_failures_max]
+    lassign [tl::run env FLOW_HOME=[file join $d no_orfs] [info nameofexecutable] [file join $::tl::root flow block.tcl] \
+        -spec $spec -scratch $d] code out
+    if {$code != 1} { fail "exit $code, expected 1:\n$out" }
+    set why [tl::read_file [file join $d results block.fail]]
+    if {![string match "*has no row 'block_pin_access_failures_max'*" $why]} { fail "block.fail does not name the limit: $why" }
+    if {[file exists [file join $d block orfs]] || [file exists [file join $d block orfs.log]]} { fail "ORFS was started" }
+}
