@@ -300,8 +300,10 @@ fault "sdc: a changed early derate in a copy of ORFS's constraints is caught" {
 }
 fault "sdc: one output load changed in a copy of OpenSTA's constraints is caught" {
     set d [tl::scratch load]
-    set f [st::plant $d [dict get [st::files] loaded] "set_load -pin_load " "set_load -pin_load 0.0100 \[get_ports {so}\]\n#"]
-    st::must_fail "load" {set_load -pin_load so: the flow has 0.0100} { st::check_written_sdc $f }
+    # The last output port of the routed netlist (the ports follow block/scan_chain.v).
+    set port [lindex [dict get [st::ports] outputs] end]
+    set f [st::plant $d [dict get [st::files] loaded] "set_load -pin_load " "set_load -pin_load 0.0100 \[get_ports {$port}\]\n#"]
+    st::must_fail "load" "set_load -pin_load [string map {[ \\[ ] \\]} $port]: the flow has 0.0100" { st::check_written_sdc $f }
 }
 fault "sdc: an input delay missing on one port in a copy of OpenSTA's constraints is caught" {
     set d [tl::scratch input_delay_missing]
