@@ -21,7 +21,9 @@ export ADDITIONAL_GDS       = $(BLOCK_GDS)
 # the instances of the netlist stay.
 export DONT_USE_CELLS      += $(BLOCK_CELLS)
 
-# The platform's power grid needs a core of about 60 um or more; 17.5 um margin for its rings.
-export DIE_AREA      = 0 0 100 100
-export CORE_AREA     = 17.5 17.5 82.5 82.5
+# The platform's power grid needs a core of about 60 um or more; 17.5 um margin for its rings. The three
+# chains of 8 stages (24 flops, 24 muxes, the port buffers) fill about 27 % of a 90 um core, under
+# PLACE_DENSITY.
+export DIE_AREA      = 0 0 125 125
+export CORE_AREA     = 17.5 17.5 107.5 107.5
 export PLACE_DENSITY = 0.35

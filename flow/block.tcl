@@ -633,13 +633,13 @@ proc block::run_lvs {o} {
     close $out
     set gds [file join $d [design].gds]
     file copy [need [file join $r 6_final.gds] "ORFS GDS"] $gds
-    # Deep mode. A flat run of the deck on this block (tried once on the routed block) matched the devices
-    # and nets (KLayout's cross-reference: top circuit "Match"), yet reported "Netlists don't match":
-    # flattening puts the cells' pin labels on the top nets, so each top port of the extracted netlist
-    # carries a merged name, the cell pin's and the port's (`X|q[7]`, `X|so`, `A|d[0]`, `A|clk`), and the
-    # deck's strict port check (flag_missing_ports) finds none of the reference's port names. No two
-    # ports share a net: in the routed netlist q[7] and so have buffers of their own (output19,
-    # output20). Deep mode keeps each cell's labels inside the cell.
+    # Deep mode. A flat run of the deck (tried once, on the earlier block of one chain with ports d, q, si,
+    # so) matched the devices and nets (KLayout's cross-reference: top circuit "Match"), yet reported
+    # "Netlists don't match": flattening puts the cells' pin labels on the top nets, so each top port of
+    # the extracted netlist carries a merged name, the cell pin's and the port's (`X|q[7]`, `X|so`,
+    # `A|d[0]`, `A|clk`), and the deck's strict port check (flag_missing_ports) finds none of the
+    # reference's port names. No two ports share a net: in the routed netlist each chain's q_k[7] and
+    # so_k have buffers of their own. Deep mode keeps each cell's labels inside the cell.
     set log [file join $d lvs.log]
     set code [gate::run_watched "block: LVS" $log block::deck_progress $py $deck --layout=$gds --netlist=$full \
         --topcell=[design] --run_dir=[file join $d run] --run_mode=deep]

@@ -1,7 +1,10 @@
 # Scan-chain block
 
-`scan_chain.v` is a structural scan chain: 8 of the kit's flip-flops with reset (sg13g2_dfrbpq_1), each
-fed through the project's `etchmux_mux2tg_1` as its scan-input mux (D = TC ? previous Q : d). `config.mk`
+`scan_chain.v` holds three structural scan chains, one per scan-input mux topology of the project, each
+of 8 of the kit's flip-flops with reset (sg13g2_dfrbpq_1) fed through that chain's mux (D = TC ? previous
+Q : d): chain `tg` through `etchmux_mux2tg_1`, chain `ci` through `etchmux_mux2ci_1`, chain `aoi` through
+`etchmux_mux2aoi_1`. Each chain has its own ports `si_k`, `d_k[7:0]`, `q_k[7:0]` and `so_k`; the three
+share `tc`, `clk` and `rst_n`. `config.mk`
 is its ORFS design configuration (platform ihp-sg13g2); its SDC is written from the specification's
 table `sdc` by `flow/sdc.tcl`. `tclsh flow/block.tcl` (gate `block`) first checks the tables it reads
 (`pins`, `corners`, `sdc`, `limits`: an empty or incomplete one fails the gate, naming it, before ORFS
@@ -45,11 +48,12 @@ corner was timed on nets reduced with the typ pins (worst setup slack 2.3845 ns 
 hold 0.5074 ns instead of 0.5058 ns, at the build this was measured on). `tests/test_block.tcl` times each
 corner alone with an OpenSTA script of its own and requires the same worst slacks.
 
-LVS runs in deep mode. A flat run of the kit's deck on the routed block, tried once, matched the devices
-and nets but reported "Netlists don't match": flattening puts the cells' pin labels on the top nets, so
-each top port of the extracted netlist carries a merged name (`X|q[7]`, `X|so`, `A|d[0]`, `A|clk`), and
-the deck's strict port check finds none of the reference's port names. No two ports share a net: in the
-routed netlist `q[7]` and `so` have buffers of their own.
+LVS runs in deep mode. A flat run of the kit's deck on the routed block, tried once on the earlier block
+of one chain (ports `d`, `q`, `si`, `so`), matched the devices and nets but reported "Netlists don't
+match": flattening puts the cells' pin labels on the top nets, so each top port of the extracted netlist
+carries a merged name (`X|q[7]`, `X|so`, `A|d[0]`, `A|clk`), and the deck's strict port check finds none
+of the reference's port names. No two ports share a net: in the routed netlist each chain's `q_k[7]` and
+`so_k` have buffers of their own.
 
 `flow/sta.tcl -spec FILE` times the block against another specification; that narrows the check, so it
 needs a scratch folder (`-scratch DIR` or a `-build` other than `build/`) and writes its reports there
