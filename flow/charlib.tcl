@@ -5,7 +5,7 @@
 # char::check_settled); no other number here judges anything.
 #
 #   char::cell_info CELL          ports, inputs, output, function, kind (project: spec table pins;
-#                                 kit: spec table kit_cells, with the function of the cell it is beside)
+#                                 kit: spec table kit_cells, with the function of the cells it is beside)
 #   char::netlist CELL KIND BUILD ?P?  the netlist to characterize: the extracted one (BUILD/cells/C/C.pex.spice,
 #                                 BUILD/kit/K/K.pex.spice) or P when given; an error when missing
 #   char::driver_shapes CORNERS DIR N   the driver-shaped input edge of each corner (bench/char_shape.sp)
@@ -70,16 +70,28 @@ proc char::cell_info {cell} {
     set kind ""
     foreach r [spec::table pins] { if {[dict get $r cell] eq $cell} { set row $r; set kind project } }
     if {$kind eq ""} {
-        # A kit cell takes the function of the project cell it is set beside; its ports come from the
-        # kit's CDL and must be that cell's.
+        # A kit cell takes the function of the project cells it is set beside (the beside column: one
+        # or more cells of the pins table, space-separated), which must all have the same ports, in
+        # order, and the same function (spaces aside); its ports come from the kit's CDL and must be
+        # theirs.
         foreach r [spec::table kit_cells] {
             if {[dict get $r kit_cell] ne $cell} continue
             set kind kit
-            set beside [dict get $r beside]
-            set row [spec::row pins $beside]
+            set besides [regexp -all -inline {\S+} [dict get $r beside]]
+            if {![llength $besides]} { error "kit cell $cell is set beside no cell: its beside column in the spec's kit_cells table is empty" }
+            set row [spec::row pins [lindex $besides 0]]
+            foreach beside [lrange $besides 1 end] {
+                set other [spec::row pins $beside]
+                if {[dict get $other ports] ne [dict get $row ports]} {
+                    error "kit cell $cell is set beside [dict get $row cell] and $beside, whose ports differ: '[dict get $row ports]', '[dict get $other ports]'"
+                }
+                if {[string map {" " ""} [dict get $other function]] ne [string map {" " ""} [dict get $row function]]} {
+                    error "kit cell $cell is set beside [dict get $row cell] and $beside, whose functions differ: '[dict get $row function]', '[dict get $other function]'"
+                }
+            }
             set kit_ports [subckt_ports [file join $kit_ref cdl sg13g2_stdcell.cdl] $cell]
             if {$kit_ports ne [dict get $row ports]} {
-                error "kit cell $cell has ports '$kit_ports' in the kit's CDL, $beside has '[dict get $row ports]'"
+                error "kit cell $cell has ports '$kit_ports' in the kit's CDL, [join $besides {, }] [expr {[llength $besides] > 1 ? "have" : "has"}] '[dict get $row ports]'"
             }
         }
     }

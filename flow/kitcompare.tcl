@@ -1,12 +1,24 @@
 # Kit comparison (gate kitcompare): the same benches (flow/char.tcl) on each kit cell of the spec's
-# kit_cells table (status built) and on the project cell beside it, at every corner, side by side in
-# build/reports/comparison.md: area, leakage per input state with its min, mean and max, the leakage
-# ranking as measured, input capacitances, delays at a few table points; and the kit's own Liberty
-# beside the simulated kit cell as a sanity row.
+# kit_cells table (status built) and on the project cells beside it, at every corner, side by side in
+# build/reports/comparison.md: the leakage ranking of every cell as measured (study.ranking, below), then
+# for each kit cell and each project cell it is set beside: area, leakage per input state with its min,
+# mean and max, input capacitances, delays at a few table points; and the kit's own Liberty beside the
+# simulated kit cell as a sanity row.
+# The kit_cells table's column beside names one or more project cells, space-separated: each must be a
+# cell of the pins table, all of one row with the same ports and function (char::cell_info and
+# flow/resim.tcl check it). A kit cell is characterized and re-simulated once per corner, however many
+# cells it is set beside.
+# The ranking: every project cell of the pins table and every built kit cell set beside one of them, in
+# groups of one function (the same ports and function text), ranked by leakage at each corner by the
+# least state, the mean over the states and the greatest state, lowest first, as measured; ties (equal
+# figures as printed, 0.01 pW) share a rank. For each cell it gives the area, the leakage per state,
+# each input's delay to the output (cell_rise, cell_fall of its timing group without `when`) at the
+# table points of kc::points, and the input capacitances. A ranking that names fewer or other cells than
+# the specification does (the cells of the pins table judged, and their built kit cells) fails the gate.
 # The kit cell's simulated figures are written as a Liberty file per corner with flow/liberty.tcl's
 # writer (build/reports/kit/K_<corner suffix>.lib), judged by the independent re-simulation
 # (tclsh flow/resim.tcl -cell K -lib that file -netlist build/kit/K/K.pex.spice; its report
-# build/reports/kit/resim_K_<corner>.txt): every entry the specification names for the cell it is set
+# build/reports/kit/resim_K_<corner>.txt): every entry the specification names for the cells it is set
 # beside (each leakage state, each input's capacitance figures, every timing group with its sense and
 # tables), each once and nothing else, within the re-simulation's limits. Before it is written, the kit
 # cell's results must hold the entries the spec and the function name (char::check_entries, as
@@ -16,17 +28,19 @@
 #     Runs tclsh flow/char.tcl -kit K for a kit cell whose results are missing or stale (made from another
 #     netlist, benches or flow/charlib.tcl), printing its progress as it runs; the project cells' results
 #     come from the char stage.
-#     -cell C   only the kit cells set beside project cell C
+#     -cell C   only project cell C and the kit cells set beside it
 #     -spec F   another specification file (passed to flow/char.tcl and flow/resim.tcl too)
 #               -cell and -spec narrow the check: the verdict and the comparison report go under -scratch DIR
 #     -jobs N   passed to flow/char.tcl and flow/resim.tcl (ngspice processes at once)
 #     -update   also copies the report to docs/comparison.md (the committed copy), on a pass only; with
 #               -cell it stops at once (exit 2, no result): the committed report covers every kit cell
 # Fails on an empty pins or corners table, a kit_cells table with no built row (or a built row beside
-# no cell of the pins table), a missing or stale result, kit results made from a netlist other than the
-# extracted one, a missing kit netlist, a kit Liberty figure not found, a kit cell the spec does not name,
-# fewer re-simulation runs than kit cells x corners, or a re-simulation that does not pass (the report is
-# written all the same when it can be).
+# no cell judged), a built row beside a cell the pins table does not list or beside no cell, a kit cell
+# with two built rows, beside cells whose ports or function differ, a missing or stale result, kit
+# results made from a netlist other than the extracted one, a missing kit netlist, a kit Liberty figure
+# not found, a kit cell the spec does not name, fewer re-simulation runs than kit cells x corners, a
+# re-simulation that does not pass (the report is written all the same when it can be), or a ranking
+# that does not name every cell the specification names.
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] liberty.tcl]
 source [file join [file dirname [info script]] resim.tcl]
@@ -44,6 +58,96 @@ proc kc::ranking {means} {
     dict for {c m} $means { lappend pairs [list $c $m] }
     return [lsort -real -index 1 $pairs]
 }
+
+# Ranks of {cell value ...}, lowest value first -> list of {rank cell value}. Equal values share a rank
+# and the next rank counts every cell before it (1, 1, 3); cells of one rank in name order.
+proc kc::ranks {values} {
+    set pairs {}
+    dict for {c v} $values { lappend pairs [list $c $v] }
+    # lsort is stable: the sort by name orders the cells within a tie.
+    set sorted [lsort -real -index 1 [lsort -index 0 $pairs]]
+    set out {}
+    set i 0
+    foreach p $sorted {
+        lassign $p c v
+        incr i
+        if {$i == 1 || $v != $prev} { set rank $i }
+        lappend out [list $rank $c $v]
+        set prev $v
+    }
+    return $out
+}
+
+# The leakage rankings of {cell {state value ...} ...}: dict min, mean and max, each the ranks (kc::ranks)
+# of the cells' least state, mean over the states and greatest state. With FMT the figures are ranked as
+# [format FMT] prints them (the report's rounding), so that ties are the ties a reader sees.
+proc kc::leakage_ranking {per_cell {fmt ""}} {
+    if {![dict size $per_cell]} { error "leakage ranking: no cell" }
+    set by {min {} mean {} max {}}
+    dict for {cell per_state} $per_cell {
+        set s [char::leakage_summary $per_state]
+        foreach k {min mean max} {
+            set v [dict get $s $k]
+            if {$fmt ne ""} { set v [format $fmt $v] }
+            dict set by $k $cell $v
+        }
+    }
+    set out {}
+    foreach k {min mean max} { dict set out $k [ranks [dict get $by $k]] }
+    return $out
+}
+
+# The built rows of the kit_cells table: dict kit -> its beside cells (the column's space-separated
+# names), in the table's order. Each beside cell must be in the pins table.
+proc kc::kit_rows {} {
+    set rows [spec::table kit_cells]
+    if {![llength $rows]} { error "the spec's kit_cells table lists no kit cell" }
+    set out {}
+    foreach r $rows {
+        if {[dict get $r status] ne "built"} continue
+        set kit [dict get $r kit_cell]
+        if {[dict exists $out $kit]} { error "kit cell $kit has more than one built row in the spec's kit_cells table" }
+        set besides [regexp -all -inline {\S+} [dict get $r beside]]
+        if {![llength $besides]} { error "kit cell $kit is built beside no cell: its beside column is empty" }
+        if {[llength [lsort -unique $besides]] != [llength $besides]} { error "kit cell $kit is built beside a cell named twice: [join $besides {, }]" }
+        foreach b $besides {
+            if {$b ni [spec::cells]} { error "kit cell $kit is built beside $b, which the spec's pins table does not list" }
+        }
+        dict set out $kit $besides
+    }
+    return $out
+}
+
+# The ranking's groups: cells of one function (ports and function text of the pins table, spaces aside)
+# -> dict {ports function} -> cells: the project cells CELLS in their order, then each kit cell of KITS
+# (dict kit -> its beside cells judged here) with the cells it is set beside.
+proc kc::rank_groups {cells kits} {
+    set groups {}
+    foreach c $cells { dict lappend groups [function_key $c] $c }
+    dict for {kit besides} $kits { dict lappend groups [function_key [lindex $besides 0]] $kit }
+    return $groups
+}
+proc kc::function_key {cell} {
+    list [join [spec::value pins $cell ports]] [string map {" " ""} [spec::value pins $cell function]]
+}
+
+# Fails unless every ranking of RANKINGS (group -> corner -> {min mean max} -> ranks) names each cell of
+# NAMES (the cells the specification names for it) once, at every corner of CORNERS and for each figure.
+proc kc::check_ranked {rankings names corners} {
+    foreach corner $corners {
+        foreach k {min mean max} {
+            set ranked {}
+            dict for {key rk} $rankings {
+                if {![dict exists $rk $corner $k]} { error "leakage ranking at $corner: no ranking by the [stat_name $k]" }
+                foreach x [dict get $rk $corner $k] { lappend ranked [lindex $x 1] }
+            }
+            if {[lsort $ranked] ne [lsort $names]} {
+                error "leakage ranking at $corner by the [stat_name $k]: it ranks [llength $ranked] cell(s) ([join $ranked {, }]), the specification names [llength $names] ([join $names {, }])"
+            }
+        }
+    }
+}
+proc kc::stat_name {k} { dict get {min "least state" mean "mean over the states" max "greatest state"} $k }
 
 # The kit Liberty's cell group, parsed from its file.
 proc kc::kit_cell {corner cell} {
@@ -164,20 +268,116 @@ proc kc::groups_of {fig pin} {
     return $out
 }
 
-proc kc::report {pairs results kitcells areas root kitfigs checks corners} {
+# The report's ranking section (study.ranking): for each group of one function, each cell's area, and at
+# each corner the three rankings, the leakage per state with its least, mean and greatest, the input
+# capacitances and each input's delays at the table points. GROUPS and RANKINGS as kc::main makes them;
+# FIGS cell -> corner -> figures (kc::results_figures, kc::liberty_figures).
+proc kc::ranking_section {groups rankings figs results areas kits corners} {
+    variable points
+    set out "\n## Leakage ranking, as measured\n\n"
+    append out "Every project cell of the specification's pins table and every built kit cell of its kit_cells table\n"
+    append out "set beside one of them, ranked in groups of one function (the same ports and function): at each corner\n"
+    append out "by the least state, the mean over the states and the greatest state, lowest first. The order is the\n"
+    append out "measured one; no cell was named a winner beforehand. The figures are ranked as printed (0.01 pW):\n"
+    append out "equal printed figures share a rank, and the next rank counts every cell before it (1, 1, 3).\n"
+    append out "A project cell's figures are its characterization results (those flow/liberty.tcl writes to its\n"
+    append out "Liberty); a kit cell's are read back from its kit Liberty file, re-simulated above. The least,\n"
+    append out "mean and greatest are those of the states printed here (a kit Liberty's cell_leakage_power is the\n"
+    append out "same mean, written to 6 digits).\n"
+    dict for {key members} $groups {
+        set ports [lindex $key 0]
+        set first [lindex $members 0]
+        set output [dict get $results $first [lindex $corners 0] output]
+        set inputs [dict get $results $first [lindex $corners 0] inputs]
+        set n [llength $members]
+        append out "\n### [spec::value pins $first function] (ports $ports): [join $members {, }]\n\n"
+        append out "| cell | kind | area (um2) | from |\n|---|---|---|---|\n"
+        foreach c $members {
+            append out "| $c | [expr {[dict exists $kits $c] ? "kit" : "project"}] | [f %.4f [dict get $areas $c]] | [dict get $areas $c,from] |\n"
+        }
+        foreach corner $corners {
+            set summary {}
+            foreach c $members { dict set summary $c [char::leakage_summary [dict get $figs $c $corner leakage]] }
+            append out "\n#### Leakage ranking at $corner (pW), lowest first\n\n"
+            foreach k {min mean max} {
+                set items {}
+                foreach x [dict get $rankings $key $corner $k] {
+                    lassign $x rank c v
+                    lappend items "$rank. $c $v[expr {$k eq "mean" ? "" : " ([dict get $summary $c ${k}_state])"}]"
+                }
+                append out "- by the [stat_name $k]: [join $items {; }]\n"
+            }
+            append out "\n#### Leakage per input state at $corner (pW)\n\n"
+            append out "| state | [join $members { | }] |\n|---[string repeat |--- $n]|\n"
+            set states [dict keys [dict get $figs $first $corner leakage]]
+            foreach c $members {
+                if {[lsort [dict keys [dict get $figs $c $corner leakage]]] ne [lsort $states]} {
+                    error "$c ($corner): leakage states [join [lsort [dict keys [dict get $figs $c $corner leakage]]] {, }], $first has [join [lsort $states] {, }]"
+                }
+            }
+            foreach w $states {
+                append out "| $w | [join [lmap c $members {f %.2f [dict get $figs $c $corner leakage $w]}] { | }] |\n"
+            }
+            foreach k {min mean max} label {least mean greatest} {
+                append out "| **$label** | [join [lmap c $members {f %.2f [dict get $summary $c $k]}] { | }] |\n"
+            }
+            append out "\n#### Input capacitance at $corner (fF): mean (least..greatest over the states of the other inputs)\n\n"
+            append out "| pin | edge | [join $members { | }] |\n|---|---[string repeat |--- $n]|\n"
+            foreach pin $inputs {
+                foreach e {rise fall} {
+                    append out "| $pin | $e | [join [lmap c $members {capcell [dict get $figs $c $corner capacitance $pin ${e}_summary]}] { | }] |\n"
+                }
+            }
+            # The table points: their slew and load when every cell has the same indices, else their
+            # positions, with each cell's indices below the table.
+            set i1 [dict get $results $first $corner index_1]; set i2 [dict get $results $first $corner index_2]
+            set uniform 1
+            foreach c $members {
+                if {[dict get $results $c $corner index_1] ne $i1 || [dict get $results $c $corner index_2] ne $i2} { set uniform 0 }
+            }
+            append out "\n#### Delays at $corner (ns) from each input to $output, at table points (index_1 input slew ns, index_2 load pF)\n\n"
+            append out "Each input's timing group without `when`: for an input the output follows in both senses, the\n"
+            append out "non_unate group, which holds the greatest over the states.\n\n"
+            append out "| arc | point |[join [lmap c $members {string cat " cell_rise $c | cell_fall $c |"}] {}]\n|---|---[string repeat |---|--- $n]|\n"
+            foreach pin $inputs {
+                set gs {}
+                foreach c $members {
+                    set g [lmap x [groups_of [dict get $figs $c $corner] $pin] {expr {[dict get $x state] eq "" ? $x : [continue]}}]
+                    if {[llength $g] != 1} { error "$c ($corner): [llength $g] timing groups from $pin without `when`, want 1" }
+                    dict set gs $c [lindex $g 0]
+                }
+                foreach pt $points {
+                    lassign $pt i j
+                    set row "| $pin -> $output | [expr {$uniform ? "[lindex $i1 $i], [lindex $i2 $j]" : "index_1\[$i\], index_2\[$j\]"}] |"
+                    foreach c $members {
+                        foreach kind {cell_rise cell_fall} { append row " [f %.4f [lindex [dict get $gs $c tables $kind] $i $j]] |" }
+                    }
+                    append out $row\n
+                }
+            }
+            if {!$uniform} {
+                append out "\nThe cells' table indices differ; the points above are positions in each cell's own:\n"
+                foreach c $members {
+                    append out "- $c: index_1 [dict get $results $c $corner index_1]; index_2 [dict get $results $c $corner index_2]\n"
+                }
+            }
+        }
+    }
+    return $out
+}
+
+proc kc::report {pairs kits results kitcells areas root kitfigs checks corners groups rankings figs} {
     variable points
     set out "# Project cells beside the kit's, as measured\n\n"
     append out "Made by `tclsh flow/kitcompare.tcl` at [git_line $root]. Every figure comes from the same ngspice\n"
-    append out "benches (flow/char.tcl, bench/char_*.sp) on both cells: leakage as total power -sum(V*I) in each input\n"
+    append out "benches (flow/char.tcl, bench/char_*.sp) on every cell: leakage as total power -sum(V*I) in each input\n"
     append out "state, input capacitance as charge/supply over a driver-shaped edge in each state of the other inputs,\n"
     append out "delays from input 50 % to output 50 % with a driver-shaped input edge.\n\n"
     append out "Netlists:\n"
-    foreach {kit beside} $pairs {
-        foreach c [list $beside $kit] {
-            set nl [dict get $results $c [lindex $corners 0] netlist]
-            set how [expr {[dict get $nl source] eq "extracted" ? "Magic extraction (flow/pex.tcl)" : "given on the command line, not extracted"}]
-            append out "- $c: [rel [dict get $nl path]] ($how)\n"
-        }
+    foreach c [concat {*}[dict values $groups]] {
+        set nl [dict get $results $c [lindex $corners 0] netlist]
+        set how [expr {[dict get $nl source] eq "extracted" ? "Magic extraction (flow/pex.tcl)" : "given on the command line, not extracted"}]
+        append out "- $c: [rel [dict get $nl path]] ($how)\n"
     }
     append out "\nCorners: [join [lmap c $corners {set ci [char::corner_info $c]; string cat "$c ([dict get $ci section], [dict get $ci supply] V, [dict get $ci temp] C)"}] {, }].\n"
     append out "\nIndependent re-simulation of the figures below. A kit cell's simulated figures are printed as read back\n"
@@ -193,12 +393,13 @@ proc kc::report {pairs results kitcells areas root kitfigs checks corners} {
     append out "re-simulated one by one. A project cell's figures are the ones flow/liberty.tcl writes to build/lib;\n"
     append out "the views gate checks them and the committed Liberty against the same set of entries, compares them\n"
     append out "with each other and re-simulates the committed file.\n"
-    foreach {kit beside} $pairs {
+    dict for {kit -} $kits {
         foreach corner $corners {
             lassign [dict get $checks $kit $corner] verdict last rep fails lib
             append out "- $kit, $corner: [rel $lib]: $last ([rel $rep])\n"
         }
     }
+    append out [ranking_section $groups $rankings $figs $results $areas $kits $corners]
     foreach {kit beside} $pairs {
         append out "\n## $beside beside $kit\n\n### Area\n\n| cell | area (um2) | from |\n|---|---|---|\n"
         foreach c [list $beside $kit] { append out "| $c | [f %.4f [dict get $areas $c]] | [dict get $areas $c,from] |\n" }
@@ -226,12 +427,6 @@ proc kc::report {pairs results kitcells areas root kitfigs checks corners} {
                 if {$k ne "mean"} { set note " ([dict get $sp ${k}_state] / [dict get $sk ${k}_state] / [dict get $kls ${k}_state])" }
                 append out "| **$k**$note | [f %.2f [dict get $sp $k]] | [f %.2f [dict get $sk $k]] | [f %.2f [dict get $kls $k]] | [f %.3f [expr {[dict get $sk $k] / [dict get $kls $k]}]] |\n"
             }
-            append out "\nLeakage ranking at $corner, by mean over the states, lowest first, as measured:"
-            set i 0
-            foreach pair [ranking [dict create $beside [dict get $sp mean] $kit [dict get $sk mean]]] {
-                append out " [incr i]. [lindex $pair 0] ([f %.2f [lindex $pair 1]] pW)"
-            }
-            append out ".\n"
 
             append out "\n### Input capacitance, $corner (fF): mean, and min..max over the states of the other inputs\n\n"
             append out "| pin | edge | $beside | $kit | $kit, kit Liberty | kit simulated / kit Liberty (mean) |\n|---|---|---|---|---|---|\n"
@@ -342,25 +537,29 @@ proc kc::main {argv} {
     set root [dict get $o root]
     set cells [gate::cells $o]      ;# an empty pins table fails the gate
     set corners [gate::corners]     ;# so does an empty corners table
-    set rows [spec::table kit_cells]
-    if {![llength $rows]} { error "the spec's kit_cells table lists no kit cell" }
-    set pairs {}
-    foreach r $rows {
-        if {[dict get $r status] ne "built"} continue
-        if {[dict get $r beside] ni [spec::cells]} { error "kit cell [dict get $r kit_cell] is built beside [dict get $r beside], which the spec's pins table does not list" }
-        if {[dict get $r beside] in $cells} { lappend pairs [dict get $r kit_cell] [dict get $r beside] }
+    # kits: each built kit cell -> the cells judged here that it is set beside; pairs: {kit beside ...}.
+    set kits {}; set pairs {}
+    dict for {kit besides} [kit_rows] {
+        foreach b $besides {
+            if {$b in $cells} { dict lappend kits $kit $b; lappend pairs $kit $b }
+        }
     }
-    if {![llength $pairs]} { error "the spec's kit_cells table has no built row[expr {[dict get $o cell] ne "" ? " beside [join $cells {, }]" : ""}]" }
+    if {![dict size $kits]} { error "the spec's kit_cells table has no built row[expr {[dict get $o cell] ne "" ? " beside [join $cells {, }]" : ""}]" }
     set jobs [expr {[dict exists $o jobs] ? [list -jobs [dict get $o jobs]] : {}}]
     set results {}; set kitcells {}; set areas {}
-    foreach {kit beside} $pairs {
-        char::cell_info $kit
+    # Every project cell judged: its results from the char stage and its area from its LEF.
+    foreach c $cells {
+        foreach corner $corners { dict set results $c $corner [char::read_results $build $c $corner] }
+        dict set areas $c [char::lef_area [file join $build cells $c $c.lef] $c]
+        dict set areas $c,from "its LEF (build/cells/$c/$c.lef)"
+    }
+    # Each kit cell once, whatever the number of cells it is set beside.
+    dict for {kit besides} $kits {
+        char::cell_info $kit        ;# the beside cells' ports and function, one for all of them
         set fresh 1
         foreach c $corners { if {[catch {char::read_results $build $kit $c}]} { set fresh 0 } }
         if {!$fresh} { char_kit $o $kit $jobs }
-        foreach c [list $beside $kit] {
-            foreach corner $corners { dict set results $c $corner [char::read_results $build $c $corner] }
-        }
+        foreach corner $corners { dict set results $kit $corner [char::read_results $build $kit $corner] }
         foreach corner $corners {
             set kl [kc::kit_cell $corner $kit]
             # The kit's Liberty function must be the one the benches assumed.
@@ -372,15 +571,13 @@ proc kc::main {argv} {
             }
             dict set kitcells $kit $corner $kl
         }
-        dict set areas $beside [char::lef_area [file join $build cells $beside $beside.lef] $beside]
-        dict set areas $beside,from "its LEF (build/cells/$beside/$beside.lef)"
         dict set areas $kit [char::lef_area [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] $kit]
         dict set areas $kit,from "the kit's LEF"
     }
     # The kit cells' figures as Liberty files, judged by the independent re-simulation from the netlist
     # they were made from; the report reads them back from those files.
     set kitfigs {}; set checks {}; set failed {}
-    foreach {kit beside} $pairs {
+    dict for {kit besides} $kits {
         set nl [char::netlist $kit kit $build]
         set info [char::cell_info $kit]
         foreach corner $corners {
@@ -403,26 +600,48 @@ proc kc::main {argv} {
     }
     # One re-simulation per kit cell and corner, as the specification names them.
     set runs [llength [concat {*}[lmap {k c} $checks {dict keys $c}]]]
-    if {$runs != [llength $pairs] / 2 * [llength $corners]} {
-        error "independent re-simulation: $runs runs, the specification names [expr {[llength $pairs] / 2}] kit cell(s) x [llength $corners] corner(s)"
+    if {$runs != [dict size $kits] * [llength $corners]} {
+        error "independent re-simulation: $runs runs, the specification names [dict size $kits] kit cell(s) x [llength $corners] corner(s)"
     }
+    # The leakage ranking of every cell: the project cells' figures from their results, the kit cells'
+    # as read back from their Liberty files.
+    set figs {}
+    foreach c $cells { foreach corner $corners { dict set figs $c $corner [results_figures [dict get $results $c $corner]] } }
+    dict for {kit -} $kitfigs { dict for {corner f} [dict get $kitfigs $kit] { dict set figs $kit $corner $f } }
+    set groups [rank_groups $cells $kits]
+    set rankings {}
+    set bad_ranking [catch {
+        dict for {key members} $groups {
+            foreach corner $corners {
+                set per {}
+                foreach c $members { dict set per $c [dict get $figs $c $corner leakage] }
+                dict set rankings $key $corner [leakage_ranking $per %.2f]
+            }
+        }
+        check_ranked $rankings [concat $cells [dict keys $kits]] $corners
+    } ranking_error]
     # The report beside the verdict: build/reports, or SCRATCH/reports for a narrowed run. A figure the
     # report cannot find is an error, after a re-simulation's failure when there is one.
     set path [file join [file dirname [gate::results]] reports comparison.md]
-    set bad_report [catch {report $pairs $results $kitcells $areas $root $kitfigs $checks $corners} text]
+    set bad_report 1; set text ""
+    if {!$bad_ranking} {
+        set bad_report [catch {report $pairs $kits $results $kitcells $areas $root $kitfigs $checks $corners $groups $rankings $figs} text]
+    }
     if {!$bad_report} {
         char::write_text $path $text
         puts "wrote $path"
     }
     if {[llength $failed]} {
-        error "independent re-simulation of the kit figures: [join $failed { || }][expr {$bad_report ? " (no report written: $text)" : ""}]"
+        error "independent re-simulation of the kit figures: [join $failed { || }][expr {$bad_report && !$bad_ranking ? " (no report written: $text)" : ""}]"
     }
+    if {$bad_ranking} { error $ranking_error }
     if {$bad_report} { error $text }
     if {[dict exists $o update] && [dict get $o update] ni {"" 0}} {
         char::write_text [file join $root docs comparison.md] $text
         puts "copied it to [file join $root docs comparison.md]"
     }
-    return "[expr {[llength $pairs] / 2}] kit cell(s) beside the project's at [llength $corners] corners, kit figures re-simulated within their limits: [kc::rel $path]"
+    set nranked [llength [concat $cells [dict keys $kits]]]
+    return "[dict size $kits] kit cell(s) beside [llength [lsort -unique [lmap {k b} $pairs {set b}]]] project cell(s) at [llength $corners] corners, kit figures re-simulated within their limits; $nranked cell(s) ranked by leakage at each corner: [kc::rel $path]"
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

@@ -232,8 +232,9 @@ proc pex::main {argv} {
         set kitcells {}
         if {[dict get $o cell] eq ""} {
             if {[catch {spec::table kit_cells} rows]} { gate::fail $gatename $rows }
+            # One extraction per kit cell, however many project cells its row sets it beside.
             foreach r $rows {
-                if {[dict get $r status] eq "built"} { lappend kitcells [dict get $r kit_cell] }
+                if {[dict get $r status] eq "built" && [dict get $r kit_cell] ni $kitcells} { lappend kitcells [dict get $r kit_cell] }
             }
             if {![llength $kitcells]} {
                 gate::fail $gatename "the specification's kit_cells table lists no built kit cell ([llength $rows] row(s)): the kit cells measured beside the project's are not extracted"

@@ -37,7 +37,7 @@
 #   tclsh flow/resim.tcl ?-cell C? ?-corner C? ?-lib PATH? ?-netlist PATH? ?-build DIR? ?-root DIR?
 #                        ?-spec FILE? ?-report PATH? ?-jobs N?
 #     -cell     a cell of the spec's pins table, or a kit cell of its kit_cells table (the ports and the
-#               function of the project cell it is set beside); default: every cell of the pins table.
+#               function of the project cells it is set beside); default: every cell of the pins table.
 #               A cell group of the Liberty that is neither -cell nor a cell of the pins table is extra.
 #     -corner   one corner of the spec (default: every corner)
 #     -lib      the Liberty to judge (default: the committed lib/etchmux_stdcell_<corner>.lib); needs -corner
@@ -97,17 +97,34 @@ proc resim::opts {argv} {
 
 # ---- what the specification names ----
 
-# A cell of the pins table, or a kit cell of the kit_cells table (ports and function of the project cell
+# A cell of the pins table, or a kit cell of the kit_cells table (ports and function of the project cells
 # it is beside) -> dict cell ports inputs output expr drive kind.
 proc resim::spec_cell {cell} {
     set row ""; set kind ""
     foreach r [spec::table pins] { if {[dict get $r cell] eq $cell} { set row $r; set kind project } }
     if {$kind eq ""} {
+        # The beside column names one or more project cells, space-separated: each must be in the pins
+        # table, all with the same ports in order, the same function (spaces aside) and the same drive.
         foreach r [spec::table kit_cells] {
             if {[dict get $r kit_cell] ne $cell} continue
-            set beside [dict get $r beside]
-            foreach p [spec::table pins] { if {[dict get $p cell] eq $beside} { set row $p; set kind kit } }
-            if {$kind eq ""} { error "kit cell $cell is set beside $beside, which the spec's pins table does not list" }
+            set besides [regexp -all -inline {\S+} [dict get $r beside]]
+            if {![llength $besides]} { error "kit cell $cell is set beside no cell: its beside column in the spec's kit_cells table is empty" }
+            foreach beside $besides {
+                set found ""
+                foreach p [spec::table pins] { if {[dict get $p cell] eq $beside} { set found $p } }
+                if {$found eq ""} { error "kit cell $cell is set beside $beside, which the spec's pins table does not list" }
+                if {$row eq ""} { set row $found; set kind kit; continue }
+                set first [dict get $row cell]
+                if {[join [dict get $found ports]] ne [join [dict get $row ports]]} {
+                    error "kit cell $cell is set beside $first and $beside, whose ports differ: '[dict get $row ports]', '[dict get $found ports]'"
+                }
+                if {[string map {" " ""} [dict get $found function]] ne [string map {" " ""} [dict get $row function]]} {
+                    error "kit cell $cell is set beside $first and $beside, whose functions differ: '[dict get $row function]', '[dict get $found function]'"
+                }
+                if {![regexp {_(\d+)$} $first -> d1] || ![regexp {_(\d+)$} $beside -> d2] || $d1 != $d2} {
+                    error "kit cell $cell is set beside $first and $beside, whose names give different drives (or none)"
+                }
+            }
         }
     }
     if {$kind eq ""} { error "cell '$cell' is in neither the spec's pins table nor its kit_cells table" }
