@@ -547,12 +547,6 @@ proc kc::main {argv} {
     if {![dict size $kits]} { error "the spec's kit_cells table has no built row[expr {[dict get $o cell] ne "" ? " beside [join $cells {, }]" : ""}]" }
     set jobs [expr {[dict exists $o jobs] ? [list -jobs [dict get $o jobs]] : {}}]
     set results {}; set kitcells {}; set areas {}
-    # Every project cell judged: its results from the char stage and its area from its LEF.
-    foreach c $cells {
-        foreach corner $corners { dict set results $c $corner [char::read_results $build $c $corner] }
-        dict set areas $c [char::lef_area [file join $build cells $c $c.lef] $c]
-        dict set areas $c,from "its LEF (build/cells/$c/$c.lef)"
-    }
     # Each kit cell once, whatever the number of cells it is set beside.
     dict for {kit besides} $kits {
         char::cell_info $kit        ;# the beside cells' ports and function, one for all of them
@@ -573,6 +567,12 @@ proc kc::main {argv} {
         }
         dict set areas $kit [char::lef_area [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] $kit]
         dict set areas $kit,from "the kit's LEF"
+    }
+    # Every project cell judged: its results from the char stage and its area from its LEF.
+    foreach c $cells {
+        foreach corner $corners { dict set results $c $corner [char::read_results $build $c $corner] }
+        dict set areas $c [char::lef_area [file join $build cells $c $c.lef] $c]
+        dict set areas $c,from "its LEF (build/cells/$c/$c.lef)"
     }
     # The kit cells' figures as Liberty files, judged by the independent re-simulation from the netlist
     # they were made from; the report reads them back from those files.

@@ -1,15 +1,28 @@
-# Kit comparison (flow/kitcompare.tcl): the report has every section at every corner, its named min / mean
-# / max rows agree with the per-state rows above them, the ranking is in the order of the means, and the
-# step fails on a kit cell it cannot characterize. The kit cell's figures in the report are those of the
-# kit Liberty files flow/resim.tcl judged (read here with this file's own code), a kit figure damaged in
-# the report's data (the kit's characterization results) fails the step through that re-simulation, and
-# a kit Liberty missing an entry the specification names, or holding one twice or one more, fails.
+# Kit comparison (flow/kitcompare.tcl): the report has every section at every corner, for each kit cell
+# and each project cell it is set beside (the kit_cells table's beside column, one or more cells), its
+# named min / mean / max rows agree with the per-state rows above them, and the step fails on a kit cell it
+# cannot characterize. The kit cell's figures in the report are those of the kit Liberty files
+# flow/resim.tcl judged (read here with this file's own code), a kit figure damaged in the report's data
+# (the kit's characterization results) fails the step through that re-simulation, and a kit Liberty
+# missing an entry the specification names, or holding one twice or one more, fails.
+# The leakage ranking (study.ranking): kc::leakage_ranking on made-up unequal inputs with ties
+# (tests/cases/minmax_ranking_*.txt, the expected orders written there), in both orders, with planted
+# patches that swap min and max or sort the wrong way; the report's ranking section checked against
+# itself (every cell the specification names, lowest first, ranks of ties) and against the Liberty and
+# LEF files read here (a doubled figure or swapped least and greatest fails); a patch that leaves a cell
+# out of the ranking fails the gate. A specification copy sets the kit cell beside two project cells (a
+# stand-in with copied data): the step passes, characterizes and re-simulates the kit cell once per
+# corner and ranks every cell; beside cells of different ports, function or drive, or a beside cell the
+# pins table lacks, fail.
 # Emptied spec tables fail the step with their reason; -cell or -spec without a scratch folder writes no
 # result, and -update with -cell stops before any run.
 # Lines that read docs/comparison.md (the committed copy, regenerated after a merge): check_report's
 # patterns ("Made by `tclsh flow/kitcompare.tcl` at", "- KIT, CORNER: ....lib: RESIM: pass, N comparisons",
-# "- CELL: ... (Magic extraction", the area rows, the "### Leakage per input state", "Leakage ranking at",
-# "### Input capacitance", "### Delays" and "Sanity, CORNER:" lines).
+# "- CELL: ... (Magic extraction", the "## CELL beside KIT" sections with their area rows, "### Leakage
+# per input state", "### Input capacitance", "### Delays" and "Sanity, CORNER:" lines) and check_ranking's
+# ("## Leakage ranking, as measured", each group's "### FUNCTION (ports ...): CELLS" heading, its area
+# table and, per corner, "#### Leakage ranking at", "- by the ...:", "#### Leakage per input state at",
+# "#### Input capacitance at", "#### Delays at").
 source [file join $::tl::root flow charlib.tcl]
 source [file join $::tl::root tests own_function.tcl]
 
@@ -77,77 +90,241 @@ proc lt_table {groupbody kind} {
     return [dict create i1 $i1 i2 $i2 rows $rows]
 }
 
-# Checks a comparison report's text; an error names the first thing wrong.
-proc check_report {text} {
-    set lines [split $text \n]
-    if {![regexp {Made by `tclsh flow/kitcompare.tcl` at (git commit [0-9a-f]+|no git commit)} $text]} { error "no command and git commit line" }
+# ---- what the specification names, read here (not with flow/kitcompare.tcl's procedures) ----
+
+# The built rows of the spec's kit_cells table: {kit {beside ...} ...}, the beside column split at spaces.
+proc own_kit_rows {} {
+    set out {}
     foreach r [spec::table kit_cells] {
-        if {[dict get $r status] ne "built"} continue
-        set kit [dict get $r kit_cell]; set beside [dict get $r beside]
-        foreach corner [spec::corners] {
-            if {![regexp "\n- $kit, $corner: \[^\n\]*\\.lib: RESIM: pass, \\d+ comparisons" $text]} { error "no passed re-simulation line for $kit at $corner" }
-        }
-        foreach c [list $kit $beside] {
-            if {![regexp "\n- $c: \[^\n\]*\\(Magic (R\\+C )?extraction" $text]} { error "the report does not say $c came from its extracted netlist" }
-        }
-        if {![regexp "\\| $beside \\| \[0-9.\]+ \\|" $text] || ![regexp "\\| $kit \\| \[0-9.\]+ \\|" $text]} { error "no area rows" }
-        lassign [own_pins $beside] inputs output
+        if {[dict get $r status] eq "built"} { lappend out [dict get $r kit_cell] [regexp -all -inline {\S+} [dict get $r beside]] }
+    }
+    return $out
+}
+# The groups the ranking must hold: {ports function} -> cells: every cell of the pins table and every
+# built kit cell, with the cells of its row's beside column.
+proc own_rank_groups {} {
+    set groups {}
+    foreach r [spec::table pins] {
+        dict lappend groups [list [join [dict get $r ports]] [string map {" " ""} [dict get $r function]]] [dict get $r cell]
+    }
+    foreach {kit besides} [own_kit_rows] {
+        set r [spec::row pins [lindex $besides 0]]
+        dict lappend groups [list [join [dict get $r ports]] [string map {" " ""} [dict get $r function]]] $kit
+    }
+    return $groups
+}
+# Runs SCRIPT (in the caller's frame) with the specification read from FILE, then the repository's again.
+proc with_spec {file script} {
+    spec::set_file $file
+    try { uplevel 1 $script } finally { spec::set_file [file join $::tl::root docs spec.md] }
+}
+
+# The lines of the section of LINES that starts at the line HEAD (exactly), up to the next "## " heading.
+proc section_lines {lines head} {
+    set at [lsearch -exact $lines $head]
+    if {$at < 0} { error "no section '$head'" }
+    set out {}
+    foreach l [lrange $lines [expr {$at + 1}] end] {
+        if {[string match "## *" $l]} break
+        lappend out $l
+    }
+    return $out
+}
+# The rows (as cells, header and separator first) of the table of LINES whose header is the first line
+# matching glob PATTERN, or which is the first table after that line.
+proc table_after {lines pattern} {
+    set at [lsearch -glob $lines $pattern]
+    if {$at < 0} { error "no line '$pattern'" }
+    set rows {}
+    # The line that matches is the table's header, or a line before the table.
+    for {set i [expr {[string index [lindex $lines $at] 0] eq "|" ? $at : $at + 1}]} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        if {[string index $l 0] eq "|"} { lappend rows [md_cells $l]; continue }
+        if {[llength $rows]} break
+    }
+    if {[llength $rows] < 2} { error "no table after '$pattern'" }
+    return $rows
+}
+# The ranking line "- by the WHAT: R. CELL VALUE (STATE); ..." under the heading of CORNER in LINES -> list
+# of {rank cell value state}.
+proc ranking_items {lines corner what} {
+    set at [lsearch -exact $lines "#### Leakage ranking at $corner (pW), lowest first"]
+    if {$at < 0} { error "no ranking at $corner" }
+    set l [lsearch -start $at -inline -glob $lines "- by the $what: *"]
+    if {$l eq ""} { error "$corner: no ranking line by the $what" }
+    set out {}
+    foreach item [split [string range $l [string length "- by the $what: "] end] ";"] {
+        if {![regexp {^\s*(\d+)\. (\S+) ([0-9.]+)(?: \(([^)]*)\))?\s*$} $item -> rank c v st]} { error "$corner ranking by the $what: unparsed item '$item'" }
+        lappend out [list $rank $c $v $st]
+    }
+    return $out
+}
+# The ranking section's lines for the group holding CELLS, and the cells its heading names.
+proc ranking_group_lines {text cells} {
+    set lines [section_lines [split $text \n] "## Leakage ranking, as measured"]
+    set at -1
+    foreach l $lines {
+        incr at
+        if {![regexp {^### .* \(ports [^)]*\): (.*)$} $l -> names]} continue
+        set names [split [string map {", " ,} $names] ,]
+        if {[lsort $names] ne [lsort $cells]} continue
+        set out {}
+        foreach m [lrange $lines [expr {$at + 1}] end] { if {[string match "### *" $m]} break; lappend out $m }
+        return [list $out $names]
+    }
+    error "the ranking section has no group heading naming [join $cells {, }]"
+}
+
+# Checks the ranking section of a report's TEXT against itself: each group of the specification under
+# its own heading, every cell of the group in each ranking (no more, no fewer), lowest first, ranks that
+# follow the printed figures (ties share a rank, 1, 1, 3), each ranked figure the least, mean or greatest
+# row of the leakage table below it, which agree with the table's states; capacitance ranges in order,
+# delay rows of every input at three table points.
+proc check_ranking {text} {
+    set lines [split $text \n]
+    set heads [lsearch -all -inline -regexp [section_lines $lines "## Leakage ranking, as measured"] {^### }]
+    set groups [own_rank_groups]
+    if {[llength $heads] != [dict size $groups]} { error "the ranking section has [llength $heads] group(s), the specification [dict size $groups]" }
+    dict for {key cells} $groups {
+        lassign [ranking_group_lines $text $cells] gl names
+        set first [lindex $cells 0]
+        lassign [own_pins $first] inputs output
         set nstates [expr {1 << [llength $inputs]}]
+        set area [table_after $gl "| cell | kind | area (um2) | from |"]
+        if {[lsort [lmap r [lrange $area 2 end] {lindex $r 0}]] ne [lsort $cells]} { error "area rows: [lmap r [lrange $area 2 end] {lindex $r 0}]" }
+        foreach r [lrange $area 2 end] { if {![string is double -strict [lindex $r 2]] || [lindex $r 2] <= 0} { error "area row '$r'" } }
         foreach corner [spec::corners] {
-            # Leakage table: the state rows, then min, mean, max.
-            set at [lsearch -glob $lines "### Leakage per input state, $corner *"]
-            if {$at < 0} { error "no leakage section at $corner" }
-            set rows {}
-            for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} { lappend rows [md_cells [lindex $lines $i]] }
-            if {[llength $rows] != $nstates + 3} { error "$corner leakage: [llength $rows] rows, want $nstates states and min, mean, max" }
+            set table {}
+            set at [lsearch -exact $gl "#### Leakage ranking at $corner (pW), lowest first"]
+            if {$at < 0} { error "no ranking at $corner" }
+            set tab [table_after $gl "#### Leakage per input state at $corner (pW)"]
+            set cols [lrange [lindex $tab 0] 1 end]
+            if {$cols ne $names} { error "$corner leakage table columns '$cols', the heading names '$names'" }
+            set rows [lrange $tab 2 end]
+            if {[llength $rows] != $nstates + 3} { error "$corner leakage table: [llength $rows] rows, want $nstates states and least, mean, greatest" }
             set states [lrange $rows 0 end-3]
             lassign [lrange $rows end-2 end] rmin rmean rmax
-            foreach {row name} [list $rmin min $rmean mean $rmax max] {
-                if {![string match "\*\*$name\*\**" [lindex $row 0]]} { error "$corner leakage: row '[lindex $row 0]' where **$name** belongs" }
+            foreach {row label} [list $rmin least $rmean mean $rmax greatest] {
+                if {[lindex $row 0] ne "**$label**"} { error "$corner leakage table: row '[lindex $row 0]' where **$label** belongs" }
             }
-            # Columns 1..3: project, kit simulated, kit Liberty. The report prints two decimals: the least
-            # and greatest of the printed states are the printed min and max exactly; the mean of the
-            # printed states is off the printed mean by at most a half unit of the last place for the
-            # states' rounding and another for the mean's (plus 1e-9 for the binary rounding of the difference).
-            set last_place 0.01
-            foreach col {1 2 3} {
+            set col 0
+            foreach c $cols {
+                incr col
                 set vals [lmap r $states {lindex $r $col}]
                 set sum 0.0; foreach v $vals { set sum [expr {$sum + $v}] }
-                foreach {row want tol} [list $rmin [tcl::mathfunc::min {*}$vals] 0 $rmax [tcl::mathfunc::max {*}$vals] 0 \
-                        $rmean [expr {$sum / [llength $vals]}] [expr {$last_place + 1e-9}]] {
-                    if {abs([lindex $row $col] - $want) > $tol} { error "$corner leakage column $col: '[lindex $row 0]' is [lindex $row $col], the states give [format %.2f $want]" }
+                if {[lindex $rmin $col] != [tcl::mathfunc::min {*}$vals]} { error "$corner leakage $c: least [lindex $rmin $col], the states give [tcl::mathfunc::min {*}$vals]" }
+                if {[lindex $rmax $col] != [tcl::mathfunc::max {*}$vals]} { error "$corner leakage $c: greatest [lindex $rmax $col], the states give [tcl::mathfunc::max {*}$vals]" }
+                if {abs([lindex $rmean $col] - $sum / [llength $vals]) > 0.01 + 1e-9} { error "$corner leakage $c: mean [lindex $rmean $col], the states give [format %.4f [expr {$sum / [llength $vals]}]]" }
+                dict set table $c [dict create min [lindex $rmin $col] mean [lindex $rmean $col] max [lindex $rmax $col] \
+                    states [lmap r $states {list [lindex $r 0] [lindex $r $col]}]]
+            }
+            foreach {k what} {min "least state" mean "mean over the states" max "greatest state"} {
+                set items [ranking_items $gl $corner $what]
+                set ranked [lmap x $items {lindex $x 1}]
+                if {[lsort $ranked] ne [lsort $cells]} { error "$corner ranking by the $what ranks [llength $ranked] cell(s) ([join $ranked {, }]), the specification names [llength $cells] ([join $cells {, }])" }
+                set i 0; set prev ""
+                foreach x $items {
+                    lassign $x rank c v st
+                    incr i
+                    if {$prev ne "" && $v < $prev} { error "$corner ranking by the $what not lowest first: $v after $prev" }
+                    set want [expr {$prev ne "" && $v == $prev ? $prevrank : $i}]
+                    if {$rank != $want} { error "$corner ranking by the $what: $c has rank $rank, its place and the figures before it give $want" }
+                    if {$v ne [dict get $table $c $k]} { error "$corner ranking by the $what: $c $v, its leakage table gives [dict get $table $c $k]" }
+                    if {$k ne "mean"} {
+                        set hit [lsearch -exact -index 0 [dict get $table $c states] $st]
+                        if {$hit < 0 || [lindex [dict get $table $c states] $hit 1] ne $v} { error "$corner ranking by the $what: $c names state '$st', which does not print $v" }
+                    }
+                    set prev $v; set prevrank $rank
                 }
             }
-            # Ranking: cells in ascending order of their means.
-            set rk [lsearch -inline -glob $lines "Leakage ranking at $corner,*"]
-            set ranked [regexp -all -inline {\d+\. (\S+) \(([0-9.]+) pW\)} $rk]
-            if {[llength $ranked] != 6} { error "$corner ranking: '$rk'" }
-            if {[lindex $ranked 2] > [lindex $ranked 5]} { error "$corner ranking not lowest first: '$rk'" }
-            set means [dict create [lindex $rmean 1] $beside [lindex $rmean 2] $kit]
-            # Capacitance: mean (min..max) in order, per pin and edge.
-            set at [lsearch -glob $lines "### Input capacitance, $corner *"]
-            if {$at < 0} { error "no capacitance section at $corner" }
-            set n 0
-            for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
-                set r [md_cells [lindex $lines $i]]
-                foreach col {2 3 4} {
-                    if {![regexp {^([0-9.]+) \(([0-9.]+)\.\.([0-9.]+)\)$} [lindex $r $col] -> m lo hi]} { error "$corner capacitance: '[lindex $r $col]'" }
+            set tab [table_after $gl "#### Input capacitance at $corner *"]
+            if {[llength $tab] != 2 + 2 * [llength $inputs]} { error "$corner capacitance: [expr {[llength $tab] - 2}] rows" }
+            foreach r [lrange $tab 2 end] {
+                foreach v [lrange $r 2 end] {
+                    if {![regexp {^([0-9.]+) \(([0-9.]+)\.\.([0-9.]+)\)$} $v -> m lo hi]} { error "$corner capacitance: '$v'" }
                     if {!($lo <= $m && $m <= $hi)} { error "$corner capacitance [lindex $r 0] [lindex $r 1]: $m is outside $lo..$hi (least and greatest swapped?)" }
                 }
-                incr n
             }
-            if {$n != 2 * [llength $inputs]} { error "$corner capacitance: $n rows" }
-            set at [lsearch -glob $lines "### Delays, $corner *"]
-            if {$at < 0} { error "no delay section at $corner" }
-            set n 0
-            for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
-                foreach v [lrange [md_cells [lindex $lines $i]] 2 7] { if {![string is double -strict $v] || $v <= 0} { error "$corner delay row: '[lindex $lines $i]'" } }
-                incr n
+            set tab [table_after $gl "#### Delays at $corner *"]
+            if {[llength $tab] != 2 + 3 * [llength $inputs]} { error "$corner delays: [expr {[llength $tab] - 2}] rows, want 3 table points of each of [llength $inputs] inputs" }
+            foreach r [lrange $tab 2 end] {
+                if {![regexp {^(\w+) -> (\w+)$} [lindex $r 0] -> pin out] || $pin ni $inputs || $out ne $output} { error "$corner delay row '[lindex $r 0]'" }
+                foreach v [lrange $r 2 end] { if {![string is double -strict $v] || $v <= 0} { error "$corner delay row: '$r'" } }
+                if {[llength $r] != 2 + 2 * [llength $cells]} { error "$corner delay row has [llength $r] cells" }
             }
-            if {$n < 6} { error "$corner delays: $n rows" }
-            if {[lsearch -glob $lines "Sanity, $corner:*"] < 0} { error "no sanity row at $corner" }
         }
     }
+}
+
+# Checks a comparison report's text; an error names the first thing wrong.
+proc check_report {text} {
+    set all [split $text \n]
+    if {![regexp {Made by `tclsh flow/kitcompare.tcl` at (git commit [0-9a-f]+|no git commit)} $text]} { error "no command and git commit line" }
+    foreach {kit besides} [own_kit_rows] {
+        foreach corner [spec::corners] {
+            set n [regexp -all "\n- $kit, $corner: \[^\n\]*\\.lib: RESIM: pass, \\d+ comparisons" $text]
+            if {$n != 1} { error "$n passed re-simulation lines for $kit at $corner, want 1" }
+        }
+        foreach c [concat $kit $besides] {
+            if {![regexp "\n- $c: \[^\n\]*\\(Magic (R\\+C )?extraction" $text]} { error "the report does not say $c came from its extracted netlist" }
+        }
+        foreach beside $besides {
+            set lines [section_lines $all "## $beside beside $kit"]
+            set sec [join $lines \n]
+            if {![regexp "\\| $beside \\| \[0-9.\]+ \\|" $sec] || ![regexp "\\| $kit \\| \[0-9.\]+ \\|" $sec]} { error "no area rows" }
+            lassign [own_pins $beside] inputs output
+            set nstates [expr {1 << [llength $inputs]}]
+            foreach corner [spec::corners] {
+                # Leakage table: the state rows, then min, mean, max.
+                set at [lsearch -glob $lines "### Leakage per input state, $corner *"]
+                if {$at < 0} { error "no leakage section at $corner" }
+                set rows {}
+                for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} { lappend rows [md_cells [lindex $lines $i]] }
+                if {[llength $rows] != $nstates + 3} { error "$corner leakage: [llength $rows] rows, want $nstates states and min, mean, max" }
+                set states [lrange $rows 0 end-3]
+                lassign [lrange $rows end-2 end] rmin rmean rmax
+                foreach {row name} [list $rmin min $rmean mean $rmax max] {
+                    if {![string match "\*\*$name\*\**" [lindex $row 0]]} { error "$corner leakage: row '[lindex $row 0]' where **$name** belongs" }
+                }
+                # Columns 1..3: project, kit simulated, kit Liberty. The report prints two decimals: the least
+                # and greatest of the printed states are the printed min and max exactly; the mean of the
+                # printed states is off the printed mean by at most a half unit of the last place for the
+                # states' rounding and another for the mean's (plus 1e-9 for the binary rounding of the difference).
+                set last_place 0.01
+                foreach col {1 2 3} {
+                    set vals [lmap r $states {lindex $r $col}]
+                    set sum 0.0; foreach v $vals { set sum [expr {$sum + $v}] }
+                    foreach {row want tol} [list $rmin [tcl::mathfunc::min {*}$vals] 0 $rmax [tcl::mathfunc::max {*}$vals] 0 \
+                            $rmean [expr {$sum / [llength $vals]}] [expr {$last_place + 1e-9}]] {
+                        if {abs([lindex $row $col] - $want) > $tol} { error "$corner leakage column $col: '[lindex $row 0]' is [lindex $row $col], the states give [format %.2f $want]" }
+                    }
+                }
+                # Capacitance: mean (min..max) in order, per pin and edge.
+                set at [lsearch -glob $lines "### Input capacitance, $corner *"]
+                if {$at < 0} { error "no capacitance section at $corner" }
+                set n 0
+                for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
+                    set r [md_cells [lindex $lines $i]]
+                    foreach col {2 3 4} {
+                        if {![regexp {^([0-9.]+) \(([0-9.]+)\.\.([0-9.]+)\)$} [lindex $r $col] -> m lo hi]} { error "$corner capacitance: '[lindex $r $col]'" }
+                        if {!($lo <= $m && $m <= $hi)} { error "$corner capacitance [lindex $r 0] [lindex $r 1]: $m is outside $lo..$hi (least and greatest swapped?)" }
+                    }
+                    incr n
+                }
+                if {$n != 2 * [llength $inputs]} { error "$corner capacitance: $n rows" }
+                set at [lsearch -glob $lines "### Delays, $corner *"]
+                if {$at < 0} { error "no delay section at $corner" }
+                set n 0
+                for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
+                    foreach v [lrange [md_cells [lindex $lines $i]] 2 7] { if {![string is double -strict $v] || $v <= 0} { error "$corner delay row: '[lindex $lines $i]'" } }
+                    incr n
+                }
+                if {$n < 6} { error "$corner delays: $n rows" }
+                if {[lsearch -glob $lines "Sanity, $corner:*"] < 0} { error "no sanity row at $corner" }
+            }
+        }
+    }
+    check_ranking $text
 }
 
 gate "kitcompare gate passed and its report has every section, with min/mean/max rows that agree with the states" {
@@ -171,15 +348,39 @@ fault "a report whose leakage max row holds the least state's value is caught" {
     if {![catch {check_report [join $lines \n]} msg]} { fail "the check passed on the damaged report" }
     if {![regexp -- {leakage column 1: '\*\*max\*\*[^']*' is [0-9.]+, the states give} $msg]} { fail "the check failed for another reason: $msg" }
 }
-fault "a report whose ranking is not lowest first is caught" {
-    set t [tl::read_file $::report]
-    set lines [split $t \n]
-    set i [lsearch -glob $lines "Leakage ranking at *"]
-    set l [lindex $lines $i]
-    regexp {^(.*as measured:) 1\. (\S+ \([0-9.]+ pW\)) 2\. (\S+ \([0-9.]+ pW\))\.$} $l -> head first second
-    lset lines $i "$head 1. $second 2. $first."
-    if {![catch {check_report [join $lines \n]} msg]} { fail "the check passed on the reversed ranking" }
-    if {![regexp -- {ranking not lowest first} $msg]} { fail "the check failed for another reason: $msg" }
+# The ranking section: order reversed, a cell left out, ranks of a tie.
+foreach what {"least state" "mean over the states" "greatest state"} {
+    fault "a report whose ranking by the $what is in the reverse order (highest first) is caught" [list apply {{what} {
+        set lines [split [tl::read_file $::report] \n]
+        set i [lsearch -glob $lines "- by the $what: *"]
+        set items [split [string range [lindex $lines $i] [string length "- by the $what: "] end] ";"]
+        if {[llength $items] < 2} { fail "fewer than two cells ranked: [lindex $lines $i]" }
+        set ranks [lmap x $items {lindex [string trim $x] 0}]
+        set rev [lmap x [lreverse $items] r $ranks {regsub {^\s*\d+\.} [string trim $x] $r}]
+        lset lines $i "- by the $what: [join $rev {; }]"
+        if {![catch {check_report [join $lines \n]} msg]} { fail "the check passed on the reversed ranking" }
+        if {![regexp -- "ranking by the $what not lowest first" $msg]} { fail "the check failed for another reason: $msg" }
+    }} $what]
+}
+fault "a report whose ranking leaves a cell out is caught, naming the count" {
+    set lines [split [tl::read_file $::report] \n]
+    set i [lsearch -glob $lines "- by the mean over the states: *"]
+    set items [split [string range [lindex $lines $i] [string length "- by the mean over the states: "] end] ";"]
+    lset lines $i "- by the mean over the states: [join [lrange $items 0 end-1] {;}]"
+    set n [llength $items]
+    if {![catch {check_report [join $lines \n]} msg]} { fail "the check passed on the shorter ranking" }
+    if {![regexp -- "ranking by the mean over the states ranks [expr {$n - 1}] cell\\(s\\) \\(\[^)\]*\\), the specification names $n" $msg]} { fail "the check failed for another reason: $msg" }
+}
+fault "a report whose ranking gives a tie two ranks is caught" {
+    set lines [split [tl::read_file $::report] \n]
+    set i [lsearch -glob $lines "- by the least state: *"]
+    set items [split [string range [lindex $lines $i] [string length "- by the least state: "] end] ";"]
+    # The second cell printed with the first one's figure: a tie, which must share rank 1.
+    regexp {^\s*1\. \S+ ([0-9.]+)} [lindex $items 0] -> v
+    lset items 1 [regsub {^(\s*\d+\. \S+) [0-9.]+} [lindex $items 1] "\\1 $v"]
+    lset lines $i "- by the least state: [join $items {;}]"
+    if {![catch {check_report [join $lines \n]} msg]} { fail "the check passed on the tie with two ranks" }
+    if {![regexp -- {ranking by the least state: \S+ has rank 2, its place and the figures before it give 1} $msg]} { fail "the check failed for another reason: $msg" }
 }
 fault "a report capacitance with least and greatest swapped is caught" {
     set t [tl::read_file $::report]
@@ -219,66 +420,68 @@ set kits [lmap r [spec::table kit_cells] {expr {[dict get $r status] eq "built" 
 # The kit Liberty file flow/kitcompare.tcl wrote under BUILD for KIT at CORNER, and its cell's body.
 proc kit_lib {build kit corner} { file join $build reports kit ${kit}_[own_corner_suffix $corner].lib }
 proc kit_cell_body {build kit corner} { lt_cell [kit_lib $build $kit $corner] $kit }
-# The project cell kit cell KIT is set beside.
-proc beside_of {kit} { dict get [spec::row kit_cells $kit] beside }
+# The project cells kit cell KIT is set beside (its beside column, split at spaces).
+proc beside_of {kit} { regexp -all -inline {\S+} [dict get [spec::row kit_cells $kit] beside] }
 
 # Every kit figure of the report equals its kit Liberty file's (at the report's rounding), and resim's
 # report on that file passed and shows the file's leakage values. Returns the number of figures.
 proc check_kit_figures {text build} {
-    set lines [split $text \n]
     set n 0
     foreach kit $::kits {
-        lassign [own_pins [beside_of $kit]] inputs output
-        foreach corner [spec::corners] {
-            set cb [kit_cell_body $build $kit $corner]
-            set leak {}
-            foreach {w v} [lt_leakage $cb] { dict set leak $w $v }
-            set rs [tl::read_file [file join $build reports kit resim_${kit}_$corner.txt]]
-            if {![regexp {\nRESIM: pass} $rs]} { error "flow/resim.tcl's report on $kit at $corner has no pass" }
-            dict for {w v} $leak {
-                if {![regexp "leakage when [string map {! \\! & \\&} $w] \\(pW\\): liberty (\\S+) " $rs -> lv] || $lv != $v} {
-                    error "flow/resim.tcl's report at $corner does not judge the file's leakage $w = $v"
+        foreach beside [beside_of $kit] {
+            set lines [section_lines [split $text \n] "## $beside beside $kit"]
+            lassign [own_pins $beside] inputs output
+            foreach corner [spec::corners] {
+                set cb [kit_cell_body $build $kit $corner]
+                set leak {}
+                foreach {w v} [lt_leakage $cb] { dict set leak $w $v }
+                set rs [tl::read_file [file join $build reports kit resim_${kit}_$corner.txt]]
+                if {![regexp {\nRESIM: pass} $rs]} { error "flow/resim.tcl's report on $kit at $corner has no pass" }
+                dict for {w v} $leak {
+                    if {![regexp "leakage when [string map {! \\! & \\&} $w] \\(pW\\): liberty (\\S+) " $rs -> lv] || $lv != $v} {
+                        error "flow/resim.tcl's report at $corner does not judge the file's leakage $w = $v"
+                    }
                 }
-            }
-            # Leakage: the kit column (2) of the state rows, min and max over them, the mean row is
-            # cell_leakage_power.
-            set want [dict create **min** [tcl::mathfunc::min {*}[dict values $leak]] **max** [tcl::mathfunc::max {*}[dict values $leak]] \
-                **mean** [lt_attr $cb cell_leakage_power]]
-            set at [lsearch -glob $lines "### Leakage per input state, $corner *"]
-            if {$at < 0} { error "no leakage section at $corner" }
-            for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
-                set c [md_cells [lindex $lines $i]]
-                set w [lindex [lindex $c 0] 0]
-                if {[dict exists $leak $w]} { set v [dict get $leak $w] } elseif {[dict exists $want $w]} { set v [dict get $want $w] } else { error "$corner leakage row '$w' is no state of the kit Liberty" }
-                if {[lindex $c 2] ne [format %.2f $v]} { error "$corner leakage $w: the report prints [lindex $c 2] for $kit, its Liberty gives $v" }
-                incr n
-            }
-            # Capacitance: "mean (least..greatest)" in fF, column 3.
-            set at [lsearch -glob $lines "### Input capacitance, $corner *"]
-            if {$at < 0} { error "no capacitance section at $corner" }
-            for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
-                lassign [md_cells [lindex $lines $i]] pin e - got
-                set pb [lt_pin $cb $pin]
-                lassign [lt_range $pb ${e}_capacitance_range] lo hi
-                set v [format "%.3f (%.3f..%.3f)" [expr {[lt_attr $pb ${e}_capacitance] * 1e3}] [expr {$lo * 1e3}] [expr {$hi * 1e3}]]
-                if {$got ne $v} { error "$corner capacitance $pin $e: the report prints '$got' for $kit, its Liberty gives '$v'" }
-                incr n
-            }
-            # Delays: columns 3 (cell_rise) and 6 (cell_fall) at the row's table point.
-            set groups [lt_groups [lt_pin $cb $output] $output]
-            set at [lsearch -glob $lines "### Delays, $corner *"]
-            if {$at < 0} { error "no delay section at $corner" }
-            for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
-                set c [md_cells [lindex $lines $i]]
-                if {![dict exists $groups [lindex $c 0]]} { error "$corner delay row '[lindex $c 0]' is no timing group of the kit Liberty" }
-                lassign [split [string map {" " ""} [lindex $c 1]] ,] slew load
-                foreach kind {cell_rise cell_fall} col {3 6} {
-                    set t [lt_table [dict get $groups [lindex $c 0]] $kind]
-                    set ti [lsearch -exact -real [dict get $t i1] $slew]; set tj [lsearch -exact -real [dict get $t i2] $load]
-                    if {$ti < 0 || $tj < 0} { error "$corner delay row: point $slew, $load is not in the table" }
-                    set v [format %.4f [lindex [dict get $t rows] $ti $tj]]
-                    if {[lindex $c $col] ne $v} { error "$corner [lindex $c 0] $kind at $slew, $load: the report prints [lindex $c $col] for $kit, its Liberty gives $v" }
+                # Leakage: the kit column (2) of the state rows, min and max over them, the mean row is
+                # cell_leakage_power.
+                set want [dict create **min** [tcl::mathfunc::min {*}[dict values $leak]] **max** [tcl::mathfunc::max {*}[dict values $leak]] \
+                    **mean** [lt_attr $cb cell_leakage_power]]
+                set at [lsearch -glob $lines "### Leakage per input state, $corner *"]
+                if {$at < 0} { error "no leakage section at $corner" }
+                for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
+                    set c [md_cells [lindex $lines $i]]
+                    set w [lindex [lindex $c 0] 0]
+                    if {[dict exists $leak $w]} { set v [dict get $leak $w] } elseif {[dict exists $want $w]} { set v [dict get $want $w] } else { error "$corner leakage row '$w' is no state of the kit Liberty" }
+                    if {[lindex $c 2] ne [format %.2f $v]} { error "$corner leakage $w: the report prints [lindex $c 2] for $kit, its Liberty gives $v" }
                     incr n
+                }
+                # Capacitance: "mean (least..greatest)" in fF, column 3.
+                set at [lsearch -glob $lines "### Input capacitance, $corner *"]
+                if {$at < 0} { error "no capacitance section at $corner" }
+                for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
+                    lassign [md_cells [lindex $lines $i]] pin e - got
+                    set pb [lt_pin $cb $pin]
+                    lassign [lt_range $pb ${e}_capacitance_range] lo hi
+                    set v [format "%.3f (%.3f..%.3f)" [expr {[lt_attr $pb ${e}_capacitance] * 1e3}] [expr {$lo * 1e3}] [expr {$hi * 1e3}]]
+                    if {$got ne $v} { error "$corner capacitance $pin $e: the report prints '$got' for $kit, its Liberty gives '$v'" }
+                    incr n
+                }
+                # Delays: columns 3 (cell_rise) and 6 (cell_fall) at the row's table point.
+                set groups [lt_groups [lt_pin $cb $output] $output]
+                set at [lsearch -glob $lines "### Delays, $corner *"]
+                if {$at < 0} { error "no delay section at $corner" }
+                for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
+                    set c [md_cells [lindex $lines $i]]
+                    if {![dict exists $groups [lindex $c 0]]} { error "$corner delay row '[lindex $c 0]' is no timing group of the kit Liberty" }
+                    lassign [split [string map {" " ""} [lindex $c 1]] ,] slew load
+                    foreach kind {cell_rise cell_fall} col {3 6} {
+                        set t [lt_table [dict get $groups [lindex $c 0]] $kind]
+                        set ti [lsearch -exact -real [dict get $t i1] $slew]; set tj [lsearch -exact -real [dict get $t i2] $load]
+                        if {$ti < 0 || $tj < 0} { error "$corner delay row: point $slew, $load is not in the table" }
+                        set v [format %.4f [lindex [dict get $t rows] $ti $tj]]
+                        if {[lindex $c $col] ne $v} { error "$corner [lindex $c 0] $kind at $slew, $load: the report prints [lindex $c $col] for $kit, its Liberty gives $v" }
+                        incr n
+                    }
                 }
             }
         }
@@ -292,7 +495,10 @@ gate "every kit figure in the report is the figure of the kit Liberty file that 
 }
 fault "a report whose kit leakage state is not its kit Liberty's (doubled) is caught" {
     set lines [split [tl::read_file $::report] \n]
-    set i [lsearch -glob $lines "| !A0&!A1&!S |*"]
+    # In the first section of a kit cell beside a project cell (the ranking section above it has a table
+    # of the same rows).
+    set from [lsearch -glob $lines "## * beside *"]
+    set i [lsearch -start $from -glob $lines "| !A0&!A1&!S |*"]
     set c [md_cells [lindex $lines $i]]
     lset c 2 [format %.2f [expr {[lindex $c 2] * 2}]]
     lset lines $i "| [join $c { | }] |"
@@ -301,7 +507,10 @@ fault "a report whose kit leakage state is not its kit Liberty's (doubled) is ca
 }
 fault "a report whose kit capacitance least and greatest are swapped (min for max) is caught" {
     set lines [split [tl::read_file $::report] \n]
-    set i [lsearch -glob $lines "| S | rise |*"]
+    # In the first section of a kit cell beside a project cell (the ranking section above it has a table
+    # of the same rows).
+    set from [lsearch -glob $lines "## * beside *"]
+    set i [lsearch -start $from -glob $lines "| S | rise |*"]
     set c [md_cells [lindex $lines $i]]
     lset c 3 [regsub {\(([0-9.]+)\.\.([0-9.]+)\)} [lindex $c 3] {(\2..\1)}]
     lset lines $i "| [join $c { | }] |"
@@ -477,6 +686,353 @@ fault "kitcompare: a kit leakage state missing from the report's data at slow fa
     if {![regexp "^results of $::kit at $::slow: \[^\n\]*missing: leakage A0&!A1&S" $why]} { fail "the failure does not name the missing state at $::slow: $why" }
     if {[string match "*at $::typ*" $why]} { fail "the failure names $::typ too: $why" }
     if {![regexp "re-simulation of $::kit at $::typ: RESIM: pass" $out]} { fail "typ did not pass: $out" }
+}
+
+# ---- study.ranking: the ranking procedures on made-up inputs (tests/cases/minmax_ranking_*.txt) ----
+
+# A ranking case file: dict cells {cell {state value ...}} (in the file's order), expect and exact
+# {statistic {rank cell value ...}} as written in the file.
+proc read_ranking_case {name} {
+    set out [dict create cells {} expect {} exact {}]
+    foreach l [split [tl::read_file [file join $::tl::root tests cases $name]] \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        if {[lindex $l 0] in {expect exact}} { dict set out [lindex $l 0] [lindex $l 1] [lrange $l 2 end]; continue }
+        if {[llength $l] != 3} { error "$name: unparsed line '$l'" }
+        lassign $l c w v
+        dict set out cells $c $w $v
+    }
+    foreach k {min mean max} { if {![dict exists $out expect $k]} { error "$name: no expected ranking by $k" } }
+    return $out
+}
+# The cells of PER_CELL and the states of each in the reverse order.
+proc reversed_cells {per_cell} {
+    set out {}
+    foreach c [lreverse [dict keys $per_cell]] {
+        set r {}
+        dict for {w v} [dict get $per_cell $c] { set r [linsert $r 0 $w $v] }
+        dict set out $c $r
+    }
+    return $out
+}
+# Runs kc::leakage_ranking of the sources under ROOT (the repository, or a patched copy) in a child
+# interpreter on each case, its cells in the file's order and reversed, printed (%.2f) and unrounded;
+# an error names the first ranking that is not the one the case file writes out.
+proc check_ranking_procs {root} {
+    set i [interp create]
+    try {
+        $i eval [list set ::argv0 check_ranking_procs]
+        $i eval [list source [file join $root flow charlib.tcl]]
+        $i eval [list source [file join $root flow kitcompare.tcl]]
+        foreach {name fmt kind} {minmax_ranking_states.txt "" expect minmax_ranking_states.txt %.2f expect
+                                 minmax_ranking_printed.txt %.2f expect minmax_ranking_printed.txt "" exact} {
+            set case [read_ranking_case $name]
+            set per [dict get $case cells]
+            foreach {order input} [list listed $per reversed [reversed_cells $per]] {
+                set got [$i eval [list kc::leakage_ranking $input $fmt]]
+                foreach k {min mean max} {
+                    set want [dict get $case $kind $k]
+                    set g [concat {*}[dict get $got $k]]
+                    set same [expr {[llength $g] == [llength $want]}]
+                    foreach {r1 c1 v1} $g {r2 c2 v2} $want {
+                        if {!$same} break
+                        if {$r1 ne $r2 || $c1 ne $c2 || $v1 != $v2} { set same 0 }
+                    }
+                    if {!$same} { error "kc::leakage_ranking ($name, $order, [expr {$fmt eq "" ? "unrounded" : $fmt}]) by $k: $g, want $want" }
+                }
+            }
+        }
+    } finally {
+        interp delete $i
+    }
+}
+
+gate "study.ranking: kc::leakage_ranking by least, mean and greatest on made-up unequal inputs with ties, both orders, printed and unrounded" {
+    check_ranking_procs $::tl::root
+}
+foreach {patch pattern} {
+    ranking-minmax-swap.patch {by min: 1 cell_d 50.5 2 cell_a 60.5 2 cell_e 60.5 4 cell_b 70.5 5 cell_c 90.5, want 1 cell_c 10.5 1 cell_d 10.5}
+    ranking-descending.patch  {by min: 1 cell_b 30.5 2 cell_e 25.5 3 cell_a 20.5 4 cell_c 10.5 4 cell_d 10.5, want 1 cell_c 10.5}
+} {
+    fault "study.ranking: planted patch $patch fails the ranking checks on made-up inputs" [list apply {{patch pattern} {
+        set d [tl::source_copy [file rootname $patch]]
+        tl::apply_patch $patch $d
+        if {![catch {check_ranking_procs $d} msg]} { fail "the ranking checks passed on the patched copy" }
+        if {![string match "*$pattern*" $msg]} { fail "the checks failed, but not on the planted bug: $msg" }
+    }} $patch $pattern]
+}
+
+# ---- study.ranking: the report's ranking against the figures of the Liberty files, read here ----
+
+# The body of cell C at CORNER as written under BUILD, read with this file's reader: a project cell's from
+# the Liberty the char stage wrote (BUILD/lib), a kit cell's from the kit Liberty file kitcompare wrote.
+proc own_cell_body {build c corner} {
+    if {$c in $::kits} { return [kit_cell_body $build $c $corner] }
+    return [lt_cell [file join $build lib [own_libname $corner].lib] $c]
+}
+# Area (um2) of cell C from its LEF's SIZE: a project cell's under BUILD, a kit cell's from the kit's LEF.
+proc own_area {build c} {
+    set lef [expr {$c in $::kits ? [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] : [file join $build cells $c $c.lef]}]
+    set t [tl::read_file $lef]
+    set at [string first "MACRO $c\n" $t]
+    if {$at < 0 || ![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [string range $t $at end] -> w h]} { error "$lef: no MACRO $c with a SIZE" }
+    return [expr {$w * $h}]
+}
+# Every figure of the ranking section of TEXT against the Liberty and LEF files under BUILD: the
+# ranked least, mean and greatest of each cell (the report prints 0.01 pW; a project cell's figures are
+# printed from its results, its Liberty holds them to 6 digits: one unit of the last printed place
+# apart at most), the order (no cell after one whose Liberty figure is greater by more than two units),
+# the state named, the leakage table, the capacitances and the delays. Returns the number of figures.
+proc check_ranking_figures {text build} {
+    set n 0
+    dict for {key cells} [own_rank_groups] {
+        lassign [ranking_group_lines $text $cells] gl names
+        lassign [own_pins [lindex $cells 0]] inputs output
+        foreach r [lrange [table_after $gl "| cell | kind | area (um2) | from |"] 2 end] {
+            set want [own_area $build [lindex $r 0]]
+            if {abs([lindex $r 2] - $want) > 0.0001 + 1e-9} { error "area of [lindex $r 0]: the report prints [lindex $r 2], its LEF gives $want" }
+            incr n
+        }
+        foreach corner [spec::corners] {
+            set own {}
+            foreach c $cells {
+                set cb [own_cell_body $build $c $corner]
+                set leak [lt_leakage $cb]
+                set vals [lmap {w v} $leak {set v}]
+                dict set own $c [dict create body $cb leakage $leak min [tcl::mathfunc::min {*}$vals] mean [own_mean $vals] max [tcl::mathfunc::max {*}$vals]]
+            }
+            foreach {k what} {min "least state" mean "mean over the states" max "greatest state"} {
+                set prev ""
+                foreach x [ranking_items $gl $corner $what] {
+                    lassign $x rank c v st
+                    set want [dict get $own $c $k]
+                    if {abs($v - $want) > 0.01 + 1e-9} { error "$corner ranking by the $what: $c $v, its Liberty gives [format %.4f $want]" }
+                    if {$prev ne "" && $want < [dict get $own $prev $k] - 0.02} {
+                        error "$corner ranking by the $what: $c after $prev, whose Liberty figure is greater ([format %.4f [dict get $own $prev $k]] > [format %.4f $want])"
+                    }
+                    if {$k ne "mean" && (![dict exists $own $c leakage $st] || abs([dict get $own $c leakage $st] - $want) > 0.01 + 1e-9)} {
+                        error "$corner ranking by the $what: $c names state '$st', whose Liberty leakage is not its [dict get {min least max greatest} $k]"
+                    }
+                    set prev $c
+                    incr n
+                }
+            }
+            set tab [table_after $gl "#### Leakage per input state at $corner (pW)"]
+            set cols [lrange [lindex $tab 0] 1 end]
+            foreach r [lrange $tab 2 end] {
+                set w [lindex $r 0]
+                foreach c $cols v [lrange $r 1 end] {
+                    switch -- $w {
+                        **least** { set want [dict get $own $c min] }
+                        **mean** { set want [dict get $own $c mean] }
+                        **greatest** { set want [dict get $own $c max] }
+                        default {
+                            if {![dict exists $own $c leakage $w]} { error "$corner leakage row '$w' is no state of $c's Liberty" }
+                            set want [dict get $own $c leakage $w]
+                        }
+                    }
+                    if {abs($v - $want) > 0.01 + 1e-9} { error "$corner leakage $w of $c: the report prints $v, its Liberty gives $want" }
+                    incr n
+                }
+            }
+            set tab [table_after $gl "#### Input capacitance at $corner *"]
+            set cols [lrange [lindex $tab 0] 2 end]
+            foreach r [lrange $tab 2 end] {
+                lassign $r pin e
+                foreach c $cols got [lrange $r 2 end] {
+                    set pb [lt_pin [dict get $own $c body] $pin]
+                    set want [concat [expr {[lt_attr $pb ${e}_capacitance] * 1e3}] [lmap x [lt_range $pb ${e}_capacitance_range] {expr {$x * 1e3}}]]
+                    if {![regexp {^([0-9.]+) \(([0-9.]+)\.\.([0-9.]+)\)$} $got -> m lo hi]} { error "$corner capacitance: '$got'" }
+                    foreach a [list $m $lo $hi] b $want {
+                        if {abs($a - $b) > 0.001 + 1e-9} { error "$corner capacitance $pin $e of $c: the report prints '$got', its Liberty gives [format {%.3f (%.3f..%.3f)} {*}$want]" }
+                    }
+                    incr n
+                }
+            }
+            set tab [table_after $gl "#### Delays at $corner *"]
+            set head [lindex $tab 0]
+            foreach r [lrange $tab 2 end] {
+                regexp {^(\w+) -> } [lindex $r 0] -> pin
+                lassign [split [string map {" " ""} [lindex $r 1]] ,] slew load
+                foreach h [lrange $head 2 end] v [lrange $r 2 end] {
+                    lassign $h kind c
+                    set groups [lt_groups [lt_pin [dict get $own $c body] $output] $output]
+                    set labels [lsearch -all -inline -regexp [dict keys $groups] "^$pin -> $output \\S+\$"]
+                    if {[llength $labels] != 1} { error "$c ($corner): [llength $labels] timing groups from $pin without when in its Liberty" }
+                    set t [lt_table [dict get $groups [lindex $labels 0]] $kind]
+                    set ti [lsearch -exact -real [dict get $t i1] $slew]; set tj [lsearch -exact -real [dict get $t i2] $load]
+                    if {$ti < 0 || $tj < 0} { error "$corner delay row: point $slew, $load is not in $c's table" }
+                    set want [lindex [dict get $t rows] $ti $tj]
+                    if {abs($v - $want) > 0.0001 + 1e-9} { error "$corner $pin -> $output $kind of $c at $slew, $load: the report prints $v, its Liberty gives $want" }
+                    incr n
+                }
+            }
+        }
+    }
+    if {!$n} { error "no ranking figure found in the report" }
+    return $n
+}
+
+gate "study.ranking: the report's ranking names every cell of the specification, and each of its figures is the one the Liberty and LEF files give" {
+    check_ranking [tl::read_file $::report]
+    check_ranking_figures [tl::read_file $::report] $::tl::build
+}
+fault "a report whose ranked mean of one cell is twice the figure is caught against the Liberty files" {
+    set lines [split [tl::read_file $::report] \n]
+    set i [lsearch -glob $lines "- by the mean over the states: *"]
+    regexp {^(- by the mean over the states: 1\. \S+ )([0-9.]+)(.*)$} [lindex $lines $i] -> head v tail
+    lset lines $i "$head[format %.2f [expr {$v * 2}]]$tail"
+    if {![catch {check_ranking_figures [join $lines \n] $::tl::build} msg]} { fail "the check passed on the doubled figure" }
+    if {![regexp -- {ranking by the mean over the states: \S+ [0-9.]+, its Liberty gives} $msg]} { fail "the check failed for another reason: $msg" }
+}
+fault "a report whose rankings by the least and the greatest state change places is caught against the Liberty files" {
+    set t [tl::read_file $::report]
+    set t [string map {"- by the least state: " "- by the greatest state: " "- by the greatest state: " "- by the least state: "} $t]
+    if {![catch {check_ranking_figures $t $::tl::build} msg]} { fail "the check passed on the swapped rankings" }
+    if {![regexp -- {ranking by the least state: \S+ [0-9.]+, its Liberty gives} $msg]} { fail "the check failed for another reason: $msg" }
+}
+
+fault "study.ranking: planted patch ranking-drop-cell.patch (the last cell of each group left out of the ranking) fails the gate on its count" {
+    set d [tl::source_copy ranking_drop_cell]
+    tl::apply_patch ranking-drop-cell.patch $d
+    set b [kit_build ranking_drop_cell_build]
+    set names [concat [spec::cells] $::kits]
+    lassign [tl::run [info nameofexecutable] $d/flow/kitcompare.tcl -build $b -jobs 2] code out
+    if {$code != 1} { fail "exit code $code, want 1:\n[string range $out end-1500 end]" }
+    set want "VERDICT: fail kitcompare leakage ranking at [lindex [spec::corners] 0] by the least state: it ranks [expr {[llength $names] - 1}] cell\\(s\\) \\(\[^)\]*\\), the specification names [llength $names]"
+    if {![regexp -- $want $out]} { fail "the failure does not name the count:\n[string range $out end-1500 end]" }
+}
+
+# ---- a kit cell beside several project cells: a copy of the specification with a stand-in cell ----
+
+# A stand-in project cell of the same ports and function as the first cell KIT is set beside, in build B:
+# its extracted netlist and LEF copied under its own name, its results at every corner copied with its
+# leakage scaled by SCALE (the summary worked out here). Returns its name.
+proc standin_cell {b kit scale {name etchmux_standin_1}} {
+    set src [lindex [beside_of $kit] 0]
+    file mkdir $b/cells/$name
+    tl::write_file $b/cells/$name/$name.pex.spice [regsub -all "\\m$src\\M" [tl::read_file $b/cells/$src/$src.pex.spice] $name]
+    tl::write_file $b/cells/$name/$name.lef [regsub -all "\\m$src\\M" [tl::read_file $b/cells/$src/$src.lef] $name]
+    foreach corner [spec::corners] {
+        set r [char::read_results $b $src $corner]
+        dict set r cell $name
+        dict set r netlist [dict create path $b/cells/$name/$name.pex.spice source extracted md5 [char::file_md5 $b/cells/$name/$name.pex.spice]]
+        set leak {}
+        dict for {w v} [dict get $r leakage] { dict set leak $w [expr {$v * $scale}] }
+        dict set r leakage $leak
+        set vals [dict values $leak]
+        set lo [tcl::mathfunc::min {*}$vals]; set hi [tcl::mathfunc::max {*}$vals]
+        dict set r leakage_summary [dict create min $lo mean [own_mean $vals] max $hi \
+            min_state [lindex [dict keys $leak] [lsearch -exact -real $vals $lo]] max_state [lindex [dict keys $leak] [lsearch -exact -real $vals $hi]]]
+        char::write_results [char::results_path $b $name $corner] $r
+    }
+    return $name
+}
+# A copy of the specification at PATH with one more pins row {cell ports function} and KIT set beside
+# BESIDES (its row's beside column, space-separated).
+proc standin_spec {path pinsrow kit besides} {
+    set spec [tl::read_file [file join $::tl::root docs spec.md]]
+    set lines [split $spec \n]
+    lassign [tl::table_span $lines pins] first end
+    set pins [concat [lrange $lines $first [expr {$end - 1}]] [list "| [join $pinsrow { | }] |"]]
+    set spec [tl::set_table $spec pins $pins]
+    set lines [split $spec \n]
+    lassign [tl::table_span $lines kit_cells] first end
+    set rows [lmap l [lrange $lines $first [expr {$end - 1}]] {
+        expr {[string trim [lindex [split $l |] 1]] eq $kit ? [regsub {^(\|[^|]*\|)[^|]*\|} $l "\\1 $besides |"] : $l}
+    }]
+    tl::write_file $path [tl::set_table $spec kit_cells $rows]
+    return $path
+}
+proc spec_row_of {cell} { list $cell [dict get [spec::row pins $cell] ports] [dict get [spec::row pins $cell] function] }
+
+gate "kit cell beside two project cells (a specification copy with a stand-in): kitcompare passes, characterizes and re-simulates the kit cell once per corner, writes both pairs and ranks every cell" {
+    set b [kit_build two_beside]
+    set src [lindex [beside_of $::kit] 0]
+    set sb [standin_cell $b $::kit 0.5]
+    set spec [standin_spec $b/spec.md [lreplace [spec_row_of $src] 0 0 $sb] $::kit "$src $sb"]
+    set out [tl::expect_pass "kitcompare -spec (two beside cells)" {*}[kitcompare_on $b] -spec $spec]
+    if {[regexp {characterizing} $out]} { fail "the kit cell was characterized again: $out" }
+    foreach corner [spec::corners] {
+        set n [regexp -all "\nre-simulation of $::kit at $corner: RESIM: pass" $out]
+        if {$n != 1} { fail "$n re-simulations of $::kit at $corner, want 1" }
+    }
+    set text [tl::read_file $b/reports/comparison.md]
+    with_spec $spec {
+        check_report $text
+        # The stand-in's ranked figures, from the leakage written here: the least, mean and greatest of
+        # its states, each half of the source cell's.
+        lassign [ranking_group_lines $text [dict get [own_rank_groups] [lindex [dict keys [own_rank_groups]] 0]]] gl names
+        if {[llength $names] != [llength [spec::cells]] + [llength $::kits]} { fail "the ranking names $names" }
+        foreach corner [spec::corners] {
+            set vals [dict values [dict get [char::read_results $b $sb $corner] leakage]]
+            foreach {what want} [list "least state" [tcl::mathfunc::min {*}$vals] "mean over the states" [own_mean $vals] "greatest state" [tcl::mathfunc::max {*}$vals]] {
+                set hit [lsearch -inline -index 1 [ranking_items $gl $corner $what] $sb]
+                if {$hit eq "" || [lindex $hit 2] ne [format %.2f $want]} { fail "$corner ranking by the $what: $sb is '$hit', want [format %.2f $want]" }
+            }
+        }
+    }
+    foreach c [list $src $sb] { if {[lsearch -exact [split $text \n] "## $c beside $::kit"] < 0} { fail "no section $c beside $::kit" } }
+}
+foreach {what edit pattern} {
+    function {lset row 2 "X = S ? A0 : A1"} {whose functions differ: 'X = S \? A1 : A0', 'X = S \? A0 : A1'}
+    ports    {lset row 1 "X A1 A0 S VDD VSS"} {whose ports differ: 'X A0 A1 S VDD VSS', 'X A1 A0 S VDD VSS'}
+} {
+    fault "kit cell beside two project cells whose $what differs: kitcompare (char::cell_info) and resim fail, saying why" [list apply {{edit pattern} {
+        set b [kit_build two_beside_[lindex $edit 1]]
+        set src [lindex [beside_of $::kit] 0]
+        set sb [standin_cell $b $::kit 1.0]
+        set row [lreplace [spec_row_of $src] 0 0 $sb]
+        eval $edit
+        set spec [standin_spec $b/spec.md $row $::kit "$src $sb"]
+        set out [tl::expect_fail "kitcompare -spec" {*}[kitcompare_on $b] -spec $spec]
+        if {![regexp -- "VERDICT: fail kitcompare kit cell $::kit is set beside $src and $sb, $pattern" $out]} { fail "kitcompare: not the reason: [string range $out end-1500 end]" }
+        lassign [tl::run [info nameofexecutable] [file join $::tl::root flow resim.tcl] -entries-only -cell $::kit -corner [lindex [spec::corners] 0] \
+            -lib [kit_lib $::tl::build $::kit [lindex [spec::corners] 0]] -spec $spec -build $b -report $b/r.txt] code out
+        if {$code != 1 || ![regexp -- "RESIM: fail \\(error: kit cell $::kit is set beside $src and $sb, $pattern" $out]} { fail "resim: exit $code: [string range $out end-1500 end]" }
+    }} $edit $pattern]
+}
+fault "kit cell beside two project cells of different drives: resim fails, saying why" {
+    set b [tl::scratch two_beside_drive]
+    set src [lindex [beside_of $::kit] 0]
+    set sb etchmux_standin_2
+    set spec [standin_spec $b/spec.md [lreplace [spec_row_of $src] 0 0 $sb] $::kit "$src $sb"]
+    lassign [tl::run [info nameofexecutable] [file join $::tl::root flow resim.tcl] -entries-only -cell $::kit -corner [lindex [spec::corners] 0] \
+        -lib [kit_lib $::tl::build $::kit [lindex [spec::corners] 0]] -spec $spec -build $b -report $b/r.txt] code out
+    if {$code != 1 || ![regexp -- "RESIM: fail \\(error: kit cell $::kit is set beside $src and $sb, whose names give different drives" $out]} { fail "resim: exit $code: [string range $out end-1500 end]" }
+}
+fault "kit cell beside a project cell and a cell the pins table does not list: kitcompare fails, naming it" {
+    set b [kit_build two_beside_unknown]
+    set src [lindex [beside_of $::kit] 0]
+    set spec [tl::read_file [file join $::tl::root docs spec.md]]
+    set lines [split $spec \n]
+    lassign [tl::table_span $lines kit_cells] first end
+    set rows [lmap l [lrange $lines $first [expr {$end - 1}]] {
+        expr {[string trim [lindex [split $l |] 1]] eq $::kit ? [regsub {^(\|[^|]*\|)[^|]*\|} $l "\\1 $src etchmux_nocell_1 |"] : $l}
+    }]
+    tl::write_file $b/spec.md [tl::set_table $spec kit_cells $rows]
+    set out [tl::expect_fail "kitcompare -spec" {*}[kitcompare_on $b] -spec $b/spec.md]
+    if {![regexp -- "VERDICT: fail kitcompare kit cell $::kit is built beside etchmux_nocell_1, which the spec's pins table does not list" $out]} { fail "not the reason: [string range $out end-1500 end]" }
+}
+fault "kit cell beside two project cells: char::cell_info gives the kit cell their ports and function, and refuses cells whose function differs" {
+    set b [tl::scratch two_beside_cell_info]
+    set src [lindex [beside_of $::kit] 0]
+    set row [lreplace [spec_row_of $src] 0 0 etchmux_standin_1]
+    set good [standin_spec $b/good.md $row $::kit "$src etchmux_standin_1"]
+    lset row 2 "X = S ? A0 : A1"
+    set bad [standin_spec $b/bad.md $row $::kit "$src etchmux_standin_1"]
+    set i [interp create]
+    try {
+        $i eval [list source [file join $::tl::root flow charlib.tcl]]
+        $i eval [list spec::set_file $good]
+        set info [$i eval [list char::cell_info $::kit]]
+        if {[dict get $info kind] ne "kit" || [dict get $info ports] ne [lindex $row 1] || [dict get $info function] ne [dict get [spec::row pins $src] function]} { fail "char::cell_info: $info" }
+        $i eval [list spec::set_file $bad]
+        if {![catch {$i eval [list char::cell_info $::kit]} msg]} { fail "char::cell_info passed on two cells of different functions" }
+        if {![string match "*kit cell $::kit is set beside $src and etchmux_standin_1, whose functions differ*" $msg]} { fail "not the reason: $msg" }
+    } finally {
+        interp delete $i
+    }
 }
 
 # ---- emptied specification tables: each table the step reads, emptied in a copy of the sources ----
