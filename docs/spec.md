@@ -49,8 +49,12 @@ the kit's mux2).
 
 ## Kit cells set beside the project's
 
-The kit's cells that the same benches measure, each beside the project cell it is compared with. They are
-extracted from the kit's GDS by the same Magic steps as the project's cells (flow/pex.tcl).
+The kit's cells that the same benches measure, each beside the project cells it is compared with. They are
+extracted from the kit's GDS by the same Magic steps as the project's cells (flow/pex.tcl). The column
+`beside` names one or more cells of the pins table, separated by spaces; all the cells of one row have the
+same ports, in the same order, the same function and the same drive (the number their names end in), and
+the kit cell takes that function. A kit cell has one row: it is characterized and re-simulated once per
+corner, however many cells it is set beside.
 
 <!-- table: kit_cells -->
 | kit_cell | beside | status |
