@@ -17,7 +17,11 @@ makes y = !(A0*sb + A1*S) and an output inverter restores X = !y = A0*!S + A1*S.
 | output inverter y -> X | N0, P0 | X / y / VSS; X / y / VDD | n 0.72, p 1.12 |
 
 The AOI22 here is the textbook one: two series pairs in parallel below y, two parallel pairs in series
-above it. Every input pin drives gates only, and the output is restored by an inverter.
+above it. Every input pin drives gates only, and the output is restored by an inverter. The kit's
+sg13g2_mux2_1, as its CDL netlist (libs.ref/sg13g2_stdcell/cdl) reads, pulls its inner node up through
+two series pairs in parallel (S with A0, its select complement with A1), the same form as its
+pull-down: two clocked inverters on one node. Its pull-up has no node shared by all four pmos, as m is
+here.
 
 ## Sizing and stacking, and the input states they aim at
 
