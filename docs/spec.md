@@ -46,6 +46,7 @@ the kit's mux2).
 | cell | ports | function |
 |---|---|---|
 | etchmux_mux2tg_1 | X A0 A1 S VDD VSS | X = S ? A1 : A0 |
+| etchmux_mux2ci_1 | X A0 A1 S VDD VSS | X = S ? A1 : A0 |
 
 ## Kit cells set beside the project's
 
