@@ -67,7 +67,7 @@ pmos sb over nmos S on its right), and three nets meet there:
 - y runs in Metal1 from its two diffusion contacts and between the rows to a contact on the output
   inverter's gate.
 
-Input pins are Metal1 over the gate contacts, 0.30-0.49 um wide and 0.44-0.68 um tall, so that the router
+Input pins are Metal1 over the gate contacts, 0.295-0.49 um wide and 0.44-0.68 um tall, so that the router
 can land a Via1 (0.21 x 0.29 um of Metal1) inside them. A0 (x 1.16-1.65), A1 (2.29-2.78) and X (0.32-0.59)
 each hold a Via1 landing centred on the 0.48 um grid (x = 1.44, 2.40, 0.48); S (2.96-3.255) does not: it
 sits between A1's pin and the sb column, and a pin that reaches x = 2.88 or 3.36 does not fit there in 8
