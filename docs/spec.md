@@ -61,7 +61,7 @@ corner, however many cells it is set beside.
 <!-- table: kit_cells -->
 | kit_cell | beside | status |
 |---|---|---|
-| sg13g2_mux2_1 | etchmux_mux2tg_1 | built |
+| sg13g2_mux2_1 | etchmux_mux2tg_1 etchmux_mux2ci_1 etchmux_mux2aoi_1 | built |
 | sg13g2_mux2_2 | etchmux_mux2tg_2 | not built |
 | sg13g2_ebufn_2 | etchmux_einv_2 | not built |
 | sg13g2_einvn_2 | etchmux_einv_2 | not built |
@@ -157,31 +157,31 @@ unmet list itself (its header says how each is judged); every other gate is a st
 |---|---|---|---|---|---|---|
 | cell.mux2tg_1 | cell | etchmux_mux2tg_1: transmission-gate 2:1 mux, drive 1 | first | built | netlist layout lefcheck drc lvs pex function char views uniqueness | |
 | cell.mux2tg_2 | cell | etchmux_mux2tg_2: transmission-gate 2:1 mux, drive 2 | first | not built | | not drawn yet: the sign-off chain was built on drive 1 first; drive 2 follows with the other cells |
-| cell.mux2ci_1 | cell | etchmux_mux2ci_1: clocked-inverter 2:1 mux, drive 1 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
-| cell.mux2ci_2 | cell | etchmux_mux2ci_2: clocked-inverter 2:1 mux, drive 2 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
-| cell.mux2aoi_1 | cell | etchmux_mux2aoi_1: AOI-style static 2:1 mux, drive 1 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
-| cell.mux2aoi_2 | cell | etchmux_mux2aoi_2: AOI-style static 2:1 mux, drive 2 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
-| cell.einv_1 | cell | etchmux_einv_1: tri-state inverter, drive 1 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
-| cell.einv_2 | cell | etchmux_einv_2: tri-state inverter, drive 2 | first | not built | | not drawn yet: the sign-off chain was built on etchmux_mux2tg_1 alone first |
+| cell.mux2ci_1 | cell | etchmux_mux2ci_1: clocked-inverter 2:1 mux, drive 1 | first | built | netlist layout lefcheck drc lvs pex function char views uniqueness | |
+| cell.mux2ci_2 | cell | etchmux_mux2ci_2: clocked-inverter 2:1 mux, drive 2 | first | not built | | not drawn yet: the three drive-1 muxes went through the sign-off chain first; drive 2 and the tri-state cells follow |
+| cell.mux2aoi_1 | cell | etchmux_mux2aoi_1: AOI-style static 2:1 mux, drive 1 | first | built | netlist layout lefcheck drc lvs pex function char views uniqueness | |
+| cell.mux2aoi_2 | cell | etchmux_mux2aoi_2: AOI-style static 2:1 mux, drive 2 | first | not built | | not drawn yet: the three drive-1 muxes went through the sign-off chain first; drive 2 and the tri-state cells follow |
+| cell.einv_1 | cell | etchmux_einv_1: tri-state inverter, drive 1 | first | not built | | not drawn yet: the three drive-1 muxes went through the sign-off chain first; drive 2 and the tri-state cells follow |
+| cell.einv_2 | cell | etchmux_einv_2: tri-state inverter, drive 2 | first | not built | | not drawn yet: the three drive-1 muxes went through the sign-off chain first; drive 2 and the tri-state cells follow |
 | cell.holdlat_1 | cell | etchmux_holdlat_1: driver-as-hold-latch stage (TC-controlled I1/I2 loop), drive 1, with Liberty latch arcs | first | not built | | not drawn yet; comes after the central cells and the block pass |
 | cell.holdlat_2 | cell | etchmux_holdlat_2: driver-as-hold-latch stage, drive 2, with Liberty latch arcs | first | not built | | not drawn yet; comes after the central cells and the block pass |
 | next.mux4_1 | cell | a 4:1 mux | next | not built | | next release |
 | next.drive4 | cell | drive 4 of each cell | next | not built | | next release |
-| view.sch | view | xschem schematic and symbol of every cell, its netlist the LVS reference | first | not built | | built for etchmux_mux2tg_1 only |
-| view.layout | view | Magic Tcl layout of every cell, rebuilt from source on every run | first | not built | | built for etchmux_mux2tg_1 only |
-| view.lef | view | LEF of every cell, committed equal to the regenerated one | first | not built | | built for etchmux_mux2tg_1 only |
-| view.liberty | view | Liberty at typ and slow of every cell | first | not built | | built for etchmux_mux2tg_1 only |
-| view.verilog | view | Verilog model of every cell, specify delays from the Liberty | first | not built | | built for etchmux_mux2tg_1 only |
+| view.sch | view | xschem schematic and symbol of every cell, its netlist the LVS reference | first | not built | | built for the three drive-1 muxes only (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1); the other cells are not drawn yet |
+| view.layout | view | Magic Tcl layout of every cell, rebuilt from source on every run | first | not built | | built for the three drive-1 muxes only (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1); the other cells are not drawn yet |
+| view.lef | view | LEF of every cell, committed equal to the regenerated one | first | not built | | built for the three drive-1 muxes only (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1); the other cells are not drawn yet |
+| view.liberty | view | Liberty at typ and slow of every cell | first | not built | | built for the three drive-1 muxes only (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1); the other cells are not drawn yet |
+| view.verilog | view | Verilog model of every cell, specify delays from the Liberty | first | not built | | built for the three drive-1 muxes only (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1); the other cells are not drawn yet |
 | corner.typ | corner | typical: mos_tt, 1.20 V, 25 C | first | built | char | |
 | corner.slow | corner | slow: mos_ss, 1.08 V, 125 C | first | built | char | |
 | kit.mux2_1 | kit | same benches on sg13g2_mux2_1, side by side | first | built | kitcompare | |
 | kit.mux2_2 | kit | same benches on sg13g2_mux2_2, side by side | first | not built | | comes with etchmux_mux2tg_2 |
 | kit.ebufn_2 | kit | same benches on sg13g2_ebufn_2 | first | not built | | comes with the tri-state cells |
 | kit.einvn_2 | kit | same benches on sg13g2_einvn_2, beside the tri-state inverter | first | not built | | comes with the tri-state cells |
-| study.ranking | study | leakage rankings printed as measured, no target winner | first | not built | | needs more than one project topology |
+| study.ranking | study | leakage rankings printed as measured, no target winner | first | built | kitcompare | |
 | study.written | study | short written comparison that ends the study | first | not built | | needs every first-release cell |
 | block.scan | block | scan chain routed by ORFS, timed by OpenSTA, merged GDS clean in the kit's DRC and LVS | first | built | block | |
-| block.every_cell | block | the block uses every cell of the library | first | not built | | only etchmux_mux2tg_1 exists; the block uses it |
+| block.every_cell | block | the block uses every cell of the library | first | built | block | |
 | patch.mux_data_swap | patch | the data inputs of a mux swapped | first | built | tests | |
 | patch.tristate_enable | patch | the enable sense of a tri-state inverted | first | not built | | no tri-state cell drawn yet |
 | patch.leak_least | patch | worst-state leakage reported as the least | first | built | tests | |
