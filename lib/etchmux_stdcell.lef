@@ -94,4 +94,174 @@ MACRO etchmux_mux2tg_1
   END
 END etchmux_mux2tg_1
 
+MACRO etchmux_mux2ci_1
+  CLASS CORE ;
+  FOREIGN etchmux_mux2ci_1 0 0 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.840 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6256 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.320 0.740 0.590 3.020 ;
+    END
+  END X
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1326 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.160 2.010 1.650 2.450 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1326 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.290 1.240 2.780 1.870 ;
+    END
+  END A1
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2652 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.960 1.240 3.255 1.920 ;
+    END
+  END S
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 3.840 4.000 ;
+        RECT 0.910 2.630 1.070 3.560 ;
+        RECT 2.875 2.630 3.035 3.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.910 0.220 1.070 1.060 ;
+        RECT 2.875 0.220 3.035 1.060 ;
+        RECT 0.000 -0.220 3.840 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.770 1.830 0.930 1.880 ;
+        RECT 1.830 1.830 1.990 2.890 ;
+        RECT 2.170 2.260 2.330 2.310 ;
+        RECT 3.435 2.260 3.595 2.890 ;
+        RECT 2.170 2.100 3.595 2.260 ;
+        RECT 2.170 2.050 2.330 2.100 ;
+        RECT 0.770 1.670 1.990 1.830 ;
+        RECT 0.770 1.620 0.930 1.670 ;
+        RECT 1.830 0.800 1.990 1.670 ;
+        RECT 3.435 0.800 3.595 2.100 ;
+  END
+END etchmux_mux2ci_1
+
+MACRO etchmux_mux2aoi_1
+  CLASS CORE ;
+  FOREIGN etchmux_mux2aoi_1 0 0 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.320 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6256 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.560 2.600 3.720 3.020 ;
+        RECT 3.560 1.100 3.940 2.600 ;
+        RECT 3.560 0.740 3.720 1.100 ;
+    END
+  END X
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.156 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.740 1.540 3.040 1.900 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.156 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.260 1.540 2.560 1.900 ;
+    END
+  END A1
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3042 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.730 1.240 1.230 1.580 ;
+    END
+  END S
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 4.320 4.000 ;
+        RECT 0.900 2.150 1.060 3.560 ;
+        RECT 2.940 2.150 3.100 3.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.900 0.220 1.060 1.060 ;
+        RECT 2.940 0.220 3.100 1.000 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 1.410 2.930 2.590 3.090 ;
+        RECT 0.390 1.920 0.550 2.750 ;
+        RECT 1.410 2.150 1.570 2.930 ;
+        RECT 0.390 1.880 1.410 1.920 ;
+        RECT 0.200 1.760 1.410 1.880 ;
+        RECT 0.200 1.720 0.550 1.760 ;
+        RECT 0.390 0.800 0.550 1.720 ;
+        RECT 1.920 1.360 2.080 2.750 ;
+        RECT 2.430 2.150 2.590 2.930 ;
+        RECT 3.220 1.360 3.380 1.850 ;
+        RECT 1.920 1.200 3.380 1.360 ;
+        RECT 1.920 0.740 2.080 1.200 ;
+  END
+END etchmux_mux2aoi_1
+
 END LIBRARY
