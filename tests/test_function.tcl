@@ -132,10 +132,9 @@ gate "spec::cell_function: the inputs are every port but VDD, VSS and the output
 
 # Gate runs on damaged inputs: each in its own build folder holding a copy of the product's files; the
 # gate must fail with a VERDICT: fail line whose reason matches the pattern.
+# A scratch build holding every cell's extracted netlist (the gate judges every cell of the pins table).
 proc function_build {name} {
-    set d [tl::scratch $name]
-    so::put $d $::cell pex.spice [so::product pex.spice]
-    return $d
+    return [so::build $name pex.spice]
 }
 set model [file join $::tl::root lib etchmux_stdcell.v]
 

@@ -394,7 +394,7 @@ fault "a report capacitance with least and greatest swapped is caught" {
 fault "kitcompare: a kit cell named nokit in the spec fails" {
     set d [tl::source_copy kit_nokit]
     set spec [tl::read_file $d/docs/spec.md]
-    set n [regsub {\| sg13g2_mux2_1 \| (\w+) \| built \|} $spec {| nokit | \1 | built |} spec]
+    set n [regsub {\| sg13g2_mux2_1 \| ([\w ]+) \| built \|} $spec {| nokit | \1 | built |} spec]
     if {!$n} { fail "no built kit_cells row to rename" }
     tl::write_file $d/docs/spec.md $spec
     set out [tl::expect_fail "kitcompare nokit" tclsh $d/flow/kitcompare.tcl -build [tl::scratch kit_nokit_build] -jobs 1]
@@ -1056,7 +1056,7 @@ foreach {table reason} {
 fault "kitcompare: a kit_cells table with no built row fails, saying why" {
     set d [tl::source_copy kit_none_built]
     set spec [tl::read_file $d/docs/spec.md]
-    set n [regsub -all {(\n\| sg13g2_\w+ \| \w+ \| )built( \|)} $spec {\1not built\2} spec]
+    set n [regsub -all {(\n\| sg13g2_\w+ \| [\w ]+ \| )built( \|)} $spec {\1not built\2} spec]
     if {!$n} { fail "no built kit_cells row" }
     tl::write_file $d/docs/spec.md $spec
     set b [kit_build kit_none_built_build]

@@ -187,7 +187,7 @@ proc check_conventions {path corner lef} {
 foreach where {lib build/lib} {
     foreach corner [spec::corners] {
         gate "$where/[own_libname $corner].lib follows the kit's conventions (units, thresholds, when groups, footprint, area, function, timing groups, non_unate greatest)" [list apply {{where corner} {
-            set lef [expr {$where eq "lib" ? [file join $::tl::root lib etchmux_stdcell.lef] : [file join $::tl::build cells [lindex [spec::cells] 0] [lindex [spec::cells] 0].lef]}]
+            set lef [file join [expr {$where eq "lib" ? $::tl::root : $::tl::build}] lib etchmux_stdcell.lef]
             check_conventions [file join $::tl::root $where [own_libname $corner].lib] $corner $lef
         }} $where $corner]
     }

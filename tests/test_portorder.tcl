@@ -15,15 +15,36 @@ set signals [lmap p $ports { if {$p in $supplies} continue; set p }]
 set libnames [lmap r [spec::table corners] { string map {sg13g2_stdcell etchmux_stdcell} [dict get $r kit_liberty] }]
 lassign [so::inputs] s1 s2
 
+# The signal pins of CELL in the spec's order (its supplies are its LEF's USE POWER / GROUND pins).
+proc signals_of {cell} {
+    set l [signoff::lef_macro [so::product lef $cell] $cell]
+    return [lmap p [spec::value pins $cell ports] { if {[dict get $l pin,$p use] in {POWER GROUND}} continue; set p }]
+}
+# A Liberty file holding every cell of the spec (the gate judges each): CELL with PINS (and pg_pin groups
+# PG), every other cell with its signals in the spec's order.
 proc write_liberty {path cell pins {pg {}}} {
-    set t "library (etchmux_stdcell) {\n  cell ($cell) {\n    area : 1.0;\n"
-    foreach p $pg { append t "    pg_pin ($p) {\n      pg_type : primary_power;\n    }\n" }
-    foreach p $pins { append t "    pin ($p) {\n      direction : input;\n      related_pin : \"$p\";\n    }\n" }
-    append t "  }\n}\n"
+    set t "library (etchmux_stdcell) {\n"
+    foreach c $so::cells {
+        append t "  cell ($c) {\n    area : 1.0;\n"
+        if {$c eq $cell} {
+            foreach p $pg { append t "    pg_pin ($p) {\n      pg_type : primary_power;\n    }\n" }
+            set ps $pins
+        } else {
+            set ps [signals_of $c]
+        }
+        foreach p $ps { append t "    pin ($p) {\n      direction : input;\n      related_pin : \"$p\";\n    }\n" }
+        append t "  }\n"
+    }
+    append t "}\n"
     tl::write_file $path $t
 }
+# A Verilog file with a module header for every cell of the spec: CELL with PINS, the others in order.
 proc write_verilog {path cell pins} {
-    tl::write_file $path "// test input\nmodule $cell ([join $pins {, }]);\nendmodule\n"
+    set t "// test input\n"
+    foreach c $so::cells {
+        append t "module $c ([join [expr {$c eq $cell ? $pins : [signals_of $c]}] {, }]);\nendmodule\n"
+    }
+    tl::write_file $path $t
 }
 proc swap2 {list a b} {
     set i [lsearch -exact $list $a]; set j [lsearch -exact $list $b]

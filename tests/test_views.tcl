@@ -665,7 +665,7 @@ fault "views -netlist writes its verdict under the scratch folder it was handed,
     set before [product_verdict]
     set b [views_build_copy views_netlist_build]
     set s [tl::scratch views_netlist_scratch]
-    set out [tl::expect_pass "views -netlist" $::tclsh [file join $::tl::root flow views.tcl] -build $b -scratch $s \
+    set out [tl::expect_pass "views -netlist" $::tclsh [file join $::tl::root flow views.tcl] -build $b -scratch $s -cell $::cell \
         -netlist $b/cells/$::cell/$::cell.pex.spice]
     if {![file exists $s/results/views.pass]} { fail "no views.pass under the scratch folder: $out" }
     if {[llength [glob -nocomplain $b/results/views.*]]} { fail "a verdict under the build folder: [glob $b/results/views.*]" }
