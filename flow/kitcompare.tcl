@@ -52,12 +52,6 @@ namespace eval kc {
 
 proc kc::f {fmt x} { return [format $fmt $x] }
 
-# Cells ordered by mean leakage, lowest first: {cell mean ...} -> list of {cell mean}.
-proc kc::ranking {means} {
-    set pairs {}
-    dict for {c m} $means { lappend pairs [list $c $m] }
-    return [lsort -real -index 1 $pairs]
-}
 
 # Ranks of {cell value ...}, lowest value first -> list of {rank cell value}. Equal values share a rank
 # and the next rank counts every cell before it (1, 1, 3); cells of one rank in name order.

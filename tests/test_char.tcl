@@ -80,20 +80,12 @@ proc check_minmax {root} {
             set got [$i eval [list char::table_max $tabs]]
             foreach gr $got wr $want { foreach x $gr y $wr { if {$x != $y} { error "char::table_max ($order): $got, want $want" } } }
         }
-        set means {}
-        foreach l [read_case minmax_ranking.txt] { dict set means {*}$l }
-        set rmeans {}
-        foreach {c m} [lreverse $means] { dict set rmeans $m $c }
-        foreach {order m} [list listed $means reversed $rmeans] {
-            set got [lmap p [$i eval [list kc::ranking $m]] {lindex $p 0}]
-            if {$got ne {cell_b cell_c cell_a}} { error "kc::ranking ($order): $got, want cell_b cell_c cell_a" }
-        }
     } finally {
         interp delete $i
     }
 }
 
-gate "min, mean, max, entry-wise greatest and ranking procs on made-up inputs, both orders" {
+gate "min, mean, max and entry-wise greatest procs on made-up inputs, both orders" {
     check_minmax $::tl::root
 }
 
