@@ -117,11 +117,20 @@ same way.
 
 ## What is built now
 
-One cell: `etchmux_mux2tg_1`, the transmission-gate 2:1 mux at drive 1, which the flow takes through every
-sign-off step above, each a CI gate, with the kit's `sg13g2_mux2_1` measured by the same benches and a
-scan-chain block routed by ORFS. Every other cell, view, kit comparison and the written study are not
-built yet: `make unmet` lists each with its reason, and also lists any built row whose gate did not pass
-in the current build.
+Three cells, the 2:1 muxes at drive 1, each taken through every sign-off step above, each a CI gate:
+
+| cell | topology | sites | README |
+|---|---|---|---|
+| `etchmux_mux2tg_1` | transmission-gate mux | 9 | `cells/etchmux_mux2tg_1/README.md` |
+| `etchmux_mux2ci_1` | clocked-inverter mux | 8 | `cells/etchmux_mux2ci_1/README.md` |
+| `etchmux_mux2aoi_1` | AOI-style static mux | 9 | `cells/etchmux_mux2aoi_1/README.md` |
+
+Each cell's README gives its devices, its sizing and stacking and the input states they aim at. The
+kit's `sg13g2_mux2_1` is measured by the same benches beside all three, and the comparison report ranks
+the four by leakage at each corner (by the least state, the mean and the greatest state, as measured).
+The scan-chain block routed by ORFS holds three chains of 8 stages, one per mux topology. Every other
+cell, view, kit comparison and the written study are not built yet: `make unmet` lists each with its
+reason, and also lists any built row whose gate did not pass in the current build.
 
 ## Tools
 

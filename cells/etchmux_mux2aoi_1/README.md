@@ -43,14 +43,12 @@ aim at the four states with S = 0 (!A0&!A1&!S, A0&!A1&!S, !A0&A1&!S, A0&A1&!S):
   only the output inverter's gates, so its devices are small (n 0.48 in the series pairs, p 0.72), and
   so is the select inverter's nmos (0.42), which is off and leaking in every S = 0 state.
 
-A probe run before the layout (ngspice `.op` on a hand-written schematic netlist with these widths,
-mos_tt, 1.20 V, 25 C; not part of the flow) compared the eight stacking orders: the one above gives
-the lowest mean leakage over the four S = 0 states, 155.3 pW, against 159.0-182.3 pW for the other
-seven; the mean over all eight states is within 180.7-184.4 pW for every order, because the states
-with S = 1 pay for it (mean 209.8 pW, against 182.7-206.1 pW). The same probe gave the kit's
-sg13g2_mux2_1 schematic 218.5 pW over its S = 0 states. The placement of A0 at the rail makes A0 -> X
-the slowest data arc of the cell (it discharges na first). The measured figures of the extracted cell
-are in docs/comparison.md.
+An ngspice operating-point probe on a schematic netlist compared the eight stacking orders at mos_tt,
+1.20 V, 25 C while the cell was designed; the order above gave the lowest mean leakage over the four
+S = 0 states, at the cost of the states with S = 1. The probe is not kept in the project, so its figures
+are not given here. The placement of A0 at the rail makes A0 -> X the slowest data arc of the cell (it
+discharges na first). The measured figures of the extracted cell, every state at both corners, are in
+docs/comparison.md (it names the command and commit that made it).
 
 ## Layout (etchmux_mux2aoi_1.tcl, drawn with flow/draw.tcl)
 

@@ -26,22 +26,19 @@ choices aim at the leakage of those four states first, then the four with S = 1:
 
 - **Stack order: data device at the rail, select device at y**, in both clocked inverters of both rows.
   The kit's SPICE netlist of its standard cells has the same twelve-device form in sg13g2_mux2_1, with the
-  other order (select devices at the rails). A schematic-level ngspice probe of both orders at typ
-  (mos_tt, 1.20 V, 25 C; leakage as total power -sum(V*I), the widths of this cell), run while choosing
-  and not part of the flow, gave the same leakage in the states where A0 and A1 differ and less with the
-  data device at the rail where they are equal: !A0&!A1&!S 140.7 against 152.9 pW, A0&A1&!S 130.3
-  against 146.1, !A0&!A1&S 165.2 against 177.4, A0&A1&S 154.8 against 170.6. The same probe gave S -> X
-  6-8 % faster with the select devices at y (367/360 ps rise/fall against 391/390 at 0.33 ns input
-  slew, 65 fF) and A0 -> X unchanged (392/390 against 391/398 ps).
+  other order (select devices at the rails). With the data device at the rail, the states where A0 and A1
+  are equal put the off select device and the off data device of the unselected stack in series with an
+  inner node between them, which leaks less than the other order; the select device at y also charges
+  node y with less stack capacitance in the S -> X path.
 - **Clocked inverters and select inverter at n 0.42 / p 0.60 um**, below the kit's mux2_1 (0.74 / 1.00 in
-  its stacks, 0.55 / 0.84 in its select inverter): the same probe gave a mean leakage over the S = 0 states
-  of 143 pW at these widths against 205 pW with the kit's widths in the same stack order. The stacks drive
-  only node y, so the smaller widths slow the first stage alone.
+  its stacks, 0.55 / 0.84 in its select inverter): leakage grows with the width of the off devices, and the
+  stacks drive only node y, so the smaller widths slow the first stage alone.
 - **Output inverter at n 0.72 / p 1.12 um**, the kit's mux2_1 output stage (n 0.74 there; 0.72 puts its
   NMOS Activ on the strip's bottom edge and keeps it 0.31 um from the NWell), so drive 1 and the delays at
-  large loads stay comparable with it. The probe put A0 -> X at 65 fF about 8 % slower than the kit's widths, from the
-  smaller stacks.
+  large loads stay comparable with it.
 
+An ngspice operating-point probe on the schematic compared the stack orders and widths while the cell
+was designed; it is not kept in the project, so its figures are not given here.
 The measured figures of the extracted cell (every state, both corners), beside the kit's sg13g2_mux2_1,
 are in the comparison report (docs/comparison.md, made by flow/kitcompare.tcl).
 
