@@ -26,10 +26,8 @@ choices aim at the leakage of those four states first, then the four with S = 1:
 
 - **Stack order: data device at the rail, select device at y**, in both clocked inverters of both rows.
   The kit's SPICE netlist of its standard cells has the same twelve-device form in sg13g2_mux2_1, with the
-  other order (select devices at the rails). With the data device at the rail, the states where A0 and A1
-  are equal put the off select device and the off data device of the unselected stack in series with an
-  inner node between them, which leaks less than the other order; the select device at y also charges
-  node y with less stack capacitance in the S -> X path.
+  other order (select devices at the rails). In the probe below, this order leaked less than the kit's in
+  the states where A0 and A1 are equal and the same in the others, and gave a faster S -> X.
 - **Clocked inverters and select inverter at n 0.42 / p 0.60 um**, below the kit's mux2_1 (0.74 / 1.00 in
   its stacks, 0.55 / 0.84 in its select inverter): leakage grows with the width of the off devices, and the
   stacks drive only node y, so the smaller widths slow the first stage alone.
