@@ -1,13 +1,13 @@
 # Builds the one GDS that flow/drc.tcl hands to the kit's DRC: every project cell alone, and for each
-# project cell an abutment array abut_<cell> of three rows that share rails:
-#   row 0 (as drawn), the row above mirrored in y (shares VDD), the row below mirrored in y (shares VSS).
-# Along each row the cell sits beside itself, beside its copy flipped in x (both orders), and on both
-# sides of every kit neighbour cell, flipped and not:
-#   C C Cx C  k1 C k1 Cx  k2 C k2 Cx ... k1        (Cx = C flipped in x; the row below runs reversed)
+# project cell an abutment array abut_<cell> of three rows that share rails: row 0 as drawn, the row
+# above mirrored in y (shares VDD), the row below mirrored in y (shares VSS) and reversed. Along each row
+# the cell sits beside itself and its copy flipped in x (both orders), on both sides of every kit
+# neighbour cell and of every other project cell given (that cell as drawn and flipped), flipped and not:
+#   C C Cx C  k1 C k1 Cx  k2 C k2 Cx ...  o C o Cx ox C ox Cx ...  k1    (Cx, ox: flipped in x)
 # Parts are placed 20 um apart so that only the abutments inside an array can interact.
 # Usage: $PYTHON_EXE flow/abut.py OUT_GDS TOP KIT_GDS "KITCELL ..." CELL=GDS ?CELL=GDS ...?
-# Prints "part NAME" for each placed part and "array CELL SEQUENCE" for each array; exit 1 with an
-# "abut: ..." line on any problem (a missing cell, a cell without prBoundary 189/4).
+# Prints "part NAME" for each placed part and "array CELL SEQUENCE" for each array ("(flipped)" after a
+# cell flipped in x); exit 1 with an "abut: ..." line on any problem (a missing cell, no prBoundary 189/4).
 import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -72,6 +72,9 @@ def main():
         seq = [(c, False), (c, False), (c, True), (c, False)]
         for k in kit:
             seq += [(k, False), (c, False), (k, False), (c, True)]
+        for o in cells:
+            if o is not c:
+                seq += [(o, False), (c, False), (o, False), (c, True), (o, True), (c, False), (o, True), (c, True)]
         seq.append((kit[0], False))
         arr = ly.create_cell(f"abut_{c.name}")
         rows = [(seq, False, 0), (seq, True, 2 * height), (list(reversed(seq)), True, 0)]

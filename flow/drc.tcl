@@ -1,6 +1,7 @@
 # Gate "drc": the kit's KLayout DRC (run_drc.py, density rules off) on every project cell alone and on
 # an abutment array of each (flow/abut.py: beside itself, flipped in x, in rows mirrored in y sharing
-# rails, and on both sides of kit cells), all in ONE GDS so the deck starts once.
+# rails, on both sides of kit cells and of every other project cell judged, as drawn and flipped in x),
+# all in ONE GDS so the deck starts once.
 # The verdict comes from the .lyrdb report (its items counted, each attributed to the cell KLayout names)
 # and from run_drc.py's exit code; a missing or unparsable report fails even when the exit code is 0.
 # The limit is the specification's drc_errors_max.
@@ -11,8 +12,10 @@
 #               the result is written as drc_judge, never as drc
 # The set judged: every cell of the spec's pins table (gate::cells: an empty table fails, an unknown
 # -cell name stops the run with exit 2 and no result) and, for each, its abutment array: 2 parts a
-# cell. A layout that abut.py built with fewer or other parts fails, as does a limit missing from the
-# specification. -cell and -spec FILE (another specification than docs/spec.md) narrow the run: its
+# cell. A layout that abut.py built with fewer or other parts fails, and so does an array in which a kit
+# neighbour, another project cell (as drawn or flipped) or the cell's own flipped copy is missing from
+# either side of the cell (drc::check_arrays, on abut.py's "array" lines, before the DRC runs), as does
+# a limit missing from the specification. -cell and -spec FILE (another specification than docs/spec.md) narrow the run: its
 # verdict goes under -scratch DIR or a -build other than build/, never build/results.
 # The DRC run prints when it starts, every 30 s while it runs, and when it ends (flow/gate.tcl's stage
 # copies each line to the log as it comes), so no minute passes without output.
@@ -22,6 +25,32 @@ namespace eval drc {
     # Kit cells placed on both sides of each project cell in the abutment array.
     variable neighbours {sg13g2_inv_1 sg13g2_mux2_1 sg13g2_dfrbp_1 sg13g2_tiehi}
     variable top drc_all
+}
+
+# An error unless abut.py's output OUT has an "array C SEQUENCE" line for each cell C of CELLS in which
+# every neighbour C must have sits directly left of C (as drawn or flipped) somewhere in the row and
+# directly right of it somewhere: C itself and C flipped, each kit cell of NEIGHBOURS, and every other
+# cell of CELLS as drawn and flipped. The rows mirrored in y are abut.py's copies of this row.
+proc drc::check_arrays {out cells neighbours} {
+    foreach c $cells {
+        set lines [regexp -all -inline -line "^array [string map {. \\.} $c] (.*)\$" $out]
+        if {[llength $lines] != 2} { error "abut.py printed [expr {[llength $lines] / 2}] array lines for $c, expected 1" }
+        set seq [lindex $lines 1]
+        set own [list $c "${c}(flipped)"]
+        set left {}; set right {}
+        for {set i 1} {$i < [llength $seq]} {incr i} {
+            set a [lindex $seq [expr {$i - 1}]]; set b [lindex $seq $i]
+            if {$b in $own} { dict set left $a 1 }
+            if {$a in $own} { dict set right $b 1 }
+        }
+        set want [concat $own $neighbours]
+        foreach o $cells { if {$o ne $c} { lappend want $o "${o}(flipped)" } }
+        set missing {}
+        foreach n $want {
+            foreach side {left right} { if {![dict exists [set $side] $n]} { lappend missing "$n on the $side" } }
+        }
+        if {[llength $missing]} { error "the abutment array of $c lacks [join $missing {, }]: $seq" }
+    }
 }
 
 # Items of a KLayout report database: a list of {category cell}; errors out on anything it cannot read.
@@ -124,6 +153,7 @@ proc drc::main {argv} {
     set placed [lmap {- p} [regexp -all -inline -line {^part (\S+)$} $out] { set p }]
     gate::expect_count drc "parts in the DRC layout ([join $placed { }])" [llength $placed] [llength $parts]
     foreach p $parts { if {$p ni $placed} { gate::fail drc "abut.py placed no part $p: [join $placed { }]" } }
+    if {[catch {check_arrays $out $cells $neighbours} msg]} { gate::fail drc $msg }
     set code [gate::run_watched "drc: kit DRC (run_drc.py, no density) on [llength $parts] parts ([join $parts { }])" \
                  [file join $reports run_drc.log] {} $py $deck --path=$gds --topcell=$top --run_dir=$run --no_density \
                  --mp=1 --density_thr=$threads]

@@ -4,7 +4,7 @@
 # on that folder with -build, so the product's own results under build/results are never rewritten.
 #   so::cells                 the cells of the spec's pins table; so::cell is the first of them
 #   so::product EXT ?CELL?    build/cells/CELL/CELL.EXT (error when missing)
-#   so::inputs                the inputs of so::cell in its CDL's *.PININFO order
+#   so::inputs ?CELL?         the inputs of CELL (default so::cell) in its CDL's *.PININFO order
 #   so::build NAME ?EXTS?     scratch build folder holding copies of every cell's EXTS products
 #   so::put DIR CELL EXT SRC  copies SRC to DIR/cells/CELL/CELL.EXT
 #   so::damage ARGS           runs tests/cases/damage.py (error unless it made the damage)
@@ -44,10 +44,10 @@ proc so::product {ext {cell ""}} {
     return $f
 }
 
-proc so::inputs {} {
-    set info [regexp -inline -line {^\*\.PININFO .*$} [tl::read_file [product cdl]]]
+proc so::inputs {{cell ""}} {
+    set info [regexp -inline -line {^\*\.PININFO .*$} [tl::read_file [product cdl $cell]]]
     set inputs [lmap {- p} [regexp -all -inline {(\S+):I} $info] { set p }]
-    if {[llength $inputs] < 2} { error "fewer than two inputs in the PININFO line of [product cdl]: $info" }
+    if {[llength $inputs] < 2} { error "fewer than two inputs in the PININFO line of [product cdl $cell]: $info" }
     return $inputs
 }
 

@@ -1,9 +1,11 @@
 # The drc gate (flow/drc.tcl): the kit's run_drc.py on every cell alone and on its abutment array.
-# Three DRC runs (each 15-30 s): the product; one batch holding the intact cell and two damaged copies
-# (told apart by cell name in the report, named beside the cell in a copy of the specification given
-# with -spec); the copy whose gap sits exactly at the rule, alone, in the cell's place.
+# Three DRC runs (each 15-40 s): the product; one batch holding every intact cell and, for each cell,
+# two damaged copies (told apart by cell name in the report, named beside the cells in a copy of the
+# specification given with -spec); every cell replaced by its copy whose gap sits exactly at the rule,
+# with a renamed copy of the first cell beside them as a second project cell (a stand-in).
 # Rule values (M1.b, the grid) are read from the kit's DRC rule table by tests/cases/damage.py.
 source [file join $::tl::root tests signoff_lib.tcl]
+source [file join $::tl::root flow drc.tcl]
 
 # Items per part from a drc summary.txt: dict name -> count.
 proc drc_counts {summary} {
@@ -12,6 +14,22 @@ proc drc_counts {summary} {
         if {[regexp {^(\S+)\s+(\d+)} $line -> name n]} { dict set d $name $n }
     }
     return $d
+}
+# The rule names of the items a .lyrdb report lists under CELL (the tests' own reader of the report).
+proc drc_rules_of {lyrdb cell} {
+    set rules {}
+    foreach {- item} [regexp -all -inline {<item>(.*?)</item>} [tl::read_file $lyrdb]] {
+        if {[regexp {<category>'?([^<']*)'?</category>} $item -> cat] && [regexp {<cell>([^<:]*)} $item -> c] && $c eq $cell} {
+            lappend rules $cat
+        }
+    }
+    return [lsort -unique $rules]
+}
+# The cells placed along row 0 of CELL's abutment array, from abut.py's output kept in abut.txt.
+proc array_row {b cell} {
+    set t [tl::read_file [file join $b reports drc abut.txt]]
+    if {![regexp -line "^array $cell (.*)\$" $t -> seq]} { error "no array line for $cell in abut.txt" }
+    return $seq
 }
 
 # The DRC on a scratch copy of the product, run once and shared by the cases that read its report or
@@ -39,6 +57,31 @@ gate "drc: every project cell alone and in its abutment array has no error in th
     if {![regexp "on [expr {2 * [llength $so::cells]}] parts\$" $text]} { fail "the verdict does not name 2 parts a cell: $text" }
 }
 
+# The neighbours on each side of CELL (as drawn or flipped) along the array's row ROW: {LEFT RIGHT}.
+proc array_sides {row cell} {
+    set own [list $cell ${cell}(flipped)]
+    set left {}; set right {}
+    for {set i 1} {$i < [llength $row]} {incr i} {
+        set a [lindex $row [expr {$i - 1}]]; set b [lindex $row $i]
+        if {$b in $own} { lappend left $a }
+        if {$a in $own} { lappend right $b }
+    }
+    return [list [lsort -unique $left] [lsort -unique $right]]
+}
+
+gate "drc: each cell's abutment array places it beside itself flipped, every kit neighbour and every other project cell, as drawn and flipped, on both sides" {
+    set b [lindex [drc_product_run] 0]
+    foreach c $so::cells {
+        set row [array_row $b $c]
+        lassign [array_sides $row $c] left right
+        set want [concat [list $c ${c}(flipped)] $drc::neighbours]
+        foreach o $so::cells { if {$o ne $c} { lappend want $o ${o}(flipped) } }
+        foreach n $want {
+            if {$n ni $left || $n ni $right} { fail "the array of $c lacks $n on its left or right: $row" }
+        }
+    }
+}
+
 gate "drc: the DRC run prints when it starts and when it ends (progress)" {
     set out [lindex [drc_product_run] 2]
     if {![regexp -line {^drc: kit DRC \(run_drc\.py, no density\) on \d+ parts .*: started at \d\d:\d\d:\d\d$} $out]
@@ -47,62 +90,171 @@ gate "drc: the DRC run prints when it starts and when it ends (progress)" {
     }
 }
 
-# The closest facing Metal1 gap of the cell brought to one grid step below M1.b, and exactly to M1.b.
+# M1.b and the grid, from the kit's rule table (damage.py info reads them; the cell's gap is not used).
 set info [so::damage info [so::product gds] $so::cell]
 regexp {M1_b (\S+)} $info -> m1b
 regexp {grid (\S+)} $info -> grid
-set below ${so::cell}_gap_below
-set at ${so::cell}_gap_at
 
-# A copy of the specification (DIR/spec.md) whose pins table also names NAMES, each with the ports and
-# function of so::cell: the gate only judges cells its specification names, and these are the damaged
-# copies judged beside the intact cell.
-proc spec_naming {dir names} {
+# A copy of the specification (DIR/spec.md) whose pins table also names each NEW of PAIRS (a list
+# NEW SOURCE ...), with the ports and function of the cell SOURCE: the gate only judges cells its
+# specification names, and these are the damaged copies judged beside the intact cells.
+proc spec_naming {dir pairs} {
     set lines [split [tl::read_file [file join $::tl::root docs spec.md]] \n]
-    set i [lsearch -regexp $lines "^\\| $so::cell \\|"]
-    if {$i < 0} { error "no pins row of $so::cell in docs/spec.md" }
-    set row [lindex $lines $i]
-    foreach n [lreverse $names] { set lines [linsert $lines [expr {$i + 1}] [string map [list "| $so::cell |" "| $n |"] $row]] }
+    lassign [tl::table_span $lines pins] first end
+    set rows {}
+    foreach {n src} $pairs {
+        set i [lsearch -regexp [lrange $lines $first [expr {$end - 1}]] "^\\| $src \\|"]
+        if {$i < 0} { error "no pins row of $src in docs/spec.md" }
+        lappend rows [string map [list "| $src |" "| $n |"] [lindex $lines [expr {$first + $i}]]]
+    }
+    set lines [linsert $lines $end {*}$rows]
     tl::write_file [file join $dir spec.md] [join $lines \n]
     return [file join $dir spec.md]
 }
 
-# The batch: the intact cell, the copy one grid step below M1.b and the copy at M1.b, in one DRC run
-# on a specification naming the three (run once, shared like the product's run): {build code output}.
+# The batch: every intact cell and, for each cell C, its copy C_gap_below one grid step below M1.b and
+# its copy C_gap_at at M1.b, in one DRC run on a specification naming them all (run once, shared like
+# the product's run): {build code output damage}, DAMAGE a dict cell -> "" or why damage.py could not
+# make that cell's copies (that cell's case then fails; the others still run).
 set ::drc_batch_run ""
 proc drc_batch_run {} {
     if {$::drc_batch_run eq ""} {
         set b [so::build drc_batch gds]
-        so::damage m1gap [so::product gds] [file join $b below.gds] $so::cell $::below [expr {$::m1b - $::grid}]
-        so::damage m1gap [so::product gds] [file join $b at.gds] $so::cell $::at $::m1b
-        so::put $b $::below gds [file join $b below.gds]
-        so::put $b $::at gds [file join $b at.gds]
-        set spec [spec_naming $b [list $::below $::at]]
-        set ::drc_batch_run [list $b {*}[so::step drc.tcl -build $b -spec $spec]]
+        set pairs {}; set damage {}
+        foreach c $so::cells {
+            if {[catch {
+                so::damage m1gap [so::product gds $c] [file join $b ${c}_below.gds] $c ${c}_gap_below [expr {$::m1b - $::grid}]
+                so::damage m1gap [so::product gds $c] [file join $b ${c}_at.gds] $c ${c}_gap_at $::m1b
+            } msg]} {
+                dict set damage $c $msg
+                continue
+            }
+            dict set damage $c ""
+            so::put $b ${c}_gap_below gds [file join $b ${c}_below.gds]
+            so::put $b ${c}_gap_at gds [file join $b ${c}_at.gds]
+            lappend pairs ${c}_gap_below $c ${c}_gap_at $c
+        }
+        set spec [spec_naming $b $pairs]
+        set ::drc_batch_run [list $b {*}[so::step drc.tcl -build $b -spec $spec] $damage]
     }
     return $::drc_batch_run
 }
 proc drc_batch_report {} { return [lindex [glob [file join [lindex [drc_batch_run] 0] reports drc run *.lyrdb]] 0] }
 
-fault "damage.spacing: drc: M1.b one grid step below the rule, beside an intact cell and a cell at the rule: only it fails" {
-    lassign [drc_batch_run] b code out
-    so::check_fail {DRC errors.*M1\.b} $code $out
+foreach c $so::cells {
+    fault "damage.spacing: drc: $c: M1.b one grid step below the rule, beside intact cells and cells at the rule: only it fails, on M1.b" [list apply {{c} {
+        lassign [drc_batch_run] b code out damage
+        if {[dict get $damage $c] ne ""} { fail "no damaged copy of $c: [dict get $damage $c]" }
+        so::check_fail {DRC errors.*M1\.b} $code $out drc
+        set counts [drc_counts [file join $b reports drc summary.txt]]
+        if {![dict exists $counts ${c}_gap_below] || [dict get $counts ${c}_gap_below] < 1} { fail "${c}_gap_below has no error: $counts" }
+        set rules [drc_rules_of [drc_batch_report] ${c}_gap_below]
+        if {$rules ne "M1.b"} { fail "${c}_gap_below fails rules {$rules}, expected M1.b only" }
+        foreach ok [list $c abut_$c ${c}_gap_at abut_${c}_gap_at] {
+            if {![dict exists $counts $ok] || [dict get $counts $ok] != 0} { fail "$ok is not listed with 0 errors though it is not damaged or sits at the rule: $counts" }
+        }
+    }} $c]
+}
+
+# Every cell replaced by its copy whose closest Metal1 gap sits exactly at M1.b, and a renamed copy of
+# the first cell (intact) named beside them in a copy of the specification: one DRC run, which must pass
+# (run once, shared): {build code output damage}, DAMAGE as for the batch.
+set ::drc_at_run ""
+proc drc_at_run {} {
+    if {$::drc_at_run eq ""} {
+        set b [tl::scratch drc_at]
+        set damage {}
+        foreach c $so::cells {
+            set f [file join $b $c.at.gds]
+            if {[catch {so::damage m1gap [so::product gds $c] $f $c $c $::m1b} msg]} {
+                dict set damage $c $msg
+                set f [so::product gds $c]
+            } else {
+                dict set damage $c ""
+            }
+            so::put $b $c gds $f
+        }
+        set standin ${so::cell}_standin
+        so::damage rename [so::product gds] [file join $b standin.gds] $so::cell $standin
+        so::put $b $standin gds [file join $b standin.gds]
+        set spec [spec_naming $b [list $standin $so::cell]]
+        set ::drc_at_run [list $b {*}[so::step drc.tcl -build $b -spec $spec] $damage]
+    }
+    return $::drc_at_run
+}
+
+foreach c $so::cells {
+    fault "drc: $c: M1.b exactly at the rule passes (every cell's copy at the rule in one run)" [list apply {{c} {
+        lassign [drc_at_run] b code out damage
+        if {[dict get $damage $c] ne ""} { fail "no copy of $c at the rule: [dict get $damage $c]" }
+        set counts [drc_counts [file join $b reports drc summary.txt]]
+        foreach part [list $c abut_$c] {
+            if {![dict exists $counts $part] || [dict get $counts $part] != 0} { fail "$part not listed with 0 errors: $counts" }
+        }
+        lassign [so::verdict $out drc] v text
+        if {$code != 0 || $v ne "pass"} { fail "exit $code, verdict $v: $text" }
+    }} $c]
+}
+
+gate "drc: a second project cell (a renamed copy of the first) sits on both sides of each cell's array, as drawn and flipped, and the kit's DRC passes" {
+    lassign [drc_at_run] b code out
+    set standin ${so::cell}_standin
+    lassign [so::verdict $out drc] v text
+    if {$code != 0 || $v ne "pass"} { fail "exit $code, verdict $v: $text" }
+    set n [expr {[llength $so::cells] + 1}]
+    if {![regexp "on [expr {2 * $n}] parts\$" $text]} { fail "the verdict does not name 2 parts for each of $n cells: $text" }
+    foreach c $so::cells {
+        set row " [array_row $b $c] "
+        foreach pair [list "$standin $c " " $c $standin " "${standin}(flipped) $c " " $c ${standin}(flipped) "] {
+            if {[string first $pair $row] < 0} { fail "the array of $c has no '[string trim $pair]': $row" }
+        }
+        set row " [array_row $b $standin] "
+        foreach pair [list "$c $standin " " $standin $c " "${c}(flipped) $standin " " $standin ${c}(flipped) "] {
+            if {[string first $pair $row] < 0} { fail "the array of $standin has no '[string trim $pair]': $row" }
+        }
+    }
     set counts [drc_counts [file join $b reports drc summary.txt]]
-    if {[dict get $counts $below] < 1} { fail "the cell with the gap below the rule has no error: $counts" }
-    foreach ok [list $so::cell abut_$so::cell $at abut_$at] {
-        if {[dict get $counts $ok] != 0} { fail "$ok has errors though it is not damaged or sits at the rule: $counts" }
+    foreach part [list $standin abut_$standin] {
+        if {![dict exists $counts $part] || [dict get $counts $part] != 0} { fail "$part not listed with 0 errors: $counts" }
     }
 }
 
-fault "drc: M1.b exactly at the rule passes the gate alone (the copy in the cell's place)" {
-    set b [tl::scratch drc_at]
-    so::damage m1gap [so::product gds] [file join $b at.gds] $so::cell $so::cell $m1b
-    so::put $b $so::cell gds [file join $b at.gds]
-    so::expect_pass drc.tcl -build $b -cell $so::cell
+# drc.tcl's own check of abut.py's array lines (drc::check_arrays), on rows written here from pairs:
+# each kit neighbour and each other cell (as drawn and flipped) once left of the cell and once right of
+# it, pairs apart ("|", not a cell, between them). Complete, it passes; with one neighbour's pair on one
+# side left out, it fails naming that neighbour and that side; without the cell's flipped copy, it fails.
+fault "drc: an array without one neighbour on one side, or without the cell flipped, fails the array check" {
+    set c $so::cell
+    set o other_cell
+    set cells [list $c $o]
+    set row [list $c $c ${c}(flipped) $c |]
+    set others [concat $drc::neighbours [list $o ${o}(flipped)]]
+    # Row of every pair but {N SIDE}.
+    set build [list apply {{c others skip} {
+        set r {}
+        foreach n $others {
+            if {$skip ne [list $n left]} { lappend r $n $c | }
+            if {$skip ne [list $n right]} { lappend r $c $n | }
+        }
+        return $r
+    }} $c $others]
+    set out "array $c [concat $row [{*}$build {}]]\narray $o [concat [list $o $o ${o}(flipped) $o |] [{*}[lreplace $build 2 3 $o [concat $drc::neighbours [list $c ${c}(flipped)]]] {}]]"
+    drc::check_arrays $out $cells $drc::neighbours
+    foreach n $others {
+        foreach side {left right} {
+            set bad "array $c [concat $row [{*}$build [list $n $side]]]\n[lindex [split $out \n] 1]"
+            if {![catch {drc::check_arrays $bad $cells $drc::neighbours} msg]} { fail "an array without $n on the $side passed" }
+            if {![string match "*array of $c lacks $n on the $side:*" $msg]} { fail "without $n on the $side: $msg" }
+        }
+    }
+    set bad "array $c [concat [list $c $c |] [{*}$build {}]]\n[lindex [split $out \n] 1]"
+    if {![catch {drc::check_arrays $bad $cells $drc::neighbours} msg] || ![string match "*lacks ${c}(flipped) on the left, ${c}(flipped) on the right*" $msg]} {
+        fail "an array without $c flipped: [expr {[info exists msg] ? $msg : {passed}}]"
+    }
 }
 
 # The judge alone, on reports from the runs above: a report with drc_errors_max items passes, one with
-# one item more fails (the batch report has four items, one per orientation of the damaged cell).
+# one item more fails (the batch report has an item for each placement of each copy below the rule).
 proc n_item_report {src dst n} {
     set t [tl::read_file $src]
     set a [string first <items> $t]

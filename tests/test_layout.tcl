@@ -5,7 +5,8 @@
 # (so::kit_grid); the heights and widths just past a limit are computed from that limit. The netlist and
 # pex gates' own verdicts on the product are checked in test_netlist.tcl and test_pexcap.tcl.
 source [file join $::tl::root tests signoff_lib.tcl]
-set cell etchmux_mux2tg_1
+# The cases on a copy of the sources edit the first cell of the pins table.
+set cell $so::cell
 set build $::tl::build
 
 gate "layout gate passed on the product in this build" {
@@ -13,18 +14,27 @@ gate "layout gate passed on the product in this build" {
     if {![file exists $f.pass]} { fail "build/results/layout.pass missing: [expr {[file exists $f.fail] ? [tl::read_file $f.fail] : {not run}}]" }
 }
 
-gate "the extracted netlist has the 12 devices of the schematic, W and L as drawn" {
-    set pex [tl::read_file $build/cells/$cell/$cell.pex.spice]
-    set sch [tl::read_file $build/cells/$cell/$cell.spice]
-    set got {}; set want {}
-    foreach l [split $pex \n] {
-        if {[regexp {^X\S+ \S+ \S+ \S+ \S+ (sg13_lv_\w+) .*w=([0-9.]+)u l=([0-9.]+)u} $l -> m w l]} { lappend got [format "%s %.3f %.3f" $m $w $l] }
-    }
-    foreach l [split $sch \n] {
-        if {[regexp {^X\S+ \S+ \S+ \S+ \S+ (sg13_lv_\w+) w=([0-9.]+)u l=([0-9.]+)u} $l -> m w l]} { lappend want [format "%s %.3f %.3f" $m $w $l] }
-    }
-    assert {[llength $want] == 12} "schematic netlist has [llength $want] devices"
-    assert {[lsort $got] eq [lsort $want]} "extracted {[lsort $got]} vs schematic {[lsort $want]}"
+# Each cell's extracted netlist against its own schematic netlist: the same devices (model, W, L), as
+# many as the schematic has (the count is the schematic netlist's, never a number written here).
+foreach c $so::cells {
+    gate "$c: the extracted netlist has the devices of the schematic netlist, as many, W and L as drawn" [list apply {{c} {
+        set pex [tl::read_file [so::product pex.spice $c]]
+        set sch [tl::read_file [so::product spice $c]]
+        set got {}; set want {}
+        foreach l [split $pex \n] {
+            if {[regexp {^X\S+ \S+ \S+ \S+ \S+ (sg13_lv_\w+) .*w=([0-9.]+)u l=([0-9.]+)u} $l -> m w l]} { lappend got [format "%s %.3f %.3f" $m $w $l] }
+        }
+        foreach l [split $sch \n] {
+            if {[regexp {^X\S+ \S+ \S+ \S+ \S+ (sg13_lv_\w+) w=([0-9.]+)u l=([0-9.]+)u} $l -> m w l]} { lappend want [format "%s %.3f %.3f" $m $w $l] }
+        }
+        # Every device line of the schematic netlist must have been read: a line the pattern skips would
+        # leave a device out of the count.
+        set lines [llength [lsearch -all -regexp [split $sch \n] {^X\S+ .* sg13_lv_\w+ }]]
+        assert {[llength $want] > 0} "the schematic netlist of $c has no device read"
+        assert {[llength $want] == $lines} "the schematic netlist of $c has $lines device lines, [llength $want] read"
+        assert {[llength $got] == [llength $want]} "$c: [llength $got] devices extracted, the schematic netlist has [llength $want]"
+        assert {[lsort $got] eq [lsort $want]} "$c: extracted {[lsort $got]} vs schematic {[lsort $want]}"
+    }} $c]
 }
 
 # A copy of the sources whose cell script is edited; layout runs on the copy.
@@ -41,7 +51,7 @@ proc layout_case {name edit} {
 # The layout step runs on a copy of the sources: it must fail with a 'VERDICT: fail layout' line matching
 # the case's pattern (so::copy_expect_fail).
 # The cell's width one grid step off the site grid, on each side: the copy's cell script sets the
-# width it draws (its count of sites, 9, is the cell script's; the site width is the specification's)
+# width it draws (its count of sites is the cell script's; the site width is the specification's)
 # one grid step wider or narrower.
 foreach {side n} {wider 1 narrower -1} {
     fault "layout gate fails on a width one grid step $side than a whole number of cell_width_multiple" [list apply {{side n} {

@@ -98,15 +98,24 @@ gate "lefcheck: the product's LEF carries each form the kit writes (read here fr
     if {[regexp {NOWIREEXTENSIONATPIN} $t]} { fail "the LEF still has NOWIREEXTENSIONATPIN" }
 }
 
-foreach {side n} {right 1 left -1} {
-    fault "damage.lef_pin: lefcheck: the first rectangle of PIN $in1 moved one grid step $side off its shape fails, naming only $in1" [list apply {{side n} {
-        set b [so::build lef_moved_$side {gds lef}]
-        set f [file join $b cells $so::cell $so::cell.lef]
-        tl::write_file $f [join [move_first_rect [split [tl::read_file $f] \n] $::in1 [expr {$n * [lindex [so::kit_grid] 0]}]] \n]
-        set out [so::expect_fail "PIN $::in1 RECT .* is not inside" lefcheck.tcl -build $b]
-        lassign [so::verdict $out] - text
-        if {[pins_named $text] ne [list $::in1]} { fail "the failure names pins [pins_named $text], expected only $::in1: $text" }
-    }} $side $n]
+# damage.lef_pin on every cell of the pins table, on each side: the first rectangle of the cell's first
+# input (its CDL's *.PININFO order) moved one grid step off its shape, the other cells intact beside it.
+foreach c $so::cells {
+    if {[catch {lindex [so::inputs $c] 0} pin]} { set pin "(inputs unread: $pin)" }
+    foreach {side n} {right 1 left -1} {
+        fault "damage.lef_pin: lefcheck: $c: the first rectangle of PIN $pin moved one grid step $side off its shape fails, naming only $c's $pin" [list apply {{c side n} {
+            set pin [lindex [so::inputs $c] 0]
+            set b [so::build lef_moved_${c}_$side {gds lef}]
+            set f [file join $b cells $c $c.lef]
+            tl::write_file $f [join [move_first_rect [split [tl::read_file $f] \n] $pin [expr {$n * [lindex [so::kit_grid] 0]}]] \n]
+            set out [so::expect_fail "(^|; )$c: PIN $pin RECT .* is not inside" lefcheck.tcl -build $b]
+            lassign [so::verdict $out] - text
+            if {[pins_named $text] ne [list $pin]} { fail "the failure names pins [pins_named $text], expected only $pin: $text" }
+            foreach o $so::cells {
+                if {$o ne $c && [regexp "(^|; )$o: " $text]} { fail "the failure names the intact cell $o: $text" }
+            }
+        }} $c $side $n]
+    }
 }
 
 fault "lefcheck: PIN $in2 missing from the LEF fails" {

@@ -1,10 +1,8 @@
 # The lvs gate (flow/lvs.tcl): the kit's KLayout LVS of the cell, the positional wrapper, the port order.
 # The port-order part has its own tests (test_portorder.tcl); here the gate runs with -parts "cell
-# wrapper" unless a case needs the whole gate. Each LVS run takes 4-6 s.
+# wrapper" unless a case needs the whole gate. Each LVS deck run takes 3-6 s. The fixed list of damages,
+# on every cell, is in test_lvs_damage.tcl; the garbled inputs here judge the first cell alone (-cell).
 source [file join $::tl::root tests signoff_lib.tcl]
-
-# The cell's inputs in the CDL's PININFO order; the first two are the pair swapped below.
-lassign [so::inputs] in1 in2
 
 # The cell and wrapper parts on a scratch copy of the product, run once and shared by the cases that
 # read its output or logs (a proc, so that no case depends on another having run first).
@@ -53,51 +51,6 @@ gate "lvs -parts: without a scratch folder it stops (exit 2); with -scratch its 
     assert {[so::results_snapshot $product] eq $before} "build/results changed"
 }
 
-fault "damage.contact: lvs: the only contact of the gate poly of input $in1 removed fails" {
-    set b [so::build lvs_nocontact {gds cdl}]
-    so::damage nocontact [so::product gds] [file join $b cells $so::cell $so::cell.gds] $so::cell $so::cell $in1
-    so::expect_fail "$so::cell cell: netlists don't match" lvs.tcl -build $b -parts cell
-}
-
-fault "damage.swap_inputs: lvs: labels $in1 and $in2 swapped in the layout fail" {
-    set b [so::build lvs_swaplabels {gds cdl}]
-    so::damage swaplabels [so::product gds] [file join $b cells $so::cell $so::cell.gds] $so::cell $so::cell $in1 $in2
-    so::expect_fail "$so::cell cell: netlists don't match" lvs.tcl -build $b -parts {cell wrapper}
-}
-
-# The kit's LVS deck sets no tolerance on sg13_lv_nmos/sg13_lv_pmos (its custom device classes give
-# tolerances only to inductors and diodes), so KLayout compares W and L as equal values. One step of the
-# kit's manufacturing grid (its technology LEF's MANUFACTURINGGRID) is the least W change a layout can
-# draw: the least step past a tolerance of zero. LVS alone: the cell part only.
-fault "damage.device_size: lvs: one device's W one manufacturing-grid step ([lindex [so::kit_grid] 0] um) wider in the CDL fails LVS alone" {
-    set b [so::build lvs_width {gds cdl}]
-    set cdl [file join $b cells $so::cell $so::cell.cdl]
-    set lines [split [tl::read_file $cdl] \n]
-    set i [lsearch -regexp $lines {^M\S+ .* w=[0-9.]+[un]?( |$)}]
-    if {$i < 0} { fail "no M line with w= in the CDL" }
-    regexp {w=([0-9.]+)([un]?)} [lindex $lines $i] -> w unit
-    set um [expr {$w * ($unit eq "n" ? 0.001 : 1.0)}]
-    set line [regsub {w=[0-9.]+[un]?} [lindex $lines $i] "w=[format %.6g [expr {$um + [lindex [so::kit_grid] 0]}]]u"]
-    tl::write_file $cdl [join [lreplace $lines $i $i $line] \n]
-    so::expect_fail "$so::cell cell: netlists don't match" lvs.tcl -build $b -parts cell
-}
-
-# Both tools match top-level pins by name, so the plain cell LVS passes a .subckt line with two ports
-# swapped; the wrapper, which connects the cell by position in the spec's order, must fail it.
-fault "damage.port_swap: lvs: ports $in1 and $in2 swapped in the .subckt line: the plain LVS passes, the lvs gate fails" {
-    set b [so::build lvs_portswap {gds cdl lef}]
-    set cdl [file join $b cells $so::cell $so::cell.cdl]
-    set lines [split [tl::read_file $cdl] \n]
-    set i [lsearch -regexp -nocase $lines "^\\.subckt $so::cell "]
-    set ports [lrange [lindex $lines $i] 2 end]
-    set a [lsearch -exact $ports $in1]; set c [lsearch -exact $ports $in2]
-    set ports [lreplace [lreplace $ports $a $a $in2] $c $c $in1]
-    tl::write_file $cdl [join [lreplace $lines $i $i "[lrange [lindex $lines $i] 0 1] $ports"] \n]
-    so::expect_pass lvs.tcl -build $b -parts cell
-    so::expect_fail "$so::cell wrapper: netlists don't match" lvs.tcl -build $b -parts {cell wrapper}
-    so::expect_fail "$so::cell wrapper: netlists don't match" lvs.tcl -build $b
-}
-
 fault "lvs: a deck log cut before its verdict fails, the whole log passes" {
     set d [tl::scratch lvs_cutlog]
     set log [file join [lindex [lvs_product_run] 0] reports lvs $so::cell cell $so::cell.log]
@@ -110,6 +63,6 @@ fault "lvs: a deck log cut before its verdict fails, the whole log passes" {
     so::expect_fail {missing LVS log} lvs.tcl -build $d -judge [file join $d none.log]
 }
 
-so::garbled_file lvs lvs.tcl gds {run_lvs\.py exited|no LVS verdict|lvs_wrap\.py exited .*cannot read|don't match} -parts {cell wrapper}
-so::garbled_file lvs_cdl lvs.tcl cdl {run_lvs\.py exited|no LVS verdict|don't match|no complete \.subckt} -parts {cell wrapper}
-so::garbled_env lvs lvs.tcl -parts {cell wrapper}
+so::garbled_file lvs lvs.tcl gds {run_lvs\.py exited|no LVS verdict|lvs_wrap\.py exited .*cannot read|don't match} -parts {cell wrapper} -cell $so::cell
+so::garbled_file lvs_cdl lvs.tcl cdl {run_lvs\.py exited|no LVS verdict|don't match|no complete \.subckt} -parts {cell wrapper} -cell $so::cell
+so::garbled_env lvs lvs.tcl -parts {cell wrapper} -cell $so::cell

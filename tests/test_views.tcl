@@ -407,15 +407,30 @@ fault "resim entries: a slow-corner leakage state deleted, typ intact: fails nam
 
 # ---- views: damaged committed copies ----
 
-fault "damage.liberty_delay: views: a Liberty delay halved in the committed copy fails" {
-    set d [committed_copy delay_halved]
-    edit $d/$::typlib {
-        set r [get_rows $t A0 "" cell_rise]
-        lset r 2 3 [expr {[lindex $r 2 3] / 2.0}]
-        set_rows $t A0 "" cell_rise $r
-    }
-    set out [tl::expect_fail "views" {*}[views_on $d]]
-    if {![string match "*cell_rise*" $out]} { fail "the failure does not name cell_rise: $out" }
+# damage.liberty_delay on every cell of the pins table: in the committed typ Liberty, one cell_rise entry
+# (the middle one) of the cell's first timing group halved, inside that cell's group only; the views
+# gate must fail naming that cell and cell_rise, and no other cell.
+foreach c $cells {
+    fault "damage.liberty_delay: views: $c: a cell_rise entry of its first timing group halved in the committed copy fails, naming $c" [list apply {{c} {
+        set d [committed_copy delay_halved_[lsearch -exact $::cells $c]]
+        edit $d/$::typlib "[list apply {{c t} {
+            lassign [block_at $t "\n *cell \\($c\\) *\\\{"] s o e
+            set body [string range $t $o $e]
+            lassign [block_at $body {timing\s*\(\s*\)\s*\{}] - go gc
+            set group [string range $body $go $gc]
+            if {![regexp {related_pin : "([^"]+)"} $group -> pin]} { error "$c: the first timing group has no related_pin" }
+            set when ""; regexp {\n\s*when : "([^"]+)"} $group -> when
+            set r [get_rows $body $pin $when cell_rise]
+            set i [expr {[llength $r] / 2}]; set j [expr {[llength [lindex $r $i]] / 2}]
+            lset r $i $j [expr {[lindex $r $i $j] / 2.0}]
+            string replace $t $o $e [set_rows $body $pin $when cell_rise $r]
+        }} $c] \$t"
+        set out [tl::expect_fail "views" {*}[views_on $d]]
+        if {![regexp -line {^VERDICT: fail views (.*)$} $out -> text]} { fail "no 'VERDICT: fail views' line: $out" }
+        if {![string match "*cell_rise*" $text]} { fail "the failure does not name cell_rise: $text" }
+        if {![regexp "\\m$c\\M" $text]} { fail "the failure does not name $c: $text" }
+        foreach o $::cells { if {$o ne $c && [regexp "\\m$o\\M" $text]} { fail "the failure names the intact cell $o: $text" } }
+    }} $c]
 }
 
 fault "views: rise and fall transitions swapped in the committed copy fail" {

@@ -3,9 +3,11 @@
 # NEW and writes only that cell to OUT. The input is never changed.
 #
 #   damage.py m1gap      IN OUT CELL NEW GAP_UM   the closest pair of facing Metal1 (8/0) edges of two
-#                                                 shapes is brought to GAP_UM apart (one edge moved)
-#   damage.py nocontact  IN OUT CELL NEW PIN      removes the only contact (6/0) joining the gate poly
-#                                                 of input PIN to its Metal1
+#                                                 shapes is brought to GAP_UM apart (one edge moved); the
+#                                                 cell's least Metal1 space must then be GAP_UM
+#   damage.py nocontact  IN OUT CELL NEW PIN      removes the only contact (6/0) joining a gate poly
+#                                                 shape of input PIN's net to its Metal1 (the net followed
+#                                                 over Via1 and Metal2, layers from the kit's layer map)
 #   damage.py swaplabels IN OUT CELL NEW A B      swaps every text A with B (pin labels)
 #   damage.py rename     IN OUT CELL NEW          a plain copy under a new name
 #   damage.py flipx      IN OUT CELL NEW          a copy flipped in x within its prBoundary (x -> W - x)
@@ -78,10 +80,9 @@ def closest_gap(ly, cell):
 def m1gap(ly, cell, gap_um):
     best, least = closest_gap(ly, cell)
     d = best.distance()
-    if least < d:
-        die("damage", f"cannot: the least Metal1 space ({least * ly.dbu} um) is not between facing edges: moving an edge "
-            f"would not set it")
     target = int(round(gap_um / ly.dbu))
+    if least < target:
+        die("damage", f"cannot: the least Metal1 space ({least * ly.dbu} um) is below {gap_um} um already")
     delta = d - target
     if delta < 0:
         die("damage", f"cannot: the closest gap is {d * ly.dbu} um, already below {gap_um} um")
@@ -103,30 +104,65 @@ def m1gap(ly, cell, gap_um):
             f"{target * ly.dbu:.3f} um")
 
 
-def nocontact(ly, cell, pin):
+def kit_layer(name, purpose):
+    """GDS (layer, datatype) of NAME for PURPOSE from the kit's layer map (sg13g2.map)."""
+    path = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.map")
+    try:
+        with open(path) as fh:
+            for line in fh:
+                w = line.split()
+                if len(w) == 4 and w[0] == name and purpose in w[1].split(","):
+                    return int(w[2]), int(w[3])
+    except OSError as e:
+        die("damage", f"cannot: kit layer map {path} not read: {e}")
+    die("damage", f"cannot: the kit's layer map {path} has no {purpose} line for {name}")
+
+
+def pin_net_metal1(ly, cell, pin):
+    """The Metal1 of the net of label PIN: the Metal1 shape under the label and every Metal1 shape joined
+    to it through Via1 and Metal2 (a cell may route a net over Metal2)."""
     texts = [it.shape().text.transformed(it.trans()) for it in cell.begin_shapes_rec(layer(ly, TEXT))
              if it.shape().is_text() and it.shape().text.string == pin]
     if not texts:
         die("damage", f"cannot: no label {pin}")
     d = texts[0].trans.disp
-    m1 = region(ly, cell, METAL1) + region(ly, cell, PIN)
-    net_m1 = m1.merged().interacting(db.Region(db.Box(d.x - 1, d.y - 1, d.x + 1, d.y + 1)))
+    m1 = (region(ly, cell, METAL1) + region(ly, cell, PIN)).merged()
+    net_m1 = m1.interacting(db.Region(db.Box(d.x - 1, d.y - 1, d.x + 1, d.y + 1)))
     if net_m1.is_empty():
         die("damage", f"cannot: label {pin} is not on Metal1")
+    via1 = region(ly, cell, kit_layer("Via1", "VIA"))
+    m2 = region(ly, cell, kit_layer("Metal2", "NET")).merged()
+    while True:
+        net_m2 = m2.interacting(via1.interacting(net_m1))
+        grown = (net_m1 + m1.interacting(via1.interacting(net_m2))).merged()
+        if grown.count() == net_m1.count():
+            return net_m1
+        net_m1 = grown
+
+
+def nocontact(ly, cell, pin):
+    """Removes the only contact joining a gate poly shape of input PIN's net to its Metal1: of the merged
+    GatPoly shapes the net's contacts reach, the first (lowest, then leftmost) with exactly one contact."""
+    net_m1 = pin_net_metal1(ly, cell, pin)
     conts = region(ly, cell, CONT).interacting(net_m1)
-    polys = region(ly, cell, GATPOLY).merged().interacting(conts)
-    if polys.count() != 1:
-        die("damage", f"cannot: the Metal1 of {pin} reaches {polys.count()} gate poly shapes, expected 1")
-    on_poly = conts.interacting(polys)
-    if on_poly.count() != 1:
-        die("damage", f"cannot: the gate poly of {pin} has {on_poly.count()} contacts, not one")
-    victim = on_poly.bbox()
-    shapes = cell.shapes(layer(ly, CONT))
-    hits = [s for s in shapes.each() if s.bbox() == victim]
-    if len(hits) != 1:
-        die("damage", f"cannot: contact {victim} not found as one shape")
-    shapes.erase(hits[0])
-    return f"removed the only contact {victim} between the gate poly and the Metal1 of {pin}"
+    polys = sorted(region(ly, cell, GATPOLY).merged().interacting(conts).each(),
+                   key=lambda p: (p.bbox().bottom, p.bbox().left))
+    if not polys:
+        die("damage", f"cannot: no contact joins the Metal1 of {pin} to gate poly")
+    counts = []
+    for p in polys:
+        on_poly = conts.interacting(db.Region(p))
+        counts.append(on_poly.count())
+        if on_poly.count() == 1:
+            victim = on_poly.bbox()
+            shapes = cell.shapes(layer(ly, CONT))
+            hits = [s for s in shapes.each() if s.bbox() == victim]
+            if len(hits) != 1:
+                die("damage", f"cannot: contact {victim} not found as one shape")
+            shapes.erase(hits[0])
+            return (f"removed the only contact {victim} between a gate poly ({p.bbox()}, one of {len(polys)} the "
+                    f"net reaches) and the Metal1 of {pin}")
+    die("damage", f"cannot: each gate poly shape the Metal1 of {pin} reaches has more than one contact: {counts}")
 
 
 def swaplabels(ly, cell, a, b):

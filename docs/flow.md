@@ -16,7 +16,7 @@ and runs `tests/run.tcl`. Everything generated goes under `build/` (never commit
 | `bench/` | SPICE bench templates for ngspice |
 | `block/` | the scan-chain block: Verilog, ORFS config; its SDC is written from the specification |
 | `lib/` | committed views: `etchmux_stdcell.lef`, `etchmux_stdcell_typ_1p20V_25C.lib`, `etchmux_stdcell_slow_1p08V_125C.lib`, `etchmux_stdcell.v` |
-| `tests/` | `run.tcl` (runner), `lib.tcl` (helpers), `test_*.tcl`, `patches/` (planted bugs, each a patch applied to a copy of the sources) |
+| `tests/` | `run.tcl` (runner), `lib.tcl` (helpers), `test_*.tcl`, `patches/` (planted bugs, each a patch applied to a copy of the sources); the fixed list of damages and planted patches (the specification's damage.* and patch.* rows) runs on every cell of the pins table, one case per cell named with the row's id and the cell (test_drc.tcl, test_lvs_damage.tcl, test_lef.tcl, test_views.tcl, test_patches.tcl); `tests/cases/damage.py` makes the damaged layouts of any cell, or exits 1 with the reason it cannot |
 | `tests/cases/` | test inputs the project writes itself (for example the unequal min/max inputs) |
 | `tests/fixtures/` | files taken from elsewhere, such as output captured from a tool run; `tests/fixtures/README.md` lists each file with its origin (the unmet list's row ci.tests_layout checks the listing) |
 
@@ -48,7 +48,7 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | netlists of every cell of the spec's pins table, each `.subckt` with the ports the table names | flow/netlist.tcl | netlist |
 | layout, LEF in the kit's form; prBoundary cell_height tall, a whole number of cell_width_multiple wide (the GDS read by flow/layout_gds.py) | flow/layout.tcl | layout |
 | LEF pins on their shapes, SIZE, CLASS, SITE, SYMMETRY, every number on the kit's manufacturing grid (its tech LEF), and the forms of the kit's stdcell LEF read from it on each run: header statements, FOREIGN, SHAPE by USE, ANTENNAMODEL, LAYER on antenna statements; on every cut layer between two routing layers of the kit's tech LEF the OBS rectangles equal the GDS cuts, whatever the LEF lists (an OBS deleted fails), and a GDS routing layer above the lowest is listed in the OBS or a PORT | flow/lefcheck.tcl | lefcheck |
-| DRC of each cell and of its abutment array (2 parts a cell); the run prints its start, a line every 30 s and its end | flow/drc.tcl | drc |
+| DRC of each cell and of its abutment array (2 parts a cell), all in one GDS (flow/abut.py): the array's three rows share rails (the middle row as drawn, the rows above and below mirrored in y), and along each row the cell sits beside itself and its copy flipped in x, on both sides of each kit neighbour cell and of every other cell of the pins table (as drawn and flipped in x); an array that lacks one of these on either side fails before the DRC runs; the run prints its start, a line every 30 s and its end | flow/drc.tcl | drc |
 | LVS (cell, positional wrapper, port order through portorder.tcl), every cell x the 3 parts; each deck run prints its start and end | flow/lvs.tcl | lvs |
 | parasitic extraction of every cell and every built `kit_cells` row (either set empty fails); each net's capacitance equals Magic's .ext total | flow/pex.tcl | pex |
 | function after extraction: every cell x every corner x every input state (2^inputs; the inputs are every port but VDD, VSS and the function's output, `spec::cell_function`) | flow/function.tcl | function |
