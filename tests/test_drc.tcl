@@ -1,8 +1,10 @@
 # The drc gate (flow/drc.tcl): the kit's run_drc.py on every cell alone and on its abutment array.
-# Three DRC runs (each 15-40 s): the product; one batch holding every intact cell and, for each cell,
-# two damaged copies (told apart by cell name in the report, named beside the cells in a copy of the
-# specification given with -spec); every cell replaced by its copy whose gap sits exactly at the rule,
-# with a renamed copy of the first cell beside them as a second project cell (a stand-in).
+# Three DRC runs (each 15-60 s): the product; one batch holding every intact cell and, for each cell,
+# its copy one grid step below the rule (told apart by cell name in the report, named beside the cells
+# in a copy of the specification given with -spec); every cell replaced by its copy whose gap sits
+# exactly at the rule, with a renamed copy of the first cell beside them as a second project cell (a
+# stand-in). Each array holds every other cell of its run, so a run's DRC area grows with the square of
+# its cells: the copies at the rule have a run of their own, not a place in the batch.
 # Rule values (M1.b, the grid) are read from the kit's DRC rule table by tests/cases/damage.py.
 source [file join $::tl::root tests signoff_lib.tcl]
 source [file join $::tl::root flow drc.tcl]
@@ -112,9 +114,8 @@ proc spec_naming {dir pairs} {
     return [file join $dir spec.md]
 }
 
-# The batch: every intact cell and, for each cell C, its copy C_gap_below one grid step below M1.b and
-# its copy C_gap_at at M1.b, in one DRC run on a specification naming them all (run once, shared like
-# the product's run): {build code output damage}, DAMAGE a dict cell -> "" or why damage.py could not
+# The batch: every intact cell and, for each cell C, its copy C_gap_below one grid step below M1.b, in
+# one DRC run on a specification naming them all (run once, shared like the product's run): {build code output damage}, DAMAGE a dict cell -> "" or why damage.py could not
 # make that cell's copies (that cell's case then fails; the others still run).
 set ::drc_batch_run ""
 proc drc_batch_run {} {
@@ -124,15 +125,13 @@ proc drc_batch_run {} {
         foreach c $so::cells {
             if {[catch {
                 so::damage m1gap [so::product gds $c] [file join $b ${c}_below.gds] $c ${c}_gap_below [expr {$::m1b - $::grid}]
-                so::damage m1gap [so::product gds $c] [file join $b ${c}_at.gds] $c ${c}_gap_at $::m1b
             } msg]} {
                 dict set damage $c $msg
                 continue
             }
             dict set damage $c ""
             so::put $b ${c}_gap_below gds [file join $b ${c}_below.gds]
-            so::put $b ${c}_gap_at gds [file join $b ${c}_at.gds]
-            lappend pairs ${c}_gap_below $c ${c}_gap_at $c
+            lappend pairs ${c}_gap_below $c
         }
         set spec [spec_naming $b $pairs]
         set ::drc_batch_run [list $b {*}[so::step drc.tcl -build $b -spec $spec] $damage]
@@ -142,7 +141,7 @@ proc drc_batch_run {} {
 proc drc_batch_report {} { return [lindex [glob [file join [lindex [drc_batch_run] 0] reports drc run *.lyrdb]] 0] }
 
 foreach c $so::cells {
-    fault "damage.spacing: drc: $c: M1.b one grid step below the rule, beside intact cells and cells at the rule: only it fails, on M1.b" [list apply {{c} {
+    fault "damage.spacing: drc: $c: M1.b one grid step below the rule, beside the intact cells: only it fails, on M1.b" [list apply {{c} {
         lassign [drc_batch_run] b code out damage
         if {[dict get $damage $c] ne ""} { fail "no damaged copy of $c: [dict get $damage $c]" }
         so::check_fail {DRC errors.*M1\.b} $code $out drc
@@ -150,8 +149,8 @@ foreach c $so::cells {
         if {![dict exists $counts ${c}_gap_below] || [dict get $counts ${c}_gap_below] < 1} { fail "${c}_gap_below has no error: $counts" }
         set rules [drc_rules_of [drc_batch_report] ${c}_gap_below]
         if {$rules ne "M1.b"} { fail "${c}_gap_below fails rules {$rules}, expected M1.b only" }
-        foreach ok [list $c abut_$c ${c}_gap_at abut_${c}_gap_at] {
-            if {![dict exists $counts $ok] || [dict get $counts $ok] != 0} { fail "$ok is not listed with 0 errors though it is not damaged or sits at the rule: $counts" }
+        foreach ok [list $c abut_$c abut_${c}_gap_below] {
+            if {![dict exists $counts $ok] || [dict get $counts $ok] != 0} { fail "$ok is not listed with 0 errors though the cell is not damaged or the error is the damaged cell's own: $counts" }
         }
     }} $c]
 }
