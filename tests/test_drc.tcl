@@ -115,8 +115,9 @@ proc spec_naming {dir pairs} {
 }
 
 # The batch: every intact cell and, for each cell C, its copy C_gap_below one grid step below M1.b, in
-# one DRC run on a specification naming them all (run once, shared like the product's run): {build code output damage}, DAMAGE a dict cell -> "" or why damage.py could not
-# make that cell's copies (that cell's case then fails; the others still run).
+# one DRC run on a specification naming them all (run once, shared like the product's run): {build code
+# output damage}, DAMAGE a dict cell -> "" or why damage.py could not make that cell's copy (that cell's
+# case then fails; the others still run).
 set ::drc_batch_run ""
 proc drc_batch_run {} {
     if {$::drc_batch_run eq ""} {
@@ -155,9 +156,10 @@ foreach c $so::cells {
     }} $c]
 }
 
-# Every cell replaced by its copy whose closest Metal1 gap sits exactly at M1.b, and a renamed copy of
-# the first cell (intact) named beside them in a copy of the specification: one DRC run, which must pass
-# (run once, shared): {build code output damage}, DAMAGE as for the batch.
+# Every cell replaced by its copy whose closest Metal1 gap sits exactly at M1.b (the product itself when
+# the copy cannot be made), and a renamed copy of the first cell (intact) named beside them in a copy of
+# the specification: one DRC run, which must pass (run once, shared): {build code output damage},
+# DAMAGE as for the batch.
 set ::drc_at_run ""
 proc drc_at_run {} {
     if {$::drc_at_run eq ""} {
@@ -195,13 +197,16 @@ foreach c $so::cells {
     }} $c]
 }
 
-gate "drc: a second project cell (a renamed copy of the first) sits on both sides of each cell's array, as drawn and flipped, and the kit's DRC passes" {
+# The stand-in's own parts are judged here (the cells' copies at the rule have their own cases above).
+gate "drc: a second project cell (a renamed copy of the first) sits on both sides of each cell's array, as drawn and flipped, and the kit's DRC finds no error in its parts" {
     lassign [drc_at_run] b code out
     set standin ${so::cell}_standin
     lassign [so::verdict $out drc] v text
-    if {$code != 0 || $v ne "pass"} { fail "exit $code, verdict $v: $text" }
-    set n [expr {[llength $so::cells] + 1}]
-    if {![regexp "on [expr {2 * $n}] parts\$" $text]} { fail "the verdict does not name 2 parts for each of $n cells: $text" }
+    if {$v eq "none"} { fail "exit $code without a VERDICT line: [string range $out end-600 end]" }
+    set counts [drc_counts [file join $b reports drc summary.txt]]
+    foreach c [concat $so::cells [list $standin]] {
+        foreach part [list $c abut_$c] { if {![dict exists $counts $part]} { fail "$part is not a part of the run: $counts" } }
+    }
     foreach c $so::cells {
         set row " [array_row $b $c] "
         foreach pair [list "$standin $c " " $c $standin " "${standin}(flipped) $c " " $c ${standin}(flipped) "] {
@@ -212,7 +217,6 @@ gate "drc: a second project cell (a renamed copy of the first) sits on both side
             if {[string first $pair $row] < 0} { fail "the array of $standin has no '[string trim $pair]': $row" }
         }
     }
-    set counts [drc_counts [file join $b reports drc summary.txt]]
     foreach part [list $standin abut_$standin] {
         if {![dict exists $counts $part] || [dict get $counts $part] != 0} { fail "$part not listed with 0 errors: $counts" }
     }
@@ -222,34 +226,33 @@ gate "drc: a second project cell (a renamed copy of the first) sits on both side
 # each kit neighbour and each other cell (as drawn and flipped) once left of the cell and once right of
 # it, pairs apart ("|", not a cell, between them). Complete, it passes; with one neighbour's pair on one
 # side left out, it fails naming that neighbour and that side; without the cell's flipped copy, it fails.
+# The row of cell C: C beside itself and flipped, then each of OTHERS left of C and right of C, but the
+# pair {N SIDE} given as SKIP.
+proc pair_row {c others {skip ""}} {
+    set r [list $c $c ${c}(flipped) $c |]
+    foreach n $others {
+        if {$skip ne [list $n left]} { lappend r $n $c | }
+        if {$skip ne [list $n right]} { lappend r $c $n | }
+    }
+    return $r
+}
 fault "drc: an array without one neighbour on one side, or without the cell flipped, fails the array check" {
     set c $so::cell
     set o other_cell
     set cells [list $c $o]
-    set row [list $c $c ${c}(flipped) $c |]
     set others [concat $drc::neighbours [list $o ${o}(flipped)]]
-    # Row of every pair but {N SIDE}.
-    set build [list apply {{c others skip} {
-        set r {}
-        foreach n $others {
-            if {$skip ne [list $n left]} { lappend r $n $c | }
-            if {$skip ne [list $n right]} { lappend r $c $n | }
-        }
-        return $r
-    }} $c $others]
-    set out "array $c [concat $row [{*}$build {}]]\narray $o [concat [list $o $o ${o}(flipped) $o |] [{*}[lreplace $build 2 3 $o [concat $drc::neighbours [list $c ${c}(flipped)]]] {}]]"
-    drc::check_arrays $out $cells $drc::neighbours
+    set other_line "array $o [pair_row $o [concat $drc::neighbours [list $c ${c}(flipped)]]]"
+    drc::check_arrays "array $c [pair_row $c $others]\n$other_line" $cells $drc::neighbours
     foreach n $others {
         foreach side {left right} {
-            set bad "array $c [concat $row [{*}$build [list $n $side]]]\n[lindex [split $out \n] 1]"
+            set bad "array $c [pair_row $c $others [list $n $side]]\n$other_line"
             if {![catch {drc::check_arrays $bad $cells $drc::neighbours} msg]} { fail "an array without $n on the $side passed" }
             if {![string match "*array of $c lacks $n on the $side:*" $msg]} { fail "without $n on the $side: $msg" }
         }
     }
-    set bad "array $c [concat [list $c $c |] [{*}$build {}]]\n[lindex [split $out \n] 1]"
-    if {![catch {drc::check_arrays $bad $cells $drc::neighbours} msg] || ![string match "*lacks ${c}(flipped) on the left, ${c}(flipped) on the right*" $msg]} {
-        fail "an array without $c flipped: [expr {[info exists msg] ? $msg : {passed}}]"
-    }
+    set bad "array $c [concat [list $c $c |] [lrange [pair_row $c $others] 5 end]]\n$other_line"
+    if {![catch {drc::check_arrays $bad $cells $drc::neighbours} msg]} { fail "an array without $c flipped passed" }
+    if {![string match "*lacks ${c}(flipped) on the left, ${c}(flipped) on the right*" $msg]} { fail "without $c flipped: $msg" }
 }
 
 # The judge alone, on reports from the runs above: a report with drc_errors_max items passes, one with
