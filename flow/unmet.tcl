@@ -18,6 +18,10 @@
 #                  tests/run.tcl exited 0) and (2) build/tests/*.results hold at least one fault test whose
 #                  name contains the row's id, and every such fault test passed. Neither tests.pass nor
 #                  tests.fail: "not run in this build (make test runs it)".
+#   tests_each_cell  the rule `tests`, and for each cell of the specification's pins table at least one
+#                  fault test whose name holds both the row's id and the cell's name (as a whole word): a
+#                  damage or planted patch that must be caught on every cell is not met when one cell has
+#                  no case of it.
 #   ci_wall_time   the wall time of this build's `make test`, from build/wall_time.txt (the Makefile writes
 #                  it: target, seconds, cores, jobs, commit, date), and every run recorded in the
 #                  specification's `ci_runs` table (for example one on 2 cores under taskset), each judged
@@ -199,7 +203,7 @@ proc gate_state {id g} {
     switch -- $g {
         ci_wall_time { return [wall_time_state] }
         tests_layout { return [tests_layout_state] }
-        tests {
+        tests - tests_each_cell {
             if {![file exists $r/tests.pass]} {
                 if {[file exists $r/tests.fail]} { return [list "not met" "the test run did not pass in this build: [first_line $r/tests.fail]"] }
                 return [list $NOTRUN "the tests were not run on this build's products"]
@@ -213,6 +217,17 @@ proc gate_state {id g} {
             }
             if {![llength $named]} { return [list "not met" "no fault test named with '$id' in build/tests/*.results"] }
             if {[llength $failed]} { return [list "not met" "fault test did not pass: [join $failed {; }]"] }
+            if {$g eq "tests_each_cell"} {
+                if {[catch {spec::cells} cells]} { return [list "not met" "the cells of the pins table cannot be read: $cells"] }
+                set without {}
+                foreach c $cells {
+                    set hit 0
+                    foreach n $named { if {[regexp -- "\\m[string map {. \\.} $c]\\M" $n]} { set hit 1; break } }
+                    if {!$hit} { lappend without $c }
+                }
+                if {[llength $without]} { return [list "not met" "no fault test named with '$id' for cell(s) [join $without {, }]"] }
+                return [list met "[llength $named] fault test(s) passed, on each of the [llength $cells] cells"]
+            }
             return [list met "[llength $named] fault test(s) passed"]
         }
     }

@@ -8,13 +8,40 @@ set NOTRUN "not run in this build (make test runs it)"
 
 # Gates named by `built` rows that are step results (not `tests` and not the unmet list's own rules), and
 # the ids of rows gated by `tests`.
-set own_rules {tests ci_wall_time tests_layout}
-set built_gates {}; set tests_rows {}
+# tests_each_cell rows are among the rows gated by the test run (tests_rows) and also listed in each_cell_rows.
+set own_rules {tests tests_each_cell ci_wall_time tests_layout}
+set built_gates {}; set tests_rows {}; set each_cell_rows {}
 foreach r $inventory {
     if {[dict get $r status] ne "built"} continue
     foreach g [dict get $r gates] {
-        if {$g eq "tests"} { lappend tests_rows [dict get $r id] } elseif {$g ni $own_rules && $g ni $built_gates} { lappend built_gates $g }
+        if {$g in {tests tests_each_cell}} {
+            lappend tests_rows [dict get $r id]
+            if {$g eq "tests_each_cell"} { lappend each_cell_rows [dict get $r id] }
+        } elseif {$g ni $own_rules && $g ni $built_gates} { lappend built_gates $g }
     }
+}
+# The cells of the pins table, read from the specification's text by this test (not by spec.tcl's procs).
+proc pins_cells {} {
+    return [tl::first_column [tl::read_file $::tl::root/docs/spec.md] pins]
+}
+# The planted fault lines of a met build: one per row, and for a tests_each_cell row one per cell of the
+# pins table; STATUS_OF maps "ID" (every cell's case of a tests_each_cell row) or "ID CELL" to a status
+# other than pass; SKIP lists "ID CELL" left out.
+proc planted_lines {{status_of {}} {skip {}}} {
+    set lines {}
+    foreach id $::tests_rows {
+        if {$id in $::each_cell_rows} {
+            foreach c [pins_cells] {
+                if {"$id $c" in $skip} continue
+                set st [expr {[dict exists $status_of "$id $c"] ? [dict get $status_of "$id $c"] : [dict exists $status_of $id] ? [dict get $status_of $id] : "pass"}]
+                lappend lines [list fault "$id: $c: planted case" $st [expr {$st eq "pass" ? "" : "planted"}]]
+            }
+        } else {
+            set st [expr {[dict exists $status_of $id] ? [dict get $status_of $id] : "pass"}]
+            lappend lines [list fault "$id: planted case" $st [expr {$st eq "pass" ? "" : "planted"}]]
+        }
+    }
+    return $lines
 }
 proc ci_ids {} { lmap r $::inventory { if {[dict get $r kind] ne "ci"} continue; dict get $r id } }
 
@@ -35,9 +62,7 @@ proc met_build {name {wall ""}} {
     if {$wall eq ""} { set wall [expr {int([wall_limit_min] * 60) - 60}] }
     file copy $::tl::root/docs/spec.md $d/spec.md
     foreach g [concat $::built_gates tests] { tl::write_file $d/build/results/$g.pass "planted pass\n" }
-    set lines {}
-    foreach id $::tests_rows { lappend lines [list fault "$id: planted case" pass ""] }
-    tl::write_file $d/build/tests/test_planted.results "[join $lines \n]\n"
+    tl::write_file $d/build/tests/test_planted.results "[join [planted_lines] \n]\n"
     write_wall $d test $wall
     tl::write_file $d/root/tests/cases/input.txt "a case\n"
     tl::write_file $d/root/tests/fixtures/tool.out "captured\n"
@@ -194,8 +219,7 @@ fault "rows gated by the test run are not met when the run failed or their fault
     set rows [unmet $d]
     foreach t $::tests_rows { expect_row $rows $t "not met in this build" "not met" "*the test run did not pass*" }
     set d [met_build faultfailed]
-    set lines {}
-    foreach t $::tests_rows { lappend lines [list fault "$t: planted case" [expr {$t eq $id ? "fail" : "pass"}] "planted"] }
+    set lines [planted_lines [dict create $id fail]]
     tl::write_file $d/build/tests/test_planted.results "[join $lines \n]\n"
     set rows [unmet $d]
     expect_row $rows $id "not met in this build" "not met" "*fault test did not pass*"
@@ -203,6 +227,27 @@ fault "rows gated by the test run are not met when the run failed or their fault
     set d [met_build unnamed]
     file delete $d/build/tests/test_planted.results
     expect_row [unmet $d] $id "not met in this build" "not met" "*no fault test named*"
+}
+
+# A tests_each_cell row: one cell's case missing, or failing, while every other cell's passes, for the
+# first and the last cell of the pins table; the row is not met and names that cell alone.
+fault "a row gated by tests_each_cell is not met when one cell has no case of it, or its case failed, naming that cell" {
+    if {![llength $::each_cell_rows]} { fail "no built row is gated by tests_each_cell" }
+    set cells [pins_cells]
+    if {[llength $cells] < 2} { fail "the pins table has fewer than two cells: [llength $cells]" }
+    set id [lindex $::each_cell_rows 0]
+    set d [met_build eachcell_all]
+    if {[item [unmet $d] $id] ne ""} { fail "row $id listed although every cell has its case: [item [unmet $d] $id]" }
+    foreach c [list [lindex $cells 0] [lindex $cells end]] {
+        set d [met_build eachcell_skip_$c]
+        tl::write_file $d/build/tests/test_planted.results "[join [planted_lines {} [list "$id $c"]] \n]\n"
+        set rows [unmet $d]
+        expect_row $rows $id "not met in this build" "not met" "*no fault test named with '$id' for cell(s) $c"
+        foreach t [lrange $::each_cell_rows 1 end] { if {[item $rows $t] ne ""} { fail "row $t listed although every cell has its case" } }
+        set d [met_build eachcell_fail_$c]
+        tl::write_file $d/build/tests/test_planted.results "[join [planted_lines [dict create "$id $c" fail]] \n]\n"
+        expect_row [unmet $d] $id "not met in this build" "not met" "*fault test did not pass: test_planted: $id: $c: planted case"
+    }
 }
 
 gate "the inventory carries the CI rows of the scope, and the list shows each with its figures" {

@@ -59,7 +59,7 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | each Liberty (committed and regenerated, every corner) against the set of entries resim.tcl works out from the specification (every leakage state, cell_leakage_power, each input's capacitance figures, the function, every timing group of the kit's form with its sense and four tables, the library's thresholds; each once, nothing else); committed views vs regenerated; independent re-simulation of the committed Liberty by resim.tcl, with progress per deck; a problem names the file, committed or regenerated; an empty pins or corners table fails; `-cell`, `-netlist`, `-committed`, `-spec` (passed on to resim.tcl) narrow the check, so the verdict and reports go under the scratch folder | flow/views.tcl | views |
 | XOR against every kit cell (every MACRO of the kit's LEF, as drawn and flipped) | flow/uniqueness.tcl | uniqueness |
 | scan-chain block: the tables pins, corners, sdc, limits checked first; ORFS (each stage printed as it starts and ends); the instances of every cell of the pins table in the routed netlist (a cell without one fails, named: block.every_cell); each cell's pins without an access point in the detailed router's pin access (ORFS's routing log, limit block_pin_access_failures_max; read after a failed ORFS run too); both in `build/reports/block/cells.md`, a row per cell master; DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner; block/README.md | flow/block.tcl | block |
-| list of unmet items: rows not built, not met, not run in this build (make test runs it), listed misses, and the CI rows with their figures | flow/unmet.tcl | (prints) |
+| list of unmet items: rows not built, not met, not run in this build (make test runs it), listed misses, and the CI rows with their figures; a damage or planted-patch row gated by `tests_each_cell` is met only when every cell of the pins table has a passing fault test of it | flow/unmet.tcl | (prints) |
 
 ## Shared files the steps use
 

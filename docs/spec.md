@@ -149,8 +149,10 @@ items (`make unmet`, `flow/unmet.tcl`) prints, each in a section of its own: eve
 with its reason; every `built` row whose gates did not pass in the current build (`build/results/GATE.pass`
 missing); the `built` rows gated by the test run (gate `tests`) as "not run in this build (make test runs
 it)" when the build ran no tests (`make` does not run them); the listed misses of the test run; and every
-row of kind `ci`, met or not, with its figures. Gates `ci_wall_time` and `tests_layout` are rules of the
-unmet list itself (its header says how each is judged); every other gate is a step's result.
+row of kind `ci`, met or not, with its figures. Gates `tests`, `tests_each_cell`, `ci_wall_time` and
+`tests_layout` are rules of the unmet list itself (its header says how each is judged): `tests_each_cell`
+asks, beside a passing test run, a fault test of the row on every cell of the pins table; every other gate
+is a step's result.
 
 <!-- table: inventory -->
 | id | kind | item | release | status | gates | reason |
@@ -182,16 +184,16 @@ unmet list itself (its header says how each is judged); every other gate is a st
 | study.written | study | short written comparison that ends the study | first | not built | | needs every first-release cell |
 | block.scan | block | scan chain routed by ORFS, timed by OpenSTA, merged GDS clean in the kit's DRC and LVS | first | built | block | |
 | block.every_cell | block | the block uses every cell of the library | first | built | block | |
-| patch.mux_data_swap | patch | the data inputs of a mux swapped | first | built | tests | |
+| patch.mux_data_swap | patch | the data inputs of a mux swapped | first | built | tests_each_cell | |
 | patch.tristate_enable | patch | the enable sense of a tri-state inverted | first | not built | | no tri-state cell drawn yet |
 | patch.leak_least | patch | worst-state leakage reported as the least | first | built | tests | |
-| damage.spacing | damage | a spacing cut below the rule | first | built | tests | |
-| damage.contact | damage | the only contact of a node removed | first | built | tests | |
-| damage.swap_inputs | damage | two inputs of an asymmetric cell swapped, or an inner node cut | first | built | tests | |
-| damage.lef_pin | damage | a LEF pin moved off its shape | first | built | tests | |
-| damage.liberty_delay | damage | a Liberty delay halved | first | built | tests | |
-| damage.device_size | damage | one device's W or L just past the LVS setup's tolerance (LVS alone fails it) | first | built | tests | |
-| damage.port_swap | damage | two ports swapped in the subcircuit line (LVS alone fails it) | first | built | tests | |
+| damage.spacing | damage | a spacing cut below the rule | first | built | tests_each_cell | |
+| damage.contact | damage | the only contact of a node removed | first | built | tests_each_cell | |
+| damage.swap_inputs | damage | two inputs of an asymmetric cell swapped, or an inner node cut | first | built | tests_each_cell | |
+| damage.lef_pin | damage | a LEF pin moved off its shape | first | built | tests_each_cell | |
+| damage.liberty_delay | damage | a Liberty delay halved | first | built | tests_each_cell | |
+| damage.device_size | damage | one device's W or L just past the LVS setup's tolerance (LVS alone fails it) | first | built | tests_each_cell | |
+| damage.port_swap | damage | two ports swapped in the subcircuit line (LVS alone fails it) | first | built | tests_each_cell | |
 | ci.order | ci | CI order: the central cells and the routed block first, then the sequential cells with their Liberty arcs, then more cells, each only after the earlier ones pass | first | not built | | built: one tier, every step on every cell of the pins table, then the block, all in one `make test`; every cell drawn today is a central cell. Not built: the later tiers and the rule that each starts only after the earlier ones pass (no sequential cell is drawn) |
 | ci.wall_time | ci | CI ends within the limit ci_wall_time_max_min: the wall time of this build's `make test`, and every run of the `ci_runs` table (2 cores under `taskset -c 0,1` when measured) | first | built | ci_wall_time | |
 | ci.tests_layout | ci | test inputs the project writes in `tests/cases/`; files taken from elsewhere (output captured from a tool run) in `tests/fixtures/`, each listed with its origin in `tests/fixtures/README.md` | first | built | tests_layout | |
