@@ -1,5 +1,5 @@
 # The drc gate (flow/drc.tcl): the kit's run_drc.py on every cell alone and on its abutment array.
-# Three DRC runs (each 15-60 s): the product; one batch holding every intact cell and, for each cell,
+# Three DRC runs: the product; one batch holding every intact cell and, for each cell,
 # its copy one grid step below the rule (told apart by cell name in the report, named beside the cells
 # in a copy of the specification given with -spec); every cell replaced by its copy whose gap sits
 # exactly at the rule, with a renamed copy of the first cell beside them as a second project cell (a

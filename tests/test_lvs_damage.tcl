@@ -8,7 +8,6 @@
 # The inputs are each cell's own, in its CDL's *.PININFO order. One LVS run per kind of damage holds every
 # cell's damaged copy (the gate runs one deck per cell and part, and its summary gives each cell's own
 # line), so the cost is the decks: 1 per cell for each of the first three kinds, 2 for the port swap.
-# Each LVS deck run takes 3-6 s.
 source [file join $::tl::root tests signoff_lib.tcl]
 
 # One LVS run per kind of damage, run once and shared by that kind's cases: a scratch build holding

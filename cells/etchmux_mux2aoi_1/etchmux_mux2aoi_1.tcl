@@ -108,8 +108,8 @@ draw::rect m1 [expr {$padO_x - 0.08}] 1.20 [expr {$padO_x + 0.08}] 1.85
 # c6: output X, widened to the right between the rows for the router.
 draw::strap $c6 {0.79 1.13} {2.13 2.47 2.81} 0.74 3.02
 draw::rect m1 [expr {$c6 - 0.08}] 1.10 3.94 2.60
-# Input pins: Metal1 over their pads, 0.30 wide or more and 0.36 tall or more, each holding a
-# multiple of 0.48 in x (where the router puts a Via1).
+# Input pins: Metal1 over their pads, 0.30 wide or more and 0.34 tall or more, each holding a
+# multiple of 0.48 in x (the tech LEF's Metal2 pitch) and wide enough for a Via1 landing.
 set pinS  [list 0.73 1.24 1.23 1.58]
 set pinA1 [list 2.26 1.54 2.56 1.90]
 set pinA0 [list 2.74 1.54 3.04 1.90]

@@ -34,7 +34,8 @@ aim at the four states with S = 0 (!A0&!A1&!S, A0&!A1&!S, !A0&A1&!S, A0&A1&!S):
   threshold, so the node na sits near VDD - Vt and the A0 device that leaks sees less than the full
   supply across it (less drain-induced barrier lowering) than with sb at the rail.
 - A1 branch: S at the rail, A1 at y. S = 0 keeps the rail device off in every standby state; with
-  A1 = 1 the A1 device lifts nb to about VDD - Vt over it, and with A1 = 0 both are off in a stack.
+  A1 = 1 and A0 = 0 (y = 1) the A1 device lifts nb to about VDD - Vt over it, and with A1 = 0 both are
+  off in a stack.
 - Pull-up: the pair A0/sb at VDD, the pair S/A1 at y. When A0 = 1 (y = 0) the pair A0/sb is off and
   leaks; the S device, on, holds m only down to about |Vtp| above y, so the off pair sees less than the
   full supply, where with the pairs the other way round it would see all of it.
@@ -86,8 +87,10 @@ The two rows share the y column (c3) but hold different gates in s1-s3, so:
 - y runs in Metal1 from c3 between the rows to the output inverter's gate pad.
 
 Pins: A0, A1 and S are Metal1 rectangles over their GatPoly contacts, 0.30 um wide or more and 0.34 um
-tall or more, each holding a multiple of 0.48 um in x (S 0.73-1.23, A1 2.26-2.56, A0 2.74-3.04 um), where
-the router's Metal1 tracks lie (ORFS platform make_tracks.tcl). X is the output column's strap, widened
+tall or more, each holding a multiple of 0.48 um in x (S 0.73-1.23, A1 2.26-2.56, A0 2.74-3.04 um), the
+tech LEF's Metal2 pitch; ORFS's own Metal2 tracks for this platform (make_tracks.tcl) lie at a 0.42 um
+pitch, so the router does not always land its Via1 there: each pin is wide enough for a Via1 landing
+(0.21 x 0.29 um of Metal1) along its width. X is the output column's strap, widened
 to 0.38 um between the rows (3.56-3.94 um, holding 3.84).
 
 ## Results

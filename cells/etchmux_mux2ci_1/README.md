@@ -26,8 +26,9 @@ choices aim at the leakage of those four states first, then the four with S = 1:
 
 - **Stack order: data device at the rail, select device at y**, in both clocked inverters of both rows.
   The kit's SPICE netlist of its standard cells has the same twelve-device form in sg13g2_mux2_1, with the
-  other order (select devices at the rails). In the probe below, this order leaked less than the kit's in
-  the states where A0 and A1 are equal and the same in the others, and gave a faster S -> X.
+  other order (select devices at the rails). In the probe below, at this cell's widths, this order leaked less
+  than the other one (select devices at the rails) in the states where A0 and A1 are equal and the same in
+  the others, and gave a faster S -> X.
 - **Clocked inverters and select inverter at n 0.42 / p 0.60 um**, below the kit's mux2_1 (0.74 / 1.00 in
   its stacks, 0.55 / 0.84 in its select inverter): leakage grows with the width of the off devices, and the
   stacks drive only node y, so the smaller widths slow the first stage alone.
@@ -64,6 +65,7 @@ pmos sb over nmos S on its right), and three nets meet there:
 
 Input pins are Metal1 over the gate contacts, 0.295-0.49 um wide and 0.44-0.68 um tall, so that the router
 can land a Via1 (0.21 x 0.29 um of Metal1) inside them. A0 (x 1.16-1.65), A1 (2.29-2.78) and X (0.32-0.59)
-each hold a Via1 landing centred on the 0.48 um grid (x = 1.44, 2.40, 0.48); S (2.96-3.255) does not: it
+each hold a Via1 landing centred on the 0.48 um grid, the tech LEF's Metal2 pitch (x = 1.44, 2.40, 0.48;
+ORFS's own Metal2 tracks for this platform lie at a 0.42 um pitch); S (2.96-3.255) does not: it
 sits between A1's pin and the sb column, and a pin that reaches x = 2.88 or 3.36 does not fit there in 8
 sites.
