@@ -31,6 +31,8 @@ namespace eval block {
     variable max_cores 3
     # Fixed seed for ORFS's detailed router.
     variable or_seed 1
+    # The limits of the steps cells and pin_access (the specification's limits table).
+    variable cell_limits {block_cell_instances_min block_pin_access_failures_max block_port_access_failures_max}
     # The checks OpenSTA reports per corner (flow/sta.tcl), each with the path delay report_checks
     # reports for it (-path_delay), each judged by the limit block_<check>_slack_min_<corner>.
     variable timing_checks {setup max hold min}
@@ -124,8 +126,8 @@ proc block::timing_spec_problems {} {
 }
 
 # Every table the block gate reads: pins (the cells: spec::cells), corners (each one ORFS knows), sdc (every
-# key: sdc::values, which fails an empty table too), limits (drc_errors_max, block_pin_access_failures_max
-# and the timing's). Returns the problems.
+# key: sdc::values, which fails an empty table too), limits (drc_errors_max, the cells and pin_access steps'
+# (cell_limits) and the timing's). Returns the problems.
 proc block::spec_problems {} {
     variable orfs_corners
     set problems {}
@@ -137,7 +139,7 @@ proc block::spec_problems {} {
         foreach c [spec::corners] {
             if {$c ni $orfs_corners} { lappend problems "ORFS has no corner named '$c' (it knows $orfs_corners)" }
         }
-        foreach name {drc_errors_max block_pin_access_failures_max} {
+        foreach name [concat drc_errors_max [set block::cell_limits]] {
             if {[catch {spec::limit $name} e]} { lappend problems $e }
         }
     }
@@ -203,17 +205,24 @@ proc block::netlist_instances {text what} {
 }
 
 # The instance count of every cell of CELLS (the specification's pins table) in INSTANCES
-# (block::netlist_instances): dict rows (cell -> count) and failures, one naming each cell without an
-# instance. An empty CELLS is a failure too: a check that judged no cell.
+# (block::netlist_instances), judged by the limit block_cell_instances_min (the scan chain has 8 stages
+# per mux topology): dict rows (cell -> count) and failures, one naming each cell without an instance
+# (block.every_cell) or with fewer than the limit. An empty CELLS is a failure too: a check that judged no
+# cell.
 proc block::judge_every_cell {instances cells} {
     set rows {}; set failures {}
     if {![llength $cells]} {
         return [dict create rows {} failures [list "no cell judged: the cell list of the pins table is empty"]]
     }
+    set min [spec::limit block_cell_instances_min]
     foreach cell $cells {
         set n [expr {[dict exists $instances $cell] ? [llength [dict get $instances $cell]] : 0}]
         dict set rows $cell $n
-        if {$n == 0} { lappend failures "$cell has no instance in the routed block (block.every_cell: the block uses every cell of the pins table)" }
+        if {$n == 0} {
+            lappend failures "$cell has no instance in the routed block (block.every_cell: the block uses every cell of the pins table; limit block_cell_instances_min $min)"
+        } elseif {$n < $min} {
+            lappend failures "$cell has $n [expr {$n == 1 ? "instance" : "instances"}] in the routed block, fewer than the limit block_cell_instances_min $min"
+        }
     }
     return [dict create rows $rows failures $failures]
 }
@@ -225,9 +234,10 @@ proc block::judge_every_cell {instances cells} {
 # and the others below, and a line for each pin the router found no access point for:
 #   [ERROR DRT-0073] No access point for INSTANCE/PIN (MASTER).   a pin of a cell instance
 #   [ERROR DRT-0074] No access point for PIN/PORT.                a port of the block
-# OpenROAD 26Q2 prints one DRT-0073 line per instance and then stops the run (a pin without access on
-# each of the 8 instances of a cell gave 8 lines, then "Error: ... DRT-0073"): the section then ends
-# without its totals and without DRT-0166.
+# OpenROAD 26Q2 prints one DRT-0073 line per instance and then stops the run: the section then ends
+# without its totals and without DRT-0166. The run captured in tests/fixtures/block_pin_access_stop.txt
+# (the one-chain block of commit fd45bc2, pin A0 of etchmux_mux2tg_1 shrunk in its LEF) named that pin
+# on each of the cell's 8 instances, 8 lines, then "Error: global_route.tcl, 121 DRT-0073".
 namespace eval block {
     variable pin_access_totals {
         {scanned instances} {unique instances} stdCellGenAp stdCellValidPlanarAp stdCellValidViaAp
@@ -305,14 +315,17 @@ proc block::read_pin_access {text what} {
 }
 
 # Judges a read pin-access section PA against the limit block_pin_access_failures_max for every cell of
-# CELLS (the pins table): dict
+# CELLS (the pins table) and block_port_access_failures_max for the block's ports: dict
 #   rows      master -> pins without an access point, for every cell of CELLS and every other master the
 #             section names
-#   failures  one for each cell of CELLS past the limit (naming it and its pins); one when the router
-#             did not complete its pin access; one when the router's total #stdCellPinNoAp and its
-#             per-pin lines disagree (the count per cell is then undecided); one for an empty CELLS
+#   failures  one for each cell of CELLS past its limit (naming it and its pins); one when the ports
+#             without an access point are past theirs (naming the ports: a port of the block the router
+#             cannot reach is a routing failure); one when the router did not complete its pin access;
+#             one when the router's total #stdCellPinNoAp and its per-pin lines disagree (the count per
+#             cell is then undecided); one for an empty CELLS
 proc block::judge_pin_access {pa cells} {
     set max [spec::limit block_pin_access_failures_max]
+    set pmax [spec::limit block_port_access_failures_max]
     set failures {}
     if {![llength $cells]} { lappend failures "no cell judged: the cell list of the pins table is empty" }
     set rows {}; set named {}
@@ -328,6 +341,11 @@ proc block::judge_pin_access {pa cells} {
             lappend failures "$cell: $n [expr {$n == 1 ? "pin" : "pins"}] without an access point in the router's pin access (limit block_pin_access_failures_max $max): [join [lrange [dict get $named $cell] 0 9] {, }][expr {$n > 10 ? ", ..." : ""}]"
         }
     }
+    set ports [dict get $pa ports]
+    if {[llength $ports] > $pmax} {
+        set np [llength $ports]
+        lappend failures "block ports without an access point in the router's pin access: $np (limit block_port_access_failures_max $pmax): [join [lrange $ports 0 9] {, }][expr {$np > 10 ? ", ..." : ""}]"
+    }
     if {![dict get $pa complete]} {
         set what {}
         dict for {m n} $rows { if {$n} { lappend what "$m $n" } }
@@ -337,7 +355,7 @@ proc block::judge_pin_access {pa cells} {
         set total [dict get $pa totals stdCellPinNoAp]
         set lines [llength [dict get $pa pins]]
         if {($total > 0) != ($lines > 0)} {
-            lappend failures "the router counts #stdCellPinNoAp = $total and names $lines pins without an access point: the count per cell is undecided"
+            lappend failures "the router counts #stdCellPinNoAp = $total and names $lines [expr {$lines == 1 ? "pin" : "pins"}] without an access point: the count per cell is undecided"
         }
     }
     return [dict create rows $rows failures $failures]
@@ -355,6 +373,23 @@ proc block::last_pin_access_log {build} {
         }
     }
     return ""
+}
+
+# After a failed ORFS run: the pin_access step on the last log that holds a pin-access section
+# (last_pin_access_log), so that the report names the cell. Returns a dict: log (the log read, "" when no
+# log holds the section), line (the summary's line, when a log was read) and, when the step failed,
+# failure (its message).
+proc block::pin_access_after_orfs_failure {o} {
+    set log [last_pin_access_log [dict get $o build]]
+    set out [dict create log $log]
+    if {$log eq ""} { return $out }
+    if {[catch {run_pin_access $o $log} msg]} {
+        dict set out failure $msg
+        dict set out line "pin_access: FAIL (read after the ORFS failure, $log) $msg"
+    } else {
+        dict set out line "pin_access: pass (read after the ORFS failure, $log) $msg"
+    }
+    return $out
 }
 
 # Line filters of gate::run_watched.
@@ -483,7 +518,8 @@ proc block::read_text {path} { set fh [open $path]; set t [read $fh]; close $fh;
 # What the cells and pin_access steps found, for the report cells.md (block::write_cells_report).
 namespace eval block { variable census {} }
 
-# block.every_cell: the instances of every cell of the pins table in the routed netlist.
+# block.every_cell: the instances of every cell of the pins table in the routed netlist, at least
+# block_cell_instances_min of each.
 proc block::run_cells {o} {
     variable census
     set build [dict get $o build]
@@ -495,7 +531,7 @@ proc block::run_cells {o} {
     dict set census every_cell $verdict
     if {[llength [dict get $verdict failures]]} { error "cells: [join [dict get $verdict failures] {; }]" }
     set counts [lmap {c n} [dict get $verdict rows] {list $n $c}]
-    return "cells: every cell of the pins table is in the routed block ([join [lmap x $counts {join $x { }}] {, }])"
+    return "cells: every cell of the pins table is in the routed block ([join [lmap x $counts {join $x { }}] {, }]; limit block_cell_instances_min [spec::limit block_cell_instances_min])"
 }
 
 # The router's pin access, read from LOG (the detailed router's, or after a failed ORFS run the last
@@ -510,13 +546,15 @@ proc block::run_pin_access {o {log ""}} {
     dict set census pin_access_verdict $verdict
     if {[llength [dict get $verdict failures]]} { error "pin access: [join [dict get $verdict failures] {; }]" }
     set rows [dict get $verdict rows]
-    return "pin access: [join [lmap c [spec::cells] {format "%s %d" $c [dict get $rows $c]}] {, }] pins without an access point (limit block_pin_access_failures_max [spec::limit block_pin_access_failures_max]); router: #stdCellPinNoAp [dict get $pa totals stdCellPinNoAp] of #stdCellPinCnt [dict get $pa totals stdCellPinCnt]"
+    return "pin access: [join [lmap c [spec::cells] {format "%s %d" $c [dict get $rows $c]}] {, }] pins without an access point (limit block_pin_access_failures_max [spec::limit block_pin_access_failures_max]), block ports [llength [dict get $pa ports]] (limit block_port_access_failures_max [spec::limit block_port_access_failures_max]); router: #stdCellPinNoAp [dict get $pa totals stdCellPinNoAp] of #stdCellPinCnt [dict get $pa totals stdCellPinCnt]"
 }
 
 # The report REP/cells.md: per cell master of the routed block (the cells of the pins table first, then
 # the kit's and any other the netlist or the router names) its instances and its pins without an access
-# point, from what the cells and pin_access steps read (census); a figure a step did not read is "not
-# read".
+# point, then the block's ports without one, from what the cells and pin_access steps read (census); a
+# figure a step did not read is "not read". A cell of the pins table is FAIL when a figure that was read
+# is past its limit, pass when both were read and are inside, else "not judged" (after a failed ORFS run
+# the cells step does not run).
 proc block::write_cells_report {rep} {
     variable census
     set cells {}
@@ -528,8 +566,10 @@ proc block::write_cells_report {rep} {
     if {$have_pa} { set pav [dict get $census pin_access_verdict]; lappend others {*}[dict keys [dict get $pav rows]] }
     set masters $cells
     foreach m [lsort -unique $others] { if {$m ni $cells} { lappend masters $m } }
-    set max ""
-    catch {set max [spec::limit block_pin_access_failures_max]}
+    foreach {var name} {max block_pin_access_failures_max min block_cell_instances_min pmax block_port_access_failures_max} {
+        set $var ""
+        catch {set $var [spec::limit $name]}
+    }
     set s "# Cells of the routed block\n\n"
     append s "Instances per cell master in the routed netlist"
     append s [expr {[dict exists $census netlist] ? " ([dict get $census netlist])" : " (not read)"}]
@@ -537,8 +577,11 @@ proc block::write_cells_report {rep} {
     append s [expr {[dict exists $census pin_access_log] ? " ([dict get $census pin_access_log]" : " (not read"}]
     append s {: the section from "[INFO DRT-0165] Start pin access." to "[INFO DRT-0166] Complete pin access.",}
     append s { where OpenROAD names each pin without one as "[ERROR DRT-0073] No access point for INSTANCE/PIN (MASTER)."}
-    append s " and stops the run). A cell of the pins table passes with at least one instance (block.every_cell) and at\
-        most block_pin_access_failures_max ($max) pins without an access point; the kit's cells are listed, not judged.\n\n"
+    append s { and each port of the block without one as "[ERROR DRT-0074] No access point for PIN/PORT.", and stops the run).}
+    append s " A cell of the pins table passes with at least block_cell_instances_min ($min) instances (block.every_cell:\
+        at least one) and at most block_pin_access_failures_max ($max) pins without an access point; the kit's cells\
+        are listed, not judged; a cell is \"not judged\" when a figure was not read and none that was is past its\
+        limit. The block passes with at most block_port_access_failures_max ($pmax) ports without an access point.\n\n"
     append s "| cell | library | instances | pins without an access point | verdict |\n|---|---|---|---|---|\n"
     foreach m $masters {
         set n "not read"; set p "not read"
@@ -547,9 +590,9 @@ proc block::write_cells_report {rep} {
         if {$m in $cells} {
             set lib "project (pins table)"
             # FAIL on either figure a step read past its limit; pass only when both were read.
-            if {($have_inst && $n == 0) || ($have_pa && $max ne "" && $p > $max)} {
+            if {($have_inst && ($n == 0 || ($min ne "" && $n < $min))) || ($have_pa && $max ne "" && $p > $max)} {
                 set v FAIL
-            } elseif {$have_inst && $have_pa && $max ne ""} {
+            } elseif {$have_inst && $have_pa && $max ne "" && $min ne ""} {
                 set v pass
             } else {
                 set v "not judged"
@@ -567,15 +610,28 @@ proc block::write_cells_report {rep} {
             append s "; totals [join [lmap {k v} [dict get $pa totals] {format "#%s %s" $k $v}] {, }]"
         }
         append s ".\n"
-        if {[llength [dict get $pa ports]]} {
-            append s "Block ports without an access point: [join [dict get $pa ports] {, }].\n"
-        }
+        set ports [dict get $pa ports]
+        append s "Block ports without an access point: [llength $ports] (limit block_port_access_failures_max $pmax)"
+        append s "[expr {[llength $ports] ? ": [join $ports {, }]" : ""}].\n"
+    } else {
+        append s "\nRouter pin access: not read.\n"
     }
     set failures {}
     foreach k {every_cell pin_access_verdict} {
         if {[dict exists $census $k]} { lappend failures {*}[dict get $census $k failures] }
     }
-    append s "\nResult: [expr {[llength $failures] ? "FAIL" : "pass"}]\n"
+    # pass only when both steps judged: a report of steps that did not run is no pass.
+    set unread {}
+    if {![dict exists $census every_cell]} { lappend unread "the instances (cells step)" }
+    if {![dict exists $census pin_access_verdict]} { lappend unread "the pin access (pin_access step)" }
+    if {[llength $failures]} {
+        set result FAIL
+    } elseif {[llength $unread]} {
+        set result "not judged (not read: [join $unread {, }])"
+    } else {
+        set result pass
+    }
+    append s "\nResult: $result\n"
     foreach f $failures { append s "- $f\n" }
     set fh [open [file join $rep cells.md] w]; puts -nonewline $fh $s; close $fh
 }
@@ -702,11 +758,11 @@ proc block::main {argv} {
             lappend lines "$step: FAIL ($dt s) $msg"
             puts "block: $step failed ($dt s): $msg"
             if {$step eq "orfs"} {
-                set log [last_pin_access_log $build]
-                if {$log ne "" && [catch {run_pin_access $o $log} msg]} {
-                    lappend failures $msg
-                    lappend lines "pin_access: FAIL (read after the ORFS failure, $log) $msg"
-                    puts "block: pin_access failed ($log): $msg"
+                set after [pin_access_after_orfs_failure $o]
+                if {[dict exists $after line]} { lappend lines [dict get $after line] }
+                if {[dict exists $after failure]} {
+                    lappend failures [dict get $after failure]
+                    puts "block: pin_access failed ([dict get $after log]): [dict get $after failure]"
                 }
                 break
             }

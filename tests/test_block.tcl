@@ -433,8 +433,9 @@ foreach term {unannotated partial} {
 }
 
 # ---- the parsers on a real OpenSTA report -----------------------------------------------------------
-# tests/fixtures/block_sta_report.txt: the output of flow/sta.tcl's OpenSTA run on the routed block. The
-# worst slack and the endpoint count of each section are counted here from the text itself.
+# tests/fixtures/block_sta_report.txt: the output of flow/sta.tcl's OpenSTA run on the routed block of three
+# chains (its origin in the fixtures table of tests/fixtures/README.md). The worst slack and the endpoint
+# count of each section are counted here from the text itself.
 
 gate "block report parsers on a real OpenSTA report: worst slack, its endpoint and the endpoint count of each section" {
     set text [tl::read_file [file join $::tl::root tests fixtures block_sta_report.txt]]
@@ -705,10 +706,12 @@ gate "progress (gate::run_watched): each line the filter names is printed, the o
 # ---- the cells of the routed block: every cell of the pins table, pins without an access point -----
 # flow/block.tcl's steps cells (block.every_cell) and pin_access, and their report cells.md. The expected
 # counts are read here from the texts themselves (6_final.v, the routing log), never with the readers
-# under test. tests/fixtures/block_pin_access_route.txt is the pin-access section of a routing log of the
-# main build (the router completed, no pin without an access point); block_pin_access_stop.txt is the
-# router's output on the same block with one pin of etchmux_mux2tg_1 shrunk in its LEF (it names every
-# instance's pin and stops).
+# under test. tests/fixtures/block_pin_access_route.txt is the pin-access section of the routing log of the
+# earlier one-chain block (8 stages through etchmux_mux2tg_1), routed on the block inputs of commit fd45bc2,
+# as the fixtures table of tests/fixtures/README.md gives its origin (the router completed, no pin without
+# an access point); block_pin_access_stop.txt is the router's output on that same one-chain block with pin
+# A0 of etchmux_mux2tg_1 shrunk in its LEF (it names the pin on each of the 8 instances and stops). The
+# instance names planted into copies of the section come from the main build's routed netlist.
 
 namespace eval bt {
     variable pa_route [file join $::tl::root tests fixtures block_pin_access_route.txt]
@@ -766,7 +769,7 @@ proc bt::pin_access_step {dir text} {
     return ""
 }
 
-gate "block cells.md of the main build: every cell of the pins table has its instances of 6_final.v and no pin without an access point" {
+gate "block cells.md of the main build: every cell of the pins table has its instances of 6_final.v, at least block_cell_instances_min, and no pin or port without an access point" {
     set text [tl::read_file [file join $bt::build reports block cells.md]]
     set rows {}
     foreach {- cell lib n p v} [regexp -all -inline -line {^\| (\S+) \| ([^|]+) \| (\S+) \| (\S+) \| ([^|]+) \|$} $text] {
@@ -780,10 +783,12 @@ gate "block cells.md of the main build: every cell of the pins table has its ins
         set want [llength [bt::instances_of $netlist $cell]]
         if {$want == 0} { fail "6_final.v holds no instance of $cell" }
         if {$n != $want} { fail "$cell: cells.md gives $n instances, 6_final.v holds $want" }
+        if {$n < [spec::limit block_cell_instances_min]} { fail "$cell: $n instances, fewer than block_cell_instances_min" }
         if {![string is integer -strict $p] || $p > $max} { fail "$cell: cells.md gives $p pins without an access point (limit $max)" }
         if {$v ne "pass"} { fail "$cell: verdict $v" }
     }
     if {![regexp -line {^Result: pass$} $text]} { fail "cells.md does not end with a pass" }
+    if {![regexp -line {^Block ports without an access point: 0 \(limit block_port_access_failures_max \d+\)\.$} $text]} { fail "cells.md gives no count of 0 block ports without an access point" }
     set summary [tl::read_file [file join $bt::build reports block summary.txt]]
     foreach step {cells pin_access} {
         if {![regexp -line "^$step: pass " $summary]} { fail "summary.txt has no pass for $step:\n$summary" }
@@ -916,6 +921,118 @@ fault "block pin access: #stdCellPinNoAp 1 without a pin named (the count per ce
     if {![string match "*#stdCellPinNoAp = 1 and names 0 pins without an access point: the count per cell is undecided*" $msg]} { fail "the step gave '$msg'" }
 }
 
+fault "block pin access: one kit-cell pin named (DRT-0073) with #stdCellPinNoAp 0 (the count per cell undecided) fails" {
+    set d [tl::scratch pa_undecided_kit]
+    set netlist [tl::read_file [file join [block::results_dir $bt::build] 6_final.v]]
+    if {![regexp -line {^\s*(sg13g2_\S+)\s+\\?(\S+)\s*\(\.([A-Za-z0-9_]+)\(} $netlist -> master inst pin]} { fail "no kit-cell instance in 6_final.v" }
+    set line "\[ERROR DRT-0073\] No access point for [string map {[ \\[ ] \\]} $inst]/$pin ($master)."
+    set msg [bt::pin_access_step $d [bt::section_with [list $line] 0]]
+    if {![string match "pin access: the router counts #stdCellPinNoAp = 0 and names 1 pin without an access point: the count per cell is undecided" $msg]} {
+        fail "the step gave '$msg' (expected the undecided count alone, for $master $inst/$pin)"
+    }
+}
+
+# The scalar ports of the main build's routed netlist ("input NAME;" / "output NAME;"), read here.
+proc bt::scalar_ports {} {
+    set text [tl::read_file [file join [block::results_dir $bt::build] 6_final.v]]
+    return [lmap {- p} [regexp -all -inline -line {^\s*(?:input|output)\s+([A-Za-z_][A-Za-z0-9_]*)\s*;} $text] {set p}]
+}
+# N router lines "No access point" for ports of the block (DRT-0074), the first N scalar ports.
+proc bt::no_access_ports {n} {
+    set ports [bt::scalar_ports]
+    if {[llength $ports] < $n} { error "only [llength $ports] scalar ports in 6_final.v, $n wanted" }
+    return [lmap p [lrange $ports 0 [expr {$n - 1}]] {format {[ERROR DRT-0074] No access point for PIN/%s.} $p}]
+}
+
+fault "block pin access: one port past block_port_access_failures_max (DRT-0074 in a completed section) fails naming the port" {
+    set d [tl::scratch pa_port]
+    set max [spec::limit block_port_access_failures_max]
+    set past [expr {int($max) + 1}]
+    set lines [bt::no_access_ports $past]
+    set names [lrange [bt::scalar_ports] 0 [expr {$past - 1}]]
+    set msg [bt::pin_access_step $d [bt::section_with $lines 0]]
+    if {$msg ne "pin access: block ports without an access point in the router's pin access: $past (limit block_port_access_failures_max $max): [join $names {, }]"} {
+        fail "the step gave '$msg' (expected the ports [join $names {, }] alone)"
+    }
+}
+
+gate "block pin access: ports at block_port_access_failures_max pass (a copy of the specification with the limit 1: one port)" {
+    set d [tl::scratch pa_port_at_limit]
+    bt::with_spec [bt::spec_with_limits $d {block_port_access_failures_max 1}] {
+        set msg [bt::pin_access_step $d [bt::section_with [bt::no_access_ports 1] 0]]
+    }
+    if {$msg ne ""} { fail "one port at the limit 1: '$msg'" }
+}
+
+fault "block pin access: ports one past a limit of 1 (a copy of the specification: two ports) fail naming both" {
+    set d [tl::scratch pa_port_past_limit1]
+    set names [lrange [bt::scalar_ports] 0 1]
+    bt::with_spec [bt::spec_with_limits $d {block_port_access_failures_max 1}] {
+        set msg [bt::pin_access_step $d [bt::section_with [bt::no_access_ports 2] 0]]
+    }
+    if {$msg ne "pin access: block ports without an access point in the router's pin access: 2 (limit block_port_access_failures_max 1): [join $names {, }]"} {
+        fail "the step gave '$msg'"
+    }
+}
+
+# The rows of a cells.md text: dict cell -> {library instances pins verdict}, read here.
+proc bt::cells_md_rows {text} {
+    set rows {}
+    foreach {- cell lib n p v} [regexp -all -inline -line {^\| ([^|]+) \| ([^|]+) \| ([^|]+) \| ([^|]+) \| ([^|]+) \|$} $text] {
+        set cell [string trim $cell]
+        if {$cell in {cell ---}} continue
+        dict set rows $cell [lmap x [list $lib $n $p $v] {string trim $x}]
+    }
+    return $rows
+}
+
+fault "block report after a failed ORFS run: the captured stop, in a logs folder holding only 5_1_grt.log, gives a FAIL row for etchmux_mux2tg_1 with its count and the result FAIL" {
+    set d [tl::scratch pa_after_orfs_stop]
+    set logs [block::logs_dir $d]
+    file mkdir $logs
+    file copy $bt::pa_stop [file join $logs 5_1_grt.log]
+    set n [llength [regexp -all -line -inline {^\[ERROR DRT-0073\] No access point for \S+ \(etchmux_mux2tg_1\)\.$} [tl::read_file $bt::pa_stop]]]
+    if {$n == 0} { fail "the fixture names no pin" }
+    # What flow/block.tcl's main does after a failed ORFS run: a fresh census, the pin access read from
+    # the last log holding it, the report.
+    set block::census {}
+    set after [block::pin_access_after_orfs_failure [dict create build $d]]
+    if {[dict get $after log] ne [file join $logs 5_1_grt.log]} { fail "read [dict get $after log], expected 5_1_grt.log" }
+    if {![dict exists $after failure]} { fail "the pin access read after the ORFS failure passed" }
+    if {![regexp "^pin access: (.*; )?etchmux_mux2tg_1: $n pins without an access point" [dict get $after failure]]} { fail "failure '[dict get $after failure]' does not name etchmux_mux2tg_1 with $n pins" }
+    if {![string match "pin_access: FAIL (read after the ORFS failure, *5_1_grt.log) pin access: *" [dict get $after line]]} { fail "summary line '[dict get $after line]'" }
+    set rep [file join $d reports]
+    file mkdir $rep
+    block::write_cells_report $rep
+    set text [tl::read_file [file join $rep cells.md]]
+    set rows [bt::cells_md_rows $text]
+    foreach cell [spec::cells] {
+        if {![dict exists $rows $cell]} { fail "cells.md has no row for $cell:\n$text" }
+        set want [expr {$cell eq "etchmux_mux2tg_1" ? [list "project (pins table)" "not read" $n FAIL] : [list "project (pins table)" "not read" 0 "not judged"]}]
+        if {[dict get $rows $cell] ne $want} { fail "$cell: row {[dict get $rows $cell]}, expected {$want}" }
+    }
+    if {![regexp -line {^Result: FAIL$} $text]} { fail "cells.md does not end with FAIL:\n$text" }
+    if {![regexp -line "^- (.*; )?etchmux_mux2tg_1: $n pins without an access point" $text]} { fail "cells.md lists no failure for etchmux_mux2tg_1:\n$text" }
+    if {![regexp -line {^Router pin access: stopped without completing\.$} $text]} { fail "cells.md does not say the router stopped:\n$text" }
+}
+
+fault "block report after a failed ORFS run with no log holding the pin access: no pass, the result not judged" {
+    set d [tl::scratch pa_after_orfs_none]
+    file mkdir [block::logs_dir $d]
+    set block::census {}
+    set after [block::pin_access_after_orfs_failure [dict create build $d]]
+    if {[dict get $after log] ne "" || [dict exists $after line]} { fail "read {$after} from an empty logs folder" }
+    set rep [file join $d reports]
+    file mkdir $rep
+    block::write_cells_report $rep
+    set text [tl::read_file [file join $rep cells.md]]
+    foreach {cell row} [bt::cells_md_rows $text] {
+        if {$row ne [list "project (pins table)" "not read" "not read" "not judged"]} { fail "$cell: row {$row}" }
+    }
+    if {[dict size [bt::cells_md_rows $text]] != [llength [spec::cells]]} { fail "cells.md has [dict size [bt::cells_md_rows $text]] rows, the pins table [llength [spec::cells]] cells" }
+    if {![regexp -line {^Result: not judged \(not read: the instances \(cells step\), the pin access \(pin_access step\)\)$} $text]} { fail "cells.md result:\n$text" }
+}
+
 fault "block pin access judged on an empty cell list fails" {
     set f [dict get [block::judge_pin_access [block::read_pin_access [tl::read_file $bt::pa_route] fixture] {}] failures]
     if {$f ne [list "no cell judged: the cell list of the pins table is empty"]} { fail "failures {$f}" }
@@ -937,6 +1054,63 @@ foreach cell [spec::cells] {
         set j [block::judge_every_cell [block::netlist_instances $text renamed] [spec::cells]]
         set f [dict get $j failures]
         if {[llength $f] != 1 || ![string match "CELL has no instance in the routed block*" [lindex $f 0]]} { fail "renamed to $other: failures {$f}" }
+    }]
+}
+
+# A copy of the main build's routed netlist keeping, for each cell of the dict KEEP (cell -> count), only
+# its first COUNT instance statements ("CELL NAME (...);", found here by a pattern of this file).
+proc bt::netlist_keeping {keep} {
+    set text [tl::read_file [file join [block::results_dir $bt::build] 6_final.v]]
+    dict for {cell count} $keep {
+        set spans [regexp -all -inline -indices -lineanchor "^\[ \t\]*$cell\[ \t\]+\\S+\[ \t\]*\\(\[^;\]*\\);\[ \t\]*\n" $text]
+        if {[llength $spans] < $count} { error "6_final.v holds [llength $spans] instances of $cell, fewer than the $count to keep" }
+        foreach span [lreverse [lrange $spans $count end]] {
+            lassign $span a b
+            set text [string replace $text $a $b ""]
+        }
+        set left [llength [bt::instances_of $text $cell]]
+        if {$left != $count} { error "$cell: $left instances left in the copy, $count wanted" }
+    }
+    return $text
+}
+
+# The cells step on the netlist TEXT written as the routed netlist of a scratch build DIR: "" on a pass,
+# else its error; the census rows in ROWSVAR.
+proc bt::cells_step {dir text rowsvar} {
+    upvar 1 $rowsvar rows
+    set r [block::results_dir $dir]
+    file mkdir $r
+    tl::write_file [file join $r 6_final.v] $text
+    set block::census {}
+    set code [catch {block::run_cells [dict create build $dir]} msg]
+    set rows [expr {[dict exists $block::census every_cell rows] ? [dict get $block::census every_cell rows] : {}}]
+    return [expr {$code ? $msg : ""}]
+}
+
+gate "block every cell: a copy of the routed netlist with block_cell_instances_min instances of every cell passes" {
+    set d [tl::scratch instances_at_min]
+    set min [spec::limit block_cell_instances_min]
+    set keep {}
+    foreach cell [spec::cells] { dict set keep $cell $min }
+    set msg [bt::cells_step $d [bt::netlist_keeping $keep] rows]
+    if {$msg ne ""} { fail "$min instances of each cell: '$msg'" }
+    foreach cell [spec::cells] { if {[dict get $rows $cell] != $min} { fail "$cell: [dict get $rows $cell] instances counted, $min kept" } }
+}
+
+foreach cell [spec::cells] {
+    fault "block every cell: a copy of the routed netlist with one instance fewer than block_cell_instances_min of $cell, the limit's count of the others, fails naming $cell alone" [string map [list CELL $cell] {
+        set d [tl::scratch instances_past_min_CELL]
+        set min [spec::limit block_cell_instances_min]
+        set past [expr {int($min) - 1}]
+        set keep {}
+        foreach c [spec::cells] { dict set keep $c [expr {$c eq "CELL" ? $past : $min}] }
+        set msg [bt::cells_step $d [bt::netlist_keeping $keep] rows]
+        set why [expr {$past == 0 ? "CELL has no instance in the routed block \\(block.every_cell: .*limit block_cell_instances_min $min\\)"
+            : "CELL has $past instances? in the routed block, fewer than the limit block_cell_instances_min $min"}]
+        if {![regexp "^cells: $why$" $msg]} { fail "the step gave '$msg', expected CELL alone with $past instances" }
+        foreach c [spec::cells] {
+            if {[dict get $rows $c] != [dict get $keep $c]} { fail "$c: [dict get $rows $c] instances counted, [dict get $keep $c] kept" }
+        }
     }]
 }
 
@@ -968,14 +1142,16 @@ fault "block every cell: a copy of the routed netlist cut before endmodule fails
     if {![string match "cut does not end with endmodule*" $msg]} { fail "the reader gave '$msg'" }
 }
 
-fault "block gate fails before ORFS when the specification lacks block_pin_access_failures_max" {
-    set d [tl::scratch block_without_pa_limit]
-    set spec [file join $d spec.md]
-    tl::write_file $spec [bt::spec_without_limit $spec::file block_pin_access_failures_max]
-    lassign [tl::run env FLOW_HOME=[file join $d no_orfs] [info nameofexecutable] [file join $::tl::root flow block.tcl] \
-        -spec $spec -scratch $d] code out
-    if {$code != 1} { fail "exit $code, expected 1:\n$out" }
-    set why [tl::read_file [file join $d results block.fail]]
-    if {![string match "*has no row 'block_pin_access_failures_max'*" $why]} { fail "block.fail does not name the limit: $why" }
-    if {[file exists [file join $d block orfs]] || [file exists [file join $d block orfs.log]]} { fail "ORFS was started" }
+foreach limit {block_pin_access_failures_max block_port_access_failures_max block_cell_instances_min} {
+    fault "block gate fails before ORFS when the specification lacks $limit" [string map [list LIMIT $limit] {
+        set d [tl::scratch block_without_LIMIT]
+        set spec [file join $d spec.md]
+        tl::write_file $spec [bt::spec_without_limit $spec::file LIMIT]
+        lassign [tl::run env FLOW_HOME=[file join $d no_orfs] [info nameofexecutable] [file join $::tl::root flow block.tcl] \
+            -spec $spec -scratch $d] code out
+        if {$code != 1} { fail "exit $code, expected 1:\n$out" }
+        set why [tl::read_file [file join $d results block.fail]]
+        if {![string match "*has no row 'LIMIT'*" $why]} { fail "block.fail does not name the limit: $why" }
+        if {[file exists [file join $d block orfs]] || [file exists [file join $d block orfs.log]]} { fail "ORFS was started" }
+    }]
 }

@@ -58,7 +58,7 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), written only from results of the extracted netlist that hold the entries the spec and the function name (`char::check_entries`); independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cells it is beside, each once, then every figure; one characterization and one re-simulation run per built kit cell and corner, however many cells it is set beside; `char.tcl -kit` prints its progress as it runs; an empty pins, corners or kit_cells table, or no built kit row, fails; `-cell` (that cell and the kit cells beside it) and `-spec` (passed on to char.tcl and resim.tcl) narrow the check, so the verdict and the report go under the scratch folder; `-update` with `-cell` stops before any run | flow/kitcompare.tcl | kitcompare |
 | each Liberty (committed and regenerated, every corner) against the set of entries resim.tcl works out from the specification (every leakage state, cell_leakage_power, each input's capacitance figures, the function, every timing group of the kit's form with its sense and four tables, the library's thresholds; each once, nothing else); committed views vs regenerated; independent re-simulation of the committed Liberty by resim.tcl, with progress per deck; a problem names the file, committed or regenerated; an empty pins or corners table fails; `-cell`, `-netlist`, `-committed`, `-spec` (passed on to resim.tcl) narrow the check, so the verdict and reports go under the scratch folder | flow/views.tcl | views |
 | XOR against every kit cell (every MACRO of the kit's LEF, as drawn and flipped) | flow/uniqueness.tcl | uniqueness |
-| scan-chain block: the tables pins, corners, sdc, limits checked first; ORFS (each stage printed as it starts and ends); the instances of every cell of the pins table in the routed netlist (a cell without one fails, named: block.every_cell); each cell's pins without an access point in the detailed router's pin access (ORFS's routing log, limit block_pin_access_failures_max; read after a failed ORFS run too); both in `build/reports/block/cells.md`, a row per cell master; DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner; block/README.md | flow/block.tcl | block |
+| scan-chain block: the tables pins, corners, sdc, limits checked first; ORFS (each stage printed as it starts and ends); the instances of every cell of the pins table in the routed netlist (a cell without one fails, named: block.every_cell; so does one with fewer than block_cell_instances_min); each cell's pins without an access point in the detailed router's pin access (ORFS's routing log, limit block_pin_access_failures_max; read after a failed ORFS run too), and the block's ports without one (limit block_port_access_failures_max); both in `build/reports/block/cells.md`, a row per cell master (FAIL, pass, or "not judged" when a figure was not read); DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner; block/README.md | flow/block.tcl | block |
 | list of unmet items: rows not built, not met, not run in this build (make test runs it), listed misses, and the CI rows with their figures | flow/unmet.tcl | (prints) |
 
 ## Shared files the steps use

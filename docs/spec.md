@@ -122,6 +122,8 @@ fails.
 | block_hold_slack_min_slow | 0 | ns | block | worst hold slack of the routed block at corner slow |
 | block_unannotated_nets_max | 0 | count | block | nets of the routed block that OpenSTA finds without parasitics in the SPEF |
 | block_pin_access_failures_max | 0 | count | block | pins of a project cell without an access point in the routed block: the detailed router's pin access (OpenROAD's "No access point for INSTANCE/PIN (MASTER)" lines in ORFS's routing log), counted per cell of the pins table |
+| block_port_access_failures_max | 0 | count | block | ports of the routed block without an access point in the detailed router's pin access (OpenROAD's "No access point for PIN/PORT" lines, DRT-0074, in ORFS's routing log): a port the router cannot reach is a routing failure, even when the router completes |
+| block_cell_instances_min | 8 | count | block | instances of each cell of the pins table in the routed block (the scan chain has 8 stages per mux topology) |
 
 ## Block constraints
 
