@@ -19,8 +19,8 @@ Between ORFS and the DRC the gate judges the routed block's cells, reported in
 `build/reports/block/cells.md`, one row per cell master (the cells of the pins table first, then the
 kit's, which are listed and not judged):
 - `cells` (block.every_cell): the instances of each cell of the pins table in the routed netlist
-  `6_final.v`, read statement by statement (a statement it cannot read fails); a cell without an instance
-  fails, named.
+  `6_final.v`, read statement by statement (a statement it cannot read fails); a cell without an instance,
+  or with fewer than the limit block_cell_instances_min (8: each chain has 8 stages), fails, named.
 - `pin_access`: each cell's pins without an access point in the detailed router's pin access, read from
   ORFS's routing log (`logs/.../5_2_route.log`): the section from `[INFO DRT-0165] Start pin access.` to
   `[INFO DRT-0166] Complete pin access.`, its progress lines, its totals (`#stdCellPinNoAp = N` and the
@@ -28,10 +28,16 @@ kit's, which are listed and not judged):
   `[ERROR DRT-0073] No access point for INSTANCE/PIN (MASTER).` (a port of the block as `[ERROR DRT-0074]
   No access point for PIN/PORT.`), one line per instance, and then stops; ORFS runs the pin access first
   in its global routing (`5_1_grt.log`), so the run stops there. A cell past the limit
-  block_pin_access_failures_max fails, named; so does a log without the section, a line of the section
-  the reader does not know, a section cut short, a pin access that stopped, or a total #stdCellPinNoAp
-  that the per-pin lines do not account for. After a failed ORFS run the gate still reads the last log
-  that holds the section, so that the report names the cell.
+  block_pin_access_failures_max fails, named; so do ports of the block past the limit
+  block_port_access_failures_max (0), named, even in a section the router completed: a port the router
+  cannot reach is a routing failure; so does a log without the section, a line of the section the reader
+  does not know, a section cut short, a pin access that stopped, or a total #stdCellPinNoAp that the
+  per-pin lines do not account for (a total above 0 with no pin named, or a pin of a project or a kit
+  cell named with a total of 0). After a failed ORFS run the gate still reads the last log that holds
+  the section, so that the report names the cell; the cells step does not run then, so each cell's row
+  gives its instances as "not read", and a cell whose pins are within the limit is "not judged", never
+  passed. The report's result is FAIL on any failure, pass only when both steps judged, else "not
+  judged".
 
 While it runs, the gate prints each ORFS stage as it starts and ends (`block: ORFS: stage 5_2_route
 started`), the DRC and LVS decks' steps, the start and end of ORFS, DRC, LVS and STA (`block: DRC: started
@@ -44,8 +50,12 @@ revision than the kit's own); the sign-off STA reads the kit's own Liberty files
 SPEF with the platform's `rcx_patterns.rules` (it holds one model), so both corners have nominal wires.
 OpenSTA reads that SPEF once per corner (`read_spef -corner C`), because it reduces each net's parasitics
 with the pin capacitances of the Liberty the SPEF is read for: read once without `-corner`, the slow
-corner was timed on nets reduced with the typ pins (worst setup slack 2.3845 ns instead of 2.3923 ns,
-hold 0.5074 ns instead of 0.5058 ns, at the build this was measured on). `tests/test_block.tcl` times each
+corner was timed on nets reduced with the typ pins (worst slow setup slack 1.9022 ns instead of 1.9300
+ns, slow hold 0.4724 ns instead of 0.4715 ns; typ the same, 2.4016 ns and 0.2975 ns). Measured on the
+three-chain block routed by `JOBS=3 make` in a clone at commit 73dedc1: `tclsh flow/sta.tcl -results
+build/block/orfs/results/ihp-sg13g2/etchmux_scan_chain/base -libs build/lib -sdc
+build/block/etchmux_scan_chain.sdc -build SCRATCH`, run from a copy of the sources with the planted patch
+`tests/patches/sta-single-spef.patch` applied, against the gate's own run on the same results. `tests/test_block.tcl` times each
 corner alone with an OpenSTA script of its own and requires the same worst slacks.
 
 LVS runs in deep mode. A flat run of the kit's deck on the routed block, tried once on the earlier block
