@@ -103,9 +103,10 @@ proc lib_line_span {text name} {
 }
 proc line_cut {text span} { string replace $text [lindex $span 0] [expr {[lindex $span 1] + 1}] "" }
 proc line_twice {text span} { set l [string range $text {*}$span]; string replace $text {*}$span "$l\n$l" }
-# Leakage group of state WHEN: {start end}, header line to closing brace and newline.
-proc leak_group_span {text when} {
-    if {![regexp -indices "\n *leakage_power \\(\\) \\{\\s*value : \[^;\]+;\\s*when : \"[string map {! \\! & \\&} $when]\";\\s*\\}\n" $text m]} { error "no leakage group when $when" }
+# Leakage group of state WHEN, the first at or after FROM: {start end}, header line to closing brace and
+# newline.
+proc leak_group_span {text when {from 0}} {
+    if {![regexp -indices -start $from "\n *leakage_power \\(\\) \\{\\s*value : \[^;\]+;\\s*when : \"[string map {! \\! & \\&} $when]\";\\s*\\}\n" $text m]} { error "no leakage group when $when" }
     return [list [expr {[lindex $m 0] + 1}] [lindex $m 1]]
 }
 
@@ -363,13 +364,16 @@ set entry_cases {
     "a library threshold (input_threshold_pct_rise) repeated"
         { line_twice $t [lib_line_span $t input_threshold_pct_rise] }
         {library input_threshold_pct_rise: given 2 times}
-    "the cell group repeated"
-        { twice $t [block_span $t {\n  cell \(}] }
-        {entry cell etchmux_mux2tg_1: given 2 times}
-    "an extra cell the spec's pins table does not name"
-        { again_as $t [block_span $t {\n  cell \(}] { string map {"cell (etchmux_mux2tg_1)" "cell (etchmux_extra_1)"} $piece } }
-        {entry cell etchmux_extra_1: extra}
 }
+# The cell group of $::cell (the first cell of the pins table), repeated or copied under a name the pins
+# table does not list.
+lappend entry_cases \
+    "the cell group repeated" \
+        { twice $t [block_span $t "\n  cell \\($::cell\\)"] } \
+        "entry cell $::cell: given 2 times" \
+    "an extra cell the spec's pins table does not name" \
+        { again_as $t [block_span $t "\n  cell \\($::cell\\)"] { string map [list "cell ($::cell)" "cell (etchmux_extra_1)"] $piece } } \
+        {entry cell etchmux_extra_1: extra}
 foreach {name script pattern} $entry_cases {
     fault "resim entries: $name fails, naming it" [list entry_case $name $script $pattern]
 }
@@ -397,8 +401,8 @@ fault "resim entries: a table whose index_2 is not the spec's fails" {
 # sources) fails naming only the damaged corner.
 fault "resim entries: a slow-corner leakage state deleted, typ intact: fails naming only slow" {
     set d [tl::source_copy entries_one_corner]
-    edit $d/lib/$::slowlib { cut $t [leak_group_span $t A0&A1&S] }
-    set out [expect_fail_with "resim -entries-only over every corner" "FAIL etchmux_mux2tg_1 slow entry leakage_power when A0&A1&S: missing" \
+    edit $d/lib/$::slowlib { cut $t [leak_group_span $t A0&A1&S [lindex [block_at $t "\n  cell \\($::cell\\)"] 0]] }
+    set out [expect_fail_with "resim -entries-only over every corner" "FAIL $::cell [lindex $::corners 1] entry leakage_power when A0&A1&S: missing" \
         $::tclsh $d/flow/resim.tcl -root $d -entries-only -build [tl::scratch entries_one_corner_build] -report $d/r.txt]
     set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
     if {[llength $fails] != 1} { fail "not the one deleted state alone: $fails" }
