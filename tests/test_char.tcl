@@ -49,7 +49,6 @@ proc check_minmax {root} {
     try {
         $i eval [list set ::argv0 check_minmax]
         $i eval [list source [file join $root flow charlib.tcl]]
-        $i eval [list source [file join $root flow kitcompare.tcl]]
         $i eval [list source [file join $root flow resim.tcl]]
         set leak {}
         foreach l [read_case minmax_leakage.txt] { lappend leak [lindex $l 0] [lindex $l 1] }
