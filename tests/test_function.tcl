@@ -7,7 +7,7 @@
 # flow/function.tcl sourced here defines its procs only (function::main runs when it is the script run).
 source [file join $::tl::root flow function.tcl]
 source [file join $::tl::root tests signoff_lib.tcl]
-set cell etchmux_mux2tg_1
+set cell $so::cell
 set build $::tl::build
 
 gate "function gate passed on the product in this build" {
@@ -67,13 +67,17 @@ fault "judge: fewer vectors than the model fails" {
     assert {[llength $p] == 1 && [string match "$first: 7 vectors simulated, the model has 8" [lindex $p 0]]} "expected one problem, got: $p"
 }
 
-# The cell's inputs as the gate takes them (spec::cell_function), against the CDL's PININFO.
-gate "function: the inputs taken from the spec's pins table are the CDL's input pins" {
-    set f [spec::cell_function $cell]
-    set out [dict get $f output]; set inputs [dict get $f inputs]
-    assert {$inputs eq [so::inputs]} "inputs {$inputs}, the CDL's PININFO inputs {[so::inputs]}"
-    set info [regexp -inline -line {^\*\.PININFO .*$} [tl::read_file [so::product cdl]]]
-    assert {[string match "* $out:O*" $info]} "output $out is not the CDL's output pin: $info"
+# Each cell's inputs as the gate takes them (spec::cell_function), against its CDL's PININFO, for every
+# cell of the pins table.
+gate "function: the inputs taken from the spec's pins table are the CDL's input pins, for every cell" {
+    if {![llength $so::cells]} { fail "the spec's pins table lists no cell" }
+    foreach c $so::cells {
+        set f [spec::cell_function $c]
+        set out [dict get $f output]; set inputs [dict get $f inputs]
+        assert {$inputs eq [so::inputs $c]} "$c: inputs {$inputs}, the CDL's PININFO inputs {[so::inputs $c]}"
+        set info [regexp -inline -line {^\*\.PININFO .*$} [tl::read_file [so::product cdl $c]]]
+        assert {[string match "* $out:O*" $info]} "$c: output $out is not the CDL's output pin: $info"
+    }
 }
 
 # The product's verdict names every input state at every corner: 2^inputs vectors, the inputs counted
