@@ -13,7 +13,11 @@
 # out of the ranking fails the gate. A specification copy sets the kit cell beside two project cells (a
 # stand-in with copied data): the step passes, characterizes and re-simulates the kit cell once per
 # corner and ranks every cell; beside cells of different ports, function or drive, or a beside cell the
-# pins table lacks, fail.
+# pins table lacks, fail. kit_cells rows the flow refuses, in specification copies, fail saying why: a kit
+# cell with two built rows, an empty beside column, a beside cell named twice (kitcompare), a kit cell
+# beside no cell (resim and char::cell_info). One project cell's results at one corner, or its LEF, missing
+# from a copy of the build fails the gate naming that cell. A capacitance range reversed in a pair section
+# and one reversed in the ranking section are each caught by their own section's check.
 # Emptied spec tables fail the step with their reason; -cell or -spec without a scratch folder writes no
 # result, and -update with -cell stops before any run.
 # Lines that read docs/comparison.md (the committed copy, regenerated after a merge): check_report's
@@ -240,9 +244,9 @@ proc check_ranking {text} {
             set tab [table_after $gl "#### Input capacitance at $corner *"]
             if {[llength $tab] != 2 + 2 * [llength $inputs]} { error "$corner capacitance: [expr {[llength $tab] - 2}] rows" }
             foreach r [lrange $tab 2 end] {
-                foreach v [lrange $r 2 end] {
+                foreach v [lrange $r 2 end] c [lrange [lindex $tab 0] 2 end] {
                     if {![regexp {^([0-9.]+) \(([0-9.]+)\.\.([0-9.]+)\)$} $v -> m lo hi]} { error "$corner capacitance: '$v'" }
-                    if {!($lo <= $m && $m <= $hi)} { error "$corner capacitance [lindex $r 0] [lindex $r 1]: $m is outside $lo..$hi (least and greatest swapped?)" }
+                    if {!($lo <= $m && $m <= $hi)} { error "ranking section: $corner capacitance [lindex $r 0] [lindex $r 1] of $c: $m is outside $lo..$hi (least and greatest swapped?)" }
                 }
             }
             set tab [table_after $gl "#### Delays at $corner *"]
@@ -303,11 +307,14 @@ proc check_report {text} {
                 set at [lsearch -glob $lines "### Input capacitance, $corner *"]
                 if {$at < 0} { error "no capacitance section at $corner" }
                 set n 0
+                set head [md_cells [lindex $lines [expr {$at + 2}]]]
                 for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
                     set r [md_cells [lindex $lines $i]]
                     foreach col {2 3 4} {
                         if {![regexp {^([0-9.]+) \(([0-9.]+)\.\.([0-9.]+)\)$} [lindex $r $col] -> m lo hi]} { error "$corner capacitance: '[lindex $r $col]'" }
-                        if {!($lo <= $m && $m <= $hi)} { error "$corner capacitance [lindex $r 0] [lindex $r 1]: $m is outside $lo..$hi (least and greatest swapped?)" }
+                        if {!($lo <= $m && $m <= $hi)} {
+                            error "section '## $beside beside $kit': $corner capacitance [lindex $r 0] [lindex $r 1] of [lindex $head $col]: $m is outside $lo..$hi (least and greatest swapped?)"
+                        }
                     }
                     incr n
                 }
@@ -382,12 +389,47 @@ fault "a report whose ranking gives a tie two ranks is caught" {
     if {![catch {check_report [join $lines \n]} msg]} { fail "the check passed on the tie with two ranks" }
     if {![regexp -- {ranking by the least state: \S+ has rank 2, its place and the figures before it give 1} $msg]} { fail "the check failed for another reason: $msg" }
 }
-fault "a report capacitance with least and greatest swapped is caught" {
-    set t [tl::read_file $::report]
-    set n [regsub {(\| S \| rise \| [0-9.]+) \(([0-9.]+)\.\.([0-9.]+)\)} $t {\1 (\3..\2)} t]
-    if {!$n} { fail "no S rise row" }
+# A capacitance range reversed in one table: LINES with the first "| S | rise |" row at or after line FROM
+# (before line UPTO) given its first cell's range least and greatest swapped -> {lines cell}, CELL the name
+# of that column in the table's header.
+proc swap_first_s_rise {lines from upto} {
+    set i [lsearch -start $from -glob $lines "| S | rise |*"]
+    if {$i < 0 || $i >= $upto} { error "no S rise row between lines $from and $upto" }
+    set h $i
+    while {$h > $from && ![string match "| pin | edge |*" [lindex $lines $h]]} { incr h -1 }
+    set c [md_cells [lindex $lines $i]]
+    set swapped [regsub {\(([0-9.]+)\.\.([0-9.]+)\)} [lindex $c 2] {(\2..\1)}]
+    if {$swapped eq [lindex $c 2]} { error "row [lindex $lines $i]: no range to swap" }
+    lset c 2 $swapped
+    lset lines $i "| [join $c { | }] |"
+    return [list $lines [lindex [md_cells [lindex $lines $h]] 2]]
+}
+fault "a pair section's capacitance (## CELL beside KIT) with least and greatest swapped is caught by that section's check" {
+    set lines [split [tl::read_file $::report] \n]
+    set from [lsearch -glob $lines "## * beside *"]
+    if {![regexp {^## (\S+) beside (\S+)$} [lindex $lines $from] -> beside kit]} { fail "no pair section" }
+    set next [lsearch -start [expr {$from + 1}] -glob $lines "## *"]
+    lassign [swap_first_s_rise $lines $from [expr {$next < 0 ? [llength $lines] : $next}]] lines cell
+    if {$cell ne $beside} { fail "the damaged column is $cell, not $beside" }
+    set t [join $lines \n]
+    if {[catch {check_ranking $t} msg]} { fail "the ranking check failed on a report whose ranking section is intact: $msg" }
     if {![catch {check_report $t} msg]} { fail "the check passed on the swapped range" }
-    if {![regexp -- {capacitance S rise: [0-9.]+ is outside [0-9.]+\.\.[0-9.]+} $msg]} { fail "the check failed for another reason: $msg" }
+    set corner [lindex [spec::corners] 0]
+    if {![regexp -- "^section '## $beside beside $kit': $corner capacitance S rise of $beside: \[0-9.\]+ is outside \[0-9.\]+\\.\\.\[0-9.\]+" $msg]} {
+        fail "not caught by the pair section's check: $msg"
+    }
+}
+fault "the ranking section's capacitance with least and greatest swapped is caught by the ranking check" {
+    set lines [split [tl::read_file $::report] \n]
+    set from [lsearch -exact $lines "## Leakage ranking, as measured"]
+    if {$from < 0} { fail "no ranking section" }
+    set next [lsearch -start [expr {$from + 1}] -glob $lines "## *"]
+    lassign [swap_first_s_rise $lines $from [expr {$next < 0 ? [llength $lines] : $next}]] lines cell
+    if {![catch {check_report [join $lines \n]} msg]} { fail "the check passed on the swapped range" }
+    set corner [lindex [spec::corners] 0]
+    if {![regexp -- "^ranking section: $corner capacitance S rise of $cell: \[0-9.\]+ is outside \[0-9.\]+\\.\\.\[0-9.\]+" $msg]} {
+        fail "not caught by the ranking section's check: $msg"
+    }
 }
 
 # The step fails when it cannot run.
@@ -603,6 +645,30 @@ fault "kitcompare: a missing kit netlist (its results present) fails" {
     file delete $b/kit/$::kit/$::kit.pex.spice
     set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
     if {![string match "*no extracted netlist*" $out]} { fail "unexpected failure: $out" }
+}
+
+# Every project cell's results and LEF are read: one cell's (the last of the pins table, not the first)
+# missing at one corner, or its LEF missing, fails the gate naming that cell and no other.
+proc names_only {verdict cell} {
+    foreach c [spec::cells] { if {$c ne $cell && [string first $c $verdict] >= 0} { error "the failure names $c too: $verdict" } }
+}
+fault "kitcompare: one project cell's results missing at one corner (the others present) fail, naming that cell and corner" {
+    set b [kit_build cell_results_missing]
+    set cell [lindex [spec::cells] end]
+    file delete [char::results_path $b $cell $::slow]
+    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
+    if {![regexp {\nVERDICT: fail kitcompare ([^\n]*)} "\n$out" -> why]} { fail "no fail verdict: $out" }
+    if {![string match "no characterization results for $cell at $::slow: *" $why]} { fail "not the reason: $why" }
+    names_only $why $cell
+}
+fault "kitcompare: one project cell's LEF missing (the others present) fails, naming that cell" {
+    set b [kit_build cell_lef_missing]
+    set cell [lindex [spec::cells] end]
+    file delete $b/cells/$cell/$cell.lef
+    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
+    if {![regexp {\nVERDICT: fail kitcompare ([^\n]*)} "\n$out" -> why]} { fail "no fail verdict: $out" }
+    if {![string match "cannot read */cells/$cell/$cell.lef" $why]} { fail "not the reason: $why" }
+    names_only [string map [list /cells/$cell/$cell.lef ""] $why] $cell
 }
 
 fault "kitcompare: kit results made from a netlist given to flow/char.tcl, not the extracted one, fail" {
@@ -1013,6 +1079,75 @@ fault "kit cell beside a project cell and a cell the pins table does not list: k
     tl::write_file $b/spec.md [tl::set_table $spec kit_cells $rows]
     set out [tl::expect_fail "kitcompare -spec" {*}[kitcompare_on $b] -spec $b/spec.md]
     if {![regexp -- "VERDICT: fail kitcompare kit cell $::kit is built beside etchmux_nocell_1, which the spec's pins table does not list" $out]} { fail "not the reason: [string range $out end-1500 end]" }
+}
+# A copy of the specification at PATH whose kit_cells rows (a list of row lines, as $rows) are edited by
+# SCRIPT, which returns the new list. An error when the edit changes nothing.
+proc kit_cells_spec {path script} {
+    set spec [tl::read_file [file join $::tl::root docs spec.md]]
+    set lines [split $spec \n]
+    lassign [tl::table_span $lines kit_cells] first end
+    set rows [lrange $lines $first [expr {$end - 1}]]
+    set new [apply [list rows $script] $rows]
+    if {$new eq $rows} { error "the edit of the kit_cells rows changed nothing" }
+    tl::write_file $path [tl::set_table $spec kit_cells $new]
+    return $path
+}
+# The index in ROWS (kit_cells row lines) of the row of KIT.
+proc kit_row_index {rows kit} {
+    set i [lsearch -exact [lmap l $rows {string trim [lindex [split $l |] 1]}] $kit]
+    if {$i < 0} { error "no kit_cells row of $kit" }
+    return $i
+}
+# The row line LINE with its beside column set to BESIDES.
+proc with_beside {line besides} { regsub {^(\|[^|]*\|)[^|]*\|} $line "\\1 $besides |" }
+
+# kc::kit_rows refuses a built row it cannot read as one kit cell set beside distinct cells: the spec copy
+# is read by kitcompare before anything is characterized, re-simulated or read from the build.
+foreach {what script pattern} {
+    "a kit cell with two built rows"
+        { set i [kit_row_index $rows $::kit]; linsert $rows $i [lindex $rows $i] }
+        {kit cell $::kit has more than one built row in the spec's kit_cells table}
+    "a built row with an empty beside column"
+        { set i [kit_row_index $rows $::kit]; lset rows $i [with_beside [lindex $rows $i] ""]; set rows }
+        {kit cell $::kit is built beside no cell: its beside column is empty}
+    "a built row naming a beside cell twice"
+        { set i [kit_row_index $rows $::kit]; lset rows $i [with_beside [lindex $rows $i] [join [concat [beside_of $::kit] [lindex [beside_of $::kit] 0]]]]; set rows }
+        {kit cell $::kit is built beside a cell named twice: [join [concat [beside_of $::kit] [lindex [beside_of $::kit] 0]] {, }]}
+} {
+    fault "kitcompare: $what in the spec's kit_cells table fails, saying why" [list apply {{what script pattern} {
+        set b [tl::scratch kit_rows_[regsub -all {[^A-Za-z0-9]+} $what _]]
+        set spec [kit_cells_spec $b/spec.md $script]
+        set want [subst $pattern]
+        set out [tl::expect_fail "kitcompare -spec" {*}[kitcompare_on $b] -spec $spec]
+        if {![string match "*\nVERDICT: fail kitcompare $want*" "\n$out"]} { fail "not the reason ('$want'): [string range $out end-1500 end]" }
+        if {![file exists $b/results/kitcompare.fail]} { fail "no kitcompare.fail under the scratch build folder" }
+        if {[regexp {characterizing|re-simulation of} $out]} { fail "it ran before stopping: $out" }
+    }} $what $script $pattern]
+}
+# A kit cell whose beside column names no cell: flow/resim.tcl (resim::spec_cell) and flow/charlib.tcl
+# (char::cell_info) each refuse it, saying why.
+fault "kit cell set beside no cell (an empty beside column): resim fails, saying why" {
+    set b [tl::scratch resim_beside_none]
+    set spec [kit_cells_spec $b/spec.md { set i [kit_row_index $rows $::kit]; lset rows $i [with_beside [lindex $rows $i] ""]; set rows }]
+    set corner [lindex [spec::corners] 0]
+    lassign [tl::run [info nameofexecutable] [file join $::tl::root flow resim.tcl] -entries-only -cell $::kit -corner $corner \
+        -lib [kit_lib $::tl::build $::kit $corner] -spec $spec -build $b -report $b/r.txt] code out
+    if {$code != 1 || ![string match "*RESIM: fail (error: kit cell $::kit is set beside no cell: its beside column in the spec's kit_cells table is empty*" $out]} {
+        fail "resim: exit $code: [string range $out end-1500 end]"
+    }
+}
+fault "kit cell set beside no cell (an empty beside column): char::cell_info refuses it, saying why" {
+    set b [tl::scratch cell_info_beside_none]
+    set spec [kit_cells_spec $b/spec.md { set i [kit_row_index $rows $::kit]; lset rows $i [with_beside [lindex $rows $i] ""]; set rows }]
+    set i [interp create]
+    try {
+        $i eval [list source [file join $::tl::root flow charlib.tcl]]
+        $i eval [list spec::set_file $spec]
+        if {![catch {$i eval [list char::cell_info $::kit]} msg]} { fail "char::cell_info passed on an empty beside column: $msg" }
+        if {$msg ne "kit cell $::kit is set beside no cell: its beside column in the spec's kit_cells table is empty"} { fail "not the reason: $msg" }
+    } finally {
+        interp delete $i
+    }
 }
 fault "kit cell beside two project cells: char::cell_info gives the kit cell their ports and function, and refuses cells whose function differs" {
     set b [tl::scratch two_beside_cell_info]
