@@ -1,16 +1,21 @@
 # etchmux_mux2tg_1: transmission-gate 2:1 mux, X = S ? A1 : A0 (Magic Tcl, drawn from scratch).
 # Run by flow/layout.tcl inside Magic with ::outdir set; all coordinates in microns.
 #
-# Columns, left to right (d = diffusion node, c = gate):
-#   d0 SB | c0 S-inverter | d1 VSS/VDD | c1 A0-inverter | d2 A0b | a T0 | d3 y | b T1 | d4 A1b |
-#   c4 A1-inverter | d5 VSS/VDD | c5 output inverter | d6 X
-# The two transmission gates cross their gates: T0 is nmos(SB)/pmos(S), T1 nmos(S)/pmos(SB). Three nets
-# must cross between the rows there (y, S, SB), so:
-#   S  runs in GatPoly: from the S-inverter gate over the PMOS row to T0's pmos gate (a), then as a
-#      horizontal between the rows to T1's nmos gate (b);
-#   SB runs in GatPoly under the NMOS row from the S-inverter's output (d0) to T0's nmos gate (a), then
-#      in Metal1 between the rows to T1's pmos gate (b);
-#   y  runs in Metal2 from the node between the gates (d3) to the output inverter's gate (c5).
+# Columns, left to right (d = diffusion node, g = gate):
+#   dX X | gY output inverter | dra VSS/VDD | gA0 A0-inverter | da0 A0b | g0 T0 | dy y | g1 T1 |
+#   da1 A1b | gA1 A1-inverter | drb VSS/VDD | gS S-inverter | dsb SB
+# The two transmission gates cross their gates: T0 (g0) is nmos SB / pmos S, T1 (g1) nmos S / pmos SB.
+# y, S and SB cross between the rows there, and the A0b and A1b straps (da0, da1) close that part of
+# the channel on both sides. Only GatPoly and Metal1 are used:
+#   S  is all GatPoly: the S-inverter gate, a track over the PMOS row to g0's pmos gate, and a track
+#      under the NMOS row to g1's nmos gate;
+#   SB runs in GatPoly between the rows from g0's nmos gate to g1's pmos gate (under y's Metal1), then
+#      in Metal1 from a contact on g1 up over T1's pmos gate, along a track over the PMOS row (there is
+#      no VDD strap between g1 and gA1), down over the A1-inverter's pmos gate and between the rows to
+#      the S-inverter's output;
+#   y  runs in Metal1 down its column, along a track under the NMOS row (no VSS strap between dy and
+#      gA0), up over the A0-inverter's nmos gate and between the rows to a contact on the output
+#      inverter's gate.
 # Device sizes (W in um, L 0.13): inverters on S, A0, A1: n 0.72 / p 1.00; T0, T1: n 0.48 / p 0.72;
 # output inverter: n 0.72 / p 1.12.
 
@@ -24,90 +29,91 @@ draw::rows
 draw::psd
 
 # Column x positions (centres).
-set d0 0.47;  set c0 0.81;  set d1 1.065; set c1 1.32;  set d2 1.66
-set a  2.00;  set d3 2.255; set b  2.51;  set d4 2.85;  set c4 3.19
-set d5 3.445; set c5 3.70;  set d6 4.04
+set h 0.065 ;# half the gate length
+set dX  0.42;  set gY  0.675; set dra 0.93;  set gA0 1.27;  set da0 1.61;  set g0 1.865
+set dy  2.12;  set g1  2.46;  set da1 2.80;  set gA1 3.14;  set drb 3.48;  set gS  3.765
+set dsb 4.02
 
 # --- Active -----------------------------------------------------------------------------------
-# NMOS row: inverters 0.72..1.44 (W 0.72), transmission gates 0.72..1.20 (W 0.48).
-draw::rect ndiff 0.32 0.72 1.70 1.44
-draw::rect ndiff 1.50 0.72 3.00 1.20
-draw::rect ndiff 2.77 0.72 4.19 1.44
-# PMOS row: S and A0/A1 inverters 2.06..3.06 (W 1.00), gates 2.46..3.18 (W 0.72), output 2.06..3.18.
-draw::rect pdiff 0.32 2.06 1.81 3.06
-draw::rect pdiff 1.50 2.46 3.00 3.18
-draw::rect pdiff 2.77 2.06 4.19 3.06
-draw::rect pdiff 3.40 2.06 4.19 3.18
+# NMOS: inverters 0.72..1.44 (W 0.72), transmission gates 0.72..1.20 (W 0.48). PMOS: output inverter
+# 2.06..3.18 (W 1.12), A0-inverter 2.18..3.18 (W 1.00), transmission gates 2.35..3.07 (W 0.72),
+# A1- and S-inverter 2.07..3.07 (W 1.00). Where the S track passes over the PMOS row (g0 to gS) the
+# gates end 0.18 under it, so the PMOS there stops at 3.07. Each step in height stays 0.23 from the
+# gates on both sides of it (Act.c).
+set left  [expr {$dX - 0.15}]
+set right [expr {$dsb + 0.15}]
+set stepL [expr {$da0 - 0.04}]
+set stepY [expr {$gY + $h + 0.23}]
+draw::rect ndiff $left  0.72 $stepL 1.44
+draw::rect ndiff $stepL 0.72 $da1   1.20
+draw::rect ndiff $da1   0.72 $right 1.44
+draw::rect pdiff $left  2.06 $stepY 3.18
+draw::rect pdiff $stepY 2.18 $stepL 3.18
+draw::rect pdiff $stepL 2.35 $da1   3.07
+draw::rect pdiff $da1   2.07 $right 3.07
 
 # --- GatPoly ----------------------------------------------------------------------------------
-set h 0.065 ;# half the gate length
-# Inverter gates, each with a contact pad between the rows.
-foreach {x top} [list $c1 3.24 $c4 3.24 $c5 3.36] {
-    draw::gate $x 0.54 $top
-    draw::polypad $x 1.75
-}
-# S: S-inverter gate, up over the PMOS row, along to a, down as T0's pmos gate, across to b, down as
-# T1's nmos gate.
-draw::gate $c0 0.54 3.56
-draw::polypad $c0 1.75
-draw::rect poly [expr {$c0 - $h}] 3.43 [expr {$a + $h}] 3.56
-draw::gate $a 1.75 3.56
-draw::rect poly [expr {$a - $h}] 1.75 [expr {$b + $h}] 1.88
-draw::gate $b 0.54 1.88
-# SB: contact under the d0 strap, down the left edge, under the NMOS row to a, up as T0's nmos gate
-# to a pad below the S horizontal.
-draw::polypad 0.33 1.75
-draw::rect poly 0.12 0.22 0.25 1.75
-draw::rect poly 0.12 0.22 [expr {$a + $h}] 0.35
-draw::gate $a 0.22 1.42
-draw::polypad $a 1.42
-# T1's pmos gate (SB) with its pad above the S horizontal.
-draw::gate $b 2.21 3.36
-draw::polypad $b 2.21
+# Output inverter (y): contact between the rows, set right of the column, away from the X strap.
+draw::gate $gY 0.54 3.36
+draw::polypad [expr {$gY + 0.115}] 1.66
+# A0-inverter: contact high between the rows, over y's Metal1.
+draw::gate $gA0 0.54 3.36
+draw::polypad $gA0 1.96
+# A1-inverter: contact low between the rows, under SB's Metal1.
+draw::gate $gA1 0.54 3.25
+draw::polypad $gA1 1.66
+# S: S-inverter gate from the bottom track to the top track; contact low, set left, away from SB.
+draw::gate $gS 0.22 3.56
+draw::polypad [expr {$gS - 0.085}] 1.66
+# S, top track: over the PMOS row to g0's pmos gate.
+draw::rect poly [expr {$g0 - $h}] 3.43 [expr {$gS + $h}] 3.56
+draw::gate $g0 2.17 3.56
+# S, bottom track: under the NMOS row to g1's nmos gate.
+draw::rect poly [expr {$g1 - $h}] 0.22 [expr {$gS + $h}] 0.35
+draw::gate $g1 0.22 1.38
+# SB: g0's nmos gate up between the rows, across under y to g1, up as g1's pmos gate; contact on g1.
+draw::gate $g0 0.54 1.69
+draw::rect poly [expr {$g0 - $h}] 1.56 [expr {$g1 + $h}] 1.69
+draw::gate $g1 1.56 3.25
+draw::polypad $g1 1.80
 
 # --- Diffusion contacts and Metal1 ------------------------------------------------------------
-# d0: SB strap (S-inverter output), joined to the SB poly pad on its left.
-draw::strap $d0 {0.79 1.13} {2.13 2.47 2.81} 0.74 3.02
-draw::rect m1 0.25 1.62 [expr {$d0 + 0.08}] 1.88
-# d1, d5: sources to the rails.
-foreach x [list $d1 $d5] {
+# dX: output X, a strap 0.27 wide (the pin).
+draw::strap $dX {0.79 1.13} {2.13 2.47 2.81} 0.74 3.02
+draw::rect m1 [expr {$dX - 0.16}] 0.74 [expr {$dX + 0.11}] 3.02
+# dra, drb: sources to the rails (one contact in the NMOS row, so that the wires between the rows
+# pass above it).
+foreach x [list $dra $drb] {
     draw::strap $x {0.79} {} 0 1.00
-    draw::strap $x {} {2.83} 2.78 $H
+    draw::strap $x {} {2.40 2.74} 2.35 $H
 }
-# d2: A0b strap (A0-inverter output, T0 outer side).
-draw::strap $d2 {0.86} {2.13 2.47 2.81} 0.81 3.02
-# d3: node y, taken up to Metal2 in both rows.
-draw::diffcont ndc $d3 {0.86}
-draw::rect m1 [expr {$d3 - 0.105}] 0.62 [expr {$d3 + 0.105}] 1.105
-draw::diffcont pdc $d3 {2.60 2.94}
-draw::rect m1 [expr {$d3 - 0.105}] 2.55 [expr {$d3 + 0.105}] 3.15
-# d4: A1b strap (A1-inverter output, T1 outer side).
-draw::strap $d4 {0.86} {2.53 2.87} 0.81 3.08
-# d6: output X.
-draw::strap $d6 {0.79 1.13} {2.13 2.47 2.81} 0.74 3.02
-# SB between the rows: from T0's nmos gate pad (a, low) to T1's pmos gate pad (b, high).
-draw::rect m1 [expr {$a - 0.08}] 1.29 [expr {$d3 + 0.08}] 1.55
-draw::rect m1 [expr {$d3 - 0.08}] 1.29 [expr {$d3 + 0.08}] 2.34
-draw::rect m1 [expr {$d3 - 0.08}] 2.08 [expr {$b + 0.08}] 2.34
-# Input pins: Metal1 over the gate pads, 0.22-0.27 wide and 1.42 tall so that the router can land Via1
-# (0.21 x 0.29 of Metal1) inside them; each keeps 0.18 from the straps and the rail stubs.
-set pinS  [list [expr {$c0 - 0.08}] 1.18 0.95 2.60]
-set pinA0 [list 1.13 1.18 [expr {$c1 + 0.08}] 2.60]
-set pinA1 [list [expr {$c4 - 0.08}] 1.18 3.36 2.60]
-foreach r [list $pinS $pinA0 $pinA1] { draw::rect m1 {*}$r }
-# Output inverter gate pad, widened to land Via1.
-draw::rect m1 [expr {$c5 - 0.155}] 1.50 [expr {$c5 + 0.08}] 2.00
-
-# --- Metal2: node y to the output inverter gate ------------------------------------------------
-draw::via1 $d3 0.96
-draw::via1 $d3 2.84
-draw::via1 [expr {$c5 - 0.05}] 1.75
-draw::rect m2 [expr {$d3 - 0.10}] 0.815 [expr {$d3 + 0.10}] 2.985
-draw::rect m2 [expr {$d3 - 0.10}] 2.74 [expr {$c5 + 0.05}] 2.94
-draw::rect m2 [expr {$c5 - 0.15}] 1.605 [expr {$c5 + 0.05}] 2.94
+# da0, da1: A0b and A1b, each a strap from the NMOS row to the PMOS row.
+draw::strap $da0 {0.86} {2.45 2.79} 0.81 3.00
+draw::strap $da1 {0.86} {2.45 2.79} 0.81 3.00
+# dy: node y, its strap down to the track under the NMOS row, along to gA0, up over the
+# A0-inverter's nmos gate and between the rows to the output inverter's gate contact. The track keeps
+# 0.22 from the VSS rail, a wide Metal1 it runs beside for 1 um (M1.e).
+draw::strap $dy {0.86} {2.45 2.79} 0.44 3.00
+draw::rect m1 [expr {$gA0 - 0.08}] 0.44 [expr {$dy + 0.08}] 0.60
+draw::rect m1 [expr {$gA0 - 0.08}] 0.44 [expr {$gA0 + 0.08}] 1.56
+draw::rect m1 [expr {$gY + 0.035}] 1.40 [expr {$gA0 + 0.08}] 1.56
+# dsb: SB (S-inverter output), both rows.
+draw::strap $dsb {0.79 1.13} {2.14 2.48 2.82} 0.74 3.03
+# SB from g1's contact: up over T1's pmos gate, the track over the PMOS row to gA1, down over the
+# A1-inverter's pmos gate, and between the rows to the dsb strap.
+draw::rect m1 [expr {$g1 - 0.08}] 1.67 [expr {$g1 + 0.08}] 3.36
+draw::rect m1 [expr {$g1 - 0.08}] 3.20 [expr {$gA1 + 0.08}] 3.36
+draw::rect m1 [expr {$gA1 - 0.08}] 1.97 [expr {$gA1 + 0.08}] 3.36
+draw::rect m1 [expr {$gA1 - 0.08}] 1.97 [expr {$dsb + 0.08}] 2.13
+# Input pins: Metal1 over the gate contacts, at least 0.26 across so that the router can land a
+# Via1 (0.21 x 0.29 of Metal1) inside them.
+set pinA0 [list 1.05 1.76 [expr {$gA0 + 0.08}] 2.14]
+set pinA1 [list [expr {$gA1 - 0.08}] 1.30 [expr {$gA1 + 0.18}] 1.79]
+set pinS  [list [expr {$gS - 0.265}] 1.30 [expr {$gS - 0.005}] 1.79]
+foreach r [list $pinA0 $pinA1 $pinS] { draw::rect m1 {*}$r }
 
 # --- Pins (port order X A0 A1 S VDD VSS, as in the specification) ------------------------------
-draw::pin X   1 output signal [expr {$d6 - 0.08}] 0.74 [expr {$d6 + 0.08}] 3.02
+draw::pin X   1 output signal [expr {$dX - 0.16}] 0.74 [expr {$dX + 0.11}] 3.02
 draw::pin A0  2 input  signal {*}$pinA0
 draw::pin A1  3 input  signal {*}$pinA1
 draw::pin S   4 input  signal {*}$pinS
