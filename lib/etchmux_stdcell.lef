@@ -11,10 +11,10 @@ MACRO etchmux_mux2tg_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.782 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6256 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.960 0.740 4.120 3.020 ;
+        RECT 0.260 0.740 0.530 3.020 ;
     END
   END X
   PIN A0
@@ -24,7 +24,7 @@ MACRO etchmux_mux2tg_1
       ANTENNAGATEAREA 0.2236 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.130 1.180 1.400 2.600 ;
+        RECT 1.050 1.760 1.350 2.140 ;
     END
   END A0
   PIN A1
@@ -34,7 +34,7 @@ MACRO etchmux_mux2tg_1
       ANTENNAGATEAREA 0.2236 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.110 1.180 3.360 2.600 ;
+        RECT 3.060 1.300 3.320 1.790 ;
     END
   END A1
   PIN S
@@ -44,7 +44,7 @@ MACRO etchmux_mux2tg_1
       ANTENNAGATEAREA 0.3796 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.730 1.180 0.950 2.600 ;
+        RECT 3.500 1.300 3.760 1.790 ;
     END
   END S
   PIN VDD
@@ -54,8 +54,8 @@ MACRO etchmux_mux2tg_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 4.320 4.000 ;
-        RECT 0.985 2.780 1.145 3.560 ;
-        RECT 3.365 2.780 3.525 3.560 ;
+        RECT 0.850 2.350 1.010 3.560 ;
+        RECT 3.400 2.350 3.560 3.560 ;
     END
   END VDD
   PIN VSS
@@ -64,33 +64,26 @@ MACRO etchmux_mux2tg_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.985 0.220 1.145 1.000 ;
-        RECT 3.365 0.220 3.525 1.000 ;
+        RECT 0.850 0.220 1.010 1.000 ;
+        RECT 3.400 0.220 3.560 1.000 ;
         RECT 0.000 -0.220 4.320 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.390 1.880 0.550 3.020 ;
-        RECT 0.250 1.620 0.550 1.880 ;
-        RECT 0.390 0.740 0.550 1.620 ;
-        RECT 1.580 0.810 1.740 3.020 ;
-        RECT 2.150 2.550 2.360 3.150 ;
-        RECT 2.175 2.080 2.590 2.340 ;
-        RECT 2.175 1.550 2.335 2.080 ;
-        RECT 1.920 1.290 2.335 1.550 ;
-        RECT 2.150 0.620 2.360 1.105 ;
-        RECT 2.770 0.810 2.930 3.080 ;
-        RECT 3.545 1.500 3.780 2.000 ;
-      LAYER Via1 ;
-        RECT 2.160 0.865 2.350 1.055 ;
-        RECT 3.555 1.655 3.745 1.845 ;
-        RECT 2.160 2.745 2.350 2.935 ;
-      LAYER Metal2 ;
-        RECT 2.155 2.940 2.355 2.985 ;
-        RECT 2.155 2.740 3.750 2.940 ;
-        RECT 2.155 0.815 2.355 2.740 ;
-        RECT 3.550 1.605 3.750 2.740 ;
+        RECT 2.380 3.200 3.220 3.360 ;
+        RECT 0.710 1.560 0.870 1.790 ;
+        RECT 0.710 1.400 1.350 1.560 ;
+        RECT 1.190 0.600 1.350 1.400 ;
+        RECT 1.530 0.810 1.690 3.000 ;
+        RECT 2.040 0.600 2.200 3.000 ;
+        RECT 2.380 1.670 2.540 3.200 ;
+        RECT 2.720 0.810 2.880 3.000 ;
+        RECT 3.060 2.130 3.220 3.200 ;
+        RECT 3.940 2.130 4.100 3.030 ;
+        RECT 3.060 1.970 4.100 2.130 ;
+        RECT 3.940 0.740 4.100 1.970 ;
+        RECT 1.190 0.440 2.200 0.600 ;
   END
 END etchmux_mux2tg_1
 

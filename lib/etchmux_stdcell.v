@@ -14,15 +14,15 @@ module etchmux_mux2tg_1 (X, A0, A1, S);
 
 	specify
 		// related_pin A0, positive_unate
-		(A0 => X) = (0.193107, 0.204337);
+		(A0 => X) = (0.191824, 0.202828);
 		// related_pin A1, positive_unate
-		(A1 => X) = (0.191694, 0.206599);
+		(A1 => X) = (0.195535, 0.212548);
 		// related_pin S, positive_unate, when (!A0 * A1)
-		if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.177691, 0.186711);
+		if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.179747, 0.190527);
 		// related_pin S, non_unate, no when (the greatest over the states)
-		ifnone (S => X) = (0.203669, 0.207785);
+		ifnone (S => X) = (0.210525, 0.218071);
 		// related_pin S, negative_unate, when (A0 * !A1)
-		if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.203669, 0.207785);
+		if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.210525, 0.218071);
 	endspecify
 endmodule
 `endcelldefine
