@@ -94,7 +94,9 @@ gate "lefcheck: the product's LEF carries each form the kit writes (read here fr
         }
     }
     set obs [string range $t {*}[obs_span $t]]
-    if {![regexp {\n\s*LAYER Via1 ;\s*\n\s*RECT } $obs]} { fail "the OBS lists no Via1 RECT" }
+    # The Via1 form (cuts listed beside the Metal2 above them) has a subject only in a cell that draws
+    # Metal2; no cell of the library does, and the stand-in below carries that form.
+    if {[regexp {\n\s*LAYER Metal2 ;} $obs] && ![regexp {\n\s*LAYER Via1 ;\s*\n\s*RECT } $obs]} { fail "the OBS lists Metal2 and no Via1 RECT" }
     if {[regexp {NOWIREEXTENSIONATPIN} $t]} { fail "the LEF still has NOWIREEXTENSIONATPIN" }
 }
 
@@ -236,6 +238,71 @@ fault "lefcheck: an antenna statement of PIN $in1 on Metal2, a layer its PORT do
 }
 
 # The OBS Via1 cuts: each is one of the GDS's, each GDS cut is listed.
+# No cell of the library draws Metal2 or Via1 (each is drawn in GatPoly and Metal1 alone), so the
+# product's OBS lists no Via1 to damage. These cases run on a stand-in instead: a scratch build of the
+# products where the first cell's GDS gets one Metal2 strap and two Via1 cuts on it (GDS layers read
+# here from the kit's layer map), and its LEF's OBS lists them in the form the kit's LEF has (the cuts,
+# then the Metal2 above them). The check compares shapes, not nets, so the stand-in's shapes need not
+# join anything. Each fault damages the stand-in's LEF.
+set m2_strap {1.515 0.815 1.705 2.985}
+set m2_cuts {{1.515 0.865 1.705 1.055} {1.515 2.745 1.705 2.935}}
+
+# The GDS layer {layer datatype} of NAME's drawn shapes in the kit's layer map (its VIA line).
+proc kit_map_layer {name} {
+    set f [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.map]
+    foreach line [split [tl::read_file $f] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] == 4 && [lindex $w 0] eq $name && "VIA" in [split [lindex $w 1] ,]} { return [lrange $w 2 3] }
+    }
+    error "the kit's layer map has no VIA line for $name"
+}
+# The stand-in (see above) in a scratch build NAME, its LEF then edited by EDIT (a lambda body on the
+# text t, returning the new text; none: the stand-in as made); an error when the edit changes nothing.
+proc m2_case {name {edit ""}} {
+    set b [so::build $name {gds lef}]
+    set gds [file join $b cells $so::cell $so::cell.gds]
+    set py {
+import sys
+import klayout.db as db
+path, name = sys.argv[1], sys.argv[2]
+ly = db.Layout()
+ly.read(path)
+cell = ly.cell(name)
+if cell is None:
+    sys.exit("no cell " + name)
+for ld, boxes in ((sys.argv[3], sys.argv[4]), (sys.argv[5], sys.argv[6])):
+    l, d = (int(v) for v in ld.split())
+    v = [float(x) for x in boxes.split()]
+    for i in range(0, len(v), 4):
+        cell.shapes(ly.layer(l, d)).insert(db.DBox(*v[i:i + 4]))
+ly.write(path)
+print("stand-in: added")
+}
+    lassign [tl::run $so::py -c $py $gds $so::cell [kit_map_layer Metal2] $::m2_strap \
+                 [kit_map_layer Via1] [join $::m2_cuts " "]] code out
+    if {$code != 0 || ![string match "*stand-in: added*" $out]} { error "the stand-in's GDS was not made: $out" }
+    set f [file join $b cells $so::cell $so::cell.lef]
+    set t [tl::read_file $f]
+    set add "      LAYER Via1 ;\n"
+    foreach r $::m2_cuts { append add "        RECT [join $r " "] ;\n" }
+    append add "      LAYER Metal2 ;\n        RECT [join $::m2_strap " "] ;\n"
+    lassign [obs_span $t] a e
+    set obs [string range $t $a $e]
+    if {![regexp -indices {\n\s*END\s*\n$} $obs end]} { error "the OBS has no END line" }
+    set at [expr {$a + [lindex $end 0] + 1}]
+    set t [string range $t 0 [expr {$at - 1}]]$add[string range $t $at end]
+    if {$edit ne ""} {
+        set t2 [apply [list t $edit] $t]
+        if {$t2 eq $t} { error "m2_case $name: the edit changed nothing" }
+        set t $t2
+    }
+    tl::write_file $f $t
+    return $b
+}
+# The stand-in's LEF text, as made (scratch build NAME).
+proc m2_lef {name} {
+    return [tl::read_file [file join [m2_case $name] cells $so::cell $so::cell.lef]]
+}
 proc obs_edit {t body} {
     lassign [obs_span $t] a b
     set obs [string range $t $a $b]
@@ -248,30 +315,36 @@ proc via1_rects {obs} {
     if {![regexp {LAYER Via1 ;\s*\n((?:\s*RECT [^\n]*\n)+)} $obs -> rects]} { error "no Via1 rectangles in the OBS" }
     return [lmap l [split [string trimright $rects \n] \n] { string trim $l }]
 }
+gate "lefcheck: the Metal2 stand-in (the product with a Metal2 strap and two Via1 cuts in its GDS and OBS) passes" {
+    set b [m2_case lef_m2_base]
+    if {![regexp {\n\s*LAYER Via1 ;\s*\n\s*RECT } [tl::read_file [file join $b cells $so::cell $so::cell.lef]]]} { fail "the stand-in's OBS lists no Via1 RECT" }
+    so::expect_pass lefcheck.tcl -build $b
+}
 fault "lefcheck: the OBS without its Via1 cuts (Magic's form) fails" {
-    set b [lef_case lef_obs_novia { obs_edit $t { regsub {\n\s*LAYER Via1 ;(\s*\n\s*RECT [^\n]*)+} $obs "" } }]
+    set b [m2_case lef_obs_novia { obs_edit $t { regsub {\n\s*LAYER Via1 ;(\s*\n\s*RECT [^\n]*)+} $obs "" } }]
     so::expect_fail {the OBS lists Metal2 and not the Via1 cuts below it} lefcheck.tcl -build $b
 }
 # The whole OBS deleted: every cut layer of the kit's tech LEF is compared whatever the LEF lists, so
 # each Via1 cut of the GDS fails, and the GDS's Metal2 that no OBS or PORT lists.
 fault "lefcheck: the whole OBS removed fails, naming every Via1 cut of the GDS and its Metal2" {
-    set t [tl::read_file [so::product lef]]
+    set t [m2_lef lef_obs_gone_base]
     set cuts [llength [via1_rects [string range $t {*}[obs_span $t]]]]
-    set b [lef_case lef_obs_gone {
+    set b [m2_case lef_obs_gone {
         lassign [obs_span $t] a b
         string replace $t $a $b "\n"
     }]
     set out [so::expect_fail {the GDS Via1 cut \S+ \S+ \S+ \S+ is not an OBS Via1 RECT} lefcheck.tcl -build $b]
     lassign [so::verdict $out] - text
     set n [regexp -all {the GDS Via1 cut \S+ \S+ \S+ \S+ is not an OBS Via1 RECT} $text]
-    if {$n != $cuts} { fail "the failure names $n Via1 cuts, the product's OBS lists $cuts: $text" }
+    if {$n != $cuts} { fail "the failure names $n Via1 cuts, the stand-in's OBS lists $cuts: $text" }
     if {![regexp {the GDS has [1-9][0-9]* Metal2 shape\(s\) and the LEF lists no Metal2} $text]} { fail "the GDS's Metal2 is not named: $text" }
 }
 fault "lefcheck: one Via1 cut missing from the OBS fails, naming that cut only" {
-    set rects [via1_rects [string range [tl::read_file [so::product lef]] {*}[obs_span [tl::read_file [so::product lef]]]]]
-    if {[llength $rects] < 2} { fail "fewer than two Via1 cuts in the product's OBS" }
+    set t [m2_lef lef_obs_onevia_base]
+    set rects [via1_rects [string range $t {*}[obs_span $t]]]
+    if {[llength $rects] < 2} { fail "fewer than two Via1 cuts in the stand-in's OBS" }
     set gone [lindex $rects 0]
-    set b [lef_case lef_obs_onevia [string map [list @R $gone] { obs_edit $t { string map [list "@R\n" ""] $obs } }]]
+    set b [m2_case lef_obs_onevia [string map [list @R $gone] { obs_edit $t { string map [list "@R\n" ""] $obs } }]]
     lassign [lrange $gone 1 4] x1 y1 x2 y2
     set out [so::expect_fail "the GDS Via1 cut [format %.4f $x1] [format %.4f $y1] [format %.4f $x2] [format %.4f $y2] is not an OBS Via1 RECT" lefcheck.tcl -build $b]
     lassign [so::verdict $out] - text
@@ -279,22 +352,24 @@ fault "lefcheck: one Via1 cut missing from the OBS fails, naming that cut only" 
 }
 foreach {side n} {right 1 left -1} {
     fault "lefcheck: one Via1 cut of the OBS moved one grid step $side fails" [list apply {{side n} {
-        set rects [via1_rects [string range [tl::read_file [so::product lef]] {*}[obs_span [tl::read_file [so::product lef]]]]]
+        set t [m2_lef lef_obs_via_${side}_base]
+        set rects [via1_rects [string range $t {*}[obs_span $t]]]
         set r [lindex $rects 0]
         lassign [lrange $r 1 4] x1 y1 x2 y2
         set moved "RECT [grid_add $x1 $n] $y1 [grid_add $x2 $n] $y2 ;"
-        set b [lef_case lef_obs_via_$side [string map [list @R $r @M $moved] { obs_edit $t { string map [list "@R" "@M"] $obs } }]]
+        set b [m2_case lef_obs_via_$side [string map [list @R $r @M $moved] { obs_edit $t { string map [list "@R" "@M"] $obs } }]]
         so::expect_fail "OBS Via1 RECT [grid_add $x1 $n] $y1 [grid_add $x2 $n] $y2 is not a Via1 cut of the GDS" lefcheck.tcl -build $b
     }} $side $n]
 }
 fault "lefcheck: an extra Via1 RECT in the OBS, where the GDS has no cut, fails" {
-    set rects [via1_rects [string range [tl::read_file [so::product lef]] {*}[obs_span [tl::read_file [so::product lef]]]]]
+    set t [m2_lef lef_obs_via_extra_base]
+    set rects [via1_rects [string range $t {*}[obs_span $t]]]
     set r [lindex $rects 0]
     lassign [lrange $r 1 4] x1 y1 x2 y2
     # One cut height plus one grid step above the first cut: apart from it, on no other cut.
     set dy [expr {($y2 - $y1) / [lindex [so::kit_grid] 0] + 1}]
     set extra "RECT $x1 [grid_add $y1 $dy] $x2 [grid_add $y2 $dy] ;"
-    set b [lef_case lef_obs_via_extra [string map [list @R $r @E $extra] { obs_edit $t { string map [list "@R" "@R\n        @E"] $obs } }]]
+    set b [m2_case lef_obs_via_extra [string map [list @R $r @E $extra] { obs_edit $t { string map [list "@R" "@R\n        @E"] $obs } }]]
     so::expect_fail "OBS Via1 RECT $x1 [grid_add $y1 $dy] $x2 [grid_add $y2 $dy] is not a Via1 cut of the GDS" lefcheck.tcl -build $b
 }
 
