@@ -28,7 +28,7 @@ and runs `tests/run.tcl`. Everything generated goes under `build/` (never commit
 | `C.spice` | flow/netlist.tcl | xschem netlist with X-prefixed devices (ngspice, netgen) |
 | `C.gds`, `C.mag` | flow/layout.tcl | layout from the Magic script |
 | `C.magic.lef` | flow/layout.tcl | Magic's own LEF (`lef write -nomaster`); SHAPE ABUTMENT on VDD and VSS comes from Magic (`port shape abutment` in flow/draw.tcl) |
-| `C.lef` | flow/layout.tcl | the LEF in the form of the kit's stdcell LEF, written from `C.magic.lef`: `FOREIGN C 0 0`, `ANTENNAMODEL OXIDE1` before a gate area, the pin's layer on each antenna statement, the Via1 cuts of the GDS in the OBS beside the Metal2 (GDS layer from the kit's layer map `sg13g2.map`, layer order from its tech LEF), no `NOWIREEXTENSIONATPIN` (obsolete; ORFS warns ODB-0220) |
+| `C.lef` | flow/layout.tcl | the LEF in the form of the kit's stdcell LEF, written from `C.magic.lef`: `FOREIGN C 0 0`, `ANTENNAMODEL OXIDE1` before a gate area, the pin's layer on each antenna statement, the Via1 cuts of the GDS in the OBS beside the Metal2 (GDS layer from the kit's layer map `sg13g2.map`, layer order from its tech LEF; no product cell draws Metal2, so tests/test_layout.tcl runs this path on a stand-in, a copy of etchmux_mux2aoi_1's script with a Metal2 strap and two Via1 cuts added, and compares the OBS's Via1 rectangles with the cuts it placed), no `NOWIREEXTENSIONATPIN` (obsolete; ORFS warns ODB-0220) |
 | `C.pex.spice` | flow/pex.tcl | Magic extraction, capacitance only (to substrate and coupling; Magic's resistance step counts coupling twice: Magic's issue tracker on GitHub, RTimothyEdwards/magic, "extresist converts coupling capacitance to substrate capacitance and can double-count preserved coupling caps"), `.subckt C` with ports in the spec's order, `X.. sg13_lv_nmos` devices; the kit's cells of the built rows of the spec's `kit_cells` table go to `build/kit/K/K.pex.spice` the same way |
 
 ## Steps, gates and results
