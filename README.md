@@ -27,16 +27,17 @@ ci_wall_time_max_min (60 minutes) after the set-up. A CI run that takes longer t
 ### Time and disk on this machine
 
 Measured on this machine (8 cores, Debian 13) with no other run on it, each in a fresh clone with an empty
-`HOME`, at commit 96e0632, with `/usr/bin/time` and then `du -sh build`:
+`HOME` (the CI runs with `CI=true`), at commit 642bf24 (the three muxes at drive 1 and the three-chain block), with `/usr/bin/time` and
+then `du -sh build`:
 
 | command | commit | cores | wall time | `build/` afterwards |
 |---|---|---|---|---|
-| `make` | 96e0632 | 8 (JOBS 8) | 198 s (3.3 min) | 18 MB |
-| `bash .ci/run` (set-up, then `make test`) | 96e0632 | 8 (JOBS 8) | 355 s (5.9 min); `make test` 353 s, of which the tests 133 s | 138 MB |
-| `taskset -c 0,1 bash .ci/run` | 96e0632 | 2 (JOBS 2) | 671 s (11.2 min); `make test` 670 s, of which the tests 337 s | 138 MB |
+| `make` | 642bf24 | 8 (JOBS 8) | 316 s (5.3 min) | 27 MB |
+| `bash .ci/run` (set-up, then `make test`) | 642bf24 | 8 (JOBS 8) | 563 s (9.4 min); `make test` 562 s, of which the tests 270 s | 204 MB |
+| `taskset -c 0,1 bash .ci/run` | 642bf24 | 2 (JOBS 2) | 1072 s (17.9 min); `make test` 1071 s, of which the tests 611 s | 204 MB |
 
-Every gate passed in all three runs and the tests ended `509 passed, 0 failed`. The block stage (ORFS,
-then the kit's DRC and LVS of the routed block) takes about 2 minutes of each; the tests' scratch copies
+Every gate passed in all three runs and both CI runs ended `612 passed, 0 failed`. The block stage (ORFS,
+then the kit's DRC and LVS of the routed block) takes about 2.5 minutes of each; the tests' scratch copies
 make up most of the disk that `make test` adds. `make` and `make test` write their own wall time to
 `build/wall_time.txt` (`make times` prints it); the unmet list's row ci.wall_time judges the figure of
 `make test` against the limit ci_wall_time_max_min (60 minutes), together with every run recorded in the
