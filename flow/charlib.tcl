@@ -70,25 +70,14 @@ proc char::cell_info {cell} {
     set kind ""
     foreach r [spec::table pins] { if {[dict get $r cell] eq $cell} { set row $r; set kind project } }
     if {$kind eq ""} {
-        # A kit cell takes the function of the project cells it is set beside (the beside column: one
-        # or more cells of the pins table, space-separated), which must all have the same ports, in
-        # order, and the same function (spaces aside); its ports come from the kit's CDL and must be
+        # A kit cell takes the function of the project cells it is set beside (spec::beside_cells: one
+        # function and one port order for all of them); its ports come from the kit's CDL and must be
         # theirs.
         foreach r [spec::table kit_cells] {
             if {[dict get $r kit_cell] ne $cell} continue
             set kind kit
-            set besides [regexp -all -inline {\S+} [dict get $r beside]]
-            if {![llength $besides]} { error "kit cell $cell is set beside no cell: its beside column in the spec's kit_cells table is empty" }
+            set besides [spec::beside_cells $cell [dict get $r beside]]
             set row [spec::row pins [lindex $besides 0]]
-            foreach beside [lrange $besides 1 end] {
-                set other [spec::row pins $beside]
-                if {[dict get $other ports] ne [dict get $row ports]} {
-                    error "kit cell $cell is set beside [dict get $row cell] and $beside, whose ports differ: '[dict get $row ports]', '[dict get $other ports]'"
-                }
-                if {[string map {" " ""} [dict get $other function]] ne [string map {" " ""} [dict get $row function]]} {
-                    error "kit cell $cell is set beside [dict get $row cell] and $beside, whose functions differ: '[dict get $row function]', '[dict get $other function]'"
-                }
-            }
             set kit_ports [subckt_ports [file join $kit_ref cdl sg13g2_stdcell.cdl] $cell]
             if {$kit_ports ne [dict get $row ports]} {
                 error "kit cell $cell has ports '$kit_ports' in the kit's CDL, [join $besides {, }] [expr {[llength $besides] > 1 ? "have" : "has"}] '[dict get $row ports]'"

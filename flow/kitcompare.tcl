@@ -52,7 +52,6 @@ namespace eval kc {
 
 proc kc::f {fmt x} { return [format $fmt $x] }
 
-
 # Ranks of {cell value ...}, lowest value first -> list of {rank cell value}. Equal values share a rank
 # and the next rank counts every cell before it (1, 1, 3); cells of one rank in name order.
 proc kc::ranks {values} {
@@ -91,8 +90,8 @@ proc kc::leakage_ranking {per_cell {fmt ""}} {
     return $out
 }
 
-# The built rows of the kit_cells table: dict kit -> its beside cells (the column's space-separated
-# names), in the table's order. Each beside cell must be in the pins table.
+# The built rows of the kit_cells table: dict kit -> its beside cells (spec::beside_cells checks them),
+# in the table's order; a kit cell with two built rows is an error.
 proc kc::kit_rows {} {
     set rows [spec::table kit_cells]
     if {![llength $rows]} { error "the spec's kit_cells table lists no kit cell" }
@@ -101,13 +100,7 @@ proc kc::kit_rows {} {
         if {[dict get $r status] ne "built"} continue
         set kit [dict get $r kit_cell]
         if {[dict exists $out $kit]} { error "kit cell $kit has more than one built row in the spec's kit_cells table" }
-        set besides [regexp -all -inline {\S+} [dict get $r beside]]
-        if {![llength $besides]} { error "kit cell $kit is built beside no cell: its beside column is empty" }
-        if {[llength [lsort -unique $besides]] != [llength $besides]} { error "kit cell $kit is built beside a cell named twice: [join $besides {, }]" }
-        foreach b $besides {
-            if {$b ni [spec::cells]} { error "kit cell $kit is built beside $b, which the spec's pins table does not list" }
-        }
-        dict set out $kit $besides
+        dict set out $kit [spec::beside_cells $kit [dict get $r beside]]
     }
     return $out
 }

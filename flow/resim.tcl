@@ -103,24 +103,14 @@ proc resim::spec_cell {cell} {
     set row ""; set kind ""
     foreach r [spec::table pins] { if {[dict get $r cell] eq $cell} { set row $r; set kind project } }
     if {$kind eq ""} {
-        # The beside column names one or more project cells, space-separated: each must be in the pins
-        # table, all with the same ports in order, the same function (spaces aside) and the same drive.
+        # The project cells of its beside column (spec::beside_cells: one port order and one function),
+        # which must also give one drive: the drive sets the loads the re-simulation uses.
         foreach r [spec::table kit_cells] {
             if {[dict get $r kit_cell] ne $cell} continue
-            set besides [regexp -all -inline {\S+} [dict get $r beside]]
-            if {![llength $besides]} { error "kit cell $cell is set beside no cell: its beside column in the spec's kit_cells table is empty" }
-            foreach beside $besides {
-                set found ""
-                foreach p [spec::table pins] { if {[dict get $p cell] eq $beside} { set found $p } }
-                if {$found eq ""} { error "kit cell $cell is set beside $beside, which the spec's pins table does not list" }
-                if {$row eq ""} { set row $found; set kind kit; continue }
-                set first [dict get $row cell]
-                if {[join [dict get $found ports]] ne [join [dict get $row ports]]} {
-                    error "kit cell $cell is set beside $first and $beside, whose ports differ: '[dict get $row ports]', '[dict get $found ports]'"
-                }
-                if {[string map {" " ""} [dict get $found function]] ne [string map {" " ""} [dict get $row function]]} {
-                    error "kit cell $cell is set beside $first and $beside, whose functions differ: '[dict get $row function]', '[dict get $found function]'"
-                }
+            set besides [spec::beside_cells $cell [dict get $r beside]]
+            set row [spec::row pins [lindex $besides 0]]; set kind kit
+            set first [lindex $besides 0]
+            foreach beside [lrange $besides 1 end] {
                 if {![regexp {_(\d+)$} $first -> d1] || ![regexp {_(\d+)$} $beside -> d2] || $d1 != $d2} {
                     error "kit cell $cell is set beside $first and $beside, whose names give different drives (or none)"
                 }

@@ -124,6 +124,31 @@ proc spec::check_cells {names} {
     return $names
 }
 
+# The project cells a kit cell KIT is set beside: TEXT is the beside column of its kit_cells row, one or
+# more cells of the pins table, space-separated, each named once, all with the same ports in order and
+# the same function (spaces aside). An error says which of these does not hold. The one reader of that
+# column for the characterizer, the re-simulation and the kit comparison.
+proc spec::beside_cells {kit text} {
+    set besides [regexp -all -inline {\S+} $text]
+    if {![llength $besides]} { error "kit cell $kit is set beside no cell: its beside column in the spec's kit_cells table is empty" }
+    if {[llength [lsort -unique $besides]] != [llength $besides]} { error "kit cell $kit is set beside a cell named twice: [join $besides {, }]" }
+    set known [lmap r [table pins] { dict get $r cell }]
+    foreach b $besides {
+        if {$b ni $known} { error "kit cell $kit is set beside $b, which the spec's pins table does not list" }
+    }
+    set first [row pins [lindex $besides 0]]
+    foreach b [lrange $besides 1 end] {
+        set other [row pins $b]
+        if {[join [dict get $other ports]] ne [join [dict get $first ports]]} {
+            error "kit cell $kit is set beside [dict get $first cell] and $b, whose ports differ: '[dict get $first ports]', '[dict get $other ports]'"
+        }
+        if {[string map {" " ""} [dict get $other function]] ne [string map {" " ""} [dict get $first function]]} {
+            error "kit cell $kit is set beside [dict get $first cell] and $b, whose functions differ: '[dict get $first function]', '[dict get $other function]'"
+        }
+    }
+    return $besides
+}
+
 # The function of CELL (pins table) as {output OUT inputs {IN ...} expr EXPR}. The function column is
 # "OUT = EXPR" (Verilog operators); OUT and the supplies VDD and VSS must be ports; the inputs are every
 # other port, in port order. An error names what does not fit, a word of EXPR that is not an input too.

@@ -1078,7 +1078,7 @@ fault "kit cell beside a project cell and a cell the pins table does not list: k
     }]
     tl::write_file $b/spec.md [tl::set_table $spec kit_cells $rows]
     set out [tl::expect_fail "kitcompare -spec" {*}[kitcompare_on $b] -spec $b/spec.md]
-    if {![regexp -- "VERDICT: fail kitcompare kit cell $::kit is built beside etchmux_nocell_1, which the spec's pins table does not list" $out]} { fail "not the reason: [string range $out end-1500 end]" }
+    if {![regexp -- "VERDICT: fail kitcompare kit cell $::kit is set beside etchmux_nocell_1, which the spec's pins table does not list" $out]} { fail "not the reason: [string range $out end-1500 end]" }
 }
 # A copy of the specification at PATH whose kit_cells rows (a list of row lines, as $rows) are edited by
 # SCRIPT, which returns the new list. An error when the edit changes nothing.
@@ -1109,10 +1109,10 @@ foreach {what script pattern} {
         {kit cell $::kit has more than one built row in the spec's kit_cells table}
     "a built row with an empty beside column"
         { set i [kit_row_index $rows $::kit]; lset rows $i [with_beside [lindex $rows $i] ""]; set rows }
-        {kit cell $::kit is built beside no cell: its beside column is empty}
+        {kit cell $::kit is set beside no cell: its beside column in the spec's kit_cells table is empty}
     "a built row naming a beside cell twice"
         { set i [kit_row_index $rows $::kit]; lset rows $i [with_beside [lindex $rows $i] [join [concat [beside_of $::kit] [lindex [beside_of $::kit] 0]]]]; set rows }
-        {kit cell $::kit is built beside a cell named twice: [join [concat [beside_of $::kit] [lindex [beside_of $::kit] 0]] {, }]}
+        {kit cell $::kit is set beside a cell named twice: [join [concat [beside_of $::kit] [lindex [beside_of $::kit] 0]] {, }]}
 } {
     fault "kitcompare: $what in the spec's kit_cells table fails, saying why" [list apply {{what script pattern} {
         set b [tl::scratch kit_rows_[regsub -all {[^A-Za-z0-9]+} $what _]]

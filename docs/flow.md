@@ -65,7 +65,7 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 
 | file | what |
 |---|---|
-| `flow/spec.tcl` | reads the specification's tables (`spec::table`, `spec::limit`, `spec::value`, `spec::cells`, `spec::corners`; `spec::md_table` reads one Markdown table, also that of `tests/fixtures/README.md` for the unmet list) |
+| `flow/spec.tcl` | reads the specification's tables (`spec::table`, `spec::limit`, `spec::value`, `spec::cells`, `spec::corners`, `spec::beside_cells` (the kit_cells table's beside column, checked); `spec::md_table` reads one Markdown table, also that of `tests/fixtures/README.md` for the unmet list) |
 | `flow/gate.tcl` | step options, gate results, tool and file checks, stage timing (the Makefile's `stage` and `summary`), and the runner of the long tool runs, `gate::run_watched` (the block's ORFS, DRC, LVS and STA runs and the cell DRC and LVS decks): the output to a log, optional lines picked from it, start and end lines, and a line every 30 s of silence |
 | `flow/draw.tcl` | the Magic drawing procedures of every cell script |
 | `flow/signoff.tcl` | shared by the layout step and the DRC, LVS, LEF, port-order and uniqueness gates (kit paths, the kit's tech LEF layers and layer map, cell list, LEF statement reader and parser) |
