@@ -648,9 +648,12 @@ proc block::run_drc {o} {
     file copy [need [file join [results_dir $build] 6_final.gds] "ORFS GDS"] $gds
     set log [file join $d drc.log]
     # Density rules cannot be met on a block this small (they belong to the chip level); --density_thr
-    # is the deck's thread count even with --no_density.
+    # is the deck's thread count even with --no_density. It runs on one thread: a threaded run of the kit's deck crashed here once (KLayout 0.30.8, signal
+    # 11 in a worker thread, tl::Worker::run in its backtrace, on the routed block of commit 0efb386, whose
+    # reruns passed), as KLayout's tracker reports for this deck ("iHP DRC causes segfaults randomly",
+    # KLayout/klayout on GitHub); one thread took 37 s on that block against about 40 s with three.
     set code [gate::run_watched "block: DRC" $log block::deck_progress $py $deck --path=$gds --topcell=[design] \
-        --run_dir=[file join $d run] --no_density --mp=1 --density_thr=[num_cores]]
+        --run_dir=[file join $d run] --no_density --mp=1 --density_thr=1]
     set n [judge_drc [drc_report $build] [design]]
     set max [spec::limit drc_errors_max]
     if {$code != 0} { error "DRC: run_drc.py exited $code with $n errors in its report (see $log)" }

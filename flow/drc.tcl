@@ -7,7 +7,8 @@
 # The limit is the specification's drc_errors_max.
 #   tclsh flow/drc.tcl ?-cell "C ..."? ?-build DIR? ?-scratch DIR? ?-spec FILE? ?-threads N? ?-lyrdb FILE?
 #     -cell     cells to check (default: every cell of the spec's pins table); GDS from build/cells/C/C.gds
-#     -threads  passed to run_drc.py as --density_thr, the deck's thread count (default 2)
+#     -threads  passed to run_drc.py as --density_thr, the deck's thread count (default 1: a threaded run
+#               of the kit's deck can crash, see flow/block.tcl's run_drc)
 #     -lyrdb    judge this existing report instead of running the DRC (no exit code to judge then);
 #               the result is written as drc_judge, never as drc
 # The set judged: every cell of the spec's pins table (gate::cells: an empty table fails, an unknown
@@ -141,7 +142,7 @@ proc drc::main {argv} {
     set py [signoff::python]
     set deck [signoff::kit_file libs.tech/klayout/tech/drc/run_drc.py]
     set kitgds [signoff::kit_file libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds]
-    set threads [expr {[dict exists $o threads] ? [dict get $o threads] : 2}]
+    set threads [expr {[dict exists $o threads] ? [dict get $o threads] : 1}]
     set sources {}
     foreach c $cells { lappend sources $c=[signoff::product $o $c gds] }
     set gds [file join $reports $top.gds]
