@@ -27,17 +27,19 @@ ci_wall_time_max_min (60 minutes) after the set-up. A CI run that takes longer t
 ### Time and disk on this machine
 
 Measured on this machine (8 cores, Debian 13) with no other run on it, each in a fresh clone with an empty
-`HOME` (the CI runs with `CI=true`), at commit 642bf24 (the three muxes at drive 1 and the three-chain block), with `/usr/bin/time` and
-then `du -sh build`:
+`HOME` (the CI runs with `CI=true`), with the three muxes at drive 1 and the three-chain block, at the
+commit each row names, with `/usr/bin/time` and then `du -sh build`:
 
 | command | commit | cores | wall time | `build/` afterwards |
 |---|---|---|---|---|
 | `make` | 642bf24 | 8 (JOBS 8) | 316 s (5.3 min) | 27 MB |
-| `bash .ci/run` (set-up, then `make test`) | 642bf24 | 8 (JOBS 8) | 563 s (9.4 min); `make test` 562 s, of which the tests 270 s | 204 MB |
-| `taskset -c 0,1 bash .ci/run` | 642bf24 | 2 (JOBS 2) | 1072 s (17.9 min); `make test` 1071 s, of which the tests 611 s | 204 MB |
+| `bash .ci/run` (set-up, then `make test`) | 3a92697 | 8 (JOBS 8) | 780 s (13.0 min); `make test` 779 s, of which the tests 361 s | 205 MB |
+| `taskset -c 0,1 bash .ci/run` | 3a92697 | 2 (JOBS 2) | 1447 s (24.1 min); `make test` 1446 s, of which the tests 833 s | 205 MB |
 
-Every gate passed in all three runs and both CI runs ended `612 passed, 0 failed`. The block stage (ORFS,
-then the kit's DRC and LVS of the routed block) takes about 2.5 minutes of each; the tests' scratch copies
+Every gate passed in all three runs and both CI runs ended `612 passed, 0 failed`. At 642bf24, before
+the kit's DRC was set to one thread, the same CI runs took 563 s on 8 cores and 1072 s on 2 cores; what
+else made the later runs slower on this machine was not measured. The block stage (ORFS, then the kit's
+DRC and LVS of the routed block) takes 2.5 to 3.5 minutes of each; the tests' scratch copies
 make up most of the disk that `make test` adds. `make` and `make test` write their own wall time to
 `build/wall_time.txt` (`make times` prints it); the unmet list's row ci.wall_time judges the figure of
 `make test` against the limit ci_wall_time_max_min (60 minutes), together with every run recorded in the

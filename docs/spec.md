@@ -207,5 +207,5 @@ against the limit ci_wall_time_max_min, beside this build's own figure.
 <!-- table: ci_runs -->
 | run | cores | command | commit | wall_s | note |
 |---|---|---|---|---|---|
-| this-machine | 8 | HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run (fresh clone) | 642bf24 | 563 | three muxes at drive 1, three-chain block; whole CI as .ci/run printed it (make test's own figure 562 s, of which the tests 270 s; JOBS 8); every gate passed, 612 passed, 0 failed; no other run on the machine |
-| ci-2-cores | 2 | HOME=$(mktemp -d) CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run (fresh clone) | 642bf24 | 1072 | the same commit on 2 cores (make test's own figure 1071 s, of which the tests 611 s; JOBS 2 from the 2 cores); every gate passed, 612 passed, 0 failed; no other run on the machine |
+| this-machine | 8 | HOME=$(mktemp -d) CI=true bash .ci/run (fresh clone) | 3a92697 | 780 | three muxes at drive 1, three-chain block, the kit's DRC on one thread; whole CI as .ci/run printed it (make test's own figure 779 s, of which the tests 361 s; JOBS 8); every gate passed, 612 passed, 0 failed |
+| ci-2-cores | 2 | HOME=$(mktemp -d) CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run (fresh clone) | 3a92697 | 1447 | the same commit on 2 cores (make test's own figure 1446 s, of which the tests 833 s; JOBS 2 from the 2 cores); every gate passed, 612 passed, 0 failed |
