@@ -10,9 +10,14 @@
 #   spec::corners         -> the corners (table corners); an error when the table has no row
 #   spec::check_cells L   -> L when every name is a cell of the pins table; else an error naming the
 #                            unknown names and every known cell
-#   spec::cell_function C -> {output OUT inputs {IN ...} expr EXPR} of cell C of the pins table: its
-#                            function "OUT = EXPR"; the inputs are every port but VDD, VSS and OUT, in
-#                            port order; an error when the function names a word that is not an input
+#   spec::cell_row C      -> {cell C kind project|kit ports P function F three_state T} of a cell of the
+#                            pins table, or of a kit cell of the kit_cells table (the ports and three_state
+#                            of the cells it is beside, its function column's function or, for `same`,
+#                            theirs); T is "" for `-` (an output that always drives)
+#   spec::cell_function C -> {output OUT inputs {IN ...} expr EXPR three_state T} of cell C (spec::cell_row):
+#                            its function "OUT = EXPR"; the inputs are every port but VDD, VSS and OUT,
+#                            in port order; an error when the function names a word that is not an
+#                            input, or when T is neither "" nor one input
 # A missing table, row or column is an error, never a default; so is a table the flow judges that has
 # no row (a gate over an empty set fails).
 namespace eval spec {
@@ -145,16 +150,45 @@ proc spec::beside_cells {kit text} {
         if {[string map {" " ""} [dict get $other function]] ne [string map {" " ""} [dict get $first function]]} {
             error "kit cell $kit is set beside [dict get $first cell] and $b, whose functions differ: '[dict get $first function]', '[dict get $other function]'"
         }
+        if {[dict get $other three_state] ne [dict get $first three_state]} {
+            error "kit cell $kit is set beside [dict get $first cell] and $b, whose three_state inputs differ: '[dict get $first three_state]', '[dict get $other three_state]'"
+        }
     }
     return $besides
 }
 
-# The function of CELL (pins table) as {output OUT inputs {IN ...} expr EXPR}. The function column is
-# "OUT = EXPR" (Verilog operators); OUT and the supplies VDD and VSS must be ports; the inputs are every
-# other port, in port order. An error names what does not fit, a word of EXPR that is not an input too.
+# The row of CELL: a cell of the pins table, or a kit cell of the kit_cells table, which takes the ports
+# and three_state of the cells it is beside (spec::beside_cells: the same for all of them) and its own
+# function column's function, or theirs when that column says `same`. Returns {cell C kind project|kit
+# ports P function F three_state T}, T "" for `-`. A cell in neither table is an error.
+proc spec::cell_row {cell} {
+    foreach r [table pins] {
+        if {[dict get $r cell] ne $cell} continue
+        set ts [dict get $r three_state]
+        return [dict create cell $cell kind project ports [dict get $r ports] function [dict get $r function] \
+            three_state [expr {$ts eq "-" ? "" : $ts}]]
+    }
+    foreach r [table kit_cells] {
+        if {[dict get $r kit_cell] ne $cell} continue
+        set besides [beside_cells $cell [dict get $r beside]]
+        set first [cell_row [lindex $besides 0]]
+        set func [dict get $r function]
+        if {$func eq ""} { error "kit cell $cell: its function column in the spec's kit_cells table is empty (`same`, or OUT = EXPR)" }
+        if {$func eq "same"} { set func [dict get $first function] }
+        return [dict create cell $cell kind kit ports [dict get $first ports] function $func \
+            three_state [dict get $first three_state]]
+    }
+    error "cell '$cell' is in neither the spec's pins table nor its kit_cells table"
+}
+
+# The function of CELL (spec::cell_row) as {output OUT inputs {IN ...} expr EXPR three_state T}. The
+# function is "OUT = EXPR" (Verilog operators); OUT and the supplies VDD and VSS must be ports; the inputs
+# are every other port, in port order; T, when not "", one of the inputs. An error names what does not
+# fit, a word of EXPR that is not an input too.
 proc spec::cell_function {cell} {
-    set ports [value pins $cell ports]
-    set func [value pins $cell function]
+    set row [cell_row $cell]
+    set ports [dict get $row ports]
+    set func [dict get $row function]
     if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $func -> output expr]} {
         error "cell $cell: function '$func' is not of the form OUT = EXPR"
     }
@@ -164,7 +198,9 @@ proc spec::cell_function {cell} {
     foreach w [regexp -all -inline {[A-Za-z_]\w*} $expr] {
         if {$w ni $inputs} { error "cell $cell: the function '$func' names '$w', which is not an input ($inputs)" }
     }
-    return [dict create output $output inputs $inputs expr $expr]
+    set ts [dict get $row three_state]
+    if {$ts ne "" && $ts ni $inputs} { error "cell $cell: three_state '$ts' is not one of its inputs ($inputs)" }
+    return [dict create output $output inputs $inputs expr $expr three_state $ts]
 }
 
 proc spec::limit {name} {

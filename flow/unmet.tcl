@@ -22,6 +22,11 @@
 #                  fault test whose name holds both the row's id and the cell's name (as a whole word): a
 #                  damage or planted patch that must be caught on every cell is not met when one cell has
 #                  no case of it.
+#   tests_each_mux the same over the 2:1 muxes of the pins table only (function OUT = S ? A1 : A0, as
+#                  spec::cell_function reads it): a fault that only a mux has (its data inputs swapped).
+#   tests_each_three_state  the same over the cells of the pins table with a three_state input only (a
+#                  fault that only a three-state cell has: its enable sense inverted). For either, a pins
+#                  table with no such cell is not met (a rule over an empty set).
 #   ci_wall_time   the wall time of this build's `make test`, from build/wall_time.txt (the Makefile writes
 #                  it: target, seconds, cores, jobs, commit, date), and every run recorded in the
 #                  specification's `ci_runs` table (for example one on 2 cores under taskset), each judged
@@ -196,6 +201,22 @@ proc tests_layout_state {} {
     return [list met $text]
 }
 
+# The cells of the pins table a per-cell rule G judges: every one (tests_each_cell), the 2:1 muxes
+# (tests_each_mux: function OUT = S ? A1 : A0) or those with a three_state input (tests_each_three_state).
+proc cells_of_rule {g} {
+    set out {}
+    foreach c [spec::cells] {
+        set f [spec::cell_function $c]
+        switch -- $g {
+            tests_each_cell { lappend out $c }
+            tests_each_mux { if {[regexp {^\s*\w+\s*\?\s*\w+\s*:\s*\w+\s*$} [dict get $f expr]]} { lappend out $c } }
+            tests_each_three_state { if {[dict get $f three_state] ne ""} { lappend out $c } }
+            default { error "no per-cell rule $g" }
+        }
+    }
+    return $out
+}
+
 # {state reason} of gate G for row ID: state met, "not met" or $NOTRUN.
 proc gate_state {id g} {
     global build faults NOTRUN
@@ -203,7 +224,7 @@ proc gate_state {id g} {
     switch -- $g {
         ci_wall_time { return [wall_time_state] }
         tests_layout { return [tests_layout_state] }
-        tests - tests_each_cell {
+        tests - tests_each_cell - tests_each_mux - tests_each_three_state {
             if {![file exists $r/tests.pass]} {
                 if {[file exists $r/tests.fail]} { return [list "not met" "the test run did not pass in this build: [first_line $r/tests.fail]"] }
                 return [list $NOTRUN "the tests were not run on this build's products"]
@@ -217,8 +238,9 @@ proc gate_state {id g} {
             }
             if {![llength $named]} { return [list "not met" "no fault test named with '$id' in build/tests/*.results"] }
             if {[llength $failed]} { return [list "not met" "fault test did not pass: [join $failed {; }]"] }
-            if {$g eq "tests_each_cell"} {
-                if {[catch {spec::cells} cells]} { return [list "not met" "the cells of the pins table cannot be read: $cells"] }
+            if {$g ne "tests"} {
+                if {[catch {cells_of_rule $g} cells]} { return [list "not met" "the cells of the pins table cannot be read: $cells"] }
+                if {![llength $cells]} { return [list "not met" "the pins table has no cell the rule $g judges"] }
                 set without {}
                 foreach c $cells {
                     set hit 0
@@ -226,7 +248,7 @@ proc gate_state {id g} {
                     if {!$hit} { lappend without $c }
                 }
                 if {[llength $without]} { return [list "not met" "no fault test named with '$id' for cell(s) [join $without {, }]"] }
-                return [list met "[llength $named] fault test(s) passed, on each of the [llength $cells] cells"]
+                return [list met "[llength $named] fault test(s) passed, on each of the [llength $cells] cells [dict get {tests_each_cell {of the pins table} tests_each_mux {that are 2:1 muxes} tests_each_three_state {with a three_state input}} $g]"]
             }
             return [list met "[llength $named] fault test(s) passed"]
         }

@@ -104,14 +104,14 @@ gate "spec::cell_function: the inputs are every port but VDD, VSS and the output
     set d [tl::scratch cell_function]
     tl::write_file $d/spec.md [join {
         "<!-- table: pins -->"
-        "| cell | ports | function |"
-        "|---|---|---|"
-        "| t_and | Y B VDD A C VSS | Y = A & B |"
-        "| t_word | Y A B VDD VSS | Y = A & Q |"
-        "| t_out | Y A B VDD VSS | Z = A & B |"
-        "| t_supply | Y A B VDD | Y = A & B |"
-        "| t_form | Y A B VDD VSS | A & B |"
-        "| t_self | Y A B VDD VSS | Y = A & Y |"
+        "| cell | ports | function | three_state |"
+        "|---|---|---|---|"
+        "| t_and | Y B VDD A C VSS | Y = A & B | - |"
+        "| t_word | Y A B VDD VSS | Y = A & Q | - |"
+        "| t_out | Y A B VDD VSS | Z = A & B | - |"
+        "| t_supply | Y A B VDD | Y = A & B | - |"
+        "| t_form | Y A B VDD VSS | A & B | - |"
+        "| t_self | Y A B VDD VSS | Y = A & Y | - |"
         ""
     } \n]
     set keep $spec::file

@@ -8,21 +8,36 @@ set NOTRUN "not run in this build (make test runs it)"
 
 # Gates named by `built` rows that are step results (not `tests` and not the unmet list's own rules), and
 # the ids of rows gated by `tests`.
-# tests_each_cell rows are among the rows gated by the test run (tests_rows) and also listed in each_cell_rows.
-set own_rules {tests tests_each_cell ci_wall_time tests_layout}
-set built_gates {}; set tests_rows {}; set each_cell_rows {}
+# Rows gated by a per-cell rule (tests_each_cell, tests_each_mux, tests_each_three_state) are among the rows
+# gated by the test run (tests_rows) and also listed in each_cell_rows with their rule (rule_of).
+set per_cell_rules {tests_each_cell tests_each_mux tests_each_three_state}
+set own_rules [concat tests $per_cell_rules ci_wall_time tests_layout]
+set built_gates {}; set tests_rows {}; set each_cell_rows {}; set rule_of {}
 foreach r $inventory {
     if {[dict get $r status] ne "built"} continue
     foreach g [dict get $r gates] {
-        if {$g in {tests tests_each_cell}} {
+        if {$g eq "tests" || $g in $per_cell_rules} {
             lappend tests_rows [dict get $r id]
-            if {$g eq "tests_each_cell"} { lappend each_cell_rows [dict get $r id] }
+            if {$g in $per_cell_rules} { lappend each_cell_rows [dict get $r id]; dict set rule_of [dict get $r id] $g }
         } elseif {$g ni $own_rules && $g ni $built_gates} { lappend built_gates $g }
     }
 }
-# The cells of the pins table, read from the specification's text by this test (not by spec.tcl's procs).
-proc pins_cells {} {
-    return [tl::first_column [tl::read_file $::tl::root/docs/spec.md] pins]
+# The cells of the pins table, read from the specification's text by this test (not by spec.tcl's procs):
+# every one, or for RULE the cells it judges: tests_each_mux those whose function is "OUT = S ? A1 : A0"
+# in form, tests_each_three_state those whose three_state column names an input (not "-").
+proc pins_cells {{rule tests_each_cell}} {
+    set lines [split [tl::read_file $::tl::root/docs/spec.md] \n]
+    lassign [tl::table_span $lines pins] first end
+    set out {}
+    foreach l [lrange $lines $first [expr {$end - 1}]] {
+        lassign [lmap x [lrange [split $l |] 1 end-1] {string trim $x}] cell ports function three_state
+        switch -- $rule {
+            tests_each_cell { lappend out $cell }
+            tests_each_mux { if {[regexp {^\w+ = \w+ \? \w+ : \w+$} $function]} { lappend out $cell } }
+            tests_each_three_state { if {$three_state ne "-"} { lappend out $cell } }
+        }
+    }
+    return $out
 }
 # The planted fault lines of a met build: one per row, and for a tests_each_cell row one per cell of the
 # pins table; STATUS_OF maps "ID" (every cell's case of a tests_each_cell row) or "ID CELL" to a status
@@ -31,7 +46,7 @@ proc planted_lines {{status_of {}} {skip {}}} {
     set lines {}
     foreach id $::tests_rows {
         if {$id in $::each_cell_rows} {
-            foreach c [pins_cells] {
+            foreach c [pins_cells [dict get $::rule_of $id]] {
                 if {"$id $c" in $skip} continue
                 set st [expr {[dict exists $status_of "$id $c"] ? [dict get $status_of "$id $c"] : [dict exists $status_of $id] ? [dict get $status_of $id] : "pass"}]
                 lappend lines [list fault "$id: $c: planted case" $st [expr {$st eq "pass" ? "" : "planted"}]]
@@ -229,25 +244,40 @@ fault "rows gated by the test run are not met when the run failed or their fault
     expect_row [unmet $d] $id "not met in this build" "not met" "*no fault test named*"
 }
 
-# A tests_each_cell row: one cell's case missing, or failing, while every other cell's passes, for the
-# first and the last cell of the pins table; the row is not met and names that cell alone.
-fault "a row gated by tests_each_cell is not met when one cell has no case of it, or its case failed, naming that cell" {
-    if {![llength $::each_cell_rows]} { fail "no built row is gated by tests_each_cell" }
-    set cells [pins_cells]
-    if {[llength $cells] < 2} { fail "the pins table has fewer than two cells: [llength $cells]" }
-    set id [lindex $::each_cell_rows 0]
-    set d [met_build eachcell_all]
+# A row of each per-cell rule: one cell's case missing, or failing, while every other cell's passes, for the
+# first and the last cell the rule judges; the row is not met and names that cell alone.
+foreach rule $per_cell_rules {
+fault "a row gated by $rule is not met when one cell has no case of it, or its case failed, naming that cell" {
+    # The body runs at the global level, where the loop's $rule is the rule of this case.
+    set ids [lmap {i g} $::rule_of { if {$g ne $rule} continue; set i }]
+    if {![llength $ids]} { fail "no built row is gated by $rule" }
+    set cells [pins_cells $rule]
+    if {![llength $cells]} { fail "the pins table has no cell that $rule judges" }
+    set id [lindex $ids 0]
+    set d [met_build eachcell_${rule}_all]
     if {[item [unmet $d] $id] ne ""} { fail "row $id listed although every cell has its case: [item [unmet $d] $id]" }
     foreach c [list [lindex $cells 0] [lindex $cells end]] {
-        set d [met_build eachcell_skip_$c]
+        set d [met_build eachcell_skip_${rule}_$c]
         tl::write_file $d/build/tests/test_planted.results "[join [planted_lines {} [list "$id $c"]] \n]\n"
         set rows [unmet $d]
         expect_row $rows $id "not met in this build" "not met" "*no fault test named with '$id' for cell(s) $c"
-        foreach t [lrange $::each_cell_rows 1 end] { if {[item $rows $t] ne ""} { fail "row $t listed although every cell has its case" } }
-        set d [met_build eachcell_fail_$c]
+        foreach t $::each_cell_rows { if {$t ne $id && [item $rows $t] ne ""} { fail "row $t listed although every cell has its case" } }
+        set d [met_build eachcell_fail_${rule}_$c]
         tl::write_file $d/build/tests/test_planted.results "[join [planted_lines [dict create "$id $c" fail]] \n]\n"
         expect_row [unmet $d] $id "not met in this build" "not met" "*fault test did not pass: test_planted: $id: $c: planted case"
     }
+    # The pins table without a cell the rule judges (only those it does not): a rule over an empty set.
+    set others [lmap c [pins_cells] { if {$c in $cells} continue; set c }]
+    if {[llength $others]} {
+        set d [met_build eachcell_none_$rule]
+        set text [tl::read_file $d/spec.md]
+        set lines [split $text \n]
+        lassign [tl::table_span $lines pins] first end
+        set kept [lmap l [lrange $lines $first [expr {$end - 1}]] { if {[string trim [lindex [split $l |] 1]] in $cells} continue; set l }]
+        tl::write_file $d/spec.md [tl::set_table $text pins $kept]
+        expect_row [unmet $d] $id "not met in this build" "not met" "*the pins table has no cell the rule $rule judges*"
+    }
+}
 }
 
 gate "the inventory carries the CI rows of the scope, and the list shows each with its figures" {

@@ -40,31 +40,39 @@ Liberty of the same conditions and the RC set used for the routed block.
 ## Pins and port order
 
 The subcircuit line, the LEF, the Liberty and the Verilog model list the pins in this order (the order of
-the kit's mux2).
+the kit's mux2, and of its einvn for the tri-state inverters). `function` is `OUT = EXPR` in Verilog
+operators, the value the output takes while the cell drives it. `three_state` is the input that, at 1,
+turns the output off (high impedance; the Liberty's `three_state` attribute on the output), or `-` for an
+output that always drives. The tri-state inverters take the kit's einvn pins and enable sense (A, TE_B
+active low, Z), so every state compares one for one with `sg13g2_einvn_2`.
 
 <!-- table: pins -->
-| cell | ports | function |
-|---|---|---|
-| etchmux_mux2tg_1 | X A0 A1 S VDD VSS | X = S ? A1 : A0 |
-| etchmux_mux2ci_1 | X A0 A1 S VDD VSS | X = S ? A1 : A0 |
-| etchmux_mux2aoi_1 | X A0 A1 S VDD VSS | X = S ? A1 : A0 |
+| cell | ports | function | three_state |
+|---|---|---|---|
+| etchmux_mux2tg_1 | X A0 A1 S VDD VSS | X = S ? A1 : A0 | - |
+| etchmux_mux2ci_1 | X A0 A1 S VDD VSS | X = S ? A1 : A0 | - |
+| etchmux_mux2aoi_1 | X A0 A1 S VDD VSS | X = S ? A1 : A0 | - |
+| etchmux_einv_1 | Z A TE_B VDD VSS | Z = !A | TE_B |
+| etchmux_einv_2 | Z A TE_B VDD VSS | Z = !A | TE_B |
 
 ## Kit cells set beside the project's
 
 The kit's cells that the same benches measure, each beside the project cells it is compared with. They are
 extracted from the kit's GDS by the same Magic steps as the project's cells (flow/pex.tcl). The column
 `beside` names one or more cells of the pins table, separated by spaces; all the cells of one row have the
-same ports, in the same order, the same function and the same drive (the number their names end in), and
-the kit cell takes that function. A kit cell has one row: it is characterized and re-simulated once per
-corner, however many cells it is set beside.
+same ports, in the same order, the same function, the same `three_state` and the same drive (the number
+their names end in). The kit cell takes their ports and `three_state`, and their function when its
+column `function` says `same`; otherwise that column gives the kit cell's own function (`OUT = EXPR`, as
+in the pins table): sg13g2_ebufn_2, a tri-state buffer, stands beside the tri-state inverter. A kit cell
+has one row: it is characterized and re-simulated once per corner, however many cells it is set beside.
 
 <!-- table: kit_cells -->
-| kit_cell | beside | status |
-|---|---|---|
-| sg13g2_mux2_1 | etchmux_mux2tg_1 etchmux_mux2ci_1 etchmux_mux2aoi_1 | built |
-| sg13g2_mux2_2 | etchmux_mux2tg_2 | not built |
-| sg13g2_ebufn_2 | etchmux_einv_2 | not built |
-| sg13g2_einvn_2 | etchmux_einv_2 | not built |
+| kit_cell | beside | function | status |
+|---|---|---|---|
+| sg13g2_mux2_1 | etchmux_mux2tg_1 etchmux_mux2ci_1 etchmux_mux2aoi_1 | same | built |
+| sg13g2_mux2_2 | etchmux_mux2tg_2 | same | not built |
+| sg13g2_ebufn_2 | etchmux_einv_2 | Z = A | not built |
+| sg13g2_einvn_2 | etchmux_einv_2 | same | not built |
 
 ## Liberty conventions
 
@@ -88,6 +96,31 @@ As in the kit's own Liberty files.
 | default_max_transition_ns | 2.5074 |
 | max_capacitance_pf_x1 | 0.3 |
 | leakage | one leakage_power group per input state with a `when`; cell_leakage_power = their mean |
+| leakage_three_state | a three-state cell's states name the output as well, in the kit's form (`!A&!TE_B&Z`): each enabled state of the inputs once, with the value the cell drives; each disabled state twice, the output held at 0 and at 1 by the bus (six states for the tri-state inverter); the bus's source counts in the power like every other source |
+| three_state_pin | the output pin carries `three_state : "<the spec's three_state input>"` and its `function` |
+| three_state_arcs | from every input but the enable, the combinational groups of the enabled states only; from the enable, one `three_state_enable` group (cell_rise Z->1, rise_transition, cell_fall Z->0, fall_transition) and one `three_state_disable` group (cell_rise 0->Z, cell_fall 1->Z; no transition tables), each with its timing_sense (for an enable active low: enable negative_unate, disable positive_unate) and no `when`; each table is the greatest over the states of the other inputs that give its edge |
+
+## Three-state timing
+
+How the characterizer (flow/charlib.tcl) and the independent re-simulation (flow/resim.tcl) measure a
+three-state cell's enable and disable arcs; each realises them with benches of its own.
+
+- Enable (Z->1, Z->0): the output carries only the table's load capacitance and starts at the rail
+  opposite the one it goes to, floating; the enable pin's edge turns the cell on. The delay runs from the
+  enable pin's delay_threshold_pct point to the output's, the transition between slew_lower_pct and
+  slew_upper_pct of the supply, as for a combinational arc.
+- Disable (0->Z, 1->Z): a floating output has no voltage of its own to watch, so the cell counts as off
+  when it stops driving the bus: an ideal source holds the output at the rail opposite the one the cell
+  drives (the bus taken over by another driver), and the disable time runs from the enable pin's
+  delay_threshold_pct point until that source's current has fallen to `release_frac` of its value just
+  before the edge. The output is held, so the load does not enter: every index_2 column of a disable
+  table holds the same figure.
+
+<!-- table: three_state -->
+| key | value | unit | meaning |
+|---|---|---|---|
+| release_frac | 0.1 | of the current before the edge | the disable time ends when the current of the source holding the output at the opposite rail has fallen to this fraction of its value just before the enable pin's edge |
+| function_pull_kohm | 100 | kohm | the function gate's resistor from the output to a rail, to each rail in turn: enabled, the output follows the function against it; disabled, the output follows it |
 
 ## Limits
 
@@ -105,6 +138,7 @@ fails.
 | pex_net_cap_abs_af | 2 | aF | pex | the same, absolute limit (either limit passes): ext2spice writes a capacitor under 1 aF as 0 |
 | function_low_max_frac | 0.2 | of supply | function | an output counts as 0 at or below this fraction of the supply |
 | function_high_min_frac | 0.8 | of supply | function | an output counts as 1 at or above this fraction of the supply |
+| function_three_state_current_max_na | 10 | nA | function | the current through a disabled three-state output, pulled to either rail by the function gate's resistor (three_state table, function_pull_kohm), in every disabled state at every corner: magnitude |
 | char_input_slew_rel | 0.001 | ratio | char | each simulated input edge's slew (from slew_lower_pct to slew_upper_pct of the supply) vs the index_1 slew it was scaled to: relative limit |
 | char_settled_frac | 0.02 | of supply | char | each delay run's output, at the next input edge and at the end of the run, is within this fraction of the supply from the rail it went to (else the settling window was too short) |
 | liberty_regen_rel | 0.01 | ratio | views | committed Liberty figure vs regenerated: relative limit |
@@ -123,7 +157,7 @@ fails.
 | block_unannotated_nets_max | 0 | count | block | nets of the routed block that OpenSTA finds without parasitics in the SPEF |
 | block_pin_access_failures_max | 0 | count | block | pins of a project cell without an access point in the routed block: the detailed router's pin access (OpenROAD's "No access point for INSTANCE/PIN (MASTER)" lines in ORFS's routing log), counted per cell of the pins table |
 | block_port_access_failures_max | 0 | count | block | ports of the routed block without an access point in the detailed router's pin access (OpenROAD's "No access point for PIN/PORT" lines, DRT-0074, in ORFS's routing log): a port the router cannot reach is a routing failure, even when the router completes |
-| block_cell_instances_min | 8 | count | block | instances of each cell of the pins table in the routed block (the scan chain has 8 stages per mux topology) |
+| block_cell_instances_min | 8 | count | block | instances of each cell of the pins table in the routed block (the scan chains have 8 stages per mux topology; the test bus has 8 bits, each driven by one tri-state inverter of each drive) |
 
 ## Block constraints
 
@@ -151,10 +185,12 @@ items (`make unmet`, `flow/unmet.tcl`) prints, each in a section of its own: eve
 with its reason; every `built` row whose gates did not pass in the current build (`build/results/GATE.pass`
 missing); the `built` rows gated by the test run (gate `tests`) as "not run in this build (make test runs
 it)" when the build ran no tests (`make` does not run them); the listed misses of the test run; and every
-row of kind `ci`, met or not, with its figures. Gates `tests`, `tests_each_cell`, `ci_wall_time` and
-`tests_layout` are rules of the unmet list itself (its header says how each is judged): `tests_each_cell`
-asks, beside a passing test run, a fault test of the row on every cell of the pins table; every other gate
-is a step's result.
+row of kind `ci`, met or not, with its figures. Gates `tests`, `tests_each_cell`, `tests_each_mux`,
+`tests_each_three_state`, `ci_wall_time` and `tests_layout` are rules of the unmet list itself (its header
+says how each is judged): `tests_each_cell` asks, beside a passing test run, a fault test of the row on
+every cell of the pins table; `tests_each_mux` on every 2:1 mux of it (function `OUT = S ? A1 : A0`);
+`tests_each_three_state` on every cell of it with a `three_state` input; every other gate is a step's
+result.
 
 <!-- table: inventory -->
 | id | kind | item | release | status | gates | reason |
@@ -186,8 +222,8 @@ is a step's result.
 | study.written | study | short written comparison that ends the study | first | not built | | needs every first-release cell |
 | block.scan | block | scan chain routed by ORFS, timed by OpenSTA, merged GDS clean in the kit's DRC and LVS | first | built | block | |
 | block.every_cell | block | the block uses every cell of the library | first | built | block | |
-| patch.mux_data_swap | patch | the data inputs of a mux swapped | first | built | tests_each_cell | |
-| patch.tristate_enable | patch | the enable sense of a tri-state inverted | first | not built | | no tri-state cell drawn yet |
+| patch.mux_data_swap | patch | the data inputs of a mux swapped | first | built | tests_each_mux | |
+| patch.tristate_enable | patch | the enable sense of a tri-state inverted | first | not built | | no tri-state cell drawn yet; when built, gated by tests_each_three_state |
 | patch.leak_least | patch | worst-state leakage reported as the least | first | built | tests | |
 | damage.spacing | damage | a spacing cut below the rule | first | built | tests_each_cell | |
 | damage.contact | damage | the only contact of a node removed | first | built | tests_each_cell | |
