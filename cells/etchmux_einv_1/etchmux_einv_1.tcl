@@ -74,14 +74,14 @@ draw::strap $dRail {} {2.61 2.95} 2.56 $H
 # dZ: Z's contacts in each row, each joined sideways to the Z bar at the right.
 draw::strap $dZ {0.67 1.01} {} 0.62 1.22
 draw::strap $dZ {} {2.14 2.48 2.82} 2.09 3.03
-set barZ [list 2.30 0.62 2.64 3.03]
+set barZ [list 2.28 0.62 2.64 3.03]
 draw::rect m1 [expr {$dZ - 0.08}] 0.62 [lindex $barZ 2] 1.22
 draw::rect m1 [expr {$dZ - 0.08}] 2.09 [lindex $barZ 2] 3.03
 draw::rect m1 {*}$barZ
 # Input pins: Metal1 over the gate contacts, wide enough for the router to land a Via1 inside
 # (TE_B holds x = 0.96, A holds x = 1.92, Z holds x = 2.40: multiples of the site width).
 set pinTEB [list 0.70 1.81 1.08 2.30]
-set pinA   [list 1.62 1.42 2.12 1.90]
+set pinA   [list 1.62 1.42 2.10 1.90]
 foreach r [list $pinTEB $pinA] { draw::rect m1 {*}$r }
 
 # --- Pins (port order Z A TE_B VDD VSS, as in the specification) --------------------------------

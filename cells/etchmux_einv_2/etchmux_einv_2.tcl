@@ -104,11 +104,12 @@ draw::strap $dMidA {} {2.14 2.95} 2.14 3.16
 draw::diffcont pdc $dMidA2 {2.95}
 draw::rect m1 [expr {$dMidA - 0.08}] 2.95 [expr {$dMidA2 + 0.13}] 3.11
 # dZ: Z, one NMOS contact (above mid_n's low wire) and two PMOS contacts (below mid_p's high wire), one
-# strap, widened to the left between the rows for the router.
+# strap, widened to the left between the rows for the router (over the A bridge, 0.18 from mid's
+# Metal1 above and below).
 draw::strap $dZ {1.06} {2.14 2.48} 1.01 2.69
-set pinZ [list 2.97 1.40 [expr {$dZ + 0.08}] 1.90]
+set pinZ [list 2.70 1.40 [expr {$dZ + 0.08}] 1.90]
 # Input pins: Metal1 over the gate contacts, wide enough for the router to land a Via1 inside
-# (TE_B holds x = 0.96 and A holds x = 3.84, multiples of the site width).
+# (Z holds x = 2.88, TE_B x = 0.96 and A x = 3.84, multiples of the site width).
 set pinTEB [list 0.70 1.81 1.08 2.30]
 set pinA   [list 3.50 1.42 4.05 1.90]
 foreach r [list $pinZ $pinTEB $pinA] { draw::rect m1 {*}$r }
