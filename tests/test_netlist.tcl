@@ -86,7 +86,7 @@ fault "pex: a kit_cells table whose rows are all 'not built' fails the step" {
     set d [tl::source_copy pex_kit_none]
     set f [file join $d docs spec.md]
     set t [tl::read_file $f]
-    set n [regsub -all -line {^(\| sg13g2_\S+ \| [^|]+ \| )built \|$} $t {\1not built |} t]
+    set n [regsub -all -line {^(\| sg13g2_\S+ (?:\| [^|]+ )+\| )built \|$} $t {\1not built |} t]
     assert {$n >= 1} "no built kit_cells row found in the copy's spec"
     tl::write_file $f $t
     copy_step_fails $d [step_build pex_kit_none_build pex] pex.tcl {kit_cells table lists no built kit cell \([0-9]+ row}
