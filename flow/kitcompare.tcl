@@ -1,29 +1,51 @@
 # Kit comparison (gate kitcompare): the same benches (flow/char.tcl) on each kit cell of the spec's
 # kit_cells table (status built) and on the project cells beside it, at every corner, side by side in
-# build/reports/comparison.md: the leakage ranking of every cell as measured (study.ranking, below), then
-# for each kit cell and each project cell it is set beside: area, leakage per input state with its min,
-# mean and max, input capacitances, delays at a few table points; and the kit's own Liberty beside the
-# simulated kit cell as a sanity row.
+# build/reports/comparison.md: the cells and their functions, the leakage ranking of every cell as
+# measured (study.ranking, below), then for each kit cell and each project cell it is set beside: area,
+# leakage per state with its min, mean and max, input capacitances, delays at a few table points, for a
+# three-state cell the four enable and disable edges; and the kit's own Liberty beside the simulated kit
+# cell, with the ratio, and a plain list of what the kit's Liberty leaves out of the states and timing
+# tables the specification names.
 # The kit_cells table's column beside names one or more project cells, space-separated: each must be a
-# cell of the pins table, all of one row with the same ports and function (char::cell_info and
-# flow/resim.tcl check it). A kit cell is characterized and re-simulated once per corner, however many
-# cells it is set beside.
+# cell of the pins table, all of one row with the same ports, function and three_state
+# (spec::beside_cells, char::cell_info and flow/resim.tcl check it). A kit cell takes their ports and
+# three_state, and its function from its own function column (`same`: theirs; sg13g2_ebufn_2, a
+# tri-state buffer, has Z = A beside the tri-state inverter): spec::cell_row and spec::cell_function. A kit
+# cell is characterized and re-simulated once per corner, however many cells it is set beside.
+# Rows of a pair: the states of the project cell (the specification's liberty rows leakage and
+# leakage_three_state: a three-state cell's enabled states once, with the value it drives, its disabled
+# states twice, the output held at 0 and at 1 by the bus); beside each, the kit cell's state of the same
+# inputs (disabled: the same bus value; enabled: the value the kit cell drives, which differs where the
+# functions differ). The kit's Liberty figure of that state: its `when` naming the same pins and values,
+# or naming the inputs alone (an enabled state: the output is the function's value; a disabled state: the
+# bus's value is not named, and the report says so), or left out.
+# The kit's Liberty tables are read at the point the project's tables give: the same input slew, and the
+# same load outside the cell. The kit's Liberty gives a three-state cell's tables at the total net
+# capacitance, its output pin's own rise_capacitance (rise tables) or fall_capacitance (fall tables)
+# added to the load, and its x2 cells' first load is 0.001 pF (the specification's 0.002 pF): its
+# figure is read at the load plus that pin capacitance, linear in each index between its table points
+# (exact on a table point; the kit's sg13g2_mux2_1 tables are read on their points).
 # The ranking: every project cell of the pins table and every built kit cell set beside one of them, in
-# groups of one function (the same ports and function text), ranked by leakage at each corner by the
-# least state, the mean over the states and the greatest state, lowest first, as measured; ties (equal
-# figures as printed, 0.01 pW) share a rank. For each cell it gives the area, the leakage per state,
-# each input's delay to the output (cell_rise, cell_fall of its timing group without `when`) at the
-# table points of kc::points, and the input capacitances. A ranking that names fewer or other cells than
-# the specification does (the cells of the pins table judged, and their built kit cells) fails the gate.
+# groups of one function (the same ports, function text and three_state input), ranked by leakage at each
+# corner by the least state, the mean over the states and the greatest state, lowest first, as measured;
+# ties (equal figures as printed, 0.01 pW) share a rank. For each cell it gives the area, the leakage per
+# state, each input's delay to the output (cell_rise, cell_fall of its timing groups without `when`: the
+# combinational group, and from a three_state input its enable and disable groups) at the table points
+# of kc::points, and the input capacitances. A ranking that names fewer or other cells than the
+# specification does (the cells of the pins table judged, and their built kit cells) fails the gate.
+# Every figure printed is read from Liberty text with one reader (kc::liberty_figures): a project cell's
+# from the cell group flow/liberty.tcl's writer makes of its characterization results (the text it
+# writes to build/lib), a kit cell's simulated figures from its kit Liberty file (below), the kit's own
+# from the kit's Liberty.
 # The kit cell's simulated figures are written as a Liberty file per corner with flow/liberty.tcl's
 # writer (build/reports/kit/K_<corner suffix>.lib), judged by the independent re-simulation
 # (tclsh flow/resim.tcl -cell K -lib that file -netlist build/kit/K/K.pex.spice; its report
-# build/reports/kit/resim_K_<corner>.txt): every entry the specification names for the cells it is set
-# beside (each leakage state, each input's capacitance figures, every timing group with its sense and
-# tables), each once and nothing else, within the re-simulation's limits. Before it is written, the kit
-# cell's results must hold the entries the spec and the function name (char::check_entries, as
-# flow/liberty.tcl checks the project cells'). The report prints the kit cell's figures read back from
-# that file: the figures printed are the figures judged.
+# build/reports/kit/resim_K_<corner>.txt): every entry the specification names for the kit cell (each
+# leakage state, each input's capacitance figures, every timing group with its sense and tables), each
+# once and nothing else, within the re-simulation's limits. Before it is written, the kit cell's results
+# must hold the entries the spec and the function name (char::check_entries, as flow/liberty.tcl checks
+# the project cells'). The report prints the kit cell's figures read back from that file: the figures
+# printed are the figures judged.
 #   tclsh flow/kitcompare.tcl ?-cell C? ?-jobs N? ?-build DIR? ?-scratch DIR? ?-spec FILE? ?-update?
 #     Runs tclsh flow/char.tcl -kit K for a kit cell whose results are missing or stale (made from another
 #     netlist, benches or flow/charlib.tcl), printing its progress as it runs; the project cells' results
@@ -36,11 +58,13 @@
 #               -cell it stops at once (exit 2, no result): the committed report covers every kit cell
 # Fails on an empty pins or corners table, a kit_cells table with no built row (or a built row beside
 # no cell judged), a built row beside a cell the pins table does not list or beside no cell, a kit cell
-# with two built rows, beside cells whose ports or function differ, a missing or stale result, kit
-# results made from a netlist other than the extracted one, a missing kit netlist, a kit Liberty figure
-# not found, a kit cell the spec does not name, fewer re-simulation runs than kit cells x corners, a
-# re-simulation that does not pass (the report is written all the same when it can be), or a ranking
-# that does not name every cell the specification names.
+# with two built rows, beside cells whose ports, function or three_state differ, a missing or stale
+# result, kit results made from a netlist other than the extracted one, a missing kit netlist, a kit
+# Liberty whose function or three_state is not the specification's, a kit Liberty figure the report
+# needs and cannot read (a figure the kit's Liberty leaves out is reported as left out, not failed), a
+# kit cell the spec does not name, fewer re-simulation runs than kit cells x corners, a re-simulation
+# that does not pass (the report is written all the same when it can be), or a ranking that does not
+# name every cell the specification names.
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] liberty.tcl]
 source [file join [file dirname [info script]] resim.tcl]
@@ -48,6 +72,20 @@ source [file join [file dirname [info script]] resim.tcl]
 namespace eval kc {
     # Table points shown for delays (0-based index_1, index_2).
     variable points {{0 0} {3 3} {6 6}}
+    # The four edges of a three-state output: the group's kind, its table, the edge's name.
+    variable three_state_edges {
+        enable cell_rise "enable Z->1"
+        enable cell_fall "enable Z->0"
+        disable cell_rise "disable 0->Z"
+        disable cell_fall "disable 1->Z"
+    }
+    # The tables of a timing group of each kind in the project's form (the spec's liberty row
+    # three_state_arcs: a disable group has no transition tables).
+    variable kind_tables {
+        combinational {cell_rise rise_transition cell_fall fall_transition}
+        enable {cell_rise rise_transition cell_fall fall_transition}
+        disable {cell_rise cell_fall}
+    }
 }
 
 proc kc::f {fmt x} { return [format $fmt $x] }
@@ -105,36 +143,107 @@ proc kc::kit_rows {} {
     return $out
 }
 
-# The ranking's groups: cells of one function (ports and function text of the pins table, spaces aside)
-# -> dict {ports function} -> cells: the project cells CELLS in their order, then each kit cell of KITS
-# (dict kit -> its beside cells judged here) with the cells it is set beside.
-proc kc::rank_groups {cells kits} {
-    set groups {}
-    foreach c $cells { dict lappend groups [function_key $c] $c }
-    dict for {kit besides} $kits { dict lappend groups [function_key [lindex $besides 0]] $kit }
-    return $groups
-}
-proc kc::function_key {cell} {
-    list [join [spec::value pins $cell ports]] [string map {" " ""} [spec::value pins $cell function]]
+# ---- the specification's view of a cell ----
+
+# A cell of the pins table or a kit cell of the kit_cells table (spec::cell_row, spec::cell_function):
+# dict output inputs expr three_state ports function kind.
+proc kc::spec_of {cell} {
+    set row [spec::cell_row $cell]
+    return [dict merge [spec::cell_function $cell] \
+        [dict create ports [dict get $row ports] function [dict get $row function] kind [dict get $row kind]]]
 }
 
-# Fails unless every ranking of RANKINGS (group -> corner -> {min mean max} -> ranks) names each cell of
-# NAMES (the cells the specification names for it) once, at every corner of CORNERS and for each figure.
-proc kc::check_ranked {rankings names corners} {
-    foreach corner $corners {
-        foreach k {min mean max} {
-            set ranked {}
-            dict for {key rk} $rankings {
-                if {![dict exists $rk $corner $k]} { error "leakage ranking at $corner: no ranking by the [stat_name $k]" }
-                foreach x [dict get $rk $corner $k] { lappend ranked [lindex $x 1] }
-            }
-            if {[lsort $ranked] ne [lsort $names]} {
-                error "leakage ranking at $corner by the [stat_name $k]: it ranks [llength $ranked] cell(s) ([join $ranked {, }]), the specification names [llength $names] ([join $names {, }])"
-            }
+# The function as the report names it: "Z = !A, high impedance while TE_B = 1" or "X = S ? A1 : A0".
+proc kc::function_text {sp} {
+    set t [dict get $sp function]
+    if {[dict get $sp three_state] ne ""} { append t ", high impedance while [dict get $sp three_state] = 1" }
+    return $t
+}
+
+# The output as a `when` term: Z or !Z.
+proc kc::z_word {sp z} { expr {$z ? [dict get $sp output] : "![dict get $sp output]"} }
+
+# The leakage states the specification names for a cell (liberty rows leakage and leakage_three_state),
+# in its order: list of dicts {inputs STATE z Z enabled 0|1 when TEXT}. Every state of the inputs (first
+# pin least significant, char::states); for a three-state cell an enabled state once, with Z the value
+# the cell drives, a disabled state twice, Z held at 0 and at 1 by the bus; `when` is the inputs in port
+# order, then the output. A cell with no three_state input: z "" and the inputs alone.
+proc kc::leakage_rows {sp} {
+    set ts [dict get $sp three_state]
+    set out {}
+    foreach s [char::states [dict get $sp inputs]] {
+        set w [char::when_text $s]
+        if {$ts eq ""} {
+            lappend out [dict create inputs $s z "" enabled 1 when $w]
+        } elseif {[dict get $s $ts] == 0} {
+            set z [char::eval_function $sp $s]
+            lappend out [dict create inputs $s z $z enabled 1 when "$w&[z_word $sp $z]"]
+        } else {
+            foreach z {0 1} { lappend out [dict create inputs $s z $z enabled 0 when "$w&[z_word $sp $z]"] }
         }
     }
+    return $out
 }
-proc kc::stat_name {k} { dict get {min "least state" mean "mean over the states" max "greatest state"} $k }
+
+# The rows of a pair: for each state of the project cell SP, the kit cell SK's state of the same inputs:
+# disabled, with the same bus value; enabled, with the value SK drives. -> list of {project-row kit-row}.
+proc kc::pair_rows {sp sk} {
+    set krows [leakage_rows $sk]
+    set out {}
+    foreach pr [leakage_rows $sp] {
+        set hit {}
+        foreach kr $krows {
+            if {[dict get $kr inputs] ne [dict get $pr inputs]} continue
+            if {![dict get $pr enabled] && [dict get $kr z] ne [dict get $pr z]} continue
+            lappend hit $kr
+        }
+        if {[llength $hit] != 1} { error "[llength $hit] states of [dict get $sk cell] stand beside [dict get $pr when] of [dict get $sp cell], want 1" }
+        lappend out [list $pr [lindex $hit 0]]
+    }
+    return $out
+}
+
+# A `when` text ("!A&TE_B&Z", "(!A0 * A1)") -> dict pin -> 0|1; an error when a term is not [!]NAME or
+# names a pin twice.
+proc kc::when_values {text} {
+    set out {}
+    foreach t [split [string map {( "" ) "" " " ""} $text] "*&"] {
+        if {![regexp {^(!?)(\w+)$} $t -> neg p] || [dict exists $out $p]} { error "when '$text': unparsed term '$t'" }
+        dict set out $p [expr {$neg eq "" ? 1 : 0}]
+    }
+    return $out
+}
+proc kc::same_values {a b} {
+    if {[dict size $a] != [dict size $b]} { return 0 }
+    dict for {p v} $a { if {![dict exists $b $p] || [dict get $b $p] != $v} { return 0 } }
+    return 1
+}
+
+# The kit Liberty's figure for the kit cell's state KR ({when value ...} LEAK): dict how, when, value.
+# how: given (its `when` names the same pins and values), implied (an enabled state whose `when` names
+# the inputs alone: the output is the function's value), unnamed (a disabled state whose `when` names the
+# inputs alone: the bus's value is not named) or missing (when "" value "").
+proc kc::kit_state {leak kr} {
+    set want [dict get $kr inputs]
+    set z [dict get $kr z]
+    set full $want
+    if {$z ne ""} { lappend full __output $z }
+    set out [dict create how missing when "" value ""]
+    dict for {w v} $leak {
+        set wv [when_values $w]
+        # The output's name: any pin of the `when` that is not an input.
+        set norm {}
+        dict for {p x} $wv { if {[dict exists $want $p]} { dict set norm $p $x } else { dict set norm __output $x } }
+        if {[dict size $norm] != [dict size $wv]} continue
+        if {[same_values $norm $full]} { return [dict create how given when $w value $v] }
+        if {$z ne "" && [same_values $norm $want]} {
+            set out [dict create how [expr {[dict get $kr enabled] ? "implied" : "unnamed"}] when $w value $v]
+        }
+    }
+    return $out
+}
+
+# ---- reading figures from Liberty ----
 
 # The kit Liberty's cell group, parsed from its file.
 proc kc::kit_cell {corner cell} {
@@ -144,31 +253,156 @@ proc kc::kit_cell {corner cell} {
     return [lindex [liberty::parse [liberty::cell_text $text $cell]] 0]
 }
 
-# A group's table of KIND from a Liberty timing group -> rows.
-proc kc::lib_table {tg kind} {
-    set g [lindex [liberty::groups [liberty::children $tg] $kind] 0]
-    if {$g eq ""} { error "no $kind table" }
-    return [dict get [liberty::table $g] values]
+# The kind of a timing group from its timing_type: combinational (also when not given), enable
+# (three_state_enable, _rise, _fall), disable (three_state_disable, _rise, _fall), else the type itself.
+proc kc::group_kind {type} {
+    if {$type eq "combinational"} { return combinational }
+    if {[string match three_state_enable* $type]} { return enable }
+    if {[string match three_state_disable* $type]} { return disable }
+    return $type
 }
 
-# The kit Liberty timing group for {pin sense state} of a computed group; state "" = no `when`.
-proc kc::kit_group {kitcell output g} {
-    set xg [lindex [liberty::groups [liberty::children $kitcell] pin $output] 0]
-    foreach tg [liberty::groups [liberty::children $xg] timing] {
-        if {[liberty::attr $tg related_pin] ne [dict get $g pin]} continue
-        set w [liberty::attr $tg when ""]
-        if {[dict get $g state] eq "" && $w eq ""} { return $tg }
-        if {[dict get $g state] ne "" && $w ne ""} {
-            set want [string map {" " ""} [liberty::timing_when [dict get $g state]]]
-            if {[string map {" " ""} $w] eq $want} { return $tg }
+# The figures of a Liberty cell group CG, whoever wrote it (the project's writer or the kit): dict
+#   leakage          {when value ...} in the file's order (spaces removed from `when`)
+#   leakage_summary  least and greatest over those states (with their states), mean = cell_leakage_power
+#   capacitance      {pin {rise_summary {min mean max} fall_summary ..}}: <edge>_capacitance and its range
+#   three_state      the output's three_state attribute ("" when none)
+#   out_cap          {rise C fall C}: the output pin's own rise_capacitance, fall_capacitance (its
+#                    capacitance when only that is given; 0 when none)
+#   groups           the output's timing groups in the file's order, each {pin kind type sense state
+#                    tables indices}: kind from kc::group_kind, state the `when` as a state of the other
+#                    inputs ("" when none), tables {kind rows} and indices {kind {index_1 index_2}} of the
+#                    tables it holds among cell_rise, rise_transition, cell_fall, fall_transition
+# A figure a group leaves out is simply absent: kc::table_of fails on it where one is needed, and
+# kc::kit_gaps names it for the kit's Liberty.
+proc kc::liberty_figures {cg inputs output} {
+    set name [lindex $cg 2]
+    set leak {}
+    foreach lp [liberty::groups [liberty::children $cg] leakage_power] {
+        set w [string map {" " ""} [liberty::attr $lp when]]
+        if {[dict exists $leak $w]} { error "cell $name: leakage state $w given twice" }
+        dict set leak $w [liberty::attr $lp value]
+    }
+    if {![dict size $leak]} { error "no leakage_power group in cell $name" }
+    set summary [char::leakage_summary $leak]
+    dict set summary mean [liberty::attr $cg cell_leakage_power]
+    set cap {}
+    foreach pin $inputs {
+        set pg [lindex [liberty::groups [liberty::children $cg] pin $pin] 0]
+        if {$pg eq ""} { error "cell $name has no pin $pin" }
+        foreach e {rise fall} {
+            set range [liberty::numbers [liberty::complex $pg ${e}_capacitance_range]]
+            if {[llength $range] != 2} { error "cell $name pin $pin: ${e}_capacitance_range is not two numbers" }
+            dict set cap $pin ${e}_summary [dict create min [lindex $range 0] mean [liberty::attr $pg ${e}_capacitance] max [lindex $range 1]]
         }
     }
-    error "the kit's Liberty has no timing group from [dict get $g pin] with when '[dict get $g state]'"
+    set og [lindex [liberty::groups [liberty::children $cg] pin $output] 0]
+    if {$og eq ""} { error "cell $name has no pin $output" }
+    set out_cap {}
+    foreach e {rise fall} { dict set out_cap $e [liberty::attr $og ${e}_capacitance [liberty::attr $og capacitance 0]] }
+    set groups {}
+    foreach tg [liberty::groups [liberty::children $og] timing] {
+        set pin [liberty::attr $tg related_pin]
+        set type [liberty::attr $tg timing_type combinational]
+        set w [liberty::attr $tg when ""]
+        set state ""
+        if {$w ne ""} {
+            set state [resim::parse_when $w [lsearch -all -inline -not -exact $inputs $pin]]
+            if {$state eq ""} { error "cell $name: the timing group from $pin has when '$w', no state of the other inputs" }
+        }
+        set tables {}; set indices {}
+        foreach k {cell_rise rise_transition cell_fall fall_transition} {
+            set g [lindex [liberty::groups [liberty::children $tg] $k] 0]
+            if {$g eq ""} continue
+            set t [liberty::table $g]
+            dict set tables $k [dict get $t values]
+            dict set indices $k [list [dict get $t index_1] [dict get $t index_2]]
+        }
+        lappend groups [dict create pin $pin kind [group_kind $type] type $type sense [liberty::attr $tg timing_sense] \
+            state $state tables $tables indices $indices]
+    }
+    return [dict create cell $name leakage $leak leakage_summary $summary capacitance $cap \
+        three_state [liberty::attr $og three_state ""] out_cap $out_cap groups $groups]
 }
 
-proc kc::group_label {g} {
+# A project cell's figures: its characterization results R as flow/liberty.tcl's writer puts them in
+# its Liberty (liberty::cell_text_of, the cell group it writes to build/lib), read back with
+# kc::liberty_figures.
+proc kc::project_figures {r area} {
+    set cg [lindex [liberty::parse [liberty::cell_text_of $r $area]] 0]
+    set sp [spec_of [dict get $r cell]]
+    return [liberty_figures $cg [dict get $sp inputs] [dict get $sp output]]
+}
+
+# The groups of FIG from PIN, of KIND when given.
+proc kc::groups_of {fig pin {kind ""}} {
+    set out {}
+    foreach g [dict get $fig groups] {
+        if {[dict get $g pin] eq $pin && ($kind eq "" || [dict get $g kind] eq $kind)} { lappend out $g }
+    }
+    return $out
+}
+# The one group of FIG from PIN of KIND with the state STATE ("" = no `when`); an error naming what is
+# missing or given twice.
+proc kc::group_of {fig pin kind state} {
+    set hit {}
+    foreach g [groups_of $fig $pin $kind] { if {[dict get $g state] eq $state} { lappend hit $g } }
+    if {[llength $hit] != 1} {
+        error "[dict get $fig cell]: [llength $hit] $kind timing group(s) from $pin[expr {$state eq "" ? " without `when`" : " when [liberty::timing_when $state]"}], want 1"
+    }
+    return [lindex $hit 0]
+}
+# The rows of table KIND of group G; an error when the group has none.
+proc kc::table_of {g kind} {
+    if {![dict exists $g tables $kind]} { error "the [dict get $g type] group from [dict get $g pin] has no $kind table" }
+    return [dict get $g tables $kind]
+}
+
+# The kit Liberty's table KIND of a group matching G (pin, kind, state) in the kit's figures KLF:
+# {group rows} of the first such group that holds the table, or "" when none does.
+proc kc::kit_table {klf g kind} {
+    foreach k [groups_of $klf [dict get $g pin] [dict get $g kind]] {
+        if {[dict get $k state] ne [dict get $g state]} continue
+        if {[dict exists $k tables $kind]} { return [list $k [dict get $k tables $kind]] }
+    }
+    return ""
+}
+
+# Linear interpolation of (XS, YS) at X; on a point of XS its Y exactly (relative 1e-9), beyond the
+# ends the first or last segment continued.
+proc kc::interp1 {xs ys x} {
+    set n [llength $xs]
+    if {$n != [llength $ys] || $n < 1} { error "interpolation: [llength $xs] indices, [llength $ys] values" }
+    foreach xi $xs yi $ys { if {abs($xi - $x) <= 1e-9 * max(abs($x), 1e-12)} { return $yi } }
+    if {$n == 1} { error "interpolation: one point ($xs) and $x is not on it" }
+    set k 0
+    while {$k < $n - 2 && $x > [lindex $xs [expr {$k + 1}]]} { incr k }
+    set x0 [lindex $xs $k]; set x1 [lindex $xs [expr {$k + 1}]]
+    set y0 [lindex $ys $k]; set y1 [lindex $ys [expr {$k + 1}]]
+    return [expr {$y0 + double($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# The kit Liberty's figure of table KIND of the group matching G at input slew SLEW and load LOAD
+# outside the cell: read at LOAD plus the kit's output pin capacitance of the table's edge (rise tables:
+# rise_capacitance; fall tables: fall_capacitance), linear between table points; "" when the kit's
+# Liberty has no such table.
+proc kc::kit_value {klf g kind slew load} {
+    set kt [kit_table $klf $g $kind]
+    if {$kt eq ""} { return "" }
+    lassign $kt kg rows
+    lassign [dict get $kg indices $kind] i1 i2
+    set c [dict get $klf out_cap [expr {[string match *rise* $kind] ? "rise" : "fall"}]]
+    set along {}
+    foreach r $rows { lappend along [interp1 $i2 $r [expr {$load + $c}]] }
+    return [interp1 $i1 $along $slew]
+}
+
+# The label of a timing group: "A0 -> X positive_unate", "S -> X negative_unate when (A0 * !A1)",
+# "TE_B -> Z three_state_enable negative_unate".
+proc kc::group_label {g output} {
     set s [dict get $g state]
-    return "[dict get $g pin] -> X [dict get $g sense][expr {$s eq "" ? "" : " when [liberty::timing_when $s]"}]"
+    set t [expr {[dict get $g kind] eq "combinational" ? "" : " [dict get $g type]"}]
+    return "[dict get $g pin] -> $output$t [dict get $g sense][expr {$s eq "" ? "" : " when [liberty::timing_when $s]"}]"
 }
 
 proc kc::rel {p} { return [string map [list $::liberty::root/ ""] $p] }
@@ -202,82 +436,145 @@ proc kc::resim {o kit corner lib netlist jobs} {
     return [list [expr {[dict get $run pass] ? "pass" : "fail"}] [dict get $run last] $rep [dict get $run fails]]
 }
 
-# The figures the report prints, from a Liberty cell group: leakage {when value}, leakage_summary (min
-# and max over the states, mean = cell_leakage_power), capacitance {pin {rise_summary {min mean max}
-# fall_summary ..}} from <edge>_capacitance and its range, and the output's timing groups
-# {pin sense state tables} in the file's order (state: the `when` as a state of the other inputs,
-# resim::parse_when).
-proc kc::liberty_figures {cg inputs output} {
-    set leak {}
-    foreach lp [liberty::groups [liberty::children $cg] leakage_power] { dict set leak [string map {" " ""} [liberty::attr $lp when]] [liberty::attr $lp value] }
-    if {![dict size $leak]} { error "no leakage_power group in cell [lindex $cg 2]" }
-    set summary [char::leakage_summary $leak]
-    dict set summary mean [liberty::attr $cg cell_leakage_power]
-    set cap {}
-    foreach pin $inputs {
-        set pg [lindex [liberty::groups [liberty::children $cg] pin $pin] 0]
-        if {$pg eq ""} { error "cell [lindex $cg 2] has no pin $pin" }
-        foreach e {rise fall} {
-            set range [liberty::numbers [liberty::complex $pg ${e}_capacitance_range]]
-            if {[llength $range] != 2} { error "pin $pin: ${e}_capacitance_range is not two numbers" }
-            dict set cap $pin ${e}_summary [dict create min [lindex $range 0] mean [liberty::attr $pg ${e}_capacitance] max [lindex $range 1]]
-        }
-    }
-    set og [lindex [liberty::groups [liberty::children $cg] pin $output] 0]
-    if {$og eq ""} { error "cell [lindex $cg 2] has no pin $output" }
-    set groups {}
-    foreach tg [liberty::groups [liberty::children $og] timing] {
-        set pin [liberty::attr $tg related_pin]
-        set w [liberty::attr $tg when ""]
-        set state ""
-        if {$w ne ""} {
-            set state [resim::parse_when $w [lsearch -all -inline -not -exact $inputs $pin]]
-            if {$state eq ""} { error "cell [lindex $cg 2]: the timing group from $pin has when '$w', no state of the other inputs" }
-        }
-        set tables {}
-        foreach k {cell_rise rise_transition cell_fall fall_transition} { dict set tables $k [lib_table $tg $k] }
-        lappend groups [dict create pin $pin sense [liberty::attr $tg timing_sense] state $state tables $tables]
-    }
-    return [dict create leakage $leak leakage_summary $summary capacitance $cap groups $groups]
+# ---- what the kit's Liberty leaves out ----
+
+# The edge names of table KIND of a group of kind GKIND: "enable Z->0" for a three-state table, else "".
+proc kc::edge_name {gkind kind} {
+    variable three_state_edges
+    set base [string map {rise_transition cell_rise fall_transition cell_fall} $kind]
+    foreach {k t name} $three_state_edges { if {$k eq $gkind && $t eq $base} { return $name } }
+    return ""
 }
 
-# The same figures from a results dict (the project cell: its Liberty is judged by the views gate).
-proc kc::results_figures {r} {
-    set groups {}
-    foreach pin [dict get $r inputs] { lappend groups {*}[liberty::timing_groups $pin [liberty::arcs_of_pin $r $pin]] }
-    return [dict create leakage [dict get $r leakage] leakage_summary [dict get $r leakage_summary] \
-        capacitance [dict get $r capacitance] groups $groups]
-}
-
-proc kc::groups_of {fig pin} {
-    set out {}
-    foreach g [dict get $fig groups] { if {[dict get $g pin] eq $pin} { lappend out $g } }
+# What the kit's Liberty (figures KLF) leaves out of what the specification names for kit cell SK, whose
+# simulated figures FK hold every entry it names (flow/resim.tcl judged them): dict
+#   missing_states   the kit cell's states (leakage_rows) with no kit Liberty figure
+#   unnamed_states   {state kit-when ...}: disabled states whose kit figure names the inputs alone
+#   implied_states   {state kit-when ...}: enabled states whose kit figure names the inputs alone
+#   missing_groups   labels of timing groups of FK the kit's Liberty has none of
+#   missing_tables   {label {table ...} ...}: tables of FK's groups the kit's matching group lacks
+#   extra_tables     {label {table ...} ...}: tables the kit's group carries beyond the project's form
+proc kc::kit_gaps {sk fk klf} {
+    variable kind_tables
+    set out [dict create missing_states {} unnamed_states {} implied_states {} missing_groups {} missing_tables {} extra_tables {}]
+    foreach kr [leakage_rows $sk] {
+        set ks [kit_state [dict get $klf leakage] $kr]
+        switch -- [dict get $ks how] {
+            missing { dict lappend out missing_states [dict get $kr when] }
+            unnamed { dict lappend out unnamed_states [dict get $kr when] [dict get $ks when] }
+            implied { dict lappend out implied_states [dict get $kr when] [dict get $ks when] }
+        }
+    }
+    set output [dict get $sk output]
+    foreach g [dict get $fk groups] {
+        set label [group_label $g $output]
+        set matches [lmap k [groups_of $klf [dict get $g pin] [dict get $g kind]] {expr {[dict get $k state] eq [dict get $g state] ? $k : [continue]}}]
+        if {![llength $matches]} { dict lappend out missing_groups $label; continue }
+        set lacking {}
+        foreach kind [dict get $kind_tables [dict get $g kind]] {
+            if {[kit_table $klf $g $kind] eq ""} { lappend lacking $kind }
+        }
+        if {[llength $lacking]} { dict lappend out missing_tables $label $lacking }
+        set extra {}
+        foreach m $matches {
+            foreach kind [dict keys [dict get $m tables]] {
+                if {$kind ni [dict get $kind_tables [dict get $g kind]] && $kind ni $extra} { lappend extra $kind }
+            }
+        }
+        if {[llength $extra]} { dict lappend out extra_tables $label $extra }
+    }
     return $out
+}
+
+# The report's lines on GAPS (kc::kit_gaps) of KIT at CORNER: what is left out, said plainly.
+proc kc::gaps_text {kit corner gaps nstates} {
+    set left {}
+    set ms [dict get $gaps missing_states]
+    if {[llength $ms]} {
+        lappend left "the leakage state[expr {[llength $ms] > 1 ? "s" : ""}] [join $ms {, }] ([llength $ms] of the $nstates states the specification names)"
+    }
+    foreach l [dict get $gaps missing_groups] { lappend left "the timing group $l" }
+    foreach {l tables} [dict get $gaps missing_tables] {
+        set kind [lindex [regexp -inline {three_state_(enable|disable)} $l] 1]
+        set edges {}
+        foreach t $tables {
+            set e [edge_name $kind $t]
+            if {$e ne "" && $e ni $edges} { lappend edges $e }
+        }
+        set what [expr {[llength $edges] ? "the [join $edges { and }] edge[expr {[llength $edges] > 1 ? "s" : ""}]: " : ""}]
+        lappend left "${what}the [join $tables {, }] table[expr {[llength $tables] > 1 ? "s" : ""}] of $l"
+    }
+    set out ""
+    if {[llength $left]} {
+        append out "- The kit's Liberty ($corner) leaves out [join $left {; }].\n"
+    } else {
+        append out "- The kit's Liberty ($corner) gives every leakage state and every timing table the specification names for $kit.\n"
+    }
+    # {kit-when {state ...}} of the states a figure the kit's Liberty gives without the output stands beside.
+    foreach {key what} {unnamed_states disabled implied_states enabled} {
+        set by {}
+        foreach {s w} [dict get $gaps $key] { dict lappend by $w $s }
+        if {![dict size $by]} continue
+        set plural [expr {[dict size $by] > 1 ? "s" : ""}]
+        set beside [join [lmap {w ss} $by {string cat "$w beside [join $ss { and }]"}] {; }]
+        if {$what eq "disabled"} {
+            append out "- It gives the disabled state$plural [join [dict keys $by] {, }] without the output (the bus's value is not named): each figure stands below beside every bus value of its inputs ($beside).\n"
+        } else {
+            append out "- It names the enabled state$plural [join [dict keys $by] {, }] by the inputs alone: the output is the function's value there ($beside).\n"
+        }
+    }
+    foreach {l tables} [dict get $gaps extra_tables] {
+        append out "- Its $l group also carries [join $tables {, }], which the project's form of that group leaves out.\n"
+    }
+    return $out
+}
+
+# ---- the report ----
+
+proc kc::capcell {s} {
+    return "[f %.3f [expr {[dict get $s mean] * 1e3}]] ([f %.3f [expr {[dict get $s min] * 1e3}]]..[f %.3f [expr {[dict get $s max] * 1e3}]])"
+}
+# A ratio A/B as printed (%.3f), "-" when either is missing; a figure, "left out" when missing. (An expr
+# choosing between texts would hand back "1.250" as 1.25: these return the text as formatted.)
+proc kc::ratio {a b} {
+    if {$a eq "" || $b eq ""} { return "-" }
+    return [f %.3f [expr {double($a) / $b}]]
+}
+proc kc::fig {fmt x} {
+    if {$x eq ""} { return "left out" }
+    return [f $fmt $x]
 }
 
 # The report's ranking section (study.ranking): for each group of one function, each cell's area, and at
 # each corner the three rankings, the leakage per state with its least, mean and greatest, the input
 # capacitances and each input's delays at the table points. GROUPS and RANKINGS as kc::main makes them;
-# FIGS cell -> corner -> figures (kc::results_figures, kc::liberty_figures).
+# FIGS cell -> corner -> figures (kc::liberty_figures).
 proc kc::ranking_section {groups rankings figs results areas kits corners} {
     variable points
     set out "\n## Leakage ranking, as measured\n\n"
     append out "Every project cell of the specification's pins table and every built kit cell of its kit_cells table\n"
-    append out "set beside one of them, ranked in groups of one function (the same ports and function): at each corner\n"
-    append out "by the least state, the mean over the states and the greatest state, lowest first. The order is the\n"
-    append out "measured one; no cell was named a winner beforehand. The figures are ranked as printed (0.01 pW):\n"
-    append out "equal printed figures share a rank, and the next rank counts every cell before it (1, 1, 3).\n"
-    append out "A project cell's figures are its characterization results (those flow/liberty.tcl writes to its\n"
-    append out "Liberty); a kit cell's are read back from its kit Liberty file, re-simulated above. The least,\n"
-    append out "mean and greatest are those of the states printed here (a kit Liberty's cell_leakage_power is the\n"
-    append out "same mean, written to 6 digits).\n"
+    append out "set beside one of them, ranked in groups of one function (the same ports, function and three_state\n"
+    append out "input): at each corner by the least state, the mean over the states and the greatest state, lowest\n"
+    append out "first. The order is the measured one; no cell was named a winner beforehand. The figures are ranked\n"
+    append out "as printed (0.01 pW): equal printed figures share a rank, and the next rank counts every cell before\n"
+    append out "it (1, 1, 3). A project cell's figures are its characterization results (those flow/liberty.tcl\n"
+    append out "writes to its Liberty); a kit cell's are read back from its kit Liberty file, re-simulated above.\n"
+    append out "The least, mean and greatest are those of the states printed here (a Liberty's cell_leakage_power is\n"
+    append out "the same mean, written to 6 digits). A three-state cell's states are its enabled states, the output\n"
+    append out "driven, and its disabled states with the output held at 0 and at 1 by the bus (whose source counts\n"
+    append out "in the power). Cells of different functions are not ranked together: a state of one names other\n"
+    append out "input and output values than the same state of the other. A kit cell whose function no project\n"
+    append out "cell has (sg13g2_ebufn_2, a tri-state buffer, beside the tri-state inverters) is a group of its own;\n"
+    append out "its pair section below sets it beside the project cell state by state.\n"
     dict for {key members} $groups {
         set ports [lindex $key 0]
         set first [lindex $members 0]
-        set output [dict get $results $first [lindex $corners 0] output]
-        set inputs [dict get $results $first [lindex $corners 0] inputs]
+        set sp [spec_of $first]
+        set output [dict get $sp output]
+        set inputs [dict get $sp inputs]
         set n [llength $members]
-        append out "\n### [spec::value pins $first function] (ports $ports): [join $members {, }]\n\n"
+        append out "\n### [function_text $sp] (ports $ports): [join $members {, }]\n\n"
+        if {$n == 1} { append out "The only cell of this function: ranked alone.\n\n" }
         append out "| cell | kind | area (um2) | from |\n|---|---|---|---|\n"
         foreach c $members {
             append out "| $c | [expr {[dict exists $kits $c] ? "kit" : "project"}] | [f %.4f [dict get $areas $c]] | [dict get $areas $c,from] |\n"
@@ -296,10 +593,10 @@ proc kc::ranking_section {groups rankings figs results areas kits corners} {
             }
             append out "\n#### Leakage per input state at $corner (pW)\n\n"
             append out "| state | [join $members { | }] |\n|---[string repeat |--- $n]|\n"
-            set states [dict keys [dict get $figs $first $corner leakage]]
+            set states [lmap r [leakage_rows $sp] {dict get $r when}]
             foreach c $members {
                 if {[lsort [dict keys [dict get $figs $c $corner leakage]]] ne [lsort $states]} {
-                    error "$c ($corner): leakage states [join [lsort [dict keys [dict get $figs $c $corner leakage]]] {, }], $first has [join [lsort $states] {, }]"
+                    error "$c ($corner): leakage states [join [lsort [dict keys [dict get $figs $c $corner leakage]]] {, }], the specification names [join [lsort $states] {, }]"
                 }
             }
             foreach w $states {
@@ -323,23 +620,36 @@ proc kc::ranking_section {groups rankings figs results areas kits corners} {
                 if {[dict get $results $c $corner index_1] ne $i1 || [dict get $results $c $corner index_2] ne $i2} { set uniform 0 }
             }
             append out "\n#### Delays at $corner (ns) from each input to $output, at table points (index_1 input slew ns, index_2 load pF)\n\n"
-            append out "Each input's timing group without `when`: for an input the output follows in both senses, the\n"
-            append out "non_unate group, which holds the greatest over the states.\n\n"
+            append out "Each input's timing groups without `when`: for an input the output follows in both senses, the\n"
+            append out "non_unate group, which holds the greatest over the states."
+            if {[dict get $sp three_state] ne ""} {
+                append out " From [dict get $sp three_state], the three_state_enable\n"
+                append out "group (cell_rise: Z->1, cell_fall: Z->0) and the three_state_disable group (cell_rise: 0->Z,\n"
+                append out "cell_fall: 1->Z), each the greatest over the states of the other inputs that give its edge."
+            }
+            append out "\n\n"
             append out "| arc | point |[join [lmap c $members {string cat " cell_rise $c | cell_fall $c |"}] {}]\n|---|---[string repeat |---|--- $n]|\n"
             foreach pin $inputs {
-                set gs {}
-                foreach c $members {
-                    set g [lmap x [groups_of [dict get $figs $c $corner] $pin] {expr {[dict get $x state] eq "" ? $x : [continue]}}]
-                    if {[llength $g] != 1} { error "$c ($corner): [llength $g] timing groups from $pin without `when`, want 1" }
-                    dict set gs $c [lindex $g 0]
-                }
-                foreach pt $points {
-                    lassign $pt i j
-                    set row "| $pin -> $output | [expr {$uniform ? "[lindex $i1 $i], [lindex $i2 $j]" : "index_1\[$i\], index_2\[$j\]"}] |"
+                foreach kind {combinational enable disable} {
+                    set gs {}
                     foreach c $members {
-                        foreach kind {cell_rise cell_fall} { append row " [f %.4f [lindex [dict get $gs $c tables $kind] $i $j]] |" }
+                        set g [lmap x [groups_of [dict get $figs $c $corner] $pin $kind] {expr {[dict get $x state] eq "" ? $x : [continue]}}]
+                        if {[llength $g] > 1} { error "$c ($corner): [llength $g] $kind timing groups from $pin without `when`, want 1" }
+                        if {[llength $g]} { dict set gs $c [lindex $g 0] }
                     }
-                    append out $row\n
+                    if {![dict size $gs]} continue
+                    if {[dict size $gs] != $n} {
+                        error "$corner: [join [lmap c $members {expr {[dict exists $gs $c] ? [continue] : $c}}] {, }] [expr {$n - [dict size $gs] > 1 ? "have" : "has"}] no $kind timing group from $pin without `when`, [join [dict keys $gs] {, }] [expr {[dict size $gs] > 1 ? "have" : "has"}] one"
+                    }
+                    set label "$pin -> $output[expr {$kind eq "combinational" ? "" : " [dict get [dict get $gs $first] type]"}]"
+                    foreach pt $points {
+                        lassign $pt i j
+                        set row "| $label | [expr {$uniform ? "[lindex $i1 $i], [lindex $i2 $j]" : "index_1\[$i\], index_2\[$j\]"}] |"
+                        foreach c $members {
+                            foreach t {cell_rise cell_fall} { append row " [f %.4f [lindex [table_of [dict get $gs $c] $t] $i $j]] |" }
+                        }
+                        append out $row\n
+                    }
                 }
             }
             if {!$uniform} {
@@ -353,14 +663,203 @@ proc kc::ranking_section {groups rankings figs results areas kits corners} {
     return $out
 }
 
-proc kc::report {pairs kits results kitcells areas root kitfigs checks corners groups rankings figs} {
+# One corner of a pair section: BESIDE (figures FP) beside KIT (simulated figures FK, the kit's Liberty
+# KLF), table indices I1 (input slews) and I2 (loads) of the simulated tables.
+proc kc::pair_corner {beside kit corner fp fk klf i1 i2} {
     variable points
+    variable three_state_edges
+    set sp [spec_of $beside]
+    set sk [spec_of $kit]
+    set inputs [dict get $sp inputs]
+    set output [dict get $sp output]
+    set gaps [kit_gaps $sk $fk $klf]
+    set rows [pair_rows $sp $sk]
+    set out "\n### What the kit's Liberty leaves out, $corner\n\n"
+    append out [gaps_text $kit $corner $gaps [llength $rows]]
+
+    append out "\n### Leakage per input state, $corner (pW)\n\n"
+    append out "| state | $beside | $kit | $kit, kit Liberty | kit simulated / kit Liberty |\n|---|---|---|---|---|\n"
+    set pv {}; set kv {}; set lv {}; set kv_given {}; set all_given 1
+    foreach pair $rows {
+        lassign $pair pr kr
+        set pw [dict get $pr when]; set kw [dict get $kr when]
+        if {![dict exists $fp leakage $pw]} { error "$beside ($corner): no leakage figure when $pw" }
+        if {![dict exists $fk leakage $kw]} { error "$kit ($corner): its simulated Liberty has no leakage group when $kw" }
+        set ks [kit_state [dict get $klf leakage] $kr]
+        set notes {}
+        if {$kw ne $pw} { lappend notes "$kit: $kw" }
+        if {[dict get $ks how] ni {given missing} || ([dict get $ks how] eq "given" && [dict get $ks when] ne $kw)} { lappend notes "kit Liberty: [dict get $ks when]" }
+        set label "$pw[expr {[llength $notes] ? " ([join $notes {; }])" : ""}]"
+        set a [dict get $fp leakage $pw]; set b [dict get $fk leakage $kw]; set c [dict get $ks value]
+        dict set pv $pw $a; dict set kv $kw $b
+        if {$c ne ""} { dict set lv $pw $c; dict set kv_given $pw $b }
+        if {[dict get $ks how] ne "given"} { set all_given 0 }
+        append out "| $label | [f %.2f $a] | [f %.2f $b] | [fig %.2f $c] | [ratio $b $c] |\n"
+    }
+    set sp_ [char::leakage_summary $pv]; set sk_ [char::leakage_summary $kv]
+    dict set sk_ mean [dict get $fk leakage_summary mean]
+    set sl [expr {[dict size $lv] ? [char::leakage_summary $lv] : ""}]
+    set sg [expr {[dict size $kv_given] ? [char::leakage_summary $kv_given] : ""}]
+    foreach k {min mean max} {
+        set note ""
+        if {$k ne "mean"} { set note " ([dict get $sp_ ${k}_state] / [dict get $sk_ ${k}_state] / [expr {$sl eq "" ? "-" : [dict get $sl ${k}_state]}])" }
+        set lval [expr {$sl eq "" ? "" : [dict get $sl $k]}]
+        set gval [expr {$sg eq "" ? "" : [dict get $sg $k]}]
+        append out "| **$k**$note | [f %.2f [dict get $sp_ $k]] | [f %.2f [dict get $sk_ $k]] | [fig %.2f $lval] | [ratio $gval $lval] |\n"
+    }
+    if {!$all_given} {
+        append out "\nThe kit Liberty's least, mean and greatest are those of the [dict size $lv] rows above that carry a kit\n"
+        append out "Liberty figure (a figure given without the output counted on each row it stands on), and their ratio\n"
+        append out "divides the simulated kit cell's figure over the same rows; the kit's own cell_leakage_power is\n"
+        append out "[f %.2f [dict get $klf leakage_summary mean]] pW (the mean of the [dict size [dict get $klf leakage]] states its Liberty gives).\n"
+    }
+
+    append out "\n### Input capacitance, $corner (fF): mean, and min..max over the states of the other inputs\n\n"
+    append out "| pin | edge | $beside | $kit | $kit, kit Liberty | kit simulated / kit Liberty (mean) |\n|---|---|---|---|---|---|\n"
+    foreach pin $inputs {
+        if {![dict exists $klf capacitance $pin]} { error "the kit's Liberty ($corner) has no pin $pin" }
+        foreach e {rise fall} {
+            set a [dict get $fp capacitance $pin ${e}_summary]; set b [dict get $fk capacitance $pin ${e}_summary]
+            set l [dict get $klf capacitance $pin ${e}_summary]
+            append out "| $pin | $e | [capcell $a] | [capcell $b] | [capcell $l] | [ratio [dict get $b mean] [dict get $l mean]] |\n"
+        }
+    }
+
+    append out "\n### Delays, $corner (ns), at table points (index_1 input slew ns, index_2 load pF)\n\n"
+    append out "| timing group | point | cell_rise $beside | cell_rise $kit | cell_rise kit Liberty | cell_fall $beside | cell_fall $kit | cell_fall kit Liberty | cell_rise kit simulated / kit Liberty | cell_fall kit simulated / kit Liberty |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach pin $inputs {
+        set gp [groups_of $fp $pin combinational]
+        set gk [groups_of $fk $pin combinational]
+        if {[llength $gp] != [llength $gk]} { error "$beside has [llength $gp] combinational timing groups from $pin, $kit [llength $gk]" }
+        foreach a $gp {
+            set b [group_of $fk $pin combinational [dict get $a state]]
+            set label [group_label $a $output]
+            if {[dict get $b sense] ne [dict get $a sense]} { append label " ($kit: [dict get $b sense])" }
+            set kt [kit_table $klf $b cell_rise]
+            if {$kt eq ""} { set kt [kit_table $klf $b cell_fall] }
+            if {$kt ne "" && [dict get [lindex $kt 0] sense] ne [dict get $b sense]} {
+                error "$kit: the kit's Liberty says [dict get [lindex $kt 0] sense] for [group_label $b $output]"
+            }
+            foreach pt $points {
+                lassign $pt i j
+                set slew [lindex $i1 $i]; set load [lindex $i2 $j]
+                set row "| $label | $slew, $load |"
+                set rat {}
+                foreach kind {cell_rise cell_fall} {
+                    set x [lindex [table_of $a $kind] $i $j]; set y [lindex [table_of $b $kind] $i $j]
+                    set z [kit_value $klf $b $kind $slew $load]
+                    append row " [f %.4f $x] | [f %.4f $y] | [fig %.4f $z] |"
+                    lappend rat [ratio $y $z]
+                }
+                append out "$row [join $rat { | }] |\n"
+            }
+        }
+    }
+    set ts [dict get $sp three_state]
+    if {$ts ne ""} {
+        append out "\n### Enable and disable delays, $corner (ns), at table points (index_1 input slew ns, index_2 load pF)\n\n"
+        append out "From $ts to $output, as the specification's section Three-state timing defines them: enable from high\n"
+        append out "impedance, the output floating at the opposite rail with the load alone; disable until the current of\n"
+        append out "a source holding the output at the opposite rail has fallen to its release fraction (the load does\n"
+        append out "not enter). Each is the greatest over the states of the other inputs that give its edge.\n\n"
+        append out "| edge | Liberty table | point | $beside | $kit | $kit, kit Liberty | kit simulated / kit Liberty |\n|---|---|---|---|---|---|---|\n"
+        foreach {kind table name} $three_state_edges {
+            set a [group_of $fp $ts $kind ""]
+            set b [group_of $fk $ts $kind ""]
+            set kt [kit_table $klf $b $table]
+            if {$kt ne "" && [dict get [lindex $kt 0] sense] ne [dict get $b sense]} {
+                error "$kit: the kit's Liberty says [dict get [lindex $kt 0] sense] for [group_label $b $output]"
+            }
+            foreach pt $points {
+                lassign $pt i j
+                set slew [lindex $i1 $i]; set load [lindex $i2 $j]
+                set x [lindex [table_of $a $table] $i $j]; set y [lindex [table_of $b $table] $i $j]
+                set z [kit_value $klf $b $table $slew $load]
+                append out "| $name | [dict get $a type] $table | $slew, $load | [f %.4f $x] | [f %.4f $y] | [fig %.4f $z] | [ratio $y $z] |\n"
+            }
+        }
+    }
+    if {[dict get $klf out_cap rise] != 0 || [dict get $klf out_cap fall] != 0 || [dict get $klf groups] ne "" && [index2_differs $fk $klf $i2]} {
+        append out "\nThe kit Liberty's tables are read at the input slew and the load of each point plus its output pin's\n"
+        append out "own capacitance ([f %.3f [expr {[dict get $klf out_cap rise] * 1e3}]] fF for rise tables, [f %.3f [expr {[dict get $klf out_cap fall] * 1e3}]] fF for fall tables: its index_2 is the\n"
+        append out "total net capacitance), linear in each index between its table points.\n"
+    }
+    append out "\n[sanity $fk $inputs $output $klf $corner $i1 $i2 $gaps]\n"
+    return $out
+}
+
+# 1 when a table of the kit's Liberty KLF has an index_2 other than I2 (the kit's tables are then read
+# between their points).
+proc kc::index2_differs {fk klf i2} {
+    foreach g [dict get $klf groups] {
+        dict for {kind ix} [dict get $g indices] {
+            set k2 [lindex $ix 1]
+            if {[llength $k2] != [llength $i2]} { return 1 }
+            foreach a $k2 b $i2 { if {abs($a - $b) > 1e-9 * max(abs($b), 1e-12)} { return 1 } }
+        }
+    }
+    return 0
+}
+
+# One line: simulated kit figures over the kit Liberty's, min..max ratio per entry type, every entry the
+# kit's Liberty gives (GAPS: what it leaves out).
+proc kc::sanity {fk inputs output klf corner i1 i2 gaps} {
+    set ratios {}
+    set sk [spec_of [dict get $fk cell]]
+    foreach kr [leakage_rows $sk] {
+        set ks [kit_state [dict get $klf leakage] $kr]
+        if {[dict get $ks how] eq "missing"} continue
+        dict lappend ratios leakage [expr {double([dict get $fk leakage [dict get $kr when]]) / [dict get $ks value]}]
+    }
+    foreach pin $inputs {
+        foreach e {rise fall} { dict lappend ratios capacitance [expr {double([dict get $fk capacitance $pin ${e}_summary mean]) / [dict get $klf capacitance $pin ${e}_summary mean]}] }
+    }
+    foreach g [dict get $fk groups] {
+        dict for {kind rows} [dict get $g tables] {
+            set type [expr {[string match cell_* $kind] ? "delay" : "transition"}]
+            set i 0
+            foreach r $rows {
+                set j 0
+                foreach x $r {
+                    set y [kit_value $klf $g $kind [lindex $i1 $i] [lindex $i2 $j]]
+                    if {$y ne ""} { dict lappend ratios $type [expr {double($x) / $y}] }
+                    incr j
+                }
+                incr i
+            }
+        }
+    }
+    set parts {}
+    foreach t {leakage capacitance delay transition} {
+        if {![dict exists $ratios $t]} { lappend parts "$t: none given"; continue }
+        set s [char::min_mean_max [dict get $ratios $t]]
+        lappend parts "$t [f %.3f [dict get $s min]]..[f %.3f [dict get $s max]] (mean [f %.3f [dict get $s mean]], [llength [dict get $ratios $t]] entries)"
+    }
+    set left [expr {[llength [dict get $gaps missing_states]] || [llength [dict get $gaps missing_groups]] || [llength [dict get $gaps missing_tables]] ? " (every entry the kit's Liberty gives; what it leaves out is listed above)" : ""}]
+    return "Sanity, $corner: the simulated kit cell over the kit's own Liberty, least..greatest ratio per entry type$left\n(the kit's non_unate group without `when` repeats one state's tables; the project's holds the greatest over the states):\n[join $parts {; }]."
+}
+
+proc kc::report {pairs kits results klfs areas root kitfigs checks corners groups rankings figs} {
     set out "# Project cells beside the kit's, as measured\n\n"
     append out "Made by `tclsh flow/kitcompare.tcl` at [git_line $root]. Every figure comes from the same ngspice\n"
     append out "benches (flow/char.tcl, bench/char_*.sp) on every cell: leakage as total power -sum(V*I) in each input\n"
-    append out "state, input capacitance as charge/supply over a driver-shaped edge in each state of the other inputs,\n"
-    append out "delays from input 50 % to output 50 % with a driver-shaped input edge.\n\n"
-    append out "Netlists:\n"
+    append out "state (a three-state cell's disabled states with the output held at 0 and at 1 by a source standing\n"
+    append out "for the bus, counted in the power), input capacitance as charge/supply over a driver-shaped edge in\n"
+    append out "each state of the other inputs, delays from input 50 % to output 50 % with a driver-shaped input edge,\n"
+    append out "and a three-state cell's enable and disable times as the specification's section Three-state\n"
+    append out "timing defines them.\n\n"
+    append out "Cells and their functions (the specification's pins table; a kit cell's from its kit_cells row):\n"
+    foreach c [concat {*}[dict values $groups]] {
+        set sp [spec_of $c]
+        if {[dict get $sp kind] eq "kit"} {
+            set same [expr {[string trim [dict get [spec::row kit_cells $c] function]] eq "same"}]
+            set how "kit cell, [expr {$same ? "the function of the cells it is beside" : "its own function"}]"
+        } else {
+            set how "project cell"
+        }
+        append out "- $c: [function_text $sp] ($how)\n"
+    }
+    append out "\nNetlists:\n"
     foreach c [concat {*}[dict values $groups]] {
         set nl [dict get $results $c [lindex $corners 0] netlist]
         set how [expr {[dict get $nl source] eq "extracted" ? "Magic extraction (flow/pex.tcl)" : "given on the command line, not extracted"}]
@@ -374,8 +873,8 @@ proc kc::report {pairs kits results kitcells areas root kitfigs checks corners g
     append out "timing group's sense, cell_rise, cell_fall and transitions at the loads\n"
     append out "[join [lmap j $resim::load_indices {string cat "index_2\[$j\]"}] { and }] (its load_indices), each table read along index_1 at the input\n"
     append out "slew its driver makes. It first checks that the file holds every entry the specification names for\n"
-    append out "the cell (from the pins table's function: each leakage state, each input's capacitance figures, every\n"
-    append out "timing group with its sense and four tables), each once and nothing else.\n"
+    append out "the cell (from its function and three_state input: each leakage state, each input's capacitance\n"
+    append out "figures, every timing group with its sense and tables), each once and nothing else.\n"
     append out "The delay rows at the larger table points below come from the same tables; those entries are not\n"
     append out "re-simulated one by one. A project cell's figures are the ones flow/liberty.tcl writes to build/lib;\n"
     append out "the views gate checks them and the committed Liberty against the same set of entries, compares them\n"
@@ -388,73 +887,19 @@ proc kc::report {pairs kits results kitcells areas root kitfigs checks corners g
     }
     append out [ranking_section $groups $rankings $figs $results $areas $kits $corners]
     foreach {kit beside} $pairs {
-        append out "\n## $beside beside $kit\n\n### Area\n\n| cell | area (um2) | from |\n|---|---|---|\n"
+        set sp [spec_of $beside]; set sk [spec_of $kit]
+        append out "\n## $beside beside $kit\n\n"
+        append out "Functions: $beside [function_text $sp]; $kit [function_text $sk].\n"
+        if {[string map {" " ""} [dict get $sp function]] ne [string map {" " ""} [dict get $sk function]]} {
+            append out "The functions differ: in an enabled state the two cells drive different values, and each row below\n"
+            append out "names the kit cell's own state beside the project cell's.\n"
+        }
+        append out "\n### Area\n\n| cell | area (um2) | from |\n|---|---|---|\n"
         foreach c [list $beside $kit] { append out "| $c | [f %.4f [dict get $areas $c]] | [dict get $areas $c,from] |\n" }
         foreach corner $corners {
             set rp [dict get $results $beside $corner]
-            set fp [results_figures $rp]
-            set fk [dict get $kitfigs $kit $corner]
-            set kl [dict get $kitcells $kit $corner]
-            set inputs [dict get $rp inputs]
-            append out "\n### Leakage per input state, $corner (pW)\n\n"
-            append out "| state | $beside | $kit | $kit, kit Liberty | kit simulated / kit Liberty |\n|---|---|---|---|---|\n"
-            set klv {}
-            foreach lp [liberty::groups [liberty::children $kl] leakage_power] { dict set klv [string map {" " ""} [liberty::attr $lp when]] [liberty::attr $lp value] }
-            if {[dict size [dict get $fk leakage]] != [dict size [dict get $fp leakage]]} { error "$kit ($corner): [dict size [dict get $fk leakage]] leakage states, $beside has [dict size [dict get $fp leakage]]" }
-            dict for {w v} [dict get $fp leakage] {
-                if {![dict exists $klv $w]} { error "the kit's Liberty ($corner) has no leakage group when $w" }
-                if {![dict exists $fk leakage $w]} { error "$kit ($corner): its simulated Liberty has no leakage group when $w" }
-                set kv [dict get $fk leakage $w]
-                append out "| $w | [f %.2f $v] | [f %.2f $kv] | [f %.2f [dict get $klv $w]] | [f %.3f [expr {$kv / [dict get $klv $w]}]] |\n"
-            }
-            set sp [dict get $fp leakage_summary]; set sk [dict get $fk leakage_summary]
-            set kls [char::leakage_summary $klv]
-            foreach k {min mean max} {
-                set note ""
-                if {$k ne "mean"} { set note " ([dict get $sp ${k}_state] / [dict get $sk ${k}_state] / [dict get $kls ${k}_state])" }
-                append out "| **$k**$note | [f %.2f [dict get $sp $k]] | [f %.2f [dict get $sk $k]] | [f %.2f [dict get $kls $k]] | [f %.3f [expr {[dict get $sk $k] / [dict get $kls $k]}]] |\n"
-            }
-
-            append out "\n### Input capacitance, $corner (fF): mean, and min..max over the states of the other inputs\n\n"
-            append out "| pin | edge | $beside | $kit | $kit, kit Liberty | kit simulated / kit Liberty (mean) |\n|---|---|---|---|---|---|\n"
-            foreach pin $inputs {
-                set kp [lindex [liberty::groups [liberty::children $kl] pin $pin] 0]
-                if {$kp eq ""} { error "the kit's Liberty ($corner) has no pin $pin" }
-                foreach e {rise fall} {
-                    set a [dict get $fp capacitance $pin ${e}_summary]; set b [dict get $fk capacitance $pin ${e}_summary]
-                    set lm [liberty::attr $kp ${e}_capacitance]
-                    set lr [liberty::numbers [liberty::complex $kp ${e}_capacitance_range]]
-                    append out "| $pin | $e | [capcell $a] | [capcell $b] | [f %.3f [expr {$lm * 1e3}]] ([f %.3f [expr {[lindex $lr 0] * 1e3}]]..[f %.3f [expr {[lindex $lr 1] * 1e3}]]) | [f %.3f [expr {[dict get $b mean] / $lm}]] |\n"
-                }
-            }
-
-            append out "\n### Delays, $corner (ns), at table points (index_1 input slew ns, index_2 load pF)\n\n"
-            append out "| timing group | point | cell_rise $beside | cell_rise $kit | cell_rise kit Liberty | cell_fall $beside | cell_fall $kit | cell_fall kit Liberty |\n|---|---|---|---|---|---|---|---|\n"
-            set i1 [dict get $rp index_1]; set i2 [dict get $rp index_2]
-            foreach pin $inputs {
-                set gp [groups_of $fp $pin]
-                set gk [groups_of $fk $pin]
-                if {[llength $gp] != [llength $gk]} { error "$beside has [llength $gp] timing groups from $pin, $kit [llength $gk]" }
-                foreach a $gp b $gk {
-                    if {[group_label $a] ne [group_label $b]} { error "$beside and $kit have different timing groups: [group_label $a], [group_label $b]" }
-                    set tg [kit_group $kl [dict get $rp output] $b]
-                    if {[liberty::attr $tg timing_sense] ne [dict get $b sense]} {
-                        error "$kit: the kit's Liberty says [liberty::attr $tg timing_sense] for [group_label $b]"
-                    }
-                    foreach pt $points {
-                        lassign $pt i j
-                        set row "| [group_label $a] | [lindex $i1 $i], [lindex $i2 $j] |"
-                        foreach kind {cell_rise cell_fall} {
-                            set lt [lib_table $tg $kind]
-                            foreach v [list [lindex [dict get $a tables $kind] $i $j] [lindex [dict get $b tables $kind] $i $j] [lindex $lt $i $j]] {
-                                append row " [f %.4f $v] |"
-                            }
-                        }
-                        append out $row\n
-                    }
-                }
-            }
-            append out "\n[sanity $fk $inputs [dict get $rp output] $kl $corner]\n"
+            append out [pair_corner $beside $kit $corner [dict get $figs $beside $corner] [dict get $kitfigs $kit $corner] \
+                [dict get $klfs $kit $corner] [dict get $rp index_1] [dict get $rp index_2]]
         }
     }
     append out "\nNot compared here: internal (switching) power, which flow/char.tcl does not characterize.\n"
@@ -468,36 +913,40 @@ proc kc::report {pairs kits results kitcells areas root kitfigs checks corners g
     return $out
 }
 
-proc kc::capcell {s} {
-    return "[f %.3f [expr {[dict get $s mean] * 1e3}]] ([f %.3f [expr {[dict get $s min] * 1e3}]]..[f %.3f [expr {[dict get $s max] * 1e3}]])"
+# ---- the ranking's groups ----
+
+# The ranking's groups: cells of one function (ports, function text spaces aside, three_state input) ->
+# dict {ports function three_state} -> cells: the project cells CELLS in their order, then each kit cell
+# of KITS (dict kit -> its beside cells judged here), grouped by its own function (spec::cell_row: a kit
+# cell whose function column is not `same` may stand in a group of its own).
+proc kc::rank_groups {cells kits} {
+    set groups {}
+    foreach c $cells { dict lappend groups [function_key $c] $c }
+    dict for {kit besides} $kits { dict lappend groups [function_key $kit] $kit }
+    return $groups
+}
+proc kc::function_key {cell} {
+    set row [spec::cell_row $cell]
+    list [join [dict get $row ports]] [string map {" " ""} [dict get $row function]] [dict get $row three_state]
 }
 
-# One line: simulated kit figures over the kit Liberty's, min..max ratio per entry type, every entry.
-proc kc::sanity {fk inputs output kl corner} {
-    set ratios {}
-    set klv {}
-    foreach lp [liberty::groups [liberty::children $kl] leakage_power] { dict set klv [string map {" " ""} [liberty::attr $lp when]] [liberty::attr $lp value] }
-    dict for {w v} [dict get $fk leakage] { dict lappend ratios leakage [expr {$v / [dict get $klv $w]}] }
-    foreach pin $inputs {
-        set kp [lindex [liberty::groups [liberty::children $kl] pin $pin] 0]
-        foreach e {rise fall} { dict lappend ratios capacitance [expr {[dict get $fk capacitance $pin ${e}_summary mean] / [liberty::attr $kp ${e}_capacitance]}] }
-        foreach g [groups_of $fk $pin] {
-            set tg [kit_group $kl $output $g]
-            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                set type [expr {[string match cell_* $kind] ? "delay" : "transition"}]
-                foreach ra [dict get $g tables $kind] rb [lib_table $tg $kind] {
-                    foreach x $ra y $rb { dict lappend ratios $type [expr {$x / $y}] }
-                }
+# Fails unless every ranking of RANKINGS (group -> corner -> {min mean max} -> ranks) names each cell of
+# NAMES (the cells the specification names for it) once, at every corner of CORNERS and for each figure.
+proc kc::check_ranked {rankings names corners} {
+    foreach corner $corners {
+        foreach k {min mean max} {
+            set ranked {}
+            dict for {key rk} $rankings {
+                if {![dict exists $rk $corner $k]} { error "leakage ranking at $corner: no ranking by the [stat_name $k]" }
+                foreach x [dict get $rk $corner $k] { lappend ranked [lindex $x 1] }
+            }
+            if {[lsort $ranked] ne [lsort $names]} {
+                error "leakage ranking at $corner by the [stat_name $k]: it ranks [llength $ranked] cell(s) ([join $ranked {, }]), the specification names [llength $names] ([join $names {, }])"
             }
         }
     }
-    set parts {}
-    foreach t {leakage capacitance delay transition} {
-        set s [char::min_mean_max [dict get $ratios $t]]
-        lappend parts "$t [f %.3f [dict get $s min]]..[f %.3f [dict get $s max]] (mean [f %.3f [dict get $s mean]], [llength [dict get $ratios $t]] entries)"
-    }
-    return "Sanity, $corner: the simulated kit cell over the kit's own Liberty, least..greatest ratio per entry type\n(the kit's non_unate group without `when` repeats one state's tables; the project's holds the greatest over the states):\n[join $parts {; }]."
 }
+proc kc::stat_name {k} { dict get {min "least state" mean "mean over the states" max "greatest state"} $k }
 
 # Runs flow/char.tcl -kit KIT (options of the gate O passed on: -root, -build, -spec when given, and
 # JOBS), printing its output as it comes; an error with its last line when it fails.
@@ -513,6 +962,24 @@ proc kc::char_kit {o kit jobs} {
         if {[string trim $line] ne ""} { set last $line }
     }
     if {[catch {close $ch}]} { error "flow/char.tcl -kit $kit failed: $last" }
+}
+
+# The kit's Liberty cell group KL at CORNER holds the function and three_state input the specification
+# gives kit cell KIT; an error otherwise.
+proc kc::check_kit_function {kit corner kl} {
+    set sk [spec_of $kit]
+    set og [lindex [liberty::groups [liberty::children $kl] pin [dict get $sk output]] 0]
+    if {$og eq ""} { error "the kit's Liberty ($corner) has no pin [dict get $sk output] in $kit" }
+    set func [liberty::attr $og function]
+    foreach s [char::states [dict get $sk inputs]] {
+        if {[liberty::eval_function $func $s] != [char::eval_function $sk $s]} {
+            error "$kit: the kit's Liberty function '$func' differs from [dict get $sk function] in state $s"
+        }
+    }
+    set ts [liberty::attr $og three_state ""]
+    if {$ts ne [dict get $sk three_state]} {
+        error "$kit: the kit's Liberty ($corner) gives three_state '$ts', the specification '[dict get $sk three_state]'"
+    }
 }
 
 proc kc::main {argv} {
@@ -533,24 +1000,19 @@ proc kc::main {argv} {
     }
     if {![dict size $kits]} { error "the spec's kit_cells table has no built row[expr {[dict get $o cell] ne "" ? " beside [join $cells {, }]" : ""}]" }
     set jobs [expr {[dict exists $o jobs] ? [list -jobs [dict get $o jobs]] : {}}]
-    set results {}; set kitcells {}; set areas {}
+    set results {}; set klfs {}; set areas {}
     # Each kit cell once, whatever the number of cells it is set beside.
     dict for {kit besides} $kits {
-        char::cell_info $kit        ;# the beside cells' ports and function, one for all of them
+        set sk [spec_of $kit]       ;# its ports, function and three_state (spec::cell_row checks the beside cells)
         set fresh 1
         foreach c $corners { if {[catch {char::read_results $build $kit $c}]} { set fresh 0 } }
         if {!$fresh} { char_kit $o $kit $jobs }
         foreach corner $corners { dict set results $kit $corner [char::read_results $build $kit $corner] }
         foreach corner $corners {
-            set kl [kc::kit_cell $corner $kit]
-            # The kit's Liberty function must be the one the benches assumed.
-            set func [liberty::attr [lindex [liberty::groups [liberty::children $kl] pin [dict get [char::cell_info $kit] output]] 0] function]
-            foreach s [char::states [dict get [char::cell_info $kit] inputs]] {
-                if {[liberty::eval_function $func $s] != [char::eval_function [char::cell_info $kit] $s]} {
-                    error "$kit: the kit's Liberty function '$func' differs from [dict get [char::cell_info $kit] function] in state $s"
-                }
-            }
-            dict set kitcells $kit $corner $kl
+            set kl [kit_cell $corner $kit]
+            # The kit's Liberty function and three_state input must be the ones the benches assumed.
+            check_kit_function $kit $corner $kl
+            dict set klfs $kit $corner [liberty_figures $kl [dict get $sk inputs] [dict get $sk output]]
         }
         dict set areas $kit [char::lef_area [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] $kit]
         dict set areas $kit,from "the kit's LEF"
@@ -566,7 +1028,7 @@ proc kc::main {argv} {
     set kitfigs {}; set checks {}; set failed {}
     dict for {kit besides} $kits {
         set nl [char::netlist $kit kit $build]
-        set info [char::cell_info $kit]
+        set sk [spec_of $kit]
         foreach corner $corners {
             set r [dict get $results $kit $corner]
             # Only results of the extracted netlist (char::read_results has checked its md5), as flow/liberty.tcl
@@ -578,7 +1040,7 @@ proc kc::main {argv} {
             set lib [kit_liberty $build $kit $corner $r [dict get $areas $kit]]
             set cg [lindex [liberty::groups [liberty::children [lindex [liberty::groups [liberty::read $lib] library] 0]] cell $kit] 0]
             if {$cg eq ""} { error "$lib has no cell $kit" }
-            dict set kitfigs $kit $corner [liberty_figures $cg [dict get $info inputs] [dict get $info output]]
+            dict set kitfigs $kit $corner [liberty_figures $cg [dict get $sk inputs] [dict get $sk output]]
             lassign [resim $o $kit $corner $lib [dict get $nl path] $jobs] verdict last rep fails
             puts "re-simulation of $kit at $corner: $last ([rel $rep])"
             dict set checks $kit $corner [list $verdict $last $rep $fails $lib]
@@ -590,10 +1052,10 @@ proc kc::main {argv} {
     if {$runs != [dict size $kits] * [llength $corners]} {
         error "independent re-simulation: $runs runs, the specification names [dict size $kits] kit cell(s) x [llength $corners] corner(s)"
     }
-    # The leakage ranking of every cell: the project cells' figures from their results, the kit cells'
-    # as read back from their Liberty files.
+    # The leakage ranking of every cell: the project cells' figures as their Liberty gives them, the kit
+    # cells' as read back from their kit Liberty files.
     set figs {}
-    foreach c $cells { foreach corner $corners { dict set figs $c $corner [results_figures [dict get $results $c $corner]] } }
+    foreach c $cells { foreach corner $corners { dict set figs $c $corner [project_figures [dict get $results $c $corner] [dict get $areas $c]] } }
     dict for {kit -} $kitfigs { dict for {corner f} [dict get $kitfigs $kit] { dict set figs $kit $corner $f } }
     set groups [rank_groups $cells $kits]
     set rankings {}
@@ -612,7 +1074,7 @@ proc kc::main {argv} {
     set path [file join [file dirname [gate::results]] reports comparison.md]
     set bad_report 1; set text ""
     if {!$bad_ranking} {
-        set bad_report [catch {report $pairs $kits $results $kitcells $areas $root $kitfigs $checks $corners $groups $rankings $figs} text]
+        set bad_report [catch {report $pairs $kits $results $klfs $areas $root $kitfigs $checks $corners $groups $rankings $figs} text]
     }
     if {!$bad_report} {
         char::write_text $path $text

@@ -81,6 +81,17 @@ proc lt_groups {outbody output} {
     }
     return $out
 }
+# The body of the one timing group of the output pin body from PIN with timing_type TYPE (combinational
+# when the group gives none); an error when there is not exactly one.
+proc lt_typed_group {outbody pin type} {
+    set hit {}
+    foreach b [lt_bodies $outbody {\mtiming \(\) \{}] {
+        set t combinational; catch {set t [lt_attr $b timing_type]}
+        if {[lt_attr $b related_pin] eq $pin && $t eq $type} { lappend hit $b }
+    }
+    if {[llength $hit] != 1} { error "[llength $hit] $type timing groups from $pin" }
+    return [lindex $hit 0]
+}
 # Table KIND of a timing group body: dict i1 i2 rows (a list of rows).
 proc lt_table {groupbody kind} {
     set b [lindex [lt_bodies $groupbody "\\m$kind \\(\\w*\\) \\\{"] 0]
@@ -104,16 +115,51 @@ proc own_kit_rows {} {
     }
     return $out
 }
-# The groups the ranking must hold: {ports function} -> cells: every cell of the pins table and every
-# built kit cell, with the cells of its row's beside column.
+# The row of CELL as this file reads the specification: {ports function three_state} of its pins row
+# (three_state "" for `-`), or for a kit cell the ports and three_state of the first cell of its beside
+# column with its function column's function (`same`: that cell's).
+proc own_cell_row {cell} {
+    foreach r [spec::table pins] {
+        if {[dict get $r cell] ne $cell} continue
+        set ts [dict get $r three_state]
+        return [list [dict get $r ports] [dict get $r function] [expr {$ts eq "-" ? "" : $ts}]]
+    }
+    foreach r [spec::table kit_cells] {
+        if {[dict get $r kit_cell] ne $cell} continue
+        lassign [own_cell_row [lindex [regexp -all -inline {\S+} [dict get $r beside]] 0]] ports func ts
+        if {[string trim [dict get $r function]] ne "same"} { set func [dict get $r function] }
+        return [list $ports $func $ts]
+    }
+    error "no cell $cell in the spec's pins or kit_cells table"
+}
+# {inputs output expr three_state} of CELL (own_cell_row): the inputs are every port but VDD, VSS and
+# the output.
+proc own_cell_pins {cell} {
+    lassign [own_cell_row $cell] ports func ts
+    regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $func -> out expr
+    set ins {}
+    foreach p $ports { if {$p ni [list VDD VSS $out]} { lappend ins $p } }
+    return [list $ins $out $expr $ts]
+}
+# The number of leakage states the specification names for CELL: every state of the inputs, and for a
+# three-state cell each disabled state twice (the output held at 0 and at 1).
+proc own_state_count {cell} {
+    lassign [own_cell_pins $cell] ins out expr ts
+    set n [expr {1 << [llength $ins]}]
+    return [expr {$ts eq "" ? $n : $n / 2 + $n}]
+}
+# The groups the ranking must hold: {ports function three_state} -> cells: every cell of the pins table
+# and every built kit cell, each by its own row (a kit cell's own function when its function column is
+# not `same`).
 proc own_rank_groups {} {
     set groups {}
     foreach r [spec::table pins] {
-        dict lappend groups [list [join [dict get $r ports]] [string map {" " ""} [dict get $r function]]] [dict get $r cell]
+        lassign [own_cell_row [dict get $r cell]] ports func ts
+        dict lappend groups [list [join $ports] [string map {" " ""} $func] $ts] [dict get $r cell]
     }
     foreach {kit besides} [own_kit_rows] {
-        set r [spec::row pins [lindex $besides 0]]
-        dict lappend groups [list [join [dict get $r ports]] [string map {" " ""} [dict get $r function]]] $kit
+        lassign [own_cell_row $kit] ports func ts
+        dict lappend groups [list [join $ports] [string map {" " ""} $func] $ts] $kit
     }
     return $groups
 }
@@ -192,8 +238,8 @@ proc check_ranking {text} {
     dict for {key cells} $groups {
         lassign [ranking_group_lines $text $cells] gl names
         set first [lindex $cells 0]
-        lassign [own_pins $first] inputs output
-        set nstates [expr {1 << [llength $inputs]}]
+        lassign [own_cell_pins $first] inputs output expr ts
+        set nstates [own_state_count $first]
         set area [table_after $gl "| cell | kind | area (um2) | from |"]
         if {[lsort [lmap r [lrange $area 2 end] {lindex $r 0}]] ne [lsort $cells]} { error "area rows: [lmap r [lrange $area 2 end] {lindex $r 0}]" }
         foreach r [lrange $area 2 end] { if {![string is double -strict [lindex $r 2]] || [lindex $r 2] <= 0} { error "area row '$r'" } }
@@ -249,15 +295,186 @@ proc check_ranking {text} {
                     if {!($lo <= $m && $m <= $hi)} { error "ranking section: $corner capacitance [lindex $r 0] [lindex $r 1] of $c: $m is outside $lo..$hi (least and greatest swapped?)" }
                 }
             }
+            # Three table points of each input's group without `when`; from a three_state input, of its
+            # enable and its disable group.
+            set ngroups [expr {$ts eq "" ? [llength $inputs] : [llength $inputs] + 1}]
             set tab [table_after $gl "#### Delays at $corner *"]
-            if {[llength $tab] != 2 + 3 * [llength $inputs]} { error "$corner delays: [expr {[llength $tab] - 2}] rows, want 3 table points of each of [llength $inputs] inputs" }
+            if {[llength $tab] != 2 + 3 * $ngroups} { error "$corner delays: [expr {[llength $tab] - 2}] rows, want 3 table points of each of $ngroups timing groups" }
+            set labels {}
+            foreach r [lrange $tab 2 end] { if {[lindex $r 0] ni $labels} { lappend labels [lindex $r 0] } }
+            set want {}
+            foreach pin $inputs {
+                if {$pin eq $ts} { lappend want "$pin -> $output three_state_enable" "$pin -> $output three_state_disable" } else { lappend want "$pin -> $output" }
+            }
+            if {$labels ne $want} { error "$corner delay rows '[join $labels {', '}]', want '[join $want {', '}]'" }
             foreach r [lrange $tab 2 end] {
-                if {![regexp {^(\w+) -> (\w+)$} [lindex $r 0] -> pin out] || $pin ni $inputs || $out ne $output} { error "$corner delay row '[lindex $r 0]'" }
+                if {![regexp {^(\w+) -> (\w+)( three_state_(enable|disable))?$} [lindex $r 0] -> pin out] || $pin ni $inputs || $out ne $output} { error "$corner delay row '[lindex $r 0]'" }
                 foreach v [lrange $r 2 end] { if {![string is double -strict $v] || $v <= 0} { error "$corner delay row: '$r'" } }
                 if {[llength $r] != 2 + 2 * [llength $cells]} { error "$corner delay row has [llength $r] cells" }
             }
         }
     }
+}
+
+# The leakage states the specification names for CELL, as this file works them out: list of
+# {when inputs z enabled}, every state of the inputs with the first pin least significant; a three-state
+# cell's enabled state once with the output at the function's value, its disabled state twice (output 0,
+# then 1); `when` the inputs in port order, then the output.
+proc own_leakage_states {cell} {
+    lassign [own_cell_pins $cell] ins out expr ts
+    set rows {}
+    for {set k 0} {$k < (1 << [llength $ins])} {incr k} {
+        set s {}
+        set i 0
+        foreach p $ins { lappend s $p [expr {($k >> $i) & 1}]; incr i }
+        set w [own_when $s]
+        if {$ts eq ""} { lappend rows [list $w $s "" 1]; continue }
+        if {![dict get $s $ts]} {
+            set z [own_value $expr $s]
+            lappend rows [list "$w&[expr {$z ? $out : "!$out"}]" $s $z 1]
+        } else {
+            foreach z {0 1} { lappend rows [list "$w&[expr {$z ? $out : "!$out"}]" $s $z 0] }
+        }
+    }
+    return $rows
+}
+# The kit cell KIT's state beside each state of BESIDE: {project-when kit-when ...}: the same inputs;
+# disabled, the same output value; enabled, the kit cell's own value.
+proc own_pair_states {beside kit} {
+    set out {}
+    set krows [own_leakage_states $kit]
+    foreach r [own_leakage_states $beside] {
+        lassign $r w s z en
+        foreach k $krows {
+            lassign $k kw ks kz ken
+            if {$ks eq $s && ($en || $kz == $z)} { lappend out $w $kw }
+        }
+    }
+    return $out
+}
+# A printed ratio R of printed figures A over B, each printed to LAST (its last place): R is within half
+# a unit of its own last place (0.001) of the true ratio, and A and B within half a unit of LAST of theirs.
+proc ratio_ok {r a b last} {
+    if {![string is double -strict $r]} { return 0 }
+    set h [expr {$last / 2.0}]
+    return [expr {abs($r - double($a) / $b) <= 0.0005 + $h / abs($b) + abs(double($a)) * $h / ($b * $b) + 1e-9}]
+}
+# The rows of the table under the line of LINES matching glob HEAD (header and separator dropped).
+proc rows_under {lines head} { lrange [table_after $lines $head] 2 end }
+
+# One corner of a pair section (LINES: the section's, or any text holding that corner's part once):
+# what the kit's Liberty leaves out, said in a line of its own; the leakage rows, each state of BESIDE in
+# the specification's order with the kit cell's state beside it where it differs, min, mean and max that
+# agree with the rows printed, every ratio the printed figures give, and a "left out" row exactly for
+# each kit state the statement names; capacitances in order with their ratio; the delay rows with their
+# ratios; for a three-state cell the four edges, in order, each with its Liberty table, and a "left out"
+# edge exactly when the statement names it; the sanity line.
+proc check_pair_corner {lines beside kit corner} {
+    lassign [own_cell_pins $beside] inputs output expr ts
+    set at [lsearch -exact $lines "### What the kit's Liberty leaves out, $corner"]
+    if {$at < 0} { error "$corner: no section on what the kit's Liberty leaves out" }
+    set said [lindex $lines [expr {$at + 2}]]
+    if {![regexp "^- The kit's Liberty \\($corner\\) (leaves out (.*)|gives every leakage state and every timing table the specification names for $kit)\\.$" $said -> - left]} {
+        error "$corner: the line on what the kit's Liberty leaves out reads '$said'"
+    }
+    # Leakage table: the state rows, then min, mean, max.
+    set rows [rows_under $lines "### Leakage per input state, $corner *"]
+    set pair [own_pair_states $beside $kit]
+    if {[llength $rows] != [dict size $pair] + 3} { error "$corner leakage: [llength $rows] rows, want [dict size $pair] states and min, mean, max" }
+    set states [lrange $rows 0 end-3]
+    lassign [lrange $rows end-2 end] rmin rmean rmax
+    foreach {row name} [list $rmin min $rmean mean $rmax max] {
+        if {![string match "\*\*$name\*\**" [lindex $row 0]]} { error "$corner leakage: row '[lindex $row 0]' where **$name** belongs" }
+    }
+    set missing {}
+    foreach r $states {pw kw} $pair {
+        lassign $r label a b c ratio
+        if {[lindex $label 0] ne $pw} { error "$corner leakage: row '$label' where $pw belongs" }
+        if {$kw ne $pw && ![string match "$pw ($kit: $kw*" $label]} { error "$corner leakage: row '$label' does not name $kit's state $kw" }
+        if {$c eq "left out"} {
+            if {$ratio ne "-"} { error "$corner leakage $pw: ratio '$ratio' beside a figure left out" }
+            lappend missing $kw
+        } elseif {![ratio_ok $ratio $b $c 0.01]} {
+            error "$corner leakage $pw: ratio $ratio, the printed figures give [format %.4f [expr {double($b) / $c}]]"
+        }
+    }
+    # The states the line names as left out are the rows printed "left out".
+    set named {}
+    if {[regexp {^the leakage states? ([^ ]+(?:, [^ ]+)*) \(\d+ of the \d+ states} $left -> list]} { set named [split [string map {", " ,} $list] ,] }
+    if {[lsort $named] ne [lsort $missing]} { error "$corner: the kit's Liberty is said to leave out the states '[join $named {, }]', the rows left out are '[join $missing {, }]'" }
+    # Columns 1..3: project, kit simulated, kit Liberty (the rows that carry a figure). The report prints
+    # two decimals: the least and greatest of the printed states are the printed min and max exactly; the
+    # mean of the printed states is off the printed mean by at most a half unit of the last place for the
+    # states' rounding and another for the mean's (plus 1e-9 for the binary rounding of the difference).
+    set last_place 0.01
+    foreach col {1 2 3} {
+        set vals [lmap r $states {expr {$col == 3 && [lindex $r 3] eq "left out" ? [continue] : [lindex $r $col]}}]
+        if {![llength $vals]} {
+            foreach row [list $rmin $rmean $rmax] { if {[lindex $row $col] ne "left out"} { error "$corner leakage column $col: '[lindex $row 0]' is [lindex $row $col] over no figure" } }
+            continue
+        }
+        set sum 0.0; foreach v $vals { set sum [expr {$sum + $v}] }
+        foreach {row want tol} [list $rmin [tcl::mathfunc::min {*}$vals] 0 $rmax [tcl::mathfunc::max {*}$vals] 0 \
+                $rmean [expr {$sum / [llength $vals]}] [expr {$last_place + 1e-9}]] {
+            if {abs([lindex $row $col] - $want) > $tol} { error "$corner leakage column $col: '[lindex $row 0]' is [lindex $row $col], the states give [format %.2f $want]" }
+        }
+    }
+    # The summary ratios: the kit simulated figure over the rows that carry a kit Liberty figure.
+    foreach row [list $rmin $rmean $rmax] k {min mean max} {
+        set given [lmap r $states {expr {[lindex $r 3] eq "left out" ? [continue] : [lindex $r 2]}}]
+        if {![llength $given]} continue
+        set g [switch -- $k { min { tcl::mathfunc::min {*}$given } max { tcl::mathfunc::max {*}$given } mean { own_mean $given } }]
+        if {![ratio_ok [lindex $row 4] $g [lindex $row 3] 0.01]} { error "$corner leakage $k: ratio [lindex $row 4], the printed figures give [format %.4f [expr {$g / [lindex $row 3]}]]" }
+    }
+    # Capacitance: mean (min..max) in order, per pin and edge; the ratio of the means.
+    set tab [table_after $lines "### Input capacitance, $corner *"]
+    set head [lindex $tab 0]
+    foreach r [lrange $tab 2 end] {
+        foreach col {2 3 4} {
+            if {![regexp {^([0-9.]+) \(([0-9.]+)\.\.([0-9.]+)\)$} [lindex $r $col] -> m($col) lo hi]} { error "$corner capacitance: '[lindex $r $col]'" }
+            if {!($lo <= $m($col) && $m($col) <= $hi)} {
+                error "section '## $beside beside $kit': $corner capacitance [lindex $r 0] [lindex $r 1] of [lindex $head $col]: $m($col) is outside $lo..$hi (least and greatest swapped?)"
+            }
+        }
+        if {![ratio_ok [lindex $r 5] $m(3) $m(4) 0.001]} { error "$corner capacitance [lindex $r 0] [lindex $r 1]: ratio [lindex $r 5], the printed means give [format %.4f [expr {$m(3) / $m(4)}]]" }
+    }
+    if {[llength $tab] - 2 != 2 * [llength $inputs]} { error "$corner capacitance: [expr {[llength $tab] - 2}] rows" }
+    # Delays: cell_rise and cell_fall of the project cell, the kit cell and the kit's Liberty, then the
+    # two ratios.
+    set rows [rows_under $lines "### Delays, $corner *"]
+    if {[llength $rows] < 3} { error "$corner delays: [llength $rows] rows" }
+    foreach r $rows {
+        foreach col {2 3 5 6} { set v [lindex $r $col]; if {![string is double -strict $v] || $v <= 0} { error "$corner delay row: '$r'" } }
+        foreach col {4 7} rc {8 9} {
+            if {[lindex $r $col] eq "left out"} { if {[lindex $r $rc] ne "-"} { error "$corner delay row: a ratio beside a figure left out: '$r'" }; continue }
+            if {![ratio_ok [lindex $r $rc] [lindex $r [expr {$col - 1}]] [lindex $r $col] 0.0001]} { error "$corner delay row: ratio [lindex $r $rc] of [lindex $r [expr {$col - 1}]] over [lindex $r $col]: '$r'" }
+        }
+    }
+    if {$ts ne ""} {
+        # The four edges, three table points each, in the order enable Z->1, Z->0, disable 0->Z, 1->Z,
+        # each with its group's table.
+        set rows [rows_under $lines "### Enable and disable delays, $corner *"]
+        set want {}
+        foreach {e t} {"enable Z->1" "three_state_enable cell_rise" "enable Z->0" "three_state_enable cell_fall"
+                      "disable 0->Z" "three_state_disable cell_rise" "disable 1->Z" "three_state_disable cell_fall"} {
+            lappend want [list $e $t] [list $e $t] [list $e $t]
+        }
+        if {[lmap r $rows {lrange $r 0 1}] ne $want} { error "$corner enable and disable rows: [lmap r $rows {lrange $r 0 1}], want $want" }
+        set left_edges {}
+        foreach r $rows {
+            lassign $r e t point a b c ratio
+            foreach v [list $a $b] { if {![string is double -strict $v] || $v <= 0} { error "$corner $e row: '$r'" } }
+            if {$c eq "left out"} {
+                if {$ratio ne "-"} { error "$corner $e: a ratio beside a figure left out" }
+                if {$e ni $left_edges} { lappend left_edges $e }
+            } elseif {![ratio_ok $ratio $b $c 0.0001]} { error "$corner $e at $point: ratio $ratio of $b over $c" }
+        }
+        foreach e {"enable Z->1" "enable Z->0" "disable 0->Z" "disable 1->Z"} {
+            set in_line [expr {[string first "the $e edge" $left] >= 0 || [regexp "the \[^;\]* and $e edges" $left] || [regexp "the $e and \[^;\]*edges" $left]}]
+            if {$in_line != ($e in $left_edges)} { error "$corner: the edge $e is [expr {$e in $left_edges ? "left out in its rows" : "printed"}] but [expr {$in_line ? "named" : "not named"}] as left out: '$said'" }
+        }
+    }
+    if {[lsearch -glob $lines "Sanity, $corner:*"] < 0} { error "no sanity row at $corner" }
 }
 
 # Checks a comparison report's text; an error names the first thing wrong.
@@ -276,59 +493,14 @@ proc check_report {text} {
             set lines [section_lines $all "## $beside beside $kit"]
             set sec [join $lines \n]
             if {![regexp "\\| $beside \\| \[0-9.\]+ \\|" $sec] || ![regexp "\\| $kit \\| \[0-9.\]+ \\|" $sec]} { error "no area rows" }
-            lassign [own_pins $beside] inputs output
-            set nstates [expr {1 << [llength $inputs]}]
-            foreach corner [spec::corners] {
-                # Leakage table: the state rows, then min, mean, max.
-                set at [lsearch -glob $lines "### Leakage per input state, $corner *"]
-                if {$at < 0} { error "no leakage section at $corner" }
-                set rows {}
-                for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} { lappend rows [md_cells [lindex $lines $i]] }
-                if {[llength $rows] != $nstates + 3} { error "$corner leakage: [llength $rows] rows, want $nstates states and min, mean, max" }
-                set states [lrange $rows 0 end-3]
-                lassign [lrange $rows end-2 end] rmin rmean rmax
-                foreach {row name} [list $rmin min $rmean mean $rmax max] {
-                    if {![string match "\*\*$name\*\**" [lindex $row 0]]} { error "$corner leakage: row '[lindex $row 0]' where **$name** belongs" }
-                }
-                # Columns 1..3: project, kit simulated, kit Liberty. The report prints two decimals: the least
-                # and greatest of the printed states are the printed min and max exactly; the mean of the
-                # printed states is off the printed mean by at most a half unit of the last place for the
-                # states' rounding and another for the mean's (plus 1e-9 for the binary rounding of the difference).
-                set last_place 0.01
-                foreach col {1 2 3} {
-                    set vals [lmap r $states {lindex $r $col}]
-                    set sum 0.0; foreach v $vals { set sum [expr {$sum + $v}] }
-                    foreach {row want tol} [list $rmin [tcl::mathfunc::min {*}$vals] 0 $rmax [tcl::mathfunc::max {*}$vals] 0 \
-                            $rmean [expr {$sum / [llength $vals]}] [expr {$last_place + 1e-9}]] {
-                        if {abs([lindex $row $col] - $want) > $tol} { error "$corner leakage column $col: '[lindex $row 0]' is [lindex $row $col], the states give [format %.2f $want]" }
-                    }
-                }
-                # Capacitance: mean (min..max) in order, per pin and edge.
-                set at [lsearch -glob $lines "### Input capacitance, $corner *"]
-                if {$at < 0} { error "no capacitance section at $corner" }
-                set n 0
-                set head [md_cells [lindex $lines [expr {$at + 2}]]]
-                for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
-                    set r [md_cells [lindex $lines $i]]
-                    foreach col {2 3 4} {
-                        if {![regexp {^([0-9.]+) \(([0-9.]+)\.\.([0-9.]+)\)$} [lindex $r $col] -> m lo hi]} { error "$corner capacitance: '[lindex $r $col]'" }
-                        if {!($lo <= $m && $m <= $hi)} {
-                            error "section '## $beside beside $kit': $corner capacitance [lindex $r 0] [lindex $r 1] of [lindex $head $col]: $m is outside $lo..$hi (least and greatest swapped?)"
-                        }
-                    }
-                    incr n
-                }
-                if {$n != 2 * [llength $inputs]} { error "$corner capacitance: $n rows" }
-                set at [lsearch -glob $lines "### Delays, $corner *"]
-                if {$at < 0} { error "no delay section at $corner" }
-                set n 0
-                for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
-                    foreach v [lrange [md_cells [lindex $lines $i]] 2 7] { if {![string is double -strict $v] || $v <= 0} { error "$corner delay row: '[lindex $lines $i]'" } }
-                    incr n
-                }
-                if {$n < 6} { error "$corner delays: $n rows" }
-                if {[lsearch -glob $lines "Sanity, $corner:*"] < 0} { error "no sanity row at $corner" }
-            }
+            foreach corner [spec::corners] { check_pair_corner $lines $beside $kit $corner }
+        }
+    }
+    # Each cell's function, as the specification gives it, in the list of cells.
+    dict for {key cells} [own_rank_groups] {
+        foreach c $cells {
+            set func [lindex [own_cell_row $c] 1]
+            if {![string match "*\n- $c: $func*" $text]} { error "the report does not give $c's function '$func'" }
         }
     }
     check_ranking $text
@@ -472,7 +644,7 @@ proc check_kit_figures {text build} {
     foreach kit $::kits {
         foreach beside [beside_of $kit] {
             set lines [section_lines [split $text \n] "## $beside beside $kit"]
-            lassign [own_pins $beside] inputs output
+            lassign [own_cell_pins $beside] inputs output expr ts
             foreach corner [spec::corners] {
                 set cb [kit_cell_body $build $kit $corner]
                 set leak {}
@@ -492,7 +664,9 @@ proc check_kit_figures {text build} {
                 if {$at < 0} { error "no leakage section at $corner" }
                 for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
                     set c [md_cells [lindex $lines $i]]
+                    # The kit cell's own state where the report names it beside the project cell's.
                     set w [lindex [lindex $c 0] 0]
+                    regexp "^\\S+ \\($kit: (\[^;)\]+)" [lindex $c 0] -> w
                     if {[dict exists $leak $w]} { set v [dict get $leak $w] } elseif {[dict exists $want $w]} { set v [dict get $want $w] } else { error "$corner leakage row '$w' is no state of the kit Liberty" }
                     if {[lindex $c 2] ne [format %.2f $v]} { error "$corner leakage $w: the report prints [lindex $c 2] for $kit, its Liberty gives $v" }
                     incr n
@@ -514,14 +688,32 @@ proc check_kit_figures {text build} {
                 if {$at < 0} { error "no delay section at $corner" }
                 for {set i [expr {$at + 4}]} {[string index [lindex $lines $i] 0] eq "|"} {incr i} {
                     set c [md_cells [lindex $lines $i]]
-                    if {![dict exists $groups [lindex $c 0]]} { error "$corner delay row '[lindex $c 0]' is no timing group of the kit Liberty" }
+                    # The kit cell's group: the project cell's label, with the kit's sense where the report
+                    # names it ("A -> Z negative_unate (KIT: positive_unate)").
+                    set label [lindex $c 0]
+                    if {[regexp "^(\\S+ -> \\S+) \\S+(.*) \\($kit: (\\S+)\\)$" $label -> head tail sense]} { set label "$head $sense$tail" }
+                    if {![dict exists $groups $label]} { error "$corner delay row '[lindex $c 0]' is no timing group of the kit Liberty" }
                     lassign [split [string map {" " ""} [lindex $c 1]] ,] slew load
                     foreach kind {cell_rise cell_fall} col {3 6} {
-                        set t [lt_table [dict get $groups [lindex $c 0]] $kind]
+                        set t [lt_table [dict get $groups $label] $kind]
                         set ti [lsearch -exact -real [dict get $t i1] $slew]; set tj [lsearch -exact -real [dict get $t i2] $load]
                         if {$ti < 0 || $tj < 0} { error "$corner delay row: point $slew, $load is not in the table" }
                         set v [format %.4f [lindex [dict get $t rows] $ti $tj]]
                         if {[lindex $c $col] ne $v} { error "$corner [lindex $c 0] $kind at $slew, $load: the report prints [lindex $c $col] for $kit, its Liberty gives $v" }
+                        incr n
+                    }
+                }
+                # Enable and disable edges: column 4, from the group of that timing_type and the row's table.
+                if {$ts ne ""} {
+                    foreach c [rows_under $lines "### Enable and disable delays, $corner *"] {
+                        lassign $c edge table point
+                        lassign $table type kind
+                        lassign [split [string map {" " ""} $point] ,] slew load
+                        set t [lt_table [lt_typed_group [lt_pin $cb $output] $ts $type] $kind]
+                        set ti [lsearch -exact -real [dict get $t i1] $slew]; set tj [lsearch -exact -real [dict get $t i2] $load]
+                        if {$ti < 0 || $tj < 0} { error "$corner $edge row: point $slew, $load is not in the table" }
+                        set v [format %.4f [lindex [dict get $t rows] $ti $tj]]
+                        if {[lindex $c 4] ne $v} { error "$corner $edge ($type $kind) at $slew, $load: the report prints [lindex $c 4] for $kit, its Liberty gives $v" }
                         incr n
                     }
                 }
@@ -702,9 +894,8 @@ proc kit_entry_case {name corner script pattern} {
     if {![regexp {\nRESIM: fail} $out]} { fail "no fail verdict: $out" }
 }
 # {start end} (header line to closing brace and newline) of the block of TEXT whose body matches RE
-# among the blocks whose head matches HEAD.
-proc span_of {text head re} {
-    set from 0
+# among the blocks whose head matches HEAD, the first at or after FROM.
+proc span_of {text head re {from 0}} {
     while {![catch {lt_block $text $head $from} b]} {
         lassign $b s o c
         if {[regexp -- $re [string range $text $o $c]]} {
@@ -791,7 +982,8 @@ proc check_ranking_procs {root} {
         $i eval [list source [file join $root flow charlib.tcl]]
         $i eval [list source [file join $root flow kitcompare.tcl]]
         foreach {name fmt kind} {minmax_ranking_states.txt "" expect minmax_ranking_states.txt %.2f expect
-                                 minmax_ranking_printed.txt %.2f expect minmax_ranking_printed.txt "" exact} {
+                                 minmax_ranking_printed.txt %.2f expect minmax_ranking_printed.txt "" exact
+                                 minmax_ranking_three_state.txt "" expect minmax_ranking_three_state.txt %.2f expect} {
             set case [read_ranking_case $name]
             set per [dict get $case cells]
             foreach {order input} [list listed $per reversed [reversed_cells $per]] {
@@ -853,7 +1045,7 @@ proc check_ranking_figures {text build} {
     set n 0
     dict for {key cells} [own_rank_groups] {
         lassign [ranking_group_lines $text $cells] gl names
-        lassign [own_pins [lindex $cells 0]] inputs output
+        lassign [own_cell_pins [lindex $cells 0]] inputs output
         foreach r [lrange [table_after $gl "| cell | kind | area (um2) | from |"] 2 end] {
             set want [own_area $build [lindex $r 0]]
             if {abs([lindex $r 2] - $want) > 0.0001 + 1e-9} { error "area of [lindex $r 0]: the report prints [lindex $r 2], its LEF gives $want" }
@@ -918,14 +1110,25 @@ proc check_ranking_figures {text build} {
             set tab [table_after $gl "#### Delays at $corner *"]
             set head [lindex $tab 0]
             foreach r [lrange $tab 2 end] {
-                regexp {^(\w+) -> } [lindex $r 0] -> pin
+                set type ""
+                regexp {^(\w+) -> \w+(?: (three_state_\w+))?$} [lindex $r 0] -> pin type
                 lassign [split [string map {" " ""} [lindex $r 1]] ,] slew load
                 foreach h [lrange $head 2 end] v [lrange $r 2 end] {
                     lassign $h kind c
-                    set groups [lt_groups [lt_pin [dict get $own $c body] $output] $output]
-                    set labels [lsearch -all -inline -regexp [dict keys $groups] "^$pin -> $output \\S+\$"]
-                    if {[llength $labels] != 1} { error "$c ($corner): [llength $labels] timing groups from $pin without when in its Liberty" }
-                    set t [lt_table [dict get $groups [lindex $labels 0]] $kind]
+                    set outbody [lt_pin [dict get $own $c body] $output]
+                    if {$type ne ""} {
+                        set t [lt_table [lt_typed_group $outbody $pin $type] $kind]
+                    } else {
+                        # The combinational group without `when` (a three_state input's groups have their
+                        # own rows).
+                        set labels {}
+                        foreach {l b} [lt_groups $outbody $output] {
+                            set tt combinational; catch {set tt [lt_attr $b timing_type]}
+                            if {$tt eq "combinational" && [regexp "^$pin -> $output \\S+\$" $l]} { lappend labels $l; set body $b }
+                        }
+                        if {[llength $labels] != 1} { error "$c ($corner): [llength $labels] combinational timing groups from $pin without when in its Liberty" }
+                        set t [lt_table $body $kind]
+                    }
                     set ti [lsearch -exact -real [dict get $t i1] $slew]; set tj [lsearch -exact -real [dict get $t i2] $load]
                     if {$ti < 0 || $tj < 0} { error "$corner delay row: point $slew, $load is not in $c's table" }
                     set want [lindex [dict get $t rows] $ti $tj]
@@ -1010,7 +1213,7 @@ proc standin_spec {path pinsrow kit besides} {
     tl::write_file $path [tl::set_table $spec kit_cells $rows]
     return $path
 }
-proc spec_row_of {cell} { list $cell [dict get [spec::row pins $cell] ports] [dict get [spec::row pins $cell] function] }
+proc spec_row_of {cell} { set r [spec::row pins $cell]; list $cell [dict get $r ports] [dict get $r function] [dict get $r three_state] }
 
 gate "kit cell beside two project cells (a specification copy with a stand-in): kitcompare passes, characterizes and re-simulates the kit cell once per corner, writes both pairs and ranks every cell" {
     set b [kit_build two_beside]
@@ -1234,6 +1437,337 @@ fault "kitcompare -update with -cell stops with exit 2 before it characterizes o
     if {[regexp {characterizing|resim:|re-simulation of} $out]} { fail "it ran before stopping: $out" }
     if {[file exists $s/results] || [file exists $s/reports]} { fail "it wrote under the scratch folder: [glob -nocomplain $s/*]" }
     if {[kit_verdict] ne $before || [tl::read_file [file join $::tl::root docs comparison.md]] ne $committed} { fail "build/results/kitcompare.* or docs/comparison.md changed" }
+}
+
+# ---- three-state pairs on made-up figures (tests/cases/kitcompare_tristate_*.lib) ----
+
+# The made-up figures, as tests/cases/kitcompare_tristate_libs.tcl writes them (its header gives the
+# rule): every table entry BASE + offset of the cell + 0.5 s + 2 L (a disable table: no load term), the
+# kit's own Liberty that times FACTOR of the table, at the same load outside the cell. Written out here
+# again, not read from the files or from flow/kitcompare.tcl.
+set ts_base {
+    combinational {cell_rise 0.011 rise_transition 0.012 cell_fall 0.013 fall_transition 0.014}
+    enable {cell_rise 0.021 rise_transition 0.022 cell_fall 0.023 fall_transition 0.024}
+    disable {cell_rise 0.031 cell_fall 0.032}
+}
+set ts_offset {etchmux_einv_2 0 sg13g2_einvn_2 0.1 sg13g2_ebufn_2 0.2}
+set ts_factor {cell_rise 0.8 rise_transition 0.5 cell_fall 0.625 fall_transition 0.4}
+set ts_leak {
+    etchmux_einv_2 {!A&!TE_B&Z 31.5 A&!TE_B&!Z 12.25 !A&TE_B&!Z 47.75 !A&TE_B&Z 20.5 A&TE_B&!Z 8.125 A&TE_B&Z 60}
+    sg13g2_einvn_2 {!A&!TE_B&Z 201 A&!TE_B&!Z 279 !A&TE_B&!Z 90.5 !A&TE_B&Z 95.5 A&TE_B&!Z 300.25 A&TE_B&Z 110}
+    sg13g2_ebufn_2 {!A&!TE_B&!Z 330 A&!TE_B&Z 290 !A&TE_B&!Z 140 !A&TE_B&Z 150 A&TE_B&!Z 185 A&TE_B&Z 195}
+}
+set ts_kit_leak {
+    sg13g2_einvn_2 {!A&!TE_B&Z 160.8 A&!TE_B&!Z 186}
+    sg13g2_ebufn_2 {A&TE_B 200 !A&TE_B 100 A&!TE_B 232 !A&!TE_B 300}
+}
+# Capacitance (pF): pin {rise-mean least greatest fall-mean least greatest}.
+set ts_cap {
+    etchmux_einv_2 {A {0.0025 0.0021 0.0029 0.0024 0.002 0.0028} TE_B {0.0045 0.004 0.005 0.0046 0.0041 0.0051}}
+    sg13g2_einvn_2 {A {0.005 0.003 0.006 0.0048 0.0029 0.0058} TE_B {0.006 0.0055 0.0065 0.0052 0.0047 0.0057}}
+    sg13g2_ebufn_2 {A {0.003 0.0027 0.0033 0.0029 0.0026 0.0032} TE_B {0.008 0.0062 0.0094 0.0076 0.0058 0.009}}
+}
+set ts_kit_cap {
+    sg13g2_einvn_2 {A {0.004 0.0024 0.0066 0.003 0.0023 0.0063} TE_B {0.0055 0.0052 0.0057 0.004 0.0031 0.0061}}
+    sg13g2_ebufn_2 {A {0.0024 0.0023 0.0028 0.0025 0.0023 0.0028} TE_B {0.0064 0.005 0.0078 0.0061 0.0047 0.0074}}
+}
+# The tables each kit cell's own Liberty gives, per group kind (einvn_2 as the kit's: no Z->0 enable, no
+# 1->Z disable).
+set ts_kit_tables {
+    sg13g2_einvn_2 {combinational {cell_rise rise_transition cell_fall fall_transition} enable {cell_rise rise_transition} disable {cell_rise rise_transition}}
+    sg13g2_ebufn_2 {combinational {cell_rise rise_transition cell_fall fall_transition} enable {cell_rise rise_transition cell_fall fall_transition} disable {cell_rise rise_transition cell_fall fall_transition}}
+}
+proc ts_sim {cell kind table s L} {
+    set v [expr {[dict get $::ts_base $kind $table] + [dict get $::ts_offset $cell] + 0.5 * $s}]
+    return [expr {$kind eq "disable" ? $v : $v + 2 * $L}]
+}
+proc ts_kit {cell kind table s L} { expr {[ts_sim $cell $kind $table $s $L] * [dict get $::ts_factor $table]} }
+
+# Runs kc::pair_corner of the sources under ROOT in a child interpreter: etchmux_einv_2 beside KIT at the
+# first corner, the figures read (kc::liberty_figures) from the project-form file SIM and the kit-form
+# file KITLIB (defaults: the two case files). Returns the text.
+proc ts_pair {root kit {sim ""} {kitlib ""}} {
+    if {$sim eq ""} { set sim [file join $::tl::root tests cases kitcompare_tristate_sim.lib] }
+    if {$kitlib eq ""} { set kitlib [file join $::tl::root tests cases kitcompare_tristate_kit.lib] }
+    set i [interp create]
+    try {
+        $i eval [list set ::argv0 ts_pair]
+        $i eval [list source [file join $root flow charlib.tcl]]
+        $i eval [list source [file join $root flow kitcompare.tcl]]
+        $i eval [list spec::set_file [file join $root docs spec.md]]
+        $i eval {
+            proc cell_group {path cell} {
+                set lib [lindex [liberty::groups [liberty::read $path] library] 0]
+                set cg [lindex [liberty::groups [liberty::children $lib] cell $cell] 0]
+                if {$cg eq ""} { error "$path has no cell $cell" }
+                return $cg
+            }
+        }
+        set corner [lindex [spec::corners] 0]
+        return [$i eval [list apply {{kit sim kitlib corner} {
+            set fp [kc::liberty_figures [cell_group $sim etchmux_einv_2] {A TE_B} Z]
+            set fk [kc::liberty_figures [cell_group $sim $kit] {A TE_B} Z]
+            set klf [kc::liberty_figures [cell_group $kitlib $kit] {A TE_B} Z]
+            kc::pair_corner etchmux_einv_2 $kit $corner $fp $fk $klf [spec::value liberty index_1_slew_ns] [spec::value liberty index_2_load_pf_x2]
+        }} $kit $sim $kitlib $corner]]
+    } finally {
+        interp delete $i
+    }
+}
+
+# The kit Liberty's figure of kit state KW in {when value ...} LEAK, as this file reads it: the `when`
+# that is KW, else the one that is KW without the output's term; "" when neither.
+proc ts_kit_figure {leak kw} {
+    if {[dict exists $leak $kw]} { return [dict get $leak $kw] }
+    set inputs [regsub {&!?Z$} $kw ""]
+    if {[dict exists $leak $inputs]} { return [dict get $leak $inputs] }
+    return ""
+}
+proc f2 {x} { format %.2f $x }
+# FMT of X, or "left out" when X is ""; a ratio A/B (%.3f), or "-". (Not an expr's choice, which would
+# give "160.80" back as 160.8.)
+proc or_left {fmt x} { if {$x eq ""} { return "left out" }; format $fmt $x }
+proc or_dash {a b} { if {$a eq "" || $b eq ""} { return "-" }; format %.3f [expr {double($a) / $b}] }
+proc f3 {x} { format %.3f $x }
+proc f4 {x} { format %.4f $x }
+proc ts_capcell {c} { lassign $c m lo hi; format "%.3f (%.3f..%.3f)" [expr {$m * 1e3}] [expr {$lo * 1e3}] [expr {$hi * 1e3}] }
+
+# Checks TEXT (kc::pair_corner of etchmux_einv_2 beside KIT) against the made-up figures: first the
+# checks every pair section gets (check_pair_corner), then each figure: the six leakage rows and their
+# least, mean and greatest in both columns and the ratios; the capacitances; the A -> Z delays; the four
+# three-state edges, each in its own row. LEAK and KITLEAK: the figures of the files read ({when value}),
+# TABLES the kit's tables per group kind (a table not there: its rows "left out").
+proc check_ts_pair {text kit {leak ""} {kitleak ""} {tables ""}} {
+    if {$leak eq ""} { set leak $::ts_leak }
+    if {$kitleak eq ""} { set kitleak [dict get $::ts_kit_leak $kit] }
+    if {$tables eq ""} { set tables [dict get $::ts_kit_tables $kit] }
+    set corner [lindex [spec::corners] 0]
+    set lines [split $text \n]
+    check_pair_corner $lines etchmux_einv_2 $kit $corner
+    set i1 [spec::value liberty index_1_slew_ns]; set i2 [spec::value liberty index_2_load_pf_x2]
+    # Leakage: each state's row; the summary over every row (the kit's Liberty: over the rows that carry
+    # one of its figures, the ratio over the same rows).
+    set rows [rows_under $lines "### Leakage per input state, $corner *"]
+    set pv {}; set kv {}; set lv {}; set gv {}
+    foreach r [lrange $rows 0 end-3] {pw kw} [own_pair_states etchmux_einv_2 $kit] {
+        set a [dict get $leak etchmux_einv_2 $pw]; set b [dict get $leak $kit $kw]
+        set c [ts_kit_figure $kitleak $kw]
+        lappend pv $a; lappend kv $b
+        if {$c ne ""} { lappend lv $c; lappend gv $b }
+        set want [list [f2 $a] [f2 $b] [or_left %.2f $c] [or_dash $b $c]]
+        if {[lrange $r 1 4] ne $want} { error "$corner leakage $pw: the report prints '[lrange $r 1 4]', the figures give '$want'" }
+    }
+    foreach r [lrange $rows end-2 end] k {min mean max} {
+        set pick [dict get {min tcl::mathfunc::min mean own_mean max tcl::mathfunc::max} $k]
+        set want [list [f2 [$pick {*}[expr {$k eq "mean" ? [list $pv] : $pv}]]] [f2 [$pick {*}[expr {$k eq "mean" ? [list $kv] : $kv}]]]]
+        if {[llength $lv]} {
+            set l [$pick {*}[expr {$k eq "mean" ? [list $lv] : $lv}]]; set g [$pick {*}[expr {$k eq "mean" ? [list $gv] : $gv}]]
+            lappend want [f2 $l] [f3 [expr {double($g) / $l}]]
+        } else {
+            lappend want "left out" -
+        }
+        if {[lrange $r 1 4] ne $want} { error "$corner leakage $k: the report prints '[lrange $r 1 4]', the figures give '$want'" }
+    }
+    # Capacitance, fF.
+    foreach r [rows_under $lines "### Input capacitance, $corner *"] {
+        lassign $r pin e
+        set o [expr {$e eq "rise" ? 0 : 3}]
+        set want {}
+        foreach src [list [dict get $::ts_cap etchmux_einv_2] [dict get $::ts_cap $kit] [dict get $::ts_kit_cap $kit]] {
+            lappend want [ts_capcell [lrange [dict get $src $pin] $o [expr {$o + 2}]]]
+        }
+        lappend want [f3 [expr {[lindex [dict get $::ts_cap $kit $pin] $o] / [lindex [dict get $::ts_kit_cap $kit $pin] $o]}]]
+        if {[lrange $r 2 5] ne $want} { error "$corner capacitance $pin $e: the report prints '[lrange $r 2 5]', the figures give '$want'" }
+    }
+    # A -> Z at the three table points.
+    set drows [rows_under $lines "### Delays, $corner *"]
+    if {[llength $drows] != 3} { error "$corner delays: [llength $drows] rows, want 3" }
+    foreach r $drows pt {{0 0} {3 3} {6 6}} {
+        lassign $pt i j
+        set s [lindex $i1 $i]; set L [lindex $i2 $j]
+        set want [list "$s, $L"]
+        foreach t {cell_rise cell_fall} {
+            lappend want [f4 [ts_sim etchmux_einv_2 combinational $t $s $L]] [f4 [ts_sim $kit combinational $t $s $L]] [f4 [ts_kit $kit combinational $t $s $L]]
+        }
+        lappend want [f3 [expr {1.0 / [dict get $::ts_factor cell_rise]}]] [f3 [expr {1.0 / [dict get $::ts_factor cell_fall]}]]
+        if {[lrange $r 1 end] ne $want} { error "$corner A -> Z at $s, $L: the report prints '[lrange $r 1 end]', the figures give '$want'" }
+    }
+    # The four edges: enable Z->1 is the enable group's cell_rise, Z->0 its cell_fall; disable 0->Z the
+    # disable group's cell_rise, 1->Z its cell_fall.
+    set erows [rows_under $lines "### Enable and disable delays, $corner *"]
+    set k 0
+    foreach {edge kind table} {"enable Z->1" enable cell_rise "enable Z->0" enable cell_fall "disable 0->Z" disable cell_rise "disable 1->Z" disable cell_fall} {
+        foreach pt {{0 0} {3 3} {6 6}} {
+            lassign $pt i j
+            set s [lindex $i1 $i]; set L [lindex $i2 $j]
+            set r [lindex $erows $k]; incr k
+            set given [expr {$table in [dict get $tables $kind]}]
+            set kv [expr {$given ? [ts_kit $kit $kind $table $s $L] : ""}]
+            set want [list $edge "three_state_$kind $table" "$s, $L" [f4 [ts_sim etchmux_einv_2 $kind $table $s $L]] [f4 [ts_sim $kit $kind $table $s $L]] \
+                [or_left %.4f $kv] [or_dash [expr {$given ? 1.0 : ""}] [expr {$given ? [dict get $::ts_factor $table] : ""}]]]
+            if {$r ne $want} { error "$corner $edge at $s, $L: the report prints '$r', the figures give '$want'" }
+        }
+    }
+    if {$k != [llength $erows]} { error "$corner: [llength $erows] enable and disable rows, want $k" }
+}
+# The line of TEXT saying what the kit's Liberty leaves out.
+proc ts_said {text} {
+    set lines [split $text \n]
+    return [lindex $lines [expr {[lsearch -glob $lines "### What the kit's Liberty leaves out, *"] + 2}]]
+}
+
+gate "three-state pair on made-up figures, etchmux_einv_2 beside sg13g2_einvn_2: six leakage rows (four left out by the kit's Liberty, and said so), ratios, capacitances, A -> Z and the four edges in their rows" {
+    set t [ts_pair $::tl::root sg13g2_einvn_2]
+    check_ts_pair $t sg13g2_einvn_2
+    set said [ts_said $t]
+    foreach w {!A&TE_B&!Z !A&TE_B&Z A&TE_B&!Z A&TE_B&Z} { if {[string first $w $said] < 0} { fail "the kit's Liberty is not said to leave out $w: $said" } }
+    foreach e {"enable Z->0" "disable 1->Z"} { if {[string first "the $e edge" $said] < 0} { fail "the kit's Liberty is not said to leave out the $e edge: $said" } }
+    foreach e {"enable Z->1" "disable 0->Z"} { if {[string first $e $said] >= 0} { fail "the kit's Liberty is said to leave out $e, which it gives: $said" } }
+}
+gate "three-state pair on made-up figures, etchmux_einv_2 beside sg13g2_ebufn_2 (Z = A): each row names the buffer's own state, its Liberty's states without Z stand beside both bus values, and nothing is said to be left out" {
+    set t [ts_pair $::tl::root sg13g2_ebufn_2]
+    check_ts_pair $t sg13g2_ebufn_2
+    set said [ts_said $t]
+    if {![string match "*gives every leakage state and every timing table the specification names for sg13g2_ebufn_2.*" $said]} { fail "not said to give everything: $said" }
+    if {![regexp {disabled states !A&TE_B, A&TE_B without the output[^\n]*!A&TE_B beside !A&TE_B&!Z and !A&TE_B&Z; A&TE_B beside A&TE_B&!Z and A&TE_B&Z} $t]} { fail "the disabled states without Z are not said: $t" }
+    set rows [rows_under [split $t \n] "### Leakage per input state, *"]
+    if {[lindex $rows 0 0] ne "!A&!TE_B&Z (sg13g2_ebufn_2: !A&!TE_B&!Z; kit Liberty: !A&!TE_B)"} { fail "first row '[lindex $rows 0 0]'" }
+}
+# Both orders: the leakage groups of every cell of both files reversed give the same rows, least and
+# greatest (unequal figures, the least and greatest states in the middle of the list).
+proc ts_reversed_leakage {path out} {
+    set t [tl::read_file $path]
+    set new ""
+    set from 0
+    while {[regexp -indices -start $from {\n(  cell \([^)]*\) \{\n(?:    area[^\n]*\n)?    cell_leakage_power[^\n]*\n)((?:    leakage_power \(\) \{\n[^\}]*\}\n)+)} $t -> head groups]} {
+        set g [string range $t {*}$groups]
+        set parts [regexp -all -inline {    leakage_power \(\) \{\n[^\}]*\}\n} $g]
+        append new [string range $t $from [expr {[lindex $groups 0] - 1}]] [join [lreverse $parts] ""]
+        set from [expr {[lindex $groups 1] + 1}]
+    }
+    append new [string range $t $from end]
+    if {$new eq $t} { error "$path: no leakage groups reversed" }
+    tl::write_file $out $new
+    return $out
+}
+foreach kit {sg13g2_einvn_2 sg13g2_ebufn_2} {
+    gate "three-state pair on made-up figures, beside $kit, every cell's leakage states in reverse order: the same rows, least and greatest" [list apply {{kit} {
+        set d [tl::scratch ts_reversed_$kit]
+        set sim [ts_reversed_leakage [file join $::tl::root tests cases kitcompare_tristate_sim.lib] $d/sim.lib]
+        set kl [ts_reversed_leakage [file join $::tl::root tests cases kitcompare_tristate_kit.lib] $d/kit.lib]
+        set t [ts_pair $::tl::root $kit $sim $kl]
+        check_ts_pair $t $kit
+        if {$t ne [ts_pair $::tl::root $kit]} { fail "the report differs from the one on the listed order" }
+    }} $kit]
+}
+
+# A copy of the case file NAME in scratch folder D with SCRIPT applied to its text $t; returns the path.
+proc ts_case_copy {d name script} {
+    set t [tl::read_file [file join $::tl::root tests cases $name]]
+    set t2 [apply [list t $script] $t]
+    if {$t2 eq $t} { error "the edit of $name changed nothing" }
+    tl::write_file $d/$name $t2
+    return $d/$name
+}
+# Text T with the first block whose head matches HEAD and whose body matches RE removed (its lines):
+# within the group of cell CELL, or anywhere in T when CELL is "".
+proc ts_drop {t cell head re} {
+    set o 0; set c end
+    if {$cell ne ""} { lassign [tl::brace_block $t "\\mcell \\($cell\\) \\\{"] s o c }
+    lassign [span_of [string range $t 0 $c] $head $re $o] a b
+    return [string replace $t $a $b]
+}
+# A kit Liberty copy with a state or a table removed: reported as left out, in its row and in the line.
+fault "kit Liberty copy without sg13g2_einvn_2's state A&!TE_B&!Z: its row is left out and the line names it" {
+    set d [tl::scratch ts_kit_no_state]
+    set kl [ts_case_copy $d kitcompare_tristate_kit.lib { ts_drop $t sg13g2_einvn_2 {\mleakage_power \(\) \{} {when : "A&!TE_B&!Z";} }]
+    set t [ts_pair $::tl::root sg13g2_einvn_2 "" $kl]
+    check_ts_pair $t sg13g2_einvn_2 "" {!A&!TE_B&Z 160.8}
+    if {[string first "A&!TE_B&!Z, " [ts_said $t]] < 0} { fail "the line does not name A&!TE_B&!Z: [ts_said $t]" }
+}
+fault "kit Liberty copy without sg13g2_einvn_2's three_state_enable cell_rise: the enable Z->1 edge is left out, in its rows and in the line" {
+    set d [tl::scratch ts_kit_no_enable_rise]
+    set kl [ts_case_copy $d kitcompare_tristate_kit.lib {
+        lassign [tl::brace_block $t {\mcell \(sg13g2_einvn_2\) \{}] s o c
+        lassign [span_of [string range $t 0 $c] {\mtiming \(\) \{} {three_state_enable_rise} $o] a b
+        set g [string range $t $a $b]
+        string replace $t $a $b [ts_drop $g "" {\mcell_rise \(} {index_1} ]
+    }]
+    set t [ts_pair $::tl::root sg13g2_einvn_2 "" $kl]
+    check_ts_pair $t sg13g2_einvn_2 "" "" {combinational {cell_rise rise_transition cell_fall fall_transition} enable {rise_transition} disable {cell_rise rise_transition}}
+    if {![string match "*the enable Z->1 and enable Z->0 edges*" [ts_said $t]]} { fail "the line does not name the enable Z->1 edge: [ts_said $t]" }
+}
+fault "kit Liberty copy without sg13g2_ebufn_2's three_state_disable cell_fall: the disable 1->Z edge is left out, in its rows and in the line" {
+    set d [tl::scratch ts_kit_no_disable_fall]
+    set kl [ts_case_copy $d kitcompare_tristate_kit.lib {
+        lassign [tl::brace_block $t {\mcell \(sg13g2_ebufn_2\) \{}] s o c
+        lassign [span_of [string range $t 0 $c] {\mtiming \(\) \{} {three_state_disable;} $o] a b
+        set g [string range $t $a $b]
+        string replace $t $a $b [ts_drop $g "" {\mcell_fall \(} {index_1}]
+    }]
+    set t [ts_pair $::tl::root sg13g2_ebufn_2 "" $kl]
+    check_ts_pair $t sg13g2_ebufn_2 "" "" {combinational {cell_rise rise_transition cell_fall fall_transition} enable {cell_rise rise_transition cell_fall fall_transition} disable {cell_rise rise_transition fall_transition}}
+    if {![string match "*leaves out the disable 1->Z edge: the cell_fall table of TE_B -> Z three_state_disable positive_unate.*" [ts_said $t]]} { fail "the line does not name the disable 1->Z edge alone: [ts_said $t]" }
+}
+# The check itself: a simulated Liberty copy whose enable cell_rise and cell_fall change places (a swapped
+# edge) is caught, naming the edge.
+fault "three-state pair: a simulated Liberty copy with etchmux_einv_2's enable Z->1 and Z->0 tables swapped is caught in the enable Z->1 row" {
+    set d [tl::scratch ts_sim_edge_swap]
+    set sim [ts_case_copy $d kitcompare_tristate_sim.lib {
+        lassign [tl::brace_block $t {\mcell \(etchmux_einv_2\) \{}] s o c
+        lassign [span_of [string range $t 0 $c] {\mtiming \(\) \{} {three_state_enable;} $o] a b
+        string replace $t $a $b [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} [string range $t $a $b]]
+    }]
+    if {![catch {check_ts_pair [ts_pair $::tl::root sg13g2_einvn_2 $sim] sg13g2_einvn_2} msg]} { fail "the check passed on the swapped edges" }
+    if {![string match "*enable Z->1 at *: the report prints*" $msg]} { fail "not caught in the enable Z->1 row: $msg" }
+}
+# Planted patches in flow/kitcompare.tcl: the enable edges' tables swapped; the pair's least and greatest
+# change places; the kit's tables read without the output pin's own capacitance.
+foreach {patch kit pattern} {
+    kitcompare-edge-swap.patch sg13g2_ebufn_2 {*enable Z->1 at *: the report prints*}
+    kitcompare-pair-minmax.patch sg13g2_einvn_2 {*leakage column 1: '\*\*min\*\**}
+    kitcompare-kit-load.patch sg13g2_einvn_2 {*A -> Z at *: the report prints*}
+} {
+    fault "three-state pair: planted patch $patch fails the checks on made-up figures" [list apply {{patch kit pattern} {
+        set d [tl::source_copy [file rootname $patch]]
+        tl::apply_patch $patch $d
+        if {![catch {check_ts_pair [ts_pair $d $kit] $kit} msg]} { fail "the checks passed on the patched copy" }
+        if {![string match $pattern $msg]} { fail "the checks failed, but not on the planted bug: $msg" }
+    }} $patch $kit $pattern]
+}
+
+# ---- study.ranking: the groups of one function ----
+
+# kc::rank_groups of the sources under ROOT on the specification FILE (every cell of its pins table and
+# every built kit cell beside one) -> {key cells ...}.
+proc rank_groups_of {root file} {
+    set i [interp create]
+    try {
+        $i eval [list set ::argv0 rank_groups_of]
+        $i eval [list source [file join $root flow charlib.tcl]]
+        $i eval [list source [file join $root flow kitcompare.tcl]]
+        $i eval [list spec::set_file $file]
+        return [$i eval {kc::rank_groups [spec::cells] [kc::kit_rows]}]
+    } finally {
+        interp delete $i
+    }
+}
+gate "study.ranking: the ranking's groups are the specification's functions: the muxes with sg13g2_mux2_1, the tri-state inverters with sg13g2_einvn_2, sg13g2_ebufn_2 alone" {
+    set got [lmap {k cells} [rank_groups_of $::tl::root [file join $::tl::root docs spec.md]] {set cells}]
+    set want [lmap {k cells} [own_rank_groups] {set cells}]
+    if {$got ne $want} { fail "groups $got, the specification gives $want" }
+    foreach {cells} {
+        {etchmux_einv_1 etchmux_einv_2 sg13g2_einvn_2}
+        {sg13g2_ebufn_2}
+    } {
+        if {$cells ni $got} { fail "no group of exactly $cells: $got" }
+    }
+}
+gate "study.ranking: a specification copy giving sg13g2_ebufn_2 the function `same` ranks it with the tri-state inverters" {
+    set b [tl::scratch rank_groups_same]
+    set spec [kit_cells_spec $b/spec.md { set i [kit_row_index $rows sg13g2_ebufn_2]; lset rows $i [regsub {\| Z = A \|} [lindex $rows $i] {| same |}]; set rows }]
+    set got [lmap {k cells} [rank_groups_of $::tl::root $spec] {set cells}]
+    if {{etchmux_einv_1 etchmux_einv_2 sg13g2_einvn_2 sg13g2_ebufn_2} ni $got && {etchmux_einv_1 etchmux_einv_2 sg13g2_ebufn_2 sg13g2_einvn_2} ni $got} { fail "groups $got" }
 }
 
 # ---- citations ----

@@ -71,8 +71,8 @@ has one row: it is characterized and re-simulated once per corner, however many 
 |---|---|---|---|
 | sg13g2_mux2_1 | etchmux_mux2tg_1 etchmux_mux2ci_1 etchmux_mux2aoi_1 | same | built |
 | sg13g2_mux2_2 | etchmux_mux2tg_2 | same | not built |
-| sg13g2_ebufn_2 | etchmux_einv_2 | Z = A | not built |
-| sg13g2_einvn_2 | etchmux_einv_2 | same | not built |
+| sg13g2_ebufn_2 | etchmux_einv_2 | Z = A | built |
+| sg13g2_einvn_2 | etchmux_einv_2 | same | built |
 
 ## Liberty conventions
 
@@ -216,8 +216,8 @@ result.
 | corner.slow | corner | slow: mos_ss, 1.08 V, 125 C | first | built | char | |
 | kit.mux2_1 | kit | same benches on sg13g2_mux2_1, side by side | first | built | kitcompare | |
 | kit.mux2_2 | kit | same benches on sg13g2_mux2_2, side by side | first | not built | | comes with etchmux_mux2tg_2 |
-| kit.ebufn_2 | kit | same benches on sg13g2_ebufn_2 | first | not built | | comes with the tri-state cells |
-| kit.einvn_2 | kit | same benches on sg13g2_einvn_2, beside the tri-state inverter | first | not built | | comes with the tri-state cells |
+| kit.ebufn_2 | kit | same benches on sg13g2_ebufn_2, side by side with the tri-state inverter | first | built | kitcompare | |
+| kit.einvn_2 | kit | same benches on sg13g2_einvn_2, beside the tri-state inverter | first | built | kitcompare | |
 | study.ranking | study | leakage rankings printed as measured, no target winner | first | built | kitcompare | |
 | study.written | study | short written comparison that ends the study | first | not built | | needs every first-release cell |
 | block.scan | block | scan chain routed by ORFS, timed by OpenSTA, merged GDS clean in the kit's DRC and LVS | first | built | block | |
