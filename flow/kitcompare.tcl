@@ -836,7 +836,8 @@ proc kc::sanity {fk inputs output klf corner i1 i2 gaps} {
         lappend parts "$t [f %.3f [dict get $s min]]..[f %.3f [dict get $s max]] (mean [f %.3f [dict get $s mean]], [llength [dict get $ratios $t]] entries)"
     }
     set left [expr {[llength [dict get $gaps missing_states]] || [llength [dict get $gaps missing_groups]] || [llength [dict get $gaps missing_tables]] ? " (every entry the kit's Liberty gives; what it leaves out is listed above)" : ""}]
-    return "Sanity, $corner: the simulated kit cell over the kit's own Liberty, least..greatest ratio per entry type$left\n(the kit's non_unate group without `when` repeats one state's tables; the project's holds the greatest over the states):\n[join $parts {; }]."
+    set nu [expr {[llength [lsearch -all -index 1 [lmap g [dict get $fk groups] {list x [dict get $g sense]}] non_unate]] ? "\n(the kit's non_unate group without `when` repeats one state's tables; the project's holds the greatest over the states)" : ""}]
+    return "Sanity, $corner: the simulated kit cell over the kit's own Liberty, least..greatest ratio per entry type$left$nu:\n[join $parts {; }]."
 }
 
 proc kc::report {pairs kits results klfs areas root kitfigs checks corners groups rankings figs} {
