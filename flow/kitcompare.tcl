@@ -508,7 +508,7 @@ proc kc::gaps_text {kit corner gaps nstates} {
     if {[llength $left]} {
         append out "- The kit's Liberty ($corner) leaves out [join $left {; }].\n"
     } else {
-        append out "- The kit's Liberty ($corner) gives every leakage state and every timing table the specification names for $kit.\n"
+        append out "- The kit's Liberty ($corner) gives a figure for every leakage state and every timing table the specification names for $kit.\n"
     }
     # {kit-when {state ...}} of the states a figure the kit's Liberty gives without the output stands beside.
     foreach {key what} {unnamed_states disabled implied_states enabled} {
@@ -620,8 +620,15 @@ proc kc::ranking_section {groups rankings figs results areas kits corners} {
                 if {[dict get $results $c $corner index_1] ne $i1 || [dict get $results $c $corner index_2] ne $i2} { set uniform 0 }
             }
             append out "\n#### Delays at $corner (ns) from each input to $output, at table points (index_1 input slew ns, index_2 load pF)\n\n"
-            append out "Each input's timing groups without `when`: for an input the output follows in both senses, the\n"
-            append out "non_unate group, which holds the greatest over the states."
+            append out "Each input's timing groups without `when`"
+            set nonunate 0
+            foreach c $members { foreach g [dict get $figs $c $corner groups] { if {[dict get $g sense] eq "non_unate"} { set nonunate 1 } } }
+            if {$nonunate} {
+                append out ": for an input the output follows in both senses, the\n"
+                append out "non_unate group, which holds the greatest over the states."
+            } else {
+                append out "."
+            }
             if {[dict get $sp three_state] ne ""} {
                 append out " From [dict get $sp three_state], the three_state_enable\n"
                 append out "group (cell_rise: Z->1, cell_fall: Z->0) and the three_state_disable group (cell_rise: 0->Z,\n"
@@ -679,7 +686,7 @@ proc kc::pair_corner {beside kit corner fp fk klf i1 i2} {
 
     append out "\n### Leakage per input state, $corner (pW)\n\n"
     append out "| state | $beside | $kit | $kit, kit Liberty | kit simulated / kit Liberty |\n|---|---|---|---|---|\n"
-    set pv {}; set kv {}; set lv {}; set kv_given {}; set all_given 1
+    set pv {}; set kv {}; set lv {}; set kv_given {}; set all_given 1; set without_output 0
     foreach pair $rows {
         lassign $pair pr kr
         set pw [dict get $pr when]; set kw [dict get $kr when]
@@ -694,6 +701,7 @@ proc kc::pair_corner {beside kit corner fp fk klf i1 i2} {
         dict set pv $pw $a; dict set kv $kw $b
         if {$c ne ""} { dict set lv $pw $c; dict set kv_given $pw $b }
         if {[dict get $ks how] ne "given"} { set all_given 0 }
+        if {[dict get $ks how] in {implied unnamed}} { set without_output 1 }
         append out "| $label | [f %.2f $a] | [f %.2f $b] | [fig %.2f $c] | [ratio $b $c] |\n"
     }
     set sp_ [char::leakage_summary $pv]; set sk_ [char::leakage_summary $kv]
@@ -709,7 +717,7 @@ proc kc::pair_corner {beside kit corner fp fk klf i1 i2} {
     }
     if {!$all_given} {
         append out "\nThe kit Liberty's least, mean and greatest are those of the [dict size $lv] rows above that carry a kit\n"
-        append out "Liberty figure (a figure given without the output counted on each row it stands on), and their ratio\n"
+        append out "Liberty figure[expr {$without_output ? " (a figure given without the output counted on each row it stands on)" : ""}], and their ratio\n"
         append out "divides the simulated kit cell's figure over the same rows; the kit's own cell_leakage_power is\n"
         append out "[f %.2f [dict get $klf leakage_summary mean]] pW (the mean of the [dict size [dict get $klf leakage]] states its Liberty gives).\n"
     }

@@ -309,7 +309,9 @@ proc check_ranking {text} {
             if {$labels ne $want} { error "$corner delay rows '[join $labels {', '}]', want '[join $want {', '}]'" }
             foreach r [lrange $tab 2 end] {
                 if {![regexp {^(\w+) -> (\w+)( three_state_(enable|disable))?$} [lindex $r 0] -> pin out] || $pin ni $inputs || $out ne $output} { error "$corner delay row '[lindex $r 0]'" }
-                foreach v [lrange $r 2 end] { if {![string is double -strict $v] || $v <= 0} { error "$corner delay row: '$r'" } }
+                # Positive, but for an enable or disable time (an enable from a slow input edge can be negative).
+                set three [string match "* three_state_*" [lindex $r 0]]
+                foreach v [lrange $r 2 end] { if {![string is double -strict $v] || (!$three && $v <= 0)} { error "$corner delay row: '$r'" } }
                 if {[llength $r] != 2 + 2 * [llength $cells]} { error "$corner delay row has [llength $r] cells" }
             }
         }
@@ -374,7 +376,7 @@ proc check_pair_corner {lines beside kit corner} {
     set at [lsearch -exact $lines "### What the kit's Liberty leaves out, $corner"]
     if {$at < 0} { error "$corner: no section on what the kit's Liberty leaves out" }
     set said [lindex $lines [expr {$at + 2}]]
-    if {![regexp "^- The kit's Liberty \\($corner\\) (leaves out (.*)|gives every leakage state and every timing table the specification names for $kit)\\.$" $said -> - left]} {
+    if {![regexp "^- The kit's Liberty \\($corner\\) (leaves out (.*)|gives a figure for every leakage state and every timing table the specification names for $kit)\\.$" $said -> - left]} {
         error "$corner: the line on what the kit's Liberty leaves out reads '$said'"
     }
     # Leakage table: the state rows, then min, mean, max.
@@ -463,7 +465,8 @@ proc check_pair_corner {lines beside kit corner} {
         set left_edges {}
         foreach r $rows {
             lassign $r e t point a b c ratio
-            foreach v [list $a $b] { if {![string is double -strict $v] || $v <= 0} { error "$corner $e row: '$r'" } }
+            # A number (an enable from a slow input edge can have a negative delay).
+            foreach v [list $a $b] { if {![string is double -strict $v]} { error "$corner $e row: '$r'" } }
             if {$c eq "left out"} {
                 if {$ratio ne "-"} { error "$corner $e: a ratio beside a figure left out" }
                 if {$e ni $left_edges} { lappend left_edges $e }
@@ -1628,7 +1631,7 @@ gate "three-state pair on made-up figures, etchmux_einv_2 beside sg13g2_ebufn_2 
     set t [ts_pair $::tl::root sg13g2_ebufn_2]
     check_ts_pair $t sg13g2_ebufn_2
     set said [ts_said $t]
-    if {![string match "*gives every leakage state and every timing table the specification names for sg13g2_ebufn_2.*" $said]} { fail "not said to give everything: $said" }
+    if {![string match "*gives a figure for every leakage state and every timing table the specification names for sg13g2_ebufn_2.*" $said]} { fail "not said to give everything: $said" }
     if {![regexp {disabled states !A&TE_B, A&TE_B without the output[^\n]*!A&TE_B beside !A&TE_B&!Z and !A&TE_B&Z; A&TE_B beside A&TE_B&!Z and A&TE_B&Z} $t]} { fail "the disabled states without Z are not said: $t" }
     set rows [rows_under [split $t \n] "### Leakage per input state, *"]
     if {[lindex $rows 0 0] ne "!A&!TE_B&Z (sg13g2_ebufn_2: !A&!TE_B&!Z; kit Liberty: !A&!TE_B)"} { fail "first row '[lindex $rows 0 0]'" }
