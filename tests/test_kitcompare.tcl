@@ -20,6 +20,17 @@
 # and one reversed in the ranking section are each caught by their own section's check.
 # Emptied spec tables fail the step with their reason; -cell or -spec without a scratch folder writes no
 # result, and -update with -cell stops before any run.
+# Three-state pairs (etchmux_einv_2 beside sg13g2_einvn_2 and sg13g2_ebufn_2) on made-up figures
+# (tests/cases/kitcompare_tristate_sim.lib and _kit.lib, written by tests/cases/kitcompare_tristate_libs.tcl;
+# the expected figures worked out here from the rule those files follow): the six leakage rows with the
+# kit cell's own state beside each (Z = A for ebufn_2), the kit Liberty's figure or "left out", every
+# ratio, least, mean and greatest in both orders of the states; the capacitances; A -> Z; the four
+# enable and disable edges each in its own row; the line on what the kit's Liberty leaves out, on the
+# case file and on copies with a state or a table removed (named) or present (not named); planted
+# patches that swap the enable edges, swap the pair's least and greatest, or read the kit's tables
+# without its output pin capacitance. The ranking's groups: the tri-state inverters with
+# sg13g2_einvn_2, sg13g2_ebufn_2 alone (and with them when a specification copy gives it `same`); the
+# ranking procedure on a three-state case (tests/cases/minmax_ranking_three_state.txt).
 # Lines that read docs/comparison.md (the committed copy, regenerated after a merge): check_report's
 # patterns ("Made by `tclsh flow/kitcompare.tcl` at", "- KIT, CORNER: ....lib: RESIM: pass, N comparisons",
 # "- CELL: ... (Magic extraction", the "## CELL beside KIT" sections with their area rows, "### Leakage
@@ -611,7 +622,7 @@ fault "the ranking section's capacitance with least and greatest swapped is caug
 fault "kitcompare: a kit cell named nokit in the spec fails" {
     set d [tl::source_copy kit_nokit]
     set spec [tl::read_file $d/docs/spec.md]
-    set n [regsub {\| sg13g2_mux2_1 \| ([\w ]+) \| built \|} $spec {| nokit | \1 | built |} spec]
+    set n [regsub {\| sg13g2_mux2_1 \| ([\w ]+) \| ([^|\n]+) \| built \|} $spec {| nokit | \1 | \2 | built |} spec]
     if {!$n} { fail "no built kit_cells row to rename" }
     tl::write_file $d/docs/spec.md $spec
     set out [tl::expect_fail "kitcompare nokit" tclsh $d/flow/kitcompare.tcl -build [tl::scratch kit_nokit_build] -jobs 1]
@@ -1397,7 +1408,7 @@ foreach {table reason} {
 fault "kitcompare: a kit_cells table with no built row fails, saying why" {
     set d [tl::source_copy kit_none_built]
     set spec [tl::read_file $d/docs/spec.md]
-    set n [regsub -all {(\n\| sg13g2_\w+ \| [\w ]+ \| )built( \|)} $spec {\1not built\2} spec]
+    set n [regsub -all {(\n\| sg13g2_\w+ \| [\w ]+ \| [^|\n]+ \| )built( \|)} $spec {\1not built\2} spec]
     if {!$n} { fail "no built kit_cells row" }
     tl::write_file $d/docs/spec.md $spec
     set b [kit_build kit_none_built_build]
