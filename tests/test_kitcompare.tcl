@@ -1182,7 +1182,8 @@ fault "study.ranking: planted patch ranking-drop-cell.patch (the last cell of ea
     set names [concat [spec::cells] $::kits]
     lassign [tl::run [info nameofexecutable] $d/flow/kitcompare.tcl -build $b -jobs 2] code out
     if {$code != 1} { fail "exit code $code, want 1:\n[string range $out end-1500 end]" }
-    set want "VERDICT: fail kitcompare leakage ranking at [lindex [spec::corners] 0] by the least state: it ranks [expr {[llength $names] - 1}] cell\\(s\\) \\(\[^)\]*\\), the specification names [llength $names]"
+    # One cell fewer in each group of one function.
+    set want "VERDICT: fail kitcompare leakage ranking at [lindex [spec::corners] 0] by the least state: it ranks [expr {[llength $names] - [dict size [own_rank_groups]]}] cell\\(s\\) \\(\[^)\]*\\), the specification names [llength $names]"
     if {![regexp -- $want $out]} { fail "the failure does not name the count:\n[string range $out end-1500 end]" }
 }
 
