@@ -2,9 +2,18 @@
 # per cell of the spec's pins table, ports in the spec's order without VDD and VSS (as the kit's
 # sg13g2_stdcell.v leaves them out), the function from the spec, and specify delays copied from the typ
 # Liberty (the first corner of the spec's corners table) at one table point named in the file's header.
+# A three-state cell (spec::cell_function's three_state: the input that, at 1, turns the output off) is a
+# gate primitive in the kit's style (its sg13g2_einvn_2 is `notif0 (Z, A, TE_B);`): notif0 for a function
+# that inverts one input, bufif0 for one that passes one input, else bufif0 driven by a wire that carries
+# the function. Its specify delays: from every other input the combinational groups, as for a cell that
+# always drives; from the three_state input one path with the six delays (01, 10, 0z, z1, 1z, z0), which
+# Icarus Verilog accepts and applies (0z is the three_state_disable group's cell_rise, 1z its cell_fall,
+# z1 the three_state_enable group's cell_rise, z0 its cell_fall; 01 and 10, which the enable pin never
+# causes, repeat z1 and z0).
 # Icarus Verilog then compiles the file and runs it over every input state against the spec's function.
 # The run's output must be, line for line, every input state of every cell with the spec's function's
-# value (verilog::run_check compares the whole list); an empty pins or corners table fails the gate.
+# value, or z for a three-state cell whose three_state input is 1 (verilog::run_check compares the whole
+# list); an empty pins or corners table fails the gate.
 #   tclsh flow/verilog.tcl ?-cell C? ?-build DIR? ?-scratch DIR? ?-lib PATH? ?-out PATH?
 #     -cell  these cells only
 #     -lib   the Liberty to take the delays from (default: build/lib/<typ library>.lib)
@@ -21,28 +30,50 @@ namespace eval verilog {
 }
 source [file join $verilog::root flow liberty.tcl]
 
-# Specify lines of one cell from its Liberty group: {text ...}, each "(rise, fall)" from the timing
-# group's cell_rise and cell_fall at the point.
-proc verilog::specify_lines {cellgroup output} {
+# {cell_rise cell_fall} of timing group TG at the point.
+proc verilog::rise_fall {tg rp output} {
     variable point
     lassign $point i j
+    set pair {}
+    foreach kind {cell_rise cell_fall} {
+        set g [lindex [liberty::groups [liberty::children $tg] $kind] 0]
+        if {$g eq ""} { error "timing group $rp -> $output has no $kind" }
+        set rows {}
+        foreach r [liberty::complex $g values] { lappend rows [liberty::numbers [list $r]] }
+        set v [lindex $rows $i $j]
+        if {$v eq ""} { error "timing group $rp -> $output: $kind has no entry \[$i\]\[$j\]" }
+        lappend pair $v
+    }
+    return $pair
+}
+
+# Specify lines of one cell from its Liberty group: {text ...}, each "(rise, fall)" from the timing
+# group's cell_rise and cell_fall at the point. THREE_STATE: the cell's three_state input ("" for an
+# output that always drives): its three_state_enable and three_state_disable groups (one each, no `when`;
+# no other group from it) give one path of six delays (the file's header), after the other inputs' paths.
+# A three_state_* group of another pin, or of a cell without a three_state input, is an error.
+proc verilog::specify_lines {cellgroup output {three_state ""}} {
     set xg [lindex [liberty::groups [liberty::children $cellgroup] pin $output] 0]
     if {$xg eq ""} { error "no pin $output in the Liberty cell" }
     set lines {}
+    set ts_groups {}
     foreach tg [liberty::groups [liberty::children $xg] timing] {
         set rp [liberty::attr $tg related_pin]
         set sense [liberty::attr $tg timing_sense]
         set when [liberty::attr $tg when ""]
-        set pair {}
-        foreach kind {cell_rise cell_fall} {
-            set g [lindex [liberty::groups [liberty::children $tg] $kind] 0]
-            if {$g eq ""} { error "timing group $rp -> $output has no $kind" }
-            set rows {}
-            foreach r [liberty::complex $g values] { lappend rows [liberty::numbers [list $r]] }
-            set v [lindex $rows $i $j]
-            if {$v eq ""} { error "timing group $rp -> $output: $kind has no entry \[$i\]\[$j\]" }
-            lappend pair $v
+        set type [liberty::attr $tg timing_type ""]
+        if {$type in {three_state_enable three_state_disable}} {
+            if {$three_state eq ""} { error "timing group $rp -> $output is $type, but the spec gives the cell no three_state input" }
+            if {$rp ne $three_state} { error "timing group $rp -> $output is $type, but the spec's three_state input is $three_state" }
+            if {$when ne ""} { error "timing group $rp -> $output ($type) has a when ($when); a three-state group has none" }
+            if {[dict exists $ts_groups $type]} { error "two $type groups from $rp -> $output" }
+            dict set ts_groups $type [list $sense [rise_fall $tg $rp $output]]
+            continue
         }
+        if {$three_state ne "" && $rp eq $three_state} {
+            error "timing group $rp -> $output is [expr {$type eq "" ? "without a timing_type" : $type}]; the three_state input $three_state has only three_state_enable and three_state_disable groups"
+        }
+        set pair [rise_fall $tg $rp $output]
         set path "($rp => $output) = ([join $pair {, }]);"
         if {$when ne ""} {
             set cond [liberty::attr $tg sdf_cond]
@@ -53,7 +84,37 @@ proc verilog::specify_lines {cellgroup output} {
             lappend lines "\t\t// related_pin $rp, $sense" "\t\t$path"
         }
     }
+    if {$three_state ne ""} {
+        foreach type {three_state_enable three_state_disable} {
+            if {![dict exists $ts_groups $type]} { error "no $type group from $three_state -> $output" }
+        }
+        lassign [dict get $ts_groups three_state_enable] esense epair
+        lassign [dict get $ts_groups three_state_disable] dsense dpair
+        lassign $epair tz1 tz0
+        lassign $dpair t0z t1z
+        lappend lines "\t\t// related_pin $three_state: three_state_enable, $esense (cell_rise Z->1, cell_fall Z->0), and" \
+            "\t\t// three_state_disable, $dsense (cell_rise 0->Z, cell_fall 1->Z): (01, 10, 0z, z1, 1z, z0), 01 and 10 as z1 and z0" \
+            "\t\t($three_state => $output) = ([join [list $tz1 $tz0 $t0z $tz1 $t1z $tz0] {, }]);"
+    }
     return $lines
+}
+
+# The module body's function lines of a cell: {OUTPUT EXPR FUNCTION THREE_STATE} -> text. An output that
+# always drives: an assign. A three-state output: notif0 / bufif0 (the file's header).
+proc verilog::function_text {output expr function three_state} {
+    if {$three_state eq ""} {
+        return "\t// Function: $function\n\tassign $output = $expr;\n"
+    }
+    set out "\t// Function: $function; high impedance while $three_state = 1 (the spec's three_state input)\n"
+    set e [string trim $expr]
+    if {[regexp {^[!~]\s*(\w+)$} $e -> in] || [regexp {^[!~]\s*\(\s*(\w+)\s*\)$} $e -> in]} {
+        append out "\tnotif0 ($output, $in, $three_state);\n"
+    } elseif {[regexp {^(\w+)$} $e -> in] || [regexp {^\(\s*(\w+)\s*\)$} $e -> in]} {
+        append out "\tbufif0 ($output, $in, $three_state);\n"
+    } else {
+        append out "\twire ${output}_value;\n\tassign ${output}_value = $expr;\n\tbufif0 ($output, ${output}_value, $three_state);\n"
+    }
+    return $out
 }
 
 proc verilog::has_when {xg rp} {
@@ -88,10 +149,10 @@ proc verilog::text {libtree libname {cells ""}} {
         append out "module $cell ([join $sig {, }]);\n"
         append out "\toutput [dict get $info output];\n"
         append out "\tinput [join [dict get $info inputs] {, }];\n\n"
-        append out "\t// Function: [dict get $info function]\n"
-        append out "\tassign [dict get $info output] = [dict get $info expr];\n\n"
+        set ts [dict get [spec::cell_function $cell] three_state]
+        append out "[function_text [dict get $info output] [dict get $info expr] [dict get $info function] $ts]\n"
         append out "\tspecify\n"
-        append out "[join [specify_lines $cg [dict get $info output]] \n]\n"
+        append out "[join [specify_lines $cg [dict get $info output] $ts] \n]\n"
         append out "\tendspecify\n"
         append out "endmodule\n`endcelldefine\n"
     }
@@ -99,7 +160,8 @@ proc verilog::text {libtree libname {cells ""}} {
 }
 
 # Compiles PATH with Icarus Verilog (specify on) and checks the output of each of CELLS (default: every
-# cell of the spec's pins table) in every input state against the spec's function; WORKDIR takes the test
+# cell of the spec's pins table) in every input state against the spec's function (z for a three-state
+# cell while its three_state input is 1, the function's value while it is 0); WORKDIR takes the test
 # bench. An error on any difference; returns the number of states checked.
 proc verilog::run_check {path workdir {cells ""}} {
     if {$cells eq ""} { set cells [spec::cells] }
@@ -114,10 +176,13 @@ proc verilog::run_check {path workdir {cells ""}} {
         set ins [dict get $info inputs]
         append tb "\treg [join [lmap p $ins {string cat r${n}_$p}] {, }];\n\twire w${n};\n"
         append tb "\t$cell u$n ([join [concat [list ".[dict get $info output](w$n)"] [lmap p $ins {string cat ".$p" "(r${n}_$p)"}]] {, }]);\n"
+        set ts [dict get [spec::cell_function $cell] three_state]
         foreach s [char::states $ins] {
             dict for {p v} $s { append body "\t\tr${n}_$p = 1'b$v;\n" }
             append body "\t\t#5 \$display(\"CHECK $cell [char::when_text $s] %b\", w$n);\n"
-            lappend expect "CHECK $cell [char::when_text $s] [char::eval_function $info $s]"
+            # A three-state output is z while its three_state input is 1.
+            set want [expr {$ts ne "" && [dict get $s $ts] ? "z" : [char::eval_function $info $s]}]
+            lappend expect "CHECK $cell [char::when_text $s] $want"
         }
         incr n
     }

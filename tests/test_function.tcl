@@ -67,6 +67,216 @@ fault "judge: fewer vectors than the model fails" {
     assert {[llength $p] == 1 && [string match "$first: 7 vectors simulated, the model has 8" [lindex $p 0]]} "expected one problem, got: $p"
 }
 
+# ---- the three-state judge (function::judge_three_state) on made-up figures ----
+# A tri-state inverter's four vectors (inputs A, TE_B; input i is bit i of the vector): the model gives
+# 1, 0, z, z. Clean figures: enabled outputs at the model's rail against either resistor, disabled outputs
+# at the resistor's rail, 0.5 nA through each output. The limits are read from the specification here
+# (the expected problems are written from them, not from the judge).
+set ts_inputs {A TE_B}
+set ts_expected {1 0 z z}
+set imax [spec::limit function_three_state_current_max_na]
+proc ts_clean {vdd pull} {
+    set volts {}
+    set amps {}
+    foreach e $::ts_expected {
+        lappend volts [expr {$e eq "z" ? ($pull eq "VDD" ? $vdd : 0.0) : ($e ? $vdd : 0.0)}]
+        lappend amps 0.5e-9
+    }
+    return [dict create volts $volts amps $amps]
+}
+# Clean figures at every corner, with vector K pulled to PULL at CORNER given volts V and amps I ("" keeps).
+proc ts_meas {{corner ""} {pull ""} {k -1} {v ""} {i ""}} {
+    set m {}
+    dict for {c vdd} $::supplies {
+        foreach p {VDD VSS} {
+            set r [ts_clean $vdd $p]
+            if {$c eq $corner && $p eq $pull} {
+                if {$v ne ""} { dict set r volts [lreplace [dict get $r volts] $k $k $v] }
+                if {$i ne ""} { dict set r amps [lreplace [dict get $r amps] $k $k $i] }
+            }
+            dict set m $c $p $r
+        }
+    }
+    return $m
+}
+proc ts_judge {meas} { return [function::judge_three_state $meas $::supplies $::ts_expected $::ts_inputs] }
+proc ts_state {k} { return [lindex {{A=0 TE_B=0} {A=1 TE_B=0} {A=0 TE_B=1} {A=1 TE_B=1}} $k] }
+
+gate "three-state judge: clean figures at every corner, both resistors, pass" {
+    set p [ts_judge [ts_meas]]
+    assert {[llength $p] == 0} "problems: $p"
+}
+
+# At each corner in turn, every other corner clean: a disabled output just inside and just past each limit
+# of its resistor (pulled to VSS: low frac; pulled to VDD: high frac), the current just under and just over
+# the limit (either sign), and an enabled output just past each logic limit against either resistor.
+dict for {corner vdd} $supplies {
+    set eps [expr {0.001 * $vdd}]
+    set cases [list \
+        "disabled vector 2 pulled to VSS, output just under function_low_max_frac" VSS 2 [expr {$lo * $vdd - $eps}] "" {} \
+        "disabled vector 3 pulled to VSS, output just over function_low_max_frac" VSS 3 [expr {$lo * $vdd + $eps}] "" {reads 'x', disabled (the model gives z) it must follow the resistor to 0} \
+        "disabled vector 2 pulled to VDD, output just over function_high_min_frac" VDD 2 [expr {$hi * $vdd + $eps}] "" {} \
+        "disabled vector 3 pulled to VDD, output just under function_high_min_frac" VDD 3 [expr {$hi * $vdd - $eps}] "" {reads 'x', disabled (the model gives z) it must follow the resistor to 1} \
+        "disabled vector 2 pulled to VDD, current at the limit" VDD 2 "" [expr {$imax * 1e-9}] {} \
+        "disabled vector 2 pulled to VSS, current just under the limit, negative" VSS 2 "" [expr {-0.999 * $imax * 1e-9}] {} \
+        "disabled vector 2 pulled to VDD, current just over the limit" VDD 2 "" [expr {1.001 * $imax * 1e-9}] {disabled, the output's current is * nA, over function_three_state_current_max_na*} \
+        "disabled vector 3 pulled to VSS, current just over the limit, negative" VSS 3 "" [expr {-1.001 * $imax * 1e-9}] {disabled, the output's current is * nA, over function_three_state_current_max_na*} \
+        "disabled vector 3 pulled to VDD, output at the other rail (the cell drives)" VDD 3 0.0 "" {reads '0', disabled (the model gives z) it must follow the resistor to 1} \
+        "enabled vector 0 (model 1) pulled to VSS, output just over function_high_min_frac" VSS 0 [expr {$hi * $vdd + $eps}] "" {} \
+        "enabled vector 0 (model 1) pulled to VSS, output just under function_high_min_frac" VSS 0 [expr {$hi * $vdd - $eps}] "" {reads 'x', the model gives 1} \
+        "enabled vector 0 (model 1) pulled to VDD, output just under function_high_min_frac" VDD 0 [expr {$hi * $vdd - $eps}] "" {reads 'x', the model gives 1} \
+        "enabled vector 1 (model 0) pulled to VDD, output just under function_low_max_frac" VDD 1 [expr {$lo * $vdd - $eps}] "" {} \
+        "enabled vector 1 (model 0) pulled to VDD, output just over function_low_max_frac" VDD 1 [expr {$lo * $vdd + $eps}] "" {reads 'x', the model gives 0} \
+        "enabled vector 1 (model 0) pulled to VSS, output just over function_low_max_frac" VSS 1 [expr {$lo * $vdd + $eps}] "" {reads 'x', the model gives 0} \
+        "enabled vector 1 (model 0) pulled to VSS, output at the other rail" VSS 1 $vdd "" {reads '1', the model gives 0} \
+        "enabled vector 1 (model 0) pulled to VDD, 12 uA through the output (not judged while enabled)" VDD 1 "" 12e-6 {} \
+    ]
+    foreach {what pull k v i want} $cases {
+        set body [list apply {{corner pull k v i want} {
+            set p [ts_judge [ts_meas $corner $pull $k $v $i]]
+            if {$want eq ""} {
+                assert {[llength $p] == 0} "problems: $p"
+            } else {
+                set pattern "$corner vector $k ([ts_state $k]) pulled to $pull: *$want"
+                assert {[llength $p] == 1 && [string match $pattern [lindex $p 0]]} "expected one problem matching '$pattern', got: $p"
+            }
+        }} $corner $pull $k $v $i $want]
+        if {$want eq ""} { gate "three-state judge: $corner: $what passes, the other corners clean" $body } else {
+            fault "three-state judge: $corner: $what fails, naming corner, vector and resistor, the other corners clean" $body
+        }
+    }
+}
+
+fault "three-state judge: a corner without the run pulled to VSS fails" {
+    set first [lindex [dict keys $supplies] 0]
+    set m [ts_meas]
+    dict set m $first [dict remove [dict get $m $first] VSS]
+    set p [ts_judge $m]
+    assert {[llength $p] == 1 && [lindex $p 0] eq "$first: no run with the output pulled to VSS"} "got: $p"
+}
+fault "three-state judge: fewer output voltages, or fewer currents, than the model's vectors fails" {
+    set last [lindex [dict keys $supplies] end]
+    foreach key {volts amps} {
+        set m [ts_meas]
+        dict set m $last VDD $key [lrange [dict get $m $last VDD $key] 0 end-1]
+        set p [ts_judge $m]
+        assert {[llength $p] == 1 && [string match "$last pulled to VDD: * simulated, the model has 4 vectors" [lindex $p 0]]} "$key: got: $p"
+    }
+}
+
+# The greatest disabled current the verdict reports: unequal figures, the greatest at one place then at
+# another (both orders); the enabled vectors' far greater currents are left out.
+fault "three-state: the greatest disabled current is the greatest, in either order, enabled vectors left out" {
+    set c1 [lindex [dict keys $supplies] 0]
+    set c2 [lindex [dict keys $supplies] end]
+    if {$c1 eq $c2} { fail "needs two corners" }
+    foreach {big small} [list [list $c1 VSS 2] [list $c2 VDD 3] [list $c2 VDD 3] [list $c1 VSS 2]] {
+        set m [ts_meas]
+        lassign $big bc bp bk
+        lassign $small sc sp sk
+        dict set m $bc $bp amps [lreplace [dict get $m $bc $bp amps] $bk $bk -7e-9]
+        dict set m $sc $sp amps [lreplace [dict get $m $sc $sp amps] $sk $sk 3e-9]
+        dict set m $c1 VDD amps [lreplace [dict get $m $c1 VDD amps] 1 1 12e-6]
+        lassign [function::greatest_disabled_current $m $ts_expected] na c k p
+        assert {abs($na - 7.0) < 1e-9 && $c eq $bc && $k == $bk && $p eq $bp} "want 7 nA at $big, got $na at $c vector $k $p"
+    }
+}
+
+# ngspice's output read by the gate: a missing or garbled figure is an error naming it.
+fault "three-state: ngspice output without a figure, or with a garbled one, fails the read" {
+    set log ""
+    foreach p {vdd vss} { for {set k 0} {$k < 4} {incr k} { append log "vout_v${k}_$p = 1.0e+00\niout_v${k}_$p = 1.0e-10\n" } }
+    set m [function::measured_three_state $log 4]
+    assert {[dict get $m VSS amps] eq {1.0e-10 1.0e-10 1.0e-10 1.0e-10}} "the full log read as $m"
+    set cut [regsub -line {^iout_v3_vss = .*$} $log ""]
+    if {![catch {function::measured_three_state $cut 4} msg]} { fail "a missing current was accepted" }
+    assert {[string match "*no output current for vector 3 pulled to VSS*" $msg]} "other error: $msg"
+    set bad [regsub -line {^vout_v2_vdd = .*$} $log "vout_v2_vdd = nan"]
+    if {![catch {function::measured_three_state $bad 4} msg]} { fail "a garbled voltage was accepted" }
+    assert {[string match "*no output voltage for vector 2 pulled to VDD*" $msg]} "other error: $msg"
+}
+
+# The model's values for a three-state cell (function::expected, Icarus Verilog): z exactly where the
+# three_state input is 1. A model that drives there, or inverts the enable sense, fails; so does z from a
+# cell that always drives.
+set ts_cell [lindex [lmap c $so::cells { if {[dict get [spec::cell_function $c] three_state] ne ""} { set c } else continue }] 0]
+proc ts_model {dir cell body} {
+    tl::write_file $dir/m.v "`timescale 1ns/1ps\nmodule $cell (Z, A, TE_B); output Z; input A, TE_B; $body endmodule\n"
+    return $dir/m.v
+}
+gate "three-state: the notif0 model gives 1 0 z z (function::expected)" {
+    if {$ts_cell eq ""} { fail "no three-state cell in the pins table" }
+    set d [tl::scratch ts_model_ok]
+    set bits [function::expected $ts_cell [ts_model $d $ts_cell "notif0 (Z, A, TE_B);"] $d]
+    assert {$bits eq {1 0 z z}} "got $bits"
+}
+foreach {what body pattern} {
+    "a model that drives while disabled"  "assign Z = !A;"          "*gives '1' for vector 2 (A=0 TE_B=1), a disabled state (TE_B = 1)*"
+    "a model with the enable sense inverted" "notif1 (Z, A, TE_B);" "*gives 'z' for vector 0 (A=0 TE_B=0), an enabled state (TE_B = 0)*"
+} {
+    fault "three-state: $what fails function::expected" [list apply {{body pattern} {
+        if {$::ts_cell eq ""} { fail "no three-state cell in the pins table" }
+        set d [tl::scratch ts_model_bad]
+        if {![catch {function::expected $::ts_cell [ts_model $d $::ts_cell $body] $d} msg]} { fail "accepted: $msg" }
+        assert {[string match $pattern $msg]} "another error: $msg"
+    }} $body $pattern]
+}
+fault "a mux model that gives z fails function::expected" {
+    set d [tl::scratch mux_model_z]
+    tl::write_file $d/m.v "module $cell (X, A0, A1, S); output X; input A0, A1, S; assign X = S ? 1'bz : A0; endmodule\n"
+    if {![catch {function::expected $cell $d/m.v $d} msg]} { fail "accepted: $msg" }
+    assert {[string match "the model gives 'z' for vector 4" $msg]} "another error: $msg"
+}
+
+# The gate on a stand-in for the tri-state inverters: the kit's sg13g2_einvn_2 schematic netlist (its
+# spice file, the same pins and enable sense), renamed to each three-state cell of the pins table, in a
+# scratch build; the model a notif0. It passes; with the enable sense inverted in the netlist (the output
+# stack's NMOS gated by TE_B, its PMOS by TE) it fails on the vectors, resistors and corners named.
+proc ts_standin {name {invert 0}} {
+    set spice [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set t [tl::read_file $spice]
+    if {![regexp {\n(\.subckt sg13g2_einvn_2 Z A TE_B VDD VSS\n.*?\n\.ends)} $t -> sub]} { error "no sg13g2_einvn_2 in $spice" }
+    if {$invert} {
+        set n 0
+        incr n [regsub -line {^(XN2 net1) TE (VSS VSS .*)$} $sub {\1 TE_B \2} sub]
+        incr n [regsub -line {^(XP1 net2) TE_B (VDD VDD .*)$} $sub {\1 TE \2} sub]
+        if {$n != 2} { error "the kit's sg13g2_einvn_2 has no XN2/XP1 gated by TE/TE_B to swap" }
+    }
+    set d [tl::scratch $name]
+    set cells [lmap c $so::cells { if {[dict get [spec::cell_function $c] three_state] ne ""} { set c } else continue }]
+    if {![llength $cells]} { error "no three-state cell in the pins table" }
+    set m ""
+    foreach c $cells {
+        tl::write_file $d/cells/$c/$c.pex.spice "[string map [list sg13g2_einvn_2 $c] $sub]\n"
+        append m "module $c (Z, A, TE_B); output Z; input A, TE_B; notif0 (Z, A, TE_B); endmodule\n"
+    }
+    tl::write_file $d/m.v $m
+    return [list $d $cells]
+}
+gate "function gate on the kit's einvn_2 netlist standing in for each three-state cell: passes, both resistors, every corner" {
+    lassign [ts_standin ts_standin] d cells
+    set out [so::expect_pass function.tcl -build $d -cell $cells -model $d/m.v]
+    foreach c $cells {
+        assert {[regexp "$c: 4 vectors match the model at [join [dict keys $supplies] {, }], the output pulled to VDD and to VSS by \[0-9.]+ kohm; the greatest disabled output current \[0-9.]+ nA" $out]} "$c not in the verdict: $out"
+    }
+    set rep [tl::read_file $d/reports/function/function.md]
+    assert {[regexp -all -line {^\| \S+ \| \d \| A=\d TE_B=\d \| \S+ kohm to (VDD|VSS) \| .* \| pass \|$} $rep] == 16 * [llength $cells]} "the report has not 16 passing rows a cell: $rep"
+}
+fault "function gate on the stand-in with its enable sense inverted fails, naming vector, resistor and corner" {
+    lassign [ts_standin ts_standin_inverted 1] d cells
+    set c [lindex $cells 0]
+    set out [so::expect_fail "^$c: \\S+ vector 1 \\(A=1 TE_B=0\\) pulled to VDD: output \\S+ V reads '1', the model gives 0" function.tcl -build $d -cell $c -model $d/m.v]
+    foreach corner [dict keys $supplies] {
+        foreach pattern [list "$corner vector 0 (A=0 TE_B=0) pulled to VSS: output * V reads '0', the model gives 1" \
+                "$corner vector 2 (A=0 TE_B=1) pulled to VSS: output * V reads '1', disabled*" \
+                "$corner vector 3 (A=1 TE_B=1) pulled to VDD: disabled, the output's current is *"] {
+            assert {[string match "*$pattern*" $out]} "'$pattern' not in the verdict: $out"
+        }
+    }
+    set rep [tl::read_file $d/reports/function/function.md]
+    assert {[regexp -line {^\| \S+ \| 1 \| A=1 TE_B=0 \| \S+ kohm to VDD \| .* \| FAIL: output \S+ V reads '1', the model gives 0 \|$} $rep]} "the report does not name vector 1 pulled to VDD: $rep"
+}
+
 # Each cell's inputs as the gate takes them (spec::cell_function), against its CDL's PININFO, for every
 # cell of the pins table.
 gate "function: the inputs taken from the spec's pins table are the CDL's input pins, for every cell" {
@@ -81,7 +291,8 @@ gate "function: the inputs taken from the spec's pins table are the CDL's input 
 }
 
 # The product's verdict names every input state at every corner: 2^inputs vectors, the inputs counted
-# here from the pins table (every port but VDD, VSS and the output left of "=" in the function).
+# here from the pins table (every port but VDD, VSS and the output left of "=" in the function), each
+# twice for a three-state cell (the output pulled to VDD, then to VSS).
 gate "function: the product's verdict judged every input state of each cell at every corner" {
     set text [tl::read_file [file join $::tl::build results function.pass]]
     set corners [lmap r [spec::table corners] { dict get $r corner }]
@@ -91,8 +302,11 @@ gate "function: the product's verdict judged every input state of each cell at e
         if {![regexp {^\s*(\w+)\s*=} [dict get $r function] -> out]} { fail "no output in the function of $c" }
         set n [llength [lmap p [dict get $r ports] { if {$p in [list VDD VSS $out]} continue; set p }]]
         set want "$c: [expr {1 << $n}] vectors match the model at [join $corners {, }]"
+        # A three-state cell (three_state column not "-") is judged twice a vector: pulled to VDD, to VSS.
+        set runs 1
+        if {[dict get $r three_state] ne "-"} { append want ", the output pulled to VDD and to VSS"; set runs 2 }
         assert {[string first $want $text] >= 0} "'$want' not in the verdict: $text"
-        incr total [expr {(1 << $n) * [llength $corners]}]
+        incr total [expr {(1 << $n) * [llength $corners] * $runs}]
     }
     assert {[string match "*($total outputs judged)*" $text]} "the verdict does not count $total outputs: $text"
 }
