@@ -38,14 +38,23 @@ proc own_value {expr state} {
     return [expr "($expr) ? 1 : 0"]
 }
 proc own_when {state} { return [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] &] }
+# The three_state input of a cell from the spec's pins row (its three_state column), "" for "-".
+proc own_three_state {cell} {
+    set t [dict get [spec::row pins $cell] three_state]
+    return [expr {$t eq "-" ? "" : $t}]
+}
 # The arcs the function gives: {pin when sense} for every state of the other inputs in which the output
-# follows the pin.
+# follows the pin; for a three-state cell, only the states in which it drives (its three_state input 0),
+# and none from the three_state input itself (its enable and disable groups are no combinational arcs).
 proc own_arcs {cell} {
     lassign [own_pins $cell] ins out expr
+    set ts [own_three_state $cell]
     set arcs {}
     foreach pin $ins {
+        if {$pin eq $ts} continue
         set others [lsearch -all -inline -not -exact $ins $pin]
         foreach s [own_states $others] {
+            if {$ts ne "" && [dict get $s $ts]} continue
             set lo [own_value $expr [concat $s [list $pin 0]]]
             set hi [own_value $expr [concat $s [list $pin 1]]]
             if {$lo != $hi} { lappend arcs [list $pin [own_when $s] [expr {$hi ? "positive_unate" : "negative_unate"}]] }
@@ -57,4 +66,26 @@ proc own_mean {values} {
     set sum 0.0
     foreach v $values { set sum [expr {$sum + $v}] }
     return [expr {$sum / [llength $values]}]
+}
+# The leakage states of a cell as the spec's liberty table names them (leakage, leakage_three_state):
+# the `when` texts in order. Every state of the inputs, first input least significant; a three-state cell's
+# name the output too: an enabled state once, with the function's value, a disabled state twice (output 0,
+# then 1).
+proc own_leakage_whens {cell} {
+    lassign [own_pins $cell] ins out expr
+    set ts [own_three_state $cell]
+    set out_whens {}
+    set n [llength $ins]
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set s {}
+        set i 0
+        foreach p $ins { lappend s $p [expr {($k >> $i) & 1}]; incr i }
+        if {$ts eq ""} { lappend out_whens [own_when $s]; continue }
+        if {![dict get $s $ts]} {
+            lappend out_whens "[own_when $s]&[expr {[own_value $expr $s] ? $out : "!$out"}]"
+        } else {
+            lappend out_whens "[own_when $s]&!$out" "[own_when $s]&$out"
+        }
+    }
+    return $out_whens
 }
