@@ -63,3 +63,65 @@ foreach c $muxes {
         assert {[file exists $s/results/lvs.fail]} "no verdict under the scratch folder"
     }} $c]
 }
+
+# Planted patch patch.tristate_enable (tests/patches/tristate-enable-sense.patch): the enable sense of each
+# tri-state cell inverted, in a copy of the sources, in BOTH its schematic (cells/C/C.sch) and its layout
+# script (cells/C/C.tcl): the output stack's NMOS enable device gated by TE_B and its PMOS enable device by
+# the internal inverted enable, so that Z = !A while TE_B = 1 and floats while TE_B = 0. The layout still
+# matches the schematic, so LVS passes on the copy (a gate case per cell shows it); the function gate,
+# which judges the extracted netlist against the Verilog model (z while TE_B = 1), is the check that must
+# fail on it, for EACH three-state cell of the pins table (a cell with a three_state input): one case per
+# cell, naming the vector and the resistor, so that a miss on one cell is listed alone. A three-state cell
+# whose schematic or layout script the patch does not touch fails its cases (nothing planted there).
+
+# The three-state cells of the pins table: spec::cell_function's three_state is an input.
+proc three_state_cells {} {
+    return [lmap c [spec::cells] { if {[dict get [spec::cell_function $c] three_state] ne ""} { set c } else continue }]
+}
+# The cells whose file of extension EXT (tcl or sch) the enable patch changes, from its "+++ b/" lines.
+proc enable_patched {ext} {
+    set t [tl::read_file [file join $::tl::root tests patches tristate-enable-sense.patch]]
+    return [lmap {- c} [regexp -all -inline -line "^\\+\\+\\+ b/cells/(\\S+)/\\1\\.$ext\\s*\$" $t] { set c }]
+}
+proc require_enable_patched {c} {
+    foreach ext {sch tcl} {
+        if {$c ni [enable_patched $ext]} { fail "the patch has no hunk for cells/$c/$c.$ext: its enable sense is not inverted there" }
+    }
+}
+set ::enable_dir ""
+proc enable_copy {} {
+    if {$::enable_dir ne ""} { return $::enable_dir }
+    set d [tl::source_copy tristate-enable-sense]
+    tl::apply_patch tristate-enable-sense.patch $d
+    set cells [lmap c [three_state_cells] { if {$c in [enable_patched sch] && $c in [enable_patched tcl]} { set c } else continue }]
+    if {![llength $cells]} { error "the patch inverts the enable of no three-state cell of the pins table in both its files" }
+    foreach step {netlist layout pex} {
+        tl::expect_pass "$step on the patched copy" tclsh $d/flow/$step.tcl -root $d -cell $cells -scratch $d/scratch/$step
+    }
+    set ::enable_dir $d
+    return $d
+}
+
+set ts_cells [three_state_cells]
+if {![llength $ts_cells]} {
+    fault "patch.tristate_enable: the pins table names a three-state cell" { fail "no cell of the pins table has a three_state input" }
+}
+foreach c $ts_cells {
+    fault "patch.tristate_enable: $c: the function gate fails on the patched copy" [list apply {{c} {
+        require_enable_patched $c
+        set d [enable_copy]
+        set s $d/scratch/function_$c
+        set out [tl::expect_fail "function" tclsh $d/flow/function.tcl -root $d -cell $c -scratch $s]
+        # Enabled (TE_B = 0) the patched cell floats: pulled to the rail opposite the model's value, the
+        # output reads that rail; the verdict names the vector and the resistor.
+        assert {[regexp -line "^VERDICT: fail function $c: \\S+ vector \\d+ \\(\[^)]*TE_B=0\[^)]*\\) pulled to (VDD|VSS): output \\S+ V reads '\[01]', the model gives \[01]" $out]} "failed for another reason: $out"
+        assert {[file exists $s/results/function.fail]} "no verdict under the scratch folder"
+    }} $c]
+    gate "patch.tristate_enable: $c: the LVS gate passes on the patched copy (the schematic and the layout agree; only the function gate sees the planted bug)" [list apply {{c} {
+        require_enable_patched $c
+        set d [enable_copy]
+        set s $d/scratch/lvs_$c
+        set out [tl::expect_pass "lvs" tclsh $d/flow/lvs.tcl -root $d -cell $c -parts "cell wrapper" -scratch $s]
+        assert {[regexp -line "^VERDICT: pass lvs" $out]} "no pass verdict: $out"
+    }} $c]
+}
