@@ -277,6 +277,38 @@ fault "function gate on the stand-in with its enable sense inverted fails, namin
     assert {[regexp -line {^\| \S+ \| 1 \| A=1 TE_B=0 \| \S+ kohm to VDD \| .* \| FAIL: output \S+ V reads '1', the model gives 0 \|$} $rep]} "the report does not name vector 1 pulled to VDD: $rep"
 }
 
+fault "function gate on the stand-in: a three-state cell's netlist cut to half its bytes fails" {
+    lassign [ts_standin ts_standin_cut] d cells
+    set c [lindex $cells 0]
+    so::truncate $d/cells/$c/$c.pex.spice $d/cells/$c/$c.pex.spice
+    so::expect_fail "^$c \\S+: (ngspice exit|ngspice printed no)" function.tcl -build $d -cell $c -model $d/m.v
+}
+# The three-state figures of the specification, each removed or garbled in a copy of it: the gate fails
+# before any simulation, naming it.
+foreach {what edit pattern} {
+    "without the limit function_three_state_current_max_na"
+        {regsub -line {^\| function_three_state_current_max_na \|.*\n} $t ""}
+        {no row 'function_three_state_current_max_na'}
+    "with the limit function_three_state_current_max_na in uA"
+        {regsub -line {^(\| function_three_state_current_max_na \| [^|]+ \|) nA \|} $t {\1 uA |}}
+        {function_three_state_current_max_na is in 'uA', not nA}
+    "without function_pull_kohm in the three_state table"
+        {regsub -line {^\| function_pull_kohm \|.*\n} $t ""}
+        {no row 'function_pull_kohm'}
+    "with function_pull_kohm not a number"
+        {regsub -line {^(\| function_pull_kohm \|) [^|]+ \|} $t {\1 many |}}
+        {function_pull_kohm 'many' is not a positive number}
+} {
+    fault "function gate on the stand-in: a specification $what fails" [list apply {{edit pattern} {
+        lassign [ts_standin ts_standin_spec] d cells
+        set t [tl::read_file [file join $::tl::root docs spec.md]]
+        set t2 [eval $edit]
+        if {$t2 eq $t} { fail "the edit changed nothing" }
+        tl::write_file $d/spec.md $t2
+        so::expect_fail [string map {( \\( ) \\) ' '} $pattern] function.tcl -build $d -cell $cells -model $d/m.v -spec $d/spec.md
+    }} $edit $pattern]
+}
+
 # Each cell's inputs as the gate takes them (spec::cell_function), against its CDL's PININFO, for every
 # cell of the pins table.
 gate "function: the inputs taken from the spec's pins table are the CDL's input pins, for every cell" {
