@@ -209,7 +209,7 @@ proc verilog::main {argv} {
     set tree [liberty::read $lib]
     char::write_text $out [text $tree [file tail $lib] $cells]
     set n [run_check $out [file join $work char verilog_check] $cells]
-    puts "wrote $out; Icarus Verilog ran it over $n input states of [llength $cells] cell(s), every output as the spec's function"
+    puts "wrote $out; Icarus Verilog ran it over $n input states of [llength $cells] cell(s), every output as the spec's function (z while a three_state input is 1)"
     return [file tail $out]
 }
 
