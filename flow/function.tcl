@@ -42,8 +42,8 @@ proc function::pins {cell} {
     return [list [dict get $f output] [dict get $f inputs]]
 }
 
-# Expected outputs from the Verilog model: a list of 0/1/x, one per vector; vector k sets input i to
-# bit i of k.
+# Expected outputs from the Verilog model: a list of 0, 1 (or z, a three-state cell while disabled), one
+# per vector; vector k sets input i to bit i of k.
 proc function::expected {cell model rundir} {
     lassign [pins $cell] out inputs
     set n [llength $inputs]
