@@ -5,11 +5,19 @@
 #   BLOCK_TYP_LIBS, BLOCK_SLOW_LIBS   the project's Liberty of each corner
 #   BLOCK_LEFS, BLOCK_GDS      the project's cell LEF and GDS
 #   BLOCK_CELLS                the project's cells (kept from the resizer's swaps)
+#   BLOCK_NETLIST              block/scan_chain.v flattened by flow/block.tcl with Yosys
 export DESIGN_NAME     = etchmux_scan_chain
 export DESIGN_NICKNAME = etchmux_scan_chain
 export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES = $(dir $(DESIGN_CONFIG))scan_chain.v
+# The test bus puts two tri-state drivers on each of its nets, which the `check -assert` of ORFS's own
+# synthesis refuses: ORFS takes the netlist that flow/block.tcl flattened from VERILOG_FILES instead.
+export SYNTH_NETLIST_FILES = $(BLOCK_NETLIST)
+# Floorplan's dead-logic removal deletes one of two drivers of a net: the project's cells are dont_touch
+# through it, and released after it (left set, the power hookup skips them).
+export PRE_FLOORPLAN_TCL  = $(dir $(DESIGN_CONFIG))floorplan_keep.tcl
+export POST_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))floorplan_release.tcl
 export SDC_FILE      = $(BLOCK_SDC)
 
 export CORNERS              = $(BLOCK_CORNERS)
@@ -21,9 +29,15 @@ export ADDITIONAL_GDS       = $(BLOCK_GDS)
 # the instances of the netlist stay.
 export DONT_USE_CELLS      += $(BLOCK_CELLS)
 
+# ORFS's clock tree arguments with -dont_use_dummy_load added: the dummy loads CTS adds to balance the
+# tree (inverters with an open output, clkload*) have no parasitics on their outputs, and OpenSTA counts
+# them as unannotated drivers (limit block_unannotated_nets_max).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
 # The platform's power grid needs a core of about 60 um or more; 17.5 um margin for its rings. The three
-# chains of 8 stages (24 flops, 24 muxes, the port buffers) fill about 27 % of a 90 um core, under
-# PLACE_DENSITY.
+# chains of 8 stages and the test bus (25 flops with the select's, 24 muxes, 16 tri-state inverters, the
+# decode and the port buffers) fill about 31 % of a 90 um core (ORFS's "Design area" line at routing),
+# under PLACE_DENSITY.
 export DIE_AREA      = 0 0 125 125
 export CORE_AREA     = 17.5 17.5 107.5 107.5
 export PLACE_DENSITY = 0.35

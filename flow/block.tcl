@@ -168,12 +168,13 @@ proc block::lvs_outcome {log} { return [lvs::judge_log $log] }
 
 # --- the cells of the routed block: instances per master, pins without an access point ------------
 
-# The instances of a flat structural Verilog netlist as ORFS writes it (Yosys's 1_2_yosys.v, OpenROAD's
-# 6_final.v): dict master -> list of instance names, in the netlist's order. One module; every statement
-# is a declaration (input, output, inout, wire), an assign or an instance "MASTER NAME (...)"; comments
-# and (* attributes *) are dropped. Any other statement, a second module or a missing endmodule is an
-# error naming WHAT.
-proc block::netlist_instances {text what} {
+# The instance statements of a flat structural Verilog netlist as ORFS writes it (Yosys's 1_2_yosys.v,
+# OpenROAD's 6_final.v, flow/block.tcl's own flattened netlist): a list of {master name conns}, CONNS the
+# text between the instance's parentheses, in the netlist's order. One module; every statement is a
+# declaration (input, output, inout, wire), an assign or an instance "MASTER NAME (...)"; comments and
+# (* attributes *) are dropped. Any other statement, a second module or a missing endmodule is an error
+# naming WHAT.
+proc block::netlist_statements {text what} {
     regsub -all {/\*.*?\*/} $text { } text
     regsub -all {\(\*.*?\*\)} $text { } text
     regsub -all -line {//.*$} $text { } text
@@ -195,7 +196,7 @@ proc block::netlist_instances {text what} {
         if {[regexp {^(input|output|inout|wire|assign)\M} $s]} continue
         if {[regexp {^([A-Za-z_][A-Za-z0-9_$]*)\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$]*)\s*\((.*)\)$} $s -> master name conns]
                 && $master ni {module endmodule input output inout wire assign}} {
-            dict lappend out $master [string trimleft $name \\]
+            lappend out [list $master [string trimleft $name \\] $conns]
             continue
         }
         error "unparsed statement in $what: '[string range [regsub -all {\s+} $s { }] 0 120]'"
@@ -204,12 +205,24 @@ proc block::netlist_instances {text what} {
     return $out
 }
 
+# The instances of a flat netlist (block::netlist_statements): dict master -> list of instance names, in
+# the netlist's order.
+proc block::netlist_instances {text what} {
+    set out {}
+    foreach st [netlist_statements $text $what] {
+        lassign $st master name
+        dict lappend out $master $name
+    }
+    return $out
+}
+
 # The instance count of every cell of CELLS (the specification's pins table) in INSTANCES
-# (block::netlist_instances), judged by the limit block_cell_instances_min (the scan chain has 8 stages
-# per mux topology): dict rows (cell -> count) and failures, one naming each cell without an instance
+# (block::netlist_instances) of the netlist WHERE names, judged by the limit block_cell_instances_min (the
+# scan chains have 8 stages per mux topology, the test bus 8 bits with a driver of each tri-state cell on
+# each): dict rows (cell -> count) and failures, one naming each cell without an instance
 # (block.every_cell) or with fewer than the limit. An empty CELLS is a failure too: a check that judged no
 # cell.
-proc block::judge_every_cell {instances cells} {
+proc block::judge_every_cell {instances cells {where "the routed block"}} {
     set rows {}; set failures {}
     if {![llength $cells]} {
         return [dict create rows {} failures [list "no cell judged: the cell list of the pins table is empty"]]
@@ -219,9 +232,9 @@ proc block::judge_every_cell {instances cells} {
         set n [expr {[dict exists $instances $cell] ? [llength [dict get $instances $cell]] : 0}]
         dict set rows $cell $n
         if {$n == 0} {
-            lappend failures "$cell has no instance in the routed block (block.every_cell: the block uses every cell of the pins table; limit block_cell_instances_min $min)"
+            lappend failures "$cell has no instance in $where (block.every_cell: the block uses every cell of the pins table; limit block_cell_instances_min $min)"
         } elseif {$n < $min} {
-            lappend failures "$cell has $n [expr {$n == 1 ? "instance" : "instances"}] in the routed block, fewer than the limit block_cell_instances_min $min"
+            lappend failures "$cell has $n [expr {$n == 1 ? "instance" : "instances"}] in $where, fewer than the limit block_cell_instances_min $min"
         }
     }
     return [dict create rows $rows failures $failures]
@@ -449,6 +462,372 @@ proc block::drc_report {build} {
 }
 proc block::lvs_log {build} { return [file join [work $build] lvs run [design].log] }
 
+# --- the test bus: the flat netlist ORFS reads; nets with several drivers -----------------------------
+# Two tri-state drivers on one net fail the `check -assert` of ORFS's own synthesis, so the gate flattens
+# block/scan_chain.v with a Yosys script of its own (block::flatten) and hands ORFS the result as
+# SYNTH_NETLIST_FILES. The bus check (block::judge_bus) reads a flat netlist's nets with more than one
+# driver and decides, from the cells' Liberty functions, whether any state of the logic that drives
+# their enable pins turns two drivers of one net on at once.
+
+namespace eval block {
+    # Yosys replaces each connection of two ports of the block (so_k = q_k[7]) by this buffer, as ORFS's
+    # synthesis does with the platform's MIN_BUF_CELL_AND_PORTS.
+    variable assign_buffer {sg13g2_buf_1 A X}
+    # The most free variables (ports, flop outputs, outputs of cells without a Liberty function) the bus
+    # check enumerates for one net: 2^N states. A bound on the run time, not a limit on the design: a net
+    # past it fails as undecided.
+    variable max_free_variables 16
+}
+
+# The source of the block's Verilog (block/config.mk's VERILOG_FILES names the same file).
+proc block::verilog_source {} { return [file join [root] block scan_chain.v] }
+proc block::flat_netlist {build} { return [file join [work $build] [design].v] }
+
+# Blackbox modules for the cells of the pins table (their ports; the output is the function's), so that
+# Yosys flattens the block without the cells' views.
+proc block::project_stubs {} {
+    set s "// Written by flow/block.tcl: the ports of each cell of the specification's pins table.\n"
+    foreach cell [spec::cells] {
+        set f [spec::cell_function $cell]
+        set out [dict get $f output]
+        set ins [dict get $f inputs]
+        append s "(* blackbox *)\nmodule $cell ([join [concat [list $out] $ins] {, }]);\n"
+        append s "  output $out;\n  input [join $ins {, }];\nendmodule\n"
+    }
+    return $s
+}
+
+# The warnings of a Yosys log TEXT: list of {message detail}, DETAIL the indented lines after it.
+proc block::yosys_warnings {text} {
+    set out {}; set cur ""
+    foreach line [split $text \n] {
+        if {[regexp {^Warning: (.*)$} $line -> msg]} {
+            if {$cur ne ""} { lappend out $cur }
+            set cur [list $msg {}]
+            continue
+        }
+        if {$cur ne "" && [regexp {^\s+(\S.*)$} $line -> d]} {
+            lset cur 1 [concat [lindex $cur 1] [list $d]]
+            continue
+        }
+        if {$cur ne ""} { lappend out $cur; set cur "" }
+    }
+    if {$cur ne ""} { lappend out $cur }
+    return $out
+}
+
+# Flattens the block's Verilog SRC with Yosys into OUT (flat, structural, one module, the vector ports
+# kept): the kit's cells read from its Liberty KITLIB (ports only, -lib), the project's as blackboxes with
+# the ports of the pins table. Yosys's `check` runs without -assert: two drivers on a net are the test
+# bus. The run's log is OUT's name with .log (Yosys's own, .log.yosys); a failed run, or a warning other
+# than "multiple conflicting drivers" (the bus nets, judged by block::judge_bus), is an error. Returns the
+# number of nets Yosys's check found with several drivers.
+proc block::flatten {src kitlib out} {
+    variable assign_buffer
+    if {[auto_execok yosys] eq ""} { error "tool 'yosys' is not on PATH" }
+    need $src "block Verilog"
+    need $kitlib "kit Liberty"
+    set dir [file dirname $out]
+    file mkdir $dir
+    set base [file rootname $out]
+    set stubs $base.cells.v
+    set fh [open $stubs w]; puts -nonewline $fh [project_stubs]; close $fh
+    set ys $base.ys
+    set fh [open $ys w]
+    puts $fh "read_liberty -lib [list $kitlib]"
+    puts $fh "read_verilog [list $stubs]"
+    puts $fh "read_verilog [list $src]"
+    puts $fh "hierarchy -check -top [design]"
+    puts $fh "proc"
+    puts $fh "flatten"
+    puts $fh "opt_clean -purge"
+    puts $fh "splitnets"
+    puts $fh "insbuf -buf $assign_buffer"
+    # Yosys's own check, without -assert: its warnings are judged below.
+    puts $fh "check"
+    puts $fh "write_verilog -noattr -nohex -nodec [list $out]"
+    close $fh
+    set log $base.log
+    file delete -force $out
+    set code [run_logged $log yosys -q -l $log.yosys -s $ys]
+    if {$code != 0} {
+        set text [read_text $log]
+        set errs [regexp -all -inline -line {^ERROR: .*$} $text]
+        error "Yosys exited $code flattening $src (see $log)[expr {[llength $errs] ? ": [join $errs { | }]" : ""}]"
+    }
+    need $out "flat netlist"
+    set multi 0; set other {}
+    foreach w [yosys_warnings [read_text $log.yosys]] {
+        if {[regexp {^multiple conflicting drivers for } [lindex $w 0]]} { incr multi; continue }
+        lappend other [lindex $w 0]
+    }
+    if {[llength $other]} { error "Yosys warned flattening $src (see $log.yosys): [join $other { | }]" }
+    return $multi
+}
+
+# The connections of an instance statement's CONNS text (block::netlist_statements): dict pin -> net, by
+# name (".PIN(NET)"), net names with Verilog's escape (a leading backslash, a closing space) removed, ""
+# for an open pin. A connection of another form (by position, a concatenation) is an error naming WHAT.
+proc block::connections {conns what} {
+    set out {}
+    set rest $conns
+    set re {^\s*\.\s*([A-Za-z_][A-Za-z0-9_$]*)\s*\(\s*(\\\S+\s|[A-Za-z_][A-Za-z0-9_$]*(?:\[\d+\])?|\d+'[bB][01])?\s*\)\s*(,|$)}
+    while {[string trim $rest] ne ""} {
+        if {![regexp -indices $re $rest all pin net]} {
+            error "$what: unparsed connection '[string range [string trim $rest] 0 60]'"
+        }
+        set p [string range $rest {*}$pin]
+        set n [string trim [string range $rest {*}$net]]
+        if {[dict exists $out $p]} { error "$what: pin $p connected twice" }
+        dict set out $p [string trimleft $n \\]
+        set rest [string range $rest [expr {[lindex $all 1] + 1}] end]
+    }
+    return $out
+}
+
+# A Liberty Boolean expression (a pin's function or three_state) as a Tcl expression over $v(PIN) for
+# each pin it names: {expr pins}. Operators ! * & + | ^, parentheses, the constants 0 and 1; any other
+# form (juxtaposition, the postfix ') is an error.
+proc block::liberty_expr {text} {
+    set out ""; set pins {}
+    set rest [string trim $text]
+    set prev op
+    while {$rest ne ""} {
+        if {[regexp {^\s+(.*)$} $rest -> rest]} continue
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)(.*)$} $rest -> id rest]} {
+            if {$prev eq "operand"} { error "Liberty expression '$text': two operands without an operator" }
+            append out "\$v($id)"
+            if {$id ni $pins} { lappend pins $id }
+            set prev operand; continue
+        }
+        if {[regexp {^([01])(.*)$} $rest -> c rest]} {
+            if {$prev eq "operand"} { error "Liberty expression '$text': two operands without an operator" }
+            append out $c; set prev operand; continue
+        }
+        set ch [string index $rest 0]
+        set rest [string range $rest 1 end]
+        switch -- $ch {
+            ( { if {$prev eq "operand"} { error "Liberty expression '$text': two operands without an operator" }; append out "("; set prev op }
+            ) { append out ")"; set prev operand }
+            ! { append out "!"; set prev op }
+            * - & { append out " && "; set prev op }
+            + - | { append out " || "; set prev op }
+            ^ { append out " ^ "; set prev op }
+            default { error "Liberty expression '$text': unknown character '$ch'" }
+        }
+    }
+    if {$out eq ""} { error "empty Liberty expression" }
+    # A syntax check with every pin at 0.
+    set v() 0
+    foreach p $pins { set v($p) 0 }
+    if {[catch {expr $out} e]} { error "Liberty expression '$text': $e" }
+    return [list $out $pins]
+}
+
+# The pins of the cells of a Liberty file TEXT: dict cell -> dict pin -> {direction D function F
+# three_state T} (F and T "" when absent), read line by line, groups counted by their braces. Only the
+# cells of CELLS when given.
+proc block::liberty_pins {text {cells {}}} {
+    set out {}
+    set stack {}
+    foreach line [split $text \n] {
+        set opens [regexp -all {\{} $line]
+        set closes [regexp -all {\}} $line]
+        if {$opens && [regexp {^\s*([A-Za-z_]+)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{} $line -> group arg]} {
+            lappend stack [list $group $arg]
+            incr opens -1
+        }
+        for {set i 0} {$i < $opens} {incr i} { lappend stack {? ?} }
+        set depth [llength $stack]
+        if {$depth == 3 && [lindex $stack 1 0] eq "cell" && [lindex $stack 2 0] eq "pin"
+                && [regexp {^\s*(direction|function|three_state)\s*:\s*"?([^";]*?)"?\s*;\s*$} $line -> key val]} {
+            set cell [lindex $stack 1 1]
+            if {![llength $cells] || $cell in $cells} {
+                set pin [lindex $stack 2 1]
+                if {![dict exists $out $cell $pin]} { dict set out $cell $pin {direction "" function "" three_state ""} }
+                dict set out $cell $pin $key $val
+            }
+        }
+        for {set i 0} {$i < $closes} {incr i} {
+            if {![llength $stack]} { error "Liberty text: a closing brace without a group" }
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    if {[llength $stack]} { error "Liberty text ends inside the group [lindex $stack end 0]" }
+    return $out
+}
+
+# The pins of the cells of the pins table, from the specification: dict as block::liberty_pins (the
+# output carries the spec's three_state; its function is left "", so the bus check takes it as free).
+proc block::project_pins {} {
+    set out {}
+    foreach cell [spec::cells] {
+        set f [spec::cell_function $cell]
+        dict set out $cell [dict get $f output] [dict create direction output function "" three_state [dict get $f three_state]]
+        foreach in [dict get $f inputs] { dict set out $cell $in {direction input function "" three_state ""} }
+    }
+    return $out
+}
+
+# The bus check of a flat netlist TEXT (WHAT names it), with PINS the cells' pins (block::liberty_pins of
+# the kit's Liberty, block::project_pins): every net with more than one driver (an output pin of a cell, an
+# input port of the block counting as a driver) is a bus. Every driver of a bus must be a three-state
+# output. Each driver is on when its three_state expression is false; the expression's pins lead back
+# through the cells with a Liberty function (kit gates, buffers, inverters) to free variables: ports,
+# flop outputs, outputs of cells without a function, the constants 1'b0/1'b1 excepted. Every state of
+# those variables is tried; a bus fails when one state turns two of its drivers on (contention), and is
+# listed with the states that leave it undriven. Returns dict
+#   buses     list of dicts {net drivers free states contention undriven}: DRIVERS {instance master pin},
+#             FREE the free variables, STATES the count tried, CONTENTION the first state (dict variable ->
+#             value) with two drivers on and which ("" when none), UNDRIVEN the count of states with none on
+#   failures  the buses that fail, and a netlist without a bus (the block's test bus), each with a reason
+proc block::judge_bus {text what pins} {
+    variable max_free_variables
+    set insts {}
+    set drivers {}
+    foreach st [netlist_statements $text $what] {
+        lassign $st master name conns
+        set c [connections $conns "$what: $name"]
+        dict set insts $name [dict create master $master conns $c]
+        if {![dict exists $pins $master]} { continue }
+        dict for {pin net} $c {
+            if {$net eq "" || ![dict exists $pins $master $pin]} continue
+            if {[dict get $pins $master $pin direction] in {output inout tristate}} {
+                dict lappend drivers $net [list $name $master $pin]
+            }
+        }
+    }
+    # Cells without Liberty pins cannot be read: their outputs are unknown, so a net they drive could
+    # hide a second driver. Name them.
+    set unknown {}
+    dict for {n i} $insts {
+        if {![dict exists $pins [dict get $i master]]} { lappend unknown [dict get $i master] }
+    }
+    set unknown [lsort -unique $unknown]
+    set failures {}
+    if {[llength $unknown]} { lappend failures "$what: cells without pin directions (not in the kit's Liberty nor the pins table): [join $unknown {, }]" }
+    # Input ports drive their nets too.
+    foreach p [input_port_bits $text] { dict lappend drivers $p [list $p port ""] }
+    set buses {}
+    dict for {net ds} $drivers {
+        if {[llength $ds] < 2} continue
+        set row [dict create net $net drivers $ds free {} states 0 contention "" undriven 0]
+        set offs {}
+        set bad ""
+        foreach d $ds {
+            lassign $d inst master pin
+            set ts [expr {$master eq "port" ? "" : [dict get $pins $master $pin three_state]}]
+            if {$ts eq ""} { set bad "$inst[expr {$master eq "port" ? " (input port)" : "/$pin ($master)"}] always drives"; break }
+            lassign [liberty_expr $ts] e epins
+            set nets {}
+            foreach p $epins {
+                set c [dict get $insts $inst conns]
+                if {![dict exists $c $p] || [dict get $c $p] eq ""} { set bad "$inst/$p, the enable of $master, is open"; break }
+                dict set nets $p [dict get $c $p]
+            }
+            if {$bad ne ""} break
+            lappend offs [list $inst $e $nets]
+        }
+        if {$bad ne ""} {
+            lappend failures "bus $net: $bad"
+            lappend buses $row
+            continue
+        }
+        # The free variables of every enable's logic.
+        set free {}
+        foreach off $offs {
+            foreach n [dict values [lindex $off 2]] { set free [lsort -unique [concat $free [cone_vars $n $drivers $insts $pins {}]]] }
+        }
+        dict set row free $free
+        if {[llength $free] > $max_free_variables} {
+            lappend failures "bus $net: undecided, its enables depend on [llength $free] free variables (more than $max_free_variables)"
+            lappend buses $row
+            continue
+        }
+        set n [expr {1 << [llength $free]}]
+        dict set row states $n
+        for {set s 0} {$s < $n} {incr s} {
+            set state {}
+            set k 0
+            foreach f $free { dict set state $f [expr {($s >> $k) & 1}]; incr k }
+            set on {}
+            foreach off $offs {
+                lassign $off inst e nets
+                array unset v
+                dict for {p pn} $nets { set v($p) [net_value $pn $state $drivers $insts $pins {}] }
+                if {![expr $e]} { lappend on $inst }
+            }
+            if {[llength $on] >= 2 && [dict get $row contention] eq ""} {
+                dict set row contention [dict create state $state on $on]
+            }
+            if {![llength $on]} { dict incr row undriven }
+        }
+        if {[dict get $row contention] ne ""} {
+            set c [dict get $row contention]
+            lappend failures "bus $net: [join [dict get $c on] { and }] drive it at once when [join [lmap {var val} [dict get $c state] {format %s=%s $var $val}] {, }]"
+        }
+        lappend buses $row
+    }
+    if {![llength $buses]} { lappend failures "$what has no net with more than one driver: the block's test bus is missing" }
+    return [dict create buses $buses failures $failures]
+}
+
+# The bits of the input ports of a flat netlist TEXT ("input NAME;", "input [M:L] NAME;").
+proc block::input_port_bits {text} {
+    set out {}
+    foreach {- msb lsb name} [regexp -all -inline -line {^\s*input\s+(?:\[(\d+):(\d+)\]\s+)?\\?(\S+?)\s*;} $text] {
+        if {$msb eq ""} { lappend out $name; continue }
+        for {set i [expr {min($msb,$lsb)}]} {$i <= max($msb,$lsb)} {incr i} { lappend out "$name\[$i\]" }
+    }
+    return $out
+}
+
+# The combinational driver of NET: {instance master pin expr pins} when one cell output with a Liberty
+# function over that cell's input pins drives it, else "" (a free variable: a port, a flop's output, a
+# cell without a function, a net with several drivers, an undriven net).
+proc block::comb_driver {net drivers insts pins} {
+    if {![dict exists $drivers $net] || [llength [dict get $drivers $net]] != 1} { return "" }
+    lassign [lindex [dict get $drivers $net] 0] inst master pin
+    if {$master eq "port"} { return "" }
+    set f [dict get $pins $master $pin function]
+    if {$f eq "" || [dict get $pins $master $pin three_state] ne ""} { return "" }
+    if {[catch {liberty_expr $f} x]} { return "" }
+    lassign $x e fpins
+    foreach p $fpins {
+        if {![dict exists $pins $master $p] || [dict get $pins $master $p direction] ne "input"} { return "" }
+    }
+    return [list $inst $master $pin $e $fpins]
+}
+
+# The free variables NET depends on (block::comb_driver); SEEN the nets on the way (a loop is an error).
+proc block::cone_vars {net drivers insts pins seen} {
+    if {[regexp {^\d+'[bB][01]$} $net]} { return {} }
+    if {$net in $seen} { error "combinational loop through the net $net" }
+    set d [comb_driver $net $drivers $insts $pins]
+    if {$d eq ""} { return [list $net] }
+    lassign $d inst master pin e fpins
+    set out {}
+    foreach p $fpins {
+        set c [dict get $insts $inst conns]
+        if {![dict exists $c $p] || [dict get $c $p] eq ""} { error "$inst/$p ($master) is open" }
+        set out [concat $out [cone_vars [dict get $c $p] $drivers $insts $pins [concat $seen [list $net]]]]
+    }
+    return [lsort -unique $out]
+}
+
+# The value of NET in STATE (dict free variable -> 0/1), through the combinational cells that drive it.
+proc block::net_value {net state drivers insts pins seen} {
+    if {[regexp {^\d+'[bB]([01])$} $net -> b]} { return $b }
+    if {[dict exists $state $net]} { return [dict get $state $net] }
+    if {$net in $seen} { error "combinational loop through the net $net" }
+    set d [comb_driver $net $drivers $insts $pins]
+    if {$d eq ""} { error "net $net is neither free nor driven by a cell with a function" }
+    lassign $d inst master pin e fpins
+    set c [dict get $insts $inst conns]
+    foreach p $fpins { set v($p) [net_value [dict get $c $p] $state $drivers $insts $pins [concat $seen [list $net]]] }
+    return [expr {[expr $e] ? 1 : 0}]
+}
+
 # --- the steps -------------------------------------------------------------------------------------
 
 proc block::run_orfs {o} {
@@ -482,7 +861,8 @@ proc block::run_orfs {o} {
         lappend lefs $lef
         lappend gds [cell_view [dict get $o cells] $cell gds]
     }
-    lappend vars "BLOCK_LEFS=$lefs" "BLOCK_GDS=$gds" "BLOCK_CELLS=[spec::cells]"
+    lappend vars "BLOCK_LEFS=$lefs" "BLOCK_GDS=$gds" "BLOCK_CELLS=[spec::cells]" \
+        "BLOCK_NETLIST=[need [flat_netlist $build] {flat netlist (the netlist step)}]"
 
     file delete -force [file join $work orfs]
     set log [file join $work orfs.log]
@@ -498,9 +878,10 @@ proc block::run_orfs {o} {
     }
     set r [results_dir $build]
     foreach f {6_final.gds 6_final.odb 6_final.v 6_final.spef} { need [file join $r $f] "ORFS result" }
-    # Floorplan's dead-logic removal deletes instances silently: every project-cell instance that
-    # synthesis kept must still be in the routed netlist (the cells step then judges that each cell of
-    # the pins table has one).
+    # Floorplan's dead-logic removal deletes instances silently (block/floorplan_keep.tcl guards the
+    # project's cells): every project-cell instance of the netlist ORFS read (1_2_yosys.v, a copy of the
+    # flat netlist) must still be in the routed netlist (the cells step then judges that each cell of the
+    # pins table has enough).
     set syn [netlist_instances [read_text [need [file join $r 1_2_yosys.v] "ORFS result"]] 1_2_yosys.v]
     set fin [netlist_instances [read_text [file join $r 6_final.v]] 6_final.v]
     set counts {}
@@ -532,6 +913,95 @@ proc block::run_cells {o} {
     if {[llength [dict get $verdict failures]]} { error "cells: [join [dict get $verdict failures] {; }]" }
     set counts [lmap {c n} [dict get $verdict rows] {list $n $c}]
     return "cells: every cell of the pins table is in the routed block ([join [lmap x $counts {join $x { }}] {, }]; limit block_cell_instances_min [spec::limit block_cell_instances_min])"
+}
+
+# The pins the bus check reads: the kit's cells from its Liberty of the specification's first corner
+# (their functions and three_state are the same at every corner), the project's from the pins table.
+proc block::bus_pins {kit} {
+    set lib [kit_liberty $kit [lindex [spec::corners] 0]]
+    return [dict merge [liberty_pins [read_text $lib]] [project_pins]]
+}
+
+# The netlist ORFS reads: block/scan_chain.v flattened by Yosys (block::flatten) into
+# build/block/<design>.v; before ORFS starts, the cells of the pins table must each have
+# block_cell_instances_min instances in it, and its buses pass the bus check.
+proc block::run_netlist {o} {
+    variable census
+    set build [dict get $o build]
+    set src [verilog_source]
+    set out [flat_netlist $build]
+    set kitlib [kit_liberty [dict get $o kit] [lindex [spec::corners] 0]]
+    set multi [flatten $src $kitlib $out]
+    set text [read_text $out]
+    set verdict [judge_every_cell [netlist_instances $text $out] [spec::cells] "the flattened netlist"]
+    set bus [judge_bus $text $out [bus_pins [dict get $o kit]]]
+    dict set census bus_flat $bus
+    dict set census bus_flat_netlist $out
+    set failures [concat [dict get $verdict failures] [dict get $bus failures]]
+    set n [llength [dict get $bus buses]]
+    if {$n != $multi} {
+        lappend failures "Yosys warned of $multi nets with several drivers, the bus check read $n"
+    }
+    if {[llength $failures]} { error "netlist: [join $failures {; }]" }
+    return "netlist: flattened $src by Yosys into $out; every cell of the pins table has at least block_cell_instances_min ([spec::limit block_cell_instances_min]) instances; [bus_summary $bus]"
+}
+
+# One line on a bus check's result (block::judge_bus).
+proc block::bus_summary {bus} {
+    set rows [dict get $bus buses]
+    set drivers [lsort -unique [lmap r $rows {llength [dict get $r drivers]}]]
+    set states 0
+    foreach r $rows { incr states [dict get $r states] }
+    return "bus: [llength $rows] nets with [join $drivers { or }] drivers, $states states of their enable logic tried, none drives a net from two"
+}
+
+# The bus check on the routed netlist 6_final.v (the resizer may have buffered the enable lines).
+proc block::run_bus {o} {
+    variable census
+    set build [dict get $o build]
+    set v [need [file join [results_dir $build] 6_final.v] "routed netlist"]
+    dict set census bus_netlist $v
+    set bus [judge_bus [read_text $v] $v [bus_pins [dict get $o kit]]]
+    dict set census bus $bus
+    if {[llength [dict get $bus failures]]} { error "bus: [join [dict get $bus failures] {; }]" }
+    return [bus_summary $bus]
+}
+
+# The report REP/bus.md: each net with more than one driver, in the flattened netlist and the routed one
+# (what the netlist and bus steps read; "not read" for a step that did not run).
+proc block::write_bus_report {rep} {
+    variable census
+    set s "# Test bus of the block\n\n"
+    append s "Nets with more than one driver, from each netlist the gate read. Each driver is a three-state\
+        output, on while its three_state expression (Liberty; the pins table for the project's cells) is\
+        false; the expression's pins are followed back through the cells that have a Liberty function to\
+        free variables (ports, flop outputs, cells without a function), and every state of those variables\
+        is tried. A net fails when a state turns two of its drivers on. \"undriven\" counts the states that\
+        leave it with none on (the select changing: one clock cycle, block/scan_chain.v). Contention while\
+        signals change (the gates' delays) is not judged here.\n"
+    set any 0
+    foreach {key nkey title} {bus_flat bus_flat_netlist "Flattened netlist (netlist step)" bus bus_netlist "Routed netlist (bus step)"} {
+        append s "\n## $title\n\n"
+        if {![dict exists $census $key]} { append s "Not read.\n"; continue }
+        append s "Netlist: [dict get $census $nkey]\n\n"
+        set bus [dict get $census $key]
+        append s "| net | drivers | free variables | states | undriven | two on at once | verdict |\n|---|---|---|---|---|---|---|\n"
+        foreach r [dict get $bus buses] {
+            set ds [join [lmap d [dict get $r drivers] {lassign $d i m p; format "%s (%s)" $i $m}] ", "]
+            set c [dict get $r contention]
+            if {$c eq ""} {
+                set cs [expr {[dict get $r states] ? "none" : "not tried"}]
+            } else {
+                set cs "[join [dict get $c on] { and }] when [join [lmap {var val} [dict get $c state] {format %s=%s $var $val}] {, }]"
+            }
+            set ok [expr {$c eq "" && [dict get $r states] > 0}]
+            append s "| [dict get $r net] | $ds | [join [dict get $r free] { }] | [dict get $r states] | [dict get $r undriven] | $cs | [expr {$ok ? "pass" : "FAIL"}] |\n"
+        }
+        set f [dict get $bus failures]
+        append s "\nResult: [expr {[llength $f] ? "FAIL" : "pass"}]\n"
+        foreach x $f { append s "- $x\n" }
+    }
+    set fh [open [file join $rep bus.md] w]; puts -nonewline $fh $s; close $fh
 }
 
 # The router's pin access, read from LOG (the detailed router's, or after a failed ORFS run the last
@@ -752,7 +1222,9 @@ proc block::main {argv} {
     # failed ORFS run the pin access is still read, when a log holds it (a pin without an access point
     # stops ORFS in its global routing), so that the report names the cell.
     set block::census {}
-    foreach step {orfs cells pin_access drc lvs sta} {
+    # The netlist step writes the netlist ORFS reads: without it (or with a cell short or a contention
+    # in it) ORFS does not run.
+    foreach step {netlist orfs cells bus pin_access drc lvs sta} {
         set t0 [clock milliseconds]
         set code [catch {run_$step $o} msg]
         set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
@@ -760,6 +1232,7 @@ proc block::main {argv} {
             lappend failures $msg
             lappend lines "$step: FAIL ($dt s) $msg"
             puts "block: $step failed ($dt s): $msg"
+            if {$step eq "netlist"} break
             if {$step eq "orfs"} {
                 set after [pin_access_after_orfs_failure $o]
                 if {[dict exists $after line]} { lappend lines [dict get $after line] }
@@ -775,6 +1248,7 @@ proc block::main {argv} {
         }
     }
     write_cells_report $rep
+    write_bus_report $rep
     set fh [open [file join $rep summary.txt] w]; puts $fh [join $lines \n]; close $fh
     if {[llength $failures]} { gate::fail block [join $failures "; "] }
     gate::pass block [join [lrange [split [join $lines \n] \n] 0 end] "; "]

@@ -5,7 +5,9 @@
 # with the pin capacitances of the Liberty it is read for, so one read without -corner would time every
 # corner on nets reduced with the first corner's pins. Judges the worst setup and hold slack of each
 # corner against the limits block_setup_slack_min_<corner> and block_hold_slack_min_<corner>, and the
-# nets without parasitics against block_unannotated_nets_max.
+# nets without parasitics against block_unannotated_nets_max; and at every corner, for each cell of the
+# pins table with a three_state input, that each of its four arcs from that input to its output (enable
+# Z->1 and Z->0, disable 0->Z and 1->Z) is timed: a path through it is reported.
 #   tclsh flow/sta.tcl ?-results DIR? ?-sdc FILE? ?-libs DIR? ?-kit NAME? ?-build DIR? ?-scratch DIR? ?-spec FILE?
 #     -results  ORFS results folder with 6_final.v and 6_final.spef (default: the block's ORFS run)
 #     -sdc      the block's SDC (default build/block/<design>.sdc, written by flow/block.tcl)
@@ -21,8 +23,35 @@
 source [file join [file dirname [info script]] block.tcl]
 namespace eval sta {}
 
+namespace eval sta {
+    # The four three-state arcs from the enable pin to the output, each as the edges OpenSTA times: the
+    # enable pin's edge (rise turns the output off: the pins table's three_state input is active high
+    # for "off") and the output's (a disable's 0->Z is its cell_rise, 1->Z its cell_fall, as the
+    # specification's Liberty form gives them).
+    variable three_state_arcs {
+        enable_rise  {fall rise "enable Z->1"}
+        enable_fall  {fall fall "enable Z->0"}
+        disable_rise {rise rise "disable 0->Z"}
+        disable_fall {rise fall "disable 1->Z"}
+    }
+}
+
+# The cells of the pins table with a three_state input: list of {cell enable output}.
+proc sta::three_state_cells {} {
+    set out {}
+    foreach cell [spec::cells] {
+        set f [spec::cell_function $cell]
+        if {[dict get $f three_state] ne ""} { lappend out [list $cell [dict get $f three_state] [dict get $f output]] }
+    }
+    return $out
+}
+
 # The OpenSTA script. Each command is echoed as "@@ cmd ..." before it runs, so the log records what
-# was really read; each report is framed by "@@ section NAME" and the run ends with "@@ done".
+# was really read; each report is framed by "@@ section NAME" and the run ends with "@@ done". After the
+# setup and hold reports, for every corner, every three-state cell of the pins table and each of its four
+# arcs (three_state_arcs), the worst setup path through that edge of the enable pin and that edge of the
+# output of the cell's instances ("@@ section three_state CORNER CELL ARC"; "No instance of CELL." when
+# the block has none).
 proc sta::script {o} {
     set cmds {}
     lappend cmds [list define_corners {*}[spec::corners]]
@@ -49,6 +78,29 @@ proc sta::script {o} {
             append s "  puts {@@ section $check $c}\n"
             append s "  report_checks -corner $c -path_delay $delay -format end -group_path_count 100000\
                 -endpoint_path_count 1 -digits 4\n"
+        }
+    }
+    if {[llength [three_state_cells]]} {
+        # The pins of a cell's instances by the cell's pin name (instance names hold brackets, which
+        # get_pins would read as a pattern).
+        append s "  proc cell_pins {cell pin} {\n"
+        append s "    set cells \[get_cells -quiet -filter \"ref_name == \$cell\" *\]\n"
+        append s "    if {!\[llength \$cells\]} { return {} }\n"
+        append s "    set out {}\n"
+        append s "    foreach p \[get_pins -of_objects \$cells\] { if {\[get_property \$p lib_pin_name\] eq \$pin} { lappend out \$p } }\n"
+        append s "    return \$out\n  }\n"
+        foreach c [spec::corners] {
+            foreach t [three_state_cells] {
+                lassign $t cell en out
+                foreach {arc edges} $sta::three_state_arcs {
+                    lassign $edges en_edge out_edge
+                    append s "  puts {@@ section three_state $c $cell $arc}\n"
+                    append s "  set en_pins \[cell_pins $cell $en\]; set out_pins \[cell_pins $cell $out\]\n"
+                    append s "  if {!\[llength \$en_pins\] || !\[llength \$out_pins\]} { puts {No instance of $cell.} } else {\n"
+                    append s "    report_checks -corner $c -path_delay max -${en_edge}_through \$en_pins -${out_edge}_through \$out_pins\
+                        -format full -fields {input_pins} -digits 4\n  }\n"
+                }
+            }
         }
     }
     append s "} msg\]} { puts \"@@ error \$msg\"; exit 1 }\nputs {@@ done}\n"
@@ -119,8 +171,60 @@ proc sta::parse_annotation {lines} {
     return [dict create unannotated $u partial $p names $names]
 }
 
-# Judges the split output against the specification. Returns dict {rows failures annotation}; rows are
-# {corner check worst_slack limit endpoint endpoints verdict}.
+# One three-state section (sta::script): the single path OpenSTA reports through the enable pin EN of
+# CELL at the edge EN_EDGE and its output OUT at OUT_EDGE (rise/fall), in `report_checks -format full
+# -fields {input_pins}`. Returns dict {startpoint endpoint instance en_arrival out_arrival slack}. Errors:
+# "No paths found." (the arc is not timed), no instance, a path whose step through CELL is not EN then
+# OUT at those edges, a second path, a line of another form.
+proc sta::parse_three_state {lines cell en out en_edge out_edge} {
+    set mark [dict create rise ^ fall v]
+    set want_en [dict get $mark $en_edge]; set want_out [dict get $mark $out_edge]
+    set rows {}; set head {}; set slack ""; set paths 0
+    foreach line $lines {
+        set t [string trim $line]
+        if {$t eq "" || [regexp {^-+$} $t] || [regexp {^Delay\s+Time\s+Description$} $t]} continue
+        if {$t eq "No paths found."} { error "no path through $en ($en_edge) and $out ($out_edge) of $cell: the arc is not timed" }
+        if {$t eq "No instance of $cell."} { error "the block has no instance of $cell" }
+        if {[regexp {^(Startpoint|Endpoint|Path Group|Path Type|Corner): (.*)$} $t -> k v]} {
+            if {$k eq "Startpoint" && [incr paths] > 1} { error "more than one path reported" }
+            dict set head $k $v
+            continue
+        }
+        if {[regexp {^(-?[0-9.]+)\s+(-?[0-9.]+)\s+([\^v])\s+(\S+) \(([^)]*)\)$} $t -> d at edge pin master]} {
+            lappend rows [list $pin $master $edge $at]
+            continue
+        }
+        if {[regexp {^(-?[0-9.]+)\s+(-?[0-9.]+)\s+(\S.*)$} $t]} continue
+        if {[regexp {^(-?[0-9.]+)\s+data (arrival|required) time$} $t]} continue
+        if {[regexp {^(-?[0-9.]+)\s+slack \((MET|VIOLATED)\)$} $t -> slack]} continue
+        error "unparsed line in a three-state path report: $t"
+    }
+    if {!$paths} { error "no path reported through $en and $out of $cell" }
+    foreach k {Startpoint Endpoint} { if {![dict exists $head $k]} { error "path report without its $k" } }
+    if {$slack eq ""} { error "path report without its slack" }
+    set found ""
+    for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+        lassign [lindex $rows $i] pin master edge at
+        lassign [lindex $rows [expr {$i + 1}]] pin2 master2 edge2 at2
+        if {$master ne $cell || ![regexp "^(.+)/$en\$" $pin -> inst]} continue
+        if {$master2 ne $cell || $pin2 ne "$inst/$out"} {
+            error "the path leaves $pin ($cell) for $pin2 ($master2), not for $inst/$out"
+        }
+        if {$edge ne $want_en || $edge2 ne $want_out} {
+            error "the path goes through $pin $edge and $pin2 $edge2, not $want_en and $want_out"
+        }
+        set found [dict create startpoint [lindex [dict get $head Startpoint] 0] endpoint [lindex [dict get $head Endpoint] 0] \
+            instance $inst en_arrival $at out_arrival $at2 slack $slack]
+        break
+    }
+    if {$found eq ""} { error "the path does not go through $en of an instance of $cell" }
+    return $found
+}
+
+# Judges the split output against the specification. Returns dict {rows failures annotation three_state};
+# rows are {corner check worst_slack limit endpoint endpoints verdict}; three_state rows {corner cell arc
+# through startpoint endpoint slack verdict}, one per corner, three-state cell and arc (a section
+# missing or without the arc's path fails).
 proc sta::judge {parsed} {
     set failures [dict get $parsed problems]
     set sections [dict get $parsed sections]
@@ -160,7 +264,29 @@ proc sta::judge {parsed} {
             lappend rows [list $c $check $s $limit [dict get $w endpoint] [llength $entries] [expr {$ok ? "pass" : "FAIL"}]]
         }
     }
-    return [dict create rows $rows failures $failures annotation $ann]
+    set ts_rows {}
+    foreach c [spec::corners] {
+        foreach t [three_state_cells] {
+            lassign $t cell en out
+            foreach {arc edges} $sta::three_state_arcs {
+                lassign $edges en_edge out_edge label
+                set name "three_state $c $cell $arc"
+                if {![dict exists $sections $name]} {
+                    lappend failures "no three-state report of $cell $label at corner $c"
+                    lappend ts_rows [list $c $cell $label - - - - "FAIL (no report)"]
+                    continue
+                }
+                if {[catch {parse_three_state [dict get $sections $name] $cell $en $out $en_edge $out_edge} p]} {
+                    lappend failures "three-state arc $label of $cell at $c: $p"
+                    lappend ts_rows [list $c $cell $label - - - - "FAIL ($p)"]
+                    continue
+                }
+                lappend ts_rows [list $c $cell $label "[dict get $p instance]/$en -> [dict get $p instance]/$out" \
+                    [dict get $p startpoint] [dict get $p endpoint] [dict get $p slack] timed]
+            }
+        }
+    }
+    return [dict create rows $rows failures $failures annotation $ann three_state $ts_rows]
 }
 
 proc sta::report_md {o verdict} {
@@ -171,6 +297,14 @@ proc sta::report_md {o verdict} {
     append s "| corner | check | worst slack (ns) | limit (ns) | worst endpoint | endpoints timed | verdict |\n"
     append s "|---|---|---|---|---|---|---|\n"
     foreach r [dict get $verdict rows] { append s "| [join $r { | }] |\n" }
+    set ts [expr {[dict exists $verdict three_state] ? [dict get $verdict three_state] : {}}]
+    append s "\nThree-state arcs: for each corner, each cell of the pins table with a three_state input and each\
+        arc from that input to the output, the worst setup path through that edge of the input and that edge of\
+        the output of the cell's instances (report_checks -rise_through/-fall_through). An arc without a\
+        path is not timed and fails.\n\n"
+    append s "| corner | cell | arc | through | startpoint | endpoint | slack (ns) | verdict |\n|---|---|---|---|---|---|---|---|\n"
+    foreach r $ts { append s "| [join $r { | }] |\n" }
+    if {![llength $ts]} { append s "\n(no three-state cell in the pins table)\n" }
     set ann [dict get $verdict annotation]
     if {[dict size $ann]} {
         append s "\nDrivers without parasitics: [dict get $ann unannotated], partially annotated:\
@@ -229,7 +363,8 @@ proc sta::main {argv} {
         lassign $r c check s
         lappend summary "$check $c $s ns"
     }
-    return "worst slack: [join $summary {, }]"
+    set ts [dict get $verdict three_state]
+    return "worst slack: [join $summary {, }]; three-state arcs timed: [llength $ts] ([llength [three_state_cells]] cells x 4 arcs x [llength [spec::corners]] corners)"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

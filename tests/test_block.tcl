@@ -340,9 +340,54 @@ proc bt::section_lines {check rows} {
     return $l
 }
 
+# The three-state arcs as the tests know them: name -> {enable pin edge, output edge, label}, the enable
+# pin of the pins table turning the output off at 1 (so enable is its fall), a disable's 0->Z timed as the
+# output's rise and 1->Z as its fall (the specification's Liberty form).
+namespace eval bt {
+    variable ts_arcs {
+        enable_rise  {fall rise "enable Z->1"}
+        enable_fall  {fall fall "enable Z->0"}
+        disable_rise {rise rise "disable 0->Z"}
+        disable_fall {rise fall "disable 1->Z"}
+    }
+}
+# The cells of the pins table with a three_state input, read here from the specification: {cell enable output}.
+proc bt::ts_cells {} {
+    set out {}
+    foreach cell [spec::cells] {
+        set row [spec::cell_row $cell]
+        if {[dict get $row three_state] eq ""} continue
+        regexp {^\s*(\S+)\s*=} [dict get $row function] -> o
+        lappend out [list $cell [dict get $row three_state] $o]
+    }
+    if {![llength $out]} { error "the pins table has no three-state cell" }
+    return $out
+}
+
+# One path of `report_checks -format full -fields {input_pins}` as OpenSTA prints it, written here: from the
+# input port obs_sel through INST/EN of CELL at EN_EDGE and INST/OUT at OUT_EDGE (rise/fall) to obs[3].
+proc bt::ts_path_lines {corner cell inst en out en_edge out_edge {slack 1.5406}} {
+    set m [dict create rise ^ fall v]
+    set e [dict get $m $en_edge]; set z [dict get $m $out_edge]
+    return [list "Startpoint: obs_sel (input port clocked by core_clk)" "Endpoint: obs\[3\] (output port clocked by core_clk)" \
+        "Path Group: core_clk" "Path Type: max" "Corner: $corner" "" \
+        "    Delay      Time   Description" [string repeat - 61] \
+        "   0.0000    0.0000   clock core_clk (rise edge)" "   0.0000    0.0000   clock network delay (propagated)" \
+        "   0.8000    0.8000 ^ input external delay" "   0.0000    0.8000 ^ obs_sel (in)" \
+        "   0.1626    0.9626 ^ input25/X (sg13g2_buf_1)" \
+        "   0.0025    1.4107 $e $inst/$en ($cell)" "   0.2482    1.6589 $z $inst/$out ($cell)" \
+        "   0.0005    1.6594 $z obs\[3\] (out)" "             1.6594   data arrival time" "" \
+        "   4.0000    4.0000   clock core_clk (rise edge)" "   0.0000    4.0000   clock network delay (propagated)" \
+        "   0.0000    4.0000   clock reconvergence pessimism" "  -0.8000    3.2000   output external delay" \
+        "             3.2000   data required time" [string repeat - 61] "             3.2000   data required time" \
+        "            -1.6594   data arrival time" [string repeat - 61] "             $slack   slack (MET)" "" ""]
+}
+
 # Split OpenSTA output as sta::split_output returns it: every corner and check of the specification with
-# two endpoints well inside the limit, the annotation counts UNANNOTATED and PARTIAL, and SECTIONS
-# ("check corner" -> rows) put in place of the defaults ("check corner" -> "" drops the section).
+# two endpoints well inside the limit, every three-state arc of every three-state cell at every corner
+# with a path through an instance of that cell (bt::ts_path_lines), the annotation counts UNANNOTATED and
+# PARTIAL, and SECTIONS ("check corner" -> rows; "three_state corner cell arc" -> lines) put in place of
+# the defaults ("" drops the section).
 proc bt::made_up {sections {unannotated 0} {partial 0}} {
     set s [dict create annotation [list "Found $unannotated unannotated drivers." \
         "Found $partial partially unannotated drivers."] check_setup {}]
@@ -353,6 +398,18 @@ proc bt::made_up {sections {unannotated 0} {partial 0}} {
             if {[dict exists $sections "$check $c"]} { set rows [dict get $sections "$check $c"] }
             if {$rows eq ""} continue
             dict set s "$check $c" [bt::section_lines $check $rows]
+        }
+    }
+    foreach c [spec::corners] {
+        foreach t [bt::ts_cells] {
+            lassign $t cell en out
+            foreach {arc edges} $bt::ts_arcs {
+                set name "three_state $c $cell $arc"
+                set lines [bt::ts_path_lines $c $cell "bus\[3\].drv" $en $out {*}[lrange $edges 0 1]]
+                if {[dict exists $sections $name]} { set lines [dict get $sections $name] }
+                if {$lines eq ""} continue
+                dict set s $name $lines
+            }
         }
     }
     return [dict create cmds {} sections $s problems {}]
@@ -1154,4 +1211,399 @@ foreach limit {block_pin_access_failures_max block_port_access_failures_max bloc
         if {![string match "*has no row 'LIMIT'*" $why]} { fail "block.fail does not name the limit: $why" }
         if {[file exists [file join $d block orfs]] || [file exists [file join $d block orfs.log]]} { fail "ORFS was started" }
     }]
+}
+
+# ---- the test bus: the flattened netlist, the bus check (flow/block.tcl) ---------------------------
+# Each bit of the bus obs is one net driven by an etchmux_einv_1 and an etchmux_einv_2 whose enables are
+# decoded from obs_sel by kit cells (block/scan_chain.v). The expected bus nets are read here from the
+# netlists' text (the output connection of each instance of a three-state cell), never with the readers
+# under test; the damaged netlists are copies of the main build's routed netlist.
+
+# The nets driven by an output of a three-state cell of the pins table in the netlist TEXT, read here:
+# dict net -> list of {instance cell}.
+proc bt::ts_nets {text} {
+    set out {}
+    foreach t [bt::ts_cells] {
+        lassign $t cell en o
+        foreach {- inst conns} [regexp -all -inline "(?:^|\\n)\\s*$cell\\s+\\\\?(\\S+)\\s*\\((\[^;\]*)\\);" $text] {
+            if {![regexp "\\.$o\\(\\s*\\\\?(\[^\\s()\]+)\\s*\\)" $conns -> net]} { error "$inst ($cell): no $o connection" }
+            dict lappend out $net [list $inst $cell]
+        }
+    }
+    return $out
+}
+
+proc bt::routed_text {} { return [tl::read_file [file join [block::results_dir $bt::build] 6_final.v]] }
+proc bt::bus_pins {} {
+    variable bus_pins
+    if {![info exists bus_pins]} { set bus_pins [block::bus_pins [dict get [bt::inputs] kit]] }
+    return $bus_pins
+}
+
+# The instance statement of INST (a name as the netlist writes it, escapes removed) in TEXT: {start end
+# text}, found here.
+proc bt::statement_of {text inst} {
+    set re "(?:^|\\n)(\\s*\\S+\\s+\\\\?[string map {[ \\[ ] \\] . \\.} $inst]\\s*\\(\[^;\]*\\);)"
+    if {![regexp -indices $re $text - span]} { error "no statement of $inst" }
+    lassign $span a b
+    return [list $a $b [string range $text $a $b]]
+}
+
+gate "block netlist and bus steps of the main build passed; bus.md lists every net two three-state cells share, each driven by one instance of each, none with two on at once" {
+    set summary [tl::read_file [file join $bt::build reports block summary.txt]]
+    foreach step {netlist bus} {
+        if {![regexp -line "^$step: pass " $summary]} { fail "summary.txt has no pass for $step:\n$summary" }
+    }
+    set nets [bt::ts_nets [bt::routed_text]]
+    set cells [lmap t [bt::ts_cells] {lindex $t 0}]
+    set want {}
+    dict for {net ds} $nets {
+        set masters [lsort [lmap d $ds {lindex $d 1}]]
+        if {$masters ne [lsort $cells]} { fail "net $net is driven by {$masters}, expected one instance of each of {$cells}" }
+        lappend want $net
+    }
+    if {[llength $want] < [spec::limit block_cell_instances_min]} { fail "[llength $want] bus nets, fewer than block_cell_instances_min" }
+    set text [tl::read_file [file join $bt::build reports block bus.md]]
+    set i [string first "## Routed netlist" $text]
+    if {$i < 0} { fail "bus.md has no section for the routed netlist" }
+    set routed [string range $text $i end]
+    set got {}
+    foreach {- net verdict} [regexp -all -inline -line {^\| (\S+) \| [^|]+ \| [^|]+ \| \d+ \| \d+ \| none \| (\S+) \|$} $routed] {
+        if {$verdict ne "pass"} { fail "bus.md: $net $verdict" }
+        lappend got $net
+    }
+    if {[lsort $got] ne [lsort $want]} { fail "bus.md lists {[lsort $got]} without contention, the routed netlist's bus nets are {[lsort $want]}" }
+    if {[llength [regexp -all -line {^Result: pass$} $text]] != 2} { fail "bus.md does not pass both netlists:\n$text" }
+}
+
+gate "block bus check on the main build's routed netlist: the nets the three-state cells share, every state of their enables tried, none turns two on" {
+    set j [block::judge_bus [bt::routed_text] routed [bt::bus_pins]]
+    if {[llength [dict get $j failures]]} { fail "failures: [dict get $j failures]" }
+    set want [lsort [dict keys [bt::ts_nets [bt::routed_text]]]]
+    set got [lsort [lmap b [dict get $j buses] {dict get $b net}]]
+    if {$got ne $want} { fail "buses {$got}, the netlist's three-state nets {$want}" }
+    foreach b [dict get $j buses] {
+        if {[dict get $b states] != (1 << [llength [dict get $b free]]) || [dict get $b states] < 2} { fail "[dict get $b net]: [dict get $b states] states for free variables {[dict get $b free]}" }
+        # The decode leaves each bit undriven for the cycle after the select changes (block/scan_chain.v).
+        if {[dict get $b undriven] == 0} { fail "[dict get $b net]: no undriven state, the decode of block/scan_chain.v has two" }
+    }
+}
+
+fault "block bus: the planted patch block-bus-contention (both drivers of every bit on at once) fails the gate before ORFS, naming every bit" {
+    set src [tl::source_copy bus_contention]
+    tl::apply_patch block-bus-contention.patch $src
+    set d [tl::scratch bus_contention_run]
+    lassign [tl::run env FLOW_HOME=[file join $d no_orfs] [info nameofexecutable] [file join $src flow block.tcl] -build $d] code out
+    if {$code != 1} { fail "exit $code, expected 1:\n$out" }
+    set why [tl::read_file [file join $d results block.fail]]
+    set n 0
+    foreach {- bit} [regexp -all -inline {bus obs\[(\d)\]: bus\[\d\]\.drv1 and bus\[\d\]\.drv2 drive it at once when obs_sel=0, sel_q=0} $why] { incr n }
+    if {$n != [spec::limit block_cell_instances_min]} { fail "block.fail names $n bits with both drivers on: $why" }
+    if {[file exists [file join $d block orfs]] || [file exists [file join $d block orfs.log]]} { fail "ORFS was started" }
+    set rep [tl::read_file [file join $d reports block bus.md]]
+    if {![regexp -line {^Result: FAIL$} $rep]} { fail "bus.md does not fail:\n$rep" }
+}
+
+fault "block bus: a copy of the routed netlist with one bit's second driver enabled by the first's enable line fails naming that bit alone" {
+    set text [bt::routed_text]
+    set nets [bt::ts_nets $text]
+    set net [lindex [lsort [dict keys $nets]] 3]
+    lassign [dict get $nets $net] d1 d2
+    set en [lindex [lindex [bt::ts_cells] 0] 1]
+    set s1 [lindex [bt::statement_of $text [lindex $d1 0]] 2]
+    if {![regexp "\\.$en\\(\\s*(\\\\?\[^\\s()\]+)\\s*\\)" $s1 -> en1]} { fail "no $en on [lindex $d1 0]" }
+    lassign [bt::statement_of $text [lindex $d2 0]] a b s2
+    set n [regsub "\\.$en\\(\\s*\\\\?\[^\\s()\]+\\s*\\)" $s2 ".$en\\($en1 \\)" s2]
+    if {$n != 1} { fail "no $en on [lindex $d2 0]" }
+    set text [string replace $text $a $b $s2]
+    set j [block::judge_bus $text planted [bt::bus_pins]]
+    set f [dict get $j failures]
+    if {[llength $f] != 1 || ![string match "bus $net: * and * drive it at once when *" [lindex $f 0]]} { fail "failures {$f}, expected one naming $net" }
+    foreach b [dict get $j buses] {
+        set c [dict get $b contention]
+        if {([dict get $b net] eq $net) != ($c ne "")} { fail "[dict get $b net]: contention {$c}" }
+    }
+}
+
+fault "block bus: a copy of the routed netlist with one bit's second driver replaced by a kit inverter (always drives) fails naming it" {
+    set text [bt::routed_text]
+    set nets [bt::ts_nets $text]
+    set net [lindex [lsort [dict keys $nets]] 5]
+    lassign [lindex [dict get $nets $net] 1] inst cell
+    set out [lindex [lsearch -index 0 -inline [bt::ts_cells] $cell] 2]
+    lassign [bt::statement_of $text $inst] a b s
+    # The nets as the statement writes them (escaped names keep their backslash and closing space).
+    if {![regexp {\.A\(\s*(\\\S+\s|[^\s()]+)\s*\)} $s -> anet]} { fail "no A on $inst" }
+    if {![regexp "\\.$out\\(\\s*(\\\\\\S+\\s|\[^\\s()\]+)\\s*\\)" $s -> znet]} { fail "no $out on $inst" }
+    set text [string replace $text $a $b "\n sg13g2_inv_1 \\$inst (.A($anet), .Y($znet));"]
+    set j [block::judge_bus $text planted [bt::bus_pins]]
+    set f [dict get $j failures]
+    if {$f ne [list "bus $net: $inst/Y (sg13g2_inv_1) always drives"]} { fail "failures {$f}" }
+}
+
+fault "block bus: a copy of the routed netlist without the second driver of any bit (no bus) fails" {
+    set text [bt::routed_text]
+    foreach {net ds} [bt::ts_nets $text] {
+        lassign [bt::statement_of $text [lindex $ds 1 0]] a b
+        set text [string replace $text $a $b ""]
+    }
+    set f [dict get [block::judge_bus $text planted [bt::bus_pins]] failures]
+    if {$f ne [list "planted has no net with more than one driver: the block's test bus is missing"]} { fail "failures {$f}" }
+}
+
+fault "block bus: a copy of the routed netlist with a cell the kit's Liberty and the pins table do not know fails naming it" {
+    set text [bt::routed_text]
+    if {[regsub -all -line {^(\s*)sg13g2_or2_1(\s)} $text {\1nokit_or2_1\2} text] < 1} { fail "no sg13g2_or2_1 in the routed netlist" }
+    set f [dict get [block::judge_bus $text planted [bt::bus_pins]] failures]
+    if {![string match "planted: cells without pin directions (not in the kit's Liberty nor the pins table): nokit_or2_1" [lindex $f 0]]} { fail "failures {$f}" }
+}
+
+fault "block bus: a routed netlist line it cannot read (a connection by position) fails" {
+    set text [bt::routed_text]
+    set nets [bt::ts_nets $text]
+    set inst [lindex [dict get $nets [lindex [dict keys $nets] 0]] 0 0]
+    lassign [bt::statement_of $text $inst] a b s
+    regsub {\.A\(\s*(\\?[^\s()]+)\s*\)} $s {\1} s
+    if {![catch {block::judge_bus [string replace $text $a $b $s] planted [bt::bus_pins]} msg]} { fail "the check passed" }
+    if {![string match "planted: *: unparsed connection *" $msg]} { fail "other reason: $msg" }
+}
+
+gate "block bus: Liberty expressions evaluated as their truth tables (written here)" {
+    foreach {text pins table} {
+        "!(A)"            {A}       {1 0}
+        "(A+B)"           {A B}     {0 1 1 1}
+        "!(A*B)"          {A B}     {1 1 1 0}
+        "(A^B)"           {A B}     {0 1 1 0}
+        "!(A+!B_N)"       {A B_N}   {0 0 1 0}
+        "(!S*A0)+(S*A1)"  {S A0 A1} {0 0 1 0 0 1 1 1}
+        "TE_B"            {TE_B}    {0 1}
+        "1"               {}        {1}
+    } {
+        lassign [block::liberty_expr $text] e ps
+        if {[lsort $ps] ne [lsort $pins]} { fail "$text: pins {$ps}, expected {$pins}" }
+        set n [llength $pins]
+        for {set s 0} {$s < (1 << $n)} {incr s} {
+            array unset v
+            set k 0
+            foreach p $pins { set v($p) [expr {($s >> $k) & 1}]; incr k }
+            set got [expr {[expr $e] ? 1 : 0}]
+            if {$got != [lindex $table $s]} { fail "$text at [array get v]: $got, expected [lindex $table $s]" }
+        }
+    }
+}
+
+fault "block bus: Liberty expressions of forms the reader does not know fail" {
+    foreach text {"A B" "A'" "(A+B" "A & # B" ""} {
+        if {![catch {block::liberty_expr $text} msg]} { fail "'$text' was read as $msg" }
+    }
+}
+
+# A copy of the block's Verilog with TEXT changed by the regsub RE -> SUB (must match); returns its path.
+proc bt::verilog_with {dir re sub} {
+    set text [tl::read_file [block::verilog_source]]
+    if {![regsub -all -line $re $text $sub text]} { error "/$re/ not in block/scan_chain.v" }
+    set f [file join $dir scan_chain.v]
+    tl::write_file $f $text
+    return $f
+}
+
+fault "block netlist: a copy of the block's Verilog with a bus driver's input on an undriven wire fails on Yosys's warning" {
+    set d [tl::scratch flatten_undriven]
+    set src [bt::verilog_with $d {(\(\* keep \*\) etchmux_einv_1 drv1 \(\.A\()q_tg\[i\]} {\1spare[i]}]
+    set src2 [file join $d scan_chain2.v]
+    tl::write_file $src2 [string map {"wire sel_q, off_1, off_2;" "wire sel_q, off_1, off_2;\n    wire \[7:0\] spare;"} [tl::read_file $src]]
+    set kitlib [block::kit_liberty [dict get [bt::inputs] kit] [lindex [spec::corners] 0]]
+    if {![catch {block::flatten $src2 $kitlib [file join $d out etchmux_scan_chain.v]} msg]} { fail "the flattening passed" }
+    if {![string match "Yosys warned flattening *: *spare* is used but has no driver*" $msg]} { fail "other reason: $msg" }
+}
+
+foreach t [bt::ts_cells] {
+    set cell [lindex $t 0]
+    fault "block gate: a copy of the block's Verilog with the test bus driver of $cell left out of one bit fails before ORFS naming $cell alone" [string map [list CELL $cell] {
+        set src [tl::source_copy bus_short_CELL]
+        set f [file join $src block scan_chain.v]
+        set text [tl::read_file $f]
+        # The bus loop's instance of CELL made only for the first 7 bits.
+        if {[regsub {\(\* keep \*\) CELL (drv\d) \(([^;]*)\);} $text {if (i < 7) begin : short
+                (* keep *) CELL \1 (\2);
+            end} text] != 1} { fail "no bus driver of CELL in the Verilog" }
+        tl::write_file $f $text
+        set d [tl::scratch bus_short_CELL_run]
+        lassign [tl::run env FLOW_HOME=[file join $d no_orfs] [info nameofexecutable] [file join $src flow block.tcl] -build $d] code out
+        if {$code != 1} { fail "exit $code, expected 1:\n$out" }
+        set why [tl::read_file [file join $d results block.fail]]
+        set min [spec::limit block_cell_instances_min]
+        if {![string match "*CELL has [expr {int($min) - 1}] instances in the flattened netlist, fewer than the limit block_cell_instances_min $min*" $why]} { fail "block.fail: $why" }
+        foreach other [lmap x [spec::cells] {expr {$x eq "CELL" ? [continue] : $x}}] {
+            if {[string first "$other has" $why] >= 0} { fail "block.fail names $other too: $why" }
+        }
+        if {[file exists [file join $d block orfs]]} { fail "ORFS was started" }
+    }]
+}
+
+# ---- the three-state arcs in the block's timing (flow/sta.tcl) --------------------------------------
+
+gate "block timing.md of the main build: every arc of every three-state cell timed at every corner through the cell's enable and output, as sta.log's paths show" {
+    set text [tl::read_file [file join $bt::build reports block timing.md]]
+    set log [tl::read_file [file join $bt::build reports block sta.log]]
+    foreach c [spec::corners] {
+        foreach t [bt::ts_cells] {
+            lassign $t cell en out
+            foreach {arc edges} $bt::ts_arcs {
+                lassign $edges ee oe label
+                if {![regexp -line "^\\| $c \\| $cell \\| $label \\| (\\S+)/$en -> (\\S+)/$out \\| \\S+ \\| \\S+ \\| (-?\[0-9.\]+) \\| timed \\|\$" $text -> i1 i2 slack]} {
+                    fail "timing.md has no timed row for $cell $label at $c"
+                }
+                if {$i1 ne $i2} { fail "$cell $label at $c: through $i1/$en and $i2/$out" }
+                # The section of sta.log: the path's step through the instance at the arc's edges.
+                set i [string first "@@ section three_state $c $cell $arc\n" $log]
+                if {$i < 0} { fail "sta.log has no section for $cell $arc at $c" }
+                set j [string first "\n@@ " $log [expr {$i + 1}]]
+                set sec [string range $log $i $j]
+                set m [dict create rise ^ fall v]
+                set pat "\\n\\s*\[0-9.\]+\\s+\[0-9.\]+ \\[dict get $m $ee\] [string map {[ \\[ ] \\] . \\.} $i1]/$en \\($cell\\)\\n\\s*\[0-9.\]+\\s+\[0-9.\]+ \\[dict get $m $oe\] [string map {[ \\[ ] \\] . \\.} $i1]/$out \\($cell\\)\\n"
+                if {![regexp $pat $sec]} { fail "sta.log's section for $cell $arc at $c has no step $i1/$en [dict get $m $ee] -> $i1/$out [dict get $m $oe]:\n$sec" }
+                if {![regexp -line "^\\s*$slack\\s+slack \\(MET\\)\$" $sec]} { fail "$cell $arc at $c: slack $slack of timing.md not in sta.log" }
+            }
+        }
+    }
+}
+
+gate "block verdict of a made-up report: every three-state arc with its path passes" {
+    set v [sta::judge [bt::made_up {}]]
+    if {[llength [dict get $v failures]]} { fail "failures: [dict get $v failures]" }
+    set n [llength [dict get $v three_state]]
+    set want [expr {[llength [spec::corners]] * [llength [bt::ts_cells]] * 4}]
+    if {$n != $want} { fail "$n three-state rows, expected $want" }
+    foreach r [dict get $v three_state] { if {[lindex $r end] ne "timed"} { fail "row {$r}" } }
+}
+
+# Each corner, three-state cell and arc in turn: the fault in that section alone.
+foreach {what lines reason} {
+    {without a path ("No paths found.")} {{No paths found.}} {no path through * the arc is not timed}
+    {without an instance of the cell} {{No instance of CELL.}} {the block has no instance of CELL}
+    {with an empty section} {{}} {no path reported through *}
+} {
+    fault "block verdict of a made-up report: one three-state arc $what fails naming it, the others timed (each corner, cell and arc in turn)" [string map [list LINES [list $lines] REASON $reason] {
+        foreach c [spec::corners] {
+            foreach t [bt::ts_cells] {
+                lassign $t cell en out
+                foreach {arc edges} $bt::ts_arcs {
+                    set label [lindex $edges 2]
+                    set sec [string map [list CELL $cell] LINES]
+                    set v [sta::judge [bt::made_up [dict create "three_state $c $cell $arc" $sec]]]
+                    set f [dict get $v failures]
+                    if {[llength $f] != 1 || ![string match "three-state arc $label of $cell at $c: [string map [list CELL $cell] {REASON}]" [lindex $f 0]]} {
+                        fail "$cell $arc at $c: failures {$f}"
+                    }
+                    foreach r [dict get $v three_state] {
+                        set mine [expr {[lindex $r 0] eq $c && [lindex $r 1] eq $cell && [lindex $r 2] eq $label}]
+                        if {$mine == ([lindex $r end] eq "timed")} { fail "$cell $arc at $c: row {$r}" }
+                    }
+                }
+            }
+        }
+    }]
+}
+
+fault "block verdict of a made-up report: a three-state section missing fails naming it" {
+    lassign [lindex [bt::ts_cells] 0] cell
+    set c [lindex [spec::corners] end]
+    set f [dict get [sta::judge [bt::made_up [dict create "three_state $c $cell disable_fall" ""]]] failures]
+    if {$f ne [list "no three-state report of $cell disable 1->Z at corner $c"]} { fail "failures {$f}" }
+}
+
+fault "block verdict of a made-up report: each three-state arc's section holding another arc's path (wrong edges) fails" {
+    lassign [lindex [bt::ts_cells] 0] cell en out
+    set c [lindex [spec::corners] 0]
+    foreach {arc other} {enable_rise enable_fall enable_fall enable_rise disable_rise disable_fall disable_fall disable_rise enable_rise disable_rise} {
+        set lines [bt::ts_path_lines $c $cell "bus\[3\].drv" $en $out {*}[lrange [dict get $bt::ts_arcs $other] 0 1]]
+        set f [dict get [sta::judge [bt::made_up [dict create "three_state $c $cell $arc" $lines]]] failures]
+        if {[llength $f] != 1 || ![string match "three-state arc * of $cell at $c: the path goes through *, not *" [lindex $f 0]]} { fail "$arc holding $other's path: failures {$f}" }
+    }
+}
+
+fault "block verdict of a made-up report: a three-state path whose step leaves the enable for another cell's pin fails" {
+    lassign [lindex [bt::ts_cells] 0] cell en out
+    set c [lindex [spec::corners] 0]
+    set lines [bt::ts_path_lines $c $cell "bus\[3\].drv" $en $out fall rise]
+    set lines [lmap l $lines {expr {[string match "*bus\\\[3\\\].drv/$out ($cell)" $l] ? [string map [list "/$out ($cell)" "/Y (sg13g2_inv_1)"] $l] : $l}}]
+    set f [dict get [sta::judge [bt::made_up [dict create "three_state $c $cell enable_rise" $lines]]] failures]
+    if {[llength $f] != 1 || ![string match "*the path leaves bus\\\[3\\\].drv/$en ($cell) for bus\\\[3\\\].drv/Y (sg13g2_inv_1)*" [lindex $f 0]]} { fail "failures {$f}" }
+}
+
+fault "block verdict of a made-up report: a three-state section with a line the reader does not know fails" {
+    lassign [lindex [bt::ts_cells] 0] cell en out
+    set c [lindex [spec::corners] 0]
+    set lines [linsert [bt::ts_path_lines $c $cell "bus\[3\].drv" $en $out fall rise] 5 "%% garbled %%"]
+    set f [dict get [sta::judge [bt::made_up [dict create "three_state $c $cell enable_rise" $lines]]] failures]
+    if {[llength $f] != 1 || ![string match "*unparsed line in a three-state path report: %% garbled %%" [lindex $f 0]]} { fail "failures {$f}" }
+}
+
+fault "block verdict of a made-up report: a three-state section with two paths fails" {
+    lassign [lindex [bt::ts_cells] 0] cell en out
+    set c [lindex [spec::corners] 0]
+    set one [bt::ts_path_lines $c $cell "bus\[3\].drv" $en $out fall rise]
+    set f [dict get [sta::judge [bt::made_up [dict create "three_state $c $cell enable_rise" [concat $one $one]]]] failures]
+    if {[llength $f] != 1 || ![string match "*more than one path reported" [lindex $f 0]]} { fail "failures {$f}" }
+}
+
+# A copy of the project's Liberty of CORNER in DIR/lib (the other corners copied unchanged) with the timing
+# group of TYPE in the cell CELL's output pin removed (found here with tl::brace_block); returns DIR/lib.
+proc bt::libs_without_group {dir corner cell type} {
+    set libs [file join $dir lib]
+    file mkdir $libs
+    foreach c [spec::corners] {
+        set f [block::project_liberty [dict get [bt::inputs] libs] $c]
+        set text [tl::read_file $f]
+        if {$c eq $corner} {
+            lassign [tl::brace_block $text "cell \\($cell\\)"] cs co cc
+            set from $co
+            set done 0
+            while {!$done} {
+                lassign [tl::brace_block $text {timing \(\)} $from] ts to tc
+                if {$ts > $cc} { error "$cell has no timing group of type $type" }
+                if {[regexp "timing_type : $type;" [string range $text $to $tc]]} {
+                    set text [string replace $text $ts $tc ""]
+                    set done 1
+                } else {
+                    set from $tc
+                }
+            }
+        }
+        tl::write_file [file join $libs [file tail $f]] $text
+    }
+    return $libs
+}
+
+fault "block STA with a copy of the project's Liberty lacking the three_state_disable group of a three-state cell at one corner fails naming both disable arcs there alone" {
+    lassign [lindex [bt::ts_cells] 0] cell
+    set c [lindex [spec::corners] end]
+    set d [tl::scratch sta_no_disable]
+    set libs [bt::libs_without_group $d $c $cell three_state_disable]
+    set out [bt::sta_fail "no three_state_disable group" $d -libs $libs]
+    set rep [tl::read_file [file join $d reports block timing.md]]
+    foreach {arc edges} $bt::ts_arcs {
+        set label [lindex $edges 2]
+        set want [expr {[string match disable* $arc] ? "FAIL" : "timed"}]
+        foreach corner [spec::corners] {
+            set w [expr {$corner eq $c ? $want : "timed"}]
+            if {![regexp -line "^\\| $corner \\| $cell \\| $label \\| .* \\| ([^|]+) \\|\$" $rep -> v] || ![string match "$w*" $v]} {
+                fail "$cell $label at $corner: verdict [expr {[info exists v] ? $v : {none}}], expected $w"
+            }
+            unset -nocomplain v
+        }
+    }
+    bt::expect_text $out "three-state arc disable 0->Z of $cell at $c: no path through" "disable 0->Z"
+    bt::expect_text $out "three-state arc disable 1->Z of $cell at $c: no path through" "disable 1->Z"
+}
+
+fault "block STA with a copy of the project's Liberty lacking the three_state_enable group of a three-state cell fails naming both enable arcs" {
+    lassign [lindex [bt::ts_cells] end] cell
+    set c [lindex [spec::corners] 0]
+    set d [tl::scratch sta_no_enable]
+    set libs [bt::libs_without_group $d $c $cell three_state_enable]
+    set out [bt::sta_fail "no three_state_enable group" $d -libs $libs]
+    bt::expect_text $out "three-state arc enable Z->1 of $cell at $c: no path through" "enable Z->1"
+    bt::expect_text $out "three-state arc enable Z->0 of $cell at $c: no path through" "enable Z->0"
 }

@@ -4,23 +4,89 @@
 of 8 of the kit's flip-flops with reset (sg13g2_dfrbpq_1) fed through that chain's mux (D = TC ? previous
 Q : d): chain `tg` through `etchmux_mux2tg_1`, chain `ci` through `etchmux_mux2ci_1`, chain `aoi` through
 `etchmux_mux2aoi_1`. Each chain has its own ports `si_k`, `d_k[7:0]`, `q_k[7:0]` and `so_k`; the three
-share `tc`, `clk` and `rst_n`. `config.mk`
-is its ORFS design configuration (platform ihp-sg13g2); its SDC is written from the specification's
-table `sdc` by `flow/sdc.tcl`. `tclsh flow/block.tcl` (gate `block`) first checks the tables it reads
-(`pins`, `corners`, `sdc`, `limits`: an empty or incomplete one fails the gate, naming it, before ORFS
-starts), then runs ORFS as one make into `build/block/orfs/`, then the kit's KLayout DRC (density rules
-off) and LVS (deep mode, against the routed block's CDL with the kit's and the project's subcircuits
-appended) on copies of `6_final.gds`, then `flow/sta.tcl`: OpenSTA at each corner of the specification
-with the kit's Liberty files under `$PDK_ROOT/ihp-sg13g2` and the project's, the SPEF that OpenRCX
-extracted, judged by the limits `block_*` of the specification; its report is
-`build/reports/block/timing.md`.
+share `tc`, `clk` and `rst_n`.
+
+It also holds an 8-bit test bus, the output `obs[7:0]`, built from the project's tri-state inverters: each
+bit is one net with two drivers, an `etchmux_einv_1` (input `q_tg[i]`) and an `etchmux_einv_2` (input
+`q_ci[i]`), so that `obs[i] = !q_tg[i]` while the select is 0 and `obs[i] = !q_ci[i]` while it is 1 (8
+instances of each cell, the specification's limit block_cell_instances_min). The select `obs_sel` is
+registered by one more kit flop (`sel_q`, reset to 0), and the two enable lines (TE_B, active low) are
+decoded from `obs_sel` and `sel_q` by kit cells:
+
+| line | kit cell | value | its driver is on when |
+|---|---|---|---|
+| `off_1` (TE_B of every etchmux_einv_1) | sg13g2_or2_1 | obs_sel \| sel_q | obs_sel = 0 and sel_q = 0 |
+| `off_2` (TE_B of every etchmux_einv_2) | sg13g2_nand2_1 | !(obs_sel & sel_q) | obs_sel = 1 and sel_q = 1 |
+
+No state of the two signals turns both drivers of a bit on. When `obs_sel` changes, the driver that was on
+turns off at once and the other turns on at the next clock edge, when `sel_q` follows: for one clock cycle
+no driver is on and the bus keeps its last value on its capacitance alone (the kit has no bus holder).
+Both enable lines could be low together only if `obs_sel` and `sel_q` changed at the same instant, and the
+block's constraints exclude that: `obs_sel` is an input with the sdc table's input delay after the clock
+edge, `sel_q` changes at the clock edge. What is checked and what is not:
+- the gate's bus check (below) tries every state of the logic behind each bus net's enables and fails
+  when one state turns two drivers on; it judges states, not the instants while signals change;
+- the SDC has no constraint of its own for the bus: `obs_sel` and `obs` take the sdc table's input and
+  output delays like every other port, and OpenSTA times the paths `obs_sel` -> `sel_q`, and through the
+  decode and each driver's TE_B -> Z arcs to `obs` (the four three-state arcs of each cell, shown in
+  timing.md). OpenSTA does not check contention: two drivers that overlap while the gates switch are not
+  seen by any check of the flow.
+
+`config.mk` is its ORFS design configuration (platform ihp-sg13g2); its SDC is written from the
+specification's table `sdc` by `flow/sdc.tcl`. Two tri-state drivers on one net fail the `check -assert`
+of ORFS's own synthesis, so the gate flattens `scan_chain.v` itself with Yosys (the kit's cells read from
+its Liberty, the project's as blackboxes with the ports of the pins table; `flatten`, `insbuf` with the
+platform's sg13g2_buf_1 for the ports that share a net, Yosys's `check` without -assert) into
+`build/block/etchmux_scan_chain.v`, which ORFS takes as SYNTH_NETLIST_FILES. Floorplan's dead-logic
+removal deletes one of two drivers of a net; `floorplan_keep.tcl` (PRE_FLOORPLAN_TCL) marks every
+instance of a project cell dont_touch before it, and `floorplan_release.tcl` (POST_FLOORPLAN_TCL) clears
+the mark after it (left set, the power hookup skips those instances and LVS fails). CTS runs with
+`-dont_use_dummy_load`: the dummy loads it adds to balance the tree have an open output that OpenSTA
+counts as an unannotated driver.
+
+`tclsh flow/block.tcl` (gate `block`) first checks the tables it reads (`pins`, `corners`, `sdc`,
+`limits`: an empty or incomplete one fails the gate, naming it, before ORFS starts), then runs its steps
+in order:
+- `netlist`: the flattening above; then, on the flat netlist, the instances of every cell of the pins
+  table (at least block_cell_instances_min of each, the cell named otherwise) and the bus check. Yosys's
+  warnings fail the step, except "multiple conflicting drivers", whose count must equal the bus check's
+  count of nets. A failed step stops the gate before ORFS.
+- `orfs`: ORFS as one make into `build/block/orfs/`; every project-cell instance of the netlist ORFS read
+  must still be in the routed netlist.
+- `cells`, `bus`, `pin_access` (below), then the kit's KLayout DRC (density rules off) and LVS (deep mode,
+  against the routed block's CDL with the kit's and the project's subcircuits appended) on copies of
+  `6_final.gds`, then `flow/sta.tcl`: OpenSTA at each corner of the specification with the kit's Liberty
+  files under `$PDK_ROOT/ihp-sg13g2` and the project's, the SPEF that OpenRCX extracted, judged by the
+  limits `block_*` of the specification; its report is `build/reports/block/timing.md`. For every corner,
+  every cell of the pins table with a three_state input and each of its four arcs (enable Z->1 and Z->0,
+  disable 0->Z and 1->Z), flow/sta.tcl reports the worst setup path through that edge of the enable pin
+  and that edge of the output of the cell's instances (`report_checks -fall_through/-rise_through`); an
+  arc without a path is not timed and fails.
+
+The bus check (`bus`, and inside `netlist`; report `build/reports/block/bus.md`) reads every net with more
+than one driver (a cell's output, or an input port) in the netlist. Every driver must be a three-state
+output; each is on while its three_state expression (the kit's Liberty; the pins table for the project's
+cells) is false. The expression's pins are followed back through every cell with a Liberty function (the
+kit's gates, buffers and inverters the resizer adds) to free variables: ports, flop outputs, outputs of
+cells without a function. Every state of those variables is tried (at most 16 variables a net; a net past
+that fails as undecided), and a net fails when one state turns two drivers on, naming the drivers and the
+state. A netlist without such a net fails (the test bus is missing), so does a cell whose pins neither the
+kit's Liberty nor the pins table give. In the product each bit depends on two variables, `obs_sel` and
+`sel_q` (through the input buffer ORFS adds on `obs_sel`): 4 states a bit, 2 of them undriven (the cycle
+after the select changes). The planted patch `tests/patches/block-bus-contention.patch` turns the decode's
+NAND into an AND, so that both drivers of every bit are on when `obs_sel = sel_q = 0`; the gate fails on
+it before ORFS starts (tests/test_block.tcl).
 
 Between ORFS and the DRC the gate judges the routed block's cells, reported in
 `build/reports/block/cells.md`, one row per cell master (the cells of the pins table first, then the
 kit's, which are listed and not judged):
 - `cells` (block.every_cell): the instances of each cell of the pins table in the routed netlist
   `6_final.v`, read statement by statement (a statement it cannot read fails); a cell without an instance,
-  or with fewer than the limit block_cell_instances_min (8: each chain has 8 stages), fails, named.
+  or with fewer than the limit block_cell_instances_min (8: each chain has 8 stages, the test bus 8 bits
+  with one driver of each tri-state inverter), fails, named. The kit's cells (the chains' flops, the bus
+  decode, the buffers ORFS adds) are listed with their counts and not judged.
+- `bus`: the bus check above on the routed netlist `6_final.v` (the resizer may have buffered the
+  enable lines since the flat netlist).
 - `pin_access`: each cell's pins without an access point in the detailed router's pin access, read from
   ORFS's routing log (`logs/.../5_2_route.log`): the section from `[INFO DRT-0165] Start pin access.` to
   `[INFO DRT-0166] Complete pin access.`, its progress lines, its totals (`#stdCellPinNoAp = N` and the
