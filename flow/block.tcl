@@ -1,6 +1,9 @@
-# Gate `block`: the scan-chain block (block/) placed and routed by ORFS on the platform ihp-sg13g2, then
-# the kit's KLayout DRC and LVS on a copy of the merged GDS, then OpenSTA at every corner of the
-# specification (flow/sta.tcl).
+# Gate `block`: the scan-chain block (block/) with its test bus of tri-state inverters, flattened by Yosys
+# (block::flatten: two drivers on a net fail ORFS's own synthesis) and checked for two drivers on at once
+# (block::judge_bus), placed and routed by ORFS on the platform ihp-sg13g2, then the kit's KLayout DRC and
+# LVS on a copy of the merged GDS, then OpenSTA at every corner of the specification (flow/sta.tcl, which
+# also times the three-state arcs). Steps in order: netlist, orfs, cells, bus, pin_access, drc, lvs, sta
+# (block/README.md).
 #   tclsh flow/block.tcl ?-cells DIR? ?-libs DIR? ?-kit NAME? ?-build DIR? ?-spec FILE -scratch DIR?
 #     -cells  folder holding <cell>/<cell>.gds, .lef, .cdl for every cell of the spec's `pins` table
 #             (default build/cells)
@@ -8,7 +11,8 @@
 #     -kit    the kit's folder under $PDK_ROOT (default ihp-sg13g2)
 #     -spec   another specification: it narrows the check (flow/gate.tcl), so the verdict goes under
 #             -scratch DIR or a -build other than the repository's build/
-# Work folder build/block/ (orfs/, drc/, lvs/, the SDC, logs), reports build/reports/block/, result
+# Work folder build/block/ (orfs/, drc/, lvs/, the SDC, the flat netlist <design>.v and its Yosys files,
+# logs), reports build/reports/block/ (summary.txt, cells.md, bus.md, timing.md), result
 # build/results/block.pass or .fail. The tables the block reads (pins, corners, sdc, limits) are
 # checked before ORFS starts; an empty one fails the gate, naming it. While ORFS, DRC and LVS run, each
 # ORFS stage's start and end and a line at least every half minute are printed ("block: ...", by

@@ -1273,7 +1273,7 @@ gate "block netlist and bus steps of the main build passed; bus.md lists every n
         lappend got $net
     }
     if {[lsort $got] ne [lsort $want]} { fail "bus.md lists {[lsort $got]} without contention, the routed netlist's bus nets are {[lsort $want]}" }
-    if {[llength [regexp -all -line {^Result: pass$} $text]] != 2} { fail "bus.md does not pass both netlists:\n$text" }
+    if {[regexp -all -line {^Result: pass$} $text] != 2} { fail "bus.md does not pass both netlists:\n$text" }
 }
 
 gate "block bus check on the main build's routed netlist: the nets the three-state cells share, every state of their enables tried, none turns two on" {
@@ -1313,12 +1313,12 @@ fault "block bus: a copy of the routed netlist with one bit's second driver enab
     set s1 [lindex [bt::statement_of $text [lindex $d1 0]] 2]
     if {![regexp "\\.$en\\(\\s*(\\\\?\[^\\s()\]+)\\s*\\)" $s1 -> en1]} { fail "no $en on [lindex $d1 0]" }
     lassign [bt::statement_of $text [lindex $d2 0]] a b s2
-    set n [regsub "\\.$en\\(\\s*\\\\?\[^\\s()\]+\\s*\\)" $s2 ".$en\\($en1 \\)" s2]
-    if {$n != 1} { fail "no $en on [lindex $d2 0]" }
+    if {![regexp -indices "\\.$en\\(\\s*\\\\?\[^\\s()\]+\\s*\\)" $s2 span]} { fail "no $en on [lindex $d2 0]" }
+    set s2 [string replace $s2 {*}$span ".$en\($en1 )"]
     set text [string replace $text $a $b $s2]
     set j [block::judge_bus $text planted [bt::bus_pins]]
     set f [dict get $j failures]
-    if {[llength $f] != 1 || ![string match "bus $net: * and * drive it at once when *" [lindex $f 0]]} { fail "failures {$f}, expected one naming $net" }
+    if {[llength $f] != 1 || [string first "bus $net: " [lindex $f 0]] != 0 || ![string match "* and * drive it at once when *" [lindex $f 0]]} { fail "failures {$f}, expected one naming $net" }
     foreach b [dict get $j buses] {
         set c [dict get $b contention]
         if {([dict get $b net] eq $net) != ($c ne "")} { fail "[dict get $b net]: contention {$c}" }
@@ -1368,6 +1368,12 @@ fault "block bus: a routed netlist line it cannot read (a connection by position
     if {![string match "planted: *: unparsed connection *" $msg]} { fail "other reason: $msg" }
 }
 
+# The value (0 or 1) of a Tcl expression E of block::liberty_expr with the pins of the dict STATE.
+proc bt::eval_expr {e state} {
+    dict for {p x} $state { set v($p) $x }
+    return [expr {[expr $e] ? 1 : 0}]
+}
+
 gate "block bus: Liberty expressions evaluated as their truth tables (written here)" {
     foreach {text pins table} {
         "!(A)"            {A}       {1 0}
@@ -1383,11 +1389,11 @@ gate "block bus: Liberty expressions evaluated as their truth tables (written he
         if {[lsort $ps] ne [lsort $pins]} { fail "$text: pins {$ps}, expected {$pins}" }
         set n [llength $pins]
         for {set s 0} {$s < (1 << $n)} {incr s} {
-            array unset v
+            set state {}
             set k 0
-            foreach p $pins { set v($p) [expr {($s >> $k) & 1}]; incr k }
-            set got [expr {[expr $e] ? 1 : 0}]
-            if {$got != [lindex $table $s]} { fail "$text at [array get v]: $got, expected [lindex $table $s]" }
+            foreach p $pins { dict set state $p [expr {($s >> $k) & 1}]; incr k }
+            set got [bt::eval_expr $e $state]
+            if {$got != [lindex $table $s]} { fail "$text at {$state}: $got, expected [lindex $table $s]" }
         }
     }
 }
@@ -1461,7 +1467,10 @@ gate "block timing.md of the main build: every arc of every three-state cell tim
                 set j [string first "\n@@ " $log [expr {$i + 1}]]
                 set sec [string range $log $i $j]
                 set m [dict create rise ^ fall v]
-                set pat "\\n\\s*\[0-9.\]+\\s+\[0-9.\]+ \\[dict get $m $ee\] [string map {[ \\[ ] \\] . \\.} $i1]/$en \\($cell\\)\\n\\s*\[0-9.\]+\\s+\[0-9.\]+ \\[dict get $m $oe\] [string map {[ \\[ ] \\] . \\.} $i1]/$out \\($cell\\)\\n"
+                set rm [dict create rise {\^} fall v]
+                set q [string map {[ \\[ ] \\] . \\.} $i1]
+                set pat [format {\n\s*[0-9.]+\s+[0-9.]+ %s %s/%s \(%s\)\n\s*[0-9.]+\s+[0-9.]+ %s %s/%s \(%s\)\n} \
+                    [dict get $rm $ee] $q $en $cell [dict get $rm $oe] $q $out $cell]
                 if {![regexp $pat $sec]} { fail "sta.log's section for $cell $arc at $c has no step $i1/$en [dict get $m $ee] -> $i1/$out [dict get $m $oe]:\n$sec" }
                 if {![regexp -line "^\\s*$slack\\s+slack \\(MET\\)\$" $sec]} { fail "$cell $arc at $c: slack $slack of timing.md not in sta.log" }
             }
@@ -1576,34 +1585,50 @@ proc bt::libs_without_group {dir corner cell type} {
     return $libs
 }
 
-fault "block STA with a copy of the project's Liberty lacking the three_state_disable group of a three-state cell at one corner fails naming both disable arcs there alone" {
+# OpenSTA takes a cell's timing arcs from the Liberty read first (the first corner's) and the other
+# corners' tables for those arcs (a group missing there is its Warning 1111, "timing group tristate
+# disable not found in cell LIB/CELL").
+fault "block STA with a copy of the first corner's Liberty lacking the three_state_disable group of a three-state cell fails naming both disable arcs of that cell at every corner, the other arcs timed" {
     lassign [lindex [bt::ts_cells] 0] cell
-    set c [lindex [spec::corners] end]
+    set first [lindex [spec::corners] 0]
     set d [tl::scratch sta_no_disable]
-    set libs [bt::libs_without_group $d $c $cell three_state_disable]
+    set libs [bt::libs_without_group $d $first $cell three_state_disable]
     set out [bt::sta_fail "no three_state_disable group" $d -libs $libs]
     set rep [tl::read_file [file join $d reports block timing.md]]
-    foreach {arc edges} $bt::ts_arcs {
-        set label [lindex $edges 2]
-        set want [expr {[string match disable* $arc] ? "FAIL" : "timed"}]
-        foreach corner [spec::corners] {
-            set w [expr {$corner eq $c ? $want : "timed"}]
-            if {![regexp -line "^\\| $corner \\| $cell \\| $label \\| .* \\| ([^|]+) \\|\$" $rep -> v] || ![string match "$w*" $v]} {
-                fail "$cell $label at $corner: verdict [expr {[info exists v] ? $v : {none}}], expected $w"
+    foreach t [bt::ts_cells] {
+        set tcell [lindex $t 0]
+        foreach {arc edges} $bt::ts_arcs {
+            set label [lindex $edges 2]
+            set w [expr {$tcell eq $cell && [string match disable* $arc] ? "FAIL" : "timed"}]
+            foreach corner [spec::corners] {
+                if {![regexp -line [format {^\| %s \| %s \| %s \| .* \| ([^|]+) \|$} $corner $tcell $label] $rep -> v] || ![string match "$w*" $v]} {
+                    fail "$tcell $label at $corner: verdict [expr {[info exists v] ? $v : {none}}], expected $w"
+                }
+                unset -nocomplain v
+                if {$w eq "FAIL"} { bt::expect_text $out "three-state arc $label of $cell at $corner: no path through" "$label at $corner" }
             }
-            unset -nocomplain v
         }
     }
-    bt::expect_text $out "three-state arc disable 0->Z of $cell at $c: no path through" "disable 0->Z"
-    bt::expect_text $out "three-state arc disable 1->Z of $cell at $c: no path through" "disable 1->Z"
 }
 
-fault "block STA with a copy of the project's Liberty lacking the three_state_enable group of a three-state cell fails naming both enable arcs" {
+fault "block STA with a copy of another corner's Liberty lacking the three_state_disable group of a three-state cell fails on OpenSTA's warning naming the group and the cell" {
+    lassign [lindex [bt::ts_cells] 0] cell
+    set c [lindex [spec::corners] end]
+    if {$c eq [lindex [spec::corners] 0]} { fail "the specification names one corner" }
+    set d [tl::scratch sta_no_disable_other]
+    set libs [bt::libs_without_group $d $c $cell three_state_disable]
+    set out [bt::sta_fail "no three_state_disable group at $c" $d -libs $libs]
+    set lib [file rootname [file tail [block::project_liberty $libs $c]]]
+    bt::expect_text $out "Warning 1111: cell \\S+/$cell TE_B -> Z timing group tristate disable not found in cell $lib/$cell" "group at $c"
+}
+
+fault "block STA with a copy of the first corner's Liberty lacking the three_state_enable group of a three-state cell fails naming both enable arcs" {
     lassign [lindex [bt::ts_cells] end] cell
-    set c [lindex [spec::corners] 0]
     set d [tl::scratch sta_no_enable]
-    set libs [bt::libs_without_group $d $c $cell three_state_enable]
+    set libs [bt::libs_without_group $d [lindex [spec::corners] 0] $cell three_state_enable]
     set out [bt::sta_fail "no three_state_enable group" $d -libs $libs]
-    bt::expect_text $out "three-state arc enable Z->1 of $cell at $c: no path through" "enable Z->1"
-    bt::expect_text $out "three-state arc enable Z->0 of $cell at $c: no path through" "enable Z->0"
+    foreach c [spec::corners] {
+        bt::expect_text $out "three-state arc enable Z->1 of $cell at $c: no path through" "enable Z->1 at $c"
+        bt::expect_text $out "three-state arc enable Z->0 of $cell at $c: no path through" "enable Z->0 at $c"
+    }
 }

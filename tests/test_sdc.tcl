@@ -3,7 +3,7 @@
 # through flow/sdc.tcl. Read back from the files the main build wrote:
 #   build/reports/block/sta_loaded.sdc    the constraints as OpenSTA held them after reading (write_sdc)
 #   <ORFS results>/6_final.sdc            the constraints as ORFS held them at the end of the flow
-#   <ORFS logs>                           the clock period ORFS's synthesis and timing used, the RC setup
+#   <ORFS logs>                           the SDC ORFS's synthesis step copied, the clock period its timing used, the RC setup
 #                                         and extraction rules
 #   build/reports/block/sta.log           the commands flow/sta.tcl ran (Liberty and SPEF per corner)
 #   build/reports/block/timing.md         the limits flow/sta.tcl judged by
@@ -13,6 +13,8 @@ source [file join $::tl::root flow sta.tcl]
 
 namespace eval st {
     variable build $::tl::build
+    # A counter of the cases made in loops (their scratch folders).
+    variable case 0
     # write_sdc prints 4 decimals.
     variable tol 0.00005
     # The keys of the specification's sdc table that name things; the others are numbers.
@@ -208,15 +210,33 @@ proc st::check_corner_pairs {sta_log orfs_logs} {
     }
 }
 
-# The clock period as ORFS's logs print it: synthesis (1_2_yosys.log, "Setting clock period to N", in ps)
-# and its timing after global routing (5_1_grt.log, "[INFO FLW-0007] clock NAME period N", in ns).
-proc st::check_orfs_period {logs} {
+# The clock period ORFS used. Synthesis: ORFS takes the block's flat netlist as it is (SYNTH_NETLIST_FILES,
+# no synthesis and no clock period of its own) and copies the SDC that flow/sdc.tcl wrote into
+# 1_synth.sdc (1_2_yosys.log: "exec cp -p SDC RESULTS/1_synth.sdc"), which its synthesis stage writes
+# again as OpenROAD read it and every later stage reads: the copy must come from that SDC, and the
+# 1_synth.sdc of the results give the specification's clock and period. Timing after global
+# routing: 5_1_grt.log, "[INFO FLW-0007] clock NAME period N", in ns. LOGS and RESULTS default to the main
+# build's ORFS folders.
+proc st::check_orfs_period {logs {results ""}} {
+    variable build
+    if {$results eq ""} { set results [block::results_dir $build] }
     set want [st::spec clock_period]
     set y [tl::read_file [file join $logs 1_2_yosys.log]]
-    set m [regexp -all -inline -line {^Setting clock period to (\S+)$} $y]
-    if {[llength $m] != 2} { error "1_2_yosys.log: expected one 'Setting clock period', found [expr {[llength $m] / 2}]" }
-    # ps to ns.
-    same "1_2_yosys.log clock period (ps / 1000)" [expr {[lindex $m 1] / 1000.0}] $want
+    if {[regexp -line {^Setting clock period to .*$} $y line]} {
+        error "1_2_yosys.log: ORFS synthesized the block with a clock period of its own ('$line'); the flat netlist goes in as SYNTH_NETLIST_FILES"
+    }
+    set m [regexp -all -inline -line {^exec cp -p (\S+) (\S+)/1_synth\.sdc$} $y]
+    if {[llength $m] != 3} { error "1_2_yosys.log: expected one copy of the SDC into 1_synth.sdc, found [expr {[llength $m] / 3}]" }
+    set generated [file join [block::work $build] [block::design].sdc]
+    if {[file normalize [lindex $m 1]] ne [file normalize $generated]} {
+        error "1_2_yosys.log: ORFS copied [lindex $m 1] into 1_synth.sdc, not the SDC flow/sdc.tcl wrote ($generated)"
+    }
+    # ORFS's synthesis stage then writes 1_synth.sdc again from what OpenROAD read (write_sdc).
+    set copy [file join $results 1_synth.sdc]
+    set m [regexp -all -inline -line {^create_clock -name (\S+) -period (\S+) } [tl::read_file $copy]]
+    if {[llength $m] != 3} { error "$copy: expected one create_clock, found [expr {[llength $m] / 3}]" }
+    if {[lindex $m 1] ne [st::spec clock_name]} { error "$copy: clock [lindex $m 1], the specification [st::spec clock_name]" }
+    same "1_synth.sdc clock period" [lindex $m 2] $want
     set g [tl::read_file [file join $logs 5_1_grt.log]]
     set m [regexp -all -inline -line {^\[INFO FLW-0007\] clock (\S+) period (\S+)$} $g]
     if {[llength $m] != 3} { error "5_1_grt.log: expected one FLW-0007 clock line, found [expr {[llength $m] / 3}]" }
@@ -351,18 +371,32 @@ fault "sdc: another extraction model index in a copy of ORFS's report log is cau
     st::plant $d [file join $logs 6_report.log] "with ext_model_index 0" "with ext_model_index 1"
     st::must_fail "model index" {extraction model index 1, the specification 0} { st::check_corner_pairs [dict get [st::files] sta_log] $d }
 }
-foreach {log old new reason} {
-    1_2_yosys.log {Setting clock period to } {Setting clock period to 4500\n#} {1_2_yosys.log clock period \(ps / 1000\): the flow has 4.5,}
-    5_1_grt.log {[INFO FLW-0007] clock } {[INFO FLW-0007] clock core_clk period 4.500000\n#} {5_1_grt.log clock period: the flow has 4.500000,}
+foreach {what log old new reason} {
+    {another SDC copied into 1_synth.sdc} 1_2_yosys.log {etchmux_scan_chain.sdc } {other.sdc } {1_2_yosys.log: ORFS copied \S+/other.sdc into 1_synth.sdc, not the SDC flow/sdc.tcl wrote}
+    {a synthesis clock period of its own} 1_2_yosys.log {exec cp -p } {Setting clock period to 4500\nexec cp -p } {1_2_yosys.log: ORFS synthesized the block with a clock period of its own}
+    {another clock period} 5_1_grt.log {[INFO FLW-0007] clock } {[INFO FLW-0007] clock core_clk period 4.500000\n#} {5_1_grt.log clock period: the flow has 4.500000,}
 } {
-    fault "sdc: another clock period in a copy of ORFS's $log is caught" [string map [list LOG $log OLD $old NEW $new REASON $reason] {
-        set d [tl::scratch period_LOG]
+    incr st::case
+    fault "sdc: $what in a copy of ORFS's $log is caught" [string map [list LOG $log OLD $old NEW $new REASON $reason N $st::case] {
+        set d [tl::scratch period_LOG_N]
         set logs [dict get [st::files] orfs_logs]
         foreach f [glob -directory $logs *.log] { file copy $f $d }
         st::plant $d [file join $logs LOG] {OLD} [subst -nocommands -novariables {NEW}]
         st::must_fail "ORFS period" {REASON} { st::check_orfs_period $d }
     }]
 }
+fault "sdc: a copy of ORFS's 1_synth.sdc with another clock period is caught" {
+    set d [tl::scratch period_synth_sdc]
+    set r [file join $d results]
+    file mkdir $r
+    set period [st::spec clock_period]
+    set text [tl::read_file [file join [block::results_dir $st::build] 1_synth.sdc]]
+    set past [expr {$period + 0.5}]
+    if {![regsub -line {^(create_clock -name \S+ -period )\S+ } $text "\\1$past " text]} { fail "no create_clock in 1_synth.sdc" }
+    tl::write_file [file join $r 1_synth.sdc] $text
+    st::must_fail "1_synth.sdc period" "1_synth.sdc clock period: the flow has $past," { st::check_orfs_period [dict get [st::files] orfs_logs] $r }
+}
+
 fault "sdc: a changed value in a copy of the specification is caught (period, derate, limit, rc_set)" {
     set d [tl::scratch spec_changed]
     set orig $spec::file
