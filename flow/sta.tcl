@@ -15,6 +15,10 @@
 #     -spec     another specification: it narrows the check (flow/gate.tcl), so the run needs a scratch
 #               folder, -scratch DIR or a -build other than the repository's build/, and writes its
 #               reports there; without one it stops with exit 2 and writes nothing.
+# OpenSTA's output must hold no warning and no error, but one: "Warning 1210: LIB line N, missing
+# rise_transition." (and fall_transition) at the first line of a three_state_disable group of the project's
+# Liberty, which the specification's Liberty form writes without transition tables (sta::disable_group_lines);
+# timing.md lists each one taken so.
 # Writes REPORTS/timing.md, sta_run.tcl (the OpenSTA script), sta.log (its output) and sta_loaded.sdc
 # (the constraints as OpenSTA holds them after reading); REPORTS is build/reports/block, or
 # DIR/reports/block for a narrowed run. Last line of its output: "STA: pass ..." or
@@ -107,21 +111,44 @@ proc sta::script {o} {
     return $s
 }
 
-# Splits OpenSTA's output into a dict: cmds (the echoed commands), sections (name -> lines), and
-# problems (Warning/Error lines anywhere, a reported error, a missing end). Other lines outside the
-# sections (the banner) are not judged.
-proc sta::split_output {text} {
-    set cmds {}; set sections {}; set problems {}; set cur ""; set done 0
+# The lines of the Liberty file PATH (counted from 1) that open a three_state_disable timing group (its
+# "timing () {" line). The specification's Liberty form leaves that group without transition tables
+# (liberty table, three_state_arcs), and OpenSTA's Liberty reader warns at that line for each one missing:
+#   Warning 1210: PATH line N, missing rise_transition.   (and fall_transition)
+proc sta::disable_group_lines {path} {
+    set out {}
+    set n 0; set at 0
+    foreach line [split [block::read_text $path] \n] {
+        incr n
+        if {[regexp {^\s*timing\s*\(\s*\)\s*\{} $line]} { set at $n; continue }
+        if {$at && [regexp {^\s*timing_type\s*:\s*"?three_state_disable"?\s*;} $line]} { lappend out $at; set at 0 }
+    }
+    return $out
+}
+
+# Splits OpenSTA's output into a dict: cmds (the echoed commands), sections (name -> lines), problems
+# (Warning/Error lines anywhere, a reported error, a missing end) and allowed (the warnings ALLOWED
+# names: a dict Liberty path -> lines of its three_state_disable groups, sta::disable_group_lines, where
+# OpenSTA's "Warning 1210: PATH line N, missing rise_transition." / "fall_transition." is the form of the
+# specification, not a problem). Other lines outside the sections (the banner) are not judged.
+proc sta::split_output {text {allowed {}}} {
+    set cmds {}; set sections {}; set problems {}; set cur ""; set done 0; set ok {}
+    set norm {}
+    dict for {f lines} $allowed { dict set norm [file normalize $f] $lines }
     foreach line [split $text \n] {
         if {[regexp {^@@ cmd (.*)$} $line -> c]} { lappend cmds $c; set cur ""; continue }
         if {[regexp {^@@ section (.*)$} $line -> cur]} { dict set sections $cur {}; continue }
         if {[regexp {^@@ error (.*)$} $line -> e]} { lappend problems "OpenSTA error: $e"; continue }
         if {$line eq "@@ done"} { set done 1; set cur ""; continue }
+        if {[regexp {^Warning 1210: (.*) line (\d+), missing (rise|fall)_transition\.$} $line -> f n]
+                && [dict exists $norm [file normalize $f]] && $n in [dict get $norm [file normalize $f]]} {
+            lappend ok $line; continue
+        }
         if {[regexp {^(Warning|Error)\M} $line]} { lappend problems $line; continue }
         if {$cur ne ""} { dict lappend sections $cur $line }
     }
     if {!$done} { lappend problems "OpenSTA did not reach the end of its script (crash or truncated output)" }
-    return [dict create cmds $cmds sections $sections problems $problems]
+    return [dict create cmds $cmds sections $sections problems $problems allowed $ok]
 }
 
 # Endpoints of one `report_checks -format end` section: list of dicts {endpoint cell group slack}.
@@ -305,6 +332,15 @@ proc sta::report_md {o verdict} {
     append s "| corner | cell | arc | through | startpoint | endpoint | slack (ns) | verdict |\n|---|---|---|---|---|---|---|---|\n"
     foreach r $ts { append s "| [join $r { | }] |\n" }
     if {![llength $ts]} { append s "\n(no three-state cell in the pins table)\n" }
+    set ok [expr {[dict exists $verdict allowed] ? [dict get $verdict allowed] : {}}]
+    append s "\nOpenSTA's warnings taken as the specification's form: [llength $ok]"
+    if {[llength $ok]} {
+        append s " (\"missing rise_transition.\" / \"missing fall_transition.\" at the first line of a three_state_disable\
+            group of the project's Liberty, which the specification's Liberty form writes without transition tables):\n"
+        foreach w $ok { append s "- $w\n" }
+    } else {
+        append s ".\n"
+    }
     set ann [dict get $verdict annotation]
     if {[dict size $ann]} {
         append s "\nDrivers without parasitics: [dict get $ann unannotated], partially annotated:\
@@ -353,7 +389,15 @@ proc sta::main {argv} {
     set log [file join $rep sta.log]
     set code [block::run_logged $log {*}$sta -no_init -exit $script]
     set fh [open $log]; set text [read $fh]; close $fh
-    set verdict [judge [split_output $text]]
+    # The project's Liberty files as sta::script reads them, each with its three_state_disable groups.
+    set allowed {}
+    foreach c [spec::corners] {
+        set f [block::project_liberty [dict get $o libs] $c]
+        dict set allowed $f [disable_group_lines $f]
+    }
+    set parsed [split_output $text $allowed]
+    set verdict [judge $parsed]
+    dict set verdict allowed [dict get $parsed allowed]
     if {$code != 0} { dict lappend verdict failures "sta exited $code (see $log)" }
     set fh [open [file join $rep timing.md] w]; puts -nonewline $fh [report_md $o $verdict]; close $fh
     set f [dict get $verdict failures]

@@ -1632,3 +1632,90 @@ fault "block STA with a copy of the first corner's Liberty lacking the three_sta
         bt::expect_text $out "three-state arc enable Z->0 of $cell at $c: no path through" "enable Z->0 at $c"
     }
 }
+
+# ---- OpenSTA's one allowed warning: no transition table at a three_state_disable group -------------
+# The specification's Liberty form writes the disable group without transition tables, and OpenSTA's
+# Liberty reader warns "Warning 1210: LIB line N, missing rise_transition." (and fall_transition) at the
+# group's first line. flow/sta.tcl takes that warning at those lines of the project's Liberty as the form;
+# any other warning fails. The line numbers are found here by a search of this file's own.
+
+# The first lines (from 1) of the timing groups of TYPE in TEXT, found here.
+proc bt::group_lines {text type} {
+    set lines [split $text \n]
+    set out {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {![string match "*timing () \{*" [lindex $lines $i]]} continue
+        for {set j [expr {$i + 1}]} {$j < [llength $lines] && $j < $i + 6} {incr j} {
+            if {[regexp "timing_type : $type;" [lindex $lines $j]]} { lappend out [expr {$i + 1}]; break }
+        }
+    }
+    return $out
+}
+
+gate "block STA output: OpenSTA's missing-transition warning at a three_state_disable group's first line of the project's Liberty is taken as the form and listed" {
+    set d [tl::scratch warn_allowed]
+    set lib [file join $d x.lib]
+    tl::write_file $lib "library (x) {\n  cell (c) {\n    pin (Z) {\n      timing () {\n        related_pin : \"TE_B\";\n        timing_type : three_state_disable;\n      }\n    }\n  }\n}\n"
+    set n [lindex [bt::group_lines [tl::read_file $lib] three_state_disable] 0]
+    if {$n ne "4"} { fail "the made-up Liberty's group opens at line $n" }
+    set out "Warning 1210: $lib line $n, missing rise_transition.\nWarning 1210: $lib line $n, missing fall_transition.\n@@ done\n"
+    set p [sta::split_output $out [dict create $lib [sta::disable_group_lines $lib]]]
+    if {[llength [dict get $p problems]]} { fail "problems: [dict get $p problems]" }
+    if {[llength [dict get $p allowed]] != 2} { fail "allowed {[dict get $p allowed]}" }
+}
+
+fault "block STA output: the missing-transition warning at another line, of another file, or of another number fails" {
+    set d [tl::scratch warn_other]
+    set lib [file join $d x.lib]
+    tl::write_file $lib "library (x) {\n  cell (c) {\n    pin (Z) {\n      timing () {\n        related_pin : \"TE_B\";\n        timing_type : three_state_disable;\n      }\n      timing () {\n        related_pin : \"A\";\n        timing_type : combinational;\n      }\n    }\n  }\n}\n"
+    set dis [lindex [bt::group_lines [tl::read_file $lib] three_state_disable] 0]
+    set comb [lindex [bt::group_lines [tl::read_file $lib] combinational] 0]
+    set allowed [dict create $lib [sta::disable_group_lines $lib]]
+    foreach line [list "Warning 1210: $lib line $comb, missing rise_transition." \
+            "Warning 1210: [file join $d y.lib] line $dis, missing rise_transition." \
+            "Warning 1211: $lib line $dis, missing rise_transition." \
+            "Warning 1210: $lib line $dis, missing cell_rise."] {
+        set p [sta::split_output "$line\n@@ done\n" $allowed]
+        if {[dict get $p problems] ne [list $line]} { fail "'$line': problems {[dict get $p problems]}" }
+    }
+}
+
+fault "block STA with a copy of the project's Liberty whose combinational group of a three-state cell lacks its rise_transition fails on OpenSTA's warning" {
+    lassign [lindex [bt::ts_cells] 0] cell
+    set d [tl::scratch sta_no_rise_transition]
+    set libs [file join $d lib]
+    file mkdir $libs
+    set first [lindex [spec::corners] 0]
+    foreach c [spec::corners] {
+        set f [block::project_liberty [dict get [bt::inputs] libs] $c]
+        set text [tl::read_file $f]
+        if {$c eq $first} {
+            lassign [tl::brace_block $text "cell \\($cell\\)"] cs co cc
+            set from $co
+            while 1 {
+                lassign [tl::brace_block $text {timing \(\)} $from] ts to tc
+                if {$ts > $cc} { fail "$cell has no combinational group" }
+                if {[regexp {timing_type : combinational;} [string range $text $to $tc]]} break
+                set from $tc
+            }
+            lassign [tl::brace_block $text {rise_transition \(} $to] rs ro rc
+            if {$rc > $tc} { fail "the combinational group of $cell has no rise_transition" }
+            set text [string replace $text $rs $rc ""]
+        }
+        tl::write_file [file join $libs [file tail $f]] $text
+    }
+    set out [bt::sta_fail "no rise_transition" $d -libs $libs]
+    bt::expect_text $out {Warning 1210: \S+ line \d+, missing rise_transition\.} "missing rise_transition"
+}
+
+fault "block gate fails before ORFS when yosys is not on PATH (the netlist step cannot flatten)" {
+    set d [tl::scratch no_yosys]
+    set ydir [file dirname [lindex [auto_execok yosys] 0]]
+    set keep {}
+    foreach p [split $::env(PATH) :] { if {$p ne $ydir && ![file executable [file join $p yosys]]} { lappend keep $p } }
+    lassign [tl::run env PATH=[join $keep :] FLOW_HOME=[file join $d no_orfs] [info nameofexecutable] [file join $::tl::root flow block.tcl] -build $d] code out
+    if {$code != 1} { fail "exit $code, expected 1:\n$out" }
+    set why [tl::read_file [file join $d results block.fail]]
+    if {![string match "*tool 'yosys' is not on PATH*" $why]} { fail "block.fail: $why" }
+    if {[file exists [file join $d block orfs]]} { fail "ORFS was started" }
+}
