@@ -20,10 +20,12 @@
 // obs_sel changes, the driver that was on turns off at once (its TE_B rises with obs_sel) and the other
 // turns on one clock edge later (when sel_q takes the new value): for one clock cycle no driver is on
 // and the bus keeps its last value on its capacitance only (the kit has no bus holder). The two TE_B
-// lines could both be low only if obs_sel and sel_q changed at the same instant, which the block's
-// timing excludes: obs_sel is an input with the specification's input delay after the clock edge, and
-// sel_q changes at the clock edge; the sign-off timing (flow/sta.tcl) times obs_sel -> sel_q and the
-// paths through TE_B -> Z to the bus outputs, and does not check contention itself.
+// lines could both be low only in a glitch, if obs_sel and sel_q changed at nearly the same instant so
+// that the two gates saw them change in opposite orders: obs_sel changes the specification's input delay
+// after a clock edge, sel_q the flop's clock-to-output delay after one, and no check of the flow judges
+// the margin. The sign-off timing (flow/sta.tcl) times obs_sel -> sel_q and the paths through TE_B -> Z
+// to the bus outputs; it does not check contention. The block gate's bus check tries every state of
+// obs_sel and sel_q (block/README.md).
 // Structural: every instance is a kit or project cell, kept through synthesis by (* keep *).
 // flow/block.tcl flattens this file with Yosys into the netlist ORFS reads (two drivers on one net
 // fail the check of ORFS's own synthesis).

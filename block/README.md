@@ -21,9 +21,10 @@ decoded from `obs_sel` and `sel_q` by kit cells:
 No state of the two signals turns both drivers of a bit on. When `obs_sel` changes, the driver that was on
 turns off at once and the other turns on at the next clock edge, when `sel_q` follows: for one clock cycle
 no driver is on and the bus keeps its last value on its capacitance alone (the kit has no bus holder).
-Both enable lines could be low together only if `obs_sel` and `sel_q` changed at the same instant, and the
-block's constraints exclude that: `obs_sel` is an input with the sdc table's input delay after the clock
-edge, `sel_q` changes at the clock edge. What is checked and what is not:
+Both enable lines could be low together only in a glitch, if `obs_sel` and `sel_q` changed at nearly the
+same instant so that the two gates saw them change in opposite orders: `obs_sel` changes the sdc table's
+input delay after a clock edge, `sel_q` the flop's clock-to-output delay after one, and nothing in the flow
+checks the margin between the two. What is checked and what is not:
 - the gate's bus check (below) tries every state of the logic behind each bus net's enables and fails
   when one state turns two drivers on; it judges states, not the instants while signals change;
 - the SDC has no constraint of its own for the bus: `obs_sel` and `obs` take the sdc table's input and
