@@ -522,6 +522,19 @@ gate "block report parsers on a real OpenSTA report: worst slack, its endpoint a
 # written here for one corner alone (no define_corners: its Liberty, the netlist, the SDC and the SPEF,
 # report_worst_slack at the report's 4 digits) must give the sign-off report's worst slack at that corner.
 
+# The first lines (from 1) of the timing groups of TYPE in TEXT, found here.
+proc bt::group_lines {text type} {
+    set lines [split $text \n]
+    set out {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {![string match "*timing () \{*" [lindex $lines $i]]} continue
+        for {set j [expr {$i + 1}]} {$j < [llength $lines] && $j < $i + 6} {incr j} {
+            if {[regexp "timing_type : $type;" [lindex $lines $j]]} { lappend out [expr {$i + 1}]; break }
+        }
+    }
+    return $out
+}
+
 # Worst setup and hold slack of CORNER alone, from the main build's routed block: dict setup/hold -> ns.
 proc bt::single_corner {dir corner} {
     variable build
@@ -542,7 +555,15 @@ proc bt::single_corner {dir corner} {
     tl::write_file $f "[join $lines \n]\n"
     lassign [tl::run sta -no_init -exit $f] code out
     if {$code != 0} { error "OpenSTA on $corner alone exited $code:\n[string range $out end-1500 end]" }
-    if {[regexp -line {^(Warning|Error)\M.*$} $out bad]} { error "OpenSTA on $corner alone: $bad" }
+    # The one warning of the specification's Liberty form: no transition table at the first line of a
+    # three_state_disable group of the project's Liberty (the lines found here, bt::group_lines).
+    set plib [file join [dict get $in libs] [string map {sg13g2_stdcell etchmux_stdcell} $libname]]
+    set allowed [bt::group_lines [tl::read_file $plib] three_state_disable]
+    foreach line [regexp -all -inline -line {^(?:Warning|Error)\M.*$} $out] {
+        if {[regexp {^Warning 1210: (\S+) line (\d+), missing (rise|fall)_transition\.$} $line -> wf wn]
+                && [file normalize $wf] eq [file normalize $plib] && $wn in $allowed} continue
+        error "OpenSTA on $corner alone: $line"
+    }
     set got {}
     foreach {- m s} [regexp -all -inline -line {^worst slack (max|min) (-?[0-9.]+)$} $out] {
         dict set got [expr {$m eq "max" ? "setup" : "hold"}] $s
@@ -1638,19 +1659,6 @@ fault "block STA with a copy of the first corner's Liberty lacking the three_sta
 # Liberty reader warns "Warning 1210: LIB line N, missing rise_transition." (and fall_transition) at the
 # group's first line. flow/sta.tcl takes that warning at those lines of the project's Liberty as the form;
 # any other warning fails. The line numbers are found here by a search of this file's own.
-
-# The first lines (from 1) of the timing groups of TYPE in TEXT, found here.
-proc bt::group_lines {text type} {
-    set lines [split $text \n]
-    set out {}
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        if {![string match "*timing () \{*" [lindex $lines $i]]} continue
-        for {set j [expr {$i + 1}]} {$j < [llength $lines] && $j < $i + 6} {incr j} {
-            if {[regexp "timing_type : $type;" [lindex $lines $j]]} { lappend out [expr {$i + 1}]; break }
-        }
-    }
-    return $out
-}
 
 gate "block STA output: OpenSTA's missing-transition warning at a three_state_disable group's first line of the project's Liberty is taken as the form and listed" {
     set d [tl::scratch warn_allowed]
