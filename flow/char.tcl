@@ -115,6 +115,11 @@ if {[catch {
                     set g $cell/$corner/arc$a
                     set arc [lindex [dict get $p arcs] $a]
                     set label "$cell $corner: arc [dict get $arc pin] -> $output when [dict get $arc when] ([dict get $arc sense]), every input slew"
+                } elseif {[regexp {^ts(\d+)_slew\d+$} $deck -> a]} {
+                    set g $cell/$corner/ts$a
+                    set arc [lindex [dict get $p three_state_arcs] $a]
+                    set edge [expr {[dict get $arc kind] eq "enable" ? ([dict get $arc value] ? "Z->1" : "Z->0") : ([dict get $arc value] ? "1->Z" : "0->Z")}]
+                    set label "$cell $corner: [dict get $arc kind] [dict get $arc pin] -> $output $edge when [dict get $arc when], every input slew"
                 } elseif {[regexp {^cap_(\w+)$} $deck -> pin]} {
                     set g $name
                     set label "$cell $corner: input capacitance of $pin"

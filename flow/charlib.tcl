@@ -4,8 +4,14 @@
 # table and the two checks on each run's own stimulus from its limits table (char::check_input_slew,
 # char::check_settled); no other number here judges anything.
 #
-#   char::cell_info CELL          ports, inputs, output, function, kind (project: spec table pins;
-#                                 kit: spec table kit_cells, with the function of the cells it is beside)
+#   char::cell_info CELL          ports, inputs, output, function, three_state, kind (spec::cell_row:
+#                                 project cells of the spec table pins; kit cells of its kit_cells table,
+#                                 with the ports and three_state of the cells they are beside)
+#   char::leakage_states INFO / char::arcs_of INFO PIN / char::three_state_arcs INFO   the leakage
+#                                 states (a three-state cell's name the output), the combinational arcs
+#                                 (a three-state cell's: enabled states only) and the enable and
+#                                 disable arcs of a three-state cell (bench/char_enable.sp,
+#                                 bench/char_disable.sp; char::disable_time: the spec's release_frac)
 #   char::netlist CELL KIND BUILD ?P?  the netlist to characterize: the extracted one (BUILD/cells/C/C.pex.spice,
 #                                 BUILD/kit/K/K.pex.spice) or P when given; an error when missing
 #   char::driver_shapes CORNERS DIR N   the driver-shaped input edge of each corner (bench/char_shape.sp)
@@ -17,7 +23,13 @@
 #   char::check_input_slew, char::check_settled   the limits char_input_slew_rel, char_settled_frac
 #   char::expected_entries INFO / char::entries_of RESULTS / char::compare_entries   the set of entries
 #                                 a cell's results must hold (every leakage state, the capacitance of every
-#                                 input, every arc with its `when` state) and the set they do hold
+#                                 input, every arc with its `when` state, a three-state cell's enable and
+#                                 disable entries) and the set they do hold
+# Results of a three-state cell also hold `three_state` (the input; "" for the others) and
+# `three_state_arcs`: per arc of char::three_state_arcs {kind pin sense state when value tables}, the
+# tables of char::three_state_kinds (ns; a disable figure in every index_2 column); the Liberty writer
+# takes each table's greatest over the arcs that give it. Its leakage is keyed by the `when` text that
+# names the output.
 #   char::write_results / char::read_results   build/char/CELL/CORNER/results.tcl
 #   char::min_mean_max LIST       {min .. mean .. max ..}; char::table_max TABLES: entry-wise greatest
 #   char::leakage_summary DICT    min, mean and max over the states, with the states that give them
@@ -64,36 +76,27 @@ proc char::corner_suffix {corner supply temp} {
     return "${corner}_${v}V_${t}C"
 }
 
-# Pins and function of a project cell (table pins) or a kit cell (table kit_cells).
+# Pins, function and three_state input of a project cell (table pins) or a kit cell (table kit_cells),
+# both read by spec::cell_row and spec::cell_function: a kit cell takes the ports and three_state of the
+# cells it is set beside, and its own function when its kit_cells row names one (sg13g2_ebufn_2 is Z = A
+# beside etchmux_einv_2); its ports in the kit's CDL must be theirs. three_state is "" for an output that
+# always drives.
 proc char::cell_info {cell} {
     variable kit_ref
-    set kind ""
-    foreach r [spec::table pins] { if {[dict get $r cell] eq $cell} { set row $r; set kind project } }
-    if {$kind eq ""} {
-        # A kit cell takes the function of the project cells it is set beside (spec::beside_cells: one
-        # function and one port order for all of them); its ports come from the kit's CDL and must be
-        # theirs.
-        foreach r [spec::table kit_cells] {
-            if {[dict get $r kit_cell] ne $cell} continue
-            set kind kit
-            set besides [spec::beside_cells $cell [dict get $r beside]]
-            set row [spec::row pins [lindex $besides 0]]
-            set kit_ports [subckt_ports [file join $kit_ref cdl sg13g2_stdcell.cdl] $cell]
-            if {$kit_ports ne [dict get $row ports]} {
-                error "kit cell $cell has ports '$kit_ports' in the kit's CDL, [join $besides {, }] [expr {[llength $besides] > 1 ? "have" : "has"}] '[dict get $row ports]'"
-            }
+    set row [spec::cell_row $cell]
+    set kind [dict get $row kind]
+    set ports [dict get $row ports]
+    if {$kind eq "kit"} {
+        set kit_ports [subckt_ports [file join $kit_ref cdl sg13g2_stdcell.cdl] $cell]
+        if {$kit_ports ne $ports} {
+            error "kit cell $cell has ports '$kit_ports' in the kit's CDL, the cells it is set beside (spec table kit_cells) have '$ports'"
         }
     }
-    if {$kind eq ""} { error "cell '$cell' is in neither the spec's pins table nor its kit_cells table" }
-    # The pins and function are read once, by spec::cell_function, for every step that needs them.
-    set f [spec::cell_function [dict get $row cell]]
-    set ports [dict get $row ports]
-    set func [dict get $row function]
-    set output [dict get $f output]; set inputs [dict get $f inputs]; set expr [dict get $f expr]
+    set f [spec::cell_function $cell]
     set drive 1
     regexp {_(\d+)$} $cell -> drive
-    return [dict create cell $cell kind $kind ports $ports inputs $inputs output $output \
-        function $func expr $expr drive $drive]
+    return [dict create cell $cell kind $kind ports $ports inputs [dict get $f inputs] output [dict get $f output] \
+        function [dict get $row function] expr [dict get $f expr] drive $drive three_state [dict get $f three_state]]
 }
 
 # The function's value (0 or 1) for a state {pin value ...}.
@@ -126,11 +129,16 @@ proc char::when_text {state} {
 }
 
 # The arcs of an input pin: every state of the other inputs in which the output follows the pin, with
-# the sense (positive_unate: the output rises when the pin rises).
+# the sense (positive_unate: the output rises when the pin rises). A three-state cell's enable input has
+# none (its arcs are char::three_state_arcs), and the other inputs' arcs are those of the enabled states
+# only (the enable at 0).
 proc char::arcs_of {info pin} {
+    set ts [dict get $info three_state]
+    if {$pin eq $ts} { return {} }
     set others [lsearch -all -inline -not -exact [dict get $info inputs] $pin]
     set out {}
     foreach s [states $others] {
+        if {$ts ne "" && [dict get $s $ts]} continue
         set lo [eval_function $info [dict merge $s [list $pin 0]]]
         set hi [eval_function $info [dict merge $s [list $pin 1]]]
         if {$lo == $hi} continue
@@ -138,6 +146,56 @@ proc char::arcs_of {info pin} {
             sense [expr {$hi ? "positive_unate" : "negative_unate"}]]
     }
     return $out
+}
+
+# The leakage states of a cell, each {state S bus B when W}: for an output that always drives, every
+# state of the inputs (B ""); for a three-state cell (spec table liberty, leakage_three_state), each
+# enabled state once, the output driven (B "") and named with the function's value, and each disabled
+# state twice, the output held by the bus at 0 and then at 1 (B 0, B 1). W names the inputs in port
+# order, then the output of a three-state cell: !A&!TE_B&Z. Inputs: first pin least significant.
+proc char::leakage_states {info} {
+    set ts [dict get $info three_state]
+    set o [dict get $info output]
+    set out {}
+    foreach s [states [dict get $info inputs]] {
+        if {$ts eq ""} {
+            lappend out [dict create state $s bus "" when [when_text $s]]
+        } elseif {![dict get $s $ts]} {
+            lappend out [dict create state $s bus "" when [when_text [dict merge $s [list $o [eval_function $info $s]]]]]
+        } else {
+            foreach z {0 1} { lappend out [dict create state $s bus $z when [when_text [dict merge $s [list $o $z]]]] }
+        }
+    }
+    return $out
+}
+
+# The enable and disable arcs of a three-state cell (spec section "Three-state timing"; none for an output
+# that always drives): for each state of the other inputs, one enable arc (the enable input falls from 1,
+# off, to 0: the output, floating at the opposite rail, goes to the value V the function gives) and one
+# disable arc (the enable input rises: the output, driven to V, lets go of the bus). Each
+# {kind enable|disable pin TS sense S state ST when W value V}: enable negative_unate, disable
+# positive_unate (the three_state input turns the output off at 1).
+proc char::three_state_arcs {info} {
+    set ts [dict get $info three_state]
+    if {$ts eq ""} { return {} }
+    set others [lsearch -all -inline -not -exact [dict get $info inputs] $ts]
+    set out {}
+    foreach {kind sense} {enable negative_unate disable positive_unate} {
+        foreach s [states $others] {
+            lappend out [dict create kind $kind pin $ts sense $sense state $s when [when_text $s] \
+                value [eval_function $info [dict merge $s [list $ts 0]]]]
+        }
+    }
+    return $out
+}
+
+# The tables one three-state arc gives (spec table liberty, three_state_arcs): an enable arc to 1 the
+# cell_rise and rise_transition of its three_state_enable group, to 0 cell_fall and fall_transition; a
+# disable arc from 1 (1->Z) the cell_fall of its three_state_disable group, from 0 (0->Z) cell_rise.
+proc char::three_state_kinds {kind value} {
+    if {$kind eq "enable"} { return [expr {$value ? {cell_rise rise_transition} : {cell_fall fall_transition}}] }
+    if {$kind eq "disable"} { return [expr {$value ? {cell_fall} : {cell_rise}}] }
+    error "three-state arc kind '$kind' is neither enable nor disable"
 }
 
 # ---- netlists ----
@@ -318,6 +376,20 @@ proc char::two_edges {shape slew supply settle} {
     return [list [join $pwl] $t1 $t2 $tstop [expr {$tstop + 0.1}]]
 }
 
+# One edge of slew S in direction DIR (rise or fall), from the rail it starts on: {pwl t_start t_mid
+# t_stop t_end}, times in ns: T_START where the edge leaves its rail (the first point of the driver
+# shape), T_MID its delay-threshold point, T_STOP SETTLE ns after T_MID (or the edge's own tail, when
+# later).
+proc char::one_edge {shape dir slew supply settle} {
+    variable t_first_edge_ns
+    set t1 $t_first_edge_ns
+    lassign [edge_points [dict get $shape $dir] $dir $slew $t1 $supply] p m e
+    set tstop [expr {max($e, $m + $settle)}]
+    set pwl [list 0 [format %.6g [expr {$dir eq "rise" ? 0.0 : $supply}]]]
+    foreach {t v} $p { lappend pwl [format %.6gn $t] [format %.6g $v] }
+    return [list [join $pwl] $t1 $m $tstop [expr {$tstop + 0.1}]]
+}
+
 proc char::settle_time {slew load_pf} {
     variable settle_base_ns; variable settle_ns_per_pf
     return [expr {$settle_base_ns + $slew + $settle_ns_per_pf * $load_pf}]
@@ -325,20 +397,25 @@ proc char::settle_time {slew load_pf} {
 
 # ---- decks ----
 
+# One copy per leakage state (char::leakage_states), each with its own supply source; inputs at 1 tied
+# to it. A three-state cell's output held by the bus is tied to that source at 1 (its current counts in
+# the copy's power) and to ground at 0 (no power at 0 V); a driven output is unloaded.
 proc char::leakage_deck {info g ports} {
     set copies {}
     set k 0
-    set states [states [dict get $info inputs]]
-    foreach s $states {
-        set nodes [list [dict get $info output] o$k VDD vdd$k VSS 0]
-        dict for {p v} $s { lappend nodes $p [expr {$v ? "vdd$k" : 0}] }
+    set states [leakage_states $info]
+    foreach ls $states {
+        set bus [dict get $ls bus]
+        set onode [expr {$bus eq "" ? "o$k" : ($bus ? "vdd$k" : 0)}]
+        set nodes [list [dict get $info output] $onode VDD vdd$k VSS 0]
+        dict for {p v} [dict get $ls state] { lappend nodes $p [expr {$v ? "vdd$k" : 0}] }
         lappend copies [dict create K $k PORTS [port_nodes $ports $nodes]]
         incr k
     }
     dict set g TITLE "leakage, [llength $states] states"
     set names {}
     for {set i 0} {$i < $k} {incr i} { lappend names leakage_$i }
-    return [dict create deck [fill_template char_leakage.sp $g $copies] names $names states $states]
+    return [dict create deck [fill_template char_leakage.sp $g $copies] names $names states [lmap ls $states {dict get $ls when}]]
 }
 
 proc char::delay_deck {info g ports shape arc slew loads} {
@@ -371,6 +448,57 @@ proc char::delay_deck {info g ports shape arc slew loads} {
         incr k
     }
     return [dict create deck [fill_template char_delay.sp $g $copies] names $names out1 $out1 out2 $out2]
+}
+
+# The enable arc ARC (char::three_state_arcs) at input slew SLEW, one copy per load of LOADS; the
+# output of each starts at the rail opposite VALUE.
+proc char::enable_deck {info g ports shape arc slew loads} {
+    set pin [dict get $arc pin]
+    set v [dict get $g SUPPLY]
+    lassign [one_edge $shape fall $slew $v [settle_time $slew [tcl::mathfunc::max {*}$loads]]] pwl t0 tm tstop tend
+    set up [dict get $arc value]
+    set v_lower [dict get $g V_SLEW_LOWER]; set v_upper [dict get $g V_SLEW_UPPER]
+    dict set g PWL $pwl
+    dict set g IN fall
+    dict set g IN_SLEW_FROM $v_upper
+    dict set g IN_SLEW_TO $v_lower
+    dict set g OUT [expr {$up ? "rise" : "fall"}]
+    dict set g OUT_FROM [expr {$up ? $v_lower : $v_upper}]
+    dict set g OUT_TO [expr {$up ? $v_upper : $v_lower}]
+    dict set g V_START [expr {$up ? 0 : $v}]
+    dict set g T_START ${t0}n
+    dict set g T_STOP ${tstop}n
+    dict set g T_END ${tend}n
+    dict set g TITLE "enable $pin -> [dict get $info output] ([expr {$up ? "Z->1" : "Z->0"}]) when [dict get $arc when], input slew $slew ns"
+    set copies {}
+    set names {in_slew}
+    set k 0
+    foreach c $loads {
+        set nodes [list [dict get $info output] o$k VDD vdd VSS 0 $pin in]
+        dict for {p x} [dict get $arc state] { lappend nodes $p [expr {$x ? "vdd" : 0}] }
+        lappend copies [dict create K $k PORTS [port_nodes $ports $nodes] LOAD ${c}p]
+        foreach n {delay slew start settled} { lappend names ${n}_$k }
+        incr k
+    }
+    return [dict create deck [fill_template char_enable.sp $g $copies] names $names]
+}
+
+# The disable arc ARC (char::three_state_arcs) at input slew SLEW: one copy, its output held by an ideal
+# source at the rail opposite VALUE; the deck writes disable.dat (time, input voltage, that source's
+# current), read by char::disable_time. T_START: where the input's edge leaves its rail (ns).
+proc char::disable_deck {info g ports shape arc slew} {
+    set pin [dict get $arc pin]
+    set v [dict get $g SUPPLY]
+    lassign [one_edge $shape rise $slew $v [settle_time $slew 0]] pwl t0 tm tstop tend
+    set from [dict get $arc value]
+    dict set g PWL $pwl
+    dict set g V_HOLD [expr {$from ? 0 : $v}]
+    dict set g T_END ${tend}n
+    dict set g TITLE "disable $pin -> [dict get $info output] ([expr {$from ? "1->Z" : "0->Z"}]) when [dict get $arc when], input slew $slew ns"
+    set nodes [list [dict get $info output] o0 VDD vdd VSS 0 $pin in]
+    dict for {p x} [dict get $arc state] { lappend nodes $p [expr {$x ? "vdd" : 0}] }
+    dict set g PORTS [port_nodes $ports $nodes]
+    return [dict create deck [fill_template char_disable.sp $g {}] names {} t_start $t0 t_stop $tstop]
 }
 
 proc char::capacitance_deck {info g ports shape pin slew load} {
@@ -488,6 +616,76 @@ proc char::parse_figures {log names what} {
     return $found
 }
 
+# ---- the disable time (spec section "Three-state timing", table three_state) ----
+
+# The rows of an ngspice wrdata file of N numbers a line, flattened; an unparsed line is an error.
+proc char::read_columns {path n} {
+    set out {}
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != $n} { error "$path: unparsed line '$line' ($n numbers wanted)" }
+        foreach x $line { if {![string is double -strict $x]} { error "$path: unparsed line '$line'" } }
+        lappend out {*}$line
+    }
+    if {![llength $out]} { error "$path: no data" }
+    return $out
+}
+
+# The value of waveform WAVE {t x ...} at time T, linearly interpolated; an error outside it.
+proc char::value_at {wave t} {
+    set pt ""; set px ""
+    foreach {tt x} $wave {
+        if {$tt >= $t} {
+            if {$pt eq "" || $tt == $pt} { if {$tt == $t} { return $x } else { break } }
+            return [expr {$px + ($x - $px) * ($t - $pt) / ($tt - $pt)}]
+        }
+        set pt $tt; set px $x
+    }
+    error "time $t is outside the waveform"
+}
+
+# The first time at or after FROM at which waveform WAVE {t x ...} reaches LEVEL going DIR (rise: from
+# below, fall: from above), linearly interpolated; "" when it never does.
+proc char::crossing {wave level dir from} {
+    set pt ""; set px ""
+    foreach {t x} $wave {
+        if {$t < $from} { set pt $t; set px $x; continue }
+        if {$pt ne ""} {
+            if {$pt < $from} { set px [value_at [list $pt $px $t $x] $from]; set pt $from }
+            set hit [expr {$dir eq "rise" ? ($px < $level && $x >= $level) : ($px > $level && $x <= $level)}]
+            if {$hit} { return [expr {$pt + ($t - $pt) * ($level - $px) / ($x - $px)}] }
+        } elseif {$x == $level} { return $t }
+        set pt $t; set px $x
+    }
+    return ""
+}
+
+# The figures of one disable run (bench/char_disable.sp) from WAVE {t v_in i_hold ...} (s, V, A) of a
+# rising input of SUPPLY V whose edge leaves its rail at T_START (s): {slew S i_before I delay D}, S and
+# D in ns. I is the holding source's current at T_START, just before the edge; D runs from the input's
+# delay-threshold point until the current first falls to the spec's release_frac of I (the ratio i/I at
+# or below it) after T_START. An error names WHAT when a level is never reached or I is zero.
+proc char::disable_time {wave t_start supply what} {
+    set frac [spec::value three_state release_frac]
+    if {![string is double -strict $frac] || $frac <= 0 || $frac >= 1} { error "spec three_state release_frac: '$frac' is not a fraction between 0 and 1" }
+    set vin {}; set ratio {}
+    foreach {t v i} $wave { lappend vin $t $v }
+    set th [thresholds]
+    foreach k {slew_lower delay slew_upper} {
+        set at($k) [crossing $vin [expr {[dict get $th $k] * $supply}] rise $t_start]
+        if {$at($k) eq ""} { error "$what: the input never reaches its $k threshold" }
+    }
+    set iw {}
+    foreach {t v i} $wave { lappend iw $t $i }
+    set i0 [value_at $iw $t_start]
+    if {$i0 == 0} { error "$what: no current through the holding source before the edge" }
+    foreach {t i} $iw { lappend ratio $t [expr {$i / $i0}] }
+    set t_rel [crossing $ratio $frac fall $t_start]
+    if {$t_rel eq ""} { error "$what: the holding source's current never falls to $frac (release_frac) of its value before the edge ($i0 A)" }
+    return [dict create slew [expr {($at(slew_upper) - $at(slew_lower)) * 1e9}] i_before $i0 \
+        delay [expr {($t_rel - $at(delay)) * 1e9}]]
+}
+
 # ---- figures over several states ----
 
 proc char::min_mean_max {values} {
@@ -549,13 +747,22 @@ proc char::check_settled {at rail supply what} {
 }
 
 # Every value of the spec the method reads for CELLS, read once before any simulation: the thresholds,
-# the two limits above, and the liberty table's slews and the loads of each cell's drive. An error
-# names the first one missing or not numeric.
+# the two limits above, the liberty table's slews and the loads of each cell's drive, and for a
+# three-state cell the three_state table's release_frac. An error names the first one missing or not
+# numeric.
 proc char::check_settings {cells} {
     thresholds
     foreach l {char_input_slew_rel char_settled_frac} { spec::limit $l }
     set rows [list index_1_slew_ns]
-    foreach cell $cells { lappend rows index_2_load_pf_x[dict get [cell_info $cell] drive] }
+    foreach cell $cells {
+        set info [cell_info $cell]
+        lappend rows index_2_load_pf_x[dict get $info drive]
+        # A three-state cell's disable time (char::disable_time).
+        if {[dict get $info three_state] ne ""} {
+            set f [spec::value three_state release_frac]
+            if {![string is double -strict $f] || $f <= 0 || $f >= 1} { error "spec three_state release_frac: '$f' is not a fraction between 0 and 1" }
+        }
+    }
     foreach row [lsort -unique $rows] {
         set v [spec::value liberty $row]
         if {![llength $v]} { error "spec liberty $row is empty" }
@@ -566,21 +773,39 @@ proc char::check_settings {cells} {
 # ---- the set of entries a cell's results hold ----
 
 # Every entry the results of one cell at one corner must hold, from the spec's pins and the cell's
-# function: {leakage WHEN} for every input state, {capacitance PIN} for every input, {arc PIN WHEN SENSE}
-# for every state of the other inputs in which the output follows PIN.
+# function: {leakage WHEN} for every leakage state (char::leakage_states: a three-state cell's name the
+# output too), {capacitance PIN} for every input, {arc PIN WHEN SENSE} for every state of the other inputs
+# in which the output follows PIN (a three-state cell: enabled states only), and for a three-state cell
+# {enable PIN SENSE} and {disable PIN SENSE} of its three_state input.
 proc char::expected_entries {info} {
     set out {}
-    foreach s [states [dict get $info inputs]] { lappend out [list leakage [when_text $s]] }
+    foreach ls [leakage_states $info] { lappend out [list leakage [dict get $ls when]] }
     foreach pin [dict get $info inputs] { lappend out [list capacitance $pin] }
     foreach pin [dict get $info inputs] {
         foreach a [arcs_of $info $pin] { lappend out [list arc $pin [dict get $a when] [dict get $a sense]] }
     }
+    foreach a [three_state_arcs $info] {
+        set key [list [dict get $a kind] [dict get $a pin] [dict get $a sense]]
+        if {$key ni $out} { lappend out $key }
+    }
     return $out
+}
+
+# A table of N1 rows of N2 numbers.
+proc char::table_complete {t n1 n2} {
+    if {[llength $t] != $n1} { return 0 }
+    foreach row $t {
+        if {[llength $row] != $n2} { return 0 }
+        foreach x $row { if {![string is double -strict $x]} { return 0 } }
+    }
+    return 1
 }
 
 # The entries results R hold, in the same form; an entry counts only when complete: a capacitance with
 # its rise and fall figure in every state of the other inputs, an arc with its four tables of
-# index_1 x index_2 numbers (an incomplete one is listed as {incomplete ...}).
+# index_1 x index_2 numbers, an enable or disable entry with one arc for each state of the other inputs,
+# each with the tables its edge gives (char::three_state_kinds) and no other, of index_1 x index_2
+# numbers (an incomplete one is listed as {incomplete ...}).
 proc char::entries_of {r} {
     set out {}
     set n1 [llength [dict get $r index_1]]; set n2 [llength [dict get $r index_2]]
@@ -599,15 +824,28 @@ proc char::entries_of {r} {
     foreach a [dict get $r arcs] {
         set ok 1
         foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-            if {![dict exists $a tables $kind]} { set ok 0; continue }
-            set t [dict get $a tables $kind]
-            if {[llength $t] != $n1} { set ok 0; continue }
-            foreach row $t {
-                if {[llength $row] != $n2} { set ok 0 }
-                foreach x $row { if {![string is double -strict $x]} { set ok 0 } }
-            }
+            if {![dict exists $a tables $kind] || ![table_complete [dict get $a tables $kind] $n1 $n2]} { set ok 0 }
         }
         set key [list arc [dict get $a pin] [dict get $a when] [dict get $a sense]]
+        lappend out [expr {$ok ? $key : [list incomplete {*}$key]}]
+    }
+    # Three-state arcs, gathered by {kind pin sense}.
+    set ts_arcs [expr {[dict exists $r three_state_arcs] ? [dict get $r three_state_arcs] : {}}]
+    set groups {}
+    foreach a $ts_arcs { dict lappend groups [list [dict get $a kind] [dict get $a pin] [dict get $a sense]] $a }
+    dict for {key items} $groups {
+        lassign $key kind pin
+        set ok 1
+        set want [lmap s [states [lsearch -all -inline -not -exact $inputs $pin]] {when_text $s}]
+        set whens [lmap a $items {dict get $a when}]
+        if {[lsort $whens] ne [lsort $want]} { set ok 0 }
+        foreach a $items {
+            if {[catch {three_state_kinds $kind [dict get $a value]} kinds]} { set ok 0; continue }
+            if {[lsort [dict keys [dict get $a tables]]] ne [lsort $kinds]} { set ok 0 }
+            foreach k $kinds {
+                if {![dict exists $a tables $k] || ![table_complete [dict get $a tables $k] $n1 $n2]} { set ok 0 }
+            }
+        }
         lappend out [expr {$ok ? $key : [list incomplete {*}$key]}]
     }
     return $out
@@ -691,8 +929,24 @@ proc char::plan {cell corner netlist shape rundir} {
             }
         }
     }
+    # A three-state cell's enable and disable arcs, every input slew; the enable arcs at every load, the
+    # disable arcs once (the output is held: the load does not enter).
+    set tsarcs [three_state_arcs $info]
+    set a 0
+    foreach arc $tsarcs {
+        set i 0
+        foreach s $idx1 {
+            if {[dict get $arc kind] eq "enable"} {
+                dict set decks ts${a}_slew$i [enable_deck $info $g $ports $shape $arc $s $idx2]
+            } else {
+                dict set decks ts${a}_slew$i [disable_deck $info $g $ports $shape $arc $s]
+            }
+            incr i
+        }
+        incr a
+    }
     return [dict create cell $cell corner $corner info $info ci $ci netlist $netlist ports $ports \
-        idx1 $idx1 idx2 $idx2 decks $decks arcs $arcs rundir $rundir]
+        idx1 $idx1 idx2 $idx2 decks $decks arcs $arcs three_state_arcs $tsarcs rundir $rundir]
 }
 
 proc char::plan_jobs {plan} {
@@ -715,8 +969,8 @@ proc char::collect {plan logs} {
     set f [parse_figures [dict get $logs $tag/leakage] [dict get $leak names] "$tag leakage"]
     set leakage {}
     set k 0
-    foreach s [dict get $leak states] {
-        dict set leakage [when_text $s] [expr {[dict get $f leakage_$k] * 1e12}]
+    foreach w [dict get $leak states] {
+        dict set leakage $w [expr {[dict get $f leakage_$k] * 1e12}]
         incr k
     }
     # Capacitance: C = Q / V, pF; on the rising edge the source delivers charge (negative current).
@@ -768,9 +1022,55 @@ proc char::collect {plan logs} {
         lappend arc_results [dict merge $arc [dict create tables $tables]]
         incr a
     }
+    # Three-state arcs: s -> ns; each arc's tables (char::three_state_kinds), a disable figure in every
+    # index_2 column.
+    set ts_results {}
+    set a 0
+    foreach arc $three_state_arcs {
+        set kinds [three_state_kinds [dict get $arc kind] [dict get $arc value]]
+        set tables {}
+        foreach k $kinds { dict set tables $k {} }
+        set i 0
+        foreach s $idx1 {
+            set name ts${a}_slew$i
+            set d [dict get $decks $name]
+            set rows {}
+            foreach k $kinds { dict set rows $k {} }
+            if {[dict get $arc kind] eq "enable"} {
+                set f [parse_figures [dict get $logs $tag/$name] [dict get $d names] "$tag $name"]
+                check_input_slew [expr {[dict get $f in_slew] * 1e9}] $s "$tag $name: input fall"
+                set rail [expr {[dict get $arc value] ? $v : 0.0}]
+                set opposite [expr {[dict get $arc value] ? 0.0 : $v}]
+                for {set k 0} {$k < [llength $idx2]} {incr k} {
+                    lassign $kinds kd kt
+                    dict lappend rows $kd [expr {[dict get $f delay_$k] * 1e9}]
+                    dict lappend rows $kt [expr {[dict get $f slew_$k] * 1e9}]
+                    # Floating at the opposite rail when the edge starts; settled on the rail it went to.
+                    check_settled [dict get $f start_$k] $opposite $v "$tag $name: output with [lindex $idx2 $k] pF where the edge starts"
+                    check_settled [dict get $f settled_$k] $rail $v "$tag $name: output with [lindex $idx2 $k] pF"
+                }
+            } else {
+                set dat [file join $rundir $name disable.dat]
+                set fig [disable_time [read_columns $dat 3] [expr {[dict get $d t_start] * 1e-9}] $v "$tag $name"]
+                check_input_slew [dict get $fig slew] $s "$tag $name: input rise"
+                # Driving 0 against the source at the supply, the current leaves the source (negative in
+                # ngspice's sign); driving 1 against the source at ground, it enters it.
+                set i0 [dict get $fig i_before]
+                if {[dict get $arc value] ? $i0 <= 0 : $i0 >= 0} {
+                    error "$tag $name: the holding source's current before the edge is $i0 A: the cell does not drive the output to [dict get $arc value] against it"
+                }
+                dict set rows [lindex $kinds 0] [lrepeat [llength $idx2] [dict get $fig delay]]
+            }
+            dict for {k r} $rows { dict lappend tables $k $r }
+            incr i
+        }
+        lappend ts_results [dict merge $arc [dict create tables $tables]]
+        incr a
+    }
     return [dict create cell $cell kind [dict get $info kind] corner $corner section [dict get $ci section] \
         supply $v temp [dict get $ci temp] netlist $netlist ports $ports inputs [dict get $info inputs] \
         output [dict get $info output] function [dict get $info function] \
+        three_state [dict get $info three_state] three_state_arcs $ts_results \
         index_1 $idx1 index_2 $idx2 cap_slew [lindex $idx1 $cap_slew_index] cap_load [lindex $idx2 $cap_load_index] \
         leakage $leakage leakage_summary [leakage_summary $leakage] capacitance $cap arcs $arc_results \
         method_md5 [method_md5]]

@@ -216,17 +216,45 @@ proc liberty::table_text {indent kind template idx1 idx2 rows} {
     return $out
 }
 
-proc liberty::timing_text {pin sense when_state tables template idx1 idx2} {
+# One timing group; TYPE its timing_type, KINDS the tables it holds, in order.
+proc liberty::timing_text {pin sense when_state tables template idx1 idx2 {type combinational} {kinds {cell_rise rise_transition cell_fall fall_transition}}} {
     set out "      timing () \{\n"
     append out "        related_pin : \"$pin\";\n"
     if {$when_state ne ""} { append out "        sdf_cond : \"[sdf_cond $when_state]\";\n" }
     append out "        timing_sense : $sense;\n"
-    append out "        timing_type : combinational;\n"
+    append out "        timing_type : $type;\n"
     if {$when_state ne ""} { append out "        when : \"[timing_when $when_state]\";\n" }
-    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+    foreach kind $kinds {
         append out [table_text 8 $kind $template $idx1 $idx2 [dict get $tables $kind]]
     }
     append out "      \}\n"
+    return $out
+}
+
+# The three-state groups of a three-state cell's results (spec table liberty, three_state_arcs): one
+# three_state_enable group (cell_rise Z->1, rise_transition, cell_fall Z->0, fall_transition) and one
+# three_state_disable group (cell_rise 0->Z, cell_fall 1->Z), no `when`; each table the entry-wise
+# greatest over the arcs (states of the other inputs) that give it. A list of {pin sense type kinds
+# tables}; an error when a table has no arc to come from or the arcs of one group differ in pin or sense.
+proc liberty::three_state_groups {r} {
+    set out {}
+    foreach {kind type kinds} {
+        enable three_state_enable {cell_rise rise_transition cell_fall fall_transition}
+        disable three_state_disable {cell_rise cell_fall}
+    } {
+        set arcs [lmap a [dict get $r three_state_arcs] {expr {[dict get $a kind] eq $kind ? $a : [continue]}}]
+        if {![llength $arcs]} { error "[dict get $r cell]: no $kind arc in the results" }
+        set pins [lsort -unique [lmap a $arcs {dict get $a pin}]]
+        set senses [lsort -unique [lmap a $arcs {dict get $a sense}]]
+        if {[llength $pins] != 1 || [llength $senses] != 1} { error "[dict get $r cell]: $kind arcs from [join $pins {, }] with senses [join $senses {, }]: one pin and one sense wanted" }
+        set tables {}
+        foreach k $kinds {
+            set from [lmap a $arcs {expr {[dict exists $a tables $k] ? [dict get $a tables $k] : [continue]}}]
+            if {![llength $from]} { error "[dict get $r cell]: no $kind arc gives $k" }
+            dict set tables $k [char::table_max $from]
+        }
+        lappend out [dict create pin [lindex $pins 0] sense [lindex $senses 0] type $type kinds $kinds tables $tables]
+    }
     return $out
 }
 
@@ -288,13 +316,22 @@ proc liberty::cell_text_of {r area} {
     foreach s [char::states [dict get $info inputs]] {
         if {[eval_function $func $s] != [char::eval_function $info $s]} { error "$cell: Liberty function '$func' differs from '[dict get $info function]' in state $s" }
     }
+    set ts [dict get $info three_state]
     append out "    pin ($output) \{\n"
     append out "      direction : output;\n"
     append out "      function : \"$func\";\n"
+    if {$ts ne ""} { append out "      three_state : \"$ts\";\n" }
     append out "      min_capacitance : [num [lindex $idx2 0]];\n"
     append out "      max_capacitance : [num [spec::value liberty max_capacitance_pf_x$drive]];\n"
     foreach pin [dict get $info inputs] {
+        if {$pin eq $ts} continue
         append out [pin_timing $pin [arcs_of_pin $r $pin] $template $idx1 $idx2]
+    }
+    if {$ts ne ""} {
+        foreach g [three_state_groups $r] {
+            append out [timing_text [dict get $g pin] [dict get $g sense] "" [dict get $g tables] $template $idx1 $idx2 \
+                [dict get $g type] [dict get $g kinds]]
+        }
     }
     append out "    \}\n"
     foreach pin [dict get $info inputs] {
@@ -377,24 +414,104 @@ proc liberty::write {corner results areas source {name ""}} {
 
 # ---- OpenSTA ----
 
+# The lines of PATH that open a three_state_disable timing group ("timing () {" lines, counted from 1).
+# The spec's form of that group holds no transition table (spec table liberty, three_state_arcs);
+# OpenSTA's Liberty reader warns "missing rise_transition." / "missing fall_transition." (warning 1210)
+# at the group's first line for every timing group of a delay type without one, three_state_disable
+# included.
+proc liberty::disable_group_lines {path} {
+    set out {}
+    set n 0; set at 0
+    foreach line [split [char::read_text $path] \n] {
+        incr n
+        if {[regexp {^\s*timing\s*\(\s*\)\s*\{} $line]} { set at $n }
+        if {$at && [regexp {^\s*timing_type\s*:\s*"?three_state_disable"?\s*;} $line]} { lappend out $at }
+    }
+    return $out
+}
+
+# The timing arcs OpenSTA's report_lib_cell prints for one cell (its "Timing arcs" section), as a list of
+# "FROM -> TO: ROLE: EDGE" (e.g. "TE_B -> Z: tristate enable: v -> Z1"); an error when the section is
+# missing or a line of it is not parsed.
+proc liberty::sta_arcs {text cell} {
+    if {![regexp "ARCS BEGIN $cell\n(.*?)ARCS END ${cell}(\n|$)" $text -> body]} { error "OpenSTA printed no report_lib_cell for $cell" }
+    set lines [split $body \n]
+    set at [lsearch -exact $lines "Timing arcs"]
+    if {$at < 0} { error "OpenSTA's report_lib_cell of $cell has no 'Timing arcs' section: [join $lines { | }]" }
+    set out {}
+    set set ""; set role ""
+    foreach line [lrange $lines [expr {$at + 1}] end] {
+        if {[string trim $line] eq ""} continue
+        if {[regexp {^ (\S+) -> (\S+)$} $line -> from to]} { set set "$from -> $to"; set role ""; continue }
+        if {$set ne "" && $role eq "" && [regexp {^  (\S.*\S|\S)$} $line -> r] && ![string match "* -> *" $r]} { set role $r; continue }
+        if {$set ne "" && $role ne "" && [regexp {^  (\S+) -> (\S+)$} $line -> e1 e2]} { lappend out "$set: $role: $e1 -> $e2"; continue }
+        error "OpenSTA's report_lib_cell of $cell: unparsed line '$line'"
+    }
+    return $out
+}
+
+# The arcs OpenSTA must show for a three-state cell, worked out from the spec (char::cell_info): from
+# every input but the enable, its combinational arcs (char::arcs_of: negative_unate ^ -> v and v -> ^,
+# positive_unate ^ -> ^ and v -> v); from the enable, "tristate enable" v -> Z1 and v -> Z0 and
+# "tristate disable" ^ -> 0Z and ^ -> 1Z (the enable is active low: it falls to turn the output on).
+proc liberty::three_state_sta_arcs {cell} {
+    set info [char::cell_info $cell]
+    set ts [dict get $info three_state]
+    set o [dict get $info output]
+    set out {}
+    foreach pin [dict get $info inputs] {
+        if {$pin eq $ts} continue
+        foreach sense [lsort -unique [lmap a [char::arcs_of $info $pin] {dict get $a sense}]] {
+            set edges [expr {$sense eq "positive_unate" ? {{^ -> ^} {v -> v}} : {{^ -> v} {v -> ^}}}]
+            foreach e $edges { if {"$pin -> $o: combinational: $e" ni $out} { lappend out "$pin -> $o: combinational: $e" } }
+        }
+    }
+    foreach e {{v -> Z1} {v -> Z0}} { lappend out "$ts -> $o: tristate enable: $e" }
+    foreach e {{^ -> 0Z} {^ -> 1Z}} { lappend out "$ts -> $o: tristate disable: $e" }
+    return $out
+}
+
 # Reads PATH with OpenSTA; returns its output when it read the library with no warning and no error
-# and knows every cell in CELLS; otherwise an error with the output.
+# and knows every cell in CELLS, and, for each three-state cell among them, shows exactly the arcs of
+# liberty::three_state_sta_arcs (report_lib_cell); otherwise an error with the output, naming each arc
+# missing or extra. The one warning allowed is OpenSTA's "missing rise_transition." / "missing
+# fall_transition." (1210) at the first line of a three_state_disable group of PATH, which the spec's
+# form leaves without transition tables (liberty::disable_group_lines); the output lists those lines.
 proc liberty::sta_check {path cells workdir} {
     set sta [auto_execok sta]
     if {$sta eq ""} { error "tool 'sta' (OpenSTA) is not on PATH" }
     file mkdir $workdir
+    set ts_cells {}
+    foreach c $cells { if {[dict get [char::cell_info $c] three_state] ne ""} { lappend ts_cells $c } }
     set script [file join $workdir sta_read_[file rootname [file tail $path]].tcl]
     set fh [open $script w]
     puts $fh "read_liberty [list [file normalize $path]]"
     foreach c $cells { puts $fh "puts \"CELL $c \[llength \[get_lib_cells -quiet */$c\]\]\"" }
+    foreach c $ts_cells { puts $fh "puts \"ARCS BEGIN $c\"; report_lib_cell [list $c]; puts \"ARCS END $c\"" }
     puts $fh "exit"
     close $fh
     set code [catch {exec -ignorestderr {*}$sta -no_init -no_splash -exit $script 2>@1} out]
-    set bad [lsearch -all -inline -regexp [split $out \n] {(?i)warning|error}]
+    set allowed {}
+    if {[file readable $path]} { set allowed [disable_group_lines $path] }
+    set bad {}
+    foreach line [split $out \n] {
+        if {![regexp -nocase {warning|error} $line]} continue
+        if {[regexp {^Warning 1210: (.*) line (\d+), missing (rise|fall)_transition\.$} $line -> f n] && \
+                [file normalize $f] eq [file normalize $path] && $n in $allowed} continue
+        lappend bad $line
+    }
     if {$code || [llength $bad]} { error "OpenSTA on $path: [expr {$code ? "exit status non-zero; " : ""}][join [lrange [split $out \n] 0 20] { | }]" }
     foreach c $cells {
         if {![regexp "CELL $c (\\d+)" $out -> k] || $k < 1} { error "OpenSTA read $path but does not know cell $c: $out" }
     }
+    set problems {}
+    foreach c $ts_cells {
+        set got [sta_arcs $out $c]
+        set want [three_state_sta_arcs $c]
+        foreach a $want { if {$a ni $got} { lappend problems "$c: arc $a missing" } }
+        foreach a $got { if {$a ni $want} { lappend problems "$c: arc $a extra" } }
+    }
+    if {[llength $problems]} { error "OpenSTA on $path does not show the three-state cells' arcs as the specification names them: [join $problems {; }]" }
     return $out
 }
 
