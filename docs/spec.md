@@ -95,6 +95,7 @@ As in the kit's own Liberty files.
 | index_2_load_pf_x2 | 0.002 0.0468 0.078 0.1296 0.216 0.36 0.6 |
 | default_max_transition_ns | 2.5074 |
 | max_capacitance_pf_x1 | 0.3 |
+| max_capacitance_pf_x2 | 0.6 |
 | leakage | one leakage_power group per input state with a `when`; cell_leakage_power = their mean |
 | leakage_three_state | a three-state cell's states name the output as well, in the kit's form (`!A&!TE_B&Z`): each enabled state of the inputs once, with the value the cell drives; each disabled state twice, the output held at 0 and at 1 by the bus (six states for the tri-state inverter); the bus's source counts in the power like every other source |
 | three_state_pin | the output pin carries `three_state : "<the spec's three_state input>"` and its `function` |
