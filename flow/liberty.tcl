@@ -1,8 +1,11 @@
 # Liberty views (gate char, after flow/char.tcl): one library per corner of the spec's corners table,
 # build/lib/etchmux_stdcell_<corner>_<supply>V_<temp>C.lib, written from build/char/*/CORNER/results.tcl
 # with the kit's conventions (spec table liberty), then read by OpenSTA, which must print no warning and
-# no error. The procs below also read Liberty files (flow/verilog.tcl, flow/views.tcl and
-# flow/kitcompare.tcl source this file for them).
+# no error but one: "missing rise_transition." / "missing fall_transition." at a three_state_disable
+# group, which the spec's form writes without transition tables (liberty::sta_check); for each
+# three-state cell OpenSTA must show the arcs the spec names (report_lib_cell: the combinational arcs,
+# tristate enable v -> Z1 and v -> Z0, tristate disable ^ -> 0Z and ^ -> 1Z). The procs below also read
+# Liberty files (flow/verilog.tcl, flow/views.tcl and flow/kitcompare.tcl source this file for them).
 # Before a library is written, each cell's results must hold the entries the spec and the cell's function
 # name (char::check_entries). Each library written is then judged, as written, by the independent
 # re-simulation's check of the entries (resim::judge_file, flow/resim.tcl): the library's thresholds,
@@ -26,7 +29,8 @@
 #   liberty::numbers STRINGS   -> the numbers of complex-attribute arguments ("0.1, 0.2" ...)
 #   liberty::write CORNER RESULTS AREAS SOURCE ?NAME?  -> the text of one library (NAME: the library's
 #                                 name, default liberty::library_name CORNER)
-#   liberty::sta_check PATH    -> OpenSTA's output when it reads PATH cleanly; an error otherwise
+#   liberty::sta_check PATH CELLS DIR -> OpenSTA's output when it reads PATH cleanly and shows every
+#                                 three-state cell's arcs; an error otherwise
 namespace eval liberty {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
@@ -560,8 +564,9 @@ proc liberty::main {argv} {
             error "[file tail $path] as written: [llength $fails] entries not as the specification names them: [join [lrange $fails 0 5] { | }]"
         }
         incr entries [dict get $judged judged]
-        sta_check $path $cells [file join $work char sta]
-        puts "wrote $path; OpenSTA read it with no warning or error"
+        set out [sta_check $path $cells [file join $work char sta]]
+        set n [regexp -all -line {^Warning 1210: } $out]
+        puts "wrote $path; OpenSTA read it with no warning or error[expr {$n ? " but the $n missing transition tables of the three_state_disable groups, which the spec's form leaves out" : ""}], and shows every three-state arc"
         lappend written [file tail $path]
     }
     puts "liberty: [llength $written] libraries of [llength $cells] cell(s), $entries entries judged, each as the specification names it"
