@@ -1,6 +1,10 @@
 # Characterization (gate char, with flow/liberty.tcl and flow/verilog.tcl): leakage of every input
 # state, input capacitance of every pin, delay and output transition of every arc over the Liberty's
-# slew x load table, from the extracted netlist, at every corner of the spec's corners table.
+# slew x load table, from the extracted netlist, at every corner of the spec's corners table. A
+# three-state cell (the spec's pins table names its three_state input): leakage of its six states (an
+# enabled state once, a disabled state with the bus holding the output at 0 and at 1), the combinational
+# arcs of its enabled states, and its enable and disable arcs as the spec's section "Three-state timing"
+# defines them (bench/char_enable.sp at every load, bench/char_disable.sp once per input slew).
 #   tclsh flow/char.tcl ?-cell C | -kit K? ?-corner C? ?-jobs N? ?-netlist PATH? ?-build DIR? ?-scratch DIR?
 #     no option: every cell of the spec's pins table at every corner of its corners table (the char
 #                    gate's run); each cell's results at each corner must hold exactly every leakage
@@ -146,9 +150,10 @@ if {[catch {
         char::write_results $path $r
         set ls [dict get $r leakage_summary]
         set nl [dict get $r netlist]
-        puts [format "%s %s: netlist %s (%s); leakage min %.4g mean %.4g max %.4g pW; %d arcs; results %s" \
+        puts [format "%s %s: netlist %s (%s); leakage min %.4g mean %.4g max %.4g pW; %d arcs%s; results %s" \
             [dict get $p cell] [dict get $p corner] [dict get $nl path] [dict get $nl source] \
-            [dict get $ls min] [dict get $ls mean] [dict get $ls max] [llength [dict get $r arcs]] $path]
+            [dict get $ls min] [dict get $ls mean] [dict get $ls max] [llength [dict get $r arcs]] \
+            [expr {[llength [dict get $r three_state_arcs]] ? ", [llength [dict get $r three_state_arcs]] enable and disable arcs" : ""}] $path]
     }
 } msg]} { stop $msg }
 puts [format "characterization took %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]

@@ -42,6 +42,10 @@ namespace eval char {
     variable cap_load_index 0      ;# ... with the output at index_2[0]
     variable settle_base_ns 0.5    ;# time after an input's delay-threshold point for every output to
     variable settle_ns_per_pf 20   ;# settle: base + slew + this * largest load (checked: char::check_settled)
+    variable tail_ns_per_pf 40     ;# after a run's last edge: base + slew + this * largest load (checked
+                                   ;# too): etchmux_einv_1's output rising through its two stacked pmos
+                                   ;# into 0.3 pF at the slow corner (20-80 % in 3.8 ns) reaches the rail
+                                   ;# within char_settled_frac about 9 ns after its delay-threshold point
     variable t_first_edge_ns 0.05
 }
 source [file join $char::root flow spec.tcl]
@@ -362,14 +366,15 @@ proc char::edge_points {norm dir slew t0 supply} {
 }
 
 # Two edges (rise then fall) of slew S: {pwl t_edge1 t_edge2 t_stop t_end}, times in ns; each edge is
-# followed by SETTLE ns after its delay-threshold point (or its own tail, when longer).
-proc char::two_edges {shape slew supply settle} {
+# followed by SETTLE ns after its delay-threshold point (or its own tail, when longer); the second by
+# TAIL ns instead when given.
+proc char::two_edges {shape slew supply settle {tail ""}} {
     variable t_first_edge_ns
     set t1 $t_first_edge_ns
     lassign [edge_points [dict get $shape rise] rise $slew $t1 $supply] p1 m1 e1
     set t2 [expr {max($e1, $m1 + $settle)}]
     lassign [edge_points [dict get $shape fall] fall $slew $t2 $supply] p2 m2 e2
-    set tstop [expr {max($e2, $m2 + $settle)}]
+    set tstop [expr {max($e2, $m2 + ($tail eq "" ? $settle : $tail))}]
     set pwl [list 0 0]
     foreach {t v} [concat $p1 $p2] { lappend pwl [format %.6gn $t] [format %.6g $v] }
     # The run goes on a little past the last check (a .meas at the very end is "out of interval").
@@ -390,9 +395,11 @@ proc char::one_edge {shape dir slew supply settle} {
     return [list [join $pwl] $t1 $m $tstop [expr {$tstop + 0.1}]]
 }
 
-proc char::settle_time {slew load_pf} {
-    variable settle_base_ns; variable settle_ns_per_pf
-    return [expr {$settle_base_ns + $slew + $settle_ns_per_pf * $load_pf}]
+# The settling time after an edge of SLEW (ns) into LOAD_PF; after a run's last edge (TAIL 1) with
+# tail_ns_per_pf.
+proc char::settle_time {slew load_pf {tail 0}} {
+    variable settle_base_ns; variable settle_ns_per_pf; variable tail_ns_per_pf
+    return [expr {$settle_base_ns + $slew + ($tail ? $tail_ns_per_pf : $settle_ns_per_pf) * $load_pf}]
 }
 
 # ---- decks ----
@@ -421,7 +428,8 @@ proc char::leakage_deck {info g ports} {
 proc char::delay_deck {info g ports shape arc slew loads} {
     set pin [dict get $arc pin]
     set v [dict get $g SUPPLY]
-    lassign [two_edges $shape $slew $v [settle_time $slew [tcl::mathfunc::max {*}$loads]]] pwl t1 t2 tstop tend
+    set cmax [tcl::mathfunc::max {*}$loads]
+    lassign [two_edges $shape $slew $v [settle_time $slew $cmax] [settle_time $slew $cmax 1]] pwl t1 t2 tstop tend
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set out1 [expr {$pos ? "rise" : "fall"}]
     set out2 [expr {$pos ? "fall" : "rise"}]
@@ -455,7 +463,7 @@ proc char::delay_deck {info g ports shape arc slew loads} {
 proc char::enable_deck {info g ports shape arc slew loads} {
     set pin [dict get $arc pin]
     set v [dict get $g SUPPLY]
-    lassign [one_edge $shape fall $slew $v [settle_time $slew [tcl::mathfunc::max {*}$loads]]] pwl t0 tm tstop tend
+    lassign [one_edge $shape fall $slew $v [settle_time $slew [tcl::mathfunc::max {*}$loads] 1]] pwl t0 tm tstop tend
     set up [dict get $arc value]
     set v_lower [dict get $g V_SLEW_LOWER]; set v_upper [dict get $g V_SLEW_UPPER]
     dict set g PWL $pwl
@@ -742,7 +750,7 @@ proc char::check_input_slew {got want what} {
 proc char::check_settled {at rail supply what} {
     set lim [spec::limit char_settled_frac]
     if {abs($at - $rail) > $lim * $supply} {
-        error "$what at $at V, not settled at $rail V (outside char_settled_frac $lim of the supply; window too short: char::settle_ns_per_pf)"
+        error "$what at $at V, not settled at $rail V (outside char_settled_frac $lim of the supply; window too short: char::settle_ns_per_pf, char::tail_ns_per_pf)"
     }
 }
 

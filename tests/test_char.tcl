@@ -16,6 +16,7 @@ proc read_case {name} {
 }
 
 source [file join $::tl::root tests own_function.tcl]
+source [file join $::tl::root tests own_three_state.tcl]
 proc supply_of {corner} { return [spec::value corners $corner supply_v] }
 
 # A source copy with table NAME emptied in its docs/spec.md.
@@ -98,14 +99,14 @@ fault "patch.leak_least: planted patch leakage-least.patch (worst-state leakage 
 
 # ---- the product: every figure of every cell and corner, against this file's own expectations ----
 
-gate "char results: exactly the entries the spec and the functions name (leakage states, input capacitances, arcs with when and sense), every figure numeric, every summary the states' own min, mean and max" {
+gate "char results: exactly the entries the spec and the functions name (leakage states, input capacitances, arcs with when and sense, a three-state cell's enable and disable arcs), every figure numeric, every summary the states' own min, mean and max" {
     set cells [spec::cells]
     set corners [spec::corners]
     set idx1 [spec::value liberty index_1_slew_ns]
     foreach cell $cells {
         lassign [own_pins $cell] ins out expr
-        set want_states [lmap s [own_states $ins] {own_when $s}]
-        set want_arcs [lsort [own_arcs $cell]]
+        set want_states [ts_leak_whens $cell]
+        set want_arcs [lsort [ts_comb_arcs $cell]]
         regexp {_(\d+)$} $cell -> drive
         set idx2 [spec::value liberty index_2_load_pf_x$drive]
         foreach corner $corners {
@@ -152,6 +153,30 @@ gate "char results: exactly the entries the spec and the functions name (leakage
                         foreach v $row { if {![string is double -strict $v] || $v <= 0} { fail "$tag [dict get $a pin] $kind: entry '$v'" } }
                         # More load, more delay and transition.
                         if {[lindex $row end] <= [lindex $row 0]} { fail "$tag [dict get $a pin] $kind: does not grow with load: $row" }
+                    }
+                }
+            }
+            # A three-state cell's enable and disable arcs: one per state of the other inputs, each with
+            # the tables its edge gives; enable tables grow with load, a disable table holds one figure
+            # across every index_2 column (the output is held: the load does not enter).
+            set want_ts [lsort [ts_arcs $cell]]
+            set ts_got [expr {[dict exists $r three_state_arcs] ? [dict get $r three_state_arcs] : {}}]
+            if {[dict get $r three_state] ne [ts_input $cell]} { fail "$tag: three_state '[dict get $r three_state]', the spec's '[ts_input $cell]'" }
+            set got_ts [lsort [lmap a $ts_got {list [dict get $a kind] [dict get $a pin] [dict get $a sense] [dict get $a when] [dict get $a value]}]]
+            if {$got_ts ne $want_ts} { fail "$tag: three-state arcs $got_ts, the function gives $want_ts" }
+            foreach a $ts_got {
+                set kinds [ts_kinds [dict get $a kind] [dict get $a value]]
+                if {[lsort [dict keys [dict get $a tables]]] ne [lsort $kinds]} { fail "$tag [dict get $a kind] when [dict get $a when]: tables [dict keys [dict get $a tables]], want $kinds" }
+                foreach kind $kinds {
+                    set t [dict get $a tables $kind]
+                    if {[llength $t] != [llength $idx1]} { fail "$tag [dict get $a kind] $kind: [llength $t] rows" }
+                    foreach row $t {
+                        if {[llength $row] != [llength $idx2]} { fail "$tag [dict get $a kind] $kind: a row of [llength $row]" }
+                        foreach v $row { if {![string is double -strict $v]} { fail "$tag [dict get $a kind] $kind: entry '$v'" } }
+                        if {[dict get $a kind] eq "disable"} {
+                            if {[llength [lsort -unique -real $row]] != 1} { fail "$tag disable $kind: the row differs across the loads: $row" }
+                        } elseif {[lindex $row end] <= [lindex $row 0]} { fail "$tag enable $kind: does not grow with load: $row" }
+                        if {[string match *transition $kind]} { foreach v $row { if {$v <= 0} { fail "$tag [dict get $a kind] $kind: transition $v" } } }
                     }
                 }
             }
@@ -342,6 +367,349 @@ foreach {how pattern} {
         if {![catch {char::check_entries [damaged_results $how]} msg]} { fail "results with $how passed" }
         if {![regexp -- $pattern $msg]} { fail "the failure does not say /$pattern/: $msg" }
     }} $how $pattern]
+}
+
+# ---- three-state cells (spec section "Three-state timing", table liberty rows leakage_three_state and
+# three_state_arcs) ----
+
+# The first three-state cell of the pins table; an error when there is none (a test over an empty set
+# fails).
+proc first_ts_cell {} {
+    set cells [ts_cells]
+    if {![llength $cells]} { error "the spec's pins table has no cell with a three_state input" }
+    return [lindex $cells 0]
+}
+
+gate "char: every three-state cell's leakage deck ties a disabled output to the copy's own supply when the bus holds it at 1 and to ground at 0, and leaves a driven output unloaded; inputs at 1 on the copy's supply" {
+    foreach cell [ts_cells] {
+        lassign [own_pins $cell] ins out expr
+        set ts [ts_input $cell]
+        set corner [lindex [spec::corners] 0]
+        set shape {rise {-0.8333333 0.0 0.8333333 1.0} fall {-0.8333333 0.0 0.8333333 1.0}}
+        set plan [char::plan $cell $corner [char::netlist $cell project $::tl::build] $shape [tl::scratch leak_deck_$cell]]
+        set d [dict get $plan decks leakage]
+        set whens [dict get $d states]
+        if {[lsort $whens] ne [lsort [ts_leak_whens $cell]]} { fail "$cell: leakage deck states $whens, want [ts_leak_whens $cell]" }
+        set ports [dict get $plan ports]
+        set k 0
+        foreach w $whens {
+            if {![regexp -line "^X$k (.*) $cell\$" [dict get $d deck] -> nodes]} { fail "$cell: no copy X$k in the leakage deck" }
+            set node {}
+            foreach p $ports n $nodes { dict set node $p $n }
+            # The state named by the when text: each word !P or P.
+            set st {}
+            foreach part [split $w &] { if {[string index $part 0] eq "!"} { dict set st [string range $part 1 end] 0 } else { dict set st $part 1 } }
+            foreach p $ins {
+                set want [expr {[dict get $st $p] ? "vdd$k" : "0"}]
+                if {[dict get $node $p] ne $want} { fail "$cell copy $k ($w): input $p on [dict get $node $p], want $want" }
+            }
+            set want [expr {![dict get $st $ts] ? "o$k" : ([dict get $st $out] ? "vdd$k" : "0")}]
+            if {[dict get $node $out] ne $want} { fail "$cell copy $k ($w): output on [dict get $node $out], want $want" }
+            if {![regexp -line "^VDD$k vdd$k 0 " [dict get $d deck]]} { fail "$cell copy $k: no supply source of its own" }
+            incr k
+        }
+    }
+}
+
+# The title of a deck (its line after the template's comment) and its text, in the product's run folder.
+proc product_deck {cell corner name} {
+    set t [tl::read_file [file join $::tl::build char $cell $corner $name deck.sp]]
+    return $t
+}
+gate "char: every three-state cell's enable decks start the output floating at the rail opposite the one it goes to (.ic) and turn the cell on with the enable input falling; its disable decks hold the output at the opposite rail and turn it off with the input rising; measured at the spec's thresholds" {
+    foreach cell [ts_cells] {
+        lassign [own_pins $cell] ins out
+        foreach corner [spec::corners] {
+            set v [supply_of $corner]
+            set lo [expr {[spec::value liberty slew_lower_pct] * $v / 100.0}]
+            set hi [expr {[spec::value liberty slew_upper_pct] * $v / 100.0}]
+            set dl [expr {[spec::value liberty delay_threshold_pct] * $v / 100.0}]
+            set n [llength [ts_arcs $cell]]
+            set seen {}
+            for {set a 0} {$a < $n} {incr a} {
+                set deck [product_deck $cell $corner ts${a}_slew0]
+                if {![regexp -line {^\* (enable|disable) (\S+) -> (\S+) \((\S+)\) when (\S+), input slew} $deck -> kind pin o edge when]} { fail "$cell $corner ts$a: no title line" }
+                lappend seen [list $kind $when $edge]
+                if {![regexp -line {^VIN in 0 PWL\(0 (\S+) .* (\S+)\)$} $deck -> first last]} { fail "$cell $corner ts$a: no input source" }
+                if {$kind eq "enable"} {
+                    if {abs($first - $v) > 1e-9 || abs($last) > 1e-9} { fail "$cell $corner ts$a: the enable input goes $first -> $last V, want $v -> 0" }
+                    set to [string index $edge end]
+                    foreach k {0 1 2 3 4 5 6} {
+                        if {![regexp -line "^\\.ic v\\(o$k\\)=(\\S+)\$" $deck -> ic]} { fail "$cell $corner ts$a: copy $k has no .ic" }
+                        if {abs($ic - ($to ? 0.0 : $v)) > 1e-9} { fail "$cell $corner ts$a: copy $k starts at $ic V, going to $to" }
+                    }
+                    if {![regexp -line {^\.meas tran delay_0 trig v\(in\) val=(\S+) fall=1 targ v\(o0\) val=(\S+) (rise|fall)=1} $deck -> d1 d2 dir]} { fail "$cell $corner ts$a: no delay_0 line" }
+                    if {$dir ne [expr {$to ? "rise" : "fall"}]} { fail "$cell $corner ts$a: output measured on its $dir, it goes to $to" }
+                    if {![regexp -line {^\.meas tran slew_0 trig v\(o0\) val=(\S+) \S+ targ v\(o0\) val=(\S+) } $deck -> s1 s2]} { fail "$cell $corner ts$a: no slew_0 line" }
+                    foreach {got want} [list $d1 $dl $d2 $dl [expr {min($s1, $s2)}] $lo [expr {max($s1, $s2)}] $hi] {
+                        if {abs($got - $want) > 1e-12} { fail "$cell $corner ts$a: measures at $got V, the spec's threshold gives $want V" }
+                    }
+                } else {
+                    if {abs($first) > 1e-9 || abs($last - $v) > 1e-9} { fail "$cell $corner ts$a: the disable input goes $first -> $last V, want 0 -> $v" }
+                    set from [string index $edge 0]
+                    if {![regexp -line {^VHOLD o0 0 (\S+)$} $deck -> hold]} { fail "$cell $corner ts$a: no holding source on the output" }
+                    if {abs($hold - ($from ? 0.0 : $v)) > 1e-9} { fail "$cell $corner ts$a: the output is held at $hold V, the cell drives $from" }
+                    if {![regexp -line {^wrdata disable.dat v\(in\) i\(VHOLD\)$} $deck]} { fail "$cell $corner ts$a: the run does not write the input and the holding current" }
+                }
+            }
+            set want [lmap a [ts_arcs $cell] {lassign $a kind pin sense when value; list $kind $when [expr {$kind eq "enable" ? "Z->$value" : "$value->Z"}]}]
+            if {[lsort $seen] ne [lsort $want]} { fail "$cell $corner: decks $seen, the function gives $want" }
+        }
+    }
+}
+
+# A made-up disable run: the input rises linearly from 0 at T0 (s) to SUPPLY, its 20-80 % (the spec's
+# slew thresholds) taking SLEW (s); the holding source's current I0 until TA, then falling linearly to
+# 0 at TB, and 0 after. Points every STEP s up to TEND.
+proc made_up_disable {t0 slew supply i0 ta tb tend step} {
+    set lo [expr {[spec::value liberty slew_lower_pct] / 100.0}]; set hi [expr {[spec::value liberty slew_upper_pct] / 100.0}]
+    set full [expr {$slew / ($hi - $lo)}]
+    set w {}
+    for {set k 0} {$k * $step <= $tend} {incr k} {
+        set t [expr {$k * $step}]
+        set v [expr {$t <= $t0 ? 0.0 : ($t >= $t0 + $full ? $supply : $supply * ($t - $t0) / $full)}]
+        set i [expr {$t <= $ta ? $i0 : ($t >= $tb ? 0.0 : $i0 * ($tb - $t) / ($tb - $ta))}]
+        lappend w $t $v $i
+    }
+    return $w
+}
+# The disable time this file expects of made_up_disable: from the input's delay-threshold point to the
+# time the current has fallen to FRAC of I0 (ns).
+proc own_disable_ns {t0 slew frac ta tb} {
+    set lo [expr {[spec::value liberty slew_lower_pct] / 100.0}]; set hi [expr {[spec::value liberty slew_upper_pct] / 100.0}]
+    set mid [expr {$t0 + [spec::value liberty delay_threshold_pct] / 100.0 * $slew / ($hi - $lo)}]
+    return [expr {($ta + (1.0 - $frac) * ($tb - $ta) - $mid) * 1e9}]
+}
+
+gate "char::disable_time on a made-up waveform: from the input's delay-threshold point until the holding current has fallen to the spec's release_frac of its value before the edge, for either sign of the current" {
+    set frac [spec::value three_state release_frac]
+    set v [supply_of [lindex [spec::corners] 0]]
+    foreach i0 {3e-4 -2e-4} {
+        set w [made_up_disable 50e-12 100e-12 $v $i0 120e-12 200e-12 600e-12 0.5e-12]
+        set got [char::disable_time $w 50e-12 $v test]
+        set want [own_disable_ns 50e-12 100e-12 $frac 120e-12 200e-12]
+        if {abs([dict get $got delay] - $want) > 1e-4} { fail "current $i0 A: disable time [dict get $got delay] ns, release at $frac of the current gives $want ns" }
+        if {abs([dict get $got slew] - 0.1) > 1e-4} { fail "input slew [dict get $got slew] ns, made 0.1 ns" }
+        if {[dict get $got i_before] != $i0} { fail "current before the edge [dict get $got i_before], made $i0" }
+    }
+}
+
+gate "char::disable_time follows the spec's release_frac when it changes (0.5 in an edited copy of the spec)" {
+    set d [tl::scratch release_frac]
+    set text [tl::read_file [file join $::tl::root docs spec.md]]
+    set n [regsub -line {^\| release_frac \| [^|]+ \|} $text {| release_frac | 0.5 |} text]
+    if {$n != 1} { fail "no release_frac row to edit" }
+    tl::write_file $d/spec.md $text
+    set v [supply_of [lindex [spec::corners] 0]]
+    set w [made_up_disable 50e-12 100e-12 $v 3e-4 120e-12 200e-12 600e-12 0.5e-12]
+    set i [interp create]
+    try {
+        $i eval [list set ::argv0 release_frac]
+        $i eval [list source [file join $::tl::root flow charlib.tcl]]
+        $i eval [list spec::set_file $d/spec.md]
+        set got [$i eval [list char::disable_time $w 50e-12 $v test]]
+    } finally { interp delete $i }
+    set want [own_disable_ns 50e-12 100e-12 0.5 120e-12 200e-12]
+    if {abs([dict get $got delay] - $want) > 1e-4} { fail "disable time [dict get $got delay] ns with release_frac 0.5, want $want ns" }
+}
+
+fault "char::disable_time: a holding current that never falls to the spec's release_frac fails, naming release_frac" {
+    set frac [spec::value three_state release_frac]
+    set v [supply_of [lindex [spec::corners] 0]]
+    # The current falls to just above the fraction, then stays.
+    set w {}
+    foreach {t vin i} [made_up_disable 50e-12 100e-12 $v 3e-4 120e-12 200e-12 600e-12 0.5e-12] {
+        lappend w $t $vin [expr {max($i, 3e-4 * $frac * 1.01)}]
+    }
+    if {![catch {char::disable_time $w 50e-12 $v test} msg]} { fail "passed: $msg" }
+    if {![string match "*release_frac*" $msg]} { fail "the failure does not name release_frac: $msg" }
+}
+fault "char::disable_time: no current before the edge fails" {
+    set v [supply_of [lindex [spec::corners] 0]]
+    set w [made_up_disable 50e-12 100e-12 $v 0.0 120e-12 200e-12 600e-12 0.5e-12]
+    if {![catch {char::disable_time $w 50e-12 $v test} msg]} { fail "passed: $msg" }
+}
+fault "char::read_columns: a garbled line of a disable run's data fails" {
+    set d [tl::scratch garbled_dat]
+    tl::write_file $d/disable.dat "0 0 1e-4\n1e-12 0.1 nokit\n"
+    if {![catch {char::read_columns $d/disable.dat 3} msg]} { fail "a garbled line was read" }
+    if {![string match "*unparsed line*" $msg]} { fail "unexpected failure: $msg" }
+    tl::write_file $d/disable.dat ""
+    if {![catch {char::read_columns $d/disable.dat 3} msg]} { fail "an empty file was read" }
+}
+
+# char::collect on made-up logs of every deck of the first three-state cell at CORNER (a linear input
+# edge), the disable runs' data made by made_up_disable (the current falling over 20 ps from 70 ps after
+# the edge's start). EDITS {deck figure value ...} replace a figure of a log; a disable deck's figure
+# "slew" scales its input slew, "i0" sets its current before the edge. Returns {results disable_ns}:
+# the disable time this file expects of each disable deck, by slew index.
+proc collect_made_up_ts {corner edits} {
+    set cell [first_ts_cell]
+    set nl [char::netlist $cell project $::tl::build]
+    set shape {rise {-0.8333333 0.0 0.8333333 1.0} fall {-0.8333333 0.0 0.8333333 1.0}}
+    set rundir [tl::scratch collect_ts_$corner]
+    set plan [char::plan $cell $corner $nl $shape $rundir]
+    set v [supply_of $corner]
+    set idx1 [spec::value liberty index_1_slew_ns]
+    set frac [spec::value three_state release_frac]
+    set logs {}; set expect {}
+    dict for {name d} [dict get $plan decks] {
+        set f {}
+        if {[regexp {^ts(\d+)_slew(\d+)$} $name -> a i]} {
+            set arc [lindex [dict get $plan three_state_arcs] $a]
+            set s [expr {[lindex $idx1 $i] * 1e-9}]
+            if {[dict get $arc kind] eq "disable"} {
+                # The edge leaves its rail at the template's first edge time; with the linear shape its
+                # 20-80 % takes the slew.
+                set t0 [expr {[dict get $d t_start] * 1e-9}]
+                set i0 [expr {[dict get $arc value] ? 2e-4 : -3e-4}]
+                set scale 1.0
+                foreach {deck fig val} $edits { if {$deck eq $name && $fig eq "i0"} { set i0 $val } elseif {$deck eq $name && $fig eq "slew"} { set scale $val } }
+                set ta [expr {$t0 + 70e-12}]; set tb [expr {$ta + 20e-12}]
+                set tend [expr {$t0 + 2.0 * $s + 200e-12}]
+                tl::write_file [file join $rundir $name disable.dat] [join [lmap {t x y} [made_up_disable $t0 [expr {$s * $scale}] $v $i0 $ta $tb $tend [expr {$tend / 4000.0}]] {format "%.12e %.12e %.12e" $t $x $y}] \n]
+                dict set expect $i [own_disable_ns $t0 $s $frac $ta $tb]
+                dict set logs $cell/$corner/$name ""
+                continue
+            }
+            set up [dict get $arc value]
+            foreach n [dict get $d names] {
+                if {$n eq "in_slew"} { dict set f $n $s
+                } elseif {[regexp {^start_} $n]} { dict set f $n [expr {$up ? 0.0 : $v}]
+                } elseif {[regexp {^settled_} $n]} { dict set f $n [expr {$up ? $v : 0.0}]
+                } else { dict set f $n 1e-10 }
+            }
+        } else {
+            foreach n [dict get $d names] {
+                if {[regexp {^leakage_} $n]} { dict set f $n 1.5e-10
+                } elseif {[regexp {^charge_1_} $n]} { dict set f $n [expr {-3e-15 * $v}]
+                } elseif {[regexp {^charge_2_} $n]} { dict set f $n [expr {3e-15 * $v}]
+                } elseif {[regexp {^in_slew_} $n]} { regexp {slew(\d+)$} $name -> i; dict set f $n [expr {[lindex $idx1 $i] * 1e-9}]
+                } elseif {[regexp {^settled_(\d)_} $n -> e]} { dict set f $n [expr {[dict get $d out$e] eq "rise" ? $v : 0.0}]
+                } else { dict set f $n 1e-10 }
+            }
+        }
+        foreach {deck fig val} $edits { if {$deck eq $name && $fig ni {i0 slew}} { dict set f $fig $val } }
+        dict set logs $cell/$corner/$name [join [lmap {n x} $f {format "%s = %.12e" $n $x}] \n]
+    }
+    return [list [char::collect $plan $logs] $expect]
+}
+
+gate "char::collect on made-up logs of a three-state cell: within every limit it passes at every corner, holds the entries this file works out, and writes each disable time (computed here from the spec's release_frac) in every index_2 column" {
+    set cell [first_ts_cell]
+    lassign [own_pins $cell] ins
+    foreach corner [spec::corners] {
+        lassign [collect_made_up_ts $corner {}] r expect
+        set want [expr {[llength [ts_leak_whens $cell]] + [llength $ins] + [llength [ts_comb_arcs $cell]] + 2}]
+        if {[char::check_entries $r] != $want} { fail "$corner: [char::check_entries $r] entries, want $want" }
+        foreach a [dict get $r three_state_arcs] {
+            if {[dict get $a kind] ne "disable"} continue
+            set t [dict get $a tables [lindex [ts_kinds disable [dict get $a value]] 0]]
+            dict for {i d} $expect {
+                foreach x [lindex $t $i] { if {abs($x - $d) > 1e-3} { fail "$corner disable when [dict get $a when] slew $i: $x ns, want $d ns" } }
+            }
+        }
+    }
+}
+
+# Which three-state deck of the first three-state cell is the enable or disable arc to or from VALUE.
+proc ts_deck_index {kind value} {
+    set k 0
+    foreach a [ts_arcs [first_ts_cell]] {
+        if {[lindex $a 0] eq $kind && [lindex $a 4] == $value} { return $k }
+        incr k
+    }
+    error "no $kind arc with value $value"
+}
+foreach {what kind value figure how} {
+    "an enable input's slew just past char_input_slew_rel" enable 1 in_slew slew
+    "an enable run's output not at the opposite rail where the edge starts (just past char_settled_frac)" enable 1 start_2 start
+    "an enable run's output not settled at the rail it went to (just past char_settled_frac)" enable 0 settled_4 settled
+    "a disable input's slew just past char_input_slew_rel" disable 0 slew dslew
+    "a disable run whose cell does not drive against the holding source (current of the wrong sign)" disable 1 i0 sign
+} {
+    fault "char::collect of a three-state cell: $what, in one deck at one corner, fails that corner alone" [list apply {{kind value figure how} {
+        set corners [spec::corners]
+        set bad [lindex $corners end]
+        set v [supply_of $bad]
+        set i 2
+        set s [lindex [spec::value liberty index_1_slew_ns] $i]
+        set deck ts[ts_deck_index $kind $value]_slew$i
+        switch $how {
+            slew    { set val [expr {$s * (1 + 1.01 * [spec::limit char_input_slew_rel]) * 1e-9}] }
+            start   { set val [expr {($value ? 0.0 : $v) + ($value ? 1 : -1) * 1.01 * [spec::limit char_settled_frac] * $v}] }
+            settled { set val [expr {($value ? $v : 0.0) + ($value ? -1 : 1) * 1.01 * [spec::limit char_settled_frac] * $v}] }
+            dslew   { set val [expr {1 + 1.01 * [spec::limit char_input_slew_rel]}] }
+            sign    { set val -2e-4 }
+        }
+        foreach corner $corners {
+            set edits [expr {$corner eq $bad ? [list $deck $figure $val] : {}}]
+            set code [catch {collect_made_up_ts $corner $edits} msg]
+            if {$corner ne $bad && $code} { fail "corner $corner, left within the limits, failed: $msg" }
+            if {$corner eq $bad} {
+                if {!$code} { fail "corner $corner passed with $figure = $val in $deck" }
+                if {![string match "*/$corner $deck:*" $msg]} { fail "the failure does not name deck $deck at $corner: $msg" }
+            }
+        }
+    }} $kind $value $figure $how]
+}
+
+# Results of the first three-state cell damaged HOW.
+proc damaged_ts_results {how} {
+    set cell [first_ts_cell]
+    lassign [own_pins $cell] ins out
+    set ts [ts_input $cell]
+    set r [char::read_results $::tl::build $cell [lindex [spec::corners] 0]]
+    set arcs [dict get $r three_state_arcs]
+    switch $how {
+        enable_table_missing {
+            # The enable arc to 0 loses its cell_fall table.
+            set k [lsearch -exact [lmap a $arcs {expr {[dict get $a kind] eq "enable" && [dict get $a value] == 0}}] 1]
+            set a [lindex $arcs $k]
+            dict set a tables [dict remove [dict get $a tables] cell_fall]
+            dict set r three_state_arcs [lreplace $arcs $k $k $a]
+        }
+        disable_table_missing {
+            set k [lsearch -exact [lmap a $arcs {expr {[dict get $a kind] eq "disable" && [dict get $a value] == 1}}] 1]
+            set a [lindex $arcs $k]
+            dict set a tables {}
+            dict set r three_state_arcs [lreplace $arcs $k $k $a]
+        }
+        disable_state_missing {
+            set k [lsearch -exact [lmap a $arcs {dict get $a kind}] disable]
+            dict set r three_state_arcs [lreplace $arcs $k $k]
+        }
+        three_state_arcs_missing { dict set r three_state_arcs {} }
+        disabled_leak_missing {
+            set w [lsearch -inline -glob [ts_leak_whens $cell] "*&$ts&*"]
+            dict set r leakage [dict remove [dict get $r leakage] $w]
+        }
+        when_without_z {
+            set w [lindex [ts_leak_whens $cell] 0]
+            set leak {}
+            dict for {k x} [dict get $r leakage] { dict set leak [expr {$k eq $w ? [regsub "&!?$out\$" $k ""] : $k}] $x }
+            dict set r leakage $leak
+        }
+    }
+    return $r
+}
+foreach {how pattern} {
+    enable_table_missing     {missing: enable TE_B negative_unate.*extra: incomplete enable TE_B negative_unate}
+    disable_table_missing    {missing: disable TE_B positive_unate.*extra: incomplete disable TE_B positive_unate}
+    disable_state_missing    {missing: disable TE_B positive_unate.*extra: incomplete disable TE_B positive_unate}
+    three_state_arcs_missing {missing: enable TE_B negative_unate; missing: disable TE_B positive_unate}
+    disabled_leak_missing    {missing: leakage \S*TE_B&}
+    when_without_z           {missing: leakage \S+&Z?.*extra: leakage [^;&]+&!?TE_B(;|$)}
+} {
+    fault "char::check_entries: results of a three-state cell with $how fail, naming it" [list apply {{how pattern} {
+        set cell [first_ts_cell]
+        if {[ts_input $cell] ne "TE_B"} { fail "the case's patterns name TE_B, the cell's three_state input is [ts_input $cell]" }
+        if {![catch {char::check_entries [damaged_ts_results $how]} msg]} { fail "results with $how passed" }
+        if {![regexp -- $pattern $msg]} { fail "the failure does not say /$pattern/: $msg" }
+    }} $how $pattern]
+}
+gate "char::check_entries: the three-state cells' results as characterized pass" {
+    foreach cell [ts_cells] { foreach corner [spec::corners] { char::check_entries [char::read_results $::tl::build $cell $corner] } }
 }
 
 # ---- the step fails when a table it reads is empty, or it cannot run ----

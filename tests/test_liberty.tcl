@@ -9,6 +9,7 @@ source [file join $::tl::root flow verilog.tcl]
 # ---- this file's own helpers (none calls the code under test) ----
 
 source [file join $::tl::root tests own_function.tcl]
+source [file join $::tl::root tests own_three_state.tcl]
 
 proc own_liberty_value {func state} {
     foreach {p v} $state { regsub -all "\\m$p\\M" $func $v func }
@@ -16,19 +17,29 @@ proc own_liberty_value {func state} {
 }
 # A Liberty `when` in the form of own_when: "(!A0 * A1)" -> "!A0&A1".
 proc norm_when {w} { return [string map {" " "" ( "" ) "" * &} $w] }
-# The timing groups the kit's form gives: {pin sense when}: one group with no `when` for a pin of one
-# sense; else one per state with its `when` and a non_unate group with none.
+# The timing groups the kit's form gives: {pin sense when type}: from the combinational arcs (a
+# three-state cell's: enabled states only), one group with no `when` for a pin of one sense, else one per
+# state with its `when` and a non_unate group with none, all of type combinational; from a three-state
+# cell's three_state input, a three_state_enable group (negative_unate) and a three_state_disable group
+# (positive_unate), no `when`.
 proc own_groups {cell} {
     set out {}
-    set arcs [own_arcs $cell]
+    set arcs [ts_comb_arcs $cell]
     foreach pin [lsort -unique [lmap a $arcs {lindex $a 0}]] {
         set mine [lsearch -all -inline -index 0 -exact $arcs $pin]
         set senses [lsort -unique [lmap a $mine {lindex $a 2}]]
-        if {[llength $senses] == 1} { lappend out [list $pin [lindex $senses 0] ""]; continue }
-        foreach a $mine { lappend out [list $pin [lindex $a 2] [lindex $a 1]] }
-        lappend out [list $pin non_unate ""]
+        if {[llength $senses] == 1} { lappend out [list $pin [lindex $senses 0] "" combinational]; continue }
+        foreach a $mine { lappend out [list $pin [lindex $a 2] [lindex $a 1] combinational] }
+        lappend out [list $pin non_unate "" combinational]
     }
+    set ts [ts_input $cell]
+    if {$ts ne ""} { lappend out [list $ts negative_unate "" three_state_enable] [list $ts positive_unate "" three_state_disable] }
     return [lsort $out]
+}
+# The tables a timing group of TYPE holds (spec table liberty, three_state_arcs: a disable group none of
+# transition).
+proc own_kinds {type} {
+    return [expr {$type eq "three_state_disable" ? {cell_rise cell_fall} : {cell_rise cell_fall rise_transition fall_transition}}]
 }
 proc own_greatest {tables} {
     set out [lindex $tables 0]
@@ -63,12 +74,12 @@ proc cell_group {lib cell} {
     if {$cg eq ""} { error "no cell $cell" }
     return $cg
 }
-# The timing groups of a cell's output: {pin sense when} -> group.
+# The timing groups of a cell's output: {pin sense when type} -> group.
 proc timing_of {cg output} {
     set xg [lindex [liberty::groups [liberty::children $cg] pin $output] 0]
     set out {}
     foreach tg [liberty::groups [liberty::children $xg] timing] {
-        dict set out [list [liberty::attr $tg related_pin] [liberty::attr $tg timing_sense] [norm_when [liberty::attr $tg when ""]]] $tg
+        dict set out [list [liberty::attr $tg related_pin] [liberty::attr $tg timing_sense] [norm_when [liberty::attr $tg when ""]] [liberty::attr $tg timing_type]] $tg
     }
     return $out
 }
@@ -139,8 +150,9 @@ proc check_conventions {path corner lef} {
         if {[dict exists $kitfoot $fp]} { fail "$path: $cell has footprint '$fp', a kit footprint (the resizer could swap them)" }
         set area [own_lef_area $lef $cell]
         if {abs([liberty::attr $cg area] - $area) > 1e-4} { fail "$path: $cell area [liberty::attr $cg area], the LEF's SIZE gives $area" }
-        # `when` groups: every input state exactly once; cell_leakage_power their mean.
-        set states [lmap s [own_states $ins] {own_when $s}]
+        # `when` groups: every leakage state exactly once (a three-state cell's name the output after the
+        # inputs); cell_leakage_power their mean.
+        set states [ts_leak_whens $cell]
         set seen {}; set vals {}
         foreach lp [liberty::groups [liberty::children $cg] leakage_power] {
             set w [liberty::attr $lp when]
@@ -168,12 +180,20 @@ proc check_conventions {path corner lef} {
         foreach s [own_states $ins] {
             if {[own_liberty_value $func $s] != [own_value $expr $s]} { fail "$path: function '$func' wrong in state $s" }
         }
+        # The output's three_state: the spec's three_state input, or none.
+        if {[liberty::attr $xg three_state ""] ne [ts_input $cell]} { fail "$path: $cell three_state '[liberty::attr $xg three_state ""]', the spec's '[ts_input $cell]'" }
         # Timing groups: exactly the kit's form for the function; a non_unate group holds the entry-wise
         # greatest of the pin's `when` groups.
         set groups [timing_of $cg $output]
         if {[lsort [dict keys $groups]] ne [own_groups $cell]} { fail "$path: timing groups [lsort [dict keys $groups]], the function gives [own_groups $cell]" }
         dict for {key tg} $groups {
-            lassign $key pin sense when
+            lassign $key pin sense when type
+            # The tables of the group's type and no other; a disable table one figure across the loads.
+            set kinds [lsort [lmap n [liberty::children $tg] {expr {[lindex $n 0] eq "group" ? [lindex $n 1] : [continue]}}]]
+            if {$kinds ne [lsort [own_kinds $type]]} { fail "$path: $cell $key tables $kinds, want [own_kinds $type]" }
+            if {$type eq "three_state_disable"} {
+                foreach kind [own_kinds $type] { foreach row [values_of $tg $kind] { if {[llength [lsort -unique -real $row]] != 1} { fail "$path: $cell disable $kind row differs across the loads: $row" } } }
+            }
             if {$sense ne "non_unate"} continue
             set whens [lmap k [dict keys $groups] {expr {[lindex $k 0] eq $pin && [lindex $k 2] ne "" ? $k : [continue]}}]
             foreach kind {cell_rise cell_fall rise_transition fall_transition} {
@@ -221,10 +241,16 @@ gate "build/lib Liberty figures are the characterization results: each leakage s
                 if {![close_to [liberty::attr $pg capacitance] [own_mean $means]]} { fail "$corner $cell $pin capacitance [liberty::attr $pg capacitance], want [own_mean $means]" }
             }
             dict for {key tg} [timing_of $cg $output] {
-                lassign $key pin sense when
-                set arcs [lmap a [dict get $r arcs] {expr {[dict get $a pin] eq $pin && ($when eq "" || [dict get $a when] eq $when) ? $a : [continue]}}]
-                if {![llength $arcs]} { fail "$corner $cell: no results arc for the group $key" }
-                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                lassign $key pin sense when type
+                foreach kind [own_kinds $type] {
+                    if {$type eq "combinational"} {
+                        set arcs [lmap a [dict get $r arcs] {expr {[dict get $a pin] eq $pin && ($when eq "" || [dict get $a when] eq $when) ? $a : [continue]}}]
+                    } else {
+                        # The three-state arcs of the group's kind that give this table (ts_kinds).
+                        set k [expr {$type eq "three_state_enable" ? "enable" : "disable"}]
+                        set arcs [lmap a [dict get $r three_state_arcs] {expr {[dict get $a kind] eq $k && $kind in [ts_kinds $k [dict get $a value]] ? $a : [continue]}}]
+                    }
+                    if {![llength $arcs]} { fail "$corner $cell: no results arc for the group $key $kind" }
                     set want [own_greatest [lmap a $arcs {dict get $a tables $kind}]]
                     foreach row [values_of $tg $kind] w $want { foreach x $row y $w { if {![close_to $x $y]} { fail "$corner $cell $key $kind: entry $x, results give $y" } } }
                 }
@@ -284,7 +310,7 @@ foreach order {listed reversed} {
         set cg [cell_group [lindex [liberty::groups [liberty::parse $text] library] 0] $cell]
         lassign [own_pins $cell] ins output
         set groups [timing_of $cg $output]
-        set tg [dict get $groups [list $pin positive_unate ""]]
+        set tg [dict get $groups [list $pin positive_unate "" combinational]]
         set i 0
         foreach row [values_of $tg cell_rise] {
             set j 0
@@ -304,6 +330,145 @@ foreach order {listed reversed} {
         # tests/cases/minmax_leakage.txt: mean 246.65625.
         if {![close_to [liberty::attr $cg cell_leakage_power] 246.65625]} { fail "$order: cell_leakage_power [liberty::attr $cg cell_leakage_power], the case's mean 246.65625" }
     }} $order]
+}
+
+# ---- three-state groups on made-up figures, in both orders: each table the greatest over its arcs ----
+
+# The first three-state cell of the pins table; an error when there is none.
+proc first_ts_cell {} {
+    set cells [ts_cells]
+    if {![llength $cells]} { error "the spec's pins table has no cell with a three_state input" }
+    return [lindex $cells 0]
+}
+# Results of the first three-state cell at the first corner with a second enable arc to 1 and a second
+# disable arc from 1 added (a made-up state "nokit"), so that the enable group's cell_rise and
+# rise_transition and the disable group's cell_fall each come from two arcs; the two tables of each cross
+# (each the greater in every other column). ORDER listed or reversed: the order of the arcs.
+proc made_up_ts_results {order} {
+    set cell [first_ts_cell]
+    set r [char::read_results $::tl::build $cell [lindex [spec::corners] 0]]
+    set n1 [llength [dict get $r index_1]]; set n2 [llength [dict get $r index_2]]
+    set arcs {}
+    foreach a [dict get $r three_state_arcs] {
+        set kind [dict get $a kind]
+        if {[dict get $a value] != 1} { lappend arcs $a; continue }
+        foreach k {0 1} {
+            set b $a
+            if {$k} { dict set b when nokit; dict set b state {nokit 1} }
+            foreach table [dict keys [dict get $a tables]] {
+                set t {}
+                for {set i 0} {$i < $n1} {incr i} {
+                    set row {}
+                    for {set j 0} {$j < $n2} {incr j} {
+                        # A disable table holds one figure across the loads: its rows cross instead.
+                        set c [expr {$kind eq "disable" ? $i : $j}]
+                        lappend row [expr {0.1 + 0.01 * $i + ($kind eq "disable" ? 0.0 : 0.001 * $j) + (($c + $k) % 2 ? 0.005 : 0.0)}]
+                    }
+                    lappend t $row
+                }
+                dict set b tables $table $t
+            }
+            lappend arcs $b
+        }
+    }
+    if {$order eq "reversed"} { set arcs [lreverse $arcs] }
+    dict set r three_state_arcs $arcs
+    return $r
+}
+foreach order {listed reversed} {
+    gate "liberty::write on made-up three-state figures ($order): the enable group's cell_rise and rise_transition and the disable group's cell_fall hold the entry-wise greatest of the two arcs that give each" [list apply {{order} {
+        set r [made_up_ts_results $order]
+        set cell [dict get $r cell]
+        lassign [own_pins $cell] ins output
+        set ts [ts_input $cell]
+        set text [liberty::write [dict get $r corner] [list $r] [dict create $cell 1.0] "test"]
+        set groups [timing_of [cell_group [lindex [liberty::groups [liberty::parse $text] library] 0] $cell] $output]
+        foreach {type kind} {three_state_enable cell_rise three_state_enable rise_transition three_state_disable cell_fall} {
+            set sense [expr {$type eq "three_state_enable" ? "negative_unate" : "positive_unate"}]
+            set tg [dict get $groups [list $ts $sense "" $type]]
+            set i 0
+            foreach row [values_of $tg $kind] {
+                set j 0
+                foreach x $row {
+                    # By construction the greater of the two tables is 0.1 + 0.01 i (+ 0.001 j) + 0.005.
+                    set want [expr {0.1 + 0.01 * $i + ($type eq "three_state_disable" ? 0.0 : 0.001 * $j) + 0.005}]
+                    if {![close_to $x $want]} { fail "$order: $type $kind \[$i\]\[$j\] = $x, the greatest is $want" }
+                    incr j
+                }
+                incr i
+            }
+        }
+    }} $order]
+}
+
+# ---- OpenSTA shows the four three-state arcs and the combinational ones of every three-state cell ----
+
+# The typical library of build/lib with the first three-state cell's timing group of TYPE edited by
+# SCRIPT (a body with the group's text in g, returning the new text); written to a scratch file.
+proc ts_lib_edited {name type script} {
+    set corner [lindex [spec::corners] 0]
+    set t [tl::read_file [file join $::tl::build lib [own_libname $corner].lib]]
+    set cell [first_ts_cell]
+    lassign [tl::brace_block $t "cell \\($cell\\)"] cs co cc
+    set from $co
+    while 1 {
+        lassign [tl::brace_block $t {timing \(\) } $from] gs go gc
+        if {$gs > $cc} { error "$cell has no timing group of type $type" }
+        set g [string range $t $gs $gc]
+        if {[string match "*timing_type : $type;*" $g]} break
+        set from [expr {$gc + 1}]
+    }
+    set g2 [apply [list g $script] $g]
+    if {$g2 eq $g} { error "$name: the edit changed nothing" }
+    set path [tl::scratch sta_$name]/[own_libname $corner].lib
+    tl::write_file $path [string replace $t $gs $gc $g2]
+    return $path
+}
+# G with its table KIND removed.
+proc drop_table {g kind} {
+    lassign [tl::brace_block $g "$kind \\("] s o c
+    return [string replace $g [expr {[string last "\n" $g $s] + 1}] [expr {$c + 1}] ""]
+}
+foreach {name type kinds arc} {
+    enable_rise  three_state_enable   {cell_rise rise_transition} {tristate enable: v -> Z1}
+    enable_fall  three_state_enable   {cell_fall fall_transition} {tristate enable: v -> Z0}
+    disable_rise three_state_disable  {cell_rise}                 {tristate disable: ^ -> 0Z}
+    disable_fall three_state_disable  {cell_fall}                 {tristate disable: ^ -> 1Z}
+    comb_rise    combinational        {cell_rise rise_transition} {combinational: v -> ^}
+} {
+    fault "OpenSTA four-arc check: a copy of build/lib with the first three-state cell's $arc arc removed ($type [join $kinds { and }] removed) fails, naming the arc" [list apply {{name type kinds arc} {
+        set path [ts_lib_edited $name $type "foreach k [list $kinds] { set g \[drop_table \$g \$k\] }; set g"]
+        if {![catch {liberty::sta_check $path [spec::cells] [tl::scratch sta_run_$name]} msg]} { fail "the check passed" }
+        if {![string match "*[first_ts_cell]: arc * -> *: $arc missing*" $msg]} { fail "the check failed, but does not name the arc '$arc' as missing: $msg" }
+    }} $name $type $kinds $arc]
+}
+fault "OpenSTA check: a three-state cell's enable group without its rise_transition fails (OpenSTA's warning is allowed at disable groups only)" {
+    set path [ts_lib_edited enable_no_transition three_state_enable {drop_table $g rise_transition}]
+    if {![catch {liberty::sta_check $path [spec::cells] [tl::scratch sta_run_enable_no_transition]} msg]} { fail "the check passed" }
+    if {![string match "*missing rise_transition*" $msg]} { fail "the check failed, but not on OpenSTA's warning: $msg" }
+}
+fault "OpenSTA check: a three-state cell's disable group written as three_state_enable fails (an arc missing, one extra)" {
+    set path [ts_lib_edited disable_as_enable three_state_disable {string map {three_state_disable three_state_enable} $g}]
+    if {![catch {liberty::sta_check $path [spec::cells] [tl::scratch sta_run_disable_as_enable]} msg]} { fail "the check passed" }
+    if {![string match "*tristate disable: ^ -> 0Z missing*" $msg]} { fail "the check failed, but does not name the disable arc: $msg" }
+}
+gate "OpenSTA check: OpenSTA shows, for every three-state cell of build/lib at every corner, the combinational arcs and the four three-state arcs this file works out" {
+    foreach corner [spec::corners] {
+        set out [liberty::sta_check [file join $::tl::build lib [own_libname $corner].lib] [spec::cells] [tl::scratch sta_arcs_$corner]]
+        foreach cell [ts_cells] {
+            lassign [own_pins $cell] ins output
+            set ts [ts_input $cell]
+            # This file's own reading of report_lib_cell: the lines after "Timing arcs" up to the end marker.
+            if {![regexp "ARCS BEGIN $cell\n(.*?)\nARCS END $cell" $out -> body]} { fail "$corner: no report_lib_cell of $cell" }
+            set body [string range $body [string first "Timing arcs" $body] end]
+            foreach e {{v -> Z1} {v -> Z0}} { if {![regexp "\n $ts -> $output\n  tristate enable\n(  \[^\n\]+\n)*  [string map {^ \\^} $e]" $body]} { fail "$corner $cell: OpenSTA shows no enable $e: $body" } }
+            foreach e {{^ -> 0Z} {^ -> 1Z}} { if {![regexp "\n $ts -> $output\n  tristate disable\n(  \[^\n\]+\n)*  [string map {^ \\^} $e]" $body]} { fail "$corner $cell: OpenSTA shows no disable $e: $body" } }
+            foreach a [ts_comb_arcs $cell] {
+                set es [expr {[lindex $a 2] eq "positive_unate" ? {{^ -> ^} {v -> v}} : {{^ -> v} {v -> ^}}}]
+                foreach e $es { if {![regexp "\n [lindex $a 0] -> $output\n  combinational\n(  \[^\n\]+\n)*  [string map {^ \\^} $e]" $body]} { fail "$corner $cell: OpenSTA shows no [lindex $a 0] $e: $body" } }
+            }
+        }
+    }
 }
 
 # ---- the set of entries written: a missing, extra or repeated one fails ----
@@ -355,13 +520,15 @@ foreach where {lib build/lib} {
             set fails [lsearch -all -inline -glob [dict get $judged rows] "FAIL *"]
             if {[llength $fails]} { fail "$where $corner: [join $fails { | }]" }
             # Counted here: the library's 9 thresholds (input, output, slew lower and slew upper, each for
-            # rise and fall, and slew_derate_from_library); per cell cell_leakage_power, every input state,
-            # the output pin and its function, per input its pin and five capacitance entries, per timing
-            # group of the kit's form the group, its sense and four tables.
+            # rise and fall, and slew_derate_from_library); per cell cell_leakage_power, every leakage state,
+            # the output pin and its function (and a three-state cell's three_state), per input its pin and
+            # five capacitance entries, per timing group of the kit's form the group, its sense, its
+            # timing_type and its tables (four; a three_state_disable group two).
             set want 9
             foreach c [spec::cells] {
                 lassign [own_pins $c] ins
-                incr want [expr {1 + (1 << [llength $ins]) + 2 + 6 * [llength $ins] + 6 * [llength [own_groups $c]]}]
+                incr want [expr {1 + [llength [ts_leak_whens $c]] + 2 + ([ts_input $c] ne "") + 6 * [llength $ins]}]
+                foreach g [own_groups $c] { incr want [expr {3 + [llength [own_kinds [lindex $g 3]]]}] }
             }
             if {[dict get $judged judged] != $want} { fail "$where $corner: [dict get $judged judged] entries judged, the spec and the functions name $want" }
         }
