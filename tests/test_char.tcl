@@ -719,6 +719,7 @@ foreach {table pattern} {
     corners {corners table lists no corner}
     liberty {table 'liberty' has no row}
     limits  {table 'limits' has no row 'char_}
+    three_state {table 'three_state' has no row 'release_frac'}
 } {
     fault "char.tcl: the spec's $table table emptied fails the char gate, naming it" [list apply {{table pattern} {
         set d [copy_without_table empty_$table $table]
@@ -732,6 +733,23 @@ foreach {table pattern} {
         expect_fail_file $b $pattern
         if {[llength [glob -nocomplain -directory $b char/*/*/results.tcl]]} { fail "results were written" }
     }} $table $pattern]
+}
+
+foreach {what value} {garbled nokit "past 1" 1.5 zero 0} {
+    fault "char.tcl: the spec's release_frac $what ($value) fails the char gate before any simulation, naming it" [list apply {{what value} {
+        if {![llength [ts_cells]]} { fail "no three-state cell in the spec's pins table" }
+        set d [tl::source_copy release_frac_[string map {" " _} $what]]
+        set text [tl::read_file $d/docs/spec.md]
+        if {[regsub -line {^\| release_frac \| [^|]+ \|} $text "| release_frac | $value |" text] != 1} { fail "no release_frac row to edit" }
+        tl::write_file $d/docs/spec.md $text
+        set b [tl::scratch release_frac_[string map {" " _} $what]_build]
+        foreach cell [spec::cells] {
+            file mkdir $b/cells/$cell
+            file copy [file join $::tl::build cells $cell $cell.pex.spice] $b/cells/$cell/
+        }
+        set out [expect_step_fail $d char.tcl "VERDICT: fail char .*release_frac: '$value' is not a fraction" -root $d -build $b -jobs 1]
+        if {[string match "*simulating*" $out]} { fail "the run simulated before failing: $out" }
+    }} $what $value]
 }
 
 fault "char.tcl -kit: the spec's kit_cells table emptied fails, naming the cell, and writes no verdict" {

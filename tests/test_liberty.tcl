@@ -447,10 +447,10 @@ fault "OpenSTA check: a three-state cell's enable group without its rise_transit
     if {![catch {liberty::sta_check $path [spec::cells] [tl::scratch sta_run_enable_no_transition]} msg]} { fail "the check passed" }
     if {![string match "*missing rise_transition*" $msg]} { fail "the check failed, but not on OpenSTA's warning: $msg" }
 }
-fault "OpenSTA check: a three-state cell's disable group written as three_state_enable fails (an arc missing, one extra)" {
-    set path [ts_lib_edited disable_as_enable three_state_disable {string map {three_state_disable three_state_enable} $g}]
-    if {![catch {liberty::sta_check $path [spec::cells] [tl::scratch sta_run_disable_as_enable]} msg]} { fail "the check passed" }
-    if {![string match "*tristate disable: ^ -> 0Z missing*" $msg]} { fail "the check failed, but does not name the disable arc: $msg" }
+fault "OpenSTA check: a three-state cell's disable group of the wrong sense (negative_unate) fails, naming the arcs missing and extra" {
+    set path [ts_lib_edited disable_sense three_state_disable {string map {"timing_sense : positive_unate;" "timing_sense : negative_unate;"} $g}]
+    if {![catch {liberty::sta_check $path [spec::cells] [tl::scratch sta_run_disable_sense]} msg]} { fail "the check passed" }
+    if {![string match "*tristate disable: ^ -> 0Z missing*" $msg] || ![string match "*tristate disable: v -> 0Z extra*" $msg]} { fail "the check failed, but does not name the disable arcs: $msg" }
 }
 gate "OpenSTA check: OpenSTA shows, for every three-state cell of build/lib at every corner, the combinational arcs and the four three-state arcs this file works out" {
     foreach corner [spec::corners] {
