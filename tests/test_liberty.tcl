@@ -452,6 +452,16 @@ fault "OpenSTA check: a three-state cell's disable group of the wrong sense (neg
     if {![catch {liberty::sta_check $path [spec::cells] [tl::scratch sta_run_disable_sense]} msg]} { fail "the check passed" }
     if {![string match "*tristate disable: ^ -> 0Z missing*" $msg] || ![string match "*tristate disable: v -> 0Z extra*" $msg]} { fail "the check failed, but does not name the disable arcs: $msg" }
 }
+fault "liberty::sta_arcs: report_lib_cell output with an unparsed line, or without its Timing arcs section, fails" {
+    set good "ARCS BEGIN nokit\nCell nokit\n\nTiming arcs\n A -> Z\n  combinational\n  ^ -> v\nARCS END nokit"
+    if {[liberty::sta_arcs $good nokit] ne [list "A -> Z: combinational: ^ -> v"]} { fail "the made-up report was not read: [liberty::sta_arcs $good nokit]" }
+    foreach {what text} [list \
+        "an unparsed line" [string map {"  ^ -> v" "  ^ -> v\n nokit garbled"} $good] \
+        "no Timing arcs section" [string map {"Timing arcs" "Timing"} $good] \
+        "no report" "CELL nokit 1"] {
+        if {![catch {liberty::sta_arcs $text nokit} msg]} { fail "$what was read: $msg" }
+    }
+}
 gate "OpenSTA check: OpenSTA shows, for every three-state cell of build/lib at every corner, the combinational arcs and the four three-state arcs this file works out" {
     foreach corner [spec::corners] {
         set out [liberty::sta_check [file join $::tl::build lib [own_libname $corner].lib] [spec::cells] [tl::scratch sta_arcs_$corner]]

@@ -52,7 +52,7 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | LVS (cell, positional wrapper, port order through portorder.tcl), every cell x the 3 parts; each deck run prints its start and end | flow/lvs.tcl | lvs |
 | parasitic extraction of every cell and every built `kit_cells` row (either set empty fails); each net's capacitance equals Magic's .ext total | flow/pex.tcl | pex |
 | function after extraction: every cell x every corner x every input state (2^inputs; the inputs are every port but VDD, VSS and the function's output, `spec::cell_function`) | flow/function.tcl | function |
-| characterization (procs in charlib.tcl, benches bench/char_*.sp) at the spec's delay and slew thresholds, every leakage state, input capacitance and arc of the spec's cells and functions at every corner (each cell's results at each corner checked against the set its function names, `char::check_entries`; limits char_input_slew_rel, char_settled_frac; a line as each arc, leakage and capacitance run ends); Liberty per corner, each file as written judged by resim.tcl's check of the entries the specification names (`resim::judge_file`; a file that fails is removed) and read by OpenSTA; Verilog run by Icarus Verilog over every input state, its output compared state by state with the spec's functions. `-cell`, `-corner`, `-netlist` (char), `-netlist-any` (liberty), `-lib`, `-out` (verilog) narrow the check: results, views and verdict go under the scratch folder handed (`-scratch DIR`: `DIR/char`, `DIR/lib`, `DIR/results`), never `build/`; `-kit K` (run by kitcompare) writes `build/char/K` and no verdict | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
+| characterization (procs in charlib.tcl, benches bench/char_*.sp) at the spec's delay and slew thresholds, every leakage state, input capacitance and arc of the spec's cells and functions at every corner (a three-state cell: six leakage states naming the output, the bus's source counted; combinational arcs of the enabled states; enable and disable arcs as the spec's section "Three-state timing" defines them, bench/char_enable.sp and bench/char_disable.sp; OpenSTA must show its four three-state arcs and its combinational ones, and its only warning allowed is the missing transition tables of a three_state_disable group, which the spec's form leaves out) (each cell's results at each corner checked against the set its function names, `char::check_entries`; limits char_input_slew_rel, char_settled_frac; a line as each arc, leakage and capacitance run ends); Liberty per corner, each file as written judged by resim.tcl's check of the entries the specification names (`resim::judge_file`; a file that fails is removed) and read by OpenSTA; Verilog run by Icarus Verilog over every input state, its output compared state by state with the spec's functions. `-cell`, `-corner`, `-netlist` (char), `-netlist-any` (liberty), `-lib`, `-out` (verilog) narrow the check: results, views and verdict go under the scratch folder handed (`-scratch DIR`: `DIR/char`, `DIR/lib`, `DIR/results`), never `build/`; `-kit K` (run by kitcompare) writes `build/char/K` and no verdict | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
 | kit comparison report `build/reports/comparison.md` (committed copy docs/comparison.md by `tclsh flow/kitcompare.tcl -update`): each built kit cell of the spec's `kit_cells` table beside every project cell its `beside` column names (one or more cells of the pins table, space-separated, all of the same ports and function: a cell the pins table lacks, an empty column, a kit cell with two built rows, or cells whose ports or function differ fail, as do, in resim.tcl, cells whose names give different drives), one section per kit cell and project cell | flow/kitcompare.tcl | kitcompare |
 | leakage ranking (study.ranking), a section of the same report: every project cell of the pins table and every built kit cell set beside one of them, in groups of one function (ports and function text), ranked at each corner by the least state, the mean over the states and the greatest state, lowest first, as measured; ranked on the figures as printed (0.01 pW), equal figures sharing a rank (1, 1, 3); for each cell its area, leakage per state, the delays (cell_rise, cell_fall) from each input at three table points (its timing group without `when`) and its input capacitances; a ranking that names fewer or other cells than the specification (pins table and built kit cells) fails | flow/kitcompare.tcl | kitcompare |
 | kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), written only from results of the extracted netlist that hold the entries the spec and the function name (`char::check_entries`); independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cells it is beside, each once, then every figure; one characterization and one re-simulation run per built kit cell and corner, however many cells it is set beside; `char.tcl -kit` prints its progress as it runs; an empty pins, corners or kit_cells table, or no built kit row, fails; `-cell` (that cell and the kit cells beside it) and `-spec` (passed on to char.tcl and resim.tcl) narrow the check, so the verdict and the report go under the scratch folder; `-update` with `-cell` stops before any run | flow/kitcompare.tcl | kitcompare |
