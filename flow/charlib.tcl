@@ -25,14 +25,14 @@
 #                                 a cell's results must hold (every leakage state, the capacitance of every
 #                                 input, every arc with its `when` state, a three-state cell's enable and
 #                                 disable entries) and the set they do hold
-# Results of a three-state cell also hold `three_state` (the input; "" for the others) and
+#   char::write_results / char::read_results   build/char/CELL/CORNER/results.tcl
+#   char::min_mean_max LIST       {min .. mean .. max ..}; char::table_max TABLES: entry-wise greatest
+#   char::leakage_summary DICT    min, mean and max over the states, with the states that give them
+# The results of a three-state cell also hold `three_state` (the input; "" for the others) and
 # `three_state_arcs`: per arc of char::three_state_arcs {kind pin sense state when value tables}, the
 # tables of char::three_state_kinds (ns; a disable figure in every index_2 column); the Liberty writer
 # takes each table's greatest over the arcs that give it. Its leakage is keyed by the `when` text that
 # names the output.
-#   char::write_results / char::read_results   build/char/CELL/CORNER/results.tcl
-#   char::min_mean_max LIST       {min .. mean .. max ..}; char::table_max TABLES: entry-wise greatest
-#   char::leakage_summary DICT    min, mean and max over the states, with the states that give them
 namespace eval char {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable kit_ref [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
@@ -746,11 +746,14 @@ proc char::check_input_slew {got want what} {
 }
 
 # An output's voltage AT (V) when the next edge comes or the run ends, against the RAIL (V) it went to:
-# limit char_settled_frac of SUPPLY. An error names WHAT.
-proc char::check_settled {at rail supply what} {
+# limit char_settled_frac of SUPPLY. An error names WHAT, and HINT (by default: the settling window).
+# A three-state cell's enable run also checks its floating output where the edge starts, against the
+# rail it starts from.
+proc char::check_settled {at rail supply what {hint ""}} {
     set lim [spec::limit char_settled_frac]
+    if {$hint eq ""} { set hint "window too short: char::settle_ns_per_pf, char::tail_ns_per_pf" }
     if {abs($at - $rail) > $lim * $supply} {
-        error "$what at $at V, not settled at $rail V (outside char_settled_frac $lim of the supply; window too short: char::settle_ns_per_pf, char::tail_ns_per_pf)"
+        error "$what at $at V, not settled at $rail V (outside char_settled_frac $lim of the supply; $hint)"
     }
 }
 
@@ -1054,7 +1057,8 @@ proc char::collect {plan logs} {
                     dict lappend rows $kd [expr {[dict get $f delay_$k] * 1e9}]
                     dict lappend rows $kt [expr {[dict get $f slew_$k] * 1e9}]
                     # Floating at the opposite rail when the edge starts; settled on the rail it went to.
-                    check_settled [dict get $f start_$k] $opposite $v "$tag $name: output with [lindex $idx2 $k] pF where the edge starts"
+                    check_settled [dict get $f start_$k] $opposite $v "$tag $name: output with [lindex $idx2 $k] pF where the edge starts" \
+                        "the floating output left the rail it starts from before the edge"
                     check_settled [dict get $f settled_$k] $rail $v "$tag $name: output with [lindex $idx2 $k] pF"
                 }
             } else {

@@ -708,6 +708,41 @@ foreach {how pattern} {
         if {![regexp -- $pattern $msg]} { fail "the failure does not say /$pattern/: $msg" }
     }} $how $pattern]
 }
+gate "char::cell_info and the three-state arcs of a kit cell with a function of its own (the kit_cells rows whose function is not `same`, sg13g2_ebufn_2): its ports and three_state those of the cells it is beside, its own function's arcs and leakage states" {
+    set n 0
+    foreach row [spec::table kit_cells] {
+        set f [dict get $row function]
+        if {$f eq "same"} continue
+        set kit [dict get $row kit_cell]
+        set beside [lindex [dict get $row beside] 0]
+        if {[ts_input $beside] eq ""} continue
+        incr n
+        regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $f -> out expr
+        set ports [dict get [spec::row pins $beside] ports]
+        set ts [ts_input $beside]
+        set ins [lmap p $ports {expr {$p in [list VDD VSS $out] ? [continue] : $p}}]
+        set info [char::cell_info $kit]
+        foreach {k want} [list ports $ports three_state $ts inputs $ins output $out] {
+            if {[dict get $info $k] ne $want} { fail "$kit: $k '[dict get $info $k]', want '$want'" }
+        }
+        # Its own function, worked out here: the enable arcs go to, the disable arcs come from, the value
+        # EXPR gives with the enable at 0; the enabled leakage states name that value.
+        set want {}; set whens {}
+        foreach s [own_states [lsearch -all -inline -not -exact $ins $ts]] {
+            set v [own_value $expr [concat $s [list $ts 0]]]
+            lappend want [list enable [own_when $s] $v] [list disable [own_when $s] $v]
+        }
+        foreach s [own_states $ins] {
+            if {[dict get $s $ts]} { lappend whens "[own_when $s]&!$out" "[own_when $s]&$out"
+            } else { lappend whens "[own_when $s]&[expr {[own_value $expr $s] ? $out : "!$out"}]" }
+        }
+        set got [lmap a [char::three_state_arcs $info] {list [dict get $a kind] [dict get $a when] [dict get $a value]}]
+        if {[lsort $got] ne [lsort $want]} { fail "$kit: three-state arcs $got, its function gives $want" }
+        set gotw [lmap ls [char::leakage_states $info] {dict get $ls when}]
+        if {[lsort $gotw] ne [lsort $whens]} { fail "$kit: leakage states $gotw, its function gives $whens" }
+    }
+    if {!$n} { fail "the spec's kit_cells table has no three-state kit cell with a function of its own" }
+}
 gate "char::check_entries: the three-state cells' results as characterized pass" {
     foreach cell [ts_cells] { foreach corner [spec::corners] { char::check_entries [char::read_results $::tl::build $cell $corner] } }
 }
