@@ -578,5 +578,5 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     # This script is the char gate's second step: gate::cells and gate::corners fail that gate.
     set gate::current char
     if {[catch {liberty::main $::argv} msg]} { gate::fail char "liberty: $msg" }
-    gate::pass char "Liberty written and read by OpenSTA with no warning or error: [join $msg {, }]"
+    gate::pass char "Liberty written and read by OpenSTA with no warning or error (beyond the missing transition tables of three_state_disable groups, which the spec's form leaves out), every three-state arc shown: [join $msg {, }]"
 }
