@@ -3,41 +3,68 @@
 # (bench/resim_*.sp; no code shared with flow/char.tcl, flow/charlib.tcl or flow/liberty.tcl) and judges
 # a Liberty file against it.
 #
-# What must be there comes from the specification, not from the file: the pins table (ports, function)
-# and the corner give, for each cell, worked out here from the function:
-#   leakage     one leakage_power group per state of the inputs, each exactly once, and cell_leakage_power
+# What must be there comes from the specification, not from the file: the pins table (ports, function,
+# three_state) and the corner give, for each cell, worked out here from the function:
+#   leakage     one leakage_power group per leakage state, each exactly once, and cell_leakage_power. For
+#               a cell that always drives, a state is a state of the inputs; for a three-state cell (the
+#               spec's liberty row leakage_three_state) its `when` names the output after the inputs:
+#               each enabled state of the inputs once with the level the cell drives, each disabled state
+#               twice, the bus holding the output at 0 and at 1
 #   capacitance for every input pin: capacitance, rise_capacitance, fall_capacitance,
 #               rise_capacitance_range, fall_capacitance_range
-#   arcs        the output's function, and for every input the timing groups of the kit's form: where the
-#               pin passes through with one sense in every state of the other inputs, one group with no
-#               `when`; where the sense differs by state, one group per passing state with its `when`
-#               and its sense, and a non_unate group with no `when` standing for all of them. Each group:
-#               its timing_sense and the tables cell_rise, cell_fall, rise_transition, fall_transition on
-#               the specification's index_1 and index_2.
+#   arcs        the output's function (and a three-state cell's `three_state`, the spec's three_state
+#               input), and for every input but the three_state one the timing groups of the kit's form,
+#               timing_type combinational, over the states of the other inputs in which the cell drives
+#               its output: where the pin passes through with one sense in every such state, one group
+#               with no `when`; where the sense differs by state, one group per passing state with its
+#               `when` and its sense, and a non_unate group with no `when` standing for all of them. Each
+#               group: its timing_sense, its timing_type and the tables cell_rise, cell_fall,
+#               rise_transition, fall_transition on the specification's index_1 and index_2. From a
+#               three_state input (the spec's liberty row three_state_arcs), no `when`: one group of
+#               timing_type three_state_enable (negative_unate: the input turns the output off at 1;
+#               cell_rise Z->1, rise_transition, cell_fall Z->0, fall_transition) and one of timing_type
+#               three_state_disable (positive_unate; cell_rise 0->Z, cell_fall 1->Z, no transition
+#               tables, every index_2 column of a row one figure: the output is held, the load does not
+#               enter)
 #   library     the thresholds of the spec's liberty table (delay_threshold_pct as the input and output
 #               thresholds, slew_lower_pct, slew_upper_pct, slew_derate_from_library), each once.
 # An entry missing, given more than once, or present and not named above (a group, pin, state, table or
 # cell the specification does not name) fails, with a row naming it.
 #
 # Each entry is then compared with the simulation:
-#   delay       each group's cell_rise/cell_fall, with a real driver (the kit's sg13g2_buf_4) on the input;
-#               the table is interpolated along index_1 at the slew the driver made, at two index_2 loads;
-#               within the larger of resim_rel x table and resim_abs_ns
+#   delay       each combinational group's cell_rise/cell_fall, with a real driver (the kit's
+#               sg13g2_buf_4) on the input; the table is interpolated along index_1 at the slew the driver
+#               made, at two index_2 loads; within the larger of resim_rel x table and resim_abs_ns
 #   transition  rise_transition/fall_transition at the same points, same limits
 #   sense       each group's timing_sense against the output edge seen in its state(s) (levels judged by
 #               resim_level_low_max_frac and resim_level_high_min_frac), and against the function
+#   three-state the enable and disable groups as the spec's section on three-state timing defines them
+#               (bench/resim_three_state.sp; the same driver on the three_state input, the same loads
+#               and limits): enable, the output floating at the rail opposite the one it goes to (an .ic
+#               on its node, nothing holding it after time 0) with the load alone, delay and transition at
+#               the spec's thresholds; disable, an ideal source holding the output at the rail opposite
+#               the one the cell drives, the time from the input's delay threshold until that source's
+#               current has fallen to the three_state table's release_frac of its value just before the
+#               edge (simulated once, compared at each load). Each table: the greatest over the states of
+#               the other inputs that give its edge. Sense: enable negative_unate when the output left the
+#               opposite rail for the driven one after the input fell, positive_unate when the cell drove
+#               it with the input high; disable positive_unate when the current fell to release_frac of
+#               its value after the input rose, negative_unate when it rose from there
 #   capacitance capacitance, rise/fall_capacitance and their ranges (least, greatest) against the charge a
-#               linear ramp delivers in every state of the other inputs; within resim_capacitance_rel
+#               linear ramp delivers in every state of the other inputs (a three-state cell's disabled
+#               states too); within resim_capacitance_rel
 #   leakage     every `when` group and cell_leakage_power (their mean) against -sum(V*I) over all of a
-#               copy's sources; within resim_leakage_rel
+#               copy's sources (in a disabled state of a three-state cell, the bus's source holding the
+#               output too); within resim_leakage_rel
 # A group with no `when` stands for every state of the other inputs that passes the pin through: its
 # entries are compared with the greatest simulated figure over those states. Delays and slews are
 # measured at the spec's thresholds (table liberty: delay_threshold_pct, slew_lower_pct, slew_upper_pct).
 #
 #   tclsh flow/resim.tcl ?-cell C? ?-corner C? ?-lib PATH? ?-netlist PATH? ?-build DIR? ?-root DIR?
 #                        ?-spec FILE? ?-report PATH? ?-jobs N?
-#     -cell     a cell of the spec's pins table, or a kit cell of its kit_cells table (the ports and the
-#               function of the project cells it is set beside); default: every cell of the pins table.
+#     -cell     a cell of the spec's pins table, or a kit cell of its kit_cells table (spec::cell_row: the
+#               ports and three_state of the project cells it is set beside, and their function or that
+#               of its own function column); default: every cell of the pins table.
 #               A cell group of the Liberty that is neither -cell nor a cell of the pins table is extra.
 #     -corner   one corner of the spec (default: every corner)
 #     -lib      the Liberty to judge (default: the committed lib/etchmux_stdcell_<corner>.lib); needs -corner
@@ -97,14 +124,16 @@ proc resim::opts {argv} {
 
 # ---- what the specification names ----
 
-# A cell of the pins table, or a kit cell of the kit_cells table (ports and function of the project cells
-# it is beside) -> dict cell ports inputs output expr drive kind.
+# A cell of the pins table, or a kit cell of the kit_cells table -> dict cell ports inputs output expr
+# drive kind three_state. Ports, function and three_state come from spec::cell_row / spec::cell_function
+# (a kit cell takes the ports and three_state of the project cells it is beside, and their function or
+# its own function column's); three_state is the input that, at 1, turns the output off, or "" for an
+# output that always drives. The drive is the number the project cell's name ends in (a kit cell: that
+# of the cells it is beside, which must agree): it sets the loads the re-simulation uses.
 proc resim::spec_cell {cell} {
     set row ""; set kind ""
     foreach r [spec::table pins] { if {[dict get $r cell] eq $cell} { set row $r; set kind project } }
     if {$kind eq ""} {
-        # The project cells of its beside column (spec::beside_cells: one port order and one function),
-        # which must also give one drive: the drive sets the loads the re-simulation uses.
         foreach r [spec::table kit_cells] {
             if {[dict get $r kit_cell] ne $cell} continue
             set besides [spec::beside_cells $cell [dict get $r beside]]
@@ -118,18 +147,16 @@ proc resim::spec_cell {cell} {
         }
     }
     if {$kind eq ""} { error "cell '$cell' is in neither the spec's pins table nor its kit_cells table" }
-    set ports [dict get $row ports]
-    if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} [dict get $row function] -> output expr]} {
-        error "cell $cell: the spec's function '[dict get $row function]' is not 'OUT = EXPR'"
-    }
+    set f [spec::cell_function $cell]
+    set ports [dict get [spec::cell_row $cell] ports]
+    set output [dict get $f output]
+    set expr [dict get $f expr]
     foreach p [list VDD VSS $output] { if {$p ni $ports} { error "cell $cell: '$p' is not one of its ports '$ports'" } }
-    set inputs [lmap p $ports { if {$p in [list VDD VSS $output]} continue; set p }]
-    foreach w [regexp -all -inline {[A-Za-z_]\w*} $expr] {
-        if {$w ni $inputs} { error "cell $cell: the spec's function names '$w', which is not an input" }
-    }
+    set inputs [dict get $f inputs]
     # Drive: the number the project cell's name ends in (the spec's index_2 row index_2_load_pf_x<drive>).
     if {![regexp {_(\d+)$} [dict get $row cell] -> drive]} { error "cell [dict get $row cell]: its name gives no drive" }
-    return [dict create cell $cell ports $ports inputs $inputs output $output expr $expr drive $drive kind $kind]
+    return [dict create cell $cell ports $ports inputs $inputs output $output expr $expr drive $drive kind $kind \
+        three_state [dict get $f three_state]]
 }
 
 # The spec function's value (0/1) in STATE {pin value ...}.
@@ -166,8 +193,9 @@ proc resim::state_word {state} {
     return [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] &]
 }
 
-# A `when` text ("!A0&A1&!S", "(!A0 * A1)") -> a state over exactly PINS, in their order; "" when it does
-# not name each of PINS once with no other term.
+# A `when` text ("!A0&A1&!S", "(!A0 * A1)", "!A&TE_B&Z") -> a state over exactly PINS, in their order;
+# "" when it does not name each of PINS once with no other term. PINS: the inputs a timing group's state
+# names, or those of a leakage state (resim::leak_pins: a three-state cell's output too).
 proc resim::parse_when {text pins} {
     set s {}
     foreach t [split [string map {( "" ) "" " " ""} $text] "*&"] {
@@ -178,23 +206,76 @@ proc resim::parse_when {text pins} {
     return [dict create {*}[concat {*}[lmap p $pins {list $p [dict get $s $p]}]]]
 }
 
+# 1 when the cell drives its output in STATE (a dict over its inputs): always for a cell without a
+# three_state input; else when that input is 0 (the spec's pins table: at 1 it turns the output off).
+proc resim::enabled {sc state} {
+    set ts [dict get $sc three_state]
+    return [expr {$ts eq "" || [dict get $state $ts] == 0}]
+}
+
+# The leakage states of a cell, each {state S z Z word W}, for every state S of the inputs (first pin
+# least significant): for a cell that always drives, Z "" and W the inputs' word; for a three-state cell
+# (the spec's liberty row leakage_three_state) an enabled state once, Z the value it drives, and a
+# disabled state twice, the bus holding Z at 0 then at 1; W names the inputs in port order, then Z.
+proc resim::leak_states {sc} {
+    set out {}
+    set o [dict get $sc output]
+    foreach s [all_states [dict get $sc inputs]] {
+        if {[dict get $sc three_state] eq ""} { lappend out [dict create state $s z "" word [state_word $s]]; continue }
+        set zs [expr {[enabled $sc $s] ? [list [spec_value $sc $s]] : {0 1}}]
+        foreach z $zs { lappend out [dict create state $s z $z word [state_word [dict merge $s [list $o $z]]]] }
+    }
+    return $out
+}
+
+# The pins a leakage `when` names: the inputs, and the output after them for a three-state cell.
+proc resim::leak_pins {sc} {
+    set pins [dict get $sc inputs]
+    if {[dict get $sc three_state] ne ""} { lappend pins [dict get $sc output] }
+    return $pins
+}
+
+# The three-state groups from the enable pin (the spec's liberty row three_state_arcs): timing_type,
+# timing_sense and the tables of each. The spec's three_state input turns the output off at 1, so its
+# falling edge enables (negative_unate) and its rising edge disables (positive_unate). A disable group
+# has no transition tables: the output is held, not driven.
+proc resim::three_state_kinds {} {
+    return [dict create \
+        three_state_enable  [dict create sense negative_unate kinds {cell_rise cell_fall rise_transition fall_transition}] \
+        three_state_disable [dict create sense positive_unate kinds {cell_rise cell_fall}]]
+}
+
 # Everything the specification names for CELL -> dict:
 #   spec        spec_cell's dict
-#   states      every state of the inputs (the leakage states)
-#   groups      {key pin when sense states}: when = a state of the other inputs or "" (no `when`),
-#               states = the states of the other inputs the group stands for
+#   states      every state of the inputs (the function is judged in each)
+#   leak_states resim::leak_states (the leakage states)
+#   groups      {key pin when sense states type kinds}: when = a state of the other inputs or "" (no
+#               `when`); states = the states of the other inputs the group stands for; type = its
+#               timing_type (combinational, three_state_enable, three_state_disable); kinds = its tables.
+#               A combinational group stands only for states in which the cell drives its output; the
+#               three-state groups, from the three_state input, for every state of the other inputs
+#               (each table: the greatest over the states that give its edge).
 #   keys        every entry key (see liberty_entries), in a fixed order
 proc resim::expected {cell} {
     variable table_kinds; variable input_entries
     set sc [spec_cell $cell]
-    set ins [dict get $sc inputs]; set out [dict get $sc output]
+    set ins [dict get $sc inputs]; set out [dict get $sc output]; set ts [dict get $sc three_state]
     set states [all_states $ins]
     set groups {}
     foreach pin $ins {
         set others [lmap p $ins { if {$p eq $pin} continue; set p }]
+        if {$pin eq $ts} {
+            dict for {type d} [three_state_kinds] {
+                lappend groups [dict create key [group_key $pin $out "" $type] pin $pin when "" sense [dict get $d sense] \
+                    states [all_states $others] type $type kinds [dict get $d kinds]]
+            }
+            continue
+        }
         set passing {}; set senses {}
         foreach s [all_states $others] {
-            set v0 [spec_value $sc [dict merge $s [list $pin 0]]]
+            set s0 [dict merge $s [list $pin 0]]
+            if {![enabled $sc $s0]} continue
+            set v0 [spec_value $sc $s0]
             set v1 [spec_value $sc [dict merge $s [list $pin 1]]]
             if {$v0 == $v1} continue
             lappend passing $s
@@ -202,30 +283,37 @@ proc resim::expected {cell} {
         }
         if {![llength $passing]} continue
         if {[llength [lsort -unique $senses]] == 1} {
-            lappend groups [dict create key [group_key $pin $out ""] pin $pin when "" sense [lindex $senses 0] states $passing]
+            lappend groups [dict create key [group_key $pin $out ""] pin $pin when "" sense [lindex $senses 0] states $passing \
+                type combinational kinds $table_kinds]
             continue
         }
         foreach s $passing sense $senses {
-            lappend groups [dict create key [group_key $pin $out $s] pin $pin when $s sense $sense states [list $s]]
+            lappend groups [dict create key [group_key $pin $out $s] pin $pin when $s sense $sense states [list $s] \
+                type combinational kinds $table_kinds]
         }
-        lappend groups [dict create key [group_key $pin $out ""] pin $pin when "" sense non_unate states $passing]
+        lappend groups [dict create key [group_key $pin $out ""] pin $pin when "" sense non_unate states $passing \
+            type combinational kinds $table_kinds]
     }
+    set lstates [leak_states $sc]
     set keys [list "cell_leakage_power"]
-    foreach s $states { lappend keys "leakage_power when [state_word $s]" }
+    foreach ls $lstates { lappend keys "leakage_power when [dict get $ls word]" }
     lappend keys "pin $out" "pin $out function"
+    if {$ts ne ""} { lappend keys "pin $out three_state" }
     foreach pin $ins {
         lappend keys "pin $pin"
         foreach a $input_entries { lappend keys "pin $pin $a" }
     }
     foreach g $groups {
         set k [dict get $g key]
-        lappend keys $k "$k timing_sense"
-        foreach kind $table_kinds { lappend keys "$k $kind" }
+        lappend keys $k "$k timing_sense" "$k timing_type"
+        foreach kind $table_kinds { if {$kind in [dict get $g kinds]} { lappend keys "$k $kind" } }
     }
-    return [dict create spec $sc states $states groups $groups keys $keys]
+    return [dict create spec $sc states $states leak_states $lstates groups $groups keys $keys]
 }
-proc resim::group_key {pin out when} {
-    return "timing $pin -> $out[expr {$when eq "" ? "" : " when [state_word $when]"}]"
+# The key of a timing group: its pin, output, `when` (a state, or "") and, for a three-state group, its
+# timing_type.
+proc resim::group_key {pin out when {type ""}} {
+    return "timing $pin -> $out[expr {$when eq "" ? "" : " when [state_word $when]"}][expr {$type eq "" ? "" : " $type"}]"
 }
 
 # Library-level entries: {Liberty attribute, the spec's liberty row that gives its value}.
@@ -309,7 +397,8 @@ proc resim::library {path} {
 # The entries of one cell group of the Liberty, as a list {key value ...} with every occurrence (a key
 # given twice is listed twice). Keys are those of resim::expected for the entries it names; anything
 # else is listed under a key of its own (and is extra). Values: a number's text, a list of numbers for a
-# range, a table dict {i1 i2 values} or an error text for a table, the text for function and sense.
+# range, a table dict {i1 i2 values} or an error text for a table, the text for function, three_state,
+# timing_sense and timing_type.
 proc resim::liberty_entries {cell body exp} {
     variable table_kinds; variable input_entries
     set sc [dict get $exp spec]
@@ -324,8 +413,9 @@ proc resim::liberty_entries {cell body exp} {
                 set vals [attrs $b value]
                 if {[llength $whens] != 1} { lappend e "leakage_power with [llength $whens] `when` attributes" ""; continue }
                 set w [lindex $whens 0]
-                set s [parse_when $w $ins]
-                set key [expr {$s eq "" ? "leakage_power when '$w' (no state of the inputs $ins)" : "leakage_power when [state_word $s]"}]
+                set s [parse_when $w [leak_pins $sc]]
+                set of [expr {[dict get $sc three_state] eq "" ? "the inputs $ins" : "the inputs $ins and the output $out"}]
+                set key [expr {$s eq "" ? "leakage_power when '$w' (no state of $of)" : "leakage_power when [state_word $s]"}]
                 lappend e $key [expr {[llength $vals] == 1 ? [lindex $vals 0] : "[llength $vals] values"}]
             }
             pin {
@@ -334,6 +424,7 @@ proc resim::liberty_entries {cell body exp} {
                 if {$pin eq $out && $dirs eq "output"} {
                     lappend e "pin $out" ""
                     foreach f [attrs $b function] { lappend e "pin $out function" $f }
+                    foreach f [attrs $b three_state] { lappend e "pin $out three_state" $f }
                     foreach tg [groups $b] {
                         lassign $tg ttype - tb
                         if {$ttype ne "timing"} { lappend e "pin $out: a $ttype group" ""; continue }
@@ -347,9 +438,15 @@ proc resim::liberty_entries {cell body exp} {
                             set when [parse_when [lindex $whens 0] $others]
                             if {$when eq ""} { lappend e "timing $rel -> $out when '[lindex $whens 0]' (no state of the other inputs $others)" ""; continue }
                         }
-                        set k [group_key $rel $out $when]
+                        # A group whose one timing_type is a three-state type is keyed by it; any other
+                        # group by its pin and `when` alone, its timing_type an entry of its own.
+                        set types [attrs $tb timing_type]
+                        set type [lindex $types 0]
+                        set tt [expr {[llength $types] == 1 && [dict exists [three_state_kinds] $type] ? $type : ""}]
+                        set k [group_key $rel $out $when $tt]
                         lappend e $k ""
                         foreach v [attrs $tb timing_sense] { lappend e "$k timing_sense" $v }
+                        foreach v $types { lappend e "$k timing_type" $v }
                         foreach t [groups $tb] {
                             lassign $t kind - body3
                             if {$kind ni $table_kinds} { lappend e "$k $kind" ""; continue }
@@ -418,21 +515,50 @@ proc resim::judge_entries {tag cell body exp} {
         }
         if {[llength $bad_states]} { fail_row "$tag function '$f': differs from the spec's [dict get $sc output] = [dict get $sc expr] in [join $bad_states {, }]" } else { pass_row "$tag function '$f': the spec's in every state" }
     }
+    # The output's three_state attribute: the spec's three_state input.
+    set tk "pin [dict get $sc output] three_state"
+    if {[dict exists $once $tk]} {
+        if {[dict get $once $tk] ne [dict get $sc three_state]} {
+            fail_row "$tag $tk '[dict get $once $tk]': the spec's three_state input is [dict get $sc three_state]"
+        } else { pass_row "$tag $tk '[dict get $once $tk]': the spec's three_state input" }
+    }
     # Each group's sense against the function; each table on the spec's indices.
     set i1 [nums [spec::value liberty index_1_slew_ns]]
     set i2 [nums [spec::value liberty index_2_load_pf_x[dict get $sc drive]]]
     foreach g [dict get $exp groups] {
         set k [dict get $g key]
+        set type [dict get $g type]
+        # The sense of a combinational group comes from the function; that of a three-state group from
+        # the spec's three_state input (at 1 the output is off).
+        set from [expr {$type eq "combinational" ? "the function gives" : "the spec's three_state input [dict get $g pin] (off at 1) gives"}]
         if {[dict exists $once "$k timing_sense"] && [dict get $once "$k timing_sense"] ne [dict get $g sense]} {
-            fail_row "$tag $k: timing_sense [dict get $once "$k timing_sense"], the function gives [dict get $g sense]"
+            fail_row "$tag $k: timing_sense [dict get $once "$k timing_sense"], $from [dict get $g sense]"
         }
-        foreach kind $resim::table_kinds {
+        if {[dict exists $once "$k timing_type"] && [dict get $once "$k timing_type"] ne $type} {
+            fail_row "$tag $k: timing_type [dict get $once "$k timing_type"], the specification gives $type"
+        }
+        foreach kind [dict get $g kinds] {
             if {![dict exists $once "$k $kind"]} continue
             set t [dict get $once "$k $kind"]
             if {[string match "unreadable table:*" $t]} { fail_row "$tag $k $kind: $t"; dict unset once "$k $kind"; continue }
             if {![same_numbers [dict get $t i1] $i1] || ![same_numbers [dict get $t i2] $i2]} {
                 fail_row "$tag $k $kind: index_1 '[dict get $t i1]' index_2 '[dict get $t i2]', the spec's are '$i1' and '$i2'"
                 dict unset once "$k $kind"
+                continue
+            }
+            # A disable time does not depend on the load (the spec's section on three-state timing):
+            # every index_2 column of a row holds the same figure.
+            if {$type eq "three_state_disable"} {
+                set n2 [llength $i2]
+                set v [dict get $t values]
+                for {set r 0} {$r < [llength $i1]} {incr r} {
+                    set row [lrange $v [expr {$r * $n2}] [expr {$r * $n2 + $n2 - 1}]]
+                    if {[llength [lsort -unique -real $row]] != 1} {
+                        fail_row "$tag $k $kind: row [expr {$r + 1}] (index_1 [lindex $i1 $r]) holds '[join $row {, }]', not one figure in every index_2 column (a disable time does not depend on the load)"
+                        dict unset once "$k $kind"
+                        break
+                    }
+                }
             }
         }
     }
@@ -611,22 +737,32 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
     if {[lsort $order] ne [lsort $ports]} { error "$netlist: ports '$order', the spec has '$ports'" }
     set out [dict get $sc output]
     set ins [dict get $sc inputs]
+    set ts [dict get $sc three_state]
     set i2 [nums [spec::value liberty index_2_load_pf_x[dict get $sc drive]]]
+    foreach j $load_indices {
+        if {[lindex $i2 $j] eq ""} { error "spec liberty index_2_load_pf_x[dict get $sc drive] has no entry $j" }
+    }
 
-    # Leakage: every state, every pin of a copy on its own source.
+    # Leakage: every leakage state, every pin of a copy on its own source; in a three-state cell's
+    # disabled states a source (the bus) holds the output at the state's level and counts like the others.
     set copies ""; set prints ""; set names {}
-    set states [dict get $exp states]
+    set lstates [dict get $exp leak_states]
     set k 0
-    foreach s $states {
+    foreach ls $lstates {
+        set s [dict get $ls state]; set z [dict get $ls z]
         set m [dict create VDD p$k VSS 0 $out q$k]
         append copies "vp$k p$k 0 $vs\n"
         foreach p $ins {
             dict set m $p i${k}_$p
             append copies "vi${k}_$p i${k}_$p 0 [expr {[dict get $s $p] ? $vs : 0}]\n"
         }
-        append copies "xc$k [node_list $order $m] $cell\n"
         set terms [list "$vs*i(vp$k)"]
         foreach p $ins { if {[dict get $s $p]} { lappend terms "$vs*i(vi${k}_$p)" } }
+        if {$z ne "" && ![enabled $sc $s]} {
+            append copies "vq$k q$k 0 [expr {$z ? $vs : 0}]\n"
+            if {$z} { lappend terms "$vs*i(vq$k)" }
+        }
+        append copies "xc$k [node_list $order $m] $cell\n"
         append prints "let pw$k = -([join $terms { + }])\nprint pw$k\n"
         lappend names pw$k
         incr k
@@ -652,20 +788,21 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
     }
     lappend decks capacitance [fill resim_capacitance.sp [dict merge $base [dict create COPIES $copies T_END [expr {2 * $half + 0.1}]n]]]
 
-    # Arcs, one deck per input pin: every state of the other inputs in which the spec's function passes
-    # the pin through, into each load.
+    # Arcs, one deck per input pin but the three_state one: every state of the other inputs in which the
+    # cell drives its output and the spec's function passes the pin through, into each load.
     set tr 0.2; set tf 2.0   ;# the ramp's rising and falling edges start here (ns); the output's levels
                              # are read 0.05 ns before each
     set arc_map {}; set arc_decks {}
     set k 0
     foreach pin $ins {
+        if {$pin eq $ts} continue
         set others [lsearch -all -inline -not -exact $ins $pin]
         set copies ""; set arc_names {}
         foreach s [all_states $others] {
+          if {![enabled $sc [dict merge $s [list $pin 0]]]} continue
           if {[spec_value $sc [dict merge $s [list $pin 0]]] == [spec_value $sc [dict merge $s [list $pin 1]]]} continue
           foreach j $load_indices {
             set c [lindex $i2 $j]
-            if {$c eq ""} { error "spec liberty index_2_load_pf_x[dict get $sc drive] has no entry $j" }
             set m [dict create VDD vdd VSS 0 $out y$k $pin a$k]
             dict for {p v} $s { dict set m $p [expr {$v ? "vdd" : 0}] }
             append copies "xb$k a$k ramp vdd 0 $driver\nxc$k [node_list $order $m] $cell\ncy$k y$k 0 ${c}p\n"
@@ -687,21 +824,66 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
             T_RISE_END [expr {$tr + $ramp_ns}]n T_FALL ${tf}n T_FALL_END [expr {$tf + $ramp_ns}]n T_END [expr {2 * $tf}]n]]]
     }
 
-    progress "$tag: [expr {[llength $decks] / 2}] ngspice decks (leakage, capacitance, arcs per input), $jobs at once"
+    # Three-state arcs (the spec's section on three-state timing, table three_state), one deck: for each
+    # state of the other inputs, the level V the cell drives when on.
+    #   enable, into each load: the pin through the driver from a ramp that starts high (off), falls at
+    #     tr (on) and rises at tf; the output carries the load alone and starts floating at the rail
+    #     opposite V (an .ic on its node for the initial operating point, nothing after time 0).
+    #   disable, once: the pin from a ramp that starts low (on) and rises at tr (off); an ideal source
+    #     holds the output at the rail opposite V; the time from the pin's delay threshold until that
+    #     source's current has fallen to release_frac of its value 0.05 ns before the ramp starts.
+    set ts_map {}; set ts_names {}
+    if {$ts ne ""} {
+        set frac [spec::value three_state release_frac]
+        if {![string is double -strict $frac] || $frac <= 0 || $frac >= 1} { error "spec three_state release_frac '$frac' is not a fraction between 0 and 1" }
+        set others [lsearch -all -inline -not -exact $ins $ts]
+        set copies ""; set measures ""
+        set before [format %g [expr {$tr - 0.05}]]n; set after [format %g [expr {$tf - 0.05}]]n
+        foreach s [all_states $others] {
+            set v [spec_value $sc [dict merge $s [list $ts 0]]]
+            set opposite [expr {$v ? 0 : $vs}]
+            foreach j $load_indices {
+                set m [dict create VDD vdd VSS 0 $out y$k $ts a$k]
+                dict for {p x} $s { dict set m $p [expr {$x ? "vdd" : 0}] }
+                append copies "xb$k a$k rampn vdd 0 $driver\nxc$k [node_list $order $m] $cell\ncy$k y$k 0 [lindex $i2 $j]p\n.ic v(y$k)=$opposite\n"
+                append measures "meas tran s$k trig v(a$k) val=$hi fall=1 targ v(a$k) val=$lo fall=1\n"
+                append measures "meas tran d$k trig v(a$k) val=$mid fall=1 targ v(y$k) val=$mid cross=1\n"
+                append measures "meas tran t$k trig v(y$k) val=$lo cross=1 targ v(y$k) val=$hi cross=1\n"
+                append measures "meas tran ya$k find v(y$k) at=$before\nmeas tran yb$k find v(y$k) at=$after\n"
+                foreach x {s d t ya yb} { lappend ts_names $x$k }
+                lappend ts_map [dict create k $k pin $ts kind enable state $s v $v load $j]
+                incr k
+            }
+            set m [dict create VDD vdd VSS 0 $out y$k $ts a$k]
+            dict for {p x} $s { dict set m $p [expr {$x ? "vdd" : 0}] }
+            append copies "xb$k a$k ramp vdd 0 $driver\nxc$k [node_list $order $m] $cell\nvz$k y$k 0 $opposite\n"
+            append measures "meas tran s$k trig v(a$k) val=$lo rise=1 targ v(a$k) val=$hi rise=1\n"
+            append measures "meas tran i0$k find i(vz$k) at=$before\nmeas tran ie$k find i(vz$k) at=$after\n"
+            append measures "let th$k = $frac * i0$k\n"
+            append measures "meas tran d$k trig v(a$k) val=$mid rise=1 targ i(vz$k) val=\$&th$k cross=1\n"
+            foreach x {s i0 ie d} { lappend ts_names $x$k }
+            lappend ts_map [dict create k $k pin $ts kind disable state $s v $v]
+            incr k
+        }
+        lappend decks three_state [fill resim_three_state.sp [dict merge $base [dict create COPIES $copies MEASURES $measures \
+            T_FIRST ${tr}n T_FIRST_END [expr {$tr + $ramp_ns}]n T_SECOND ${tf}n T_SECOND_END [expr {$tf + $ramp_ns}]n T_END [expr {2 * $tf}]n]]]
+    }
+
+    progress "$tag: [expr {[llength $decks] / 2}] ngspice decks (leakage, capacitance, arcs per input[expr {$ts eq "" ? "" : ", three-state arcs"}]), $jobs at once"
     set logs [ngspice $decks $rundir $jobs $tag]
 
     # ---- compare ----
     set lk [values [dict get $logs leakage] $names "$tag leakage"]
     set sum 0.0
     set k 0
-    foreach s $states {
-        set w [state_word $s]
+    foreach ls $lstates {
+        set w [dict get $ls word]
         set sim [expr {[dict get $lk pw$k] * 1e12}]
         set sum [expr {$sum + $sim}]
         check "$tag leakage when $w (pW)" [entry $L "leakage_power when $w"] $sim leakage
         incr k
     }
-    check "$tag cell_leakage_power (pW, mean of the states)" [entry $L "cell_leakage_power"] [expr {$sum / [llength $states]}] leakage
+    check "$tag cell_leakage_power (pW, mean of the states)" [entry $L "cell_leakage_power"] [expr {$sum / [llength $lstates]}] leakage
 
     set q [values [dict get $logs capacitance] $cap_names "$tag capacitance"]
     set per {}
@@ -743,17 +925,25 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
             cell_rise [expr {[dict get $a d$up$k] * 1e9}] cell_fall [expr {[dict get $a d$dn$k] * 1e9}] \
             rise_transition [expr {abs([dict get $a t$up$k]) * 1e9}] fall_transition [expr {abs([dict get $a t$dn$k]) * 1e9}]]
     }
+    # Three-state copies: each figure under the table kind of its edge (resim::three_state_sims).
+    set ts_sims {}
+    if {$ts ne ""} {
+        set a [values [dict get $logs three_state] $ts_names "$tag three_state"]
+        set ts_sims [three_state_sims $ts_map $a $load_indices $level_lo $level_hi $frac]
+    }
     foreach g [dict get $exp groups] {
       set gk [dict get $g key]
       set pin [dict get $g pin]
+      set type [dict get $g type]
       set words [lmap s [dict get $g states] {state_word $s}]
       foreach j $load_indices {
         set when [dict get $g when]
-        set label "$tag $pin -> $out [dict get $g sense][expr {$when eq "" ? "" : " when [state_word $when]"}], load index_2\[$j\] [lindex $i2 $j] pF"
+        set label "$tag $pin -> $out [expr {$type eq "combinational" ? "" : "$type "}][dict get $g sense][expr {$when eq "" ? "" : " when [state_word $when]"}], load index_2\[$j\] [lindex $i2 $j] pF"
         # The simulated states this group stands for.
+        set pool [expr {$type eq "combinational" ? $sims : $ts_sims}]
         set mine {}
-        foreach x $sims {
-            if {[dict get $x pin] eq $pin && [dict get $x load] == $j && [dict get $x word] in $words} { lappend mine $x }
+        foreach x $pool {
+            if {[dict get $x pin] eq $pin && [dict get $x load] == $j && [dict get $x word] in $words && ($type eq "combinational" || [dict get $x type] eq $type)} { lappend mine $x }
         }
         if {[llength $mine] != [llength $words]} { error "$label: [llength $mine] simulated states for [llength $words]" }
         set senses [lsort -unique [lmap x $mine {dict get $x sense}]]
@@ -764,16 +954,71 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
         } elseif {[dict get $L "$gk timing_sense"] ne $want} {
             fail_row "$label: timing_sense [dict get $L "$gk timing_sense"], the simulation shows $want"
         } else { pass_row "$label: timing_sense as simulated ($want)" }
-        foreach kind $table_kinds {
+        foreach kind [dict get $g kinds] {
             set slew_key [expr {[string match *rise* $kind] ? "in_slew_for_rise" : "in_slew_for_fall"}]
-            # The greatest simulated figure, and the table at that state's input slew.
-            set x [greatest_of $mine $kind]
+            # The greatest simulated figure over the states that give this edge, and the table at that
+            # state's input slew.
+            set x [greatest_with $mine $kind]
+            if {$x eq ""} { error "$label $kind: no simulated state gives this edge" }
             set at [dict get $x $slew_key]
             set t [entry $L "$gk $kind"]
             check "$label $kind (ns) at [format %.4g $at] ns slew" [expr {$t eq "" ? "" : [lookup $t $at $j]}] [dict get $x $kind] time
         }
       }
     }
+}
+
+# The three-state copies' figures, one item per state of the other inputs, group type and load:
+# {pin type load state word sense in_slew_for_rise in_slew_for_fall KIND FIGURE ...}, where each copy
+# gives the table kinds of its edge only (V, the level the cell drives when on: enable cell_rise and
+# rise_transition when V = 1 (Z->1), cell_fall and fall_transition when V = 0 (Z->0); disable cell_rise
+# when V = 0 (0->Z), cell_fall when V = 1 (1->Z)). A disable copy, simulated once, stands for every load
+# of LOADS. MAP: the copies as the deck was written ({k pin kind state v ?load?}); A: the measured values;
+# LO, HI: the output levels that count as low and high (V); FRAC: release_frac.
+proc resim::three_state_sims {map a loads lo hi frac} {
+    set out {}
+    foreach c $map {
+        set k [dict get $c k]; set v [dict get $c v]; set s [dict get $c state]
+        set slew [expr {[dict get $a s$k] * 1e9}]
+        set item [dict create pin [dict get $c pin] state $s word [state_word $s] in_slew_for_rise $slew in_slew_for_fall $slew]
+        if {[dict get $c kind] eq "enable"} {
+            dict set item type three_state_enable
+            dict set item load [dict get $c load]
+            dict set item sense [enable_sense_of [dict get $a ya$k] [dict get $a yb$k] $v $lo $hi]
+            set e [expr {$v ? "rise" : "fall"}]
+            dict set item cell_$e [expr {[dict get $a d$k] * 1e9}]
+            dict set item ${e}_transition [expr {abs([dict get $a t$k]) * 1e9}]
+            lappend out $item
+            continue
+        }
+        dict set item type three_state_disable
+        dict set item sense [disable_sense_of [dict get $a i0$k] [dict get $a ie$k] $frac]
+        dict set item [expr {$v ? "cell_fall" : "cell_rise"}] [expr {[dict get $a d$k] * 1e9}]
+        foreach j $loads { lappend out [dict set item load $j] }
+    }
+    return $out
+}
+
+# The sense an enable copy shows: Y0 the output's level just before the pin's falling edge, Y1 before its
+# rising edge (V); V the level the cell drives when on; a level counts as low at or below LO and as high
+# at or above HI. The output starts at the rail opposite V: negative_unate when it sat there with the
+# pin high and went to V after the pin fell; positive_unate when the cell had already driven it to V
+# with the pin high; anything else is no sense at all, which fails its row.
+proc resim::enable_sense_of {y0 y1 v lo hi} {
+    set l0 [expr {$y0 <= $lo ? 0 : ($y0 >= $hi ? 1 : "")}]
+    set l1 [expr {$y1 <= $lo ? 0 : ($y1 >= $hi ? 1 : "")}]
+    if {$l0 ne "" && $l1 ne "" && $l0 == !$v && $l1 == $v} { return negative_unate }
+    if {$l0 ne "" && $l1 ne "" && $l0 == $v && $l1 == $v} { return positive_unate }
+    return "none (the output sat at $y0 V with the pin high and $y1 V after it fell; the cell drives [expr {$v ? "high" : "low"}] when on)"
+}
+# The sense a disable copy shows from the current of the source holding the output: I0 just before the
+# pin's rising edge, I1 before its falling edge (A), FRAC release_frac. positive_unate when the rising
+# edge released the output (|I1| at or under FRAC x |I0|); negative_unate when it turned the cell on
+# (|I0| at or under FRAC x |I1|); anything else is no sense at all.
+proc resim::disable_sense_of {i0 i1 frac} {
+    if {abs($i1) <= $frac * abs($i0)} { return positive_unate }
+    if {abs($i0) <= $frac * abs($i1)} { return negative_unate }
+    return "none (the holding source carried $i0 A before the pin rose and $i1 A after)"
 }
 
 # An entry's value when present once, else "" (judge_entries has made its row).
@@ -784,6 +1029,14 @@ proc resim::least_greatest {vals} {
     if {![llength $vals]} { error "least_greatest: no values" }
     set s [lsort -real $vals]
     return [list [lindex $s 0] [lindex $s end]]
+}
+
+# The item (a dict) of ITEMS holding KEY whose KEY is greatest (the first such one); "" when no item
+# holds KEY (a three-state copy holds the table kinds of its own edge only).
+proc resim::greatest_with {items key} {
+    set holding [lmap x $items { if {![dict exists $x $key]} continue; set x }]
+    if {![llength $holding]} { return "" }
+    return [greatest_of $holding $key]
 }
 
 # The item (a dict) of ITEMS whose KEY is greatest (the first such one).
