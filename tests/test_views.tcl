@@ -237,8 +237,9 @@ gate "resim passes on the committed typ Liberty, every comparison the specificat
     set want [expr {8 + 1 + 7 * 3 + 5 * 2 * 5}]
     if {![regexp "RESIM: pass, $want comparisons within their limits;" $out]} { fail "not $want comparisons: [lindex [split $out \n] end]" }
     # Entries: 9 library thresholds; cell_leakage_power, 8 states, the output pin and its function,
-    # per input its pin and five capacitance entries, per group the group, its sense and four tables.
-    set entries [expr {9 + 1 + 8 + 2 + 3 * 6 + 5 * 6}]
+    # per input its pin and five capacitance entries, per group the group, its sense, its timing_type and
+    # four tables.
+    set entries [expr {9 + 1 + 8 + 2 + 3 * 6 + 5 * 7}]
     if {![regexp "$entries Liberty entries, none missing, repeated or extra" $out]} { fail "not $entries entries: [lindex [split $out \n] end]" }
 }
 
@@ -313,6 +314,21 @@ set entry_cases {
     "a timing_sense the function does not give (A0 -> X negative_unate)"
         { string replace $t {*}[group_line_span $t A0 "" timing_sense] "        timing_sense : negative_unate;" }
         {timing A0 -> X: timing_sense negative_unate, the function gives positive_unate}
+    "a timing_type (of A1 -> X) deleted"
+        { line_cut $t [group_line_span $t A1 "" timing_type] }
+        {entry timing A1 -> X timing_type: missing}
+    "a timing_type (of S -> X when !A0&A1) repeated"
+        { line_twice $t [group_line_span $t S "(!A0 * A1)" timing_type] }
+        {entry timing S -> X when !A0&A1 timing_type: given 2 times}
+    "a timing_type other than combinational (A0 -> X rising_edge)"
+        { string replace $t {*}[group_line_span $t A0 "" timing_type] "        timing_type : rising_edge;" }
+        {timing A0 -> X: timing_type rising_edge, the specification gives combinational}
+    "a three-state timing_type on a combinational group (A0 -> X three_state_enable)"
+        { string replace $t {*}[group_line_span $t A0 "" timing_type] "        timing_type : three_state_enable;" }
+        {entry timing A0 -> X three_state_enable: extra}
+    "a three_state attribute on the output of a cell that always drives (X three_state S)"
+        { set sp [line_span $t {pin \(X\)} function]; string replace $t {*}$sp "[string range $t {*}$sp]\n      three_state : \"S\";" }
+        {entry pin X three_state: extra}
     "a leakage state (A0&!A1&S) deleted"
         { cut $t [leak_group_span $t A0&!A1&S] }
         {entry leakage_power when A0&!A1&S: missing}
@@ -881,5 +897,306 @@ fault "resim: an output level just past resim_level_low_max_frac or resim_level_
             set got [resim::sense_of $y0 $y1 $lo $hi]
             if {[lindex $got 0] ne $want} { fail "[dict get $r corner]: levels $y0 V, $y1 V (limits $lo, $hi V) gave '$got', want $want" }
         }
+    }
+}
+
+# ---- three-state cells: the enable and disable groups, the six leakage states, three_state ----
+# The first cell of the pins table with a three_state input (spec::cell_function), judged on its group
+# of the committed typ Liberty (the other cells of the copy untouched) against its extracted netlist.
+set tcells [lmap c $cells { if {[dict get [spec::cell_function $c] three_state] eq ""} continue; set c }]
+set tcell [lindex $tcells 0]
+set tlib_src [file join $::tl::root lib $::typlib]
+
+proc ts_resim_on {lib} {
+    set r [file join [file dirname $lib] resim_report.txt]
+    return [list $::tclsh [file join $::tl::root flow resim.tcl] -cell $::tcell -corner $::typ -lib $lib -build $::vb -report $r]
+}
+# TEXT with SCRIPT (on $t) applied to the body of CELL's group alone.
+proc in_cell {text cell script} {
+    lassign [block_at $text "\n *cell \\($cell\\) *\\\{"] s o e
+    set body [string range $text $o $e]
+    set new [apply [list t $script] $body]
+    if {$new eq $body} { error "the edit changed nothing in cell $cell" }
+    return [string replace $text $o $e $new]
+}
+# A copy of the committed typ Liberty with SCRIPT (on $t) applied to the three-state cell's group.
+proc ts_copy {name script} {
+    if {$::tcell eq ""} { error "the spec's pins table has no cell with a three_state input" }
+    set d [tl::scratch ts_$name]
+    file copy -force $::tlib_src $d/$::typlib
+    edit $d/$::typlib "in_cell \$t [list $::tcell $script]"
+    return $d/$::typlib
+}
+# {open close} of the timing group from PIN whose timing_type is TYPE.
+proc typed_group {text pin type} {
+    set from 0
+    while {![catch {block_at $text {timing\s*\(\s*\)\s*\{} $from} r]} {
+        lassign $r s o c
+        set body [string range $text $o $c]
+        if {[regexp "related_pin : \"$pin\";" $body] && [regexp "\n\\s*timing_type : $type;" $body]} { return [list $o $c] }
+        set from [expr {$c + 1}]
+    }
+    error "no timing group from $pin of timing_type $type"
+}
+# {start end} of that group, its header line to its closing brace and newline.
+proc typed_group_span {text pin type} {
+    lassign [typed_group $text $pin $type] o c
+    set s [string last "timing ()" $text $o]
+    return [list [expr {[string last "\n" $text $s] + 1}] [string first "\n" $text $c]]
+}
+# The rows of table KIND of that group, and TEXT with them replaced.
+proc typed_row_spans {text pin type kind} {
+    lassign [typed_group $text $pin $type] go gc
+    lassign [block_at $text "\\m$kind\\s*\\(" $go] s o c
+    if {$o > $gc} { error "no $kind in the $type group" }
+    set v [string first "values" $text $o]
+    set out {}
+    foreach m [regexp -all -inline -indices -start $v {"[^"]*"} $text] { if {[lindex $m 0] < $c} { lappend out $m } }
+    return $out
+}
+proc get_typed {text pin type kind} {
+    return [lmap m [typed_row_spans $text $pin $type $kind] {split [string map {{"} {} { } {}} [string range $text {*}$m]] ,}]
+}
+proc set_typed {text pin type kind rows} {
+    foreach m [lreverse [typed_row_spans $text $pin $type $kind]] r [lreverse $rows] {
+        set text [string replace $text {*}$m "\"[join [lmap x $r {format %.9g $x}] {, }]\""]
+    }
+    return $text
+}
+# Tables KIND1 and KIND2 of a group exchanged.
+proc swap_typed {text pin type k1 k2} {
+    set a [get_typed $text $pin $type $k1]; set b [get_typed $text $pin $type $k2]
+    return [set_typed [set_typed $text $pin $type $k1 $b] $pin $type $k2 $a]
+}
+# The line of simple attribute NAME in that group: {start end}.
+proc typed_line_span {text pin type name} {
+    lassign [typed_group $text $pin $type] o c
+    if {![regexp -indices -start $o "\n\[ \]*$name : \[^;\]+;" $text m] || [lindex $m 0] > $c} { error "no $name in the $type group" }
+    return [list [expr {[lindex $m 0] + 1}] [lindex $m 1]]
+}
+# A cell's leakage states, worked out here from its pins row for the tri-state inverter form (inputs
+# A TE_B, output Z = !A, three_state TE_B): enabled states once with the level driven, disabled twice.
+proc ts_words {} {
+    set f [spec::cell_function $::tcell]
+    if {[dict get $f inputs] ne {A TE_B} || [dict get $f three_state] ne "TE_B" || [dict get $f output] ne "Z" || [string map {" " ""} [dict get $f expr]] ne "!A"} {
+        fail "the cases are written for Z = !A with inputs A TE_B and three_state TE_B; $::tcell has [dict get $f output] = [dict get $f expr], inputs [dict get $f inputs], three_state [dict get $f three_state]"
+    }
+    return {!A&!TE_B&Z A&!TE_B&!Z !A&TE_B&!Z !A&TE_B&Z A&TE_B&!Z A&TE_B&Z}
+}
+
+gate "resim passes on the committed typ Liberty of the three-state cell $tcell, every comparison the specification names made" {
+    if {$::tcell eq ""} { fail "the spec's pins table has no cell with a three_state input" }
+    set words [ts_words]
+    set d [tl::scratch ts_pass]
+    file copy -force $::tlib_src $d/$::typlib
+    set out [tl::expect_pass "resim" {*}[ts_resim_on $d/$::typlib]]
+    # Comparisons: six leakage states and their mean; seven capacitance figures per input (2); per load
+    # compared (2): A -> Z's sense and four tables, the enable group's sense and four tables, the disable
+    # group's sense and two tables.
+    set want [expr {[llength $words] + 1 + 7 * 2 + 2 * (5 + 5 + 3)}]
+    if {![regexp "RESIM: pass, $want comparisons within their limits;" $out]} { fail "not $want comparisons: [lindex [split $out \n] end]" }
+    # Entries: 9 library thresholds; cell_leakage_power and six states; the output pin, its function and
+    # three_state; per input its pin and five capacitance entries; A -> Z's group, sense, timing_type and
+    # four tables; the enable group the same; the disable group with two tables.
+    set entries [expr {9 + 1 + 6 + 3 + 2 * 6 + 7 + 7 + 5}]
+    if {![regexp "$entries Liberty entries, none missing, repeated or extra" $out]} { fail "not $entries entries: [lindex [split $out \n] end]" }
+    foreach w $words {
+        if {![regexp "\nok   $::tcell $::typ leakage when [string map {! \\! & \\&} $w] \\(pW\\)" $out]} { fail "no leakage row of $w: $out" }
+    }
+    foreach row {"TE_B -> Z three_state_enable negative_unate, load index_2\\[\\d\\] \\S+ pF: timing_sense as simulated"
+                 "TE_B -> Z three_state_disable positive_unate, load index_2\\[\\d\\] \\S+ pF: timing_sense as simulated"
+                 "TE_B -> Z three_state_enable [^\n]* fall_transition \\(ns\\)"
+                 "TE_B -> Z three_state_disable [^\n]* cell_fall \\(ns\\)"} {
+        if {![regexp "\nok   $::tcell $::typ $row" $out]} { fail "no passed row '$row': $out" }
+    }
+}
+
+# Each damage of a three-state entry in a copy: a row naming it fails, and the run fails.
+set ts_cases {
+    "an enable cell_rise table halved"
+        { set_typed $t TE_B three_state_enable cell_rise [scale_rows [get_typed $t TE_B three_state_enable cell_rise] 0.5] }
+        {FAIL [^\n]*TE_B -> Z three_state_enable negative_unate[^\n]* cell_rise \(ns\)}
+    "the enable cell_rise and cell_fall tables swapped (edge)"
+        { swap_typed $t TE_B three_state_enable cell_rise cell_fall }
+        {FAIL [^\n]*TE_B -> Z three_state_enable negative_unate[^\n]* cell_(rise|fall) \(ns\)}
+    "the enable rise_transition and fall_transition tables swapped (edge)"
+        { swap_typed $t TE_B three_state_enable rise_transition fall_transition }
+        {FAIL [^\n]*TE_B -> Z three_state_enable negative_unate[^\n]* (rise|fall)_transition \(ns\)}
+    "a disable cell_rise table doubled"
+        { set_typed $t TE_B three_state_disable cell_rise [scale_rows [get_typed $t TE_B three_state_disable cell_rise] 2] }
+        {FAIL [^\n]*TE_B -> Z three_state_disable positive_unate[^\n]* cell_rise \(ns\)}
+    "a disable cell_fall table halved"
+        { set_typed $t TE_B three_state_disable cell_fall [scale_rows [get_typed $t TE_B three_state_disable cell_fall] 0.5] }
+        {FAIL [^\n]*TE_B -> Z three_state_disable positive_unate[^\n]* cell_fall \(ns\)}
+    "the disable cell_rise and cell_fall tables swapped (edge)"
+        { swap_typed $t TE_B three_state_disable cell_rise cell_fall }
+        {FAIL [^\n]*TE_B -> Z three_state_disable positive_unate[^\n]* cell_(rise|fall) \(ns\)}
+    "the enable group's timing_sense flipped (positive_unate)"
+        { string replace $t {*}[typed_line_span $t TE_B three_state_enable timing_sense] "        timing_sense : positive_unate;" }
+        {FAIL [^\n]*TE_B -> Z three_state_enable[^\n]*: timing_sense positive_unate, the simulation shows negative_unate}
+    "the disable group's timing_sense flipped (negative_unate)"
+        { string replace $t {*}[typed_line_span $t TE_B three_state_disable timing_sense] "        timing_sense : negative_unate;" }
+        {FAIL [^\n]*TE_B -> Z three_state_disable[^\n]*: timing_sense negative_unate, the simulation shows positive_unate}
+    "the output's three_state attribute deleted"
+        { line_cut $t [line_span $t {pin \(Z\)} three_state] }
+        {FAIL [^\n]*entry pin Z three_state: missing}
+    "the output's three_state attribute naming A"
+        { string replace $t {*}[line_span $t {pin \(Z\)} three_state] "      three_state : \"A\";" }
+        {FAIL [^\n]*pin Z three_state 'A': the spec's three_state input is TE_B}
+    "a disabled leakage state (!A&TE_B&Z) deleted"
+        { cut $t [leak_group_span $t !A&TE_B&Z] }
+        {FAIL [^\n]*entry leakage_power when !A&TE_B&Z: missing}
+    "a disabled leakage state (!A&TE_B&Z) given the enabled state's value (!A&!TE_B&Z)"
+        { string replace $t {*}[leak_span $t !A&TE_B&Z] [string range $t {*}[leak_span $t !A&!TE_B&Z]] }
+        {FAIL [^\n]*leakage when !A&TE_B&Z \(pW\): liberty}
+    "a leakage state without the output (!A&TE_B) in place of !A&TE_B&Z"
+        { string map {{when : "!A&TE_B&Z";} {when : "!A&TE_B";}} $t }
+        {FAIL [^\n]*entry leakage_power when '!A&TE_B' \(no state of the inputs A TE_B and the output Z\): extra}
+    "an enabled leakage state naming the level the cell does not drive (!A&!TE_B&!Z)"
+        { string map {{when : "!A&!TE_B&Z";} {when : "!A&!TE_B&!Z";}} $t }
+        {FAIL [^\n]*entry leakage_power when !A&!TE_B&!Z: extra}
+    "a rise_transition table added to the disable group"
+        { lassign [typed_group $t TE_B three_state_disable] o c; again_as $t [block_span $t {cell_rise \(} $o] { string map {cell_rise rise_transition} $piece } }
+        {FAIL [^\n]*entry timing TE_B -> Z three_state_disable rise_transition: extra}
+    "the enable group's timing_type written as combinational"
+        { string replace $t {*}[typed_line_span $t TE_B three_state_enable timing_type] "        timing_type : combinational;" }
+        {FAIL [^\n]*entry timing TE_B -> Z three_state_enable: missing}
+    "the disable group deleted"
+        { cut $t [typed_group_span $t TE_B three_state_disable] }
+        {FAIL [^\n]*entry timing TE_B -> Z three_state_disable: missing}
+    "a disable table whose index_2 columns differ (the last column of cell_fall doubled)"
+        { set_typed $t TE_B three_state_disable cell_fall [scale_rows [get_typed $t TE_B three_state_disable cell_fall] 2 6] }
+        {FAIL [^\n]*TE_B -> Z three_state_disable cell_fall: row 1 \(index_1 [^)]*\) holds '[^']*', not one figure in every index_2 column}
+    "a combinational group from the three_state input (TE_B -> Z) added"
+        { again_as $t [typed_group_span $t TE_B three_state_enable] { string map {"timing_type : three_state_enable;" "timing_type : combinational;"} $piece } }
+        {FAIL [^\n]*entry timing TE_B -> Z: extra}
+}
+foreach {name script pattern} $ts_cases {
+    fault "resim three-state: $name fails, naming it" [list apply {{name script pattern} {
+        ts_words
+        set lib [ts_copy [regsub -all {[^A-Za-z0-9]+} $name _] $script]
+        set out [expect_fail_with "resim" $pattern {*}[ts_resim_on $lib]]
+        if {![regexp {\nRESIM: fail} $out]} { fail "no fail verdict: [lindex [split $out \n] end]" }
+    }} $name $script $pattern]
+}
+# The enable group's timing_type written as combinational: that group missing and the combinational
+# group from TE_B extra, both named.
+fault "resim three-state: the enable group written as combinational names both the missing enable group and the extra combinational one" {
+    set lib [ts_copy enable_as_comb { string replace $t {*}[typed_line_span $t TE_B three_state_enable timing_type] "        timing_type : combinational;" }]
+    set out [expect_fail_with "resim" {FAIL [^\n]*entry timing TE_B -> Z: extra} {*}[ts_resim_on $lib]]
+    if {![regexp {FAIL [^\n]*entry timing TE_B -> Z three_state_enable: missing} $out]} { fail "the enable group is not named missing: $out" }
+}
+
+# The just-past and just-inside limit cases on three-state rows: an enable delay at the heavier load
+# (the relative limit resim_rel binds there) and each disable table at the lighter one (resim_abs_ns binds
+# where the disable time is short, resim_rel where it is not: the case says which). The enable table
+# moves in the compared column alone; the disable table whole, every column alike, so both loads' rows
+# fail and nothing else.
+proc ts_base_rows {} {
+    if {[info exists ::ts_baseline]} { return $::ts_baseline }
+    set d [tl::scratch ts_base]
+    file copy -force $::tlib_src $d/$::typlib
+    set out [tl::expect_pass "resim on the committed typ Liberty ($::tcell)" {*}[ts_resim_on $d/$::typlib]]
+    set rows {}
+    foreach l [split $out \n] {
+        if {[regexp {^ok   (.*): liberty (\S+) sim (\S+) diff} $l -> label lv sv]} { dict set rows $label [list $lv $sv] }
+    }
+    set ::ts_baseline $rows
+    return $rows
+}
+proc ts_row {pattern} {
+    set rows [ts_base_rows]
+    set hits [lsearch -all -inline -glob [dict keys $rows] $pattern]
+    if {[llength $hits] < 1} { error "no resim row matches '$pattern'" }
+    return [list [lindex $hits 0] {*}[dict get $rows [lindex $hits 0]]]
+}
+# The table value that puts simulated figure SV just past (PAST 1) or just inside its limit, on SIDE:
+# {limit-name target}; the absolute limit where it binds at the target, else the relative one.
+proc ts_target {sv side past} {
+    set eps [expr {$past ? 0.01 : -0.01}]
+    set target [expr {$side eq "above" ? $sv + $::rabs * (1 + $eps) : $sv - $::rabs * (1 + $eps)}]
+    if {$::rrel * $target < $::rabs} { return [list resim_abs_ns $target] }
+    # |sim - T| = rel * T at T = sim / (1 - rel) above, sim / (1 + rel) below.
+    set edge [expr {$side eq "above" ? $sv / (1 - $::rrel) : $sv / (1 + $::rrel)}]
+    set target [expr {$side eq "above" ? $edge * (1 + $eps * $::rrel) : $edge * (1 - $eps * $::rrel)}]
+    if {$::rrel * $target <= $::rabs} { error "neither limit binds at $target (sim $sv)" }
+    return [list resim_rel $target]
+}
+foreach {side type kind j} {
+    above three_state_enable cell_rise 3
+    below three_state_enable cell_fall 3
+    above three_state_disable cell_fall 0
+    below three_state_disable cell_rise 0
+} {
+    foreach past {1 0} {
+        set body [list apply {{side type kind j past} {
+            lassign [ts_row "* TE_B -> Z $type *load index_2\\\[$j\\\]* $kind (ns)*"] label lv sv
+            lassign [ts_target $sv $side $past] lname target
+            set col [expr {$type eq "three_state_enable" ? $j : ""}]
+            set lib [ts_copy ${type}_${kind}_${side}_$past "set_typed \$t TE_B $type $kind \[scale_rows \[get_typed \$t TE_B $type $kind\] [expr {$target / $lv}] [list $col]\]"]
+            lassign [tl::run {*}[ts_resim_on $lib]] code out
+            set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
+            if {!$past} {
+                if {$code != 0} { fail "just inside $lname ($label, table $target, sim $sv) failed: $fails" }
+                return
+            }
+            if {$code != 1} { fail "just past $lname ($label, table $target, sim $sv): exit $code, want 1: [string range $out end-1500 end]" }
+            set want [expr {$type eq "three_state_enable" ? 1 : 2}]
+            if {[llength $fails] != $want} { fail "just past $lname: not the moved figure alone ($want row(s)): $fails" }
+            foreach f $fails { if {![regexp "TE_B -> Z $type \[^\n\]* $kind \\(ns\\)" $f]} { fail "a row of another figure: $f" } }
+        }} $side $type $kind $j $past]
+        if {$past} {
+            fault "resim three-state: just past its limit (resim_rel or resim_abs_ns, whichever binds), the $type $kind table $side the simulation, fails on its rows alone" $body
+        } else {
+            gate "resim three-state: just inside its limit (resim_rel or resim_abs_ns, whichever binds), the $type $kind table $side the simulation, passes" $body
+        }
+    }
+}
+
+# The greatest over the states that give an edge (resim::three_state_sims, resim::greatest_with) on
+# made-up measurements of two states that give the same edge, in both orders; and the sense read from
+# the levels and currents on each side of its limits.
+fault "resim three-state: each table takes the greatest over the states that give its edge (unequal states, both orders), and the senses read from levels and currents" {
+    set i [interp create]
+    try {
+        $i eval [list set ::argv0 ts_greatest]
+        $i eval [list source [file join $::tl::root flow resim.tcl]]
+        # Two enable copies (V = 1: Z->1) into load 0 and two disable copies (V = 1: 1->Z), states
+        # B = 0 and B = 1 of a made-up other input; delays in seconds, levels in volts, currents in amps.
+        set lo 0.24; set hi 0.96
+        set map [list [dict create k 1 pin EN kind enable state {B 0} v 1 load 0] [dict create k 2 pin EN kind enable state {B 1} v 1 load 0] \
+                      [dict create k 3 pin EN kind disable state {B 0} v 1] [dict create k 4 pin EN kind disable state {B 1} v 1]]
+        set a [dict create s1 20e-12 d1 31e-12 t1 25e-12 ya1 0.0 yb1 1.2  s2 22e-12 d2 47e-12 t2 19e-12 ya2 0.0 yb2 1.2 \
+                           s3 20e-12 i03 2e-4 ie3 1e-8 d3 52e-12  s4 21e-12 i04 3e-4 ie4 2e-8 d4 38e-12]
+        foreach {order m} [list listed $map reversed [lreverse $map]] {
+            set sims [$i eval [list resim::three_state_sims $m $a {0 3} $lo $hi 0.1]]
+            set en [lmap x $sims { if {[dict get $x type] ne "three_state_enable"} continue; set x }]
+            set dis [lmap x $sims { if {[dict get $x type] ne "three_state_disable" || [dict get $x load] != 3} continue; set x }]
+            foreach {items kind want slew} [list $en cell_rise 0.047 0.022 $en rise_transition 0.025 0.020 $dis cell_fall 0.052 0.020] {
+                set g [$i eval [list resim::greatest_with $items $kind]]
+                if {abs([dict get $g $kind] - $want) > 1e-12} { fail "$order: $kind greatest [dict get $g $kind], want $want" }
+                if {abs([dict get $g in_slew_for_rise] - $slew) > 1e-12} { fail "$order: $kind taken at slew [dict get $g in_slew_for_rise], want $slew (the greatest state's)" }
+            }
+            foreach kind {cell_fall fall_transition} {
+                if {[$i eval [list resim::greatest_with $en $kind]] ne ""} { fail "$order: an enable $kind where no state gives Z->0" }
+            }
+            if {[$i eval [list resim::greatest_with $dis cell_rise]] ne ""} { fail "$order: a disable cell_rise where no state gives 0->Z" }
+            if {[llength $dis] != 2} { fail "$order: [llength $dis] disable items at load 3, want 2 (each disable copy stands for every load)" }
+        }
+        # Senses: enable (levels before and after the pin falls) and disable (currents before and after
+        # it rises), on each side of the level limits and of release_frac.
+        set d 1e-6
+        foreach {y0 y1 v want} [list 0.0 1.2 1 negative_unate [expr {$lo - $d}] [expr {$hi + $d}] 1 negative_unate \
+                [expr {$lo + $d}] 1.2 1 none 0.0 [expr {$hi - $d}] 1 none 1.2 0.0 0 negative_unate 1.2 1.2 1 positive_unate \
+                0.0 0.0 0 positive_unate 0.0 0.0 1 none] {
+            set got [$i eval [list resim::enable_sense_of $y0 $y1 $v $lo $hi]]
+            if {[lindex $got 0] ne $want} { fail "enable levels $y0, $y1 (V = $v): '$got', want $want" }
+        }
+        foreach {i0 i1 want} {1e-4 1e-5 positive_unate 1e-4 1.0001e-5 none -1e-4 -1e-5 positive_unate 1e-5 1e-4 negative_unate 1.0001e-5 1e-4 none 1e-4 5e-5 none} {
+            set got [$i eval [list resim::disable_sense_of $i0 $i1 0.1]]
+            if {[lindex $got 0] ne $want} { fail "disable currents $i0, $i1: '$got', want $want" }
+        }
+    } finally {
+        interp delete $i
     }
 }
