@@ -5,9 +5,10 @@
 #      whitespace at the end of a line and blank lines at the end of the file are ignored.
 #   2. Liberty, each corner: both the committed lib/etchmux_stdcell_<corner>.lib and the regenerated
 #      build/lib one hold exactly the entries flow/resim.tcl works out from the specification (pins table:
-#      ports and function; the corner; the liberty table's thresholds and indices): every leakage state,
-#      cell_leakage_power, each input's capacitance figures, the function and every timing group with its
-#      sense and four tables; each once, nothing else (so an entry missing from both files fails too).
+#      ports, function and three_state; the corner; the liberty table's thresholds and indices): every
+#      leakage state, cell_leakage_power, each input's capacitance figures, the function (and a
+#      three-state cell's three_state) and every timing group with its sense, timing_type and tables;
+#      each once, nothing else (so an entry missing from both files fails too).
 #      A problem names the file judged, committed or regenerated. The number of entries judged must be
 #      corners x 2 files (committed, regenerated) x (the library's thresholds + cells x the entries named
 #      per cell).
@@ -18,7 +19,10 @@
 #      one file and not the other fails.
 #   3. Verilog: lib/etchmux_stdcell.v equals the file flow/verilog.tcl writes from the committed typ
 #      Liberty (exact text as in 1), and each specify delay equals the committed Liberty's cell_rise /
-#      cell_fall at the table point its header names, one specify path per timing group.
+#      cell_fall at the table point its header names, one specify path per timing group; a three-state
+#      input's one path of six delays (01, 10, 0z, z1, 1z, z0) stands for its three_state_enable group
+#      (z1 and 01 its cell_rise, z0 and 10 its cell_fall) and its three_state_disable group (0z its
+#      cell_rise, 1z its cell_fall); a path of two delays is never a three-state group's.
 #   4. flow/resim.tcl on the committed Liberty files, every corner: exit 0 and "RESIM: pass" (its progress
 #      lines are printed as it runs).
 # An empty pins or corners table fails the gate. Result: build/results/views.pass|fail and reports in
@@ -194,13 +198,43 @@ proc views::check_specify {vtext libtree} {
         }
         set used {}
         foreach line [split $body \n] {
+            # A three-state path: six delays (01, 10, 0z, z1, 1z, z0; flow/verilog.tcl), for the enable
+            # group (z1 its cell_rise, z0 its cell_fall, 01 and 10 the same) and the disable group (0z
+            # its cell_rise, 1z its cell_fall) from that input.
+            if {[regexp {^\s*\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(([^)]*)\)\s*;} $line -> from to six] && [llength [split $six ,]] == 6} {
+                lassign [lmap x [split $six ,] {string trim $x}] d01 d10 d0z dz1 d1z dz0
+                set mine {}
+                foreach {type kind v} [list three_state_enable cell_rise $dz1 three_state_enable cell_fall $dz0 three_state_enable cell_rise $d01 \
+                        three_state_enable cell_fall $d10 three_state_disable cell_rise $d0z three_state_disable cell_fall $d1z] {
+                    set hit ""; set k 0
+                    foreach g $groups {
+                        lassign $g out tg
+                        if {$out eq $to && [liberty::attr $tg related_pin] eq $from && [liberty::attr $tg timing_type ""] eq $type} { set hit $tg; break }
+                        incr k
+                    }
+                    if {$hit eq ""} { problem "Verilog $cell: '[string trim $line]' has no $type group from $from"; continue }
+                    if {$k ni $mine} { lappend mine $k }
+                    set tab [liberty::table [lindex [liberty::groups [liberty::children $hit] $kind] 0]]
+                    set lv [lindex [dict get $tab values] $i $j]
+                    if {![string is double -strict $v] || $lv eq "" || $v != $lv} {
+                        problem "Verilog $cell: '[string trim $line]': the $type group's $kind is $v, the Liberty's \[$i\]\[$j\] is $lv"
+                    }
+                    incr checked
+                }
+                foreach k $mine {
+                    if {$k in $used} { problem "Verilog $cell: two specify paths for one timing group ('[string trim $line]')" }
+                    lappend used $k
+                }
+                continue
+            }
             if {![regexp {^\s*(?:if\s*\((.+)\)\s*|(ifnone)\s+)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;} $line -> cond none from to rise fall]} continue
             set want [expr {$cond ne "" ? [verilog_state $cond] : ""}]
             set hit ""
             set k 0
             foreach g $groups {
                 lassign $g out tg
-                if {$out eq $to && [liberty::attr $tg related_pin] eq $from} {
+                # A two-delay path is a combinational group's, never a three-state one's.
+                if {$out eq $to && [liberty::attr $tg related_pin] eq $from && [liberty::attr $tg timing_type ""] ni {three_state_enable three_state_disable}} {
                     set w [liberty::attr $tg when ""]
                     # The group's `when` as a state of the other inputs (resim::parse_when; "" when it is none).
                     set ws [expr {$w eq "" ? "" : [lsort -stride 2 -index 0 [resim::parse_when $w [lsearch -all -inline -not -exact $ins $from]]]}]

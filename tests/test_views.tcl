@@ -1200,3 +1200,76 @@ fault "resim three-state: each table takes the greatest over the states that giv
         interp delete $i
     }
 }
+
+# ---- views: the Verilog specify paths of a three-state cell (views::check_specify) ----
+# The three_state input's one path of six delays (01, 10, 0z, z1, 1z, z0, as flow/verilog.tcl writes it)
+# against the enable group (z1 = its cell_rise, z0 = its cell_fall, 01 and 10 the same) and the disable
+# group (0z = its cell_rise, 1z = its cell_fall) of the committed typ Liberty, at the table point the
+# header names; the figures read here from the file's text.
+proc ts_point {t pin type kind} {
+    if {$type eq ""} { set rows [get_rows $t $pin "" $kind] } else { set rows [get_typed $t $pin $type $kind] }
+    return [lindex $rows 1 1]
+}
+# The Verilog text of the three-state cell with the TE_B line(s) LINES ({} for none).
+proc ts_verilog {lines} {
+    return "// header: delays at index_1\[1\], index_2\[1\] (0-based)\n`celldefine\nmodule $::tcell (Z, A, TE_B);\n\toutput Z;\n\tinput A, TE_B;\n\tnotif0 (Z, A, TE_B);\n\tspecify\n\t\t(A => Z) = ($::ts_a);\n[join $lines \n]\n\tendspecify\nendmodule\n`endcelldefine\n"
+}
+# {checked problems} of views::check_specify on VTEXT and the committed typ Liberty, in a child
+# interpreter.
+proc ts_specify {vtext} {
+    set i [interp create]
+    try {
+        $i eval [list set ::argv0 ts_specify]
+        $i eval [list source [file join $::tl::root flow views.tcl]]
+        set n [$i eval [list views::check_specify $vtext [$i eval [list liberty::read $::tlib_src]]]]
+        return [list $n [$i eval {set views::problems}]]
+    } finally {
+        interp delete $i
+    }
+}
+proc ts_specify_setup {} {
+    if {$::tcell eq ""} { error "the spec's pins table has no cell with a three_state input" }
+    set t [tl::read_file $::tlib_src]
+    lassign [block_at $t "\n *cell \\($::tcell\\) *\\\{"] s o e
+    set body [string range $t $o $e]
+    set ::ts_a "[ts_point $body A "" cell_rise], [ts_point $body A "" cell_fall]"
+    set z1 [ts_point $body TE_B three_state_enable cell_rise]; set z0 [ts_point $body TE_B three_state_enable cell_fall]
+    set d0z [ts_point $body TE_B three_state_disable cell_rise]; set d1z [ts_point $body TE_B three_state_disable cell_fall]
+    return [list $z1 $z0 $d0z $d1z]
+}
+gate "views: the three-state cell's six-delay TE_B path equals its enable and disable groups' figures" {
+    lassign [ts_specify_setup] z1 z0 d0z d1z
+    lassign [ts_specify [ts_verilog [list "\t\t(TE_B => Z) = ($z1, $z0, $d0z, $z1, $d1z, $z0);"]]] n p
+    if {[llength $p]} { fail "problems: $p" }
+    if {$n != 8} { fail "$n specify delays checked, want 8 (A => Z two, TE_B => Z six)" }
+}
+foreach {name script pattern} {
+    "the 0z delay (disable cell_rise) changed"
+        { list "\t\t(TE_B => Z) = ($z1, $z0, [expr {$d0z * 2}], $z1, $d1z, $z0);" }
+        {the three_state_disable group's cell_rise is}
+    "the 0z and 1z delays swapped (disable edges)"
+        { list "\t\t(TE_B => Z) = ($z1, $z0, $d1z, $z1, $d0z, $z0);" }
+        {the three_state_disable group's cell_(rise|fall) is}
+    "the 01 delay (repeating z1, the enable cell_rise) changed"
+        { list "\t\t(TE_B => Z) = ([expr {$z1 * 2}], $z0, $d0z, $z1, $d1z, $z0);" }
+        {the three_state_enable group's cell_rise is}
+    "the z1 and z0 delays swapped (enable edges)"
+        { list "\t\t(TE_B => Z) = ($z0, $z1, $d0z, $z0, $d1z, $z1);" }
+        {the three_state_enable group's cell_(rise|fall) is}
+    "the TE_B path left out"
+        { list }
+        {1 specify paths for 3 timing groups}
+    "the TE_B path given twice"
+        { list "\t\t(TE_B => Z) = ($z1, $z0, $d0z, $z1, $d1z, $z0);" "\t\t(TE_B => Z) = ($z1, $z0, $d0z, $z1, $d1z, $z0);" }
+        {two specify paths for one timing group}
+    "the TE_B path with two delays (the enable group's)"
+        { list "\t\t(TE_B => Z) = ($z1, $z0);" }
+        {matches no timing group}
+} {
+    fault "views: the three-state cell's Verilog with $name fails, naming it" [list apply {{script pattern} {
+        lassign [ts_specify_setup] z1 z0 d0z d1z
+        set lines [eval $script]
+        lassign [ts_specify [ts_verilog $lines]] n p
+        if {![regexp -- $pattern [join $p " | "]]} { fail "no problem matching '$pattern': $p" }
+    }} $script $pattern]
+}
