@@ -180,10 +180,12 @@ proc edit {path script} {
     tl::write_file $path $t2
 }
 
-# The least and greatest leakage states of the committed typ Liberty.
+# The least and greatest leakage states of the first cell's group ($::cell) in the Liberty PATH.
 proc leak_extremes {path} {
     set vals {}
-    foreach {- v w} [regexp -all -inline {value : ([^;]+);\s*when : "([^"]+)";} [tl::read_file $path]] { lappend vals [list $w $v] }
+    set text [tl::read_file $path]
+    lassign [block_at $text "\n *cell \\($::cell\\) *\\\{"] s o e
+    foreach {- v w} [regexp -all -inline {value : ([^;]+);\s*when : "([^"]+)";} [string range $text $o $e]] { lappend vals [list $w $v] }
     set s [lsort -real -index 1 $vals]
     return [list [lindex $s 0 0] [lindex $s end 0]]
 }
