@@ -769,7 +769,9 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
     }
     set decks [list leakage [fill resim_leakage.sp [dict merge $base [dict create COPIES $copies PRINTS $prints]]]]
 
-    # Capacitance: each pin in each state of the others; rise over the first half, fall over the second.
+    # Capacitance: each pin in each state of the others, the output on the lightest load of the spec's
+    # index_2 for the drive (a three-state cell's output floats on it while disabled); rise over the first
+    # half, fall over the second.
     set half 1.5
     set copies ""; set cap_names {}; set cap_map {}
     set k 0
@@ -779,7 +781,7 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
             set m [dict create VDD vdd VSS 0 $out c$k $pin d$k]
             dict for {p v} $s { dict set m $p [expr {$v ? "vdd" : 0}] }
             append copies "vd$k d$k 0 pwl(0 0 0.2n 0 [expr {0.2 + $ramp_ns}]n $vs ${half}n $vs [expr {$half + $ramp_ns}]n 0)\n"
-            append copies "xc$k [node_list $order $m] $cell\ncl$k c$k 0 1f\n"
+            append copies "xc$k [node_list $order $m] $cell\ncl$k c$k 0 [lindex $i2 0]p\n"
             append copies ".meas tran qr$k integ i(vd$k) from=0.1n to=${half}n\n.meas tran qf$k integ i(vd$k) from=${half}n to=[expr {2 * $half}]n\n"
             lappend cap_names qr$k qf$k
             lappend cap_map $k $pin [state_word $s]
