@@ -89,6 +89,10 @@ namespace eval resim {
                                  # differ most at light loads, transitions at heavier ones
     variable driver sg13g2_buf_4 ;# the kit cell that drives each input
     variable ramp_ns 0.05        ;# linear ramp into the driver, and on each pin for the capacitance
+    variable edge_ns 0.2         ;# an arc's first input edge starts here
+    variable window_ns 1.8       ;# the least time from an arc's first input edge to its second, and
+    variable window_ns_per_pf 40 ;# per pF of the heaviest load compared (the output settles before the
+                                 ;# second edge: resim_settled_frac judges it)
     variable heartbeat_ms 30000  ;# a progress line at least this often while ngspice runs
     variable table_kinds {cell_rise cell_fall rise_transition fall_transition}
     variable input_entries {capacitance rise_capacitance fall_capacitance rise_capacitance_range fall_capacitance_range}
@@ -792,8 +796,13 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
 
     # Arcs, one deck per input pin but the three_state one: every state of the other inputs in which the
     # cell drives its output and the spec's function passes the pin through, into each load.
-    set tr 0.2; set tf 2.0   ;# the ramp's rising and falling edges start here (ns); the output's levels
-                             # are read 0.05 ns before each
+    # The ramp's rising and falling edges start at tr and tf (ns), far enough apart for the heaviest load
+    # compared; the output's levels are read 0.05 ns before each.
+    variable edge_ns; variable window_ns; variable window_ns_per_pf
+    set tr $edge_ns
+    set heaviest [tcl::mathfunc::max {*}[lmap j $load_indices {lindex $i2 $j}]]
+    set tf [format %.4g [expr {$tr + max($window_ns, $window_ns_per_pf * $heaviest)}]]
+    set settled [expr {[spec::limit resim_settled_frac] * $vs}]
     set arc_map {}; set arc_decks {}
     set k 0
     foreach pin $ins {
@@ -920,6 +929,9 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
         set a [dict get $measured $deck]
         set y0 [dict get $a ya$k]; set y1 [dict get $a yb$k]
         set sense [sense_of $y0 $y1 $level_lo $level_hi]
+        # Each edge starts from a settled output: within resim_settled_frac of a rail before each.
+        set what "$tag $pin -> $out when [state_word $s], load index_2\[$j\] [lindex $i2 $j] pF"
+        foreach y [list $y0 $y1] edge {first second} { settle_row $what $y $edge $vs $settled }
         set up [expr {$sense eq "negative_unate" ? "b" : "a"}]
         set dn [expr {$sense eq "negative_unate" ? "a" : "b"}]
         lappend sims [dict create pin $pin load $j state $s word [state_word $s] sense $sense \
@@ -968,6 +980,19 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
         }
       }
     }
+}
+
+# A row for an arc copy's output level Y (V) before the input's EDGE (first, second): it passes within
+# SETTLED (V: resim_settled_frac x the supply VS) of a rail, else the window before that edge was too
+# short. Returns 1 when it passed.
+proc resim::settle_row {what y edge vs settled} {
+    set off [expr {min(abs($y), abs($vs - $y))}]
+    if {$off > $settled} {
+        fail_row [format "%s: the output sat at %.6g V before the input's %s edge, %.3g V from a rail (limit resim_settled_frac, %.3g V): the window was too short" $what $y $edge $off $settled]
+        return 0
+    }
+    pass_row [format "%s: the output settled within %.3g V of a rail before the input's %s edge" $what $off $edge]
+    return 1
 }
 
 # The three-state copies' figures, one item per state of the other inputs, group type and load:

@@ -1275,3 +1275,40 @@ foreach {name script pattern} {
         if {![regexp -- $pattern [join $p " | "]]} { fail "no problem matching '$pattern': $p" }
     }} $script $pattern]
 }
+
+# ---- the settled output before each input edge of an arc (resim_settled_frac) ----
+
+# A planted patch puts the second edge 0.8 ns after the first whatever the load: the copy's resim fails
+# on the committed typ Liberty, naming the unsettled output at the heavier load, and on nothing else.
+fault "resim: planted patch resim-short-window.patch (an arc's second edge too soon for the heavier load) fails, naming the unsettled output" {
+    set d [tl::source_copy resim_short_window]
+    tl::apply_patch resim-short-window.patch $d
+    set s [tl::scratch resim_short_window_lib]
+    file copy -force [file join $::tl::root lib $::typlib] $s/
+    set out [expect_fail_with "patched resim" {FAIL [^\n]*load index_2\[3\][^\n]*: the output sat at [^\n]* before the input's second edge[^\n]*the window was too short} \
+        $::tclsh $d/flow/resim.tcl -root $d -cell $::cell -corner $::typ -lib $s/$::typlib -build $::vb -report $s/report.txt]
+    foreach f [lsearch -all -inline -glob [split $out \n] "FAIL *"] {
+        if {![string match "*the window was too short*" $f] && ![string match "*(ns)*" $f]} { fail "a row of another kind: $f" }
+    }
+}
+# The settle row on each side of the limit, at each rail, at each corner.
+fault "resim: an output just past resim_settled_frac from a rail before an edge fails its row, just inside passes, at each rail and corner" {
+    set i [interp create]
+    try {
+        $i eval [list set ::argv0 settle_row]
+        $i eval [list source [file join $::tl::root flow resim.tcl]]
+        foreach r [spec::table corners] {
+            set vs [dict get $r supply_v]
+            set lim [expr {[spec::limit resim_settled_frac] * $vs}]
+            foreach {y want} [list [expr {$lim * 0.99}] 1 [expr {$lim * 1.01}] 0 [expr {$vs - $lim * 0.99}] 1 [expr {$vs - $lim * 1.01}] 0 0.0 1 $vs 1] {
+                $i eval {set resim::rows {}}
+                set got [$i eval [list resim::settle_row "case" $y second $vs $lim]]
+                set rows [$i eval {set resim::rows}]
+                if {$got != $want} { fail "[dict get $r corner]: level $y V (limit $lim V from a rail): gave $got, want $want" }
+                if {[llength $rows] != 1 || [string match "FAIL *" [lindex $rows 0]] != !$want} { fail "[dict get $r corner]: level $y V: rows $rows" }
+            }
+        }
+    } finally {
+        interp delete $i
+    }
+}

@@ -149,6 +149,7 @@ fails.
 | resim_leakage_rel | 0.002 | ratio | views | independent re-simulation (every pin on its own source) vs every Liberty leakage figure: each `when` state and cell_leakage_power |
 | resim_level_low_max_frac | 0.2 | of supply | views, kitcompare | independent re-simulation of an arc: the output counts as settled low at or below this fraction of the supply, before the input's first edge and before its second; the simulated timing_sense is read from these levels |
 | resim_level_high_min_frac | 0.8 | of supply | views, kitcompare | the same, settled high at or above this fraction of the supply |
+| resim_settled_frac | 0.002 | of supply | views, kitcompare | independent re-simulation of an arc: the output, before each input edge, within this fraction of the supply from a rail (else the time between the edges was too short for the load, and the second edge would start part-way) |
 | kit_equal_cells_max | 0 | count | uniqueness | kit cells whose Activ, GatPoly and Metal1 XOR with a project cell is empty |
 | block_setup_slack_min_typ | 0 | ns | block | worst setup slack of the routed block at corner typ (OpenSTA, extracted parasitics) |
 | block_setup_slack_min_slow | 0 | ns | block | worst setup slack of the routed block at corner slow |
