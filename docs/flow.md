@@ -56,7 +56,7 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | kit comparison report `build/reports/comparison.md` (committed copy docs/comparison.md by `tclsh flow/kitcompare.tcl -update`): each built kit cell of the spec's `kit_cells` table beside every project cell its `beside` column names (one or more cells of the pins table, space-separated, all of the same ports and function: a cell the pins table lacks, an empty column, a kit cell with two built rows, or cells whose ports or function differ fail, as do, in resim.tcl, cells whose names give different drives), one section per kit cell and project cell | flow/kitcompare.tcl | kitcompare |
 | leakage ranking (study.ranking), a section of the same report: every project cell of the pins table and every built kit cell set beside one of them, in groups of one function (ports and function text), ranked at each corner by the least state, the mean over the states and the greatest state, lowest first, as measured; ranked on the figures as printed (0.01 pW), equal figures sharing a rank (1, 1, 3); for each cell its area, leakage per state, the delays (cell_rise, cell_fall) from each input at three table points (its timing group without `when`) and its input capacitances; a ranking that names fewer or other cells than the specification (pins table and built kit cells) fails | flow/kitcompare.tcl | kitcompare |
 | kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), written only from results of the extracted netlist that hold the entries the spec and the function name (`char::check_entries`); independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cells it is beside, each once, then every figure; one characterization and one re-simulation run per built kit cell and corner, however many cells it is set beside; `char.tcl -kit` prints its progress as it runs; an empty pins, corners or kit_cells table, or no built kit row, fails; `-cell` (that cell and the kit cells beside it) and `-spec` (passed on to char.tcl and resim.tcl) narrow the check, so the verdict and the report go under the scratch folder; `-update` with `-cell` stops before any run | flow/kitcompare.tcl | kitcompare |
-| each Liberty (committed and regenerated, every corner) against the set of entries resim.tcl works out from the specification (every leakage state, cell_leakage_power, each input's capacitance figures, the function, every timing group of the kit's form with its sense and four tables, the library's thresholds; each once, nothing else); committed views vs regenerated; independent re-simulation of the committed Liberty by resim.tcl, with progress per deck; a problem names the file, committed or regenerated; an empty pins or corners table fails; `-cell`, `-netlist`, `-committed`, `-spec` (passed on to resim.tcl) narrow the check, so the verdict and reports go under the scratch folder | flow/views.tcl | views |
+| each Liberty (committed and regenerated, every corner) against the set of entries resim.tcl works out from the specification (every leakage state, cell_leakage_power, each input's capacitance figures, the function, every timing group of the kit's form with its sense, timing_type and four tables, the library's thresholds; each once, nothing else; a three-state cell: six leakage states naming the output, `three_state` on the output, combinational groups of the enabled states, one three_state_enable and one three_state_disable group from the three_state input, the disable group without transition tables and with one figure in every index_2 column); committed views vs regenerated; a three-state input's one Verilog specify path of six delays against its enable and disable groups; independent re-simulation of the committed Liberty by resim.tcl, with progress per deck (enable and disable arcs by bench/resim_three_state.sp, as the spec's section "Three-state timing" defines them; each arc's output settled before each input edge, limit resim_settled_frac); a problem names the file, committed or regenerated; an empty pins or corners table fails; `-cell`, `-netlist`, `-committed`, `-spec` (passed on to resim.tcl) narrow the check, so the verdict and reports go under the scratch folder | flow/views.tcl | views |
 | XOR against every kit cell (every MACRO of the kit's LEF, as drawn and flipped) | flow/uniqueness.tcl | uniqueness |
 | scan-chain block: the tables pins, corners, sdc, limits checked first; ORFS (each stage printed as it starts and ends); the instances of every cell of the pins table in the routed netlist (a cell without one fails, named: block.every_cell; so does one with fewer than block_cell_instances_min); each cell's pins without an access point in the detailed router's pin access (ORFS's routing log, limit block_pin_access_failures_max; read after a failed ORFS run too), and the block's ports without one (limit block_port_access_failures_max); both in `build/reports/block/cells.md`, a row per cell master (FAIL, pass, or "not judged" when a figure was not read); DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner; block/README.md | flow/block.tcl | block |
 | list of unmet items: rows not built, not met, not run in this build (make test runs it), listed misses, and the CI rows with their figures; a damage or planted-patch row gated by `tests_each_cell` is met only when every cell of the pins table has a passing fault test of it | flow/unmet.tcl | (prints) |
