@@ -99,7 +99,7 @@ As in the kit's own Liberty files.
 | leakage | one leakage_power group per input state with a `when`; cell_leakage_power = their mean |
 | leakage_three_state | a three-state cell's states name the output as well, in the kit's form (`!A&!TE_B&Z`): each enabled state of the inputs once, with the value the cell drives; each disabled state twice, the output held at 0 and at 1 by the bus (six states for the tri-state inverter); the bus's source counts in the power like every other source |
 | three_state_pin | the output pin carries `three_state : "<the spec's three_state input>"` and its `function` |
-| three_state_arcs | from every input but the enable, the combinational groups of the enabled states only; from the enable, one `three_state_enable` group (cell_rise Z->1, rise_transition, cell_fall Z->0, fall_transition) and one `three_state_disable` group (cell_rise 0->Z, cell_fall 1->Z; no transition tables), each with its timing_sense (for an enable active low: enable negative_unate, disable positive_unate) and no `when`; each table is the greatest over the states of the other inputs that give its edge |
+| three_state_arcs | from every input but the enable, the combinational groups of the enabled states only; from the enable, one `three_state_enable` group (cell_rise Z->1, rise_transition, cell_fall Z->0, fall_transition) and one `three_state_disable` group (cell_rise 0->Z, cell_fall 1->Z; no transition tables), each with its timing_sense (for an enable active low: enable negative_unate, disable positive_unate) and no `when`; each table is the greatest over the states of the other inputs that give its edge. OpenSTA 3.1.0 warns (1210, missing rise_transition / fall_transition) at the first line of every such disable group; the char gate (flow/liberty.tcl) and the block's STA (flow/sta.tcl) take that warning at that line and nowhere else, and list it |
 
 ## Three-state timing
 
@@ -141,7 +141,7 @@ fails.
 | function_high_min_frac | 0.8 | of supply | function | an output counts as 1 at or above this fraction of the supply |
 | function_three_state_current_max_na | 10 | nA | function | the current through a disabled three-state output, pulled to either rail by the function gate's resistor (three_state table, function_pull_kohm), in every disabled state at every corner: magnitude |
 | char_input_slew_rel | 0.001 | ratio | char | each simulated input edge's slew (from slew_lower_pct to slew_upper_pct of the supply) vs the index_1 slew it was scaled to: relative limit |
-| char_settled_frac | 0.02 | of supply | char | each delay run's output, at the next input edge and at the end of the run, is within this fraction of the supply from the rail it went to (else the settling window was too short) |
+| char_settled_frac | 0.02 | of supply | char | each delay run's output, at the next input edge and at the end of the run, is within this fraction of the supply from the rail it went to (else the settling window was too short); a three-state enable run's floating output, when the enable pin's edge starts, is within this fraction of the supply from the rail it starts at |
 | liberty_regen_rel | 0.01 | ratio | views | committed Liberty figure vs regenerated: relative limit |
 | liberty_regen_abs_ns | 0.0005 | ns | views | committed Liberty time vs regenerated: absolute limit (either limit passes) |
 | resim_rel | 0.05 | ratio | views | independent re-simulation of one arc vs the Liberty table: relative limit |
@@ -200,20 +200,20 @@ result.
 | cell.mux2tg_1 | cell | etchmux_mux2tg_1: transmission-gate 2:1 mux, drive 1 | first | built | netlist layout lefcheck drc lvs pex function char views uniqueness | |
 | cell.mux2tg_2 | cell | etchmux_mux2tg_2: transmission-gate 2:1 mux, drive 2 | first | not built | | not drawn yet: the sign-off chain was built on drive 1 first; drive 2 follows with the other cells |
 | cell.mux2ci_1 | cell | etchmux_mux2ci_1: clocked-inverter 2:1 mux, drive 1 | first | built | netlist layout lefcheck drc lvs pex function char views uniqueness | |
-| cell.mux2ci_2 | cell | etchmux_mux2ci_2: clocked-inverter 2:1 mux, drive 2 | first | not built | | not drawn yet: the three drive-1 muxes went through the sign-off chain first; drive 2 and the tri-state cells follow |
+| cell.mux2ci_2 | cell | etchmux_mux2ci_2: clocked-inverter 2:1 mux, drive 2 | first | not built | | not drawn yet: the three drive-1 muxes and the two tri-state inverters went through the sign-off chain first; drive 2 follows |
 | cell.mux2aoi_1 | cell | etchmux_mux2aoi_1: AOI-style static 2:1 mux, drive 1 | first | built | netlist layout lefcheck drc lvs pex function char views uniqueness | |
-| cell.mux2aoi_2 | cell | etchmux_mux2aoi_2: AOI-style static 2:1 mux, drive 2 | first | not built | | not drawn yet: the three drive-1 muxes went through the sign-off chain first; drive 2 and the tri-state cells follow |
-| cell.einv_1 | cell | etchmux_einv_1: tri-state inverter, drive 1 | first | not built | | not drawn yet: the three drive-1 muxes went through the sign-off chain first; drive 2 and the tri-state cells follow |
-| cell.einv_2 | cell | etchmux_einv_2: tri-state inverter, drive 2 | first | not built | | not drawn yet: the three drive-1 muxes went through the sign-off chain first; drive 2 and the tri-state cells follow |
+| cell.mux2aoi_2 | cell | etchmux_mux2aoi_2: AOI-style static 2:1 mux, drive 2 | first | not built | | not drawn yet: the three drive-1 muxes and the two tri-state inverters went through the sign-off chain first; drive 2 follows |
+| cell.einv_1 | cell | etchmux_einv_1: tri-state inverter, drive 1 | first | built | netlist layout lefcheck drc lvs pex function char views uniqueness | |
+| cell.einv_2 | cell | etchmux_einv_2: tri-state inverter, drive 2 | first | built | netlist layout lefcheck drc lvs pex function char views uniqueness | |
 | cell.holdlat_1 | cell | etchmux_holdlat_1: driver-as-hold-latch stage (TC-controlled I1/I2 loop), drive 1, with Liberty latch arcs | first | not built | | not drawn yet; comes after the central cells and the block pass |
 | cell.holdlat_2 | cell | etchmux_holdlat_2: driver-as-hold-latch stage, drive 2, with Liberty latch arcs | first | not built | | not drawn yet; comes after the central cells and the block pass |
 | next.mux4_1 | cell | a 4:1 mux | next | not built | | next release |
 | next.drive4 | cell | drive 4 of each cell | next | not built | | next release |
-| view.sch | view | xschem schematic and symbol of every cell, its netlist the LVS reference | first | not built | | built for the three drive-1 muxes only (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1); the other cells are not drawn yet |
-| view.layout | view | Magic Tcl layout of every cell, rebuilt from source on every run | first | not built | | built for the three drive-1 muxes only (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1); the other cells are not drawn yet |
-| view.lef | view | LEF of every cell, committed equal to the regenerated one | first | not built | | built for the three drive-1 muxes only (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1); the other cells are not drawn yet |
-| view.liberty | view | Liberty at typ and slow of every cell | first | not built | | built for the three drive-1 muxes only (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1); the other cells are not drawn yet |
-| view.verilog | view | Verilog model of every cell, specify delays from the Liberty | first | not built | | built for the three drive-1 muxes only (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1); the other cells are not drawn yet |
+| view.sch | view | xschem schematic and symbol of every cell, its netlist the LVS reference | first | not built | | built for the three drive-1 muxes and the two tri-state inverters (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1, etchmux_einv_1, etchmux_einv_2); the muxes at drive 2 and the hold-latch stages are not drawn yet |
+| view.layout | view | Magic Tcl layout of every cell, rebuilt from source on every run | first | not built | | built for the three drive-1 muxes and the two tri-state inverters (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1, etchmux_einv_1, etchmux_einv_2); the muxes at drive 2 and the hold-latch stages are not drawn yet |
+| view.lef | view | LEF of every cell, committed equal to the regenerated one | first | not built | | built for the three drive-1 muxes and the two tri-state inverters (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1, etchmux_einv_1, etchmux_einv_2); the muxes at drive 2 and the hold-latch stages are not drawn yet |
+| view.liberty | view | Liberty at typ and slow of every cell | first | not built | | built for the three drive-1 muxes and the two tri-state inverters (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1, etchmux_einv_1, etchmux_einv_2); the muxes at drive 2 and the hold-latch stages are not drawn yet |
+| view.verilog | view | Verilog model of every cell, specify delays from the Liberty | first | not built | | built for the three drive-1 muxes and the two tri-state inverters (etchmux_mux2tg_1, etchmux_mux2ci_1, etchmux_mux2aoi_1, etchmux_einv_1, etchmux_einv_2); the muxes at drive 2 and the hold-latch stages are not drawn yet |
 | corner.typ | corner | typical: mos_tt, 1.20 V, 25 C | first | built | char | |
 | corner.slow | corner | slow: mos_ss, 1.08 V, 125 C | first | built | char | |
 | kit.mux2_1 | kit | same benches on sg13g2_mux2_1, side by side | first | built | kitcompare | |
@@ -225,7 +225,7 @@ result.
 | block.scan | block | scan chain routed by ORFS, timed by OpenSTA, merged GDS clean in the kit's DRC and LVS | first | built | block | |
 | block.every_cell | block | the block uses every cell of the library | first | built | block | |
 | patch.mux_data_swap | patch | the data inputs of a mux swapped | first | built | tests_each_mux | |
-| patch.tristate_enable | patch | the enable sense of a tri-state inverted | first | not built | | no tri-state cell drawn yet; when built, gated by tests_each_three_state |
+| patch.tristate_enable | patch | the enable sense of a tri-state inverted | first | built | tests_each_three_state | |
 | patch.leak_least | patch | worst-state leakage reported as the least | first | built | tests | |
 | damage.spacing | damage | a spacing cut below the rule | first | built | tests_each_cell | |
 | damage.contact | damage | the only contact of a node removed | first | built | tests_each_cell | |
