@@ -257,4 +257,148 @@ MACRO etchmux_mux2aoi_1
   END
 END etchmux_mux2aoi_1
 
+MACRO etchmux_einv_1
+  CLASS CORE ;
+  FOREIGN etchmux_einv_1 0 0 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.880 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.860 2.090 2.640 3.030 ;
+        RECT 2.280 1.220 2.640 2.090 ;
+        RECT 1.860 0.620 2.640 1.220 ;
+    END
+  END Z
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.620 1.420 2.100 1.900 ;
+    END
+  END A
+  PIN TE_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2834 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.700 1.810 1.080 2.300 ;
+    END
+  END TE_B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 2.880 4.000 ;
+        RECT 1.040 2.560 1.200 3.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.040 0.220 1.200 0.880 ;
+        RECT 0.000 -0.220 2.880 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.360 1.630 0.520 3.160 ;
+        RECT 1.210 1.630 1.370 1.680 ;
+        RECT 0.360 1.470 1.370 1.630 ;
+        RECT 0.360 0.620 0.520 1.470 ;
+        RECT 1.210 1.420 1.370 1.470 ;
+  END
+END etchmux_einv_1
+
+MACRO etchmux_einv_2
+  CLASS CORE ;
+  FOREIGN etchmux_einv_2 0 0 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.320 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.140 1.900 3.300 2.690 ;
+        RECT 2.700 1.400 3.300 1.900 ;
+        RECT 3.140 1.010 3.300 1.400 ;
+    END
+  END Z
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.500 1.420 4.050 1.900 ;
+    END
+  END A
+  PIN TE_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.429 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.700 1.810 1.080 2.300 ;
+    END
+  END TE_B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 4.320 4.000 ;
+        RECT 1.040 2.560 1.200 3.560 ;
+        RECT 2.060 2.560 2.220 3.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.040 0.220 1.200 0.880 ;
+        RECT 2.060 0.220 2.220 0.880 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.360 1.630 0.520 3.160 ;
+        RECT 2.630 3.110 2.790 3.160 ;
+        RECT 2.630 2.950 3.860 3.110 ;
+        RECT 2.630 2.300 2.790 2.950 ;
+        RECT 1.500 2.140 2.840 2.300 ;
+        RECT 0.360 1.470 1.760 1.630 ;
+        RECT 0.360 0.620 0.520 1.470 ;
+        RECT 1.500 1.060 2.840 1.220 ;
+        RECT 2.630 0.830 2.790 1.060 ;
+        RECT 2.630 0.670 3.860 0.830 ;
+        RECT 2.630 0.620 2.790 0.670 ;
+  END
+END etchmux_einv_2
+
 END LIBRARY

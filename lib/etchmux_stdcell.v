@@ -72,3 +72,39 @@ module etchmux_mux2aoi_1 (X, A0, A1, S);
 	endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module etchmux_einv_1 (Z, A, TE_B);
+	output Z;
+	input A, TE_B;
+
+	// Function: Z = !A; high impedance while TE_B = 1 (the spec's three_state input)
+	notif0 (Z, A, TE_B);
+
+	specify
+		// related_pin A, negative_unate
+		(A => Z) = (0.205358, 0.168318);
+		// related_pin TE_B: three_state_enable, negative_unate (cell_rise Z->1, cell_fall Z->0), and
+		// three_state_disable, positive_unate (cell_rise 0->Z, cell_fall 1->Z): (01, 10, 0z, z1, 1z, z0), 01 and 10 as z1 and z0
+		(TE_B => Z) = (0.197977, 0.18601, 0.0730701, 0.197977, 0.0224671, 0.18601);
+	endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module etchmux_einv_2 (Z, A, TE_B);
+	output Z;
+	input A, TE_B;
+
+	// Function: Z = !A; high impedance while TE_B = 1 (the spec's three_state input)
+	notif0 (Z, A, TE_B);
+
+	specify
+		// related_pin A, negative_unate
+		(A => Z) = (0.19993, 0.164262);
+		// related_pin TE_B: three_state_enable, negative_unate (cell_rise Z->1, cell_fall Z->0), and
+		// three_state_disable, positive_unate (cell_rise 0->Z, cell_fall 1->Z): (01, 10, 0z, z1, 1z, z0), 01 and 10 as z1 and z0
+		(TE_B => Z) = (0.197059, 0.202144, 0.0871335, 0.197059, 0.0263076, 0.202144);
+	endspecify
+endmodule
+`endcelldefine

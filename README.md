@@ -120,20 +120,31 @@ same way.
 
 ## What is built now
 
-Three cells, the 2:1 muxes at drive 1, each taken through every sign-off step above, each a CI gate:
+Five cells, each taken through every sign-off step above, each a CI gate:
 
 | cell | topology | sites | README |
 |---|---|---|---|
-| `etchmux_mux2tg_1` | transmission-gate mux | 9 | `cells/etchmux_mux2tg_1/README.md` |
-| `etchmux_mux2ci_1` | clocked-inverter mux | 8 | `cells/etchmux_mux2ci_1/README.md` |
-| `etchmux_mux2aoi_1` | AOI-style static mux | 9 | `cells/etchmux_mux2aoi_1/README.md` |
+| `etchmux_mux2tg_1` | transmission-gate 2:1 mux, drive 1 | 9 | `cells/etchmux_mux2tg_1/README.md` |
+| `etchmux_mux2ci_1` | clocked-inverter 2:1 mux, drive 1 | 8 | `cells/etchmux_mux2ci_1/README.md` |
+| `etchmux_mux2aoi_1` | AOI-style static 2:1 mux, drive 1 | 9 | `cells/etchmux_mux2aoi_1/README.md` |
+| `etchmux_einv_1` | tri-state inverter (the kit's einvn pins: A, TE_B active low, Z), drive 1 | 6 | `cells/etchmux_einv_1/README.md` |
+| `etchmux_einv_2` | tri-state inverter, drive 2 | 9 | `cells/etchmux_einv_2/README.md` |
 
 Each cell's README gives its devices, its sizing and stacking and the input states they aim at. The
-kit's `sg13g2_mux2_1` is measured by the same benches beside all three, and the comparison report ranks
-the four by leakage at each corner (by the least state, the mean and the greatest state, as measured).
-The scan-chain block routed by ORFS holds three chains of 8 stages, one per mux topology. Every other
-cell, view, kit comparison and the written study are not built yet: `make unmet` lists each with its
-reason, and also lists any built row whose gate did not pass in the current build.
+kit has no drive-1 tri-state cell; `etchmux_einv_1` fills that gap. The tri-state inverters' Liberty
+carries `three_state` on Z, the A -> Z arc, and the enable (Z->1, Z->0) and disable (0->Z, 1->Z) arcs
+from TE_B, measured as the specification's section "Three-state timing" defines them, and six leakage
+states (enabled with A at 0 and 1; disabled with A at 0 and 1, the bus holding Z at 0 and at 1).
+
+The kit's `sg13g2_mux2_1` is measured by the same benches beside the three muxes, and the kit's
+`sg13g2_einvn_2` and `sg13g2_ebufn_2` beside `etchmux_einv_2`; the comparison report sets the kit's
+Liberty figures beside each and says where the kit's Liberty leaves an arc or a state out, and ranks the
+cells of one function by leakage at each corner (by the least state, the mean and the greatest state, as
+measured). The scan-chain block routed by ORFS holds three chains of 8 stages, one per mux topology, and
+an 8-bit test bus whose bits are each driven by one `etchmux_einv_1` and one `etchmux_einv_2`, one
+enabled at a time. Every other cell, view, kit comparison and the written study are not built yet:
+`make unmet` lists each with its reason, and also lists any built row whose gate did not pass in the
+current build.
 
 ## Tools
 
