@@ -44,8 +44,8 @@ namespace eval char {
     variable settle_ns_per_pf 20   ;# settle: base + slew + this * largest load (checked: char::check_settled)
     variable tail_ns_per_pf 40     ;# after a run's last edge: base + slew + this * largest load (checked
                                    ;# too): etchmux_einv_1's output rising through its two stacked pmos
-                                   ;# into 0.3 pF at the slow corner (20-80 % in 3.8 ns) reaches the rail
-                                   ;# within char_settled_frac about 9 ns after its delay-threshold point
+                                   ;# into 0.3 pF at the slow corner needed a longer tail than the window
+                                   ;# between edges to settle within char_settled_frac
     variable t_first_edge_ns 0.05
 }
 source [file join $char::root flow spec.tcl]

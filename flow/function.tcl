@@ -20,8 +20,8 @@
 # output (a 0 V source between the cell's output and the resistor) must be at or under
 # function_three_state_current_max_na, in every disabled vector at every corner. A DC point, not a
 # transient: the node between the two off devices of a disabled stack settles through off devices only,
-# over tens of ns, and a transient read at the end of a vector would take its charging current for the
-# cell's leakage.
+# slowly, and a transient read at the end of a vector would take its charging current for the cell's
+# leakage.
 # The report build/reports/function/function.md lists every vector of every cell at every corner (each
 # resistor of a three-state cell): the output, its reading, the model's value, the current, the verdict.
 # Usage: tclsh flow/function.tcl ?-cell C? ?-model FILE? ?-spec FILE? ?-root DIR? ?-build DIR? ?-scratch DIR?

@@ -22,8 +22,9 @@
 #                  fault test whose name holds both the row's id and the cell's name (as a whole word): a
 #                  damage or planted patch that must be caught on every cell is not met when one cell has
 #                  no case of it.
-#   tests_each_mux the same over the 2:1 muxes of the pins table only (function OUT = S ? A1 : A0, as
-#                  spec::cell_function reads it): a fault that only a mux has (its data inputs swapped).
+#   tests_each_mux the same over the 2:1 muxes of the pins table only (a function of the form
+#                  OUT = P ? Q : R, as spec::cell_function reads it): a fault that only a mux has (its data
+#                  inputs swapped).
 #   tests_each_three_state  the same over the cells of the pins table with a three_state input only (a
 #                  fault that only a three-state cell has: its enable sense inverted). For either, a pins
 #                  table with no such cell is not met (a rule over an empty set).

@@ -7,7 +7,7 @@
 # that inverts one input, bufif0 for one that passes one input, else bufif0 driven by a wire that carries
 # the function. Its specify delays: from every other input the combinational groups, as for a cell that
 # always drives; from the three_state input one path with the six delays (01, 10, 0z, z1, 1z, z0), which
-# Icarus Verilog accepts and applies (0z is the three_state_disable group's cell_rise, 1z its cell_fall,
+# Icarus Verilog compiles under -gspecify without a warning; no run of the flow times them (0z is the three_state_disable group's cell_rise, 1z its cell_fall,
 # z1 the three_state_enable group's cell_rise, z0 its cell_fall; 01 and 10, which the enable pin never
 # causes, repeat z1 and z0).
 # Icarus Verilog then compiles the file and runs it over every input state against the spec's function.

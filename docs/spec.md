@@ -99,7 +99,7 @@ As in the kit's own Liberty files.
 | leakage | one leakage_power group per input state with a `when`; cell_leakage_power = their mean |
 | leakage_three_state | a three-state cell's states name the output as well, in the kit's form (`!A&!TE_B&Z`): each enabled state of the inputs once, with the value the cell drives; each disabled state twice, the output held at 0 and at 1 by the bus (six states for the tri-state inverter); the bus's source counts in the power like every other source |
 | three_state_pin | the output pin carries `three_state : "<the spec's three_state input>"` and its `function` |
-| three_state_arcs | from every input but the enable, the combinational groups of the enabled states only; from the enable, one `three_state_enable` group (cell_rise Z->1, rise_transition, cell_fall Z->0, fall_transition) and one `three_state_disable` group (cell_rise 0->Z, cell_fall 1->Z; no transition tables), each with its timing_sense (for an enable active low: enable negative_unate, disable positive_unate) and no `when`; each table is the greatest over the states of the other inputs that give its edge. OpenSTA 3.1.0 warns (1210, missing rise_transition / fall_transition) at the first line of every such disable group; the char gate (flow/liberty.tcl) and the block's STA (flow/sta.tcl) take that warning at that line and nowhere else, and list it |
+| three_state_arcs | from every input but the enable, the combinational groups of the enabled states only; from the enable, one `three_state_enable` group (cell_rise Z->1, rise_transition, cell_fall Z->0, fall_transition) and one `three_state_disable` group (cell_rise 0->Z, cell_fall 1->Z; no transition tables), each with its timing_sense (for an enable active low: enable negative_unate, disable positive_unate) and no `when`; each table is the greatest over the states of the other inputs that give its edge. OpenSTA 3.1.0 warns (1210, missing rise_transition / fall_transition) at the first line of every such disable group; the char gate (flow/liberty.tcl, which counts them in its pass line), the block's STA (flow/sta.tcl, which lists each in build/reports/block/timing.md) and the block tests' own single-corner STA take that warning at that line and nowhere else |
 
 ## Three-state timing
 
@@ -190,7 +190,7 @@ it)" when the build ran no tests (`make` does not run them); the listed misses o
 row of kind `ci`, met or not, with its figures. Gates `tests`, `tests_each_cell`, `tests_each_mux`,
 `tests_each_three_state`, `ci_wall_time` and `tests_layout` are rules of the unmet list itself (its header
 says how each is judged): `tests_each_cell` asks, beside a passing test run, a fault test of the row on
-every cell of the pins table; `tests_each_mux` on every 2:1 mux of it (function `OUT = S ? A1 : A0`);
+every cell of the pins table; `tests_each_mux` on every 2:1 mux of it (a function of the form `OUT = P ? Q : R`);
 `tests_each_three_state` on every cell of it with a `three_state` input; every other gate is a step's
 result.
 

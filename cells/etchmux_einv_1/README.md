@@ -32,9 +32,9 @@ enabled ones:
   two disabled states where Z is held at A's level (A = 0 with Z held at 0, A = 1 with Z held at 1:
   there the on A device, next to Z, has its gate and its channel at one level, where in the other order
   it sits at the opposite rail), the same in the other two disabled states, and more in the two enabled
-  states. At slow the disabled state A = 0 with Z held at 0 leaked more with this order, and the mean
-  over the four disabled states came out 5-10 % higher than with the other order. The mean over all six
-  states came out equal (to 0.01 pA) for the two orders at both corners, at both drives' widths. This order was kept
+  states. At slow the disabled state A = 0 with Z held at 0 leaked more with this order, and so did the
+  mean over the four disabled states; the mean over all six states came out the same for the two orders
+  at both corners, at both drives' widths. This order was kept
   for the typ standby states, for the layout (the enable devices share the rail column with the enable
   inverter, so TE_B reaches the pmos enable gate in one GatPoly track and te the nmos enable gate in one
   short Metal1 wire), for A -> Z, the data path, which switches the device next to the output, and so
@@ -51,8 +51,9 @@ was designed; it is not kept in the project, so its figures are not given here. 
 schematic and the extracted netlist at typ and slow, with Z pulled to either rail by 100 kohm (Z
 follows !A while TE_B = 0, follows the resistor while TE_B = 1), was run in a scratch folder and is not
 kept either; the function gate (flow/function.tcl) is the project's check of the function.
-The measured figures of the extracted cell (every state, both corners), beside the kit's einvn_2 and
-ebufn_2, are in the comparison report (docs/comparison.md, made by flow/kitcompare.tcl).
+The measured figures of the extracted cell (every state, both corners) are in the comparison report
+("Project cells beside the kit's, as measured", section "Leakage ranking, as measured", the group
+Z = !A, high impedance while TE_B = 1), beside etchmux_einv_2 and the kit's sg13g2_einvn_2.
 
 ## Layout (etchmux_einv_1.tcl, drawn with flow/draw.tcl)
 

@@ -6,7 +6,7 @@ for one (same drive, same stack widths).
 
 ## Circuit (etchmux_einv_2.sch)
 
-The circuit of etchmux_einv_1 (cells/etchmux_einv_1/README.md) with each output-stack device in two
+The circuit of etchmux_einv_1 (its README, section Circuit) with each output-stack device in two
 fingers. Ten devices, all sg13_lv_nmos / sg13_lv_pmos at L = 0.13 um:
 
 | stage | devices | gates | W n / p (um) |
@@ -24,12 +24,16 @@ them; the two fingers of a device share both of their nodes (mid_n or mid_p, and
 The same choices as etchmux_einv_1 (its README gives the states they aim at and what the probe
 compared): enable devices at the rails and A devices at Z, the kit's einvn_2 order; the output stack at
 the kit's einvn_2 widths; the enable inverter at n 0.42 / p 0.64 um, the kit's einvn_2 enable inverter,
-which here drives both nmos enable fingers. The stack-order probe of etchmux_einv_1 ran at these widths
-too, with the same outcome.
+which here drives both nmos enable fingers. The stack-order probe described in etchmux_einv_1's README
+ran at these widths too, with the same outcome; it is not kept.
 
-The scratch check of the schematic and extracted netlists described in etchmux_einv_1's README covered
-this cell too. The measured figures of the extracted cell (every state, both corners), beside the kit's
-einvn_2 and ebufn_2, are in the comparison report (docs/comparison.md, made by flow/kitcompare.tcl).
+The circuit therefore equals the kit's sg13g2_einvn_2 device for device (its CDL: the same devices, widths,
+lengths and stack order; drawn here as separate fingers): only the layout is the project's own. Beside
+sg13g2_einvn_2 the comparison measures the two layouts through extraction, not two circuits: the
+extracted leakage of the two cells comes out the same in every state, and their delays differ by the
+extracted parasitics (the comparison report, "Project cells beside the kit's, as measured", sections
+"etchmux_einv_2 beside sg13g2_einvn_2" and "etchmux_einv_2 beside sg13g2_ebufn_2", gives every figure at
+both corners).
 
 ## Layout (etchmux_einv_2.tcl, drawn with flow/draw.tcl)
 
