@@ -19,13 +19,16 @@
 // No input state of the two gates turns both on (both need sel_q = obs_sel, at opposite values). When
 // obs_sel changes, the driver that was on turns off at once (its TE_B rises with obs_sel) and the other
 // turns on one clock edge later (when sel_q takes the new value): for one clock cycle no driver is on
-// and the bus keeps its last value on its capacitance only (the kit has no bus holder). The two TE_B
-// lines could both be low only in a glitch, if obs_sel and sel_q changed at nearly the same instant so
-// that the two gates saw them change in opposite orders: obs_sel changes the specification's input delay
-// after a clock edge, sel_q the flop's clock-to-output delay after one, and no check of the flow judges
-// the margin. The sign-off timing (flow/sta.tcl) times obs_sel -> sel_q and the paths through TE_B -> Z
-// to the bus outputs; it does not check contention. The block gate's bus check tries every state of
-// obs_sel and sel_q (block/README.md).
+// and the bus keeps its last value on its capacitance only. No bus holder is placed on obs: the kit's
+// sg13g2_sighold (a weak latch on its one pin SH) has a greater leakage in the kit's Liberty than an
+// etchmux_einv_1 in the project's, is dont_use there and in ORFS's platform, and each obs bit feeds only
+// the block's output port, so a holder belongs with the logic that reads the bus (block/README.md).
+// The two TE_B lines could both be low only in a glitch, if obs_sel and sel_q changed at nearly the
+// same instant so that the two gates saw them change in opposite orders: obs_sel changes the
+// specification's input delay after a clock edge, sel_q the flop's clock-to-output delay after one, and
+// no check of the flow judges the margin. The sign-off timing (flow/sta.tcl) times obs_sel -> sel_q and
+// the paths through TE_B -> Z to the bus outputs; it does not check contention. The block gate's bus
+// check tries every state of obs_sel and sel_q (block/README.md).
 // Structural: every instance is a kit or project cell, kept through synthesis by (* keep *).
 // flow/block.tcl flattens this file with Yosys into the netlist ORFS reads (two drivers on one net
 // fail the check of ORFS's own synthesis).
