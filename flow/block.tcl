@@ -3,7 +3,11 @@
 # (block::judge_bus), placed and routed by ORFS on the platform ihp-sg13g2, then the kit's KLayout DRC and
 # LVS on a copy of the merged GDS, then OpenSTA at every corner of the specification (flow/sta.tcl, which
 # also times the three-state arcs). Steps in order: netlist, orfs, cells, bus, pin_access, drc, lvs, sta
-# (block/README.md).
+# (block/README.md). The sta step passes only when OpenSTA's output holds no warning and no error but
+# one: OpenSTA 3.1.0's "Warning 1210: LIB line N, missing rise_transition." (and fall_transition) at the
+# first line of each three_state_disable group of the project's Liberty, which the specification's
+# Liberty form writes without transition tables (liberty table, row three_state_arcs); flow/sta.tcl
+# takes it at those lines only and lists each one in timing.md.
 #   tclsh flow/block.tcl ?-cells DIR? ?-libs DIR? ?-kit NAME? ?-build DIR? ?-spec FILE -scratch DIR?
 #     -cells  folder holding <cell>/<cell>.gds, .lef, .cdl for every cell of the spec's `pins` table
 #             (default build/cells)
@@ -131,7 +135,7 @@ proc block::timing_spec_problems {} {
 
 # Every table the block gate reads: pins (the cells: spec::cells), corners (each one ORFS knows), sdc (every
 # key: sdc::values, which fails an empty table too), limits (drc_errors_max, the cells and pin_access steps'
-# (cell_limits) and the timing's). Returns the problems.
+# (cell_limits), the bus check's (bus_limits) and the timing's). Returns the problems.
 proc block::spec_problems {} {
     variable orfs_corners
     set problems {}
@@ -143,7 +147,7 @@ proc block::spec_problems {} {
         foreach c [spec::corners] {
             if {$c ni $orfs_corners} { lappend problems "ORFS has no corner named '$c' (it knows $orfs_corners)" }
         }
-        foreach name [concat drc_errors_max [set block::cell_limits]] {
+        foreach name [concat drc_errors_max [set block::cell_limits] [set block::bus_limits]] {
             if {[catch {spec::limit $name} e]} { lappend problems $e }
         }
     }
@@ -477,10 +481,10 @@ namespace eval block {
     # Yosys replaces each connection of two ports of the block (so_k = q_k[7]) by this buffer, as ORFS's
     # synthesis does with the platform's MIN_BUF_CELL_AND_PORTS.
     variable assign_buffer {sg13g2_buf_1 A X}
-    # The most free variables (ports, flop outputs, outputs of cells without a Liberty function) the bus
-    # check enumerates for one net: 2^N states. A bound on the run time, not a limit on the design: a net
-    # past it fails as undecided.
-    variable max_free_variables 16
+    # The limit of the bus check (the specification's limits table): the most free variables (ports, flop
+    # outputs, outputs of cells without a Liberty function) it enumerates for one net, 2^N states. A bound
+    # on the check's run time, not on the design: a net past it fails as undecided.
+    variable bus_limits {block_bus_free_variables_max}
 }
 
 # The source of the block's Verilog (block/config.mk's VERILOG_FILES names the same file).
@@ -680,13 +684,15 @@ proc block::project_pins {} {
 # through the cells with a Liberty function (kit gates, buffers, inverters) to free variables: ports,
 # flop outputs, outputs of cells without a function, the constants 1'b0/1'b1 excepted. Every state of
 # those variables is tried; a bus fails when one state turns two of its drivers on (contention), and is
-# listed with the states that leave it undriven. Returns dict
+# listed with the states that leave it undriven. A bus whose enables depend on more free variables than
+# the specification's limit block_bus_free_variables_max fails as undecided (no state tried); without
+# that limit in the specification the check stops with an error. Returns dict
 #   buses     list of dicts {net drivers free states contention undriven}: DRIVERS {instance master pin},
 #             FREE the free variables, STATES the count tried, CONTENTION the first state (dict variable ->
 #             value) with two drivers on and which ("" when none), UNDRIVEN the count of states with none on
 #   failures  the buses that fail, and a netlist without a bus (the block's test bus), each with a reason
 proc block::judge_bus {text what pins} {
-    variable max_free_variables
+    set max_free [spec::limit block_bus_free_variables_max]
     set insts {}
     set drivers {}
     foreach st [netlist_statements $text $what] {
@@ -743,25 +749,32 @@ proc block::judge_bus {text what pins} {
             foreach n [dict values [lindex $off 2]] { set free [lsort -unique [concat $free [cone_vars $n $drivers $insts $pins {}]]] }
         }
         dict set row free $free
-        if {[llength $free] > $max_free_variables} {
-            lappend failures "bus $net: undecided, its enables depend on [llength $free] free variables (more than $max_free_variables)"
+        set nf [llength $free]
+        if {$nf > $max_free} {
+            lappend failures "bus $net: undecided, its enables depend on $nf free variables, more than the limit block_bus_free_variables_max [format %g $max_free] ([name_list $free])"
             lappend buses $row
             continue
         }
-        set n [expr {1 << [llength $free]}]
+        # Each driver's three_state expression over the free variables, $x(K) the K-th of FREE
+        # (block::net_expr), so that a state costs one expr per driver.
+        set ons {}
+        foreach off $offs {
+            lassign $off inst e nets
+            set map {}
+            dict for {p pn} $nets { lappend map "\$v($p)" "([net_expr $pn $free $drivers $insts $pins {}])" }
+            lappend ons $inst [string map $map $e]
+        }
+        set n [expr {1 << $nf}]
         dict set row states $n
         for {set s 0} {$s < $n} {incr s} {
-            set state {}
-            set k 0
-            foreach f $free { dict set state $f [expr {($s >> $k) & 1}]; incr k }
+            for {set k 0} {$k < $nf} {incr k} { set x($k) [expr {($s >> $k) & 1}] }
             set on {}
-            foreach off $offs {
-                lassign $off inst e nets
-                array unset v
-                dict for {p pn} $nets { set v($p) [net_value $pn $state $drivers $insts $pins {}] }
+            foreach {inst e} $ons {
                 if {![expr $e]} { lappend on $inst }
             }
             if {[llength $on] >= 2 && [dict get $row contention] eq ""} {
+                set state {}
+                for {set k 0} {$k < $nf} {incr k} { dict set state [lindex $free $k] $x($k) }
                 dict set row contention [dict create state $state on $on]
             }
             if {![llength $on]} { dict incr row undriven }
@@ -819,17 +832,24 @@ proc block::cone_vars {net drivers insts pins seen} {
     return [lsort -unique $out]
 }
 
-# The value of NET in STATE (dict free variable -> 0/1), through the combinational cells that drive it.
-proc block::net_value {net state drivers insts pins seen} {
+# The value of NET as a Tcl expression over the free variables FREE, the K-th written $x(K) (a net's own
+# name may hold brackets), through the combinational cells that drive it: each cell's Liberty function
+# (block::liberty_expr) with every pin's $v(PIN) replaced by its net's expression in parentheses. On
+# values 0 and 1 each of its operators (! && || ^) gives 0 or 1.
+proc block::net_expr {net free drivers insts pins seen} {
     if {[regexp {^\d+'[bB]([01])$} $net -> b]} { return $b }
-    if {[dict exists $state $net]} { return [dict get $state $net] }
+    set k [lsearch -exact $free $net]
+    if {$k >= 0} { return "\$x($k)" }
     if {$net in $seen} { error "combinational loop through the net $net" }
     set d [comb_driver $net $drivers $insts $pins]
     if {$d eq ""} { error "net $net is neither free nor driven by a cell with a function" }
     lassign $d inst master pin e fpins
     set c [dict get $insts $inst conns]
-    foreach p $fpins { set v($p) [net_value [dict get $c $p] $state $drivers $insts $pins [concat $seen [list $net]]] }
-    return [expr {[expr $e] ? 1 : 0}]
+    set map {}
+    foreach p $fpins {
+        lappend map "\$v($p)" "([net_expr [dict get $c $p] $free $drivers $insts $pins [concat $seen [list $net]]])"
+    }
+    return [string map $map $e]
 }
 
 # --- the steps -------------------------------------------------------------------------------------
@@ -884,18 +904,51 @@ proc block::run_orfs {o} {
     foreach f {6_final.gds 6_final.odb 6_final.v 6_final.spef} { need [file join $r $f] "ORFS result" }
     # Floorplan's dead-logic removal deletes instances silently (block/floorplan_keep.tcl guards the
     # project's cells): every project-cell instance of the netlist ORFS read (1_2_yosys.v, a copy of the
-    # flat netlist) must still be in the routed netlist (the cells step then judges that each cell of the
-    # pins table has enough).
+    # flat netlist) must still be in the routed netlist under its name, and the routed netlist must hold
+    # no other (block::judge_kept_instances; the cells step then judges that each cell of the pins table
+    # has enough).
     set syn [netlist_instances [read_text [need [file join $r 1_2_yosys.v] "ORFS result"]] 1_2_yosys.v]
     set fin [netlist_instances [read_text [file join $r 6_final.v]] 6_final.v]
-    set counts {}
-    foreach cell [spec::cells] {
-        set a [expr {[dict exists $syn $cell] ? [llength [dict get $syn $cell]] : 0}]
-        set b [expr {[dict exists $fin $cell] ? [llength [dict get $fin $cell]] : 0}]
-        if {$a != $b} { error "the routed netlist has $b instances of $cell, synthesis had $a" }
-        lappend counts "$b $cell"
+    set failures [judge_kept_instances $syn $fin [spec::cells]]
+    if {[llength $failures]} { error "ORFS: [join $failures {; }]" }
+    set counts [lmap cell [spec::cells] {format "%d %s" [expr {[dict exists $fin $cell] ? [llength [dict get $fin $cell]] : 0}] $cell}]
+    return "ORFS: routed [design] with [join $counts {, }], each instance under its name in the netlist ORFS read ([num_cores] threads, OR_SEED $or_seed)"
+}
+
+# "N instance" or "N instances".
+proc block::instances {n} { return "$n [expr {$n == 1 ? "instance" : "instances"}]" }
+
+# At most the first 10 names of the list L, joined by commas, then how many there are in all.
+proc block::name_list {l} {
+    set n [llength $l]
+    return "[join [lrange $l 0 9] {, }][expr {$n > 10 ? ", ... ($n in all)" : ""}]"
+}
+
+# The instances of the cells of CELLS (the pins table) kept from the netlist ORFS read to the routed one:
+# SYN and FIN are block::netlist_instances of 1_2_yosys.v and 6_final.v. Compared by name, so that an
+# instance removed and another added do not cancel: returns the failures, for each cell one naming the
+# instances of SYN that FIN lacks, one naming the instances of FIN that SYN lacks, one naming a name FIN
+# holds twice; and one for an empty CELLS (no cell judged). At most 10 names are listed in each.
+proc block::judge_kept_instances {syn fin cells} {
+    if {![llength $cells]} { return [list "no cell judged: the cell list of the pins table is empty"] }
+    set failures {}
+    foreach cell $cells {
+        set a [expr {[dict exists $syn $cell] ? [dict get $syn $cell] : {}}]
+        set b [expr {[dict exists $fin $cell] ? [dict get $fin $cell] : {}}]
+        set lost [lmap x $a {expr {$x in $b ? [continue] : $x}}]
+        set added [lmap x $b {expr {$x in $a ? [continue] : $x}}]
+        set twice [lsort -unique [lmap x $b {expr {[llength [lsearch -all -exact $b $x]] > 1 ? $x : [continue]}}]]
+        if {[llength $lost]} {
+            lappend failures "the routed netlist lacks [instances [llength $lost]] of $cell that the netlist ORFS read holds: [name_list $lost]"
+        }
+        if {[llength $added]} {
+            lappend failures "the routed netlist holds [instances [llength $added]] of $cell that the netlist ORFS read does not: [name_list $added]"
+        }
+        if {[llength $twice]} {
+            lappend failures "the routed netlist names [instances [llength $twice]] of $cell twice: [name_list $twice]"
+        }
     }
-    return "ORFS: routed [design] with [join $counts {, }] ([num_cores] threads, OR_SEED $or_seed)"
+    return $failures
 }
 
 proc block::read_text {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }

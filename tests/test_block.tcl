@@ -1,8 +1,8 @@
 # The scan-chain block gate (flow/block.tcl) and its timing (flow/sta.tcl): the product block as the main
 # build left it, and faults that each check must catch. ORFS, DRC and LVS are not re-run here: the tests
 # read their reports, or judge damaged copies of them; flow/block.tcl runs only where it stops before
-# ORFS (an emptied table, -spec without a scratch folder). OpenSTA (about 0.3 s a run) is re-run into
-# folders under build/tests/, by flow/sta.tcl and by scripts written here (each corner alone).
+# ORFS (an emptied table, -spec without a scratch folder). OpenSTA is re-run into folders under
+# build/tests/, by flow/sta.tcl and by scripts written here (each corner alone).
 source [file join $::tl::root flow sta.tcl]
 
 namespace eval bt {
@@ -1220,7 +1220,7 @@ fault "block every cell: a copy of the routed netlist cut before endmodule fails
     if {![string match "cut does not end with endmodule*" $msg]} { fail "the reader gave '$msg'" }
 }
 
-foreach limit {block_pin_access_failures_max block_port_access_failures_max block_cell_instances_min} {
+foreach limit {block_pin_access_failures_max block_port_access_failures_max block_cell_instances_min block_bus_free_variables_max} {
     fault "block gate fails before ORFS when the specification lacks $limit" [string map [list LIMIT $limit] {
         set d [tl::scratch block_without_LIMIT]
         set spec [file join $d spec.md]
@@ -1466,6 +1466,207 @@ foreach t [bt::ts_cells] {
         }
         if {[file exists [file join $d block orfs]]} { fail "ORFS was started" }
     }]
+}
+
+# ---- the bus check's bound: the limit block_bus_free_variables_max ---------------------------------
+# Made-up flat netlists written here. The net z is driven by the two three-state cells of the pins table
+# (their data inputs on the port a), their enables decoded from N input ports e0..e(N-1) by the kit's
+# cells: in the form onehot, en = e0 ^ ... ^ e(N-1) through a chain of sg13g2_xor2_1 on the first driver's
+# enable and !en through an sg13g2_inv_1 on the second's, so that in every state exactly one is on; in the
+# form last, !(e0 & ... & e(N-1)) through sg13g2_and2_1 cells and an sg13g2_inv_1 on the first driver's
+# enable and !e0 on the second's, so that both are on only when every e is 1 (the state tried last). A
+# second net w, driven the same way from f0 ^ f1 (2 free variables), is decided in every netlist.
+
+# 0 .. N-1.
+proc bt::range {n} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $i }; return $l }
+
+# The made-up netlist of N (2 or more) free variables on the net z in the FORM onehot or last.
+proc bt::bus_netlist {n form} {
+    if {$n < 2} { error "bt::bus_netlist needs 2 or more variables" }
+    lassign [lindex [bt::ts_cells] 0] c1 en1 o1
+    lassign [lindex [bt::ts_cells] end] c2 en2 o2
+    foreach c [list $c1 $c2] en [list $en1 $en2] o [list $o1 $o2] k {1 2} {
+        set data [lsearch -all -inline -not -regexp [spec::value pins $c ports] "^(VDD|VSS|$en|$o)\$"]
+        if {[llength $data] != 1} { error "$c: data inputs {$data}, one expected" }
+        set in$k [lindex $data 0]
+    }
+    set es [lmap i [bt::range $n] {format e%d $i}]
+    set s "module made_up (a, [join $es {, }], f0, f1, z, w);\n input a;\n"
+    foreach e $es { append s " input $e;\n" }
+    append s " input f0;\n input f1;\n output z;\n output w;\n wire en, en_n, g, g_n, e0_n;\n"
+    set gate [expr {$form eq "onehot" ? "sg13g2_xor2_1" : "sg13g2_and2_1"}]
+    set prev e0
+    for {set i 1} {$i < $n} {incr i} {
+        set out [expr {$i == $n - 1 ? ($form eq "onehot" ? "en" : "all") : "c$i"}]
+        if {$out ne "en"} { append s " wire $out;\n" }
+        append s " $gate chain$i (.A($prev), .B(e$i), .X($out));\n"
+        set prev $out
+    }
+    if {$form eq "onehot"} {
+        append s " sg13g2_inv_1 inv_en (.A(en), .Y(en_n));\n"
+        append s " $c1 d1 (.${in1}(a), .${en1}(en), .${o1}(z));\n $c2 d2 (.${in2}(a), .${en2}(en_n), .${o2}(z));\n"
+    } else {
+        append s " sg13g2_inv_1 inv_all (.A(all), .Y(en));\n sg13g2_inv_1 inv_e0 (.A(e0), .Y(e0_n));\n"
+        append s " $c1 d1 (.${in1}(a), .${en1}(en), .${o1}(z));\n $c2 d2 (.${in2}(a), .${en2}(e0_n), .${o2}(z));\n"
+    }
+    append s " sg13g2_xor2_1 xor_g (.A(f0), .B(f1), .X(g));\n sg13g2_inv_1 inv_g (.A(g), .Y(g_n));\n"
+    append s " $c1 w1 (.${in1}(a), .${en1}(g), .${o1}(w));\n $c2 w2 (.${in2}(a), .${en2}(g_n), .${o2}(w));\nendmodule\n"
+    return $s
+}
+
+# The row of the net NET in a bus check's result J.
+proc bt::bus_row {j net} {
+    foreach b [dict get $j buses] { if {[dict get $b net] eq $net} { return $b } }
+    error "the bus check lists no net $net"
+}
+
+# The bus check on the made-up netlist of N variables in FORM; the net w must be decided with its 4
+# states and no contention. Returns the check's result.
+proc bt::bus_made_up {n form} {
+    set j [block::judge_bus [bt::bus_netlist $n $form] made_up [bt::bus_pins]]
+    set w [bt::bus_row $j w]
+    if {[dict get $w states] != 4 || [dict get $w contention] ne "" || [lsort [dict get $w free]] ne {f0 f1}} {
+        error "net w: states [dict get $w states], free {[dict get $w free]}, contention {[dict get $w contention]}"
+    }
+    return $j
+}
+
+# The net z at N variables, decided: no failure, every one of the 2^N states tried, one driver on in each.
+proc bt::bus_decided {n} {
+    set j [bt::bus_made_up $n onehot]
+    if {[llength [dict get $j failures]]} { error "$n variables: failures {[dict get $j failures]}" }
+    set z [bt::bus_row $j z]
+    set want [lsort [lmap i [bt::range $n] {format e%d $i}]]
+    if {[lsort [dict get $z free]] ne $want} { error "net z: free {[dict get $z free]}, expected {$want}" }
+    if {[dict get $z states] != 2 ** $n} { error "net z: [dict get $z states] states tried, 2^$n expected" }
+    if {[dict get $z undriven] != 0 || [dict get $z contention] ne ""} { error "net z: undriven [dict get $z undriven], contention {[dict get $z contention]}" }
+}
+
+# The net z at N variables, undecided: the one failure names z, N and the limit LIMIT; no state tried.
+proc bt::bus_undecided {n limit} {
+    set j [bt::bus_made_up $n onehot]
+    set f [dict get $j failures]
+    set want "bus z: undecided, its enables depend on $n free variables, more than the limit block_bus_free_variables_max $limit *"
+    if {[llength $f] != 1 || ![string match $want [lindex $f 0]]} { error "$n variables: failures {$f}, expected one for z alone" }
+    if {[dict get [bt::bus_row $j z] states] != 0} { error "net z: states tried past the limit" }
+}
+
+gate "block bus: a made-up net whose enables depend on block_bus_free_variables_max free variables is decided: every state tried, one driver on in each" {
+    bt::bus_decided [expr {int([spec::limit block_bus_free_variables_max])}]
+}
+
+fault "block bus: a made-up net whose enables depend on block_bus_free_variables_max + 1 free variables fails as undecided, naming it alone" {
+    set limit [expr {int([spec::limit block_bus_free_variables_max])}]
+    bt::bus_undecided [expr {$limit + 1}] $limit
+}
+
+fault "block bus: a made-up net at block_bus_free_variables_max free variables whose drivers are both on only when every variable is 1 fails naming that state" {
+    set n [expr {int([spec::limit block_bus_free_variables_max])}]
+    set j [bt::bus_made_up $n last]
+    set state [join [lsort [lmap i [bt::range $n] {format e%d=1 $i}]] {, }]
+    set f [dict get $j failures]
+    if {[llength $f] != 1 || ![regexp {^bus z: d1 and d2 drive it at once when (.*)$} [lindex $f 0] -> got]} { fail "failures {$f}" }
+    if {[join [lsort [split [string map {", " ,} $got] ,]] {, }] ne $state} { fail "contention state '$got', expected every e at 1" }
+    set z [bt::bus_row $j z]
+    if {[dict get $z states] != 2 ** $n} { fail "net z: [dict get $z states] states tried, 2^$n expected" }
+}
+
+gate "block bus: with a copy of the specification whose block_bus_free_variables_max is 3, a made-up net of 3 free variables is decided" {
+    set spec [bt::spec_with_limits [tl::scratch bus_limit_3] {block_bus_free_variables_max 3}]
+    bt::with_spec $spec { bt::bus_decided 3 }
+}
+
+fault "block bus: with a copy of the specification whose block_bus_free_variables_max is 3, a made-up net of 4 free variables fails as undecided" {
+    set spec [bt::spec_with_limits [tl::scratch bus_limit_3_past] {block_bus_free_variables_max 3}]
+    bt::with_spec $spec { bt::bus_undecided 4 3 }
+}
+
+fault "block bus: the bus check with a copy of the specification without block_bus_free_variables_max stops naming the row" {
+    set d [tl::scratch bus_without_limit]
+    set spec [file join $d spec.md]
+    tl::write_file $spec [bt::spec_without_limit $spec::file block_bus_free_variables_max]
+    bt::with_spec $spec {
+        set code [catch {block::judge_bus [bt::bus_netlist 2 onehot] made_up [bt::bus_pins]} msg]
+    }
+    if {!$code} { fail "the check ran without its limit" }
+    if {![string match "*has no row 'block_bus_free_variables_max'*" $msg]} { fail "other reason: $msg" }
+}
+
+# ---- the orfs step: the project-cell instances of the netlist ORFS read kept by name -------------------
+# block::judge_kept_instances on the main build's 1_2_yosys.v (the netlist ORFS read) and copies of its
+# routed netlist 6_final.v. The instance names are read here from the texts (bt::instances_of).
+
+proc bt::syn_text {} { return [tl::read_file [file join [block::results_dir $bt::build] 1_2_yosys.v]] }
+
+# The kept-instance check on the main build's 1_2_yosys.v and the routed netlist TEXT: its failures.
+proc bt::kept {text {cells ""}} {
+    if {$cells eq ""} { set cells [spec::cells] }
+    return [block::judge_kept_instances [block::netlist_instances [bt::syn_text] 1_2_yosys.v] \
+        [block::netlist_instances $text copy] $cells]
+}
+
+# The routed netlist with the instance statement of INST (a name as bt::instances_of reads it) given the
+# name NEW; the count of its cell's instances is unchanged.
+proc bt::renamed {text inst new} {
+    lassign [bt::statement_of $text $inst] a b s
+    if {![regsub {^(\s*\S+\s+)(\\\S+\s|\S+)} $s "\\1$new " s]} { error "no name in the statement of $inst" }
+    return [string replace $text $a $b $s]
+}
+
+gate "block orfs: the main build's routed netlist holds every instance of every cell of the pins table that the netlist ORFS read holds, by name, and no other" {
+    set syn [bt::syn_text]
+    set fin [bt::routed_text]
+    foreach cell [spec::cells] {
+        set a [lsort [bt::instances_of $syn $cell]]
+        set b [lsort [bt::instances_of $fin $cell]]
+        if {![llength $a] || $a ne $b} { fail "$cell: 1_2_yosys.v {$a}, 6_final.v {$b}" }
+    }
+    set f [bt::kept $fin]
+    if {[llength $f]} { fail "failures {$f}" }
+    set summary [tl::read_file [file join $bt::build reports block summary.txt]]
+    if {![regexp -line {^orfs: pass .*each instance under its name in the netlist ORFS read} $summary]} { fail "summary.txt has no such pass for orfs:\n$summary" }
+}
+
+foreach cell [spec::cells] {
+    fault "block orfs: a copy of the routed netlist with one instance of $cell renamed (one lost, one added, the count unchanged) fails naming both, $cell alone" [string map [list CELL $cell] {
+        set fin [bt::routed_text]
+        set inst [lindex [bt::instances_of $fin CELL] 0]
+        set text [bt::renamed $fin $inst renamed_inst]
+        set n [llength [bt::instances_of $fin CELL]]
+        if {[llength [bt::instances_of $text CELL]] != $n} { fail "the copy changed the count of CELL" }
+        set want [list "the routed netlist lacks 1 instance of CELL that the netlist ORFS read holds: $inst" \
+            "the routed netlist holds 1 instance of CELL that the netlist ORFS read does not: renamed_inst"]
+        set f [bt::kept $text]
+        if {$f ne $want} { fail "failures {$f}" }
+    }]
+}
+
+fault "block orfs: a copy of the routed netlist without two instances of one cell fails naming both" {
+    set cell [lindex [spec::cells] end]
+    set fin [bt::routed_text]
+    set insts [lrange [bt::instances_of $fin $cell] 0 1]
+    set text $fin
+    foreach inst $insts {
+        lassign [bt::statement_of $text $inst] a b
+        set text [string replace $text $a $b ""]
+    }
+    set f [bt::kept $text]
+    if {$f ne [list "the routed netlist lacks 2 instances of $cell that the netlist ORFS read holds: [join $insts {, }]"]} { fail "failures {$f}" }
+}
+
+fault "block orfs: a copy of the routed netlist with one instance statement of a cell written twice fails naming it" {
+    set cell [lindex [spec::cells] 0]
+    set fin [bt::routed_text]
+    set inst [lindex [bt::instances_of $fin $cell] 2]
+    lassign [bt::statement_of $fin $inst] a b s
+    set text [string replace $fin $a $b "$s\n$s"]
+    set f [bt::kept $text]
+    if {$f ne [list "the routed netlist names 1 instance of $cell twice: $inst"]} { fail "failures {$f}" }
+}
+
+fault "block orfs: the kept-instance check on an empty cell list fails" {
+    set f [block::judge_kept_instances {} {} {}]
+    if {$f ne [list "no cell judged: the cell list of the pins table is empty"]} { fail "failures {$f}" }
 }
 
 # ---- the three-state arcs in the block's timing (flow/sta.tcl) --------------------------------------

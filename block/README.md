@@ -20,11 +20,11 @@ decoded from `obs_sel` and `sel_q` by kit cells:
 
 No state of the two signals turns both drivers of a bit on. When `obs_sel` changes, the driver that was on
 turns off at once and the other turns on at the next clock edge, when `sel_q` follows: for one clock cycle
-no driver is on and the bus keeps its last value on its capacitance alone (the kit has no bus holder).
-Both enable lines could be low together only in a glitch, if `obs_sel` and `sel_q` changed at nearly the
-same instant so that the two gates saw them change in opposite orders: `obs_sel` changes the sdc table's
-input delay after a clock edge, `sel_q` the flop's clock-to-output delay after one, and nothing in the flow
-checks the margin between the two. What is checked and what is not:
+no driver is on and the bus keeps its last value on its capacitance alone (the block places no bus holder
+on `obs`; see below). Both enable lines could be low together only in a glitch, if `obs_sel` and `sel_q`
+changed at nearly the same instant so that the two gates saw them change in opposite orders: `obs_sel`
+changes the sdc table's input delay after a clock edge, `sel_q` the flop's clock-to-output delay after
+one, and nothing in the flow checks the margin between the two. What is checked and what is not:
 - the gate's bus check (below) tries every state of the logic behind each bus net's enables and fails
   when one state turns two drivers on; it judges states, not the instants while signals change;
 - the SDC has no constraint of its own for the bus: `obs_sel` and `obs` take the sdc table's input and
@@ -32,6 +32,17 @@ checks the margin between the two. What is checked and what is not:
   decode and each driver's TE_B -> Z arcs to `obs` (the four three-state arcs of each cell, shown in
   timing.md). OpenSTA does not check contention: two drivers that overlap while the gates switch are not
   seen by any check of the flow.
+
+The block places no bus holder on `obs`. The kit has one, `sg13g2_sighold` (a weak latch on its one pin
+SH), and the block does not use it: the kit's Liberty of the corner typ gives it a leakage of 138.903 pW
+with SH = 1 and 184.238 pW with SH = 0, more than the cell_leakage_power of etchmux_einv_1 (94.3271 pW in
+the project's Liberty of the corner typ under lib/ at commit 8b1a201), so a holder on each bit would add
+more leakage than a driver of the library this block is for; the kit's Liberty marks it `dont_use` and
+`dont_touch`, and the ihp-sg13g2 platform of ORFS lists it in DONT_USE_CELLS; its pin SH is `inout` with
+no `three_state`, so the bus check (below) would take it as a driver that is always on. Each bit of `obs`
+is an output port of the block and feeds no cell of the block (the routed netlist `6_final.v` connects it
+to the two drivers' Z and the port alone): a holder, where one is needed, belongs with the logic that
+reads the bus.
 
 `config.mk` is its ORFS design configuration (platform ihp-sg13g2); its SDC is written from the
 specification's table `sdc` by `flow/sdc.tcl`. Two tri-state drivers on one net fail the `check -assert`
@@ -52,8 +63,10 @@ in order:
   table (at least block_cell_instances_min of each, the cell named otherwise) and the bus check. Yosys's
   warnings fail the step, except "multiple conflicting drivers", whose count must equal the bus check's
   count of nets. A failed step stops the gate before ORFS.
-- `orfs`: ORFS as one make into `build/block/orfs/`; every project-cell instance of the netlist ORFS read
-  must still be in the routed netlist.
+- `orfs`: ORFS as one make into `build/block/orfs/`; the project-cell instances of the netlist ORFS read
+  (`1_2_yosys.v`) and of the routed netlist (`6_final.v`) are compared by name, cell by cell: an instance
+  the routed netlist lacks, one it holds that the netlist ORFS read does not, or a name it holds twice
+  fails, named (a removed instance and an added one do not cancel).
 - `cells`, `bus`, `pin_access` (below), then the kit's KLayout DRC (density rules off) and LVS (deep mode,
   against the routed block's CDL with the kit's and the project's subcircuits appended) on copies of
   `6_final.gds`, then `flow/sta.tcl`: OpenSTA at each corner of the specification with the kit's Liberty
@@ -62,16 +75,23 @@ in order:
   every cell of the pins table with a three_state input and each of its four arcs (enable Z->1 and Z->0,
   disable 0->Z and 1->Z), flow/sta.tcl reports the worst setup path through that edge of the enable pin
   and that edge of the output of the cell's instances (`report_checks -fall_through/-rise_through`); an
-  arc without a path is not timed and fails.
+  arc without a path is not timed and fails. OpenSTA's output must hold no warning and no error but one:
+  OpenSTA 3.1.0 warns "Warning 1210: LIB line N, missing rise_transition." (and fall_transition) at the
+  first line of each three_state_disable group of the project's Liberty, which the specification's
+  Liberty form writes without transition tables (liberty table, row three_state_arcs); flow/sta.tcl takes
+  that warning at those lines of the project's Liberty files and nowhere else, and timing.md lists each
+  one taken. `tests/test_block.tcl`'s own single-corner OpenSTA runs (below) take the same warning at the
+  same lines.
 
 The bus check (`bus`, and inside `netlist`; report `build/reports/block/bus.md`) reads every net with more
 than one driver (a cell's output, or an input port) in the netlist. Every driver must be a three-state
 output; each is on while its three_state expression (the kit's Liberty; the pins table for the project's
 cells) is false. The expression's pins are followed back through every cell with a Liberty function (the
 kit's gates, buffers and inverters the resizer adds) to free variables: ports, flop outputs, outputs of
-cells without a function. Every state of those variables is tried (at most 16 variables a net; a net past
-that fails as undecided), and a net fails when one state turns two drivers on, naming the drivers and the
-state. A netlist without such a net fails (the test bus is missing), so does a cell whose pins neither the
+cells without a function. Every state of those variables is tried (at most the specification's limit
+block_bus_free_variables_max variables a net, a bound on the check's run time; a net past it fails as
+undecided, and a specification without that limit fails the gate before ORFS), and a net fails when one
+state turns two drivers on, naming the drivers and the state. A netlist without such a net fails (the test bus is missing), so does a cell whose pins neither the
 kit's Liberty nor the pins table give. In the product each bit depends on two variables, `obs_sel` and
 `sel_q` (through the input buffer ORFS adds on `obs_sel`): 4 states a bit, 2 of them undriven (the cycle
 after the select changes). The planted patch `tests/patches/block-bus-contention.patch` turns the decode's

@@ -160,6 +160,7 @@ fails.
 | block_pin_access_failures_max | 0 | count | block | pins of a project cell without an access point in the routed block: the detailed router's pin access (OpenROAD's "No access point for INSTANCE/PIN (MASTER)" lines in ORFS's routing log), counted per cell of the pins table |
 | block_port_access_failures_max | 0 | count | block | ports of the routed block without an access point in the detailed router's pin access (OpenROAD's "No access point for PIN/PORT" lines, DRT-0074, in ORFS's routing log): a port the router cannot reach is a routing failure, even when the router completes |
 | block_cell_instances_min | 8 | count | block | instances of each cell of the pins table in the routed block (the scan chains have 8 stages per mux topology; the test bus has 8 bits, each driven by one tri-state inverter of each drive) |
+| block_bus_free_variables_max | 16 | count | block | free variables (ports, flop outputs, outputs of cells without a Liberty function) that the enables of one net with several drivers may depend on: the bus check tries all 2^N states of them; a net past it fails as undecided. A bound on the check's run time, not on the design (each bit of the test bus depends on 2) |
 
 ## Block constraints
 
