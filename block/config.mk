@@ -34,10 +34,12 @@ export DONT_USE_CELLS      += $(BLOCK_CELLS)
 # them as unannotated drivers (limit block_unannotated_nets_max).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
-# The platform's power grid needs a core of about 60 um or more; 17.5 um margin for its rings. The three
+# 17.5 um margin for the power grid's rings. A smaller core stopped the platform's power grid with
+# PDN-0185 in a probe run of ORFS on this machine, whose command and commit were not recorded. The three
 # chains of 8 stages and the test bus (25 flops with the select's, 24 muxes, 16 tri-state inverters, the
-# decode and the port buffers) fill about 31 % of a 90 um core (ORFS's "Design area" line at routing),
-# under PLACE_DENSITY.
+# decode and the port buffers) fill this core under PLACE_DENSITY: ORFS's line at routing
+# (logs/.../5_2_route.log) was "Design area 2366 um^2 30% utilization." in the run of `make block JOBS=2`
+# at commit 5dc9794.
 export DIE_AREA      = 0 0 125 125
 export CORE_AREA     = 17.5 17.5 107.5 107.5
 export PLACE_DENSITY = 0.35
