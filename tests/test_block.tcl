@@ -555,8 +555,10 @@ proc bt::single_corner {dir corner} {
     tl::write_file $f "[join $lines \n]\n"
     lassign [tl::run sta -no_init -exit $f] code out
     if {$code != 0} { error "OpenSTA on $corner alone exited $code:\n[string range $out end-1500 end]" }
-    # The one warning of the specification's Liberty form: no transition table at the first line of a
-    # three_state_disable group of the project's Liberty (the lines found here, bt::group_lines).
+    # The one warning of the specification's Liberty form (liberty table, row three_state_arcs), taken as
+    # flow/sta.tcl takes it: OpenSTA's 1210, no transition table, at the first line of a
+    # three_state_disable group of the project's Liberty (the lines found here, bt::group_lines), and at
+    # no other line; any other warning or error fails the run.
     set plib [file join [dict get $in libs] [string map {sg13g2_stdcell etchmux_stdcell} $libname]]
     set allowed [bt::group_lines [tl::read_file $plib] three_state_disable]
     foreach line [regexp -all -inline -line {^(?:Warning|Error)\M.*$} $out] {
@@ -1466,6 +1468,38 @@ foreach t [bt::ts_cells] {
         }
         if {[file exists [file join $d block orfs]]} { fail "ORFS was started" }
     }]
+}
+
+# The connections to a bit of the port obs in the netlist TEXT other than the outputs of the three-state
+# cells of the pins table, read here: list of "INSTANCE/PIN (MASTER)".
+proc bt::obs_other_pins {text} {
+    set outs {}
+    foreach t [bt::ts_cells] { dict set outs [lindex $t 0] [lindex $t 2] }
+    set out {}
+    foreach {- master inst conns} [regexp -all -inline {(?:^|\n)\s*(\S+)\s+\\?(\S+)\s*\(([^;]*)\);} $text] {
+        foreach {- pin} [regexp -all -inline {\.(\w+)\(\s*obs\[\d+\]\s*\)} $conns] {
+            if {[dict exists $outs $master] && [dict get $outs $master] eq $pin} continue
+            lappend out "$inst/$pin ($master)"
+        }
+    }
+    return $out
+}
+
+gate "block: in the main build's routed netlist each bit of obs connects only the outputs of its two three-state drivers (no cell of the block reads the bus; block/README.md, no bus holder)" {
+    set text [bt::routed_text]
+    set other [bt::obs_other_pins $text]
+    if {[llength $other]} { fail "obs is also connected to: [join $other {, }]" }
+    set n [llength [regexp -all -inline {\.\w+\(\s*obs\[\d+\]\s*\)} $text]]
+    if {![regexp {\moutput\s+\[(\d+):(\d+)\]\s+obs\s*;} $text -> msb lsb]} { fail "no output port obs in the routed netlist" }
+    set bits [expr {abs($msb - $lsb) + 1}]
+    if {$n != 2 * $bits} { fail "$n connections to the $bits bits of obs, two a bit expected" }
+}
+
+fault "block: a copy of the routed netlist with a kit buffer reading bit 3 of obs is caught by the obs check" {
+    set text [bt::routed_text]
+    set i [string last endmodule $text]
+    set text "[string range $text 0 [expr {$i - 1}]] sg13g2_buf_1 reader (.A(obs\[3\]), .X(spare));\n[string range $text $i end]"
+    if {[bt::obs_other_pins $text] ne [list "reader/A (sg13g2_buf_1)"]} { fail "found {[bt::obs_other_pins $text]}" }
 }
 
 # ---- the bus check's bound: the limit block_bus_free_variables_max ---------------------------------

@@ -41,8 +41,8 @@ more leakage than a driver of the library this block is for; the kit's Liberty m
 `dont_touch`, and the ihp-sg13g2 platform of ORFS lists it in DONT_USE_CELLS; its pin SH is `inout` with
 no `three_state`, so the bus check (below) would take it as a driver that is always on. Each bit of `obs`
 is an output port of the block and feeds no cell of the block (the routed netlist `6_final.v` connects it
-to the two drivers' Z and the port alone): a holder, where one is needed, belongs with the logic that
-reads the bus.
+to the two drivers' Z and the port alone; tests/test_block.tcl checks this on the main build's routed
+netlist): a holder, where one is needed, belongs with the logic that reads the bus.
 
 `config.mk` is its ORFS design configuration (platform ihp-sg13g2); its SDC is written from the
 specification's table `sdc` by `flow/sdc.tcl`. Two tri-state drivers on one net fail the `check -assert`
