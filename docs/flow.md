@@ -58,7 +58,7 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), written only from results of the extracted netlist that hold the entries the spec and the function name (`char::check_entries`); independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cells it is beside, each once, then every figure; one characterization and one re-simulation run per built kit cell and corner, however many cells it is set beside; `char.tcl -kit` prints its progress as it runs; an empty pins, corners or kit_cells table, or no built kit row, fails; `-cell` (that cell and the kit cells beside it) and `-spec` (passed on to char.tcl and resim.tcl) narrow the check, so the verdict and the report go under the scratch folder; `-update` with `-cell` stops before any run | flow/kitcompare.tcl | kitcompare |
 | each Liberty (committed and regenerated, every corner) against the set of entries resim.tcl works out from the specification (every leakage state, cell_leakage_power, each input's capacitance figures, the function, every timing group of the kit's form with its sense, timing_type and four tables, the library's thresholds; each once, nothing else; a three-state cell: six leakage states naming the output, `three_state` on the output, combinational groups of the enabled states, one three_state_enable and one three_state_disable group from the three_state input, the disable group without transition tables and with one figure in every index_2 column); committed views vs regenerated; a three-state input's one Verilog specify path of six delays against its enable and disable groups; independent re-simulation of the committed Liberty by resim.tcl, with progress per deck (enable and disable arcs by bench/resim_three_state.sp, as the spec's section "Three-state timing" defines them; each arc's output settled before each input edge, limit resim_settled_frac); a problem names the file, committed or regenerated; an empty pins or corners table fails; `-cell`, `-netlist`, `-committed`, `-spec` (passed on to resim.tcl) narrow the check, so the verdict and reports go under the scratch folder | flow/views.tcl | views |
 | XOR against every kit cell (every MACRO of the kit's LEF, as drawn and flipped) | flow/uniqueness.tcl | uniqueness |
-| scan-chain block: the tables pins, corners, sdc, limits checked first; the Verilog flattened by Yosys (step `netlist`: ORFS takes it as SYNTH_NETLIST_FILES, since Yosys's `check -assert` refuses two drivers on one net; at least block_cell_instances_min instances of each cell, and the bus check) before ORFS; ORFS (each stage printed as it starts and ends; the project cells dont_touch through floorplan); the instances of every cell of the pins table in the routed netlist (a cell without one fails, named: block.every_cell; so does one with fewer than block_cell_instances_min); each cell's pins without an access point in the detailed router's pin access (ORFS's routing log, limit block_pin_access_failures_max; read after a failed ORFS run too), and the block's ports without one (limit block_port_access_failures_max); both in `build/reports/block/cells.md`, a row per cell master (FAIL, pass, or "not judged" when a figure was not read); the bus check on the routed netlist (step `bus`: every net with more than one driver has only three-state drivers, and no state of the ports and flop outputs their enables come from turns two on; `build/reports/block/bus.md`); DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner, every three-state arc (enable Z->1, Z->0, disable 0->Z, 1->Z) of every three-state cell timed at every corner (`build/reports/block/timing.md`); block/README.md | flow/block.tcl | block |
+| scan-chain block: the tables pins, corners, sdc, limits checked first; the Verilog flattened by Yosys (step `netlist`: ORFS takes it as SYNTH_NETLIST_FILES, since Yosys's `check -assert` refuses two drivers on one net; at least block_cell_instances_min instances of each cell, and the bus check) before ORFS; ORFS (each stage printed as it starts and ends; the project cells dont_touch through floorplan; the project-cell instances of the netlist ORFS read and of the routed netlist compared by name, cell by cell: one lost, one added or a name given twice fails, named); the instances of every cell of the pins table in the routed netlist (a cell without one fails, named: block.every_cell; so does one with fewer than block_cell_instances_min); each cell's pins without an access point in the detailed router's pin access (ORFS's routing log, limit block_pin_access_failures_max; read after a failed ORFS run too), and the block's ports without one (limit block_port_access_failures_max); both in `build/reports/block/cells.md`, a row per cell master (FAIL, pass, or "not judged" when a figure was not read); the bus check on the routed netlist (step `bus`: every net with more than one driver has only three-state drivers, and no state of the ports and flop outputs their enables come from turns two on, at most block_bus_free_variables_max free variables a net, a net past it failing as undecided; `build/reports/block/bus.md`); DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner (OpenSTA's one allowed warning is 1210, missing transition tables, at the first line of each three_state_disable group of the project's Liberty, as the specification's liberty table, row three_state_arcs, names), every three-state arc (enable Z->1, Z->0, disable 0->Z, 1->Z) of every three-state cell timed at every corner (`build/reports/block/timing.md`); block/README.md | flow/block.tcl | block |
 | list of unmet items: rows not built, not met, not run in this build (make test runs it), listed misses, and the CI rows with their figures; a damage or planted-patch row gated by `tests_each_cell` is met only when every cell of the pins table has a passing fault test of it, one gated by `tests_each_mux` every 2:1 mux of it (function OUT = P ? Q : R), one gated by `tests_each_three_state` every cell of it with a three_state input (a rule with no such cell is not met) | flow/unmet.tcl | (prints) |
 
 ## Shared files the steps use

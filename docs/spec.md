@@ -99,7 +99,7 @@ As in the kit's own Liberty files.
 | leakage | one leakage_power group per input state with a `when`; cell_leakage_power = their mean |
 | leakage_three_state | a three-state cell's states name the output as well, in the kit's form (`!A&!TE_B&Z`): each enabled state of the inputs once, with the value the cell drives; each disabled state twice, the output held at 0 and at 1 by the bus (six states for the tri-state inverter); the bus's source counts in the power like every other source |
 | three_state_pin | the output pin carries `three_state : "<the spec's three_state input>"` and its `function` |
-| three_state_arcs | from every input but the enable, the combinational groups of the enabled states only; from the enable, one `three_state_enable` group (cell_rise Z->1, rise_transition, cell_fall Z->0, fall_transition) and one `three_state_disable` group (cell_rise 0->Z, cell_fall 1->Z; no transition tables), each with its timing_sense (for an enable active low: enable negative_unate, disable positive_unate) and no `when`; each table is the greatest over the states of the other inputs that give its edge. OpenSTA 3.1.0 warns (1210, missing rise_transition / fall_transition) at the first line of every such disable group; the char gate (flow/liberty.tcl, which counts them in its pass line), the block's STA (flow/sta.tcl, which lists each in build/reports/block/timing.md) and the block tests' own single-corner STA take that warning at that line and nowhere else |
+| three_state_arcs | from every input but the enable, the combinational groups of the enabled states only; from the enable, one `three_state_enable` group (cell_rise Z->1, rise_transition, cell_fall Z->0, fall_transition) and one `three_state_disable` group (cell_rise 0->Z, cell_fall 1->Z; no transition tables), each with its timing_sense (for an enable active low: enable negative_unate, disable positive_unate) and no `when`; each table is the greatest over the states of the other inputs that give its edge. OpenSTA 3.1.0 warns (1210, missing rise_transition / fall_transition) at the first line of every such disable group; the char gate (flow/liberty.tcl, which counts them in its pass line) and the block's STA (flow/sta.tcl, which lists each in build/reports/block/timing.md) take that warning at that line and nowhere else; tests/test_block.tcl's own single-corner OpenSTA runs take it at the same lines and nowhere else, and list nothing |
 
 ## Three-state timing
 
@@ -225,6 +225,7 @@ result.
 | study.written | study | short written comparison that ends the study | first | not built | | needs every first-release cell |
 | block.scan | block | scan chain routed by ORFS, timed by OpenSTA, merged GDS clean in the kit's DRC and LVS | first | built | block | |
 | block.every_cell | block | the block uses every cell of the library | first | built | block | |
+| block.bus_glitch | block | the test bus's two enable lines never low together while obs_sel and sel_q change nearly at once (the decode's gates seeing them change in opposite orders): the margin between obs_sel's input delay and sel_q's clock-to-output delay judged | first | not built | | judged by no check: the bus check tries states, not the instants while signals change, and OpenSTA does not check contention; a check would time the earliest and latest arrivals at off_1 and off_2 and require that each line's enabling edge comes after the other's disabling edge |
 | patch.mux_data_swap | patch | the data inputs of a mux swapped | first | built | tests_each_mux | |
 | patch.tristate_enable | patch | the enable sense of a tri-state inverted | first | built | tests_each_three_state | |
 | patch.leak_least | patch | worst-state leakage reported as the least | first | built | tests | |
