@@ -25,6 +25,9 @@
 # "STA: fail <reason>"; exit 0 only on a pass.
 # Sourced (tests), it only defines the sta:: procs.
 source [file join [file dirname [info script]] block.tcl]
+# The Liberty reader's list of three_state_disable groups (liberty::disable_group_lines), the one the char
+# gate's OpenSTA check uses too.
+if {[info commands ::liberty::disable_group_lines] eq ""} { source [file join [file dirname [info script]] liberty.tcl] }
 namespace eval sta {}
 
 namespace eval sta {
@@ -115,16 +118,7 @@ proc sta::script {o} {
 # "timing () {" line). The specification's Liberty form leaves that group without transition tables
 # (liberty table, three_state_arcs), and OpenSTA's Liberty reader warns at that line for each one missing:
 #   Warning 1210: PATH line N, missing rise_transition.   (and fall_transition)
-proc sta::disable_group_lines {path} {
-    set out {}
-    set n 0; set at 0
-    foreach line [split [block::read_text $path] \n] {
-        incr n
-        if {[regexp {^\s*timing\s*\(\s*\)\s*\{} $line]} { set at $n; continue }
-        if {$at && [regexp {^\s*timing_type\s*:\s*"?three_state_disable"?\s*;} $line]} { lappend out $at; set at 0 }
-    }
-    return $out
-}
+proc sta::disable_group_lines {path} { return [liberty::disable_group_lines $path] }
 
 # Splits OpenSTA's output into a dict: cmds (the echoed commands), sections (name -> lines), problems
 # (Warning/Error lines anywhere, a reported error, a missing end) and allowed (the warnings ALLOWED

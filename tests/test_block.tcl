@@ -1422,8 +1422,15 @@ gate "block bus: Liberty expressions evaluated as their truth tables (written he
 }
 
 fault "block bus: Liberty expressions of forms the reader does not know fail" {
-    foreach text {"A B" "A'" "(A+B" "A & # B" ""} {
+    foreach {text reason} {
+        "A B"     {*two operands without an operator*}
+        "A'"      {*unknown character '''}
+        "(A+B"    {Liberty expression '(A+B': *}
+        "A & # B" {*unknown character '#'*}
+        ""        {empty Liberty expression}
+    } {
         if {![catch {block::liberty_expr $text} msg]} { fail "'$text' was read as $msg" }
+        assert {[string match $reason $msg]} "'$text' failed for another reason: $msg"
     }
 }
 
