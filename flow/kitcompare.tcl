@@ -46,16 +46,20 @@
 # must hold the entries the spec and the function name (char::check_entries, as flow/liberty.tcl checks
 # the project cells'). The report prints the kit cell's figures read back from that file: the figures
 # printed are the figures judged.
-#   tclsh flow/kitcompare.tcl ?-cell C? ?-jobs N? ?-build DIR? ?-scratch DIR? ?-spec FILE? ?-update?
+#   tclsh flow/kitcompare.tcl ?-cell C? ?-corner K? ?-jobs N? ?-build DIR? ?-scratch DIR? ?-spec FILE? ?-update?
 #     Runs tclsh flow/char.tcl -kit K for a kit cell whose results are missing or stale (made from another
 #     netlist, benches or flow/charlib.tcl), printing its progress as it runs; the project cells' results
 #     come from the char stage.
 #     -cell C   only project cell C and the kit cells set beside it
+#     -corner K only corner K of the spec's corners table (an unknown corner stops the run: exit 2, no
+#               result): the report, the rankings and the re-simulation runs of that corner alone
 #     -spec F   another specification file (passed to flow/char.tcl and flow/resim.tcl too)
-#               -cell and -spec narrow the check: the verdict and the comparison report go under -scratch DIR
+#               -cell, -corner and -spec narrow the check: the verdict and the comparison report go under
+#               -scratch DIR
 #     -jobs N   passed to flow/char.tcl and flow/resim.tcl (ngspice processes at once)
 #     -update   also copies the report to docs/comparison.md (the committed copy), on a pass only; with
-#               -cell it stops at once (exit 2, no result): the committed report covers every kit cell
+#               -cell or -corner it stops at once (exit 2, no result): the committed report covers every
+#               kit cell at every corner
 # Fails on an empty pins or corners table, a kit_cells table with no built row (or a built row beside
 # no cell judged), a built row beside a cell the pins table does not list or beside no cell, a kit cell
 # with two built rows, beside cells whose ports, function or three_state differ, a missing or stale
@@ -848,15 +852,24 @@ proc kc::sanity {fk inputs output klf corner i1 i2 gaps} {
     return "Sanity, $corner: the simulated kit cell over the kit's own Liberty, least..greatest ratio per entry type$left$nu:\n[join $parts {; }]."
 }
 
+# The report's lines on the method, from "benches" on: the delay threshold is the specification's
+# (liberty table, delay_threshold_pct), the one the benches measure at.
+proc kc::method_text {} {
+    set pct [spec::value liberty delay_threshold_pct]
+    if {![string is double -strict $pct]} { error "spec liberty: delay_threshold_pct '$pct' is not a number" }
+    set out "benches (flow/char.tcl, bench/char_*.sp) on every cell: leakage as total power -sum(V*I) in each input\n"
+    append out "state (a three-state cell's disabled states with the output held at 0 and at 1 by a source standing\n"
+    append out "for the bus, counted in the power), input capacitance as charge/supply over a driver-shaped edge in\n"
+    append out "each state of the other inputs, delays from input $pct % to output $pct % of the supply (the\n"
+    append out "specification's delay_threshold_pct) with a driver-shaped input edge, and a three-state cell's enable\n"
+    append out "and disable times as the specification's section Three-state timing defines them.\n\n"
+    return $out
+}
+
 proc kc::report {pairs kits results klfs areas root kitfigs checks corners groups rankings figs} {
     set out "# Project cells beside the kit's, as measured\n\n"
     append out "Made by `tclsh flow/kitcompare.tcl` at [git_line $root]. Every figure comes from the same ngspice\n"
-    append out "benches (flow/char.tcl, bench/char_*.sp) on every cell: leakage as total power -sum(V*I) in each input\n"
-    append out "state (a three-state cell's disabled states with the output held at 0 and at 1 by a source standing\n"
-    append out "for the bus, counted in the power), input capacitance as charge/supply over a driver-shaped edge in\n"
-    append out "each state of the other inputs, delays from input 50 % to output 50 % with a driver-shaped input edge,\n"
-    append out "and a three-state cell's enable and disable times as the specification's section Three-state\n"
-    append out "timing defines them.\n\n"
+    append out [method_text]
     append out "Cells and their functions (the specification's pins table; a kit cell's from its kit_cells row):\n"
     foreach c [concat {*}[dict values $groups]] {
         set sp [spec_of $c]
@@ -991,15 +1004,37 @@ proc kc::check_kit_function {kit corner kl} {
     }
 }
 
+# char::read_results checks each results file against the md5 of the benches and flow/charlib.tcl
+# (char::method_md5, about 0.25 s of pure-Tcl md5 a call); a run reads up to 16 results files and
+# those files do not change while it runs (a kit cell's characterization, a child process, only writes
+# results). Within this process the md5 is taken once, on the first call.
+proc kc::method_md5_once {} {
+    if {[llength [info commands ::char::method_md5_each]]} return
+    rename ::char::method_md5 ::char::method_md5_each
+    proc ::char::method_md5 {} {
+        variable method_md5_once
+        if {![info exists method_md5_once]} { set method_md5_once [method_md5_each] }
+        return $method_md5_once
+    }
+}
+
 proc kc::main {argv} {
-    set o [gate::opts $argv {spec}]
-    if {[dict exists $o update] && [dict get $o update] ni {"" 0} && [dict get $o cell] ne ""} {
-        gate::usage_stop "-update with -cell: the committed report covers every kit cell"
+    method_md5_once
+    set o [gate::opts $argv {spec corner}]
+    if {[dict exists $o update] && [dict get $o update] ni {"" 0}} {
+        if {[dict get $o cell] ne ""} { gate::usage_stop "-update with -cell: the committed report covers every kit cell" }
+        if {[dict exists $o corner]} { gate::usage_stop "-update with -corner: the committed report covers every corner" }
     }
     set build [dict get $o build]
     set root [dict get $o root]
     set cells [gate::cells $o]      ;# an empty pins table fails the gate
     set corners [gate::corners]     ;# so does an empty corners table
+    if {[dict exists $o corner]} {
+        if {[dict get $o corner] ni $corners} {
+            gate::usage_stop "unknown corner [dict get $o corner]: the specification's corners table has [join $corners {, }]"
+        }
+        set corners [list [dict get $o corner]]
+    }
     # kits: each built kit cell -> the cells judged here that it is set beside; pairs: {kit beside ...}.
     set kits {}; set pairs {}
     dict for {kit besides} [kit_rows] {
@@ -1014,9 +1049,13 @@ proc kc::main {argv} {
     dict for {kit besides} $kits {
         set sk [spec_of $kit]       ;# its ports, function and three_state (spec::cell_row checks the beside cells)
         set fresh 1
-        foreach c $corners { if {[catch {char::read_results $build $kit $c}]} { set fresh 0 } }
-        if {!$fresh} { char_kit $o $kit $jobs }
-        foreach corner $corners { dict set results $kit $corner [char::read_results $build $kit $corner] }
+        foreach corner $corners {
+            if {[catch {char::read_results $build $kit $corner} r]} { set fresh 0 } else { dict set results $kit $corner $r }
+        }
+        if {!$fresh} {
+            char_kit $o $kit $jobs
+            foreach corner $corners { dict set results $kit $corner [char::read_results $build $kit $corner] }
+        }
         foreach corner $corners {
             set kl [kit_cell $corner $kit]
             # The kit's Liberty function and three_state input must be the ones the benches assumed.

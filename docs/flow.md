@@ -53,9 +53,9 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 | parasitic extraction of every cell and every built `kit_cells` row (either set empty fails); each net's capacitance equals Magic's .ext total | flow/pex.tcl | pex |
 | function after extraction: every cell x every corner x every input state (2^inputs; the inputs are every port but VDD, VSS and the function's output, `spec::cell_function`); a three-state cell at DC operating points, its output pulled to VDD and, in another copy, to VSS by the `three_state` table's function_pull_kohm: enabled, the model's value against either resistor; disabled, the resistor's rail and a current through the output at or under function_three_state_current_max_na; every vector in `build/reports/function/function.md` | flow/function.tcl | function |
 | characterization (procs in charlib.tcl, benches bench/char_*.sp) at the spec's delay and slew thresholds, every leakage state, input capacitance and arc of the spec's cells and functions at every corner (a three-state cell: six leakage states naming the output, the bus's source counted; combinational arcs of the enabled states; enable and disable arcs as the spec's section "Three-state timing" defines them, bench/char_enable.sp and bench/char_disable.sp; OpenSTA must show its four three-state arcs and its combinational ones, and its only warning allowed is the missing transition tables of a three_state_disable group, which the spec's form leaves out) (each cell's results at each corner checked against the set its function names, `char::check_entries`; limits char_input_slew_rel, char_settled_frac; a line as each arc, leakage and capacitance run ends); Liberty per corner, each file as written judged by resim.tcl's check of the entries the specification names (`resim::judge_file`; a file that fails is removed) and read by OpenSTA; Verilog (a three-state cell as `notif0` or `bufif0`, its enable path with the six delays 01, 10, 0z, z1, 1z, z0 from the enable and disable groups) run by Icarus Verilog over every input state, its output compared state by state with the spec's functions, `z` while disabled. `-cell`, `-corner`, `-netlist` (char), `-netlist-any` (liberty), `-lib`, `-out` (verilog) narrow the check: results, views and verdict go under the scratch folder handed (`-scratch DIR`: `DIR/char`, `DIR/lib`, `DIR/results`), never `build/`; `-kit K` (run by kitcompare) writes `build/char/K` and no verdict | flow/char.tcl, flow/liberty.tcl, flow/verilog.tcl | char |
-| kit comparison report `build/reports/comparison.md` (committed copy docs/comparison.md by `tclsh flow/kitcompare.tcl -update`): each built kit cell of the spec's `kit_cells` table beside every project cell its `beside` column names (one or more cells of the pins table, space-separated, all of the same ports, function and three_state: a cell the pins table lacks, an empty column, a kit cell with two built rows, or cells whose ports, function or three_state differ fail, as do, in resim.tcl, cells whose names give different drives), one section per kit cell and project cell; the kit cell's function is that of its `function` column (`same`: theirs; sg13g2_ebufn_2 is Z = A beside the tri-state inverter), and the report states each cell's function; each section gives the leakage per state (a three-state cell's six: the enabled states and the disabled states with the bus holding the output at 0 and at 1, each beside the kit cell's state of the same inputs), capacitances, delays and for a three-state cell the four enable and disable edges, the kit's own Liberty figure beside each simulated kit figure with the ratio (its tables read at the same load outside the cell: a three-state kit cell's index_2 carries its output pin's capacitance), and a line naming the states and timing tables the kit's Liberty leaves out | flow/kitcompare.tcl | kitcompare |
-| leakage ranking (study.ranking), a section of the same report: every project cell of the pins table and every built kit cell set beside one of them, in groups of one function (ports, function text and three_state input; a kit cell by its own function: sg13g2_ebufn_2 stands alone), ranked at each corner by the least state, the mean over the states and the greatest state, lowest first, as measured; ranked on the figures as printed (0.01 pW), equal figures sharing a rank (1, 1, 3); for each cell its area, leakage per state, the delays (cell_rise, cell_fall) from each input at three table points (its timing group without `when`) and its input capacitances; a ranking that names fewer or other cells than the specification (pins table and built kit cells) fails | flow/kitcompare.tcl | kitcompare |
-| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), written only from results of the extracted netlist that hold the entries the spec and the function name (`char::check_entries`); independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cells it is beside, each once, then every figure; one characterization and one re-simulation run per built kit cell and corner, however many cells it is set beside; `char.tcl -kit` prints its progress as it runs; an empty pins, corners or kit_cells table, or no built kit row, fails; `-cell` (that cell and the kit cells beside it) and `-spec` (passed on to char.tcl and resim.tcl) narrow the check, so the verdict and the report go under the scratch folder; `-update` with `-cell` stops before any run | flow/kitcompare.tcl | kitcompare |
+| kit comparison report `build/reports/comparison.md` (committed copy docs/comparison.md by `tclsh flow/kitcompare.tcl -update`): each built kit cell of the spec's `kit_cells` table beside every project cell its `beside` column names (one or more cells of the pins table, space-separated, all of the same ports, function and three_state: a cell the pins table lacks, an empty column, a kit cell with two built rows, or cells whose ports, function or three_state differ fail, as do, in resim.tcl, cells whose names give different drives), one section per kit cell and project cell; the kit cell's function is that of its `function` column (`same`: theirs; sg13g2_ebufn_2 is Z = A beside the tri-state inverter), and the report states each cell's function; each section gives the leakage per state (a three-state cell's six: the enabled states and the disabled states with the bus holding the output at 0 and at 1, each beside the kit cell's state of the same inputs), capacitances, delays and for a three-state cell the four enable and disable edges, the kit's own Liberty figure beside each simulated kit figure with the ratio (its tables read at the same load outside the cell: a three-state kit cell's index_2 carries its output pin's capacitance), and a line naming the states and timing tables the kit's Liberty leaves out; the report's method gives the delay threshold as the spec's delay_threshold_pct | flow/kitcompare.tcl | kitcompare |
+| leakage ranking (study.ranking), a section of the same report: every project cell of the pins table and every built kit cell set beside one of them, in groups of one function (ports, function text and three_state input; a kit cell by its own function: sg13g2_ebufn_2 stands alone), ranked at each corner by the least state, the mean over the states and the greatest state, lowest first, as measured; ranked on the figures as printed (0.01 pW), equal figures sharing a rank (1, 1, 3); for each cell its area, leakage per state, the delays (cell_rise, cell_fall) from each input at three table points (its timing group without `when`; points given as positions, with each cell's indices listed, where the cells' indices differ, as between drives 1 and 2) and its input capacitances; a ranking that names fewer or other cells than the specification (pins table and built kit cells) fails | flow/kitcompare.tcl | kitcompare |
+| kit cells' simulated figures as Liberty (`build/reports/kit/K_<corner>.lib`, the report prints them from it), written only from results of the extracted netlist that hold the entries the spec and the function name (`char::check_entries`); independent re-simulation of each by resim.tcl (`build/reports/kit/resim_K_<corner>.txt`): the entries the specification names for the cells it is beside, each once, then every figure; one characterization and one re-simulation run per built kit cell and corner, however many cells it is set beside; `char.tcl -kit` prints its progress as it runs; an empty pins, corners or kit_cells table, or no built kit row, fails; `-cell` (that cell and the kit cells beside it), `-corner` (that corner of the spec's corners table alone; another name stops the run) and `-spec` (passed on to char.tcl and resim.tcl) narrow the check, so the verdict and the report go under the scratch folder; `-update` with `-cell` or `-corner` stops before any run | flow/kitcompare.tcl | kitcompare |
 | each Liberty (committed and regenerated, every corner) against the set of entries resim.tcl works out from the specification (every leakage state, cell_leakage_power, each input's capacitance figures, the function, every timing group of the kit's form with its sense, timing_type and four tables, the library's thresholds; each once, nothing else; a three-state cell: six leakage states naming the output, `three_state` on the output, combinational groups of the enabled states, one three_state_enable and one three_state_disable group from the three_state input, the disable group without transition tables and with one figure in every index_2 column); committed views vs regenerated; a three-state input's one Verilog specify path of six delays against its enable and disable groups; independent re-simulation of the committed Liberty by resim.tcl, with progress per deck (enable and disable arcs by bench/resim_three_state.sp, as the spec's section "Three-state timing" defines them; each arc's output settled before each input edge, limit resim_settled_frac); a problem names the file, committed or regenerated; an empty pins or corners table fails; `-cell`, `-netlist`, `-committed`, `-spec` (passed on to resim.tcl) narrow the check, so the verdict and reports go under the scratch folder | flow/views.tcl | views |
 | XOR against every kit cell (every MACRO of the kit's LEF, as drawn and flipped) | flow/uniqueness.tcl | uniqueness |
 | scan-chain block: the tables pins, corners, sdc, limits checked first; the Verilog flattened by Yosys (step `netlist`: ORFS takes it as SYNTH_NETLIST_FILES, since Yosys's `check -assert` refuses two drivers on one net; at least block_cell_instances_min instances of each cell, and the bus check) before ORFS; ORFS (each stage printed as it starts and ends; the project cells dont_touch through floorplan); the instances of every cell of the pins table in the routed netlist (a cell without one fails, named: block.every_cell; so does one with fewer than block_cell_instances_min); each cell's pins without an access point in the detailed router's pin access (ORFS's routing log, limit block_pin_access_failures_max; read after a failed ORFS run too), and the block's ports without one (limit block_port_access_failures_max); both in `build/reports/block/cells.md`, a row per cell master (FAIL, pass, or "not judged" when a figure was not read); the bus check on the routed netlist (step `bus`: every net with more than one driver has only three-state drivers, and no state of the ports and flop outputs their enables come from turns two on; `build/reports/block/bus.md`); DRC, LVS (deep mode), STA (sta.tcl, which block.tcl runs) with the SPEF read once per corner, every three-state arc (enable Z->1, Z->0, disable 0->Z, 1->Z) of every three-state cell timed at every corner (`build/reports/block/timing.md`); block/README.md | flow/block.tcl | block |
