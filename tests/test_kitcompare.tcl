@@ -18,8 +18,17 @@
 # beside no cell (resim and char::cell_info). One project cell's results at one corner, or its LEF, missing
 # from a copy of the build fails the gate naming that cell. A capacitance range reversed in a pair section
 # and one reversed in the ranking section are each caught by their own section's check.
-# Emptied spec tables fail the step with their reason; -cell or -spec without a scratch folder writes no
-# result, and -update with -cell stops before any run.
+# Emptied spec tables fail the step with their reason; -cell, -corner or -spec without a scratch folder
+# writes no result, -corner naming no corner of the specification stops, and -update with -cell or
+# -corner stops before any run; a run narrowed to one cell and one corner passes and reports that corner
+# alone. The report says its delays run from the specification's delay_threshold_pct (a specification
+# copy with another value prints that one; a report naming another is caught). A ranking group of cells
+# whose table indices differ (drives 1 and 2) gives its delay points as positions with each cell's
+# indices listed below the table: those are checked against each cell's Liberty tables.
+# Run time: kitcompare runs on copies of the build's results (each results file read once per test run);
+# the full run is the pass gate on copies; a case about one kit cell's figures runs on one project cell
+# and the kit cells beside it (-cell), at one corner (-corner) where the case is about one corner; the
+# stand-in case keeps every cell of the pins table with one kit cell built.
 # Three-state pairs (etchmux_einv_2 beside sg13g2_einvn_2 and sg13g2_ebufn_2) on made-up figures
 # (tests/cases/kitcompare_tristate_sim.lib and _kit.lib, written by tests/cases/kitcompare_tristate_libs.tcl;
 # the expected figures worked out here from the rule those files follow): the six leakage rows with the
@@ -50,8 +59,17 @@ proc md_cells {line} { lmap c [lrange [split $line |] 1 end-1] {string trim $c} 
 
 # {start open close} of the first block whose head matches RE at or after FROM (the head ends at its "{").
 proc lt_block {text re {from 0}} { return [tl::brace_block $text $re $from] }
-# The bodies of every block whose head matches RE in TEXT, in order.
+# The bodies of every block whose head matches RE in TEXT, in order. (The same text is read many times
+# over: the result is kept for the run, keyed by RE and TEXT.)
 proc lt_bodies {text re} {
+    set key [list $re $text]
+    if {[dict exists $::lt_bodies_seen $key]} { return [dict get $::lt_bodies_seen $key] }
+    set out [lt_bodies_of $text $re]
+    dict set ::lt_bodies_seen $key $out
+    return $out
+}
+set lt_bodies_seen {}
+proc lt_bodies_of {text re} {
     set out {}; set from 0
     while {![catch {lt_block $text $re $from} b]} {
         lassign $b s o c
@@ -62,8 +80,9 @@ proc lt_bodies {text re} {
 }
 proc lt_cell {path cell} {
     set t [tl::read_file $path]
-    lassign [lt_block $t "\\mcell \\(\"?$cell\"?\\) \\\{"] s o c
-    return [string range $t [expr {$o + 1}] [expr {$c - 1}]]
+    set bodies [lt_bodies $t "\\mcell \\(\"?$cell\"?\\) \\\{"]
+    if {![llength $bodies]} { error "$path: no cell $cell" }
+    return [lindex $bodies 0]
 }
 # The first value of simple attribute NAME in BODY (quotes removed); an error when there is none.
 proc lt_attr {body name} {
@@ -495,6 +514,10 @@ proc check_pair_corner {lines beside kit corner} {
 proc check_report {text} {
     set all [split $text \n]
     if {![regexp {Made by `tclsh flow/kitcompare.tcl` at (git commit [0-9a-f]+|no git commit)} $text]} { error "no command and git commit line" }
+    # The delay threshold: the specification's.
+    set pct [spec::value liberty delay_threshold_pct]
+    if {![regexp {delays from input (\S+) %\s+to\s+output (\S+) %} $text -> a z]} { error "the report does not say at what threshold its delays are measured" }
+    if {$a != $pct || $z != $pct} { error "the report's delays run from input $a % to output $z %, the specification's delay_threshold_pct is $pct" }
     foreach {kit besides} [own_kit_rows] {
         foreach corner [spec::corners] {
             set n [regexp -all "\n- $kit, $corner: \[^\n\]*\\.lib: RESIM: pass, \\d+ comparisons" $text]
@@ -574,6 +597,16 @@ fault "a report whose ranking gives a tie two ranks is caught" {
     lset lines $i "- by the least state: [join $items {;}]"
     if {![catch {check_report [join $lines \n]} msg]} { fail "the check passed on the tie with two ranks" }
     if {![regexp -- {ranking by the least state: \S+ has rank 2, its place and the figures before it give 1} $msg]} { fail "the check failed for another reason: $msg" }
+}
+# The method's delay threshold: another figure than the specification's is caught.
+fault "a report whose delays are said to run from another threshold than the specification's delay_threshold_pct is caught" {
+    set t [tl::read_file $::report]
+    set pct [spec::value liberty delay_threshold_pct]
+    set other [expr {$pct == 40 ? 45 : 40}]
+    set n [regsub {delays from input \S+ % to output \S+ %} $t "delays from input $other % to output $other %" t]
+    if {!$n} { fail "no delay threshold in the report" }
+    if {![catch {check_report $t} msg]} { fail "the check passed on the other threshold" }
+    if {$msg ne "the report's delays run from input $other % to output $other %, the specification's delay_threshold_pct is $pct"} { fail "the check failed for another reason: $msg" }
 }
 # A capacitance range reversed in one table: LINES with the first "| S | rise |" row at or after line FROM
 # (before line UPTO) given its first cell's range least and greatest swapped -> {lines cell}, CELL the name
@@ -768,22 +801,34 @@ fault "a report whose kit capacitance least and greatest are swapped (min for ma
 
 # ---- flow/kitcompare.tcl on copies of the build's results: the kit figures go through flow/resim.tcl ----
 
+# The build's results of every cell of the pins table and every built kit cell at every corner, each read
+# once in this test run with char::read_results (which refuses results that are stale: made by other
+# benches or from another netlist than the one in the build): dict cell -> corner -> results.
+proc build_results {} {
+    if {![info exists ::build_results_read]} {
+        set ::build_results_read {}
+        foreach c [concat [spec::cells] $::kits] {
+            foreach corner [spec::corners] { dict set ::build_results_read $c $corner [char::read_results $::tl::build $c $corner] }
+        }
+    }
+    return $::build_results_read
+}
 # A build folder with copies of what flow/kitcompare.tcl reads: every cell's extracted netlist, its results
-# at every corner (naming the copied netlist) and the project cells' LEF. The tests never touch
-# build/results/kitcompare.* and do not depend on the build folder after the copy; results that are
-# stale in the build are an error here (run make kitcompare), never a characterization run.
+# at every corner (naming the copied netlist, byte for byte the build's: the md5 the results carry still
+# holds) and the project cells' LEF. The tests never touch build/results/kitcompare.* and do not depend
+# on the build folder after the copy; results that are stale in the build are an error here (run make
+# kitcompare), never a characterization run. flow/kitcompare.tcl reads the copies with char::read_results,
+# which checks each against its copied netlist.
 proc kit_build {name} {
     set b [tl::scratch $name]
-    foreach c [concat [spec::cells] $::kits] {
+    dict for {c per} [build_results] {
         set kind [expr {$c in $::kits ? "kit" : "cells"}]
         file mkdir $b/$kind/$c
         file copy [file join $::tl::build $kind $c $c.pex.spice] $b/$kind/$c/
         if {$kind eq "cells"} { file copy [file join $::tl::build cells $c $c.lef] $b/cells/$c/ }
-        foreach corner [spec::corners] {
-            set r [char::read_results $::tl::build $c $corner]
+        dict for {corner r} $per {
             dict set r netlist path [file join $b $kind $c $c.pex.spice]
             char::write_results [char::results_path $b $c $corner] $r
-            char::read_results $b $c $corner
         }
     }
     return $b
@@ -798,6 +843,11 @@ proc edit_results {b kit corner script} {
 }
 set kit [lindex $kits 0]
 lassign [spec::corners] typ slow
+# A case about one kit cell's figures runs on it alone: -cell with the first project cell it is set
+# beside (kitcompare then judges that cell and the kit cells beside it), and -corner where the case is
+# about one corner. The full run is the gate below.
+set narrow_cell [lindex [regexp -all -inline {\S+} [dict get [spec::row kit_cells $kit] beside]] 0]
+proc kits_beside {cell} { lmap {k bs} [own_kit_rows] {expr {$cell in $bs ? $k : [continue]}} }
 
 gate "kitcompare passes on copies of the build's results, every kit figure re-simulated within its limits" {
     set b [kit_build copy_pass]
@@ -810,7 +860,7 @@ gate "kitcompare passes on copies of the build's results, every kit figure re-si
 fault "kitcompare: a kit leakage state doubled in the report's data at slow fails at slow alone" {
     set b [kit_build leak_doubled]
     edit_results $b $::kit $::slow { dict set r leakage !A0&!A1&!S [expr {[dict get $r leakage !A0&!A1&!S] * 2}]; return $r }
-    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
+    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b] -cell $::narrow_cell]
     set fails [lsearch -all -inline -glob [split [tl::read_file $b/reports/kit/resim_${::kit}_$::slow.txt] \n] "FAIL *"]
     if {[llength $fails] != 1 || ![string match "*$::slow leakage when !A0&!A1&!S *" [lindex $fails 0]]} { fail "not the doubled state alone: $fails" }
     if {![regexp "re-simulation of $::kit at $::typ: RESIM: pass" $out]} { fail "typ did not pass: $out" }
@@ -831,7 +881,7 @@ fault "kitcompare: a kit cell_rise and cell_fall swapped (edge) in the report's 
         dict set r arcs $arcs
         return $r
     }
-    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
+    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b] -cell $::narrow_cell -corner $::typ]
     if {![regexp {FAIL [^\n]*A0 -> X[^\n]*cell_(rise|fall)} $out]} { fail "no failing A0 delay row: $out" }
 }
 
@@ -842,7 +892,7 @@ fault "kitcompare: a kit capacitance range with least and greatest swapped (min 
         dict set r capacitance S rise_summary [dict merge $s [dict create min [dict get $s max] max [dict get $s min]]]
         return $r
     }
-    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
+    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b] -cell $::narrow_cell -corner $::typ]
     if {![string match "*S rise_capacitance_range*" $out]} { fail "no failing range row: $out" }
 }
 
@@ -950,7 +1000,7 @@ fault "kit Liberty: an extra input pin fails, naming it" {
 fault "kitcompare: a kit leakage state missing from the report's data at slow fails, naming it at slow alone" {
     set b [kit_build leak_missing]
     edit_results $b $::kit $::slow { dict unset r leakage A0&!A1&S; return $r }
-    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b]]
+    set out [tl::expect_fail "kitcompare" {*}[kitcompare_on $b] -cell $::narrow_cell]
     if {![regexp {VERDICT: fail kitcompare ([^\n]*)} $out -> why]} { fail "no fail verdict: $out" }
     # The kit results' check of the entries (char::check_entries) refuses the incomplete set before its
     # Liberty is written.
@@ -1050,6 +1100,37 @@ proc own_area {build c} {
     if {$at < 0 || ![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [string range $t $at end] -> w h]} { error "$lef: no MACRO $c with a SIZE" }
     return [expr {$w * $h}]
 }
+# The lines under the delay table at CORNER of a ranking group's lines GL whose points are positions: the
+# sentence that the cells' indices differ, then "- CELL: index_1 ...; index_2 ..." for each cell, which
+# must be the indices of every table of that cell read for the rows (USED: cell -> {{index_1 index_2} ...}),
+# and must indeed differ between the cells. Returns the number of cells checked.
+proc check_listed_indices {gl corner used} {
+    set at [lsearch -glob $gl "#### Delays at $corner *"]
+    set end [lsearch -start [expr {$at + 1}] -glob $gl "#### *"]
+    if {$end < 0} { set end [llength $gl] }
+    set s [lsearch -exact [lrange $gl $at $end] "The cells' table indices differ; the points above are positions in each cell's own:"]
+    if {$s < 0} { error "$corner delay table: points given as positions, and no line saying the cells' indices differ" }
+    set listed {}
+    foreach l [lrange $gl [expr {$at + $s + 1}] [expr {$end - 1}]] {
+        if {![string match "- *" $l]} break
+        if {![regexp {^- (\S+): index_1 ([0-9. eE+-]+); index_2 ([0-9. eE+-]+)$} $l -> c i1 i2]} { error "$corner: unparsed index line '$l'" }
+        dict set listed $c [list $i1 $i2]
+    }
+    if {[lsort [dict keys $listed]] ne [lsort [dict keys $used]]} { error "$corner: indices listed for '[join [dict keys $listed] {, }]', the delay table has '[join [dict keys $used] {, }]'" }
+    dict for {c tables} $used {
+        lassign [dict get $listed $c] li1 li2
+        foreach t $tables {
+            lassign $t i1 i2
+            foreach {a b what} [list $li1 $i1 index_1 $li2 $i2 index_2] {
+                set same [expr {[llength $a] == [llength $b]}]
+                foreach x $a y $b { if {$same && abs($x - $y) > 1e-9 * max(abs($y), 1e-12)} { set same 0 } }
+                if {!$same} { error "$corner: the report lists $what '$a' for $c, a table of its Liberty read for the delay rows has '$b'" }
+            }
+        }
+    }
+    if {[llength [lsort -unique [dict values $listed]]] < 2} { error "$corner delay table: points given as positions, but every cell lists the same indices" }
+    return [dict size $listed]
+}
 # Every figure of the ranking section of TEXT against the Liberty and LEF files under BUILD: the
 # ranked least, mean and greatest of each cell (the report prints 0.01 pW; a project cell's figures are
 # printed from its results, its Liberty holds them to 6 digits: one unit of the last printed place
@@ -1121,12 +1202,22 @@ proc check_ranking_figures {text build} {
                     incr n
                 }
             }
+            # A point is "SLEW, LOAD" (every cell's table has these indices) or "index_1[I], index_2[J]"
+            # (positions in each cell's own table, whose indices are then listed below the table).
             set tab [table_after $gl "#### Delays at $corner *"]
             set head [lindex $tab 0]
+            set positions 0; set by_value 0; set used {}
             foreach r [lrange $tab 2 end] {
                 set type ""
                 regexp {^(\w+) -> \w+(?: (three_state_\w+))?$} [lindex $r 0] -> pin type
-                lassign [split [string map {" " ""} [lindex $r 1]] ,] slew load
+                set at_position [regexp {^index_1\[(\d+)\], index_2\[(\d+)\]$} [lindex $r 1] -> pi pj]
+                if {$at_position} {
+                    set positions 1
+                } else {
+                    set by_value 1
+                    lassign [split [string map {" " ""} [lindex $r 1]] ,] slew load
+                    if {![string is double -strict $slew] || ![string is double -strict $load]} { error "$corner delay row: point '[lindex $r 1]'" }
+                }
                 foreach h [lrange $head 2 end] v [lrange $r 2 end] {
                     lassign $h kind c
                     set outbody [lt_pin [dict get $own $c body] $output]
@@ -1143,13 +1234,21 @@ proc check_ranking_figures {text build} {
                         if {[llength $labels] != 1} { error "$c ($corner): [llength $labels] combinational timing groups from $pin without when in its Liberty" }
                         set t [lt_table $body $kind]
                     }
-                    set ti [lsearch -exact -real [dict get $t i1] $slew]; set tj [lsearch -exact -real [dict get $t i2] $load]
-                    if {$ti < 0 || $tj < 0} { error "$corner delay row: point $slew, $load is not in $c's table" }
+                    if {$at_position} {
+                        set ti $pi; set tj $pj
+                        if {$ti >= [llength [dict get $t i1]] || $tj >= [llength [dict get $t i2]]} { error "$corner delay row: point [lindex $r 1] is not in $c's table" }
+                        dict lappend used $c [list [dict get $t i1] [dict get $t i2]]
+                    } else {
+                        set ti [lsearch -exact -real [dict get $t i1] $slew]; set tj [lsearch -exact -real [dict get $t i2] $load]
+                        if {$ti < 0 || $tj < 0} { error "$corner delay row: point $slew, $load is not in $c's table" }
+                    }
                     set want [lindex [dict get $t rows] $ti $tj]
-                    if {abs($v - $want) > 0.0001 + 1e-9} { error "$corner $pin -> $output $kind of $c at $slew, $load: the report prints $v, its Liberty gives $want" }
+                    if {abs($v - $want) > 0.0001 + 1e-9} { error "$corner $pin -> $output $kind of $c at [lindex $r 1]: the report prints $v, its Liberty gives $want" }
                     incr n
                 }
             }
+            if {$positions && $by_value} { error "$corner delay table: some points are given as positions, others as values" }
+            if {$positions} { incr n [check_listed_indices $gl $corner $used] }
         }
     }
     if {!$n} { error "no ranking figure found in the report" }
@@ -1168,6 +1267,45 @@ fault "a report whose ranked mean of one cell is twice the figure is caught agai
     if {![catch {check_ranking_figures [join $lines \n] $::tl::build} msg]} { fail "the check passed on the doubled figure" }
     if {![regexp -- {ranking by the mean over the states: \S+ [0-9.]+, its Liberty gives} $msg]} { fail "the check failed for another reason: $msg" }
 }
+# A group of cells whose table indices differ (drives 1 and 2) gives its delay points as positions, each
+# cell's indices listed below the table: a listed index taken from another cell, the list removed, or a
+# figure at a position changed is caught.
+proc positions_table_at {lines} {
+    set i [lsearch -glob $lines "The cells' table indices differ; the points above are positions in each cell's own:"]
+    if {$i < 0} { error "the report has no delay table whose points are positions" }
+    return $i
+}
+fault "a ranking delay table given as positions whose listed index_2 of one cell is another cell's is caught against the Liberty files" {
+    set lines [split [tl::read_file $::report] \n]
+    set i [positions_table_at $lines]
+    regexp {^- (\S+): index_1 ([^;]+); index_2 (.+)$} [lindex $lines [expr {$i + 1}]] -> c0 - i2
+    for {set j [expr {$i + 2}]} {[string match "- *" [lindex $lines $j]]} {incr j} {
+        if {[regexp {^- (\S+): index_1 ([^;]+); index_2 (.+)$} [lindex $lines $j] -> c a b] && $b ne $i2} break
+    }
+    if {![string match "- *" [lindex $lines $j]]} { fail "every listed cell has the index_2 of $c0" }
+    lset lines $j "- $c: index_1 $a; index_2 $i2"
+    if {![catch {check_ranking_figures [join $lines \n] $::tl::build} msg]} { fail "the check passed on the index_2 of $c0 listed for $c" }
+    if {![string match "*: the report lists index_2 '$i2' for $c, a table of its Liberty read for the delay rows has '*" $msg]} { fail "the check failed for another reason: $msg" }
+}
+fault "a ranking delay table given as positions without the list of each cell's indices is caught" {
+    set lines [split [tl::read_file $::report] \n]
+    set i [positions_table_at $lines]
+    set j [expr {$i + 1}]
+    while {[string match "- *" [lindex $lines $j]]} { incr j }
+    set lines [lreplace $lines $i [expr {$j - 1}]]
+    if {![catch {check_ranking_figures [join $lines \n] $::tl::build} msg]} { fail "the check passed without the list" }
+    if {![string match "*delay table: points given as positions, and no line saying the cells' indices differ" $msg]} { fail "the check failed for another reason: $msg" }
+}
+fault "a ranking delay at a position point (index_1\[3\], index_2\[3\]) doubled for one cell is caught against the Liberty files" {
+    set lines [split [tl::read_file $::report] \n]
+    set i [lsearch -glob $lines "| * | index_1\\\[3\\\], index_2\\\[3\\\] | *"]
+    if {$i < 0} { fail "no delay row at position 3, 3" }
+    set c [md_cells [lindex $lines $i]]
+    lset c 2 [format %.4f [expr {[lindex $c 2] * 2}]]
+    lset lines $i "| [join $c { | }] |"
+    if {![catch {check_ranking_figures [join $lines \n] $::tl::build} msg]} { fail "the check passed on the doubled figure" }
+    if {![regexp -- {cell_rise of \S+ at index_1\[3\], index_2\[3\]: the report prints [0-9.]+, its Liberty gives} $msg]} { fail "the check failed for another reason: $msg" }
+}
 fault "a report whose rankings by the least and the greatest state change places is caught against the Liberty files" {
     set t [tl::read_file $::report]
     set t [string map {"- by the least state: " "- by the greatest state: " "- by the greatest state: " "- by the least state: "} $t]
@@ -1175,16 +1313,23 @@ fault "a report whose rankings by the least and the greatest state change places
     if {![regexp -- {ranking by the least state: \S+ [0-9.]+, its Liberty gives} $msg]} { fail "the check failed for another reason: $msg" }
 }
 
-fault "study.ranking: planted patch ranking-drop-cell.patch (the last cell of each group left out of the ranking) fails the gate on its count" {
+# On one project cell and the kit cells beside it (-cell) at the first corner (-corner): the cells the
+# run names are those; one cell fewer in each group of two or more of them.
+fault "study.ranking: planted patch ranking-drop-cell.patch (the last cell of each group of two or more left out of the ranking) fails the gate on its count" {
     set d [tl::source_copy ranking_drop_cell]
     tl::apply_patch ranking-drop-cell.patch $d
     set b [kit_build ranking_drop_cell_build]
-    set names [concat [spec::cells] $::kits]
-    lassign [tl::run [info nameofexecutable] $d/flow/kitcompare.tcl -build $b -jobs 2] code out
+    set corner [lindex [spec::corners] 0]
+    set names [concat $::narrow_cell [kits_beside $::narrow_cell]]
+    set dropped 0
+    dict for {key cells} [own_rank_groups] {
+        if {[llength [lmap c $cells {expr {$c in $names ? $c : [continue]}}]] > 1} { incr dropped }
+    }
+    if {!$dropped} { fail "no group of two or more cells among [join $names {, }]: the patch would leave none out" }
+    lassign [tl::run [info nameofexecutable] $d/flow/kitcompare.tcl -build $b -jobs 2 -cell $::narrow_cell -corner $corner] code out
     if {$code != 1} { fail "exit code $code, want 1:\n[string range $out end-1500 end]" }
-    # One cell fewer in each group of one function.
-    set want "VERDICT: fail kitcompare leakage ranking at [lindex [spec::corners] 0] by the least state: it ranks [expr {[llength $names] - [dict size [own_rank_groups]]}] cell\\(s\\) \\(\[^)\]*\\), the specification names [llength $names]"
-    if {![regexp -- $want $out]} { fail "the failure does not name the count:\n[string range $out end-1500 end]" }
+    set want "VERDICT: fail kitcompare leakage ranking at $corner by the least state: it ranks [expr {[llength $names] - $dropped}] cell\\(s\\) \\(\[^)\]*\\), the specification names [llength $names]"
+    if {![regexp -- $want $out]} { fail "the failure does not name the count ('$want'):\n[string range $out end-1500 end]" }
 }
 
 # ---- a kit cell beside several project cells: a copy of the specification with a stand-in cell ----
@@ -1230,11 +1375,24 @@ proc standin_spec {path pinsrow kit besides} {
 }
 proc spec_row_of {cell} { set r [spec::row pins $cell]; list $cell [dict get $r ports] [dict get $r function] [dict get $r three_state] }
 
-gate "kit cell beside two project cells (a specification copy with a stand-in): kitcompare passes, characterizes and re-simulates the kit cell once per corner, writes both pairs and ranks every cell" {
+# The kit_cells rows of the specification copy at PATH other than KIT's set to `not built`: a run on it
+# characterizes and re-simulates KIT alone, and ranks every cell of its pins table.
+proc only_kit_built {path kit} {
+    set spec [tl::read_file $path]
+    set lines [split $spec \n]
+    lassign [tl::table_span $lines kit_cells] first end
+    set rows [lmap l [lrange $lines $first [expr {$end - 1}]] {
+        expr {[string trim [lindex [split $l |] 1]] eq $kit ? $l : [regsub {\| built \|\s*$} $l {| not built |}]}
+    }]
+    tl::write_file $path [tl::set_table $spec kit_cells $rows]
+    return $path
+}
+gate "kit cell beside two project cells (a specification copy with a stand-in, the other kit cells not built): kitcompare passes, characterizes and re-simulates the kit cell once per corner, writes both pairs and ranks every cell" {
     set b [kit_build two_beside]
     set src [lindex [beside_of $::kit] 0]
     set sb [standin_cell $b $::kit 0.5]
-    set spec [standin_spec $b/spec.md [lreplace [spec_row_of $src] 0 0 $sb] $::kit "$src $sb"]
+    set spec [only_kit_built [standin_spec $b/spec.md [lreplace [spec_row_of $src] 0 0 $sb] $::kit "$src $sb"] $::kit]
+    with_spec $spec { if {[own_kit_rows] ne [list $::kit [list $src $sb]]} { fail "the specification copy's built kit rows: [own_kit_rows]" } }
     set out [tl::expect_pass "kitcompare -spec (two beside cells)" {*}[kitcompare_on $b] -spec $spec]
     if {[regexp {characterizing} $out]} { fail "the kit cell was characterized again: $out" }
     foreach corner [spec::corners] {
@@ -1244,15 +1402,18 @@ gate "kit cell beside two project cells (a specification copy with a stand-in): 
     set text [tl::read_file $b/reports/comparison.md]
     with_spec $spec {
         check_report $text
+        # Every cell of the copy's pins table ranked (check_report), the stand-in in the kit cell's group.
+        set group [lindex [lmap {k cells} [own_rank_groups] {expr {$::kit in $cells ? $cells : [continue]}}] 0]
+        if {$sb ni $group || $src ni $group} { fail "the specification copy's group of $::kit is '$group'" }
         # The stand-in's ranked figures, from the leakage written here: the least, mean and greatest of
-        # its states, each half of the source cell's.
-        lassign [ranking_group_lines $text [dict get [own_rank_groups] [lindex [dict keys [own_rank_groups]] 0]]] gl names
-        if {[llength $names] != [llength [spec::cells]] + [llength $::kits]} { fail "the ranking names $names" }
+        # its states, each half of the source cell's. The report prints them (0.01 pW) from the Liberty
+        # text of its results, which holds 6 digits: one unit of the last printed place apart at most.
+        lassign [ranking_group_lines $text $group] gl names
         foreach corner [spec::corners] {
             set vals [dict values [dict get [char::read_results $b $sb $corner] leakage]]
             foreach {what want} [list "least state" [tcl::mathfunc::min {*}$vals] "mean over the states" [own_mean $vals] "greatest state" [tcl::mathfunc::max {*}$vals]] {
                 set hit [lsearch -inline -index 1 [ranking_items $gl $corner $what] $sb]
-                if {$hit eq "" || [lindex $hit 2] ne [format %.2f $want]} { fail "$corner ranking by the $what: $sb is '$hit', want [format %.2f $want]" }
+                if {$hit eq "" || abs([lindex $hit 2] - $want) > 0.01 + 1e-9} { fail "$corner ranking by the $what: $sb is '$hit', want [format %.4f $want]" }
             }
         }
     }
@@ -1425,7 +1586,7 @@ proc kit_verdict {} {
     foreach f [lsort [glob -nocomplain [file join $::tl::build results kitcompare.*]]] { lappend out [file tail $f] [file mtime $f] [tl::read_file $f] }
     return $out
 }
-foreach {opt value} [list -cell [lindex [spec::cells] 0] -spec [file join $::tl::root docs spec.md]] {
+foreach {opt value} [list -cell [lindex [spec::cells] 0] -spec [file join $::tl::root docs spec.md] -corner [lindex [spec::corners] 0]] {
     fault "kitcompare $opt with no scratch folder stops with exit 2 and leaves build/results untouched" [list apply {{opt value} {
         set before [kit_verdict]
         lassign [tl::run [info nameofexecutable] [file join $::tl::root flow kitcompare.tcl] $opt $value] code out
@@ -1440,7 +1601,7 @@ fault "kitcompare -spec FILE: the kit figures' re-simulation judges with that sp
     set spec [tl::read_file [file join $::tl::root docs spec.md]]
     if {![regsub {\n\| resim_leakage_rel \| [0-9.eE+-]+ \|} $spec "\n| resim_leakage_rel | 0 |" spec]} { fail "no resim_leakage_rel row in the spec" }
     tl::write_file $b/spec.md $spec
-    set out [tl::expect_fail "kitcompare -spec" {*}[kitcompare_on $b] -spec $b/spec.md]
+    set out [tl::expect_fail "kitcompare -spec" {*}[kitcompare_on $b] -spec $b/spec.md -cell $::narrow_cell -corner $::typ]
     if {![regexp "VERDICT: fail kitcompare independent re-simulation of the kit figures: $::kit $::typ: RESIM: fail\[^\n\]*leakage when" $out]} { fail "not the re-simulation's leakage rows: $out" }
 }
 fault "kitcompare -update with -cell stops with exit 2 before it characterizes or re-simulates anything" {
@@ -1452,6 +1613,79 @@ fault "kitcompare -update with -cell stops with exit 2 before it characterizes o
     if {[regexp {characterizing|resim:|re-simulation of} $out]} { fail "it ran before stopping: $out" }
     if {[file exists $s/results] || [file exists $s/reports]} { fail "it wrote under the scratch folder: [glob -nocomplain $s/*]" }
     if {[kit_verdict] ne $before || [tl::read_file [file join $::tl::root docs comparison.md]] ne $committed} { fail "build/results/kitcompare.* or docs/comparison.md changed" }
+}
+fault "kitcompare -update with -corner stops with exit 2 before it characterizes or re-simulates anything" {
+    set s [tl::scratch kit_update_corner]
+    set before [kit_verdict]
+    set committed [tl::read_file [file join $::tl::root docs comparison.md]]
+    lassign [tl::run [info nameofexecutable] [file join $::tl::root flow kitcompare.tcl] -corner [lindex [spec::corners] 0] -scratch $s -update] code out
+    if {$code != 2 || ![regexp {ERROR: -update with -corner: the committed report covers every corner\nno result written} $out]} { fail "exit code $code: $out" }
+    if {[regexp {characterizing|resim:|re-simulation of} $out]} { fail "it ran before stopping: $out" }
+    if {[file exists $s/results] || [file exists $s/reports]} { fail "it wrote under the scratch folder: [glob -nocomplain $s/*]" }
+    if {[kit_verdict] ne $before || [tl::read_file [file join $::tl::root docs comparison.md]] ne $committed} { fail "build/results/kitcompare.* or docs/comparison.md changed" }
+}
+fault "kitcompare -corner naming no corner of the specification stops with exit 2, naming the corners, and writes no result" {
+    set b [tl::scratch kit_corner_unknown]
+    lassign [tl::run {*}[kitcompare_on $b] -corner nocorner] code out
+    set want "unknown corner nocorner: the specification's corners table has [join [spec::corners] {, }]"
+    if {$code != 2 || ![string match "*ERROR: $want\nno result written*" $out]} { fail "exit code $code: $out" }
+    if {[regexp {characterizing|resim:|re-simulation of} $out]} { fail "it ran before stopping: $out" }
+    if {[file exists $b/results]} { fail "it wrote a result: [glob -nocomplain $b/results/*]" }
+}
+# A run narrowed to one project cell and one corner passes on the copies: its verdict and report under
+# the scratch build, one re-simulation run per kit cell beside that cell at that corner and none at
+# another, the report's pair sections and ranking at that corner alone.
+gate "kitcompare -cell C -corner K on copies of the build's results passes: the kit cells beside C re-simulated at K alone, the report at K alone" {
+    set b [kit_build narrowed_pass]
+    set corner [lindex [spec::corners] 0]
+    set out [tl::expect_pass "kitcompare -cell -corner" {*}[kitcompare_on $b] -cell $::narrow_cell -corner $corner]
+    if {![file exists $b/results/kitcompare.pass]} { fail "no kitcompare.pass under the scratch build" }
+    set runs [regexp -all -inline -line {^re-simulation of (\S+) at (\S+): RESIM: pass} $out]
+    set want [lsort [lmap k [kits_beside $::narrow_cell] {list $k $corner}]]
+    if {[lsort [lmap {- k c} $runs {list $k $c}]] ne $want} { fail "re-simulation runs '[lmap {- k c} $runs {list $k $c}]', want '$want'" }
+    set text [tl::read_file $b/reports/comparison.md]
+    set lines [split $text \n]
+    foreach kit [kits_beside $::narrow_cell] {
+        check_pair_corner [section_lines $lines "## $::narrow_cell beside $kit"] $::narrow_cell $kit $corner
+    }
+    foreach other [spec::corners] {
+        if {$other eq $corner} continue
+        foreach re [list "^#.*\\m$other\\M" "^- \\S+, $other: "] {
+            if {[lsearch -regexp $lines $re] >= 0} { fail "the report has a line of corner $other: [lsearch -regexp -inline $lines $re]" }
+        }
+    }
+    if {[lsearch -exact $lines "#### Leakage ranking at $corner (pW), lowest first"] < 0} { fail "no ranking at $corner" }
+}
+
+# The report's method names the delay threshold of the specification it was made with (its liberty
+# table's delay_threshold_pct): kc::method_text of the sources in a child interpreter, on the
+# specification and on a copy with another value.
+proc method_text_of {specfile} {
+    set i [interp create]
+    try {
+        $i eval [list set ::argv0 method_text_of]
+        $i eval [list source [file join $::tl::root flow charlib.tcl]]
+        $i eval [list source [file join $::tl::root flow kitcompare.tcl]]
+        $i eval [list spec::set_file $specfile]
+        return [$i eval kc::method_text]
+    } finally {
+        interp delete $i
+    }
+}
+gate "the report's delays are said to run from the specification's delay_threshold_pct: a specification copy with another value prints that value" {
+    set pct [spec::value liberty delay_threshold_pct]
+    set other [expr {$pct == 40 ? 45 : 40}]
+    set b [tl::scratch delay_threshold]
+    set spec [tl::read_file [file join $::tl::root docs spec.md]]
+    if {![regsub {\n\| delay_threshold_pct \| [0-9.]+ \|} $spec "\n| delay_threshold_pct | $other |" spec]} { fail "no delay_threshold_pct row in the spec" }
+    tl::write_file $b/spec.md $spec
+    foreach {file want} [list [file join $::tl::root docs spec.md] $pct $b/spec.md $other] {
+        set t [string map {\n " "} [method_text_of $file]]
+        if {![regexp {delays from input (\S+) % to output (\S+) % of the supply} $t -> a z] || $a != $want || $z != $want} {
+            fail "with delay_threshold_pct $want ([file tail [file dirname $file]]): '$t'"
+        }
+        if {[regexp -all {\d+ %} $t] != 2} { fail "another percentage in the method: '$t'" }
+    }
 }
 
 # ---- three-state pairs on made-up figures (tests/cases/kitcompare_tristate_*.lib) ----
@@ -1797,12 +2031,14 @@ gate "the comparison report cites Magic's extraction defect by its tracker and t
 
 # ---- planted patch: a corner's re-simulation skipped ----
 
+# On the kit cells beside one project cell (-cell), at every corner: the count is kit cells x corners.
 fault "kitcompare: planted patch kitcompare-skip-corner.patch (the last corner skipped) fails on its count of re-simulation runs" {
     set d [tl::source_copy kitcompare_skip_corner]
     tl::apply_patch kitcompare-skip-corner.patch $d
     set b [kit_build skip_corner_build]
-    set nk [llength $::kits]; set nc [llength [spec::corners]]
-    lassign [tl::run [info nameofexecutable] $d/flow/kitcompare.tcl -build $b -jobs 2] code out
+    set nk [llength [kits_beside $::narrow_cell]]; set nc [llength [spec::corners]]
+    if {$nc < 2} { fail "the specification names $nc corner(s): skipping the last leaves no run to count" }
+    lassign [tl::run [info nameofexecutable] $d/flow/kitcompare.tcl -build $b -jobs 2 -cell $::narrow_cell] code out
     if {$code != 1} { fail "exit code $code, want 1:\n[string range $out end-1500 end]" }
     set want "independent re-simulation: [expr {$nk * ($nc - 1)}] runs, the specification names $nk kit cell\\(s\\) x $nc corner\\(s\\)"
     if {![regexp -- $want $out]} { fail "the failure does not name the count ('$want'):\n[string range $out end-1500 end]" }
