@@ -674,8 +674,7 @@ proc char::crossing {wave level dir from} {
 # delay-threshold point until the current first falls to the spec's release_frac of I (the ratio i/I at
 # or below it) after T_START. An error names WHAT when a level is never reached or I is zero.
 proc char::disable_time {wave t_start supply what} {
-    set frac [spec::value three_state release_frac]
-    if {![string is double -strict $frac] || $frac <= 0 || $frac >= 1} { error "spec three_state release_frac: '$frac' is not a fraction between 0 and 1" }
+    set frac [spec::release_frac]
     set vin {}; set ratio {}
     foreach {t v i} $wave { lappend vin $t $v }
     set th [thresholds]
@@ -769,10 +768,7 @@ proc char::check_settings {cells} {
         set info [cell_info $cell]
         lappend rows index_2_load_pf_x[dict get $info drive]
         # A three-state cell's disable time (char::disable_time).
-        if {[dict get $info three_state] ne ""} {
-            set f [spec::value three_state release_frac]
-            if {![string is double -strict $f] || $f <= 0 || $f >= 1} { error "spec three_state release_frac: '$f' is not a fraction between 0 and 1" }
-        }
+        if {[dict get $info three_state] ne ""} { spec::release_frac }
     }
     foreach row [lsort -unique $rows] {
         set v [spec::value liberty $row]

@@ -18,6 +18,8 @@
 #                            its function "OUT = EXPR"; the inputs are every port but VDD, VSS and OUT,
 #                            in port order; an error when the function names a word that is not an
 #                            input, or when T is neither "" nor one input
+#   spec::release_frac    -> the three_state table's release_frac (the disable time's end); an error when
+#                            the row is missing, not a number, or not strictly between 0 and 1
 # A missing table, row or column is an error, never a default; so is a table the flow judges that has
 # no row (a gate over an empty set fails).
 namespace eval spec {
@@ -207,4 +209,15 @@ proc spec::limit {name} {
     set v [value limits $name]
     if {![string is double -strict $v]} { error "spec: limit '$name' is not a number: '$v'" }
     return $v
+}
+
+# The three_state table's release_frac: the fraction of the holding source's current before the enable
+# pin's edge at which a disable time ends (the spec's section "Three-state timing"). The one reader of that
+# row for the characterizer and the independent re-simulation, which share no other code.
+proc spec::release_frac {} {
+    set f [value three_state release_frac]
+    if {![string is double -strict $f] || $f <= 0 || $f >= 1} {
+        error "spec three_state release_frac: '$f' is not a fraction between 0 and 1"
+    }
+    return $f
 }

@@ -139,3 +139,123 @@ gate "spec::md_table reads the first Markdown table of a text, row by row, and r
     if {![catch {spec::md_table "| a | b |\n|---|---|\n| 1 |\n"} msg]} { fail "a row of one cell under two columns was read" }
     if {![string match "*row has 1 cells, header has 2*" $msg]} { fail "the reason is not given: $msg" }
 }
+
+# ---- three-state rows of made-up specifications (flow/spec.tcl's accessors, in a child interpreter) ----
+
+# The specification's own text with the rows of each table of ROWS ({table {row line ...} ...}) replaced,
+# written to a scratch file NAME; returns its path.
+proc made_up_spec {name rows} {
+    set text [tl::read_file [file join $::tl::root docs spec.md]]
+    foreach {table lines} $rows { set text [tl::set_table $text $table $lines] }
+    set d [tl::scratch $name]
+    tl::write_file $d/spec.md $text
+    return $d/spec.md
+}
+# {code result} of SCRIPT run in a fresh interpreter that has sourced flow/spec.tcl on the specification
+# PATH (so the product's own reading of docs/spec.md is untouched).
+proc spec_eval {path script} {
+    set i [interp create]
+    try {
+        $i eval [list source [file join $::tl::root flow spec.tcl]]
+        $i eval [list spec::set_file $path]
+        set code [catch {$i eval $script} result]
+        return [list $code $result]
+    } finally {
+        interp delete $i
+    }
+}
+# SCRIPT on the specification PATH must fail with a message matching PATTERN (a glob).
+proc spec_must_fail {path script pattern} {
+    lassign [spec_eval $path $script] code msg
+    if {!$code} { fail "'$script' returned '$msg', an error was expected" }
+    if {![string match $pattern $msg]} { fail "'$script' failed for another reason: $msg" }
+}
+proc spec_must_pass {path script} {
+    lassign [spec_eval $path $script] code msg
+    if {$code} { fail "'$script' failed: $msg" }
+    return $msg
+}
+# Made-up three-state cells of one pins table: t_einv_a and t_einv_b alike; t_einv_c with the other
+# input as its three_state; t_einv_out naming its output, t_einv_q a word that is no port.
+set ts_pins {
+    "| t_mux | X A0 A1 S VDD VSS | X = S ? A1 : A0 | - |"
+    "| t_einv_a | Z A TE_B VDD VSS | Z = !A | TE_B |"
+    "| t_einv_b | Z A TE_B VDD VSS | Z = !A | TE_B |"
+    "| t_einv_c | Z A TE_B VDD VSS | Z = !A | A |"
+    "| t_einv_out | Z A TE_B VDD VSS | Z = !A | Z |"
+    "| t_einv_q | Z A TE_B VDD VSS | Z = !A | EN |"
+    "| t_einv_supply | Z A TE_B VDD VSS | Z = !A | VDD |"
+}
+
+gate "spec::beside_cells and spec::cell_row: a kit cell beside two cells of the same three_state input takes it" {
+    set f [made_up_spec beside_ts_same [list pins $::ts_pins kit_cells {"| k_einvn | t_einv_a t_einv_b | same | built |"}]]
+    set b [spec_must_pass $f {spec::beside_cells k_einvn "t_einv_a t_einv_b"}]
+    if {$b ne {t_einv_a t_einv_b}} { fail "beside '$b'" }
+    set r [spec_must_pass $f {spec::cell_row k_einvn}]
+    if {[dict get $r three_state] ne "TE_B" || [dict get $r function] ne "Z = !A" || [dict get $r kind] ne "kit"} { fail "row $r" }
+}
+fault "spec::beside_cells: a kit cell set beside two cells whose three_state inputs differ fails, naming both and their inputs" {
+    foreach {pair pattern} {
+        "t_einv_a t_einv_c" "kit cell k_einvn is set beside t_einv_a and t_einv_c, whose three_state inputs differ: 'TE_B', 'A'"
+        "t_einv_c t_einv_a" "kit cell k_einvn is set beside t_einv_c and t_einv_a, whose three_state inputs differ: 'A', 'TE_B'"
+    } {
+        set f [made_up_spec beside_ts_differ [list pins $::ts_pins kit_cells [list "| k_einvn | $pair | same | built |"]]]
+        spec_must_fail $f [list spec::beside_cells k_einvn $pair] $pattern
+        spec_must_fail $f {spec::cell_row k_einvn} $pattern
+    }
+    # A cell that always drives beside a three-state one: '-' against 'TE_B'.
+    set f [made_up_spec beside_ts_dash [list pins [list "| t_inv | Z A TE_B VDD VSS | Z = !A | - |" {*}$::ts_pins] kit_cells {"| k_einvn | t_einv_a t_inv | same | built |"}]]
+    spec_must_fail $f {spec::cell_row k_einvn} "*whose three_state inputs differ: 'TE_B', '-'"
+}
+fault "spec::cell_row: a kit cell whose function column is empty fails, naming the cell and the column" {
+    set f [made_up_spec kit_function_empty [list pins $::ts_pins kit_cells {"| k_einvn | t_einv_a |  | built |" "| k_ebufn | t_einv_a | Z = A | built |"}]]
+    spec_must_fail $f {spec::cell_row k_einvn} "kit cell k_einvn: its function column in the spec's kit_cells table is empty*"
+    spec_must_fail $f {spec::cell_function k_einvn} "kit cell k_einvn: its function column*is empty*"
+    # The kit cell beside it with a function of its own reads.
+    set r [spec_must_pass $f {spec::cell_row k_ebufn}]
+    if {[dict get $r function] ne "Z = A" || [dict get $r three_state] ne "TE_B"} { fail "k_ebufn row $r" }
+}
+fault "spec::cell_function: a three_state that is not one of the cell's inputs (its output, a supply, no port) fails, naming it and the inputs" {
+    set f [made_up_spec three_state_not_input [list pins $::ts_pins]]
+    foreach c {t_einv_out t_einv_q t_einv_supply} ts {Z EN VDD} {
+        spec_must_fail $f [list spec::cell_function $c] "cell $c: three_state '$ts' is not one of its inputs (A TE_B)"
+    }
+    # Either input may be the three_state one; a cell that always drives has none.
+    foreach c {t_einv_a t_einv_c t_mux} ts {TE_B A ""} {
+        set r [spec_must_pass $f [list spec::cell_function $c]]
+        if {[dict get $r three_state] ne $ts} { fail "$c: three_state '[dict get $r three_state]', want '$ts'" }
+    }
+}
+
+# spec::release_frac: the three_state table's row release_frac, strictly between 0 and 1. The value as
+# written is returned; the row missing, not a number, at or past either end fails, naming the row.
+proc release_frac_spec {name value} {
+    set text [tl::read_file [file join $::tl::root docs spec.md]]
+    if {$value eq "none"} {
+        set n [regsub -line {^\| release_frac \|[^\n]*\n} $text "" text]
+    } else {
+        set n [regsub -line {^(\| release_frac \|) [^|]* \|} $text "\\1 $value |" text]
+    }
+    if {$n != 1} { error "no release_frac row to edit" }
+    set d [tl::scratch $name]
+    tl::write_file $d/spec.md $text
+    return $d/spec.md
+}
+gate "spec::release_frac returns the specification's release_frac, and values just inside 0 and 1" {
+    set text [tl::read_file [file join $::tl::root docs spec.md]]
+    if {![regexp -line {^\| release_frac \| *([^| ]+) *\|} $text -> want]} { fail "the specification has no release_frac row" }
+    set got [spec::release_frac]
+    if {$got != $want} { fail "release_frac $got, the specification writes $want" }
+    foreach v {1e-6 0.5 0.999999} {
+        set got [spec_must_pass [release_frac_spec release_frac_ok $v] spec::release_frac]
+        if {$got != $v} { fail "release_frac $v in the copy: returned $got" }
+    }
+}
+fault "spec::release_frac fails with the row missing, empty, not a number, at 0 or 1, or past either" {
+    set f [release_frac_spec release_frac_missing none]
+    spec_must_fail $f spec::release_frac "*table 'three_state' has no row 'release_frac'*"
+    foreach v {"" nokit 0.1x 0 0.0 -1e-6 1 1.0 1.000001 2} {
+        set f [release_frac_spec release_frac_bad $v]
+        spec_must_fail $f spec::release_frac "spec three_state release_frac: '$v' is not a fraction between 0 and 1"
+    }
+}
