@@ -42,7 +42,9 @@
 #               (bench/resim_three_state.sp; the same driver on the three_state input, the same loads
 #               and limits): enable, the output floating at the rail opposite the one it goes to (an .ic
 #               on its node, nothing holding it after time 0) with the load alone, delay and transition at
-#               the spec's thresholds; disable, an ideal source holding the output at the rail opposite
+#               the spec's thresholds, the floating start before the pin's first edge and the driven
+#               level before its second each within resim_settled_frac of its rail (as an arc's output
+#               before each input edge); disable, an ideal source holding the output at the rail opposite
 #               the one the cell drives, the time from the input's delay threshold until that source's
 #               current has fallen to the three_state table's release_frac of its value just before the
 #               edge (simulated once, compared at each load). Each table: the greatest over the states of
@@ -96,6 +98,11 @@ namespace eval resim {
     variable heartbeat_ms 30000  ;# a progress line at least this often while ngspice runs
     variable table_kinds {cell_rise cell_fall rise_transition fall_transition}
     variable input_entries {capacitance rise_capacitance fall_capacitance rise_capacitance_range fall_capacitance_range}
+    variable enable_window_ns_per_pf 64 ;# window_ns_per_pf for the three-state deck, divided by the cell's
+                                 ;# drive: an enable copy's output settles more slowly than an arc's
+                                 ;# (etchmux_einv_1 at slow into its index_2[3] load, simulated: 5.3 mV
+                                 ;# short of the rail 2.59 ns after the pin's edge, 0.08 mV after 4.0 ns;
+                                 ;# etchmux_einv_2 into its twice heavier load alike)
     variable rows {}             ;# rows of the run: "ok   ..." or "FAIL ..."
     variable bad 0
     variable compared 0          ;# comparison rows made (pass or fail)
@@ -838,18 +845,20 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
     # Three-state arcs (the spec's section on three-state timing, table three_state), one deck: for each
     # state of the other inputs, the level V the cell drives when on.
     #   enable, into each load: the pin through the driver from a ramp that starts high (off), falls at
-    #     tr (on) and rises at tf; the output carries the load alone and starts floating at the rail
-    #     opposite V (an .ic on its node for the initial operating point, nothing after time 0).
+    #     tr (on) and rises at tf_ts (a window of enable_window_ns_per_pf); the output carries the load
+    #     alone and starts floating at the rail opposite V (an .ic on its node for the initial operating
+    #     point, nothing after time 0).
     #   disable, once: the pin from a ramp that starts low (on) and rises at tr (off); an ideal source
     #     holds the output at the rail opposite V; the time from the pin's delay threshold until that
     #     source's current has fallen to release_frac of its value 0.05 ns before the ramp starts.
     set ts_map {}; set ts_names {}
     if {$ts ne ""} {
-        set frac [spec::value three_state release_frac]
-        if {![string is double -strict $frac] || $frac <= 0 || $frac >= 1} { error "spec three_state release_frac '$frac' is not a fraction between 0 and 1" }
+        set frac [spec::release_frac]
         set others [lsearch -all -inline -not -exact $ins $ts]
         set copies ""; set measures ""
-        set before [format %g [expr {$tr - 0.05}]]n; set after [format %g [expr {$tf - 0.05}]]n
+        variable enable_window_ns_per_pf
+        set tf_ts [format %.4g [expr {$tr + max($window_ns, $enable_window_ns_per_pf * $heaviest / [dict get $sc drive])}]]
+        set before [format %g [expr {$tr - 0.05}]]n; set after [format %g [expr {$tf_ts - 0.05}]]n
         foreach s [all_states $others] {
             set v [spec_value $sc [dict merge $s [list $ts 0]]]
             set opposite [expr {$v ? 0 : $vs}]
@@ -877,7 +886,7 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
             incr k
         }
         lappend decks three_state [fill resim_three_state.sp [dict merge $base [dict create COPIES $copies MEASURES $measures \
-            T_FIRST ${tr}n T_FIRST_END [expr {$tr + $ramp_ns}]n T_SECOND ${tf}n T_SECOND_END [expr {$tf + $ramp_ns}]n T_END [expr {2 * $tf}]n]]]
+            T_FIRST ${tr}n T_FIRST_END [expr {$tr + $ramp_ns}]n T_SECOND ${tf_ts}n T_SECOND_END [expr {$tf_ts + $ramp_ns}]n T_END [expr {2 * $tf_ts}]n]]]
     }
 
     progress "$tag: [expr {[llength $decks] / 2}] ngspice decks (leakage, capacitance, arcs per input[expr {$ts eq "" ? "" : ", three-state arcs"}]), $jobs at once"
@@ -944,6 +953,9 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
     if {$ts ne ""} {
         set a [values [dict get $logs three_state] $ts_names "$tag three_state"]
         set ts_sims [three_state_sims $ts_map $a $load_indices $level_lo $level_hi $frac]
+        # Each enable copy starts floating at the opposite rail and is driven to its level before the
+        # pin's second edge: within resim_settled_frac of those rails.
+        enable_settle_rows $ts_map $a $vs $settled $tag $out $i2
     }
     foreach g [dict get $exp groups] {
       set gk [dict get $g key]
@@ -984,15 +996,38 @@ proc resim::cell {cell corner exp L netlist rundir jobs} {
 
 # A row for an arc copy's output level Y (V) before the input's EDGE (first, second): it passes within
 # SETTLED (V: resim_settled_frac x the supply VS) of a rail, else the window before that edge was too
-# short. Returns 1 when it passed.
-proc resim::settle_row {what y edge vs settled} {
-    set off [expr {min(abs($y), abs($vs - $y))}]
+# short. With RAIL (V), within SETTLED of that rail alone (an enable copy: the floating start before the
+# first edge, the driven level before the second), and WHY says what a level away from it means.
+# Returns 1 when it passed.
+proc resim::settle_row {what y edge vs settled {rail ""} {why "the window was too short"}} {
+    if {$rail eq ""} {
+        set off [expr {min(abs($y), abs($vs - $y))}]
+        set from "a rail"
+    } else {
+        set off [expr {abs($y - $rail)}]
+        set from [format "the rail at %g V" $rail]
+    }
     if {$off > $settled} {
-        fail_row [format "%s: the output sat at %.6g V before the input's %s edge, %.3g V from a rail (limit resim_settled_frac, %.3g V): the window was too short" $what $y $edge $off $settled]
+        fail_row [format "%s: the output sat at %.6g V before the input's %s edge, %.3g V from %s (limit resim_settled_frac, %.3g V): %s" $what $y $edge $off $from $settled $why]
         return 0
     }
-    pass_row [format "%s: the output settled within %.3g V of a rail before the input's %s edge" $what $off $edge]
+    pass_row [format "%s: the output settled within %.3g V of %s before the input's %s edge" $what $off $from $edge]
     return 1
+}
+
+# The settle rows of a three-state cell's enable copies (MAP as resim::three_state_sims takes it, A the
+# measured values): before the pin's first edge (it falls: on) the floating output at the rail opposite
+# the level V the cell drives, as its .ic set it; before the second edge (it rises: off) the output at
+# V, the cell having driven it there. Both within SETTLED (V: resim_settled_frac x the supply VS). TAG and
+# OUT name the cell, corner and output; I2 the loads of the spec's index_2.
+proc resim::enable_settle_rows {map a vs settled tag out i2} {
+    foreach c $map {
+        if {[dict get $c kind] ne "enable"} continue
+        set k [dict get $c k]; set v [dict get $c v]; set j [dict get $c load]
+        set what "$tag [dict get $c pin] -> $out three_state_enable when [state_word [dict get $c state]], load index_2\[$j\] [lindex $i2 $j] pF"
+        settle_row $what [dict get $a ya$k] first $vs $settled [expr {$v ? 0 : $vs}] "the floating output did not start at the rail opposite the one the cell drives"
+        settle_row $what [dict get $a yb$k] second $vs $settled [expr {$v ? $vs : 0}] "the output had not reached the level the cell drives: the window was too short"
+    }
 }
 
 # The three-state copies' figures, one item per state of the other inputs, group type and load:

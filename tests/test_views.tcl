@@ -1312,3 +1312,93 @@ fault "resim: an output just past resim_settled_frac from a rail before an edge 
         interp delete $i
     }
 }
+
+# ---- the settled output of a three-state cell's enable copies (resim_settled_frac) ----
+
+# Planted patches on the enable copies alone, each run on the committed typ Liberty of the three-state
+# cell: the pin's second edge 1 ns after its first (the heavier load's output has not reached the level
+# the cell drives), and the floating output started 1.5 x resim_settled_frac of the supply off the rail
+# opposite that level. Each fails on its settle rows and on nothing else.
+foreach {patch edge why loads} {
+    resim-short-enable-window.patch second "the output had not reached the level the cell drives" {3}
+    resim-enable-start-off-rail.patch first "the floating output did not start at the rail opposite the one the cell drives" {0 3}
+} {
+    fault "resim three-state: planted patch $patch fails, naming each enable copy's output that sat off its rail before the pin's $edge edge" [list apply {{patch edge why loads} {
+        if {$::tcell eq ""} { fail "the spec's pins table has no cell with a three_state input" }
+        set name [file rootname $patch]
+        set d [tl::source_copy $name]
+        tl::apply_patch $patch $d
+        set s [tl::scratch ${name}_lib]
+        file copy -force $::tlib_src $s/
+        set row "FAIL \[^\n\]* TE_B -> Z three_state_enable when \[^\n\]*: the output sat at \[^\n\]* before the input's $edge edge, \[^\n\]*resim_settled_frac\[^\n\]*: $why"
+        set out [expect_fail_with "patched resim" $row \
+            $::tclsh $d/flow/resim.tcl -root $d -cell $::tcell -corner $::typ -lib $s/$::typlib -build $::vb -report $s/report.txt]
+        set fails [lsearch -all -inline -glob [split $out \n] "FAIL *"]
+        foreach f $fails { if {![regexp -- $row $f]} { fail "a row of another kind: $f" } }
+        # Both states of A (the level the cell drives is 1, then 0) at each load named.
+        foreach j $loads {
+            foreach w {!A A} {
+                if {![llength [lsearch -all -glob $fails "* three_state_enable when $w, load index_2\\\[$j\\\] *"]]} { fail "no failed row when $w at load index_2\[$j\]: $fails" }
+            }
+        }
+    }} $patch $edge $why $loads]
+}
+
+# resim::settle_row with a rail and resim::enable_settle_rows on made-up measurements: each enable copy's
+# level before the pin's first edge judged against the rail opposite the one the cell drives, before its
+# second against that level; just past resim_settled_frac of the supply fails, just inside passes, at
+# each rail, each edge and each corner; a level at the other rail fails whatever its distance to a rail;
+# a disable copy gives no settle row.
+fault "resim three-state: an enable copy's output just past resim_settled_frac from its rail before either edge of the pin fails its row, just inside passes, at each rail and corner" {
+    set i [interp create]
+    try {
+        $i eval [list set ::argv0 enable_settle]
+        $i eval [list source [file join $::tl::root flow resim.tcl]]
+        foreach r [spec::table corners] {
+            set vs [dict get $r supply_v]
+            set lim [expr {[spec::limit resim_settled_frac] * $vs}]
+            foreach rail [list 0.0 $vs] {
+                set in [expr {$rail == 0 ? 1 : -1}]
+                foreach {y want} [list [expr {$rail + $in * $lim * 0.99}] 1 [expr {$rail + $in * $lim * 1.01}] 0 $rail 1 \
+                        [expr {$rail - $in * $lim * 1.01}] 0 [expr {$vs - $rail}] 0] {
+                    foreach edge {first second} {
+                        $i eval {set resim::rows {}}
+                        set got [$i eval [list resim::settle_row "case" $y $edge $vs $lim $rail "why"]]
+                        set rows [$i eval {set resim::rows}]
+                        if {$got != $want} { fail "[dict get $r corner]: level $y V before the $edge edge, rail $rail V (limit $lim V): gave $got, want $want" }
+                        if {[llength $rows] != 1 || [string match "FAIL *" [lindex $rows 0]] != !$want} { fail "[dict get $r corner]: level $y V, rail $rail V: rows $rows" }
+                        if {!$want && ![string match "*before the input's $edge edge*: why" [lindex $rows 0]]} { fail "the row does not name the edge and the reason: $rows" }
+                    }
+                }
+            }
+            # Two enable copies (V = 1, V = 0) and one disable copy. Copy 1 (V = 1) starts at 0 V and is
+            # driven to VS; copy 2 (V = 0) starts at VS and is driven to 0 V. Each level in turn moved
+            # just past the limit toward the middle.
+            set map [list [dict create k 1 pin EN kind enable state {B 0} v 1 load 0] [dict create k 2 pin EN kind enable state {B 1} v 0 load 3] \
+                          [dict create k 3 pin EN kind disable state {B 0} v 1]]
+            set good [dict create ya1 0.0 yb1 $vs ya2 $vs yb2 0.0 i03 1e-4 ie3 1e-9]
+            set past [expr {$lim * 1.01}]; set inside [expr {$lim * 0.99}]
+            foreach {key move edge} [list ya1 $past first yb1 -$past second ya2 -$past first yb2 $past second \
+                    "" 0 "" ya1 $inside "" yb2 $inside ""] {
+                set a $good
+                if {$key ne ""} { dict set a $key [expr {[dict get $good $key] + $move}] }
+                $i eval {set resim::rows {}}
+                $i eval [list resim::enable_settle_rows $map $a $vs $lim tag Z {0.001 0.01 0.02 0.04}]
+                set rows [$i eval {set resim::rows}]
+                if {[llength $rows] != 4} { fail "[dict get $r corner]: [llength $rows] rows for two enable copies, want 4 (two each, none for the disable copy): $rows" }
+                set fails [lsearch -all -inline -glob $rows "FAIL *"]
+                if {$edge eq ""} {
+                    if {[llength $fails]} { fail "[dict get $r corner]: [expr {$key eq "" ? "rail levels" : "$key just inside"}] failed: $fails" }
+                    continue
+                }
+                set copy [string index $key end]
+                set w [expr {$copy == 1 ? "!B" : "B"}]
+                if {[llength $fails] != 1 || ![string match "FAIL tag EN -> Z three_state_enable when $w, load index_2\\\[[expr {$copy == 1 ? 0 : 3}]\\\]*before the input's $edge edge*" [lindex $fails 0]]} {
+                    fail "[dict get $r corner]: $key just past the limit: failed rows $fails"
+                }
+            }
+        }
+    } finally {
+        interp delete $i
+    }
+}
