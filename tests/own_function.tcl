@@ -4,6 +4,8 @@
 # comparison's procedures (flow/charlib.tcl, flow/liberty.tcl, flow/kitcompare.tcl), so that the expected
 # values of those tests are computed another way than the figures they judge. The cells and corners
 # themselves are read with spec::cells and spec::corners (reading the specification, not code under test).
+# The three-state cells too (the procedures named ts_): the three_state input, the leakage states, the
+# combinational arcs of the enabled states and the enable and disable arcs, from the spec's pins table.
 
 # A corner's suffix as the kit names its Liberty files: typ, 1.20 V, 25 C -> typ_1p20V_25C; -40 C -> m40C.
 proc own_corner_suffix {corner} {
@@ -38,22 +40,47 @@ proc own_value {expr state} {
     return [expr "($expr) ? 1 : 0"]
 }
 proc own_when {state} { return [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] &] }
-# The three_state input of a cell from the spec's pins row (its three_state column), "" for "-".
-proc own_three_state {cell} {
+proc own_mean {values} {
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + $v}] }
+    return [expr {$sum / [llength $values]}]
+}
+
+# ---- three-state cells ----
+
+# The three_state input of a project cell (the pins table's three_state column), "" for "-".
+proc ts_input {cell} {
     set t [dict get [spec::row pins $cell] three_state]
     return [expr {$t eq "-" ? "" : $t}]
 }
-# The arcs the function gives: {pin when sense} for every state of the other inputs in which the output
-# follows the pin; for a three-state cell, only the states in which it drives (its three_state input 0),
-# and none from the three_state input itself (its enable and disable groups are no combinational arcs).
-proc own_arcs {cell} {
+# The cells of the pins table with a three_state input, in its order.
+proc ts_cells {} { return [lmap c [spec::cells] {expr {[ts_input $c] ne "" ? $c : [continue]}}] }
+# The `when` texts of a cell's leakage states (spec table liberty, leakage and leakage_three_state): every
+# state of the inputs; a three-state cell's name the output after the inputs: an enabled state once with
+# the value the function gives, a disabled state twice, the output at 0 and at 1.
+proc ts_leak_whens {cell} {
     lassign [own_pins $cell] ins out expr
-    set ts [own_three_state $cell]
+    set ts [ts_input $cell]
+    set whens {}
+    foreach s [own_states $ins] {
+        if {$ts eq ""} { lappend whens [own_when $s]; continue }
+        if {![dict get $s $ts]} {
+            lappend whens "[own_when $s]&[expr {[own_value $expr $s] ? $out : "!$out"}]"
+        } else {
+            lappend whens "[own_when $s]&!$out" "[own_when $s]&$out"
+        }
+    }
+    return $whens
+}
+# The combinational arcs {pin when sense}: every state of the other inputs in which the output follows the
+# pin; for a three-state cell only the states with its three_state input at 0, and none from that input.
+proc ts_comb_arcs {cell} {
+    lassign [own_pins $cell] ins out expr
+    set ts [ts_input $cell]
     set arcs {}
     foreach pin $ins {
         if {$pin eq $ts} continue
-        set others [lsearch -all -inline -not -exact $ins $pin]
-        foreach s [own_states $others] {
+        foreach s [own_states [lsearch -all -inline -not -exact $ins $pin]] {
             if {$ts ne "" && [dict get $s $ts]} continue
             set lo [own_value $expr [concat $s [list $pin 0]]]
             set hi [own_value $expr [concat $s [list $pin 1]]]
@@ -62,30 +89,24 @@ proc own_arcs {cell} {
     }
     return $arcs
 }
-proc own_mean {values} {
-    set sum 0.0
-    foreach v $values { set sum [expr {$sum + $v}] }
-    return [expr {$sum / [llength $values]}]
-}
-# The leakage states of a cell as the spec's liberty table names them (leakage, leakage_three_state):
-# the `when` texts in order. Every state of the inputs, first input least significant; a three-state cell's
-# name the output too: an enabled state once, with the function's value, a disabled state twice (output 0,
-# then 1).
-proc own_leakage_whens {cell} {
+# The enable and disable arcs of a three-state cell, {kind pin sense when value} for each state of the
+# other inputs: the enable (the three_state input falling) negative_unate, taking the output to VALUE;
+# the disable (rising) positive_unate, from VALUE. Empty for a cell that always drives.
+proc ts_arcs {cell} {
     lassign [own_pins $cell] ins out expr
-    set ts [own_three_state $cell]
-    set out_whens {}
-    set n [llength $ins]
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set s {}
-        set i 0
-        foreach p $ins { lappend s $p [expr {($k >> $i) & 1}]; incr i }
-        if {$ts eq ""} { lappend out_whens [own_when $s]; continue }
-        if {![dict get $s $ts]} {
-            lappend out_whens "[own_when $s]&[expr {[own_value $expr $s] ? $out : "!$out"}]"
-        } else {
-            lappend out_whens "[own_when $s]&!$out" "[own_when $s]&$out"
+    set ts [ts_input $cell]
+    if {$ts eq ""} { return {} }
+    set arcs {}
+    foreach {kind sense} {enable negative_unate disable positive_unate} {
+        foreach s [own_states [lsearch -all -inline -not -exact $ins $ts]] {
+            lappend arcs [list $kind $ts $sense [own_when $s] [own_value $expr [concat $s [list $ts 0]]]]
         }
     }
-    return $out_whens
+    return $arcs
+}
+# The Liberty tables an arc of ts_arcs gives (spec table liberty, three_state_arcs): enable to 1 cell_rise
+# and rise_transition, to 0 cell_fall and fall_transition; disable from 1 (1->Z) cell_fall, from 0 cell_rise.
+proc ts_kinds {kind value} {
+    if {$kind eq "enable"} { return [expr {$value ? {cell_rise rise_transition} : {cell_fall fall_transition}}] }
+    return [expr {$value ? {cell_fall} : {cell_rise}}]
 }

@@ -16,7 +16,6 @@ proc read_case {name} {
 }
 
 source [file join $::tl::root tests own_function.tcl]
-source [file join $::tl::root tests own_three_state.tcl]
 proc supply_of {corner} { return [spec::value corners $corner supply_v] }
 
 # A source copy with table NAME emptied in its docs/spec.md.
@@ -303,7 +302,7 @@ gate "char::collect: made-up logs within every limit pass at every corner, and h
         set r [collect_made_up $corner {}]
         set cell [lindex [spec::cells] 0]
         lassign [own_pins $cell] ins
-        set want [expr {(1 << [llength $ins]) + [llength $ins] + [llength [own_arcs $cell]]}]
+        set want [expr {(1 << [llength $ins]) + [llength $ins] + [llength [ts_comb_arcs $cell]]}]
         if {[char::check_entries $r] != $want} { fail "$corner: [char::check_entries $r] entries, want $want" }
     }
 }
@@ -330,7 +329,7 @@ foreach {what figure kind} {
             short_high { set val [expr {$v - 1.01 * $vlim * $v}] }
             beyond_low { set val [expr {-1.01 * $vlim * $v}] }
         }
-        set pos [lindex [own_arcs [lindex [spec::cells] 0]] 0 2]
+        set pos [lindex [ts_comb_arcs [lindex [spec::cells] 0]] 0 2]
         if {$pos ne "positive_unate"} { fail "the first arc is not positive: the case assumes it" }
         foreach corner $corners {
             set edits [expr {$corner eq $bad ? [list arc0_slew$i $figure $val] : {}}]
@@ -524,10 +523,11 @@ fault "char::disable_time: a holding current that never falls to the spec's rele
     if {![catch {char::disable_time $w 50e-12 $v test} msg]} { fail "passed: $msg" }
     if {![string match "*release_frac*" $msg]} { fail "the failure does not name release_frac: $msg" }
 }
-fault "char::disable_time: no current before the edge fails" {
+fault "char::disable_time: no current before the edge fails, naming the holding source" {
     set v [supply_of [lindex [spec::corners] 0]]
     set w [made_up_disable 50e-12 100e-12 $v 0.0 120e-12 200e-12 600e-12 0.5e-12]
     if {![catch {char::disable_time $w 50e-12 $v test} msg]} { fail "passed: $msg" }
+    if {$msg ne "test: no current through the holding source before the edge"} { fail "another failure: $msg" }
 }
 fault "char::read_columns: a garbled line of a disable run's data fails" {
     set d [tl::scratch garbled_dat]

@@ -9,7 +9,6 @@ source [file join $::tl::root flow verilog.tcl]
 # ---- this file's own helpers (none calls the code under test) ----
 
 source [file join $::tl::root tests own_function.tcl]
-source [file join $::tl::root tests own_three_state.tcl]
 
 proc own_liberty_value {func state} {
     foreach {p v} $state { regsub -all "\\m$p\\M" $func $v func }
@@ -213,6 +212,120 @@ foreach where {lib build/lib} {
     }
 }
 
+# ---- each output's min_capacitance and max_capacitance: the spec's rows for the cell's drive ----
+
+# The output pins of every cell group of a Liberty TEXT, read here with the tests' own brace reader
+# (tl::brace_block), not the flow's: {cell {min MIN max MAX} ...}, MIN or MAX "" when the pin has no such
+# attribute, "twice" when it has it more than once. An error when a cell has no output pin or two.
+proc own_output_caps {text} {
+    set out {}
+    set from 0
+    while {![catch {tl::brace_block $text {\n\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{} $from} r]} {
+        lassign $r s o c
+        regexp -start $s {cell\s*\(\s*"?([A-Za-z0-9_]+)} $text -> cell
+        set body [string range $text $o $c]
+        set outs {}
+        set at 0
+        while {![catch {tl::brace_block $body {pin\s*\(\s*"?[A-Za-z0-9_]+"?\s*\)\s*\{} $at} p]} {
+            lassign $p ps po pc
+            set pin [string range $body $po $pc]
+            # The pin's own attributes: its text outside the groups nested in it.
+            set own $pin
+            while {![catch {tl::brace_block $own {\n\s*\w+\s*\([^)]*\)\s*\{} 0} q]} {
+                lassign $q qs qo qc
+                set own [string replace $own [expr {$qs + 1}] $qc ""]
+            }
+            if {[regexp {\mdirection\s*:\s*output\s*;} $own]} {
+                set caps {}
+                foreach a {min max} {
+                    set got [regexp -all -inline "\\m${a}_capacitance\\s*:\\s*(\[^;\\s\]+)\\s*;" $own]
+                    dict set caps $a [expr {[llength $got] == 0 ? "" : ([llength $got] == 2 ? [lindex $got 1] : "twice")}]
+                }
+                lappend outs $caps
+            }
+            set at [expr {$pc + 1}]
+        }
+        if {[llength $outs] != 1} { error "cell $cell has [llength $outs] output pins" }
+        dict set out $cell [lindex $outs 0]
+        set from [expr {$c + 1}]
+    }
+    return $out
+}
+# The spec's liberty table row NAME, read here from the specification's text.
+proc own_liberty_row {name} {
+    if {![regexp -line "^\\| $name \\| (\[^|\]*) \\|" [tl::read_file [file join $::tl::root docs spec.md]] -> v]} { error "the spec's liberty table has no row $name" }
+    return [string trim $v]
+}
+# The problems of a Liberty TEXT's outputs against the spec, for every cell of the pins table: the
+# output's max_capacitance the row max_capacitance_pf_x<drive>, its min_capacitance the first load of
+# index_2_load_pf_x<drive>, the drive the number the cell's name ends in. A cell missing is a problem.
+proc own_cap_problems {text} {
+    set caps [own_output_caps $text]
+    set problems {}
+    foreach cell [spec::cells] {
+        if {![regexp {_(\d+)$} $cell -> drive]} { error "cell $cell: its name ends in no drive" }
+        if {![dict exists $caps $cell]} { lappend problems "$cell: no cell group"; continue }
+        set want [dict create max [own_liberty_row max_capacitance_pf_x$drive] min [lindex [own_liberty_row index_2_load_pf_x$drive] 0]]
+        foreach a {max min} {
+            set got [dict get $caps $cell $a]
+            if {![string is double -strict $got] || $got != [dict get $want $a]} {
+                lappend problems "$cell: output ${a}_capacitance '$got', the spec's [dict get $want $a] for drive $drive"
+            }
+        }
+    }
+    return $problems
+}
+foreach where {lib build/lib} {
+    foreach corner [spec::corners] {
+        gate "$where/[own_libname $corner].lib: every cell's output max_capacitance (and min_capacitance) is the spec's for its drive" [list apply {{where corner} {
+            set text [tl::read_file [file join $::tl::root $where [own_libname $corner].lib]]
+            set p [own_cap_problems $text]
+            if {[llength $p]} { fail [join $p "; "] }
+            # Both drives of the spec are judged.
+            set drives [lsort -unique [lmap c [spec::cells] {regexp -inline {\d+$} $c}]]
+            if {[llength $drives] < 2} { fail "the pins table has cells of drive(s) $drives only: max_capacitance_pf_x1 and _x2 are not both judged" }
+        }} $where $corner]
+    }
+}
+# A copy of the typical library of lib/ with cell CELL's output line NAME edited by SCRIPT (on the
+# line's text l; "" deletes it).
+proc cap_edited {cell name script} {
+    set t [tl::read_file [file join $::tl::root lib [own_libname [lindex [spec::corners] 0]].lib]]
+    lassign [tl::brace_block $t "\n\\s*cell \\($cell\\)"] s o c
+    if {![regexp -indices -start $o "\n\[ \]*$name : \[^;\]+;" $t m] || [lindex $m 0] > $c} { error "$cell has no $name" }
+    set l [string range $t [expr {[lindex $m 0] + 1}] [lindex $m 1]]
+    set new [apply [list l $script] $l]
+    if {$new eq $l} { error "the edit of $cell's $name changed nothing" }
+    if {$new eq ""} { return [string replace $t [lindex $m 0] [lindex $m 1] ""] }
+    return [string replace $t [expr {[lindex $m 0] + 1}] [lindex $m 1] $new]
+}
+# Each cell in turn: its max_capacitance given the other drive's row (just past: the next drive's value
+# is the nearest other figure the spec names), deleted, or written twice fails on that cell alone.
+foreach cell [spec::cells] {
+    fault "Liberty output capacitances: $cell's max_capacitance set to another drive's row, removed, or written twice fails on $cell alone" [list apply {{cell} {
+        regexp {_(\d+)$} $cell -> drive
+        set other [expr {$drive == 1 ? 2 : 1}]
+        set v [own_liberty_row max_capacitance_pf_x$other]
+        foreach {what script} [list "the x$other row" "regsub {: \[^;\]+;} \$l {: $v;}" removed {return ""} twice {return "$l\n$l"}] {
+            set p [own_cap_problems [cap_edited $cell max_capacitance $script]]
+            if {[llength $p] != 1 || ![string match "$cell: output max_capacitance *" [lindex $p 0]]} { fail "$what: problems $p, want one naming $cell's max_capacitance" }
+        }
+        # min_capacitance moved to the next load of index_2.
+        set next [lindex [own_liberty_row index_2_load_pf_x$drive] 1]
+        set p [own_cap_problems [cap_edited $cell min_capacitance "regsub {: \[^;\]+;} \$l {: $next;}"]]
+        if {[llength $p] != 1 || ![string match "$cell: output min_capacitance *" [lindex $p 0]]} { fail "min_capacitance $next: problems $p" }
+    }} $cell]
+}
+fault "Liberty output capacitances: a library without one cell of the pins table, or with a cell of two outputs, fails" {
+    set t [tl::read_file [file join $::tl::root lib [own_libname [lindex [spec::corners] 0]].lib]]
+    set cell [lindex [spec::cells] end]
+    lassign [tl::brace_block $t "\n\\s*cell \\($cell\\)"] s o c
+    set p [own_cap_problems [string replace $t $s $c ""]]
+    if {$p ne [list "$cell: no cell group"]} { fail "without $cell: problems $p" }
+    set two [string replace $t $o $o "\{\n    pin (Y2) \{\n      direction : output;\n    \}\n"]
+    if {![catch {own_cap_problems $two} msg] || ![string match "*has 2 output pins*" $msg]} { fail "a cell of two outputs: $msg" }
+}
+
 # ---- every figure of build/lib is the characterization results', computed here ----
 
 gate "build/lib Liberty figures are the characterization results: each leakage state, its mean, each input's capacitance mean and range, each timing table (a single group: the entry-wise greatest over the pin's states)" {
@@ -340,10 +453,11 @@ proc first_ts_cell {} {
     if {![llength $cells]} { error "the spec's pins table has no cell with a three_state input" }
     return [lindex $cells 0]
 }
-# Results of the first three-state cell at the first corner with a second enable arc to 1 and a second
-# disable arc from 1 added (a made-up state "nokit"), so that the enable group's cell_rise and
-# rise_transition and the disable group's cell_fall each come from two arcs; the two tables of each cross
-# (each the greater in every other column). ORDER listed or reversed: the order of the arcs.
+# Results of the first three-state cell at the first corner with a second copy of each enable and disable
+# arc added (a made-up state "nokit"), so that every table of the enable group (cell_rise, rise_transition
+# from the arcs to 1, cell_fall, fall_transition from those to 0) and of the disable group (cell_fall from
+# the arcs from 1, cell_rise from those from 0) comes from two arcs; the two tables of each cross (each
+# the greater in every other column). ORDER listed or reversed: the order of the arcs.
 proc made_up_ts_results {order} {
     set cell [first_ts_cell]
     set r [char::read_results $::tl::build $cell [lindex [spec::corners] 0]]
@@ -351,7 +465,6 @@ proc made_up_ts_results {order} {
     set arcs {}
     foreach a [dict get $r three_state_arcs] {
         set kind [dict get $a kind]
-        if {[dict get $a value] != 1} { lappend arcs $a; continue }
         foreach k {0 1} {
             set b $a
             if {$k} { dict set b when nokit; dict set b state {nokit 1} }
@@ -376,14 +489,15 @@ proc made_up_ts_results {order} {
     return $r
 }
 foreach order {listed reversed} {
-    gate "liberty::write on made-up three-state figures ($order): the enable group's cell_rise and rise_transition and the disable group's cell_fall hold the entry-wise greatest of the two arcs that give each" [list apply {{order} {
+    gate "liberty::write on made-up three-state figures ($order): every table of the enable group (cell_rise, rise_transition, cell_fall, fall_transition) and of the disable group (cell_rise, cell_fall) holds the entry-wise greatest of the two arcs that give it" [list apply {{order} {
         set r [made_up_ts_results $order]
         set cell [dict get $r cell]
         lassign [own_pins $cell] ins output
         set ts [ts_input $cell]
         set text [liberty::write [dict get $r corner] [list $r] [dict create $cell 1.0] "test"]
         set groups [timing_of [cell_group [lindex [liberty::groups [liberty::parse $text] library] 0] $cell] $output]
-        foreach {type kind} {three_state_enable cell_rise three_state_enable rise_transition three_state_disable cell_fall} {
+        foreach {type kind} {three_state_enable cell_rise three_state_enable rise_transition three_state_enable cell_fall
+                             three_state_enable fall_transition three_state_disable cell_rise three_state_disable cell_fall} {
             set sense [expr {$type eq "three_state_enable" ? "negative_unate" : "positive_unate"}]
             set tg [dict get $groups [list $ts $sense "" $type]]
             set i 0
