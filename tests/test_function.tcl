@@ -253,14 +253,56 @@ proc ts_standin {name {invert 0}} {
     tl::write_file $d/m.v $m
     return [list $d $cells]
 }
-gate "function gate on the kit's einvn_2 netlist standing in for each three-state cell: passes, both resistors, every corner" {
+# The function gate's resistor as the specification TEXT writes it (the three_state table's row
+# function_pull_kohm), read here apart from flow/spec.tcl and flow/function.tcl.
+proc own_pull_kohm {text} {
+    if {![regexp -line {^\| function_pull_kohm \| *([^| ]+) *\| kohm \|} $text -> v]} { error "the specification has no function_pull_kohm row in kohm" }
+    return $v
+}
+# A run of the gate on the stand-in (ts_standin: folder D, CELLS) judged against the resistor KOHM: the
+# verdict names it for each cell; the report has each cell's 16 rows (4 vectors, 2 resistors, 2 corners),
+# each passing and naming it with its rail; each corner's deck ties every copy's output to its rail by
+# one resistor of KOHM x 1000 ohm, 8 resistors a deck (4 vectors, 2 rails), no other.
+proc ts_standin_pulled {out d cells kohm} {
+    foreach c $cells {
+        assert {[regexp "$c: 4 vectors match the model at [join [dict keys $::supplies] {, }], the output pulled to VDD and to VSS by (\\S+) kohm; the greatest disabled output current \[0-9.]+ nA" $out -> got]} "$c not in the verdict: $out"
+        assert {$got == $kohm} "$c: the verdict names $got kohm, the specification $kohm kohm: $out"
+        set rep [tl::read_file $d/reports/function/function.md]
+        set at [string first "\n## $c\n" $rep]
+        if {$at < 0} { fail "$c: no section in the report: $rep" }
+        set end [string first "\n## " $rep [expr {$at + 1}]]
+        set sect [string range $rep $at [expr {$end < 0 ? "end" : $end}]]
+        set rows [regexp -all -inline -line {^\| (\S+) \| \d \| A=\d TE_B=\d \| (\S+) kohm to (VDD|VSS) \| .* \| pass \|$} $sect]
+        assert {[llength $rows] == 4 * 16} "$c: [expr {[llength $rows] / 4}] passing rows in its section of the report, want 16: $sect"
+        foreach {- corner r rail} $rows { assert {$r == $kohm} "$c $corner: a report row names $r kohm to $rail, the specification $kohm kohm" }
+        foreach corner [dict keys $::supplies] {
+            set deck [tl::read_file $d/function/$c/$c.$corner.sp]
+            set res [regexp -all -inline -line {^R\S+ (\S+) (\S+) (\S+)$} $deck]
+            assert {[llength $res] == 4 * 8} "$c $corner: [expr {[llength $res] / 4}] resistors in the deck, want 8: $deck"
+            foreach {- from rail ohm} $res {
+                assert {$rail in {VDD VSS} && [string match "*_out" $from]} "$c $corner: a resistor from $from to $rail"
+                assert {[string is double -strict $ohm] && $ohm == $kohm * 1000} "$c $corner: a resistor of '$ohm' ohm, the specification gives $kohm kohm"
+            }
+        }
+    }
+}
+gate "function gate on the kit's einvn_2 netlist standing in for each three-state cell: passes, both resistors of the spec's function_pull_kohm, every corner" {
     lassign [ts_standin ts_standin] d cells
     set out [so::expect_pass function.tcl -build $d -cell $cells -model $d/m.v]
-    foreach c $cells {
-        assert {[regexp "$c: 4 vectors match the model at [join [dict keys $supplies] {, }], the output pulled to VDD and to VSS by \[0-9.]+ kohm; the greatest disabled output current \[0-9.]+ nA" $out]} "$c not in the verdict: $out"
-    }
-    set rep [tl::read_file $d/reports/function/function.md]
-    assert {[regexp -all -line {^\| \S+ \| \d \| A=\d TE_B=\d \| \S+ kohm to (VDD|VSS) \| .* \| pass \|$} $rep] == 16 * [llength $cells]} "the report has not 16 passing rows a cell: $rep"
+    ts_standin_pulled $out $d $cells [own_pull_kohm [tl::read_file [file join $::tl::root docs spec.md]]]
+}
+# The resistor follows the specification: a copy with function_pull_kohm at other values (below and above
+# the spec's) puts that resistor in every deck and names it in the report and the verdict.
+foreach kohm {47 220} {
+    gate "function gate on the stand-in with function_pull_kohm $kohm in a specification copy: the decks, the report and the verdict follow it" [list apply {{kohm} {
+        set t [tl::read_file [file join $::tl::root docs spec.md]]
+        if {[own_pull_kohm $t] == $kohm} { fail "the specification already gives $kohm kohm: the case shows nothing" }
+        if {[regsub -line {^(\| function_pull_kohm \|) [^|]+ \|} $t "\\1 $kohm |" t2] != 1} { fail "no function_pull_kohm row to edit" }
+        lassign [ts_standin ts_standin_pull_$kohm] d cells
+        tl::write_file $d/spec.md $t2
+        set out [so::expect_pass function.tcl -build $d -cell $cells -model $d/m.v -spec $d/spec.md]
+        ts_standin_pulled $out $d $cells $kohm
+    }} $kohm]
 }
 fault "function gate on the stand-in with its enable sense inverted fails, naming vector, resistor and corner" {
     lassign [ts_standin ts_standin_inverted 1] d cells
