@@ -7,9 +7,11 @@
 # that inverts one input, bufif0 for one that passes one input, else bufif0 driven by a wire that carries
 # the function. Its specify delays: from every other input the combinational groups, as for a cell that
 # always drives; from the three_state input one path with the six delays (01, 10, 0z, z1, 1z, z0), which
-# Icarus Verilog compiles under -gspecify without a warning; no run of the flow times them (0z is the three_state_disable group's cell_rise, 1z its cell_fall,
-# z1 the three_state_enable group's cell_rise, z0 its cell_fall; 01 and 10, which the enable pin never
-# causes, repeat z1 and z0).
+# Icarus Verilog compiles under -gspecify without a warning (0z is the three_state_disable group's
+# cell_rise, 1z its cell_fall, z1 the three_state_enable group's cell_rise, z0 its cell_fall; 01 and 10,
+# which the enable pin never causes, repeat z1 and z0). The gate does not time them; tests/test_verilog.tcl
+# times the committed model in Icarus Verilog: each three-state cell's z->1, 1->z, z->0, 0->z and its A
+# path's rise and fall come after the committed typ Liberty's figure, to Icarus's 1 ps.
 # Icarus Verilog then compiles the file and runs it over every input state against the spec's function.
 # The run's output must be, line for line, every input state of every cell with the spec's function's
 # value, or z for a three-state cell whose three_state input is 1 (verilog::run_check compares the whole

@@ -252,3 +252,123 @@ gate "verilog: the muxes' modules written from the committed typ Liberty equal l
         assert {[module_text $t $c] eq [module_text $vt $c]} "$c: the module differs"
     }
 }
+
+# ---- the specify delays timed in Icarus Verilog ----
+
+# A timed bench of CELL's module in the Verilog file VFILE (compiled with -gspecify, as flow/verilog.tcl
+# compiles): from a disabled start, the three_state input falls with A = 0 (Z: z->1), rises (1->z); A
+# rises while disabled; the input falls (z->0), rises (0->z), falls again; then A falls (Z 0->1) and rises
+# (1->0). Each edge comes 10 ns after the one before. Returns {edge {from to delay} ...} for the named
+# edges z1, 1z, z0, 0z, A_rise, A_fall: the output's first change after the edge, its values before and
+# after and the time from the edge (ns, as Icarus prints it at 1 ps). An edge the output does not follow
+# gives {from to ""}.
+proc timed_edges {vfile cell dir} {
+    set ts [dict get $::ts_of $cell]
+    set steps [list z1 "$ts = 0;" 1z "$ts = 1;" - "A = 1;" z0 "$ts = 0;" 0z "$ts = 1;" - "$ts = 0;" A_rise "A = 0;" A_fall "A = 1;"]
+    set tb "`timescale 1ns/1ps\nmodule timed_tb;\n  reg A, $ts; wire Z;\n  $cell dut (.Z(Z), .A(A), .$ts\($ts));\n"
+    append tb "  always @(Z) \$display(\"Z %.4f %b\", \$realtime, Z);\n  initial begin\n    A = 0; $ts = 1;\n"
+    foreach {name step} $steps { append tb "    #10 \$display(\"EDGE $name %.4f\", \$realtime); $step\n" }
+    append tb "    #10 \$finish;\n  end\nendmodule\n"
+    tl::write_file $dir/timed_tb.v $tb
+    lassign [tl::run iverilog -gspecify -o $dir/timed.vvp $dir/timed_tb.v $vfile] code out
+    if {$code || [regexp -nocase {warning|error|sorry} $out]} { error "iverilog on $vfile: $out" }
+    lassign [tl::run vvp -n $dir/timed.vvp] code out
+    if {$code} { error "vvp: $out" }
+    # The output's value and time line by line; each edge's first change after it.
+    set events {}
+    foreach l [split $out \n] {
+        if {[regexp {^Z (\S+) (\S)$} $l -> t v]} { lappend events [list Z $t $v]
+        } elseif {[regexp {^EDGE (\S+) (\S+)$} $l -> n t]} { lappend events [list EDGE $t $n]
+        } elseif {[string trim $l] ne "" && ![string match "*finish*" $l]} { error "vvp printed an unparsed line: $l" }
+    }
+    set got {}
+    set z x; set open ""
+    foreach e $events {
+        lassign $e kind t x
+        if {$kind eq "EDGE"} {
+            if {$open ne "" && [lindex $open 0] ne "-"} { dict set got [lindex $open 0] [list $z $z ""] }
+            set open [list $x $t $z]
+            continue
+        }
+        if {$open ne ""} {
+            lassign $open n t0 from
+            if {$n ne "-"} { dict set got $n [list $from $x [format %.4f [expr {$t - $t0}]]] }
+            set open ""
+        }
+        set z $x
+    }
+    if {$open ne "" && [lindex $open 0] ne "-"} { dict set got [lindex $open 0] [list $z $z ""] }
+    return $got
+}
+# The problems of the timed edges GOT against the committed typ Liberty's text LT for CELL: each edge's
+# output change and its delay, the Liberty's figure at verilog.tcl's point (own_specify, this file's own
+# reader) within half of Icarus's 1 ps precision.
+proc timed_problems {got lt cell} {
+    set want [own_specify $lt $cell]
+    lassign [dict get $want [dict get $::ts_of $cell]] - - d0z dz1 d1z dz0
+    lassign [dict get $want A] arise afall
+    set problems {}
+    foreach {edge from to delay} [list z1 z 1 $dz1 1z 1 z $d1z z0 z 0 $dz0 0z 0 z $d0z A_rise 0 1 $arise A_fall 1 0 $afall] {
+        if {![dict exists $got $edge]} { lappend problems "$edge: no such edge in the run"; continue }
+        lassign [dict get $got $edge] f t d
+        if {$f ne $from || $t ne $to} { lappend problems "$edge: the output went $f -> $t, want $from -> $to"; continue }
+        if {abs($d - $delay) > 0.0005 + 1e-9} { lappend problems "$edge: after $d ns, the Liberty gives $delay ns" }
+    }
+    return $problems
+}
+proc committed_typ_lib {} {
+    set corner [lindex [spec::corners] 0]
+    set lib [lindex [glob -nocomplain -directory [file join $::tl::root lib] *_${corner}_*.lib] 0]
+    if {$lib eq ""} { error "no committed Liberty of corner $corner in lib/" }
+    return $lib
+}
+gate "verilog: lib/etchmux_stdcell.v timed in Icarus Verilog: every three-state cell's z->1, 1->z, z->0, 0->z and A->Z rise and fall come after the committed typ Liberty's delays" {
+    if {![llength $ts_cells]} { fail "no three-state cell" }
+    set lt [tl::read_file [committed_typ_lib]]
+    foreach c $ts_cells {
+        set d [tl::scratch timed_$c]
+        set got [timed_edges [file join $::tl::root lib etchmux_stdcell.v] $c $d]
+        set p [timed_problems $got $lt $c]
+        if {[llength $p]} { fail "$c: [join $p {; }]" }
+    }
+}
+# The committed model with two delays of etchmux_einv_1's module (the first three-state cell) swapped:
+# the 0z and 1z of its TE_B path, its z1 and z0, and its A path's rise and fall. Each fails on the two
+# edges swapped and no other.
+foreach {what pattern swap edges} {
+    "0z and 1z of the TE_B path" {^(\s*\(TE_B => Z\) = \()([^,]+), ([^,]+), ([^,]+), ([^,]+), ([^,]+), ([^)]+)(\);)$} {$pre$a, $b, $e, $d, $c0, $f$post} {0z 1z}
+    "z1 and z0 of the TE_B path" {^(\s*\(TE_B => Z\) = \()([^,]+), ([^,]+), ([^,]+), ([^,]+), ([^,]+), ([^)]+)(\);)$} {$pre$a, $b, $c0, $f, $e, $d$post} {z0 z1}
+} {
+    fault "verilog: the committed model with $what swapped fails the timed Icarus run, on those two edges" [list apply {{pattern swap edges} {
+        set c [lindex $::ts_cells 0]
+        set vt [tl::read_file [file join $::tl::root lib etchmux_stdcell.v]]
+        set m [module_text $vt $c]
+        if {![regexp -line $pattern $m line pre a b c0 d e f post]} { fail "no six-delay line in $m" }
+        set bad [subst $swap]
+        if {$bad eq $line} { fail "the swap changed nothing" }
+        set d [tl::scratch timed_swap]
+        tl::write_file $d/m.v [string map [list $m [string map [list $line $bad] $m]] $vt]
+        set p [timed_problems [timed_edges $d/m.v $c $d] [tl::read_file [committed_typ_lib]] $c]
+        set named [lsort [lmap x $p {lindex [split $x :] 0}]]
+        if {$named ne [lsort $edges]} { fail "problems on [join $named {, }], want on [join $edges {, }]: $p" }
+    }} $pattern $swap $edges]
+}
+fault "verilog: the committed model with the A path's rise and fall swapped fails the timed Icarus run, on those two edges" {
+    set c [lindex $ts_cells 0]
+    set vt [tl::read_file [file join $::tl::root lib etchmux_stdcell.v]]
+    set m [module_text $vt $c]
+    if {![regexp -line {^(\s*\(A => Z\) = \()([^,]+), ([^)]+)(\);)$} $m line pre r f post]} { fail "no A path in $m" }
+    set d [tl::scratch timed_swap_a]
+    tl::write_file $d/m.v [string map [list $m [string map [list $line "$pre$f, $r$post"] $m]] $vt]
+    set p [timed_problems [timed_edges $d/m.v $c $d] [tl::read_file [committed_typ_lib]] $c]
+    set named [lsort [lmap x $p {lindex [split $x :] 0}]]
+    if {$named ne {A_fall A_rise}} { fail "problems on [join $named {, }], want on A_fall, A_rise: $p" }
+}
+# The timed reading itself on a made-up module whose output never follows the enable: each edge says so.
+fault "verilog: a timed run whose output never leaves z fails on every edge" {
+    set c [lindex $ts_cells 0]
+    set d [tl::scratch timed_stuck]
+    tl::write_file $d/m.v "`timescale 1ns/1ps\nmodule $c (Z, A, [dict get $ts_of $c]); output Z; input A, [dict get $ts_of $c]; assign Z = 1'bz; endmodule\n"
+    set p [timed_problems [timed_edges $d/m.v $c $d] [tl::read_file [committed_typ_lib]] $c]
+    if {[llength $p] != 6} { fail "[llength $p] problems, want 6 (one an edge): $p" }
+}
