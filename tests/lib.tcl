@@ -13,10 +13,12 @@ namespace eval tl {
 }
 source [file join $::tl::root flow spec.tcl]
 
-proc tl::record {kind name status reason} {
+# The log line (not the results file) ends with the case's wall time, e.g. "[12.3 s]", to find slow cases.
+proc tl::record {kind name status reason {seconds ""}} {
     variable results
     lappend results [list $kind $name $status $reason]
-    puts [format "%-5s %-5s %s%s" $kind $status $name [expr {$reason eq "" ? "" : " -- $reason"}]]
+    set took [expr {$seconds eq "" ? "" : [format " \[%.1f s\]" $seconds]}]
+    puts [format "%-5s %-5s %s%s%s" $kind $status $name [expr {$reason eq "" ? "" : " -- $reason"}] $took]
     flush stdout
 }
 
@@ -25,9 +27,9 @@ proc tl::runbody {kind name body} {
     set code [catch {uplevel #0 $body} msg]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {$code == 0 || $code == 2} {
-        record $kind $name pass ""
+        record $kind $name pass "" $dt
     } else {
-        record $kind $name fail [string range [string map {\n " | "} $msg] 0 600]
+        record $kind $name fail [string range [string map {\n " | "} $msg] 0 600] $dt
     }
 }
 
@@ -168,4 +170,96 @@ proc tl::brace_block {text re {from 0}} {
         if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} { return [list [lindex $m 0] $open $k] } }
     }
     error "block $re not closed"
+}
+
+# ngspice through a memo, for a test file whose cases simulate the same decks again and again (the
+# re-simulation of one extracted netlist judged against many edited copies of a Liberty file): puts a
+# stand-in named ngspice first on PATH for this test process and every process it starts. Called as
+# `ngspice -b DECK -o LOG` (the form flow/resim.tcl uses), the stand-in works out a key from the deck's
+# text with each file it names on a .include or .lib line replaced by that file's text (so a copy of the
+# same netlist in another build folder gives the same key), the .spiceinit beside the deck, the real
+# ngspice's path and PDK_ROOT and PDK; the first run of a key runs the real ngspice and keeps its log
+# and output (only when it exits 0); a later run of the same key gets that log and output, and no second
+# simulation. ngspice is deterministic on one thread (the flow sets OMP_NUM_THREADS=1), so the figures
+# are those a second run would give; any change to a deck, a netlist or a bench is a new key and a real
+# run. Any other form of the command runs the real ngspice. Without ngspice on PATH no stand-in is put
+# there, so a run fails as it would without the memo. Returns the memo's folder ("" when none).
+# The log line of each case says nothing of hits; build/tests/<file>/ngspice_memo/runs.txt lists each
+# call (hit or run) with its key.
+proc tl::ngspice_memo {} {
+    set real [lindex [auto_execok ngspice] 0]
+    if {$real eq ""} { return "" }
+    set d [scratch ngspice_memo]
+    file mkdir [file join $d bin] [file join $d cache]
+    set shim [file join $d bin ngspice]
+    write_file $shim [string map [list @TCLSH@ [info nameofexecutable] @REAL@ [list $real] @CACHE@ [list [file join $d cache]] \
+            @RUNS@ [list [file join $d runs.txt]]] {#!@TCLSH@
+# Stand-in for ngspice written by tests/lib.tcl (tl::ngspice_memo): a memo of the real one's runs.
+set real @REAL@
+set cache @CACHE@
+set runs @RUNS@
+proc run_real {args} {
+    set code [catch {exec -ignorestderr {*}$args 2>@1} out opts]
+    if {$code} {
+        regsub {\n?child process exited abnormally$} $out {} out
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 127}]
+    }
+    return [list $code $out]
+}
+proc note {what key} {
+    global runs
+    set fh [open $runs a]; puts $fh "$what $key [pwd] $::argv"; close $fh
+}
+proc slurp {p} { set fh [open $p rb]; set t [read $fh]; close $fh; return $t }
+if {[llength $argv] != 4 || [lindex $argv 0] ne "-b" || [lindex $argv 2] ne "-o"} {
+    lassign [run_real $real {*}$argv] code out
+    note pass-through -
+    if {$out ne ""} { puts $out }
+    exit $code
+}
+lassign $argv - deck - log
+set text [slurp $deck]
+set key "ngspice memo 1\nreal $real\nPDK_ROOT [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]\nPDK [expr {[info exists env(PDK)] ? $env(PDK) : ""}]\n"
+# The deck's text with each file it names replaced by that file's text: the same deck on a copy of the
+# same netlist in another folder is the same key.
+set body {}; set files {}; set n 0
+foreach line [split $text \n] {
+    if {[regexp -nocase {^(\s*\.(?:include|inc|lib)\s+"?)([^"\s]+)(.*)$} $line -> pre f post]} {
+        append files "file $n\n[expr {[file readable $f] ? [slurp $f] : "(not readable: $f)"}]\n"
+        set line "${pre}(file $n)$post"
+        incr n
+    }
+    lappend body $line
+}
+append key "deck\n[join $body \n]\n$files"
+append key "spiceinit\n[expr {[file exists .spiceinit] ? [slurp .spiceinit] : "(none)"}]\n"
+set tmp [file join $cache key.[pid]]
+set fh [open $tmp wb]; puts -nonewline $fh $key; close $fh
+set sum [lindex [exec sha256sum $tmp] 0]
+file delete $tmp
+set hit [file join $cache $sum]
+if {[file exists $hit.log] && [file exists $hit.out]} {
+    file copy -force $hit.log $log
+    note hit $sum
+    set out [slurp $hit.out]
+    if {$out ne ""} { puts $out }
+    exit 0
+}
+lassign [run_real $real -b $deck -o $log] code out
+note run $sum
+if {$code == 0 && [file exists $log]} {
+    # The output first, then the log: a key is a hit only once both are whole (each renamed into place).
+    foreach {ext src} [list out "" log $log] {
+        set part [file join $cache $sum.$ext.[pid]]
+        if {$ext eq "out"} { set fh [open $part wb]; puts -nonewline $fh $out; close $fh } else { file copy -force $src $part }
+        file rename -force $part $hit.$ext
+    }
+}
+if {$out ne ""} { puts $out }
+exit $code
+}]
+    file attributes $shim -permissions 0755
+    set ::env(PATH) "[file join $d bin]:$::env(PATH)"
+    return $d
 }

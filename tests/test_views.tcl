@@ -3,7 +3,14 @@
 # Liberty entry the specification names, deleted, repeated or joined by an extra one, fails naming it;
 # values just inside each limit pass and just past it fail, on each side; emptied spec tables fail; an
 # option that narrows the check never writes the product's verdict.
+# ngspice runs through the tests' memo (tl::ngspice_memo in tests/lib.tcl): most cases re-simulate the
+# same extracted netlists against edited Liberty copies, so the first run of each deck simulates and a
+# later run of the same deck (same text, same netlist text) reads the log the first one wrote. Every run
+# of flow/views.tcl and flow/resim.tcl still judges its whole input; a case whose edit changes a deck (a
+# planted patch of the re-simulation's code, another netlist) simulates again. The first case below shows
+# the memo's hits and misses on a deck of its own.
 source [file join $::tl::root flow liberty.tcl]
+set memo [tl::ngspice_memo]
 
 set cells [spec::cells]
 set cell [lindex $cells 0]
@@ -188,6 +195,45 @@ proc leak_extremes {path} {
     foreach {- v w} [regexp -all -inline {value : ([^;]+);\s*when : "([^"]+)";} [string range $text $o $e]] { lappend vals [list $w $v] }
     set s [lsort -real -index 1 $vals]
     return [list [lindex $s 0 0] [lindex $s end 0]]
+}
+
+# ---- the tests' ngspice memo ----
+
+gate "ngspice memo (the tests' stand-in): the same deck and netlist text give the first run's log without a second run, in any folder; a changed netlist or deck simulates again" {
+    if {$::memo eq ""} { fail "no ngspice memo: ngspice is not on PATH" }
+    set runs [file join $::memo runs.txt]
+    # One call of the stand-in in folder DIR: {what log}, WHAT its runs.txt line's first word (run, hit).
+    proc memo_call {dir} {
+        set before [expr {[file exists $::memo/runs.txt] ? [llength [split [string trim [tl::read_file $::memo/runs.txt]] \n]] : 0}]
+        file delete [file join $dir divider.log]
+        set here [pwd]; cd $dir
+        try { lassign [tl::run ngspice -b divider.sp -o divider.log] code out } finally { cd $here }
+        if {$code != 0} { error "ngspice exited $code: $out" }
+        set lines [split [string trim [tl::read_file $::memo/runs.txt]] \n]
+        if {[llength $lines] != $before + 1} { error "the stand-in wrote [expr {[llength $lines] - $before}] lines to runs.txt, want 1" }
+        if {![regexp {v\(b\) = ([-+.0-9eE]+)} [tl::read_file [file join $dir divider.log]] -> vb]} { error "no v(b) in the log of $dir" }
+        return [list [lindex $lines end 0] $vb]
+    }
+    proc memo_case {dir r2} {
+        file mkdir $dir
+        tl::write_file [file join $dir divider.sp] "* divider\nv1 a 0 1\n.include [file join $dir r2.spice]\nr1 a b 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+        tl::write_file [file join $dir r2.spice] "r2 b 0 $r2\n"
+    }
+    set d [tl::scratch memo_case]
+    memo_case $d/one 1k
+    lassign [memo_call $d/one] what v
+    if {$what ne "run" || abs($v - 0.5) > 1e-6} { fail "first call: $what, v(b) $v; want run, 0.5" }
+    lassign [memo_call $d/one] what v
+    if {$what ne "hit" || abs($v - 0.5) > 1e-6} { fail "same deck again: $what, v(b) $v; want hit, 0.5" }
+    memo_case $d/two 1k
+    lassign [memo_call $d/two] what v
+    if {$what ne "hit" || abs($v - 0.5) > 1e-6} { fail "the same deck and netlist in another folder: $what, v(b) $v; want hit, 0.5" }
+    memo_case $d/two 3k
+    lassign [memo_call $d/two] what v
+    if {$what ne "run" || abs($v - 0.75) > 1e-6} { fail "the included netlist changed: $what, v(b) $v; want run, 0.75" }
+    tl::write_file $d/two/divider.sp [string map {"r1 a b 1k" "r1 a b 3k"} [tl::read_file $d/two/divider.sp]]
+    lassign [memo_call $d/two] what v
+    if {$what ne "run" || abs($v - 0.5) > 1e-6} { fail "the deck changed: $what, v(b) $v; want run, 0.5" }
 }
 
 # ---- the product ----
