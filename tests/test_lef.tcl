@@ -4,6 +4,10 @@
 # damaged pin where one pin is damaged. Damaged copies of the kit's LEF (a folder standing in for the
 # kit, PDK_ROOT pointing to it) show that the forms are read from the kit's file, not from the check.
 # Grid steps come from the kit's tech LEF (MANUFACTURINGGRID), read here by the test's own code.
+# A case about the first cell's LEF alone runs the check on that cell (-cell; its verdict goes under the
+# scratch build); the product's case, damage.lef_pin on every cell, the cases that name only the damaged
+# pin and the damaged kit copies run it on every cell of the pins table (the first cell's coordinates all
+# sit on twice the kit's grid, so only the other cells show a kit grid doubled).
 source [file join $::tl::root tests signoff_lib.tcl]
 
 lassign [so::inputs] in1 in2
@@ -125,7 +129,7 @@ fault "lefcheck: PIN $in2 missing from the LEF fails" {
         if {![regsub "\n\\s*PIN $::in2\\s*\n.*?\n\\s*END $::in2\\s*\n" $t "\n" t]} { error "no PIN $::in2 block" }
         set t
     }]
-    so::expect_fail "GDS pin label $in2 has no LEF PIN" lefcheck.tcl -build $b
+    so::expect_fail "GDS pin label $in2 has no LEF PIN" lefcheck.tcl -build $b -cell $so::cell
 }
 
 fault "lefcheck: SIZE one site wider than the prBoundary fails" {
@@ -133,7 +137,7 @@ fault "lefcheck: SIZE one site wider than the prBoundary fails" {
         if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $t all w h]} { error "no SIZE in the LEF" }
         string map [list $all "SIZE [grid_add [expr {$w + $::site_width}] 0] BY $h ;"] $t
     }]
-    so::expect_fail {SIZE .* differs from the prBoundary} lefcheck.tcl -build $b
+    so::expect_fail {SIZE .* differs from the prBoundary} lefcheck.tcl -build $b -cell $so::cell
 }
 # SIZE one grid step off the prBoundary, each side, in width and in height.
 foreach {dim side n} {width above 1 width below -1 height above 1 height below -1} {
@@ -143,7 +147,7 @@ foreach {dim side n} {width above 1 width below -1 height above 1 height below -
             if {"@D" eq "width"} { set w [grid_add $w @N] } else { set h [grid_add $h @N] }
             string map [list $all "SIZE $w BY $h ;"] $t
         }]]
-        so::expect_fail {SIZE .* differs from the prBoundary} lefcheck.tcl -build $b
+        so::expect_fail {SIZE .* differs from the prBoundary} lefcheck.tcl -build $b -cell $so::cell
     }} $dim $side $n]
 }
 # ORIGIN one grid step off 0 0, each side.
@@ -151,7 +155,7 @@ foreach {side n} {above 1 below -1} {
     fault "lefcheck: ORIGIN one grid step $side 0 (in x) fails" [list apply {{side n} {
         set x [grid_add 0 $n]
         set b [lef_case lef_origin_$side [string map [list @X $x] { regsub {ORIGIN\s+\S+\s+(\S+)\s*;} $t {ORIGIN @X \1 ;} }]]
-        so::expect_fail "ORIGIN $x \\S+ is not 0 0" lefcheck.tcl -build $b
+        so::expect_fail "ORIGIN $x \\S+ is not 0 0" lefcheck.tcl -build $b -cell $so::cell
     }} $side $n]
 }
 
@@ -166,30 +170,30 @@ fault "lefcheck: a RECT coordinate of PIN $in1 off the kit's manufacturing grid 
     set b [lef_case lef_offgrid [string map [list @A $all @X "${pre}$x"] {
         edit_pin $t $::in1 {apply {{block} { string map [list "@A" "@X"] $block }}}
     }]]
-    so::expect_fail "PIN $in1 RECT value $x is not on the kit's manufacturing grid $g" lefcheck.tcl -build $b
+    so::expect_fail "PIN $in1 RECT value $x is not on the kit's manufacturing grid $g" lefcheck.tcl -build $b -cell $so::cell
 }
 
 # ---- the kit's LEF forms (item by item, one damaged copy each) ----
 
 fault "lefcheck: NOWIREEXTENSIONATPIN back in the header fails" {
     set b [lef_case lef_nowire { regsub {^([^\n]*\n)} $t "\\1  NOWIREEXTENSIONATPIN ON ;\n" }]
-    so::expect_fail {header statement 'NOWIREEXTENSIONATPIN ON' is not one the kit's LEF has} lefcheck.tcl -build $b
+    so::expect_fail {header statement 'NOWIREEXTENSIONATPIN ON' is not one the kit's LEF has} lefcheck.tcl -build $b -cell $so::cell
 }
 
 fault "lefcheck: FOREIGN without its point (Magic's form) fails" {
     set b [lef_case lef_foreign_nopoint { regsub {FOREIGN (\S+) [^;\n]*;} $t {FOREIGN \1 ;} }]
-    so::expect_fail "'FOREIGN $so::cell' is not the kit's form 'FOREIGN $so::cell 0 0'" lefcheck.tcl -build $b
+    so::expect_fail "'FOREIGN $so::cell' is not the kit's form 'FOREIGN $so::cell 0 0'" lefcheck.tcl -build $b -cell $so::cell
 }
 foreach {side n} {above 1 below -1} {
     fault "lefcheck: the FOREIGN point one grid step $side the kit's 0 0 (in y) fails" [list apply {{side n} {
         set y [grid_add 0 $n]
         set b [lef_case lef_foreign_$side [string map [list @Y $y] { regsub {FOREIGN (\S+) [^;\n]*;} $t {FOREIGN \1 0 @Y ;} }]]
-        so::expect_fail "'FOREIGN $so::cell 0 $y' is not the kit's form 'FOREIGN $so::cell 0 0'" lefcheck.tcl -build $b
+        so::expect_fail "'FOREIGN $so::cell 0 $y' is not the kit's form 'FOREIGN $so::cell 0 0'" lefcheck.tcl -build $b -cell $so::cell
     }} $side $n]
 }
 fault "lefcheck: FOREIGN naming another cell fails" {
     set b [lef_case lef_foreign_name { regsub {FOREIGN (\S+) } $t {FOREIGN \1_other } }]
-    so::expect_fail "'FOREIGN ${so::cell}_other 0 0' is not the kit's form" lefcheck.tcl -build $b
+    so::expect_fail "'FOREIGN ${so::cell}_other 0 0' is not the kit's form" lefcheck.tcl -build $b -cell $so::cell
 }
 
 foreach p {VDD VSS} {
@@ -204,7 +208,7 @@ foreach p {VDD VSS} {
 }
 fault "lefcheck: SHAPE ABUTMENT on the signal pin X fails" {
     set b [lef_case lef_shape_X { edit_pin $t X {apply {{block} { regsub {(\n\s*USE SIGNAL ;)} $block "\\1\n    SHAPE ABUTMENT ;" }}} }]
-    set out [so::expect_fail {PIN X \(USE SIGNAL\) has SHAPE 'ABUTMENT', the kit's USE SIGNAL pins have SHAPE ''} lefcheck.tcl -build $b]
+    set out [so::expect_fail {PIN X \(USE SIGNAL\) has SHAPE 'ABUTMENT', the kit's USE SIGNAL pins have SHAPE ''} lefcheck.tcl -build $b -cell $so::cell]
 }
 
 fault "lefcheck: ANTENNAMODEL removed from PIN $in1 alone fails, naming only $in1" {
@@ -215,11 +219,11 @@ fault "lefcheck: ANTENNAMODEL removed from PIN $in1 alone fails, naming only $in
 }
 fault "lefcheck: ANTENNAMODEL OXIDE2 on PIN $in1 (not the kit's model) fails" {
     set b [lef_case lef_model_other { edit_pin $t $::in1 {apply {{block} { regsub {ANTENNAMODEL OXIDE1 ;} $block "ANTENNAMODEL OXIDE2 ;" }}} }]
-    so::expect_fail "PIN $in1: 'ANTENNAMODEL OXIDE2' is not the kit's ANTENNAMODEL OXIDE1" lefcheck.tcl -build $b
+    so::expect_fail "PIN $in1: 'ANTENNAMODEL OXIDE2' is not the kit's ANTENNAMODEL OXIDE1" lefcheck.tcl -build $b -cell $so::cell
 }
 fault "lefcheck: ANTENNAMODEL on the output X, which has no gate area, fails" {
     set b [lef_case lef_model_x { edit_pin $t X {apply {{block} { regsub {(\n\s*USE SIGNAL ;)} $block "\\1\n    ANTENNAMODEL OXIDE1 ;" }}} }]
-    so::expect_fail {PIN X has ANTENNAMODEL and no ANTENNAGATEAREA} lefcheck.tcl -build $b
+    so::expect_fail {PIN X has ANTENNAMODEL and no ANTENNAGATEAREA} lefcheck.tcl -build $b -cell $so::cell
 }
 
 fault "lefcheck: LAYER dropped from the ANTENNAGATEAREA of PIN $in1 alone fails, naming only $in1" {
@@ -230,11 +234,11 @@ fault "lefcheck: LAYER dropped from the ANTENNAGATEAREA of PIN $in1 alone fails,
 }
 fault "lefcheck: LAYER dropped from the ANTENNADIFFAREA of PIN X fails" {
     set b [lef_case lef_antlayer_diff { edit_pin $t X {apply {{block} { regsub {(ANTENNADIFFAREA \S+) LAYER \S+ ;} $block {\1 ;} }}} }]
-    so::expect_fail {PIN X: 'ANTENNADIFFAREA \S+' has no LAYER} lefcheck.tcl -build $b
+    so::expect_fail {PIN X: 'ANTENNADIFFAREA \S+' has no LAYER} lefcheck.tcl -build $b -cell $so::cell
 }
 fault "lefcheck: an antenna statement of PIN $in1 on Metal2, a layer its PORT does not have, fails" {
     set b [lef_case lef_antlayer_m2 { edit_pin $t $::in1 {apply {{block} { regsub {(ANTENNAGATEAREA \S+) LAYER Metal1 ;} $block {\1 LAYER Metal2 ;} }}} }]
-    so::expect_fail "PIN $in1: 'ANTENNAGATEAREA \\S+ LAYER Metal2': Metal2 is not a layer of the pin's PORT" lefcheck.tcl -build $b
+    so::expect_fail "PIN $in1: 'ANTENNAGATEAREA \\S+ LAYER Metal2': Metal2 is not a layer of the pin's PORT" lefcheck.tcl -build $b -cell $so::cell
 }
 
 # The OBS Via1 cuts: each is one of the GDS's, each GDS cut is listed.
@@ -318,11 +322,11 @@ proc via1_rects {obs} {
 gate "lefcheck: the Metal2 stand-in (the product with a Metal2 strap and two Via1 cuts in its GDS and OBS) passes" {
     set b [m2_case lef_m2_base]
     if {![regexp {\n\s*LAYER Via1 ;\s*\n\s*RECT } [tl::read_file [file join $b cells $so::cell $so::cell.lef]]]} { fail "the stand-in's OBS lists no Via1 RECT" }
-    so::expect_pass lefcheck.tcl -build $b
+    so::expect_pass lefcheck.tcl -build $b -cell $so::cell
 }
 fault "lefcheck: the OBS without its Via1 cuts (Magic's form) fails" {
     set b [m2_case lef_obs_novia { obs_edit $t { regsub {\n\s*LAYER Via1 ;(\s*\n\s*RECT [^\n]*)+} $obs "" } }]
-    so::expect_fail {the OBS lists Metal2 and not the Via1 cuts below it} lefcheck.tcl -build $b
+    so::expect_fail {the OBS lists Metal2 and not the Via1 cuts below it} lefcheck.tcl -build $b -cell $so::cell
 }
 # The whole OBS deleted: every cut layer of the kit's tech LEF is compared whatever the LEF lists, so
 # each Via1 cut of the GDS fails, and the GDS's Metal2 that no OBS or PORT lists.
@@ -333,7 +337,7 @@ fault "lefcheck: the whole OBS removed fails, naming every Via1 cut of the GDS a
         lassign [obs_span $t] a b
         string replace $t $a $b "\n"
     }]
-    set out [so::expect_fail {the GDS Via1 cut \S+ \S+ \S+ \S+ is not an OBS Via1 RECT} lefcheck.tcl -build $b]
+    set out [so::expect_fail {the GDS Via1 cut \S+ \S+ \S+ \S+ is not an OBS Via1 RECT} lefcheck.tcl -build $b -cell $so::cell]
     lassign [so::verdict $out] - text
     set n [regexp -all {the GDS Via1 cut \S+ \S+ \S+ \S+ is not an OBS Via1 RECT} $text]
     if {$n != $cuts} { fail "the failure names $n Via1 cuts, the stand-in's OBS lists $cuts: $text" }
@@ -346,7 +350,7 @@ fault "lefcheck: one Via1 cut missing from the OBS fails, naming that cut only" 
     set gone [lindex $rects 0]
     set b [m2_case lef_obs_onevia [string map [list @R $gone] { obs_edit $t { string map [list "@R\n" ""] $obs } }]]
     lassign [lrange $gone 1 4] x1 y1 x2 y2
-    set out [so::expect_fail "the GDS Via1 cut [format %.4f $x1] [format %.4f $y1] [format %.4f $x2] [format %.4f $y2] is not an OBS Via1 RECT" lefcheck.tcl -build $b]
+    set out [so::expect_fail "the GDS Via1 cut [format %.4f $x1] [format %.4f $y1] [format %.4f $x2] [format %.4f $y2] is not an OBS Via1 RECT" lefcheck.tcl -build $b -cell $so::cell]
     lassign [so::verdict $out] - text
     if {[regexp -all {Via1 cut} $text] != 1} { fail "the failure names more than one cut: $text" }
 }
@@ -358,7 +362,7 @@ foreach {side n} {right 1 left -1} {
         lassign [lrange $r 1 4] x1 y1 x2 y2
         set moved "RECT [grid_add $x1 $n] $y1 [grid_add $x2 $n] $y2 ;"
         set b [m2_case lef_obs_via_$side [string map [list @R $r @M $moved] { obs_edit $t { string map [list "@R" "@M"] $obs } }]]
-        so::expect_fail "OBS Via1 RECT [grid_add $x1 $n] $y1 [grid_add $x2 $n] $y2 is not a Via1 cut of the GDS" lefcheck.tcl -build $b
+        so::expect_fail "OBS Via1 RECT [grid_add $x1 $n] $y1 [grid_add $x2 $n] $y2 is not a Via1 cut of the GDS" lefcheck.tcl -build $b -cell $so::cell
     }} $side $n]
 }
 fault "lefcheck: an extra Via1 RECT in the OBS, where the GDS has no cut, fails" {
@@ -370,7 +374,7 @@ fault "lefcheck: an extra Via1 RECT in the OBS, where the GDS has no cut, fails"
     set dy [expr {($y2 - $y1) / [lindex [so::kit_grid] 0] + 1}]
     set extra "RECT $x1 [grid_add $y1 $dy] $x2 [grid_add $y2 $dy] ;"
     set b [m2_case lef_obs_via_extra [string map [list @R $r @E $extra] { obs_edit $t { string map [list "@R" "@R\n        @E"] $obs } }]]
-    so::expect_fail "OBS Via1 RECT $x1 [grid_add $y1 $dy] $x2 [grid_add $y2 $dy] is not a Via1 cut of the GDS" lefcheck.tcl -build $b
+    so::expect_fail "OBS Via1 RECT $x1 [grid_add $y1 $dy] $x2 [grid_add $y2 $dy] is not a Via1 cut of the GDS" lefcheck.tcl -build $b -cell $so::cell
 }
 
 # ---- the forms come from the kit's files: damaged copies of the kit's LEF ----
