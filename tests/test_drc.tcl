@@ -1,38 +1,13 @@
 # The drc gate (flow/drc.tcl): the kit's run_drc.py on every cell alone and on its abutment array.
-# Three DRC runs: the product; one batch holding every intact cell and, for each cell,
-# its copy one grid step below the rule (told apart by cell name in the report, named beside the cells
-# in a copy of the specification given with -spec); every cell replaced by its copy whose gap sits
-# exactly at the rule, with a renamed copy of the first cell beside them as a second project cell (a
-# stand-in). Each array holds every other cell of its run, so a run's DRC area grows with the square of
-# its cells: the copies at the rule have a run of their own, not a place in the batch.
-# Rule values (M1.b, the grid) are read from the kit's DRC rule table by tests/cases/damage.py.
-source [file join $::tl::root tests signoff_lib.tcl]
-source [file join $::tl::root flow drc.tcl]
-
-# Items per part from a drc summary.txt: dict name -> count.
-proc drc_counts {summary} {
-    set d {}
-    foreach line [split [tl::read_file $summary] \n] {
-        if {[regexp {^(\S+)\s+(\d+)} $line -> name n]} { dict set d $name $n }
-    }
-    return $d
-}
-# The rule names of the items a .lyrdb report lists under CELL (the tests' own reader of the report).
-proc drc_rules_of {lyrdb cell} {
-    set rules {}
-    foreach {- item} [regexp -all -inline {<item>(.*?)</item>} [tl::read_file $lyrdb]] {
-        if {[regexp {<category>'?([^<']*)'?</category>} $item -> cat] && [regexp {<cell>([^<:]*)} $item -> c] && $c eq $cell} {
-            lappend rules $cat
-        }
-    }
-    return [lsort -unique $rules]
-}
-# The cells placed along row 0 of CELL's abutment array, from abut.py's output kept in abut.txt.
-proc array_row {b cell} {
-    set t [tl::read_file [file join $b reports drc abut.txt]]
-    if {![regexp -line "^array $cell (.*)\$" $t -> seq]} { error "no array line for $cell in abut.txt" }
-    return $seq
-}
+# Two DRC runs here: the product; one batch holding every intact cell and, for each cell, its copy one
+# grid step below the rule (told apart by cell name in the report, named beside the cells in a copy of
+# the specification given with -spec). The third run, every cell replaced by its copy whose gap sits
+# exactly at the rule with a renamed copy of the first cell beside them, is in tests/test_drc_at_rule.tcl,
+# a file of its own so that the runner can run it beside this one: a DRC run's time grows with the cells
+# it holds, so the three runs cost about the same in one file or in two. Each array holds every other
+# cell of its run.
+# Helpers (the summary, report and array readers, M1.b and the grid, spec_naming): tests/drc_lib.tcl.
+source [file join $::tl::root tests drc_lib.tcl]
 
 # The DRC on a scratch copy of the product, run once and shared by the cases that read its report or
 # output (a proc, so that no case depends on another having run first): {build code output}.
@@ -92,28 +67,6 @@ gate "drc: the DRC run prints when it starts and when it ends (progress)" {
     }
 }
 
-# M1.b and the grid, from the kit's rule table (damage.py info reads them; the cell's gap is not used).
-set info [so::damage info [so::product gds] $so::cell]
-regexp {M1_b (\S+)} $info -> m1b
-regexp {grid (\S+)} $info -> grid
-
-# A copy of the specification (DIR/spec.md) whose pins table also names each NEW of PAIRS (a list
-# NEW SOURCE ...), with the ports and function of the cell SOURCE: the gate only judges cells its
-# specification names, and these are the damaged copies judged beside the intact cells.
-proc spec_naming {dir pairs} {
-    set lines [split [tl::read_file [file join $::tl::root docs spec.md]] \n]
-    lassign [tl::table_span $lines pins] first end
-    set rows {}
-    foreach {n src} $pairs {
-        set i [lsearch -regexp [lrange $lines $first [expr {$end - 1}]] "^\\| $src \\|"]
-        if {$i < 0} { error "no pins row of $src in docs/spec.md" }
-        lappend rows [string map [list "| $src |" "| $n |"] [lindex $lines [expr {$first + $i}]]]
-    }
-    set lines [linsert $lines $end {*}$rows]
-    tl::write_file [file join $dir spec.md] [join $lines \n]
-    return [file join $dir spec.md]
-}
-
 # The batch: every intact cell and, for each cell C, its copy C_gap_below one grid step below M1.b, in
 # one DRC run on a specification naming them all (run once, shared like the product's run): {build code
 # output damage}, DAMAGE a dict cell -> "" or why damage.py could not make that cell's copy (that cell's
@@ -154,72 +107,6 @@ foreach c $so::cells {
             if {![dict exists $counts $ok] || [dict get $counts $ok] != 0} { fail "$ok is not listed with 0 errors though the cell is not damaged or the error is the damaged cell's own: $counts" }
         }
     }} $c]
-}
-
-# Every cell replaced by its copy whose closest Metal1 gap sits exactly at M1.b (the product itself when
-# the copy cannot be made), and a renamed copy of the first cell (intact) named beside them in a copy of
-# the specification: one DRC run, which must pass (run once, shared): {build code output damage},
-# DAMAGE as for the batch.
-set ::drc_at_run ""
-proc drc_at_run {} {
-    if {$::drc_at_run eq ""} {
-        set b [tl::scratch drc_at]
-        set damage {}
-        foreach c $so::cells {
-            set f [file join $b $c.at.gds]
-            if {[catch {so::damage m1gap [so::product gds $c] $f $c $c $::m1b} msg]} {
-                dict set damage $c $msg
-                set f [so::product gds $c]
-            } else {
-                dict set damage $c ""
-            }
-            so::put $b $c gds $f
-        }
-        set standin ${so::cell}_standin
-        so::damage rename [so::product gds] [file join $b standin.gds] $so::cell $standin
-        so::put $b $standin gds [file join $b standin.gds]
-        set spec [spec_naming $b [list $standin $so::cell]]
-        set ::drc_at_run [list $b {*}[so::step drc.tcl -build $b -spec $spec] $damage]
-    }
-    return $::drc_at_run
-}
-
-foreach c $so::cells {
-    fault "drc: $c: M1.b exactly at the rule passes (every cell's copy at the rule in one run)" [list apply {{c} {
-        lassign [drc_at_run] b code out damage
-        if {[dict get $damage $c] ne ""} { fail "no copy of $c at the rule: [dict get $damage $c]" }
-        set counts [drc_counts [file join $b reports drc summary.txt]]
-        foreach part [list $c abut_$c] {
-            if {![dict exists $counts $part] || [dict get $counts $part] != 0} { fail "$part not listed with 0 errors: $counts" }
-        }
-        lassign [so::verdict $out drc] v text
-        if {$code != 0 || $v ne "pass"} { fail "exit $code, verdict $v: $text" }
-    }} $c]
-}
-
-# The stand-in's own parts are judged here (the cells' copies at the rule have their own cases above).
-gate "drc: a second project cell (a renamed copy of the first) sits on both sides of each cell's array, as drawn and flipped, and the kit's DRC finds no error in its parts" {
-    lassign [drc_at_run] b code out
-    set standin ${so::cell}_standin
-    lassign [so::verdict $out drc] v text
-    if {$v eq "none"} { fail "exit $code without a VERDICT line: [string range $out end-600 end]" }
-    set counts [drc_counts [file join $b reports drc summary.txt]]
-    foreach c [concat $so::cells [list $standin]] {
-        foreach part [list $c abut_$c] { if {![dict exists $counts $part]} { fail "$part is not a part of the run: $counts" } }
-    }
-    foreach c $so::cells {
-        set row " [array_row $b $c] "
-        foreach pair [list "$standin $c " " $c $standin " "${standin}(flipped) $c " " $c ${standin}(flipped) "] {
-            if {[string first $pair $row] < 0} { fail "the array of $c has no '[string trim $pair]': $row" }
-        }
-        set row " [array_row $b $standin] "
-        foreach pair [list "$c $standin " " $standin $c " "${c}(flipped) $standin " " $standin ${c}(flipped) "] {
-            if {[string first $pair $row] < 0} { fail "the array of $standin has no '[string trim $pair]': $row" }
-        }
-    }
-    foreach part [list $standin abut_$standin] {
-        if {![dict exists $counts $part] || [dict get $counts $part] != 0} { fail "$part not listed with 0 errors: $counts" }
-    }
 }
 
 # drc.tcl's own check of abut.py's array lines (drc::check_arrays), on rows written here from pairs:
