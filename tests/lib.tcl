@@ -263,3 +263,31 @@ exit $code
     set ::env(PATH) "[file join $d bin]:$::env(PATH)"
     return $d
 }
+
+# The product's own run of gate GATE in this build (make's stage: flow/GATE.tcl on every cell of the
+# specification's pins table; its verdict build/results/GATE.pass or .fail, its output
+# build/logs/GATE.log), for cases that judge that run's verdict, reports or output: the tests judge the
+# products of the run they belong to (as the function and char cases judge build/results). FILES: other
+# files of the run (paths under build/) that must be there. Each of them, the verdict and the log must be
+# no older than any of INPUTS (the run's inputs, such as each cell's GDS), else the run judged an earlier
+# input: an error naming the file and the make target to run. Returns {build code output}: CODE 0 when
+# the verdict is GATE.pass, 1 when it is GATE.fail. BUILD: another build folder (the tests of this
+# procedure).
+proc tl::stage_run {gate files inputs {build ""}} {
+    if {$build eq ""} { set build $::tl::build }
+    set pass [file join $build results $gate.pass]; set failed [file join $build results $gate.fail]
+    if {[file exists $pass] == [file exists $failed]} {
+        error "build/results holds [expr {[file exists $pass] ? "both $gate.pass and $gate.fail" : "no $gate.pass or $gate.fail"}]: the product's $gate stage has not run in this build (make $gate)"
+    }
+    set verdict [expr {[file exists $pass] ? $pass : $failed}]
+    set newest 0; set from ""
+    foreach f $inputs {
+        if {![file exists $f]} { error "missing input of the $gate run: $f" }
+        if {[file mtime $f] > $newest} { set newest [file mtime $f]; set from $f }
+    }
+    foreach f [concat [list $verdict [file join $build logs $gate.log]] [lmap p $files { file join $build $p }]] {
+        if {![file exists $f]} { error "missing $f: the product's $gate stage has not run in this build (make $gate)" }
+        if {[file mtime $f] < $newest} { error "$f is older than $from: the $gate run judged an earlier input (make $gate)" }
+    }
+    return [list $build [expr {$verdict eq $pass ? 0 : 1}] [read_file [file join $build logs $gate.log]]]
+}

@@ -1,25 +1,29 @@
 # The drc gate (flow/drc.tcl): the kit's run_drc.py on every cell alone and on its abutment array.
-# Two DRC runs here: the product; one batch holding every intact cell and, for each cell, its copy one
-# grid step below the rule (told apart by cell name in the report, named beside the cells in a copy of
-# the specification given with -spec). The third run, every cell replaced by its copy whose gap sits
-# exactly at the rule with a renamed copy of the first cell beside them, is in tests/test_drc_at_rule.tcl,
-# a file of its own so that the runner can run it beside this one: a DRC run's time grows with the cells
-# it holds, so the three runs cost about the same in one file or in two. Each array holds every other
-# cell of its run.
+# The product's run is make's drc stage in this build: its verdict, reports and output are read here.
+# One DRC run is made here: a batch holding every intact cell and, for each cell, its copy one grid step
+# below the rule (told apart by cell name in the report, named beside the cells in a copy of the
+# specification given with -spec). The run of every cell replaced by its copy whose gap sits exactly at
+# the rule, with a renamed copy of the first cell beside them, is in tests/test_drc_at_rule.tcl, a file of
+# its own so that the runner can run it beside this one (a DRC run's time grows with the cells it holds,
+# so two runs cost about the same in one file or in two). Each array holds every other cell of its run.
 # Helpers (the summary, report and array readers, M1.b and the grid, spec_naming): tests/drc_lib.tcl.
 source [file join $::tl::root tests drc_lib.tcl]
 
-# The DRC on a scratch copy of the product, run once and shared by the cases that read its report or
-# output (a proc, so that no case depends on another having run first): {build code output}.
-set ::drc_product_run ""
+# The product's own DRC run in this build (make's drc stage on every cell of the pins table:
+# build/results/drc.pass, build/reports/drc/, its output in build/logs/drc.log; tl::stage_run), shared by
+# the cases that read its verdict, report or output: {build code output}. Every file read must be no
+# older than any cell's GDS (else the run judged an earlier layout and the case fails saying so).
 proc drc_product_run {} {
-    if {$::drc_product_run eq ""} {
-        set b [so::build drc_product gds]
-        set ::drc_product_run [list $b {*}[so::step drc.tcl -build $b]]
-    }
-    return $::drc_product_run
+    set gds [lmap c $so::cells { so::product gds $c }]
+    return [tl::stage_run drc [list reports/drc/summary.txt reports/drc/abut.txt [drc_product_report_rel]] $gds]
 }
-proc drc_product_report {} { return [lindex [glob [file join [lindex [drc_product_run] 0] reports drc run *.lyrdb]] 0] }
+# The product run's report, under build/ (exactly one .lyrdb).
+proc drc_product_report_rel {} {
+    set dbs [glob -nocomplain -directory [file join $::tl::build reports drc run] *.lyrdb]
+    if {[llength $dbs] != 1} { error "[llength $dbs] .lyrdb reports in build/reports/drc/run, expected 1 (make drc)" }
+    return [string range [lindex $dbs 0] [string length $::tl::build/] end]
+}
+proc drc_product_report {} { drc_product_run; return [file join $::tl::build [drc_product_report_rel]] }
 
 gate "drc: every project cell alone and in its abutment array has no error in the kit's DRC" {
     lassign [drc_product_run] b code out
