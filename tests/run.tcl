@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Runs every tests/test_*.tcl (or those named on the command line) as separate tclsh processes, up to
 # JOBS at once (default: the number of cores), prints a line as each file finishes (and every 30 s the
-# files still running), then one line per test and the totals:
+# files still running), then one line per test and the totals (files in the order named, sorted when
+# none is named, whatever order they ran in):
 #   N passed, N failed
 # Exit status: 1 when any gate test failed, or a test file crashed or wrote no results; listed misses
 # (failed fault tests) are counted as failed and written to build/tests/misses.txt for the unmet list,
@@ -16,7 +17,29 @@ if {![llength $files]} { puts "no test files found"; puts "0 passed, 1 failed"; 
 # JOBS from the Makefile; else the cores (nproc obeys OMP_NUM_THREADS, which the flow sets to 1).
 set jobs [expr {[info exists env(JOBS)] && $env(JOBS) ne "" ? $env(JOBS) : [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}]
 file mkdir build/tests
-set pending $files
+# The files that took longest start first, so that no long file starts last and runs alone on a core
+# while the others are idle: each file's seconds from the last run that ran it (build/tests/durations.txt,
+# which this runner writes), else from tests/durations.txt (one run's figures, kept in the repository for
+# a fresh clone); a file with no figure starts before the others (it may be long); equal figures keep the
+# sorted order (lsort is stable). Only the order depends on these figures.
+proc read_durations {path} {
+    set d {}
+    if {![file readable $path]} { return $d }
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    foreach l $lines {
+        if {[regexp {^\s*(\S+\.tcl)\s+([0-9]+)\s*$} $l -> f s]} { dict set d $f $s }
+    }
+    return $d
+}
+set durations [dict merge [read_durations tests/durations.txt] [read_durations build/tests/durations.txt]]
+set pending [lsort -decreasing -integer -index 1 [lmap f [lsort $files] {
+    set t [file tail $f]
+    list $f [expr {[dict exists $durations $t] ? [dict get $durations $t] : 1000000}]
+}]]
+set pending [lmap p $pending { lindex $p 0 }]
+if {[lsort $pending] ne [lsort $files]} { puts "the start order lost or added a file: $pending"; puts "0 passed, 1 failed"; exit 1 }
+puts "-- [llength $pending] test file(s), $jobs at once, in this order: [join [lmap f $pending { file tail $f }] { }]"
+set took {}
 set running {}
 proc start {f} {
     global running root
@@ -38,6 +61,7 @@ proc collect {ch} {
         catch {close $ch}
         close $log
         puts "-- [file tail $f] finished in [expr {[clock seconds]-$ts}] s"
+        dict set ::took [file tail $f] [expr {[clock seconds]-$ts}]
         dict unset running $ch
         set finished 1
     }
@@ -61,6 +85,12 @@ while {[llength $pending] || [dict size $running]} {
     }
     vwait finished
 }
+# This run's figures over the last run's (files not run this time keep theirs).
+set all [read_durations build/tests/durations.txt]
+dict for {f t} $took { dict set all $f $t }
+set fh [open build/tests/durations.txt w]
+foreach f [lsort [dict keys $all]] { puts $fh "$f [dict get $all $f]" }
+close $fh
 set passed 0; set failed 0; set gate_failed 0; set misses {}
 foreach f $files {
     set base [file rootname [file tail $f]]
