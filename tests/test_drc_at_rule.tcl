@@ -1,8 +1,8 @@
 # The drc gate (flow/drc.tcl) at the rule: every cell replaced by its copy whose closest Metal1 gap sits
 # exactly at M1.b, and a renamed copy of the first cell (intact) beside them as a second project cell (a
-# stand-in), in one DRC run that must pass. A file of its own, apart from tests/test_drc.tcl (the
-# product's run and the batch of copies below the rule), so that the runner runs the two beside each
-# other. Helpers: tests/drc_lib.tcl.
+# stand-in), in one DRC run that must pass. A file of its own, apart from tests/test_drc.tcl (the cases
+# on the product's run and the batch of copies below the rule), so that the runner runs the two beside
+# each other. Helpers: tests/drc_lib.tcl.
 source [file join $::tl::root tests drc_lib.tcl]
 
 # Every cell replaced by its copy whose closest Metal1 gap sits exactly at M1.b (the product itself when
