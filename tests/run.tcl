@@ -60,7 +60,9 @@ proc collect {ch} {
         fconfigure $ch -blocking 1
         catch {close $ch}
         close $log
-        puts "-- [file tail $f] finished in [expr {[clock seconds]-$ts}] s"
+        # A closed stdout (the output piped into a reader that quit) must not stop the file's handler:
+        # an error here would leave the run waiting forever for this file.
+        catch { puts "-- [file tail $f] finished in [expr {[clock seconds]-$ts}] s" }
         dict set ::took [file tail $f] [expr {[clock seconds]-$ts}]
         dict unset running $ch
         set finished 1
@@ -72,8 +74,7 @@ proc heartbeat {} {
     if {[dict size $running]} {
         set now [clock seconds]
         set names [lmap {ch v} $running { format "%s (%d s)" [file tail [lindex $v 0]] [expr {$now - [lindex $v 1]}] }]
-        puts "-- still running: [join $names {, }]"
-        flush stdout
+        catch { puts "-- still running: [join $names {, }]"; flush stdout }
     }
     after 30000 heartbeat
 }
