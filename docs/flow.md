@@ -16,7 +16,7 @@ and runs `tests/run.tcl`. Everything generated goes under `build/` (never commit
 | `bench/` | SPICE bench templates for ngspice |
 | `block/` | the scan-chain block: Verilog, ORFS config; its SDC is written from the specification |
 | `lib/` | committed views: `etchmux_stdcell.lef`, `etchmux_stdcell_typ_1p20V_25C.lib`, `etchmux_stdcell_slow_1p08V_125C.lib`, `etchmux_stdcell.v` |
-| `tests/` | `run.tcl` (runner), `lib.tcl` (helpers), `test_*.tcl`, `patches/` (planted bugs, each a patch applied to a copy of the sources); the fixed list of damages and planted patches (the specification's damage.* and patch.* rows) runs on every cell of the pins table, one case per cell named with the row's id and the cell (test_drc.tcl, test_lvs_damage.tcl, test_lef.tcl, test_views.tcl, test_patches.tcl); `tests/cases/damage.py` makes the damaged layouts of any cell, or exits 1 with the reason it cannot |
+| `tests/` | `run.tcl` (runner), `lib.tcl` (helpers), `test_*.tcl`, `patches/` (planted bugs, each a patch applied to a copy of the sources); the fixed list of damages and planted patches (the specification's damage.* and patch.* rows) runs on every cell of the pins table it applies to (the data swap on every 2:1 mux, the enable-sense swap on every three-state cell, every damage on every cell), one case per cell named with the row's id and the cell (test_drc.tcl, test_lvs_damage.tcl, test_lef.tcl, test_views.tcl, test_patches.tcl); `tests/cases/damage.py` makes the damaged layouts of any cell, or exits 1 with the reason it cannot. The runner runs the test files in parallel (JOBS), the longest first by the seconds of the last run (`build/tests/durations.txt`, else the committed `tests/durations.txt`; only the order depends on them) and puts each case's wall time on its log line; `drc_lib.tcl` holds what test_drc.tcl and test_drc_at_rule.tcl share; test_drc.tcl and test_lvs.tcl judge the product's own drc and lvs stage run of this build (`tl::stage_run`: a missing run, two verdicts or a run older than a cell's GDS or CDL fails, naming the make target); test_views.tcl runs ngspice through `tl::ngspice_memo`, which reuses the log of an earlier run of the same deck text and included netlist text and simulates anything changed |
 | `tests/cases/` | test inputs the project writes itself (for example the unequal min/max inputs) |
 | `tests/fixtures/` | files taken from elsewhere, such as output captured from a tool run; `tests/fixtures/README.md` lists each file with its origin (the unmet list's row ci.tests_layout checks the listing) |
 
@@ -65,7 +65,7 @@ known cells. `make` and `make test` write the run's wall time to `build/wall_tim
 
 | file | what |
 |---|---|
-| `flow/spec.tcl` | reads the specification's tables (`spec::table`, `spec::limit`, `spec::value`, `spec::cells`, `spec::corners`, `spec::beside_cells` (the kit_cells table's beside column, checked); `spec::md_table` reads one Markdown table, also that of `tests/fixtures/README.md` for the unmet list) |
+| `flow/spec.tcl` | reads the specification's tables (`spec::table`, `spec::limit`, `spec::value`, `spec::cells`, `spec::corners`, `spec::beside_cells` (the kit_cells table's beside column, checked), `spec::cell_row` and `spec::cell_function` (a project or kit cell's ports, function and three_state input), `spec::release_frac` (the three_state table's release_frac, checked, for the characterizer and the re-simulation alike); `spec::md_table` reads one Markdown table, also that of `tests/fixtures/README.md` for the unmet list) |
 | `flow/gate.tcl` | step options, gate results, tool and file checks, stage timing (the Makefile's `stage` and `summary`), and the runner of the long tool runs, `gate::run_watched` (the block's ORFS, DRC, LVS and STA runs and the cell DRC and LVS decks): the output to a log, optional lines picked from it, start and end lines, and a line every 30 s of silence |
 | `flow/draw.tcl` | the Magic drawing procedures of every cell script |
 | `flow/signoff.tcl` | shared by the layout step and the DRC, LVS, LEF, port-order and uniqueness gates (kit paths, the kit's tech LEF layers and layer map, cell list, LEF statement reader and parser) |
