@@ -1,12 +1,12 @@
 # Project cells beside the kit's, as measured
 
-Made by `tclsh flow/kitcompare.tcl` at git commit 78aed9032943, with uncommitted changes in the work tree. Every figure comes from the same ngspice
+Made by `tclsh flow/kitcompare.tcl` at git commit b51ea2c9f225. Every figure comes from the same ngspice
 benches (flow/char.tcl, bench/char_*.sp) on every cell: leakage as total power -sum(V*I) in each input
 state (a three-state cell's disabled states with the output held at 0 and at 1 by a source standing
 for the bus, counted in the power), input capacitance as charge/supply over a driver-shaped edge in
-each state of the other inputs, delays from input 50 % to output 50 % with a driver-shaped input edge,
-and a three-state cell's enable and disable times as the specification's section Three-state
-timing defines them.
+each state of the other inputs, delays from input 50 % to output 50 % of the supply (the
+specification's delay_threshold_pct) with a driver-shaped input edge, and a three-state cell's enable
+and disable times as the specification's section Three-state timing defines them.
 
 Cells and their functions (the specification's pins table; a kit cell's from its kit_cells row):
 - etchmux_mux2tg_1: X = S ? A1 : A0 (project cell)
