@@ -26,21 +26,24 @@ ci_wall_time_max_min (60 minutes) after the set-up. A CI run that takes longer t
 
 ### Time and disk on this machine
 
-Measured on this machine (8 cores, Debian 13) with no other run on it, each in a fresh clone with an empty
-`HOME` (the CI runs with `CI=true`), with the three muxes at drive 1 and the three-chain block, at the
-commit each row names, with `/usr/bin/time` and then `du -sh build`:
+Measured on this machine (8 cores, Debian 13), each in a fresh clone with an empty `HOME` (the CI runs
+with `CI=true`), with the five cells (three muxes at drive 1, the tri-state inverters at drives 1 and 2),
+the three kit cells beside them and the block with its test bus, at the commit each row names, with
+`/usr/bin/time` and then `du -sh build`. The two CI runs ran at the same time, each pinned to its own
+cores with `taskset` (cores 0-1 and cores 2-7); `make` ran on cores 2-7 after the first of them ended,
+while the 2-core run was still going:
 
 | command | commit | cores | wall time | `build/` afterwards |
 |---|---|---|---|---|
-| `make` | 642bf24 | 8 (JOBS 8) | 316 s (5.3 min) | 27 MB |
-| `bash .ci/run` (set-up, then `make test`) | 3a92697 | 8 (JOBS 8) | 780 s (13.0 min); `make test` 779 s, of which the tests 361 s | 205 MB |
-| `taskset -c 0,1 bash .ci/run` | 3a92697 | 2 (JOBS 2) | 1447 s (24.1 min); `make test` 1446 s, of which the tests 833 s | 205 MB |
+| `make` (`taskset -c 2-7 make`) | 3bc46af | 6 (JOBS 6) | 790 s (13.2 min) | 36 MB |
+| `bash .ci/run` (set-up, then `make test`; `taskset -c 2-7 bash .ci/run`) | 3bc46af | 6 (JOBS 6) | 904 s (15.1 min); `make test` 903 s, of which the tests 228 s | 337 MB |
+| `taskset -c 0,1 bash .ci/run` | 3bc46af | 2 (JOBS 2) | 1845 s (30.8 min); `make test` 1844 s, of which the tests 582 s | 337 MB |
 
-Every gate passed in all three runs and both CI runs ended `612 passed, 0 failed`. At 642bf24, before
-the kit's DRC was set to one thread, the same CI runs took 563 s on 8 cores and 1072 s on 2 cores; what
-else made the later runs slower on this machine was not measured. The block stage (ORFS, then the kit's
-DRC and LVS of the routed block) takes 2.5 to 3.5 minutes of each; the tests' scratch copies
-make up most of the disk that `make test` adds. `make` and `make test` write their own wall time to
+Every gate passed in all three runs and both CI runs ended `893 passed, 0 failed`. On 2 cores the
+characterization took 475 s, the kit comparison 332 s and the block stage (ORFS, then the kit's DRC and
+LVS of the routed block) 273 s; the tests' scratch copies make up most of the disk that `make test` adds.
+With the three muxes alone, at 3a92697, the same CI took 780 s on 8 cores and 1447 s on 2 cores, each
+with no other run on the machine. `make` and `make test` write their own wall time to
 `build/wall_time.txt` (`make times` prints it); the unmet list's row ci.wall_time judges the figure of
 `make test` against the limit ci_wall_time_max_min (60 minutes), together with every run recorded in the
 specification's `ci_runs` table, where the two CI runs above stand with their command and commit.

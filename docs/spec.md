@@ -247,5 +247,5 @@ against the limit ci_wall_time_max_min, beside this build's own figure.
 <!-- table: ci_runs -->
 | run | cores | command | commit | wall_s | note |
 |---|---|---|---|---|---|
-| this-machine | 8 | HOME=$(mktemp -d) CI=true bash .ci/run (fresh clone) | 3a92697 | 780 | three muxes at drive 1, three-chain block, the kit's DRC on one thread; whole CI as .ci/run printed it (make test's own figure 779 s, of which the tests 361 s; JOBS 8); every gate passed, 612 passed, 0 failed |
-| ci-2-cores | 2 | HOME=$(mktemp -d) CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run (fresh clone) | 3a92697 | 1447 | the same commit on 2 cores (make test's own figure 1446 s, of which the tests 833 s; JOBS 2 from the 2 cores); every gate passed, 612 passed, 0 failed |
+| this-machine | 6 | HOME=$(mktemp -d) CI=true taskset -c 2-7 /usr/bin/time -v bash .ci/run (fresh clone) | 3bc46af | 904 | five cells (three muxes, the tri-state inverters at drives 1 and 2), three kit cells, the block with its test bus; whole CI as .ci/run printed it (make test's own figure 903 s, of which the tests 228 s; JOBS 6), run beside the 2-core run on the other two cores; every gate passed, 893 passed, 0 failed |
+| ci-2-cores | 2 | HOME=$(mktemp -d) CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run (fresh clone) | 3bc46af | 1845 | the same commit on cores 0-1 (make test's own figure 1844 s, of which the tests 582 s; JOBS 2 from the 2 cores), beside the 6-core run and then a make on cores 2-7; every gate passed, 893 passed, 0 failed |
