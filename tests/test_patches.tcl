@@ -15,25 +15,31 @@ proc mux_cells {} {
     return $muxes
 }
 
-# The cells whose layout script (cells/C/C.tcl) the patch changes, read from its "+++ b/" lines.
-proc patched_cells {} {
-    set t [tl::read_file [file join $::tl::root tests patches mux-data-swap.patch]]
-    return [lmap {- c} [regexp -all -inline -line {^\+\+\+ b/cells/(\S+)/\1\.tcl\s*$} $t] { set c }]
+# The cells whose file of extension EXT (tcl: the layout script, sch: the schematic) the planted patch PATCH
+# (a file of tests/patches/) changes, read from its "+++ b/cells/C/C.EXT" lines.
+proc patch_cells {patch ext} {
+    set t [tl::read_file [file join $::tl::root tests patches $patch]]
+    return [lmap {- c} [regexp -all -inline -line "^\\+\\+\\+ b/cells/(\\S+)/\\1\\.$ext\\s*\$" $t] { set c }]
 }
+proc patched_cells {} { return [patch_cells mux-data-swap.patch tcl] }
 
-# The patched copy, rebuilt once for every mux cell the patch touches (shared by the cases).
-set ::swap_dir ""
-proc swapped_copy {} {
-    if {$::swap_dir ne ""} { return $::swap_dir }
-    set d [tl::source_copy mux-data-swap]
-    tl::apply_patch mux-data-swap.patch $d
-    set cells [lmap c [mux_cells] { if {$c in [patched_cells]} { set c } else continue }]
-    if {![llength $cells]} { error "the patch touches the script of no mux cell of the pins table" }
+# A copy of the sources with PATCH applied, its netlist, layout and extraction rebuilt for CELLS (those
+# cells of the pins table the patch plants in); made once per patch and shared by its cases. WHAT names
+# the cells for the error when CELLS is empty.
+array set ::patched_dirs {}
+proc patched_copy {patch cells what} {
+    if {[info exists ::patched_dirs($patch)]} { return $::patched_dirs($patch) }
+    set d [tl::source_copy [file rootname $patch]]
+    tl::apply_patch $patch $d
+    if {![llength $cells]} { error "the patch plants in no $what of the pins table" }
     foreach step {netlist layout pex} {
         tl::expect_pass "$step on the patched copy" tclsh $d/flow/$step.tcl -root $d -cell $cells -scratch $d/scratch/$step
     }
-    set ::swap_dir $d
+    set ::patched_dirs($patch) $d
     return $d
+}
+proc swapped_copy {} {
+    return [patched_copy mux-data-swap.patch [lmap c [mux_cells] { if {$c in [patched_cells]} { set c } else continue }] "mux cell (layout script)"]
 }
 
 # An error unless the patch has a hunk for cell C's layout script.
@@ -78,28 +84,16 @@ foreach c $muxes {
 proc three_state_cells {} {
     return [lmap c [spec::cells] { if {[dict get [spec::cell_function $c] three_state] ne ""} { set c } else continue }]
 }
-# The cells whose file of extension EXT (tcl or sch) the enable patch changes, from its "+++ b/" lines.
-proc enable_patched {ext} {
-    set t [tl::read_file [file join $::tl::root tests patches tristate-enable-sense.patch]]
-    return [lmap {- c} [regexp -all -inline -line "^\\+\\+\\+ b/cells/(\\S+)/\\1\\.$ext\\s*\$" $t] { set c }]
-}
+proc enable_patched {ext} { return [patch_cells tristate-enable-sense.patch $ext] }
 proc require_enable_patched {c} {
     foreach ext {sch tcl} {
         if {$c ni [enable_patched $ext]} { fail "the patch has no hunk for cells/$c/$c.$ext: its enable sense is not inverted there" }
     }
 }
-set ::enable_dir ""
 proc enable_copy {} {
-    if {$::enable_dir ne ""} { return $::enable_dir }
-    set d [tl::source_copy tristate-enable-sense]
-    tl::apply_patch tristate-enable-sense.patch $d
-    set cells [lmap c [three_state_cells] { if {$c in [enable_patched sch] && $c in [enable_patched tcl]} { set c } else continue }]
-    if {![llength $cells]} { error "the patch inverts the enable of no three-state cell of the pins table in both its files" }
-    foreach step {netlist layout pex} {
-        tl::expect_pass "$step on the patched copy" tclsh $d/flow/$step.tcl -root $d -cell $cells -scratch $d/scratch/$step
-    }
-    set ::enable_dir $d
-    return $d
+    return [patched_copy tristate-enable-sense.patch \
+        [lmap c [three_state_cells] { if {$c in [enable_patched sch] && $c in [enable_patched tcl]} { set c } else continue }] \
+        "three-state cell (schematic and layout script both)"]
 }
 
 set ts_cells [three_state_cells]
