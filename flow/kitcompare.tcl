@@ -165,28 +165,17 @@ proc kc::function_text {sp} {
 }
 
 # The output as a `when` term: Z or !Z.
-proc kc::z_word {sp z} { expr {$z ? [dict get $sp output] : "![dict get $sp output]"} }
-
 # The leakage states the specification names for a cell (liberty rows leakage and leakage_three_state),
-# in its order: list of dicts {inputs STATE z Z enabled 0|1 when TEXT}. Every state of the inputs (first
-# pin least significant, char::states); for a three-state cell an enabled state once, with Z the value
-# the cell drives, a disabled state twice, Z held at 0 and at 1 by the bus; `when` is the inputs in port
-# order, then the output. A cell with no three_state input: z "" and the inputs alone.
+# in its order, as the characterizer lists them (char::leakage_states): list of dicts {inputs STATE z Z
+# enabled 0|1 when TEXT}; for a three-state cell z is the value the cell drives (enabled) or the bus's
+# (disabled); a cell with no three_state input: z "" and enabled 1.
 proc kc::leakage_rows {sp} {
-    set ts [dict get $sp three_state]
-    set out {}
-    foreach s [char::states [dict get $sp inputs]] {
-        set w [char::when_text $s]
-        if {$ts eq ""} {
-            lappend out [dict create inputs $s z "" enabled 1 when $w]
-        } elseif {[dict get $s $ts] == 0} {
-            set z [char::eval_function $sp $s]
-            lappend out [dict create inputs $s z $z enabled 1 when "$w&[z_word $sp $z]"]
-        } else {
-            foreach z {0 1} { lappend out [dict create inputs $s z $z enabled 0 when "$w&[z_word $sp $z]"] }
-        }
+    lmap r [char::leakage_states $sp] {
+        set s [dict get $r state]
+        set on [expr {[dict get $r bus] eq ""}]
+        set z [expr {[dict get $sp three_state] eq "" ? "" : ($on ? [char::eval_function $sp $s] : [dict get $r bus])}]
+        dict create inputs $s z $z enabled $on when [dict get $r when]
     }
-    return $out
 }
 
 # The rows of a pair: for each state of the project cell SP, the kit cell SK's state of the same inputs:
